@@ -1,0 +1,53 @@
+# ADPLL tile clock: build, tests, benches.
+#   make              build everything from source (the Verilated logic for ngspice's d_cosim)
+#   make test         the short tests of the project's own code, then `signoff run` whole
+#   make lock         the main job: the closed loop at the typical corner (bench loop, tt)
+#   make bench-B-C    one bench B (dco tdc divider outbuf loop) at one corner C (tt ss ff)
+#   make lock-full    the whole transistor lock at every corner (not in CI; results recorded)
+#   make sizing       regenerate the sizing tables in doc/sizing
+PY      ?= /usr/bin/python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/adpll.toml
+BENCHES := dco tdc divider outbuf loop
+CORNERS := tt ss ff
+
+RTL      := $(wildcard rtl/*.sv)
+COSIM    := build/cosim/adpll_cosim.so build/cosim/settle_cosim.so
+
+.PHONY: all test unit signoff lock lock-full sizing plots clean
+
+all: $(COSIM)
+
+$(COSIM) &: $(RTL) $(wildcard rtl/cosim/*.v) model/divider_beh.v rtl/cosim/build.sh
+	bash rtl/cosim/build.sh build/cosim
+
+# The README's test command: own tests first, then the sign-off of every configuration.
+test: all unit signoff
+
+unit: all
+	$(PY) -m unittest discover -s tests -p 'test_*.py' -v
+	bash tests/rtl_unit.sh
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+lock: all
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+define bench_rule
+bench-$(1)-$(2): all
+	$(SIGNOFF) sim $(CONFIG) $(1) --corner $(2)
+endef
+$(foreach b,$(BENCHES),$(foreach c,$(CORNERS),$(eval $(call bench_rule,$(b),$(c)))))
+
+# The whole closed loop on transistors, from preset codes with a phase error to lock, at each
+# corner: over 30 minutes a corner (design review R9), so it is not in CI. Its results are
+# recorded in doc/runs/lock-full.md.
+lock-full: all
+	for c in $(CORNERS); do LOOP_FULL=1 $(SIGNOFF) sim $(CONFIG) loop --corner $$c || exit 1; done
+
+sizing:
+	$(PY) tools/sizing.py --out doc/sizing
+
+clean:
+	rm -rf build

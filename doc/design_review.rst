@@ -1,0 +1,109 @@
+Design review of the ADPLL plan
+===============================
+
+The plan (architecture, revised) was read by reviewers who had no part in it, with the
+requirements and the plan alone; they worked concrete cases through it and reported the faults
+they could show. This table keeps the result: the failing case, its severity, the fix, and the
+test or run of this project that covers it, or plainly "not built yet". R1 to R9 come from the
+first review; S1 to S4 from a second reading of the plan and the specification (nothing was
+simulated for them).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run here
+   * - R1
+     - high
+     - Filter gains a = 0.21, b = 0.0091 were set without the loop's delay (1.5 T_ref latency plus
+       half a period of held code); on the sampled loop the bandwidth is 18 MHz against 13.
+     - Gains designed on L(z) with z^-2 and the hold: a = 0.14, b = 0.004 (9.7 MHz, 1.3 dB).
+     - Gains in rtl/pi_filter.sv from a and b with a fixed typical g. The model rows bw_low,
+       bw_high and peaking and a test of the gain formula against the sampled loop: not built
+       yet (model, normalisation in signoff/pending).
+   * - R2
+     - high
+     - Normalisation after every band search saturates the TDC and sets cal_fail on every N step.
+     - Normalise once, at cold start, at N = 24, in lock; scale M and g_f as 24/N.
+     - Not built yet (normalisation, logic-bench in signoff/pending).
+   * - R3
+     - high
+     - Restarting the divider on ckr puts its first edge at the TDC's sign wrap.
+     - Restart released by the next ref rising edge, retimed by two ck flops; first count N-1.
+     - Divider bench (benches/divider.py): restart_err_frac, the first div edge after restart
+       against ref, at N = 12, 15, 16 and 24, every corner; project row div_restart.
+   * - R4
+     - high
+     - Pull-in from a 1.6 % residual saturates the TDC; loss of lock armed in TRACK restarts band
+       search in a loop.
+     - Loss of lock armed only in LOCKED; integrator preset from the counter's remainder; gear
+       shift for 40 cycles.
+     - Gear shift in rtl/pi_filter.sv. Band search, loss of lock and the model's settle row: not
+       built yet (band-search, loss-of-lock, model in signoff/pending).
+   * - R5
+     - high
+     - The replica's buffer tree sat in the div path only: zero phase read tap 37 to 41, the loop
+       locked 30 to 57 ps early.
+     - An identical buffer tree into an identical dummy load ahead of the ref line.
+     - TDC bench (benches/tdc.py): tdc_zero_code at every corner, project row tdc_zero
+       (32 +- 0.5); its seeded mismatch loop; the row static_phase from the loop bench.
+   * - R6
+     - high
+     - The range was set from ring delays on the corner supply; behind the header the ss top code
+       reaches 5.7 GHz only.
+     - Range measured with the header in place; typical top code >= 9.2 GHz.
+     - DCO bench (benches/dco.py) with bias and header: rows f_low, f_high at every corner. The
+       crossing runs (slow and cold): not run yet (crossing-runs in signoff/pending).
+   * - R7
+     - medium
+     - K_c/K_f from g_c at cold start over g_f at the new N is off by N_new/N_old: a 25 MHz kick at
+       each hand-over after 24 -> 12.
+     - K_c/K_f is stored once and does not depend on N.
+     - The hand-over takes K_c/K_f from one port (kc_ratio), with no N in it. The logic bench's
+       24 -> 12 -> 24 steps: not built yet (logic-bench in signoff/pending).
+   * - R8
+     - medium
+     - K_f = 4 MHz gives a -40 dBc dither tone at f_ref/2 (-37.7 at ff); a fraction of 1/8 puts
+       -33 dBc inside the jitter band.
+     - K_f about 2 MHz, 7-bit fine row, LFSR dither on the accumulator.
+     - K_f from the DCO bench (kf_mhz); LFSR dither in rtl/dsm1.sv. The model's jitter split:
+       not built yet (model in signoff/pending).
+   * - R9
+     - medium
+     - The whole transistor loop, about 3,900 devices, takes over 40 minutes a corner to lock.
+     - Two runs in CI: the settling run (behavioural DCO and divider) and ten reference cycles on
+       transistors; the whole transistor lock is a make target.
+     - benches/loop.py prints the seconds per reference cycle of each run (sec_per_cycle_settle,
+       sec_per_cycle_tran); make lock-full.
+   * - S1
+     - high
+     - Cold start runs at N = 24, and LOCKED comes before NORM: lock rises at 6 GHz whatever N the
+       user wrote (N = 12 waits), and NORM then swallows a cycle on the live clock.
+     - lock held low until NORM has ended and the loop has locked at the N in the register.
+     - Not built yet: the first-cut sequencer has no NORM state (lock-at-n in signoff/pending).
+   * - S2
+     - high
+     - loop.spe_ps read from the ten-cycle transistor run, which starts in lock, repeats the preset
+       phase: a 15 ps TDC offset would read about 10 ps after ten cycles against 15 settled.
+     - spe_ps taken from the settled end of the settling run, which has the real TDC, at every
+       corner, plus the 3-sigma mismatch offset of the TDC bench.
+     - benches/loop.py: spe_ps = |mean ref-to-div error over the settled end of the settling run|
+       + tdc 3 sigma; row static_phase at every corner.
+   * - S3
+     - medium
+     - At ss a +-4 LSB fine square wave over 64 cycles measures g_f with a 15 to 31 % one-sigma
+       error, so many cold starts miss 7 to 13 MHz.
+     - Measure g_f with +-16 LSB, a 4-cycle period and at least 1,024 cycles, hand-over held off;
+       run the bandwidth row over several noise seeds and report the worst.
+     - Not built yet (normalisation in signoff/pending, with this rule).
+   * - S4
+     - high
+     - At N = 16 a first count of N-1 = 15 set through p (01111) drops the last cell, which
+       rejoins in an unset state: the next div edge can be 8 output cycles out.
+     - p held at N throughout; the N-1 count comes from the state that restart loads into the
+       cells.
+     - Divider bench: restart at N = 12, 15, 16 and 24 on transistors (restart_err_frac).

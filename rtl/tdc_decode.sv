@@ -1,0 +1,45 @@
+// tdc_decode: the TDC's 64 sampled taps to the signed phase error e.
+//
+// The taps are registered at ckr first (the TDC's outputs are sampled at ckr, the reference's
+// falling edge, when the line has settled; architecture, "TDC"). e is the count of ones minus
+// NQ/2, so a bubble in the thermometer code moves e by at most its own size instead of by the
+// distance to the first zero, as a priority encoder would. Zero phase error reads NQ/2 ones.
+// e > 0 (more than NQ/2 ones) means the divider edge is late: the DCO is slow.
+//
+// Latency: tdc_q is registered at ckr edge k; e is combinational from that register and is
+// used by the filter's update registered at ckr edge k+1.
+module tdc_decode #(
+  // NQ: taps of the TDC line (architecture, "Blocks, ports and budgets": 64 steps)
+  parameter int unsigned NQ = 64,
+  // EW = log2(NQ): e spans -NQ/2 .. NQ/2-1 in two's complement
+  parameter int unsigned EW = $clog2(NQ)
+) (
+  input  logic                 ckr,
+  input  logic                 rst_n,
+  input  logic [NQ-1:0]        tdc_q,
+  output logic signed [EW-1:0] e
+);
+
+  // E_MAX = NQ/2 - 1: NQ ones (NQ/2 above zero) saturate to the largest positive code
+  localparam int E_MAX = NQ / 2 - 1;
+
+  logic [NQ-1:0] q_q;
+  logic [EW:0]   ones;        // 0 .. NQ
+  logic signed [EW+1:0] diff; // -NQ/2 .. +NQ/2
+
+  always_ff @(posedge ckr or negedge rst_n)
+    if (!rst_n) q_q <= '0;
+    else        q_q <= tdc_q;
+
+  always_comb begin
+    ones = '0;
+    for (int i = 0; i < NQ; i++) ones = ones + (EW+1)'(q_q[i]);
+  end
+
+  always_comb begin
+    diff = $signed({1'b0, ones}) - $signed((EW+2)'(NQ / 2));
+    if (diff > $signed((EW+2)'(E_MAX))) e = EW'(E_MAX);
+    else                                e = diff[EW-1:0];
+  end
+
+endmodule
