@@ -12,7 +12,7 @@ BENCHES := dco tdc divider outbuf loop
 CORNERS := tt ss ff
 
 RTL      := $(wildcard rtl/*.sv)
-COSIM    := build/cosim/adpll_cosim.so build/cosim/settle_cosim.so
+COSIM    := build/cosim/adpll/adpll_cosim.so build/cosim/settle/settle_cosim.so
 
 .PHONY: all test unit signoff lock lock-full sizing plots clean
 

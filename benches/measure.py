@@ -18,11 +18,11 @@ import numpy as np
 # Reading ngspice `wrdata` files
 # ---------------------------------------------------------------------------------------------
 
-def read_wrdata(path, names, increasing=True):
+def read_wrdata(path, names, increasing=True, single_scale=False):
     """Read an ngspice `wrdata` ascii file written as `wrdata FILE v1 v2 ...`.
 
     The file holds one row per time point: `t v1 t v2 ...` (one scale column before each vector),
-    or `t v1 v2 ...` when ngspice's `wr_singlescale` is set. Returns {"time": t, name: values}.
+    or `t v1 v2 ...` when ngspice's `wr_singlescale` is set (pass single_scale=True). Returns {"time": t, name: values}.
     A missing or empty file, a row of the wrong width, non-numeric text, a scale column that
     differs between vectors, or (with increasing=True, as for a transient's time) a scale that does
     not increase raises ValueError. A DC sweep that runs downward passes increasing=False.
@@ -54,13 +54,13 @@ def read_wrdata(path, names, increasing=True):
     if not np.all(np.isfinite(data)):
         raise ValueError(f"read_wrdata: {path} holds nan or inf")
     n = len(names)
-    if width == 2 * n:
+    if not single_scale and width == 2 * n:
         t = data[:, 0]
         for k in range(1, n):
             if not np.array_equal(data[:, 2 * k], t):
                 raise ValueError(f"read_wrdata: {path}: scale column of {names[k]} differs from the first")
         values = {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
-    elif width == n + 1:
+    elif single_scale and width == n + 1:
         t = data[:, 0]
         values = {name: data[:, k + 1] for k, name in enumerate(names)}
     else:
@@ -135,6 +135,46 @@ def duty_cycle(rise_times, fall_times):
     return float(np.mean(highs) / np.mean(np.diff(r)))
 
 
+def transition_times(t, v, v_from, v_to, t_start=-math.inf, max_s=math.inf):
+    """Each time from crossing v_from to the next crossing of v_to (a rise if v_to > v_from).
+
+    E.g. the 10-90 % rise time with v_from = 0.1 VDD, v_to = 0.9 VDD. Transitions that start
+    before t_start are left out; one that takes longer than max_s, or fewer than two found,
+    raises ValueError.
+    """
+    if v_to == v_from:
+        raise ValueError("transition_times: the two levels are equal")
+    rising = v_to > v_from
+    a = edges(t, v, v_from, rising=rising)
+    b = edges(t, v, v_to, rising=rising)
+    a = a[a >= t_start]
+    spans = []
+    for x in a:
+        nxt = b[b > x]
+        if len(nxt):
+            spans.append(nxt[0] - x)
+    spans = np.array(spans)
+    if len(spans) < 2:
+        raise ValueError("transition_times: fewer than two transitions to time")
+    if np.any(spans > max_s):
+        raise ValueError("transition_times: a transition is slower than the limit")
+    return spans
+
+
+def edge_delays(src_edges, dst_edges, max_s):
+    """For each source edge, the time to the next destination edge, which must come within max_s."""
+    src = np.asarray(src_edges, dtype=float)
+    dst = np.asarray(dst_edges, dtype=float)
+    j = np.searchsorted(dst, src, side="right")
+    has = j < len(dst)
+    if np.count_nonzero(has) < 1:
+        raise ValueError("edge_delays: no destination edge follows a source edge")
+    d = dst[j[has]] - src[has]
+    if np.any(d >= max_s):
+        raise ValueError("edge_delays: a destination edge does not follow its source edge within the limit")
+    return d
+
+
 # ---------------------------------------------------------------------------------------------
 # Phase error and lock
 # ---------------------------------------------------------------------------------------------
@@ -144,8 +184,9 @@ def phase_error(ref_edges, div_edges):
 
     Positive when the divided clock is late. Reference edges before the first or after the last
     divided edge by more than half a reference period are left out. A pair is unambiguous when the
-    error lies within half the local reference period; otherwise ValueError (a cycle slip or a
-    frequency far off is not a phase error).
+    error lies within half the local reference period and consecutive reference edges take
+    consecutive divided edges; otherwise ValueError (a cycle slip or a frequency far off is not a
+    phase error).
     """
     ref = np.asarray(ref_edges, dtype=float)
     div = np.asarray(div_edges, dtype=float)
@@ -158,14 +199,19 @@ def phase_error(ref_edges, div_edges):
     j_hi = np.clip(j, 0, len(div) - 1)
     d_lo = div[j_lo] - ref
     d_hi = div[j_hi] - ref
-    err = np.where(np.abs(d_lo) <= np.abs(d_hi), d_lo, d_hi)
+    take_lo = np.abs(d_lo) <= np.abs(d_hi)
+    err = np.where(take_lo, d_lo, d_hi)
+    pair = np.where(take_lo, j_lo, j_hi)
     covered = (ref >= div[0] - half) & (ref <= div[-1] + half)
-    err = err[covered]
+    err, pair, half = err[covered], pair[covered], half[covered]
     if len(err) == 0:
         raise ValueError("phase_error: no reference edge lies within the divided record")
-    if np.any(np.abs(err) >= half[covered]):
-        k = int(np.argmax(np.abs(err) >= half[covered]))
+    if np.any(np.abs(err) >= half):
+        k = int(np.argmax(np.abs(err) >= half))
         raise ValueError(f"phase_error: reference edge {k} has no divided edge within half a period")
+    if np.any(np.diff(pair) != 1):
+        # one divided edge a reference cycle: a shared or a skipped divided edge is a frequency error
+        raise ValueError("phase_error: divided edges do not pair one to one with reference edges")
     return err
 
 

@@ -4,7 +4,7 @@
     tools/sizing.py --out doc/sizing
 
 writes doc/sizing/gm_id.md (gm/ID and current per fin against overdrive, one fin, L = 20 nm,
-VDS = VDD/2) and doc/sizing/inverter_delay.md (inverter delay against fanout and supply, and a
+VDS = VDD/2; VT; switching input capacitance) and doc/sizing/inverter_delay.md (inverter delay against fanout and supply, and a
 two-high stacked inverter at FO1 and FO4). Each run has its own deck in a work folder with a
 .spiceinit that loads BSIM-CMG; a run whose log shows an error or a failed measure stops the
 script with a non-zero exit.
@@ -13,6 +13,8 @@ Method, in the tables' own words:
 - VT: constant current at VDS = VDD/2, I_crit = 100 nA x W_eff/L per fin, W_eff = 2 hfin + tfin
   = 70.5 nm (the kit's hfin 32 nm, tfin 6.5 nm), L = 20 nm: 352 nA per fin.
 - gm by central differences of the 2 mV DC sweep.
+- Switching input capacitance: gate charge of a one-fin inverter over a 20 ps full-swing ramp,
+  over VDD.
 - Inverter delay: mean of t_pHL and t_pLH at VDD/2, input edge shaped by two stages of the same
   inverter (the second loaded like the one under test), every net with the project's 0.15 fF
   wire load.
@@ -142,6 +144,29 @@ wrdata {wr_p} i(Vdp)
 """
 
 
+def cin_deck(corner):
+    """Gate charge of an nfin = 1 inverter (FO4-loaded) and of a stacked one over a full input swing."""
+    proc, vdd, temp = CORNERS[corner]
+    return f"""* sizing: switching input capacitance of a one-fin inverter, corner {corner}
+.include {pdk() / 'ngspice' / f'7nm_{proc}.pm'}
+.temp {temp}
+.param vdd={vdd}
+.option method=trap
+{inverter_subckts()}
+Vdd vdd 0 {{vdd}}
+* ideal 20 ps ramps: the charge drawn from each source over the swing is the gate's, Miller included
+Vi a 0 pwl(0 0 100p 0 120p {{vdd}} 400p {{vdd}} 420p 0)
+Vs as 0 pwl(0 0 100p 0 120p {{vdd}} 400p {{vdd}} 420p 0)
+Xdut vdd 0 a y inv1
+Xsdut vdd 0 as ys sinv1
+""" + "\n".join(f"Xl{j} vdd 0 y z{j} inv1\nXsl{j} vdd 0 ys zs{j} sinv1" for j in range(4)) + f"""
+.tran 0.2p 700p
+.meas tran q_inv integ i(Vi) from=90p to=390p
+.meas tran q_sinv integ i(Vs) from=90p to=390p
+.end
+"""
+
+
 def inverter_subckts():
     lines = []
     for k in sorted(set(SIZES) | set(STACK_SIZES)):
@@ -202,10 +227,10 @@ def delay_deck(corner, vdd):
 .option method=trap
 {inverter_subckts()}
 Vdd vdd 0 {{vdd}}
-* 15 ps edges; 400 ps half period leaves every stage settled before the next edge
-Vsrc src 0 pulse(0 {{vdd}} 100p 15p 15p 385p 800p)
+* 15 ps edges; a 300 ps half period leaves every stage settled (slowest delay below 30 ps)
+Vsrc src 0 pulse(0 {{vdd}} 50p 15p 15p 285p 600p)
 {chr(10).join(body)}
-.tran 0.5p 1.6n
+.tran 0.5p 1.05n
 .end
 """
     return text, names
@@ -230,6 +255,12 @@ def gm_id_tables(results):
             "|---|---|---|---|"]
     for corner, r in results.items():
         out.append(f"| {corner} | {CORNERS[corner][1]:.3f} | {r['nmos'][0]:.3f} | {r['pmos'][0]:.3f} |")
+    out += ["", "## Switching input capacitance, one fin each side", "",
+            "Gate charge drawn over a 20 ps 0 to VDD input ramp, divided by VDD (Miller effect included), "
+            "FO4-loaded, at each corner's supply; the 0.15 fF wire is on the output only.", "",
+            "| corner | inverter nfin = 1 (fF) | two-high stack nfin = 1 (fF) |", "|---|---|---|"]
+    for corner, r in results.items():
+        out.append(f"| {corner} | {r['cin'][0] * 1e15:.3f} | {r['cin'][1] * 1e15:.3f} |")
     out.append("")
     for dev in ("nmos", "pmos"):
         out += [f"## {dev}_lvt, one fin", "",
@@ -309,6 +340,9 @@ def main(argv=None):
             vt = vt_constant_current(vgs, i_d, I_CRIT)
             res[dev] = (vt, at_overdrive(vgs, gm_over_id(vgs, i_d), vt, OVERDRIVES),
                         at_overdrive(vgs, i_d, vt, OVERDRIVES))
+        c = run_deck(work, f"cin_{corner}", cin_deck(corner), ["q_inv", "q_sinv"])
+        vdd = CORNERS[corner][1]
+        res["cin"] = (abs(c["q_inv"]) / vdd, abs(c["q_sinv"]) / vdd)
         return corner, res
 
     def tran(job):

@@ -1,0 +1,99 @@
+* div_cell1: first 2/3 cell of the divider, at f_out, with the synchronous restart load and the
+* output pulse flop. Three single-phase (TSPC) flops on ck, logic merged into their first stage.
+* Ports: vdd vss ck modin p hold hold_b o div
+*   ck        f_out clock, up to 11.8 GHz (ff top code)
+*   modin     end-of-cycle from cell 2 (its modout), one cell-2 input period wide
+*   p         programming bit p0: 1 = swallow one ck period once per division cycle
+*   hold, hold_b  restart hold from the retiming flops (static for nanoseconds, released after a ck edge)
+*   o         cell output q1 = clock of cell 2: high one ck period, low one (or two on a swallow)
+*   div       divider output: rises once per division cycle, 2 + p0 ck periods wide
+* Next state at each rising ck edge (q1 q2 dv; q2 is the pending swallow):
+*   q1 <= not (q1 or q2 or hold)
+*   q2 <= p and (hold or (q1 and modin))
+*   dv <= modin and not hold and (q1 or dv)
+* so that under hold the cell loads q1 = 0, q2 = p0, dv = 0 at every edge (the restart load, see
+* divider.sp), and q1 stays low: cells 2 to 4 see no clock while they are held.
+* Critical path at 11.8 GHz (85 ps): ck -> o (this cell) -> cell 2 modout -> modin -> stage 1 here.
+* Sizes: 2 fins on the clocked and evaluate devices of every stage, 3 fins on the o driver (cell 2's
+* clock, 12 gate loads).
+.subckt div_cell1 vdd vss ck modin p hold hold_b o div
+* ---- flop A: q1; stage 1 xa = nand(q1b, q2b, hold_b) = q1 + q2 + hold
+Npa1 na1 q1b    vdd vdd pmos_lvt l=20n nfin=1   $ parallel pull-ups: one fin each, only one conducts at a time
+Npa2 na1 q2b    vdd vdd pmos_lvt l=20n nfin=1
+Npa3 na1 hold_b vdd vdd pmos_lvt l=20n nfin=1
+Npa4 xa  ck     na1 vdd pmos_lvt l=20n nfin=2   $ clock device at the output: 2 fins, xa rises in the low phase (42 ps at ff top)
+Nna1 xa  q1b    na2 vss nmos_lvt l=20n nfin=2   $ 3-stack pull-down at 2 fins: falls within a ck high phase
+Nna2 na2 q2b    na3 vss nmos_lvt l=20n nfin=2
+Nna3 na3 hold_b vss vss nmos_lvt l=20n nfin=2   $ static input at the rail
+Npa5 ya  ck     vdd vdd pmos_lvt l=20n nfin=1   $ stage 2 precharge
+Nna4 ya  xa     na4 vss nmos_lvt l=20n nfin=2   $ stage 2 evaluate: 2 fins, faster than stage 3's foot
+Nna5 na4 ck     vss vss nmos_lvt l=20n nfin=2
+Npa6 q1b ya     vdd vdd pmos_lvt l=20n nfin=2   $ stage 3: q1b drives flop A's own stage 1 and the o inverter
+Nna6 q1b ya     na5 vss nmos_lvt l=20n nfin=1
+Nna7 na5 ck     vss vss nmos_lvt l=20n nfin=1   $ 1-fin foot: qb dips little while ya falls
+Npa7 o   q1b    vdd vdd pmos_lvt l=20n nfin=3   $ o drives cell 2's clock (12 gates) and two stage-1 inputs here
+Nna8 o   q1b    vss vss nmos_lvt l=20n nfin=3
+* ---- flop B: q2 (pending swallow); stage 1 xb = not (p and (hold or (o and modin)))
+Npb1 xb  ck     nb1 vdd pmos_lvt l=20n nfin=2   $ clock device at the output
+Npb2 nb1 p      vdd vdd pmos_lvt l=20n nfin=1   $ p = 0: xb high, no swallow
+Npb3 nb1 hold   nb2 vdd pmos_lvt l=20n nfin=2   $ hold = 0 and (o = 0 or modin = 0): xb high
+Npb4 nb2 o      vdd vdd pmos_lvt l=20n nfin=2
+Npb5 nb2 modin  vdd vdd pmos_lvt l=20n nfin=2
+Nnb1 xb  hold   nb3 vss nmos_lvt l=20n nfin=2   $ hold = 1: load p into q2
+Nnb2 xb  o      nb4 vss nmos_lvt l=20n nfin=2   $ o and modin: swallow at the end of the cycle
+Nnb3 nb4 modin  nb3 vss nmos_lvt l=20n nfin=2
+Nnb4 nb3 p      vss vss nmos_lvt l=20n nfin=3   $ static p at the rail, 3 fins: it carries both branches
+Npb6 yb  ck     vdd vdd pmos_lvt l=20n nfin=1
+Nnb5 yb  xb     nb5 vss nmos_lvt l=20n nfin=2
+Nnb6 nb5 ck     vss vss nmos_lvt l=20n nfin=2
+Npb7 q2b yb     vdd vdd pmos_lvt l=20n nfin=1   $ q2b drives flop A's stage 1 only
+Nnb7 q2b yb     nb6 vss nmos_lvt l=20n nfin=1
+Nnb8 nb6 ck     vss vss nmos_lvt l=20n nfin=1
+* ---- flop C: dv (the output pulse); stage 1 xc = not (modin and hold_b and (o or div))
+Npc1 xc  ck     nc1 vdd pmos_lvt l=20n nfin=2
+Npc2 nc1 modin  vdd vdd pmos_lvt l=20n nfin=1
+Npc3 nc1 hold_b vdd vdd pmos_lvt l=20n nfin=1
+Npc4 nc1 o      nc2 vdd pmos_lvt l=20n nfin=2   $ o = 0 and div = 0: series pair at 2 fins
+Npc5 nc2 div    vdd vdd pmos_lvt l=20n nfin=2
+Nnc1 xc  modin  nc3 vss nmos_lvt l=20n nfin=2
+Nnc2 nc3 o      nc4 vss nmos_lvt l=20n nfin=2
+Nnc3 nc3 div    nc4 vss nmos_lvt l=20n nfin=2   $ div holds itself high for the rest of modin's window
+Nnc4 nc4 hold_b vss vss nmos_lvt l=20n nfin=2
+Npc6 yc  ck     vdd vdd pmos_lvt l=20n nfin=1
+Nnc5 yc  xc     nc5 vss nmos_lvt l=20n nfin=2
+Nnc6 nc5 ck     vss vss nmos_lvt l=20n nfin=2
+Npc7 dvb yc     vdd vdd pmos_lvt l=20n nfin=2
+Nnc7 dvb yc     nc6 vss nmos_lvt l=20n nfin=1
+Nnc8 nc6 ck     vss vss nmos_lvt l=20n nfin=1
+Npc8 div dvb    vdd vdd pmos_lvt l=20n nfin=3   $ div drives the TDC's div input and the counter's clock buffer
+Nnc9 div dvb    vss vss nmos_lvt l=20n nfin=3
+* wire load on every net this cell drives; inputs carry theirs where they are driven
+Cw_na1 na1 vss {cw}
+Cw_na2 na2 vss {cw}
+Cw_na3 na3 vss {cw}
+Cw_xa  xa  vss {cw}
+Cw_ya  ya  vss {cw}
+Cw_na4 na4 vss {cw}
+Cw_na5 na5 vss {cw}
+Cw_q1b q1b vss {cw}
+Cw_o   o   vss {cw + 2*cwl}   $ o runs to cell 2, about 2 um
+Cw_nb1 nb1 vss {cw}
+Cw_nb2 nb2 vss {cw}
+Cw_nb3 nb3 vss {cw}
+Cw_nb4 nb4 vss {cw}
+Cw_xb  xb  vss {cw}
+Cw_yb  yb  vss {cw}
+Cw_nb5 nb5 vss {cw}
+Cw_nb6 nb6 vss {cw}
+Cw_q2b q2b vss {cw}
+Cw_nc1 nc1 vss {cw}
+Cw_nc2 nc2 vss {cw}
+Cw_nc3 nc3 vss {cw}
+Cw_nc4 nc4 vss {cw}
+Cw_xc  xc  vss {cw}
+Cw_yc  yc  vss {cw}
+Cw_nc5 nc5 vss {cw}
+Cw_nc6 nc6 vss {cw}
+Cw_dvb dvb vss {cw}
+Cw_div div vss {cw}
+.ends div_cell1

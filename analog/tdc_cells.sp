@@ -1,0 +1,120 @@
+* tdc_cells: the unit cells of the TDC (analog/tdc.sp): delay stage, sampler, hold latch,
+* clock-tree stages and the gate-load dummies that make the ref and div paths identical.
+* Every net carries {cw}; tap nets and clock-tree nets add {cwl} per um of their span.
+* Floor plan behind the spans: 64 samplers on a 1 um pitch in one row (64 um), the line and
+* the replica beside it at the same pitch, the two clock trees mirrored about the row.
+* Sizes from quick runs of a 24-stage line with the tap load at tt/ss/ff (tdc bench, stage runs).
+
+* tdc_stage: one inverting stage of the 64-stage line and of the 32-stage replica.
+* Its output is a tap: loaded by the next stage, two sampler inputs (2 fins each) and 2 um of wire.
+.subckt tdc_stage a y vdd vss
+Nn y a vss vss nmos_lvt l=20n nfin=2   $ 2 fins: 8.1 ps a stage at tt, 11.0 ss, 6.4 ff with the tap load
+Np y a vdd vdd pmos_lvt l=20n nfin=2   $ equal to the nmos: rise and fall within 0.4 ps, so odd and even codes match
+Cw_y y vss {cw+2*cwl}                  $ tap net: stage to its two samplers, about 2 um
+.ends tdc_stage
+
+* tdc_tapload: the two sampler inputs that load each line tap, as gate load on a replica tap.
+.subckt tdc_tapload t vss
+Nd vss t vss vss nmos_lvt l=20n nfin=4  $ two sampler input devices of 2 fins each
+.ends tdc_tapload
+
+* tdc_sa: sense-amplifier sampler (StrongARM). Evaluates while clk is high and holds its decision
+* until clk falls; q is the output on the inn side: 1 when inp > inn at the sampling instant.
+* Tap crossings are rail-to-rail (about 100 mV/ps of difference), so 25 mV of input offset is
+* 0.25 ps: the pair is sized for load on the taps, not for offset.
+.subckt tdc_sa clk inp inn q vdd vss
+Ntl tail clk vss vss nmos_lvt l=20n nfin=3  $ 3 fins: regenerates within 15 ps at ss; 3 of the 5 clock-load fins
+Nip xp inp tail vss nmos_lvt l=20n nfin=2   $ 2 fins: the tap load that sets the 8 ps step (with the stage)
+Nin xn inn tail vss nmos_lvt l=20n nfin=2   $ matched to Nip
+Nlp op q xp vss nmos_lvt l=20n nfin=2       $ latch nmos as the pair, so the pair's current sets the decision
+Nln q op xn vss nmos_lvt l=20n nfin=2
+Plp op q vdd vdd pmos_lvt l=20n nfin=1      $ 1 fin: restores the high side; the nmos latch wins the fight
+Pln q op vdd vdd pmos_lvt l=20n nfin=1
+Ppp op clk vdd vdd pmos_lvt l=20n nfin=1    $ precharge: 1 fin resets op and q within 20 ps of clk falling
+Ppn q clk vdd vdd pmos_lvt l=20n nfin=1
+Cw_tail tail vss {cw}
+Cw_xp xp vss {cw}
+Cw_xn xn vss {cw}
+Cw_op op vss {cw}
+Cw_q q vss {cw+2*cwl}                       $ q leaves the row towards the logic: 2 um inside the block
+.ends tdc_sa
+
+* tdc_hold: set-reset latch (two NOR2) that holds the sampling clock from the edge on s until r.
+* y falls one gate after s rises, whatever r does (s dominates y), and rises one gate after r
+* once s is low. The s input presents the load of a line stage (2n + 2p fins) to the replica's
+* last tap, so that tap is loaded as line tap 32 is.
+.subckt tdc_hold s r y vdd vss
+Pa1 m1 s vdd vdd pmos_lvt l=20n nfin=2   $ s gate 2p + 2n: the load of a line stage on the replica's last tap
+Pa2 y qq m1 vdd pmos_lvt l=20n nfin=2    $ series pmos of the NOR: only the reset edge uses it
+Na1 y s vss vss nmos_lvt l=20n nfin=2    $ the set edge: pulls y down in one stage delay
+Na2 y qq vss vss nmos_lvt l=20n nfin=1   $ holds y low after s falls
+Pb1 m2 r vdd vdd pmos_lvt l=20n nfin=1   $ second NOR: holding side, minimum size
+Pb2 qq y m2 vdd pmos_lvt l=20n nfin=1
+Nb1 qq r vss vss nmos_lvt l=20n nfin=1
+Nb2 qq y vss vss nmos_lvt l=20n nfin=1
+Cw_m1 m1 vss {cw}
+Cw_m2 m2 vss {cw}
+Cw_y y vss {cw}
+Cw_qq qq vss {cw}
+.ends tdc_hold
+
+* tdc_ctree: hold latch and clock tree: y (falling) -> b1 -> root spine -> four leaves (rising).
+* Used twice, identically: div side into the 64 samplers, ref side into the dummy load and the line.
+* About 45 ps from s to the leaves at tt; R5: equal in both paths, so it cancels at the zero.
+.subckt tdc_ctree s r k3 k2 k1 k0 vdd vss
+Xh s r y vdd vss tdc_hold
+Nb1n b1 y vss vss nmos_lvt l=20n nfin=3    $ 3 fins: drives the 16-fin root gate in about 8 ps
+Nb1p b1 y vdd vdd pmos_lvt l=20n nfin=3
+Nrn sp b1 vss vss nmos_lvt l=20n nfin=8    $ 8 fins: 4 leaf gates + the 64 um spine (about 16 fF)
+Nrp sp b1 vdd vdd pmos_lvt l=20n nfin=8
+Nk3n k3 sp vss vss nmos_lvt l=20n nfin=6   $ 6 fins a leaf: 16 sampler clocks (80 fins) + 16 um, about 10 fF
+Nk3p k3 sp vdd vdd pmos_lvt l=20n nfin=6
+Nk2n k2 sp vss vss nmos_lvt l=20n nfin=6
+Nk2p k2 sp vdd vdd pmos_lvt l=20n nfin=6
+Nk1n k1 sp vss vss nmos_lvt l=20n nfin=6
+Nk1p k1 sp vdd vdd pmos_lvt l=20n nfin=6
+Nk0n k0 sp vss vss nmos_lvt l=20n nfin=6
+Nk0p k0 sp vdd vdd pmos_lvt l=20n nfin=6
+Cw_b1 b1 vss {cw+2*cwl}                    $ latch to root, 2 um
+Cw_sp sp vss {cw+64*cwl}                   $ spine along the 64 um row
+Cw_k3 k3 vss {cw+16*cwl}                   $ each leaf spans its 16 samplers
+Cw_k2 k2 vss {cw+16*cwl}
+Cw_k1 k1 vss {cw+16*cwl}
+Cw_k0 k0 vss {cw+16*cwl}
+.ends tdc_ctree
+
+* tdc_saload16: the clock load of 16 samplers (16 x 3 tail fins, 16 x 2 precharge fins), for the
+* ref-side leaves (R5: identical dummy load).
+.subckt tdc_saload16 k vdd vss
+Ndn vss k vss vss nmos_lvt l=20n nfin=48   $ 16 tails of 3 fins
+Ndp vdd k vdd vdd pmos_lvt l=20n nfin=32   $ 16 x 2 precharge devices of 1 fin
+.ends tdc_saload16
+
+* tdc_stload: the load that the ref leaf k0 sees from the line's first stage and sampler 0's input,
+* put on every other leaf of both trees so that all eight leaves carry the same load.
+.subckt tdc_stload k vdd vss
+Ndn vss k vss vss nmos_lvt l=20n nfin=4    $ line stage nmos (2) + sampler 0 input (2)
+Ndp vdd k vdd vdd pmos_lvt l=20n nfin=2    $ line stage pmos
+.ends tdc_stload
+
+* tdc_inbuf: input buffer of ref and of div (same cell on both). a = not in, b = in.
+* The second output branch (ckr on the ref side, a dummy gate on the div side) loads a equally.
+.subckt tdc_inbuf in a b vdd vss
+Nan a in vss vss nmos_lvt l=20n nfin=2     $ 2 fins: a light load on the kit buffer that drives the port
+Nap a in vdd vdd pmos_lvt l=20n nfin=2
+Nbn b a vss vss nmos_lvt l=20n nfin=3      $ 3 fins: drives a stage-sized gate with a tap-like edge
+Nbp b a vdd vdd pmos_lvt l=20n nfin=3
+Cw_a a vss {cw}
+Cw_b b vss {cw+2*cwl}
+.ends tdc_inbuf
+
+* tdc_sinv: slow inverter (two fins in series each side): 30 ps at tt for the reset delay.
+.subckt tdc_sinv a y vdd vss
+Nn1 y a n1 vss nmos_lvt l=20n nfin=1       $ stacked pairs: a 40 nm channel on a 20 nm kit, half the speed
+Nn2 n1 a vss vss nmos_lvt l=20n nfin=1
+Np1 y a p1 vdd pmos_lvt l=20n nfin=1
+Np2 p1 a vdd vdd pmos_lvt l=20n nfin=1
+Cw_n1 n1 vss {cw}
+Cw_p1 p1 vss {cw}
+Cw_y y vss {cw}
+.ends tdc_sinv

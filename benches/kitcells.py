@@ -1,0 +1,57 @@
+"""The kit's standard cells for a bench deck's own drivers and loads.
+
+A bench that drives a block through kit cells (BUFx2_ASAP7_75t_L and the like) and instantiates
+them in its own deck needs their subcircuits, with the subcircuits they call (the kit's .sp
+views carry their extracted parasitics as PM_* subcircuits), in the form that ngspice's OSDI
+models take: device names starting with N and no w. Cells that the netlist of the listed blocks
+already defines are left out, so that nothing is defined twice.
+"""
+
+import os
+import re
+from pathlib import Path
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_L.sp"
+
+
+def _subcircuits(text):
+    """{lower-case name: text of its .subckt ... .ends block}."""
+    found = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text):
+        found[match[1].lower()] = match[0]
+    return found
+
+
+def _for_ngspice(block):
+    lines = []
+    for line in block.split("\n"):
+        if re.match(r"(?i)^M\S+\s", line):
+            line = "N" + line
+            line = re.sub(r"(?i)\s+W=\S+", "", line)
+            line = re.sub(r"\s\$.*$", "", line)
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def defined(path):
+    """Lower-case names of the subcircuits a netlist file defines."""
+    return set(_subcircuits(Path(path).read_text()))
+
+
+def write(names, out, netlist=None):
+    """Write the kit cells `names` (and what they call) that `netlist` does not define into `out`."""
+    library = _subcircuits(KIT.read_text())
+    have = defined(netlist) if netlist else set()
+    wanted, order = [name.lower() for name in names], []
+    while wanted:
+        name = wanted.pop()
+        if name in have or name in order:
+            continue
+        if name not in library:
+            raise KeyError(f"the kit has no cell {name}")
+        order.append(name)
+        wanted += [call.lower() for call in re.findall(r"(?im)^x\S*\s.*?\s(\S+)\s*$", library[name].replace("\n+", " "))
+                   if call.lower() in library]
+    Path(out).write_text("* Kit cells for this bench, from the kit's .sp netlist (devices renamed N..., w dropped)\n"
+                         + "\n".join(_for_ngspice(library[name]) for name in reversed(order)) + "\n")
+    return out

@@ -1,0 +1,216 @@
+"""Closed-loop bench at 6 GHz (N = 24): the settling run and the ten-cycle transistor run.
+
+Run by signoff as the command bench "loop" at each corner. Benches share no results, so this
+script first reruns the DCO and divider benches at its corner (benches/dco.py, benches/divider.py)
+to fit the behavioural DCO and divider, and the TDC's seeded mismatch loop (benches/tdc.py).
+
+1. Settling run (R9): the behavioural DCO (model/dco_beh.sp) and divider (model/divider_beh.v),
+   fitted at this corner; the TDC on transistors; the logic (rtl/) through ngspice's d_cosim; its
+   controls through the kit's buffer cells. It starts from preset codes off the lock point, so
+   that a phase error builds up, and runs until the loop has settled and held. It gives the lock
+   decision, the settling transient and the static phase error (design review S2: from the
+   settled end of this run, which has the real TDC).
+2. Ten-cycle run: every analog block on transistors (DCO with bias and header, TDC, divider,
+   output buffer into 20 fF), the logic through d_cosim, started at the preset codes of the lock
+   point. It shows the divider's count (N output cycles between div edges) and the sign of the
+   correction (the fine code moves so as to cancel the TDC's error), and gives the reference
+   spur at the output and the power.
+
+Prints (each figure names its run in the comment of signoff/adpll.toml's rows and the README):
+  locked             1 when the settling run locks and holds and the ten-cycle run counts N and
+                     corrects with the right sign
+  spe_ps             static phase error of the settling run's settled end plus the TDC's 3 sigma
+  spur_dbc, power_mw from the ten-cycle transistor run
+  sec_per_cycle_settle, sec_per_cycle_tran   CPU seconds per reference cycle of each run (R9)
+With LOOP_FULL=1 in the environment the transistor run goes on from the off-lock preset to lock
+(the whole transistor lock; over 30 minutes a corner, not in CI).
+"""
+
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import kitcells  # noqa: E402
+import measure  # noqa: E402
+import spicelib  # noqa: E402
+import vcd  # noqa: E402
+
+ROOT = Path.cwd()
+COSIM = ROOT / "build" / "cosim"
+F_REF = 250e6
+T_REF = 1 / F_REF
+N_DIV = 24
+T_START = 2e-9          # first ref rising edge
+RESET_END = 3e-9        # rst_n released before the first ckr edge (ref's first falling edge, 4 ns)
+LOCK_HOLD = 48          # reference cycles the measured phase error must stay in its band to the end
+SETTLE_CYCLES = int(os.environ.get("LOOP_SETTLE_CYCLES", "150"))
+TRAN_CYCLES = int(os.environ.get("LOOP_TRAN_CYCLES", "16"))
+FINE_OFFSET = 8         # fine LSBs off the lock point at preset: a frequency error that builds a phase error
+
+CTRL_BUSES = [("row_on", 8), ("row_sel", 8), ("col", 16), ("fine", 7)]
+
+
+def bus_nets(prefix, name, width):
+    return [f"{prefix}{name}{bit}" for bit in range(width - 1, -1, -1)]
+
+
+def control_nets(prefix):
+    """The DCO's control nets in its port order (row_on7..0 row_sel7..0 col15..0 fine6..0 dith)."""
+    nets = []
+    for name, width in CTRL_BUSES:
+        nets += bus_nets(prefix, name, width)
+    return nets + [f"{prefix}dith"]
+
+
+# ---------------------------------------------------------------- d_cosim wiring
+
+def cosim_ports(objdir, which):
+    """The ports of a Verilated model in the order d_cosim takes them: [(name, msb, lsb)].
+
+    vlnggen lists them in inputs.h / outputs.h in Verilator's order (grouped by width), and
+    d_cosim takes each port msb first; a missing file or an unread line raises.
+    """
+    path = Path(objdir) / f"{which}.h"
+    ports = []
+    for line in path.read_text().split("\n"):
+        line = line.strip()
+        if not line or line.startswith("/*"):
+            continue
+        match = re.fullmatch(r"VL_DATA\(\w*,\s*(\w+),\s*(\d+),\s*(\d+)\)", line)
+        if not match:
+            raise ValueError(f"{path}: unread line {line!r}")
+        ports.append((match[1], int(match[2]), int(match[3])))
+    if not ports:
+        raise ValueError(f"{path}: no port")
+    return ports
+
+
+def cosim_pins(ports, nets):
+    """Digital node names in d_cosim order; nets maps a port name to its nodes, msb first."""
+    pins = []
+    for name, msb, lsb in ports:
+        nodes = nets[name]
+        if len(nodes) != msb - lsb + 1:
+            raise ValueError(f"port {name} has {msb - lsb + 1} bits, {len(nodes)} nets given")
+        pins += nodes
+    return pins
+
+
+def cosim_lines(tag, so, inputs, outputs):
+    """The d_cosim instance and model."""
+    return [f"A{tag} [{' '.join(inputs)}] [{' '.join(outputs)}] {tag}_model",
+            f'.model {tag}_model d_cosim simulation="{so}" delay=1e-12']
+
+
+def bridges_in(analog, digital, tag):
+    """Analog nodes into digital ones, switching at vdd/2 with no unknown band."""
+    return [f"A{tag} [{' '.join(analog)}] [{' '.join(digital)}] {tag}_m",
+            f".model {tag}_m adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12"]
+
+
+def bridges_out(digital, analog, tag, rise=10e-12):
+    return [f"A{tag} [{' '.join(digital)}] [{' '.join(analog)}] {tag}_m",
+            f".model {tag}_m dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={rise} t_fall={rise}"]
+
+
+def constants(bits, prefix):
+    """Digital constants from pull-up and pull-down models: {node: 0/1}."""
+    lines = [".model one_m d_pullup", ".model zero_m d_pulldown"]
+    for index, (node, value) in enumerate(bits.items()):
+        lines.append(f"A{prefix}{index} {node} {'one_m' if value else 'zero_m'}")
+    return lines
+
+
+def binary(value, width, prefix):
+    return {f"{prefix}{width - 1 - i}": (value >> (width - 1 - i)) & 1 for i in range(width)}
+
+
+# ---------------------------------------------------------------- the deck's common parts
+
+def reference_lines():
+    """The 250 MHz reference with real edges: a source through 100 ohm into two kit inverters (bench supply)."""
+    return [
+        "Vbench vddb 0 {vdd}",
+        f"Vrefs refs 0 PULSE(0 {{vdd}} {T_START - 10e-12:.4g} 20p 20p {T_REF / 2 - 20e-12:.4g} {T_REF:.4g})",
+        "Rref refs refi 100",
+        "Xrefa 0 vddb refi refn INVx2_ASAP7_75t_L",
+        "Xrefb 0 vddb refn ref INVx4_ASAP7_75t_L",
+        f"Vrst rstn_a 0 PWL(0 0 {RESET_END:.4g} 0 {RESET_END + 20e-12:.4g} {{vdd}})",
+    ]
+
+
+def tdc_lines(div_net):
+    q = " ".join(f"q{k}" for k in range(63, -1, -1))
+    return [f"Xtdc vdd 0 ref {div_net} {q} ckr tdc"]
+
+
+def logic_nets(preset_n, preset_fine, kc_ratio):
+    """Nets of adpll_ctrl's ports in the deck: digital nodes, msb first."""
+    nets = {
+        "ckr": ["d_ckr"], "rst_n": ["d_rstn"], "div": ["d_div"],
+        "tdc_q": [f"d_q{k}" for k in range(63, -1, -1)],
+        "tdc_q_hi": [f"d_q{k}" for k in range(63, 31, -1)],
+        "tdc_q_lo": [f"d_q{k}" for k in range(31, -1, -1)],
+        "n_cfg": bus_nets("d_n", "", 5), "preset_coarse": bus_nets("d_pc", "", 8),
+        "preset_fine": bus_nets("d_pf", "", 7), "kc_ratio": bus_nets("d_kc", "", 8),
+        "row_on": bus_nets("d_", "row_on", 8), "row_sel": bus_nets("d_", "row_sel", 8),
+        "col": bus_nets("d_", "col", 16), "fine": bus_nets("d_", "fine", 7), "dith": ["d_dith"],
+        "p": bus_nets("d_p", "", 5), "restart": ["d_restart"], "lock": ["d_lock"], "lol": ["d_lol"],
+        "cal_fail": ["d_calfail"], "dbg_e": bus_nets("d_e", "", 7), "dbg_state": bus_nets("d_st", "", 3),
+        "ck": ["d_ck"], "ref": ["d_ref"], "div_out": ["d_divb"],
+    }
+    consts = binary(N_DIV, 5, "d_n") | binary(preset_n, 8, "d_pc") | binary(preset_fine, 7, "d_pf") | binary(kc_ratio, 8, "d_kc")
+    return nets, consts
+
+
+def control_drivers(prefix, supply="vdd"):
+    """The logic's DCO controls through dac bridges into kit buffers (x2), which drive the block."""
+    digital = control_nets("d_")
+    analog = control_nets("a_")
+    lines = bridges_out(digital, analog, "dac_ctl")
+    for a_net, net in zip(analog, control_nets(prefix)):
+        lines.append(f"Xb_{net} 0 {supply} {a_net} {net} BUFx2_ASAP7_75t_L")
+    return lines
+
+
+# ---------------------------------------------------------------- runs
+
+def run_deck(name, lines, stop, save, minutes):
+    """Run one transient deck; returns (measures, seconds, folder)."""
+    folder = spicelib.workdir()
+    body = "\n".join(lines) + f"""
+.options method=trap
+.save {' '.join(f'v({node})' for node in save)}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran 1p {stop:.6g} 0 2p
+wrdata {name}.dat {' '.join(f'v({node})' for node in save)}
+eprvcd {' '.join(control_nets('d_'))} {' '.join(bus_nets('d_e', '', 7))} {' '.join(bus_nets('d_st', '', 3))} d_lock d_restart > {name}.vcd
+quit
+.endc
+"""
+    started = time.process_time()
+    wall = time.time()
+    values = spicelib.run(name, body, minutes=minutes)
+    seconds = max(time.process_time() - started, 0.0)
+    wall = time.time() - wall
+    return values, wall, folder
+
+
+def main():
+    raise SystemExit("benches/loop.py: not wired yet")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicelib.SimulationFailed, ValueError, KeyError, OSError) as error:
+        print(f"loop bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,63 @@
+#!/usr/bin/env bash
+# Builds the d_cosim libraries of the loop logic with ngspice's vlnggen script (Verilator):
+#   OUT/adpll/adpll_cosim.so    adpll_ctrl alone                  (rtl/cosim/adpll_cosim.v)
+#   OUT/settle/settle_cosim.so  adpll_ctrl + model/divider_beh.v  (rtl/cosim/settle_cosim.v)
+# Usage: rtl/cosim/build.sh OUT [adpll|settle|all]     (default all)
+# vlnggen writes into its working folder and exits 0 even when Verilator or g++ failed, so each
+# library is removed first and must exist afterwards, and the port order that d_cosim will see
+# (the model header's, as vlnggen copied it into inputs.h / outputs.h) is checked against the
+# wrapper's tables: din<k> and dout<k>, most significant first.
+# vlnggen names the library after the first *.v argument: the wrapper comes first. .v files are
+# read as Verilog-2005 (+1364-2005ext+v: the divider's port `ref` is a SystemVerilog keyword);
+# .sv files pass through vlnggen to Verilator unchanged.
+set -euo pipefail
+
+if [ $# -lt 1 ]; then
+  echo "usage: $0 OUT [adpll|settle|all]" >&2
+  exit 2
+fi
+root=$(cd "$(dirname "$0")/../.." && pwd)
+mkdir -p "$1"
+out=$(cd "$1" && pwd)
+what=${2:-all}
+
+build() { # name top sources...
+  local name=$1 top=$2
+  shift 2
+  local dir="$out/$name"
+  rm -rf "$dir"
+  mkdir -p "$dir"
+  (cd "$dir" && ngspice vlnggen -- +1364-2005ext+v --top-module "$top" "$@" >build.log 2>&1) || true
+  if [ ! -s "$dir/$top.so" ]; then
+    echo "$name: $dir/$top.so was not built (log: $dir/build.log)" >&2
+    return 1
+  fi
+  local nin nout
+  nin=$(grep -o 'VL_DATA([^,]*,din[0-9]*' "$dir/${top}_obj_dir/inputs.h" | sed 's/.*,//' | tr '\n' ' ')
+  nout=$(grep -o 'VL_DATA([^,]*,dout[0-9]*' "$dir/${top}_obj_dir/outputs.h" | sed 's/.*,//' | tr '\n' ' ')
+  echo "$nin" >"$dir/ports_in.txt"
+  echo "$nout" >"$dir/ports_out.txt"
+  if [ "$nin" != "$want_in" ] || [ "$nout" != "$want_out" ]; then
+    echo "$name: d_cosim port order is '$nin' / '$nout', expected '$want_in' / '$want_out'" >&2
+    return 1
+  fi
+  echo "$dir/$top.so"
+}
+
+sv=("$root"/rtl/*.sv)
+
+if [ "$what" = adpll ] || [ "$what" = all ]; then
+  want_in="din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 "
+  want_out="dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 "
+  build adpll adpll_cosim "$root/rtl/cosim/adpll_cosim.v" "${sv[@]}"
+fi
+if [ "$what" = settle ] || [ "$what" = all ]; then
+  div=${DIVIDER_BEH:-$root/model/divider_beh.v}
+  if [ ! -f "$div" ]; then
+    echo "settle: $div is missing" >&2
+    exit 1
+  fi
+  want_in="din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 "
+  want_out="dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 "
+  build settle settle_cosim "$root/rtl/cosim/settle_cosim.v" "$div" "${sv[@]}"
+fi

@@ -1,0 +1,120 @@
+// pi_filter: the loop's proportional-integral filter and the coarse hand-over.
+//
+//   w(n) = alpha e(n) + I(n),   I(n) = I(n-1) + beta e(n)          (architecture, "Logic")
+//
+// w is the fine word in fine-row LSBs: IW integer bits to the fine row, FW fractional bits to
+// the first-order modulator. The integrator keeps FI >= FW fractional bits, since beta needs
+// them (below). All arithmetic saturates; nothing wraps.
+//
+// Gear shift: alpha x2 and beta x4 while gear is high (the first GEAR_N cycles of TRACK).
+//
+// Hand-over: when the integer part of the integrator leaves HO_LO..HO_HI, the coarse matrix
+// moves one unit (ho_up when the fine word is high) and the integrator takes -+K_c/K_f fine LSBs
+// in the same update, so the frequency stays where it was. The window is checked on the
+// integrator, the held part of the fine word: the proportional part swings alpha x 32 = 20 LSB
+// with the phase error and would move the coarse word back and forth with it. No move is asked
+// for when the matrix is already at its end (c_top, c_bottom); the integrator then saturates.
+//
+// The new word is combinational from e (registered taps) and the integrator register; the fine
+// code register is in dsm1, so the code changes at ckr edge k+1 for taps sampled at edge k.
+module pi_filter #(
+  // IW: fine-row integer bits (architecture, "DCO": 7-bit binary fine row)
+  parameter int unsigned IW = 7,
+  // FW: fractional bits to the modulator (architecture, "Logic": 7 integer + 8 fractional bits)
+  parameter int unsigned FW = 8,
+  // FI: integrator fractional bits. beta = 0.018 needs 2^-FI <= 1 % of beta: FI = 12
+  //     gives a quantisation error of 0.6 % on beta and 0.02 % on alpha.
+  parameter int unsigned FI = 12,
+  // EW: phase-error width (tdc_decode: -32..+31)
+  parameter int unsigned EW = 6,
+  // ALPHA = round(2^FI a / g) with a = 0.14, g = K_f M / f_ref = 0.22 (typical, 6 GHz):
+  //         round(4096 x 0.6364) = 2607 (architecture, "Loop gains (R1)"), until normalisation
+  parameter int unsigned ALPHA = 2607,
+  // BETA = round(2^FI b / g) with b = 0.004, g = 0.22: round(4096 x 0.01818) = 74
+  parameter int unsigned BETA = 74,
+  // Gear shift: alpha x 2^GA_SH, beta x 2^GB_SH (architecture, "Logic": x2 and x4)
+  parameter int unsigned GA_SH = 1,
+  parameter int unsigned GB_SH = 2,
+  // Hand-over window on the integer fine word (architecture, "Logic": 32..95)
+  parameter int unsigned HO_LO = 32,
+  parameter int unsigned HO_HI = 95,
+  // KC_MAX = HO_HI - HO_LO: a larger K_c/K_f would throw the integrator across the whole
+  //          window and back on the next update; kc_ratio is clamped to 1..KC_MAX
+  parameter int unsigned KC_MAX = HO_HI - HO_LO
+) (
+  input  logic                 ckr,
+  input  logic                 rst_n,
+  input  logic signed [EW-1:0] e,
+  input  logic                 load,         // integrator <= preset_fine (PRESET)
+  input  logic                 run,          // filter updates (TRACK after the blanking, LOCKED)
+  input  logic                 gear,         // alpha x2, beta x4
+  input  logic [IW-1:0]        preset_fine,
+  input  logic [7:0]           kc_ratio,     // K_c/K_f in fine LSBs per coarse unit
+  input  logic                 c_top,        // coarse matrix full: no move up
+  input  logic                 c_bottom,     // coarse matrix empty: no move down
+  output logic [IW-1:0]        w_int,        // fine word, integer part (next code)
+  output logic [FW-1:0]        w_frac,       // fine word, fractional bits to the modulator
+  output logic                 ho_up,        // coarse +1 unit in this update
+  output logic                 ho_dn         // coarse -1 unit in this update
+);
+
+  // UW: the held word, IW integer + FI fractional bits, 0 .. 2^IW - 2^-FI
+  localparam int unsigned UW = IW + FI;
+  // SW: signed work width, +-2^(IW+3) LSB: holds I + alpha x 2 x 32 (40 LSB) and I +- 255
+  localparam int unsigned SW = UW + 4;
+  localparam logic signed [SW-1:0] W_MAX = SW'((64'd1 << UW) - 1);
+  localparam logic signed [SW-1:0] LO = SW'(HO_LO) <<< FI;
+  localparam logic signed [SW-1:0] HI = SW'(HO_HI + 1) <<< FI;
+
+  logic [UW-1:0] integ_q, integ_d;
+
+  logic signed [SW-1:0] e_s, pa, ib, p, i1, i2, kc, w;
+  logic [7:0] kc_c;
+
+  function automatic logic signed [SW-1:0] sat(input logic signed [SW-1:0] x);
+    if (x < 0)          return '0;
+    else if (x > W_MAX) return W_MAX;
+    else                return x;
+  endfunction
+
+  always_comb begin
+    e_s  = SW'(e);                                    // sign-extended
+    // constant multipliers, then the gear shift
+    pa   = $signed(SW'(ALPHA)) * e_s;
+    ib   = $signed(SW'(BETA))  * e_s;
+    if (gear) begin
+      pa = pa <<< GA_SH;
+      ib = ib <<< GB_SH;
+    end
+    kc_c = (kc_ratio > 8'(KC_MAX)) ? 8'(KC_MAX) : ((kc_ratio == 8'd0) ? 8'd1 : kc_ratio);
+    kc   = SW'(kc_c) <<< FI;
+
+    p  = run ? pa : '0;
+    i1 = run ? sat($signed({{(SW-UW){1'b0}}, integ_q}) + ib)
+             : $signed({{(SW-UW){1'b0}}, integ_q});
+
+    ho_up = run && (i1 >= HI) && !c_top;
+    ho_dn = run && (i1 <  LO) && !c_bottom;
+    if (ho_up)      i2 = sat(i1 - kc);
+    else if (ho_dn) i2 = sat(i1 + kc);
+    else            i2 = i1;
+
+    w = sat(p + i2);
+
+    if (load) integ_d = {preset_fine, {FI{1'b0}}};
+    else      integ_d = i2[UW-1:0];
+  end
+
+  assign w_int  = w[UW-1:FI];
+  assign w_frac = w[FI-1 -: FW];
+
+  // w is saturated to 0 .. 2^IW - 2^-FI: its top bits are zero; the FI - FW bits below the
+  // modulator's input are dropped (a bias under 2^-FW LSB, inside the loop's integrator)
+  logic unused_w;
+  assign unused_w = ^{w[SW-1:UW], w[FI-FW-1:0]};
+
+  always_ff @(posedge ckr or negedge rst_n)
+    if (!rst_n) integ_q <= '0;
+    else        integ_q <= integ_d;
+
+endmodule

@@ -1,0 +1,148 @@
+// Unit bench: pi_filter against its equation w(n) = alpha e(n) + I(n), I(n) = I(n-1) + beta e(n).
+// Step responses of +5 and -5 codes from a preset integrator, with and without the gear shift,
+// checked against the real-valued equation (alpha = 0.14/0.22, beta = 0.004/0.22, the gear x2
+// and x4) to 0.02 LSB + 1 % of the move, and against the same equation at the filter's 2^-12 resolution exactly.
+// Hand-over up and down (one coarse unit, the integrator takes -+kc_ratio in the same update),
+// kc_ratio clamped to 63, saturation at both ends of the word with the matrix at its end.
+`timescale 1ns/1ps
+module rtl_pi_filter;
+  localparam int FI = 12;
+  localparam int ALPHA = 2607, BETA = 74;          // the parameters of pi_filter
+  localparam real A_R = 0.14 / 0.22, B_R = 0.004 / 0.22;
+
+  logic ckr = 1'b0, rst_n = 1'b0;
+  logic signed [5:0] e = '0;
+  logic load = 1'b0, run = 1'b0, gear = 1'b0, c_top = 1'b0, c_bottom = 1'b0;
+  logic [6:0] preset_fine = '0, w_int;
+  logic [7:0] kc_ratio = 8'd27, w_frac;
+  logic ho_up, ho_dn;
+  int errors = 0;
+  int n_up = 0, n_dn = 0;   // hand-overs seen
+
+  pi_filter dut (.*);
+
+  always #2 ckr = ~ckr;
+
+  // the word in LSBs (8 fractional bits)
+  function automatic real w_now();
+    return w_int + w_frac / 256.0;
+  endfunction
+
+  // reference integrator in units of 2^-FI LSB
+  int i_ref;
+  localparam int W_MAX = (1 << (7 + FI)) - 1;
+  function automatic int sat(input int x);
+    return (x < 0) ? 0 : ((x > W_MAX) ? W_MAX : x);
+  endfunction
+
+  task automatic preset(input int f);
+    @(negedge ckr);
+    run = 1'b0; gear = 1'b0; load = 1'b1; preset_fine = 7'(f);
+    @(negedge ckr);
+    load = 1'b0;
+    i_ref = f << FI;
+    if (w_int != 7'(f) || w_frac != 0) begin
+      $display("FAIL preset %0d: w %f", f, w_now()); errors++;
+    end
+  endtask
+
+  // one update with phase error ee: checks w (exact and real) and the hand-over before the edge
+  task automatic update(input int ee, input bit g, input real w_real, input string what);
+    int a, b, kc, i1, p, w, up, dn;
+    real tol;
+    e = 6'(ee); gear = g; run = 1'b1;
+    #0.5;
+    a = g ? 2 * ALPHA : ALPHA;
+    b = g ? 4 * BETA : BETA;
+    kc = (kc_ratio > 63) ? 63 : ((kc_ratio == 0) ? 1 : kc_ratio);
+    p  = a * ee;
+    i1 = sat(i_ref + b * ee);
+    up = (i1 >= (96 << FI)) && !c_top;
+    dn = (i1 < (32 << FI)) && !c_bottom;
+    if (up) i1 = sat(i1 - (kc << FI));
+    if (dn) i1 = sat(i1 + (kc << FI));
+    w = sat(p + i1);
+    n_up = n_up + ho_up;
+    n_dn = n_dn + ho_dn;
+    if ({w_int, w_frac} != 15'(w >>> (FI - 8)) || ho_up != up || ho_dn != dn) begin
+      $display("FAIL %s: w %f ho %b%b, expected %f ho %b%b", what, w_now(), ho_up, ho_dn,
+               w / 4096.0, up, dn);
+      errors++;
+    end
+    // 0.02 LSB plus 1 % of the move: the 2^-12 quantisation of alpha and beta, not a factor of 2
+    tol = 0.02 + 0.01 * ((w_real > 64.0) ? w_real - 64.0 : 64.0 - w_real);
+    if (w_real >= 0.0 && (w_now() - w_real > tol || w_real - w_now() > tol)) begin
+      $display("FAIL %s: w %f, the equation gives %f", what, w_now(), w_real); errors++;
+    end
+    @(posedge ckr); #0.5;
+    i_ref = i1;
+    @(negedge ckr);
+  endtask
+
+  initial begin
+    #5 rst_n = 1'b1;
+
+    // step of +5 codes from 64: w(n) = 64 + alpha 5 + n beta 5
+    preset(64);
+    for (int n = 1; n <= 30; n++) update(5, 0, 64.0 + A_R * 5 + n * B_R * 5, "step +5");
+    // step of -5 codes from 64
+    preset(64);
+    for (int n = 1; n <= 30; n++) update(-5, 0, 64.0 - A_R * 5 - n * B_R * 5, "step -5");
+    // the gear shift: alpha x2, beta x4
+    preset(64);
+    for (int n = 1; n <= 30; n++) update(3, 1, 64.0 + 2 * A_R * 3 + n * 4 * B_R * 3, "gear +3");
+    // held: run low keeps the word
+    run = 1'b0; e = 6'sd20; #0.5;
+    if ({w_int, w_frac} != 15'(i_ref >>> (FI - 8)) || ho_up || ho_dn) begin
+      $display("FAIL hold: w %f", w_now()); errors++;
+    end
+    @(negedge ckr);
+
+    // hand-over up: from 90 with e = +31, beta 0.56 LSB a cycle
+    preset(90);
+    n_up = 0; n_dn = 0;
+    for (int n = 1; n <= 40; n++) begin
+      update(31, 0, -1.0, "hand-over up");
+      if (dut.integ_q >= (96 << FI)) begin
+        $display("FAIL hand-over up: integrator %f left the window", dut.integ_q / 4096.0);
+        errors++;
+      end
+    end
+    if (n_up < 1 || n_dn != 0) begin
+      $display("FAIL hand-over up: %0d up, %0d down", n_up, n_dn); errors++;
+    end
+    // hand-over down: from 40 with e = -31, kc_ratio 200 clamped to 63
+    kc_ratio = 8'd200;
+    preset(40);
+    n_up = 0; n_dn = 0;
+    for (int n = 1; n <= 40; n++) update(-31, 0, -1.0, "hand-over down, kc clamped");
+    if (n_dn < 1 || n_up != 0) begin
+      $display("FAIL hand-over down: %0d up, %0d down", n_up, n_dn); errors++;
+    end
+    kc_ratio = 8'd27;
+    preset(95);
+    update(31, 0, -1.0, "one hand-over up");
+    if (w_int > 7'd90) begin
+      $display("FAIL one hand-over up: w %f did not drop by 27", w_now()); errors++;
+    end
+
+    // saturation: the matrix at its end, the word pinned, no wrap
+    c_top = 1'b1;
+    preset(120);
+    for (int n = 1; n <= 600; n++) update(31, 1, -1.0, "saturate top");
+    if ({w_int, w_frac} != 15'h7fff) begin
+      $display("FAIL saturate top: w %f", w_now()); errors++;
+    end
+    c_top = 1'b0; c_bottom = 1'b1;
+    preset(8);
+    for (int n = 1; n <= 600; n++) update(-32, 1, -1.0, "saturate bottom");
+    if ({w_int, w_frac} != 15'h0) begin
+      $display("FAIL saturate bottom: w %f", w_now()); errors++;
+    end
+    c_bottom = 1'b0;
+
+    if (errors != 0) $fatal(1, "rtl_pi_filter: %0d errors", errors);
+    $display("PASS rtl_pi_filter");
+    $finish;
+  end
+endmodule

@@ -1,0 +1,57 @@
+#!/usr/bin/env bash
+# The loop logic's checks: Verilator lint (-Wall), Yosys synthesis of adpll_ctrl (cell count),
+# and the self-checking unit benches tests/cases/rtl_*.sv under Icarus. Logs go to
+# build/rtl_unit/ (or $1). Exits non-zero when any check fails or cannot run.
+set -u
+cd "$(dirname "$0")/.."
+out=${1:-build/rtl_unit}
+mkdir -p "$out"
+pass=0
+fail=0
+
+ok()  { echo "ok   $1"; pass=$((pass + 1)); }
+bad() { echo "FAIL $1 (log: $2)"; fail=$((fail + 1)); }
+
+# Lint: clean under -Wall, no waivers.
+if verilator --lint-only -Wall --top-module adpll_ctrl rtl/*.sv >"$out/lint.log" 2>&1; then
+  ok "lint adpll_ctrl (verilator -Wall)"
+else
+  bad "lint adpll_ctrl" "$out/lint.log"
+fi
+for w in rtl/cosim/adpll_cosim.v; do
+  if verilator --lint-only -Wall +1364-2005ext+v --top-module "$(basename "$w" .v)" \
+       rtl/*.sv "$w" >"$out/lint_$(basename "$w" .v).log" 2>&1; then
+    ok "lint $(basename "$w" .v)"
+  else
+    bad "lint $(basename "$w" .v)" "$out/lint_$(basename "$w" .v).log"
+  fi
+done
+
+# Synthesis: no latch, and the generic cell count.
+if yosys -p 'read_slang rtl/*.sv; synth -top adpll_ctrl; tee -o '"$out"'/stat.txt stat' \
+     >"$out/yosys.log" 2>&1 && ! grep -q '\$_DLATCH' "$out/stat.txt"; then
+  cells=$(awk '/cells$/ {print $1; exit}' "$out/stat.txt")
+  if [ -n "$cells" ]; then
+    ok "yosys synth adpll_ctrl: $cells cells"
+  else
+    bad "yosys cell count missing" "$out/stat.txt"
+  fi
+else
+  bad "yosys synth adpll_ctrl" "$out/yosys.log"
+fi
+
+# Unit benches: each must compile, run, exit 0 and print its PASS line.
+for tb in tests/cases/rtl_*.sv; do
+  name=$(basename "$tb" .sv)
+  log="$out/$name.log"
+  if iverilog -g2012 -o "$out/$name.vvp" rtl/*.sv "$tb" >"$log" 2>&1 &&
+     vvp -n "$out/$name.vvp" >>"$log" 2>&1 &&
+     grep -q "^PASS $name\$" "$log"; then
+    ok "$name"
+  else
+    bad "$name" "$log"
+  fi
+done
+
+echo "$pass passed, $fail failed"
+[ "$fail" -eq 0 ] && [ "$pass" -gt 0 ]

@@ -1,0 +1,66 @@
+# Fesdco ADPLL: a tile clock for a many-core processor
+
+An all-digital PLL clock IP for each tile of a many-core processor, on the ASAP7 LVT FinFET kit
+at 0.7 V (+-5 %, 0 to 105 C). It multiplies a 250 MHz reference to 3.0 to 6.0 GHz in 250 MHz
+steps (integer N = 12 to 24). Its DCO is a three-stage ring whose stages are an 8 x 16 matrix of
+tristate-inverter units, moved by a bidirectional smart shifter with no DAC or thermometer
+decoder, plus a short binary fine row dithered at the reference rate by a first-order
+modulator. A 64-step delay-line TDC compares the reference with the divided clock; the logic
+(SystemVerilog, clocked by the retimed reference) holds the PI filter, the shifter, the
+modulator, the hand-over between fine and coarse codes and the start-up sequencer. This is a
+pre-layout design: every analog block is a hand-written transistor schematic with estimated
+wire loads.
+
+```
+ref 250 MHz --+--> TDC (64-step line, signed) --tdc_q[63:0]--+
+              |       ^ div                                  |
+              |       |                                      v
+              +-> ckr (ref falling edge) ------------> adpll_ctrl (SystemVerilog, clocked by ckr)
+              |       |                                 PI filter -> first-order modulator -> fine[6:0], dith
+              +-> divider <-- p[4:0], restart --------- smart shifter -> row_on[7:0] row_sel[7:0] col[15:0]
+               (4 x 2/3 E-TSPC)                         sequencer, lock
+                      ^ ck_div                                |
+                      |                                       |
+ bias (const-gm) -> PMOS header -> vdd_dco -> DCO (3-stage ring, unit matrix + fine row) -> ck_out -> outbuf -> 20 fF
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Commands on a fresh machine
+
+The main job, the closed loop at the typical corner (settling run and ten-cycle transistor run):
+
+    make lock
+
+The tests (the project's own short tests, then the sign-off of every configuration in signoff/):
+
+    make test
+
+`make` alone builds everything from source (the Verilated logic that ngspice runs through
+d_cosim). `make bench-B-C` runs one bench B (dco, tdc, divider, outbuf, loop) at one corner C
+(tt, ss, ff); `make lock-full` runs the whole transistor lock (over 30 minutes a corner, not in
+CI); `make sizing` regenerates the sizing tables in doc/sizing.
+
+## Tools the project needs
+
+- `signoff`, the project's sign-off command, installed on the machine (`signoff help`). It runs
+  the benches at the specification's corners and holds each figure to its row. Its last line is
+  the verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
+  failed stands in signoff/pending.
+- ngspice 45 (with the XSPICE d_cosim model and its vlnggen script), Verilator, Icarus Verilog,
+  Yosys, GNU make, and /usr/bin/python3 with NumPy; the ASAP7 kit under $PDK_ROOT.
+
+## Layout of the tree
+
+```
+analog/     one .subckt a file: dco, tdc, divider, bias, outbuf and their unit cells
+benches/    one bench script a block (dco, tdc, divider, outbuf) and the loop's; measurement code
+model/      the behavioural DCO and divider of the settling run, fitted to the benches at each corner
+rtl/        the logic, one SystemVerilog module a file; rtl/cosim the d_cosim wrappers
+tools/      sizing tables generator
+signoff/    adpll.toml, adpll.limits.toml (the locked specification, unchanged), wire.spice, pending
+doc/        design_review.rst, failures/ (one note a design failure), sizing/ (generated), plots
+tests/      short tests of the project's own code; cases/ (inputs written here)
+```
