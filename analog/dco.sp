@@ -1,5 +1,5 @@
 * dco: the tile clock's digitally controlled oscillator (architecture, "DCO").
-* A three-stage ring (phases a, b, c) of 128 matrix units in 8 rows x 16 columns, 36 always-on
+* A three-stage ring (phases a, b, c) of 128 matrix units in 8 rows x 16 columns, 28 always-on
 * base units, a 7-bit binary fine row and one dither unit; ck_div and ck_out are taken from phase
 * a through level-restoring taps, with matched dummy taps on b and c.
 * Ports (SPICE order, buses msb first):
@@ -160,27 +160,27 @@ Xu7_13 vdd vdd_dco vss row_on7 row_sel7 col13 a b c dco_unit
 Xu7_14 vdd vdd_dco vss row_on7 row_sel7 col14 a b c dco_unit
 Xu7_15 vdd vdd_dco vss row_on7 row_sel7 col15 a b c dco_unit
 
-* --- base units: 36 always-on units in parallel per stage (36 : 128 = 1 : 3.6 of drive, which
+* --- base units: 28 always-on units in parallel per stage (36 : 128 = 1 : 3.6 of drive, which
 * gives 1 : 4.7 in frequency behind the header, lowest code 2.0 GHz and highest 9.7 GHz at tt);
 * the same enable-at-the-rail stack as a unit, with the enables tied on (pmos to vss, nmos to vdd)
-Npbe1 qa1 vss vdd_dco vdd_dco pmos_lvt l=20n nfin=72    $ 36 x Npe1 (2 fins)
-Npbd1 qa2 a   qa1     vdd_dco pmos_lvt l=20n nfin=144   $ 36 x Npa1 (4 fins)
-Npbo1 b   a   qa2     vdd_dco pmos_lvt l=20n nfin=144   $ 36 x Npa2
-Nnbo1 b   a   ra2     vss     nmos_lvt l=20n nfin=144   $ 36 x Nna2
-Nnbd1 ra2 a   ra1     vss     nmos_lvt l=20n nfin=144   $ 36 x Nna1
-Nnbe1 ra1 vdd vss     vss     nmos_lvt l=20n nfin=72    $ 36 x Nne1
-Npbe2 qb1 vss vdd_dco vdd_dco pmos_lvt l=20n nfin=72    $ stage B->C, as above
-Npbd2 qb2 b   qb1     vdd_dco pmos_lvt l=20n nfin=144
-Npbo2 c   b   qb2     vdd_dco pmos_lvt l=20n nfin=144
-Nnbo2 c   b   rb2     vss     nmos_lvt l=20n nfin=144
-Nnbd2 rb2 b   rb1     vss     nmos_lvt l=20n nfin=144
-Nnbe2 rb1 vdd vss     vss     nmos_lvt l=20n nfin=72
-Npbe3 qc1 vss vdd_dco vdd_dco pmos_lvt l=20n nfin=72    $ stage C->A, as above
-Npbd3 qc2 c   qc1     vdd_dco pmos_lvt l=20n nfin=144
-Npbo3 a   c   qc2     vdd_dco pmos_lvt l=20n nfin=144
-Nnbo3 a   c   rc2     vss     nmos_lvt l=20n nfin=144
-Nnbd3 rc2 c   rc1     vss     nmos_lvt l=20n nfin=144
-Nnbe3 rc1 vdd vss     vss     nmos_lvt l=20n nfin=72
+Npbe1 qa1 vss vdd_dco vdd_dco pmos_lvt l=20n nfin=56    $ 28 x Npe1 (2 fins)
+Npbd1 qa2 a   qa1     vdd_dco pmos_lvt l=20n nfin=112   $ 28 x Npa1 (4 fins)
+Npbo1 b   a   qa2     vdd_dco pmos_lvt l=20n nfin=112   $ 28 x Npa2
+Nnbo1 b   a   ra2     vss     nmos_lvt l=20n nfin=112   $ 28 x Nna2
+Nnbd1 ra2 a   ra1     vss     nmos_lvt l=20n nfin=112   $ 28 x Nna1
+Nnbe1 ra1 vdd vss     vss     nmos_lvt l=20n nfin=56    $ 28 x Nne1
+Npbe2 qb1 vss vdd_dco vdd_dco pmos_lvt l=20n nfin=56    $ stage B->C, as above
+Npbd2 qb2 b   qb1     vdd_dco pmos_lvt l=20n nfin=112
+Npbo2 c   b   qb2     vdd_dco pmos_lvt l=20n nfin=112
+Nnbo2 c   b   rb2     vss     nmos_lvt l=20n nfin=112
+Nnbd2 rb2 b   rb1     vss     nmos_lvt l=20n nfin=112
+Nnbe2 rb1 vdd vss     vss     nmos_lvt l=20n nfin=56
+Npbe3 qc1 vss vdd_dco vdd_dco pmos_lvt l=20n nfin=56    $ stage C->A, as above
+Npbd3 qc2 c   qc1     vdd_dco pmos_lvt l=20n nfin=112
+Npbo3 a   c   qc2     vdd_dco pmos_lvt l=20n nfin=112
+Nnbo3 a   c   rc2     vss     nmos_lvt l=20n nfin=112
+Nnbd3 rc2 c   rc1     vss     nmos_lvt l=20n nfin=112
+Nnbe3 rc1 vdd vss     vss     nmos_lvt l=20n nfin=56
 * --- fine row on stage A->B (falling edge of b): bit i = 2^i weak LSB units; dither = 1 LSB
 Xf6 vss fine6 a b dco_fine w=64
 Xf5 vss fine5 a b dco_fine w=32
@@ -243,18 +243,19 @@ Cw_fine2 fine2 vss {cw + 6*cwl}
 Cw_fine1 fine1 vss {cw + 6*cwl}
 Cw_fine0 fine0 vss {cw + 6*cwl}
 Cw_dith dith vss {cw + 6*cwl}
-Cw_qa1 qa1 vss {cw}
-Cw_qa2 qa2 vss {cw}
-Cw_ra1 ra1 vss {cw}
-Cw_ra2 ra2 vss {cw}
-Cw_qb1 qb1 vss {cw}
-Cw_qb2 qb2 vss {cw}
-Cw_rb1 rb1 vss {cw}
-Cw_rb2 rb2 vss {cw}
-Cw_qc1 qc1 vss {cw}
-Cw_qc2 qc2 vss {cw}
-Cw_rc1 rc1 vss {cw}
-Cw_rc2 rc2 vss {cw}
+* base units' stack nodes: 28 units' local wires each
+Cw_qa1 qa1 vss {28*cw}
+Cw_qa2 qa2 vss {28*cw}
+Cw_ra1 ra1 vss {28*cw}
+Cw_ra2 ra2 vss {28*cw}
+Cw_qb1 qb1 vss {28*cw}
+Cw_qb2 qb2 vss {28*cw}
+Cw_rb1 rb1 vss {28*cw}
+Cw_rb2 rb2 vss {28*cw}
+Cw_qc1 qc1 vss {28*cw}
+Cw_qc2 qc2 vss {28*cw}
+Cw_rc1 rc1 vss {28*cw}
+Cw_rc2 rc2 vss {28*cw}
 Cw_ck_div ck_div vss {cw}
 Cw_ck_out ck_out vss {cw}
 Cw_tapb1 tapb1 vss {cw}

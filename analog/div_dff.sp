@@ -8,7 +8,7 @@
 * Stage 2 (y): precharged high while ck is low, evaluates y = not x at the rising edge.
 * Stage 3 (qb): y inverted while ck is high, holds while ck is low (y high, the clock device off).
 * The flop holds qb dynamically for one low phase of ck: 170 ps at 3 GHz, far inside the leakage
-* time of a 0.3 fF node at ss 105 C (measured in the divider bench at 3 GHz, N = 12).
+* time of a 0.3 fF node at ss 105 C (the divider bench counts at 3 GHz, N = 12, at ss).
 .subckt div_dff vdd vss ck d q qb
 * stage 1: one fin; d comes from a slow flop, 2 fins would only load it
 Npd1 n1  d   vdd vdd pmos_lvt l=20n nfin=1   $ data pull-up at the rail
@@ -16,7 +16,7 @@ Npc1 x   ck  n1  vdd pmos_lvt l=20n nfin=1   $ clock device at the output node: 
 Nnd1 x   d   vss vss nmos_lvt l=20n nfin=1   $ x falls with d at any time; stage 2 has evaluated by then
 * stage 2: 2 fins on the evaluate path, y must fall before the stage-3 clock device has pulled qb far
 Npc2 y   ck  vdd vdd pmos_lvt l=20n nfin=1   $ precharge, a whole low phase to do it
-Nnx2 y   x   n2  vss nmos_lvt l=20n nfin=2   $ evaluate: 2 fins, y falls in about 6 ps (tt)
+Nnx2 y   x   n2  vss nmos_lvt l=20n nfin=2   $ evaluate: 2 fins, twice the stage-3 foot, so y falls before qb has moved far
 Nnc2 n2  ck  vss vss nmos_lvt l=20n nfin=2   $ evaluate foot, matches Nnx2
 * stage 3: 1 fin; the stage-3 foot is weaker than stage 2's so that qb dips little while y falls
 Npy3 qb  y   vdd vdd pmos_lvt l=20n nfin=1   $ pulls qb high when y has fallen

@@ -12,7 +12,7 @@
 * cells (N = 16 + 8 p3 + 4 p2 + 2 p1 + p0); p4 = 0 forces cell 3's modin high, so the last cell is
 * dropped (N = 8 + 4 p2 + 2 p1 + p0, with p3 = 1 for N = 12..15).
 *
-* Restart (design review R3): restart is sampled by a static kit flop on the rising edge of ref,
+* Restart (design review R3): restart is sampled by a static flop on the rising edge of ref,
 * then by two ck flops (h1 at ck edge e1, h2 at e1 + 1); their output is hold. While hold is high
 * cell 1 loads q1 = 0, q2 = p0, div = 0 at each ck edge and cells 2 to 4 are forced (their clocks
 * stay low). The load is N - 2 written into the pending-swallow bits:
@@ -20,21 +20,24 @@
 *   N <= 25), cell 1 q2 = L0 = p0,
 * so that the first division after release counts N - 2 edges from e1 + 1: the first div edge
 * comes at ck edge e1 + N - 1, and every later one N edges after it. With e1 the first ck edge
-* after ref + d (d: kit flop clock-to-q plus h1 setup), the first div edge is at
+* after ref + d (d: restart flop clock-to-q plus h1 setup), the first div edge is at
 *   ref + N T_dco + (e1 - ref - d) + d + t_div - T_dco,  (e1 - ref - d) in [0, T_dco)
 * i.e. within [d + t_div - T_dco, d + t_div) of the reference edge one reference period later, the
-* edge that the loop locks div to (d + t_div about 60 ps, tt: centred within 20 ps at 6 GHz).
+* edge that the loop locks div to. The window is one T_dco wide (the synchroniser's quantisation),
+* so |error| <= T_dco / 2 holds only for part of the ck phases: the divider bench samples one phase
+* per N and reads -164 ps (-0.66 T_dco, N = 16) to +45 ps (N = 12) at tt.
 * The load is valid for N = 10..25 (the register block refuses N outside 12..24).
 * unit cells (paths from the project root, found through ngspice's sourcepath)
+.include analog/div_sff.sp
 .include analog/div_dff.sp
 .include analog/div_cell1.sp
 .include analog/div_cell.sp
 
 .subckt divider vdd vss ck ref restart p4 p3 p2 p1 p0 div
 * ---- restart retiming
-XR0  vss vdd ref restart r0n DFFHQNx1_ASAP7_75t_L   $ static flop on ref: holds for 4 ns periods at 105 C
-Xh1  vdd vss ck r0n h1q h1qb div_dff                $ first ck flop: may go metastable, a whole ck period to settle
-Xh2  vdd vss ck h1qb hold h2qb div_dff              $ second ck flop: hold changes just after a ck edge
+XR0  vdd vss ref restart r0 div_sff                 $ static flop on ref: holds for 4 ns periods at 105 C
+Xh1  vdd vss ck r0 h1q h1qb div_dff                 $ first ck flop: may go metastable, a whole ck period to settle
+Xh2  vdd vss ck h1q hold h2qb div_dff               $ second ck flop: hold changes just after a ck edge
 Nph1 hold_b hold vdd vdd pmos_lvt l=20n nfin=2      $ hold_b: 3 stage-1 gates in cell 1 and 6 load devices
 Nnh1 hold_b hold vss vss nmos_lvt l=20n nfin=2
 * ---- restart load values from p (static while held): x2 = p2 xor p1, o3 = p3 or p2 or p1
@@ -106,7 +109,7 @@ Cw_p3 p3 vss {cw}
 Cw_p2 p2 vss {cw}
 Cw_p1 p1 vss {cw}
 Cw_p0 p0 vss {cw}
-Cw_r0n  r0n  vss {cw}
+Cw_r0  r0  vss {cw}
 Cw_hold   hold   vss {cw + 4*cwl}   $ hold and hold_b run along the four cells, about 4 um
 Cw_hold_b hold_b vss {cw + 4*cwl}
 Cw_p1b p1b vss {cw}

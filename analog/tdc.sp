@@ -1,5 +1,5 @@
 * tdc: 64-step delay-line TDC (architecture, TDC). ref launches into a 64-stage inverter line;
-* div launches into a matched 32-stage replica whose output, through a hold latch and a clock tree,
+* div launches into a matched replica (32 stages less two for the samplers' aperture) whose output, through a hold latch and a clock tree,
 * clocks 64 StrongARM samplers. The ref path runs through an identical latch and tree into an
 * identical dummy load ahead of the line (design review R5), so zero phase error reads 32.
 *
@@ -13,9 +13,9 @@
 *
 * Sampler k compares taps k and k+1 (l0 = line input): adjacent taps are complementary, so the
 * decision flips where the two cross, half a stage after tap k; odd samplers take the pair the
-* other way round, so every q reads 1 once the edge has passed. With the replica at 32 stages
-* the code is round(32 + delay / step), with zero in the middle of code 32.
-* Devices: 902. Unit cells in tdc_cells.sp.
+* other way round, so every q reads 1 once the edge has passed. The code is
+* round(32 + delay / step), with zero in the middle of code 32.
+* Devices: 926 (BSIM-CMG instances). Unit cells in tdc_cells.sp.
 .include tdc_cells.sp
 
 .subckt tdc vdd vss ref div q63 q62 q61 q60 q59 q58 q57 q56 q55 q54 q53 q52 q51 q50 q49 q48 q47 q46 q45 q44 q43 q42 q41 q40 q39 q38 q37 q36 q35 q34 q33 q32 q31 q30 q29 q28 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ckr
@@ -33,8 +33,9 @@ Nc2p ckr ckr_b vdd vdd pmos_lvt l=20n nfin=6
 Cw_ckr_b ckr_b vss {cw}
 Cw_ckr ckr vss {cw+10*cwl}                      $ to the logic's clock root, about 10 um
 
-* reset of both hold latches: ckr delayed by six slow stages (about 180 ps at tt, 130 ps at ff),
-* so that q holds well past the logic's clock edge and its hold time
+* reset of both hold latches: ckr delayed by six slow stages, so that the samplers reset 260 ps
+* after ckr rises at tt (tdc_hold_ps)
+* and q holds well past the logic's clock edge and its hold time
 Xd1 ckr d1 vdd vss tdc_sinv
 Xd2 d1 d2 vdd vss tdc_sinv
 Xd3 d2 d3 vdd vss tdc_sinv
@@ -121,7 +122,10 @@ Xl63 l62 l63 vdd vss tdc_stage
 Xl64 l63 l64 vdd vss tdc_stage
 Xl65 l64 l65 vdd vss tdc_stage
 
-* replica: 32 stages from div_b, each tap loaded as a line tap (two sampler inputs + next stage)
+* replica: 30 stages from div_b, each tap loaded as a line tap (two sampler inputs + next stage).
+* 32 stages less two: a sampler decides 17 ps (2.3 stages at tt) after its clock's mid-swing, and
+* that aperture sits in the div path alone; two stages of the same line track it over corners
+* (doc/failures/tdc-aperture-offset.md). Zero delay then reads 32.
 
 Xr1 div_b r1 vdd vss tdc_stage
 Xr2 r1 r2 vdd vss tdc_stage
@@ -153,43 +157,39 @@ Xr27 r26 r27 vdd vss tdc_stage
 Xr28 r27 r28 vdd vss tdc_stage
 Xr29 r28 r29 vdd vss tdc_stage
 Xr30 r29 r30 vdd vss tdc_stage
-Xr31 r30 r31 vdd vss tdc_stage
-Xr32 r31 r32 vdd vss tdc_stage
-Xrt1 r1 vss tdc_tapload
-Xrt2 r2 vss tdc_tapload
-Xrt3 r3 vss tdc_tapload
-Xrt4 r4 vss tdc_tapload
-Xrt5 r5 vss tdc_tapload
-Xrt6 r6 vss tdc_tapload
-Xrt7 r7 vss tdc_tapload
-Xrt8 r8 vss tdc_tapload
-Xrt9 r9 vss tdc_tapload
-Xrt10 r10 vss tdc_tapload
-Xrt11 r11 vss tdc_tapload
-Xrt12 r12 vss tdc_tapload
-Xrt13 r13 vss tdc_tapload
-Xrt14 r14 vss tdc_tapload
-Xrt15 r15 vss tdc_tapload
-Xrt16 r16 vss tdc_tapload
-Xrt17 r17 vss tdc_tapload
-Xrt18 r18 vss tdc_tapload
-Xrt19 r19 vss tdc_tapload
-Xrt20 r20 vss tdc_tapload
-Xrt21 r21 vss tdc_tapload
-Xrt22 r22 vss tdc_tapload
-Xrt23 r23 vss tdc_tapload
-Xrt24 r24 vss tdc_tapload
-Xrt25 r25 vss tdc_tapload
-Xrt26 r26 vss tdc_tapload
-Xrt27 r27 vss tdc_tapload
-Xrt28 r28 vss tdc_tapload
-Xrt29 r29 vss tdc_tapload
-Xrt30 r30 vss tdc_tapload
-Xrt31 r31 vss tdc_tapload
-Xrt32 r32 vss tdc_tapload
+Xrt1 r1 vdd vss tdc_tapload
+Xrt2 r2 vdd vss tdc_tapload
+Xrt3 r3 vdd vss tdc_tapload
+Xrt4 r4 vdd vss tdc_tapload
+Xrt5 r5 vdd vss tdc_tapload
+Xrt6 r6 vdd vss tdc_tapload
+Xrt7 r7 vdd vss tdc_tapload
+Xrt8 r8 vdd vss tdc_tapload
+Xrt9 r9 vdd vss tdc_tapload
+Xrt10 r10 vdd vss tdc_tapload
+Xrt11 r11 vdd vss tdc_tapload
+Xrt12 r12 vdd vss tdc_tapload
+Xrt13 r13 vdd vss tdc_tapload
+Xrt14 r14 vdd vss tdc_tapload
+Xrt15 r15 vdd vss tdc_tapload
+Xrt16 r16 vdd vss tdc_tapload
+Xrt17 r17 vdd vss tdc_tapload
+Xrt18 r18 vdd vss tdc_tapload
+Xrt19 r19 vdd vss tdc_tapload
+Xrt20 r20 vdd vss tdc_tapload
+Xrt21 r21 vdd vss tdc_tapload
+Xrt22 r22 vdd vss tdc_tapload
+Xrt23 r23 vdd vss tdc_tapload
+Xrt24 r24 vdd vss tdc_tapload
+Xrt25 r25 vdd vss tdc_tapload
+Xrt26 r26 vdd vss tdc_tapload
+Xrt27 r27 vdd vss tdc_tapload
+Xrt28 r28 vdd vss tdc_tapload
+Xrt29 r29 vdd vss tdc_tapload
+Xrt30 r30 vdd vss tdc_tapload
 
 * div side: hold latch and tree into the samplers; each leaf also carries the line-start load
-Xctd r32 rst dk3 dk2 dk1 dk0 vdd vss tdc_ctree
+Xctd r30 rst dk3 dk2 dk1 dk0 vdd vss tdc_ctree
 Xdst3 dk3 vdd vss tdc_stload
 Xdst2 dk2 vdd vss tdc_stload
 Xdst1 dk1 vdd vss tdc_stload

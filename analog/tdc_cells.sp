@@ -8,30 +8,39 @@
 * tdc_stage: one inverting stage of the 64-stage line and of the 32-stage replica.
 * Its output is a tap: loaded by the next stage, two sampler inputs (2 fins each) and 2 um of wire.
 .subckt tdc_stage a y vdd vss
-Nn y a vss vss nmos_lvt l=20n nfin=2   $ 2 fins: 8.1 ps a stage at tt, 11.0 ss, 6.4 ff with the tap load
-Np y a vdd vdd pmos_lvt l=20n nfin=2   $ equal to the nmos: rise and fall within 0.4 ps, so odd and even codes match
+Nn y a vss vss nmos_lvt l=20n nfin=2   $ 2 fins (sizing tables, inverter delay, 2 fins FO2 at 0.70 V, tt: 5.2 ps) plus the tap load
+Np y a vdd vdd pmos_lvt l=20n nfin=2   $ sampler inputs and wire: 7.3 ps a stage in the line at tt (tdc_transfer); crossings alternate 6.9 / 7.8
 Cw_y y vss {cw+2*cwl}                  $ tap net: stage to its two samplers, about 2 um
 .ends tdc_stage
 
 * tdc_tapload: the two sampler inputs that load each line tap, as gate load on a replica tap.
-.subckt tdc_tapload t vss
-Nd vss t vss vss nmos_lvt l=20n nfin=4  $ two sampler input devices of 2 fins each
+* Before the sampling instant a sampler is in precharge: its input devices sit with source and
+* drain near vdd - Vt (charged through the latch nmos), so their gate load is mostly overlap. A
+* grounded dummy gate loads like an evaluating sampler instead: 0.7 ps a stage heavier, 23 ps over
+* the replica (doc/failures/tdc-replica-load.md). Here the dummy's channel sits at vdd - Vt too;
+* with 4 fins the replica stage ran 0.2 ps faster than the line's (7.12 against 7.34 ps at tt).
+.subckt tdc_tapload t vdd vss
+Nd x t x vss nmos_lvt l=20n nfin=5      $ two sampler inputs (2 x 2 fins) + 1 fin for the lighter channel bias
+Nf vdd vdd x vss nmos_lvt l=20n nfin=1  $ holds x at vdd - Vt, as a latch nmos holds a sampler's x node
+Cw_x x vss {cw}
 .ends tdc_tapload
 
 * tdc_sa: sense-amplifier sampler (StrongARM). Evaluates while clk is high and holds its decision
 * until clk falls; q is the output on the inn side: 1 when inp > inn at the sampling instant.
 * Tap crossings are rail-to-rail (about 100 mV/ps of difference), so 25 mV of input offset is
-* 0.25 ps: the pair is sized for load on the taps, not for offset.
+* 0.25 ps: the pair is sized for load on the taps, not for offset. It decides 16.7 ps after its
+* clock's mid-swing when the tap on inp moves first (even samplers) and 21.8 ps when the tap on
+* inn moves first (odd samplers), at tt: doc/failures/tdc-odd-even-aperture.md.
 .subckt tdc_sa clk inp inn q vdd vss
 Ntl tail clk vss vss nmos_lvt l=20n nfin=3  $ 3 fins: regenerates within 15 ps at ss; 3 of the 5 clock-load fins
 Nip xp inp tail vss nmos_lvt l=20n nfin=2   $ 2 fins: the tap load that sets the 8 ps step (with the stage)
 Nin xn inn tail vss nmos_lvt l=20n nfin=2   $ matched to Nip
 Nlp op q xp vss nmos_lvt l=20n nfin=2       $ latch nmos as the pair, so the pair's current sets the decision
 Nln q op xn vss nmos_lvt l=20n nfin=2
-Plp op q vdd vdd pmos_lvt l=20n nfin=1      $ 1 fin: restores the high side; the nmos latch wins the fight
-Pln q op vdd vdd pmos_lvt l=20n nfin=1
-Ppp op clk vdd vdd pmos_lvt l=20n nfin=1    $ precharge: 1 fin resets op and q within 20 ps of clk falling
-Ppn q clk vdd vdd pmos_lvt l=20n nfin=1
+Nplp op q vdd vdd pmos_lvt l=20n nfin=1      $ 1 fin: restores the high side; the nmos latch wins the fight
+Npln q op vdd vdd pmos_lvt l=20n nfin=1
+Nppp op clk vdd vdd pmos_lvt l=20n nfin=1    $ precharge: 1 fin resets op and q within 20 ps of clk falling
+Nppn q clk vdd vdd pmos_lvt l=20n nfin=1
 Cw_tail tail vss {cw}
 Cw_xp xp vss {cw}
 Cw_xn xn vss {cw}
@@ -44,12 +53,12 @@ Cw_q q vss {cw+2*cwl}                       $ q leaves the row towards the logic
 * once s is low. The s input presents the load of a line stage (2n + 2p fins) to the replica's
 * last tap, so that tap is loaded as line tap 32 is.
 .subckt tdc_hold s r y vdd vss
-Pa1 m1 s vdd vdd pmos_lvt l=20n nfin=2   $ s gate 2p + 2n: the load of a line stage on the replica's last tap
-Pa2 y qq m1 vdd pmos_lvt l=20n nfin=2    $ series pmos of the NOR: only the reset edge uses it
+Npa1 m1 s vdd vdd pmos_lvt l=20n nfin=2   $ s gate 2p + 2n: the load of a line stage on the replica's last tap
+Npa2 y qq m1 vdd pmos_lvt l=20n nfin=2    $ series pmos of the NOR: only the reset edge uses it
 Na1 y s vss vss nmos_lvt l=20n nfin=2    $ the set edge: pulls y down in one stage delay
 Na2 y qq vss vss nmos_lvt l=20n nfin=1   $ holds y low after s falls
-Pb1 m2 r vdd vdd pmos_lvt l=20n nfin=1   $ second NOR: holding side, minimum size
-Pb2 qq y m2 vdd pmos_lvt l=20n nfin=1
+Npb1 m2 r vdd vdd pmos_lvt l=20n nfin=1   $ second NOR: holding side, minimum size
+Npb2 qq y m2 vdd pmos_lvt l=20n nfin=1
 Nb1 qq r vss vss nmos_lvt l=20n nfin=1
 Nb2 qq y vss vss nmos_lvt l=20n nfin=1
 Cw_m1 m1 vss {cw}
@@ -108,7 +117,8 @@ Cw_a a vss {cw}
 Cw_b b vss {cw+2*cwl}
 .ends tdc_inbuf
 
-* tdc_sinv: slow inverter (two fins in series each side): 30 ps at tt for the reset delay.
+* tdc_sinv: slow inverter (two fins in series each side) for the reset delay: sizing tables,
+* inverter delay, two-high stacked, 1 fin FO1 at 0.70 V, tt: 8.1 ps; its wire and next gate make it about 12 ps.
 .subckt tdc_sinv a y vdd vss
 Nn1 y a n1 vss nmos_lvt l=20n nfin=1       $ stacked pairs: a 40 nm channel on a 20 nm kit, half the speed
 Nn2 n1 a vss vss nmos_lvt l=20n nfin=1

@@ -149,23 +149,53 @@ def tdc_lines(div_net):
     return [f"Xtdc vdd 0 ref {div_net} {q} ckr tdc"]
 
 
-def logic_nets(preset_n, preset_fine, kc_ratio):
-    """Nets of adpll_ctrl's ports in the deck: digital nodes, msb first."""
-    nets = {
-        "ckr": ["d_ckr"], "rst_n": ["d_rstn"], "div": ["d_div"],
-        "tdc_q": [f"d_q{k}" for k in range(63, -1, -1)],
-        "tdc_q_hi": [f"d_q{k}" for k in range(63, 31, -1)],
-        "tdc_q_lo": [f"d_q{k}" for k in range(31, -1, -1)],
-        "n_cfg": bus_nets("d_n", "", 5), "preset_coarse": bus_nets("d_pc", "", 8),
-        "preset_fine": bus_nets("d_pf", "", 7), "kc_ratio": bus_nets("d_kc", "", 8),
-        "row_on": bus_nets("d_", "row_on", 8), "row_sel": bus_nets("d_", "row_sel", 8),
-        "col": bus_nets("d_", "col", 16), "fine": bus_nets("d_", "fine", 7), "dith": ["d_dith"],
-        "p": bus_nets("d_p", "", 5), "restart": ["d_restart"], "lock": ["d_lock"], "lol": ["d_lol"],
-        "cal_fail": ["d_calfail"], "dbg_e": bus_nets("d_e", "", 7), "dbg_state": bus_nets("d_st", "", 3),
-        "ck": ["d_ck"], "ref": ["d_ref"], "div_out": ["d_divb"],
-    }
-    consts = binary(N_DIV, 5, "d_n") | binary(preset_n, 8, "d_pc") | binary(preset_fine, 7, "d_pf") | binary(kc_ratio, 8, "d_kc")
-    return nets, consts
+def din_nets(settle):
+    """The digital nodes of the logic's input word, bit 0 first (rtl/cosim/adpll_cosim.v's table)."""
+    bits = ["d_ckr", "d_rstn", "d_zero" if settle else "d_div"]
+    bits += [f"d_q{k}" for k in range(64)]
+    bits += [f"d_n{k}" for k in range(5)] + [f"d_pc{k}" for k in range(8)]
+    bits += [f"d_pf{k}" for k in range(7)] + [f"d_kc{k}" for k in range(8)]
+    if settle:  # rtl/cosim/settle_cosim.v: din[95] ref, din[96] ck
+        bits += ["d_ref", "d_ck"]
+    return bits
+
+
+def dout_nets(settle):
+    """The digital nodes of the logic's output word, bit 0 first."""
+    bits = [f"d_row_on{k}" for k in range(8)] + [f"d_row_sel{k}" for k in range(8)]
+    bits += [f"d_col{k}" for k in range(16)] + [f"d_fine{k}" for k in range(7)] + ["d_dith"]
+    bits += [f"d_p{k}" for k in range(5)] + ["d_restart", "d_lock", "d_lol", "d_calfail"]
+    bits += [f"d_e{k}" for k in range(7)] + [f"d_st{k}" for k in range(3)]
+    if settle:  # dout[59]: div of the behavioural divider
+        bits += ["d_divo"]
+    return bits
+
+
+def config_bits(preset_n, preset_fine, kc_ratio, settle):
+    bits = {f"d_n{k}": (N_DIV >> k) & 1 for k in range(5)}
+    bits |= {f"d_pc{k}": (preset_n >> k) & 1 for k in range(8)}
+    bits |= {f"d_pf{k}": (preset_fine >> k) & 1 for k in range(7)}
+    bits |= {f"d_kc{k}": (kc_ratio >> k) & 1 for k in range(8)}
+    if settle:
+        bits["d_zero"] = 0
+    return bits
+
+
+def logic_lines(settle, preset_n, preset_fine, kc_ratio):
+    """The logic through d_cosim, its inputs through adc bridges, constants from pull-ups and -downs."""
+    so = COSIM / ("settle/settle_cosim.so" if settle else "adpll/adpll_cosim.so")
+    if not so.is_file():
+        raise OSError(f"{so} is missing: run make first")
+    din, dout = din_nets(settle), dout_nets(settle)
+    analog = ["ckr", "rstn_a"] + ([] if settle else ["div"]) + [f"q{k}" for k in range(64)]
+    digital = ["d_ckr", "d_rstn"] + ([] if settle else ["d_div"]) + [f"d_q{k}" for k in range(64)]
+    if settle:
+        analog += ["ref", "ck_div"]
+        digital += ["d_ref", "d_ck"]
+    lines = bridges_in(analog, digital, "adc_in")
+    lines += constants(config_bits(preset_n, preset_fine, kc_ratio, settle), "k")
+    lines += cosim_lines("logic", so, din[::-1], dout[::-1])
+    return lines
 
 
 def control_drivers(prefix, supply="vdd"):

@@ -1,0 +1,76 @@
+// Self-checking Icarus bench of model/divider_beh.v: for N = 12..24, release restart at a reference
+// rising edge with ck at N x f_ref and check the first div edge (N - 1 ck edges after the first ck
+// edge that follows the reference edge), four further counts of N, and the pulse width 2 + p0.
+// Prints "divider_beh: N passed, N failed" and ends with $fatal on any failure.
+`timescale 1ps/1ps
+module divider_beh_tb;
+  localparam int TCK = 100;           // ck period, ps
+  logic ck = 1'b0, ref_ck = 1'b0, restart = 1'b1;
+  logic [4:0] p = 5'd12;
+  wire div;
+  int passed = 0, failed = 0;
+
+  divider_beh dut (.ck(ck), .\ref (ref_ck), .restart(restart), .p(p), .div(div));
+
+  always #(TCK / 2) ck = ~ck;
+
+  // div edge log
+  time div_rise[$], div_fall[$], ck_rise[$];
+  always @(posedge div) div_rise.push_back($time);
+  always @(negedge div) div_fall.push_back($time);
+  always @(posedge ck)  ck_rise.push_back($time);
+
+  task automatic check(input bit ok, input string what);
+    if (ok) passed++;
+    else begin
+      failed++;
+      $display("FAIL N=%0d: %s", p, what);
+    end
+  endtask
+
+  task automatic run_n(input int n, input int phase);
+    time t_ref0, e1, first, expect_first;
+    int k, i0;
+    restart = 1'b1;
+    p = n[4:0];
+    // two reference periods held, restart falls with the reference's falling edge
+    #(phase);
+    repeat (2) begin
+      ref_ck = 1'b1; #(n * TCK / 2);
+      ref_ck = 1'b0; #(n * TCK - n * TCK / 2);
+    end
+    ref_ck = 1'b1; #(n * TCK / 2);
+    ref_ck = 1'b0; restart = 1'b0; #(n * TCK - n * TCK / 2);
+    div_rise.delete(); div_fall.delete(); ck_rise.delete();
+    ref_ck = 1'b1; t_ref0 = $time;      // the releasing edge
+    fork
+      begin
+        repeat (6) begin
+          #(n * TCK / 2) ref_ck = 1'b0;
+          #(n * TCK - n * TCK / 2) ref_ck = 1'b1;
+        end
+      end
+    join
+    // first ck edge after the reference edge
+    e1 = 0;
+    foreach (ck_rise[j]) if (e1 == 0 && ck_rise[j] > t_ref0) e1 = ck_rise[j];
+    expect_first = e1 + (n - 1) * TCK;
+    check(div_rise.size() >= 5, "fewer than five div edges after release");
+    if (div_rise.size() >= 5) begin
+      first = div_rise[0];
+      check(first == expect_first, $sformatf("first div edge at %0t, expected %0t", first, expect_first));
+      for (k = 1; k < 5; k++)
+        check(div_rise[k] - div_rise[k - 1] == n * TCK,
+              $sformatf("count %0d = %0d ck periods", k, (div_rise[k] - div_rise[k - 1]) / TCK));
+      check(div_fall.size() >= 1 && div_fall[0] - first == (2 + n % 2) * TCK,
+            $sformatf("width %0d ck periods", (div_fall[0] - first) / TCK));
+    end
+  endtask
+
+  initial begin
+    for (int n = 12; n <= 24; n++) run_n(n, 13 + 7 * n % 60);
+    $display("divider_beh: %0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "divider_beh: failures");
+    $finish;
+  end
+endmodule

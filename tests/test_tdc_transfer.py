@@ -1,0 +1,207 @@
+"""Tests of the TDC bench's measurement functions (benches/tdc.py) on signals with known answers."""
+
+import sys
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import tdc  # noqa: E402
+
+PS = 1e-12
+
+
+def ideal(step=8 * PS, zero=32.0, dnl=None):
+    """Thresholds of a TDC with this step whose zero-delay code is ZERO (round convention)."""
+    th = [(k + 0.5 - zero) * step for k in range(64)]
+    for k, extra in (dnl or {}).items():
+        th[k] += extra
+    return th
+
+
+class Thresholds(unittest.TestCase):
+    def test_known_answer(self):
+        # crossing 300 ps after ref, clock 290 ps after div, aperture 17 ps: flips at -7 ps
+        th = tdc.thresholds(1.0e-9, 1.05e-9, [1.3e-9], [1.34e-9], 17 * PS)
+        self.assertAlmostEqual(th[0] / PS, 300 - 290 - 17, places=6)
+
+    def test_later_div_lowers_threshold_not_raises(self):
+        # the same circuit delays: a later div shifts both the clock and t_div, threshold unchanged
+        a = tdc.thresholds(0.0, 0.0, [0.3e-9], [0.31e-9], 0.0)[0]
+        b = tdc.thresholds(0.0, 20 * PS, [0.3e-9], [0.33e-9], 0.0)[0]
+        self.assertAlmostEqual(a / PS, b / PS, places=6)
+        self.assertAlmostEqual(a / PS, -10.0, places=6)
+
+    def test_garbled(self):
+        with self.assertRaises(tdc.BadInput):
+            tdc.thresholds(0.0, 0.0, [1e-9, float("nan")], [1e-9, 1e-9], 0.0)
+        with self.assertRaises(tdc.BadInput):
+            tdc.thresholds(0.0, 0.0, [1e-9], [1e-9, 2e-9], 0.0)
+        with self.assertRaises(tdc.BadInput):
+            tdc.thresholds(0.0, 0.0, [], [], 0.0)
+
+
+class Transfer(unittest.TestCase):
+    def test_ideal(self):
+        fig = tdc.transfer_figures(ideal())
+        self.assertAlmostEqual(fig["step_ps"], 8.0, places=6)
+        self.assertAlmostEqual(fig["zero_code"], 32.0, places=6)
+        self.assertAlmostEqual(fig["offset_ps"], 0.0, places=6)
+        self.assertAlmostEqual(fig["range_ps"], 63 * 8.0, places=6)
+        self.assertAlmostEqual(fig["dnl_max"], 0.0, places=6)
+
+    def test_offset_sign_and_size(self):
+        # zero delay reads 33.25: 1.25 codes of 12 ps above 32, +15 ps; and the other way
+        up = tdc.transfer_figures(ideal(step=12 * PS, zero=33.25))
+        self.assertAlmostEqual(up["zero_code"], 33.25, places=6)
+        self.assertAlmostEqual(up["offset_ps"], 15.0, places=6)
+        self.assertAlmostEqual(up["step_ps"], 12.0, places=6)
+        down = tdc.transfer_figures(ideal(step=4 * PS, zero=31.6))
+        self.assertAlmostEqual(down["offset_ps"], -1.6, places=6)
+
+    def test_dnl_worst_either_way(self):
+        # one code 1.5 ps wider than the rest, another narrower: the worst is picked both orders
+        wide = tdc.transfer_figures(ideal(dnl={k: 1.5 * PS for k in range(40, 64)}))
+        narrow = tdc.transfer_figures(ideal(dnl={k: -3.0 * PS for k in range(10, 64)}))
+        step = (63 * 8 + 1.5) / 63
+        self.assertAlmostEqual(wide["dnl_max"], abs((8 + 1.5) / step - 1), places=6)
+        step = (63 * 8 - 3.0) / 63
+        self.assertAlmostEqual(narrow["dnl_max"], abs((8 - 3.0) / step - 1), places=6)
+        # code 20 one ps wide of the rest, code 50 two ps narrow: the narrow one is the worst
+        both = tdc.transfer_figures(ideal(dnl={**{k: 1.0 * PS for k in range(20, 50)}, **{k: -1.0 * PS for k in range(50, 64)}}))
+        step = (63 * 8 - 1.0) / 63
+        self.assertAlmostEqual(both["dnl_max"], abs((8 - 2.0) / step - 1), places=6)
+
+    def test_partial_zero_code(self):
+        th = ideal(zero=32.3)[29:35]
+        self.assertAlmostEqual(tdc.zero_code(th, 29), 32.3, places=6)
+
+    def test_bad_transfers_fail(self):
+        with self.assertRaises(tdc.BadInput):
+            tdc.transfer_figures(ideal()[:63])                  # a sampler missing
+        th = ideal()
+        th[20], th[21] = th[21], th[20]
+        with self.assertRaises(tdc.BadInput):
+            tdc.transfer_figures(th)                            # out of order
+        with self.assertRaises(tdc.BadInput):
+            tdc.zero_code(ideal(zero=20)[29:35], 29)            # zero not in the part given
+        with self.assertRaises(tdc.BadInput):
+            tdc.transfer_figures([])
+
+
+class Codes(unittest.TestCase):
+    def test_agree_and_disagree(self):
+        th = ideal()
+        bits = [1.0 if t < 0 else 0.0 for t in th]
+        self.assertEqual(sum(bits), 32)
+        self.assertEqual(tdc.code_errors(th, 0.0, bits), [])
+        wrong = list(bits)
+        wrong[40] = 1.0
+        self.assertEqual(tdc.code_errors(th, 0.0, wrong), [40])
+        # swapped sense (q = 1 before the edge) fails on every judged sampler
+        self.assertEqual(len(tdc.code_errors(th, 0.0, [1.0 - b for b in bits])), 64)
+
+    def test_guard(self):
+        th = ideal()
+        bits = [1.0 if t < 0 else 0.0 for t in th]
+        bits[32] = 1.0                                         # sampler 32 flips at +4 ps
+        self.assertEqual(tdc.code_errors(th, 3.9 * PS, bits), [])
+        self.assertEqual(tdc.code_errors(th, 3.5 * PS, bits), [32])
+
+    def test_garbled(self):
+        with self.assertRaises(tdc.BadInput):
+            tdc.code_errors(ideal(), 0.0, [0.5] * 64)
+        with self.assertRaises(tdc.BadInput):
+            tdc.code_errors(ideal(), 0.0, [1.0] * 10)
+
+
+class Aperture(unittest.TestCase):
+    def test_known_answer_both_orders(self):
+        slack = [x * PS for x in (10, 12, 14, 16, 18, 20)]
+        passed = [1, 1, 1, 0, 0, 0]
+        self.assertAlmostEqual(tdc.aperture_from_sweep(slack, passed) / PS, 15.0, places=6)
+        self.assertAlmostEqual(tdc.aperture_from_sweep(slack[::-1], passed[::-1]) / PS, 15.0, places=6)
+
+    def test_not_one_step_fails(self):
+        slack = [x * PS for x in range(6)]
+        for passed in ([1, 0, 1, 0, 0, 0], [0, 0, 0, 1, 1, 1], [1] * 6, [0.4] * 6):
+            with self.assertRaises(tdc.BadInput):
+                tdc.aperture_from_sweep(slack, passed)
+        with self.assertRaises(tdc.BadInput):
+            tdc.aperture_from_sweep(slack, [1, 0])
+
+
+class ThreeSigma(unittest.TestCase):
+    def test_known(self):
+        self.assertAlmostEqual(tdc.three_sigma([1.0, 2.0, 3.0, 4.0]), 3 * 1.2909944487, places=6)
+        self.assertAlmostEqual(tdc.three_sigma([4.0, 3.0, 2.0, 1.0]), 3 * 1.2909944487, places=6)
+
+    def test_too_few_or_garbled(self):
+        with self.assertRaises(tdc.BadInput):
+            tdc.three_sigma([1.0, 2.0])
+        with self.assertRaises(tdc.BadInput):
+            tdc.three_sigma([1.0, float("inf"), 2.0])
+
+
+class Slice(unittest.TestCase):
+    NET = """
+.subckt inv a y vdd vss
+Nn y a vss vss nmos_lvt l=20n nfin=2
+Np y a vdd vdd pmos_lvt l=20n nfin=2
+Cw y vss {cw}
+.ends inv
+.subckt sa clk inp inn q vdd vss
+Nt t clk vss vss nmos_lvt l=20n nfin=3
+Ni q inp t vss nmos_lvt l=20n nfin=2
+Nj q2 inn t vss nmos_lvt l=20n nfin=2
+.ends sa
+.subckt tdc vdd vss ref div q63 q0 ckr
+Xl1 ref l1 vdd vss inv
+Xl2 l1 l2 vdd vss inv
+Xl3 l2 l3 vdd vss inv
+Xs0 div ref l1 q0 vdd vss sa
+Xs1 div l2 l1 q63 vdd vss sa
+.ends tdc
+"""
+
+    def test_prune_lumps_gate_load(self):
+        subs = tdc.parse_subckts(self.NET)
+        flat = tdc.flatten(subs, "tdc", ["vdd", "0", "ref", "div", "q63", "q0", "ckr"])
+        self.assertEqual(sum(e[0] == "N" for e in flat), 12)
+        self.assertEqual(flat[0][1:3], ("xl1.nn", ["xdut.l1", "ref", "0", "0"]))
+        kept = tdc.slice_netlist(subs, keep=(0, 0))
+        names = [e[1] for e in kept]
+        self.assertNotIn("xs1.ni", names)
+        self.assertIn("xl1.nn", names)
+        self.assertNotIn("xl2.nn", names)                    # past tap keep+1
+        lumps = {e[1]: e[3][-1] for e in kept if e[0] == "N" and e[1].startswith("lump")}
+        # l1 keeps sampler 0's input; stage 2 becomes gate load over the rails (2 + 2 fins),
+        # sampler 1's input a precharge-like input load (2 fins) with its follower (1 fin)
+        self.assertEqual(lumps["lump_xdut.l1_nmos_lvt"], "nfin=2")
+        self.assertEqual(lumps["lump_xdut.l1_pmos_lvt"], "nfin=2")
+        self.assertEqual(lumps["lumpi_xdut.l1_nmos_lvt"], "nfin=2")
+        self.assertEqual(lumps["lumpf_xdut.l1"], "nfin=1")
+        inp = [e for e in kept if e[1] == "lumpi_xdut.l1_nmos_lvt"][0]
+        self.assertEqual(inp[2], ["lumpx_xdut.l1", "xdut.l1", "lumpx_xdut.l1", "0"])
+        self.assertEqual(len(lumps), 5)                      # nothing lumped on l2, which is gone
+        # sampler 1's tail becomes gate load on div
+        self.assertEqual(lumps["lump_div_nmos_lvt"], "nfin=3")
+
+    def test_delvtrand_on_every_device(self):
+        subs = tdc.parse_subckts(self.NET)
+        flat = tdc.flatten(subs, "tdc", ["vdd", "0", "ref", "div", "q63", "q0", "ckr"])
+        n = sum(e[0] == "N" for e in flat)
+        text = tdc.flat_text(flat, [0.001 * i for i in range(n)])
+        lines = [ln for ln in text.splitlines() if ln.startswith("N")]
+        self.assertEqual(len(lines), n)
+        self.assertTrue(all("delvtrand=" in ln for ln in lines))
+        self.assertEqual(len({ln.split("delvtrand=")[1] for ln in lines}), n)
+        self.assertFalse(any("delvtrand" in ln for ln in text.splitlines() if ln.startswith("C")))
+
+    def test_unknown_element_fails(self):
+        subs = tdc.parse_subckts(".subckt tdc a b\nR1 a b 1k\n.ends\n")
+        with self.assertRaises(Exception):
+            tdc.flatten(subs, "tdc", ["a", "b"])
+
+
+if __name__ == "__main__":
+    unittest.main()
