@@ -263,4 +263,5 @@ Cw_tapb2 tapb2 vss {cw}
 Cw_tapc1 tapc1 vss {cw}
 Cw_tapc2 tapc2 vss {cw}
 Cw_vdd_dco vdd_dco vss {cw}
+Cw_vdd vdd vss {cw}
 .ends dco

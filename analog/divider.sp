@@ -35,7 +35,27 @@
 
 .subckt divider vdd vss ck ref restart p4 p3 p2 p1 p0 div
 * ---- restart retiming
-XR0  vdd vss ref restart r0 div_sff                 $ static flop on ref: holds for 4 ns periods at 105 C
+* reference delay into the restart flop (R3): four two-high stacked inverters, one fin each, about
+* 45 ps at tt (sizing tables, inverter delay, two-high stack FO1 at 0.70 V, tt: 8.1 ps; each stage
+* here drives a stack's two gates and a wire, about 11 ps); moves the first div edge's one-T_dco
+* window from [-0.8, 0.2) T_dco at N = 12 towards its centre (doc/failures/divider-restart-window.md)
+Nrp1 rs1  ref  vdd vdd pmos_lvt l=20n nfin=1   $ stacked pair at the rails, the data pair at the output
+Nrp2 rd1  ref  rs1 vdd pmos_lvt l=20n nfin=1
+Nrn2 rd1  ref  rs2 vss nmos_lvt l=20n nfin=1
+Nrn1 rs2  ref  vss vss nmos_lvt l=20n nfin=1
+Nrp3 rs3  rd1  vdd vdd pmos_lvt l=20n nfin=1
+Nrp4 rd2  rd1  rs3 vdd pmos_lvt l=20n nfin=1
+Nrn4 rd2  rd1  rs4 vss nmos_lvt l=20n nfin=1
+Nrn3 rs4  rd1  vss vss nmos_lvt l=20n nfin=1
+Nrp5 rs5  rd2  vdd vdd pmos_lvt l=20n nfin=1
+Nrp6 rd3  rd2  rs5 vdd pmos_lvt l=20n nfin=1
+Nrn6 rd3  rd2  rs6 vss nmos_lvt l=20n nfin=1
+Nrn5 rs6  rd2  vss vss nmos_lvt l=20n nfin=1
+Nrp7 rs7  rd3  vdd vdd pmos_lvt l=20n nfin=1
+Nrp8 refd rd3  rs7 vdd pmos_lvt l=20n nfin=1
+Nrn8 refd rd3  rs8 vss nmos_lvt l=20n nfin=1
+Nrn7 rs8  rd3  vss vss nmos_lvt l=20n nfin=1
+XR0  vdd vss refd restart r0 div_sff                $ static flop on the delayed ref: holds for 4 ns periods at 105 C
 Xh1  vdd vss ck r0 h1q h1qb div_dff                 $ first ck flop: may go metastable, a whole ck period to settle
 Xh2  vdd vss ck h1q hold h2qb div_dff               $ second ck flop: hold changes just after a ck edge
 Nph1 hold_b hold vdd vdd pmos_lvt l=20n nfin=2      $ hold_b: 3 stage-1 gates in cell 1 and 6 load devices
@@ -110,6 +130,18 @@ Cw_p2 p2 vss {cw}
 Cw_p1 p1 vss {cw}
 Cw_p0 p0 vss {cw}
 Cw_r0  r0  vss {cw}
+Cw_rs1 rs1 vss {cw}
+Cw_rs2 rs2 vss {cw}
+Cw_rs3 rs3 vss {cw}
+Cw_rs4 rs4 vss {cw}
+Cw_rs5 rs5 vss {cw}
+Cw_rs6 rs6 vss {cw}
+Cw_rs7 rs7 vss {cw}
+Cw_rs8 rs8 vss {cw}
+Cw_rd1 rd1 vss {cw}
+Cw_rd2 rd2 vss {cw}
+Cw_rd3 rd3 vss {cw}
+Cw_refd refd vss {cw}
 Cw_hold   hold   vss {cw + 4*cwl}   $ hold and hold_b run along the four cells, about 4 um
 Cw_hold_b hold_b vss {cw + 4*cwl}
 Cw_p1b p1b vss {cw}

@@ -43,13 +43,20 @@ CONTROLS = ([f"row_on{r}" for r in range(ROWS - 1, -1, -1)] + [f"row_sel{r}" for
             + ["dith"])
 EDGE_PS = 20          # control edges
 SETTLE_START_NS = 0.5  # ring start and vdd_dco from its initial guess (tau about 0.15 ns)
-SETTLE_NS = 0.25       # vdd_dco after a small code change
+SETTLE_NS = 0.2        # vdd_dco after a small code change (1.5 tau)
 F_TARGET_GHZ = 6.0
 
-# Coarse codes tested: the range's ends, and the row boundaries at 16, 64 and 112 (the next unit
-# comes from a new row: row_on of the row below and row_sel of the new row with col0 only).
-# At each, fine 0 and 127 and the next coarse code give the overlap.
-OVERLAP_CODES = [0, 16, 64, 112]
+# Coarse codes tested for overlap: the bottom (0 -> 1, the first unit), the row boundaries at 16
+# and 64 (the next unit comes from a new row: row_on of the row below and row_sel of the new row
+# with col0 only) and the top (127 -> 128, row_on7 takes the last row). At each, fine 0 and 127
+# and the next coarse code give the overlap. The other five row boundaries are not run: the full
+# DCO simulates at about 2 minutes per ns (datasheet), and they behave as these do.
+OVERLAP_CODES = [0, 16, 64, 127]
+
+
+# Codes of the fit-only sweep (fit_params, for the loop bench): across the range at fine 0, and
+# fine 127 at the bottom and in the middle.
+FIT_CODES = [(0, FINE_MAX, 0), (0, 0, 0), (32, 0, 0), (64, FINE_MAX, 0), (64, 0, 0), (96, 0, 0), (UNITS, 0, 0)]
 
 
 def code_levels(n, fine=0, dith=0):
@@ -83,31 +90,38 @@ def f_estimate_ghz(n, m, corner):
     return scale * (2.18 + 0.0775 * n - 1.4e-4 * n * n + 0.0019 * m)
 
 
-def sweep_plan(corner):
-    """Segments (n, fine, dith, settle_ns, length_ns) of the sweep run, in rising order."""
-    codes = []
-    for n in OVERLAP_CODES:
-        codes += [(n, FINE_MAX, 0), (n, 0, 0), (n + 1, 0, 0)]   # fine 127 first: the last change is one unit
-    codes += [(UNITS, 0, 0), (UNITS, FINE_MAX, 1)]
+def sweep_plan(corner, codes=None):
+    """Segments (n, fine, dith, settle_ns, length_ns) of a sweep run, in the given (rising) order.
+
+    Default codes: at each of OVERLAP_CODES fine 127, fine 0 and the next coarse code (fine 127
+    first, so that the last change before a step is one unit), then the top code at fine 0 and at
+    fine 127 with the dither unit on."""
+    if codes is None:
+        codes = []
+        for n in OVERLAP_CODES:
+            codes += [(n, FINE_MAX, 0), (n, 0, 0), (n + 1, 0, 0)]
+        codes += [(UNITS, FINE_MAX, 1)]
     plan = []
     for k, (n, fine, dith) in enumerate(codes):
-        settle = SETTLE_START_NS if k == 0 else SETTLE_NS
-        if k > 0 and n - codes[k - 1][0] > 1:
+        if k == 0:
+            settle = SETTLE_START_NS
+        elif abs(n - codes[k - 1][0]) > 1:
             settle = 2 * SETTLE_NS                             # a jump along the range moves vdd_dco more
+        else:
+            settle = SETTLE_NS
         period = 1.0 / f_estimate_ghz(n, fine + dith, corner)
-        cycles = 2 if period < 0.25 else 1                     # whole periods counted after the settling
-        plan.append((n, fine, dith, settle, settle + (cycles + 1.6) * period))
+        plan.append((n, fine, dith, settle, settle + 1.8 * period))
     return plan
 
 
-def pwl(values, starts):
-    """PWL text of one control: value[k] from starts[k], with EDGE_PS edges."""
-    points = [f"0 {values[0]}*vdd"]
+def pwl(values, starts, vdd):
+    """Source text of one control: level values[k] x vdd from starts[k] (ns), with EDGE_PS edges."""
+    points = [f"0 {values[0] * vdd:.4f}"]
     for k in range(1, len(values)):
         if values[k] != values[k - 1]:
             t = starts[k]
-            points.append(f"{t:.4f}n {values[k - 1]}*vdd {t + EDGE_PS / 1000:.4f}n {values[k]}*vdd")
-    return "PWL(" + " ".join(points) + ")" if len(points) > 1 else f"DC {{{values[0]}*vdd}}"
+            points.append(f"{t:.4f}n {values[k - 1] * vdd:.4f} {t + EDGE_PS / 1000:.4f}n {values[k] * vdd:.4f}")
+    return f"PWL({' '.join(points)})" if len(points) > 1 else f"DC {values[0] * vdd:.4f}"
 
 
 def deck_body(name, plan, vdd, bias_op):
@@ -126,11 +140,7 @@ def deck_body(name, plan, vdd, bias_op):
     levels = [code_levels(n, fine, dith) for n, fine, dith, _, _ in plan]
     for c in CONTROLS:
         values = [lv[c] for lv in levels]
-        body = pwl(values, starts)
-        if body.startswith("DC"):
-            lines.append(f"Vs_{c} s_{c} 0 {body}")
-        else:
-            lines.append(f"Vs_{c} s_{c} 0 " + body.replace("*vdd", f"*{vdd}"))
+        lines.append(f"Vs_{c} s_{c} 0 {pwl(values, starts, vdd)}")
         lines.append(f"Rs_{c} s_{c} d_{c} 100")
         lines.append(f"Xb_{c} 0 vddl d_{c} {c} BUFx2_ASAP7_75t_L")
     lines += ["Xldiv 0 vddl ck_div ldiv INVx1_ASAP7_75t_L   $ the divider's first cell stands in",
@@ -153,25 +163,49 @@ def bias_op():
     """Operating point of the bias block alone (run dco_bias): its nodes start the transient there."""
     body = "\n".join([".options klu", "Vdd vdd 0 {vdd}", "Xbias vdd 0 vdd_dco bias", "Rload vdd_dco 0 300",
                       ".control", "op",
-                      "echo vpg = $&v(xbias.vpg)", "echo n1 = $&v(xbias.n1)", "echo rs = $&v(xbias.rs)",
-                      "echo su = $&v(xbias.su)", "echo ivdd = $&i(vdd)", ".endc"])
+                      "let vpg = v(xbias.vpg)", "let n1 = v(xbias.n1)", "let rs = v(xbias.rs)",
+                      "let su = v(xbias.su)", "let ivdd = -i(vdd)",
+                      "echo vpg = $&vpg", "echo n1 = $&n1", "echo rs = $&rs", "echo su = $&su",
+                      "echo ivdd = $&ivdd", ".endc"])
     return spicelib.run("dco_bias", body, minutes=2, required=["vpg", "n1", "rs", "su", "ivdd"])
 
 
+def bias_start(op):
+    """Power-up of the bias block alone (run dco_bias_start): vdd ramps from 0 in 1 ns, vdd_dco
+    loaded by 300 ohm (the ring near 6 GHz); the time (ns) for the core's current to reach 90 % of
+    its operating point. Every node starts at 0 V: the start-up branch must start the core."""
+    body = "\n".join([".options klu method=trap", "Vdd vdd 0 PWL(0 0 1n {vdd})", "Xbias vdd 0 vdd_dco bias",
+                      "Rload vdd_dco 0 300", ".tran 5p 100n",
+                      f".meas tran t_start when v(xbias.rs)={0.9 * op['rs']:.5f} rise=1",
+                      ".meas tran rs_end avg v(xbias.rs) from=90n to=100n"])
+    r = spicelib.run("dco_bias_start", body, minutes=2, required=["t_start", "rs_end"])
+    if abs(r["rs_end"] / op["rs"] - 1) > 0.02:
+        raise ValueError(f"bias start-up: the core settles at {r['rs_end']:.4f} V on Rb, not {op['rs']:.4f} V")
+    return r["t_start"] * 1e9
+
+
 def segment_measures(t, ck, ivdd, vdco, vdd, plan, starts):
-    """Per segment: frequency (GHz) from whole ck_out periods after its settling, mean vdd current (A)
-    and mean vdd_dco (V) over the same periods. Raises ValueError if a segment holds under two edges."""
-    rise = edges(t, ck, vdd / 2, rising=True)
+    """Per segment: frequency (GHz) from the whole periods of ck_out after its settling, mean vdd
+    current (A) and mean vdd_dco (V) over those periods.
+
+    Whole periods are counted on rising and on falling edges at vdd/2; the frequency is the mean of
+    the two counts where both hold a period, so a segment needs only 1.5 periods after settling.
+    Raises ValueError if a segment holds no whole period of either polarity."""
+    rise, fall = edges(t, ck, vdd / 2, rising=True), edges(t, ck, vdd / 2, rising=False)
     out = []
     for (n, fine, dith, settle, length), t0 in zip(plan, starts):
         lo, hi = (t0 + settle) * 1e-9, (t0 + length) * 1e-9
-        e = rise[(rise >= lo) & (rise <= hi)]
-        if len(e) < 2:
-            raise ValueError(f"segment n={n} fine={fine}: {len(e)} rising edges of ck_out in its window")
-        span = (t >= e[0]) & (t <= e[-1])
+        freqs, window = [], None
+        for e_all in (rise, fall):
+            e = e_all[(e_all >= lo) & (e_all <= hi)]
+            if len(e) >= 2:
+                freqs.append((len(e) - 1) / (e[-1] - e[0]))
+                window = window or (e[0], e[-1])
+        if not freqs:
+            raise ValueError(f"segment n={n} fine={fine}: no whole period of ck_out in its window")
+        span = (t >= window[0]) & (t <= window[1])
         tt, ii, vv = t[span], ivdd[span], vdco[span]
-        duration = e[-1] - e[0]
-        out.append({"n": n, "fine": fine, "dith": dith, "f_ghz": (len(e) - 1) / duration / 1e9,
+        out.append({"n": n, "fine": fine, "dith": dith, "f_ghz": float(np.mean(freqs)) / 1e9,
                     "i_a": float(np.trapezoid(ii, tt) / (tt[-1] - tt[0])),
                     "vdco": float(np.trapezoid(vv, tt) / (tt[-1] - tt[0]))})
     return out
@@ -235,23 +269,30 @@ def run_plan(name, plan, vdd, op):
     return segment_measures(wave["time"], wave["ck"], -wave["i"], wave["vd"], vdd, plan, starts)
 
 
-def measure():
-    """All of the DCO's figures at this corner (runs dco_bias, dco_sweep, dco_6g)."""
+def measure(full=True):
+    """The DCO's figures at this corner (runs dco_bias, dco_bias_start, dco_sweep, dco_6g).
+
+    full=False runs only the fit's codes (FIT_CODES) and the 6 GHz point: the fit, the preset code
+    and the power, in about half the time."""
     corner, vdd = spicelib.corner(), spicelib.param("vdd")
     op = bias_op()
+    fig = {"bias_iref_ua": op["rs"] / (4e3 * spicelib.param("res_scale")) * 1e6,
+           "bias_start_ns": bias_start(op)}
     node_op = {k: op[k] for k in ("vpg", "n1", "rs", "su")}
-    seg = run_plan("dco_sweep", sweep_plan(corner), vdd, node_op)
+    seg = run_plan("dco_sweep", sweep_plan(corner, None if full else FIT_CODES), vdd, node_op)
     f = {(s["n"], s["fine"], s["dith"]): s["f_ghz"] for s in seg}
-    fig = {"f_low_ghz": f[(0, 0, 0)], "f_high_ghz": f[(UNITS, FINE_MAX, 1)],
-           "kc_mhz": (f[(UNITS, 0, 0)] - f[(0, 0, 0)]) / UNITS * 1e3}
-    ratios = overlap_ratios(seg)
-    fig["overlap_ratio"] = min(ratios.values())
-    for n, r in sorted(ratios.items()):
-        fig[f"overlap_n{n}"] = r
-        fig[f"kc_n{n}_mhz"] = (f[(n + 1, 0, 0)] - f[(n, 0, 0)]) * 1e3
-        fig[f"kf_n{n}_mhz"] = (f[(n, FINE_MAX, 0)] - f[(n, 0, 0)]) / FINE_MAX * 1e3
-    mid = min(ratios, key=lambda n: abs(f[(n, 0, 0)] - F_TARGET_GHZ))
-    fig["kf_mhz"] = fig[f"kf_n{mid}_mhz"]
+    if full:
+        fig.update({"f_low_ghz": f[(0, 0, 0)], "f_high_ghz": f[(UNITS, FINE_MAX, 1)],
+                    "kc_mhz": (f[(UNITS, 0, 0)] - f[(0, 0, 0)]) / UNITS * 1e3})
+        ratios = overlap_ratios(seg)
+        fig["overlap_ratio"] = min(ratios.values())
+        for n, r in sorted(ratios.items()):
+            fig[f"overlap_n{n}"] = r
+            fig[f"kc_n{n}_mhz"] = (f[(n + 1, 0, 0)] - f[(n, 0, 0)]) * 1e3
+            fig[f"kf_n{n}_mhz"] = (f[(n, FINE_MAX, 0)] - f[(n, 0, 0)]) / FINE_MAX * 1e3
+        mid = min(ratios, key=lambda n: abs(f[(n, 0, 0)] - F_TARGET_GHZ))
+        fig["kf_mhz"] = fig[f"kf_n{mid}_mhz"]
+        fig["header_drop_top_mv"] = (vdd - seg[-1]["vdco"]) * 1e3
     for (n, fine, dith), v in sorted(f.items()):
         if fine == 0 and dith == 0:
             fig[f"f_n{n}_ghz"] = v
@@ -260,23 +301,23 @@ def measure():
     fig.update({"fit_f0_ghz": p["f0"], "fit_k1_mhz": p["k1"], "fit_k2_khz": p["k2"], "fit_k3_hz": p["k3"],
                 "fit_kf_mhz": p["kf"], "fit_rms_mhz": p["rms_mhz"], "fit_max_mhz": p["max_mhz"],
                 "preset_n": n6, "preset_fine": m6})
-    # power at the code of 6.0 GHz, and the fit checked there
+    # the code of 6.0 GHz: power there, and the fit checked
     plan6 = [(n6, m6, 0, SETTLE_START_NS + 0.2, SETTLE_START_NS + 0.2 + 4.6 / F_TARGET_GHZ)]
     s6 = run_plan("dco_6g", plan6, vdd, node_op)[0]
     fig["f_preset_ghz"] = s6["f_ghz"]
     fig["fit_error_6g_mhz"] = (s6["f_ghz"] - model_f_ghz(p, n6, m6)) * 1e3
     fig["power_mw"] = s6["i_a"] * vdd * 1e3
     fig["vdd_dco_6g_v"] = s6["vdco"]
-    fig["header_drop_top_mv"] = (vdd - seg[-1]["vdco"]) * 1e3
-    fig["bias_iref_ua"] = op["rs"] / (4e3 * spicelib.param("res_scale")) * 1e6
     return fig
 
 
 def fit_params():
-    """Parameters of model/dco_beh.sp at this corner: {f0, k1, k2, k3, kf} in GHz, MHz, kHz, Hz, MHz."""
-    fig = measure()
+    """Parameters of model/dco_beh.sp at this corner, from the fit-only sweep:
+    {f0 (GHz), k1 (MHz), k2 (kHz), k3 (Hz), kf (MHz)}, and the preset code of 6.0 GHz."""
+    fig = measure(full=False)
     return {"f0": fig["fit_f0_ghz"], "k1": fig["fit_k1_mhz"], "k2": fig["fit_k2_khz"],
-            "k3": fig["fit_k3_hz"], "kf": fig["fit_kf_mhz"]}
+            "k3": fig["fit_k3_hz"], "kf": fig["fit_kf_mhz"],
+            "preset_n": fig["preset_n"], "preset_fine": fig["preset_fine"]}
 
 
 def main():

@@ -1,15 +1,25 @@
 """Divider bench: counts at the highest clock of the corner, restart alignment (R3), delay, width, power.
 
-Runs (decks in $SIGNOFF_DIR):
-  div_count      ck at the corner's top DCO frequency (PULSE through 100 ohm into a kit inverter);
-                 N = 24, then 16, then 12, each after a restart (p changed while held).
-                 Gives div_count_ok, div_fmax_ghz, div_delay_ps, div_width_ps.
-  div_restart_N  N = 12, 15, 16, 24, ck = N x 250 MHz (the locked frequency); restart released at a
-                 reference rising edge; the first div edge against the next reference rising edge.
-                 Gives restart_err_ps, restart_err_frac; the N = 24 run (6 GHz) gives power_mw.
-Each deck loads div with its next stages (the TDC's input buffer and the counter's clock buffer).
+Both decks start from the held divider's operating point (restart high, the state set by .ic from
+ic_lines, no uic, supplies at vdd from t = 0); the clocks reach the divider through 100 ohm into kit
+cells (their schematic netlists), and div drives its next stages (the TDC's div input buffer and
+the frequency counter's clock buffer).
+
+  div_count    ck at the corner's top DCO frequency; N = 23, 16, 12, each after a restart (p changed
+               while held): the first div edge after the release, then one whole count of N.
+               Gives div_count_ok, div_fmax_ghz, div_delay_ps, div_width_ps.
+  div_restart  ck at N x 250 MHz (the locked frequency) for N = 12, 15, 16, 24, the period changed
+               while the divider is held; each release is taken at a reference rising edge placed
+               just ahead of the restart path's aperture (the first ck edge takes it: the earliest
+               first div edge) or just behind it (the next ck edge takes it: the latest). The first
+               div edge is compared with ref0 + N T_ck, the reference edge one period after the
+               releasing edge ref0. The last release (N = 24) runs on for one whole division, over
+               which the divider's supply current gives power_mw (one reference edge included).
+               Gives restart_err_ps, restart_err_frac (worst magnitude, signed), restart_err_frac_min,
+               restart_err_frac_max (extremes over N and the two phases), power_mw.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -17,7 +27,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np  # noqa: E402
 
-import kitcells  # noqa: E402
 import measure  # noqa: E402
 import spicelib  # noqa: E402
 
@@ -25,13 +34,83 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 # the DCO's highest code at each corner (architecture, "Divider"), with margin: the count clock
 F_TOP = {"tt": 9.5e9, "ss": 6.5e9, "ff": 12.0e9}
-COUNT_N = (24, 16, 12)
-RESTART_N = (12, 15, 16, 24)
-KIT = ["BUFx2_ASAP7_75t_L", "INVx2_ASAP7_75t_L"]
+# top-clock counts: 23 swallows in cells 1 to 3 with cell 4 in the chain (cell 1's swallow is its
+# critical path), 16 loads the borrow past 2^4, 12 drops the last cell (p4 = 0)
+COUNT_N = (23, 16, 12)
+# Restart releases (N, side): "taken" puts the releasing reference edge just ahead of the restart
+# path's aperture, so that the first ck edge after it takes the release (the earliest first div
+# edge, worst at the longest period, N = 12); "missed" just behind it, so that the next ck edge takes
+# it (the latest, worst at the shortest period, N = 24). 15 and 16 check their loads (N - 2 with
+# and without the borrow past 2^4). The last release runs on for one whole division (power).
+RESTART = ((12, "taken"), (15, "missed"), (16, "taken"), (24, "missed"))
+# Restart aperture: how long before a ck source edge (the source's falling step, which the kit
+# inverter turns into a ck rise) the reference source's rising step must come for that ck edge to
+# take the release; from release-phase sweeps of the bench's own drivers in 2 ps steps at each
+# corner, with the reference delay in place (doc/failures/divider-restart-window.md).
+APERTURE = {"tt": 85e-12, "ss": 115e-12, "ff": 65e-12}
+SPAN = 8e-12         # releases at APERTURE +- SPAN: clear of the aperture, with margin for wire loads
+KIT = ["INVx2_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"]
+KIT_CDL = "asap7/netlist/asap7sc7p5t_28_L.cdl"
+EDGE = 15e-12        # source edges
+MAX_STEP = "3p"      # ck edges of about 10 ps at the divider; at 4 ps trap rings on the clock driver's input
 
 
 # ---------------------------------------------------------------------------------------------
-# Measurement: div edge times -> counts, restart error, worst value
+# The held state: the divider's operating point with restart high
+# ---------------------------------------------------------------------------------------------
+
+def held_state(n, ck_high=False):
+    """{node inside the divider: logic level} with restart high at a reference edge and p = N.
+
+    The retiming flops hold 1 (r0, h1, hold), hold_b = 0. Cell 1 loads q1 = 0, q2 = p0, dv = 0 at
+    every ck edge; cells 2 to 4 have their clocks low and their stage-3 nodes forced by the load
+    gates: cell 2 q2 = not p1, cell 3 q2 = p2 xnor p1, cell 4 q1 = not (p3 or p2 or p1), mo = 0.
+    Each single-phase flop stage: x = its next state's complement (stage 1), y precharged high
+    while its clock is low and y = not x while it is high (stage 2), qb = x as last evaluated.
+    ck_high: the level of ck at the operating point (cell 1's stage-2 nodes depend on it).
+    """
+    if not 10 <= n <= 25:
+        raise ValueError(f"held_state: the restart load holds for N = 10..25, not {n}")
+    p = [(n >> b) & 1 for b in range(5)]
+    s = {"xr0.m": 1, "xr0.mb": 0, "xr0.mf": 1, "xr0.s": 0, "xr0.sf": 0, "r0": 1,
+         "xh1.x": 0, "xh1.y": 1, "h1qb": 0, "h1q": 1,
+         "xh2.x": 0, "xh2.y": 1, "h2qb": 0, "hold": 1, "hold_b": 0}
+    # cell 1: xa = 1 (hold), xb = not p0, xc = 1 (hold_b = 0); stage 3 holds qb = x
+    xb = 1 - p[0]
+    s.update({"x1.xa": 1, "x1.ya": 0 if ck_high else 1, "x1.q1b": 1, "o1": 0,
+              "x1.xb": xb, "x1.yb": (1 - xb) if ck_high else 1, "x1.q2b": xb,
+              "x1.xc": 1, "x1.yc": 0 if ck_high else 1, "x1.dvb": 1})
+    u = 1 - (p[3] | p[2] | p[1])
+    cells = {  # cell: (q1, q2, modin, p, output net, modout nets)
+        2: (0, 1 - p[1], 0, p[1], "o2", ("m2", "m2b")),
+        3: (0, 1 - (p[2] ^ p[1]), 1 - p[4], p[2], "o3c", ("m3", "m3b")),
+        4: (u, 0, 1, p[3], "o4", ("m4", "m4b")),
+    }
+    for c, (q1, q2, modin, pc, out, (mo, mob)) in cells.items():
+        k = f"x{c}"
+        s.update({f"{k}.xa": q1 | q2, f"{k}.ya": 1, f"{k}.q1b": 1 - q1, out: q1,
+                  f"{k}.xb": 1 - (q1 & modin & pc), f"{k}.yb": 1, f"{k}.q2b": 1 - q2,
+                  f"{k}.xc": 1 - (q1 & modin), f"{k}.yc": 1, mo: 0, mob: 1})
+    s["mi3"] = cells[3][2]
+    return s
+
+
+def ic_lines(instance, n=24, vdd=None, ck_high=False):
+    """.ic lines that set every state node of divider instance INSTANCE held in restart, p = N.
+
+    With these lines and no uic, ngspice's operating point converges with the divider inside a
+    larger deck: .ic forces the nodes during the operating point only. The deck must hold restart
+    high at t = 0 and up to the first reference rising edge, and have p = N from t = 0. vdd: the
+    supply of the divider (the corner's, SIGNOFF_VDD, when not given); ck_high: ck's level at t = 0.
+    Example: ic_lines("xdiv", 24) -> [".ic v(xdiv.r0)=0.7", ...].
+    """
+    if vdd is None:
+        vdd = spicelib.param("vdd")
+    return [f".ic v({instance}.{node})={vdd if level else 0:g}" for node, level in held_state(n, ck_high).items()]
+
+
+# ---------------------------------------------------------------------------------------------
+# Measurement: div edge times -> counts, restart error, worst value, power
 # ---------------------------------------------------------------------------------------------
 
 def counts(div_rises, t_ck, t_from=-np.inf, t_to=np.inf, tol=0.25):
@@ -55,23 +134,30 @@ def counts(div_rises, t_ck, t_from=-np.inf, t_to=np.inf, tol=0.25):
     return [int(x) for x in k]
 
 
-def restart_error(ref_rises, restart_fall, div_rises):
-    """(error, ref1): the first div rising edge after the release against the reference edge it meets.
+def restart_error(ref_rises, restart_fall, div_rises, n, t_ck):
+    """(error, ref0): the first div rising edge after a release against ref0 + N t_ck.
 
-    The release is taken at ref0, the first reference rising edge after restart falls; the first div
-    edge must meet ref1, the next reference rising edge (one reference period later). Positive when
-    div is late. Raises ValueError when ref0, ref1 or a div edge after ref0 is missing.
+    ref0 is the first reference rising edge after restart falls (the releasing edge); in lock the
+    next reference edge is ref0 + N t_ck, and the first div edge must meet it. Positive when div is
+    late. Raises ValueError when ref0 or a div edge after ref0 is missing, or when the first div
+    edge is more than two ck periods from ref0 + N t_ck (a wrong first count).
     """
+    if t_ck <= 0 or n <= 0:
+        raise ValueError("restart_error: N and the ck period must be positive")
     ref = np.asarray(ref_rises, dtype=float)
     after = ref[ref > restart_fall]
-    if len(after) < 2:
-        raise ValueError("restart_error: need two reference rising edges after the release")
-    ref0, ref1 = after[0], after[1]
+    if len(after) == 0:
+        raise ValueError("restart_error: no reference rising edge after the release")
+    ref0 = float(after[0])
     div = np.asarray(div_rises, dtype=float)
     div = div[div > ref0]
     if len(div) == 0:
         raise ValueError("restart_error: no div edge after the release")
-    return float(div[0] - ref1), float(ref1)
+    err = float(div[0] - (ref0 + n * t_ck))
+    if abs(err) > 2 * t_ck:
+        raise ValueError(f"restart_error: first div edge {err / t_ck:+.2f} ck periods from ref0 + N T: "
+                         "a wrong first count")
+    return err, ref0
 
 
 def worst_signed(values):
@@ -80,6 +166,17 @@ def worst_signed(values):
     if not v or not all(np.isfinite(v)):
         raise ValueError("worst_signed: no values, or a value that is not finite")
     return max(v, key=abs)
+
+
+def taking_edge(ck_rises, div_first, n):
+    """The ck rising edge that took a release: the first div edge is launched by the (N - 1)th ck
+    edge after it, the latest ck edge before the div edge. Raises ValueError when too few ck edges
+    precede the div edge."""
+    ck = np.asarray(ck_rises, dtype=float)
+    before = np.nonzero(ck < div_first)[0]
+    if n < 1 or len(before) < n:
+        raise ValueError("taking_edge: fewer than N ck edges before the first div edge")
+    return float(ck[before[-1] - (n - 1)])
 
 
 def delay_after(src_rises, dst_rises, max_s):
@@ -99,50 +196,63 @@ def delay_after(src_rises, dst_rises, max_s):
     return np.array(out)
 
 
+def widths(rises, falls):
+    """High time of each pulse: for each rising edge, the first falling edge after it."""
+    f = np.asarray(falls, dtype=float)
+    out = []
+    for r in rises:
+        later = f[f > r]
+        if len(later) == 0:
+            raise ValueError("widths: a pulse has no falling edge")
+        out.append(later[0] - r)
+    if not out:
+        raise ValueError("widths: no pulse")
+    return np.array(out)
+
+
+def mean_between(t, y, a, b):
+    """Time average of the piecewise-linear samples (t, y) over [a, b] (trapezoidal)."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if not b > a or a < t[0] or b > t[-1]:
+        raise ValueError("mean_between: the window is empty or outside the samples")
+    inside = (t > a) & (t < b)
+    tw = np.concatenate(([a], t[inside], [b]))
+    yw = np.concatenate(([np.interp(a, t, y)], y[inside], [np.interp(b, t, y)]))
+    return float(np.sum(0.5 * (yw[1:] + yw[:-1]) * np.diff(tw)) / (b - a))
+
+
 # ---------------------------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------------------------
 
-def drivers(ck_hz, ck_delay, ref_pwl, restart_pwl, p_pwl):
-    """Bench sources, each through 100 ohm with 15 to 20 ps edges: ck, ref and restart into kit cells;
-    p (static while the divider counts) straight from its source impedance."""
-    lines = [
-        f".include {spicelib.workdir() / 'kit.sp'}",
-        "Vsup vdd 0 PWL(0 0 50p {vdd})",          # bench cells' supply
-        "Vdiv vddd 0 PWL(0 0 50p {vdd})",         # the divider's own supply, for its power
-        "Vss vss 0 0",
-        f"Vck ckp 0 PULSE({{vdd}} 0 {ck_delay:.4e} 15p 15p {0.5 / ck_hz - 15e-12:.4e} {1 / ck_hz:.6e})",
-        "Rck ckp ckr {100*res_scale}",
-        "Xck vss vdd ckr ck INVx2_ASAP7_75t_L",  # the DCO tap stands here: a vdd-swing inverter
-        f"Vref refp 0 PWL({ref_pwl})",
-        "Rref refp refr {100*res_scale}",
-        "Xref vss vdd refr ref BUFx2_ASAP7_75t_L",
-        f"Vrs rsp 0 PWL({restart_pwl})",
-        "Rrs rsp rsr {100*res_scale}",
-        "Xrs vss vdd rsr restart BUFx2_ASAP7_75t_L",
-    ]
-    for bit in range(4, -1, -1):
-        lines += [f"Vp{bit} pp{bit} 0 PWL({p_pwl[bit]})",
-                  f"Rp{bit} pp{bit} p{bit} {{100*res_scale}}"]
-    lines += [
-        "Xdut vddd vss ck ref restart p4 p3 p2 p1 p0 div divider",
-        "Xtdc vss vdd div divt BUFx2_ASAP7_75t_L",   # next stages: the TDC's div input buffer
-        "Xcnt vss vdd div divc INVx2_ASAP7_75t_L",   # and the frequency counter's clock buffer
-        "Cw_divt divt vss {cw}",
-        "Cw_divc divc vss {cw}",
-    ]
-    return "\n".join(lines)
+def kit_cells(names):
+    """The kit's schematic netlists (CDL) of NAMES as subcircuits NAME_cdl, ports A VDD VSS Y.
+
+    The CDL and not the extracted .sp: the extracted cells' milliohm resistors between femtofarad
+    nodes cost several times the Newton iterations per time point.
+    """
+    text = (Path(spicelib.env("PDK_ROOT")) / KIT_CDL).read_text()
+    out = []
+    for name in names:
+        m = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b", text)
+        if not m:
+            raise spicelib.SimulationFailed(f"kit cell {name} not in the kit's CDL")
+        body = re.sub(rf"(?i)^\.subckt\s+{re.escape(name)}", f".subckt {name}_cdl", m.group(0))
+        body = re.sub(r"(?im)^M(\S+)", r"NM\1", body)
+        out.append(re.sub(r"(?i)\s+w=\S+", "", body))
+    return "\n".join(out) + "\n"
 
 
-def pwl(points):
-    """PWL text from (time, level) pairs; level 1 = vdd, 0 = 0, edges of 20 ps."""
+def pwl(points, edge=20e-12):
+    """PWL text from (time, level) pairs in time order; level 1 = vdd, 0 = 0; edges of `edge` s."""
     out, last = [], None
     for t, level in points:
         v = "{vdd}" if level else "0"
         if last is None:
             out.append(f"0 {v}")
         elif level != last:
-            out.append(f"{t:.4e} {'{vdd}' if last else '0'} {t + 20e-12:.4e} {v}")
+            out.append(f"{t:.5e} {'{vdd}' if last else '0'} {t + edge:.5e} {v}")
         last = level
     return " ".join(out)
 
@@ -152,24 +262,72 @@ def bits(n, changes):
     return {b: pwl([(0, (n >> b) & 1)] + [(t, (m >> b) & 1) for t, m in changes]) for b in range(5)}
 
 
-def tran(t_stop, t_max, probes, meas=""):
-    return (f"\n.options method=trap klu\n.tran {t_max} {t_stop:.4e} uic\n{meas}\n"
-            ".control\nrun\n"
-            f"wrdata {{file}} {' '.join(probes)}\n"
-            ".endc\n")
+def pulses(times, width=150e-12):
+    """(time, level) points of rising steps at each of `times`, each `width` high."""
+    pts = [(0, 0)]
+    for t in times:
+        pts += [(t, 1), (t + width, 0)]
+    return pts
 
 
-def run_deck(name, body, probes, required=()):
+def ck_source(falls, t_stop):
+    """PWL of the ck source: high, a falling step at each of `falls` (the ck rise after the kit
+    inverter) and a rising step half-way to the next one."""
+    pts = [(0, 1)]
+    for k, t in enumerate(falls):
+        nxt = falls[k + 1] if k + 1 < len(falls) else t_stop
+        pts += [(t, 0), (t + 0.5 * (nxt - t), 1)]
+    return pwl(pts, EDGE)
+
+
+def deck(ck_pwl, ref_pts, restart_pts, p_pwl, n_held, probes, t_stop):
+    """Bench sources, each through 100 ohm into a kit cell with 15 to 20 ps edges (ck into an
+    inverter, the DCO tap's stand-in; ref and restart into buffers); p (static while the divider
+    counts) straight from its source impedance. The divider's own supply Vdiv gives its power."""
+    lines = [
+        f".include {spicelib.workdir() / 'kit.sp'}",
+        "Vsup vdd 0 {vdd}",
+        "Vdiv vddd 0 {vdd}",
+        "Vss vss 0 0",
+        f"Vck ckp 0 PWL({ck_pwl})",
+        "Rck ckp ckr {100*res_scale}",
+        "Xck ckr vdd vss ck INVx2_ASAP7_75t_L_cdl",
+        f"Vref refp 0 PWL({pwl(ref_pts)})",
+        "Rref refp refr {100*res_scale}",
+        "Xref refr vdd vss ref BUFx2_ASAP7_75t_L_cdl",
+        f"Vrs rsp 0 PWL({pwl(restart_pts)})",
+        "Rrs rsp rsr {100*res_scale}",
+        "Xrs rsr vdd vss restart BUFx2_ASAP7_75t_L_cdl",
+    ]
+    for bit in range(4, -1, -1):
+        lines += [f"Vp{bit} pp{bit} 0 PWL({p_pwl[bit]})", f"Rp{bit} pp{bit} p{bit} {{100*res_scale}}"]
+    lines += [
+        "Xdut vddd vss ck ref restart p4 p3 p2 p1 p0 div divider",
+        "Xtdc div vdd vss divt BUFx2_ASAP7_75t_L_cdl",   # next stages: the TDC's div input buffer
+        "Xcnt div vdd vss divc INVx2_ASAP7_75t_L_cdl",   # and the frequency counter's clock buffer
+        "Cw_divt divt vss {cw}",
+        "Cw_divc divc vss {cw}",
+        "Cw_ckr ckr vss {cw}",
+        "Cw_refr refr vss {cw}",
+        "Cw_rsr rsr vss {cw}",
+    ]
+    lines += ic_lines("xdut", n_held)
+    lines += ["", ".options method=trap klu",
+              f".tran {MAX_STEP} {t_stop:.5e}",   # no uic: the operating point holds the divider
+              ".control", "run", "rusage", f"wrdata {{file}} {' '.join(probes)}", "quit", ".endc"]
+    return "\n".join(lines)
+
+
+def run_deck(name, body, probes):
     folder = spicelib.workdir()
     out = folder / f"{name}.dat"
     if out.exists():
         out.unlink()
-    values = spicelib.run(name, body.replace("{file}", str(out)), required=required)
+    spicelib.run(name, body.replace("{file}", str(out)))
     try:
-        data = measure.read_wrdata(out, probes)
+        return measure.read_wrdata(out, probes)
     except ValueError as err:
         raise spicelib.SimulationFailed(f"{name}: {err}") from None
-    return values, data
 
 
 def rises(data, name, vdd):
@@ -181,30 +339,34 @@ def falls(data, name, vdd):
 
 
 def count_run(corner, vdd):
-    """N = 24, 16, 12 at the top clock, one restart each: p is changed while the divider is held.
+    """N = 23, 16, 12 at the top clock, one release each; p is changed while the divider is held.
 
-    Per segment: a reference edge takes restart = 1, p changes, restart falls, the next reference
-    edge releases; the first div edge (N - 1 ck edges after the release is sampled) then one whole
-    count of N. The reference here is a short pulse train (only its edges matter to the divider).
+    A segment: restart falls, a reference edge releases, the first div edge comes N - 1 ck edges
+    after the release is taken, then one whole count of N; restart is raised again and taken at a
+    reference edge, p changes, and the next segment's release follows.
     """
-    f_ck = F_TOP[corner]
-    t_ck = 1 / f_ck
-    ref, restart, segments = [(0, 0)], [(0, 1)], []
-    t, p_changes = 0.2e-9, []
+    t_ck = 1 / F_TOP[corner]
+    t_stop_guess = 0.3e-9 + sum((2 * n + 8) * t_ck for n in COUNT_N)
+    ck_falls = list(np.arange(0.1e-9, t_stop_guess, t_ck))
+    ref, restart, p_changes, segments = [], [(0, 1)], [], []
+    t = 0.3e-9                                          # release of the held operating point
     for k, n in enumerate(COUNT_N):
-        ref += [(t, 1), (t + 0.2e-9, 0), (t + 0.5e-9, 1), (t + 0.7e-9, 0)]
         if k:
-            p_changes.append((t + 0.1e-9, n))
-            restart.append((t - 0.3e-9, 1))
-        restart.append((t + 0.25e-9, 0))
-        end = t + 0.5e-9 + (2 * n + 2) * t_ck
-        segments.append((n, t + 0.5e-9, end))
-        t = end + 0.4e-9
-    t_stop = segments[-1][2]
+            cap = t                                     # restart taken, hold set two ck edges later
+            ref.append(cap)
+            p_changes.append((cap + 4 * t_ck, n))
+            t = cap + 6 * t_ck
+        restart += [(t - 0.1e-9, 0), (t + 0.1e-9, 1)]
+        ref.append(t)
+        end = t + (2 * n + 1.5) * t_ck                  # first div edge (N - 1), one count of N
+        segments.append((n, t, end))
+        t = end
+    t += 2 * t_ck                                       # the last div pulse ends
+    ck_falls = [f for f in ck_falls if f < t - t_ck]
     probes = ["v(ck)", "v(div)"]
-    body = (drivers(f_ck, 0.1e-9, pwl(ref), pwl(restart), bits(COUNT_N[0], p_changes))
-            + tran(t_stop, "4p", probes))
-    _, data = run_deck("div_count", body, probes)
+    body = deck(ck_source(ck_falls, t), pulses(ref), restart, bits(COUNT_N[0], p_changes), COUNT_N[0],
+                probes, t)
+    data = run_deck("div_count", body, probes)
     ck = rises(data, "v(ck)", vdd)
     t_meas = float(np.mean(np.diff(ck)))
     div = rises(data, "v(div)", vdd)
@@ -214,48 +376,94 @@ def count_run(corner, vdd):
         if len(got) != 1:
             raise spicelib.SimulationFailed(f"div_count: N = {n}: {len(got) + 1} div edges, expected 2")
         ok = ok and got[0] == n
-    div = div[div > segments[0][1]]           # edges after the first release (none at power-up)
+    div = div[div > segments[0][1]]                     # edges after the first release
     d = delay_after(ck, div, t_ck)
-    fall = falls(data, "v(div)", vdd)
-    widths = [fall[fall > r][0] - r for r in div if np.any(fall > r)]
-    return ok, f_ck, float(np.median(d)), float(np.median(widths))
+    w = widths(div, falls(data, "v(div)", vdd))
+    return ok, 1 / t_ck, float(np.median(d)), float(np.min(w))
 
 
-def restart_run(n, vdd):
-    """Release at a reference rising edge with ck at N x f_ref; error of the first div edge."""
-    f_ck = n * F_REF
-    ref0 = 0.8e-9
-    ref = pwl([(0, 0), (0.2e-9, 1), (0.5e-9, 0), (ref0, 1), (ref0 + T_REF / 2, 0), (ref0 + T_REF, 1)])
-    restart = pwl([(0, 1), (0.52e-9, 0)])      # restart falls with ckr, as the logic drives it
-    t_stop = ref0 + T_REF + 0.3e-9
-    probes = ["v(ref)", "v(restart)", "v(div)"]
-    meas = (f".meas tran idd avg i(Vdiv) from={ref0 + 1e-9:.4e} to={ref0 + T_REF - 0.2e-9:.4e}")
-    # ck phase: the reference edge at ref0 falls mid-way between two ck edges of the source
-    body = drivers(f_ck, 0.5 / f_ck, ref, restart, bits(n, [])) + tran(t_stop, "4p", probes, meas)
-    values, data = run_deck(f"div_restart_{n}", body, probes, required=["idd"])
-    err, _ = restart_error(rises(data, "v(ref)", vdd), falls(data, "v(restart)", vdd)[0],
-                           rises(data, "v(div)", vdd))
-    return err, 1 / f_ck, -values["idd"] * vdd
+def restart_plan(corner):
+    """Source times of the restart deck: ck source falls, reference edges, restart, p changes,
+    releases (N, side, reference edge, the ck source fall that a taken release is taken at)."""
+    a = APERTURE[corner]
+    ck_falls, ref, restart, p_changes, releases = [], [], [(0, 1)], [], []
+    s = 0.1e-9
+    for k, (n, side) in enumerate(RESTART):
+        t_ck = 1 / (n * F_REF)
+        if k:
+            # the previous first div edge is out: restart is taken half a period before the new ck
+            # period starts, hold is set two ck edges later, p changes while held
+            ref.append(s - 0.5 * t_ck)
+            p_changes.append((s + 2.5 * t_ck, n))
+        ck_falls += [s + j * t_ck for j in range(4)]
+        s += 4 * t_ck
+        r = s - a - (SPAN if side == "taken" else -SPAN)   # release ahead of or behind the aperture
+        restart += [(r - 0.15e-9, 0), (r + 0.1e-9, 1)]
+        ref.append(r)
+        releases.append((n, side, r, s))
+        last = k + 1 == len(RESTART)
+        cycles = 2 * n + 2 if last else n + 1
+        ck_falls += [s + j * t_ck for j in range(cycles)]
+        s += cycles * t_ck
+        if last:
+            ref.append(r + n * t_ck + 0.5 * T_REF)      # one reference edge inside the power window
+            restart = restart[:-1]                      # the last release stays released
+    return ck_falls, ref, restart, p_changes, releases, s
+
+
+def restart_run(corner, vdd):
+    """First div edge after each release at the locked frequency; power over one N = 24 division."""
+    ck_falls, ref, restart, p_changes, releases, t_stop = restart_plan(corner)
+    probes = ["v(ck)", "v(ref)", "v(restart)", "v(div)", "i(Vdiv)"]
+    body = deck(ck_source(ck_falls, t_stop), pulses(ref), restart, bits(RESTART[0][0], p_changes),
+                RESTART[0][0], probes, t_stop)
+    data = run_deck("div_restart", body, probes)
+    ck = rises(data, "v(ck)", vdd)
+    ref_r = rises(data, "v(ref)", vdd)
+    rs_f = falls(data, "v(restart)", vdd)
+    div = rises(data, "v(div)", vdd)
+    result = []
+    for n, side, r, s in releases:
+        t_ck = 1 / (n * F_REF)
+        fall = rs_f[(rs_f < r) & (rs_f > r - 0.3e-9)]
+        if len(fall) != 1:
+            raise spicelib.SimulationFailed(f"div_restart: no restart fall before the release at N = {n}")
+        err, ref0 = restart_error(ref_r, fall[0], div, n, t_ck)
+        # the release must have been taken by the ck edge its side names: else the aperture moved
+        e_s = ck[ck > s][0] + (t_ck if side == "missed" else 0)
+        e = taking_edge(ck, div[div > ref0][0], n)
+        if abs(e - e_s) > 0.25 * t_ck:
+            raise spicelib.SimulationFailed(
+                f"div_restart: the {side} release at N = {n} was taken {(e - e_s) / t_ck:+.0f} ck periods "
+                f"from the edge planned: APERTURE[{corner}] needs measuring again")
+        result.append((n, side, err))
+    # power: the last release's first and second div edges bound one division cycle
+    n_last = releases[-1][0]
+    last = div[div > ref0]
+    if len(last) < 2 or counts(last[:2], 1 / (n_last * F_REF)) != [n_last]:
+        raise spicelib.SimulationFailed("div_restart: the last release does not count one whole N")
+    power = -mean_between(data["time"], data["i(Vdiv)"], last[0], last[1]) * vdd
+    return result, power
 
 
 def main():
     corner = spicelib.corner()
     vdd = spicelib.param("vdd")
-    if corner not in F_TOP:
-        raise spicelib.SimulationFailed(f"no top clock frequency for corner {corner}")
-    kitcells.write(KIT, spicelib.workdir() / "kit.sp", spicelib.env("SIGNOFF_NETLIST"))
+    if corner not in F_TOP or corner not in APERTURE:
+        raise spicelib.SimulationFailed(f"no top clock frequency or aperture for corner {corner}")
+    (spicelib.workdir() / "kit.sp").write_text(kit_cells(KIT))
     ok, f_ck, delay, width = count_run(corner, vdd)
-    errs, fracs, power = [], [], None
-    for n in RESTART_N:
-        err, t_ck, p = restart_run(n, vdd)
-        errs.append(err)
-        fracs.append(err / t_ck)
-        if n == 24:
-            power = p
+    result, power = restart_run(corner, vdd)
+    errs = [e for _, _, e in result]
+    fracs = [e * n * F_REF for n, _, e in result]
+    for (n, side, e), frac in zip(result, fracs):
+        print(f"divider bench: N = {n} {side}: first div edge {e * 1e12:+.1f} ps ({frac:+.3f} T_dco)", file=sys.stderr)
     spicelib.figure("div_count_ok", 1 if ok else 0)
     spicelib.figure("div_fmax_ghz", f_ck / 1e9 if ok else 0)
     spicelib.figure("restart_err_ps", worst_signed(errs) * 1e12)
     spicelib.figure("restart_err_frac", worst_signed(fracs))
+    spicelib.figure("restart_err_frac_min", min(fracs))
+    spicelib.figure("restart_err_frac_max", max(fracs))
     spicelib.figure("div_delay_ps", delay * 1e12)
     spicelib.figure("div_width_ps", width * 1e12)
     spicelib.figure("power_mw", power * 1e3)

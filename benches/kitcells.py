@@ -55,3 +55,25 @@ def write(names, out, netlist=None):
     Path(out).write_text("* Kit cells for this bench, from the kit's .sp netlist (devices renamed N..., w dropped)\n"
                          + "\n".join(_for_ngspice(library[name]) for name in reversed(order)) + "\n")
     return out
+
+
+CDL = KIT.with_suffix(".cdl")
+
+
+def write_cdl(names, out):
+    """Write the kit cells `names` from the kit's CDL (the same devices, no extracted parasitics) as
+    subcircuits NAME_cdl into `out`. Their ports keep the CDL's order (for a buffer: A VDD VSS Y).
+
+    A bench's own drivers take this view: the extracted view's milliohm resistors between
+    sub-femtofarad nodes cost several times the Newton iterations a time point in a long run.
+    """
+    library = _subcircuits(CDL.read_text())
+    blocks = []
+    for name in names:
+        if name.lower() not in library:
+            raise KeyError(f"the kit's CDL has no cell {name}")
+        block = re.sub(rf"(?i)^\.subckt\s+{re.escape(name)}\b", f".subckt {name}_cdl", library[name.lower()])
+        blocks.append(_for_ngspice(block))
+    Path(out).write_text("* Kit cells for this bench, from the kit's CDL (devices renamed N..., w dropped)\n"
+                         + "\n".join(blocks) + "\n")
+    return out

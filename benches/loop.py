@@ -52,6 +52,8 @@ SETTLE_CYCLES = int(os.environ.get("LOOP_SETTLE_CYCLES", "150"))
 TRAN_CYCLES = int(os.environ.get("LOOP_TRAN_CYCLES", "16"))
 FINE_OFFSET = 8         # fine LSBs off the lock point at preset: a frequency error that builds a phase error
 
+# The bench's own kit cells (reference driver, control and div buffers), from the kit's CDL view
+KIT_CELLS = ["INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L", "BUFx2_ASAP7_75t_L", "BUFx4_ASAP7_75t_L"]
 CTRL_BUSES = [("row_on", 8), ("row_sel", 8), ("col", 16), ("fine", 7)]
 
 
@@ -68,38 +70,6 @@ def control_nets(prefix):
 
 
 # ---------------------------------------------------------------- d_cosim wiring
-
-def cosim_ports(objdir, which):
-    """The ports of a Verilated model in the order d_cosim takes them: [(name, msb, lsb)].
-
-    vlnggen lists them in inputs.h / outputs.h in Verilator's order (grouped by width), and
-    d_cosim takes each port msb first; a missing file or an unread line raises.
-    """
-    path = Path(objdir) / f"{which}.h"
-    ports = []
-    for line in path.read_text().split("\n"):
-        line = line.strip()
-        if not line or line.startswith("/*"):
-            continue
-        match = re.fullmatch(r"VL_DATA\(\w*,\s*(\w+),\s*(\d+),\s*(\d+)\)", line)
-        if not match:
-            raise ValueError(f"{path}: unread line {line!r}")
-        ports.append((match[1], int(match[2]), int(match[3])))
-    if not ports:
-        raise ValueError(f"{path}: no port")
-    return ports
-
-
-def cosim_pins(ports, nets):
-    """Digital node names in d_cosim order; nets maps a port name to its nodes, msb first."""
-    pins = []
-    for name, msb, lsb in ports:
-        nodes = nets[name]
-        if len(nodes) != msb - lsb + 1:
-            raise ValueError(f"port {name} has {msb - lsb + 1} bits, {len(nodes)} nets given")
-        pins += nodes
-    return pins
-
 
 def cosim_lines(tag, so, inputs, outputs):
     """The d_cosim instance and model."""
@@ -126,20 +96,14 @@ def constants(bits, prefix):
     return lines
 
 
-def binary(value, width, prefix):
-    return {f"{prefix}{width - 1 - i}": (value >> (width - 1 - i)) & 1 for i in range(width)}
-
-
-# ---------------------------------------------------------------- the deck's common parts
-
 def reference_lines():
     """The 250 MHz reference with real edges: a source through 100 ohm into two kit inverters (bench supply)."""
     return [
         "Vbench vddb 0 {vdd}",
         f"Vrefs refs 0 PULSE(0 {{vdd}} {T_START - 10e-12:.4g} 20p 20p {T_REF / 2 - 20e-12:.4g} {T_REF:.4g})",
         "Rref refs refi 100",
-        "Xrefa 0 vddb refi refn INVx2_ASAP7_75t_L",
-        "Xrefb 0 vddb refn ref INVx4_ASAP7_75t_L",
+        "Xrefa refi vddb 0 refn INVx2_ASAP7_75t_L_cdl",
+        "Xrefb refn vddb 0 ref INVx4_ASAP7_75t_L_cdl",
         f"Vrst rstn_a 0 PWL(0 0 {RESET_END:.4g} 0 {RESET_END + 20e-12:.4g} {{vdd}})",
     ]
 
@@ -204,38 +168,101 @@ def control_drivers(prefix, supply="vdd"):
     analog = control_nets("a_")
     lines = bridges_out(digital, analog, "dac_ctl")
     for a_net, net in zip(analog, control_nets(prefix)):
-        lines.append(f"Xb_{net} 0 {supply} {a_net} {net} BUFx2_ASAP7_75t_L")
+        lines.append(f"Xb_{net} {a_net} {supply} 0 {net} BUFx2_ASAP7_75t_L_cdl")
     return lines
 
 
 # ---------------------------------------------------------------- runs
 
-def run_deck(name, lines, stop, save, minutes):
-    """Run one transient deck; returns (measures, seconds, folder)."""
-    folder = spicelib.workdir()
+def run_deck(name, lines, stop, save, minutes, max_step="2p"):
+    """Run one transient deck; returns (measures, CPU seconds of ngspice)."""
+    digital = control_nets("d_") + bus_nets("d_e", "", 7) + bus_nets("d_st", "", 3) + ["d_lock", "d_restart", "d_ckr"]
     body = "\n".join(lines) + f"""
-.options method=trap
+.options method=trap klu rshunt=1e12 itl4=100
 .save {' '.join(f'v({node})' for node in save)}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran 1p {stop:.6g} 0 2p
+tran 1p {stop:.6g} 0 {max_step}
 wrdata {name}.dat {' '.join(f'v({node})' for node in save)}
-eprvcd {' '.join(control_nets('d_'))} {' '.join(bus_nets('d_e', '', 7))} {' '.join(bus_nets('d_st', '', 3))} d_lock d_restart > {name}.vcd
+eprvcd {' '.join(digital)} > {name}.vcd
 quit
 .endc
 """
-    started = time.process_time()
-    wall = time.time()
+    before = os.times()
     values = spicelib.run(name, body, minutes=minutes)
-    seconds = max(time.process_time() - started, 0.0)
-    wall = time.time() - wall
-    return values, wall, folder
+    after = os.times()
+    return values, (after.children_user + after.children_system) - (before.children_user + before.children_system)
+
+
+def dco_fit():
+    """Rerun the DCO bench at this corner: its figures, the behavioural DCO's parameters, the preset codes."""
+    import dco
+    fig = dco.measure()
+    p = {"f0": fig["fit_f0_ghz"], "k1": fig["fit_k1_mhz"], "k2": fig["fit_k2_khz"],
+         "k3": fig["fit_k3_hz"], "kf": fig["fit_kf_mhz"]}
+    n, m = int(fig["preset_n"]), int(fig["preset_fine"])
+    kc = p["k1"] + 2e-3 * p["k2"] * n + 3e-6 * p["k3"] * n * n      # MHz per unit at the preset
+    return fig, p, n, m, max(1, round(kc / p["kf"]))
+
+
+def settle_deck(p, preset_n, preset_fine, kc_ratio, div_delay_s, cycles):
+    """The settling run: behavioural DCO and divider, TDC on transistors, logic through d_cosim."""
+    params = " ".join(f"{key}={value:.8g}" for key, value in p.items())
+    lines = [".include " + str(ROOT / "model" / "dco_beh.sp"), ".include kit.sp",
+             "Vip vdd 0 {vdd}", *reference_lines(),
+             f"Xdco vdd vdd_dco 0 {' '.join(control_nets(''))} ck_div ck_out dco_beh {params}",
+             "Rdco_load vdd vdd_dco 1k",
+             *control_drivers(""),
+             *logic_lines(True, preset_n, preset_fine, kc_ratio),
+             # the behavioural divider's output: its fitted ck-to-div delay, then a kit buffer into the TDC
+             f"Adivd d_divo d_divd divdly_m",
+             f".model divdly_m d_buffer rise_delay={div_delay_s:.4g} fall_delay={div_delay_s:.4g}",
+             *bridges_out(["d_divd"], ["a_div"], "dac_div"),
+             "Xbdiv a_div vdd 0 div BUFx4_ASAP7_75t_L_cdl",
+             *tdc_lines("div"),
+             *[f"Cq{k} q{k} 0 0.5f" for k in range(64)]]
+    return lines, T_START + cycles * T_REF
+
+
+def analyse_settle(name, fig_step_ps):
+    """Lock decision, settling cycle and static phase error of the settling run."""
+    folder = spicelib.workdir()
+    wave = measure.read_wrdata(folder / f"{name}.dat", ["v(ref)", "v(div)"], single_scale=True)
+    vdd = spicelib.param("vdd")
+    ref = measure.edges(wave["time"], wave["v(ref)"], vdd / 2, rising=True)
+    div = measure.edges(wave["time"], wave["v(div)"], vdd / 2, rising=True)
+    err = measure.phase_error(ref, div)
+    nodes = vcd.read(folder / f"{name}.vcd")
+    lock_times, lock_values = nodes["d_lock"]
+    lock_end = int(vcd.value_at(nodes["d_lock"], [wave["time"][-1]])[0])
+    rise = lock_times[(lock_values == 1)]
+    bound = 4 * fig_step_ps * 1e-12
+    centre = np.mean(err[-LOCK_HOLD:])
+    ok, settled_at = measure.locked(err - centre, bound, LOCK_HOLD)
+    return {"err": err, "ref": ref, "div": div, "lock_end": lock_end, "lock_rise": rise[0] if len(rise) else None,
+            "settled": ok, "settled_at": settled_at,
+            "static_ps": measure.static_phase_ps(err, len(err) - LOCK_HOLD) if ok else None}
 
 
 def main():
-    raise SystemExit("benches/loop.py: not wired yet")
+    import divider
+    import tdc
+    corner = spicelib.corner()
+    kitcells.write_cdl(KIT_CELLS, spicelib.workdir() / "kit.sp")
+    fig, p, preset_n, preset_fine, kc_ratio = dco_fit()
+    tdc_fig = tdc.transfer()
+    step_ps = tdc_fig["tdc_step_ps"]
+    div_fig = divider.measure()
+    delay = max(div_fig["div_delay_ps"] * 1e-12 - 20e-12, 1e-12)   # less the kit buffer and bridge edge
+    lines, stop = settle_deck(p, preset_n, min(127, preset_fine + FINE_OFFSET), kc_ratio, delay, SETTLE_CYCLES)
+    _, cpu = run_deck("loop_settle", lines, stop, ["ref", "div", "ck_div"], minutes=40)
+    result = analyse_settle("loop_settle", step_ps)
+    spicelib.figure("sec_per_cycle_settle", cpu / SETTLE_CYCLES)
+    spicelib.figure("settle_locked", int(result["settled"] and result["lock_end"] == 1))
+    if result["static_ps"] is not None:
+        spicelib.figure("static_ps", result["static_ps"])
 
 
 if __name__ == "__main__":

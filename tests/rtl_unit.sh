@@ -18,14 +18,24 @@ if verilator --lint-only -Wall --top-module adpll_ctrl rtl/*.sv >"$out/lint.log"
 else
   bad "lint adpll_ctrl" "$out/lint.log"
 fi
-for w in rtl/cosim/adpll_cosim.v; do
-  if verilator --lint-only -Wall +1364-2005ext+v --top-module "$(basename "$w" .v)" \
-       rtl/*.sv "$w" >"$out/lint_$(basename "$w" .v).log" 2>&1; then
-    ok "lint $(basename "$w" .v)"
-  else
-    bad "lint $(basename "$w" .v)" "$out/lint_$(basename "$w" .v).log"
-  fi
-done
+# The co-simulation wrappers. The settling wrapper carries the behavioural divider
+# (model/divider_beh.v), whose registers have initial values for the d_cosim run (a model, not
+# synthesised), and whose hold is both cell 1's synchronous load and the asynchronous load of
+# cells 2 to 4, as in the transistor divider: PROCASSINIT and SYNCASYNCNET are waived for that
+# file alone.
+printf '`verilator_config\nlint_off -rule PROCASSINIT -file "*model/divider_beh.v"\nlint_off -rule SYNCASYNCNET -file "*model/divider_beh.v"\n' >"$out/waive.vlt"
+if verilator --lint-only -Wall --top-module adpll_cosim rtl/*.sv rtl/cosim/adpll_cosim.v \
+     >"$out/lint_adpll_cosim.log" 2>&1; then
+  ok "lint adpll_cosim"
+else
+  bad "lint adpll_cosim" "$out/lint_adpll_cosim.log"
+fi
+if verilator --lint-only -Wall --top-module settle_cosim "$out/waive.vlt" rtl/*.sv \
+     rtl/cosim/settle_cosim.v model/divider_beh.v >"$out/lint_settle_cosim.log" 2>&1; then
+  ok "lint settle_cosim"
+else
+  bad "lint settle_cosim" "$out/lint_settle_cosim.log"
+fi
 
 # Synthesis: no latch, and the generic cell count.
 if yosys -p 'read_slang rtl/*.sv; synth -top adpll_ctrl; tee -o '"$out"'/stat.txt stat' \

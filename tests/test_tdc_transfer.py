@@ -142,6 +142,22 @@ class ThreeSigma(unittest.TestCase):
             tdc.three_sigma([1.0, float("inf"), 2.0])
 
 
+class Shifts(unittest.TestCase):
+    def test_known_and_sign(self):
+        # thresholds 3 ps earlier than nominal: zero delay reads higher, offset +3 ps
+        nominal = [(k + 0.5 - 32) * 8 * PS for k in range(29, 35)]
+        early = [t - 3 * PS for t in nominal]
+        a, b = tdc.slice_shifts([nominal, early])
+        self.assertAlmostEqual((b - a) / PS, 3.0, places=6)
+        self.assertAlmostEqual(a / PS, 0.0, places=6)
+
+    def test_garbled(self):
+        with self.assertRaises(tdc.BadInput):
+            tdc.slice_shifts([[1e-12, float("nan")]])
+        with self.assertRaises(tdc.BadInput):
+            tdc.slice_shifts([[]])
+
+
 class Slice(unittest.TestCase):
     NET = """
 .subckt inv a y vdd vss

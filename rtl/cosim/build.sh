@@ -7,9 +7,9 @@
 # library is removed first and must exist afterwards, and the port order that d_cosim will see
 # (the model header's, as vlnggen copied it into inputs.h / outputs.h) is checked against the
 # wrapper's tables: din<k> and dout<k>, most significant first.
-# vlnggen names the library after the first *.v argument: the wrapper comes first. .v files are
-# read as Verilog-2005 (+1364-2005ext+v: the divider's port `ref` is a SystemVerilog keyword);
-# .sv files pass through vlnggen to Verilator unchanged.
+# vlnggen names the library after the first *.v argument, so the wrapper comes first; .sv files
+# pass through vlnggen to Verilator unchanged (it only looks at names ending in .v). The divider's
+# port `ref` is a SystemVerilog keyword and is written escaped (\ref ) on both sides.
 set -euo pipefail
 
 if [ $# -lt 1 ]; then
@@ -27,7 +27,7 @@ build() { # name top sources...
   local dir="$out/$name"
   rm -rf "$dir"
   mkdir -p "$dir"
-  (cd "$dir" && ngspice vlnggen -- +1364-2005ext+v --top-module "$top" "$@" >build.log 2>&1) || true
+  (cd "$dir" && ngspice vlnggen -- --top-module "$top" "$@" >build.log 2>&1) || true
   if [ ! -s "$dir/$top.so" ]; then
     echo "$name: $dir/$top.so was not built (log: $dir/build.log)" >&2
     return 1
@@ -52,7 +52,7 @@ if [ "$what" = adpll ] || [ "$what" = all ]; then
   build adpll adpll_cosim "$root/rtl/cosim/adpll_cosim.v" "${sv[@]}"
 fi
 if [ "$what" = settle ] || [ "$what" = all ]; then
-  div=${DIVIDER_BEH:-$root/model/divider_beh.v}
+  div=$root/model/divider_beh.v
   if [ ! -f "$div" ]; then
     echo "settle: $div is missing" >&2
     exit 1

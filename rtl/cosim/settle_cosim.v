@@ -3,6 +3,10 @@
 // at the corner, TDC and logic real). adpll_ctrl drives the divider's p and restart inside the
 // model; the divider's output feeds adpll_ctrl's div and leaves as dout[59] for the TDC.
 //
+// d_cosim gives every output one delay (its delay parameter): set to the divider's fitted
+// ck-to-div delay, it also delays the logic's outputs after ckr by that much (tens of ps against
+// the 2 ns between ckr and the next div edge), which the loop's latency already counts.
+//
 // Ports as in adpll_cosim (cut into ports of 8 bits or fewer, most significant first, for
 // d_cosim's input shim), with din extended by {ck, ref} and dout by {div}:
 //
@@ -76,7 +80,7 @@ module settle_cosim (
 
   divider_beh u_div (
     .ck      (din[96]),
-    .ref     (din[95]),
+    .\ref    (din[95]),   // escaped: ref is a SystemVerilog keyword
     .restart (dout[45]),
     .p       (dout[44:40]),
     .div     (div)

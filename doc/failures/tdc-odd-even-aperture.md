@@ -16,3 +16,13 @@ first, the input common mode dips below mid-rail, and the nmos pair discharges i
 the thresholds, zero code and DNL carry the alternation. Candidates: a pmos-input sampler on the
 odd taps (its pair speeds up as the common mode dips), sized to the even samplers' aperture; or a
 faster sampler (larger tail, lighter latch) that shrinks both apertures and their difference.
+
+A related bench fault: at ss the aperture sweep read its samplers 155 ps into a 250 ps cycle,
+before they had decided (q at 0.42 to 0.63 V, all read as 1): the sweep now runs 300 ps cycles
+and reads at 195 ps.
+
+It also upsets the mismatch figure: taken as (zero code - 32) x step, the 20-seed 3 sigma at tt
+read 7.1 ps with apertures 16.7 / 21.8 ps and 11.3 ps with 17.5 / 22.6 ps, the same slices
+(raw thresholds within 0.8 ps seed by seed), because zero falls in a 1.8 ps or a 12.9 ps code
+depending on the aperture. The loop now takes each seed's offset along the delay axis (minus the
+mean threshold of samplers 29..34): 9.9 and 10.0 ps for the two sets.
