@@ -160,9 +160,11 @@ Xu7_13 vdd vdd_dco vss row_on7 row_sel7 col13 a b c dco_unit
 Xu7_14 vdd vdd_dco vss row_on7 row_sel7 col14 a b c dco_unit
 Xu7_15 vdd vdd_dco vss row_on7 row_sel7 col15 a b c dco_unit
 
-* --- base units: 28 always-on units in parallel per stage (36 : 128 = 1 : 3.6 of drive, which
-* gives 1 : 4.7 in frequency behind the header, lowest code 2.0 GHz and highest 9.7 GHz at tt);
-* the same enable-at-the-rail stack as a unit, with the enables tied on (pmos to vss, nmos to vdd)
+* --- base units: 28 always-on units in parallel per stage (28 : 128 of drive). The fixed loads
+* (wires, fine row, taps) and the header's drop at the top compress the 5.6 : 1 of drive to 4.7 : 1
+* in frequency: 2.18 GHz at the lowest code and 10.1 GHz at the highest at tt, 1.57 to 7.74 GHz
+* at ss (bench dco, run dco_sweep; review R6 asks <= 2.2 and >= 9.2 at tt, >= 6.1 at ss).
+* The same enable-at-the-rail stack as a unit, with the enables tied on (pmos to vss, nmos to vdd).
 Npbe1 qa1 vss vdd_dco vdd_dco pmos_lvt l=20n nfin=56    $ 28 x Npe1 (2 fins)
 Npbd1 qa2 a   qa1     vdd_dco pmos_lvt l=20n nfin=112   $ 28 x Npa1 (4 fins)
 Npbo1 b   a   qa2     vdd_dco pmos_lvt l=20n nfin=112   $ 28 x Npa2

@@ -6,7 +6,8 @@
 * data devices at the output: about 0.22 single-fin equivalents (stack of 6, sizing tables,
 * gm/ID nmos_lvt; stack currents at tt 0.59x for 2-high, 0.33x for 4-high), against a matrix
 * unit's 1.2 a side on all three stages, 6 edges. One edge of six at 1/5.5 of a unit's drive gives
-* K_c/K_f about 27 (K_f about 2 MHz near 6 GHz at tt; architecture, "DCO", and R8), with no
+* K_f = 1.91 MHz at 6.6 GHz at tt, K_c/K_f = 32, and a fine span of 3.0 to 4.5 coarse steps over
+* the range at tt and ss (bench dco, run dco_sweep; architecture, "DCO", and R8), with no
 * switched capacitor. The data gate and drain stay on a and b when the bit is off, so the load
 * does not move with the code and the bits add linearly; bit i is 2^i such units (nfin = w).
 .subckt dco_fine vss en a b w=1

@@ -11,8 +11,9 @@
 * Drive: enable 2 fins in series with two 4-fin data devices (a 40 nm data channel for flicker,
 * knowledge "Ring oscillators"): about 1.2 single-fin equivalents a side (stack currents at tt,
 * VGS = VDS/2 = 0.35 V: 2-high 0.59x, 4-high 0.33x of one device, sizing tables, gm/ID nmos_lvt
-* +0.45 V tt about 37 uA/fin). With 36 base units and 128 of these, 3 stages run 2.0 to 9.7 GHz
-* at tt behind the header; the unit's drive against the fine LSB sets K_c/K_f (about 27).
+* +0.40 V tt 31.5 uA/fin). With 28 base units and 128 of these, the 3 stages run 2.18 to 10.1 GHz
+* at tt behind the header, K_c 61 MHz at 6.6 GHz (bench dco, run dco_sweep); the unit's drive
+* against the fine LSB sets K_c/K_f (32 at tt).
 .subckt dco_unit vdd vdd_dco vss row_on row_sel col a b c
 * enable gate from vdd: en_b = AOI21(row_sel & col | row_on), en = INV(en_b); static between
 * code updates (4 ns apart), so minimum devices: 1 fin each, it drives 3 + 3 enable gates
@@ -25,9 +26,9 @@ Nng2 x2   col     vss vss nmos_lvt l=20n nfin=1   $ minimum
 Nng3 en_b row_on  vss vss nmos_lvt l=20n nfin=1   $ minimum, parallel branch
 Npi  en   en_b    vdd vdd pmos_lvt l=20n nfin=1   $ en inverter: minimum, static
 Nni  en   en_b    vss vss nmos_lvt l=20n nfin=1   $ minimum, static
-* tristate A->B: rail enable (2 fins: sets the unit's current with the data pair, K_c about
-* 55 MHz at tt), data pair (4 fins each, stacked: 40 nm channel for flicker, and the speed that
-* puts the top code at 9.7 GHz tt; sizing tables, two-high stacked inverter FO1 0.65 V tt: 9.0 ps)
+* tristate A->B: rail enable (2 fins: sets the unit's current with the data pair, K_c 61 MHz at
+* 6.6 GHz tt), data pair (4 fins each, stacked: 40 nm channel for flicker, and the speed that puts
+* the top code at 10.1 GHz tt; sizing tables, two-high stacked inverter FO1 0.65 V tt: 9.0 ps)
 Npe1 pa1 en_b vdd_dco vdd_dco pmos_lvt l=20n nfin=2   $ enable at the rail, 2 fins (drive)
 Npa1 pa2 a    pa1     vdd_dco pmos_lvt l=20n nfin=4   $ data, 4 fins, stacked pair
 Npa2 b   a    pa2     vdd_dco pmos_lvt l=20n nfin=4   $ data at the output, 4 fins

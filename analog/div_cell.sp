@@ -34,7 +34,7 @@ Nna5 q1b ya   na4 vss nmos_lvt l=20n nfin=1
 Nna6 na4 c    vss vss nmos_lvt l=20n nfin=1
 Npa6 q1b a_rb vdd vdd pmos_lvt l=20n nfin=1   $ restart: q1 = 0 (stage 3 is off while c is low)
 Nna7 q1b a_s  vss vss nmos_lvt l=20n nfin=1   $ restart: q1 = 1
-Npa7 o   q1b  vdd vdd pmos_lvt l=20n nfin=2   $ o: next cell's clock (12 gates) and two stage-1 inputs here
+Npa7 o   q1b  vdd vdd pmos_lvt l=20n nfin=2   $ o: next cell's clock (12 gates) and two stage-1 inputs here, at f_out / 2 or slower (sizing tables, inverter delay, nfin 2 FO8 at 0.665 V, ss: about 21 ps)
 Nna8 o   q1b  vss vss nmos_lvt l=20n nfin=2
 * ---- flop B: q2; stage 1 xb = nand(o, modin, p)
 Npb1 nb1 o     vdd vdd pmos_lvt l=20n nfin=1

@@ -31,7 +31,7 @@ Nna5 na4 ck     vss vss nmos_lvt l=20n nfin=2
 Npa6 q1b ya     vdd vdd pmos_lvt l=20n nfin=2   $ stage 3: q1b drives flop A's own stage 1 and the o inverter
 Nna6 q1b ya     na5 vss nmos_lvt l=20n nfin=1
 Nna7 na5 ck     vss vss nmos_lvt l=20n nfin=1   $ 1-fin foot: qb dips little while ya falls
-Npa7 o   q1b    vdd vdd pmos_lvt l=20n nfin=3   $ o drives cell 2's clock (12 gates) and two stage-1 inputs here
+Npa7 o   q1b    vdd vdd pmos_lvt l=20n nfin=3   $ o drives cell 2's clock (12 gates) and two stage-1 inputs here: 3 fins keep it near FO4 (sizing tables, inverter delay, nfin 3 FO4 at 0.70 V, tt: 8.4 ps)
 Nna8 o   q1b    vss vss nmos_lvt l=20n nfin=3
 * ---- flop B: q2 (pending swallow); stage 1 xb = not (p and (hold or (o and modin)))
 Npb1 xb  ck     nb1 vdd pmos_lvt l=20n nfin=2   $ clock device at the output
@@ -65,7 +65,7 @@ Nnc6 nc5 ck     vss vss nmos_lvt l=20n nfin=2
 Npc7 dvb yc     vdd vdd pmos_lvt l=20n nfin=2
 Nnc7 dvb yc     nc6 vss nmos_lvt l=20n nfin=1
 Nnc8 nc6 ck     vss vss nmos_lvt l=20n nfin=1
-Npc8 div dvb    vdd vdd pmos_lvt l=20n nfin=3   $ div drives the TDC's div input and the counter's clock buffer
+Npc8 div dvb    vdd vdd pmos_lvt l=20n nfin=3   $ div drives the TDC's div input and the counter's clock buffer (8 fins of gate): FO3 (sizing tables, inverter delay, nfin 3 FO4 at 0.70 V, tt: 8.4 ps)
 Nnc9 div dvb    vss vss nmos_lvt l=20n nfin=3
 * wire load on every net this cell drives; inputs carry theirs where they are driven
 Cw_na1 na1 vss {cw}

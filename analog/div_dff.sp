@@ -22,7 +22,8 @@ Nnc2 n2  ck  vss vss nmos_lvt l=20n nfin=2   $ evaluate foot, matches Nnx2
 Npy3 qb  y   vdd vdd pmos_lvt l=20n nfin=1   $ pulls qb high when y has fallen
 Nny3 qb  y   n3  vss nmos_lvt l=20n nfin=1   $ pulls qb low when y stays high
 Nnc3 n3  ck  vss vss nmos_lvt l=20n nfin=1   $ stage-3 foot: opaque while ck is low
-* output inverter: 2 fins, drives one flop's stage 1 or the hold buffer
+* output inverter: 2 fins, drives one flop's stage 1 or the hold buffer (sizing tables, inverter delay,
+* nfin 2 FO2 at 0.70 V, tt: 5.2 ps)
 * wire load on every net this cell drives; its inputs carry theirs where they are driven
 Npo  q   qb  vdd vdd pmos_lvt l=20n nfin=2
 Nno  q   qb  vss vss nmos_lvt l=20n nfin=2

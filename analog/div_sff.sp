@@ -4,7 +4,8 @@
 *   ck  reference clock (250 MHz, from a kit buffer)
 *   d   restart from the logic (changes at ckr, 2 ns before the sampling edge)
 *   q   d after the rising edge of ck
-* One fin throughout: 250 MHz with 2 ns of set-up slack; the output feeds one ck-domain flop.
+* One fin throughout: 250 MHz with 2 ns of set-up slack; the output feeds one ck-domain flop
+* (sizing tables, inverter delay, nfin 1 FO2 at 0.665 V, ss: about 8 ps a stage).
 .subckt div_sff vdd vss ck d q
 Npc1 cb  ck  vdd vdd pmos_lvt l=20n nfin=1   $ local clock phases
 Nnc1 cb  ck  vss vss nmos_lvt l=20n nfin=1

@@ -12,20 +12,25 @@
 * cells (N = 16 + 8 p3 + 4 p2 + 2 p1 + p0); p4 = 0 forces cell 3's modin high, so the last cell is
 * dropped (N = 8 + 4 p2 + 2 p1 + p0, with p3 = 1 for N = 12..15).
 *
-* Restart (design review R3): restart is sampled by a static flop on the rising edge of ref,
-* then by two ck flops (h1 at ck edge e1, h2 at e1 + 1); their output is hold. While hold is high
-* cell 1 loads q1 = 0, q2 = p0, div = 0 at each ck edge and cells 2 to 4 are forced (their clocks
-* stay low). The load is N - 2 written into the pending-swallow bits:
+* Restart (design review R3): restart is sampled by a static flop on the rising edge of ref, delayed
+* by four stacked inverters, then by two ck flops (h1 at ck edge e1, h2 at e1 + 1); their output is
+* hold. While hold is high cell 1 loads q1 = 0, q2 = p0, div = 0 at each ck edge and cells 2 to 4
+* are forced (their clocks stay low). The load is N - 2 written into the pending-swallow bits:
 *   cell 2 q2 = L1, cell 3 q2 = L2, cell 4 q1 = not L4 (L = N - 2; cell 4 q2 = L3 and L4 = 0 for
 *   N <= 25), cell 1 q2 = L0 = p0,
 * so that the first division after release counts N - 2 edges from e1 + 1: the first div edge
 * comes at ck edge e1 + N - 1, and every later one N edges after it. With e1 the first ck edge
-* after ref + d (d: restart flop clock-to-q plus h1 setup), the first div edge is at
+* after ref + d (d: the reference delay, the restart flop's clock-to-q and h1's setup), the first
+* div edge is at
 *   ref + N T_dco + (e1 - ref - d) + d + t_div - T_dco,  (e1 - ref - d) in [0, T_dco)
 * i.e. within [d + t_div - T_dco, d + t_div) of the reference edge one reference period later, the
 * edge that the loop locks div to. The window is one T_dco wide (the synchroniser's quantisation),
-* so |error| <= T_dco / 2 holds only for part of the ck phases: the divider bench samples one phase
-* per N and reads -164 ps (-0.66 T_dco, N = 16) to +45 ps (N = 12) at tt.
+* so no fixed latency keeps it within +-T_dco/2 from 3 to 6 GHz; the reference delay (about 45 ps
+* at tt) sets d + t_div to about 100 ps at tt, which balances the early edge at 3 GHz, ff against
+* the late edge at 6 GHz, ss: the divider bench reads -0.75 to +0.75 T_dco over N = 12..24 and the
+* three corners at the ck phases either side of the aperture (doc/failures/divider-restart-window.md).
+* Operating point: the held state is dynamic (single-phase flops), so a deck that holds the divider
+* gives ngspice the held state by .ic (benches/divider.py, ic_lines) and runs .tran without uic.
 * The load is valid for N = 10..25 (the register block refuses N outside 12..24).
 * unit cells (paths from the project root, found through ngspice's sourcepath)
 .include analog/div_sff.sp
@@ -38,7 +43,7 @@
 * reference delay into the restart flop (R3): four two-high stacked inverters, one fin each, about
 * 45 ps at tt (sizing tables, inverter delay, two-high stack FO1 at 0.70 V, tt: 8.1 ps; each stage
 * here drives a stack's two gates and a wire, about 11 ps); moves the first div edge's one-T_dco
-* window from [-0.8, 0.2) T_dco at N = 12 towards its centre (doc/failures/divider-restart-window.md)
+* window at N = 12, tt from [-0.84, 0.16) to [-0.69, 0.31) T_dco (doc/failures/divider-restart-window.md)
 Nrp1 rs1  ref  vdd vdd pmos_lvt l=20n nfin=1   $ stacked pair at the rails, the data pair at the output
 Nrp2 rd1  ref  rs1 vdd pmos_lvt l=20n nfin=1
 Nrn2 rd1  ref  rs2 vss nmos_lvt l=20n nfin=1
@@ -58,7 +63,7 @@ Nrn7 rs8  rd3  vss vss nmos_lvt l=20n nfin=1
 XR0  vdd vss refd restart r0 div_sff                $ static flop on the delayed ref: holds for 4 ns periods at 105 C
 Xh1  vdd vss ck r0 h1q h1qb div_dff                 $ first ck flop: may go metastable, a whole ck period to settle
 Xh2  vdd vss ck h1q hold h2qb div_dff               $ second ck flop: hold changes just after a ck edge
-Nph1 hold_b hold vdd vdd pmos_lvt l=20n nfin=2      $ hold_b: 3 stage-1 gates in cell 1 and 6 load devices
+Nph1 hold_b hold vdd vdd pmos_lvt l=20n nfin=2      $ hold_b: 3 stage-1 gates in cell 1 and 6 load devices, about FO4 (sizing tables, inverter delay, nfin 2 FO4 at 0.70 V, tt: 8.7 ps)
 Nnh1 hold_b hold vss vss nmos_lvt l=20n nfin=2
 * ---- restart load values from p (static while held): x2 = p2 xor p1, o3 = p3 or p2 or p1
 Npi1 p1b p1 vdd vdd pmos_lvt l=20n nfin=1           $ static logic: one fin, minimum load on p

@@ -1,39 +1,50 @@
-* tdc_cells: the unit cells of the TDC (analog/tdc.sp): delay stage, sampler, hold latch,
-* clock-tree stages and the gate-load dummies that make the ref and div paths identical.
+* tdc_cells: the unit cells of the TDC (analog/tdc.sp): delay stage, samplers, hold latch,
+* clock tree, and the dummies that make the ref and div paths identical.
 * Every net carries {cw}; tap nets and clock-tree nets add {cwl} per um of their span.
-* Floor plan behind the spans: 64 samplers on a 1 um pitch in one row (64 um), the line and
+* Floor plan behind the spans: 32 samplers on a 1 um pitch in one row (32 um), the line and
 * the replica beside it at the same pitch, the two clock trees mirrored about the row.
-* Sizes from quick runs of a 24-stage line with the tap load at tt/ss/ff (tdc bench, stage runs).
+* Every dummy is a well-posed device: a dummy inverter whose output is a node of its own with its
+* {cw}, or a gate over a channel whose source and drain are nodes of their own (never source,
+* drain and bulk on one rail: doc/failures/tdc-dummy-op.md).
 
-* tdc_stage: one inverting stage of the 64-stage line and of the 32-stage replica.
+* tdc_stage: one inverting stage of the 32-stage line and of the replica.
 * Its output is a tap: loaded by the next stage, two sampler inputs (2 fins each) and 2 um of wire.
 .subckt tdc_stage a y vdd vss
 Nn y a vss vss nmos_lvt l=20n nfin=2   $ 2 fins (sizing tables, inverter delay, 2 fins FO2 at 0.70 V, tt: 5.2 ps) plus the tap load
-Np y a vdd vdd pmos_lvt l=20n nfin=2   $ sampler inputs and wire: 7.3 ps a stage in the line at tt (tdc_transfer); crossings alternate 6.9 / 7.8
+Np y a vdd vdd pmos_lvt l=20n nfin=2   $ sampler inputs and wire: about 7.3 ps a stage in the line at tt (tdc_transfer)
 Cw_y y vss {cw+2*cwl}                  $ tap net: stage to its two samplers, about 2 um
 .ends tdc_stage
 
 * tdc_tapload: the two sampler inputs that load each line tap, as gate load on a replica tap.
 * Before the sampling instant a sampler is in precharge: its input devices sit with source and
-* drain near vdd - Vt (charged through the latch nmos), so their gate load is mostly overlap. A
-* grounded dummy gate loads like an evaluating sampler instead: 0.7 ps a stage heavier, 23 ps over
-* the replica (doc/failures/tdc-replica-load.md). Here the dummy's channel sits at vdd - Vt too;
-* with 4 fins the replica stage ran 0.2 ps faster than the line's (7.12 against 7.34 ps at tt).
+* drain near vdd - Vt (charged through the latch nmos), so their gate load is mostly overlap; a
+* grounded dummy gate loads like an evaluating sampler instead (doc/failures/tdc-replica-load.md).
+* Here the dummy's channel runs from vdd to x, held at vdd - Vt by a one-fin follower: both ends
+* are driven nodes at every bias (a channel end left floating while the tap is low, or source,
+* drain and bulk on one node, leaves the operating point without a solution:
+* doc/failures/tdc-dummy-op.md).
 .subckt tdc_tapload t vdd vss
-Nd x t x vss nmos_lvt l=20n nfin=5      $ two sampler inputs (2 x 2 fins) + 1 fin for the lighter channel bias
+Nd vdd t x vss nmos_lvt l=20n nfin=5    $ two sampler inputs (2 x 2 fins) + 1 fin for the lighter channel bias
 Nf vdd vdd x vss nmos_lvt l=20n nfin=1  $ holds x at vdd - Vt, as a latch nmos holds a sampler's x node
 Cw_x x vss {cw}
 .ends tdc_tapload
 
+* tdc_tapload1: one sampler input, on the last line tap (l32), which feeds sampler 31 alone.
+.subckt tdc_tapload1 t vdd vss
+Nd vdd t x vss nmos_lvt l=20n nfin=3    $ one sampler input (2 fins) + 1 fin as in tdc_tapload
+Nf vdd vdd x vss nmos_lvt l=20n nfin=1  $ as in tdc_tapload
+Cw_x x vss {cw}
+.ends tdc_tapload1
+
 * tdc_sa: sense-amplifier sampler (StrongARM). Evaluates while clk is high and holds its decision
 * until clk falls; q is the output on the inn side: 1 when inp > inn at the sampling instant.
 * Tap crossings are rail-to-rail (about 100 mV/ps of difference), so 25 mV of input offset is
-* 0.25 ps: the pair is sized for load on the taps, not for offset. It decides 16.7 ps after its
-* clock's mid-swing when the tap on inp moves first (even samplers) and 21.8 ps when the tap on
-* inn moves first (odd samplers), at tt: doc/failures/tdc-odd-even-aperture.md.
+* 0.25 ps: the pair is sized for load on the taps, not for offset.
+* Used for the even samplers, whose tap on inp rises first: the pair's common mode at the
+* crossing is high (about 3/4 vdd).
 .subckt tdc_sa clk inp inn q vdd vss
-Ntl tail clk vss vss nmos_lvt l=20n nfin=3  $ 3 fins: regenerates within 15 ps at ss; 3 of the 5 clock-load fins
-Nip xp inp tail vss nmos_lvt l=20n nfin=2   $ 2 fins: the tap load that sets the 8 ps step (with the stage)
+Ntl tail clk vss vss nmos_lvt l=20n nfin=3  $ 3 fins: regenerates within 15 ps at ss
+Nip xp inp tail vss nmos_lvt l=20n nfin=2   $ 2 fins: the tap load that sets the step (with the stage)
 Nin xn inn tail vss nmos_lvt l=20n nfin=2   $ matched to Nip
 Nlp op q xp vss nmos_lvt l=20n nfin=2       $ latch nmos as the pair, so the pair's current sets the decision
 Nln q op xn vss nmos_lvt l=20n nfin=2
@@ -51,7 +62,7 @@ Cw_q q vss {cw+2*cwl}                       $ q leaves the row towards the logic
 * tdc_hold: set-reset latch (two NOR2) that holds the sampling clock from the edge on s until r.
 * y falls one gate after s rises, whatever r does (s dominates y), and rises one gate after r
 * once s is low. The s input presents the load of a line stage (2n + 2p fins) to the replica's
-* last tap, so that tap is loaded as line tap 32 is.
+* last tap, so that tap is loaded as a line tap is.
 .subckt tdc_hold s r y vdd vss
 Npa1 m1 s vdd vdd pmos_lvt l=20n nfin=2   $ s gate 2p + 2n: the load of a line stage on the replica's last tap
 Npa2 y qq m1 vdd pmos_lvt l=20n nfin=2    $ series pmos of the NOR: only the reset edge uses it
@@ -67,47 +78,46 @@ Cw_y y vss {cw}
 Cw_qq qq vss {cw}
 .ends tdc_hold
 
-* tdc_ctree: hold latch and clock tree: y (falling) -> b1 -> root spine -> four leaves (rising).
-* Used twice, identically: div side into the 64 samplers, ref side into the dummy load and the line.
-* About 45 ps from s to the leaves at tt; R5: equal in both paths, so it cancels at the zero.
-.subckt tdc_ctree s r k3 k2 k1 k0 vdd vss
+* tdc_ctree: hold latch and clock tree: y (falling) -> b1 -> root spine -> two leaves (rising).
+* Used twice, identically: div side into the 32 samplers, ref side into the dummy load and the line.
+* About 40 ps from s to the leaves at tt; R5: equal in both paths, so it cancels at the zero.
+.subckt tdc_ctree s r k1 k0 vdd vss
 Xh s r y vdd vss tdc_hold
-Nb1n b1 y vss vss nmos_lvt l=20n nfin=3    $ 3 fins: drives the 16-fin root gate in about 8 ps
-Nb1p b1 y vdd vdd pmos_lvt l=20n nfin=3
-Nrn sp b1 vss vss nmos_lvt l=20n nfin=8    $ 8 fins: 4 leaf gates + the 64 um spine (about 16 fF)
-Nrp sp b1 vdd vdd pmos_lvt l=20n nfin=8
-Nk3n k3 sp vss vss nmos_lvt l=20n nfin=6   $ 6 fins a leaf: 16 sampler clocks (80 fins) + 16 um, about 10 fF
-Nk3p k3 sp vdd vdd pmos_lvt l=20n nfin=6
-Nk2n k2 sp vss vss nmos_lvt l=20n nfin=6
-Nk2p k2 sp vdd vdd pmos_lvt l=20n nfin=6
-Nk1n k1 sp vss vss nmos_lvt l=20n nfin=6
+Nb1n b1 y vss vss nmos_lvt l=20n nfin=2    $ 2 fins: drives the 8-fin root gate in about 6 ps
+Nb1p b1 y vdd vdd pmos_lvt l=20n nfin=2
+Nrn sp b1 vss vss nmos_lvt l=20n nfin=4    $ 4 fins: 2 leaf gates (24 fins) + the 32 um spine (about 8 fF)
+Nrp sp b1 vdd vdd pmos_lvt l=20n nfin=4
+Nk1n k1 sp vss vss nmos_lvt l=20n nfin=6   $ 6 fins a leaf: 16 sampler clocks (80 fins) + 16 um, about 10 fF
 Nk1p k1 sp vdd vdd pmos_lvt l=20n nfin=6
 Nk0n k0 sp vss vss nmos_lvt l=20n nfin=6
 Nk0p k0 sp vdd vdd pmos_lvt l=20n nfin=6
 Cw_b1 b1 vss {cw+2*cwl}                    $ latch to root, 2 um
-Cw_sp sp vss {cw+64*cwl}                   $ spine along the 64 um row
-Cw_k3 k3 vss {cw+16*cwl}                   $ each leaf spans its 16 samplers
-Cw_k2 k2 vss {cw+16*cwl}
-Cw_k1 k1 vss {cw+16*cwl}
+Cw_sp sp vss {cw+32*cwl}                   $ spine along the 32 um row
+Cw_k1 k1 vss {cw+16*cwl}                   $ each leaf spans its 16 samplers
 Cw_k0 k0 vss {cw+16*cwl}
 .ends tdc_ctree
 
-* tdc_saload16: the clock load of 16 samplers (16 x 3 tail fins, 16 x 2 precharge fins), for the
-* ref-side leaves (R5: identical dummy load).
+* tdc_saload16: the clock load of 16 samplers (16 x 3 tail fins, 16 x 2 precharge fins) for the
+* ref-side leaves (R5: identical dummy load). A dummy inverter: its output d falls as the leaf
+* rises, as the samplers' tail nodes do, and is a node of its own.
 .subckt tdc_saload16 k vdd vss
-Ndn vss k vss vss nmos_lvt l=20n nfin=48   $ 16 tails of 3 fins
-Ndp vdd k vdd vdd pmos_lvt l=20n nfin=32   $ 16 x 2 precharge devices of 1 fin
+Ndn d k vss vss nmos_lvt l=20n nfin=48   $ 16 tails of 3 fins
+Ndp d k vdd vdd pmos_lvt l=20n nfin=32   $ 16 x 2 precharge devices of 1 fin
+Cw_d d vss {cw}
 .ends tdc_saload16
 
-* tdc_stload: the load that the ref leaf k0 sees from the line's first stage and sampler 0's input,
-* put on every other leaf of both trees so that all eight leaves carry the same load.
+* tdc_stload: the load that the ref leaf k0 sees from the line's first stage (2n + 2p) and sampler
+* 0's input (2n, in precharge), put on every other leaf of both trees so that all four leaves
+* carry the same load. A dummy stage whose output carries a tap's wire, and an input-like gate.
 .subckt tdc_stload k vdd vss
-Ndn vss k vss vss nmos_lvt l=20n nfin=4    $ line stage nmos (2) + sampler 0 input (2)
-Ndp vdd k vdd vdd pmos_lvt l=20n nfin=2    $ line stage pmos
+Xs k d vdd vss tdc_stage                 $ the line's first stage
+Ni vdd k x vss nmos_lvt l=20n nfin=3     $ sampler 0's input (2 fins): channel at vdd - Vt as in tdc_tapload
+Nf vdd vdd x vss nmos_lvt l=20n nfin=1
+Cw_x x vss {cw}
 .ends tdc_stload
 
 * tdc_inbuf: input buffer of ref and of div (same cell on both). a = not in, b = in.
-* The second output branch (ckr on the ref side, a dummy gate on the div side) loads a equally.
+* The second output branch (ckr on the ref side, a dummy inverter on the div side) loads a equally.
 .subckt tdc_inbuf in a b vdd vss
 Nan a in vss vss nmos_lvt l=20n nfin=2     $ 2 fins: a light load on the kit buffer that drives the port
 Nap a in vdd vdd pmos_lvt l=20n nfin=2

@@ -44,6 +44,7 @@ CONTROLS = ([f"row_on{r}" for r in range(ROWS - 1, -1, -1)] + [f"row_sel{r}" for
 EDGE_PS = 20          # control edges
 SETTLE_START_NS = 0.5  # ring start and vdd_dco from its initial guess (tau about 0.15 ns)
 SETTLE_NS = 0.2        # vdd_dco after a small code change (1.5 tau)
+SETTLE_JUMP_NS = 0.5   # vdd_dco after a jump along the range (up to 40 mV, 3.6 tau)
 F_TARGET_GHZ = 6.0
 
 # Coarse codes tested for overlap: the bottom (0 -> 1, the first unit), the row boundaries at 16
@@ -86,7 +87,7 @@ def units_on(level):
 
 def f_estimate_ghz(n, m, corner):
     """A rough frequency (from the first transistor runs) that only sets each segment's length."""
-    scale = {"tt": 1.0, "ss": 0.74, "ff": 1.22}.get(corner, 0.74)
+    scale = {"tt": 1.0, "ss": 0.72, "ff": 1.22}.get(corner, 0.72)
     return scale * (2.18 + 0.0775 * n - 1.4e-4 * n * n + 0.0019 * m)
 
 
@@ -106,7 +107,7 @@ def sweep_plan(corner, codes=None):
         if k == 0:
             settle = SETTLE_START_NS
         elif abs(n - codes[k - 1][0]) > 1:
-            settle = 2 * SETTLE_NS                             # a jump along the range moves vdd_dco more
+            settle = SETTLE_JUMP_NS
         else:
             settle = SETTLE_NS
         period = 1.0 / f_estimate_ghz(n, fine + dith, corner)
@@ -212,32 +213,36 @@ def segment_measures(t, ck, ivdd, vdco, vdd, plan, starts):
 
 
 def fit_model(points):
-    """Least squares f = f0 + k1 n + k2 n^2 + k3 n^3 + kf m over points (n, m, f_ghz).
+    """Least squares f = f0 + k1 n + k2 n^2 + k3 n^3 + (kf + kfn n) m over points (n, m, f_ghz).
 
-    Returns {f0 (GHz), k1 (MHz), k2 (kHz), k3 (Hz), kf (MHz), rms_mhz, max_mhz}. Needs four distinct n
-    and two distinct m."""
+    The fine gain falls slowly along the range (the fine units' share of the drive), hence kfn.
+    Returns {f0 (GHz), k1 (MHz), k2 (kHz), k3 (Hz), kf (MHz), kfn (kHz per unit), rms_mhz, max_mhz}.
+    Needs four distinct n, two distinct m, and fine steps at two or more n."""
     pts = np.asarray(points, dtype=float)
     if pts.ndim != 2 or pts.shape[1] != 3 or not np.all(np.isfinite(pts)):
         raise ValueError("fit_model: points must be finite (n, m, f) triples")
-    if len(set(pts[:, 0])) < 4 or len(set(pts[:, 1])) < 2:
-        raise ValueError("fit_model: need four distinct coarse codes and two fine codes")
+    if len(set(pts[:, 0])) < 4 or len(set(pts[:, 1])) < 2 or len(set(pts[pts[:, 1] > 0, 0])) < 2:
+        raise ValueError("fit_model: need four distinct coarse codes, two fine codes, fine steps at two codes")
     n, m, f = pts[:, 0], pts[:, 1], pts[:, 2]
-    a = np.column_stack([np.ones_like(n), n, n ** 2, n ** 3, m])
+    a = np.column_stack([np.ones_like(n), n, n ** 2, n ** 3, m, n * m])
     c, *_ = np.linalg.lstsq(a, f, rcond=None)
     r = f - a @ c
     return {"f0": c[0], "k1": c[1] * 1e3, "k2": c[2] * 1e6, "k3": c[3] * 1e9, "kf": c[4] * 1e3,
-            "rms_mhz": float(np.sqrt(np.mean(r ** 2)) * 1e3), "max_mhz": float(np.max(np.abs(r)) * 1e3)}
+            "kfn": c[5] * 1e6, "rms_mhz": float(np.sqrt(np.mean(r ** 2)) * 1e3),
+            "max_mhz": float(np.max(np.abs(r)) * 1e3)}
 
 
 def model_f_ghz(p, n, m):
-    return p["f0"] + p["k1"] * 1e-3 * n + p["k2"] * 1e-6 * n ** 2 + p["k3"] * 1e-9 * n ** 3 + p["kf"] * 1e-3 * m
+    """The behavioural DCO's frequency (GHz) at n units and fine code m (model/dco_beh.sp)."""
+    return (p["f0"] + p["k1"] * 1e-3 * n + p["k2"] * 1e-6 * n ** 2 + p["k3"] * 1e-9 * n ** 3
+            + (p["kf"] * 1e-3 + p["kfn"] * 1e-6 * n) * m)
 
 
 def preset(p, f_ghz):
     """The coarse code n and fine code m (mid-window, 32..95) whose model frequency is nearest f_ghz."""
     best = None
     for n in range(UNITS + 1):
-        m = round((f_ghz - model_f_ghz(p, n, 0)) / (p["kf"] * 1e-3))
+        m = round((f_ghz - model_f_ghz(p, n, 0)) / (p["kf"] * 1e-3 + p["kfn"] * 1e-6 * n))
         if 32 <= m <= 95:
             err = abs(model_f_ghz(p, n, m) - f_ghz)
             if best is None or abs(m - 64) < abs(best[1] - 64) or (abs(m - 64) == abs(best[1] - 64) and err < best[2]):
@@ -299,7 +304,7 @@ def measure(full=True):
     p = fit_model([(s["n"], s["fine"] + s["dith"], s["f_ghz"]) for s in seg])
     n6, m6 = preset(p, F_TARGET_GHZ)
     fig.update({"fit_f0_ghz": p["f0"], "fit_k1_mhz": p["k1"], "fit_k2_khz": p["k2"], "fit_k3_hz": p["k3"],
-                "fit_kf_mhz": p["kf"], "fit_rms_mhz": p["rms_mhz"], "fit_max_mhz": p["max_mhz"],
+                "fit_kf_mhz": p["kf"], "fit_kfn_khz": p["kfn"], "fit_rms_mhz": p["rms_mhz"], "fit_max_mhz": p["max_mhz"],
                 "preset_n": n6, "preset_fine": m6})
     # the code of 6.0 GHz: power there, and the fit checked
     plan6 = [(n6, m6, 0, SETTLE_START_NS + 0.2, SETTLE_START_NS + 0.2 + 4.6 / F_TARGET_GHZ)]
@@ -313,10 +318,10 @@ def measure(full=True):
 
 def fit_params():
     """Parameters of model/dco_beh.sp at this corner, from the fit-only sweep:
-    {f0 (GHz), k1 (MHz), k2 (kHz), k3 (Hz), kf (MHz)}, and the preset code of 6.0 GHz."""
+    {f0 (GHz), k1 (MHz), k2 (kHz), k3 (Hz), kf (MHz), kfn (kHz)}, and the preset code of 6.0 GHz."""
     fig = measure(full=False)
     return {"f0": fig["fit_f0_ghz"], "k1": fig["fit_k1_mhz"], "k2": fig["fit_k2_khz"],
-            "k3": fig["fit_k3_hz"], "kf": fig["fit_kf_mhz"],
+            "k3": fig["fit_k3_hz"], "kf": fig["fit_kf_mhz"], "kfn": fig["fit_kfn_khz"],
             "preset_n": fig["preset_n"], "preset_fine": fig["preset_fine"]}
 
 

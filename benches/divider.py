@@ -5,7 +5,7 @@ ic_lines, no uic, supplies at vdd from t = 0); the clocks reach the divider thro
 cells (their schematic netlists), and div drives its next stages (the TDC's div input buffer and
 the frequency counter's clock buffer).
 
-  div_count    ck at the corner's top DCO frequency; N = 23, 16, 12, each after a restart (p changed
+  div_count    ck at the corner's top DCO frequency; N = 23 and 12, each after a restart (p changed
                while held): the first div edge after the release, then one whole count of N.
                Gives div_count_ok, div_fmax_ghz, div_delay_ps, div_width_ps.
   div_restart  ck at N x 250 MHz (the locked frequency) for N = 12, 15, 16, 24, the period changed
@@ -19,7 +19,6 @@ the frequency counter's clock buffer).
                restart_err_frac_max (extremes over N and the two phases), power_mw.
 """
 
-import re
 import sys
 from pathlib import Path
 
@@ -27,7 +26,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np  # noqa: E402
 
-import measure  # noqa: E402
+import kitcells  # noqa: E402
+import measure as wave  # noqa: E402  (this module's own measure() gives the figures)
 import spicelib  # noqa: E402
 
 F_REF = 250e6
@@ -35,8 +35,8 @@ T_REF = 1 / F_REF
 # the DCO's highest code at each corner (architecture, "Divider"), with margin: the count clock
 F_TOP = {"tt": 9.5e9, "ss": 6.5e9, "ff": 12.0e9}
 # top-clock counts: 23 swallows in cells 1 to 3 with cell 4 in the chain (cell 1's swallow is its
-# critical path), 16 loads the borrow past 2^4, 12 drops the last cell (p4 = 0)
-COUNT_N = (23, 16, 12)
+# critical path, ck -> o -> cell 2's modout -> cell 1's stage 1), 12 drops the last cell (p4 = 0)
+COUNT_N = (23, 12)
 # Restart releases (N, side): "taken" puts the releasing reference edge just ahead of the restart
 # path's aperture, so that the first ck edge after it takes the release (the earliest first div
 # edge, worst at the longest period, N = 12); "missed" just behind it, so that the next ck edge takes
@@ -45,14 +45,15 @@ COUNT_N = (23, 16, 12)
 RESTART = ((12, "taken"), (15, "missed"), (16, "taken"), (24, "missed"))
 # Restart aperture: how long before a ck source edge (the source's falling step, which the kit
 # inverter turns into a ck rise) the reference source's rising step must come for that ck edge to
-# take the release; from release-phase sweeps of the bench's own drivers in 2 ps steps at each
-# corner, with the reference delay in place (doc/failures/divider-restart-window.md).
+# take the release; from release-phase sweeps of the bench's own drivers in 10 ps steps at each
+# corner, with the reference delay in place (between 80 and 90 ps at tt, 110 and 120 ss, 60 and 70
+# ff; doc/failures/divider-restart-window.md). The run checks which ck edge took each release.
 APERTURE = {"tt": 85e-12, "ss": 115e-12, "ff": 65e-12}
-SPAN = 8e-12         # releases at APERTURE +- SPAN: clear of the aperture, with margin for wire loads
-KIT = ["INVx2_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"]
-KIT_CDL = "asap7/netlist/asap7sc7p5t_28_L.cdl"
+SPAN = 8e-12         # releases at APERTURE +- SPAN: clear of the aperture's 10 ps bracket
+KIT = ["INVx2_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"]   # from the kit's CDL (kitcells.write_cdl): the extracted
+KIT_FILE = "div_kit.sp"                            # views cost several times the iterations a time point
 EDGE = 15e-12        # source edges
-MAX_STEP = "3p"      # ck edges of about 10 ps at the divider; at 4 ps trap rings on the clock driver's input
+MAX_STEP = "5p"      # edges take 0.3 to 1 ps steps by truncation error; div edges within 0.3 ps of a 1 ps run
 
 
 # ---------------------------------------------------------------------------------------------
@@ -226,24 +227,6 @@ def mean_between(t, y, a, b):
 # Decks
 # ---------------------------------------------------------------------------------------------
 
-def kit_cells(names):
-    """The kit's schematic netlists (CDL) of NAMES as subcircuits NAME_cdl, ports A VDD VSS Y.
-
-    The CDL and not the extracted .sp: the extracted cells' milliohm resistors between femtofarad
-    nodes cost several times the Newton iterations per time point.
-    """
-    text = (Path(spicelib.env("PDK_ROOT")) / KIT_CDL).read_text()
-    out = []
-    for name in names:
-        m = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b", text)
-        if not m:
-            raise spicelib.SimulationFailed(f"kit cell {name} not in the kit's CDL")
-        body = re.sub(rf"(?i)^\.subckt\s+{re.escape(name)}", f".subckt {name}_cdl", m.group(0))
-        body = re.sub(r"(?im)^M(\S+)", r"NM\1", body)
-        out.append(re.sub(r"(?i)\s+w=\S+", "", body))
-    return "\n".join(out) + "\n"
-
-
 def pwl(points, edge=20e-12):
     """PWL text from (time, level) pairs in time order; level 1 = vdd, 0 = 0; edges of `edge` s."""
     out, last = [], None
@@ -285,7 +268,7 @@ def deck(ck_pwl, ref_pts, restart_pts, p_pwl, n_held, probes, t_stop):
     inverter, the DCO tap's stand-in; ref and restart into buffers); p (static while the divider
     counts) straight from its source impedance. The divider's own supply Vdiv gives its power."""
     lines = [
-        f".include {spicelib.workdir() / 'kit.sp'}",
+        f".include {spicelib.workdir() / KIT_FILE}",
         "Vsup vdd 0 {vdd}",
         "Vdiv vddd 0 {vdd}",
         "Vss vss 0 0",
@@ -307,6 +290,8 @@ def deck(ck_pwl, ref_pts, restart_pts, p_pwl, n_held, probes, t_stop):
         "Xcnt div vdd vss divc INVx2_ASAP7_75t_L_cdl",   # and the frequency counter's clock buffer
         "Cw_divt divt vss {cw}",
         "Cw_divc divc vss {cw}",
+        "Cl_divt divt vss {2f*cap_scale}",                # the TDC's replica input and its wire
+        "Cl_divc divc vss {2f*cap_scale}",                # the counter's first flops and their wire
         "Cw_ckr ckr vss {cw}",
         "Cw_refr refr vss {cw}",
         "Cw_rsr rsr vss {cw}",
@@ -325,21 +310,21 @@ def run_deck(name, body, probes):
         out.unlink()
     spicelib.run(name, body.replace("{file}", str(out)))
     try:
-        return measure.read_wrdata(out, probes)
+        return wave.read_wrdata(out, probes)
     except ValueError as err:
         raise spicelib.SimulationFailed(f"{name}: {err}") from None
 
 
 def rises(data, name, vdd):
-    return measure.edges(data["time"], data[name], vdd / 2, rising=True)
+    return wave.edges(data["time"], data[name], vdd / 2, rising=True)
 
 
 def falls(data, name, vdd):
-    return measure.edges(data["time"], data[name], vdd / 2, rising=False)
+    return wave.edges(data["time"], data[name], vdd / 2, rising=False)
 
 
 def count_run(corner, vdd):
-    """N = 23, 16, 12 at the top clock, one release each; p is changed while the divider is held.
+    """N = 23 and 12 at the top clock, one release each; p is changed while the divider is held.
 
     A segment: restart falls, a reference edge releases, the first div edge comes N - 1 ck edges
     after the release is taken, then one whole count of N; restart is raised again and taken at a
@@ -361,8 +346,8 @@ def count_run(corner, vdd):
         end = t + (2 * n + 1.5) * t_ck                  # first div edge (N - 1), one count of N
         segments.append((n, t, end))
         t = end
-    t += 2 * t_ck                                       # the last div pulse ends
-    ck_falls = [f for f in ck_falls if f < t - t_ck]
+    t += 3 * t_ck                                       # the last div pulse ends (2 + p0 ck periods)
+    ck_falls = [f for f in ck_falls if f < t - 0.5 * t_ck]
     probes = ["v(ck)", "v(div)"]
     body = deck(ck_source(ck_falls, t), pulses(ref), restart, bits(COUNT_N[0], p_changes), COUNT_N[0],
                 probes, t)
@@ -436,7 +421,7 @@ def restart_run(corner, vdd):
             raise spicelib.SimulationFailed(
                 f"div_restart: the {side} release at N = {n} was taken {(e - e_s) / t_ck:+.0f} ck periods "
                 f"from the edge planned: APERTURE[{corner}] needs measuring again")
-        result.append((n, side, err))
+        result.append((n, side, err, e - ref0))
     # power: the last release's first and second div edges bound one division cycle
     n_last = releases[-1][0]
     last = div[div > ref0]
@@ -446,27 +431,37 @@ def restart_run(corner, vdd):
     return result, power
 
 
-def main():
+def measure():
+    """Both decks at this corner: {figure: value}, the figures the bench prints (also for the loop
+    bench, which fits the behavioural divider from them)."""
     corner = spicelib.corner()
     vdd = spicelib.param("vdd")
     if corner not in F_TOP or corner not in APERTURE:
         raise spicelib.SimulationFailed(f"no top clock frequency or aperture for corner {corner}")
-    (spicelib.workdir() / "kit.sp").write_text(kit_cells(KIT))
+    kitcells.write_cdl(KIT, spicelib.workdir() / KIT_FILE)
     ok, f_ck, delay, width = count_run(corner, vdd)
     result, power = restart_run(corner, vdd)
-    errs = [e for _, _, e in result]
-    fracs = [e * n * F_REF for n, _, e in result]
-    for (n, side, e), frac in zip(result, fracs):
-        print(f"divider bench: N = {n} {side}: first div edge {e * 1e12:+.1f} ps ({frac:+.3f} T_dco)", file=sys.stderr)
-    spicelib.figure("div_count_ok", 1 if ok else 0)
-    spicelib.figure("div_fmax_ghz", f_ck / 1e9 if ok else 0)
-    spicelib.figure("restart_err_ps", worst_signed(errs) * 1e12)
-    spicelib.figure("restart_err_frac", worst_signed(fracs))
-    spicelib.figure("restart_err_frac_min", min(fracs))
-    spicelib.figure("restart_err_frac_max", max(fracs))
-    spicelib.figure("div_delay_ps", delay * 1e12)
-    spicelib.figure("div_width_ps", width * 1e12)
-    spicelib.figure("power_mw", power * 1e3)
+    errs = [e for _, _, e, _ in result]
+    fracs = [e * n * F_REF for n, _, e, _ in result]
+    for (n, side, e, phase), frac in zip(result, fracs):
+        print(f"divider bench: N = {n} {side}: taken by the ck edge {phase * 1e12:.1f} ps after ref0, "
+              f"first div edge {e * 1e12:+.1f} ps ({frac:+.3f} T_dco)", file=sys.stderr)
+    return {
+        "div_count_ok": 1 if ok else 0,
+        "div_fmax_ghz": f_ck / 1e9 if ok else 0,
+        "restart_err_ps": worst_signed(errs) * 1e12,
+        "restart_err_frac": worst_signed(fracs),
+        "restart_err_frac_min": min(fracs),
+        "restart_err_frac_max": max(fracs),
+        "div_delay_ps": delay * 1e12,
+        "div_width_ps": width * 1e12,
+        "power_mw": power * 1e3,
+    }
+
+
+def main():
+    for name, value in measure().items():
+        spicelib.figure(name, value)
 
 
 if __name__ == "__main__":

@@ -54,7 +54,8 @@ FINE_OFFSET = 8         # fine LSBs off the lock point at preset: a frequency er
 
 # The bench's own kit cells (reference driver, control and div buffers), from the kit's CDL view
 KIT_CELLS = ["INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L", "BUFx2_ASAP7_75t_L", "BUFx4_ASAP7_75t_L"]
-CTRL_BUSES = [("row_on", 8), ("row_sel", 8), ("col", 16), ("fine", 7)]
+CTRL_BUSES = [("row_on", 4), ("row_sel", 4), ("col", 8), ("fine", 8)]
+NTAP = 32
 
 
 def bus_nets(prefix, name, width):
@@ -104,41 +105,44 @@ def reference_lines():
         "Rref refs refi 100",
         "Xrefa refi vddb 0 refn INVx2_ASAP7_75t_L_cdl",
         "Xrefb refn vddb 0 ref INVx4_ASAP7_75t_L_cdl",
-        f"Vrst rstn_a 0 PWL(0 0 {RESET_END:.4g} 0 {RESET_END + 20e-12:.4g} {{vdd}})",
+        "Cw_refi refi 0 {cw}", "Cw_refn refn 0 {cw}", "Cw_ref ref 0 {cw}",
+        # rst_n: high, a reset pulse from 0.5 ns, released at RESET_END (the logic's asynchronous
+        # reset acts on its falling edge, as at power-up)
+        f"Vrst rstn_a 0 PWL(0 {{vdd}} 0.5n {{vdd}} 0.52n 0 {RESET_END:.4g} 0 {RESET_END + 20e-12:.4g} {{vdd}})",
     ]
 
 
 def tdc_lines(div_net):
-    q = " ".join(f"q{k}" for k in range(63, -1, -1))
+    q = " ".join(f"q{k}" for k in range(NTAP - 1, -1, -1))
     return [f"Xtdc vdd 0 ref {div_net} {q} ckr tdc"]
 
 
 def din_nets(settle):
     """The digital nodes of the logic's input word, bit 0 first (rtl/cosim/adpll_cosim.v's table)."""
     bits = ["d_ckr", "d_rstn", "d_zero" if settle else "d_div"]
-    bits += [f"d_q{k}" for k in range(64)]
-    bits += [f"d_n{k}" for k in range(5)] + [f"d_pc{k}" for k in range(8)]
-    bits += [f"d_pf{k}" for k in range(7)] + [f"d_kc{k}" for k in range(8)]
-    if settle:  # rtl/cosim/settle_cosim.v: din[95] ref, din[96] ck
-        bits += ["d_ref", "d_ck"]
+    bits += [f"d_q{k}" for k in range(NTAP)]
+    bits += [f"d_n{k}" for k in range(5)] + [f"d_pc{k}" for k in range(6)]
+    bits += [f"d_pf{k}" for k in range(8)] + [f"d_kc{k}" for k in range(8)]
+    if settle:  # rtl/cosim/settle_cosim.v: din[62] ref, din[63] ck
+        bits += ["d_ref", "ck_div"]
     return bits
 
 
 def dout_nets(settle):
     """The digital nodes of the logic's output word, bit 0 first."""
-    bits = [f"d_row_on{k}" for k in range(8)] + [f"d_row_sel{k}" for k in range(8)]
-    bits += [f"d_col{k}" for k in range(16)] + [f"d_fine{k}" for k in range(7)] + ["d_dith"]
+    bits = [f"d_row_on{k}" for k in range(4)] + [f"d_row_sel{k}" for k in range(4)]
+    bits += [f"d_col{k}" for k in range(8)] + [f"d_fine{k}" for k in range(8)] + ["d_dith"]
     bits += [f"d_p{k}" for k in range(5)] + ["d_restart", "d_lock", "d_lol", "d_calfail"]
-    bits += [f"d_e{k}" for k in range(7)] + [f"d_st{k}" for k in range(3)]
-    if settle:  # dout[59]: div of the behavioural divider
+    bits += [f"d_e{k}" for k in range(5)] + [f"d_st{k}" for k in range(3)]
+    if settle:  # dout[42]: div of the behavioural divider
         bits += ["d_divo"]
     return bits
 
 
 def config_bits(preset_n, preset_fine, kc_ratio, settle):
     bits = {f"d_n{k}": (N_DIV >> k) & 1 for k in range(5)}
-    bits |= {f"d_pc{k}": (preset_n >> k) & 1 for k in range(8)}
-    bits |= {f"d_pf{k}": (preset_fine >> k) & 1 for k in range(7)}
+    bits |= {f"d_pc{k}": (preset_n >> k) & 1 for k in range(6)}
+    bits |= {f"d_pf{k}": (preset_fine >> k) & 1 for k in range(8)}
     bits |= {f"d_kc{k}": (kc_ratio >> k) & 1 for k in range(8)}
     if settle:
         bits["d_zero"] = 0
@@ -151,11 +155,8 @@ def logic_lines(settle, preset_n, preset_fine, kc_ratio):
     if not so.is_file():
         raise OSError(f"{so} is missing: run make first")
     din, dout = din_nets(settle), dout_nets(settle)
-    analog = ["ckr", "rstn_a"] + ([] if settle else ["div"]) + [f"q{k}" for k in range(64)]
-    digital = ["d_ckr", "d_rstn"] + ([] if settle else ["d_div"]) + [f"d_q{k}" for k in range(64)]
-    if settle:
-        analog += ["ref", "ck_div"]
-        digital += ["d_ref", "d_ck"]
+    analog = ["ckr", "rstn_a"] + ([] if settle else ["div"]) + [f"q{k}" for k in range(NTAP)] + (["ref"] if settle else [])
+    digital = ["d_ckr", "d_rstn"] + ([] if settle else ["d_div"]) + [f"d_q{k}" for k in range(NTAP)] + (["d_ref"] if settle else [])
     lines = bridges_in(analog, digital, "adc_in")
     lines += constants(config_bits(preset_n, preset_fine, kc_ratio, settle), "k")
     lines += cosim_lines("logic", so, din[::-1], dout[::-1])
@@ -169,20 +170,20 @@ def control_drivers(prefix, supply="vdd"):
     lines = bridges_out(digital, analog, "dac_ctl")
     for a_net, net in zip(analog, control_nets(prefix)):
         lines.append(f"Xb_{net} {a_net} {supply} 0 {net} BUFx2_ASAP7_75t_L_cdl")
+        lines += [f"Cw_{a_net} {a_net} 0 {{cw}}", f"Cw_{net} {net} 0 {{cw}}"]
     return lines
 
 
 # ---------------------------------------------------------------- runs
 
-def run_deck(name, lines, stop, save, minutes, max_step="2p"):
+def run_deck(name, lines, stop, save, minutes, max_step="2p", meas=()):
     """Run one transient deck; returns (measures, CPU seconds of ngspice)."""
-    digital = control_nets("d_") + bus_nets("d_e", "", 7) + bus_nets("d_st", "", 3) + ["d_lock", "d_restart", "d_ckr"]
-    body = "\n".join(lines) + f"""
-.options method=trap klu rshunt=1e12 itl4=100
+    digital = control_nets("d_") + bus_nets("d_e", "", 5) + bus_nets("d_st", "", 3) + ["d_lock", "d_restart", "d_ckr"]
+    body = "\n".join([*lines, *meas]) + f"""
+.options method=gear maxord=2 klu rshunt=1e12 itl4=100 abstol=1e-10 vntol=1e-5 chgtol=1e-16
 .save {' '.join(f'v({node})' for node in save)}
 .control
 set wr_singlescale
-set wr_vecnames
 option numdgt=12
 tran 1p {stop:.6g} 0 {max_step}
 wrdata {name}.dat {' '.join(f'v({node})' for node in save)}
@@ -221,8 +222,9 @@ def settle_deck(p, preset_n, preset_fine, kc_ratio, div_delay_s, cycles):
              f".model divdly_m d_buffer rise_delay={div_delay_s:.4g} fall_delay={div_delay_s:.4g}",
              *bridges_out(["d_divd"], ["a_div"], "dac_div"),
              "Xbdiv a_div vdd 0 div BUFx4_ASAP7_75t_L_cdl",
+             "Cw_a_div a_div 0 {cw}", "Cw_div div 0 {cw}",
              *tdc_lines("div"),
-             *[f"Cq{k} q{k} 0 0.5f" for k in range(64)]]
+             *[f"Cq{k} q{k} 0 0.5f" for k in range(NTAP)]]
     return lines, T_START + cycles * T_REF
 
 
@@ -246,23 +248,112 @@ def analyse_settle(name, fig_step_ps):
             "static_ps": measure.static_phase_ps(err, len(err) - LOCK_HOLD) if ok else None}
 
 
+def tran_deck(preset_n, preset_fine, kc_ratio, ic, cycles):
+    """The ten-cycle run: every analog block on transistors, the logic through d_cosim."""
+    q = " ".join(f"q{k}" for k in range(NTAP - 1, -1, -1))
+    p = " ".join(f"p{k}" for k in range(4, -1, -1))
+    lines = [".include kit.sp", "Vip vdd 0 {vdd}", *reference_lines(),
+             "Xbias vdd 0 vdd_dco bias",
+             f"Xdco vdd vdd_dco 0 {' '.join(control_nets(''))} ck_div ck_out dco",
+             "Xob vdd 0 ck_out out outbuf",
+             "Cload out 0 20f",
+             f"Xdiv vdd 0 ck_div ref restart {p} div divider",
+             *tdc_lines("div"),
+             *[f"Cq{k} q{k} 0 0.5f" for k in range(NTAP)],
+             *control_drivers(""),
+             # the divider's controls from the logic, through kit buffers like the DCO's
+             *bridges_out(["d_restart"] + [f"d_p{k}" for k in range(4, -1, -1)],
+                          ["a_restart"] + [f"a_p{k}" for k in range(4, -1, -1)], "dac_div"),
+             *[f"Xb_{net} a_{net} vdd 0 {net} BUFx2_ASAP7_75t_L_cdl" for net in ["restart"] + [f"p{k}" for k in range(5)]],
+             *[f"Cw_a_{net} a_{net} 0 {{cw}}" for net in ["restart"] + [f"p{k}" for k in range(5)]],
+             *logic_lines(False, preset_n, preset_fine, kc_ratio),
+             *ic]
+    return lines, T_START + cycles * T_REF
+
+
+def analyse_tran(name, release_cycles):
+    """Count, correction sign, spur and the span of the tracking part of the ten-cycle run."""
+    folder = spicelib.workdir()
+    vdd = spicelib.param("vdd")
+    wave = measure.read_wrdata(folder / f"{name}.dat", ["v(ref)", "v(div)", "v(ck_div)", "v(out)"], single_scale=True)
+    t = wave["time"]
+    ref = measure.edges(t, wave["v(ref)"], vdd / 2)
+    div = measure.edges(t, wave["v(div)"], vdd / 2)
+    ck = measure.edges(t, wave["v(ck_div)"], vdd / 2)
+    out = measure.edges(t, wave["v(out)"], vdd / 2)
+    nodes = vcd.read(folder / f"{name}.vcd")
+    restart_t, restart_v = nodes["d_restart"]
+    released = restart_t[(restart_v == 0) & (restart_t > RESET_END)]
+    if not len(released):
+        raise ValueError(f"{name}: restart was never released")
+    track_div = div[div > released[0] + T_REF]
+    counts = measure.counts_between(track_div, ck)
+    # the logic's error and fine code at each ckr edge of the tracking part
+    ckr_t, ckr_v = nodes["d_ckr"]
+    edges_ckr = ckr_t[(ckr_v == 1) & (ckr_t > released[0] + release_cycles * T_REF)]
+    e = vcd.signed(vcd.bus(nodes, bus_nets("d_e", "", 5), edges_ckr + 0.5e-9), 5)
+    fine = vcd.bus(nodes, bus_nets("d_", "fine", 8), edges_ckr + 0.5e-9)
+    start, end = track_div[0], t[-1]
+    window = out[(out > start) & (out < end)]
+    return {"counts": counts, "e": e, "fine": fine, "ref": ref, "div": div,
+            "spur": measure.spur_dbc(window, 1 / np.mean(np.diff(window)), F_REF) if end - start > 2 * T_REF else None,
+            "t_from": start, "t_to": end}
+
+
+def correction_ok(e, fine):
+    """The fine code moved the way that cancels the TDC's mean error (e > 0: div late: code up)."""
+    e, fine = np.asarray(e), np.asarray(fine, dtype=float)
+    if len(e) < 3 or np.mean(e) == 0:
+        raise ValueError("the ten-cycle run shows no phase error to correct")
+    return bool(np.sign(fine[-1] - fine[0]) == np.sign(np.mean(e)))
+
+
 def main():
+    import dco
     import divider
     import tdc
-    corner = spicelib.corner()
+    full = os.environ.get("LOOP_FULL") == "1"
     kitcells.write_cdl(KIT_CELLS, spicelib.workdir() / "kit.sp")
-    fig, p, preset_n, preset_fine, kc_ratio = dco_fit()
-    tdc_fig = tdc.transfer()
+    # 1. the block benches at this corner: the behavioural blocks' fits and the TDC's mismatch
+    dco_fig, p, preset_n, preset_fine, kc_ratio = dco_fit()
+    tdc_fig = tdc.step_and_zero()
     step_ps = tdc_fig["tdc_step_ps"]
+    mm_ps = tdc.mismatch_3sigma_ps()
     div_fig = divider.measure()
-    delay = max(div_fig["div_delay_ps"] * 1e-12 - 20e-12, 1e-12)   # less the kit buffer and bridge edge
-    lines, stop = settle_deck(p, preset_n, min(127, preset_fine + FINE_OFFSET), kc_ratio, delay, SETTLE_CYCLES)
-    _, cpu = run_deck("loop_settle", lines, stop, ["ref", "div", "ck_div"], minutes=40)
-    result = analyse_settle("loop_settle", step_ps)
+    delay = max(div_fig["div_delay_ps"] * 1e-12 - 20e-12, 1e-12)   # less the kit buffer and the bridge's edge
+    for name, value in (("f_preset_ghz", dco_fig["f_preset_ghz"]), ("preset_n", preset_n),
+                        ("preset_fine", preset_fine), ("kc_ratio", kc_ratio), ("tdc_step_ps", step_ps),
+                        ("tdc_mm_3sigma_ps", mm_ps)):
+        spicelib.figure(name, value)
+    # 2. the settling run: from the preset, FINE_OFFSET fine LSBs off the lock point
+    lines, stop = settle_deck(p, preset_n, min(255, preset_fine + FINE_OFFSET), kc_ratio, delay, SETTLE_CYCLES)
+    _, cpu = run_deck("loop_settle", lines, stop, ["ref", "div"], minutes=50, max_step="20p")
+    settle = analyse_settle("loop_settle", step_ps)
     spicelib.figure("sec_per_cycle_settle", cpu / SETTLE_CYCLES)
-    spicelib.figure("settle_locked", int(result["settled"] and result["lock_end"] == 1))
-    if result["static_ps"] is not None:
-        spicelib.figure("static_ps", result["static_ps"])
+    settled = settle["settled"] and settle["lock_end"] == 1
+    spicelib.figure("settle_locked", int(settled))
+    if settle["lock_rise"] is not None:
+        spicelib.figure("lock_time_ns", settle["lock_rise"] * 1e9)
+    if settle["static_ps"] is not None:
+        spicelib.figure("static_ps", settle["static_ps"])
+        spicelib.figure("spe_ps", abs(settle["static_ps"]) + mm_ps)
+    # 3. the ten-cycle run on transistors, at the lock point's coarse code and a fine code off it
+    ic = list(getattr(dco, "ic_lines", lambda name: [])("xdco")) + list(getattr(divider, "ic_lines", lambda name: [])("xdiv"))
+    cycles = SETTLE_CYCLES if full else TRAN_CYCLES
+    lines, stop = tran_deck(preset_n, min(255, preset_fine + FINE_OFFSET), kc_ratio, ic, cycles)
+    values, cpu = run_deck("loop_tran", lines, stop, ["ref", "div", "ck_div", "out"], minutes=90, max_step="5p",
+                           meas=[f".meas tran iavg avg i(Vip) from={stop - 8 * T_REF:.4g} to={stop:.4g}"])
+    spicelib.figure("sec_per_cycle_tran", cpu / cycles)
+    tran = analyse_tran("loop_tran", 2)
+    count_ok = all(n == N_DIV for n in tran["counts"])
+    spicelib.figure("count_min", min(tran["counts"]))
+    spicelib.figure("count_max", max(tran["counts"]))
+    sign_ok = correction_ok(tran["e"], tran["fine"])
+    spicelib.figure("correction_ok", int(sign_ok))
+    spicelib.figure("power_mw", -values["iavg"] * spicelib.param("vdd") * 1e3)
+    if tran["spur"] is not None:
+        spicelib.figure("spur_dbc", tran["spur"])
+    spicelib.figure("locked", int(settled and count_ok and sign_ok))
 
 
 if __name__ == "__main__":

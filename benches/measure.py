@@ -306,3 +306,21 @@ def spur_dbc(edge_times, f_out, f_ref):
     if amp_rad == 0:
         return -math.inf
     return 20 * math.log10(amp_rad / 2)
+
+
+def counts_between(div_edges, ck_edges):
+    """Clock edges between each pair of successive divided edges: [number of ck edges in [d_k, d_k+1)].
+
+    A divider by N gives N for each pair. The ck record must cover every interval; fewer than two
+    divided edges, an interval outside the ck record, or edges that do not increase raise ValueError.
+    """
+    div = np.asarray(div_edges, dtype=float)
+    ck = np.asarray(ck_edges, dtype=float)
+    if div.ndim != 1 or len(div) < 2 or ck.ndim != 1 or len(ck) < 2:
+        raise ValueError("counts_between: need two or more divided edges and a clock record")
+    if np.any(np.diff(div) <= 0) or np.any(np.diff(ck) <= 0):
+        raise ValueError("counts_between: edge times do not increase")
+    if div[0] < ck[0] or div[-1] > ck[-1]:
+        raise ValueError("counts_between: the divided edges lie outside the clock record")
+    index = np.searchsorted(ck, div, side="left")
+    return [int(n) for n in np.diff(index)]

@@ -3,8 +3,9 @@
 * by benches/dco.py (fit_params), and the loop bench passes them in.
 *   n   = sum over rows of (row_on ? 16 : row_sel x number of col set)    enabled matrix units
 *   m   = sum 2^i fine_i + dith                                           fine code
-*   f   = f0 + k1 n + k2 n^2 + k3 n^3 + kf m
-*         f0 in GHz, k1 in MHz, k2 in kHz, k3 in Hz, kf in MHz (per unit, unit^2, unit^3, LSB)
+*   f   = f0 + k1 n + k2 n^2 + k3 n^3 + (kf + kfn n) m
+*         f0 in GHz, k1 in MHz, k2 in kHz, k3 in Hz (per unit, unit^2, unit^3), kf in MHz per LSB,
+*         kfn in kHz per LSB and unit (the fine gain falls slowly along the range)
 *   phi = integral of f dt, in cycles: a 1 nF capacitor fed with f in GHz as amperes from t = 0
 *         (phi = 0 at the operating point)
 *   ck  = vdd/2 (1 + tanh(6 sin(2 pi phi))), through 100 ohm: 10-90 % edges of 10 ps at 6 GHz
@@ -16,7 +17,7 @@
 + row_sel7 row_sel6 row_sel5 row_sel4 row_sel3 row_sel2 row_sel1 row_sel0 col15 col14 col13
 + col12 col11 col10 col9 col8 col7 col6 col5 col4 col3 col2 col1 col0 fine6 fine5 fine4 fine3
 + fine2 fine1 fine0 dith ck_div ck_out
-+ params: f0=2.18 k1=78 k2=-170 k3=210 kf=1.9 rdco=280
++ params: f0=2.18 k1=80 k2=-175 k3=186 kf=1.9 kfn=0 rdco=280
 * control bits as 0..1 (a logistic step 10 mV wide at vdd/2: smooth for the solver)
 Bon7  on7  vss V = {lvl(v(row_on7),  v(vdd))}
 Bon6  on6  vss V = {lvl(v(row_on6),  v(vdd))}
@@ -48,7 +49,7 @@ Bm    m    vss V = {64*lvl(v(fine6), v(vdd)) + 32*lvl(v(fine5), v(vdd)) + 16*lvl
 + 8*lvl(v(fine3), v(vdd)) + 4*lvl(v(fine2), v(vdd)) + 2*lvl(v(fine1), v(vdd)) +
 + 1*lvl(v(fine0), v(vdd)) + lvl(v(dith), v(vdd))}
 * frequency in GHz, and the phase in cycles
-Bf    fg   vss V = {f0 + k1*1e-3*v(n) + k2*1e-6*v(n)*v(n) + k3*1e-9*v(n)*v(n)*v(n) + kf*1e-3*v(m)}
+Bf    fg   vss V = {f0 + k1*1e-3*v(n) + k2*1e-6*v(n)*v(n) + k3*1e-9*v(n)*v(n)*v(n) + (kf*1e-3 + kfn*1e-6*v(n))*v(m)}
 Bphi  vss  phi I = {v(fg) * (time > 0 ? 1 : 0)}
 Cphi  phi  vss 1n
 Rphi  phi  vss 1e12                  $ DC path for the operating point only: tau 1000 s

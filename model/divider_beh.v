@@ -13,10 +13,14 @@
 //   restart load (N - 2 in the pending-swallow bits): cell 2 q2 = ~p1, cell 3 q2 = ~(p2 ^ p1),
 //   cell 4 q1 = ~(p3 | p2 | p1), every other bit 0.
 // So div rises every N ck edges, and after a release the first div edge comes N - 1 ck edges after
-// the first ck edge that follows the releasing ref edge. One difference from the transistors: they
-// take that ck edge only if it comes at least d (restart flop clock-to-q plus h1 setup)
-// after ref; here any ck edge after ref takes it.
-module divider_beh (
+// the first ck edge that comes at least RESTART_DELAY after the releasing ref edge. In the
+// transistors RESTART_DELAY is the restart path's aperture d: the reference delay into the restart
+// flop, its clock-to-q and h1's setup, about 75 ps at tt, 100 ss, 55 ff from the ref port (divider
+// bench, APERTURE less the drivers' delays); the loop's settling run sets it from the divider bench.
+// With the default 0 any ck edge after ref takes the release.
+module divider_beh #(
+  parameter integer RESTART_DELAY = 0   // in the including scope's time unit
+) (
   input        ck,
   input        \ref ,         // escaped: ref is a SystemVerilog keyword
   input        restart,
@@ -35,7 +39,7 @@ module divider_beh (
   wire modin2 = c3_m;
   wire modin3 = c4_m | ~p[4];
 
-  always @(posedge \ref ) r0 <= restart;
+  always @(posedge \ref ) r0 <= #(RESTART_DELAY) restart;
 
   always @(posedge ck) begin
     h1 <= r0;

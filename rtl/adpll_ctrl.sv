@@ -10,19 +10,26 @@
 // cut: loss of lock and normalisation come later). div is the divider's output, for the
 // frequency counter of the band search; it is not used in this cut.
 //
-// Signs: e > 0 (more than 32 ones: the divider edge is late, the DCO slow) moves the fine word
-// and, through the hand-over, the matrix up (more units on, higher frequency).
+// Signs: e > 0 (more than NQ/2 = 16 ones: the divider edge is late, the DCO slow) moves the
+// fine word and, through the hand-over, the matrix up (more units on, higher frequency).
 module adpll_ctrl #(
-  // NQ: TDC taps; EW = log2(NQ) (architecture, "TDC": 64 steps, signed -32..+31)
-  parameter int unsigned NQ = 64,
+  // NQ: TDC taps, 32 steps; EW = log2(NQ) = 5: e signed -16..+15
+  parameter int unsigned NQ = 32,
   parameter int unsigned EW = $clog2(NQ),
-  // NR x NC coarse matrix, SW = log2(NC) shift stages (architecture, "DCO", "Smart shifter")
-  parameter int unsigned NR = 8,
-  parameter int unsigned NC = 16,
+  // NR x NC coarse matrix, 4 x 8 = 32 units (K_c about 220 MHz at tt); SW = log2(NC) = 3 shift
+  // stages, +-7 units an update (architecture, "DCO", "Smart shifter")
+  parameter int unsigned NR = 4,
+  parameter int unsigned NC = 8,
   parameter int unsigned SW = $clog2(NC),
-  // IW + FW: fine word, 7 integer + 8 fractional bits (architecture, "Logic", PI filter)
-  parameter int unsigned IW = 7,
+  // CW = log2(NR x NC + 1) = 6: preset_coarse holds 0..32 units
+  parameter int unsigned CW = $clog2(NR * NC + 1),
+  // IW + FW: fine word, 8 integer (fine[7:0], 255 K_f about 510 MHz >= 2 K_c at any corner)
+  // + 8 fractional bits (architecture, "Logic", PI filter)
+  parameter int unsigned IW = 8,
   parameter int unsigned FW = 8,
+  // KW: kc_ratio = K_c/K_f in fine LSBs (about 110 at tt), up to 2^KW - 1 = 255; the filter
+  //     clamps it to 1..127, the hand-over window's width
+  parameter int unsigned KW = 8,
   // ALPHA, BETA at FI fractional bits: round(2^12 a/g), round(2^12 b/g) with a = 0.14,
   // b = 0.004, g = 0.22 (architecture, "Loop gains (R1)"); see pi_filter
   parameter int unsigned FI = 12,
@@ -34,9 +41,9 @@ module adpll_ctrl #(
   input  logic [NQ-1:0]     tdc_q,
   input  logic              div,
   input  logic [4:0]        n_cfg,
-  input  logic [7:0]        preset_coarse,
+  input  logic [CW-1:0]     preset_coarse,
   input  logic [IW-1:0]     preset_fine,
-  input  logic [7:0]        kc_ratio,
+  input  logic [KW-1:0]     kc_ratio,
   output logic [NR-1:0]     row_on,
   output logic [NR-1:0]     row_sel,
   output logic [NC-1:0]     col,
@@ -47,7 +54,7 @@ module adpll_ctrl #(
   output logic              lock,
   output logic              lol,
   output logic              cal_fail,
-  output logic [EW:0]       dbg_e,      // e, sign-extended to 7 bits, two's complement
+  output logic [EW-1:0]     dbg_e,      // e, -16..+15, two's complement, one ckr later
   output logic [2:0]        dbg_state
 );
 
@@ -56,19 +63,19 @@ module adpll_ctrl #(
   logic [IW-1:0]        w_int;
   logic [FW-1:0]        w_frac;
   logic                 f_load, f_run, f_gear, ho_up, ho_dn, c_top, c_bottom;
-  logic [EW:0]          dbg_e_q;
+  logic [EW-1:0]        dbg_e_q;
 
   tdc_decode #(.NQ(NQ), .EW(EW)) u_decode (
     .ckr, .rst_n, .tdc_q, .e
   );
 
-  sequencer #(.NU(NR * NC), .DX_MAX((1 << SW) - 1), .EW(EW)) u_seq (
+  sequencer #(.NU(NR * NC), .PW(CW), .DW(SW), .EW(EW)) u_seq (
     .ckr, .rst_n, .e, .n_cfg, .preset_coarse,
     .state(dbg_state), .walk_dx, .f_load, .f_run, .f_gear,
     .p, .restart, .lock, .lol, .cal_fail
   );
 
-  pi_filter #(.IW(IW), .FW(FW), .FI(FI), .EW(EW), .ALPHA(ALPHA), .BETA(BETA)) u_filter (
+  pi_filter #(.IW(IW), .FW(FW), .FI(FI), .EW(EW), .ALPHA(ALPHA), .BETA(BETA), .KW(KW)) u_filter (
     .ckr, .rst_n, .e, .load(f_load), .run(f_run), .gear(f_gear), .preset_fine, .kc_ratio,
     .c_top, .c_bottom, .w_int, .w_frac, .ho_up, .ho_dn
   );
@@ -90,7 +97,7 @@ module adpll_ctrl #(
 
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) dbg_e_q <= '0;
-    else        dbg_e_q <= (EW+1)'(e);
+    else        dbg_e_q <= e;
 
   assign dbg_e = dbg_e_q;
 

@@ -11,8 +11,9 @@
 // The integer part of the word is registered here too: fine and dith change together at ckr
 // edge k+1 for TDC taps sampled at edge k.
 module dsm1 #(
-  // IW: fine-row integer bits (architecture, "DCO": 7-bit binary fine row)
-  parameter int unsigned IW = 7,
+  // IW: fine-row integer bits, the 8-bit binary fine row fine[7:0] (span 255 K_f, about
+  //     510 MHz at K_f = 2 MHz: at least 2 x the coarse step K_c at any corner)
+  parameter int unsigned IW = 8,
   // FW: fractional bits of the fine word (architecture, "Logic": 8)
   parameter int unsigned FW = 8,
   // LFSR: x^16 + x^14 + x^13 + x^11 + 1 (taps at bits 15, 13, 12, 10: mask 16'hB400), maximal:

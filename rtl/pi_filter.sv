@@ -11,22 +11,23 @@
 // Hand-over: when the integer part of the integrator leaves HO_LO..HO_HI, the coarse matrix
 // moves one unit (ho_up when the fine word is high) and the integrator takes -+K_c/K_f fine LSBs
 // in the same update, so the frequency stays where it was. The window is checked on the
-// integrator, the held part of the fine word: the proportional part swings alpha x 32 = 20 LSB
-// with the phase error and would move the coarse word back and forth with it. No move is asked
+// integrator, the held part of the fine word: the proportional part swings alpha x 16 = 10 LSB
+// (20 with the gear shift) with the phase error and would move the coarse word back and forth
+// with it. No move is asked
 // for when the matrix is already at its end (c_top, c_bottom); the integrator then saturates.
 //
 // The new word is combinational from e (registered taps) and the integrator register; the fine
 // code register is in dsm1, so the code changes at ckr edge k+1 for taps sampled at edge k.
 module pi_filter #(
-  // IW: fine-row integer bits (architecture, "DCO": 7-bit binary fine row)
-  parameter int unsigned IW = 7,
-  // FW: fractional bits to the modulator (architecture, "Logic": 7 integer + 8 fractional bits)
+  // IW: fine-row integer bits, the 8-bit binary fine row fine[7:0]
+  parameter int unsigned IW = 8,
+  // FW: fractional bits to the modulator (architecture, "Logic": 8 fractional bits)
   parameter int unsigned FW = 8,
   // FI: integrator fractional bits. beta = 0.018 needs 2^-FI <= 1 % of beta: FI = 12
   //     gives a quantisation error of 0.6 % on beta and 0.02 % on alpha.
   parameter int unsigned FI = 12,
-  // EW: phase-error width (tdc_decode: -32..+31)
-  parameter int unsigned EW = 6,
+  // EW: phase-error width (tdc_decode: -16..+15)
+  parameter int unsigned EW = 5,
   // ALPHA = round(2^FI a / g) with a = 0.14, g = K_f M / f_ref = 0.22 (typical, 6 GHz):
   //         round(4096 x 0.6364) = 2607 (architecture, "Loop gains (R1)"), until normalisation
   parameter int unsigned ALPHA = 2607,
@@ -35,12 +36,16 @@ module pi_filter #(
   // Gear shift: alpha x 2^GA_SH, beta x 2^GB_SH (architecture, "Logic": x2 and x4)
   parameter int unsigned GA_SH = 1,
   parameter int unsigned GB_SH = 2,
-  // Hand-over window on the integer fine word (architecture, "Logic": 32..95)
-  parameter int unsigned HO_LO = 32,
-  parameter int unsigned HO_HI = 95,
-  // KC_MAX = HO_HI - HO_LO: a larger K_c/K_f would throw the integrator across the whole
-  //          window and back on the next update; kc_ratio is clamped to 1..KC_MAX
-  parameter int unsigned KC_MAX = HO_HI - HO_LO
+  // Hand-over window on the integer fine word, the middle half of 0..2^IW - 1:
+  //   HO_LO = 2^IW / 4 = 64, HO_HI = 3 x 2^IW / 4 - 1 = 191
+  parameter int unsigned HO_LO = (1 << IW) / 4,
+  parameter int unsigned HO_HI = 3 * (1 << IW) / 4 - 1,
+  // KC_MAX = HO_HI - HO_LO = 127, the window's width: a larger K_c/K_f would throw the
+  //          integrator across the whole window and back on the next update; kc_ratio
+  //          (typical K_c/K_f about 110) is clamped to 1..KC_MAX
+  parameter int unsigned KC_MAX = HO_HI - HO_LO,
+  // KW: width of kc_ratio, up to 255
+  parameter int unsigned KW = 8
 ) (
   input  logic                 ckr,
   input  logic                 rst_n,
@@ -49,7 +54,7 @@ module pi_filter #(
   input  logic                 run,          // filter updates (TRACK after the blanking, LOCKED)
   input  logic                 gear,         // alpha x2, beta x4
   input  logic [IW-1:0]        preset_fine,
-  input  logic [7:0]           kc_ratio,     // K_c/K_f in fine LSBs per coarse unit
+  input  logic [KW-1:0]        kc_ratio,     // K_c/K_f in fine LSBs per coarse unit
   input  logic                 c_top,        // coarse matrix full: no move up
   input  logic                 c_bottom,     // coarse matrix empty: no move down
   output logic [IW-1:0]        w_int,        // fine word, integer part (next code)
@@ -60,8 +65,9 @@ module pi_filter #(
 
   // UW: the held word, IW integer + FI fractional bits, 0 .. 2^IW - 2^-FI
   localparam int unsigned UW = IW + FI;
-  // SW: signed work width, +-2^(IW+3) LSB: holds I + alpha x 2 x 32 (40 LSB) and I +- 255
-  localparam int unsigned SW = UW + 4;
+  // SW: signed work width, +-2^(IW+2) = +-1024 LSB: holds I (0..256) + alpha x 2 x 16 (20 LSB,
+  //     with margin for a larger alpha after normalisation) and I -+ KC_MAX (127 LSB)
+  localparam int unsigned SW = UW + 3;
   localparam logic signed [SW-1:0] W_MAX = SW'((64'd1 << UW) - 1);
   localparam logic signed [SW-1:0] LO = SW'(HO_LO) <<< FI;
   localparam logic signed [SW-1:0] HI = SW'(HO_HI + 1) <<< FI;
@@ -69,7 +75,7 @@ module pi_filter #(
   logic [UW-1:0] integ_q, integ_d;
 
   logic signed [SW-1:0] e_s, pa, ib, p, i1, i2, kc, w;
-  logic [7:0] kc_c;
+  logic [KW-1:0] kc_c;
 
   function automatic logic signed [SW-1:0] sat(input logic signed [SW-1:0] x);
     if (x < 0)          return '0;
@@ -86,7 +92,7 @@ module pi_filter #(
       pa = pa <<< GA_SH;
       ib = ib <<< GB_SH;
     end
-    kc_c = (kc_ratio > 8'(KC_MAX)) ? 8'(KC_MAX) : ((kc_ratio == 8'd0) ? 8'd1 : kc_ratio);
+    kc_c = (kc_ratio > KW'(KC_MAX)) ? KW'(KC_MAX) : ((kc_ratio == '0) ? KW'(1) : kc_ratio);
     kc   = SW'(kc_c) <<< FI;
 
     p  = run ? pa : '0;

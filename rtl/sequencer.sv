@@ -14,10 +14,13 @@
 //
 // The walk counts the units still to move, not the coarse word: the word is the matrix state.
 module sequencer #(
-  // NU = NR x NC: units in the coarse matrix (8 x 16); preset_coarse above NU walks to NU
-  parameter int unsigned NU = 128,
-  // DX_MAX = 2^4 - 1: the smart shifter's largest move per update
-  parameter int unsigned DX_MAX = 15,
+  // NU = NR x NC: units in the coarse matrix (4 x 8 = 32); preset_coarse above NU walks to NU
+  parameter int unsigned NU = 32,
+  // PW = log2(NU + 1) = 6: preset_coarse holds 0..NU
+  parameter int unsigned PW = $clog2(NU + 1),
+  // DW = log2(NC) = 3 shift stages; DX_MAX = 2^DW - 1 = 7: the smart shifter's largest move
+  //      per update, and the walk's step
+  parameter int unsigned DW = 3,
   // BLANK: updates skipped after restart is released. restart falls at ckr edge k; the divider
   //        leaves restart at the ref rising edge T_ref/2 later, and its first edge comes one
   //        T_ref after that (architecture, "Divider"); the taps sampled at edges k and k+1
@@ -28,16 +31,16 @@ module sequencer #(
   // LOCK_E, LOCK_N: lock when |e| <= 4 for 64 updates in a row (architecture, "Logic": Lock)
   parameter int unsigned LOCK_E = 4,
   parameter int unsigned LOCK_N = 64,
-  // EW: phase-error width (tdc_decode)
-  parameter int unsigned EW = 6
+  // EW: phase-error width (tdc_decode: -16..+15)
+  parameter int unsigned EW = 5
 ) (
   input  logic                 ckr,
   input  logic                 rst_n,
   input  logic signed [EW-1:0] e,
   input  logic [4:0]           n_cfg,
-  input  logic [7:0]           preset_coarse,
+  input  logic [PW-1:0]        preset_coarse,
   output logic [2:0]           state,
-  output logic signed [4:0]    walk_dx,     // smart shifter move during PRESET
+  output logic signed [DW:0]   walk_dx,     // smart shifter move during PRESET, 0..DX_MAX
   output logic                 f_load,      // integrator <= preset_fine
   output logic                 f_run,       // filter updates
   output logic                 f_gear,      // gear shift
@@ -58,6 +61,7 @@ module sequencer #(
     S_NORM    = 3'd6    // reserved: normalisation
   } state_e;
 
+  localparam int unsigned DX_MAX = (1 << DW) - 1;
   // TW: TRACK cycle counter, saturates at BLANK + GEAR_N
   localparam int unsigned TN = BLANK + GEAR_N;
   localparam int unsigned TW = $clog2(TN + 1);
@@ -65,17 +69,17 @@ module sequencer #(
   localparam int unsigned LW = $clog2(LOCK_N + 1);
 
   state_e        state_q, state_d;
-  logic [7:0]    rem_q, rem_d;          // units still to walk in PRESET
+  logic [PW-1:0] rem_q, rem_d;          // units still to walk in PRESET, 0..NU
   logic [TW-1:0] trk_q, trk_d;
   logic [LW-1:0] lcnt_q, lcnt_d;
   logic [4:0]    p_q, p_d;
   logic          restart_q, restart_d, lock_q, lock_d;
-  logic [3:0]    step;
+  logic [DW-1:0] step;
   logic          small_e;
 
   always_comb begin
     small_e = (e <= $signed(EW'(LOCK_E))) && (e >= -$signed(EW'(LOCK_E)));
-    step    = (rem_q > 8'(DX_MAX)) ? 4'(DX_MAX) : rem_q[3:0];
+    step    = (rem_q > PW'(DX_MAX)) ? DW'(DX_MAX) : rem_q[DW-1:0];
 
     state_d   = state_q;
     rem_d     = rem_q;
@@ -93,14 +97,14 @@ module sequencer #(
       S_RESET: begin
         f_load    = 1'b1;
         p_d       = n_cfg;
-        rem_d     = (preset_coarse > 8'(NU)) ? 8'(NU) : preset_coarse;
+        rem_d     = (preset_coarse > PW'(NU)) ? PW'(NU) : preset_coarse;
         restart_d = 1'b1;
         state_d   = S_PRESET;
       end
       S_PRESET: begin
         f_load  = 1'b1;
         walk_dx = $signed({1'b0, step});
-        rem_d   = rem_q - 8'(step);
+        rem_d   = rem_q - PW'(step);
         if (rem_q == '0) begin
           restart_d = 1'b0;
           trk_d     = '0;

@@ -7,7 +7,7 @@
 // and there is no accumulator, no DAC and no thermometer decoder (the dissertation "Frequency
 // Synthesis in Wireless and Wireline Systems", chapter VII, section B, eq. 7.4).
 //
-// Each update adds dx units, -15..+15, with at most one row wrap. One left shifter that shifts
+// Each update adds dx units, -7..+7, with at most one row wrap. One left shifter that shifts
 // ones in: SW stages of 2^i columns each; stage i wraps to the next row when it has to place
 // more ones than the row has zeros (eq. 7.6): MC_i = s_i & X_i[NC - 2^i]; it then turns the
 // row fully on, selects the next row, and restarts the column word with the ones of the 2^i
@@ -22,16 +22,16 @@
 //
 // The state is registered at ckr: the matrix moves at ckr edge k+1 for taps sampled at edge k.
 module smart_shifter #(
-  // NR, NC: matrix rows and columns (architecture, "DCO": 8 x 16 units a stage)
-  parameter int unsigned NR = 8,
-  parameter int unsigned NC = 16,
-  // SW = log2(NC): shift stages of 1, 2, 4, 8 columns; |dx| <= 2^SW - 1 = 15 < NC, so one
+  // NR, NC: matrix rows and columns, 4 x 8 = 32 units a stage (K_c about 220 MHz at tt)
+  parameter int unsigned NR = 4,
+  parameter int unsigned NC = 8,
+  // SW = log2(NC) = 3: shift stages of 1, 2, 4 columns; |dx| <= 2^SW - 1 = 7 < NC, so one
   //      update never crosses more than one row boundary
   parameter int unsigned SW = $clog2(NC)
 ) (
   input  logic              ckr,
   input  logic              rst_n,
-  input  logic signed [SW:0] dx,      // units to add, -15..+15 (-16 acts as -15)
+  input  logic signed [SW:0] dx,      // units to add, -7..+7 (-8 acts as -7)
   output logic [NR-1:0]     row_on,
   output logic [NR-1:0]     row_sel,
   output logic [NC-1:0]     col,
@@ -53,7 +53,7 @@ module smart_shifter #(
     for (int i = 0; i < NC; i++) bitrev[i] = v[NC-1-i];
   endfunction
 
-  // Sign and magnitude; -16 is clamped to -15 (the shifter's range is +-(2^SW - 1)).
+  // Sign and magnitude; -2^SW = -8 is clamped to -7 (the shifter's range is +-(2^SW - 1)).
   always_comb begin
     up  = !dx[SW];
     neg = -dx;

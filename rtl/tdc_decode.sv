@@ -1,4 +1,4 @@
-// tdc_decode: the TDC's 64 sampled taps to the signed phase error e.
+// tdc_decode: the TDC's NQ = 32 sampled taps to the signed phase error e.
 //
 // The taps are registered at ckr first (the TDC's outputs are sampled at ckr, the reference's
 // falling edge, when the line has settled; architecture, "TDC"). e is the count of ones minus
@@ -9,9 +9,10 @@
 // Latency: tdc_q is registered at ckr edge k; e is combinational from that register and is
 // used by the filter's update registered at ckr edge k+1.
 module tdc_decode #(
-  // NQ: taps of the TDC line (architecture, "Blocks, ports and budgets": 64 steps)
-  parameter int unsigned NQ = 64,
-  // EW = log2(NQ): e spans -NQ/2 .. NQ/2-1 in two's complement
+  // NQ: taps of the TDC line, 32 steps (the short line that keeps the transistor loop's
+  //     device count in reach); zero phase error reads NQ/2 = 16 ones
+  parameter int unsigned NQ = 32,
+  // EW = log2(NQ) = 5: e spans -NQ/2 .. NQ/2-1 = -16..+15 in two's complement
   parameter int unsigned EW = $clog2(NQ)
 ) (
   input  logic                 ckr,

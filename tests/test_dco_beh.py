@@ -15,7 +15,7 @@ import dco  # noqa: E402
 from measure import edges, read_wrdata  # noqa: E402
 
 VDD = 0.7
-P = {"f0": 2.2, "k1": 78.0, "k2": -150.0, "k3": 250.0, "kf": 1.9}
+P = {"f0": 2.2, "k1": 78.0, "k2": -150.0, "k3": 250.0, "kf": 1.9, "kfn": -2.0}
 
 
 def run_deck(levels, step=None, tstop_ns=6.0):

@@ -72,7 +72,7 @@ class SegmentTest(unittest.TestCase):
 
 
 class FitTest(unittest.TestCase):
-    P = {"f0": 2.2, "k1": 78.0, "k2": -150.0, "k3": 250.0, "kf": 1.9}
+    P = {"f0": 2.2, "k1": 78.0, "k2": -150.0, "k3": 250.0, "kf": 1.9, "kfn": -2.0}
 
     def points(self):
         pts = []
@@ -90,12 +90,15 @@ class FitTest(unittest.TestCase):
     def test_sign_of_fine_gain(self):
         pts = [(n, m, f - 2 * 0.0019 * m) for n, m, f in self.points()]   # kf = 1.9 - 3.8 = -1.9 MHz
         self.assertAlmostEqual(dco.fit_model(pts)["kf"], -1.9, places=6)
+        self.assertAlmostEqual(dco.fit_model(pts)["kfn"], -2.0, places=5)
 
     def test_too_few_codes_fail(self):
         with self.assertRaises(ValueError):
             dco.fit_model([(0, 0, 2.0), (1, 0, 2.1), (2, 127, 2.4)])
         with self.assertRaises(ValueError):
             dco.fit_model([(0, 0, 2.0), (1, 0, float("nan")), (2, 0, 2.2), (3, 127, 2.5)])
+        with self.assertRaises(ValueError):       # fine steps at one coarse code only: kfn unknown
+            dco.fit_model([(0, 0, 2.0), (1, 0, 2.1), (2, 0, 2.2), (3, 0, 2.3), (3, 127, 2.5)])
 
     def test_preset_lands_on_the_target_mid_window(self):
         n, m = dco.preset(self.P, 6.0)

@@ -52,35 +52,131 @@ class Counts(unittest.TestCase):
 
 
 class RestartError(unittest.TestCase):
-    REF = np.array([0.2e-9, 0.8e-9, 4.8e-9])   # ref rising edges; restart falls at 0.52 ns
+    REF = np.array([0.2e-9, 0.8e-9, 1.9e-9])   # ref rising edges; restart falls at 0.52 ns
+    N, TCK = 16, 0.25e-9                       # ref0 = 0.8 ns, so div should meet 0.8 + 4 = 4.8 ns
 
     def test_late_edge_is_positive(self):
-        err, ref1 = divider.restart_error(self.REF, 0.52e-9, [4.83e-9])
-        self.assertAlmostEqual(ref1, 4.8e-9)
+        err, ref0 = divider.restart_error(self.REF, 0.52e-9, [4.83e-9], self.N, self.TCK)
+        self.assertAlmostEqual(ref0, 0.8e-9)
         self.assertAlmostEqual(err, 30e-12)
 
     def test_early_edge_is_negative(self):
-        err, _ = divider.restart_error(self.REF, 0.52e-9, [4.75e-9, 8.75e-9])
+        err, _ = divider.restart_error(self.REF, 0.52e-9, [4.75e-9, 8.75e-9], self.N, self.TCK)
         self.assertAlmostEqual(err, -50e-12)
+
+    def test_n_and_period_set_the_target(self):
+        # the same edge against N = 24 at 6 GHz: ref0 + 24 / 6 GHz = 4.8 ns again; against N = 12 at
+        # 3 GHz also 4.8 ns; against N = 12 at the 4 GHz period, 3.8 ns: a whole 1 ns late, refused
+        err, _ = divider.restart_error(self.REF, 0.52e-9, [4.81e-9], 24, 1 / 6e9)
+        self.assertAlmostEqual(err, 10e-12)
+        with self.assertRaises(ValueError):
+            divider.restart_error(self.REF, 0.52e-9, [4.81e-9], 12, self.TCK)
 
     def test_edges_before_the_release_are_ignored(self):
         # a div edge between restart's fall and ref0 is the old count, not the first one
-        err, _ = divider.restart_error(self.REF, 0.52e-9, [0.6e-9, 4.81e-9])
+        err, _ = divider.restart_error(self.REF, 0.52e-9, [0.6e-9, 4.81e-9], self.N, self.TCK)
         self.assertAlmostEqual(err, 10e-12)
 
     def test_release_edge_is_the_one_after_restart(self):
-        # with restart falling before the first edge, ref0 is that first edge: a different answer
-        err, ref1 = divider.restart_error(self.REF, 0.1e-9, [4.81e-9])
-        self.assertAlmostEqual(ref1, 0.8e-9)
-        self.assertAlmostEqual(err, 4.01e-9)
+        # with restart falling before the first edge, ref0 is that first edge: 4.2 ns is its target
+        err, ref0 = divider.restart_error(self.REF, 0.1e-9, [4.21e-9], self.N, self.TCK)
+        self.assertAlmostEqual(ref0, 0.2e-9)
+        self.assertAlmostEqual(err, 10e-12)
+
+    def test_wrong_first_count_fails(self):
+        # three ck periods late: a first count of N + 2, not a window error
+        with self.assertRaises(ValueError):
+            divider.restart_error(self.REF, 0.52e-9, [4.8e-9 + 3 * self.TCK], self.N, self.TCK)
 
     def test_missing_inputs_fail(self):
         with self.assertRaises(ValueError):
-            divider.restart_error(self.REF, 0.52e-9, [])
+            divider.restart_error(self.REF, 0.52e-9, [], self.N, self.TCK)
         with self.assertRaises(ValueError):
-            divider.restart_error(self.REF[:2], 0.52e-9, [4.8e-9])
+            divider.restart_error(self.REF[:1], 0.52e-9, [4.8e-9], self.N, self.TCK)
         with self.assertRaises(ValueError):
-            divider.restart_error(self.REF, 0.52e-9, [0.3e-9])
+            divider.restart_error(self.REF, 0.52e-9, [0.3e-9], self.N, self.TCK)
+        with self.assertRaises(ValueError):
+            divider.restart_error(self.REF, 0.52e-9, [4.8e-9], self.N, 0.0)
+
+
+class TakingEdge(unittest.TestCase):
+    CK = 0.1e-9 + np.arange(40) * 0.25e-9      # ck rises
+
+    def test_known_edge(self):
+        # taken at ck edge 3; first div edge launched by edge 3 + 15, 20 ps after it
+        div_first = self.CK[18] + 20e-12
+        self.assertAlmostEqual(divider.taking_edge(self.CK, div_first, 16), self.CK[3])
+        # one count more or less moves the answer by one edge, the other way
+        self.assertAlmostEqual(divider.taking_edge(self.CK, div_first, 17), self.CK[2])
+        self.assertAlmostEqual(divider.taking_edge(self.CK, div_first, 15), self.CK[4])
+
+    def test_too_few_edges_fail(self):
+        with self.assertRaises(ValueError):
+            divider.taking_edge(self.CK, self.CK[5] + 20e-12, 16)
+        with self.assertRaises(ValueError):
+            divider.taking_edge([], 1e-9, 16)
+
+
+class Widths(unittest.TestCase):
+    def test_known_widths(self):
+        np.testing.assert_allclose(divider.widths([1e-9, 3e-9], [0.5e-9, 1.2e-9, 3.3e-9]), [0.2e-9, 0.3e-9])
+
+    def test_missing_fall_fails(self):
+        with self.assertRaises(ValueError):
+            divider.widths([1e-9, 3e-9], [1.2e-9])
+        with self.assertRaises(ValueError):
+            divider.widths([], [1.2e-9])
+
+
+class MeanBetween(unittest.TestCase):
+    def test_known_average(self):
+        # a ramp 0 -> 1 over 0..1 ns, then flat at 1: mean over 0..2 ns is 0.75, over 0.5..1 ns 0.75
+        t = np.array([0, 1e-9, 2e-9])
+        y = np.array([0.0, 1.0, 1.0])
+        self.assertAlmostEqual(divider.mean_between(t, y, 0, 2e-9), 0.75)
+        self.assertAlmostEqual(divider.mean_between(t, y, 0.5e-9, 1e-9), 0.75)
+        self.assertAlmostEqual(divider.mean_between(t, -y, 0, 1e-9), -0.5)
+
+    def test_bad_window_fails(self):
+        t = np.array([0, 1e-9])
+        with self.assertRaises(ValueError):
+            divider.mean_between(t, [0, 1], 0.5e-9, 0.5e-9)
+        with self.assertRaises(ValueError):
+            divider.mean_between(t, [0, 1], 0, 2e-9)
+
+
+class HeldState(unittest.TestCase):
+    def test_loads_follow_n(self):
+        # N - 2 in the pending-swallow bits: cell 1 q2 = p0 (q2b = x1.q2b), cell 2 q2 = not p1,
+        # cell 3 q2 = p2 xnor p1, cell 4 q1 = not (p3 or p2 or p1)
+        s16 = divider.held_state(16)           # 10000
+        self.assertEqual((s16["x1.q2b"], s16["x2.q2b"], s16["x3.q2b"], s16["o4"]), (1, 0, 0, 1))
+        s23 = divider.held_state(23)           # 10111
+        self.assertEqual((s23["x1.q2b"], s23["x2.q2b"], s23["x3.q2b"], s23["o4"]), (0, 1, 0, 0))
+        s12 = divider.held_state(12)           # 01100: cell 3's modin forced high (p4 = 0)
+        self.assertEqual((s12["x2.q2b"], s12["x3.q2b"], s12["mi3"], s12["o4"]), (0, 1, 1, 0))
+
+    def test_held_and_quiet(self):
+        s = divider.held_state(24)
+        self.assertEqual((s["r0"], s["hold"], s["hold_b"], s["o1"], s["o2"], s["o3c"]), (1, 1, 0, 0, 0, 0))
+        self.assertEqual((s["m2"], s["m3"], s["m4"], s["x1.dvb"]), (0, 0, 0, 1))
+
+    def test_ck_level(self):
+        self.assertEqual(divider.held_state(15)["x1.ya"], 1)
+        self.assertEqual(divider.held_state(15, ck_high=True)["x1.ya"], 0)
+
+    def test_lines(self):
+        lines = divider.ic_lines("xdiv", 16, vdd=0.7)
+        self.assertIn(".ic v(xdiv.hold)=0.7", lines)
+        self.assertIn(".ic v(xdiv.hold_b)=0", lines)
+        self.assertIn(".ic v(xdiv.x2.q2b)=0", lines)
+        self.assertEqual(len(lines), len(set(lines)))
+
+    def test_n_outside_the_load_fails(self):
+        with self.assertRaises(ValueError):
+            divider.held_state(9)
+        with self.assertRaises(ValueError):
+            divider.held_state(26)
 
 
 class Worst(unittest.TestCase):

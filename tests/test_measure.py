@@ -319,3 +319,26 @@ class Spur(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class CountsBetweenTest(unittest.TestCase):
+    def test_known_count(self):
+        ck = np.arange(200) * 1 / 6e9 + 1e-12
+        div = ck[[10, 34, 58, 82]] + 20e-12     # every 24th clock edge, 20 ps after it
+        self.assertEqual(m.counts_between(div, ck), [24, 24, 24])
+
+    def test_unequal_counts_both_orders(self):
+        ck = np.arange(100) * 1e-10
+        div = ck[[5, 17, 41]] + 1e-12
+        self.assertEqual(m.counts_between(div, ck), [12, 24])
+        div = ck[[5, 29, 41]] + 1e-12
+        self.assertEqual(m.counts_between(div, ck), [24, 12])
+
+    def test_bad_input(self):
+        ck = np.arange(100) * 1e-10
+        with self.assertRaises(ValueError):
+            m.counts_between([1e-9], ck)
+        with self.assertRaises(ValueError):
+            m.counts_between([2e-9, 1e-9], ck)
+        with self.assertRaises(ValueError):
+            m.counts_between([1e-9, 20e-9], ck)

@@ -6,7 +6,7 @@
 # vlnggen writes into its working folder and exits 0 even when Verilator or g++ failed, so each
 # library is removed first and must exist afterwards, and the port order that d_cosim will see
 # (the model header's, as vlnggen copied it into inputs.h / outputs.h) is checked against the
-# wrapper's tables: din<k> and dout<k>, most significant first.
+# wrapper's tables: din<k> and dout<k> with their widths, most significant first.
 # vlnggen names the library after the first *.v argument, so the wrapper comes first; .sv files
 # pass through vlnggen to Verilator unchanged (it only looks at names ending in .v). The divider's
 # port `ref` is a SystemVerilog keyword and is written escaped (\ref ) on both sides.
@@ -33,8 +33,10 @@ build() { # name top sources...
     return 1
   fi
   local nin nout
-  nin=$(grep -o 'VL_DATA([^,]*,din[0-9]*' "$dir/${top}_obj_dir/inputs.h" | sed 's/.*,//' | tr '\n' ' ')
-  nout=$(grep -o 'VL_DATA([^,]*,dout[0-9]*' "$dir/${top}_obj_dir/outputs.h" | sed 's/.*,//' | tr '\n' ' ')
+  # VL_DATA(8,din7,5,0) -> din7[5:0]
+  local pick='s/^VL_DATA([0-9]*,\([a-z0-9]*\),\([0-9]*\),\([0-9]*\))$/\1[\2:\3]/p'
+  nin=$(sed -n "$pick" "$dir/${top}_obj_dir/inputs.h" | tr '\n' ' ')
+  nout=$(sed -n "$pick" "$dir/${top}_obj_dir/outputs.h" | tr '\n' ' ')
   echo "$nin" >"$dir/ports_in.txt"
   echo "$nout" >"$dir/ports_out.txt"
   if [ "$nin" != "$want_in" ] || [ "$nout" != "$want_out" ]; then
@@ -47,8 +49,9 @@ build() { # name top sources...
 sv=("$root"/rtl/*.sv)
 
 if [ "$what" = adpll ] || [ "$what" = all ]; then
-  want_in="din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 "
-  want_out="dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 "
+  # din 62 bits, dout 42 bits (rtl/cosim/adpll_cosim.v)
+  want_in="din7[5:0] din6[7:0] din5[7:0] din4[7:0] din3[7:0] din2[7:0] din1[7:0] din0[7:0] "
+  want_out="dout5[1:0] dout4[7:0] dout3[7:0] dout2[7:0] dout1[7:0] dout0[7:0] "
   build adpll adpll_cosim "$root/rtl/cosim/adpll_cosim.v" "${sv[@]}"
 fi
 if [ "$what" = settle ] || [ "$what" = all ]; then
@@ -57,7 +60,8 @@ if [ "$what" = settle ] || [ "$what" = all ]; then
     echo "settle: $div is missing" >&2
     exit 1
   fi
-  want_in="din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 "
-  want_out="dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 "
+  # din 64 bits, dout 43 bits (rtl/cosim/settle_cosim.v)
+  want_in="din7[7:0] din6[7:0] din5[7:0] din4[7:0] din3[7:0] din2[7:0] din1[7:0] din0[7:0] "
+  want_out="dout5[2:0] dout4[7:0] dout3[7:0] dout2[7:0] dout1[7:0] dout0[7:0] "
   build settle settle_cosim "$root/rtl/cosim/settle_cosim.v" "$div" "${sv[@]}"
 fi

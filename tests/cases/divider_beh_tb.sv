@@ -1,22 +1,27 @@
 // Self-checking Icarus bench of model/divider_beh.v: for N = 12..24, release restart at a reference
 // rising edge with ck at N x f_ref and check the first div edge (N - 1 ck edges after the first ck
-// edge that follows the reference edge), four further counts of N, and the pulse width 2 + p0.
+// edge that follows the reference edge), four further counts of N, and the pulse width 2 + p0; and,
+// for a second instance with RESTART_DELAY = 80 ps, that its first div edge comes N - 1 ck edges
+// after the first ck edge at least 80 ps after the reference edge.
 // Prints "divider_beh: N passed, N failed" and ends with $fatal on any failure.
 `timescale 1ps/1ps
 module divider_beh_tb;
   localparam int TCK = 100;           // ck period, ps
   logic ck = 1'b0, ref_ck = 1'b0, restart = 1'b1;
   logic [4:0] p = 5'd12;
-  wire div;
+  wire div, div_d;
   int passed = 0, failed = 0;
+  localparam int DELAY = 80;          // ps, the second instance's restart aperture
 
   divider_beh dut (.ck(ck), .\ref (ref_ck), .restart(restart), .p(p), .div(div));
+  divider_beh #(.RESTART_DELAY(DELAY)) dut_d (.ck(ck), .\ref (ref_ck), .restart(restart), .p(p), .div(div_d));
 
   always #(TCK / 2) ck = ~ck;
 
   // div edge log
-  time div_rise[$], div_fall[$], ck_rise[$];
+  time div_rise[$], div_fall[$], ck_rise[$], div_d_rise[$];
   always @(posedge div) div_rise.push_back($time);
+  always @(posedge div_d) div_d_rise.push_back($time);
   always @(negedge div) div_fall.push_back($time);
   always @(posedge ck)  ck_rise.push_back($time);
 
@@ -29,7 +34,7 @@ module divider_beh_tb;
   endtask
 
   task automatic run_n(input int n, input int phase);
-    time t_ref0, e1, first, expect_first;
+    time t_ref0, e1, e1d, first, expect_first;
     int k, i0;
     restart = 1'b1;
     p = n[4:0];
@@ -41,7 +46,7 @@ module divider_beh_tb;
     end
     ref_ck = 1'b1; #(n * TCK / 2);
     ref_ck = 1'b0; restart = 1'b0; #(n * TCK - n * TCK / 2);
-    div_rise.delete(); div_fall.delete(); ck_rise.delete();
+    div_rise.delete(); div_fall.delete(); ck_rise.delete(); div_d_rise.delete();
     ref_ck = 1'b1; t_ref0 = $time;      // the releasing edge
     fork
       begin
@@ -53,7 +58,12 @@ module divider_beh_tb;
     join
     // first ck edge after the reference edge
     e1 = 0;
+    e1d = 0;
     foreach (ck_rise[j]) if (e1 == 0 && ck_rise[j] > t_ref0) e1 = ck_rise[j];
+    foreach (ck_rise[j]) if (e1d == 0 && ck_rise[j] >= t_ref0 + DELAY) e1d = ck_rise[j];
+    check(div_d_rise.size() >= 1 && div_d_rise[0] == e1d + (n - 1) * TCK,
+          $sformatf("delayed instance: first div edge at %0t, expected %0t",
+                    div_d_rise.size() ? div_d_rise[0] : 0, e1d + (n - 1) * TCK));
     expect_first = e1 + (n - 1) * TCK;
     check(div_rise.size() >= 5, "fewer than five div edges after release");
     if (div_rise.size() >= 5) begin

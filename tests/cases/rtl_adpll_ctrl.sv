@@ -1,19 +1,21 @@
-// Unit bench: adpll_ctrl from reset to lock. The preset walk (at most 15 units a cycle, restart
+// Unit bench: adpll_ctrl from reset to lock. The preset walk (at most 7 units a cycle, restart
 // held), restart released into TRACK, p = n_cfg; the code's latency (taps sampled at ckr edge
-// k, fine changes at edge k+1) and its sign (more than 32 ones moves fine, and through the
-// hand-over the matrix, UP); lock after 64 updates with |e| <= 4 and not one update sooner; a
-// preset above 128 units walks to 128.
+// k, fine changes at edge k+1) and its sign (more than 16 ones moves fine, and through the
+// hand-over the matrix, UP); the hand-over takes kc_ratio = 110 fine LSBs; lock after 64
+// updates with |e| <= 4 and not one update sooner; a preset above 32 units walks to 32.
 `timescale 1ns/1ps
 module rtl_adpll_ctrl;
   logic ckr = 1'b0, rst_n = 1'b0, div = 1'b0;
-  logic [63:0] tdc_q;
+  localparam int NQ = 32, NR = 4, NC = 8, NU = NR * NC, KC = 110, PF = 128;
+  logic [NQ-1:0] tdc_q;
   logic [4:0] n_cfg = 5'd24, p;
-  logic [7:0] preset_coarse = 8'd70, kc_ratio = 8'd27;
-  logic [6:0] preset_fine = 7'd64, fine;
-  logic [7:0] row_on, row_sel;
-  logic [15:0] col;
+  logic [5:0] preset_coarse = 6'd20;
+  logic [7:0] kc_ratio = 8'(KC);
+  logic [7:0] preset_fine = 8'(PF), fine;
+  logic [NR-1:0] row_on, row_sel;
+  logic [NC-1:0] col;
   logic dith, restart, lock, lol, cal_fail;
-  logic [6:0] dbg_e;
+  logic [4:0] dbg_e;
   logic [2:0] dbg_state;
   int errors = 0;
 
@@ -21,14 +23,14 @@ module rtl_adpll_ctrl;
 
   always #2 ckr = ~ckr;
 
-  function automatic logic [63:0] thermo(input int k);
-    return (k >= 64) ? '1 : ((64'd1 << k) - 64'd1);
+  function automatic logic [NQ-1:0] thermo(input int k);
+    return (k >= NQ) ? '1 : ((NQ'(1) << k) - NQ'(1));
   endfunction
 
   function automatic int units();
     int n = 0;
-    for (int r = 0; r < 8; r++)
-      for (int c = 0; c < 16; c++)
+    for (int r = 0; r < NR; r++)
+      for (int c = 0; c < NC; c++)
         if (row_on[r] | (row_sel[r] & col[c])) n++;
     return n;
   endfunction
@@ -45,12 +47,12 @@ module rtl_adpll_ctrl;
 
   int u_prev, f_prev, u0, n;
   initial begin
-    tdc_q = thermo(32);
+    tdc_q = thermo(NQ / 2);
     #1;
     if (dbg_state != 3'd0 || !restart || lock || units() != 0) fail("reset state");
     #4 rst_n = 1'b1;
 
-    // RESET -> PRESET: the walk to 70 units, 15 a cycle at most, restart held
+    // RESET -> PRESET: the walk to 20 units, 7 a cycle at most (7, 7, 6), restart held
     tick();
     if (dbg_state != 3'd1 || !restart) fail("PRESET not entered");
     if (p != 5'd24) fail("p is not n_cfg");
@@ -58,54 +60,57 @@ module rtl_adpll_ctrl;
     n = 0;
     while (dbg_state == 3'd1 && n < 20) begin
       tick(); n++;
-      if (units() - u_prev > 15 || units() < u_prev) fail("walk step");
-      if (fine != 7'd64) fail("fine not held at preset_fine");
+      if (units() - u_prev > 7 || units() < u_prev) fail("walk step");
+      if (fine != 8'(PF)) fail("fine not held at preset_fine");
       u_prev = units();
     end
-    if (units() != 70) fail("walk did not reach 70 units");
+    if (units() != 20) fail("walk did not reach 20 units");
+    if (n != 4) fail("walk did not take 3 moves and the release");
     if (dbg_state != 3'd4 || restart) fail("TRACK with restart released not entered");
 
     // blanking: two updates hold the word whatever the taps say
-    tdc_q = thermo(64);
+    tdc_q = thermo(NQ);
     tick(); tick();
-    if (fine != 7'd64 || units() != 70) fail("blanking");
-    tdc_q = thermo(32);
+    if (fine != 8'(PF) || units() != 20) fail("blanking");
+    tdc_q = thermo(NQ / 2);
     tick(); tick();
 
-    // latency and sign: 40 ones (e = +8) sampled at edge k moves fine up at edge k+1
-    @(negedge ckr); f_prev = fine; tdc_q = thermo(40);
+    // latency and sign: 24 ones (e = +8) sampled at edge k moves fine up at edge k+1
+    @(negedge ckr); f_prev = fine; tdc_q = thermo(24);
     tick();                                               // edge k: taps sampled
     if (fine != f_prev) fail("code moved at the sampling edge");
-    @(negedge ckr); tdc_q = thermo(32);
+    @(negedge ckr); tdc_q = thermo(NQ / 2);
     tick();                                               // edge k+1: new code
-    if ($signed(dbg_e) != 7'sd8) fail("dbg_e is not +8");
+    if ($signed(dbg_e) != 5'sd8) fail("dbg_e is not +8");
     if (fine <= f_prev) fail("e > 0 did not move fine up");
+    if (fine - f_prev < 8 || fine - f_prev > 12) fail("e = +8 with the gear: fine did not move 10");
     tick();
-    // e < 0 moves it down (gear: alpha 1.27 a code)
-    @(negedge ckr); f_prev = fine; tdc_q = thermo(24);
+    // e < 0 moves it down (gear: alpha 1.27 a code); -7 and +8, unequal
+    @(negedge ckr); f_prev = fine; tdc_q = thermo(9);
     tick(); tick();
-    if ($signed(dbg_e) != -7'sd8) fail("dbg_e is not -8");
+    if ($signed(dbg_e) != -5'sd7) fail("dbg_e is not -7");
     if (fine >= f_prev) fail("e < 0 did not move fine down");
 
     // a held positive error integrates up until the hand-over moves the matrix up one unit
     u0 = units();
-    tdc_q = thermo(40);                                   // e = +8: P = 5 or 10 LSB, no clipping
+    tdc_q = thermo(24);                                   // e = +8: P = 5 or 10 LSB, no clipping
     n = 0;
-    while (units() == u0 && n < 400) begin f_prev = fine; tick(); n++; end
+    while (units() == u0 && n < 1000) begin f_prev = fine; tick(); n++; end
     if (units() != u0 + 1) fail("hand-over up: matrix did not move up one unit");
-    // in the same update the fine word takes kc_ratio = 27 LSB off (plus a beta step back)
-    if (fine + 7'd25 > f_prev || fine + 7'd28 < f_prev) fail("hand-over up: fine did not drop 27");
+    // in the same update the fine word takes kc_ratio = 110 LSB off (less one beta step)
+    if (fine + 8'(KC - 2) > f_prev || fine + 8'(KC + 1) < f_prev)
+      fail("hand-over up: fine did not drop 110");
 
     // lock: 64 updates with |e| <= 4 (alternating -4 and +4), not 63
     for (int i = 0; i < 63; i++) begin
-      @(negedge ckr); tdc_q = thermo(i % 2 ? 28 : 36);
+      @(negedge ckr); tdc_q = thermo(i % 2 ? 12 : 20);
     end
-    @(negedge ckr); tdc_q = thermo(37);                   // e = +5 breaks the run
+    @(negedge ckr); tdc_q = thermo(21);                   // e = +5 breaks the run
     for (int i = 0; i < 63; i++) begin
-      @(negedge ckr); tdc_q = thermo(i % 2 ? 28 : 36);
+      @(negedge ckr); tdc_q = thermo(i % 2 ? 12 : 20);
       if (i == 62) begin tick(); tick(); if (lock) fail("lock after 63 updates"); end
     end
-    @(negedge ckr); tdc_q = thermo(32);
+    @(negedge ckr); tdc_q = thermo(NQ / 2);
     tick(); tick();
     if (!lock || dbg_state != 3'd5) fail("no lock after 64 updates");
     // lock is held once reached; lol and cal_fail are 0 in this cut
@@ -113,11 +118,18 @@ module rtl_adpll_ctrl;
     repeat (5) tick();
     if (!lock || lol || cal_fail) fail("lock not held, or lol / cal_fail set");
 
-    // a preset above the matrix walks to 128 units
-    rst_n = 1'b0; preset_coarse = 8'd200; #1 rst_n = 1'b1;
-    tdc_q = thermo(32);
-    repeat (14) tick();
-    if (units() != 128 || dbg_state != 3'd4) fail("preset 200 did not end at 128 units");
+    // a preset above the matrix walks to 32 units (50, and the largest, 63)
+    rst_n = 1'b0; preset_coarse = 6'd50; #1 rst_n = 1'b1;
+    tdc_q = thermo(NQ / 2);
+    repeat (10) tick();
+    if (units() != NU || dbg_state != 3'd4) fail("preset 50 did not end at 32 units");
+    rst_n = 1'b0; preset_coarse = 6'd63; #1 rst_n = 1'b1;
+    repeat (10) tick();
+    if (units() != NU || dbg_state != 3'd4) fail("preset 63 did not end at 32 units");
+    // and 32 exactly, from the walk 7, 7, 7, 7, 4
+    rst_n = 1'b0; preset_coarse = 6'd32; #1 rst_n = 1'b1;
+    repeat (10) tick();
+    if (units() != NU || dbg_state != 3'd4) fail("preset 32 did not end at 32 units");
 
     if (errors != 0) $fatal(1, "rtl_adpll_ctrl: %0d errors", errors);
     $display("PASS rtl_adpll_ctrl");

@@ -1,11 +1,13 @@
 // Unit bench: dsm1. For fractions from 1/256 to 255/256 the mean of dith over 8192 cycles equals
 // frac/256 (within 1/256: the LFSR dither adds 1/2 LSB, 1/512, to the mean); fine follows the
-// integer part one ckr edge later; a zero fraction gives a dither unit only every ~512 cycles.
+// integer part (8 bits, fine[7:0]) one ckr edge later; a zero fraction gives a dither unit only
+// every ~512 cycles.
 `timescale 1ns/1ps
 module rtl_dsm1;
   localparam int N = 8192;
   logic ckr = 1'b0, rst_n = 1'b0;
-  logic [6:0] w_int = 7'd50, fine;
+  localparam int IW = 8;
+  logic [IW-1:0] w_int = 8'd50, fine;
   logic [7:0] w_frac = '0;
   logic dith;
   int errors = 0;
@@ -16,12 +18,18 @@ module rtl_dsm1;
 
   task automatic mean_of(input int frac, output real m);
     int ones = 0;
+    logic [IW-1:0] fine_old;
     @(negedge ckr);
     w_frac = 8'(frac);
-    w_int  = 7'(frac % 128);
+    fine_old = fine;
+    w_int  = IW'(255 - frac);
+    #0.5;
+    if (fine != fine_old) begin
+      $display("FAIL fine moved to %0d before the edge", fine); errors++;
+    end
     @(posedge ckr); #0.5;
-    if (fine != 7'(frac % 128)) begin
-      $display("FAIL fine %0d after the edge, expected %0d", fine, frac % 128); errors++;
+    if (fine != IW'(255 - frac)) begin
+      $display("FAIL fine %0d after the edge, expected %0d", fine, 255 - frac); errors++;
     end
     for (int i = 0; i < N; i++) begin
       @(posedge ckr); #0.5;

@@ -1,15 +1,15 @@
 // Unit bench: smart_shifter against a reference count of enabled units.
-// Random moves of -15..+15 (fixed seed), runs biased up and down so that the word crosses every
-// row boundary both ways and sits at both ends (0 and 128 units) for a while; directed moves at
+// Random moves of -7..+7 (fixed seed), runs biased up and down so that the word crosses every
+// row boundary both ways and sits at both ends (0 and 32 units) for a while; directed moves at
 // the boundaries. Every update checks the unit count, one-hot row_sel, row_on = all rows below
 // the selected one, and a thermometer col. Exits non-zero on the first wrong answer, and when a
 // case it must reach (a wrap each way, each saturation) was never reached.
 `timescale 1ns/1ps
 module rtl_smart_shifter;
-  localparam int NR = 8, NC = 16, NU = NR * NC;
+  localparam int NR = 4, NC = 8, NU = NR * NC, SW = 3, DMAX = (1 << SW) - 1;
 
   logic ckr = 1'b0, rst_n = 1'b0;
-  logic signed [4:0] dx = '0;
+  logic signed [SW:0] dx = '0;
   logic [NR-1:0] row_on, row_sel;
   logic [NC-1:0] col;
   logic at_top, at_bottom;
@@ -58,7 +58,7 @@ module rtl_smart_shifter;
   // one update: drive dx before the edge, check after it
   task automatic move(input int d, input string what);
     sel_prev = row_sel;
-    dx = 5'(d);
+    dx = (SW+1)'(d);
     @(posedge ckr); #0.5;
     ref_units = ref_units + d;
     if (ref_units > NU) begin ref_units = NU; n_top++; end
@@ -82,31 +82,37 @@ module rtl_smart_shifter;
     @(negedge ckr);
     check("reset");
 
-    // directed: fill row 0 exactly (16), one more wraps, back down across the boundary
-    move(15, "0+15");  move(1, "15+1 fills row 0");  move(1, "16+1 wraps");
-    move(-2, "17-2 unwraps");  move(-15, "15-15 empties");  move(-1, "0-1 saturates");
-    move(-15, "0-15 saturates");
-    // directed: to the top with +15 steps, saturate there, come back
-    for (int i = 0; i < 10; i++) move(15, "walk up");
-    move(1, "128+1 saturates"); move(15, "128+15 saturates");
-    move(-15, "128-15"); move(-1, "113-1"); move(14, "112+14"); move(3, "126+3 saturates");
-    // -16 acts as -15
-    dx = -5'sd16; @(posedge ckr); #0.5; ref_units = ref_units - 15; n_moves++; check("-16");
+    // directed: fill row 0 exactly (8), one more wraps, back down across the boundary
+    move(7, "0+7");  move(1, "7+1 fills row 0");  move(1, "8+1 wraps");
+    move(-2, "9-2 unwraps");  move(-7, "7-7 empties");  move(-1, "0-1 saturates");
+    move(-7, "0-7 saturates");
+    // directed: a full-row move of 7 from 1 unit into a row, both ways across one boundary
+    move(1, "0+1"); move(7, "1+7 fills row 0"); move(7, "8+7 in row 1"); move(-7, "15-7");
+    move(-7, "8-7"); move(-1, "1-1 empties");
+    // directed: 7 + 7 from 2 units short of a boundary wraps once, lands 5 into the next row
+    move(6, "0+6"); move(7, "6+7 wraps"); move(-7, "13-7 unwraps");
+    // directed: to the top with +7 steps, saturate there, come back
+    for (int i = 0; i < 5; i++) move(7, "walk up");
+    move(1, "32+1 saturates"); move(7, "32+7 saturates");
+    move(-7, "32-7"); move(-1, "25-1"); move(6, "24+6"); move(3, "30+3 saturates");
+    // -8 acts as -7
+    dx = -(SW+1)'(1 << SW); @(posedge ckr); #0.5;
+    ref_units = ref_units - DMAX; n_moves++; check("-8");
 
     // random: alternating biased runs (up, down, none) so both ends are visited
     for (int run = 0; run < 60; run++) begin
-      bias = (run % 3 == 0) ? 6 : ((run % 3 == 1) ? -6 : 0);
+      bias = (run % 3 == 0) ? 3 : ((run % 3 == 1) ? -3 : 0);
       for (int i = 0; i < 100; i++) begin
-        d = ($urandom(seed) % 31) - 15 + bias;
+        d = int'($urandom(seed) % (2 * DMAX + 1)) - DMAX + bias;
         seed = seed + 1;
-        if (d > 15) d = 15;
-        if (d < -15) d = -15;
+        if (d > DMAX) d = DMAX;
+        if (d < -DMAX) d = -DMAX;
         @(negedge ckr);
         move(d, "random");
       end
     end
 
-    $display("rtl_smart_shifter: %0d moves, %0d up wraps, %0d down wraps, %0d at 128, %0d at 0",
+    $display("rtl_smart_shifter: %0d moves, %0d up wraps, %0d down wraps, %0d at 32, %0d at 0",
              n_moves, n_up_wrap, n_dn_wrap, n_top, n_bottom);
     if (n_up_wrap < 50 || n_dn_wrap < 50 || n_top < 10 || n_bottom < 10)
       $fatal(1, "rtl_smart_shifter: the moves did not reach every case");

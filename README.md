@@ -2,22 +2,22 @@
 
 An all-digital PLL clock IP for each tile of a many-core processor, on the ASAP7 LVT FinFET kit
 at 0.7 V (+-5 %, 0 to 105 C). It multiplies a 250 MHz reference to 3.0 to 6.0 GHz in 250 MHz
-steps (integer N = 12 to 24). Its DCO is a three-stage ring whose stages are an 8 x 16 matrix of
+steps (integer N = 12 to 24). Its DCO is a three-stage ring whose stages are a 4 x 8 matrix of
 tristate-inverter units, moved by a bidirectional smart shifter with no DAC or thermometer
 decoder, plus a short binary fine row dithered at the reference rate by a first-order
-modulator. A 64-step delay-line TDC compares the reference with the divided clock; the logic
+modulator. A 32-step delay-line TDC compares the reference with the divided clock; the logic
 (SystemVerilog, clocked by the retimed reference) holds the PI filter, the shifter, the
 modulator, the hand-over between fine and coarse codes and the start-up sequencer. This is a
 pre-layout design: every analog block is a hand-written transistor schematic with estimated
 wire loads.
 
 ```
-ref 250 MHz --+--> TDC (64-step line, signed) --tdc_q[63:0]--+
+ref 250 MHz --+--> TDC (32-step line, signed) --tdc_q[31:0]--+
               |       ^ div                                  |
               |       |                                      v
               +-> ckr (ref falling edge) ------------> adpll_ctrl (SystemVerilog, clocked by ckr)
-              |       |                                 PI filter -> first-order modulator -> fine[6:0], dith
-              +-> divider <-- p[4:0], restart --------- smart shifter -> row_on[7:0] row_sel[7:0] col[15:0]
+              |       |                                 PI filter -> first-order modulator -> fine[7:0], dith
+              +-> divider <-- p[4:0], restart --------- smart shifter -> row_on[3:0] row_sel[3:0] col[7:0]
                (4 x 2/3 E-TSPC)                         sequencer, lock
                       ^ ck_div                                |
                       |                                       |

@@ -11,7 +11,7 @@ the co-simulation, where the logic runs at every input event).
 
 **Fix.** Each generate stage has its own `xi` / `xo` words (`g_stage[i].xo` feeds
 `g_stage[i+1].xi`), as the stages of the dissertation's Fig. 68 are separate MUX rows. Lint is
-clean under -Wall with no waiver.
+clean under -Wall with no waiver, and stays so for the 8-column shifter's three stages.
 
 **Run.** `tests/rtl_unit.sh` (lint step); the unit bench `rtl_smart_shifter` passes before and
 after.
