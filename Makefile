@@ -5,6 +5,7 @@
 #   make bench-B-C    one bench B (dco tdc divider outbuf loop) at one corner C (tt ss ff)
 #   make lock-full    the whole transistor lock at every corner (not in CI; results recorded)
 #   make sizing       regenerate the sizing tables in doc/sizing
+#   make plots        the datasheet's plots from the last whole sign-off run (RUN=build/signoff/adpll)
 PY      ?= /usr/bin/python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/adpll.toml
@@ -48,6 +49,10 @@ lock-full: all
 
 sizing:
 	$(PY) tools/sizing.py --out doc/sizing
+
+RUN ?= build/signoff/adpll
+plots:
+	$(PY) tools/plots.py $(RUN) doc/plots
 
 clean:
 	rm -rf build

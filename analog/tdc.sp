@@ -16,8 +16,10 @@
 * Sampler k compares taps k and k+1 (l0 = line input): adjacent taps are complementary, so the
 * decision flips where the two cross, half a stage after tap k; odd samplers take the pair the
 * other way round, so every q reads 1 once the edge has passed. The code is
-* round(16 + delay / step), with zero in the middle of code 16.
-* Unit cells in tdc_cells.sp.
+* round(16 + delay / step), with zero in the middle of code 16. Even samplers are tdc_sa, odd
+* samplers tdc_sao (a faster tail for their low-common-mode crossing), so that both decide at
+* one instant (doc/failures/tdc-odd-even-aperture.md).
+* Devices: 490 (BSIM-CMG instances), 288 of them in the samplers. Unit cells in tdc_cells.sp.
 .include tdc_cells.sp
 
 .subckt tdc vdd vss ref div q31 q30 q29 q28 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ckr
@@ -36,15 +38,14 @@ Nc2p ckr ckr_b vdd vdd pmos_lvt l=20n nfin=6
 Cw_ckr_b ckr_b vss {cw}
 Cw_ckr ckr vss {cw+10*cwl}                      $ to the logic's clock root, about 10 um
 
-* reset of both hold latches: ckr delayed by six slow stages, so that the samplers reset well
-* after ckr rises and q holds past the logic's clock edge and its hold time
+* reset of both hold latches: ckr delayed by four slow stages, so that the samplers reset about
+* 180 ps after ckr rises at tt (tdc_hold_ps) and q holds past the logic's clock edge and its hold
+* time; no longer, since every picosecond of edges here is simulated in every reference cycle
 Xd1 ckr d1 vdd vss tdc_sinv
 Xd2 d1 d2 vdd vss tdc_sinv
 Xd3 d2 d3 vdd vss tdc_sinv
-Xd4 d3 d4 vdd vss tdc_sinv
-Xd5 d4 d5 vdd vss tdc_sinv
-Xd6 d5 rst vdd vss tdc_sinv
-Cw_rst rst vss {10*cwl}                         $ span to both hold latches, about 10 um ({cw} is in Xd6)
+Xd4 d3 rst vdd vss tdc_sinv
+Cw_rst rst vss {10*cwl}                         $ span to both hold latches, about 10 um ({cw} is in Xd4)
 
 * ref side: hold latch and tree into the dummy sampler load; leaf k0 also launches the line (l0)
 Xctr ref_b rst rk1 l0 vdd vss tdc_ctree
@@ -90,10 +91,12 @@ Xl32 l31 l32 vdd vss tdc_stage
 Xl33 l32 l33 vdd vss tdc_stage
 Xlt32 l32 vdd vss tdc_tapload1
 
-* replica: 14 stages from div_b, each tap loaded as a line tap (two sampler inputs + next stage).
-* 16 stages less two: a sampler decides about 2 stages after its clock's mid-swing, and that
+* replica: 14 stages from div_b, each tap loaded as a line tap (two sampler inputs + next stage,
+* tdc_tapload, whose fin count trims the zero). 16 stages less two, an even count so that the last
+* tap rises with div: a sampler decides about 2 stages after its clock's mid-swing, and that
 * aperture sits in the div path alone; two stages of the same line track it over corners
-* (doc/failures/tdc-aperture-offset.md). Zero delay then reads 16.
+* (doc/failures/tdc-aperture-offset.md). Zero delay then reads 16 (an odd count sets the hold
+* latch at rest: doc/failures/tdc-replica-parity.md).
 
 Xr1 div_b r1 vdd vss tdc_stage
 Xr2 r1 r2 vdd vss tdc_stage
@@ -132,37 +135,37 @@ Xdst0 dk0 vdd vss tdc_stload
 * samplers: sampler k on leaf dk(k/16), taps (k, k+1), swapped for odd k
 
 Xs0 dk0 l0 l1 q0 vdd vss tdc_sa
-Xs1 dk0 l2 l1 q1 vdd vss tdc_sa
+Xs1 dk0 l2 l1 q1 vdd vss tdc_sao
 Xs2 dk0 l2 l3 q2 vdd vss tdc_sa
-Xs3 dk0 l4 l3 q3 vdd vss tdc_sa
+Xs3 dk0 l4 l3 q3 vdd vss tdc_sao
 Xs4 dk0 l4 l5 q4 vdd vss tdc_sa
-Xs5 dk0 l6 l5 q5 vdd vss tdc_sa
+Xs5 dk0 l6 l5 q5 vdd vss tdc_sao
 Xs6 dk0 l6 l7 q6 vdd vss tdc_sa
-Xs7 dk0 l8 l7 q7 vdd vss tdc_sa
+Xs7 dk0 l8 l7 q7 vdd vss tdc_sao
 Xs8 dk0 l8 l9 q8 vdd vss tdc_sa
-Xs9 dk0 l10 l9 q9 vdd vss tdc_sa
+Xs9 dk0 l10 l9 q9 vdd vss tdc_sao
 Xs10 dk0 l10 l11 q10 vdd vss tdc_sa
-Xs11 dk0 l12 l11 q11 vdd vss tdc_sa
+Xs11 dk0 l12 l11 q11 vdd vss tdc_sao
 Xs12 dk0 l12 l13 q12 vdd vss tdc_sa
-Xs13 dk0 l14 l13 q13 vdd vss tdc_sa
+Xs13 dk0 l14 l13 q13 vdd vss tdc_sao
 Xs14 dk0 l14 l15 q14 vdd vss tdc_sa
-Xs15 dk0 l16 l15 q15 vdd vss tdc_sa
+Xs15 dk0 l16 l15 q15 vdd vss tdc_sao
 Xs16 dk1 l16 l17 q16 vdd vss tdc_sa
-Xs17 dk1 l18 l17 q17 vdd vss tdc_sa
+Xs17 dk1 l18 l17 q17 vdd vss tdc_sao
 Xs18 dk1 l18 l19 q18 vdd vss tdc_sa
-Xs19 dk1 l20 l19 q19 vdd vss tdc_sa
+Xs19 dk1 l20 l19 q19 vdd vss tdc_sao
 Xs20 dk1 l20 l21 q20 vdd vss tdc_sa
-Xs21 dk1 l22 l21 q21 vdd vss tdc_sa
+Xs21 dk1 l22 l21 q21 vdd vss tdc_sao
 Xs22 dk1 l22 l23 q22 vdd vss tdc_sa
-Xs23 dk1 l24 l23 q23 vdd vss tdc_sa
+Xs23 dk1 l24 l23 q23 vdd vss tdc_sao
 Xs24 dk1 l24 l25 q24 vdd vss tdc_sa
-Xs25 dk1 l26 l25 q25 vdd vss tdc_sa
+Xs25 dk1 l26 l25 q25 vdd vss tdc_sao
 Xs26 dk1 l26 l27 q26 vdd vss tdc_sa
-Xs27 dk1 l28 l27 q27 vdd vss tdc_sa
+Xs27 dk1 l28 l27 q27 vdd vss tdc_sao
 Xs28 dk1 l28 l29 q28 vdd vss tdc_sa
-Xs29 dk1 l30 l29 q29 vdd vss tdc_sa
+Xs29 dk1 l30 l29 q29 vdd vss tdc_sao
 Xs30 dk1 l30 l31 q30 vdd vss tdc_sa
-Xs31 dk1 l32 l31 q31 vdd vss tdc_sa
+Xs31 dk1 l32 l31 q31 vdd vss tdc_sao
 
 Cw_ref ref vss {cw+2*cwl}                       $ input wire from the kit buffer, about 2 um
 Cw_div div vss {cw+2*cwl}

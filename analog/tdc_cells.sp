@@ -4,8 +4,8 @@
 * Floor plan behind the spans: 32 samplers on a 1 um pitch in one row (32 um), the line and
 * the replica beside it at the same pitch, the two clock trees mirrored about the row.
 * Every dummy is a well-posed device: a dummy inverter whose output is a node of its own with its
-* {cw}, or a gate over a channel whose source and drain are nodes of their own (never source,
-* drain and bulk on one rail: doc/failures/tdc-dummy-op.md).
+* {cw}, or a gate over a channel from vdd to a node held at vdd - Vt (both channel ends driven;
+* never source, drain and bulk on one node: doc/failures/tdc-dummy-op.md).
 
 * tdc_stage: one inverting stage of the 32-stage line and of the replica.
 * Its output is a tap: loaded by the next stage, two sampler inputs (2 fins each) and 2 um of wire.
@@ -24,7 +24,7 @@ Cw_y y vss {cw+2*cwl}                  $ tap net: stage to its two samplers, abo
 * drain and bulk on one node, leaves the operating point without a solution:
 * doc/failures/tdc-dummy-op.md).
 .subckt tdc_tapload t vdd vss
-Nd vdd t x vss nmos_lvt l=20n nfin=5    $ two sampler inputs (2 x 2 fins) + 1 fin for the lighter channel bias
+Nd vdd t x vss nmos_lvt l=20n nfin=6    $ two sampler inputs (2 x 2 fins) + 2 fins: trims the replica so that zero delay reads 16 (tdc bench, tdc_zero_code)
 Nf vdd vdd x vss nmos_lvt l=20n nfin=1  $ holds x at vdd - Vt, as a latch nmos holds a sampler's x node
 Cw_x x vss {cw}
 .ends tdc_tapload
@@ -59,6 +59,26 @@ Cw_op op vss {cw}
 Cw_q q vss {cw+2*cwl}                       $ q leaves the row towards the logic: 2 um inside the block
 .ends tdc_sa
 
+* tdc_sao: the odd samplers' StrongARM. The tap on inn falls first, so the pair's common mode at
+* the crossing is low (about vdd/4) and the same pair decides later than an even sampler's
+* (doc/failures/tdc-odd-even-aperture.md); sized so that both polarities decide at one instant.
+.subckt tdc_sao clk inp inn q vdd vss
+Ntl tail clk vss vss nmos_lvt l=20n nfin=10  $ 10 fins: pulls the tail down faster, so the low-common-mode pair decides with the even samplers (aperture runs, tt, odd minus even: 8.0 / 3.9 / 0.85 / -0.16 ps with 3 / 5 / 8 / 10 fins)
+Nip xp inp tail vss nmos_lvt l=20n nfin=2   $ 2 fins: the tap load that sets the step (with the stage)
+Nin xn inn tail vss nmos_lvt l=20n nfin=2   $ matched to Nip
+Nlp op q xp vss nmos_lvt l=20n nfin=2       $ latch nmos as the pair, so the pair's current sets the decision
+Nln q op xn vss nmos_lvt l=20n nfin=2
+Nplp op q vdd vdd pmos_lvt l=20n nfin=1      $ 1 fin: restores the high side; the nmos latch wins the fight
+Npln q op vdd vdd pmos_lvt l=20n nfin=1
+Nppp op clk vdd vdd pmos_lvt l=20n nfin=1    $ precharge: 1 fin resets op and q within 20 ps of clk falling
+Nppn q clk vdd vdd pmos_lvt l=20n nfin=1
+Cw_tail tail vss {cw}
+Cw_xp xp vss {cw}
+Cw_xn xn vss {cw}
+Cw_op op vss {cw}
+Cw_q q vss {cw+2*cwl}                       $ q leaves the row towards the logic: 2 um inside the block
+.ends tdc_sao
+
 * tdc_hold: set-reset latch (two NOR2) that holds the sampling clock from the edge on s until r.
 * y falls one gate after s rises, whatever r does (s dominates y), and rises one gate after r
 * once s is low. The s input presents the load of a line stage (2n + 2p fins) to the replica's
@@ -80,28 +100,28 @@ Cw_qq qq vss {cw}
 
 * tdc_ctree: hold latch and clock tree: y (falling) -> b1 -> root spine -> two leaves (rising).
 * Used twice, identically: div side into the 32 samplers, ref side into the dummy load and the line.
-* About 40 ps from s to the leaves at tt; R5: equal in both paths, so it cancels at the zero.
+* About 50 ps from s to the leaves at tt; R5: equal in both paths, so it cancels at the zero.
 .subckt tdc_ctree s r k1 k0 vdd vss
 Xh s r y vdd vss tdc_hold
-Nb1n b1 y vss vss nmos_lvt l=20n nfin=2    $ 2 fins: drives the 8-fin root gate in about 6 ps
-Nb1p b1 y vdd vdd pmos_lvt l=20n nfin=2
-Nrn sp b1 vss vss nmos_lvt l=20n nfin=4    $ 4 fins: 2 leaf gates (24 fins) + the 32 um spine (about 8 fF)
-Nrp sp b1 vdd vdd pmos_lvt l=20n nfin=4
-Nk1n k1 sp vss vss nmos_lvt l=20n nfin=6   $ 6 fins a leaf: 16 sampler clocks (80 fins) + 16 um, about 10 fF
-Nk1p k1 sp vdd vdd pmos_lvt l=20n nfin=6
-Nk0n k0 sp vss vss nmos_lvt l=20n nfin=6
-Nk0p k0 sp vdd vdd pmos_lvt l=20n nfin=6
+Nb1n b1 y vss vss nmos_lvt l=20n nfin=3    $ 3 fins: drives the 16-fin root gate at about FO3 (sizing tables, inverter delay, 3 fins FO4 at 0.70 V, tt: 8.4 ps)
+Nb1p b1 y vdd vdd pmos_lvt l=20n nfin=3
+Nrn sp b1 vss vss nmos_lvt l=20n nfin=8    $ 8 fins: 2 leaf gates (48 fins) + the 32 um spine, about FO4; fast stages keep the trees' mismatch share down (doc/failures/tdc-mismatch-trees.md)
+Nrp sp b1 vdd vdd pmos_lvt l=20n nfin=8
+Nk1n k1 sp vss vss nmos_lvt l=20n nfin=12  $ 12 fins a leaf: 16 sampler clocks (136 fins) + 16 um, about 15 fF, near FO6 (3 fins FO8 at 0.70 V, tt: 15.8 ps)
+Nk1p k1 sp vdd vdd pmos_lvt l=20n nfin=12
+Nk0n k0 sp vss vss nmos_lvt l=20n nfin=12
+Nk0p k0 sp vdd vdd pmos_lvt l=20n nfin=12
 Cw_b1 b1 vss {cw+2*cwl}                    $ latch to root, 2 um
 Cw_sp sp vss {cw+32*cwl}                   $ spine along the 32 um row
 Cw_k1 k1 vss {cw+16*cwl}                   $ each leaf spans its 16 samplers
 Cw_k0 k0 vss {cw+16*cwl}
 .ends tdc_ctree
 
-* tdc_saload16: the clock load of 16 samplers (16 x 3 tail fins, 16 x 2 precharge fins) for the
-* ref-side leaves (R5: identical dummy load). A dummy inverter: its output d falls as the leaf
-* rises, as the samplers' tail nodes do, and is a node of its own.
+* tdc_saload16: the clock load of 16 samplers (8 even tails of 3 fins, 8 odd tails of 10 fins,
+* 16 x 2 precharge fins) for the ref-side leaves (R5: identical dummy load). A dummy inverter: its
+* output d falls as the leaf rises, as the samplers' tail nodes do, and is a node of its own.
 .subckt tdc_saload16 k vdd vss
-Ndn d k vss vss nmos_lvt l=20n nfin=48   $ 16 tails of 3 fins
+Ndn d k vss vss nmos_lvt l=20n nfin=104  $ 8 x 3 + 8 x 10 tail fins
 Ndp d k vdd vdd pmos_lvt l=20n nfin=32   $ 16 x 2 precharge devices of 1 fin
 Cw_d d vss {cw}
 .ends tdc_saload16

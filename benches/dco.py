@@ -6,22 +6,31 @@ with the bias block and its header in place (architecture, "DCO"; review R6).
 The DCO's 40 control lines are driven through kit buffer cells (BUFx2_ASAP7_75t_L, from a
 PWL level through 100 ohm, 20 ps edges); ck_div drives a kit inverter (the divider's first cell
 stands in), ck_out a kit BUFx4 into the tile's 20 fF (the output buffer stands in). One transient
-steps the code through a list of segments in rising order, so that the ring runs on without a
-restart; each segment waits for vdd_dco to settle and then counts whole periods of ck_out. A
-second, short run sits at the code that the fit gives for 6.0 GHz and measures the power there.
+(run dco_sweep) steps the code through a list of segments in rising order, so that the ring runs
+on without a restart; each segment waits for vdd_dco to settle (tau about 0.14 ns) and then
+counts the whole periods of ck_out. A second, short run (dco_6g) sits at the code that the fit
+gives for 6.0 GHz and measures the power there. Two small runs of the bias block alone give the
+starting state (dco_bias, an operating point) and check its start-up from 0 V (dco_bias_start).
+All transients of the full DCO run at a 1 ps step (doc/failures/dco-timestep-abort.md).
+
+Run time: the full DCO (about 3,700 BSIM-CMG devices with the kit cells) simulates at 140 s per
+ns at 1 ps steps on one core; dco_sweep is 9 ns at tt, 11 ns at ss: about 25 to 35 minutes a
+corner. measure(full=False), used by fit_params() for the loop bench, runs 7 segments.
 
 Figures (stdout, "name = value"):
   f_low_ghz      all matrix units off, fine 0, dith 0
   f_high_ghz     all 128 units on, fine 127, dith 1
   kc_mhz         mean coarse step over the range, (f(128) - f(0)) / 128 at fine 0
-  kf_mhz         fine LSB near 6 GHz: fine span (0 -> 127) / 127 at the mid-range code
+  kf_mhz         fine LSB near 6 GHz: fine span (0 -> 127) / 127 at the tested code nearest 6 GHz
   overlap_ratio  least over the tested codes of fine span / step to the next coarse code
+  overlap_n<N>, kc_n<N>_mhz, kf_n<N>_mhz   the same at each tested code N
   f_n<N>_ghz     the frequency at each coarse code measured at fine 0
-  power_mw       vdd current (DCO, bias, header) x vdd at the code of 6.0 GHz
+  power_mw       vdd current (DCO, bias, header) x vdd at the code of 6.0 GHz (run dco_6g)
   fit_*          the behavioural model's parameters (model/dco_beh.sp), least squares
-  preset_n, preset_fine   the code that the fit gives for 6.0 GHz
-The figures come from runs dco_sweep (all but power) and dco_6g (power, fit check), whose decks
-and logs are in $SIGNOFF_DIR.
+  preset_n, preset_fine, f_preset_ghz, fit_error_6g_mhz   the code the fit gives for 6.0 GHz,
+                 its measured frequency and the fit's error there (run dco_6g)
+  bias_iref_ua, bias_start_ns, header_drop_top_mv        the bias block (runs dco_bias,
+                 dco_bias_start, dco_sweep)
 """
 
 import math

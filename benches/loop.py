@@ -26,10 +26,11 @@ With LOOP_FULL=1 in the environment the transistor run goes on from the off-lock
 (the whole transistor lock; over 30 minutes a corner, not in CI).
 """
 
+import contextlib
 import os
 import re
 import sys
-import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -48,8 +49,8 @@ N_DIV = 24
 T_START = 2e-9          # first ref rising edge
 RESET_END = 3e-9        # rst_n released before the first ckr edge (ref's first falling edge, 4 ns)
 LOCK_HOLD = 48          # reference cycles the measured phase error must stay in its band to the end
-SETTLE_CYCLES = int(os.environ.get("LOOP_SETTLE_CYCLES", "150"))
-TRAN_CYCLES = int(os.environ.get("LOOP_TRAN_CYCLES", "16"))
+SETTLE_CYCLES = 110       # reference cycles of the settling run: preset, pull-in, and 64 cycles to lock
+TRAN_CYCLES = 16          # reset, preset walk, two blank updates and ten cycles of tracking
 FINE_OFFSET = 8         # fine LSBs off the lock point at preset: a frequency error that builds a phase error
 
 # The bench's own kit cells (reference driver, control and div buffers), from the kit's CDL view
@@ -214,7 +215,6 @@ def settle_deck(p, preset_n, preset_fine, kc_ratio, div_delay_s, cycles):
     lines = [".include " + str(ROOT / "model" / "dco_beh.sp"), ".include kit.sp",
              "Vip vdd 0 {vdd}", *reference_lines(),
              f"Xdco vdd vdd_dco 0 {' '.join(control_nets(''))} ck_div ck_out dco_beh {params}",
-             "Rdco_load vdd vdd_dco 1k",
              *control_drivers(""),
              *logic_lines(True, preset_n, preset_fine, kc_ratio),
              # the behavioural divider's output: its fitted ck-to-div delay, then a kit buffer into the TDC
@@ -308,6 +308,16 @@ def correction_ok(e, fine):
     return bool(np.sign(fine[-1] - fine[0]) == np.sign(np.mean(e)))
 
 
+def in_parallel(*calls):
+    """Run the calls side by side (each runs its own ngspice, one thread each); their results in order.
+
+    The block benches' functions print nothing of their own here: their output goes to stderr,
+    so that the loop bench's figures are its own."""
+    with contextlib.redirect_stdout(sys.stderr), ThreadPoolExecutor(len(calls)) as pool:
+        futures = [pool.submit(call) for call in calls]
+        return [future.result() for future in futures]
+
+
 def main():
     import dco
     import divider
@@ -315,21 +325,27 @@ def main():
     full = os.environ.get("LOOP_FULL") == "1"
     kitcells.write_cdl(KIT_CELLS, spicelib.workdir() / "kit.sp")
     # 1. the block benches at this corner: the behavioural blocks' fits and the TDC's mismatch
-    dco_fig, p, preset_n, preset_fine, kc_ratio = dco_fit()
-    tdc_fig = tdc.step_and_zero()
+    (dco_fig, p, preset_n, preset_fine, kc_ratio), tdc_fig, mm_ps, div_fig = in_parallel(
+        dco_fit, tdc.step_and_zero, tdc.mismatch_3sigma_ps, divider.measure)
     step_ps = tdc_fig["tdc_step_ps"]
-    mm_ps = tdc.mismatch_3sigma_ps()
-    div_fig = divider.measure()
     delay = max(div_fig["div_delay_ps"] * 1e-12 - 20e-12, 1e-12)   # less the kit buffer and the bridge's edge
     for name, value in (("f_preset_ghz", dco_fig["f_preset_ghz"]), ("preset_n", preset_n),
                         ("preset_fine", preset_fine), ("kc_ratio", kc_ratio), ("tdc_step_ps", step_ps),
                         ("tdc_mm_3sigma_ps", mm_ps)):
         spicelib.figure(name, value)
-    # 2. the settling run: from the preset, FINE_OFFSET fine LSBs off the lock point
-    lines, stop = settle_deck(p, preset_n, min(255, preset_fine + FINE_OFFSET), kc_ratio, delay, SETTLE_CYCLES)
-    _, cpu = run_deck("loop_settle", lines, stop, ["ref", "div"], minutes=50, max_step="20p")
+    # 2. the settling run, from the preset FINE_OFFSET fine LSBs off the lock point, and the
+    #    ten-cycle run on transistors, at the same codes, side by side
+    settle_lines, settle_stop = settle_deck(p, preset_n, min(255, preset_fine + FINE_OFFSET), kc_ratio, delay, SETTLE_CYCLES)
+    ic = list(getattr(dco, "ic_lines", lambda name: [])("xdco")) + list(divider.ic_lines("xdiv", N_DIV))
+    cycles = SETTLE_CYCLES if full else TRAN_CYCLES
+    tran_lines, tran_stop = tran_deck(preset_n, min(255, preset_fine + FINE_OFFSET), kc_ratio, ic, cycles)
+    (_, cpu_settle), (values, cpu_tran) = in_parallel(
+        lambda: run_deck("loop_settle", settle_lines, settle_stop, ["ref", "div"], minutes=80, max_step="40p"),
+        lambda: run_deck("loop_tran", tran_lines, tran_stop, ["ref", "div", "ck_div", "out"], minutes=110, max_step="5p",
+                         meas=[f".meas tran iavg avg i(Vip) from={tran_stop - 8 * T_REF:.4g} to={tran_stop:.4g}"]))
+    # 3. the settling run: lock, its time and the static phase error of its settled end (S2)
     settle = analyse_settle("loop_settle", step_ps)
-    spicelib.figure("sec_per_cycle_settle", cpu / SETTLE_CYCLES)
+    spicelib.figure("sec_per_cycle_settle", cpu_settle / SETTLE_CYCLES)
     settled = settle["settled"] and settle["lock_end"] == 1
     spicelib.figure("settle_locked", int(settled))
     if settle["lock_rise"] is not None:
@@ -337,13 +353,8 @@ def main():
     if settle["static_ps"] is not None:
         spicelib.figure("static_ps", settle["static_ps"])
         spicelib.figure("spe_ps", abs(settle["static_ps"]) + mm_ps)
-    # 3. the ten-cycle run on transistors, at the lock point's coarse code and a fine code off it
-    ic = list(getattr(dco, "ic_lines", lambda name: [])("xdco")) + list(getattr(divider, "ic_lines", lambda name: [])("xdiv"))
-    cycles = SETTLE_CYCLES if full else TRAN_CYCLES
-    lines, stop = tran_deck(preset_n, min(255, preset_fine + FINE_OFFSET), kc_ratio, ic, cycles)
-    values, cpu = run_deck("loop_tran", lines, stop, ["ref", "div", "ck_div", "out"], minutes=90, max_step="5p",
-                           meas=[f".meas tran iavg avg i(Vip) from={stop - 8 * T_REF:.4g} to={stop:.4g}"])
-    spicelib.figure("sec_per_cycle_tran", cpu / cycles)
+    # 4. the ten-cycle run: count, sign of the correction, spur and power
+    spicelib.figure("sec_per_cycle_tran", cpu_tran / cycles)
     tran = analyse_tran("loop_tran", 2)
     count_ok = all(n == N_DIV for n in tran["counts"])
     spicelib.figure("count_min", min(tran["counts"]))

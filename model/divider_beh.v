@@ -41,45 +41,47 @@ module divider_beh #(
 
   always @(posedge \ref ) r0 <= #(RESTART_DELAY) restart;
 
-  always @(posedge ck) begin
+  // All four cells step at the edges of ck: a cell i > 1 moves when the cell before it has just
+  // raised its q1 (the transistors' ripple, with zero delay here), and while hold is high the
+  // restart load holds cells 2 to 4 at every ck edge, as the transistors' load holds them for as
+  // long as hold is high (so a p that changes while the divider is held is loaded too).
+  // Cell 1 sees hold as it is before the edge; cells 2 to 4, rippling after it, as it is after.
+  always @(posedge ck) begin : step
+    reg n1_q1, n1_q2, n2_q1, n2_q2, n2_m, n3_q1, n3_q2, n3_m;
+    reg hold_n;
+    hold_n = h1;
+    n1_q1 = ~(c1_q1 | c1_q2 | hold);
+    n1_q2 = p[0] & (hold | (c1_q1 & modin1));
+    c1_dv <= modin1 & ~hold & (c1_q1 | c1_dv);
+    n2_q1 = c2_q1;  n2_q2 = c2_q2;  n2_m = c2_m;
+    n3_q1 = c3_q1;  n3_q2 = c3_q2;  n3_m = c3_m;
+    if (hold_n) begin
+      n2_q1 = 1'b0;  n2_q2 = ~p[1];  n2_m = 1'b0;
+      n3_q1 = 1'b0;  n3_q2 = ~(p[2] ^ p[1]);  n3_m = 1'b0;
+      c4_q1 <= ~(p[3] | p[2] | p[1]);  c4_q2 <= 1'b0;  c4_m <= 1'b0;
+    end else begin
+      if (!c1_q1 && n1_q1) begin
+        n2_q1 = ~(c2_q1 | c2_q2);
+        n2_q2 = c2_q1 & modin2 & p[1];
+        n2_m  = c2_q1 & modin2;
+      end
+      if (!c2_q1 && n2_q1) begin
+        n3_q1 = ~(c3_q1 | c3_q2);
+        n3_q2 = c3_q1 & modin3 & p[2];
+        n3_m  = c3_q1 & modin3;
+      end
+      if (!c3_q1 && n3_q1) begin
+        c4_q1 <= ~(c4_q1 | c4_q2);
+        c4_q2 <= c4_q1 & p[3];
+        c4_m  <= c4_q1;
+      end
+    end
+    c1_q1 <= n1_q1;  c1_q2 <= n1_q2;
+    c2_q1 <= n2_q1;  c2_q2 <= n2_q2;  c2_m <= n2_m;
+    c3_q1 <= n3_q1;  c3_q2 <= n3_q2;  c3_m <= n3_m;
     h1 <= r0;
     h2 <= h1;
   end
-
-  // cell 1, at f_out, synchronous load
-  always @(posedge ck) begin
-    c1_q1 <= ~(c1_q1 | c1_q2 | hold);
-    c1_q2 <= p[0] & (hold | (c1_q1 & modin1));
-    c1_dv <= modin1 & ~hold & (c1_q1 | c1_dv);
-  end
-
-  // cells 2 to 4: clocked by the previous cell's q1, forced while hold is high
-  always @(posedge c1_q1 or posedge hold)
-    if (hold) begin
-      c2_q1 <= 1'b0;  c2_q2 <= ~p[1];  c2_m <= 1'b0;
-    end else begin
-      c2_q1 <= ~(c2_q1 | c2_q2);
-      c2_q2 <= c2_q1 & modin2 & p[1];
-      c2_m  <= c2_q1 & modin2;
-    end
-
-  always @(posedge c2_q1 or posedge hold)
-    if (hold) begin
-      c3_q1 <= 1'b0;  c3_q2 <= ~(p[2] ^ p[1]);  c3_m <= 1'b0;
-    end else begin
-      c3_q1 <= ~(c3_q1 | c3_q2);
-      c3_q2 <= c3_q1 & modin3 & p[2];
-      c3_m  <= c3_q1 & modin3;
-    end
-
-  always @(posedge c3_q1 or posedge hold)
-    if (hold) begin
-      c4_q1 <= ~(p[3] | p[2] | p[1]);  c4_q2 <= 1'b0;  c4_m <= 1'b0;
-    end else begin
-      c4_q1 <= ~(c4_q1 | c4_q2);
-      c4_q2 <= c4_q1 & p[3];
-      c4_m  <= c4_q1;
-    end
 
   assign div = c1_dv;
 endmodule

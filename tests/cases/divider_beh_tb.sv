@@ -33,16 +33,20 @@ module divider_beh_tb;
     end
   endtask
 
-  task automatic run_n(input int n, input int phase);
+  // late_p: p holds another value when hold rises and takes n one reference period later, with
+  // the divider held all the while (as at the loop's start, where the logic sets p after the
+  // first reference edge): the load must follow p as long as hold is high
+  task automatic run_n(input int n, input int phase, input bit late_p = 1'b0);
     time t_ref0, e1, e1d, first, expect_first;
     int k, i0;
     restart = 1'b1;
-    p = n[4:0];
+    p = late_p ? 5'd0 : n[4:0];
     // two reference periods held, restart falls with the reference's falling edge
     #(phase);
     repeat (2) begin
       ref_ck = 1'b1; #(n * TCK / 2);
       ref_ck = 1'b0; #(n * TCK - n * TCK / 2);
+      p = n[4:0];
     end
     ref_ck = 1'b1; #(n * TCK / 2);
     ref_ck = 1'b0; restart = 1'b0; #(n * TCK - n * TCK / 2);
@@ -79,6 +83,7 @@ module divider_beh_tb;
 
   initial begin
     for (int n = 12; n <= 24; n++) run_n(n, 13 + 7 * n % 60);
+    for (int n = 12; n <= 24; n += 4) run_n(n, 29, 1'b1);
     $display("divider_beh: %0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "divider_beh: failures");
     $finish;

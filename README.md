@@ -24,6 +24,19 @@ ref 250 MHz --+--> TDC (32-step line, signed) --tdc_q[31:0]--+
  bias (const-gm) -> PMOS header -> vdd_dco -> DCO (3-stage ring, unit matrix + fine row) -> ck_out -> outbuf -> 20 fF
 ```
 
+## The design as built, against the plan
+
+The architecture's plan holds, with these changes, each for a reason recorded in doc/failures/:
+
+| part | plan | as built | why |
+|---|---|---|---|
+| DCO matrix | 8 x 16 units, K_c about 55 MHz | 4 x 8 units of four times the drive, K_c about 220 MHz | the closed loop on transistors was too slow to simulate at about 4,700 devices (loop-simulation-time.md) |
+| fine row | 7 bits, hand-over window 32..95 | 8 bits, window 64..191, K_f still about 2 MHz | keeps two coarse steps of overlap with the larger step, and the dither tone of R8 |
+| smart shifter | +-15 units an update | +-7 units an update, one row wrap at most | 8 columns a row |
+| TDC | 64 steps, zero at tap 32 | 32 steps, zero at tap 16, e in -16..+15 | simulation time, as above |
+| divider flops | E-TSPC | TSPC, no ratioed stages | no static current while held (divider notes) |
+| settling run's DCO | behavioural | an XSPICE controlled digital oscillator fed by the fitted tuning law | its clock sets no analog time step |
+
 ## Results
 
 RESULTS_TABLE

@@ -12,3 +12,7 @@ time is added to the div path only.
 **Fix.** The replica is two stages shorter (30): two stages of the same line are 14.7 ps at tt
 and scale with the corner as the aperture does (both are a few gate delays). The bench measures
 the apertures at each corner and prints zero code and offset with them.
+
+**32 steps.** The 32-step TDC keeps the trim: 14 stages for a zero at 16 (16 less two, an even
+count: doc/failures/tdc-replica-parity.md), with the replica taps' load as the fine trim
+(tdc_tapload, 6 fins). Zero code 16.15 (tt), 16.22 (ss), 15.96 (ff), tdc bench.

@@ -1,22 +1,30 @@
-# TDC bench: no operating point for some mismatch seeds
+# TDC: gate-load dummies without a well-posed channel (operating point)
 
-**Seen.** tdc bench at tt, mismatch slice seed 4 (`tdc_slice_4`): "Transient op failed,
-timestep too small"; the log warns of a singular matrix at the internal nodes (#t, #di) of
+**Seen (first pass).** tdc bench at tt, mismatch slice seed 4 (`tdc_slice_4`): "Transient op
+failed, timestep too small"; the log warns of a singular matrix at the internal nodes (#t, #di) of
 gate-load dummies (tdc_saload16, tdc_stload and the slice's lumped loads), whose source, drain
-and bulk sit on one rail.
+and bulk sat on one rail. The loop's deck with that TDC needed source stepping for its operating
+point, with the same warnings. `rshunt=1e12`, then a `.nodeset`, then `.ic` + `uic` from the
+nominal slice got the bench through; the dummies stayed ill-posed.
 
-**Cause.** Those BSIM-CMG instances leave internal nodes with no conductance once their channel
-terminals are shorted; gmin and source stepping then fail when the mismatch tips a latch's
-starting point.
+**Cause.** A BSIM-CMG instance with source, drain and bulk on one node leaves its internal nodes
+with no conductance at some biases.
 
-**Fix.** Every bench deck runs with `.option rshunt=1e12` (1 Tohm from each node to ground,
-0.7 pA at most). Seed 4 then converges and its offset is in the loop.
+**Fix (second pass).** Every dummy is a well-posed device:
+- the sampler clock load on the ref leaves (tdc_saload16) and the ckr dummy on div_a are dummy
+  inverters whose output is a node of their own with its {cw};
+- the sampler-input loads (tdc_tapload, tdc_tapload1, the input in tdc_stload) are a gate over a
+  channel from vdd to a node held at vdd - Vt by a one-fin follower: both channel ends driven;
+- the mismatch slice lumps the dropped devices the same way (benches/tdc.py, slice_netlist;
+  tests/test_tdc_transfer.py checks that no slice device has source, drain and bulk on one node).
 
-**Not enough.** Seeds 3 and 7 still found no operating point with rshunt (same bench, tt).
-Every mismatch seed now starts its operating point from the nominal slice's (`.nodeset` of every
-slice net, read from seed 0 at t = 0).
+**A try that failed.** The input load first had its source on a node of its own (drain on the
+held node): with the tap low that node floats, and a 33-stage line with those loads found no
+operating point at all, gmin and source stepping included (scratch deck `opt_line33t`, tt). Both
+channel ends must be driven.
 
-**Still not enough at ff.** Seed 3 at ff found no operating point from the nodeset either. A
-mismatch seed now starts its transient from the nominal slice's operating point (`.ic` of every
-slice net, `uic`); the 50 ps before the edges let it settle (seed 3 at ff: reference edge at the
-same time to 0.01 ps as the nominal slice).
+**Result.** The whole TDC's operating point (ref = div = 0, tt) shows no singular-matrix warning;
+gmin stepping still fails (a chain of two BSIM-CMG inverters already needs it: the OSDI devices
+have no voltage limiting, so Newton from 0 V overshoots) and source stepping converges in about
+3 s. The twelve-cycle loop-like deck runs without `uic` (doc/failures/tdc-loop-timestep.md). The
+bench keeps the nominal slice's `.ic` for the mismatch seeds, which costs nothing.

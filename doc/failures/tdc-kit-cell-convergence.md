@@ -9,4 +9,5 @@ constants far below the 1 ps step, which trap integration handles with many reje
 iterations.
 
 **Fix.** Benches take the kit buffer from the kit's CDL (the same devices, no parasitics) as
-BUFx2_ASAP7_75t_L_cdl (benches/tdc.py, kit_cells). The TDC itself uses no kit cell.
+BUFx2_ASAP7_75t_L_cdl (benches/kitcells.py, write_cdl, which every bench shares). The TDC itself uses
+no kit cell.

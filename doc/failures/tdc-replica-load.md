@@ -17,3 +17,7 @@ precharged sampler holds its x node; 5 fins instead of 4 bring the replica stage
 The transfer is taken from a cycle whose sampling instant falls after the edge has passed every
 tap, so every threshold sees the line as it runs before a sampling instant. The mismatch slice
 lumps dropped sampler inputs the same way (benches/tdc.py, slice_netlist).
+
+**Second pass.** The dummy's channel now runs from vdd to the held node (doc/failures/tdc-dummy-op.md);
+with the 32-step line and the faster clock trees its fin count is the zero's fine trim: 6 fins
+(5 fins read 15.2 at tt before the trees were resized, 8 fins 16.6 after).
