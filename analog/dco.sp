@@ -14,7 +14,14 @@
 *   ck_div           clock to the divider (vdd swing, inverted phase a)
 *   ck_out           clock to the output buffer (vdd swing, inverted phase a)
 * Unit (r, c) is on when row_on[r] | (row_sel[r] & col[c]); with all off the base units drive.
-* Range and steps at tt with the header in place (benches/dco.py): see the datasheet.
+* Measured with bias and header in place (bench dco, run dco_sweep; 1 ps steps):
+*   corner  f_low   f_high   K_c mean  K_f near 6 GHz  least overlap  power at 6.0 GHz
+*   tt      2.18    10.14    60.7      1.91 (6.6 GHz)  3.15 (n = 0)   1.49 mW (run dco_6g)
+*   ss      1.57     7.74    47.1      1.45 (5.0 GHz)  2.97 (n = 0)   1.28 mW
+*   ff      2.65    12.23    72.9      2.53 (4.1 GHz)  3.36 (n = 0)   1.85 mW
+*           GHz     GHz      MHz       MHz
+* About 3,450 BSIM-CMG devices (128 x 26 in the matrix): 140 s of one core per ns of transient
+* at 1 ps steps, with its bias block and kit control buffers.
 .include analog/dco_unit.sp
 .include analog/dco_fine.sp
 .include analog/dco_tap.sp

@@ -35,7 +35,12 @@ simulated for them).
      - Restarting the divider on ckr puts its first edge at the TDC's sign wrap.
      - Restart released by the next ref rising edge, retimed by two ck flops; first count N-1.
      - Divider bench (benches/divider.py): restart_err_frac, the first div edge after restart
-       against ref, at N = 12, 15, 16 and 24, every corner; project row div_restart.
+       against ref, at N = 12, 15, 16 and 24, every corner; project row div_restart. The fix is
+       only partly right: the release is quantised by a ck flop, so the first edge lies in a
+       window one T_dco wide whose place is a fixed latency; with a 45 ps delay of ref into the
+       restart flop the worst is about 0.75 T_dco (needs at least 167 ps of latency at N = 12 and
+       at most 83 ps at N = 24 to stay within T_dco/2). Open: a falling-edge retiming that halves
+       the window (div_restart in signoff/pending). The edge stays far from the TDC's wrap.
    * - R4
      - high
      - Pull-in from a 1.6 % residual saturates the TDC; loss of lock armed in TRACK restarts band
@@ -50,7 +55,8 @@ simulated for them).
        locked 30 to 57 ps early.
      - An identical buffer tree into an identical dummy load ahead of the ref line.
      - TDC bench (benches/tdc.py): tdc_zero_code at every corner, project row tdc_zero
-       (32 +- 0.5); its seeded mismatch loop; the row static_phase from the loop bench.
+       (16 +- 0.5 on the 32-step line as built); its seeded mismatch loop (20 seeds); the row
+       static_phase from the loop bench.
    * - R6
      - high
      - The range was set from ring delays on the corner supply; behind the header the ss top code
@@ -78,7 +84,10 @@ simulated for them).
      - Two runs in CI: the settling run (behavioural DCO and divider) and ten reference cycles on
        transistors; the whole transistor lock is a make target.
      - benches/loop.py prints the seconds per reference cycle of each run (sec_per_cycle_settle,
-       sec_per_cycle_tran); make lock-full.
+       sec_per_cycle_tran); make lock-full. The budget itself was short: one BSIM-CMG evaluation
+       costs about 12 us, so even ten cycles of the planned 4,700 devices took about two hours;
+       the matrix became 4 x 8 with an 8-bit fine row and the TDC 32 steps
+       (doc/failures/loop-simulation-time.md).
    * - S1
      - high
      - Cold start runs at N = 24, and LOCKED comes before NORM: lock rises at 6 GHz whatever N the

@@ -27,7 +27,7 @@ build() { # name top sources...
   local dir="$out/$name"
   rm -rf "$dir"
   mkdir -p "$dir"
-  (cd "$dir" && ngspice vlnggen -- --top-module "$top" "$@" >build.log 2>&1) || true
+  (cd "$dir" && ngspice vlnggen -- --no-timing --top-module "$top" "$@" >build.log 2>&1) || true
   if [ ! -s "$dir/$top.so" ]; then
     echo "$name: $dir/$top.so was not built (log: $dir/build.log)" >&2
     return 1
