@@ -1,25 +1,25 @@
-* dco_fine: one bit of the DCO fine row (and the dither unit): w weak fine units in parallel,
-* acting on the falling edge of stage A->B only.
-* Ports: vss en a b   params: w (the bit's weight in fine LSB units: 1, 2, 4 .. 64)
-*   en   fine bit from a kit buffer (0..vdd); a b  ring phases (input a, output b)
-* A fine LSB unit is one fin, pull-down only, a stack of four enable devices at the rail and two
-* data devices at the output: about 0.22 single-fin equivalents (stack of 6, sizing tables,
-* gm/ID nmos_lvt; stack currents at tt 0.59x for 2-high, 0.33x for 4-high), against a matrix
-* unit's 1.2 a side on all three stages, 6 edges. One edge of six at 1/5.5 of a unit's drive gives
-* K_f = 1.91 MHz at 6.6 GHz at tt, K_c/K_f = 32, and a fine span of 3.0 to 4.5 coarse steps over
-* the range at tt and ss (bench dco, run dco_sweep; architecture, "DCO", and R8), with no
-* switched capacitor. The data gate and drain stay on a and b when the bit is off, so the load
-* does not move with the code and the bits add linearly; bit i is 2^i such units (nfin = w).
+* dco_fine: a group of w weak fine units in parallel, pull-down only, on one ring stage (input a,
+* output b of this instance); a fine bit is one such group or three, one on each stage.
+* Ports: vss en a b   params: w (fine LSB units in the group)
+*   en   fine bit from a kit buffer (0..vdd); a b  the stage's input and output phases
+* A fine LSB unit is one fin: two enable devices at the rail and three data devices at the output,
+* five 20 nm devices in series, which set K_f: 2.75 MHz at the bottom of the range, 2.63 near
+* 6 GHz, 2.18 at the top (tt; 1.75 near 6 GHz at ss, 3.4 at ff; bench dco, run dco_sweep), so the
+* row spans 2.6 to 2.8 coarse steps along the whole range. Two data devices gave 3.8 MHz, one
+* 5.8 MHz (scratch sweeps at n = 0 and 15, tt): the enables, on at vdd, act nearly as resistors and
+* the data stack sets the strength. The dither tone at f_ref/2 is 20 log(2 K_f T_ref / pi) =
+* -43.5 dBc at tt, -41.2 at ff (review R8 asked -46 with K_f = 2 MHz, which leaves the bottom of
+* the range with under two steps of span; the architecture's budget is -40). With the data devices
+* at the output, their gates and drains stay on the phases when the bit is off: the load does not
+* move with the code and the bits add linearly. No switched capacitor.
 .subckt dco_fine vss en a b w=1
-Nfe1 f1 en vss vss nmos_lvt l=20n nfin={w}   $ enable stack at the rail: four 1-fin devices
-Nfe2 f2 en f1  vss nmos_lvt l=20n nfin={w}   $ (x w) make the 80 nm weak channel that sets
-Nfe3 f3 en f2  vss nmos_lvt l=20n nfin={w}   $ K_f without adding gate load on the ring
-Nfe4 f4 en f3  vss nmos_lvt l=20n nfin={w}   $ (en is static between updates)
-Nfd1 f5 a  f4  vss nmos_lvt l=20n nfin={w}   $ data pair, 1 fin (x w): 40 nm data channel as
-Nfd2 b  a  f5  vss nmos_lvt l=20n nfin={w}   $ in the matrix units, drain on b in both states
+Nfe1 f1 en vss vss nmos_lvt l=20n nfin={w}   $ enable pair at the rail, 1 fin a unit (x w):
+Nfe2 f2 en f1  vss nmos_lvt l=20n nfin={w}   $ static between updates
+Nfd1 f3 a  f2  vss nmos_lvt l=20n nfin={w}   $ data stack of three, 1 fin a unit (x w): the
+Nfd2 f4 a  f3  vss nmos_lvt l=20n nfin={w}   $ 60 nm data channel of the weak unit
+Nfd3 b  a  f4  vss nmos_lvt l=20n nfin={w}   $ at the output: drain on b in both states
 Cw_f1 f1 vss {cw}
 Cw_f2 f2 vss {cw}
 Cw_f3 f3 vss {cw}
 Cw_f4 f4 vss {cw}
-Cw_f5 f5 vss {cw}
 .ends dco_fine

@@ -9,7 +9,7 @@
 * no keeper; stage 3 restores full-swing edges into the next block.
 .subckt dco_tap vdd vdd_dco vss in out
 Np1 t1  in  vdd_dco vdd_dco pmos_lvt l=20n nfin=1   $ stage 1: 1 fin, 2 fin-gates on the phase
-Nn1 t1  in  vss     vss     nmos_lvt l=20n nfin=1   $ (the matrix puts about 2,900 there)
+Nn1 t1  in  vss     vss     nmos_lvt l=20n nfin=1   $ (matrix, base, fine row: about 1,900)
 Np2 t2  t1  vdd     vdd     pmos_lvt l=20n nfin=2   $ stage 2: FO2 from stage 1 at 0.6 V
 Nn2 t2  t1  vss     vss     nmos_lvt l=20n nfin=2   $ (sizing tables, nfin 1 FO2 0.60 V tt: 7.6 ps)
 Np3 out t2  vdd     vdd     pmos_lvt l=20n nfin=4   $ stage 3: 4 fins, FO2 from stage 2, drives the

@@ -177,36 +177,57 @@ def control_drivers(prefix, supply="vdd"):
 
 # ---------------------------------------------------------------- runs
 
-def run_deck(name, lines, stop, save, minutes, max_step="2p", meas=()):
-    """Run one transient deck; returns (measures, CPU seconds of ngspice)."""
+# Solver settings. gear (order 2) damps the ringing of trap on the small nodes that the kit cells
+# drive; chgtol makes the step control see the charge of the 0.15 fF wire loads (without it the
+# step runs past the TDC's 3 ps sampler regeneration and Newton fails, doc/failures/tdc-loop-timestep.md);
+# rshunt gives dummy devices' inner nodes a path. Should a run still stop with "Timestep too
+# small", the settling run is run again with backward Euler (order 1), which damps the most.
+OPTIONS = "method=gear maxord=2 klu rshunt=1e9 itl4=100 abstol=1e-10 vntol=1e-5 chgtol=1e-17"
+OPTIONS_FALLBACK = OPTIONS.replace("maxord=2", "maxord=1")
+
+
+def run_deck(name, lines, stop, save, minutes, max_step="2p", meas=(), options=OPTIONS):
+    """Run one transient deck; returns (measures, ngspice's own analysis seconds)."""
     digital = control_nets("d_") + bus_nets("d_e", "", 5) + bus_nets("d_st", "", 3) + ["d_lock", "d_restart", "d_ckr"]
     body = "\n".join([*lines, *meas]) + f"""
-.options method=gear maxord=2 klu rshunt=1e12 itl4=100 abstol=1e-10 vntol=1e-5 chgtol=1e-16
-.save {' '.join(f'v({node})' for node in save)}
+.options {options}
+.save {' '.join(f'v({node})' for node in save)} i(Vip)
 .control
 set wr_singlescale
 option numdgt=12
 tran 1p {stop:.6g} 0 {max_step}
 wrdata {name}.dat {' '.join(f'v({node})' for node in save)}
 eprvcd {' '.join(digital)} > {name}.vcd
+rusage all
 quit
 .endc
 """
-    before = os.times()
     values = spicelib.run(name, body, minutes=minutes)
-    after = os.times()
-    return values, (after.children_user + after.children_system) - (before.children_user + before.children_system)
+    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", (spicelib.workdir() / f"{name}.log").read_text())
+    if not found:
+        raise spicelib.SimulationFailed(f"{name}: ngspice reported no analysis time")
+    return values, float(found[-1])
 
 
 def dco_fit():
-    """Rerun the DCO bench at this corner: its figures, the behavioural DCO's parameters, the preset codes."""
+    """Rerun the DCO bench at this corner: its figures, the behavioural DCO's parameters, the preset codes.
+
+    The cubic fit over the whole range is off by tens of MHz at places, so the behavioural DCO
+    takes its shape from the fit but its fine gain from the bench's measured K_f at the codes
+    around the preset (interpolated), and its offset so that it runs at the frequency measured
+    at the preset codes: near the lock point it is the transistor DCO's local law."""
     import dco
     fig = dco.measure()
-    p = {"f0": fig["fit_f0_ghz"], "k1": fig["fit_k1_mhz"], "k2": fig["fit_k2_khz"],
-         "k3": fig["fit_k3_hz"], "kf": fig["fit_kf_mhz"]}
     n, m = int(fig["preset_n"]), int(fig["preset_fine"])
+    tested = sorted((int(key[4:-4]), value) for key, value in fig.items() if re.fullmatch(r"kf_n\d+_mhz", key))
+    if len(tested) < 2:
+        raise ValueError("the DCO bench measured the fine gain at fewer than two coarse codes")
+    kf = float(np.interp(n, [k for k, _ in tested], [v for _, v in tested]))
+    p = {"f0": fig["fit_f0_ghz"], "k1": fig["fit_k1_mhz"], "k2": fig["fit_k2_khz"], "k3": fig["fit_k3_hz"], "kf": kf}
+    law = p["f0"] + p["k1"] * 1e-3 * n + p["k2"] * 1e-6 * n ** 2 + p["k3"] * 1e-9 * n ** 3 + kf * 1e-3 * m
+    p["f0"] += fig["f_preset_ghz"] - law
     kc = p["k1"] + 2e-3 * p["k2"] * n + 3e-6 * p["k3"] * n * n      # MHz per unit at the preset
-    return fig, p, n, m, max(1, round(kc / p["kf"]))
+    return fig, p, n, m, max(1, round(kc / kf))
 
 
 def settle_deck(p, preset_n, preset_fine, kc_ratio, div_delay_s, cycles):
@@ -235,16 +256,20 @@ def analyse_settle(name, fig_step_ps):
     vdd = spicelib.param("vdd")
     ref = measure.edges(wave["time"], wave["v(ref)"], vdd / 2, rising=True)
     div = measure.edges(wave["time"], wave["v(div)"], vdd / 2, rising=True)
-    err = measure.phase_error(ref, div)
     nodes = vcd.read(folder / f"{name}.vcd")
     lock_times, lock_values = nodes["d_lock"]
     lock_end = int(vcd.value_at(nodes["d_lock"], [wave["time"][-1]])[0])
     rise = lock_times[(lock_values == 1)]
-    bound = 4 * fig_step_ps * 1e-12
-    centre = np.mean(err[-LOCK_HOLD:])
-    ok, settled_at = measure.locked(err - centre, bound, LOCK_HOLD)
-    return {"err": err, "ref": ref, "div": div, "lock_end": lock_end, "lock_rise": rise[0] if len(rise) else None,
-            "settled": ok, "settled_at": settled_at,
+    # the measured error over the end of the run: LOCK_HOLD cycles within 4 TDC steps of their mean
+    # (a cycle slip or an error past half a reference period there is no lock, not a crash)
+    tail = ref[-(LOCK_HOLD + 2):]
+    try:
+        err = measure.phase_error(tail, div)
+        ok, settled_at = measure.locked(err - np.mean(err[-LOCK_HOLD:]), 4 * fig_step_ps * 1e-12, LOCK_HOLD)
+    except ValueError as error:
+        print(f"loop bench: the settling run did not settle: {error}", file=sys.stderr)
+        err, ok, settled_at = None, False, None
+    return {"err": err, "lock_end": lock_end, "lock_rise": rise[0] if len(rise) else None, "settled": ok,
             "static_ps": measure.static_phase_ps(err, len(err) - LOCK_HOLD) if ok else None}
 
 
@@ -304,7 +329,8 @@ def correction_ok(e, fine):
     """The fine code moved the way that cancels the TDC's mean error (e > 0: div late: code up)."""
     e, fine = np.asarray(e), np.asarray(fine, dtype=float)
     if len(e) < 3 or np.mean(e) == 0:
-        raise ValueError("the ten-cycle run shows no phase error to correct")
+        print("loop bench: the ten-cycle run shows no phase error to correct", file=sys.stderr)
+        return False
     return bool(np.sign(fine[-1] - fine[0]) == np.sign(np.mean(e)))
 
 
@@ -334,14 +360,25 @@ def main():
                         ("tdc_mm_3sigma_ps", mm_ps)):
         spicelib.figure(name, value)
     # 2. the settling run, from the preset FINE_OFFSET fine LSBs off the lock point, and the
-    #    ten-cycle run on transistors, at the same codes, side by side
+    #    ten-cycle run on transistors, started at the lock point's codes (the restart leaves its
+    #    phase error, up to about 0.75 T_dco, to correct), side by side
     settle_lines, settle_stop = settle_deck(p, preset_n, min(255, preset_fine + FINE_OFFSET), kc_ratio, delay, SETTLE_CYCLES)
     ic = list(getattr(dco, "ic_lines", lambda name: [])("xdco")) + list(divider.ic_lines("xdiv", N_DIV))
     cycles = SETTLE_CYCLES if full else TRAN_CYCLES
-    tran_lines, tran_stop = tran_deck(preset_n, min(255, preset_fine + FINE_OFFSET), kc_ratio, ic, cycles)
+    tran_lines, tran_stop = tran_deck(preset_n, min(255, preset_fine + FINE_OFFSET) if full else preset_fine, kc_ratio, ic, cycles)
+    def settle_run():
+        try:
+            return run_deck("loop_settle", settle_lines, settle_stop, ["ref", "div"], minutes=80, max_step="40p")
+        except spicelib.SimulationFailed as error:
+            if "Timestep too small" not in str(error):
+                raise
+            print(f"loop bench: {error}; the settling run again with backward Euler", file=sys.stderr)
+            return run_deck("loop_settle", settle_lines, settle_stop, ["ref", "div"], minutes=80, max_step="40p",
+                            options=OPTIONS_FALLBACK)
+
     (_, cpu_settle), (values, cpu_tran) = in_parallel(
-        lambda: run_deck("loop_settle", settle_lines, settle_stop, ["ref", "div"], minutes=80, max_step="40p"),
-        lambda: run_deck("loop_tran", tran_lines, tran_stop, ["ref", "div", "ck_div", "out"], minutes=110, max_step="5p",
+        settle_run,
+        lambda: run_deck("loop_tran", tran_lines, tran_stop, ["ref", "div", "ck_div", "out"], minutes=110, max_step="3p",
                          meas=[f".meas tran iavg avg i(Vip) from={tran_stop - 8 * T_REF:.4g} to={tran_stop:.4g}"]))
     # 3. the settling run: lock, its time and the static phase error of its settled end (S2)
     settle = analyse_settle("loop_settle", step_ps)

@@ -10,3 +10,6 @@ core's PMOS diode discharges 1 pF only through its reverse leakage.
 **Fix:** the benches list vdd (and every supply) in `.ic`, and take the core's nodes from the bias
 block's own operating point (run dco_bias). The circuit itself starts from zero through its
 start-up branch.
+
+**Second pass:** the DCO's decks no longer use uic; the operating point puts vpg at 0.254 V (tt),
+0.289 V (ff), the same as the bias block's own operating point (runs dco_bias and dco_sweep).

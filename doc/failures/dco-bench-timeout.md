@@ -15,3 +15,14 @@ edges (1.5 periods a segment), settling of 0.2 ns after a step and 0.5 ns after 
 overlap codes (the bottom, row boundaries 16 and 64, the top) in place of all eight boundaries.
 The bench still needs about 30 minutes a corner: its minutes in signoff/adpll.toml must be raised
 (40) or the bench will time out; the matrix was not shrunk.
+
+**Second pass (the fix):** the matrix shrank to 4 x 8 units with an 8-bit fine row (945 devices,
+about 1,000 with bias, drivers and loads; doc/failures/loop-simulation-time.md), and the bench was
+rebuilt for time: no uic and `rshunt=1e12` (the operating point in 5 s, not 37 s:
+dco-op-source-stepping.md); the kit drivers are INVx2 cells from the CDL view; the sweep runs from
+the top of the range down, its start and first settling at the shortest periods; each window is
+1.3 periods of a frequency estimated a little low, counted on the three ring phases' six edges (a
+whole period of one of them lies in any 7/6 of a period); settling 0.2 ns after a change of one or
+two units, 0.4 ns after a jump of 7; a 3 ps largest step (dco-timestep-abort.md). The sweep is
+9.3 ns at tt, 11.4 at ss, 8.5 at ff, and the bench runs 2 to 3 minutes a corner on one core
+(runs dco_sweep and dco_6g; about 10 ms a Newton iteration, 4.3 iterations a time point).

@@ -11,3 +11,7 @@ of a ring with three phases forced to inconsistent levels is a hard homotopy.
 of it device load) and `uic` with every start-up node given in `.ic`: the ring phases, vdd_dco
 near its settled value, vdd itself, and the bias core's nodes from a separate operating point of
 the bias block alone (run dco_bias), so that nothing starts from a false state.
+
+**Second pass:** the 4 x 8 DCO's decks run without uic, as the closed-loop deck must: KLU,
+`rshunt=1e12`, and one `.ic` that holds phase a at 0 V for the operating point
+(doc/failures/dco-op-source-stepping.md); the bias block finds its own state.
