@@ -155,7 +155,7 @@ def deck_body(name, plan, vdd, max_step_ps=MAX_STEP_PS):
         starts.append(t)
         t += seg[4]
     tstop = t
-    kit = kitcells.write_cdl(KIT, spicelib.workdir() / "kit_cdl.sp")
+    kit = kitcells.write_cdl(KIT, spicelib.workdir() / "dco_kit.sp")
     lines = [".options method=trap klu rshunt=1e12",
              f".include {kit}",
              "Vdd  vdd  0 {vdd}           $ DCO and bias: the power figure",

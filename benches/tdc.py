@@ -44,7 +44,7 @@ MM_KEEP = (13, 18)        # samplers kept in the slice: the transfer's transitio
 D_PIN_F = 0.59e-15        # DFFHQNx1_ASAP7_75t_L D pin (kit Liberty, TT): the load of each q
 CLK_PIN_F = 0.49e-15      # DFFHQNx1_ASAP7_75t_L CLK pin: ckr drives four of them
 F_REF = 250e6
-KIT = "kit_cdl.sp"        # the kit's buffer (CDL view) for the drivers, written into $SIGNOFF_DIR
+KIT = "tdc_kit.sp"        # the kit's buffer (CDL view) for the drivers, written into $SIGNOFF_DIR
 QS = " ".join(f"q{k}" for k in range(NTAP - 1, -1, -1))
 
 
