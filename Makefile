@@ -51,8 +51,9 @@ sizing:
 	$(PY) tools/sizing.py --out doc/sizing
 
 RUN ?= build/signoff/adpll
+LABEL ?= signoff run signoff/adpll.toml
 plots:
-	$(PY) tools/plots.py $(RUN) doc/plots
+	$(PY) tools/plots.py $(RUN) doc/plots "$(LABEL)"
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 """The datasheet's plots, from the files of a finished sign-off run (not run in CI).
 
-  /usr/bin/python3 tools/plots.py RUN_FOLDER OUT_FOLDER
+  /usr/bin/python3 tools/plots.py RUN_FOLDER OUT_FOLDER "RUN LABEL"
 
 RUN_FOLDER is a sign-off run's folder (build/signoff/adpll, or build/signoff/adpll.sim.loop for
 `make lock`); OUT_FOLDER gets:
@@ -25,7 +25,7 @@ import measure  # noqa: E402
 import vcd  # noqa: E402
 
 
-def lock_transient(run, out, corner="tt"):
+def lock_transient(run, out, label, corner="tt"):
     folder = run / "spec" / "loop" / corner
     wave = measure.read_wrdata(folder / "loop_settle.dat", ["v(ref)", "v(div)"], single_scale=True)
     vdd = float(max(wave["v(ref)"]))
@@ -54,12 +54,12 @@ def lock_transient(run, out, corner="tt"):
         ax.grid(alpha=0.3)
     axes[2].set_xlabel("time (ns); dashed: lock rises")
     fig.suptitle(f"Lock transient, settling run at {corner} (TDC and logic real, DCO and divider\n"
-                 f"behavioural, fitted to the schematic benches): {folder}", fontsize=8)
+                 f"behavioural, fitted to the schematic benches); {label}", fontsize=8)
     fig.tight_layout()
     fig.savefig(out / "lock_transient.png", dpi=90)
 
 
-def dco_tuning(run, out):
+def dco_tuning(run, out, label):
     fig, ax = plt.subplots(figsize=(7, 4))
     found = False
     for corner in ("tt", "ss", "ff"):
@@ -82,13 +82,15 @@ def dco_tuning(run, out):
     ax.set_ylabel("f (GHz)")
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8)
-    ax.set_title(f"DCO tuning with bias and header (schematic): {run}", fontsize=8)
+    ax.set_title(f"DCO tuning at fine 0, with bias and header (schematic, bench dco)\n{label}", fontsize=8)
     fig.tight_layout()
     fig.savefig(out / "dco_tuning.png", dpi=90)
 
 
 if __name__ == "__main__":
-    run_folder, out_folder = Path(sys.argv[1]), Path(sys.argv[2])
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: tools/plots.py RUN_FOLDER OUT_FOLDER 'RUN LABEL'")
+    run_folder, out_folder, run_label = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
     out_folder.mkdir(parents=True, exist_ok=True)
-    lock_transient(run_folder, out_folder)
-    dco_tuning(run_folder, out_folder)
+    lock_transient(run_folder, out_folder, run_label)
+    dco_tuning(run_folder, out_folder, run_label)

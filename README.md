@@ -41,6 +41,18 @@ The architecture's plan holds, with these changes, each for a reason recorded in
 
 RESULTS_TABLE
 
+## Simulation time
+
+ngspice with the kit's BSIM-CMG models (OSDI) costs about 12 us a device evaluation and 3 to 4
+evaluations a time point (a 101-stage inverter ring at tt), so the closed loop is run as the
+specification allows, in two runs a corner (design review R9), side by side in the loop bench:
+the settling run (behavioural DCO and divider fitted to their benches at the corner, TDC, logic
+and the kit buffers of the controls real) and the ten-cycle run with every analog block on
+transistors. Their seconds per reference cycle are the loop bench's figures
+sec_per_cycle_settle and sec_per_cycle_tran (table below). The whole transistor lock (about
+110 reference cycles) is `make lock-full`; it has not been run: at the ten-cycle run's rate it
+takes several hours a corner.
+
 ## Commands on a fresh machine
 
 The main job, the closed loop at the typical corner (settling run and ten-cycle transistor run):
