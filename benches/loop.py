@@ -314,17 +314,24 @@ def analyse_tran(name, release_cycles):
     if not len(released):
         raise ValueError(f"{name}: restart was never released")
     track_div = div[div > released[0] + T_REF]
-    counts = measure.counts_between(track_div, ck)
+    try:
+        counts = measure.counts_between(track_div, ck)
+    except ValueError as error:   # too few div edges to count: no count, which the lock decision takes as wrong
+        print(f"loop bench: the ten-cycle run gives no count: {error}", file=sys.stderr)
+        counts = []
     # the logic's error and fine code at each ckr edge of the tracking part
     ckr_t, ckr_v = nodes["d_ckr"]
     edges_ckr = ckr_t[(ckr_v == 1) & (ckr_t > released[0] + release_cycles * T_REF)]
     e = vcd.signed(vcd.bus(nodes, bus_nets("d_e", "", 5), edges_ckr + 0.5e-9), 5)
     fine = vcd.bus(nodes, bus_nets("d_", "fine", 8), edges_ckr + 0.5e-9)
-    start, end = track_div[0], t[-1]
-    window = out[(out > start) & (out < end)]
-    return {"counts": counts, "e": e, "fine": fine, "ref": ref, "div": div,
-            "spur": measure.spur_dbc(window, 1 / np.mean(np.diff(window)), F_REF) if end - start > 2 * T_REF else None,
-            "t_from": start, "t_to": end}
+    start = track_div[0] if len(track_div) else t[-1]
+    window = out[(out > start) & (out < t[-1])]
+    try:
+        spur = measure.spur_dbc(window, 1 / np.mean(np.diff(window)), F_REF)
+    except ValueError as error:
+        print(f"loop bench: the ten-cycle run gives no spur: {error}", file=sys.stderr)
+        spur = None
+    return {"counts": counts, "e": e, "fine": fine, "spur": spur}
 
 
 def correction_ok(e, fine):
@@ -396,9 +403,10 @@ def main():
     # 4. the ten-cycle run: count, sign of the correction, spur and power
     spicelib.figure("sec_per_cycle_tran", cpu_tran / cycles)
     tran = analyse_tran("loop_tran", 2)
-    count_ok = all(n == N_DIV for n in tran["counts"])
-    spicelib.figure("count_min", min(tran["counts"]))
-    spicelib.figure("count_max", max(tran["counts"]))
+    count_ok = bool(tran["counts"]) and all(n == N_DIV for n in tran["counts"])
+    if tran["counts"]:
+        spicelib.figure("count_min", min(tran["counts"]))
+        spicelib.figure("count_max", max(tran["counts"]))
     sign_ok = correction_ok(tran["e"], tran["fine"])
     spicelib.figure("correction_ok", int(sign_ok))
     spicelib.figure("power_mw", -values["iavg"] * spicelib.param("vdd") * 1e3)

@@ -39,7 +39,41 @@ The architecture's plan holds, with these changes, each for a reason recorded in
 
 ## Results
 
-RESULTS_TABLE
+Figures from the whole sign-off run on a clean clone (`signoff run signoff/adpll.toml` through
+.ci/run, 2026-12-20), worst over the corners a row names; "schematic" means the pre-layout
+transistor netlists with estimated wire loads (nothing is drawn on ASAP7); the loop rows name
+their run. Rows of the specification first, then the project's own rows from the plan's budgets
+and the design review.
+
+| row | limit | figure (worst) | where | run | status |
+|---|---|---|---|---|---|
+| f_low | <= 3.0 GHz | 2.32 GHz | ff | bench dco, dco_sweep (schematic, bias and header in place) | met (tt 1.92, ss 1.41) |
+| f_high | >= 6.0 GHz | 7.72 GHz | ss | bench dco, dco_sweep (schematic) | met (tt 10.09, ff 12.10) |
+| band_overlap | >= 1.0 | 2.44 | ss | bench dco, dco_sweep: fine span over the next coarse step, least over n = 0, 7, 15, 23, 31 | met (tt 2.62, ff 2.78) |
+| settle | <= 1 us | none | | loop model not built | pending |
+| bw_low | >= 7 MHz | none | | loop model, normalisation not built | pending |
+| bw_high | <= 13 MHz | none | | loop model, normalisation not built | pending |
+| peaking | <= 2 dB | none | | loop model not built | pending |
+| jitter | <= 5 ps | none | | loop model and noise estimate not built | pending |
+| jitter_stretch | <= 4 ps | none | | as jitter | stretch, not measured |
+LOOP_ROWS
+| model_settle | <= 20 % | none | | loop model not built | pending |
+| model_overshoot | <= 20 % | none | | loop model not built | pending |
+| logic_failures | <= 0 | none | | logic bench around the model not built | pending |
+| logic_cases | >= 6 | none | | logic bench not built | pending |
+| reset_unknown | <= 0 | none | | Icarus reset test not written | pending |
+| flow_setup | >= 0 ns | none | | flow script not written | pending |
+| flow_hold | >= 0 ns | none | | flow script not written | pending |
+| flow_violations | <= 0 | none | | flow script not written | pending |
+| tdc_zero (own, R5) | 16 +- 0.5 | 16.22 | ss | bench tdc, tdc_transfer (schematic) | met (tt 16.15, ff 15.96) |
+| div_count (own) | 1 | 1 | all | bench divider, div_count at the corner's top DCO frequency (schematic) | met |
+| div_restart (own, R3) | +-0.5 T_dco | -0.750 | ff | bench divider, div_restart, N = 12, 15, 16, 24 (schematic) | missed, pending (tt -0.683, ss +0.745) |
+| outbuf_duty (own) | 45..55 % | 48.75 % | ss | bench outbuf (schematic), 6 GHz into 20 fF | met (tt 49.57, ff 49.87) |
+
+Other figures of the same run (schematic): K_c 238 / 185 / 284 MHz and K_f at the code nearest
+6 GHz 2.63 / 1.75 / 3.27 MHz (tt / ss / ff); DCO power at 6 GHz 1.08 / 0.91 / 1.36 mW; TDC step
+7.31 / 10.08 / 5.60 ps, its 3-sigma mismatch offset (20 seeds, 15 mV on every device) 7.4 / 10.8
+/ 5.2 ps; divider power at 6 GHz 0.021 / 0.020 / 0.024 mW; output buffer 0.085 mW.
 
 ## Simulation time
 
