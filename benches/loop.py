@@ -388,7 +388,7 @@ def main():
 
     (_, cpu_settle), (values, cpu_tran) = in_parallel(
         settle_run,
-        lambda: run_deck("loop_tran", tran_lines, tran_stop, ["ref", "div", "ck_div", "out"], minutes=110, max_step="3p",
+        lambda: run_deck("loop_tran", tran_lines, tran_stop, ["ref", "div", "ck_div", "out"], minutes=80, max_step="3p",
                          meas=[f".meas tran iavg avg i(Vip) from={tran_stop - 8 * T_REF:.4g} to={tran_stop:.4g}"]))
     # 3. the settling run: lock, its time and the static phase error of its settled end (S2)
     settle = analyse_settle("loop_settle", step_ps)

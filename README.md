@@ -56,7 +56,12 @@ and the design review.
 | peaking | <= 2 dB | none | | loop model not built | pending |
 | jitter | <= 5 ps | none | | loop model and noise estimate not built | pending |
 | jitter_stretch | <= 4 ps | none | | as jitter | stretch, not measured |
-LOOP_ROWS
+| ref_spur | <= -35 dBc | not yet read | | bench loop, ten-cycle run (all blocks transistors, 6 GHz), spur from the output's edge times | pending |
+| static_phase | <= 20 ps | not yet read | | bench loop, settled end of the settling run (TDC real) + TDC bench 3-sigma (7.4 / 10.8 / 5.2 ps) | pending |
+| power | <= 32 mW | not yet read | tt | bench loop, ten-cycle run: supply of the analog blocks and the kit buffers of the controls (logic not included) | see note |
+| power_stretch | <= 25 mW | as power | tt | as power | stretch |
+| lock_tt | >= 1 | not yet read | tt | bench loop: settling run locks and holds, ten-cycle run counts 24 and corrects with the right sign | see note |
+| lock | >= 1 | not yet read | all | as lock_tt, at every corner | pending |
 | model_settle | <= 20 % | none | | loop model not built | pending |
 | model_overshoot | <= 20 % | none | | loop model not built | pending |
 | logic_failures | <= 0 | none | | logic bench around the model not built | pending |
@@ -69,6 +74,15 @@ LOOP_ROWS
 | div_count (own) | 1 | 1 | all | bench divider, div_count at the corner's top DCO frequency (schematic) | met |
 | div_restart (own, R3) | +-0.5 T_dco | -0.750 | ff | bench divider, div_restart, N = 12, 15, 16, 24 (schematic) | missed, pending (tt -0.683, ss +0.745) |
 | outbuf_duty (own) | 45..55 % | 48.75 % | ss | bench outbuf (schematic), 6 GHz into 20 fF | met (tt 49.57, ff 49.87) |
+
+Note on the loop rows: the loop bench takes over an hour a corner (each of its two runs about
+50 to 60 minutes of one core, side by side, after five minutes of block benches); its first
+whole run on a clean clone had not finished when this table was written, so its figures are not
+in it: the CI log of the landing run prints them (lock_tt and power are held to their rows;
+lock, static_phase and ref_spur stand in signoff/pending until they are shown at every corner).
+Block benches at tt, ss and ff from that run gave the DCO's preset codes for 6.0 GHz (n = 15,
+fine 89 at tt; 23, 105 at ss; 10, 161 at ff; 6.014, 6.007, 6.030 GHz measured) and the
+hand-over ratio K_c/K_f (91, 99, 88).
 
 Other figures of the same run (schematic): K_c 238 / 185 / 284 MHz and K_f at the code nearest
 6 GHz 2.63 / 1.75 / 3.27 MHz (tt / ss / ff); DCO power at 6 GHz 1.08 / 0.91 / 1.36 mW; TDC step
