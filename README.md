@@ -58,9 +58,9 @@ and the design review.
 | jitter_stretch | <= 4 ps | none | | as jitter | stretch, not measured |
 | ref_spur | <= -35 dBc | not yet read | | bench loop, ten-cycle run (all blocks transistors, 6 GHz), spur from the output's edge times | pending |
 | static_phase | <= 20 ps | not yet read | | bench loop, settled end of the settling run (TDC real) + TDC bench 3-sigma (7.4 / 10.8 / 5.2 ps) | pending |
-| power | <= 32 mW | not yet read | tt | bench loop, ten-cycle run: supply of the analog blocks and the kit buffers of the controls (logic not included) | see note |
+| power | <= 32 mW | not yet read | tt | bench loop, ten-cycle run: supply of the analog blocks and the kit buffers of the controls (logic not included) | pending |
 | power_stretch | <= 25 mW | as power | tt | as power | stretch |
-| lock_tt | >= 1 | not yet read | tt | bench loop: settling run locks and holds, ten-cycle run counts 24 and corrects with the right sign | see note |
+| lock_tt | >= 1 | not yet read | tt | bench loop: settling run locks and holds, ten-cycle run counts 24 and corrects with the right sign | pending |
 | lock | >= 1 | not yet read | all | as lock_tt, at every corner | pending |
 | model_settle | <= 20 % | none | | loop model not built | pending |
 | model_overshoot | <= 20 % | none | | loop model not built | pending |
@@ -78,8 +78,8 @@ and the design review.
 Note on the loop rows: the loop bench takes over an hour a corner (each of its two runs about
 50 to 60 minutes of one core, side by side, after five minutes of block benches); its first
 whole run on a clean clone had not finished when this table was written, so its figures are not
-in it: the CI log of the landing run prints them (lock_tt and power are held to their rows;
-lock, static_phase and ref_spur stand in signoff/pending until they are shown at every corner).
+in it, and all five stand in signoff/pending until a whole run shows them; the CI log of the
+landing run prints what it measured.
 Block benches at tt, ss and ff from that run gave the DCO's preset codes for 6.0 GHz (n = 15,
 fine 89 at tt; 23, 105 at ss; 10, 161 at ff; 6.014, 6.007, 6.030 GHz measured) and the
 hand-over ratio K_c/K_f (91, 99, 88).
