@@ -29,6 +29,7 @@ With LOOP_FULL=1 in the environment the transistor run goes on from the off-lock
 import contextlib
 import os
 import re
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -49,8 +50,10 @@ N_DIV = 24
 T_START = 2e-9          # first ref rising edge
 RESET_END = 3e-9        # rst_n released before the first ckr edge (ref's first falling edge, 4 ns)
 LOCK_HOLD = 48          # reference cycles the measured phase error must stay in its band to the end
-SETTLE_CYCLES = 110       # reference cycles of the settling run: preset, pull-in, and 64 cycles to lock
-TRAN_CYCLES = 16          # reset, preset walk, two blank updates and ten cycles of tracking
+LOCK_AFTER = 8          # reference cycles the settling run goes on after lock has risen
+SETTLE_MAX = 120        # reference cycles at most of the settling run (preset, pull-in, 64 to lock, LOCK_AFTER)
+TRACK_UPDATES = 10      # filter updates of the ten-cycle run
+LOCK_E = 4              # the logic's lock band on e (rtl/sequencer.sv)
 FINE_OFFSET = 8         # fine LSBs off the lock point at preset: a frequency error that builds a phase error
 
 # The bench's own kit cells (reference driver, control and div buffers), from the kit's CDL view
@@ -98,18 +101,22 @@ def constants(bits, prefix):
     return lines
 
 
-def reference_lines():
-    """The 250 MHz reference with real edges: a source through 100 ohm into two kit inverters (bench supply)."""
+def reference_lines(t_start=T_START, reset=True):
+    """The 250 MHz reference with real edges, its first rising step centred on t_start: a source
+    through 100 ohm into two kit inverters (bench supply). reset: the logic's reset pulse; without
+    it rst_n stays high (the logic started in lock by its wrapper)."""
+    rst = (f"Vrst rstn_a 0 PWL(0 {{vdd}} 0.5n {{vdd}} 0.52n 0 {RESET_END:.4g} 0 {RESET_END + 20e-12:.4g} {{vdd}})"
+           if reset else "Vrst rstn_a 0 {vdd}")
     return [
         "Vbench vddb 0 {vdd}",
-        f"Vrefs refs 0 PULSE(0 {{vdd}} {T_START - 10e-12:.4g} 20p 20p {T_REF / 2 - 20e-12:.4g} {T_REF:.4g})",
+        f"Vrefs refs 0 PULSE(0 {{vdd}} {t_start - 10e-12:.6g} 20p 20p {T_REF / 2 - 20e-12:.4g} {T_REF:.4g})",
         "Rref refs refi 100",
         "Xrefa refi vddb 0 refn INVx2_ASAP7_75t_L_cdl",
         "Xrefb refn vddb 0 ref INVx4_ASAP7_75t_L_cdl",
         "Cw_refi refi 0 {cw}", "Cw_refn refn 0 {cw}", "Cw_ref ref 0 {cw}",
         # rst_n: high, a reset pulse from 0.5 ns, released at RESET_END (the logic's asynchronous
         # reset acts on its falling edge, as at power-up)
-        f"Vrst rstn_a 0 PWL(0 {{vdd}} 0.5n {{vdd}} 0.52n 0 {RESET_END:.4g} 0 {RESET_END + 20e-12:.4g} {{vdd}})",
+        rst,
     ]
 
 
@@ -134,8 +141,8 @@ def dout_nets(settle):
     bits = [f"d_row_on{k}" for k in range(4)] + [f"d_row_sel{k}" for k in range(4)]
     bits += [f"d_col{k}" for k in range(8)] + [f"d_fine{k}" for k in range(8)] + ["d_dith"]
     bits += [f"d_p{k}" for k in range(5)] + ["d_restart", "d_lock", "d_lol", "d_calfail"]
-    bits += [f"d_e{k}" for k in range(5)] + [f"d_st{k}" for k in range(3)]
-    if settle:  # dout[42]: div of the behavioural divider
+    bits += [f"d_e{k}" for k in range(5)] + [f"d_st{k}" for k in range(3)] + [f"d_i{k}" for k in range(12)]
+    if settle:  # dout[54]: div of the behavioural divider
         bits += ["d_divo"]
     return bits
 
@@ -150,9 +157,9 @@ def config_bits(preset_n, preset_fine, kc_ratio, settle):
     return bits
 
 
-def logic_lines(settle, preset_n, preset_fine, kc_ratio):
+def logic_lines(settle, preset_n, preset_fine, kc_ratio, so=None):
     """The logic through d_cosim, its inputs through adc bridges, constants from pull-ups and -downs."""
-    so = COSIM / ("settle/settle_cosim.so" if settle else "adpll/adpll_cosim.so")
+    so = so or COSIM / ("settle/settle_cosim.so" if settle else "adpll/adpll_cosim.so")
     if not so.is_file():
         raise OSError(f"{so} is missing: run make first")
     din, dout = din_nets(settle), dout_nets(settle)
@@ -177,38 +184,39 @@ def control_drivers(prefix, supply="vdd"):
 
 # ---------------------------------------------------------------- runs
 
-# Solver settings. gear (order 2) damps the ringing of trap on the small nodes that the kit cells
-# drive; chgtol makes the step control see the charge of the 0.15 fF wire loads (without it the
-# step runs past the TDC's 3 ps sampler regeneration and Newton fails, doc/failures/tdc-loop-timestep.md);
-# rshunt gives dummy devices' inner nodes a path. The settling run, whose TDC samplers decide
-# near balance every cycle once the loop is locked, stopped on its time step with order 2 (tt at
-# 63 ns, ss at 40 ns), so it runs with backward Euler (order 1), which damps the most, and tries
-# order 2 should that stop too.
-OPTIONS = "method=gear maxord=2 klu rshunt=1e9 itl4=100 abstol=1e-10 vntol=1e-5 chgtol=1e-17"
-OPTIONS_SETTLE = OPTIONS.replace("maxord=2", "maxord=1")
+# Solver settings: trap; chgtol makes the step control see the charge of the 0.15 fF wire loads
+# (at its default the step runs past the TDC's samplers' regeneration and Newton fails,
+# doc/failures/tdc-loop-timestep.md); rshunt gives dummy devices' inner nodes a path. The settling
+# run's samplers decide near balance every cycle once locked: with a free step it stopped on its
+# time step there, and a 10 ps largest step takes it through (doc/failures/loop-solver-cost.md).
+# The transistor run's 3 ps largest step is the DCO's (about 55 points a 6 GHz period).
+OPTIONS_SETTLE = "method=trap klu rshunt=1e9 itl4=100 abstol=1e-10 vntol=1e-5 chgtol=1e-16"
+OPTIONS_TRAN = "method=trap klu rshunt=1e9 itl4=100 abstol=1e-10 vntol=1e-5 chgtol=1e-15"
 
 
-def run_deck(name, lines, stop, save, minutes, max_step="2p", meas=(), options=OPTIONS):
-    """Run one transient deck; returns (measures, ngspice's own analysis seconds)."""
-    digital = control_nets("d_") + bus_nets("d_e", "", 5) + bus_nets("d_st", "", 3) + ["d_lock", "d_restart", "d_ckr"]
+def run_deck(name, lines, stop, save, minutes, max_step, options, meas=(), stop_when=None):
+    """Run one transient deck; returns (measures, CPU seconds of its ngspice, last time point).
+
+    stop_when: (node, level) ends the transient early once v(node) rises past level."""
+    digital = (control_nets("d_") + bus_nets("d_e", "", 5) + bus_nets("d_st", "", 3) + bus_nets("d_i", "", 12)
+               + ["d_lock", "d_restart", "d_ckr"])
+    halt = f"stop when v({stop_when[0]}) > {stop_when[1]:.4g}\n" if stop_when else ""
+    saved = list(save) + ([stop_when[0]] if stop_when else [])
     body = "\n".join([*lines, *meas]) + f"""
 .options {options}
-.save {' '.join(f'v({node})' for node in save)} i(Vip)
+.save {' '.join(f'v({node})' for node in saved)} i(Vip)
 .control
 set wr_singlescale
 option numdgt=12
-tran 1p {stop:.6g} 0 {max_step}
+{halt}tran 1p {stop:.6g} 0 {max_step}
 wrdata {name}.dat {' '.join(f'v({node})' for node in save)}
 eprvcd {' '.join(digital)} > {name}.vcd
-rusage all
 quit
 .endc
 """
-    values = spicelib.run(name, body, minutes=minutes)
-    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", (spicelib.workdir() / f"{name}.log").read_text())
-    if not found:
-        raise spicelib.SimulationFailed(f"{name}: ngspice reported no analysis time")
-    return values, float(found[-1])
+    values, cpu = spicelib.run_timed(name, body, minutes=minutes)
+    wave = measure.read_wrdata(spicelib.workdir() / f"{name}.dat", save[:1], single_scale=True)
+    return values, cpu, float(wave["time"][-1])
 
 
 def dco_fit():
@@ -247,7 +255,11 @@ def settle_deck(p, preset_n, preset_fine, kc_ratio, div_delay_s, cycles):
              "Xbdiv a_div vdd 0 div BUFx4_ASAP7_75t_L_cdl",
              "Cw_a_div a_div 0 {cw}", "Cw_div div 0 {cw}",
              *tdc_lines("div"),
-             *[f"Cq{k} q{k} 0 0.5f" for k in range(NTAP)]]
+             *[f"Cq{k} q{k} 0 0.5f" for k in range(NTAP)],
+             # the run's end: lock, LOCK_AFTER reference cycles late, on a bench node
+             "Alockd d_lock d_lockd lockdly_m",
+             f".model lockdly_m d_buffer rise_delay={LOCK_AFTER * T_REF:.4g} fall_delay=1e-12",
+             *bridges_out(["d_lockd"], ["lock_end"], "dac_lockd")]
     return lines, T_START + cycles * T_REF
 
 
@@ -275,11 +287,11 @@ def analyse_settle(name, fig_step_ps):
             "static_ps": measure.static_phase_ps(err, len(err) - LOCK_HOLD) if ok else None}
 
 
-def tran_deck(preset_n, preset_fine, kc_ratio, ic, cycles):
-    """The ten-cycle run: every analog block on transistors, the logic through d_cosim."""
-    q = " ".join(f"q{k}" for k in range(NTAP - 1, -1, -1))
+def tran_deck(preset_n, preset_fine, kc_ratio, ic, stop, t_start=T_START, so=None):
+    """The transistor run: every analog block on transistors, the logic through d_cosim. With a
+    logic library `so` built to start in lock, rst_n stays high; else the logic starts from reset."""
     p = " ".join(f"p{k}" for k in range(4, -1, -1))
-    lines = [".include kit.sp", "Vip vdd 0 {vdd}", *reference_lines(),
+    lines = [".include kit.sp", "Vip vdd 0 {vdd}", *reference_lines(t_start, reset=so is None),
              "Xbias vdd 0 vdd_dco bias",
              f"Xdco vdd vdd_dco 0 {' '.join(control_nets(''))} ck_div ck_out dco",
              "Xob vdd 0 ck_out out outbuf",
@@ -293,54 +305,120 @@ def tran_deck(preset_n, preset_fine, kc_ratio, ic, cycles):
                           ["a_restart"] + [f"a_p{k}" for k in range(4, -1, -1)], "dac_div"),
              *[f"Xb_{net} a_{net} vdd 0 {net} BUFx2_ASAP7_75t_L_cdl" for net in ["restart"] + [f"p{k}" for k in range(5)]],
              *[f"Cw_a_{net} a_{net} 0 {{cw}}" for net in ["restart"] + [f"p{k}" for k in range(5)]],
-             *logic_lines(False, preset_n, preset_fine, kc_ratio),
+             *logic_lines(False, preset_n, preset_fine, kc_ratio, so),
              *ic]
-    return lines, T_START + cycles * T_REF
+    return lines, stop
 
 
-def analyse_tran(name, release_cycles):
-    """Count, correction sign, spur and the span of the tracking part of the ten-cycle run."""
+def lock_logic(preset_n, lock_fine):
+    """Build the logic's d_cosim library that starts in lock at this corner's coarse code and the
+    fine word of the lock point (LSBs, with its fraction) in the run's folder."""
+    if not 0 <= lock_fine < 256:
+        raise ValueError(f"the lock point's fine word {lock_fine:.2f} is outside the fine row")
+    whole = int(np.floor(lock_fine))
+    frac = min(4095, int(round((lock_fine - whole) * 4096)))
+    out = spicelib.workdir() / "cosim_lock"
+    done = subprocess.run(["bash", str(ROOT / "rtl" / "cosim" / "build.sh"), str(out), "adpll", "-GSTART_LOCKED=1",
+                           f"-GN_CFG={N_DIV}", f"-GPRESET_COARSE={preset_n}", f"-GPRESET_FINE={whole}",
+                           f"-GPRESET_FRAC={frac}"], capture_output=True, text=True)
+    so = out / "adpll" / "adpll_cosim.so"
+    if done.returncode != 0 or not so.is_file():
+        raise OSError(f"the logic started in lock was not built: {done.stderr.strip()[-300:]}")
+    return so
+
+
+def lock_ic(n=N_DIV):
+    """.ic of the DCO's ring kick and of the divider held with its restart flop's master already
+    taking restart low, so that the first reference rising edge releases it (restart low from t = 0)."""
+    import dco
+    import divider
+    state = divider.held_state(n)
+    state.update({"xr0.m": 0, "xr0.mb": 1, "xr0.mf": 0})
+    vdd = spicelib.param("vdd")
+    return list(dco.ic_lines("xdco")) + [f".ic v(xdiv.{node})={vdd if level else 0:g}" for node, level in state.items()]
+
+
+def place_reference(ck_edges, t_after, lead):
+    """The reference's first rising step: `lead` before the first ck edge after t_after, so that the
+    restart flop's release is taken by the ck edge that the lead puts mid-way in its window."""
+    ck = np.asarray(ck_edges, dtype=float)
+    later = ck[ck > t_after + lead]
+    if not len(later):
+        raise ValueError("place_reference: no ck edge after the placing time")
+    return float(later[0] - lead)
+
+
+def analyse_tran(name, first_div, first_update):
+    """Count, the logic's error and integrator at each update, and the spur over the locked cycles.
+
+    first_div: the time after which div edges start whole divisions; first_update: the time
+    after which the ckr edges are filter updates."""
     folder = spicelib.workdir()
     vdd = spicelib.param("vdd")
     wave = measure.read_wrdata(folder / f"{name}.dat", ["v(ref)", "v(div)", "v(ck_div)", "v(out)"], single_scale=True)
     t = wave["time"]
-    ref = measure.edges(t, wave["v(ref)"], vdd / 2)
     div = measure.edges(t, wave["v(div)"], vdd / 2)
     ck = measure.edges(t, wave["v(ck_div)"], vdd / 2)
     out = measure.edges(t, wave["v(out)"], vdd / 2)
     nodes = vcd.read(folder / f"{name}.vcd")
-    restart_t, restart_v = nodes["d_restart"]
-    released = restart_t[(restart_v == 0) & (restart_t > RESET_END)]
-    if not len(released):
-        raise ValueError(f"{name}: restart was never released")
-    track_div = div[div > released[0] + T_REF]
+    track_div = div[(div > first_div) & (div < ck[-1])] if len(ck) else div[:0]
     try:
         counts = measure.counts_between(track_div, ck)
     except ValueError as error:   # too few div edges to count: no count, which the lock decision takes as wrong
-        print(f"loop bench: the ten-cycle run gives no count: {error}", file=sys.stderr)
+        print(f"loop bench: the transistor run gives no count: {error}", file=sys.stderr)
         counts = []
-    # the logic's error and fine code at each ckr edge of the tracking part
+    # the logic's error and integrator just after each update (both registered at the same ckr edge)
     ckr_t, ckr_v = nodes["d_ckr"]
-    edges_ckr = ckr_t[(ckr_v == 1) & (ckr_t > released[0] + release_cycles * T_REF)]
-    e = vcd.signed(vcd.bus(nodes, bus_nets("d_e", "", 5), edges_ckr + 0.5e-9), 5)
-    fine = vcd.bus(nodes, bus_nets("d_", "fine", 8), edges_ckr + 0.5e-9)
-    start = track_div[0] if len(track_div) else t[-1]
-    window = out[(out > start) & (out < t[-1])]
+    updates = ckr_t[(ckr_v == 1) & (ckr_t > first_update) & (ckr_t < t[-1] - 0.5e-9)]
+    e = vcd.signed(vcd.bus(nodes, bus_nets("d_e", "", 5), updates + 0.5e-9), 5)
+    integ = vcd.bus(nodes, bus_nets("d_i", "", 12), updates + 0.5e-9) / 16.0
+    spur, spur_from = None, None
     try:
+        spur_from = locked_from(e)
+        window = out[out > updates[spur_from]]
         spur = measure.spur_dbc(window, 1 / np.mean(np.diff(window)), F_REF)
     except ValueError as error:
-        print(f"loop bench: the ten-cycle run gives no spur: {error}", file=sys.stderr)
-        spur = None
-    return {"counts": counts, "e": e, "fine": fine, "spur": spur}
+        print(f"loop bench: the transistor run gives no spur: {error}", file=sys.stderr)
+    return {"counts": counts, "e": e, "integ": integ, "spur": spur, "spur_from": spur_from}
 
 
-def correction_ok(e, fine):
-    """The fine code moved the way that cancels the TDC's mean error (e > 0: div late: code up)."""
-    e, fine = np.asarray(e), np.asarray(fine, dtype=float)
-    if len(e) < 3 or np.mean(e) == 0:
-        print("loop bench: the ten-cycle run shows no phase error to correct", file=sys.stderr)
+def locked_from(e, band=LOCK_E):
+    """Index of the first update of the run of |e| <= band that lasts to the end of the record.
+
+    ValueError when the last update is outside the band or the record is empty."""
+    e = np.asarray(e)
+    if e.ndim != 1 or not len(e):
+        raise ValueError("locked_from: no updates")
+    outside = np.nonzero(np.abs(e) > band)[0]
+    if len(outside) and outside[-1] == len(e) - 1:
+        raise ValueError("locked_from: the last update is outside the lock band")
+    return int(outside[-1]) + 1 if len(outside) else 0
+
+
+HANDOVER_LSB = 16   # an integrator move larger than this is a hand-over (beta x 4 x 16 = 1.2 LSB at most)
+
+
+def correction_ok(e, integ):
+    """The integrator moved the way that cancels the TDC's error: over the updates without a
+    hand-over, its summed move has the sign of the summed error (e > 0: div late, code up).
+
+    e[k] and integ[k] are read after update k: integ[k] - integ[k-1] = beta e[k]. Judged on the
+    integrator, not on the fine code, whose proportional part relaxes as the error shrinks. No
+    error to correct, or a summed error of zero, is not a correction: False."""
+    e = np.asarray(e, dtype=float)
+    integ = np.asarray(integ, dtype=float)
+    if e.shape != integ.shape or e.ndim != 1 or not np.all(np.isfinite(e)) or not np.all(np.isfinite(integ)):
+        raise ValueError("correction_ok: e and the integrator must be finite records of one length")
+    if len(e) < 3:
+        print("loop bench: fewer than three updates to judge the correction on", file=sys.stderr)
         return False
-    return bool(np.sign(fine[-1] - fine[0]) == np.sign(np.mean(e)))
+    move = np.diff(integ)
+    keep = np.abs(move) <= HANDOVER_LSB
+    moved, error = move[keep].sum(), e[1:][keep].sum()
+    if error == 0 or moved == 0:
+        print("loop bench: the ten-cycle run shows no error or no integrator move to judge", file=sys.stderr)
+        return False
+    return bool(np.sign(moved) == np.sign(error))
 
 
 def in_parallel(*calls):
@@ -351,6 +429,49 @@ def in_parallel(*calls):
     with contextlib.redirect_stdout(sys.stderr), ThreadPoolExecutor(len(calls)) as pool:
         futures = [pool.submit(call) for call in calls]
         return [future.result() for future in futures]
+
+
+PLACE_AT = 1.6e-9   # the ring has settled from its kick (about 0.7 ns): the reference is placed after this
+
+
+def transistor_run(preset_n, preset_fine, kc_ratio, f_preset_ghz, kf_mhz, full):
+    """The transistor run: (measures, CPU seconds, reference cycles, first_div, first_update).
+
+    Started in lock: the logic by its wrapper, the ring by its kick, the divider held with
+    restart low; a short first run of the same deck (ref held off) gives the ring's ck edges, and
+    the reference's first rising edge is placed APERTURE + T_dco/2 ahead of one of them, so that
+    the divider's release is taken mid-window and the first error is the divider's restart offset.
+    The integrator starts at the lock point's fine word: the preset code's, less its measured
+    frequency error over K_f. With full, the whole lock from reset, the preset walk and FINE_OFFSET off the lock point."""
+    import dco
+    import divider
+    meas = lambda stop: [f".meas tran iavg avg i(Vip) from={stop - 8 * T_REF:.4g} to={stop:.4g}"]
+    if full:
+        stop = T_START + SETTLE_MAX * T_REF
+        lines, _ = tran_deck(preset_n, min(255, preset_fine + FINE_OFFSET), kc_ratio,
+                             list(dco.ic_lines("xdco")) + list(divider.ic_lines("xdiv", N_DIV)), stop)
+        values, cpu, _ = run_deck("loop_tran", lines, stop, ["ref", "div", "ck_div", "out"], minutes=600,
+                                  max_step="3p", options=OPTIONS_TRAN, meas=meas(stop))
+        release = T_START + (1 + -(-preset_n // 7) + 0.5) * T_REF
+        return values, cpu, SETTLE_MAX, release + T_REF / 2, release + 2.75 * T_REF
+    lock_fine = preset_fine + (N_DIV * F_REF / 1e9 - f_preset_ghz) * 1e3 / kf_mhz
+    spicelib.figure("tran_lock_fine", lock_fine)
+    so = lock_logic(preset_n, lock_fine)
+    ic = lock_ic()
+    lead = divider.APERTURE[spicelib.corner()] + 0.5e-9 / f_preset_ghz
+    place_stop = PLACE_AT + lead + 3e-9 / f_preset_ghz
+    lines, _ = tran_deck(preset_n, int(lock_fine), kc_ratio, ic, place_stop, t_start=1e-6, so=so)
+    _, cpu_place, _ = run_deck("loop_place", lines, place_stop, ["ck_div"], minutes=10, max_step="3p",
+                               options=OPTIONS_TRAN)
+    wave = measure.read_wrdata(spicelib.workdir() / "loop_place.dat", ["v(ck_div)"], single_scale=True)
+    t_start = place_reference(measure.edges(wave["time"], wave["v(ck_div)"], spicelib.param("vdd") / 2), PLACE_AT, lead)
+    # ckr edges at t_start + (k + 1/2) T_ref: k = 0, 1 blanked, updates k = 2 .. TRACK_UPDATES + 1
+    stop = t_start + (TRACK_UPDATES + 1.5) * T_REF + 0.6e-9
+    lines, _ = tran_deck(preset_n, int(lock_fine), kc_ratio, ic, stop, t_start=t_start, so=so)
+    values, cpu, _ = run_deck("loop_tran", lines, stop, ["ref", "div", "ck_div", "out"], minutes=45, max_step="3p",
+                              options=OPTIONS_TRAN, meas=meas(stop))
+    spicelib.figure("tran_ref_start_ns", t_start * 1e9)
+    return values, cpu + cpu_place, stop / T_REF, t_start + T_REF / 2, t_start + 2.25 * T_REF
 
 
 def main():
@@ -368,31 +489,19 @@ def main():
                         ("preset_fine", preset_fine), ("kc_ratio", kc_ratio), ("tdc_step_ps", step_ps),
                         ("tdc_mm_3sigma_ps", mm_ps)):
         spicelib.figure(name, value)
-    # 2. the settling run, from the preset FINE_OFFSET fine LSBs off the lock point, and the
-    #    ten-cycle run on transistors, started at the lock point's codes (the restart leaves its
-    #    phase error, up to about 0.75 T_dco, to correct), side by side
-    settle_lines, settle_stop = settle_deck(p, preset_n, min(255, preset_fine + FINE_OFFSET), kc_ratio, delay, SETTLE_CYCLES)
-    ic = list(getattr(dco, "ic_lines", lambda name: [])("xdco")) + list(divider.ic_lines("xdiv", N_DIV))
-    cycles = SETTLE_CYCLES if full else TRAN_CYCLES
-    tran_lines, tran_stop = tran_deck(preset_n, min(255, preset_fine + FINE_OFFSET) if full else preset_fine, kc_ratio, ic, cycles)
-    def settle_run():
-        try:
-            return run_deck("loop_settle", settle_lines, settle_stop, ["ref", "div"], minutes=80, max_step="40p",
-                            options=OPTIONS_SETTLE)
-        except spicelib.SimulationFailed as error:
-            if "Timestep too small" not in str(error):
-                raise
-            # (the log line must not repeat ngspice's words, which would void the whole bench)
-            print("loop bench: the settling run stopped on its time step; again with order 2", file=sys.stderr)
-            return run_deck("loop_settle", settle_lines, settle_stop, ["ref", "div"], minutes=80, max_step="40p")
-
-    (_, cpu_settle), (values, cpu_tran) = in_parallel(
-        settle_run,
-        lambda: run_deck("loop_tran", tran_lines, tran_stop, ["ref", "div", "ck_div", "out"], minutes=80, max_step="3p",
-                         meas=[f".meas tran iavg avg i(Vip) from={tran_stop - 8 * T_REF:.4g} to={tran_stop:.4g}"]))
+    # 2. the settling run, from the preset FINE_OFFSET fine LSBs off the lock point until lock has
+    #    risen and held LOCK_AFTER cycles, and the transistor run, started in lock, side by side
+    settle_lines, settle_stop = settle_deck(p, preset_n, min(255, preset_fine + FINE_OFFSET), kc_ratio, delay, SETTLE_MAX)
+    (_, cpu_settle, end_settle), (values, cpu_tran, cycles, first_div, first_update) = in_parallel(
+        lambda: run_deck("loop_settle", settle_lines, settle_stop, ["ref", "div"], minutes=45, max_step="10p",
+                         options=OPTIONS_SETTLE, stop_when=("lock_end", spicelib.param("vdd") / 2)),
+        lambda: transistor_run(preset_n, preset_fine, kc_ratio, dco_fig["f_preset_ghz"], p["kf"], full))
     # 3. the settling run: lock, its time and the static phase error of its settled end (S2)
     settle = analyse_settle("loop_settle", step_ps)
-    spicelib.figure("sec_per_cycle_settle", cpu_settle / SETTLE_CYCLES)
+    settle_cycles = (end_settle - T_START) / T_REF
+    spicelib.figure("settle_cycles", settle_cycles)
+    spicelib.figure("cpu_settle_s", cpu_settle)
+    spicelib.figure("sec_per_cycle_settle", cpu_settle / settle_cycles)
     settled = settle["settled"] and settle["lock_end"] == 1
     spicelib.figure("settle_locked", int(settled))
     if settle["lock_rise"] is not None:
@@ -400,18 +509,27 @@ def main():
     if settle["static_ps"] is not None:
         spicelib.figure("static_ps", settle["static_ps"])
         spicelib.figure("spe_ps", abs(settle["static_ps"]) + mm_ps)
-    # 4. the ten-cycle run: count, sign of the correction, spur and power
+    # 4. the transistor run: count, sign of the correction, spur and power
+    spicelib.figure("tran_cycles", cycles)
+    spicelib.figure("cpu_tran_s", cpu_tran)
     spicelib.figure("sec_per_cycle_tran", cpu_tran / cycles)
-    tran = analyse_tran("loop_tran", 2)
+    tran = analyse_tran("loop_tran", first_div, first_update)
     count_ok = bool(tran["counts"]) and all(n == N_DIV for n in tran["counts"])
     if tran["counts"]:
         spicelib.figure("count_min", min(tran["counts"]))
         spicelib.figure("count_max", max(tran["counts"]))
-    sign_ok = correction_ok(tran["e"], tran["fine"])
+        spicelib.figure("count_intervals", len(tran["counts"]))
+    if len(tran["e"]):
+        spicelib.figure("tran_updates", len(tran["e"]))
+        spicelib.figure("tran_e_first", tran["e"][0])
+        spicelib.figure("tran_e_last", tran["e"][-1])
+        spicelib.figure("tran_integ_move_lsb", tran["integ"][-1] - tran["integ"][0])
+    sign_ok = correction_ok(tran["e"], tran["integ"])
     spicelib.figure("correction_ok", int(sign_ok))
     spicelib.figure("power_mw", -values["iavg"] * spicelib.param("vdd") * 1e3)
     if tran["spur"] is not None:
         spicelib.figure("spur_dbc", tran["spur"])
+        spicelib.figure("spur_cycles", len(tran["e"]) - tran["spur_from"])
     spicelib.figure("locked", int(settled and count_ok and sign_ok))
 
 

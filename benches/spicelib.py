@@ -11,6 +11,7 @@ from a run that did not finish.
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -58,18 +59,31 @@ def run(name, body, minutes=20, required=()):
 
     required: measures that must be in the log with a number; a missing or failed one raises.
     """
+    return run_timed(name, body, minutes, required)[0]
+
+
+def run_timed(name, body, minutes=20, required=()):
+    """As run(), and the CPU seconds (user + system) of this ngspice process alone."""
     folder = workdir()
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(f"* {name} at corner {corner()}\n{preamble()}{body}\n.end\n")
-    try:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationFailed(f"{name}: ngspice had not finished after {minutes} minutes") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    return check(name, text, done.returncode, required)
+    with open(log, "w+") as out:
+        proc = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                text=True)
+        fired = threading.Event()
+        timer = threading.Timer(minutes * 60, lambda: (fired.set(), proc.kill()))
+        timer.start()
+        try:
+            _, status, usage = os.wait4(proc.pid, 0)
+        finally:
+            timer.cancel()
+        proc.returncode = os.waitstatus_to_exitcode(status)   # reaped here: Popen must not wait again
+        out.seek(0)
+        text = out.read()
+    if fired.is_set():
+        raise SimulationFailed(f"{name}: ngspice had not finished after {minutes} minutes")
+    return check(name, text, proc.returncode, required), usage.ru_utime + usage.ru_stime
 
 
 def check(name, text, returncode=0, required=()):

@@ -6,7 +6,8 @@ requirements and the plan alone; they worked concrete cases through it and repor
 they could show. This table keeps the result: the failing case, its severity, the fix, and the
 test or run of this project that covers it, or plainly "not built yet". R1 to R9 come from the
 first review; S1 to S4 from a second reading of the plan and the specification (nothing was
-simulated for them).
+simulated for them); R10 to R14 from the review of the blocks as first built (a difference-equation
+run of the sampled loop with the measured numbers, no circuit simulation).
 
 .. list-table::
    :header-rows: 1
@@ -116,3 +117,51 @@ simulated for them).
      - p held at N throughout; the N-1 count comes from the state that restart loads into the
        cells.
      - Divider bench: restart at N = 12, 15, 16 and 24 on transistors (restart_err_frac).
+   * - R10
+     - high
+     - The ten-cycle transistor run starts with a restart error of up to 0.54 T_dco and judged the
+       correction by sign(fine[end] - fine[0]) against mean(e): the proportional part relaxes
+       faster than the integrator grows, so a correct loop read the wrong sign; the spur fitted
+       over the pull-in read -25 to -28 dBc.
+     - Judge the sign on the integrator's move against the error; fit the spur over locked
+       cycles only; start the run in lock (divider state and ring phase by .ic, restart low, a
+       small known phase offset).
+     - benches/loop.py: correction_ok on the logic's integrator read-back (dbg_i) over the updates
+       without a hand-over; the spur over the trailing run of updates with abs(e) <= 4; tests in
+       tests/test_loop.py with R10's sequence (e = 12, 11, 8, 3, -2, -5, -7, -8, -8 is right, a
+       swapped integrator is wrong, a stepped clock reads as a spur only over its pull-in). Not
+       built yet: the start in lock. The run still starts from reset with the preset walk and
+       the divider's restart, so its first error is the restart's (lock-start in
+       signoff/pending).
+   * - R11
+     - high
+     - Normalisation accepts g_c/g_f only in 8..64 against a measured 88 to 99; the +-1 unit
+       square wave swings past the TDC at ff; fixed gains give 4.7 MHz at ss and 22 MHz at ff;
+       loss of lock on abs(e) >= 31 can never fire.
+     - K_c/K_f from one forced hand-over in lock, accepted 48..127; gains scaled by N; loss of
+       lock on abs(e) >= 15 for 8 cycles.
+     - Not built yet (normalisation, loss-of-lock in signoff/pending).
+   * - R12
+     - medium
+     - One stored K_c/K_f (91 at the 6 GHz code) against 97.5 at the bottom of the range leaves
+       13.7 MHz after a hand-over near 3 GHz; the error stays above 4 codes for about 55 cycles.
+     - Learn the ratio from each hand-over in lock, or interpolate two stored values.
+     - Not built yet (normalisation in signoff/pending).
+   * - R13
+     - medium
+     - A fraction d of the fine word puts a tone of K_f T_ref sin(pi d)/(pi d) at d f_ref:
+       -39.6 dBc at d = 1/16, tt; the one-bit LFSR at the accumulator's bottom bit leaves most of
+       the dither power near the tone.
+     - A zero-mean dither as large as the quantiser's step; the modulator stays first order.
+     - Not built yet: rtl/dsm1.sv still adds one LFSR bit (dither-r13 in signoff/pending).
+   * - R14
+     - medium
+     - The loop bench alone was twice the CI aim (the ten-cycle run 50 to 60 minutes, the
+       settling run 110 cycles at 18 to 30 s); CI took 86 minutes on 8 cores.
+     - Start the transistor run in lock, shorten the settling run to what lock needs, cut solver
+       costs that buy no accuracy; 25 CPU minutes a run, 40 minutes and 180 CPU minutes for CI.
+     - benches/loop.py: trap for both runs (chgtol 1e-16 and a 10 ps largest step for the
+       settling run, 1e-15 for the transistor run), the settling run ended LOCK_AFTER = 8 cycles
+       after lock rises (120 at most), the transistor run ten updates after its blanking; each
+       run prints its CPU seconds (cpu_settle_s, cpu_tran_s) and per reference cycle; .ci/run
+       prints its wall and CPU minutes.

@@ -55,7 +55,8 @@ module adpll_ctrl #(
   output logic              lol,
   output logic              cal_fail,
   output logic [EW-1:0]     dbg_e,      // e, -16..+15, two's complement, one ckr later
-  output logic [2:0]        dbg_state
+  output logic [2:0]        dbg_state,
+  output logic [IW+3:0]     dbg_i       // integrator, 1/16 fine LSB (its 8 + 4 top bits)
 );
 
   logic signed [EW-1:0] e;
@@ -64,6 +65,7 @@ module adpll_ctrl #(
   logic [FW-1:0]        w_frac;
   logic                 f_load, f_run, f_gear, ho_up, ho_dn, c_top, c_bottom;
   logic [EW-1:0]        dbg_e_q;
+  logic [IW+FI-1:0]     integ;
 
   tdc_decode #(.NQ(NQ), .EW(EW)) u_decode (
     .ckr, .rst_n, .tdc_q, .e
@@ -77,7 +79,7 @@ module adpll_ctrl #(
 
   pi_filter #(.IW(IW), .FW(FW), .FI(FI), .EW(EW), .ALPHA(ALPHA), .BETA(BETA), .KW(KW)) u_filter (
     .ckr, .rst_n, .e, .load(f_load), .run(f_run), .gear(f_gear), .preset_fine, .kc_ratio,
-    .c_top, .c_bottom, .w_int, .w_frac, .ho_up, .ho_dn
+    .c_top, .c_bottom, .w_int, .w_frac, .ho_up, .ho_dn, .integ
   );
 
   dsm1 #(.IW(IW), .FW(FW)) u_dsm (
@@ -100,6 +102,10 @@ module adpll_ctrl #(
     else        dbg_e_q <= e;
 
   assign dbg_e = dbg_e_q;
+  assign dbg_i = integ[IW+FI-1 -: IW+4];
+
+  logic unused_integ;
+  assign unused_integ = ^integ[FI-5:0];
 
   // div is kept as a port for the frequency counter (band search), not in this cut
   logic unused_div;

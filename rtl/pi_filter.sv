@@ -60,7 +60,8 @@ module pi_filter #(
   output logic [IW-1:0]        w_int,        // fine word, integer part (next code)
   output logic [FW-1:0]        w_frac,       // fine word, fractional bits to the modulator
   output logic                 ho_up,        // coarse +1 unit in this update
-  output logic                 ho_dn         // coarse -1 unit in this update
+  output logic                 ho_dn,        // coarse -1 unit in this update
+  output logic [IW+FI-1:0]     integ         // the integrator, for read-back
 );
 
   // UW: the held word, IW integer + FI fractional bits, 0 .. 2^IW - 2^-FI
@@ -122,5 +123,7 @@ module pi_filter #(
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) integ_q <= '0;
     else        integ_q <= integ_d;
+
+  assign integ = integ_q;
 
 endmodule

@@ -2,7 +2,8 @@
 # Builds the d_cosim libraries of the loop logic with ngspice's vlnggen script (Verilator):
 #   OUT/adpll/adpll_cosim.so    adpll_ctrl alone                  (rtl/cosim/adpll_cosim.v)
 #   OUT/settle/settle_cosim.so  adpll_ctrl + model/divider_beh.v  (rtl/cosim/settle_cosim.v)
-# Usage: rtl/cosim/build.sh OUT [adpll|settle|all]     (default all)
+# Usage: rtl/cosim/build.sh OUT [adpll|settle|all] [-GNAME=VALUE ...]   (default all; the -G
+#        parameters go to Verilator, e.g. adpll_cosim's START_LOCKED and preset codes)
 # vlnggen writes into its working folder and exits 0 even when Verilator or g++ failed, so each
 # library is removed first and must exist afterwards, and the port order that d_cosim will see
 # (the model header's, as vlnggen copied it into inputs.h / outputs.h) is checked against the
@@ -20,6 +21,8 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 mkdir -p "$1"
 out=$(cd "$1" && pwd)
 what=${2:-all}
+shift $(($# < 2 ? $# : 2))
+params=("$@")
 
 build() { # name top sources...
   local name=$1 top=$2
@@ -27,7 +30,7 @@ build() { # name top sources...
   local dir="$out/$name"
   rm -rf "$dir"
   mkdir -p "$dir"
-  (cd "$dir" && ngspice vlnggen -- --no-timing --top-module "$top" "$@" >build.log 2>&1) || true
+  (cd "$dir" && ngspice vlnggen -- --no-timing --top-module "$top" ${params[@]+"${params[@]}"} "$@" >build.log 2>&1) || true
   if [ ! -s "$dir/$top.so" ]; then
     echo "$name: $dir/$top.so was not built (log: $dir/build.log)" >&2
     return 1
@@ -49,9 +52,9 @@ build() { # name top sources...
 sv=("$root"/rtl/*.sv)
 
 if [ "$what" = adpll ] || [ "$what" = all ]; then
-  # din 62 bits, dout 42 bits (rtl/cosim/adpll_cosim.v)
+  # din 62 bits, dout 54 bits (rtl/cosim/adpll_cosim.v)
   want_in="din7[5:0] din6[7:0] din5[7:0] din4[7:0] din3[7:0] din2[7:0] din1[7:0] din0[7:0] "
-  want_out="dout5[1:0] dout4[7:0] dout3[7:0] dout2[7:0] dout1[7:0] dout0[7:0] "
+  want_out="dout6[5:0] dout5[7:0] dout4[7:0] dout3[7:0] dout2[7:0] dout1[7:0] dout0[7:0] "
   build adpll adpll_cosim "$root/rtl/cosim/adpll_cosim.v" "${sv[@]}"
 fi
 if [ "$what" = settle ] || [ "$what" = all ]; then
@@ -60,8 +63,8 @@ if [ "$what" = settle ] || [ "$what" = all ]; then
     echo "settle: $div is missing" >&2
     exit 1
   fi
-  # din 64 bits, dout 43 bits (rtl/cosim/settle_cosim.v)
+  # din 64 bits, dout 55 bits (rtl/cosim/settle_cosim.v)
   want_in="din7[7:0] din6[7:0] din5[7:0] din4[7:0] din3[7:0] din2[7:0] din1[7:0] din0[7:0] "
-  want_out="dout5[2:0] dout4[7:0] dout3[7:0] dout2[7:0] dout1[7:0] dout0[7:0] "
+  want_out="dout6[6:0] dout5[7:0] dout4[7:0] dout3[7:0] dout2[7:0] dout1[7:0] dout0[7:0] "
   build settle settle_cosim "$root/rtl/cosim/settle_cosim.v" "$div" "${sv[@]}"
 fi

@@ -17,6 +17,7 @@ module rtl_adpll_ctrl;
   logic dith, restart, lock, lol, cal_fail;
   logic [4:0] dbg_e;
   logic [2:0] dbg_state;
+  logic [11:0] dbg_i, i_prev;
   int errors = 0;
 
   adpll_ctrl dut (.*);
@@ -72,11 +73,12 @@ module rtl_adpll_ctrl;
     tdc_q = thermo(NQ);
     tick(); tick();
     if (fine != 8'(PF) || units() != 20) fail("blanking");
+    if (dbg_i != {8'(PF), 4'd0}) fail("integrator read-back is not preset_fine");
     tdc_q = thermo(NQ / 2);
     tick(); tick();
 
     // latency and sign: 24 ones (e = +8) sampled at edge k moves fine up at edge k+1
-    @(negedge ckr); f_prev = fine; tdc_q = thermo(24);
+    @(negedge ckr); f_prev = fine; i_prev = dbg_i; tdc_q = thermo(24);
     tick();                                               // edge k: taps sampled
     if (fine != f_prev) fail("code moved at the sampling edge");
     @(negedge ckr); tdc_q = thermo(NQ / 2);
@@ -84,6 +86,8 @@ module rtl_adpll_ctrl;
     if ($signed(dbg_e) != 5'sd8) fail("dbg_e is not +8");
     if (fine <= f_prev) fail("e > 0 did not move fine up");
     if (fine - f_prev < 8 || fine - f_prev > 12) fail("e = +8 with the gear: fine did not move 10");
+    // the integrator's read-back: beta x 4 x 8 = 0.58 LSB up, 9 sixteenths
+    if (dbg_i - i_prev < 12'd8 || dbg_i - i_prev > 12'd10) fail("e = +8: integrator did not move 9/16 up");
     tick();
     // e < 0 moves it down (gear: alpha 1.27 a code); -7 and +8, unequal
     @(negedge ckr); f_prev = fine; tdc_q = thermo(9);

@@ -18,6 +18,7 @@ module rtl_pi_filter;
   logic [IW-1:0] preset_fine = '0, w_int;
   logic [7:0] kc_ratio = 8'd110, w_frac;
   logic ho_up, ho_dn;
+  logic [IW+FI-1:0] integ;
   int errors = 0;
   int n_up = 0, n_dn = 0;   // hand-overs seen
 
@@ -78,6 +79,9 @@ module rtl_pi_filter;
     end
     @(posedge ckr); #0.5;
     i_ref = i1;
+    if (integ != (IW+FI)'(i_ref)) begin
+      $display("FAIL %s: integrator read-back %0d, expected %0d", what, integ, i_ref); errors++;
+    end
     @(negedge ckr);
   endtask
 
