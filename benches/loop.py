@@ -215,7 +215,7 @@ quit
 .endc
 """
     values, cpu = spicelib.run_timed(name, body, minutes=minutes)
-    wave = measure.read_wrdata(spicelib.workdir() / f"{name}.dat", save[:1], single_scale=True)
+    wave = measure.read_wrdata(spicelib.workdir() / f"{name}.dat", [f"v({node})" for node in save], single_scale=True)
     return values, cpu, float(wave["time"][-1])
 
 
@@ -256,7 +256,8 @@ def settle_deck(p, preset_n, preset_fine, kc_ratio, div_delay_s, cycles):
              "Cw_a_div a_div 0 {cw}", "Cw_div div 0 {cw}",
              *tdc_lines("div"),
              *[f"Cq{k} q{k} 0 0.5f" for k in range(NTAP)],
-             # the run's end: lock, LOCK_AFTER reference cycles late, on a bench node
+             # the run's end: lock, LOCK_AFTER reference cycles late, on a bench node (the run stops
+             # at 3/4 vdd: the bridge gives an unknown level as vdd/2)
              "Alockd d_lock d_lockd lockdly_m",
              f".model lockdly_m d_buffer rise_delay={LOCK_AFTER * T_REF:.4g} fall_delay=1e-12",
              *bridges_out(["d_lockd"], ["lock_end"], "dac_lockd")]
@@ -494,7 +495,7 @@ def main():
     settle_lines, settle_stop = settle_deck(p, preset_n, min(255, preset_fine + FINE_OFFSET), kc_ratio, delay, SETTLE_MAX)
     (_, cpu_settle, end_settle), (values, cpu_tran, cycles, first_div, first_update) = in_parallel(
         lambda: run_deck("loop_settle", settle_lines, settle_stop, ["ref", "div"], minutes=45, max_step="10p",
-                         options=OPTIONS_SETTLE, stop_when=("lock_end", spicelib.param("vdd") / 2)),
+                         options=OPTIONS_SETTLE, stop_when=("lock_end", 0.75 * spicelib.param("vdd"))),
         lambda: transistor_run(preset_n, preset_fine, kc_ratio, dco_fig["f_preset_ghz"], p["kf"], full))
     # 3. the settling run: lock, its time and the static phase error of its settled end (S2)
     settle = analyse_settle("loop_settle", step_ps)
@@ -502,7 +503,9 @@ def main():
     spicelib.figure("settle_cycles", settle_cycles)
     spicelib.figure("cpu_settle_s", cpu_settle)
     spicelib.figure("sec_per_cycle_settle", cpu_settle / settle_cycles)
-    settled = settle["settled"] and settle["lock_end"] == 1
+    # lock must have risen and held LOCK_AFTER cycles to the run's end
+    held = settle["lock_rise"] is not None and end_settle - settle["lock_rise"] >= (LOCK_AFTER - 0.5) * T_REF
+    settled = settle["settled"] and settle["lock_end"] == 1 and held
     spicelib.figure("settle_locked", int(settled))
     if settle["lock_rise"] is not None:
         spicelib.figure("lock_time_ns", settle["lock_rise"] * 1e9)

@@ -66,8 +66,14 @@ module adpll_cosim #(
 
   assign {dout6, dout5, dout4, dout3, dout2, dout1, dout0} = dout;
 
+  // Started in lock, ckr reaches the logic from its first falling edge on: its level at time zero
+  // (high, ref being low) would otherwise be taken as a rising edge and cut the blanking short.
+  logic armed;
+  initial armed = (START_LOCKED == 0);
+  always @(negedge din[0]) armed <= 1'b1;
+
   adpll_ctrl u_ctrl (
-    .ckr           (din[0]),
+    .ckr           (din[0] & armed),
     .rst_n         (din[1]),
     .div           (din[2]),
     .tdc_q         (din[34:3]),
