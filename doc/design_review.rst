@@ -126,13 +126,14 @@ run of the sampled loop with the measured numbers, no circuit simulation).
      - Judge the sign on the integrator's move against the error; fit the spur over locked
        cycles only; start the run in lock (divider state and ring phase by .ic, restart low, a
        small known phase offset).
-     - benches/loop.py: correction_ok on the logic's integrator read-back (dbg_i) over the updates
-       without a hand-over; the spur over the trailing run of updates with abs(e) <= 4; tests in
-       tests/test_loop.py with R10's sequence (e = 12, 11, 8, 3, -2, -5, -7, -8, -8 is right, a
-       swapped integrator is wrong, a stepped clock reads as a spur only over its pull-in). Not
-       built yet: the start in lock. The run still starts from reset with the preset walk and
-       the divider's restart, so its first error is the restart's (lock-start in
-       signoff/pending).
+     - benches/loop.py: the transistor run starts in lock (the logic's registers set at time zero
+       by its co-simulation wrapper, the ring kicked and the divider held by .ic with restart low,
+       the reference's first edge placed on the ring's edges from a short first run, so that the
+       release is taken mid-window; it prints tran_e_first); correction_ok on the logic's
+       integrator read-back (dbg_i) over the updates without a hand-over; the spur over the
+       trailing run of updates with abs(e) <= 4. Tests in tests/test_loop.py with R10's sequence
+       (e = 12, 11, 8, 3, -2, -5, -7, -8, -8 is right, a swapped integrator is wrong, a
+       stepped clock reads as a spur only over its pull-in).
    * - R11
      - high
      - Normalisation accepts g_c/g_f only in 8..64 against a measured 88 to 99; the +-1 unit

@@ -40,7 +40,8 @@ The architecture's plan holds, with these changes, each for a reason recorded in
 ## Results
 
 Figures from the whole sign-off run on a clean clone (`signoff run signoff/adpll.toml` through
-.ci/run, 2026-12-20), worst over the corners a row names; "schematic" means the pre-layout
+.ci/run, 2026-12-20), worst over the corners a row names (plots in doc/plots: the DCO's tuning
+curve and the lock transient of the settling run at tt, each naming its run); "schematic" means the pre-layout
 transistor netlists with estimated wire loads (nothing is drawn on ASAP7); the loop rows name
 their run. Rows of the specification first, then the project's own rows from the plan's budgets
 and the design review.
@@ -56,12 +57,12 @@ and the design review.
 | peaking | <= 2 dB | none | | loop model not built | pending |
 | jitter | <= 5 ps | none | | loop model and noise estimate not built | pending |
 | jitter_stretch | <= 4 ps | none | | as jitter | stretch, not measured |
-| ref_spur | <= -35 dBc | not yet read | | bench loop, ten-cycle run (all blocks transistors, 6 GHz), spur from the output's edge times | pending |
-| static_phase | <= 20 ps | not yet read | | bench loop, settled end of the settling run (TDC real) + TDC bench 3-sigma (7.4 / 10.8 / 5.2 ps) | pending |
-| power | <= 32 mW | not yet read | tt | bench loop, ten-cycle run: supply of the analog blocks and the kit buffers of the controls (logic not included) | pending |
-| power_stretch | <= 25 mW | as power | tt | as power | stretch |
-| lock_tt | >= 1 | not yet read | tt | bench loop: settling run locks and holds, ten-cycle run counts 24 and corrects with the right sign | pending |
-| lock | >= 1 | not yet read | all | as lock_tt, at every corner | pending |
+| ref_spur | <= -35 dBc | -53.9 dBc | tt | bench loop, transistor run (every analog block on transistors, 6 GHz): spur from the output's edge times over the locked updates | met at tt and ss (-54.2); ff not measured, pending |
+| static_phase | <= 20 ps | 20.38 ps | ss | bench loop: settled end of the settling run (TDC on transistors) + the TDC's 3-sigma mismatch offset, rerun in the bench | missed at ss (-9.62 + 10.76), pending; tt 14.05 (-6.62 + 7.43); ff not measured |
+| power | <= 32 mW | 1.22 mW | tt | bench loop, transistor run: supply of the analog blocks, the output buffer into 20 fF and the kit buffers of the controls (logic not included) | met (ss 1.03) |
+| power_stretch | <= 25 mW | 1.22 mW | tt | as power | stretch, met |
+| lock_tt | >= 1 | 1 | tt | bench loop: settling run locks (lock at 320 ns) and holds 8 cycles; transistor run counts 24 in ten divisions and its integrator moves against the error | met |
+| lock | >= 1 | 1 at tt, ss | all | as lock_tt at every corner (ss: lock at 356 ns) | ff: both runs stop on their time step, no figure; pending |
 | model_settle | <= 20 % | none | | loop model not built | pending |
 | model_overshoot | <= 20 % | none | | loop model not built | pending |
 | logic_failures | <= 0 | none | | logic bench around the model not built | pending |
@@ -75,11 +76,22 @@ and the design review.
 | div_restart (own, R3) | +-0.5 T_dco | -0.750 | ff | bench divider, div_restart, N = 12, 15, 16, 24 (schematic) | missed, pending (tt -0.683, ss +0.745) |
 | outbuf_duty (own) | 45..55 % | 48.75 % | ss | bench outbuf (schematic), 6 GHz into 20 fF | met (tt 49.57, ff 49.87) |
 
-Note on the loop rows: the loop bench takes over an hour a corner (each of its two runs about
-50 to 60 minutes of one core, side by side, after five minutes of block benches); its first
-whole run on a clean clone had not finished when this table was written, so its figures are not
-in it, and all five stand in signoff/pending until a whole run shows them; the CI log of the
-landing run prints what it measured.
+Note on the loop rows: the loop bench's figures come from its two runs at each corner, side by
+side, after it reruns the DCO, TDC and divider benches at that corner for its fits:
+- the settling run (behavioural DCO and divider fitted at the corner; TDC, logic and the kit
+  buffers of the controls real) starts from the preset codes 8 fine LSBs off the lock point and
+  runs until lock has risen and held 8 reference cycles (120 at most); it gives lock, the lock time
+  and the static phase error (mean div - ref over its last 48 cycles);
+- the transistor run (DCO with bias and header, TDC, divider, output buffer into 20 fF, the logic
+  through d_cosim) starts in lock: the logic's registers are set at time zero by its
+  co-simulation wrapper (LOCKED, the corner's preset coarse code, the integrator at the lock
+  point's fine word), the ring and the held divider by .ic, and the reference's first edge is
+  placed on the ring's edges from a short first run so that the divider's release is taken
+  mid-window; two updates are blanked and ten follow. It gives the count of each division, the
+  sign of the correction (the integrator's move against the error), the spur and the power.
+At tt the transistor run's first error was +2 codes (div - ref +11.0 ps, ending at -5.0 ps),
+at ss +5 codes (+44.4 ps, ending at +14.4 ps). At ff both runs stop on their time step (settling run at
+66 ns, transistor run at 13.8 ns), so the bench prints no figure there; see signoff/pending.
 Block benches at tt, ss and ff from that run gave the DCO's preset codes for 6.0 GHz (n = 15,
 fine 89 at tt; 23, 105 at ss; 10, 161 at ff; 6.014, 6.007, 6.030 GHz measured) and the
 hand-over ratio K_c/K_f (91, 99, 88).
@@ -93,17 +105,25 @@ Other figures of the same run (schematic): K_c 238 / 185 / 284 MHz and K_f at th
 
 ngspice with the kit's BSIM-CMG models (OSDI) costs about 12 us a device evaluation and 3 to 4
 evaluations a time point (a 101-stage inverter ring at tt), so the closed loop is run as the
-specification allows, in two runs a corner (design review R9), side by side in the loop bench:
-the settling run (behavioural DCO and divider fitted to their benches at the corner, TDC, logic
-and the kit buffers of the controls real) and the ten-cycle run with every analog block on
-transistors. Their seconds per reference cycle are the loop bench's figures
-sec_per_cycle_settle and sec_per_cycle_tran (table below). The whole transistor lock (about
-110 reference cycles) is `make lock-full`; it has not been run: at the ten-cycle run's rate it
-takes several hours a corner.
+specification allows, in two runs a corner (design review R9). Both use trap; the settling run
+with chgtol 1e-16 and a 10 ps largest step, the transistor run with chgtol 1e-15 and a 3 ps
+largest step (doc/failures/loop-solver-cost.md). CPU seconds of each run's own ngspice, as the
+loop bench printed them (`make lock` at tt and `signoff sim ... loop --corner ss`, 2026-12-20,
+eight runs on eight cores):
+
+| run | tt | ss |
+|---|---|---|
+| settling run: cycles, CPU s, CPU s a cycle | 87.5, 1,440, 16.5 | 96.5, 1,363, 14.1 |
+| transistor run (first run included): cycles, CPU s, CPU s a cycle | 12.1, 1,461, 121 | 12.1, 1,229, 102 |
+
+The whole transistor lock from reset (about 90 reference cycles) is `make lock-full`; it has not
+been run: at the transistor run's rate it takes three to four hours a corner. .ci/run prints its
+wall and CPU minutes.
 
 ## Commands on a fresh machine
 
-The main job, the closed loop at the typical corner (settling run and ten-cycle transistor run):
+The main job, the closed loop at the typical corner (settling run and transistor run, about 30
+minutes on two cores):
 
     make lock
 
