@@ -108,13 +108,15 @@ evaluations a time point (a 101-stage inverter ring at tt), so the closed loop i
 specification allows, in two runs a corner (design review R9). Both use trap; the settling run
 with chgtol 1e-16 and a 10 ps largest step, the transistor run with chgtol 1e-15 and a 3 ps
 largest step (doc/failures/loop-solver-cost.md). CPU seconds of each run's own ngspice, as the
-loop bench printed them (`make lock` at tt and `signoff sim ... loop --corner ss`, 2026-12-20,
-eight runs on eight cores):
+loop bench printed them in the clean-clone CI run of 2026-12-20 (the results' run):
 
 | run | tt | ss |
 |---|---|---|
-| settling run: cycles, CPU s, CPU s a cycle | 87.5, 1,440, 16.5 | 96.5, 1,363, 14.1 |
-| transistor run (first run included): cycles, CPU s, CPU s a cycle | 12.1, 1,461, 121 | 12.1, 1,229, 102 |
+| settling run: cycles, CPU s, CPU s a cycle | 87.5, 1,211, 13.8 | 96.5, 1,165, 12.1 |
+| transistor run (first run included): cycles, CPU s, CPU s a cycle | 12.1, 1,318, 109 | 12.1, 1,080, 89.5 |
+
+At ff both runs stop on their time step early (doc/failures/loop-ff-timestep.md). That CI run took
+27.6 minutes wall and 124.5 CPU minutes on 8 cores.
 
 The whole transistor lock from reset (about 90 reference cycles) is `make lock-full`; it has not
 been run: at the transistor run's rate it takes three to four hours a corner. .ci/run prints its
