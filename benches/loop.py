@@ -1,29 +1,20 @@
-"""Closed-loop bench at 6 GHz (N = 24): the settling run and the ten-cycle transistor run.
+"""Closed-loop bench at 6 GHz (N = 24): the settling run and the transistor run, side by side.
 
-Run by signoff as the command bench "loop" at each corner. Benches share no results, so this
-script first reruns the DCO and divider benches at its corner (benches/dco.py, benches/divider.py)
-to fit the behavioural DCO and divider, and the TDC's seeded mismatch loop (benches/tdc.py).
+Benches share no results, so the script first reruns the DCO, TDC (step, zero, seeded mismatch)
+and divider benches at its corner for its fits and figures.
 
-1. Settling run (R9): the behavioural DCO (model/dco_beh.sp) and divider (model/divider_beh.v),
-   fitted at this corner; the TDC on transistors; the logic (rtl/) through ngspice's d_cosim; its
-   controls through the kit's buffer cells. It starts from preset codes off the lock point, so
-   that a phase error builds up, and runs until the loop has settled and held. It gives the lock
-   decision, the settling transient and the static phase error (design review S2: from the
-   settled end of this run, which has the real TDC).
-2. Ten-cycle run: every analog block on transistors (DCO with bias and header, TDC, divider,
-   output buffer into 20 fF), the logic through d_cosim, started at the preset codes of the lock
-   point. It shows the divider's count (N output cycles between div edges) and the sign of the
-   correction (the fine code moves so as to cancel the TDC's error), and gives the reference
-   spur at the output and the power.
+1. Settling run: behavioural DCO (model/dco_beh.sp) and divider (model/divider_beh.v) fitted at
+   the corner; TDC on transistors; the logic through d_cosim, its controls through kit buffers.
+   From reset and the preset walk, FINE_OFFSET fine LSBs off the lock point, until lock has
+   risen and held LOCK_AFTER cycles. Gives lock, its time and the static phase error.
+2. Transistor run: every analog block on transistors, started in lock (transistor_run). Gives
+   the count of each division, the sign of the correction (the integrator's move against the
+   error), the spur over the locked updates and the power.
 
-Prints (each figure names its run in the comment of signoff/adpll.toml's rows and the README):
-  locked             1 when the settling run locks and holds and the ten-cycle run counts N and
-                     corrects with the right sign
-  spe_ps             static phase error of the settling run's settled end plus the TDC's 3 sigma
-  spur_dbc, power_mw from the ten-cycle transistor run
-  sec_per_cycle_settle, sec_per_cycle_tran   CPU seconds per reference cycle of each run (R9)
-With LOOP_FULL=1 in the environment the transistor run goes on from the off-lock preset to lock
-(the whole transistor lock; over 30 minutes a corner, not in CI).
+Prints locked (1 when the settling run locks and holds and the transistor run counts N and
+corrects with the right sign), spe_ps, spur_dbc, power_mw, and each run's CPU seconds.
+With LOOP_FULL=1 the transistor run goes from reset and the off-lock preset to lock instead (the
+whole transistor lock; hours a corner, not in CI).
 """
 
 import contextlib
@@ -417,7 +408,7 @@ def correction_ok(e, integ):
     keep = np.abs(move) <= HANDOVER_LSB
     moved, error = move[keep].sum(), e[1:][keep].sum()
     if error == 0 or moved == 0:
-        print("loop bench: the ten-cycle run shows no error or no integrator move to judge", file=sys.stderr)
+        print("loop bench: the transistor run shows no error or no integrator move to judge", file=sys.stderr)
         return False
     return bool(np.sign(moved) == np.sign(error))
 
