@@ -96,18 +96,20 @@ def held_state(n, ck_high=False):
     return s
 
 
-def ic_lines(instance, n=24, vdd=None, ck_high=False):
+def ic_lines(instance, n=24, vdd=None, ck_high=False, overrides=None):
     """.ic lines that set every state node of divider instance INSTANCE held in restart, p = N.
 
     With these lines and no uic, ngspice's operating point converges with the divider inside a
     larger deck: .ic forces the nodes during the operating point only. The deck must hold restart
     high at t = 0 and up to the first reference rising edge, and have p = N from t = 0. vdd: the
-    supply of the divider (the corner's, SIGNOFF_VDD, when not given); ck_high: ck's level at t = 0.
+    supply of the divider (the corner's, SIGNOFF_VDD, when not given); ck_high: ck's level at t = 0;
+    overrides: {node: level} in place of the held state's.
     Example: ic_lines("xdiv", 24) -> [".ic v(xdiv.r0)=0.7", ...].
     """
     if vdd is None:
         vdd = spicelib.param("vdd")
-    return [f".ic v({instance}.{node})={vdd if level else 0:g}" for node, level in held_state(n, ck_high).items()]
+    state = held_state(n, ck_high) | (overrides or {})
+    return [f".ic v({instance}.{node})={vdd if level else 0:g}" for node, level in state.items()]
 
 
 # ---------------------------------------------------------------------------------------------

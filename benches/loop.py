@@ -324,10 +324,7 @@ def lock_ic(n=N_DIV):
     taking restart low, so that the first reference rising edge releases it (restart low from t = 0)."""
     import dco
     import divider
-    state = divider.held_state(n)
-    state.update({"xr0.m": 0, "xr0.mb": 1, "xr0.mf": 0})
-    vdd = spicelib.param("vdd")
-    return list(dco.ic_lines("xdco")) + [f".ic v(xdiv.{node})={vdd if level else 0:g}" for node, level in state.items()]
+    return list(dco.ic_lines("xdco")) + divider.ic_lines("xdiv", n, overrides={"xr0.m": 0, "xr0.mb": 1, "xr0.mf": 0})
 
 
 def place_reference(ck_edges, t_after, lead):

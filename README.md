@@ -119,7 +119,7 @@ At ff both runs stop on their time step early (doc/failures/loop-ff-timestep.md)
 27.6 minutes wall and 124.5 CPU minutes on 8 cores.
 
 The whole transistor lock from reset (about 90 reference cycles) is `make lock-full`; it has not
-been run: at the transistor run's rate it takes three to four hours a corner. .ci/run prints its
+been run: at the transistor run's rate it takes two to three hours a corner. .ci/run prints its
 wall and CPU minutes.
 
 ## Commands on a fresh machine
