@@ -54,7 +54,9 @@ fi
 for tb in tests/cases/rtl_*.sv; do
   name=$(basename "$tb" .sv)
   log="$out/$name.log"
-  if iverilog -g2012 -o "$out/$name.vvp" rtl/*.sv "$tb" >"$log" 2>&1 &&
+  extra=()
+  case $name in rtl_adpll_cosim*) extra=(rtl/cosim/adpll_cosim.v) ;; esac   # the co-simulation wrapper's bench
+  if iverilog -g2012 -o "$out/$name.vvp" rtl/*.sv ${extra[@]+"${extra[@]}"} "$tb" >"$log" 2>&1 &&
      vvp -n "$out/$name.vvp" >>"$log" 2>&1 &&
      grep -q "^PASS $name\$" "$log"; then
     ok "$name"

@@ -101,7 +101,12 @@ module adpll_cosim #(
 
   initial
     if (START_LOCKED != 0) begin
-      u_ctrl.u_seq.state_q     = type(u_ctrl.u_seq.state_q)'(3'd5);   // S_LOCKED
+      // S_LOCKED: Icarus (the unit bench) has no type cast; Verilator misreads the enum reference
+`ifdef VERILATOR
+      u_ctrl.u_seq.state_q     = type(u_ctrl.u_seq.state_q)'(3'd5);
+`else
+      u_ctrl.u_seq.state_q     = u_ctrl.u_seq.S_LOCKED;
+`endif
       u_ctrl.u_seq.trk_q       = '0;                                  // blank two updates
       u_ctrl.u_seq.lock_q      = 1'b1;
       u_ctrl.u_seq.restart_q   = 1'b0;
