@@ -112,11 +112,11 @@ loop bench printed them in the clean-clone CI run of 2026-12-20 (the results' ru
 
 | run | tt | ss |
 |---|---|---|
-| settling run: cycles, CPU s, CPU s a cycle | 87.5, 1,211, 13.8 | 96.5, 1,165, 12.1 |
-| transistor run (first run included): cycles, CPU s, CPU s a cycle | 12.1, 1,318, 109 | 12.1, 1,080, 89.5 |
+| settling run: cycles, CPU s, CPU s a cycle | 87.5, 1,237, 14.1 | 96.5, 1,246, 12.9 |
+| transistor run (first run included): cycles, CPU s, CPU s a cycle | 12.1, 1,274, 106 | 12.1, 1,121, 93.0 |
 
 At ff both runs stop on their time step early (doc/failures/loop-ff-timestep.md). That CI run took
-27.6 minutes wall and 124.5 CPU minutes on 8 cores.
+24.8 minutes wall and 117.6 CPU minutes on 8 cores.
 
 The whole transistor lock from reset (about 90 reference cycles) is `make lock-full`; it has not
 been run: at the transistor run's rate it takes two to three hours a corner. .ci/run prints its
