@@ -1,42 +1,29 @@
-* div_cell: one extended-range 2/3 cell of the divider (cells 2, 3 and 4), three single-phase
-* (TSPC) flops clocked by the previous cell's output, logic merged into their first stage, with a
-* static restart load on each stage-3 node.
-* Ports: vdd vss c modin p a_rb a_s b_rb b_s c_rb o mo mob
-*   c          clock: the previous cell's output o (at most f_out / 2)
-*   modin      end-of-cycle from the next cell (tied to vdd in the last cell)
-*   p          programming bit
-*   a_rb, a_s  restart load of q1: a_rb low forces q1 = 0, a_s high forces q1 = 1
-*   b_rb, b_s  restart load of q2 (the pending swallow), as for q1
-*   c_rb       restart load of the modout flop: low forces mo = 0
-*   o          output q1 = clock of the next cell
-*   mo, mob    modout and its complement, one c period wide, once per division cycle
-* Next state at each rising edge of c:
-*   q1 <= not (q1 or q2)         (divide by 2; held one more c period when q2 is set)
-*   q2 <= q1 and modin and p     (swallow one c period, once per division cycle)
-*   mo <= q1 and modin
-* The loads act only while c is low (the restart load keeps every cell clock low, divider.sp): the
-* stage-3 node is then undriven and one fin forces it. At the first rising edge of c after release
-* the flop takes its input as usual.
-* Sizes: cell 2 runs at f_out / 2 (5.9 GHz at ff): one fin everywhere but the evaluate paths and
-* the o driver; the path c -> mo -> previous cell's stage 1 must fit in one c period less setup.
 .subckt div_cell vdd vss c modin p a_rb a_s b_rb b_s c_rb o mo mob
-* ---- flop A: q1; stage 1 xa = nand(q1b, q2b) = q1 + q2
+* At the rising edge of c: q1 <= not (q1 or q2), q2 <= q1 and modin and p, mo <= q1 and modin.
+* Restart: a_rb low forces q1 = 0, a_s high q1 = 1; b_* likewise q2, c_rb low mo = 0. A load acts
+* only while c is low, when the stage-3 node is undriven and one fin forces it.
+* One fin but the evaluate paths and the outputs: cell 2 runs at f_out / 2, 5.9 GHz at ff.
+
+* FLOP A (q1)
+* xa = nand(q1b, q2b) = q1 + q2
 Npa1 na1 q1b  vdd vdd pmos_lvt l=20n nfin=1
 Npa2 na1 q2b  vdd vdd pmos_lvt l=20n nfin=1
 Npa3 xa  c    na1 vdd pmos_lvt l=20n nfin=1   $ clock device at the output node
 Nna1 xa  q1b  na2 vss nmos_lvt l=20n nfin=1
 Nna2 na2 q2b  vss vss nmos_lvt l=20n nfin=1
 Npa4 ya  c    vdd vdd pmos_lvt l=20n nfin=1   $ stage 2 precharge
-Nna3 ya  xa   na3 vss nmos_lvt l=20n nfin=2   $ evaluate at 2 fins: ya falls before stage 3's 1-fin foot pulls q1b far
+Nna3 ya  xa   na3 vss nmos_lvt l=20n nfin=2   $ 2 fins: ya falls before q1b has moved far
 Nna4 na3 c    vss vss nmos_lvt l=20n nfin=2
 Npa5 q1b ya   vdd vdd pmos_lvt l=20n nfin=1
 Nna5 q1b ya   na4 vss nmos_lvt l=20n nfin=1
 Nna6 na4 c    vss vss nmos_lvt l=20n nfin=1
-Npa6 q1b a_rb vdd vdd pmos_lvt l=20n nfin=1   $ restart: q1 = 0 (stage 3 is off while c is low)
+Npa6 q1b a_rb vdd vdd pmos_lvt l=20n nfin=1   $ restart: q1 = 0
 Nna7 q1b a_s  vss vss nmos_lvt l=20n nfin=1   $ restart: q1 = 1
-Npa7 o   q1b  vdd vdd pmos_lvt l=20n nfin=2   $ o: next cell's clock (12 gates) and two stage-1 inputs here, at f_out / 2 or slower (sizing tables, inverter delay, nfin 2 FO8 at 0.665 V, ss: about 21 ps)
+Npa7 o   q1b  vdd vdd pmos_lvt l=20n nfin=2   $ o: the next cell's clock (12 gates), two stage-1 inputs
 Nna8 o   q1b  vss vss nmos_lvt l=20n nfin=2
-* ---- flop B: q2; stage 1 xb = nand(o, modin, p)
+
+* FLOP B (q2)
+* xb = nand(o, modin, p)
 Npb1 nb1 o     vdd vdd pmos_lvt l=20n nfin=1
 Npb2 nb1 modin vdd vdd pmos_lvt l=20n nfin=1
 Npb3 nb1 p     vdd vdd pmos_lvt l=20n nfin=1
@@ -52,7 +39,10 @@ Nnb6 q2b yb    nb5 vss nmos_lvt l=20n nfin=1
 Nnb7 nb5 c     vss vss nmos_lvt l=20n nfin=1
 Npb8 q2b b_rb  vdd vdd pmos_lvt l=20n nfin=1   $ restart: q2 = 0
 Nnb8 q2b b_s   vss vss nmos_lvt l=20n nfin=1   $ restart: q2 = 1
-* ---- flop C: mo; stage 1 xc = nand(o, modin)
+
+* FLOP C (mo)
+* xc = nand(o, modin)
+* c -> mo -> the previous cell's stage 1 must fit in one c period less setup.
 Npc1 nc1 o     vdd vdd pmos_lvt l=20n nfin=1
 Npc2 nc1 modin vdd vdd pmos_lvt l=20n nfin=1
 Npc3 xc  c     nc1 vdd pmos_lvt l=20n nfin=1
@@ -65,9 +55,11 @@ Npc5 mob yc    vdd vdd pmos_lvt l=20n nfin=1
 Nnc5 mob yc    nc4 vss nmos_lvt l=20n nfin=1
 Nnc6 nc4 c     vss vss nmos_lvt l=20n nfin=1
 Npc6 mob c_rb  vdd vdd pmos_lvt l=20n nfin=1   $ restart: mo = 0
-Npc7 mo  mob   vdd vdd pmos_lvt l=20n nfin=2   $ mo: modin of the previous cell (two stage-1 gates, 2 fins each in cell 1)
+Npc7 mo  mob   vdd vdd pmos_lvt l=20n nfin=2   $ mo: two stage-1 gates of the previous cell
 Nnc7 mo  mob   vss vss nmos_lvt l=20n nfin=2
-* wire load on every net this cell drives; inputs carry theirs where they are driven
+
+* WIRE LOADS
+* Every net this cell drives; inputs carry theirs where they are driven.
 Cw_na1 na1 vss {cw}
 Cw_na2 na2 vss {cw}
 Cw_xa  xa  vss {cw}

@@ -1,27 +1,14 @@
-* div_cell1: first 2/3 cell of the divider, at f_out, with the synchronous restart load and the
-* output pulse flop. Three single-phase (TSPC) flops on ck, logic merged into their first stage.
-* Ports: vdd vss ck modin p hold hold_b o div
-*   ck        f_out clock, up to 11.8 GHz (ff top code)
-*   modin     end-of-cycle from cell 2 (its modout), one cell-2 input period wide
-*   p         programming bit p0: 1 = swallow one ck period once per division cycle
-*   hold, hold_b  restart hold from the retiming flops (static for nanoseconds, released after a ck edge)
-*   o         cell output q1 = clock of cell 2: high one ck period, low one (or two on a swallow)
-*   div       divider output: rises once per division cycle, 2 + p0 ck periods wide
-* Next state at each rising ck edge (q1 q2 dv; q2 is the pending swallow):
-*   q1 <= not (q1 or q2 or hold)
-*   q2 <= p and (hold or (q1 and modin))
-*   dv <= modin and not hold and (q1 or dv)
-* so that under hold the cell loads q1 = 0, q2 = p0, dv = 0 at every edge (the restart load, see
-* divider.sp), and q1 stays low: cells 2 to 4 see no clock while they are held.
-* Critical path at 11.8 GHz (85 ps): ck -> o (this cell) -> cell 2 modout -> modin -> stage 1 here.
-* Sizes: 2 fins on the clocked and evaluate devices of every stage, 3 fins on the o driver (cell 2's
-* clock, 12 gate loads).
 .subckt div_cell1 vdd vss ck modin p hold hold_b o div
-* ---- flop A: q1; stage 1 xa = nand(q1b, q2b, hold_b) = q1 + q2 + hold
-Npa1 na1 q1b    vdd vdd pmos_lvt l=20n nfin=1   $ parallel pull-ups: one fin each, only one conducts at a time
+* At the rising ck edge: q1 <= not (q1 or q2 or hold), q2 <= p and (hold or (q1 and modin)),
+* dv <= modin and not hold and (q1 or dv). Under hold q1 stays low, so cells 2 to 4 see no clock.
+* Critical path at 11.8 GHz (85 ps): ck -> o -> cell 2's modout -> modin -> stage 1 here.
+
+* FLOP A (q1)
+* xa = nand(q1b, q2b, hold_b) = q1 + q2 + hold
+Npa1 na1 q1b    vdd vdd pmos_lvt l=20n nfin=1   $ parallel pull-ups: one conducts at a time
 Npa2 na1 q2b    vdd vdd pmos_lvt l=20n nfin=1
 Npa3 na1 hold_b vdd vdd pmos_lvt l=20n nfin=1
-Npa4 xa  ck     na1 vdd pmos_lvt l=20n nfin=2   $ clock device at the output: 2 fins, xa rises in the low phase (42 ps at ff top)
+Npa4 xa  ck     na1 vdd pmos_lvt l=20n nfin=2   $ clock device at the output: xa rises in the low phase, 42 ps at ff top
 Nna1 xa  q1b    na2 vss nmos_lvt l=20n nfin=2   $ 3-stack pull-down at 2 fins: falls within a ck high phase
 Nna2 na2 q2b    na3 vss nmos_lvt l=20n nfin=2
 Nna3 na3 hold_b vss vss nmos_lvt l=20n nfin=2   $ static input at the rail
@@ -31,9 +18,11 @@ Nna5 na4 ck     vss vss nmos_lvt l=20n nfin=2
 Npa6 q1b ya     vdd vdd pmos_lvt l=20n nfin=2   $ stage 3: q1b drives flop A's own stage 1 and the o inverter
 Nna6 q1b ya     na5 vss nmos_lvt l=20n nfin=1
 Nna7 na5 ck     vss vss nmos_lvt l=20n nfin=1   $ 1-fin foot: qb dips little while ya falls
-Npa7 o   q1b    vdd vdd pmos_lvt l=20n nfin=3   $ o drives cell 2's clock (12 gates) and two stage-1 inputs here: 3 fins keep it near FO4 (sizing tables, inverter delay, nfin 3 FO4 at 0.70 V, tt: 8.4 ps)
+Npa7 o   q1b    vdd vdd pmos_lvt l=20n nfin=3   $ o: cell 2's clock (12 gates), two stage-1 inputs: near FO4
 Nna8 o   q1b    vss vss nmos_lvt l=20n nfin=3
-* ---- flop B: q2 (pending swallow); stage 1 xb = not (p and (hold or (o and modin)))
+
+* FLOP B (q2, the pending swallow)
+* xb = not (p and (hold or (o and modin)))
 Npb1 xb  ck     nb1 vdd pmos_lvt l=20n nfin=2   $ clock device at the output
 Npb2 nb1 p      vdd vdd pmos_lvt l=20n nfin=1   $ p = 0: xb high, no swallow
 Npb3 nb1 hold   nb2 vdd pmos_lvt l=20n nfin=2   $ hold = 0 and (o = 0 or modin = 0): xb high
@@ -49,7 +38,9 @@ Nnb6 nb5 ck     vss vss nmos_lvt l=20n nfin=2
 Npb7 q2b yb     vdd vdd pmos_lvt l=20n nfin=1   $ q2b drives flop A's stage 1 only
 Nnb7 q2b yb     nb6 vss nmos_lvt l=20n nfin=1
 Nnb8 nb6 ck     vss vss nmos_lvt l=20n nfin=1
-* ---- flop C: dv (the output pulse); stage 1 xc = not (modin and hold_b and (o or div))
+
+* FLOP C (dv, the output pulse)
+* xc = not (modin and hold_b and (o or div))
 Npc1 xc  ck     nc1 vdd pmos_lvt l=20n nfin=2
 Npc2 nc1 modin  vdd vdd pmos_lvt l=20n nfin=1
 Npc3 nc1 hold_b vdd vdd pmos_lvt l=20n nfin=1
@@ -65,9 +56,11 @@ Nnc6 nc5 ck     vss vss nmos_lvt l=20n nfin=2
 Npc7 dvb yc     vdd vdd pmos_lvt l=20n nfin=2
 Nnc7 dvb yc     nc6 vss nmos_lvt l=20n nfin=1
 Nnc8 nc6 ck     vss vss nmos_lvt l=20n nfin=1
-Npc8 div dvb    vdd vdd pmos_lvt l=20n nfin=3   $ div drives the TDC's div input and the counter's clock buffer (8 fins of gate): FO3 (sizing tables, inverter delay, nfin 3 FO4 at 0.70 V, tt: 8.4 ps)
+Npc8 div dvb    vdd vdd pmos_lvt l=20n nfin=3   $ div: the TDC's input and the counter's clock buffer, 8 fins: FO3
 Nnc9 div dvb    vss vss nmos_lvt l=20n nfin=3
-* wire load on every net this cell drives; inputs carry theirs where they are driven
+
+* WIRE LOADS
+* Every net this cell drives; inputs carry theirs where they are driven.
 Cw_na1 na1 vss {cw}
 Cw_na2 na2 vss {cw}
 Cw_na3 na3 vss {cw}

@@ -1,17 +1,14 @@
-* div_sff: static positive-edge master-slave flip-flop (transmission gates), the divider's
-* restart flop on ref. Static, since it holds restart for whole 4 ns reference periods at 105 C.
-* Ports: vdd vss ck d q
-*   ck  reference clock (250 MHz, from a kit buffer)
-*   d   restart from the logic (changes at ckr, 2 ns before the sampling edge)
-*   q   d after the rising edge of ck
-* One fin throughout: 250 MHz with 2 ns of set-up slack; the output feeds one ck-domain flop
-* (sizing tables, inverter delay, nfin 1 FO2 at 0.665 V, ss: about 8 ps a stage).
 .subckt div_sff vdd vss ck d q
-Npc1 cb  ck  vdd vdd pmos_lvt l=20n nfin=1   $ local clock phases
+* Keep it static: it holds restart for whole 4 ns reference periods at 105 C. One fin throughout:
+* 2 ns of set-up slack at 250 MHz, and q feeds one flop.
+
+* CLOCK PHASES
+Npc1 cb  ck  vdd vdd pmos_lvt l=20n nfin=1
 Nnc1 cb  ck  vss vss nmos_lvt l=20n nfin=1
 Npc2 ci  cb  vdd vdd pmos_lvt l=20n nfin=1
 Nnc2 ci  cb  vss vss nmos_lvt l=20n nfin=1
-* master: transparent while ck is low
+
+* MASTER: transparent while ck is low
 Nnt1 m   cb  d   vss nmos_lvt l=20n nfin=1   $ input gate
 Npt1 m   ci  d   vdd pmos_lvt l=20n nfin=1
 Npm1 mb  m   vdd vdd pmos_lvt l=20n nfin=1
@@ -20,7 +17,8 @@ Npm2 mf  mb  vdd vdd pmos_lvt l=20n nfin=1   $ keeper inverter
 Nnm2 mf  mb  vss vss nmos_lvt l=20n nfin=1
 Nnt2 m   ci  mf  vss nmos_lvt l=20n nfin=1   $ keeper gate: closed while ck is high
 Npt2 m   cb  mf  vdd pmos_lvt l=20n nfin=1
-* slave: transparent while ck is high
+
+* SLAVE: transparent while ck is high
 Nnt3 s   ci  mb  vss nmos_lvt l=20n nfin=1
 Npt3 s   cb  mb  vdd pmos_lvt l=20n nfin=1
 Nps1 q   s   vdd vdd pmos_lvt l=20n nfin=1
@@ -29,7 +27,8 @@ Nps2 sf  q   vdd vdd pmos_lvt l=20n nfin=1   $ keeper inverter
 Nns2 sf  q   vss vss nmos_lvt l=20n nfin=1
 Nnt4 s   cb  sf  vss nmos_lvt l=20n nfin=1   $ keeper gate: closed while ck is low
 Npt4 s   ci  sf  vdd pmos_lvt l=20n nfin=1
-* wire load on every net this cell drives
+
+* WIRE LOADS
 Cw_cb cb vss {cw}
 Cw_ci ci vss {cw}
 Cw_m  m  vss {cw}

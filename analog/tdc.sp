@@ -1,36 +1,19 @@
-* tdc: 32-step delay-line TDC (architecture, TDC; 32 steps, the trade named under "Views and
-* simulation budget"). ref launches into a 32-stage inverter line; div launches into a matched
-* replica whose output, through a hold latch and a clock tree, clocks 32 StrongARM samplers. The
-* ref path runs through an identical latch and tree into an identical dummy load ahead of the
-* line (design review R5), so zero phase error reads 16.
-*
-* Ports: vdd vss ref div q31 .. q0 ckr
-*   ref     250 MHz reference from a kit buffer; its rising edge launches the line
-*   div     divider pulse (300 to 700 ps) from a kit buffer; its rising edge samples
-*   q31..q0 thermometer: q[k] = 1 when the ref edge has passed tap k at the sampling instant;
-*           the count of ones is 16 at zero phase error, above 16 when div is late; the logic
-*           decodes e = ones - 16 in -16..+15
-*   ckr     ref falling edge, buffered: the logic's clock. q holds from about 30 ps after the
-*           sampling instant until the reset reaches the samplers, well after ckr rises
-*
-* Sampler k compares taps k and k+1 (l0 = line input): adjacent taps are complementary, so the
-* decision flips where the two cross, half a stage after tap k; odd samplers take the pair the
-* other way round, so every q reads 1 once the edge has passed. The code is
-* round(16 + delay / step), with zero in the middle of code 16. Even samplers are tdc_sa, odd
-* samplers tdc_sao (a faster tail for their low-common-mode crossing), so that both decide at
-* one instant (doc/failures/tdc-odd-even-aperture.md).
-* Devices: 490 (BSIM-CMG instances), 288 of them in the samplers. Unit cells in tdc_cells.sp.
 .include tdc_cells.sp
 
 .subckt tdc vdd vss ref div q31 q30 q29 q28 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ckr
-* input buffers: the same cell on both inputs; ref_a also feeds ckr, div_a an equal dummy inverter
+* q[k] = 1 once the ref edge has passed tap k at div's rising edge: 16 ones at zero phase error,
+* more when div is late. q holds from just after the sampling instant until the reset arrives,
+* well after ckr (ref's falling edge, buffered) rises.
+
+* INPUT BUFFERS
+* The same cell on both inputs; ref_a also feeds ckr, div_a an equal dummy inverter.
 Xibr ref ref_a ref_b vdd vss tdc_inbuf
 Xibd div div_a div_b vdd vss tdc_inbuf
-Ngdn gd div_a vss vss nmos_lvt l=20n nfin=2     $ dummy of the ckr inverter on ref_a: its output gd is a node of its own
+Ngdn gd div_a vss vss nmos_lvt l=20n nfin=2     $ dummy of ref_a's ckr inverter, on a node of its own
 Ngdp gd div_a vdd vdd pmos_lvt l=20n nfin=2
 Cw_gd gd vss {cw}
 
-* ckr = not ref, buffered (rises 2 ns after the ref rising edge at 250 MHz)
+* CKR: not ref, buffered
 Nc1n ckr_b ref_a vss vss nmos_lvt l=20n nfin=2  $ 2 fins: the same gate as the dummy on div_a
 Nc1p ckr_b ref_a vdd vdd pmos_lvt l=20n nfin=2
 Nc2n ckr ckr_b vss vss nmos_lvt l=20n nfin=6    $ 6 fins: the logic's clock root, about 5 fF, in 10 ps
@@ -38,24 +21,26 @@ Nc2p ckr ckr_b vdd vdd pmos_lvt l=20n nfin=6
 Cw_ckr_b ckr_b vss {cw}
 Cw_ckr ckr vss {cw+10*cwl}                      $ to the logic's clock root, about 10 um
 
-* reset of both hold latches: ckr delayed by four slow stages, so that the samplers reset about
-* 180 ps after ckr rises at tt (tdc_hold_ps) and q holds past the logic's clock edge and its hold
-* time; no longer, since every picosecond of edges here is simulated in every reference cycle
+* RESET
+* Reset both hold latches from ckr through four slow stages: q holds past the logic's clock edge
+* and its hold time, and no longer, since every picosecond of edges is simulated every cycle.
 Xd1 ckr d1 vdd vss tdc_sinv
 Xd2 d1 d2 vdd vss tdc_sinv
 Xd3 d2 d3 vdd vss tdc_sinv
 Xd4 d3 rst vdd vss tdc_sinv
 Cw_rst rst vss {10*cwl}                         $ span to both hold latches, about 10 um ({cw} is in Xd4)
 
-* ref side: hold latch and tree into the dummy sampler load; leaf k0 also launches the line (l0)
+* REF SIDE
+* A latch and tree equal to the div side's, into a dummy sampler load, so that zero reads 16.
+* Leaf k0 also launches the line (l0).
 Xctr ref_b rst rk1 l0 vdd vss tdc_ctree
 Xrld1 rk1 vdd vss tdc_saload16
 Xrld0 l0 vdd vss tdc_saload16
 Xrst1 rk1 vdd vss tdc_stload
 
-* line: taps l1..l32; stage 33 only loads l32 as every other tap is loaded, and a dummy input
-* stands in for the second sampler that every other tap carries
-
+* LINE
+* Taps l1..l32. Stage 33 only loads l32 as every other tap is loaded, and a dummy input stands in
+* for the second sampler that every other tap carries.
 Xl1 l0 l1 vdd vss tdc_stage
 Xl2 l1 l2 vdd vss tdc_stage
 Xl3 l2 l3 vdd vss tdc_stage
@@ -91,13 +76,10 @@ Xl32 l31 l32 vdd vss tdc_stage
 Xl33 l32 l33 vdd vss tdc_stage
 Xlt32 l32 vdd vss tdc_tapload1
 
-* replica: 14 stages from div_b, each tap loaded as a line tap (two sampler inputs + next stage,
-* tdc_tapload, whose fin count trims the zero). 16 stages less two, an even count so that the last
-* tap rises with div: a sampler decides about 2 stages after its clock's mid-swing, and that
-* aperture sits in the div path alone; two stages of the same line track it over corners
-* (doc/failures/tdc-aperture-offset.md). Zero delay then reads 16 (an odd count sets the hold
-* latch at rest: doc/failures/tdc-replica-parity.md).
-
+* REPLICA
+* 14 stages, 16 less two: a sampler decides about two stages after its clock's mid-swing, and two
+* line stages track that aperture over the corners. Keep the count even, so that the last tap
+* rises with div: an odd count sets the hold latch at rest. Each tap is loaded as a line tap.
 Xr1 div_b r1 vdd vss tdc_stage
 Xr2 r1 r2 vdd vss tdc_stage
 Xr3 r2 r3 vdd vss tdc_stage
@@ -127,13 +109,16 @@ Xrt12 r12 vdd vss tdc_tapload
 Xrt13 r13 vdd vss tdc_tapload
 Xrt14 r14 vdd vss tdc_tapload
 
-* div side: hold latch and tree into the samplers; each leaf also carries the line-start load
+* DIV SIDE
+* Hold latch and tree into the samplers; each leaf also carries the line-start load.
 Xctd r14 rst dk1 dk0 vdd vss tdc_ctree
 Xdst1 dk1 vdd vss tdc_stload
 Xdst0 dk0 vdd vss tdc_stload
 
-* samplers: sampler k on leaf dk(k/16), taps (k, k+1), swapped for odd k
-
+* SAMPLERS
+* Sampler k on leaf dk(k/16) compares taps k and k+1, which cross half a stage after tap k; odd
+* samplers take the pair swapped, so every q reads 1 once the edge has passed, and use tdc_sao,
+* whose faster tail decides their low-common-mode crossing at the even samplers' instant.
 Xs0 dk0 l0 l1 q0 vdd vss tdc_sa
 Xs1 dk0 l2 l1 q1 vdd vss tdc_sao
 Xs2 dk0 l2 l3 q2 vdd vss tdc_sa
@@ -167,6 +152,7 @@ Xs29 dk1 l30 l29 q29 vdd vss tdc_sao
 Xs30 dk1 l30 l31 q30 vdd vss tdc_sa
 Xs31 dk1 l32 l31 q31 vdd vss tdc_sao
 
+* WIRE LOADS
 Cw_ref ref vss {cw+2*cwl}                       $ input wire from the kit buffer, about 2 um
 Cw_div div vss {cw+2*cwl}
 .ends tdc

@@ -1,25 +1,6 @@
-// divider_beh: cycle model of analog/divider.sp for the loop's settling run (ngspice d_cosim).
-//
-// The same state machine as the transistors, flop for flop, with zero delay: ngspice adds the
-// fitted ck-to-div delay (divider bench, div_delay_ps) outside this module.
-//   restart  -> r0 at the rising edge of ref (static flop XR0)
-//   r0 -> h1 -> h2 = hold at rising edges of ck (flops Xh1, Xh2)
-//   cell 1 at ck:   q1 <= ~(q1 | q2 | hold)
-//                   q2 <= p0 & (hold | q1 & modin1)
-//                   dv <= modin1 & ~hold & (q1 | dv)          (div, 2 + p0 ck periods wide)
-//   cell i = 2..4 at the rising edge of the previous cell's q1, loaded while hold is high:
-//                   q1 <= ~(q1 | q2);  q2 <= q1 & modin & p;  m <= q1 & modin
-//   modin1 = m2, modin2 = m3, modin3 = m4 | ~p4, modin4 = 1
-//   restart load (N - 2 in the pending-swallow bits): cell 2 q2 = ~p1, cell 3 q2 = ~(p2 ^ p1),
-//   cell 4 q1 = ~(p3 | p2 | p1), every other bit 0.
-// So div rises every N ck edges, and after a release the first div edge comes N - 1 ck edges after
-// the first ck edge that comes at least RESTART_DELAY after the releasing ref edge. In the
-// transistors RESTART_DELAY is the restart path's aperture d: the reference delay into the restart
-// flop, its clock-to-q and h1's setup, about 75 ps at tt, 100 ss, 55 ff from the ref port (divider
-// bench, APERTURE less the drivers' delays); the loop's settling run sets it from the divider bench.
-// With the default 0 any ck edge after ref takes the release.
+// Zero-delay cycle model of the transistor divider, flop for flop, for the settling run.
 module divider_beh #(
-  parameter integer RESTART_DELAY = 0   // in the including scope's time unit
+  parameter integer RESTART_DELAY = 0   // ref to the first ck edge that takes a release, scope's unit
 ) (
   input        ck,
   input        \ref ,         // escaped: ref is a SystemVerilog keyword
@@ -27,6 +8,7 @@ module divider_beh #(
   input  [4:0] p,
   output       div
 );
+  // STATE
   reg r0 = 1'b0;
   reg h1 = 1'b0, h2 = 1'b0;
   reg c1_q1 = 1'b0, c1_q2 = 1'b0, c1_dv = 1'b0;
@@ -39,13 +21,14 @@ module divider_beh #(
   wire modin2 = c3_m;
   wire modin3 = c4_m | ~p[4];
 
+  // RESTART
   always @(posedge \ref ) r0 <= #(RESTART_DELAY) restart;
 
-  // All four cells step at the edges of ck: a cell i > 1 moves when the cell before it has just
-  // raised its q1 (the transistors' ripple, with zero delay here), and while hold is high the
-  // restart load holds cells 2 to 4 at every ck edge, as the transistors' load holds them for as
-  // long as hold is high (so a p that changes while the divider is held is loaded too).
-  // Cell 1 sees hold as it is before the edge; cells 2 to 4, rippling after it, as it is after.
+  // CELLS
+  // Step all four cells at each ck edge: a cell i > 1 moves when the cell before it has just
+  // raised its q1, the transistors' ripple at zero delay. While hold is high, load N - 2 into
+  // cells 2 to 4 at every edge, so a p changed while held is loaded too. Cell 1 sees hold as it is
+  // before the edge; cells 2 to 4, rippling after it, as it is after.
   always @(posedge ck) begin : step
     reg n1_q1, n1_q2, n2_q1, n2_q2, n2_m, n3_q1, n3_q2, n3_m;
     reg hold_n;
@@ -83,5 +66,6 @@ module divider_beh #(
     h2 <= h1;
   end
 
+  // the deck adds the fitted ck-to-div delay
   assign div = c1_dv;
 endmodule

@@ -101,6 +101,83 @@ Other figures of the same run (schematic): K_c 238 / 185 / 284 MHz and K_f at th
 7.31 / 10.08 / 5.60 ps, its 3-sigma mismatch offset (20 seeds, 15 mV on every device) 7.4 / 10.8
 / 5.2 ps; divider power at 6 GHz 0.021 / 0.020 / 0.024 mW; output buffer 0.085 mW.
 
+## Block figures
+
+Figures of the blocks measured while they were sized; each names the run that made it, or says
+that the run was not recorded. The results above are the sign-off figures; these give the
+reasons for the sizes.
+
+DCO with bias and header in place (bench dco, runs dco_sweep and dco_6g, 3 ps steps):
+
+| corner | f_low | f_high | K_c, mean over the range | K_f near 6 GHz | least overlap | power at 6.0 GHz |
+|---|---|---|---|---|---|---|
+| tt | 1.92 GHz | 10.09 GHz | 238 MHz | 2.63 MHz (5.8 GHz) | 2.62 (n = 0) | 1.08 mW |
+| ss | 1.41 GHz | 7.72 GHz | 185 MHz | 1.75 MHz (5.8 GHz) | 2.44 (n = 0) | 0.91 mW |
+| ff | 2.32 GHz | 12.10 GHz | 284 MHz | 3.27 MHz (6.9 GHz) | 2.78 (n = 0) | 1.36 mW |
+
+- Along the range (bench dco, run dco_sweep): K_c 268 MHz at the bottom, 241 near 6 GHz, 204 at
+  the top (tt); K_f 2.75 MHz at the bottom, 2.63 near 6 GHz, 2.18 at the top (tt; 1.75 near
+  6 GHz at ss, 3.4 at ff), so the fine row spans 2.6 to 2.8 coarse steps along the whole range.
+  The dither tone at f_ref/2 from these K_f, 20 log(2 K_f T_ref / pi): -43.5 dBc at tt, -41.2
+  at ff.
+- Fine unit's data stack (scratch sweeps at n = 0 and 15, tt): two data devices gave K_f 3.8 MHz,
+  one 5.8 MHz.
+- Fine row with every bit on stage A->B, before the three large bits were spread over the three
+  stages: K_f 5.9 MHz over the first 32 codes, 2.4 over all 255 (first-cut bench, run not
+  recorded).
+- Start (run dco_start): the ring runs from its first edge, 0.13 ns at tt.
+- Size and cost: 945 devices (32 units x 26, base 18, fine row 15 groups x 5, taps 2 x 6, dummies
+  2 x 4); with bias, kit drivers and loads, about 1,000, run dco_start costs 14 s of one core a ns
+  at 3 ps steps.
+
+Bias and header (bench dco; the run is named in each column):
+
+| corner | reference current a branch (run dco_bias) | start-up to 90 % of the current after a 1 ns supply ramp (run dco_bias_start) | vdd - vdd_dco at the lowest / highest code (run dco_sweep) |
+|---|---|---|---|
+| tt | 22.9 uA | 21 ns | 6 / 33 mV |
+| ss | 19.6 uA | 41 ns | 6 / 30 mV |
+| ff | 29.1 uA | 10 ns | 7 / 36 mV |
+
+- Reference power at tt, two branches and the start-up's 2 uA: 53 uA, 37 uW (run dco_bias).
+- vpg at the operating point, without uic: 0.254 V at tt, 0.289 V at ff, the same with the DCO as alone (runs dco_bias,
+  dco_sweep).
+- vdd_dco's decoupling with the header and ring (about 13 ohm): tau 0.14 ns (run dco_sweep).
+
+TDC:
+
+- Line stage: about 7.3 ps at tt (bench tdc, run tdc_transfer).
+- The samplers reset about 180 ps after ckr rises at tt (bench tdc, run tdc_transfer, figure
+  tdc_hold_ps).
+- q holds from about 30 ps after the sampling instant (first-cut bench, run not recorded).
+- Hold latch and clock tree, s to the leaves: about 50 ps at tt (first-cut bench, run not
+  recorded).
+- Samplers: the tail regenerates within 15 ps at ss, and the precharge resets op and q within
+  20 ps of clk falling (first-cut bench, run not recorded).
+- Size: 490 BSIM-CMG instances, 288 of them in the samplers.
+
+Odd samplers' tail width against their sampling instant (aperture runs, tt):
+
+| tail fins | 3 | 5 | 8 | 10 |
+|---|---|---|---|---|
+| odd minus even sampler | 8.0 ps | 3.9 ps | 0.85 ps | -0.16 ps |
+
+Divider:
+
+- First div edge after a restart at N = 12, tt: within [-0.84, 0.16) T_dco before the reference
+  delay, [-0.69, 0.31) with it (first-cut bench, run not recorded).
+- With the delay, -0.75 to +0.75 T_dco over N = 12..24 and the three corners, at the ck phases
+  either side of the restart aperture (bench divider, run not recorded).
+- Restart aperture from the ref port (reference delay, the restart flop's clock-to-q, h1's
+  set-up): about 75 ps at tt, 100 at ss, 55 at ff (bench divider, its APERTURE less the drivers'
+  delays); the settling run's RESTART_DELAY.
+
+Output buffer at 6 GHz into 20 fF (bench outbuf, run not recorded):
+
+| corner | duty | fall, 90-10 % | rise |
+|---|---|---|---|
+| tt | 49.6 % | 17 ps | equal to the fall |
+| ss | - | 27 ps | 28 ps |
+
 ## Simulation time
 
 ngspice with the kit's BSIM-CMG models (OSDI) costs about 12 us a device evaluation and 3 to 4
