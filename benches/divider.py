@@ -32,7 +32,7 @@ import spicelib  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1 / F_REF
-# the DCO's highest code at each corner (architecture, "Divider"), with margin: the count clock
+# the DCO's highest code at each corner, with margin: the count clock
 F_TOP = {"tt": 9.5e9, "ss": 6.5e9, "ff": 12.0e9}
 # top-clock counts: 23 swallows in cells 1 to 3 with cell 4 in the chain (cell 1's swallow is its
 # critical path, ck -> o -> cell 2's modout -> cell 1's stage 1), 12 drops the last cell (p4 = 0)
