@@ -34,7 +34,6 @@ import spicelib  # noqa: E402
 import vcd  # noqa: E402
 
 ROOT = Path.cwd()
-COSIM = ROOT / "build" / "cosim"
 F_REF = 250e6
 T_REF = 1 / F_REF
 N_DIV = 24
@@ -120,9 +119,8 @@ def din_nets(settle):
     """The digital nodes of the logic's input word, bit 0 first (rtl/cosim/adpll_cosim.v's table)."""
     bits = ["d_ckr", "d_rstn", "d_zero" if settle else "d_div"]
     bits += [f"d_q{k}" for k in range(NTAP)]
-    bits += [f"d_n{k}" for k in range(5)] + [f"d_pc{k}" for k in range(6)]
-    bits += [f"d_pf{k}" for k in range(8)] + [f"d_kc{k}" for k in range(8)]
-    if settle:  # rtl/cosim/settle_cosim.v: din[62] ref, din[63] ck
+    bits += [f"d_ra{k}" for k in range(4)] + [f"d_rw{k}" for k in range(8)] + ["d_rwe"]
+    if settle:  # rtl/cosim/settle_cosim.v: din[48] ref, din[49] ck
         bits += ["d_ref", "ck_div"]
     return bits
 
@@ -132,32 +130,35 @@ def dout_nets(settle):
     bits = [f"d_row_on{k}" for k in range(4)] + [f"d_row_sel{k}" for k in range(4)]
     bits += [f"d_col{k}" for k in range(8)] + [f"d_fine{k}" for k in range(8)] + ["d_dith"]
     bits += [f"d_p{k}" for k in range(5)] + ["d_restart", "d_lock", "d_lol", "d_calfail"]
-    bits += [f"d_e{k}" for k in range(5)] + [f"d_st{k}" for k in range(3)] + [f"d_i{k}" for k in range(12)]
-    if settle:  # dout[54]: div of the behavioural divider
+    bits += [f"d_e{k}" for k in range(5)] + [f"d_st{k}" for k in range(4)] + [f"d_i{k}" for k in range(12)]
+    bits += [f"d_rd{k}" for k in range(8)]
+    if settle:  # dout[63]: div of the behavioural divider
         bits += ["d_divo"]
     return bits
 
 
-def config_bits(preset_n, preset_fine, kc_ratio, settle):
-    bits = {f"d_n{k}": (N_DIV >> k) & 1 for k in range(5)}
-    bits |= {f"d_pc{k}": (preset_n >> k) & 1 for k in range(6)}
-    bits |= {f"d_pf{k}": (preset_fine >> k) & 1 for k in range(8)}
-    bits |= {f"d_kc{k}": (kc_ratio >> k) & 1 for k in range(8)}
+def config_bits(settle):
+    """The register bus held idle (no write: the registers keep the straps the library was built
+    with), and the settling model's unused div input."""
+    bits = {f"d_ra{k}": 0 for k in range(4)} | {f"d_rw{k}": 0 for k in range(8)} | {"d_rwe": 0}
     if settle:
         bits["d_zero"] = 0
     return bits
 
 
 def logic_lines(settle, preset_n, preset_fine, kc_ratio, so=None):
-    """The logic through d_cosim, its inputs through adc bridges, constants from pull-ups and -downs."""
-    so = so or COSIM / ("settle/settle_cosim.so" if settle else "adpll/adpll_cosim.so")
+    """The logic through d_cosim, its inputs through adc bridges, constants from pull-ups and -downs.
+
+    Without a library `so`, one is built with the preset codes and kc_ratio as register straps,
+    starting from reset."""
+    so = so or lock_logic(preset_n, preset_fine, kc_ratio, settle=settle, start_locked=False)
     if not so.is_file():
         raise OSError(f"{so} is missing: run make first")
     din, dout = din_nets(settle), dout_nets(settle)
     analog = ["ckr", "rstn_a"] + ([] if settle else ["div"]) + [f"q{k}" for k in range(NTAP)] + (["ref"] if settle else [])
     digital = ["d_ckr", "d_rstn"] + ([] if settle else ["d_div"]) + [f"d_q{k}" for k in range(NTAP)] + (["d_ref"] if settle else [])
     lines = bridges_in(analog, digital, "adc_in")
-    lines += constants(config_bits(preset_n, preset_fine, kc_ratio, settle), "k")
+    lines += constants(config_bits(settle), "k")
     lines += cosim_lines("logic", so, din[::-1], dout[::-1])
     return lines
 
@@ -302,20 +303,36 @@ def tran_deck(preset_n, preset_fine, kc_ratio, ic, stop, t_start=T_START, so=Non
     return lines, stop
 
 
-def lock_logic(preset_n, lock_fine):
-    """Build the logic's d_cosim library that starts in lock at this corner's coarse code and the
-    fine word of the lock point (LSBs, with its fraction) in the run's folder."""
+# The register straps of the loop runs' logic (rtl/cosim/adpll_cosim.v): EN | BAND_OFF | NORM_OFF
+# (the preset walk, no band search, no normalisation), and g_f 0.22 at N = 24 in 1/512, which
+# gives the first cut's alpha and beta.
+CTRL_LOOP = 0x07
+GF_LOOP = 113
+
+
+def lock_logic(preset_n, lock_fine, kc_ratio=None, settle=False, start_locked=True):
+    """Build the logic's d_cosim library with this corner's register straps in the run's folder.
+
+    Started in lock (the transistor run): at the coarse code preset_n and the fine word of the
+    lock point (LSBs, with its fraction). With start_locked False it starts from reset with the
+    preset codes preset_n, lock_fine; settle builds the settling run's model (logic and divider)."""
     if not 0 <= lock_fine < 256:
         raise ValueError(f"the lock point's fine word {lock_fine:.2f} is outside the fine row")
     whole = int(np.floor(lock_fine))
     frac = min(4095, int(round((lock_fine - whole) * 4096)))
-    out = spicelib.workdir() / "cosim_lock"
-    done = subprocess.run(["bash", str(ROOT / "rtl" / "cosim" / "build.sh"), str(out), "adpll", "-GSTART_LOCKED=1",
-                           f"-GN_CFG={N_DIV}", f"-GPRESET_COARSE={preset_n}", f"-GPRESET_FINE={whole}",
-                           f"-GPRESET_FRAC={frac}"], capture_output=True, text=True)
-    so = out / "adpll" / "adpll_cosim.so"
+    what = "settle" if settle else "adpll"
+    out = spicelib.workdir() / ("cosim_lock" if start_locked and not settle else f"cosim_{what}")
+    params = [f"-GCTRL_RST={CTRL_LOOP}", f"-GN_RST={N_DIV}", f"-GPRESET_C_RST={preset_n}",
+              f"-GPRESET_F_RST={whole}", f"-GGF_RST={GF_LOOP}"]
+    if kc_ratio is not None:
+        params.append(f"-GKCKF_RST={kc_ratio}")
+    if start_locked and not settle:
+        params += ["-GSTART_LOCKED=1", f"-GPRESET_FRAC={frac}"]
+    done = subprocess.run(["bash", str(ROOT / "rtl" / "cosim" / "build.sh"), str(out), what, *params],
+                          capture_output=True, text=True)
+    so = out / what / f"{what}_cosim.so"
     if done.returncode != 0 or not so.is_file():
-        raise OSError(f"the logic started in lock was not built: {done.stderr.strip()[-300:]}")
+        raise OSError(f"the logic's library ({what}) was not built: {done.stderr.strip()[-300:]}")
     return so
 
 

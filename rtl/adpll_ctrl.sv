@@ -3,47 +3,55 @@
 //   tdc_q -> tdc_decode (e) -> pi_filter (w, hand-over) -> dsm1 (fine, dith)
 //                                        \-> smart_shifter (row_on, row_sel, col)
 //   sequencer: RESET -> PRESET -> TRACK -> LOCKED; p, restart, lock
+//   regs: the register block (reg_addr, reg_wdata, reg_we, reg_rdata), reset values by strap
+//   gains: alpha and beta from GF, N and BW (a serial divider)
 //
 // Latency (architecture, "Loop gains (R1)"): the taps are sampled at ckr edge k and the new
 // code (fine, dith, matrix) is registered at ckr edge k+1, 1.5 T_ref after the reference edge
-// the TDC measured. Every output comes from a register (lol and cal_fail are constant 0 in this
-// cut: loss of lock and normalisation come later). div is the divider's output, for the
-// frequency counter of the band search; it is not used in this cut.
+// the TDC measured. Every loop output comes from a register; reg_rdata is a combinational read.
 //
 // Signs: e > 0 (more than NQ/2 = 16 ones: the divider edge is late, the DCO slow) moves the
 // fine word and, through the hand-over, the matrix up (more units on, higher frequency).
 module adpll_ctrl #(
+  // register reset values (straps): after reset the IP starts by itself at N_RST when CTRL's EN
+  // is set (CTRL_RST bit 0)
+  parameter int unsigned N_RST        = 24,
+  parameter logic [7:0]  CTRL_RST     = 8'h01,
+  parameter int unsigned PRESET_C_RST = 15,    // units: 6 GHz at tt
+  parameter int unsigned PRESET_F_RST = 128,
+  parameter int unsigned M24_RST      = 182,   // 22.8 codes, tt
+  parameter int unsigned GF_RST       = 123,   // g_f 0.24, tt
+  parameter int unsigned KCKF_RST     = 91,    // K_c / K_f at 6 GHz, tt
+  parameter int unsigned BW_RST       = 16,
   // NQ: TDC taps, 32 steps; EW = log2(NQ) = 5: e signed -16..+15
   parameter int unsigned NQ = 32,
   parameter int unsigned EW = $clog2(NQ),
-  // NR x NC coarse matrix, 4 x 8 = 32 units (K_c about 220 MHz at tt); SW = log2(NC) = 3 shift
-  // stages, +-7 units an update (architecture, "DCO", "Smart shifter")
+  // NR x NC coarse matrix, 4 x 8 = 32 units; SW = log2(NC) = 3 shift stages, +-7 units an update
   parameter int unsigned NR = 4,
   parameter int unsigned NC = 8,
   parameter int unsigned SW = $clog2(NC),
-  // CW = log2(NR x NC + 1) = 6: preset_coarse holds 0..32 units
+  // CW = log2(NR x NC + 1) = 6: coarse counts 0..32 units
   parameter int unsigned CW = $clog2(NR * NC + 1),
-  // IW + FW: fine word, 8 integer (fine[7:0], 255 K_f about 510 MHz >= 2 K_c at any corner)
-  // + 8 fractional bits (architecture, "Logic", PI filter)
+  // IW + FW: fine word, 8 integer + 8 fractional bits (architecture, "Logic", PI filter)
   parameter int unsigned IW = 8,
   parameter int unsigned FW = 8,
-  // KW: kc_ratio = K_c/K_f in fine LSBs (about 110 at tt), up to 2^KW - 1 = 255; the filter
-  //     clamps it to 1..127, the hand-over window's width
-  parameter int unsigned KW = 8,
-  // ALPHA, BETA at FI fractional bits: round(2^12 a/g), round(2^12 b/g) with a = 0.14,
-  // b = 0.004, g = 0.22 (architecture, "Loop gains (R1)"); see pi_filter
+  // FI: the integrator's fractional bits (12)
   parameter int unsigned FI = 12,
-  parameter int unsigned ALPHA = 2607,
-  parameter int unsigned BETA = 74
+  // AW, BTW: alpha and beta widths at FI fractional bits
+  parameter int unsigned AW = 14,
+  parameter int unsigned BTW = 10,
+  // GCAP: the geared alpha's cap per unit of N, alpha_g <= GCAP x N: a = 0.6 at the largest g
+  //       before normalisation, g = 0.39 x 24 / N (ff): 4096 x 0.6 / (0.39 x 24) = 263
+  parameter int unsigned GCAP = 263
 ) (
   input  logic              ckr,
   input  logic              rst_n,
   input  logic [NQ-1:0]     tdc_q,
   input  logic              div,
-  input  logic [4:0]        n_cfg,
-  input  logic [CW-1:0]     preset_coarse,
-  input  logic [IW-1:0]     preset_fine,
-  input  logic [KW-1:0]     kc_ratio,
+  input  logic [3:0]        reg_addr,
+  input  logic [7:0]        reg_wdata,
+  input  logic              reg_we,
+  output logic [7:0]        reg_rdata,
   output logic [NR-1:0]     row_on,
   output logic [NR-1:0]     row_sel,
   output logic [NC-1:0]     col,
@@ -55,7 +63,7 @@ module adpll_ctrl #(
   output logic              lol,
   output logic              cal_fail,
   output logic [EW-1:0]     dbg_e,      // e, -16..+15, two's complement, one ckr later
-  output logic [2:0]        dbg_state,
+  output logic [3:0]        dbg_state,
   output logic [IW+3:0]     dbg_i       // integrator, 1/16 fine LSB (its 8 + 4 top bits)
 );
 
@@ -66,20 +74,54 @@ module adpll_ctrl #(
   logic                 f_load, f_run, f_gear, ho_up, ho_dn, c_top, c_bottom;
   logic [EW-1:0]        dbg_e_q;
   logic [IW+FI-1:0]     integ;
+  logic [CW-1:0]        units;
+  logic                 en, band_off, norm_off, lol_off, hold, recal, lol_q, nerr;
+  logic [4:0]           n_reg;
+  logic [5:0]           preset_c;
+  logic [7:0]           preset_f, m24, gf, kckf, bw;
+  logic [AW-1:0]        alpha, alpha_g, a_cap;
+  logic [AW:0]          a_two;
+  logic [BTW-1:0]       beta;
+  logic [15:0]          q16;
+  logic                 g_busy;
+
+  regs #(.N_RST(N_RST), .CTRL_RST(CTRL_RST), .PRESET_C_RST(PRESET_C_RST),
+         .PRESET_F_RST(PRESET_F_RST), .M24_RST(M24_RST), .GF_RST(GF_RST), .KCKF_RST(KCKF_RST),
+         .BW_RST(BW_RST)) u_regs (
+    .ckr, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
+    .lock, .cal_fail, .state(dbg_state), .coarse(6'(units)), .fine(integ[IW+FI-1 -: IW]),
+    .lol_set(1'b0), .recal_ack(1'b0), .cal_we(1'b0), .cal_m24(8'd0), .cal_gf(8'd0),
+    .cal_kckf(8'd0), .kc_we(1'b0), .kc_new(8'd0),
+    .en, .band_off, .norm_off, .lol_off, .hold, .recal, .n_reg, .preset_c, .preset_f, .m24, .gf,
+    .kckf, .bw, .lol(lol_q), .nerr
+  );
+
+  gains #(.N_RST(N_RST), .GF_RST(GF_RST), .BW_RST(BW_RST), .M24_RST(M24_RST), .AW(AW),
+          .BTW(BTW)) u_gains (
+    .ckr, .rst_n, .n(p), .gf, .bw, .m24, .alpha, .beta, .q16, .busy(g_busy)
+  );
+
+  // the gear's proportional gain: 2 alpha, capped at GCAP x N
+  always_comb begin
+    a_two   = {alpha, 1'b0};
+    a_cap   = AW'(14'(GCAP) * 14'(p));
+    alpha_g = (a_two > {1'b0, a_cap}) ? a_cap : a_two[AW-1:0];
+  end
 
   tdc_decode #(.NQ(NQ), .EW(EW)) u_decode (
     .ckr, .rst_n, .tdc_q, .e
   );
 
   sequencer #(.NU(NR * NC), .PW(CW), .DW(SW), .EW(EW)) u_seq (
-    .ckr, .rst_n, .e, .n_cfg, .preset_coarse,
+    .ckr, .rst_n, .e, .en, .n_cfg(n_reg), .preset_coarse(preset_c),
     .state(dbg_state), .walk_dx, .f_load, .f_run, .f_gear,
     .p, .restart, .lock, .lol, .cal_fail
   );
 
-  pi_filter #(.IW(IW), .FW(FW), .FI(FI), .EW(EW), .ALPHA(ALPHA), .BETA(BETA), .KW(KW)) u_filter (
-    .ckr, .rst_n, .e, .load(f_load), .run(f_run), .gear(f_gear), .preset_fine, .kc_ratio,
-    .c_top, .c_bottom, .w_int, .w_frac, .ho_up, .ho_dn, .integ
+  pi_filter #(.IW(IW), .FW(FW), .FI(FI), .EW(EW), .AW(AW), .BTW(BTW)) u_filter (
+    .ckr, .rst_n, .e, .alpha, .alpha_g, .beta, .load(f_load), .load_val({preset_f, FI'(0)}),
+    .run(f_run && !hold), .gear(f_gear), .ho_en(1'b1), .force_up(1'b0), .force_dn(1'b0),
+    .w_add('0), .kc_ratio(kckf), .c_top, .c_bottom, .w_int, .w_frac, .ho_up, .ho_dn, .integ
   );
 
   dsm1 #(.IW(IW), .FW(FW)) u_dsm (
@@ -97,6 +139,13 @@ module adpll_ctrl #(
     .ckr, .rst_n, .dx, .row_on, .row_sel, .col, .at_top(c_top), .at_bottom(c_bottom)
   );
 
+  // units on: NC x (rows on) + (columns on in the selected row)
+  always_comb begin
+    units = '0;
+    for (int r = 0; r < NR; r++) units = units + (row_on[r] ? CW'(NC) : CW'(0));
+    for (int c = 0; c < NC; c++) units = units + CW'(col[c]);
+  end
+
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) dbg_e_q <= '0;
     else        dbg_e_q <= e;
@@ -104,11 +153,8 @@ module adpll_ctrl #(
   assign dbg_e = dbg_e_q;
   assign dbg_i = integ[IW+FI-1 -: IW+4];
 
-  logic unused_integ;
-  assign unused_integ = ^integ[FI-5:0];
-
-  // div is kept as a port for the frequency counter (band search), not in this cut
-  logic unused_div;
-  assign unused_div = div;
+  logic unused;
+  assign unused = ^{integ[FI-5:0], div, band_off, norm_off, lol_off, recal, lol_q, nerr, q16,
+                    g_busy, a_two[AW]};
 
 endmodule

@@ -6,7 +6,11 @@
 // the first-order modulator. The integrator keeps FI >= FW fractional bits, since beta needs
 // them (below). All arithmetic saturates; nothing wraps.
 //
-// Gear shift: alpha x2 and beta x4 while gear is high (the first GEAR_N cycles of TRACK).
+// Gains: alpha and beta come from the gains block (12 fractional bits); with gear high the
+// proportional gain is alpha_g (2 alpha, capped) and beta x4 (the first GEAR_N cycles of TRACK).
+// w_add (whole fine LSBs) is added to the fine word after the filter (the normalisation's
+// square wave); ho_en low holds the hand-over off; force_up / force_dn move the matrix one unit
+// and the integrator -+K_c/K_f whatever the window (the normalisation's forced hand-over).
 //
 // Hand-over: when the integer part of the integrator leaves HO_LO..HO_HI, the coarse matrix
 // moves one unit (ho_up when the fine word is high) and the integrator takes -+K_c/K_f fine LSBs
@@ -28,13 +32,10 @@ module pi_filter #(
   parameter int unsigned FI = 12,
   // EW: phase-error width (tdc_decode: -16..+15)
   parameter int unsigned EW = 5,
-  // ALPHA = round(2^FI a / g) with a = 0.14, g = K_f M / f_ref = 0.22 (typical, 6 GHz):
-  //         round(4096 x 0.6364) = 2607 (architecture, "Loop gains (R1)"), until normalisation
-  parameter int unsigned ALPHA = 2607,
-  // BETA = round(2^FI b / g) with b = 0.004, g = 0.22: round(4096 x 0.01818) = 74
-  parameter int unsigned BETA = 74,
-  // Gear shift: alpha x 2^GA_SH, beta x 2^GB_SH (architecture, "Logic": x2 and x4)
-  parameter int unsigned GA_SH = 1,
+  // AW, BTW: widths of alpha (up to 16383 at FI = 12: 4 LSB a code) and beta
+  parameter int unsigned AW = 14,
+  parameter int unsigned BTW = 10,
+  // Gear shift: beta x 2^GB_SH (architecture, "Logic": x4); alpha's comes as alpha_g
   parameter int unsigned GB_SH = 2,
   // Hand-over window on the integer fine word, the middle half of 0..2^IW - 1:
   //   HO_LO = 2^IW / 4 = 64, HO_HI = 3 x 2^IW / 4 - 1 = 191
@@ -50,10 +51,17 @@ module pi_filter #(
   input  logic                 ckr,
   input  logic                 rst_n,
   input  logic signed [EW-1:0] e,
-  input  logic                 load,         // integrator <= preset_fine (PRESET)
+  input  logic [AW-1:0]        alpha,
+  input  logic [AW-1:0]        alpha_g,      // proportional gain with the gear shift
+  input  logic [BTW-1:0]       beta,
+  input  logic                 load,         // integrator <= load_val
+  input  logic [IW+FI-1:0]     load_val,
   input  logic                 run,          // filter updates (TRACK after the blanking, LOCKED)
-  input  logic                 gear,         // alpha x2, beta x4
-  input  logic [IW-1:0]        preset_fine,
+  input  logic                 gear,         // alpha_g, beta x4
+  input  logic                 ho_en,        // hand-over allowed
+  input  logic                 force_up,     // forced hand-over up (matrix +1, integrator -K_c/K_f)
+  input  logic                 force_dn,     // forced hand-over down
+  input  logic signed [IW:0]   w_add,        // added to the fine word, whole LSBs
   input  logic [KW-1:0]        kc_ratio,     // K_c/K_f in fine LSBs per coarse unit
   input  logic                 c_top,        // coarse matrix full: no move up
   input  logic                 c_bottom,     // coarse matrix empty: no move down
@@ -75,7 +83,7 @@ module pi_filter #(
 
   logic [UW-1:0] integ_q, integ_d;
 
-  logic signed [SW-1:0] e_s, pa, ib, p, i1, i2, kc, w;
+  logic signed [SW-1:0] e_s, pa, ib, p, i1, i2, kc, w, wa;
   logic [KW-1:0] kc_c;
 
   function automatic logic signed [SW-1:0] sat(input logic signed [SW-1:0] x);
@@ -87,12 +95,10 @@ module pi_filter #(
   always_comb begin
     e_s  = SW'(e);                                    // sign-extended
     // constant multipliers, then the gear shift
-    pa   = $signed(SW'(ALPHA)) * e_s;
-    ib   = $signed(SW'(BETA))  * e_s;
-    if (gear) begin
-      pa = pa <<< GA_SH;
-      ib = ib <<< GB_SH;
-    end
+    pa   = $signed({{(SW-AW){1'b0}}, gear ? alpha_g : alpha}) * e_s;
+    ib   = $signed({{(SW-BTW){1'b0}}, beta}) * e_s;
+    if (gear) ib = ib <<< GB_SH;
+    wa   = SW'(w_add) <<< FI;
     kc_c = (kc_ratio > KW'(KC_MAX)) ? KW'(KC_MAX) : ((kc_ratio == '0) ? KW'(1) : kc_ratio);
     kc   = SW'(kc_c) <<< FI;
 
@@ -100,15 +106,15 @@ module pi_filter #(
     i1 = run ? sat($signed({{(SW-UW){1'b0}}, integ_q}) + ib)
              : $signed({{(SW-UW){1'b0}}, integ_q});
 
-    ho_up = run && (i1 >= HI) && !c_top;
-    ho_dn = run && (i1 <  LO) && !c_bottom;
+    ho_up = ((run && ho_en && i1 >= HI) || force_up) && !c_top;
+    ho_dn = ((run && ho_en && i1 <  LO) || force_dn) && !c_bottom && !ho_up;
     if (ho_up)      i2 = sat(i1 - kc);
     else if (ho_dn) i2 = sat(i1 + kc);
     else            i2 = i1;
 
-    w = sat(p + i2);
+    w = sat(p + i2 + wa);
 
-    if (load) integ_d = {preset_fine, {FI{1'b0}}};
+    if (load) integ_d = load_val;
     else      integ_d = i2[UW-1:0];
   end
 

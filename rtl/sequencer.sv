@@ -37,9 +37,10 @@ module sequencer #(
   input  logic                 ckr,
   input  logic                 rst_n,
   input  logic signed [EW-1:0] e,
+  input  logic                 en,          // CTRL.EN: 0 holds RESET
   input  logic [4:0]           n_cfg,
   input  logic [PW-1:0]        preset_coarse,
-  output logic [2:0]           state,
+  output logic [3:0]           state,
   output logic signed [DW:0]   walk_dx,     // smart shifter move during PRESET, 0..DX_MAX
   output logic                 f_load,      // integrator <= preset_fine
   output logic                 f_run,       // filter updates
@@ -51,14 +52,14 @@ module sequencer #(
   output logic                 cal_fail
 );
 
-  typedef enum logic [2:0] {
-    S_RESET   = 3'd0,
-    S_PRESET  = 3'd1,
-    S_BAND    = 3'd2,   // reserved: band search
-    S_REALIGN = 3'd3,   // reserved
-    S_TRACK   = 3'd4,
-    S_LOCKED  = 3'd5,
-    S_NORM    = 3'd6    // reserved: normalisation
+  typedef enum logic [3:0] {
+    S_RESET   = 4'd0,
+    S_PRESET  = 4'd1,
+    S_BAND    = 4'd2,   // reserved: band search
+    S_REALIGN = 4'd3,   // reserved
+    S_TRACK   = 4'd4,
+    S_LOCKED  = 4'd5,
+    S_NORM    = 4'd6    // reserved: normalisation
   } state_e;
 
   localparam int unsigned DX_MAX = (1 << DW) - 1;
@@ -99,7 +100,7 @@ module sequencer #(
         p_d       = n_cfg;
         rem_d     = (preset_coarse > PW'(NU)) ? PW'(NU) : preset_coarse;
         restart_d = 1'b1;
-        state_d   = S_PRESET;
+        if (en) state_d = S_PRESET;
       end
       S_PRESET: begin
         f_load  = 1'b1;
@@ -127,6 +128,7 @@ module sequencer #(
       end
       default: state_d = S_RESET;   // reserved codes are not entered in this cut
     endcase
+    if (!en) state_d = S_RESET;
   end
 
   always_ff @(posedge ckr or negedge rst_n)

@@ -3,7 +3,8 @@
 #   OUT/adpll/adpll_cosim.so    adpll_ctrl alone                  (rtl/cosim/adpll_cosim.v)
 #   OUT/settle/settle_cosim.so  adpll_ctrl + model/divider_beh.v  (rtl/cosim/settle_cosim.v)
 # Usage: rtl/cosim/build.sh OUT [adpll|settle|all] [-GNAME=VALUE ...]   (default all; the -G
-#        parameters go to Verilator, e.g. adpll_cosim's START_LOCKED and preset codes)
+#        parameters go to Verilator: the wrappers' register straps, e.g. -GCTRL_RST=7
+#        -GPRESET_C_RST=15, and adpll_cosim's START_LOCKED)
 # vlnggen writes into its working folder and exits 0 even when Verilator or g++ failed, so each
 # library is removed first and must exist afterwards, and the port order that d_cosim will see
 # (the model header's, as vlnggen copied it into inputs.h / outputs.h) is checked against the
@@ -52,9 +53,9 @@ build() { # name top sources...
 sv=("$root"/rtl/*.sv)
 
 if [ "$what" = adpll ] || [ "$what" = all ]; then
-  # din 62 bits, dout 54 bits (rtl/cosim/adpll_cosim.v)
-  want_in="din7[5:0] din6[7:0] din5[7:0] din4[7:0] din3[7:0] din2[7:0] din1[7:0] din0[7:0] "
-  want_out="dout6[5:0] dout5[7:0] dout4[7:0] dout3[7:0] dout2[7:0] dout1[7:0] dout0[7:0] "
+  # din 48 bits, dout 63 bits (rtl/cosim/adpll_cosim.v)
+  want_in="din5[7:0] din4[7:0] din3[7:0] din2[7:0] din1[7:0] din0[7:0] "
+  want_out="dout7[6:0] dout6[7:0] dout5[7:0] dout4[7:0] dout3[7:0] dout2[7:0] dout1[7:0] dout0[7:0] "
   build adpll adpll_cosim "$root/rtl/cosim/adpll_cosim.v" "${sv[@]}"
 fi
 if [ "$what" = settle ] || [ "$what" = all ]; then
@@ -63,8 +64,8 @@ if [ "$what" = settle ] || [ "$what" = all ]; then
     echo "settle: $div is missing" >&2
     exit 1
   fi
-  # din 64 bits, dout 55 bits (rtl/cosim/settle_cosim.v)
-  want_in="din7[7:0] din6[7:0] din5[7:0] din4[7:0] din3[7:0] din2[7:0] din1[7:0] din0[7:0] "
-  want_out="dout6[6:0] dout5[7:0] dout4[7:0] dout3[7:0] dout2[7:0] dout1[7:0] dout0[7:0] "
+  # din 50 bits, dout 64 bits (rtl/cosim/settle_cosim.v)
+  want_in="din6[1:0] din5[7:0] din4[7:0] din3[7:0] din2[7:0] din1[7:0] din0[7:0] "
+  want_out="dout7[7:0] dout6[7:0] dout5[7:0] dout4[7:0] dout3[7:0] dout2[7:0] dout1[7:0] dout0[7:0] "
   build settle settle_cosim "$root/rtl/cosim/settle_cosim.v" "$div" "${sv[@]}"
 fi

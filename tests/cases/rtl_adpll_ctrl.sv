@@ -8,19 +8,35 @@ module rtl_adpll_ctrl;
   logic ckr = 1'b0, rst_n = 1'b0, div = 1'b0;
   localparam int NQ = 32, NR = 4, NC = 8, NU = NR * NC, KC = 110, PF = 128;
   logic [NQ-1:0] tdc_q;
-  logic [4:0] n_cfg = 5'd24, p;
-  logic [5:0] preset_coarse = 6'd20;
-  logic [7:0] kc_ratio = 8'(KC);
-  logic [7:0] preset_fine = 8'(PF), fine;
+  logic [4:0] p;
+  logic [7:0] fine;
+  logic [3:0] reg_addr = '0;
+  logic [7:0] reg_wdata = '0, reg_rdata;
+  logic reg_we = 1'b0;
   logic [NR-1:0] row_on, row_sel;
   logic [NC-1:0] col;
   logic dith, restart, lock, lol, cal_fail;
   logic [4:0] dbg_e;
-  logic [2:0] dbg_state;
+  logic [3:0] dbg_state;
   logic [11:0] dbg_i, i_prev;
   int errors = 0;
 
-  adpll_ctrl dut (.*);
+  // the first cut's start: EN | BAND_OFF | NORM_OFF, N 24, preset 20 units at fine 128, GF 113
+  adpll_ctrl #(.CTRL_RST(8'h07), .N_RST(24), .PRESET_C_RST(20), .PRESET_F_RST(PF), .GF_RST(113),
+               .KCKF_RST(KC)) dut (.*);
+
+  // a bus write at the next ckr edge
+  task automatic wr(input logic [3:0] a, input logic [7:0] d);
+    @(negedge ckr); reg_addr = a; reg_wdata = d; reg_we = 1'b1;
+    @(negedge ckr); reg_we = 1'b0;
+  endtask
+
+  // a new preset: PRESET_C written, EN low for a cycle (RESET), EN high again
+  task automatic restart_at(input logic [7:0] pc);
+    wr(4'd5, pc);
+    wr(4'd0, 8'h06);
+    wr(4'd0, 8'h07);
+  endtask
 
   always #2 ckr = ~ckr;
 
@@ -50,13 +66,13 @@ module rtl_adpll_ctrl;
   initial begin
     tdc_q = thermo(NQ / 2);
     #1;
-    if (dbg_state != 3'd0 || !restart || lock || units() != 0) fail("reset state");
+    if (dbg_state != 4'd0 || !restart || lock || units() != 0) fail("reset state");
     #4 rst_n = 1'b1;
 
     // RESET -> PRESET: the walk to 20 units, 7 a cycle at most (7, 7, 6), restart held
     tick();
-    if (dbg_state != 3'd1 || !restart) fail("PRESET not entered");
-    if (p != 5'd24) fail("p is not n_cfg");
+    if (dbg_state != 4'd1 || !restart) fail("PRESET not entered");
+    if (p != 5'd24) fail("p is not N");
     u_prev = units();
     n = 0;
     while (dbg_state == 3'd1 && n < 20) begin
@@ -67,7 +83,7 @@ module rtl_adpll_ctrl;
     end
     if (units() != 20) fail("walk did not reach 20 units");
     if (n != 4) fail("walk did not take 3 moves and the release");
-    if (dbg_state != 3'd4 || restart) fail("TRACK with restart released not entered");
+    if (dbg_state != 4'd4 || restart) fail("TRACK with restart released not entered");
 
     // blanking: two updates hold the word whatever the taps say
     tdc_q = thermo(NQ);
@@ -116,24 +132,27 @@ module rtl_adpll_ctrl;
     end
     @(negedge ckr); tdc_q = thermo(NQ / 2);
     tick(); tick();
-    if (!lock || dbg_state != 3'd5) fail("no lock after 64 updates");
+    if (!lock || dbg_state != 4'd5) fail("no lock after 64 updates");
     // lock is held once reached; lol and cal_fail are 0 in this cut
     tdc_q = thermo(0);
     repeat (5) tick();
     if (!lock || lol || cal_fail) fail("lock not held, or lol / cal_fail set");
 
     // a preset above the matrix walks to 32 units (50, and the largest, 63)
-    rst_n = 1'b0; preset_coarse = 6'd50; #1 rst_n = 1'b1;
+    rst_n = 1'b0; #1 rst_n = 1'b1;
     tdc_q = thermo(NQ / 2);
+    restart_at(8'd50);
     repeat (10) tick();
-    if (units() != NU || dbg_state != 3'd4) fail("preset 50 did not end at 32 units");
-    rst_n = 1'b0; preset_coarse = 6'd63; #1 rst_n = 1'b1;
+    if (units() != NU || dbg_state != 4'd4) fail("preset 50 did not end at 32 units");
+    rst_n = 1'b0; #1 rst_n = 1'b1;
+    restart_at(8'd63);
     repeat (10) tick();
-    if (units() != NU || dbg_state != 3'd4) fail("preset 63 did not end at 32 units");
+    if (units() != NU || dbg_state != 4'd4) fail("preset 63 did not end at 32 units");
     // and 32 exactly, from the walk 7, 7, 7, 7, 4
-    rst_n = 1'b0; preset_coarse = 6'd32; #1 rst_n = 1'b1;
+    rst_n = 1'b0; #1 rst_n = 1'b1;
+    restart_at(8'd32);
     repeat (10) tick();
-    if (units() != NU || dbg_state != 3'd4) fail("preset 32 did not end at 32 units");
+    if (units() != NU || dbg_state != 4'd4) fail("preset 32 did not end at 32 units");
 
     if (errors != 0) $fatal(1, "rtl_adpll_ctrl: %0d errors", errors);
     $display("PASS rtl_adpll_ctrl");

@@ -22,7 +22,14 @@ module rtl_pi_filter;
   int errors = 0;
   int n_up = 0, n_dn = 0;   // hand-overs seen
 
-  pi_filter dut (.*);
+  // the gains of the first cut (a = 0.14, b = 0.004 at g = 0.22) and the gear's 2 alpha
+  logic [13:0] alpha = 14'(ALPHA), alpha_g = 14'(2 * ALPHA);
+  logic [9:0] beta = 10'(BETA);
+  logic ho_en = 1'b1, force_up = 1'b0, force_dn = 1'b0;
+  logic signed [IW:0] w_add = '0;
+  pi_filter dut (.ckr, .rst_n, .e, .alpha, .alpha_g, .beta, .load, .load_val({preset_fine, 12'd0}),
+                 .run, .gear, .ho_en, .force_up, .force_dn, .w_add, .kc_ratio, .c_top, .c_bottom,
+                 .w_int, .w_frac, .ho_up, .ho_dn, .integ);
 
   always #2 ckr = ~ckr;
 

@@ -1,0 +1,84 @@
+// freq_counter: the divider's edges counted over a window of reference cycles.
+//
+// A Gray counter clocked by div (the divider's output, about f_ref: f_out / N) is read in the
+// ckr domain through two flops; a Gray word changes one bit an edge, so a flop that samples it
+// mid-change reads the old or the new count, never another. The window is WIN ckr cycles: the
+// count is the difference of the synchronised count at its end and at its start, modulo 2^GW,
+// so both ends carry the same two-cycle latency.
+//
+// While en is high the windows follow one another without a gap, the first starting at the
+// edge after en rises; valid pulses with each count. At lock the count is WIN exactly: div
+// edges come near the reference's rising edge, half a period from the ckr edges that sample,
+// and a count of WIN -+ 1 is a divider edge that crossed a ckr edge, a cycle slip as the TDC
+// sees it. The count resolves 1 / WIN of f_out (1.6 % with WIN = 64).
+module freq_counter #(
+  parameter int unsigned WIN = 64,   // reference cycles a window
+  parameter int unsigned GW  = 8     // count bits: counts up to 2^GW - 1 = 4 x WIN
+) (
+  input  logic          ckr,
+  input  logic          rst_n,
+  input  logic          div,
+  input  logic          en,
+  output logic          valid,
+  output logic [GW-1:0] count
+);
+
+  localparam int unsigned TW = $clog2(WIN);
+
+  // div domain: binary count and its Gray code, both registered
+  logic [GW-1:0] bin_q, gray_q, bin_next;
+
+  assign bin_next = bin_q + 1'b1;
+
+  always_ff @(posedge div or negedge rst_n)
+    if (!rst_n) begin
+      bin_q  <= '0;
+      gray_q <= '0;
+    end else begin
+      bin_q  <= bin_next;
+      gray_q <= bin_next ^ (bin_next >> 1);
+    end
+
+  // ckr domain: two synchronising flops, Gray to binary
+  logic [GW-1:0] s1_q, s2_q, sb, base_q, count_q;
+  logic [TW-1:0] t_q;
+  logic          run_q, valid_q;
+
+  always_comb begin
+    sb[GW-1] = s2_q[GW-1];
+    for (int i = GW - 2; i >= 0; i--) sb[i] = sb[i+1] ^ s2_q[i];
+  end
+
+  always_ff @(posedge ckr or negedge rst_n)
+    if (!rst_n) begin
+      s1_q    <= '0;
+      s2_q    <= '0;
+      base_q  <= '0;
+      count_q <= '0;
+      t_q     <= '0;
+      run_q   <= 1'b0;
+      valid_q <= 1'b0;
+    end else begin
+      s1_q    <= gray_q;
+      s2_q    <= s1_q;
+      valid_q <= 1'b0;
+      if (!en) begin
+        run_q <= 1'b0;
+      end else if (!run_q) begin
+        run_q  <= 1'b1;
+        base_q <= sb;
+        t_q    <= '0;
+      end else begin
+        t_q <= t_q + 1'b1;
+        if (t_q == TW'(WIN - 1)) begin
+          count_q <= sb - base_q;
+          base_q  <= sb;
+          valid_q <= 1'b1;
+        end
+      end
+    end
+
+  assign valid = valid_q;
+  assign count = count_q;
+
+endmodule

@@ -1,0 +1,145 @@
+// regs: the register block (ckr domain, 8-bit registers, 4-bit address), reset values by strap.
+//
+//   0 CTRL      RW  bit0 EN, bit1 BAND_OFF, bit2 NORM_OFF, bit3 LOL_OFF, bit4 HOLD,
+//                   bit5 RECAL (write 1: normalise again in lock; cleared when taken)
+//   1 N         RW  12..24; a write outside is refused (N kept, STATUS.NERR set)
+//   2 STATUS    RO  bit0 lock, bit1 lol (sticky), bit2 cal_fail, bit3 NERR (sticky),
+//                   bits 7:4 state; bits 1 and 3 clear on a write of 1 (an event wins)
+//   3 COARSE    RO  units on, 0..32
+//   4 FINE      RO  integrator's integer part
+//   5 PRESET_C  RW  coarse preset, units
+//   6 PRESET_F  RW  fine preset
+//   7 M24       RW  M at N = 24 in 1/8 code; also written by normalisation
+//   8 GF        RW  g_f at N = 24 in 1/512; also written by normalisation
+//   9 KCKF      RW  K_c / K_f in fine LSBs; also written by normalisation and the lock's learning
+//  10 BW        RW  bandwidth scale, gains x BW / 16
+//  11..15       RO  0
+// A bus write and an internal write in the same cycle: the internal write wins.
+module regs #(
+  parameter int unsigned N_RST        = 24,
+  parameter logic [7:0]  CTRL_RST     = 8'h01,
+  parameter int unsigned PRESET_C_RST = 15,
+  parameter int unsigned PRESET_F_RST = 128,
+  parameter int unsigned M24_RST      = 182,
+  parameter int unsigned GF_RST       = 123,
+  parameter int unsigned KCKF_RST     = 91,
+  parameter int unsigned BW_RST       = 16,
+  parameter int unsigned N_MIN        = 12,
+  parameter int unsigned N_MAX        = 24
+) (
+  input  logic       ckr,
+  input  logic       rst_n,
+  input  logic [3:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  input  logic       reg_we,
+  output logic [7:0] reg_rdata,
+  // read-back and events
+  input  logic       lock,
+  input  logic       cal_fail,
+  input  logic [3:0] state,
+  input  logic [5:0] coarse,
+  input  logic [7:0] fine,
+  input  logic       lol_set,        // loss of lock seen
+  input  logic       recal_ack,      // RECAL taken
+  input  logic       cal_we,         // normalisation's results
+  input  logic [7:0] cal_m24,
+  input  logic [7:0] cal_gf,
+  input  logic [7:0] cal_kckf,
+  input  logic       kc_we,          // learned K_c / K_f
+  input  logic [7:0] kc_new,
+  // registers
+  output logic       en,
+  output logic       band_off,
+  output logic       norm_off,
+  output logic       lol_off,
+  output logic       hold,
+  output logic       recal,
+  output logic [4:0] n_reg,
+  output logic [5:0] preset_c,
+  output logic [7:0] preset_f,
+  output logic [7:0] m24,
+  output logic [7:0] gf,
+  output logic [7:0] kckf,
+  output logic [7:0] bw,
+  output logic       lol,
+  output logic       nerr
+);
+
+  logic [5:0] ctrl_q;
+  logic [4:0] n_q;
+  logic [5:0] pc_q;
+  logic [7:0] pf_q, m24_q, gf_q, kc_q, bw_q;
+  logic       lol_q, nerr_q;
+  logic       wr_ctrl, wr_n, wr_st, n_ok;
+
+  assign wr_ctrl = reg_we && reg_addr == 4'd0;
+  assign wr_n    = reg_we && reg_addr == 4'd1;
+  assign wr_st   = reg_we && reg_addr == 4'd2;
+  assign n_ok    = reg_wdata >= 8'(N_MIN) && reg_wdata <= 8'(N_MAX);
+
+  always_ff @(posedge ckr or negedge rst_n)
+    if (!rst_n) begin
+      ctrl_q <= CTRL_RST[5:0];
+      n_q    <= 5'(N_RST);
+      pc_q   <= 6'(PRESET_C_RST);
+      pf_q   <= 8'(PRESET_F_RST);
+      m24_q  <= 8'(M24_RST);
+      gf_q   <= 8'(GF_RST);
+      kc_q   <= 8'(KCKF_RST);
+      bw_q   <= 8'(BW_RST);
+      lol_q  <= 1'b0;
+      nerr_q <= 1'b0;
+    end else begin
+      if (wr_ctrl)        ctrl_q <= reg_wdata[5:0];
+      else if (recal_ack) ctrl_q[5] <= 1'b0;
+      if (wr_n && n_ok) n_q <= reg_wdata[4:0];
+      if (reg_we && reg_addr == 4'd5) pc_q <= reg_wdata[5:0];
+      if (reg_we && reg_addr == 4'd6) pf_q <= reg_wdata;
+      if (cal_we)                          m24_q <= cal_m24;
+      else if (reg_we && reg_addr == 4'd7) m24_q <= reg_wdata;
+      if (cal_we)                          gf_q <= cal_gf;
+      else if (reg_we && reg_addr == 4'd8) gf_q <= reg_wdata;
+      if (cal_we)                          kc_q <= cal_kckf;
+      else if (kc_we)                      kc_q <= kc_new;
+      else if (reg_we && reg_addr == 4'd9) kc_q <= reg_wdata;
+      if (reg_we && reg_addr == 4'd10) bw_q <= reg_wdata;
+      if (lol_set)                      lol_q <= 1'b1;
+      else if (wr_st && reg_wdata[1])   lol_q <= 1'b0;
+      if (wr_n && !n_ok)                nerr_q <= 1'b1;
+      else if (wr_st && reg_wdata[3])   nerr_q <= 1'b0;
+    end
+
+  always_comb begin
+    unique case (reg_addr)
+      4'd0:    reg_rdata = {2'b00, ctrl_q};
+      4'd1:    reg_rdata = {3'b000, n_q};
+      4'd2:    reg_rdata = {state, nerr_q, cal_fail, lol_q, lock};
+      4'd3:    reg_rdata = {2'b00, coarse};
+      4'd4:    reg_rdata = fine;
+      4'd5:    reg_rdata = {2'b00, pc_q};
+      4'd6:    reg_rdata = pf_q;
+      4'd7:    reg_rdata = m24_q;
+      4'd8:    reg_rdata = gf_q;
+      4'd9:    reg_rdata = kc_q;
+      4'd10:   reg_rdata = bw_q;
+      default: reg_rdata = 8'h00;
+    endcase
+  end
+
+  assign en       = ctrl_q[0];
+  assign band_off = ctrl_q[1];
+  assign norm_off = ctrl_q[2];
+  assign lol_off  = ctrl_q[3];
+  assign hold     = ctrl_q[4];
+  assign recal    = ctrl_q[5];
+  assign n_reg    = n_q;
+  assign preset_c = pc_q;
+  assign preset_f = pf_q;
+  assign m24      = m24_q;
+  assign gf       = gf_q;
+  assign kckf     = kc_q;
+  assign bw       = bw_q;
+  assign lol      = lol_q;
+  assign nerr     = nerr_q;
+
+endmodule
