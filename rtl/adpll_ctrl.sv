@@ -2,9 +2,13 @@
 //
 //   tdc_q -> tdc_decode (e) -> pi_filter (w, hand-over) -> dsm1 (fine, dith)
 //                                        \-> smart_shifter (row_on, row_sel, col)
-//   sequencer: RESET -> PRESET -> TRACK -> LOCKED; p, restart, lock
+//   sequencer: RESET -> PRESET -> BAND -> REALIGN -> TRACK -> LOCKED -> NORM (cold start);
+//              p, restart, lock, loss of lock, the hand-over's learning
+//   freq_counter: div counted over 64 reference cycles (band search, cycle slips)
+//   norm: the normalisation (M24, GF, KCKF)
 //   regs: the register block (reg_addr, reg_wdata, reg_we, reg_rdata), reset values by strap
-//   gains: alpha and beta from GF, N and BW (a serial divider)
+//   gains: alpha and beta from GF, N and BW, the band search's step from M24 and GF (a serial
+//          divider)
 //
 // Latency (architecture, "Loop gains (R1)"): the taps are sampled at ckr edge k and the new
 // code (fine, dith, matrix) is registered at ckr edge k+1, 1.5 T_ref after the reference edge
@@ -84,14 +88,20 @@ module adpll_ctrl #(
   logic [BTW-1:0]       beta;
   logic [15:0]          q16;
   logic                 g_busy;
+  logic                 fc_en, fc_valid, nm_start, nm_active, nm_done, nm_swallow, nm_run;
+  logic                 nm_ho_en, nm_up, nm_dn, cal_we, kc_we, lol_set, recal_ack, s_load;
+  logic [7:0]           fc_count, cal_m24, cal_gf, cal_kckf, kc_new;
+  logic [3:0]           nm_sub;
+  logic signed [EW:0]   e_off, e_f;
+  logic signed [IW:0]   w_add;
+  logic [IW+FI-1:0]     load_val;
 
   regs #(.N_RST(N_RST), .CTRL_RST(CTRL_RST), .PRESET_C_RST(PRESET_C_RST),
          .PRESET_F_RST(PRESET_F_RST), .M24_RST(M24_RST), .GF_RST(GF_RST), .KCKF_RST(KCKF_RST),
          .BW_RST(BW_RST)) u_regs (
     .ckr, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .lock, .cal_fail, .state(dbg_state), .coarse(6'(units)), .fine(integ[IW+FI-1 -: IW]),
-    .lol_set(1'b0), .recal_ack(1'b0), .cal_we(1'b0), .cal_m24(8'd0), .cal_gf(8'd0),
-    .cal_kckf(8'd0), .kc_we(1'b0), .kc_new(8'd0),
+    .lol_set, .recal_ack, .cal_we, .cal_m24, .cal_gf, .cal_kckf, .kc_we, .kc_new,
     .en, .band_off, .norm_off, .lol_off, .hold, .recal, .n_reg, .preset_c, .preset_f, .m24, .gf,
     .kckf, .bw, .lol(lol_q), .nerr
   );
@@ -112,16 +122,36 @@ module adpll_ctrl #(
     .ckr, .rst_n, .tdc_q, .e
   );
 
-  sequencer #(.NU(NR * NC), .PW(CW), .DW(SW), .EW(EW)) u_seq (
-    .ckr, .rst_n, .e, .en, .n_cfg(n_reg), .preset_coarse(preset_c),
-    .state(dbg_state), .walk_dx, .f_load, .f_run, .f_gear,
-    .p, .restart, .lock, .lol, .cal_fail
+  freq_counter #(.WIN(64), .GW(8)) u_count (
+    .ckr, .rst_n, .div, .en(fc_en), .valid(fc_valid), .count(fc_count)
   );
 
-  pi_filter #(.IW(IW), .FW(FW), .FI(FI), .EW(EW), .AW(AW), .BTW(BTW)) u_filter (
-    .ckr, .rst_n, .e, .alpha, .alpha_g, .beta, .load(f_load), .load_val({preset_f, FI'(0)}),
-    .run(f_run && !hold), .gear(f_gear), .ho_en(1'b1), .force_up(1'b0), .force_dn(1'b0),
-    .w_add('0), .kc_ratio(kckf), .c_top, .c_bottom, .w_int, .w_frac, .ho_up, .ho_dn, .integ
+  sequencer #(.NU(NR * NC), .PW(CW), .DW(SW), .EW(EW)) u_seq (
+    .ckr, .rst_n, .e, .en, .band_off, .norm_off, .lol_off, .hold, .recal, .n_reg, .preset_c,
+    .preset_f, .kckf, .q16, .integ16(integ[IW+FI-1 -: 12]), .ho_up, .ho_dn, .c_top, .c_bottom,
+    .fc_valid, .fc_count, .nm_done, .nm_sub, .nm_swallow, .fc_en, .nm_start, .nm_active,
+    .state(dbg_state), .walk_dx, .f_load, .load_val, .f_run, .f_gear, .p, .restart, .lock,
+    .lol_set, .recal_ack, .kc_we, .kc_new
+  );
+
+  norm #(.EW(EW)) u_norm (
+    .ckr, .rst_n, .start(nm_start), .stall(hold), .e, .integ16(integ[IW+FI-1 -: 12]),
+    .w16({w_int, w_frac[FW-1 -: 4]}), .m24, .kckf, .c_top, .c_bottom, .sub(nm_sub),
+    .f_run(nm_run), .e_off, .w_add, .ho_en(nm_ho_en), .force_up(nm_up), .force_dn(nm_dn),
+    .swallow(nm_swallow), .done(nm_done), .cal_we, .m24_new(cal_m24), .gf_new(cal_gf),
+    .kc_new(cal_kckf), .cal_fail
+  );
+
+  // the filter's error: e less the normalisation's offset (-16..+30)
+  assign e_f    = $signed({e[EW-1], e}) - e_off;
+  assign s_load = f_load;
+
+  pi_filter #(.IW(IW), .FW(FW), .FI(FI), .EW(EW + 1), .AW(AW), .BTW(BTW)) u_filter (
+    .ckr, .rst_n, .e(e_f), .alpha, .alpha_g, .beta, .load(s_load), .load_val,
+    .run(((nm_active ? nm_run : f_run)) && !hold), .gear(f_gear),
+    .ho_en(!nm_active || nm_ho_en), .force_up(nm_active && nm_up),
+    .force_dn(nm_active && nm_dn), .w_add(nm_active ? w_add : '0), .kc_ratio(kckf), .c_top,
+    .c_bottom, .w_int, .w_frac, .ho_up, .ho_dn, .integ
   );
 
   dsm1 #(.IW(IW), .FW(FW)) u_dsm (
@@ -153,8 +183,9 @@ module adpll_ctrl #(
   assign dbg_e = dbg_e_q;
   assign dbg_i = integ[IW+FI-1 -: IW+4];
 
+  assign lol = lol_q;          // STATUS.lol, sticky until written 1
+
   logic unused;
-  assign unused = ^{integ[FI-5:0], div, band_off, norm_off, lol_off, recal, lol_q, nerr, q16,
-                    g_busy, a_two[AW]};
+  assign unused = ^{integ[FI-5:0], nerr, g_busy, a_two[AW], w_frac[FW-5:0]};
 
 endmodule

@@ -1,18 +1,26 @@
-// dsm1: first-order modulator of the fine word's fraction, and the fine code register.
+// dsm1: first-order modulator of the fine word's fraction, with a zero-mean dither, and the fine
+// code register.
 //
-//   acc(n) + dith(n) 2^FW = acc(n-1) + frac(n) + d(n)
+//   y(n)     = 1 when acc(n-1) + frac(n) + d(n) >= 2^FW, else 0      (dith, one fine LSB)
+//   acc(n)   = acc(n-1) + frac(n) - y(n) 2^FW
 //
-// The carry out of the FW-bit accumulator drives the single dither unit of the DCO, so the mean
-// of dith is frac / 2^FW. d(n) is one bit of a maximal-length LFSR added at the accumulator's
-// LSB: it breaks the idle tones of simple fractions (design review R8; architecture, "DCO").
-// d has mean 1/2, so the mean of dith is (frac + 1/2) / 2^FW: an offset of 2^-(FW+1) fine LSB
-// (4 kHz at K_f = 2 MHz), which the integrator absorbs.
+// The dither d(n) enters the quantiser's decision only, not the accumulator, so
+// y = frac + (acc(n-1) - acc(n)) / 2^FW: the error stays first-order shaped and the mean of y is
+// frac / 2^FW exactly (acc is bounded: -2^(FW-1) < acc < 3 x 2^(FW-1)). d is uniform over
+// +-1/2 of the quantiser's step: d = v + 1/2, v the LFSR's low FW bits read as a signed
+// number (-2^(FW-1) .. 2^(FW-1) - 1), so d runs -127.5 .. +127.5 in steps of 1 (FW = 8) and its
+// mean over the LFSR's period is zero but for the one missing state (-1 / 65535 of a step). It
+// is as large as the quantiser's step, which breaks the idle tones of simple fractions (design
+// review R13). The decision is taken in half units so that the 1/2 needs no extra bit:
+// 2 (acc + frac) + (2 v + 1) >= 2^(FW+1).
+//
+// The LFSR advances FW steps a cycle, so successive values of v share no bits; FW = 8 is
+// prime to its period 2^16 - 1, so the cycle still visits every non-zero state once.
 //
 // The integer part of the word is registered here too: fine and dith change together at ckr
 // edge k+1 for TDC taps sampled at edge k.
 module dsm1 #(
-  // IW: fine-row integer bits, the 8-bit binary fine row fine[7:0] (span 255 K_f, about
-  //     510 MHz at K_f = 2 MHz: at least 2 x the coarse step K_c at any corner)
+  // IW: fine-row integer bits, the 8-bit binary fine row fine[7:0]
   parameter int unsigned IW = 8,
   // FW: fractional bits of the fine word (architecture, "Logic": 8)
   parameter int unsigned FW = 8,
@@ -30,17 +38,24 @@ module dsm1 #(
   output logic          dith
 );
 
-  logic [FW-1:0] acc_q, acc_d;
+  // AW: the accumulator and acc + frac, signed: -2^(FW-1) .. 5 x 2^(FW-1): FW + 3 bits
+  localparam int unsigned AW = FW + 3;
+
+  logic signed [AW-1:0] acc_q, acc_d, v_sum;
   logic [LW-1:0] lfsr_q, lfsr_d;
   logic [IW-1:0] fine_q;
   logic          dith_q, dith_d;
-  logic [FW:0]   sum;
+  logic signed [AW+1:0] dec;
+  logic signed [FW-1:0] v;
 
   always_comb begin
-    lfsr_d = {lfsr_q[LW-2:0], ^(lfsr_q & TAPS)};
-    sum    = {1'b0, acc_q} + {1'b0, w_frac} + (FW+1)'(lfsr_q[0]);
-    acc_d  = sum[FW-1:0];
-    dith_d = sum[FW];
+    lfsr_d = lfsr_q;
+    for (int i = 0; i < FW; i++) lfsr_d = {lfsr_d[LW-2:0], ^(lfsr_d & TAPS)};
+    v      = $signed(lfsr_q[FW-1:0]);
+    v_sum  = acc_q + $signed({3'b000, w_frac});
+    dec    = $signed({v_sum[AW-1], v_sum, 1'b0}) + $signed({{(AW+1-FW){v[FW-1]}}, v, 1'b1});
+    dith_d = dec >= $signed((AW+2)'(1 << (FW + 1)));
+    acc_d  = dith_d ? v_sum - $signed(AW'(1 << FW)) : v_sum;
   end
 
   always_ff @(posedge ckr or negedge rst_n)

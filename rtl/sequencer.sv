@@ -1,104 +1,218 @@
-// sequencer: the loop's modes, RESET -> PRESET -> TRACK -> LOCKED (first cut).
+// sequencer: the loop's modes, band search, lock and loss of lock, and the hand-over learning.
 //
-// RESET   the state after rst_n; the next ckr edge captures N and the preset codes.
-// PRESET  the smart shifter walks from 0 to the preset coarse count, at most DX_MAX units a
-//         cycle; the integrator is held at preset_fine; the divider is held in restart.
-// TRACK   restart released; the filter runs after BLANK cycles, with the gear shift (alpha x2,
-//         beta x4) for its first GEAR_N updates. |e| <= LOCK_E for LOCK_N updates in a row
-//         -> LOCKED.
-// LOCKED  the filter runs without the gear shift; lock stays high until reset.
-//
-// The encoding leaves room for BAND, REALIGN and NORM (architecture, "Logic": band search,
-// normalisation and loss of lock are not in this cut). lol and cal_fail are held 0 until loss
-// of lock and normalisation exist.
+// State codes (dbg_state, STATUS[7:4]); NORM's own sub-states 6..12 come from norm:
+//   0 RESET     after rst_n or with CTRL.EN low: restart held, the integrator at PRESET_F; the
+//               N of the start is taken (24 for a cold start with normalisation, else N).
+//   1 PRESET    the smart shifter walks to PRESET_C units, DX_MAX a cycle; restart held.
+//               BAND_OFF: restart released, TRACK. Else BAND (cold start from PRESET_C).
+//  13 BMOVE     band search, coarse move: the target fine word t (1/16 LSB) is brought into the
+//               middle of the fine row one coarse unit a cycle, t -+ 16 K_c/K_f a unit (the
+//               integrator held); then the integrator is preset to t. On an N step
+//               t = I + dN x q16 (q16: the fine LSBs of one N step, from M24 / GF), the move
+//               predicted from the stored K_c / K_f.
+//  14 BWAIT     WAIT_N cycles for the new code and the counter's synchroniser
+//   2 BAND      one counter window of 64 reference cycles (freq_counter): the remainder
+//               64 - count (f_out / 64 a count) gives t = I + (64 - count) x N x q16 / 64, and
+//               BMOVE makes the correcting coarse move and the integrator preset; after a
+//               window with |64 - count| <= 1, or BAND_MAX windows, REALIGN.
+//   3 REALIGN   restart high for one cycle (the divider restarts at the next reference edge):
+//               then TRACK.
+//   4 TRACK     the filter runs after BLANK updates, with the gear shift for its first GEAR_N
+//               updates; |e| <= LOCK_E for LOCK_N updates in a row -> LOCKED. Two cycle slips
+//               seen by the counter (count != 64 in a window) go back to BAND (not with BAND_OFF).
+//   5 LOCKED    the filter runs without the gear shift. lock is high when the cold start's
+//               normalisation has ended (or NORM_OFF) and the loop is locked at the N register.
+//               Loss of lock (not with LOL_OFF): e saturated (|e| >= 15) for SAT_N updates in a
+//               row, or a cycle slip seen by the counter; STATUS.lol is set and the search starts
+//               again (BAND; REALIGN with BAND_OFF). A new N starts a step: BAND with the
+//               predicted move (REALIGN at the new N with BAND_OFF). A cold start (or RECAL)
+//               goes to NORM at N = 24. After each hand-over, LEARN_N updates with no other one
+//               give the integrator's settled change, and K_c / K_f moves a quarter of the way
+//               toward the ratio it shows (written to KCKF).
+//   6..12 NORM  normalisation (norm.sv); then TRACK without blanking or gear, to lock again.
+// HOLD freezes the state in TRACK, LOCKED and NORM (and the filter, in adpll_ctrl).
 //
 // The walk counts the units still to move, not the coarse word: the word is the matrix state.
 module sequencer #(
-  // NU = NR x NC: units in the coarse matrix (4 x 8 = 32); preset_coarse above NU walks to NU
+  // NU = NR x NC: units in the coarse matrix (4 x 8 = 32); PRESET_C above NU walks to NU
   parameter int unsigned NU = 32,
-  // PW = log2(NU + 1) = 6: preset_coarse holds 0..NU
+  // PW = log2(NU + 1) = 6: PRESET_C holds 0..NU
   parameter int unsigned PW = $clog2(NU + 1),
-  // DW = log2(NC) = 3 shift stages; DX_MAX = 2^DW - 1 = 7: the smart shifter's largest move
-  //      per update, and the walk's step
+  // DW = log2(NC) = 3 shift stages; DX_MAX = 2^DW - 1 = 7: the walk's step
   parameter int unsigned DW = 3,
   // BLANK: updates skipped after restart is released. restart falls at ckr edge k; the divider
   //        leaves restart at the ref rising edge T_ref/2 later, and its first edge comes one
-  //        T_ref after that (architecture, "Divider"); the taps sampled at edges k and k+1
-  //        (used at edges k+1 and k+2) hold no divider edge: BLANK = 2
+  //        T_ref after that; the taps sampled at edges k and k+1 hold no divider edge: BLANK = 2
   parameter int unsigned BLANK = 2,
-  // GEAR_N: updates with the gear shift (architecture, "Logic": the first 40 cycles of TRACK)
+  // GEAR_N: updates with the gear shift (the first 40 cycles of TRACK)
   parameter int unsigned GEAR_N = 40,
-  // LOCK_E, LOCK_N: lock when |e| <= 4 for 64 updates in a row (architecture, "Logic": Lock)
+  // LOCK_E, LOCK_N: lock when |e| <= 4 for 64 updates in a row
   parameter int unsigned LOCK_E = 4,
   parameter int unsigned LOCK_N = 64,
+  // SAT_E, SAT_N: loss of lock after 8 updates in a row with |e| >= 15 (the TDC's ends)
+  parameter int unsigned SAT_E = 15,
+  parameter int unsigned SAT_N = 8,
+  // WIN: the counter's window (freq_counter); WAIT_N: cycles from a code change to the window
+  parameter int unsigned WIN = 64,
+  parameter int unsigned WAIT_N = 4,
+  // BAND_MAX: counter windows of one band search at most
+  parameter int unsigned BAND_MAX = 4,
+  // LEARN_N: updates after a hand-over in lock before its settled change is read
+  parameter int unsigned LEARN_N = 256,
+  // KC_LO..KC_HI: K_c / K_f kept by the learning
+  parameter int unsigned KC_LO = 48,
+  parameter int unsigned KC_HI = 127,
+  // N_NORM: the N of the normalisation
+  parameter int unsigned N_NORM = 24,
   // EW: phase-error width (tdc_decode: -16..+15)
   parameter int unsigned EW = 5
 ) (
   input  logic                 ckr,
   input  logic                 rst_n,
   input  logic signed [EW-1:0] e,
-  input  logic                 en,          // CTRL.EN: 0 holds RESET
-  input  logic [4:0]           n_cfg,
-  input  logic [PW-1:0]        preset_coarse,
+  input  logic                 en,
+  input  logic                 band_off,
+  input  logic                 norm_off,
+  input  logic                 lol_off,
+  input  logic                 hold,
+  input  logic                 recal,
+  input  logic [4:0]           n_reg,
+  input  logic [PW-1:0]        preset_c,
+  input  logic [7:0]           preset_f,
+  input  logic [7:0]           kckf,
+  input  logic [15:0]          q16,         // fine LSBs of one N step, 1/16 LSB
+  input  logic [11:0]          integ16,     // the integrator, 1/16 LSB
+  input  logic                 ho_up,       // hand-over in this update
+  input  logic                 ho_dn,
+  input  logic                 c_top,
+  input  logic                 c_bottom,
+  input  logic                 fc_valid,    // counter window done
+  input  logic [7:0]           fc_count,
+  input  logic                 nm_done,     // normalisation ended
+  input  logic [3:0]           nm_sub,      // its sub-state
+  input  logic                 nm_swallow,  // p = N + 1 from the next edge, for one cycle
+  output logic                 fc_en,
+  output logic                 nm_start,
+  output logic                 nm_active,
   output logic [3:0]           state,
-  output logic signed [DW:0]   walk_dx,     // smart shifter move during PRESET, 0..DX_MAX
-  output logic                 f_load,      // integrator <= preset_fine
+  output logic signed [DW:0]   walk_dx,     // smart shifter move in PRESET and BMOVE
+  output logic                 f_load,      // integrator <= load_val
+  output logic [19:0]          load_val,
   output logic                 f_run,       // filter updates
   output logic                 f_gear,      // gear shift
   output logic [4:0]           p,
   output logic                 restart,
   output logic                 lock,
-  output logic                 lol,
-  output logic                 cal_fail
+  output logic                 lol_set,
+  output logic                 recal_ack,
+  output logic                 kc_we,
+  output logic [7:0]           kc_new
 );
 
   typedef enum logic [3:0] {
     S_RESET   = 4'd0,
     S_PRESET  = 4'd1,
-    S_BAND    = 4'd2,   // reserved: band search
-    S_REALIGN = 4'd3,   // reserved
+    S_BAND    = 4'd2,
+    S_REALIGN = 4'd3,
     S_TRACK   = 4'd4,
     S_LOCKED  = 4'd5,
-    S_NORM    = 4'd6    // reserved: normalisation
+    S_NORM    = 4'd6,
+    S_BMOVE   = 4'd13,
+    S_BWAIT   = 4'd14
   } state_e;
 
   localparam int unsigned DX_MAX = (1 << DW) - 1;
-  // TW: TRACK cycle counter, saturates at BLANK + GEAR_N
   localparam int unsigned TN = BLANK + GEAR_N;
   localparam int unsigned TW = $clog2(TN + 1);
-  // LW: consecutive small-error counter, 0 .. LOCK_N
   localparam int unsigned LW = $clog2(LOCK_N + 1);
+  localparam int unsigned XW = 26;                 // band target t, signed, 1/16 LSB
+  localparam int unsigned RW = $clog2(LEARN_N + 1);
+  localparam logic signed [XW-1:0] MID = XW'(128 * 16);
 
   state_e        state_q, state_d;
-  logic [PW-1:0] rem_q, rem_d;          // units still to walk in PRESET, 0..NU
+  logic [PW-1:0] rem_q, rem_d;
   logic [TW-1:0] trk_q, trk_d;
   logic [LW-1:0] lcnt_q, lcnt_d;
-  logic [4:0]    p_q, p_d;
-  logic          restart_q, restart_d, lock_q, lock_d;
+  logic [3:0]    sat_q, sat_d;
+  logic [1:0]    slip_q, slip_d;
+  logic [2:0]    win_q, win_d;
+  logic [4:0]    n_act_q, n_act_d;
+  logic          restart_q, restart_d, lock_q, lock_d, cold_q, cold_d;
+  logic [4:0]    p_q;
+  logic signed [XW-1:0] t_q, t_d;
+  logic [RW-1:0] lrn_q, lrn_d;
+  logic          lrn_up_q, lrn_up_d, lrn_on_q, lrn_on_d;
+  logic [11:0]   lrn_i0_q, lrn_i0_d;
   logic [DW-1:0] step;
-  logic          small_e;
+  logic          small_e, sat_e, slip, big_err;
+  logic [4:0]    n_tgt;
+  logic signed [8:0]  err;                         // 64 - count, clamped
+  logic signed [XW-1:0] kc16, t_win, t_step, dt;
+  logic signed [12:0] dn;
+  logic signed [13:0] r16, r_rnd;
+  logic signed [9:0]  kc_est;
+  logic [11:0]   q16c;
+  logic [7:0]    kc8;
+  logic [11:0]   t_fine;
 
   always_comb begin
     small_e = (e <= $signed(EW'(LOCK_E))) && (e >= -$signed(EW'(LOCK_E)));
+    sat_e   = (e >= $signed(EW'(SAT_E))) || (e <= -$signed(EW'(SAT_E)));
     step    = (rem_q > PW'(DX_MAX)) ? DW'(DX_MAX) : rem_q[DW-1:0];
+    n_tgt   = (cold_q && !norm_off) ? 5'(N_NORM) : n_reg;
+    q16c    = (q16 > 16'd4095) ? 12'd4095 : q16[11:0];
+    kc8     = (kckf > 8'(KC_HI)) ? 8'(KC_HI) : ((kckf == '0) ? 8'd1 : kckf);
+    kc16    = $signed({{(XW-12){1'b0}}, kc8, 4'd0});
+    // the counter's remainder in counts, and the fine target it gives
+    err     = 9'sd64 - $signed({1'b0, fc_count});
+    if (err > 9'sd63)  err = 9'sd63;
+    if (err < -9'sd63) err = -9'sd63;
+    slip    = fc_valid && (fc_count != 8'(WIN));
+    big_err = (err > 9'sd1) || (err < -9'sd1);
+    t_win   = $signed({{(XW-12){1'b0}}, integ16})
+            + ((XW'(err) * $signed({{(XW-5){1'b0}}, n_act_q}) * $signed({{(XW-12){1'b0}}, q16c})
+                + XW'(32)) >>> 6);
+    dn      = $signed({8'd0, n_tgt}) - $signed({8'd0, n_act_q});
+    t_step  = $signed({{(XW-12){1'b0}}, integ16}) + XW'(dn) * $signed({{(XW-12){1'b0}}, q16c});
+    t_fine  = (t_q < 0) ? '0 : ((t_q > XW'(4095)) ? 12'd4095 : t_q[11:0]);
+    dt      = t_q - MID;
+    // learning: the integrator's settled change after a hand-over, in 1/16 LSB
+    r16     = $signed({2'b0, integ16}) - $signed({2'b0, lrn_i0_q});
+    r_rnd   = (r16 + 14'sd32) >>> 6;                // a quarter of the change, in whole LSBs
+    kc_est  = lrn_up_q ? $signed({2'b0, kckf}) - 10'(r_rnd) : $signed({2'b0, kckf}) + 10'(r_rnd);
 
     state_d   = state_q;
     rem_d     = rem_q;
     trk_d     = trk_q;
     lcnt_d    = lcnt_q;
-    p_d       = p_q;
+    sat_d     = sat_q;
+    slip_d    = slip_q;
+    win_d     = win_q;
+    n_act_d   = n_act_q;
     restart_d = restart_q;
-    lock_d    = lock_q;
+    cold_d    = cold_q;
+    t_d       = t_q;
+    lrn_d     = lrn_q;
+    lrn_up_d  = lrn_up_q;
+    lrn_on_d  = lrn_on_q;
+    lrn_i0_d  = lrn_i0_q;
     walk_dx   = '0;
     f_load    = 1'b0;
+    load_val  = {preset_f, 12'd0};
     f_run     = 1'b0;
     f_gear    = 1'b0;
+    fc_en     = 1'b0;
+    nm_start  = 1'b0;
+    lol_set   = 1'b0;
+    recal_ack = 1'b0;
+    kc_we     = 1'b0;
+    kc_new    = kckf;
 
     unique case (state_q)
       S_RESET: begin
         f_load    = 1'b1;
-        p_d       = n_cfg;
-        rem_d     = (preset_coarse > PW'(NU)) ? PW'(NU) : preset_coarse;
+        n_act_d   = n_tgt;
+        rem_d     = (preset_c > PW'(NU)) ? PW'(NU) : preset_c;
         restart_d = 1'b1;
         if (en) state_d = S_PRESET;
       end
@@ -110,25 +224,145 @@ module sequencer #(
           restart_d = 1'b0;
           trk_d     = '0;
           lcnt_d    = '0;
-          state_d   = S_TRACK;
+          slip_d    = '0;
+          win_d     = '0;
+          t_d       = XW'({preset_f, 4'd0});
+          if (band_off) state_d = S_TRACK;
+          else          state_d = S_BMOVE;
         end
+      end
+      S_BMOVE: begin
+        if (dt >= (kc16 >>> 1) && !c_top) begin
+          walk_dx = (DW+1)'(1);
+          t_d     = t_q - kc16;
+        end else if (dt < -(kc16 >>> 1) && !c_bottom) begin
+          walk_dx = -(DW+1)'(1);
+          t_d     = t_q + kc16;
+        end else begin
+          f_load   = 1'b1;
+          load_val = {t_fine, 8'd0};
+          trk_d    = '0;
+          if (win_q != '0 && (!big_err || win_q == 3'(BAND_MAX))) begin
+            restart_d = 1'b1;
+            state_d   = S_REALIGN;
+          end else begin
+            state_d   = S_BWAIT;
+          end
+        end
+      end
+      S_BWAIT: begin
+        trk_d = trk_q + 1'b1;
+        if (trk_q == TW'(WAIT_N - 1)) state_d = S_BAND;
+      end
+      S_BAND: begin
+        fc_en = 1'b1;
+        if (fc_valid) begin
+          win_d   = win_q + 1'b1;
+          t_d     = t_win;
+          state_d = S_BMOVE;
+        end
+      end
+      S_REALIGN: begin
+        restart_d = 1'b0;
+        trk_d     = '0;
+        lcnt_d    = '0;
+        slip_d    = '0;
+        state_d   = S_TRACK;
       end
       S_TRACK, S_LOCKED: begin
         f_run  = (trk_q >= TW'(BLANK));
         f_gear = f_run && (state_q == S_TRACK) && (trk_q < TW'(TN));
+        fc_en  = (trk_q >= TW'(BLANK + 2));   // the divider's first edge after a restart is in
         if (trk_q < TW'(TN)) trk_d = trk_q + 1'b1;
         if (f_run && state_q == S_TRACK) begin
-          if (!small_e)                    lcnt_d = '0;
-          else if (lcnt_q < LW'(LOCK_N))   lcnt_d = lcnt_q + 1'b1;
+          if (!small_e)                  lcnt_d = '0;
+          else if (lcnt_q < LW'(LOCK_N)) lcnt_d = lcnt_q + 1'b1;
           if (small_e && lcnt_q == LW'(LOCK_N - 1)) begin
-            lock_d  = 1'b1;
-            state_d = S_LOCKED;
+            sat_d    = '0;
+            lrn_on_d = 1'b0;
+            state_d  = S_LOCKED;
+          end
+          if (slip) slip_d = (slip_q == 2'd3) ? 2'd3 : slip_q + 1'b1;
+          if (slip && slip_q != 2'd0 && !band_off) begin
+            win_d   = '0;
+            t_d     = $signed({{(XW-12){1'b0}}, integ16});
+            state_d = S_BMOVE;
+          end
+        end
+        if (f_run && state_q == S_LOCKED) begin
+          sat_d = sat_e ? ((sat_q == 4'(SAT_N)) ? sat_q : sat_q + 1'b1) : '0;
+          // the hand-over's learning
+          if (ho_up || ho_dn) begin
+            lrn_on_d = 1'b1;
+            lrn_up_d = ho_up;
+            lrn_d    = '0;
+          end else if (lrn_on_q) begin
+            if (lrn_q == RW'(0)) lrn_i0_d = integ16;   // the integrator just after the move
+            lrn_d = lrn_q + 1'b1;
+            if (lrn_q == RW'(LEARN_N - 1)) begin
+              lrn_on_d = 1'b0;
+              kc_we    = (r_rnd != '0);
+              kc_new   = (kc_est < 10'(KC_LO)) ? 8'(KC_LO) :
+                         ((kc_est > 10'(KC_HI)) ? 8'(KC_HI) : kc_est[7:0]);
+            end
+          end
+          if (!lol_off && ((sat_e && sat_q == 4'(SAT_N - 1)) || slip)) begin
+            lol_set = 1'b1;
+            win_d   = '0;
+            t_d     = $signed({{(XW-12){1'b0}}, integ16});
+            if (band_off) begin
+              restart_d = 1'b1;
+              state_d   = S_REALIGN;
+            end else begin
+              state_d = S_BMOVE;
+            end
+          end else if (n_tgt != n_act_q) begin
+            n_act_d = n_tgt;
+            win_d   = '0;
+            t_d     = t_step;
+            if (band_off) begin
+              restart_d = 1'b1;
+              state_d   = S_REALIGN;
+            end else begin
+              state_d = S_BMOVE;
+            end
+          end else if (recal && !norm_off) begin
+            recal_ack = 1'b1;
+            cold_d    = 1'b1;
+          end else if (cold_q) begin
+            if (norm_off) cold_d = 1'b0;
+            else begin
+              nm_start = 1'b1;
+              state_d  = S_NORM;
+            end
           end
         end
       end
-      default: state_d = S_RESET;   // reserved codes are not entered in this cut
+      S_NORM: begin
+        if (nm_done) begin
+          cold_d  = 1'b0;
+          trk_d   = TW'(TN);
+          lcnt_d  = '0;
+          slip_d  = '0;
+          state_d = S_TRACK;
+        end
+      end
+      default: state_d = S_RESET;
     endcase
-    if (!en) state_d = S_RESET;
+
+    if (hold && (state_q == S_TRACK || state_q == S_LOCKED || state_q == S_NORM)) begin
+      state_d = state_q; rem_d = rem_q; trk_d = trk_q; lcnt_d = lcnt_q; sat_d = sat_q;
+      slip_d = slip_q; win_d = win_q; n_act_d = n_act_q; restart_d = restart_q; cold_d = cold_q;
+      t_d = t_q; lrn_d = lrn_q; lrn_up_d = lrn_up_q; lrn_on_d = lrn_on_q; lrn_i0_d = lrn_i0_q;
+      f_run = 1'b0; fc_en = 1'b0; nm_start = 1'b0; lol_set = 1'b0; recal_ack = 1'b0;
+      kc_we = 1'b0; walk_dx = '0; f_load = 1'b0;
+    end
+    if (!en) begin
+      state_d   = S_RESET;
+      restart_d = 1'b1;
+      cold_d    = 1'b1;
+    end
+    lock_d = (state_d == S_LOCKED) && (n_act_d == n_reg) && !(cold_d && !norm_off);
   end
 
   always_ff @(posedge ckr or negedge rst_n)
@@ -137,24 +371,43 @@ module sequencer #(
       rem_q     <= '0;
       trk_q     <= '0;
       lcnt_q    <= '0;
-      p_q       <= '0;
+      sat_q     <= '0;
+      slip_q    <= '0;
+      win_q     <= '0;
+      n_act_q   <= '0;
       restart_q <= 1'b1;
       lock_q    <= 1'b0;
+      p_q       <= '0;
+      cold_q    <= 1'b1;
+      t_q       <= '0;
+      lrn_q     <= '0;
+      lrn_up_q  <= 1'b0;
+      lrn_on_q  <= 1'b0;
+      lrn_i0_q  <= '0;
     end else begin
       state_q   <= state_d;
       rem_q     <= rem_d;
       trk_q     <= trk_d;
       lcnt_q    <= lcnt_d;
-      p_q       <= p_d;
+      sat_q     <= sat_d;
+      slip_q    <= slip_d;
+      win_q     <= win_d;
+      n_act_q   <= n_act_d;
       restart_q <= restart_d;
       lock_q    <= lock_d;
+      p_q       <= n_act_d + 5'(nm_swallow);
+      cold_q    <= cold_d;
+      t_q       <= t_d;
+      lrn_q     <= lrn_d;
+      lrn_up_q  <= lrn_up_d;
+      lrn_on_q  <= lrn_on_d;
+      lrn_i0_q  <= lrn_i0_d;
     end
 
-  assign state    = state_q;
-  assign p        = p_q;
-  assign restart  = restart_q;
-  assign lock     = lock_q;
-  assign lol      = 1'b0;   // loss of lock: not in this cut
-  assign cal_fail = 1'b0;   // normalisation: not in this cut
+  assign nm_active = (state_q == S_NORM);
+  assign state     = (state_q == S_NORM) ? nm_sub : state_q;
+  assign p         = p_q;
+  assign restart   = restart_q;
+  assign lock      = lock_q;
 
 endmodule
