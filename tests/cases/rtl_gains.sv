@@ -1,0 +1,70 @@
+// Unit bench: gains. At reset (straps GF 113, N 24, BW 16, M24 182): alpha 2598, beta 74, within
+// 1 % of the first cut's 2607 and 74; q16 = 1024 x 182 / 113 = 1649. Recomputed when an input
+// changes, the three outputs together, within 100 cycles: N 12 at GF 123: alpha 1193, beta 34
+// (764.59 x 16 x 12 / 123, 21.85 x 16 x 12 / 123: half of N = 24's, not double); BW 32: twice;
+// GF 200 (ff), N 24: alpha 1468, beta 42; M24 238 at GF 200: q16 1219. Every value against the
+// real-valued formula, to 0.5 % and one count.
+`timescale 1ns/1ps
+module rtl_gains;
+  logic ckr = 1'b0, rst_n = 1'b1, busy;
+  logic [4:0] n = 5'd24;
+  logic [7:0] gf = 8'd113, bw = 8'd16, m24 = 8'd182;
+  logic [13:0] alpha;
+  logic [9:0] beta;
+  logic [15:0] q16;
+  int errors = 0;
+
+  gains #(.N_RST(24), .GF_RST(113), .BW_RST(16), .M24_RST(182)) dut (.*);
+
+  always #2 ckr = ~ckr;
+
+  function automatic bit near(input int got, input real want);
+    return (got - want <= 0.005 * want + 1.0) && (want - got <= 0.005 * want + 1.0);
+  endfunction
+
+  task automatic check(input string what);
+    real a, b, qq;
+    a  = 4096.0 * 0.14 * bw / 16.0 / (gf / 512.0 * 24.0 / n);
+    b  = 4096.0 * 0.004 * bw / 16.0 / (gf / 512.0 * 24.0 / n);
+    qq = 1024.0 * m24 / gf;
+    if (!near(alpha, a) || !near(beta, b) || !near(q16, qq)) begin
+      $display("FAIL %s: alpha %0d beta %0d q16 %0d, the formula gives %.1f %.2f %.1f", what,
+               alpha, beta, q16, a, b, qq);
+      errors++;
+    end
+  endtask
+
+  task automatic settle(input int a_want, input int b_want, input int q_want, input string what);
+    int k = 0;
+    @(negedge ckr);
+    while (busy && k < 200) begin @(negedge ckr); k++; end
+    if (k > 100) begin $display("FAIL %s: %0d cycles", what, k); errors++; end
+    if (alpha != 14'(a_want) || beta != 10'(b_want) || q16 != 16'(q_want)) begin
+      $display("FAIL %s: alpha %0d beta %0d q16 %0d, expected %0d %0d %0d", what, alpha, beta,
+               q16, a_want, b_want, q_want);
+      errors++;
+    end
+    check(what);
+  endtask
+
+  initial begin
+    #0.5 rst_n = 1'b0;
+    #1 rst_n = 1'b1;
+    if (alpha != 14'd2598 || beta != 10'd74 || q16 != 16'd1649) begin
+      $display("FAIL reset values %0d %0d %0d", alpha, beta, q16); errors++;
+    end
+    if (alpha < 0.99 * 2607 || alpha > 1.01 * 2607) begin $display("FAIL alpha against 2607"); errors++; end
+    check("reset");
+    gf = 8'd123; n = 5'd12;
+    #0.1;
+    if (!busy) begin $display("FAIL no recompute"); errors++; end
+    settle(1193, 34, 1515, "GF 123, N 12");
+    bw = 8'd32;
+    settle(2387, 68, 1515, "BW 32");
+    bw = 8'd16; gf = 8'd200; n = 5'd24; m24 = 8'd238;
+    settle(1468, 42, 1219, "GF 200, N 24, M24 238");
+    if (errors != 0) $fatal(1, "rtl_gains: %0d errors", errors);
+    $display("PASS rtl_gains");
+    $finish;
+  end
+endmodule
