@@ -65,5 +65,22 @@ for tb in tests/cases/rtl_*.sv; do
   fi
 done
 
+# The reset test (benches/reset.sh): no unknown output after reset; and it fails, not passes,
+# when Icarus is not there.
+if SIGNOFF_DIR="$out/reset" bash benches/reset.sh >"$out/reset.log" 2>&1 &&
+   grep -qx "unknown_outputs = 0" "$out/reset.log"; then
+  ok "reset test: unknown_outputs = 0"
+else
+  bad "reset test" "$out/reset.log"
+fi
+mkdir -p "$out/notool"
+for t in dirname mkdir grep tail vvp; do ln -sf "$(command -v $t)" "$out/notool/$t"; done
+if PATH="$out/notool" SIGNOFF_DIR="$out/reset" /bin/bash benches/reset.sh >"$out/reset_notool.log" 2>&1 ||
+   ! grep -q "iverilog is missing" "$out/reset_notool.log"; then
+  bad "reset test without iverilog did not fail on it" "$out/reset_notool.log"
+else
+  ok "reset test without iverilog fails"
+fi
+
 echo "$pass passed, $fail failed"
 [ "$fail" -eq 0 ] && [ "$pass" -gt 0 ]
