@@ -37,6 +37,35 @@ The architecture's plan holds, with these changes, each for a reason recorded in
 | divider flops | E-TSPC | TSPC, no ratioed stages | no static current while held (divider notes) |
 | settling run's DCO | behavioural | an XSPICE controlled digital oscillator fed by the fitted tuning law | its clock sets no analog time step |
 
+## Registers
+
+The logic's register block (rtl/regs.sv): ckr domain, 8-bit registers, reg_addr[3:0], a write at
+the ckr rising edge with reg_we, reg_rdata a combinational read. Every reset value is a strap
+(a parameter of adpll_ctrl: N_RST, CTRL_RST, PRESET_C_RST, PRESET_F_RST, M24_RST, GF_RST,
+KCKF_RST, BW_RST); with the defaults the IP starts a cold start at N = 24 by itself.
+
+| addr | name | access | reset | meaning |
+|---|---|---|---|---|
+| 0 | CTRL | RW | 0x01 | bit0 EN (0: held in RESET, divider in restart); bit1 BAND_OFF (start: walk to PRESET_C / PRESET_F, then TRACK; no band search); bit2 NORM_OFF (no normalisation: M24, GF, KCKF used as written); bit3 LOL_OFF; bit4 HOLD (filter and state frozen in TRACK, LOCKED, NORM); bit5 RECAL (write 1: normalise again, at N = 24, in lock; cleared when taken) |
+| 1 | N | RW | 24 | 12..24; a write outside is refused (N kept, STATUS.NERR set); a new N starts a step (band search, or realign alone with BAND_OFF); during a cold start it waits for its end |
+| 2 | STATUS | RO, W1C bits 1, 3 | 0x00 | bit0 lock, bit1 lol (sticky), bit2 cal_fail, bit3 NERR (sticky), bits 7:4 state |
+| 3 | COARSE | RO | - | units on, 0..32 |
+| 4 | FINE | RO | - | the integrator's integer part, 0..255 |
+| 5 | PRESET_C | RW | 15 | coarse preset, units: the walk's end (BAND_OFF) and the band search's start |
+| 6 | PRESET_F | RW | 128 | fine preset, LSBs |
+| 7 | M24 | RW | 182 | M = T_dco / t_res at N = 24, 1/8 code; written by normalisation |
+| 8 | GF | RW | 123 | g_f at N = 24, 1/512; written by normalisation (123 after a failed one) |
+| 9 | KCKF | RW | 91 | K_c / K_f, fine LSBs a unit; written by normalisation, learned after each hand-over in lock |
+| 10 | BW | RW | 16 | bandwidth scale: alpha and beta x BW / 16 |
+| 11..15 | - | RO | 0 | read 0 |
+
+State codes (STATUS[7:4], dbg_state): 0 RESET, 1 PRESET, 2 BAND (counter window), 3 REALIGN,
+4 TRACK, 5 LOCKED, 6 NORM (offset lock), 7 NORM M before the swallow, 8 NORM swallow, 9 NORM M
+after it, 10 NORM g_f correlation, 11 NORM forced hand-over, 12 NORM result, 13 BAND coarse move
+and integrator preset, 14 BAND wait before the window, 15 not used. The gains follow the
+registers: alpha = 4096 a / g(N), beta = 4096 b / g(N), g(N) = GF / 512 x 24 / N, a = 0.14 x
+BW / 16, b = 0.004 x BW / 16 (a serial divider, recomputed when N, GF or BW change).
+
 ## Results
 
 Figures from the whole sign-off run on a clean clone (`signoff run signoff/adpll.toml` through
