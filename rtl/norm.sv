@@ -1,13 +1,16 @@
 // norm: the normalisation, at N = 24 in lock (cold start, or RECAL): M24, GF and KCKF measured.
 //
 // Sub-states (dbg_state, STATUS[7:4]):
-//   6  OFFSET   the loop locks T_OFF cycles with its error offset by E_OFF = -15 codes, so that
-//               after the swallow the error, -15 + M, stays inside the TDC's -16..+15 for M up to
-//               30 codes (accepted 12..31).
-//   7  M_PRE    the filter frozen (codes held); the error summed over NSUM cycles.
+//   6  OFFSET   the loop's error is offset by -E_OFF = -15 codes, one code every T_RAMP cycles,
+//               then held T_OFF cycles in all, so that after the swallow the error, -15 + M,
+//               stays inside the TDC's -16..+15 for M up to 30 codes (accepted 12..31).
+//   7  M_PRE    the filter frozen (codes held); the error summed over two windows of NSUM
+//               cycles, pre1 and pre2 (their centres NSUM apart).
 //   8  SWALLOW  p = N + 1 for one division: the divider's edge comes one DCO period late, M codes.
-//   9  M_POST   the error summed over NSUM cycles: M = mean after - mean before;
-//               M24 = 8 M = (sum after - sum before) / 2 for NSUM = 16.
+//   9  M_POST   the error summed over NSUM cycles, post, its centre 2 NSUM after pre2's: the
+//               frozen loop's residual frequency error drifts the phase linearly, and
+//               post - pre2 - 2 (pre2 - pre1) takes that drift out: M = that / NSUM;
+//               M24 = 8 M = (post - 3 pre2 + 2 pre1) / 2 for NSUM = 16.
 //  10  G_F      the loop runs (error offset 0) T_SET cycles, then the hand-over is held off and a
 //               +-SQ LSB square wave of 4 cycles (+, +, -, -) is added to the fine word. Over
 //               NCOR cycles the error's first difference de(j) = e(j) - e(j-1) is correlated
@@ -29,8 +32,9 @@
 // values; the loop stays closed.
 module norm #(
   parameter int unsigned EW     = 5,
-  parameter int signed   E_OFF  = -15,
-  parameter int unsigned T_OFF  = 256,
+  parameter int unsigned E_OFF  = 15,     // the offset, -E_OFF codes
+  parameter int unsigned T_RAMP = 16,     // cycles a code while the offset is applied
+  parameter int unsigned T_OFF  = 512,
   parameter int unsigned NSUM   = 16,
   parameter int unsigned T_SET  = 256,
   parameter int unsigned SQ     = 16,
@@ -83,7 +87,8 @@ module norm #(
   logic [CW-1:0]  cnt_q;
   logic [1:0]     ph_q;                     // square wave phase
   logic signed [9:0]  sum_q;                // error sums, NSUM x 16 at most
-  logic signed [9:0]  mpre_q;
+  logic signed [9:0]  pre1_q, pre2_q;
+  logic signed [12:0] msum;                 // 16 M: post - pre2 - 2 (pre2 - pre1)
   logic [8:0]     m8_q;
   logic signed [15:0] a_q;
   logic signed [24:0] b_q;
@@ -110,6 +115,7 @@ module norm #(
     r       = (s2_q != s3_q) ? 2'sd0 : (s2_q ? 2'sd1 : -2'sd1);
     de      = $signed({e[EW-1], e}) - $signed({ep_q[EW-1], ep_q});
     di      = $signed({1'b0, ibef_q}) - $signed({1'b0, isum_q});  // before - after, x NAVG
+    msum    = 13'(sum_q + 10'(e)) - 13'sd3 * 13'(pre2_q) + 13'sd2 * 13'(pre1_q);
     dnum    = (a_q < 0) ? (32'(-a_q) << 14) : 32'd0;
     dden    = (b_q > 0) ? b_q[23:0] : 24'd0;
   end
@@ -121,7 +127,7 @@ module norm #(
 
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
-      sub_q <= N_IDLE; cnt_q <= '0; ph_q <= '0; sum_q <= '0; mpre_q <= '0; m8_q <= '0;
+      sub_q <= N_IDLE; cnt_q <= '0; ph_q <= '0; sum_q <= '0; pre1_q <= '0; pre2_q <= '0; m8_q <= '0;
       a_q <= '0; b_q <= '0; u1_q <= '0; u2_q <= '0; u3_q <= '0; s1_q <= 1'b0; s2_q <= 1'b0;
       s3_q <= 1'b0; ep_q <= '0; isum_q <= '0; ibef_q <= '0; up_q <= 1'b0; fail_q <= 1'b0;
       swal_q <= 1'b0; dgo_q <= 1'b0; kc_meas_q <= '0;
@@ -142,17 +148,21 @@ module norm #(
         N_MPRE: begin
           if (cnt_q >= 2) sum_q <= sum_q + 10'(e);
           if (cnt_q == CW'(NSUM + 1)) begin
-            mpre_q <= sum_q + 10'(e);
+            pre1_q <= sum_q + 10'(e);
+            sum_q  <= '0;
+          end
+          if (cnt_q == CW'(2 * NSUM + 1)) begin
+            pre2_q <= sum_q + 10'(e);
             sub_q  <= N_SWAL; cnt_q <= '0; swal_q <= 1'b1;
           end
         end
         N_SWAL:
-          if (cnt_q == CW'(4)) begin sub_q <= N_MPOST; cnt_q <= '0; sum_q <= '0; end
+          if (cnt_q == CW'(NSUM - 1)) begin sub_q <= N_MPOST; cnt_q <= '0; sum_q <= '0; end
         N_MPOST: begin
           sum_q <= sum_q + 10'(e);
           if (cnt_q == CW'(NSUM - 1)) begin
-            m8_q  <= 9'((sum_q + 10'(e) - mpre_q) >>> 1);
-            if (sum_q + 10'(e) - mpre_q < 0) m8_q <= '0;
+            m8_q  <= 9'(msum >>> 1);
+            if (msum < 0 || msum > 13'sd511) m8_q <= '0;
             sub_q <= N_GF; cnt_q <= '0; a_q <= '0; b_q <= '0; ph_q <= '0;
           end
         end
@@ -209,7 +219,12 @@ module norm #(
 
   assign sub      = sub_q;
   assign f_run    = (sub_q != N_MPRE) && (sub_q != N_SWAL) && (sub_q != N_MPOST) && (sub_q != N_CALC);
-  assign e_off    = (sub_q == N_OFFSET) ? (EW+1)'(E_OFF) : '0;
+  // the offset, one code every T_RAMP cycles (a ramp the type-2 loop follows without a lag,
+  // where a step would throw the phase past the TDC's end and leave it there)
+  logic [CW-1:0] ramp;
+  assign ramp     = cnt_q / CW'(T_RAMP);
+  assign e_off    = (sub_q != N_OFFSET)          ? '0 :
+                    (ramp >= CW'(E_OFF))         ? -(EW+1)'(E_OFF) : -(EW+1)'(ramp);
   assign w_add    = wave_on ? (s_now ? 9'(SQ) : -9'(SQ)) : '0;
   assign ho_en    = !((sub_q == N_GF && wave_on) || sub_q == N_KC || sub_q == N_CALC);
   assign force_up = (sub_q == N_KC) && cnt_q == CW'(2 * NAVG) && !stall &&

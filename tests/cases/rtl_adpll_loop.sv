@@ -12,7 +12,11 @@
 // hand-over (the failing DCO: cal_fail 1, GF the typical 123, and lock all the same). Then
 // N = 12 (3 GHz) and back to 24, each locked within 1,000 cycles at its frequency (0.1 %);
 // writes of N = 11 and 25 refused (N kept, NERR set, cleared by a write of 1); a 3 % jump of
-// the DCO in lock: loss of lock (STATUS.lol, sticky), and lock again at 6 GHz.
+// the DCO in lock: loss of lock (STATUS.lol, sticky), and lock again at 6 GHz. At tt the
+// hand-over's learning: KCKF written to 92 (the DCO's is 96 to 100 there: a hand-over leaves
+// up to 20 MHz), the DCO drifting 0.1 MHz a cycle (paused while the logic reads a hand-over's
+// settled change): the first update moves it up, and after three it is within 3 of the DCO's
+// K_c / K_f at the units then on (93 to 100 over the drift), never below 92; lock held.
 `timescale 1ps/1fs
 module rtl_adpll_loop;
   localparam real T = 4000.0;            // reference period, ps
@@ -33,6 +37,8 @@ module rtl_adpll_loop;
   adpll_ctrl dut (.*);
 
   real jump = 0.0;                       // a step of the DCO's frequency, Hz
+  bit ramp = 1'b0;                       // jump falls 0.1 MHz a cycle, held while the logic learns
+  always @(posedge ckr) if (ramp && !dut.u_seq.lrn_on_q) jump = jump - 0.1e6;
   real theta = 0.0, f_hz = 6e9, t_now = 0.0, next_div = 1e9, last_div = -1e9;
   bit held = 1'b1;
   int j = 0;
@@ -139,7 +145,7 @@ module rtl_adpll_loop;
   real kckf_true, m_true, g_true;
 
   task automatic corner(input string name, input real step, input real f0, input real k1,
-                        input real k2, input real kf, input bit fails);
+                        input real k2, input real kf, input bit fails, input bit learn);
     STEP = step; F0 = f0; KC1 = k1; KC2 = k2; KF = kf; jump = 0.0;
     @(negedge ckr); rst_n = 1'b0;
     repeat (2) @(negedge ckr);
@@ -169,6 +175,38 @@ module rtl_adpll_loop;
       if (kc < kckf_true - 2 || kc > kckf_true + 2) begin $display("FAIL %s: KCKF", name); errors++; end
     end
     check_f(24, {name, " cold start"});
+
+    // the hand-over's learning: K_c / K_f set to 92 by a write, the DCO drifting down (hand-overs
+    // up in lock); three learned updates bring it toward the DCO's ratio, never below 92
+    if (learn) begin
+      int n_learn = 0, kmin = 255, kprev;
+      wr(4'd9, 8'd92);
+      kprev = 92;
+      ramp = 1'b1;
+      k = 0;
+      while (n_learn < 3 && k < 20000) begin
+        @(posedge ckr); #1; k++;
+        if (dut.kckf != 8'(kprev)) begin
+          n_learn++;
+          if (n_learn == 1 && dut.kckf <= 8'(kprev)) begin
+            $display("FAIL %s: the first update did not move K_c / K_f up", name); errors++;
+          end
+          $display("rtl_adpll_loop: %s: learned K_c / K_f %0d at %0d units (DCO %.1f), lock %b", name,
+                   dut.kckf, units(), (KC1 + KC2 * (2 * units() - 1)) / KF, lock);
+          kprev = dut.kckf;
+        end
+        if (dut.kckf < kmin) kmin = dut.kckf;
+      end
+      ramp = 1'b0;
+      kckf_true = (KC1 + KC2 * (2 * units() - 1)) / KF;
+      if (n_learn < 3 || kmin < 92 || dut.kckf < kckf_true - 3 || dut.kckf > kckf_true + 3 || !lock) begin
+        $display("FAIL %s: learning: %0d updates, K_c / K_f %0d (lowest %0d), lock %b", name, n_learn,
+                 dut.kckf, kmin, lock);
+        errors++;
+      end
+      jump = 0.0;
+      wait_lock(1000, {name, " after the drift"}, took);
+    end
 
     // N = 12 and back
     wr(4'd1, 8'd12);
@@ -209,10 +247,10 @@ module rtl_adpll_loop;
 
   initial begin
     #1 rst_n = 1'b0;
-    corner("tt", 7.31, 1.92e9, 300e6, -1.4e6, 2.63e6, 1'b0);
-    corner("ss", 10.08, 1.41e9, 231e6, -1.0e6, 1.75e6, 1'b0);
-    corner("ff", 5.60, 2.32e9, 312e6, -1.4e6, 3.27e6, 1'b0);
-    corner("no K_c/K_f", 7.31, 1.92e9, 300e6, -1.4e6, 8.0e6, 1'b1);
+    corner("tt", 7.31, 1.92e9, 300e6, -1.4e6, 2.63e6, 1'b0, 1'b1);
+    corner("ss", 10.08, 1.41e9, 231e6, -1.0e6, 1.75e6, 1'b0, 1'b0);
+    corner("ff", 5.60, 2.32e9, 312e6, -1.4e6, 3.27e6, 1'b0, 1'b0);
+    corner("no K_c/K_f", 7.31, 1.92e9, 300e6, -1.4e6, 8.0e6, 1'b1, 1'b0);
     if (errors != 0) $fatal(1, "rtl_adpll_loop: %0d errors", errors);
     $display("PASS rtl_adpll_loop");
     $finish;
