@@ -243,6 +243,22 @@ module rtl_adpll_loop;
     rd(4'd2);
     if (!rv[1]) begin $display("FAIL %s: STATUS.lol not sticky", name); errors++; end
     check_f(24, {name, " relock"});
+
+    // RECAL at N = 12: a step to 24, the normalisation again, back to 12 and lock; RECAL cleared
+    // (not with the DCO that cannot normalise: its band search works from the typical K_f, a
+    // third of its own, and need not converge)
+    if (fails) return;
+    wr(4'd1, 8'd12);
+    wait_lock(1000, {name, " 24 -> 12 before RECAL"}, took);
+    wr(4'd0, 8'h21);
+    k = 0;
+    while (dbg_state != 4'd6 && k < 2000) begin @(posedge ckr); k++; end
+    if (dbg_state != 4'd6 || lock) begin $display("FAIL %s: RECAL: no NORM, or lock in it", name); errors++; end
+    if (p != 5'd24) begin $display("FAIL %s: RECAL: NORM at N = %0d", name, p); errors++; end
+    wait_lock(6000, {name, " after RECAL"}, took);
+    rd(4'd0);
+    if (rv != 8'h01 || p != 5'd12) begin $display("FAIL %s: RECAL: CTRL %h, p %0d", name, rv, p); errors++; end
+    check_f(12, {name, " after RECAL"});
   endtask
 
   initial begin
