@@ -80,7 +80,7 @@ module adpll_ctrl #(
   logic [IW+FI-1:0]     integ;
   logic [CW-1:0]        units;
   logic                 en, band_off, norm_off, lol_off, hold, recal, lol_q, nerr;
-  logic [4:0]           n_reg;
+  logic [4:0]           n_reg, n_act;
   logic [5:0]           preset_c;
   logic [7:0]           preset_f, m24, gf, kckf, bw;
   logic [AW-1:0]        alpha, alpha_g, a_cap;
@@ -108,13 +108,13 @@ module adpll_ctrl #(
 
   gains #(.N_RST(N_RST), .GF_RST(GF_RST), .BW_RST(BW_RST), .M24_RST(M24_RST), .AW(AW),
           .BTW(BTW)) u_gains (
-    .ckr, .rst_n, .n(p), .gf, .bw, .m24, .alpha, .beta, .q16, .busy(g_busy)
+    .ckr, .rst_n, .n(n_act), .gf, .bw, .m24, .alpha, .beta, .q16, .busy(g_busy)
   );
 
   // the gear's proportional gain: 2 alpha, capped at GCAP x N
   always_comb begin
     a_two   = {alpha, 1'b0};
-    a_cap   = AW'(14'(GCAP) * 14'(p));
+    a_cap   = AW'(14'(GCAP) * 14'(n_act));
     alpha_g = (a_two > {1'b0, a_cap}) ? a_cap : a_two[AW-1:0];
   end
 
@@ -126,11 +126,11 @@ module adpll_ctrl #(
     .ckr, .rst_n, .div, .en(fc_en), .valid(fc_valid), .count(fc_count)
   );
 
-  sequencer #(.NU(NR * NC), .PW(CW), .DW(SW), .EW(EW)) u_seq (
+  sequencer #(.NU(NR * NC), .PW(CW), .DW(SW), .EW(EW), .N_RST(N_RST)) u_seq (
     .ckr, .rst_n, .e, .en, .band_off, .norm_off, .lol_off, .hold, .recal, .n_reg, .preset_c,
     .preset_f, .kckf, .q16, .integ16(integ[IW+FI-1 -: 12]), .ho_up, .ho_dn, .c_top, .c_bottom,
     .fc_valid, .fc_count, .nm_done, .nm_sub, .nm_swallow, .fc_en, .nm_start, .nm_active,
-    .state(dbg_state), .walk_dx, .f_load, .load_val, .f_run, .f_gear, .p, .restart, .lock,
+    .state(dbg_state), .walk_dx, .f_load, .load_val, .f_run, .f_gear, .p, .n_act, .restart, .lock,
     .lol_set, .recal_ack, .kc_we, .kc_new
   );
 

@@ -62,8 +62,9 @@ module sequencer #(
   // KC_LO..KC_HI: K_c / K_f kept by the learning
   parameter int unsigned KC_LO = 48,
   parameter int unsigned KC_HI = 127,
-  // N_NORM: the N of the normalisation
+  // N_NORM: the N of the normalisation; N_RST: the N strap (p at reset)
   parameter int unsigned N_NORM = 24,
+  parameter int unsigned N_RST = 24,
   // EW: phase-error width (tdc_decode: -16..+15)
   parameter int unsigned EW = 5
 ) (
@@ -101,6 +102,7 @@ module sequencer #(
   output logic                 f_run,       // filter updates
   output logic                 f_gear,      // gear shift
   output logic [4:0]           p,
+  output logic [4:0]           n_act,       // the N in use (p but for the swallow)
   output logic                 restart,
   output logic                 lock,
   output logic                 lol_set,
@@ -374,10 +376,10 @@ module sequencer #(
       sat_q     <= '0;
       slip_q    <= '0;
       win_q     <= '0;
-      n_act_q   <= '0;
+      n_act_q   <= 5'(N_RST);
       restart_q <= 1'b1;
       lock_q    <= 1'b0;
-      p_q       <= '0;
+      p_q       <= 5'(N_RST);
       cold_q    <= 1'b1;
       t_q       <= '0;
       lrn_q     <= '0;
@@ -407,6 +409,7 @@ module sequencer #(
   assign nm_active = (state_q == S_NORM);
   assign state     = (state_q == S_NORM) ? nm_sub : state_q;
   assign p         = p_q;
+  assign n_act     = n_act_q;
   assign restart   = restart_q;
   assign lock      = lock_q;
 

@@ -2,7 +2,8 @@
 // held), restart released into TRACK, p = n_cfg; the code's latency (taps sampled at ckr edge
 // k, fine changes at edge k+1) and its sign (more than 16 ones moves fine, and through the
 // hand-over the matrix, UP); the hand-over takes kc_ratio = 110 fine LSBs; lock after 64
-// updates with |e| <= 4 and not one update sooner; a preset above 32 units walks to 32.
+// updates with |e| <= 4 and not one update sooner; a preset above 32 units walks to 32; the
+// geared alpha's cap at N = 24 and 12.
 `timescale 1ns/1ps
 module rtl_adpll_ctrl;
   logic ckr = 1'b0, rst_n = 1'b0, div = 1'b0;
@@ -29,6 +30,14 @@ module rtl_adpll_ctrl;
   task automatic wr(input logic [3:0] a, input logic [7:0] d);
     @(negedge ckr); reg_addr = a; reg_wdata = d; reg_we = 1'b1;
     @(negedge ckr); reg_we = 1'b0;
+  endtask
+
+  task automatic check_gear(input int a, input int ag, input string what);
+    repeat (300) @(posedge ckr);
+    #0.5;
+    if (dut.alpha != 14'(a) || dut.alpha_g != 14'(ag))
+      fail($sformatf("gear %s: alpha %0d, geared %0d, expected %0d, %0d", what, dut.alpha,
+                     dut.alpha_g, a, ag));
   endtask
 
   // a new preset: PRESET_C written, EN low for a cycle (RESET), EN high again
@@ -153,6 +162,17 @@ module rtl_adpll_ctrl;
     restart_at(8'd32);
     repeat (10) tick();
     if (units() != NU || dbg_state != 4'd4) fail("preset 32 did not end at 32 units");
+
+    // the gear's alpha: 2 alpha, capped at 263 N (a = 0.6 at g = 0.39 x 24 / N): at GF 113,
+    // N 24: 2 x 2598 = 5196 (under 6312); BW 32: alpha 5196, geared 6312 (capped); N 12, BW 32:
+    // alpha 2598, geared 3156 (capped); N 12, BW 16: alpha 1299, geared 2598
+    check_gear(2598, 5196, "N 24, BW 16");
+    wr(4'd10, 8'd32);
+    check_gear(5196, 6312, "N 24, BW 32");
+    wr(4'd1, 8'd12);
+    check_gear(2598, 3156, "N 12, BW 32");
+    wr(4'd10, 8'd16);
+    check_gear(1299, 2598, "N 12, BW 16");
 
     if (errors != 0) $fatal(1, "rtl_adpll_ctrl: %0d errors", errors);
     $display("PASS rtl_adpll_ctrl");
