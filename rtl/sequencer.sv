@@ -7,14 +7,16 @@
 //               BAND_OFF: restart released, TRACK. Else BAND (cold start from PRESET_C).
 //  13 BMOVE     band search, coarse move: the target fine word t (1/16 LSB) is brought into the
 //               middle of the fine row one coarse unit a cycle, t -+ 16 K_c/K_f a unit (the
-//               integrator held); then the integrator is preset to t. On an N step
+//               integrator held); then the integrator is preset to t. Between windows a unit
+//               moves only when t would leave FW_LO..FW_HI. On an N step
 //               t = I + dN x q16 (q16: the fine LSBs of one N step, from M24 / GF), the move
 //               predicted from the stored K_c / K_f.
 //  14 BWAIT     WAIT_N cycles for the new code and the counter's synchroniser
 //   2 BAND      one counter window of 64 reference cycles (freq_counter): the remainder
 //               64 - count (f_out / 64 a count) gives t = I + (64 - count) x N x q16 / 64, and
-//               BMOVE makes the correcting coarse move and the integrator preset; after a
-//               window with |64 - count| <= 1, or BAND_MAX windows, REALIGN.
+//               BMOVE makes the correcting coarse move and the integrator preset (the
+//               corrections after the first window halved); after a window with
+//               |64 - count| <= 1, or BAND_MAX windows, REALIGN.
 //   3 REALIGN   restart high for one cycle (the divider restarts at the next reference edge):
 //               then TRACK.
 //   4 TRACK     the filter runs after BLANK updates, with the gear shift for its first GEAR_N
@@ -57,6 +59,10 @@ module sequencer #(
   parameter int unsigned WAIT_N = 4,
   // BAND_MAX: counter windows of one band search at most
   parameter int unsigned BAND_MAX = 4,
+  // FW_LO..FW_HI: the fine word a window's correction keeps without a coarse move (1/8 and 7/8
+  //               of the row: a move of K_c/K_f <= 127 from past either end lands inside)
+  parameter int unsigned FW_LO = 32,
+  parameter int unsigned FW_HI = 224,
   // LEARN_N: updates after a hand-over in lock before its settled change is read
   parameter int unsigned LEARN_N = 256,
   // KC_LO..KC_HI: K_c / K_f kept by the learning
@@ -146,10 +152,10 @@ module sequencer #(
   logic          lrn_up_q, lrn_up_d, lrn_on_q, lrn_on_d;
   logic [11:0]   lrn_i0_q, lrn_i0_d;
   logic [DW-1:0] step;
-  logic          small_e, sat_e, slip, big_err;
+  logic          small_e, sat_e, slip, big_err, mv_up, mv_dn, b_last;
   logic [4:0]    n_tgt;
   logic signed [8:0]  err;                         // 64 - count, clamped
-  logic signed [XW-1:0] kc16, t_win, t_step, dt;
+  logic signed [XW-1:0] kc16, t_win, t_half, t_step, dt;
   logic signed [12:0] dn;
   logic signed [13:0] r16, r_rnd;
   logic signed [9:0]  kc_est;
@@ -175,9 +181,23 @@ module sequencer #(
             + ((XW'(err) * $signed({{(XW-5){1'b0}}, n_act_q}) * $signed({{(XW-12){1'b0}}, q16c})
                 + XW'(32)) >>> 6);
     dn      = $signed({8'd0, n_tgt}) - $signed({8'd0, n_act_q});
+    t_half  = $signed({{(XW-12){1'b0}}, integ16})
+            + ((t_win - $signed({{(XW-12){1'b0}}, integ16})) >>> 1);
     t_step  = $signed({{(XW-12){1'b0}}, integ16}) + XW'(dn) * $signed({{(XW-12){1'b0}}, q16c});
     t_fine  = (t_q < 0) ? '0 : ((t_q > XW'(4095)) ? 12'd4095 : t_q[11:0]);
     dt      = t_q - MID;
+    // before the first window, and after the last, the fine word is centred (within K_c/K_f / 2
+    // of the middle); between windows a correction moves the matrix only when the fine word
+    // would leave FW_LO..FW_HI, so that a K_c/K_f off by some percent does not make the
+    // correction jump between two units, the counter's resolution apart, window after window
+    b_last = (win_q != '0) && (!big_err || win_q == 3'(BAND_MAX));
+    if (win_q == '0 || b_last) begin
+      mv_up = dt >= (kc16 >>> 1);
+      mv_dn = dt < -(kc16 >>> 1);
+    end else begin
+      mv_up = t_q >= $signed(XW'(FW_HI * 16));
+      mv_dn = t_q < $signed(XW'(FW_LO * 16));
+    end
     // learning: the integrator's settled change after a hand-over, in 1/16 LSB
     r16     = $signed({2'b0, integ16}) - $signed({2'b0, lrn_i0_q});
     r_rnd   = (r16 + 14'sd32) >>> 6;                // a quarter of the change, in whole LSBs
@@ -234,17 +254,17 @@ module sequencer #(
         end
       end
       S_BMOVE: begin
-        if (dt >= (kc16 >>> 1) && !c_top) begin
+        if (mv_up && !c_top) begin
           walk_dx = (DW+1)'(1);
           t_d     = t_q - kc16;
-        end else if (dt < -(kc16 >>> 1) && !c_bottom) begin
+        end else if (mv_dn && !c_bottom) begin
           walk_dx = -(DW+1)'(1);
           t_d     = t_q + kc16;
         end else begin
           f_load   = 1'b1;
           load_val = {t_fine, 8'd0};
           trk_d    = '0;
-          if (win_q != '0 && (!big_err || win_q == 3'(BAND_MAX))) begin
+          if (b_last) begin
             restart_d = 1'b1;
             state_d   = S_REALIGN;
           end else begin
@@ -260,7 +280,9 @@ module sequencer #(
         fc_en = 1'b1;
         if (fc_valid) begin
           win_d   = win_q + 1'b1;
-          t_d     = t_win;
+          // the first window's correction whole, later ones halved: a K_f off by a factor up
+          // to 3 (a failed normalisation) still converges instead of swinging
+          t_d     = (win_q == '0) ? t_win : t_half;
           state_d = S_BMOVE;
         end
       end
