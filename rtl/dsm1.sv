@@ -9,9 +9,9 @@
 // frac / 2^FW exactly (acc is bounded: -2^(FW-1) < acc < 3 x 2^(FW-1)). d is uniform over
 // +-1/2 of the quantiser's step: d = v + 1/2, v the LFSR's low FW bits read as a signed
 // number (-2^(FW-1) .. 2^(FW-1) - 1), so d runs -127.5 .. +127.5 in steps of 1 (FW = 8) and its
-// mean over the LFSR's period is zero but for the one missing state (-1 / 65535 of a step). It
-// is as large as the quantiser's step, which breaks the idle tones of simple fractions (design
-// review R13). The decision is taken in half units so that the 1/2 needs no extra bit:
+// mean over the LFSR's period is zero but for the one missing state (a sum of -1/2 in 65535
+// cycles). It is as large as the quantiser's step, which breaks the idle tones of simple
+// fractions. The decision is taken in half units so that the 1/2 needs no extra bit:
 // 2 (acc + frac) + (2 v + 1) >= 2^(FW+1).
 //
 // The LFSR advances FW steps a cycle, so successive values of v share no bits; FW = 8 is
