@@ -1,5 +1,6 @@
 # ADPLL tile clock: build, tests, benches.
-#   make              build everything from source (the Verilated logic for ngspice's d_cosim)
+#   make              build everything from source (the Verilated logic for ngspice's d_cosim, and
+#                     the loop model build/model/adpll_model with the logic's bench build/model/logic_bench)
 #   make test         the short tests of the project's own code, then `signoff run` whole
 #   make lock         the main job: the closed loop at the typical corner (bench loop, tt)
 #   make bench-B-C    one bench B (dco tdc divider outbuf loop) at one corner C (tt ss ff)
@@ -17,10 +18,37 @@ COSIM    := build/cosim/adpll/adpll_cosim.so build/cosim/settle/settle_cosim.so
 
 .PHONY: all test unit signoff lock lock-full sizing plots clean
 
-all: $(COSIM)
+MODEL_BIN := build/model/adpll_model build/model/logic_bench
+
+all: $(COSIM) $(MODEL_BIN)
 
 $(COSIM) &: $(RTL) $(wildcard rtl/cosim/*.v) model/divider_beh.v rtl/cosim/build.sh
 	bash rtl/cosim/build.sh build/cosim
+
+# The loop model: adpll_ctrl Verilated (C++ library in build/model/obj) under the event-driven
+# loop of model/*.cpp. Portable flags only (no -march=native).
+VERILATOR  ?= verilator
+CXX        ?= g++
+MODEL_CXX  := -O2 -std=c++17 -Wall -Wextra -Wno-unused-parameter
+MODEL_RTL  ?= $(RTL)
+MODEL_LIB  := build/model/obj/libVadpll_ctrl.a build/model/obj/libverilated.a
+MODEL_SRC  := model/params.cpp model/logic.cpp model/loop.cpp model/spectrum.cpp model/tasks.cpp
+MODEL_HDR  := $(wildcard model/*.h)
+
+$(MODEL_LIB) &: $(MODEL_RTL)
+	rm -rf build/model/obj && mkdir -p build/model
+	$(VERILATOR) --cc --build -j 2 -Wno-fatal -O3 --top-module adpll_ctrl --Mdir build/model/obj \
+	  -CFLAGS -O2 -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1 OPT_GLOBAL=-O2" $(MODEL_RTL) >build/model/verilator.log 2>&1 \
+	  || { cat build/model/verilator.log; exit 1; }
+
+MODEL_INC := -Ibuild/model/obj -isystem $(shell $(VERILATOR) --getenv VERILATOR_ROOT)/include \
+             -isystem $(shell $(VERILATOR) --getenv VERILATOR_ROOT)/include/vltstd
+
+build/model/adpll_model: model/main.cpp $(MODEL_SRC) $(MODEL_HDR) $(MODEL_LIB)
+	$(CXX) $(MODEL_CXX) $(MODEL_INC) -o $@ model/main.cpp $(MODEL_SRC) $(MODEL_LIB) -lpthread
+
+build/model/logic_bench: model/logic_bench.cpp $(MODEL_SRC) $(MODEL_HDR) $(MODEL_LIB)
+	$(CXX) $(MODEL_CXX) $(MODEL_INC) -o $@ model/logic_bench.cpp $(MODEL_SRC) $(MODEL_LIB) -lpthread
 
 # The README's test command: own tests first, then the sign-off of every configuration.
 test: all unit signoff

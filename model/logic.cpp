@@ -1,0 +1,80 @@
+#include "logic.h"
+
+#include "Vadpll_ctrl.h"
+
+int Code::units() const {
+    int n = 0;
+    for (int r = 0; r < 4; ++r) {
+        if ((row_on >> r) & 1) n += 8;
+        else if ((row_sel >> r) & 1) n += __builtin_popcount(col & 0xff);
+    }
+    return n;
+}
+
+Logic::Logic() : top_(new Vadpll_ctrl) {}
+Logic::~Logic() { top_->final(); }
+
+void Logic::reset() {
+    queue_.clear();
+    top_->ckr = 0;
+    top_->div = 0;
+    top_->tdc_q = 0;
+    top_->reg_we = 0;
+    top_->reg_addr = 0;
+    top_->reg_wdata = 0;
+    top_->rst_n = 1;
+    top_->eval();
+    top_->rst_n = 0;
+    top_->eval();
+    top_->rst_n = 1;
+    top_->eval();
+}
+
+void Logic::write(int addr, int value) { queue_.emplace_back(addr, value); }
+
+int Logic::read(int addr) {
+    top_->reg_addr = addr;
+    top_->eval();
+    return top_->reg_rdata;
+}
+
+void Logic::set_taps(uint32_t q) { top_->tdc_q = q; }
+
+void Logic::ckr(bool level) {
+    if (level && !queue_.empty()) {
+        top_->reg_addr = queue_.front().first;
+        top_->reg_wdata = queue_.front().second;
+        top_->reg_we = 1;
+        queue_.pop_front();
+    }
+    top_->ckr = level;
+    top_->eval();
+    if (level && top_->reg_we) {
+        top_->reg_we = 0;
+        top_->eval();
+    }
+}
+
+void Logic::div(bool level) {
+    top_->div = level;
+    top_->eval();
+}
+
+Code Logic::code() const {
+    Code c;
+    c.row_on = top_->row_on;
+    c.row_sel = top_->row_sel;
+    c.col = top_->col;
+    c.fine = top_->fine;
+    c.dith = top_->dith;
+    return c;
+}
+
+int Logic::p() const { return top_->p; }
+bool Logic::restart() const { return top_->restart; }
+bool Logic::lock() const { return top_->lock; }
+bool Logic::lol() const { return top_->lol; }
+bool Logic::cal_fail() const { return top_->cal_fail; }
+int Logic::state() const { return top_->dbg_state; }
+int Logic::e() const { int v = top_->dbg_e & 31; return v >= 16 ? v - 32 : v; }
+double Logic::integ() const { return top_->dbg_i / 16.0; }

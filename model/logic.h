@@ -1,0 +1,51 @@
+// The Verilated loop logic (rtl/adpll_ctrl.sv) as the model sees it: its clocks, the TDC taps, the
+// register port and the codes it drives.
+#pragma once
+#include <cstdint>
+#include <deque>
+#include <memory>
+#include <utility>
+
+class Vadpll_ctrl;
+
+// Register addresses (ckr domain, 8 bits)
+enum Reg : int {
+    R_CTRL = 0, R_N = 1, R_STATUS = 2, R_COARSE = 3, R_FINE = 4, R_PRESET_C = 5, R_PRESET_F = 6,
+    R_M24 = 7, R_GF = 8, R_KCKF = 9, R_BW = 10
+};
+enum Ctrl : int { C_EN = 1, C_BAND_OFF = 2, C_NORM_OFF = 4, C_LOL_OFF = 8, C_HOLD = 16, C_RECAL = 32 };
+enum State : int { S_RESET = 0, S_PRESET = 1, S_BAND = 2, S_REALIGN = 3, S_TRACK = 4, S_LOCKED = 5, S_NORM = 6 };
+
+// The DCO's control word: the matrix state and the fine row with its dither unit.
+struct Code {
+    unsigned row_on = 0, row_sel = 1, col = 0, fine = 0, dith = 0;
+    int units() const;   // enabled matrix units: 8 a full row, the selected row's columns
+    int m() const { return int(fine) + int(dith); }
+};
+
+class Logic {
+public:
+    Logic();
+    ~Logic();
+    void reset();                        // rst_n low, then high: registers at their reset values
+    void write(int addr, int value);     // taken at the next ckr rising edge, one a cycle, in order
+    int read(int addr);                  // combinational read of reg_addr
+    void set_taps(uint32_t q);
+    void ckr(bool level);                // the retimed reference (rising at the reference's fall)
+    void div(bool level);                // the divider's output (the frequency counter's clock)
+    bool writes_pending() const { return !queue_.empty(); }
+
+    Code code() const;
+    int p() const;
+    bool restart() const;
+    bool lock() const;
+    bool lol() const;
+    bool cal_fail() const;
+    int state() const;
+    int e() const;                       // dbg_e, signed
+    double integ() const;                // dbg_i in fine LSBs
+
+private:
+    std::unique_ptr<Vadpll_ctrl> top_;
+    std::deque<std::pair<int, int>> queue_;
+};

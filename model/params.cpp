@@ -1,0 +1,150 @@
+#include "params.h"
+
+#include <cmath>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+double Params::f0(double n) const {
+    return dco_f0_hz[0] + n * (dco_f0_hz[1] + n * (dco_f0_hz[2] + n * dco_f0_hz[3]));
+}
+
+double Params::kf(double n) const {
+    if (n <= dco_kf_n.front()) return dco_kf_hz.front();
+    if (n >= dco_kf_n.back()) return dco_kf_hz.back();
+    size_t i = 1;
+    while (dco_kf_n[i] < n) ++i;
+    double u = (n - dco_kf_n[i - 1]) / (dco_kf_n[i] - dco_kf_n[i - 1]);
+    return dco_kf_hz[i - 1] + u * (dco_kf_hz[i] - dco_kf_hz[i - 1]);
+}
+
+namespace {
+
+struct Field {
+    std::vector<std::string> words;
+    int line;
+};
+
+double number(const std::string& where, const std::string& word) {
+    size_t used = 0;
+    double v;
+    try {
+        v = std::stod(word, &used);
+    } catch (const std::exception&) {
+        throw std::runtime_error(where + ": '" + word + "' is not a number");
+    }
+    if (used != word.size() || !std::isfinite(v))
+        throw std::runtime_error(where + ": '" + word + "' is not a number");
+    return v;
+}
+
+}  // namespace
+
+Params read_params(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error(path + ": cannot be read");
+    const std::set<std::string> known = {
+        "corner", "f_ref_hz", "units", "dco_f0_hz", "dco_kf_n", "dco_kf_hz", "code_delay_s",
+        "div_delay_s", "div_restart_frac", "tdc_step_s", "tdc_zero_code", "tdc_offset_s",
+        "dco_pn_dbc_1mhz", "dco_flicker_corner_hz"};
+    std::map<std::string, Field> got;
+    std::string text;
+    int line = 0;
+    while (std::getline(in, text)) {
+        ++line;
+        auto hash = text.find('#');
+        if (hash != std::string::npos) text.erase(hash);
+        std::istringstream ss(text);
+        std::vector<std::string> words;
+        for (std::string w; ss >> w;) words.push_back(w);
+        if (words.empty()) continue;
+        std::string where = path + ":" + std::to_string(line);
+        // "key = value ...", or "key=value" written without spaces
+        if (words.size() == 1 || (words[1] != "=" && words[0].find('=') != std::string::npos)) {
+            auto eq = words[0].find('=');
+            if (eq == std::string::npos) throw std::runtime_error(where + ": no '=' in '" + text + "'");
+            std::string key = words[0].substr(0, eq), rest = words[0].substr(eq + 1);
+            words[0] = key;
+            words.insert(words.begin() + 1, "=");
+            if (!rest.empty()) words.insert(words.begin() + 2, rest);
+        }
+        if (words[1] != "=") throw std::runtime_error(where + ": expected 'key = value', got '" + text + "'");
+        const std::string& key = words[0];
+        if (!known.count(key)) throw std::runtime_error(where + ": unknown key '" + key + "'");
+        if (got.count(key)) throw std::runtime_error(where + ": '" + key + "' given twice");
+        if (words.size() < 3) throw std::runtime_error(where + ": '" + key + "' has no value");
+        got[key] = Field{std::vector<std::string>(words.begin() + 2, words.end()), line};
+    }
+    for (const auto& k : known)
+        if (!got.count(k)) throw std::runtime_error(path + ": missing key '" + k + "'");
+
+    auto where = [&](const std::string& k) { return path + ":" + std::to_string(got[k].line) + " " + k; };
+    auto list = [&](const std::string& k) {
+        std::vector<double> v;
+        for (const auto& w : got[k].words) v.push_back(number(where(k), w));
+        return v;
+    };
+    auto one = [&](const std::string& k) {
+        if (got[k].words.size() != 1) throw std::runtime_error(where(k) + ": one value expected");
+        return number(where(k), got[k].words[0]);
+    };
+    auto positive = [&](const std::string& k) {
+        double v = one(k);
+        if (!(v > 0)) throw std::runtime_error(where(k) + ": must be positive");
+        return v;
+    };
+
+    Params p;
+    if (got["corner"].words.size() != 1) throw std::runtime_error(where("corner") + ": one name expected");
+    p.corner = got["corner"].words[0];
+    p.f_ref_hz = positive("f_ref_hz");
+    double u = positive("units");
+    if (u != std::floor(u) || u > 64) throw std::runtime_error(where("units") + ": a whole number up to 64 expected");
+    p.units = int(u);
+    p.dco_f0_hz = list("dco_f0_hz");
+    if (p.dco_f0_hz.size() != 4) throw std::runtime_error(where("dco_f0_hz") + ": four coefficients expected");
+    p.dco_kf_n = list("dco_kf_n");
+    p.dco_kf_hz = list("dco_kf_hz");
+    if (p.dco_kf_n.size() != p.dco_kf_hz.size())
+        throw std::runtime_error(where("dco_kf_hz") + ": as many values as dco_kf_n expected");
+    for (size_t i = 1; i < p.dco_kf_n.size(); ++i)
+        if (!(p.dco_kf_n[i] > p.dco_kf_n[i - 1])) throw std::runtime_error(where("dco_kf_n") + ": must rise");
+    for (double k : p.dco_kf_hz)
+        if (!(k > 0)) throw std::runtime_error(where("dco_kf_hz") + ": must be positive");
+    p.code_delay_s = one("code_delay_s");
+    p.div_delay_s = one("div_delay_s");
+    p.div_restart_frac = one("div_restart_frac");
+    p.tdc_step_s = positive("tdc_step_s");
+    p.tdc_zero_code = one("tdc_zero_code");
+    p.tdc_offset_s = one("tdc_offset_s");
+    double t_ref = 1 / p.f_ref_hz;
+    if (p.code_delay_s < 0 || p.code_delay_s >= t_ref / 2)
+        throw std::runtime_error(where("code_delay_s") + ": must lie in 0 .. T_ref/2");
+    if (p.div_delay_s < 0 || p.div_delay_s >= t_ref / 2)
+        throw std::runtime_error(where("div_delay_s") + ": must lie in 0 .. T_ref/2");
+    if (std::fabs(p.div_restart_frac) > 4)
+        throw std::runtime_error(where("div_restart_frac") + ": more than 4 DCO periods");
+    if (p.tdc_zero_code < 0 || p.tdc_zero_code > 32)
+        throw std::runtime_error(where("tdc_zero_code") + ": must lie in 0 .. 32");
+    if (got["dco_pn_dbc_1mhz"].words.size() == 1 && got["dco_pn_dbc_1mhz"].words[0] == "none") {
+        p.dco_noise = false;
+    } else {
+        p.dco_noise = true;
+        p.dco_pn_dbc_1mhz = one("dco_pn_dbc_1mhz");
+        if (p.dco_pn_dbc_1mhz > -40 || p.dco_pn_dbc_1mhz < -200)
+            throw std::runtime_error(where("dco_pn_dbc_1mhz") + ": outside -200 .. -40 dBc/Hz");
+    }
+    if (got["dco_flicker_corner_hz"].words.size() == 1 && got["dco_flicker_corner_hz"].words[0] == "none") {
+        p.dco_flicker = false;
+    } else {
+        p.dco_flicker = true;
+        p.dco_flicker_corner_hz = positive("dco_flicker_corner_hz");
+        if (!p.dco_noise)
+            throw std::runtime_error(where("dco_flicker_corner_hz") + ": a corner needs dco_pn_dbc_1mhz");
+    }
+    for (int n = 0; n <= p.units; ++n)
+        if (!(p.f(n, 0) > 0)) throw std::runtime_error(path + ": dco_f0_hz gives f <= 0 at n = " + std::to_string(n));
+    return p;
+}

@@ -1,0 +1,31 @@
+// The loop model's parameter file: the blocks' fitted figures at one corner, `key = value ...`.
+#pragma once
+#include <string>
+#include <vector>
+
+struct Params {
+    std::string corner;
+    double f_ref_hz = 0;
+    int units = 0;                     // coarse matrix units
+    std::vector<double> dco_f0_hz;     // f(n, fine 0) = a0 + a1 n + a2 n^2 + a3 n^3
+    std::vector<double> dco_kf_n;      // coarse codes where K_f was measured
+    std::vector<double> dco_kf_hz;     // K_f there; linear between, held beyond
+    double code_delay_s = 0;           // ckr rising edge to the DCO's new frequency
+    double div_delay_s = 0;            // DCO edge to div edge
+    double div_restart_frac = 0;       // first div edge after restart against ref, in T_dco
+    double tdc_step_s = 0;
+    double tdc_zero_code = 0;          // ones at zero phase error
+    double tdc_offset_s = 0;           // added to div - ref before quantising
+    bool dco_noise = false;            // false: dco_pn_dbc_1mhz = none
+    double dco_pn_dbc_1mhz = 0;        // white-FM phase noise at 1 MHz offset, 6 GHz
+    bool dco_flicker = false;          // false: dco_flicker_corner_hz = none
+    double dco_flicker_corner_hz = 0;  // the 1/f^3 corner
+
+    double f0(double n) const;         // DCO frequency at fine 0, n units on
+    double kf(double n) const;         // fine gain at n units on
+    double f(double n, double m) const { return f0(n) + kf(n) * m; }
+};
+
+// Reads and checks a parameter file; throws std::runtime_error naming the file, line and key on
+// an unknown, repeated, missing or garbled key.
+Params read_params(const std::string& path);

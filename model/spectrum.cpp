@@ -1,0 +1,141 @@
+#include "spectrum.h"
+
+#include <cmath>
+#include <stdexcept>
+
+void fft(std::vector<std::complex<double>>& a) {
+    size_t n = a.size();
+    if (n == 0 || (n & (n - 1))) throw std::runtime_error("fft: size not a power of 2");
+    for (size_t i = 1, j = 0; i < n; ++i) {
+        size_t bit = n >> 1;
+        for (; j & bit; bit >>= 1) j ^= bit;
+        j ^= bit;
+        if (i < j) std::swap(a[i], a[j]);
+    }
+    for (size_t len = 2; len <= n; len <<= 1) {
+        std::complex<double> w(std::cos(-2 * M_PI / len), std::sin(-2 * M_PI / len));
+        for (size_t i = 0; i < n; i += len) {
+            std::complex<double> u(1, 0);
+            for (size_t k = 0; k < len / 2; ++k) {
+                auto x = a[i + k], y = a[i + k + len / 2] * u;
+                a[i + k] = x + y;
+                a[i + k + len / 2] = x - y;
+                u *= w;
+            }
+        }
+    }
+}
+
+Psd time_error_psd(const std::vector<double>& x, double fs, int seg) {
+    if (seg < 16 || (seg & (seg - 1))) throw std::runtime_error("psd: segment not a power of 2");
+    if (x.size() < size_t(seg) + 1) throw std::runtime_error("psd: fewer samples than one segment");
+    std::vector<double> y(x.size() - 1);
+    for (size_t i = 0; i + 1 < x.size(); ++i) y[i] = x[i + 1] - x[i];
+    std::vector<double> w(seg);
+    double w2 = 0;
+    for (int i = 0; i < seg; ++i) {
+        w[i] = 0.5 - 0.5 * std::cos(2 * M_PI * i / seg);
+        w2 += w[i] * w[i];
+    }
+    Psd p;
+    p.f.resize(seg / 2);
+    p.s.assign(seg / 2, 0.0);
+    int count = 0;
+    for (size_t start = 0; start + seg <= y.size(); start += seg / 2, ++count) {
+        double mean = 0;
+        for (int i = 0; i < seg; ++i) mean += y[start + i];
+        mean /= seg;
+        std::vector<std::complex<double>> a(seg);
+        for (int i = 0; i < seg; ++i) a[i] = (y[start + i] - mean) * w[i];
+        fft(a);
+        for (int k = 1; k < seg / 2; ++k) p.s[k] += std::norm(a[k]);
+    }
+    for (int k = 0; k < seg / 2; ++k) {
+        p.f[k] = k * fs / seg;
+        double sy = 2 * p.s[k] / (count * fs * w2);   // one-sided PSD of the difference
+        double d = 2 * std::sin(M_PI * p.f[k] / fs);
+        p.s[k] = k == 0 ? 0 : sy / (d * d);
+    }
+    return p;
+}
+
+double integrate_jitter(const Psd& p, double f1, double f2) {
+    if (f2 <= f1) throw std::runtime_error("jitter: empty band");
+    double df = p.f[1] - p.f[0];
+    if (f1 < p.f[1] || f2 > p.f.back() + df / 2)
+        throw std::runtime_error("jitter: band outside the spectrum (segment too short or rate too low)");
+    double sum = 0;
+    for (size_t k = 1; k < p.f.size(); ++k)
+        if (p.f[k] >= f1 - df / 2 && p.f[k] < f2 - df / 2) {
+            double lo = std::max(p.f[k] - df / 2, f1), hi = std::min(p.f[k] + df / 2, f2);
+            sum += p.s[k] * (hi - lo);
+        }
+    return std::sqrt(sum);
+}
+
+double phase_noise_dbc(const Psd& p, double f_c, double f) {
+    double r = std::pow(2.0, 0.25), acc = 0;
+    int n = 0;
+    for (size_t k = 1; k < p.f.size(); ++k)
+        if (p.f[k] >= f / r && p.f[k] <= f * r) {
+            acc += p.s[k] * (p.f[k] / f) * (p.f[k] / f);
+            ++n;
+        }
+    if (n == 0) throw std::runtime_error("phase noise: no bin near the offset");
+    double s = acc / n;
+    return 10 * std::log10(std::pow(2 * M_PI * f_c, 2) * s / 2);
+}
+
+double largest_tone_dbc(const std::vector<double>& x, double fs, double f_c, double f_lo, double f_hi,
+                        double* f_tone) {
+    size_t n = 1;
+    while (n * 2 <= x.size()) n *= 2;
+    if (n < 1024) throw std::runtime_error("tones: fewer than 1024 samples");
+    const double a0 = 0.35875, a1 = 0.48829, a2 = 0.14128, a3 = 0.01168;
+    std::vector<std::complex<double>> a(n);
+    double mean = 0, slope = 0;
+    // remove the mean and a straight line (a frequency offset's phase ramp)
+    for (size_t i = 0; i < n; ++i) mean += x[i];
+    mean /= n;
+    double ci = (n - 1) / 2.0, sxx = 0;
+    for (size_t i = 0; i < n; ++i) {
+        slope += (i - ci) * (x[i] - mean);
+        sxx += (i - ci) * (i - ci);
+    }
+    slope /= sxx;
+    double wsum = 0;
+    for (size_t i = 0; i < n; ++i) {
+        double u = 2 * M_PI * i / n;
+        double w = a0 - a1 * std::cos(u) + a2 * std::cos(2 * u) - a3 * std::cos(3 * u);
+        wsum += w;
+        a[i] = (x[i] - mean - slope * (i - ci)) * w;
+    }
+    fft(a);
+    double best = -1;
+    size_t kbest = 0;
+    for (size_t k = 4; k < n / 2 - 4; ++k) {
+        double f = k * fs / n;
+        if (f < f_lo || f > f_hi) continue;
+        double near = std::fmod(f, fs);
+        if (std::fabs(near) < 8 * fs / n || std::fabs(near - fs) < 8 * fs / n) continue;
+        double pw = 0;
+        for (int j = -3; j <= 3; ++j) pw += std::norm(a[k + j]);
+        if (pw > best && std::norm(a[k]) >= std::norm(a[k - 1]) && std::norm(a[k]) >= std::norm(a[k + 1])) {
+            best = pw;
+            kbest = k;
+        }
+    }
+    if (kbest == 0) throw std::runtime_error("tones: no bin in the band");
+    // main-lobe power against a sine of amplitude A: sum |X|^2 over the lobe = A^2/4 sum w^2 x n...
+    double w2 = 0;
+    for (size_t i = 0; i < n; ++i) {
+        double u = 2 * M_PI * i / n;
+        double w = a0 - a1 * std::cos(u) + a2 * std::cos(2 * u) - a3 * std::cos(3 * u);
+        w2 += w * w;
+    }
+    double amp2 = 4 * best / (n * w2 * 1.0);          // (amplitude of the time error's sine)^2, s^2
+    (void)wsum;
+    double theta = 2 * M_PI * f_c * std::sqrt(amp2); // peak phase deviation, rad
+    if (f_tone) *f_tone = kbest * fs / n;
+    return 20 * std::log10(theta / 2);
+}
