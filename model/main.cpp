@@ -19,7 +19,8 @@ const char* usage =
     "  open  --coarse C --fine F --n N [--cycles K]   fixed code, open loop: DCO and divider\n"
     "  noise [--coarse C] [--fine F] [--cycles K] [--seed S]  free-running DCO: phase noise, jitter\n"
     "  response --n N [--seeds K] [--gf G --kckf K --coarse C --fine F]\n"
-    "                                reference phase steps in lock at one N: overshoot, bw, peaking\n";
+    "                                reference phase steps in lock at one N: overshoot, bw, peaking\n"
+    "  selftest                      the model's own pieces on known answers\n";
 
 }  // namespace
 
@@ -46,6 +47,7 @@ int main(int argc, char** argv) {
         if (task == "open") return task_open(p, o);
         if (task == "noise") return task_noise(p, o);
         if (task == "response") return task_response(p, o);
+        if (task == "selftest") return task_selftest(p, o);
         std::fprintf(stderr, "adpll_model: unknown task '%s'\n%s", task.c_str(), usage);
         return 2;
     } catch (const std::exception& e) {

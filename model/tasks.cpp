@@ -52,11 +52,29 @@ struct Opts {
     }
 };
 
-void put(const char* name, double v) { std::printf("%s = %.6g\n", name, v); }
+void put(const char* name, double v) { std::printf("%s = %.10g\n", name, v); }
 
 // ---- helpers --------------------------------------------------------------------------------
 
 const double PPM_BAND = 100e-6;
+
+// The worst of a set of figures (largest, or least), with the tags of the case that gave it; the
+// first of equal values is kept.
+struct Worst {
+    bool largest;
+    bool any = false;
+    double v = 0;
+    int a = 0, b = 0;
+    explicit Worst(bool big) : largest(big) {}
+    void add(double x, int ta, int tb = 0) {
+        if (!any || (largest ? x > v : x < v)) {
+            any = true;
+            v = x;
+            a = ta;
+            b = tb;
+        }
+    }
+};
 
 // A code with `units` matrix units on (rows filled from row 0, columns from col 0) and fine word f.
 Code code_of(int units, int fine) {
@@ -332,8 +350,9 @@ int task_sweep(const Params& p, const Options& opt) {
     // average) must enter 100 ppm of N f_ref and stay; the step ends once it has stayed 2 us
     // (500 cycles) with lock high, or after 20 us. A step that never settles counts as 20 us.
     const long HOLD = 500, MAX = 5000;
-    double worst = -1, total = 0;
-    int from = 0, to = 0, over = 0, unsettled = 0;
+    Worst worst(true);
+    double total = 0;
+    int over = 0, unsettled = 0;
     for (size_t i = 1; i < path.size(); ++i) {
         int a = path[i - 1], b = path[i];
         g.write(R_N, b);
@@ -359,15 +378,11 @@ int task_sweep(const Params& p, const Options& opt) {
         if (!done) ++unsettled;
         if (settle > 1e-6) ++over;
         total += settle;
-        if (settle > worst) {
-            worst = settle;
-            from = a;
-            to = b;
-        }
+        worst.add(settle, a, b);
     }
-    put("settle_us", worst * 1e6);
-    put("settle_from", from);
-    put("settle_to", to);
+    put("settle_us", worst.v * 1e6);
+    put("settle_from", worst.a);
+    put("settle_to", worst.b);
     put("settle_mean_us", total / 156 * 1e6);
     put("settle_over_1us", over);
     put("settle_unsettled", unsettled);
@@ -381,8 +396,7 @@ int task_bw(const Params& p, const Options& opt) {
     Opts o(opt, {"seeds", "steps"});
     long seeds = o.whole("seeds", 4, 1, 64);
     long steps = o.whole("steps", 24, 2, 1000);
-    double bmin = 1e30, bmax = -1, pk = -1;
-    int nmin = 0, nmax = 0, npk = 0;
+    Worst bmin(false), bmax(true), pk(true);
     for (long s = 1; s <= seeds; ++s) {
         Loop L(p, s);
         RefSteps rs;
@@ -398,17 +412,17 @@ int task_bw(const Params& p, const Options& opt) {
             for (int i = 0; i < 200; ++i) L.run_cycle();
             Response r = measure_response(L, rs, steps, 4 * p.tdc_step_s, 256);
             transfer(r, L.t_ref());
-            if (r.bw_hz < bmin) { bmin = r.bw_hz; nmin = n; }
-            if (r.bw_hz > bmax) { bmax = r.bw_hz; nmax = n; }
-            if (r.peaking_db > pk) { pk = r.peaking_db; npk = n; }
+            bmin.add(r.bw_hz, n, s);
+            bmax.add(r.bw_hz, n, s);
+            pk.add(r.peaking_db, n, s);
         }
     }
-    put("bw_min_mhz", bmin / 1e6);
-    put("bw_min_n", nmin);
-    put("bw_max_mhz", bmax / 1e6);
-    put("bw_max_n", nmax);
-    put("peaking_db", pk);
-    put("peaking_n", npk);
+    put("bw_min_mhz", bmin.v / 1e6);
+    put("bw_min_n", bmin.a);
+    put("bw_max_mhz", bmax.v / 1e6);
+    put("bw_max_n", bmax.a);
+    put("peaking_db", pk.v);
+    put("peaking_n", pk.a);
     return 0;
 }
 
@@ -582,7 +596,7 @@ int task_step(const Params& p, const Options& opt) {
 // ---- open loop: the DCO and the divider at a fixed code --------------------------------------
 
 int task_open(const Params& p, const Options& opt) {
-    Opts o(opt, {"coarse", "fine", "n", "cycles"});
+    Opts o(opt, {"coarse", "fine", "n", "cycles", "out"});
     int coarse = o.whole("coarse", 0, 0, 32, true);
     int fine = o.whole("fine", 0, 0, 255, true);
     int n = o.whole("n", 24, 1, 31, true);
@@ -594,9 +608,20 @@ int task_open(const Params& p, const Options& opt) {
     L.release_divider();
     std::vector<double> div;
     L.div_log = &div;
+    std::ofstream trace;
+    if (o.has("out")) {
+        trace.open(o.o.at("out"));
+        if (!trace) throw std::runtime_error("cannot write " + o.o.at("out"));
+        trace << "# cycle div_minus_ref_s ones\n";
+    }
     double ph0 = 0, t0 = 0, ph1 = 0, t1 = 0;
     for (long i = 0; i < K; ++i) {
         const Cycle& y = L.run_cycle();
+        if (trace.is_open() && std::isfinite(y.div_minus_ref)) {
+            char line[96];
+            std::snprintf(line, sizeof line, "%ld %.9e %d\n", i, y.div_minus_ref, y.ones);
+            trace << line;
+        }
         if (i == 1) { ph0 = y.phase; t0 = y.t_ref; }
         ph1 = y.phase;
         t1 = y.t_ref;
@@ -637,4 +662,95 @@ int task_noise(const Params& p, const Options& opt) {
     put("pn_10mhz_dbc", phase_noise_dbc(s, f_c, 10e6));
     put("jitter_1m_100m_ps", integrate_jitter(s, 1e6, 100e6) * 1e12);
     return 0;
+}
+
+// ---- selftest: the pieces that pick a worst, walk the pairs and read a transfer ---------------
+
+int task_selftest(const Params& p, const Options& opt) {
+    Opts o(opt, {});
+    int checks = 0, failures = 0;
+    auto check = [&](bool ok, const char* what) {
+        ++checks;
+        if (!ok) {
+            ++failures;
+            std::fprintf(stderr, "selftest: %s\n", what);
+        }
+    };
+    // worst: unequal values in both orders
+    {
+        Worst a(true), b(true), c(false), d(false);
+        double v[3] = {1.0, 3.0, 2.0};
+        for (int i = 0; i < 3; ++i) { a.add(v[i], i); c.add(v[i], i); }
+        for (int i = 2; i >= 0; --i) { b.add(v[i], i); d.add(v[i], i); }
+        check(a.v == 3 && a.a == 1 && b.v == 3 && b.a == 1, "largest picked in both orders");
+        check(c.v == 1 && c.a == 0 && d.v == 1 && d.a == 0, "least picked in both orders");
+    }
+    // the pair walk: 156 distinct ordered pairs of 12..24, from 24
+    {
+        std::vector<int> w = euler_from(24);
+        std::set<std::pair<int, int>> seen;
+        bool ok = w.size() == 157 && w.front() == 24;
+        for (size_t i = 1; i < w.size(); ++i) {
+            ok = ok && w[i] != w[i - 1] && w[i] >= 12 && w[i] <= 24 && w[i - 1] >= 12 && w[i - 1] <= 24;
+            seen.insert({w[i - 1], w[i]});
+        }
+        check(ok && seen.size() == 156, "the walk covers the 156 ordered pairs once");
+    }
+    // transfer: a first-order sampled response s[k] = 1 - r^k, H = (1 - r) z^-1 / (1 - r z^-1):
+    // |H| = 1/sqrt(2) where cos(w) = 1 - (1 - r)^2 / (2 r); r = 0.8: 10.42 MHz at 250 MHz
+    {
+        Response r;
+        double q = 0.8;
+        for (int k = 0; k < 256; ++k) r.s.push_back(1 - std::pow(q, k));
+        transfer(r, 4e-9);
+        double w = std::acos(1 - (1 - q) * (1 - q) / (2 * q));
+        double f3 = w / (2 * M_PI) * 250e6;
+        check(std::fabs(r.bw_hz / f3 - 1) < 0.005, "first-order -3 dB point");
+        check(r.peaking_db < 0.01 && r.overshoot < 1e-9, "first order: no peaking, no overshoot");
+    }
+    // transfer: the sampled loop with a = 0.14, b = 0.004 (9.70 MHz, 1.31 dB, 14.4 % at cycle 23-24)
+    {
+        Response r;
+        std::vector<double> y(256, 0.0), u(256, 0.0);
+        double integ = 0;
+        for (int k = 0; k < 256; ++k) {
+            if (k) y[k] = y[k - 1] + 0.5 * ((k >= 2 ? u[k - 2] : 0) + (k >= 3 ? u[k - 3] : 0));
+            double e = 1 - y[k];
+            integ += 0.004 * e;
+            u[k] = 0.14 * e + integ;
+        }
+        r.s = y;
+        transfer(r, 4e-9);
+        check(std::fabs(r.bw_hz / 9.70e6 - 1) < 0.01, "sampled loop bandwidth 9.70 MHz");
+        check(std::fabs(r.peaking_db - 1.31) < 0.03, "sampled loop peaking 1.31 dB");
+        check(std::fabs(r.overshoot - 0.144) < 0.002, "sampled loop overshoot 14.4 %");
+    }
+    // the windowed frequency: a phase ramp of 6.0006 GHz reads 100 ppm
+    {
+        FreqWatch fw;
+        for (int k = 0; k < 40; ++k) {
+            Cycle c{};
+            c.t_ref = k * 4e-9;
+            c.phase = 6.0006e9 * c.t_ref;
+            fw.add(c);
+        }
+        check(fw.ready() && std::fabs(fw.f() / 6e9 - 1 - 100e-6) < 1e-9, "windowed frequency");
+    }
+    // the matrix code: units round trip
+    {
+        bool ok = true;
+        for (int n = 0; n <= 32; ++n) ok = ok && code_of(n, 0).units() == n;
+        check(ok, "units of the matrix code");
+    }
+    // K_c / K_f on a linear law is K_c / K_f
+    {
+        Params q = p;
+        q.dco_f0_hz = {2e9, 240e6, 0, 0};
+        q.dco_kf_n = {15};
+        q.dco_kf_hz = {2.4e6};
+        check(std::fabs(kckf_at(q, 15, 100) - 100) < 1e-9, "K_c / K_f on a linear law");
+    }
+    put("selftest_checks", checks);
+    put("selftest_failures", failures);
+    return failures ? 1 : 0;
 }

@@ -1,0 +1,228 @@
+"""Short tests of the loop model (build/model/adpll_model, built by `make`): the DCO law and the
+divider's count, the TDC's quantiser and sign wrap, the loop's gains against the sampled loop's
+difference equation, the DCO noise through the jitter integrator, and bad parameter files."""
+
+import math
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ROOT / "build" / "model" / "adpll_model"
+CASES = ROOT / "tests" / "cases"
+LINEAR = CASES / "model_linear.params"
+F_REF = 250e6
+T_REF = 1 / F_REF
+
+
+def run(params, task, *args, check=True):
+    """Runs the model; returns ({name: value}, completed process)."""
+    if not MODEL.exists():
+        raise AssertionError(f"{MODEL} is not built (make)")
+    p = subprocess.run([str(MODEL), str(params), task, *map(str, args)], capture_output=True,
+                       text=True, timeout=600)
+    if check and p.returncode != 0:
+        raise AssertionError(f"adpll_model {task} failed ({p.returncode}): {p.stderr}")
+    figures = {}
+    for line in p.stdout.splitlines():
+        name, eq, value = line.partition(" = ")
+        if not eq:
+            raise AssertionError(f"not a `name = value` line: {line!r}")
+        figures[name] = float(value)
+    return figures, p
+
+
+def read_params(path):
+    out = {}
+    for line in Path(path).read_text().splitlines():
+        line = line.split("#")[0].strip()
+        if line:
+            key, _, value = line.partition("=")
+            out[key.strip()] = value.split()
+    return out
+
+
+class DcoDividerTest(unittest.TestCase):
+    """The linear file's law: f(n, m) = 2.11774 GHz + 240 MHz n + 2.2 MHz m."""
+
+    def law(self, n, m):
+        return 2.11774e9 + 240e6 * n + 2.2e6 * m
+
+    def test_count_and_period(self):
+        for n_units, fine, ratio in ((15, 100, 24), (5, 40, 12), (20, 200, 17)):
+            f = self.law(n_units, fine)
+            fig, _ = run(LINEAR, "open", "--coarse", n_units, "--fine", fine, "--n", ratio, "--cycles", 400)
+            self.assertAlmostEqual(fig["f_dco_hz"] / f, 1, delta=1e-9)
+            self.assertAlmostEqual(fig["dco_cycles_per_div"], ratio, delta=1e-6)
+            self.assertAlmostEqual(fig["div_period_s"] * f / ratio, 1, delta=1e-9)
+
+    def test_law_file_is_read(self):
+        # the same code on the tt file (quadratic law, K_f 2.63 MHz): 1.92 GHz + 272.8 MHz x 15
+        # - 1.03 MHz x 225 + 2.63 MHz x 89
+        fig, _ = run(CASES / "model_tt.params", "open", "--coarse", 15, "--fine", 89, "--n", 24)
+        f = 1.92e9 + 272.8e6 * 15 - 1.03e6 * 225 + 2.63e6 * 89
+        self.assertAlmostEqual(fig["f_dco_hz"] / f, 1, delta=1e-9)
+
+
+class TdcTest(unittest.TestCase):
+    """A DCO 0.3 % slow at N = 24: div drifts late by about 12.5 ps a reference cycle, through the
+    TDC's line into saturation and past T_ref / 2, where the sign wraps."""
+
+    def test_quantiser_and_wrap(self):
+        with tempfile.TemporaryDirectory() as tmp:
+            trace = Path(tmp) / "open.txt"
+            run(LINEAR, "open", "--coarse", 15, "--fine", 120, "--n", 24, "--cycles", 400, "--out", trace)
+            rows = [line.split() for line in trace.read_text().splitlines()[1:]]
+        step, zero = 6.66667e-12, 16.0
+        dts = [float(r[1]) for r in rows]
+        ones = [int(r[2]) for r in rows]
+        self.assertGreater(len(rows), 300)
+        for dt, q in zip(dts, ones):
+            want = min(32, max(0, math.floor(zero + dt / step + 0.5)))
+            self.assertEqual(q, want, f"div - ref {dt:.4e} s")
+            self.assertTrue(-T_REF / 2 < dt <= T_REF / 2)
+        # late and growing: the line saturates full, then the sign wraps to early and empty
+        self.assertGreater(dts[5], dts[0])
+        wraps = [i for i in range(1, len(dts)) if dts[i] < dts[i - 1] - T_REF / 2]
+        self.assertTrue(wraps, "no sign wrap seen")
+        i = wraps[0]
+        self.assertEqual(ones[i - 1], 32)
+        self.assertEqual(ones[i], 0)
+        self.assertGreater(dts[i - 1], T_REF / 2 - 20e-12)
+        self.assertLess(dts[i], -T_REF / 2 + 20e-12)
+
+
+def sampled_loop_step(a, b, cycles=256):
+    """The sampled loop L(z) = z^-2 (1 + z^-1)/2 / (1 - z^-1) (a + b / (1 - z^-1)): the output's
+    phase after a unit reference phase step at cycle 0. The code made from the error at cycle k
+    takes effect 1.5 cycles later, so the phase gained from cycle k-1 to k is half the codes
+    made at k-2 and k-3."""
+    y, u, integ = [0.0] * cycles, [0.0] * cycles, 0.0
+    for k in range(cycles):
+        if k:
+            y[k] = y[k - 1] + 0.5 * ((u[k - 2] if k >= 2 else 0) + (u[k - 3] if k >= 3 else 0))
+        e = 1 - y[k]
+        integ += b * e
+        u[k] = a * e + integ
+    return y
+
+
+class LoopGainTest(unittest.TestCase):
+    """The model's loop, in lock at N = 24 with g = 0.22 and GF written as 0.22 (113): the filter
+    gives a = 0.14, b = 0.004. Reference phase steps of 8 TDC steps, both ways, averaged."""
+
+    def test_reference_itself(self):
+        y = sampled_loop_step(0.14, 0.004)
+        self.assertAlmostEqual(max(y) - 1, 0.144, delta=0.002)
+        # a factor of 2 in the gain moves the overshoot and its cycle
+        y2 = sampled_loop_step(0.28, 0.008)
+        self.assertGreater(max(y2) - 1, 0.18)
+        self.assertLess(y2.index(max(y2)), 12)
+
+    def test_phase_step_overshoot(self):
+        y = sampled_loop_step(0.14, 0.004)
+        fig, _ = run(LINEAR, "response", "--n", 24, "--gf", 113, "--kckf", 109, "--coarse", 15,
+                     "--fine", 128, "--step-s", 53.3e-12, "--seeds", 8)
+        self.assertAlmostEqual(fig["overshoot"], max(y) - 1, delta=0.02)
+        self.assertLessEqual(abs(fig["peak_cycle"] - y.index(max(y))), 3)
+        # the sampled loop's bandwidth and peaking (9.7 MHz, 1.3 dB)
+        self.assertAlmostEqual(fig["bw_mhz"], 9.70, delta=0.5)
+        self.assertAlmostEqual(fig["peaking_db"], 1.31, delta=0.3)
+
+
+class NoiseTest(unittest.TestCase):
+    """The free-running DCO with white FM of -80 dBc/Hz at 1 MHz (6 GHz): its time error through
+    the jitter integrator gives L(f) = -80 dBc/Hz - 20 log(f / 1 MHz) and the jitter of
+    sigma^2 = 2 L(1 MHz) (1 MHz)^2 / (2 pi 6 GHz)^2 (1/f1 - 1/f2)."""
+
+    def test_white_fm(self):
+        fig, _ = run(LINEAR, "noise", "--seed", 3)
+        f_c = fig["f_dco_hz"]
+        # L scales as f^2 from its 6 GHz figure (the time-error diffusion c is the oscillator's)
+        want_1m = -80 + 20 * math.log10(f_c / 6e9)
+        self.assertLess(abs(10 ** ((fig["pn_1mhz_dbc"] - want_1m) / 10) - 1), 0.10)
+        self.assertLess(abs(10 ** ((fig["pn_10mhz_dbc"] - (want_1m - 20)) / 10) - 1), 0.10)
+        var = 2 * 1e-8 * 1e12 / (2 * math.pi * 6e9) ** 2 * (1 / 1e6 - 1 / 100e6)
+        self.assertLess(abs(fig["jitter_1m_100m_ps"] / (math.sqrt(var) * 1e12) - 1), 0.10)
+
+    def test_flicker_raises_low_offsets(self):
+        # tt file: -90 dBc/Hz white with a 1 MHz flicker corner: +3 dB at 1 MHz, +0.4 dB at 10 MHz
+        fig, _ = run(CASES / "model_tt.params", "noise", "--seed", 3)
+        want_1m = -90 + 20 * math.log10(fig["f_dco_hz"] / 6e9) + 10 * math.log10(2)
+        self.assertAlmostEqual(fig["pn_1mhz_dbc"], want_1m, delta=0.6)
+
+    def test_no_noise_file_refused(self):
+        with tempfile.TemporaryDirectory() as tmp:
+            path = Path(tmp) / "quiet.params"
+            text = LINEAR.read_text().replace("dco_pn_dbc_1mhz = -80", "dco_pn_dbc_1mhz = none")
+            path.write_text(text)
+            _, p = run(path, "noise", check=False)
+            self.assertNotEqual(p.returncode, 0)
+
+
+class ParamFileTest(unittest.TestCase):
+    def bad(self, text, word):
+        with tempfile.TemporaryDirectory() as tmp:
+            path = Path(tmp) / "bad.params"
+            path.write_text(text)
+            _, p = run(path, "open", "--coarse", 15, "--fine", 100, "--n", 24, check=False)
+        self.assertNotEqual(p.returncode, 0)
+        self.assertEqual(p.stdout, "")
+        self.assertIn(word, p.stderr)
+
+    def lines(self):
+        return LINEAR.read_text().splitlines()
+
+    def test_good_file_reads(self):
+        run(LINEAR, "open", "--coarse", 15, "--fine", 100, "--n", 24)
+
+    def test_missing_file(self):
+        _, p = run(CASES / "no_such.params", "cold", check=False)
+        self.assertNotEqual(p.returncode, 0)
+        self.assertIn("no_such.params", p.stderr)
+
+    def test_missing_key(self):
+        self.bad("\n".join(l for l in self.lines() if not l.startswith("tdc_step_s")), "tdc_step_s")
+
+    def test_unknown_key(self):
+        self.bad("\n".join(self.lines() + ["tdc_gain = 3"]), "tdc_gain")
+
+    def test_repeated_key(self):
+        self.bad("\n".join(self.lines() + ["units = 32"]), "units")
+
+    def test_garbled_number(self):
+        self.bad("\n".join(l if not l.startswith("tdc_step_s") else "tdc_step_s = 6.6x-12"
+                           for l in self.lines()), "6.6x-12")
+
+    def test_wrong_count(self):
+        self.bad("\n".join(l if not l.startswith("dco_f0_hz") else "dco_f0_hz = 2e9 240e6 0"
+                           for l in self.lines()), "dco_f0_hz")
+        self.bad("\n".join(l if not l.startswith("dco_kf_hz") else "dco_kf_hz = 2.2e6 2.3e6"
+                           for l in self.lines()), "dco_kf_hz")
+
+    def test_no_equals(self):
+        self.bad("\n".join(self.lines() + ["corner tt"]), "key = value")
+
+    def test_empty_file(self):
+        self.bad("", "missing key")
+
+    def test_unknown_task_and_option(self):
+        _, p = run(LINEAR, "spin", check=False)
+        self.assertNotEqual(p.returncode, 0)
+        _, p = run(LINEAR, "open", "--coarse", 15, "--fine", 100, "--n", 24, "--speed", 2, check=False)
+        self.assertNotEqual(p.returncode, 0)
+        self.assertIn("--speed", p.stderr)
+
+
+class SelfTest(unittest.TestCase):
+    """The model's own pieces that pick a worst, walk the N pairs and read a transfer."""
+
+    def test_selftest(self):
+        fig, p = run(LINEAR, "selftest")
+        self.assertEqual(fig["selftest_failures"], 0, p.stderr)
+        self.assertGreater(fig["selftest_checks"], 5)
+
+
+if __name__ == "__main__":
+    unittest.main()
