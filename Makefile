@@ -32,7 +32,7 @@ CXX        ?= g++
 MODEL_CXX  := -O2 -std=c++17 -Wall -Wextra -Wno-unused-parameter
 MODEL_RTL  ?= $(RTL)
 MODEL_LIB  := build/model/obj/libVadpll_ctrl.a build/model/obj/libverilated.a
-MODEL_SRC  := model/params.cpp model/logic.cpp model/loop.cpp model/spectrum.cpp model/tasks.cpp
+MODEL_SRC  := model/common.cpp model/params.cpp model/logic.cpp model/loop.cpp model/spectrum.cpp model/tasks.cpp
 MODEL_HDR  := $(wildcard model/*.h)
 
 $(MODEL_LIB) &: $(MODEL_RTL)

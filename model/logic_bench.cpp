@@ -1,7 +1,268 @@
-// logic_bench: the loop logic's self-checking bench, closed around the loop model.
+// logic_bench: the loop logic's self-checking bench, its loops closed around the loop model.
+// Run from the project's root: build/model/logic_bench [CASES_DIR] (default tests/cases, where
+// model_tt.params, model_ss.params and model_ff.params are). Prints `failures = F` and
+// `cases = C` on stdout, and one line a case on stderr: its name, pass or FAIL, and why.
+// A case that cannot run (a missing file, the model's error) counts as failed.
+#include <cmath>
 #include <cstdio>
+#include <functional>
+#include <stdexcept>
+#include <string>
+#include <vector>
 
-int main() {
-    std::printf("failures = 1\ncases = 0\n");
+#include "common.h"
+
+namespace {
+
+std::string dir = "tests/cases";
+const long US = 250;                 // reference cycles a microsecond
+
+Params load(const std::string& corner) { return read_params(dir + "/model_" + corner + ".params"); }
+
+struct Fail : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+void need(bool ok, const std::string& why) {
+    if (!ok) throw Fail(why);
+}
+
+std::string fmt(const char* f, double a, double b = 0, double c = 0) {
+    char buf[200];
+    std::snprintf(buf, sizeof buf, f, a, b, c);
+    return buf;
+}
+
+// Output frequency over the last W_AVG cycles against n f_ref, in ppm (runs W_AVG + 1 cycles).
+double ppm_now(Loop& L, int n) {
+    FreqWatch fw;
+    for (int i = 0; i <= W_AVG; ++i) fw.add(L.run_cycle());
+    return (fw.f() / (n * L.params().f_ref_hz) - 1) * 1e6;
+}
+
+// Writes N and waits for lock (at most max cycles); returns the cycles it took.
+long step_to(Loop& L, int n, long max) {
+    Logic& g = *L.logic();
+    g.write(R_N, n);
+    L.run_cycle();
+    long k = 0;
+    // lock falls when the step starts; wait for it to rise at the new N
+    while (k < max && !(g.lock() && g.read(R_N) == n && g.p() == n)) {
+        L.run_cycle();
+        ++k;
+    }
+    need(k < max, fmt("no lock within %.0f us after N = %.0f was written", max / double(US), n));
+    return k;
+}
+
+// ---- cases ----------------------------------------------------------------------------------
+
+// Cold start at a corner: band search, normalisation, lock at 6 GHz; cal_fail 0; the stored
+// K_c / K_f within 2 of the parameter file's at the code normalised at; GF within 10 % of the
+// file's g_f there (+-10 % in g keeps the bandwidth in 8.5 to 11.6 MHz).
+void cold(const std::string& corner) {
+    Params p = load(corner);
+    Loop L(p, 1);
+    Logic& g = *L.logic();
+    Cold c = cold_start(L, 40 * US);
+    need(c.locked, "no lock within 40 us");
+    Regs r = read_regs(g);
+    need(((r.status >> 2) & 1) == 0, "cal_fail set");
+    int n = c.n_norm >= 0 ? c.n_norm : r.coarse;
+    double kc = kckf_at(p, n, c.m_norm);
+    need(std::fabs(r.kckf - kc) <= 2, fmt("KCKF %.0f against %.1f at coarse %.0f", r.kckf, kc, n));
+    double gf = p.kf(n) / (24 * p.f_ref_hz * p.tdc_step_s) / p.f_ref_hz;
+    need(std::fabs(r.gf / 512.0 / gf - 1) <= 0.10, fmt("GF %.3f against %.3f", r.gf / 512.0, gf));
+    double e = ppm_now(L, 24);
+    need(std::fabs(e) <= 100, fmt("locked at %.0f ppm from 6 GHz", e));
+}
+
+// Cold start with N = 12 written at once: the write waits for the cold start's end, and lock
+// stays low until the output is at 3 GHz (whenever lock is high, the output is within 100 ppm
+// of 12 f_ref).
+void cold_n12() {
+    Params p = load("tt");
+    Loop L(p, 2);
+    Logic& g = *L.logic();
+    g.write(R_N, 12);
+    FreqWatch fw;
+    bool locked = false;
+    for (long k = 0; k < 60 * US && !locked; ++k) {
+        const Cycle& y = L.run_cycle();
+        fw.add(y);
+        if (y.lock) {
+            need(fw.ready(), "lock high before the output has run 32 cycles");
+            double e = (fw.f() / (12 * p.f_ref_hz) - 1) * 1e6;
+            need(std::fabs(e) <= 100, fmt("lock high at %.0f ppm from 3 GHz (t = %.2f us)", e, y.t_ref * 1e6));
+            locked = g.read(R_N) == 12 && g.p() == 12;
+        }
+    }
+    need(locked, "no lock at N = 12 within 60 us");
+    for (int i = 0; i < 256; ++i) need(L.run_cycle().lock, "lock fell at N = 12");
+    double e = ppm_now(L, 12);
+    need(std::fabs(e) <= 100, fmt("locked at %.0f ppm from 3 GHz", e));
+}
+
+// Hand-overs in lock after a step: the DCO's law drifts (4 MHz/us, up and then down) until the
+// integrator leaves its window and the matrix moves a unit; the phase error in the 64 cycles
+// after each hand-over stays within 2 codes.
+void hand_overs(Loop& L, int n) {
+    const double RAMP = 4e12;
+    for (int dir : {+1, -1}) {
+        L.law_ramp_t = L.time();
+        L.law_ramp_hz_s = dir * RAMP;
+        int units = L.run_cycle().units;
+        bool moved = false;
+        for (long k = 0; k < 80 * US && !moved; ++k) {
+            const Cycle& y = L.run_cycle();
+            need(y.lock, fmt("lock fell while the law drifted (N = %.0f, %.2f us)", n, y.t_ref * 1e6));
+            if (y.units != units) {
+                moved = true;
+                int worst = 0;
+                for (int i = 0; i < 64; ++i) worst = std::max(worst, std::abs(L.run_cycle().e));
+                need(worst <= 2, fmt("phase error %.0f codes after a hand-over at N = %.0f", worst, n) +
+                                     (dir > 0 ? " (law drifting up)" : " (law drifting down)"));
+            }
+            units = y.units;
+        }
+        need(moved, fmt("no hand-over within 80 us of drift at N = %.0f", n) +
+                        (dir > 0 ? " (law drifting up)" : " (law drifting down)"));
+        // hold the law where the drift left it
+        L.law_step_hz += L.law_ramp_hz_s * (L.time() - L.law_ramp_t);
+        L.law_step_t = std::min(L.law_step_t, L.time());
+        L.law_ramp_hz_s = 0;
+    }
+}
+
+void step_24_12() {
+    Params p = load("tt");
+    Loop L(p, 3);
+    need(cold_start(L, 40 * US).locked, "no lock at cold start");
+    step_to(L, 12, 20 * US);
+    double e = ppm_now(L, 12);
+    need(std::fabs(e) <= 100, fmt("locked at %.0f ppm from 3 GHz", e));
+    hand_overs(L, 12);
+}
+
+void step_12_24() {
+    Params p = load("tt");
+    Loop L(p, 4);
+    need(cold_start(L, 40 * US).locked, "no lock at cold start");
+    step_to(L, 12, 20 * US);
+    step_to(L, 24, 20 * US);
+    double e = ppm_now(L, 24);
+    need(std::fabs(e) <= 100, fmt("locked at %.0f ppm from 6 GHz", e));
+    hand_overs(L, 24);
+}
+
+// A calibration that can't succeed: cal_fail set, the loop still closed and locking at 6 GHz.
+void cal_fail_case(Params p) {
+    Loop L(p, 5);
+    Logic& g = *L.logic();
+    Cold c = cold_start(L, 60 * US);
+    need(c.locked, "no lock within 60 us");
+    need((g.read(R_STATUS) >> 2) & 1, "cal_fail not set");
+    need(g.cal_fail(), "cal_fail output low");
+    for (int i = 0; i < 256; ++i) need(L.run_cycle().lock, "lock fell after the failed calibration");
+    double e = ppm_now(L, 24);
+    need(std::fabs(e) <= 100, fmt("locked at %.0f ppm from 6 GHz", e));
+}
+
+void cal_fail_m() {
+    // TDC step 3.0 ps: M = T_dco / t_res = 55.6 codes at 6 GHz, outside the accepted 12..31
+    Params p = load("tt");
+    p.tdc_step_s = 3.0e-12;
+    cal_fail_case(p);
+}
+
+void cal_fail_kckf() {
+    // K_f 1.8 MHz: K_c / K_f = 134 at the 6 GHz code, outside the accepted 48..127 (the fine
+    // row still spans 459 MHz, more than a coarse step)
+    Params p = load("tt");
+    p.dco_kf_hz.assign(p.dco_kf_n.size(), 1.8e6);
+    cal_fail_case(p);
+}
+
+// N outside 12..24 written in lock: refused, old N kept, NERR set (and cleared by writing 1).
+void n_refused(int bad) {
+    Params p = load("tt");
+    Loop L(p, 6);
+    Logic& g = *L.logic();
+    need(cold_start(L, 40 * US).locked, "no lock at cold start");
+    need(((g.read(R_STATUS) >> 3) & 1) == 0, "NERR set before the write");
+    g.write(R_N, bad);
+    for (int i = 0; i < 200; ++i) {
+        const Cycle& y = L.run_cycle();
+        need(y.lock, fmt("lock fell after N = %.0f was written", bad));
+    }
+    need(g.read(R_N) == 24, fmt("N reads %.0f after %.0f was written", g.read(R_N), bad));
+    need(g.p() == 24, "the divider's ratio moved");
+    need((g.read(R_STATUS) >> 3) & 1, "NERR not set");
+    g.write(R_STATUS, 0x08);
+    L.run_cycle();
+    L.run_cycle();
+    need(((g.read(R_STATUS) >> 3) & 1) == 0, "NERR not cleared by writing 1");
+    double e = ppm_now(L, 24);
+    need(std::fabs(e) <= 100, fmt("output at %.0f ppm from 6 GHz", e));
+}
+
+// Loss of lock: the DCO's law jumps by 3 % (180 MHz) in lock; lol rises, lock falls, and the
+// loop finds lock again at 6 GHz.
+void lol_jump() {
+    Params p = load("tt");
+    Loop L(p, 7);
+    Logic& g = *L.logic();
+    need(cold_start(L, 40 * US).locked, "no lock at cold start");
+    for (int i = 0; i < 200; ++i) L.run_cycle();
+    L.law_step_hz = 0.03 * 24 * p.f_ref_hz;
+    L.law_step_t = L.time();
+    bool lol = false, fell = false;
+    long k = 0;
+    for (; k < 4 * US && !(lol && fell); ++k) {
+        const Cycle& y = L.run_cycle();
+        lol = lol || y.lol || ((g.read(R_STATUS) >> 1) & 1);
+        fell = fell || !y.lock;
+    }
+    need(lol, "lol not raised within 4 us of the jump");
+    need(fell, "lock did not fall after the jump");
+    need(run_until(L, 40 * US, [&] { return g.lock(); }), "no lock again within 40 us");
+    for (int i = 0; i < 128; ++i) need(L.run_cycle().lock, "lock fell again");
+    double e = ppm_now(L, 24);
+    need(std::fabs(e) <= 100, fmt("relocked at %.0f ppm from 6 GHz", e));
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc > 2) {
+        std::fprintf(stderr, "usage: logic_bench [CASES_DIR]\n");
+        return 2;
+    }
+    if (argc == 2) dir = argv[1];
+    std::vector<std::pair<std::string, std::function<void()>>> cases = {
+        {"cold_tt", [] { cold("tt"); }},
+        {"cold_ss", [] { cold("ss"); }},
+        {"cold_ff", [] { cold("ff"); }},
+        {"cold_n12", cold_n12},
+        {"step_24_12_handover", step_24_12},
+        {"step_12_24_handover", step_12_24},
+        {"cal_fail_m_range", cal_fail_m},
+        {"cal_fail_kckf_range", cal_fail_kckf},
+        {"n11_refused", [] { n_refused(11); }},
+        {"n25_refused", [] { n_refused(25); }},
+        {"lol_jump", lol_jump},
+    };
+    int failures = 0;
+    for (auto& c : cases) {
+        std::string why;
+        try {
+            c.second();
+        } catch (const std::exception& e) {
+            why = e.what();
+        }
+        if (!why.empty()) ++failures;
+        std::fprintf(stderr, "case %s: %s%s\n", c.first.c_str(), why.empty() ? "pass" : "FAIL: ", why.c_str());
+    }
+    std::printf("failures = %d\ncases = %zu\n", failures, cases.size());
     return 0;
 }

@@ -77,7 +77,8 @@ void Loop::set_code(const Code& c, int ratio) {
 void Loop::release_divider() { release_ = true; }   // open loop: stays released
 
 void Loop::update_f() {
-    f_ = f_code_ + f_noise_ + (t_ >= law_step_t ? law_step_hz : 0.0);
+    f_ = f_code_ + f_noise_ + (t_ >= law_step_t ? law_step_hz : 0.0) +
+         (t_ >= law_ramp_t ? law_ramp_hz_s * (t_ - law_ramp_t) : 0.0);
     if (!(f_ > 0)) throw std::runtime_error("the DCO's frequency fell to zero or below");
 }
 

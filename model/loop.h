@@ -58,8 +58,10 @@ public:
     // div_restart_frac T_dco (from the divider's restart), or this if set.
     bool first_edge_set = false;
     double first_edge_s = 0;
-    // A step in the DCO law: added to f from time law_step_t on.
+    // A step in the DCO law, added to f from time law_step_t on, and a ramp (Hz/s) from
+    // law_ramp_t on (a drift, as of temperature); both move f at the next event after their time.
     double law_step_hz = 0, law_step_t = std::numeric_limits<double>::infinity();
+    double law_ramp_hz_s = 0, law_ramp_t = std::numeric_limits<double>::infinity();
     // When set, every div edge's time is appended here.
     std::vector<double>* div_log = nullptr;
 

@@ -11,6 +11,7 @@
 #include <stdexcept>
 #include <vector>
 
+#include "common.h"
 #include "loop.h"
 #include "spectrum.h"
 
@@ -75,126 +76,6 @@ struct Worst {
         }
     }
 };
-
-// A code with `units` matrix units on (rows filled from row 0, columns from col 0) and fine word f.
-Code code_of(int units, int fine) {
-    Code c;
-    units = std::max(0, std::min(32, units));
-    int rows = units / 8, cols = units % 8;
-    if (rows == 4) {
-        rows = 3;
-        cols = 8;
-    }
-    c.row_on = (1u << rows) - 1;
-    c.row_sel = 1u << rows;
-    c.col = (1u << cols) - 1;
-    c.fine = fine;
-    c.dith = 0;
-    return c;
-}
-
-// The coarse code whose fine word for f lies nearest the middle of the fine row.
-int code_for(const Params& p, double f, double* fine) {
-    int best = 0;
-    double bm = 1e9;
-    for (int n = 0; n <= p.units; ++n) {
-        double m = (f - p.f0(n)) / p.kf(n);
-        if (std::fabs(m - 128) < std::fabs(bm - 128)) {
-            bm = m;
-            best = n;
-        }
-    }
-    if (fine) *fine = bm;
-    return best;
-}
-
-// K_c / K_f in fine LSBs at coarse n and fine m: the fine move that keeps f over one unit up,
-// and over one unit down; their mean (the logic may learn either direction).
-double kckf_at(const Params& p, int n, double m) {
-    auto ratio = [&](int a, int b) {   // a -> b = a + 1
-        return (p.f0(b) - p.f0(a) + (p.kf(b) - p.kf(a)) * m) / p.kf(b);
-    };
-    int up = std::min(n + 1, p.units), dn = std::max(n - 1, 0);
-    double r1 = up > n ? ratio(n, up) : ratio(dn, n);
-    double r2 = dn < n ? ratio(dn, n) : r1;
-    return (r1 + r2) / 2;
-}
-
-// Runs until pred() holds after a cycle, at most max cycles; returns whether it held.
-template <class F>
-bool run_until(Loop& L, long max, F pred) {
-    for (long i = 0; i < max; ++i) {
-        L.run_cycle();
-        if (pred()) return true;
-    }
-    return false;
-}
-
-// Output frequency averaged over W reference cycles, from the DCO's phase at the reference edges
-// (the edges the DCO made in that window, counted to a fraction of a period).
-//   W = 16 cycles (64 ns). A single cycle's window reads the modulator itself: the fine row's
-//   dither unit toggles by one fine LSB a cycle (about 440 ppm of 6 GHz, 900 ppm of 3 GHz at
-//   typical K_f), and the proportional path moves the code with each TDC code; the first-order
-//   modulator's error averages as 1/W, so over 16 cycles the locked loop reads well inside
-//   100 ppm while a frequency error of 100 ppm still shows whole (it lasts much longer than
-//   16 cycles: the loop's bandwidth is 10 MHz). The frequency is taken at the window's end, so
-//   the settling time it gives is late, never early, by up to W cycles.
-const int W_AVG = 16;
-
-struct FreqWatch {
-    std::vector<double> ph, t;
-    void add(const Cycle& c) {
-        ph.push_back(c.phase);
-        t.push_back(c.t_ref);
-    }
-    bool ready() const { return ph.size() > size_t(W_AVG); }
-    double f() const {
-        size_t n = ph.size() - 1;
-        return (ph[n] - ph[n - W_AVG]) / (t[n] - t[n - W_AVG]);
-    }
-};
-
-// Cold start from reset (the logic's reset value of CTRL starts it), until lock rises.
-struct Cold {
-    bool locked = false;
-    double lock_us = 0;
-    int n_norm = -1;       // coarse code seen while normalising (or at lock)
-    double m_norm = 0;     // mean fine word there
-};
-
-Cold cold_start(Loop& L, long max_cycles) {
-    Cold c;
-    double msum = 0;
-    long mcount = 0;
-    for (long i = 0; i < max_cycles; ++i) {
-        const Cycle& y = L.run_cycle();
-        if (y.state == S_NORM || (y.state == S_LOCKED && c.n_norm < 0 && i > 0)) {
-            if (y.state == S_NORM && c.n_norm != y.units) {
-                msum = 0;
-                mcount = 0;
-            }
-            c.n_norm = y.units;
-            msum += y.fine + y.dith;
-            ++mcount;
-        }
-        if (y.lock) {
-            c.locked = true;
-            c.lock_us = y.t_ref * 1e6;
-            break;
-        }
-    }
-    if (mcount) c.m_norm = msum / mcount;
-    return c;
-}
-
-// The logic's registers in their units
-struct Regs {
-    int status, coarse, fine, m24, gf, kckf, n;
-};
-Regs read_regs(Logic& g) {
-    return Regs{g.read(R_STATUS), g.read(R_COARSE), g.read(R_FINE), g.read(R_M24),
-                g.read(R_GF),     g.read(R_KCKF),   g.read(R_N)};
-}
 
 // The closed loop's response to reference phase steps, in lock: the output's phase (its div
 // edges against a fixed grid) for J cycles after each step, averaged over the steps with their
@@ -346,9 +227,10 @@ int task_sweep(const Params& p, const Options& opt) {
     if (!c.locked) throw std::runtime_error("sweep: the cold start did not lock within 40 us");
     std::vector<int> path = euler_from(24);
     if (path.size() != 157) throw std::runtime_error("sweep: the pair walk is not 156 steps");
-    // Each step: N written; from the ckr edge that takes it, the output frequency (W-cycle
-    // average) must enter 100 ppm of N f_ref and stay; the step ends once it has stayed 2 us
-    // (500 cycles) with lock high, or after 20 us. A step that never settles counts as 20 us.
+    // Each step: N written; from the ckr edge that takes it, the output frequency (W_AVG-cycle
+    // average, at the window's centre) must enter 100 ppm of N f_ref and stay; settle is the
+    // centre of the last window outside. The step ends once the frequency has stayed inside 2 us
+    // (500 cycles) with lock high, or after 20 us; a step that never settles counts as 20 us.
     const long HOLD = 500, MAX = 5000;
     Worst worst(true);
     double total = 0;
@@ -367,7 +249,7 @@ int task_sweep(const Params& p, const Options& opt) {
             fw.add(y);
             bool ok = fw.ready() && std::fabs(fw.f() / (b * p.f_ref_hz) - 1) <= PPM_BAND;
             if (!ok) {
-                last_out = y.t_ref;
+                last_out = fw.ready() ? fw.t_centre() : y.t_ref;
                 in_band = 0;
             } else if (++in_band >= HOLD && y.lock) {
                 done = true;
@@ -735,6 +617,7 @@ int task_selftest(const Params& p, const Options& opt) {
             fw.add(c);
         }
         check(fw.ready() && std::fabs(fw.f() / 6e9 - 1 - 100e-6) < 1e-9, "windowed frequency");
+        check(std::fabs(fw.t_centre() - (39 - W_AVG / 2.0) * 4e-9) < 1e-15, "window centre");
     }
     // the matrix code: units round trip
     {
