@@ -231,6 +231,37 @@ void lol_jump() {
     need(std::fabs(e) <= 100, fmt("relocked at %.0f ppm from 6 GHz", e));
 }
 
+// A BAND_OFF / NORM_OFF start (the settling run's): EN cleared, then N, GF, KCKF and the presets
+// written and EN set again with BAND_OFF and NORM_OFF. When the divider is released the matrix
+// holds PRESET_C units and the fine row PRESET_F, and GF and KCKF read as written.
+void band_off_start() {
+    Params p = load("tt");
+    Loop L(p, 8);
+    Logic& g = *L.logic();
+    g.write(R_CTRL, 0);
+    g.write(R_N, 24);
+    g.write(R_GF, 113);
+    g.write(R_KCKF, 91);
+    g.write(R_PRESET_C, 15);
+    g.write(R_PRESET_F, 81);
+    g.write(R_CTRL, C_EN | C_BAND_OFF | C_NORM_OFF);
+    while (g.writes_pending()) L.run_cycle();
+    bool released = false;
+    for (long k = 0; k < 200 && !released; ++k) {
+        const Cycle& y = L.run_cycle();
+        if (!g.restart()) {
+            released = true;
+            need(y.units == 15, fmt("%.0f units on at the release, PRESET_C 15", y.units));
+            need(y.fine == 81, fmt("fine %.0f at the release, PRESET_F 81", y.fine));
+        }
+    }
+    need(released, "the divider was not released within 200 cycles");
+    need(g.read(R_GF) == 113 && g.read(R_KCKF) == 91, "GF or KCKF moved with NORM_OFF");
+    need(run_until(L, 20 * US, [&] { return g.lock(); }), "no lock within 20 us");
+    double e = ppm_now(L, 24);
+    need(std::fabs(e) <= 100, fmt("locked at %.0f ppm from 6 GHz", e));
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -251,6 +282,7 @@ int main(int argc, char** argv) {
         {"n11_refused", [] { n_refused(11); }},
         {"n25_refused", [] { n_refused(25); }},
         {"lol_jump", lol_jump},
+        {"band_off_start", band_off_start},
     };
     int failures = 0;
     for (auto& c : cases) {

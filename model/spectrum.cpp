@@ -1,5 +1,6 @@
 #include "spectrum.h"
 
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
 
@@ -86,56 +87,47 @@ double phase_noise_dbc(const Psd& p, double f_c, double f) {
     return 10 * std::log10(std::pow(2 * M_PI * f_c, 2) * s / 2);
 }
 
-double largest_tone_dbc(const std::vector<double>& x, double fs, double f_c, double f_lo, double f_hi,
-                        double* f_tone) {
-    size_t n = 1;
-    while (n * 2 <= x.size()) n *= 2;
-    if (n < 1024) throw std::runtime_error("tones: fewer than 1024 samples");
+LineSpectrum::LineSpectrum(const std::vector<double>& x, double fs) : fs_(fs), w2_(0) {
+    n_ = 1;
+    while (n_ * 2 <= x.size()) n_ *= 2;
+    if (n_ < 1024) throw std::runtime_error("lines: fewer than 1024 samples");
     const double a0 = 0.35875, a1 = 0.48829, a2 = 0.14128, a3 = 0.01168;
-    std::vector<std::complex<double>> a(n);
-    double mean = 0, slope = 0;
-    // remove the mean and a straight line (a frequency offset's phase ramp)
-    for (size_t i = 0; i < n; ++i) mean += x[i];
-    mean /= n;
-    double ci = (n - 1) / 2.0, sxx = 0;
-    for (size_t i = 0; i < n; ++i) {
+    double mean = 0, ci = (n_ - 1) / 2.0, slope = 0, sxx = 0;
+    for (size_t i = 0; i < n_; ++i) mean += x[i];
+    mean /= n_;
+    for (size_t i = 0; i < n_; ++i) {
         slope += (i - ci) * (x[i] - mean);
         sxx += (i - ci) * (i - ci);
     }
     slope /= sxx;
-    double wsum = 0;
-    for (size_t i = 0; i < n; ++i) {
-        double u = 2 * M_PI * i / n;
+    std::vector<std::complex<double>> a(n_);
+    for (size_t i = 0; i < n_; ++i) {
+        double u = 2 * M_PI * i / n_;
         double w = a0 - a1 * std::cos(u) + a2 * std::cos(2 * u) - a3 * std::cos(3 * u);
-        wsum += w;
+        w2_ += w * w;
         a[i] = (x[i] - mean - slope * (i - ci)) * w;
     }
     fft(a);
-    double best = -1;
-    size_t kbest = 0;
-    for (size_t k = 4; k < n / 2 - 4; ++k) {
-        double f = k * fs / n;
-        if (f < f_lo || f > f_hi) continue;
-        double near = std::fmod(f, fs);
-        if (std::fabs(near) < 8 * fs / n || std::fabs(near - fs) < 8 * fs / n) continue;
-        double pw = 0;
-        for (int j = -3; j <= 3; ++j) pw += std::norm(a[k + j]);
-        if (pw > best && std::norm(a[k]) >= std::norm(a[k - 1]) && std::norm(a[k]) >= std::norm(a[k + 1])) {
-            best = pw;
-            kbest = k;
-        }
-    }
-    if (kbest == 0) throw std::runtime_error("tones: no bin in the band");
-    // main-lobe power against a sine of amplitude A: sum |X|^2 over the lobe = A^2/4 sum w^2 x n...
-    double w2 = 0;
-    for (size_t i = 0; i < n; ++i) {
-        double u = 2 * M_PI * i / n;
-        double w = a0 - a1 * std::cos(u) + a2 * std::cos(2 * u) - a3 * std::cos(3 * u);
-        w2 += w * w;
-    }
-    double amp2 = 4 * best / (n * w2 * 1.0);          // (amplitude of the time error's sine)^2, s^2
-    (void)wsum;
-    double theta = 2 * M_PI * f_c * std::sqrt(amp2); // peak phase deviation, rad
-    if (f_tone) *f_tone = kbest * fs / n;
+    p_.resize(n_ / 2 + 1);
+    for (size_t k = 0; k <= n_ / 2; ++k) p_[k] = std::norm(a[k]);
+}
+
+double LineSpectrum::line_dbc(double f_c, double f_line, double half) const {
+    double df = fs_ / n_;
+    auto bin = [&](double f) { return long(std::lround(f / df)); };
+    long lo = bin(f_line - half), hi = bin(f_line + half);
+    long far_lo = bin(f_line - 8 * half), far_hi = bin(f_line + 8 * half);
+    if (lo < 1 || far_lo < 1 || far_hi > long(n_ / 2) || hi <= lo)
+        throw std::runtime_error("lines: the band or its floor leaves the spectrum");
+    double band = 0;
+    for (long k = lo; k <= hi; ++k) band += p_[k];
+    std::vector<double> floor;
+    for (long k = far_lo; k <= far_hi; ++k)
+        if (std::labs(k - bin(f_line)) >= 2 * (hi - lo) / 2 + 1) floor.push_back(p_[k]);
+    std::sort(floor.begin(), floor.end());
+    double fl = floor[floor.size() / 2] * (hi - lo + 1);
+    double s = std::max(band - fl, band * 1e-6);
+    double amp2 = 4 * s / (n_ * w2_);                 // (amplitude of x's sine)^2, s^2
+    double theta = 2 * M_PI * f_c * std::sqrt(amp2);  // peak phase deviation, rad
     return 20 * std::log10(theta / 2);
 }

@@ -21,8 +21,18 @@ double integrate_jitter(const Psd& p, double f1, double f2);
 // bin weighted by (f_bin / f)^2 (a 1/f^2 slope reads the same across the band)
 double phase_noise_dbc(const Psd& p, double f_c, double f);
 
-// The largest tone (dBc at carrier f_c) of a time error x sampled at fs between f_lo and f_hi,
-// away from f_ref's multiples: a Blackman-Harris window, the peak bin's power summed over the
-// window's main lobe. Returns the tone's frequency in *f_tone.
-double largest_tone_dbc(const std::vector<double>& x, double fs, double f_c, double f_lo, double f_hi,
-                        double* f_tone);
+// Spectral lines of a time error x (s) sampled at fs, on a carrier f_c: the record's mean and
+// straight line removed, a Blackman-Harris window, one transform of the largest power-of-2 length.
+// line_dbc: the power within +-half of f_line, less the floor there (the median bin 2 to 8 half-
+// widths away, times the bins in the band), as the single sideband of a phase modulation, dBc:
+// a sine of amplitude A in x gives 20 log(2 pi f_c A / 2).
+class LineSpectrum {
+public:
+    LineSpectrum(const std::vector<double>& x, double fs);
+    double line_dbc(double f_c, double f_line, double half) const;
+    double bin_hz() const { return fs_ / n_; }
+private:
+    double fs_, w2_;
+    size_t n_;
+    std::vector<double> p_;   // |X_k|^2, k = 0 .. n/2
+};

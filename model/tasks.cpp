@@ -6,6 +6,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <ctime>
+#include <random>
 #include <fstream>
 #include <set>
 #include <stdexcept>
@@ -218,8 +219,14 @@ std::vector<int> euler_from(int start) {
 }  // namespace
 
 int task_sweep(const Params& p, const Options& opt) {
-    Opts o(opt, {"seed"});
+    Opts o(opt, {"seed", "trace"});
     std::clock_t c0 = std::clock();
+    std::ofstream trace;
+    if (o.has("trace")) {
+        trace.open(o.o.at("trace"));
+        if (!trace) throw std::runtime_error("cannot write " + o.o.at("trace"));
+        trace << "# from to t_us state units fine dith e lock f_ppm\n";
+    }
     long seed = o.whole("seed", 1, 0, 1L << 40);
     Loop L(p, seed);
     Logic& g = *L.logic();
@@ -248,6 +255,13 @@ int task_sweep(const Params& p, const Options& opt) {
             const Cycle& y = L.run_cycle();
             fw.add(y);
             bool ok = fw.ready() && std::fabs(fw.f() / (b * p.f_ref_hz) - 1) <= PPM_BAND;
+            if (trace.is_open()) {
+                char line[200];
+                std::snprintf(line, sizeof line, "%d %d %.3f %d %d %d %d %d %d %.1f\n", a, b, (y.t_ref - t_w) * 1e6,
+                              y.state, y.units, y.fine, y.dith, y.e, int(y.lock),
+                              fw.ready() ? (fw.f() / (b * p.f_ref_hz) - 1) * 1e6 : 0.0);
+                trace << line;
+            }
             if (!ok) {
                 last_out = fw.ready() ? fw.t_centre() : y.t_ref;
                 in_band = 0;
@@ -292,7 +306,7 @@ int task_bw(const Params& p, const Options& opt) {
             if (!run_until(L, 5000, [&] { return g.lock(); }))
                 throw std::runtime_error("bw: no lock at N = " + std::to_string(n));
             for (int i = 0; i < 200; ++i) L.run_cycle();
-            Response r = measure_response(L, rs, steps, 4 * p.tdc_step_s, 256);
+            Response r = measure_response(L, rs, steps, 8 * p.tdc_step_s, 256);
             transfer(r, L.t_ref());
             bmin.add(r.bw_hz, n, s);
             bmax.add(r.bw_hz, n, s);
@@ -358,54 +372,68 @@ int task_response(const Params& p, const Options& opt) {
 
 // ---- tones ----------------------------------------------------------------------------------
 
-// Lock at 6 GHz, then the DCO's law moved so that the locked fine word's mean is an integer plus
-// 1/16 (the fraction whose tone at f_ref/16 sits nearest the loop's bandwidth); the output's phase
-// at the reference edges over 16,384 locked cycles, its largest tone from 1 MHz to f_ref/2.
+// Lock at 6 GHz (DCO noise off: the tones alone), then the DCO's law moved so that the locked fine
+// word's mean is an integer plus 1/16, the fraction whose tone at f_ref/16 sits nearest the loop's
+// bandwidth (iterated four times on 4,096-cycle means). Then 65,536 locked cycles of the output's
+// time error at the reference edges. The dither's lines sit at k d f_ref (d the fraction measured
+// over the record, k = 1 .. 8, folded into 0 .. f_ref/2); each is the power within +-0.5 MHz of it
+// above the floor around it (the loop's wander moves d a little). dither_tone_dbc: the largest.
 int task_tones(const Params& p, const Options& opt) {
     Opts o(opt, {"seed", "fraction"});
     long seed = o.whole("seed", 1, 0, 1L << 40);
-    double frac = o.num("fraction", 1.0 / 16, 1.0 / 256, 0.5);
+    double frac = o.num("fraction", 1.0 / 16, 1.0 / 64, 0.25);
     Params q = p;
-    q.dco_noise = false;          // the tone alone: no DCO noise
+    q.dco_noise = false;
     q.dco_flicker = false;
     Loop L(q, seed);
     Logic& g = *L.logic();
-    Cold c = cold_start(L, 10000);
+    Cold c = cold_start(L, 40 * 250);
     if (!c.locked) throw std::runtime_error("tones: the cold start did not lock");
     const int AVG = 4096;
-    double shift = 0, mean = 0;
-    int units = 0;
+    double shift = 0;
     for (int it = 0; it < 4; ++it) {
         for (int i = 0; i < 1000; ++i) L.run_cycle();
         double acc = 0;
+        int units = 0;
         for (int i = 0; i < AVG; ++i) {
             const Cycle& y = L.run_cycle();
             acc += y.fine + y.dith;
             units = y.units;
         }
-        mean = acc / AVG;
-        double target = std::floor(mean) + frac;
-        shift += (mean - target) * q.kf(units);
+        double mean = acc / AVG;
+        shift += (mean - (std::floor(mean) + frac)) * q.kf(units);
         L.law_step_hz = shift;
         L.law_step_t = L.time();
     }
     for (int i = 0; i < 1000; ++i) L.run_cycle();
+    const int NS = 65536;
     std::vector<double> x;
-    double acc = 0;
-    const int NS = 16384;
-    double f_out = 24 * q.f_ref_hz;
+    double acc = 0, f_out = 24 * q.f_ref_hz;
     for (int i = 0; i < NS; ++i) {
         const Cycle& y = L.run_cycle();
+        if (!y.lock) throw std::runtime_error("tones: lock fell while the tones were recorded");
         acc += y.fine + y.dith;
         x.push_back(-(y.phase - f_out * y.t_ref) / f_out);
     }
-    if (!g.lock()) throw std::runtime_error("tones: lock fell while the tones were recorded");
-    double ft = 0;
-    double dbc = largest_tone_dbc(x, q.f_ref_hz, f_out, 1e6, q.f_ref_hz / 2, &ft);
-    double m = acc / NS;
-    put("dither_tone_dbc", dbc);
-    put("dither_tone_mhz", ft / 1e6);
-    put("fraction", m - std::floor(m));
+    (void)g;
+    if (getenv("MODEL_DUMP"))
+        for (double v : x) std::fprintf(stderr, "%.6e\n", v);
+    double m = acc / NS, d = m - std::floor(m);
+    LineSpectrum sp(x, q.f_ref_hz);
+    double worst = -1e9, at = 0;
+    for (int k = 1; k <= 8; ++k) {
+        double f = std::fmod(k * d * q.f_ref_hz, q.f_ref_hz);
+        if (f > q.f_ref_hz / 2) f = q.f_ref_hz - f;
+        if (f < 5e6 || f > q.f_ref_hz / 2 - 5e6) continue;   // the floor needs 4 MHz each side
+        double v = sp.line_dbc(f_out, f, 0.5e6);
+        if (v > worst) {
+            worst = v;
+            at = f;
+        }
+    }
+    put("dither_tone_dbc", worst);
+    put("dither_tone_mhz", at / 1e6);
+    put("fraction", d);
     return 0;
 }
 
@@ -632,6 +660,17 @@ int task_selftest(const Params& p, const Options& opt) {
         q.dco_kf_n = {15};
         q.dco_kf_hz = {2.4e6};
         check(std::fabs(kckf_at(q, 15, 100) - 100) < 1e-9, "K_c / K_f on a linear law");
+    }
+    // a line: a time-error sine of A = 0.01 x 2 / (2 pi 6 GHz) gives -40 dBc, over a white floor
+    {
+        std::mt19937_64 rng(7);
+        std::normal_distribution<double> n01(0.0, 1.0);
+        double A = 0.02 / (2 * M_PI * 6e9), f = 15.625e6;
+        std::vector<double> x(65536);
+        for (size_t k = 0; k < x.size(); ++k) x[k] = A * std::sin(2 * M_PI * f * k * 4e-9 + 0.3) + 0.3e-12 * n01(rng);
+        LineSpectrum sp(x, 250e6);
+        check(std::fabs(sp.line_dbc(6e9, f, 0.5e6) + 40) < 0.3, "a -40 dBc line reads -40 dBc");
+        check(sp.line_dbc(6e9, 41e6, 0.5e6) < -60, "no line where there is none");
     }
     put("selftest_checks", checks);
     put("selftest_failures", failures);
