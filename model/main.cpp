@@ -18,7 +18,7 @@ const char* usage =
     "                                BAND_OFF / NORM_OFF start: step_settle_ns, step_overshoot_ps\n"
     "  open  --coarse C --fine F --n N [--cycles K]   fixed code, open loop: DCO and divider\n"
     "  noise [--coarse C] [--fine F] [--cycles K] [--seed S]  free-running DCO: phase noise, jitter\n"
-    "  response --n N [--seeds K] [--gf G --kckf K --coarse C --fine F]\n"
+    "  response --n N [--seeds K] [--steps S] [--gf G] [--kckf K] [--step-s P]\n"
     "                                reference phase steps in lock at one N: overshoot, bw, peaking\n"
     "  selftest                      the model's own pieces on known answers\n";
 

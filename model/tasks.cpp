@@ -288,10 +288,18 @@ int task_sweep(const Params& p, const Options& opt) {
 
 // ---- bw -------------------------------------------------------------------------------------
 
+// For each seed (DCO noise on, its own noise and dither): a cold start, then N = 24, 23 .. 12 in
+// turn; at each N, once locked and 200 cycles on, 128 reference phase steps of +-8 TDC steps (well
+// inside the TDC's line, large against its quantiser), 256 cycles each, averaged with their signs
+// into the closed loop's step response from the reference's phase to the output's (its div
+// edges). Its transform gives the -3 dB bandwidth and the peaking. The rows take the worst over N
+// and seeds. The averaging sets how much of the TDC's quantisation noise is left in each
+// (N, seed) figure: with 24 steps the spread over N reads 8.2 to 10.7 MHz at tt, with 128 steps
+// 9.3 to 10.5 MHz.
 int task_bw(const Params& p, const Options& opt) {
     Opts o(opt, {"seeds", "steps"});
     long seeds = o.whole("seeds", 4, 1, 64);
-    long steps = o.whole("steps", 24, 2, 1000);
+    long steps = o.whole("steps", 128, 2, 1000);
     Worst bmin(false), bmax(true), pk(true);
     for (long s = 1; s <= seeds; ++s) {
         Loop L(p, s);
@@ -324,14 +332,16 @@ int task_bw(const Params& p, const Options& opt) {
 
 // ---- response (one N; for the gain test) ----------------------------------------------------
 
+// One N, the gains either the normalisation's (after a cold start) or forced: with --gf G the
+// cold start's lock is followed by CTRL = EN | NORM_OFF and GF = G (and KCKF with --kckf), so the
+// filter's gains are a and b over the g that G stands for. Then as bw at that N.
 int task_response(const Params& p, const Options& opt) {
-    Opts o(opt, {"n", "seeds", "steps", "gf", "kckf", "coarse", "fine", "step-s", "cycles"});
+    Opts o(opt, {"n", "seeds", "steps", "gf", "kckf", "step-s", "cycles"});
     int n = o.whole("n", 24, 12, 24, true);
     long seeds = o.whole("seeds", 2, 1, 64);
-    long steps = o.whole("steps", 24, 2, 1000);
+    long steps = o.whole("steps", 64, 2, 1000);
     int J = o.whole("cycles", 256, 16, 4096);
-    double P = o.num("step-s", 4 * p.tdc_step_s, 1e-13, 1e-9);
-    bool fixed = o.has("gf");
+    double P = o.num("step-s", 8 * p.tdc_step_s, 1e-13, 1e-9);
     Response sum;
     sum.s.assign(J, 0.0);
     for (long s = 1; s <= seeds; ++s) {
@@ -339,24 +349,21 @@ int task_response(const Params& p, const Options& opt) {
         RefSteps rs;
         L.ref_shift = [&rs](long k) { return rs.at(k); };
         Logic& g = *L.logic();
-        if (fixed) {
-            g.write(R_CTRL, 0);
-            g.write(R_N, n);
-            g.write(R_GF, o.whole("gf", 0, 1, 255, true));
-            g.write(R_KCKF, o.whole("kckf", 0, 1, 255, true));
-            g.write(R_PRESET_C, o.whole("coarse", 0, 0, 32, true));
-            g.write(R_PRESET_F, o.whole("fine", 0, 0, 255, true));
-            g.write(R_CTRL, C_EN | C_BAND_OFF | C_NORM_OFF);
-        } else {
-            Cold c = cold_start(L, 10000);
-            if (!c.locked) throw std::runtime_error("response: the cold start did not lock");
-            g.write(R_N, n);
+        Cold c = cold_start(L, 40 * 250);
+        if (!c.locked) throw std::runtime_error("response: the cold start did not lock");
+        if (o.has("gf")) {
+            g.write(R_CTRL, C_EN | C_NORM_OFF);
+            g.write(R_GF, o.whole("gf", 0, 1, 255));
         }
-        L.run_cycle();
+        if (o.has("kckf")) g.write(R_KCKF, o.whole("kckf", 0, 1, 255));
+        if (n != 24) g.write(R_N, n);
         while (g.writes_pending()) L.run_cycle();
-        if (!run_until(L, 10000, [&] { return g.lock(); }))
+        L.run_cycle();
+        if (!run_until(L, 40 * 250, [&] { return g.lock() && g.p() == n; }))
             throw std::runtime_error("response: no lock at N = " + std::to_string(n));
         for (int i = 0; i < 200; ++i) L.run_cycle();
+        if (o.has("gf") && g.read(R_GF) != o.whole("gf", 0, 1, 255))
+            throw std::runtime_error("response: GF did not keep the value written");
         Response r = measure_response(L, rs, steps, P, J);
         for (int j = 0; j < J; ++j) sum.s[j] += r.s[j] / seeds;
     }

@@ -109,8 +109,9 @@ def sampled_loop_step(a, b, cycles=256):
 
 
 class LoopGainTest(unittest.TestCase):
-    """The model's loop, in lock at N = 24 with g = 0.22 and GF written as 0.22 (113): the filter
-    gives a = 0.14, b = 0.004. Reference phase steps of 8 TDC steps, both ways, averaged."""
+    """The model's loop, in lock at N = 24 with g = 0.22 and GF written as 0.22 (113) with
+    NORM_OFF after the cold start: the filter gives a = 0.14, b = 0.004. Reference phase steps of
+    8 TDC steps, both ways, averaged."""
 
     def test_reference_itself(self):
         y = sampled_loop_step(0.14, 0.004)
@@ -122,8 +123,7 @@ class LoopGainTest(unittest.TestCase):
 
     def test_phase_step_overshoot(self):
         y = sampled_loop_step(0.14, 0.004)
-        fig, _ = run(LINEAR, "response", "--n", 24, "--gf", 113, "--kckf", 109, "--coarse", 15,
-                     "--fine", 128, "--step-s", 53.3e-12, "--seeds", 8)
+        fig, _ = run(LINEAR, "response", "--n", 24, "--gf", 113, "--step-s", 53.3e-12, "--seeds", 8)
         self.assertAlmostEqual(fig["overshoot"], max(y) - 1, delta=0.02)
         self.assertLessEqual(abs(fig["peak_cycle"] - y.index(max(y))), 3)
         # the sampled loop's bandwidth and peaking (9.7 MHz, 1.3 dB)
