@@ -28,15 +28,16 @@ bool run_until(Loop& L, long max, F pred) {
 
 // Output frequency averaged over W reference cycles, from the DCO's phase at the reference edges
 // (the edges the DCO made in that window, counted to a fraction of a period).
-//   W = 32 cycles (128 ns). One cycle's window reads the modulator and the loop's own wander:
-//   the dither unit toggles the fine row by one LSB a cycle (about 440 ppm of 6 GHz at typical
-//   K_f, twice that of 3 GHz) and each TDC code moves the proportional path. Locked at tt with
-//   the DCO's noise, the largest error over 4,000 cycles reads 550 ppm over 1 cycle, 280 over 4,
-//   98 over 16, 61 over 32 and 35 over 64: 32 is the shortest window that leaves the locked loop
-//   clear of the 100 ppm band. A 100 ppm error of the loop's settling lasts far longer than
-//   128 ns (its bandwidth is 10 MHz), so the window does not hide one. The window's frequency is
-//   taken at its centre (a steady drift reads right there).
-const int W_AVG = 32;
+//   W = 64 cycles (256 ns). A short window reads the modulator and the loop's own wander: the
+//   dither unit toggles the fine row by one LSB a cycle (about 440 ppm of 6 GHz at typical K_f,
+//   twice that of 3 GHz) and each TDC code moves the proportional path. Locked for 80 us with the
+//   DCO's noise (the tt, ss and ff test files, N = 24 and 12), the largest error read 117 to 172
+//   ppm over 16 cycles, 61 to 98 over 32, 31 to 54 over 64 and 15 to 24 over 128: 64 is the
+//   shortest window that leaves the locked loop clear of the 100 ppm band with margin. A 100 ppm
+//   error of the loop's settling lasts far longer than 256 ns (its bandwidth is 10 MHz), so the
+//   window does not hide one. The window's frequency is taken at its centre (a steady drift reads
+//   right there); the settling time is known to +-128 ns.
+const int W_AVG = 64;
 
 struct FreqWatch {
     std::vector<double> ph, t;

@@ -195,6 +195,24 @@ int task_cold(const Params& p, const Options& opt) {
 // ---- sweep ----------------------------------------------------------------------------------
 
 namespace {
+// The settling of one step: settle() is from t0 to the last time given as outside the band;
+// done once inside for `hold` calls in a row with lock high.
+struct SettleWatch {
+    double t0, last_out;
+    long hold, in_band = 0;
+    bool done = false;
+    SettleWatch(double t, long h) : t0(t), last_out(t), hold(h) {}
+    void add(double t, bool ok, bool lock) {
+        if (!ok) {
+            last_out = t;
+            in_band = 0;
+        } else if (++in_band >= hold && lock) {
+            done = true;
+        }
+    }
+    double settle() const { return last_out - t0; }
+};
+
 // An Euler circuit of the complete directed graph on N = 12..24 from 24: every ordered pair once.
 std::vector<int> euler_from(int start) {
     std::vector<std::vector<int>> out(25);
@@ -236,9 +254,10 @@ int task_sweep(const Params& p, const Options& opt) {
     if (path.size() != 157) throw std::runtime_error("sweep: the pair walk is not 156 steps");
     // Each step: N written; from the ckr edge that takes it, the output frequency (W_AVG-cycle
     // average, at the window's centre) must enter 100 ppm of N f_ref and stay; settle is the
-    // centre of the last window outside. The step ends once the frequency has stayed inside 2 us
-    // (500 cycles) with lock high, or after 20 us; a step that never settles counts as 20 us.
-    const long HOLD = 500, MAX = 5000;
+    // centre of the last window outside (before a window is full, its cycles count as outside).
+    // The step ends once the frequency has stayed inside 10 us (2,500 cycles) and lock is high,
+    // or after 40 us; a step that never settles counts as 40 us.
+    const long HOLD = 2500, MAX = 10000;
     Worst worst(true);
     double total = 0;
     int over = 0, unsettled = 0;
@@ -248,10 +267,8 @@ int task_sweep(const Params& p, const Options& opt) {
         L.run_cycle();                      // the ckr edge that takes the write
         double t_w = L.time();
         FreqWatch fw;
-        double last_out = t_w;
-        long in_band = 0;
-        bool done = false;
-        for (long k = 0; k < MAX; ++k) {
+        SettleWatch sw(t_w, HOLD);
+        for (long k = 0; k < MAX && !sw.done; ++k) {
             const Cycle& y = L.run_cycle();
             fw.add(y);
             bool ok = fw.ready() && std::fabs(fw.f() / (b * p.f_ref_hz) - 1) <= PPM_BAND;
@@ -262,16 +279,10 @@ int task_sweep(const Params& p, const Options& opt) {
                               fw.ready() ? (fw.f() / (b * p.f_ref_hz) - 1) * 1e6 : 0.0);
                 trace << line;
             }
-            if (!ok) {
-                last_out = fw.ready() ? fw.t_centre() : y.t_ref;
-                in_band = 0;
-            } else if (++in_band >= HOLD && y.lock) {
-                done = true;
-                break;
-            }
+            sw.add(fw.ready() ? fw.t_centre() : y.t_ref, ok, y.lock);
         }
-        double settle = done ? last_out - t_w : MAX * L.t_ref();
-        if (!done) ++unsettled;
+        double settle = sw.done ? sw.settle() : MAX * L.t_ref();
+        if (!sw.done) ++unsettled;
         if (settle > 1e-6) ++over;
         total += settle;
         worst.add(settle, a, b);
@@ -446,6 +457,28 @@ int task_tones(const Params& p, const Options& opt) {
 
 // ---- step -----------------------------------------------------------------------------------
 
+namespace {
+// The step's figures from x(k) = div - ref, k = 0 from the first compared edge (see task_step).
+struct StepFigures {
+    long settle_cycles;
+    double overshoot, final;
+};
+StepFigures step_figures(const std::vector<double>& x, double band) {
+    const long TAIL = 32;
+    long K = x.size();
+    if (K < 2 * TAIL) throw std::runtime_error("step: fewer than 64 cycles");
+    double xf = 0;
+    for (long i = K - TAIL; i < K; ++i) xf += x[i] / TAIL;
+    long last_out = -1;
+    for (long i = 0; i < K; ++i)
+        if (std::fabs(x[i] - xf) > band) last_out = i;
+    if (last_out >= K - TAIL) throw std::runtime_error("step: not settled within --cycles");
+    double side = x[0] - xf >= 0 ? 1 : -1, over = 0;
+    for (double v : x) over = std::max(over, -side * (v - xf));
+    return StepFigures{last_out + 1, over, xf};
+}
+}  // namespace
+
 // The settling run's start: BAND_OFF / NORM_OFF at N = 24 from the given coarse and fine codes,
 // the filter's gains from the given GF and KCKF registers, and the divider's first edge after the
 // release P off its reference edge (in place of div_restart_frac's placement).
@@ -494,18 +527,10 @@ int task_step(const Params& p, const Options& opt) {
     if (long(x.size()) < K) throw std::runtime_error("step: no div edge after the release");
     for (double v : x)
         if (!std::isfinite(v)) throw std::runtime_error("step: a div edge is missing after the release");
-    double xf = 0;
-    for (long i = K - 32; i < K; ++i) xf += x[i];
-    xf /= 32;
-    long last_out = -1;
-    for (long i = 0; i < K; ++i)
-        if (std::fabs(x[i] - xf) > p.tdc_step_s) last_out = i;
-    if (last_out >= K - 32) throw std::runtime_error("step: not settled within --cycles");
-    double side = x[0] - xf >= 0 ? 1 : -1, over = 0;
-    for (double v : x) over = std::max(over, -side * (v - xf));
-    put("step_settle_ns", (last_out + 1) / p.f_ref_hz * 1e9);
-    put("step_overshoot_ps", over * 1e12);
-    put("step_final_ps", xf * 1e12);
+    StepFigures f = step_figures(x, p.tdc_step_s);
+    put("step_settle_ns", f.settle_cycles / p.f_ref_hz * 1e9);
+    put("step_overshoot_ps", f.overshoot * 1e12);
+    put("step_final_ps", f.final * 1e12);
     put("step_lock", g.lock());
     return 0;
 }
@@ -645,14 +670,14 @@ int task_selftest(const Params& p, const Options& opt) {
     // the windowed frequency: a phase ramp of 6.0006 GHz reads 100 ppm
     {
         FreqWatch fw;
-        for (int k = 0; k < 40; ++k) {
+        for (int k = 0; k < 100; ++k) {
             Cycle c{};
             c.t_ref = k * 4e-9;
             c.phase = 6.0006e9 * c.t_ref;
             fw.add(c);
         }
         check(fw.ready() && std::fabs(fw.f() / 6e9 - 1 - 100e-6) < 1e-9, "windowed frequency");
-        check(std::fabs(fw.t_centre() - (39 - W_AVG / 2.0) * 4e-9) < 1e-15, "window centre");
+        check(std::fabs(fw.t_centre() - (99 - W_AVG / 2.0) * 4e-9) < 1e-15, "window centre");
     }
     // the matrix code: units round trip
     {
@@ -678,6 +703,34 @@ int task_selftest(const Params& p, const Options& opt) {
         LineSpectrum sp(x, 250e6);
         check(std::fabs(sp.line_dbc(6e9, f, 0.5e6) + 40) < 0.3, "a -40 dBc line reads -40 dBc");
         check(sp.line_dbc(6e9, 41e6, 0.5e6) < -60, "no line where there is none");
+    }
+    // the step's figures: a ringing return from +10 ps (and its mirror): the last cycle outside
+    // 1 ps is 5 (-2 ps), so 6 cycles; the overshoot past the final value is 3 ps
+    {
+        std::vector<double> x = {10, 8, 4, 0, -3, -2, -0.5, 0.2, 0.1};
+        x.resize(80, 0.0);
+        for (double& v : x) v *= 1e-12;
+        StepFigures a = step_figures(x, 1e-12);
+        for (double& v : x) v = -v;
+        StepFigures b = step_figures(x, 1e-12);
+        check(a.settle_cycles == 6 && b.settle_cycles == 6, "step settling, both signs");
+        check(std::fabs(a.overshoot - 3e-12) < 1e-18 && std::fabs(b.overshoot - 3e-12) < 1e-18,
+              "step overshoot, both signs");
+        x.assign(80, 0.0);
+        x[0] = 5e-12;
+        check(step_figures(x, 1e-12).overshoot == 0, "no overshoot when none");
+    }
+    // the sweep's settling: outside at 0.3 and 0.5 us, inside after, lock from 0.6 us
+    {
+        SettleWatch sw(0.1e-6, 3);
+        double t[] = {0.3e-6, 0.4e-6, 0.5e-6, 0.6e-6, 0.7e-6, 0.8e-6, 0.9e-6};
+        bool ok[] = {false, true, false, true, true, true, true};
+        bool lk[] = {false, false, false, false, false, true, true};
+        for (int i = 0; i < 7 && !sw.done; ++i) sw.add(t[i], ok[i], lk[i]);
+        check(sw.done && std::fabs(sw.settle() - 0.4e-6) < 1e-15, "settling from the last window outside");
+        SettleWatch never(0, 3);
+        for (int i = 0; i < 7; ++i) never.add(t[i], ok[i], false);
+        check(!never.done, "no settling without lock");
     }
     put("selftest_checks", checks);
     put("selftest_failures", failures);
