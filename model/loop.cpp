@@ -106,6 +106,12 @@ uint32_t Loop::taps(double dt) const {
     return ones == 32 ? 0xffffffffu : ((1u << ones) - 1);
 }
 
+// One reference cycle of the loop, event by event in time order:
+//   the DCO's phase advances by f dt, f = f(n, m) + noise (+ a law step or drift);
+//   the divider's edge comes where the phase reaches the next multiple of the ratio p;
+//   at the reference's rising edge the restart flop takes restart and the noise its next value;
+//   at ckr (the reference's fall) the TDC's taps go to the logic, which updates;
+//   code_delay_s later the DCO takes the new code.
 const Cycle& Loop::run_cycle() {
     for (;;) {
         const Event ev = events_.top();
@@ -149,16 +155,17 @@ const Cycle& Loop::run_cycle() {
             break;
         }
         case CKR_RISE: {
-            double t_r = t_ - t_ref_ / 2;
+            // the TDC's taps, read at ckr: the last div edge since the previous ckr against this
+            // cycle's reference edge; with no div edge the samplers hold their last decision
             cyc_.div_minus_ref = std::numeric_limits<double>::quiet_NaN();
             if (last_div_ > window_lo_) {
                 cyc_.div_minus_ref = last_div_ - cyc_.t_ref;
                 taps_ = taps(cyc_.div_minus_ref);
             }
-            (void)t_r;
             window_lo_ = t_;
             cyc_.ones = __builtin_popcount(taps_);
             if (logic_) {
+                // the logic's update; its new code reaches the DCO code_delay_s later
                 logic_->set_taps(taps_);
                 logic_->ckr(true);
                 Code c = logic_->code();
@@ -182,6 +189,7 @@ const Cycle& Loop::run_cycle() {
             apply_code(ev.code);
             break;
         case DIV_RISE:
+            // div_delay_s after the counted DCO edge: the TDC's input and the frequency counter's clock
             last_div_ = t_;
             if (div_log) div_log->push_back(t_);
             if (logic_) logic_->div(true);

@@ -101,7 +101,7 @@ Params read_params(const std::string& path) {
     p.corner = got["corner"].words[0];
     p.f_ref_hz = positive("f_ref_hz");
     double u = positive("units");
-    if (u != std::floor(u) || u > 64) throw std::runtime_error(where("units") + ": a whole number up to 64 expected");
+    if (u != 32) throw std::runtime_error(where("units") + ": the logic's matrix has 32 units (4 x 8)");
     p.units = int(u);
     p.dco_f0_hz = list("dco_f0_hz");
     if (p.dco_f0_hz.size() != 4) throw std::runtime_error(where("dco_f0_hz") + ": four coefficients expected");
