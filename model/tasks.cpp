@@ -322,7 +322,7 @@ int task_bw(const Params& p, const Options& opt) {
         for (int n = 24; n >= 12; --n) {
             g.write(R_N, n);
             L.run_cycle();
-            if (!run_until(L, 5000, [&] { return g.lock(); }))
+            if (!run_until(L, 40 * 250, [&] { return g.lock() && g.p() == n && g.state() == S_LOCKED; }))
                 throw std::runtime_error("bw: no lock at N = " + std::to_string(n));
             for (int i = 0; i < 200; ++i) L.run_cycle();
             Response r = measure_response(L, rs, steps, 8 * p.tdc_step_s, 256);
