@@ -461,33 +461,37 @@ namespace {
 // The step's figures from x(k) = div - ref, k = 0 from the first compared edge (see task_step).
 struct StepFigures {
     long settle_cycles;
+    bool settled;
     double overshoot, final;
 };
 StepFigures step_figures(const std::vector<double>& x, double band) {
-    const long TAIL = 32;
+    const long TAIL = 16;
     long K = x.size();
-    if (K < 2 * TAIL) throw std::runtime_error("step: fewer than 64 cycles");
+    if (K < 2 * TAIL) throw std::runtime_error("step: fewer than 32 cycles");
     double xf = 0;
     for (long i = K - TAIL; i < K; ++i) xf += x[i] / TAIL;
     long last_out = -1;
     for (long i = 0; i < K; ++i)
         if (std::fabs(x[i] - xf) > band) last_out = i;
-    if (last_out >= K - TAIL) throw std::runtime_error("step: not settled within --cycles");
     double side = x[0] - xf >= 0 ? 1 : -1, over = 0;
     for (double v : x) over = std::max(over, -side * (v - xf));
-    return StepFigures{last_out + 1, over, xf};
+    bool settled = last_out < K - TAIL;
+    return StepFigures{settled ? last_out + 1 : K, settled, over, xf};
 }
 }  // namespace
 
 // The settling run's start: BAND_OFF / NORM_OFF at N = 24 from the given coarse and fine codes,
 // the filter's gains from the given GF and KCKF registers, and the divider's first edge after the
 // release P off its reference edge (in place of div_restart_frac's placement).
+// No DCO noise, as the transistor settling run it is compared with.
 // Cycle 0 is the first reference cycle whose TDC saw a div edge after the release; x(k) is that
-// cycle's div - ref. Final value x_f: the mean of the last 32 cycles.
-//   step_settle_ns: from cycle 0 to the first cycle after which |x - x_f| stays within one TDC
-//                   step (the loop's own resolution).
-//   step_overshoot_ps: the largest excursion of x beyond x_f on the side away from x(0) (0 when
-//                   none): the overshoot of the phase error's return.
+// cycle's div - ref. Final value x_f: the mean of the last 16 cycles.
+//   step_settle_ns: k T_ref, cycle k the first from which |x - x_f| stays within 2 TDC steps (the
+//                   quantised loop's limit cycle reaches past one step) to the end; when x is
+//                   still outside within the last 16 cycles, the record's length, with
+//                   step_settled = 0 (the settling takes at least that).
+//   step_overshoot_ps: the largest excursion of x beyond x_f on the side opposite to x(0) - x_f
+//                   (0 when none).
 int task_step(const Params& p, const Options& opt) {
     Opts o(opt, {"coarse", "fine", "phase-s", "cycles", "out", "gf", "kckf", "n", "seed"});
     int coarse = o.whole("coarse", 0, 0, 32, true);
@@ -497,7 +501,10 @@ int task_step(const Params& p, const Options& opt) {
     if (!o.has("out")) throw std::runtime_error("--out is needed");
     int n = o.whole("n", 24, 12, 24);
     long seed = o.whole("seed", 1, 0, 1L << 40);
-    Loop L(p, seed);
+    // as the settling run it is compared with (ngspice's devices are silent in transient): no DCO noise
+    Params q = p;
+    q.dco_noise = q.dco_flicker = false;
+    Loop L(q, seed);
     Logic& g = *L.logic();
     L.first_edge_set = true;
     L.first_edge_s = P;
@@ -510,25 +517,43 @@ int task_step(const Params& p, const Options& opt) {
     g.write(R_CTRL, C_EN | C_BAND_OFF | C_NORM_OFF);
     std::ofstream out(o.o.at("out"));
     if (!out) throw std::runtime_error("cannot write " + o.o.at("out"));
+    // one line a reference cycle: its div - ref, the logic's decoded error of that cycle's taps
+    // (its dbg_e, which shows it one ckr later), and the fine and coarse codes put out at its ckr
     out << "# cycle div_minus_ref_s e fine coarse\n";
     std::vector<double> x;
     long start = -1;
     bool taken = false;   // every register write taken: the next div edge follows the release
+    Cycle prev{};
     for (long i = 0; i < 20000 && long(x.size()) < K; ++i) {
         const Cycle& y = L.run_cycle();
+        if (start >= 0 && i > start) {
+            char line[160];
+            std::snprintf(line, sizeof line, "%ld %.6e %d %d %d\n", long(x.size()) - 1, prev.div_minus_ref, y.e,
+                          prev.fine, prev.units);
+            out << line;
+        }
         if (start < 0 && taken && std::isfinite(y.div_minus_ref)) start = i;
         taken = taken || !g.writes_pending();
         if (start < 0) continue;
+        if (long(x.size()) == K - 1) {   // the last line needs the next cycle's dbg_e
+            x.push_back(y.div_minus_ref);
+            prev = y;
+            const Cycle& z = L.run_cycle();
+            char line[160];
+            std::snprintf(line, sizeof line, "%ld %.6e %d %d %d\n", K - 1, prev.div_minus_ref, z.e, prev.fine,
+                          prev.units);
+            out << line;
+            break;
+        }
         x.push_back(y.div_minus_ref);
-        char line[160];
-        std::snprintf(line, sizeof line, "%ld %.6e %d %d %d\n", i - start, y.div_minus_ref, y.e, y.fine, y.units);
-        out << line;
+        prev = y;
     }
     if (long(x.size()) < K) throw std::runtime_error("step: no div edge after the release");
     for (double v : x)
         if (!std::isfinite(v)) throw std::runtime_error("step: a div edge is missing after the release");
-    StepFigures f = step_figures(x, p.tdc_step_s);
+    StepFigures f = step_figures(x, 2 * p.tdc_step_s);
     put("step_settle_ns", f.settle_cycles / p.f_ref_hz * 1e9);
+    put("step_settled", f.settled);
     put("step_overshoot_ps", f.overshoot * 1e12);
     put("step_final_ps", f.final * 1e12);
     put("step_lock", g.lock());
@@ -713,12 +738,15 @@ int task_selftest(const Params& p, const Options& opt) {
         StepFigures a = step_figures(x, 1e-12);
         for (double& v : x) v = -v;
         StepFigures b = step_figures(x, 1e-12);
-        check(a.settle_cycles == 6 && b.settle_cycles == 6, "step settling, both signs");
+        check(a.settle_cycles == 6 && b.settle_cycles == 6 && a.settled, "step settling, both signs");
         check(std::fabs(a.overshoot - 3e-12) < 1e-18 && std::fabs(b.overshoot - 3e-12) < 1e-18,
               "step overshoot, both signs");
         x.assign(80, 0.0);
         x[0] = 5e-12;
         check(step_figures(x, 1e-12).overshoot == 0, "no overshoot when none");
+        x[75] = 2e-12;
+        check(!step_figures(x, 1e-12).settled && step_figures(x, 1e-12).settle_cycles == 80,
+              "still outside at the end: not settled");
     }
     // the sweep's settling: outside at 0.3 and 0.5 us, inside after, lock from 0.6 us
     {
