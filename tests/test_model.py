@@ -65,6 +65,19 @@ class DcoDividerTest(unittest.TestCase):
         self.assertAlmostEqual(fig["f_dco_hz"] / f, 1, delta=1e-9)
 
 
+    def test_fine_gain_between_and_beyond(self):
+        # K_f measured at n = 7 (2.0 MHz) and 23 (3.0 MHz): linear between, held beyond
+        text = LINEAR.read_text().replace("dco_kf_n = 15", "dco_kf_n = 7 23").replace(
+            "dco_kf_hz = 2.2e6", "dco_kf_hz = 2.0e6 3.0e6")
+        with tempfile.TemporaryDirectory() as tmp:
+            path = Path(tmp) / "kf.params"
+            path.write_text(text)
+            for n_units, kf in ((3, 2.0e6), (7, 2.0e6), (15, 2.5e6), (19, 2.75e6), (23, 3.0e6), (30, 3.0e6)):
+                fig, _ = run(path, "open", "--coarse", n_units, "--fine", 200, "--n", 24)
+                want = 2.11774e9 + 240e6 * n_units + kf * 200
+                self.assertAlmostEqual(fig["f_dco_hz"] / want, 1, delta=1e-9, msg=f"n = {n_units}")
+
+
 class TdcTest(unittest.TestCase):
     """A DCO 0.3 % slow at N = 24: div drifts late by about 12.5 ps a reference cycle, through the
     TDC's line into saturation and past T_ref / 2, where the sign wraps."""
