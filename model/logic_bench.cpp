@@ -59,10 +59,21 @@ long step_to(Loop& L, int n, long max) {
 
 // Cold start at a corner: band search, normalisation, lock at 6 GHz; cal_fail 0; the stored
 // K_c / K_f within 2 of the parameter file's at the code normalised at; GF within 10 % of the
-// file's g_f there (+-10 % in g keeps the bandwidth in 8.5 to 11.6 MHz).
+// file's g_f there (+-10 % in g keeps the bandwidth in 8.5 to 11.6 MHz). Seeds 1 to 4 (the DCO's
+// noise, the seeds the model's bandwidth rows use): each must pass.
+void cold_seed(const std::string& corner, long seed);
 void cold(const std::string& corner) {
+    for (long seed = 1; seed <= 4; ++seed) {
+        try {
+            cold_seed(corner, seed);
+        } catch (const Fail& f) {
+            throw Fail(std::string(f.what()) + " (seed " + std::to_string(seed) + ")");
+        }
+    }
+}
+void cold_seed(const std::string& corner, long seed) {
     Params p = load(corner);
-    Loop L(p, 1);
+    Loop L(p, seed);
     Logic& g = *L.logic();
     Cold c = cold_start(L, 40 * US);
     need(c.locked, "no lock within 40 us");

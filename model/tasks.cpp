@@ -327,6 +327,9 @@ int task_bw(const Params& p, const Options& opt) {
             for (int i = 0; i < 200; ++i) L.run_cycle();
             Response r = measure_response(L, rs, steps, 8 * p.tdc_step_s, 256);
             transfer(r, L.t_ref());
+            if (getenv("MODEL_DUMP"))
+                std::fprintf(stderr, "seed %ld N %d: %.2f MHz %.2f dB overshoot %.3f at %d units %d\n", s, n,
+                             r.bw_hz / 1e6, r.peaking_db, r.overshoot, r.peak, g.read(R_COARSE));
             bmin.add(r.bw_hz, n, s);
             bmax.add(r.bw_hz, n, s);
             pk.add(r.peaking_db, n, s);
