@@ -398,6 +398,88 @@ def start_run(n, m, stop_ns=10.0, max_step_ps=MAX_STEP_PS):
             "start_sec_per_ns": cpu / stop_ns}
 
 
+# ---------------------------------------------------------------- a short run at a few codes
+#
+# For another bench at the same corner (the loop and model benches): one transient through the
+# codes n+1, n, n-1 at fine 255 and 0, then a fine step inside code n from LOCAL_STEP[0] to
+# LOCAL_STEP[1] with long windows on both sides. The step gives the fine gain across the lock
+# region and the code's latency (equivalent_delay); the others give f at fine 0 and K_f there.
+
+LOCAL_SETTLE_NS = 0.4      # vdd_dco after a change of the fine word or of one unit (tau about 0.15 ns)
+LOCAL_STEP = (64, 192)     # the preset window's ends: the lock point lies between them
+STEP_BEFORE_NS = 0.6       # window of the line fitted before the step
+STEP_SETTLE_NS = 0.9       # vdd_dco after the step (6 tau) before the line fitted after it
+STEP_AFTER_NS = 1.0        # window of that line
+
+
+def local_codes(n):
+    """The codes of a local run around coarse code n (which must have both neighbours in 0..32)."""
+    if not 1 <= n <= UNITS - 1:
+        raise ValueError(f"local_codes: code {n} has no neighbour on one side")
+    return [(n + 1, FINE_MAX, 0), (n + 1, 0, 0), (n, FINE_MAX, 0), (n, 0, 0), (n - 1, FINE_MAX, 0), (n - 1, 0, 0),
+            (n, LOCAL_STEP[0], 0), (n, LOCAL_STEP[1], 0)]
+
+
+def local_plan(n, corner):
+    """Segments of the local run: the six codes with LOCAL_SETTLE_NS before 1.3 estimated periods,
+    then the step's two long segments."""
+    plan = []
+    for k, (m, fine, dith) in enumerate(local_codes(n)[:6]):
+        settle = SETTLE_START_NS if k == 0 else LOCAL_SETTLE_NS
+        plan.append((m, fine, dith, settle, settle + WINDOW_PERIODS / f_estimate_ghz(m, fine, corner)))
+    plan.append((n, LOCAL_STEP[0], 0, SETTLE_JUMP_NS, SETTLE_JUMP_NS + STEP_BEFORE_NS))
+    plan.append((n, LOCAL_STEP[1], 0, STEP_SETTLE_NS, STEP_SETTLE_NS + STEP_AFTER_NS))
+    return plan
+
+
+def equivalent_delay(rises, t_step, before, after):
+    """The code's latency: when a frequency step at t_step that took effect at once would leave the
+    clock's phase where it is once settled.
+
+    rises: the clock's rising edges (s), one a period, none missing; before = (a, b) and after =
+    (c, d): windows (s) over which the clock runs at its old and its settled new frequency. A line
+    k = f t + c fitted to the edges of each window; the delay is where the two lines cross, less
+    t_step. A settling tail that lags adds to it (f(t) = f1 + df (1 - exp(-(t - t0)/tau)) gives
+    t0 + tau). Raises ValueError with fewer than three edges in a window or no frequency step."""
+    e = np.asarray(rises, dtype=float)
+    if e.ndim != 1 or len(e) < 6 or not np.all(np.isfinite(e)) or np.any(np.diff(e) <= 0):
+        raise ValueError("equivalent_delay: the edges are missing, not finite or not increasing")
+    k = np.arange(len(e), dtype=float)
+    lines = []
+    for lo, hi in (before, after):
+        inside = (e >= lo) & (e <= hi)
+        if np.count_nonzero(inside) < 3:
+            raise ValueError(f"equivalent_delay: fewer than three edges in {lo * 1e9:.3f} .. {hi * 1e9:.3f} ns")
+        lines.append(np.polyfit(e[inside], k[inside], 1))
+    (f1, c1), (f2, c2) = lines
+    if abs(f2 - f1) < 1e-4 * abs(f1):
+        raise ValueError("equivalent_delay: the frequency did not step")
+    return float((c1 - c2) / (f2 - f1) - t_step)
+
+
+def local_run(n, name="dco_local"):
+    """Run the local transient around code n: (segments as segment_measures gives them, the code's
+    latency (s) from the fine step, CPU seconds). The latency runs from the control source's step
+    (mid-edge) through its kit driver into the ring, as the logic's buffers drive the controls."""
+    corner, vdd = spicelib.corner(), spicelib.param("vdd")
+    plan = local_plan(n, corner)
+    body, starts, tstop = deck_body(name, plan, vdd)
+    before = cpu_seconds()
+    spicelib.run(name, body, minutes=10, required=["sim_done"])
+    cpu = cpu_seconds() - before
+    wave = read_wrdata(spicelib.workdir() / f"{name}.dat", ["ck", "i", "vd", "a", "b", "c"], single_scale=True)
+    if wave["time"][-1] < tstop * 1e-9 - 1e-12:
+        raise ValueError(f"{name}: the transient stopped at {wave['time'][-1] * 1e9:.3f} ns of {tstop:.3f} ns")
+    level = float(np.mean(wave["vd"])) / 2
+    seg = segment_measures(wave["time"], [wave["a"], wave["b"], wave["c"]], -wave["i"], wave["vd"], level, plan, starts)
+    t_step = (starts[-1] + EDGE_PS / 2000) * 1e-9
+    pre, post = plan[-2], plan[-1]
+    delay = equivalent_delay(edges(wave["time"], wave["a"], level, rising=True), t_step,
+                             ((starts[-2] + pre[3]) * 1e-9, starts[-1] * 1e-9),
+                             ((starts[-1] + post[3]) * 1e-9, (starts[-1] + post[4]) * 1e-9))
+    return seg, delay, cpu
+
+
 def main():
     try:
         if sys.argv[1:2] == ["start"]:

@@ -461,6 +461,19 @@ def measure():
     }
 
 
+def delay_only():
+    """The count run alone at this corner (for the loop bench): {div_count_ok, div_delay_ps}, the
+    ck-to-div delay over the run's div edges. Raises when the counts are wrong."""
+    corner = spicelib.corner()
+    if corner not in F_TOP:
+        raise spicelib.SimulationFailed(f"no top clock frequency for corner {corner}")
+    kitcells.write_cdl(KIT, spicelib.workdir() / KIT_FILE)
+    ok, _, delay, _ = count_run(corner, spicelib.param("vdd"))
+    if not ok:
+        raise spicelib.SimulationFailed("div_count: the divider did not count N = 23 and 12 right")
+    return {"div_count_ok": 1, "div_delay_ps": delay * 1e12}
+
+
 def main():
     for name, value in measure().items():
         spicelib.figure(name, value)

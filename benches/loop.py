@@ -1,7 +1,11 @@
-"""Closed-loop bench at 6 GHz (N = 24): the settling run and the transistor run, side by side.
+"""Closed-loop bench at 6 GHz (N = 24): the settling run and the transistor run, side by side, and
+the loop model on the settling run's phase step.
 
-Benches share no results, so the script first reruns the DCO, TDC (step, zero, seeded mismatch)
-and divider benches at its corner for its fits and figures.
+Benches share no results, so the script first measures what its fits need at its corner: the DCO
+at a few codes around the preset (dco.local_run: n-1, n, n+1 at fine 0 and 255 and a fine step
+inside n, run again around another code when the preset is not at n; the whole sweep stays in
+bench dco), the divider's ck-to-div delay (divider.delay_only), and the TDC's step, zero and
+seeded mismatch (benches/tdc.py).
 
 1. Settling run: behavioural DCO (model/dco_beh.sp) and divider (model/divider_beh.v) fitted at
    the corner; TDC on transistors; the logic through d_cosim, its controls through kit buffers.
@@ -10,9 +14,18 @@ and divider benches at its corner for its fits and figures.
 2. Transistor run: every analog block on transistors, started in lock (transistor_run). Gives
    the count of each division, the sign of the correction (the integrator's move against the
    error), the spur over the locked updates and the power.
+3. The model (build/model/adpll_model, task step) from the settling run's start (preset coarse
+   and fine, GF_SETTLE, kc_ratio, the first div edge's phase against ref), with a parameter file
+   from this bench's measurements (loop_model.params), for as many cycles as the run has. Both
+   per-cycle errors div - ref go through step_figures: settling time (until the error stays
+   within SETTLE_BAND_STEPS TDC steps of its final value) and overshoot (past the final value,
+   opposite to the initial error).
 
 Prints locked (1 when the settling run locks and holds and the transistor run counts N and
-corrects with the right sign), spe_ps, spur_dbc, power_mw, and each run's CPU seconds.
+corrects with the right sign), spe_ps, spur_dbc, power_mw, each run's CPU seconds, and
+model_settle_ns, tran_settle_ns, model_overshoot_ps, tran_overshoot_ps, settle_err_pct and
+overshoot_err_pct (|model - transistor| / transistor x 100). When the model can't be run or
+compared, those six are left out, the reason goes to stderr, and the bench exits 1 after the rest.
 With LOOP_FULL=1 the transistor run goes from reset and the off-lock preset to lock instead (the
 whole transistor lock; hours a corner, not in CI).
 """
@@ -210,25 +223,106 @@ quit
     return values, cpu, float(wave["time"][-1])
 
 
-def dco_fit():
-    """Rerun the DCO bench at this corner: its figures, the behavioural DCO's parameters, the preset codes.
+# The first estimate of the code of 6 GHz at each corner (the DCO bench's preset codes); a local
+# run that does not put the preset at its centre code is run again around the code it points to.
+FIRST_N = {"tt": 15, "ss": 23, "ff": 10}
+LOCAL_RUNS = 3
 
-    The cubic fit over the whole range is off by tens of MHz at places, so the behavioural DCO
-    takes its shape from the fit but its fine gain from the bench's measured K_f at the codes
-    around the preset (interpolated), and its offset so that it runs at the frequency measured
-    at the preset codes: near the lock point it is the transistor DCO's local law."""
+
+def local_law(seg, n):
+    """A local run's segments around code n -> ({n': f(n', 0) GHz}, {n': K_f(n') MHz, fine 0 -> 255},
+    (f(n, m0), f(n, m1)) GHz at the fine step's two codes m0, m1 (dco.LOCAL_STEP)).
+
+    Raises ValueError when a code of the run is missing or a fine gain is not positive."""
     import dco
-    fig = dco.measure()
-    n, m = int(fig["preset_n"]), int(fig["preset_fine"])
-    tested = sorted((int(key[4:-4]), value) for key, value in fig.items() if re.fullmatch(r"kf_n\d+_mhz", key))
-    if len(tested) < 2:
-        raise ValueError("the DCO bench measured the fine gain at fewer than two coarse codes")
-    kf = float(np.interp(n, [k for k, _ in tested], [v for _, v in tested]))
-    p = {"f0": fig["fit_f0_ghz"], "k1": fig["fit_k1_mhz"], "k2": fig["fit_k2_khz"], "k3": fig["fit_k3_hz"], "kf": kf}
-    law = p["f0"] + p["k1"] * 1e-3 * n + p["k2"] * 1e-6 * n ** 2 + p["k3"] * 1e-9 * n ** 3 + kf * 1e-3 * m
-    p["f0"] += fig["f_preset_ghz"] - law
-    kc = p["k1"] + 2e-3 * p["k2"] * n + 3e-6 * p["k3"] * n * n      # MHz per unit at the preset
-    return fig, p, n, m, max(1, round(kc / kf))
+    f = {(s["n"], s["fine"], s["dith"]): s["f_ghz"] for s in seg}
+    try:
+        f0 = {k: f[(k, 0, 0)] for k in (n - 1, n, n + 1)}
+        kf = {k: (f[(k, dco.FINE_MAX, 0)] - f0[k]) / dco.FINE_MAX * 1e3 for k in f0}
+        step = tuple(f[(n, m, 0)] for m in dco.LOCAL_STEP)
+    except KeyError as missing:
+        raise ValueError(f"local_law: the run has no segment at code {missing}") from None
+    if any(v <= 0 for v in kf.values()) or step[1] <= step[0]:
+        raise ValueError("local_law: a fine gain is not positive")
+    return f0, kf, step
+
+
+def local_preset(f0, kf, f_ghz=N_DIV * F_REF / 1e9):
+    """The preset (n, m) among the local run's codes (as dco.preset picks it over the whole sweep),
+    or None when none of them reaches f_ghz with its fine code inside the preset window."""
+    import dco
+    try:
+        return dco.preset(lambda k: f0.get(k, 1e9), lambda k: kf.get(k, 1.0), f_ghz)
+    except ValueError:
+        return None
+
+
+def next_centre(f0, kf, n, f_ghz=N_DIV * F_REF / 1e9):
+    """Where the code of f_ghz at mid-window lies, from the local run's coarse step (a whole code)."""
+    import dco
+    kc = (f0[n + 1] - f0[n - 1]) / 2
+    if kc <= 0:
+        raise ValueError("next_centre: f at fine 0 does not rise with the coarse code")
+    target = f_ghz - kf[n] * 1e-3 * dco.PRESET_MID
+    return int(min(dco.UNITS - 1, max(1, n + round((target - f0[n]) / kc))))
+
+
+def find_preset(run, n_first, runs=LOCAL_RUNS):
+    """Local runs until one has the preset at its centre code: run(n) gives the segments of a local
+    run around n. Returns (n, m, segments of that run, runs made). Raises when `runs` runs do not."""
+    n, seen = n_first, []
+    for k in range(runs):
+        seen.append(n)
+        seg = run(n)
+        f0, kf, _ = local_law(seg, n)
+        found = local_preset(f0, kf)
+        if found is not None and found[0] == n:
+            return found[0], found[1], seg, k + 1
+        n = found[0] if found is not None else next_centre(f0, kf, n)
+        if n in seen:
+            raise ValueError(f"find_preset: the local runs at codes {seen} do not settle on a preset")
+    raise ValueError(f"find_preset: no preset at the centre of {runs} local runs (codes {seen})")
+
+
+def behavioural_law(seg, n, m):
+    """The behavioural DCO's parameters (model/dco_beh.sp) from the local run around the preset (n, m),
+    and the coarse step there (MHz a unit, central difference).
+
+    Its coarse shape is the quadratic through f(n-1, 0), f(n, 0), f(n+1, 0) (k3 = 0); its fine gain is
+    the step's (fine m0 -> m1 at code n, long windows) and its offset puts it on the line between
+    f(n, m0) and f(n, m1): near the lock point it is the transistor DCO's local law."""
+    import dco
+    f0, _, (fa, fb) = local_law(seg, n)
+    m0, m1 = dco.LOCAL_STEP
+    kf = (fb - fa) / (m1 - m0) * 1e3
+    c2, c1, c0 = np.polyfit([n - 1, n, n + 1], [f0[n - 1], f0[n], f0[n + 1]], 2)
+    p = {"f0": float(c0), "k1": float(c1) * 1e3, "k2": float(c2) * 1e6, "k3": 0.0, "kf": kf}
+    p["f0"] += fa + kf * 1e-3 * (m - m0) - dco.model_f_ghz(p, n, m)
+    kc = (f0[n + 1] - f0[n - 1]) / 2 * 1e3
+    return p, kc
+
+
+def dco_fit():
+    """Local runs of the transistor DCO at this corner: (figures, the behavioural DCO's parameters, the
+    preset codes, kc_ratio, the code's latency (s)).
+
+    The codes n-1, n, n+1 at fine 0 and 255 around FIRST_N give the preset as the whole sweep
+    would (dco.preset over the measured codes), and the run's fine step at the preset code its
+    local law and the code's latency; the whole sweep stays in bench dco."""
+    import dco
+    runs = {}
+
+    def run(n):
+        runs[n] = dco.local_run(n, name=f"dco_local_{n}")
+        return runs[n][0]
+    first = FIRST_N.get(spicelib.corner())
+    if first is None:
+        raise ValueError(f"no first estimate of the 6 GHz code at corner {spicelib.corner()}")
+    n, m, seg, count = find_preset(run, first)
+    p, kc = behavioural_law(seg, n, m)
+    fig = {"f_preset_ghz": dco.model_f_ghz(p, n, m), "local_runs": count, "local_cpu_s": sum(r[2] for r in runs.values()),
+           "kc_mhz": kc, "kf_mhz": p["kf"]}
+    return fig, p, n, m, max(1, round(kc / p["kf"])), runs[n][1]
 
 
 def settle_deck(p, preset_n, preset_fine, kc_ratio, div_delay_s, cycles):
@@ -277,6 +371,124 @@ def analyse_settle(name, fig_step_ps):
         err, ok, settled_at = None, False, None
     return {"err": err, "lock_end": lock_end, "lock_rise": rise[0] if len(rise) else None, "settled": ok,
             "static_ps": measure.static_phase_ps(err, len(err) - LOCK_HOLD) if ok else None}
+
+
+# ---------------------------------------------------------------- the model against the settling run
+
+SETTLE_BAND_STEPS = 2   # the settling band: within 2 TDC steps of the final value
+FINAL_CYCLES = 16       # the final value: the mean error of the last 16 reference cycles
+GF_SETTLE = 113         # the settling run's g_f register value (0.22 in 1/512): its logic's alpha and beta
+
+
+def step_figures(err_s, band_s, t_ref=T_REF, final_cycles=FINAL_CYCLES):
+    """Settling time (ns) and overshoot (ps) of a phase step's per-cycle error div - ref (s), cycle 0
+    at time 0.
+
+    Final value: the mean of the last final_cycles errors. Settling time: k T_ref, where cycle k is
+    the first from which the error stays within band_s of the final value to the end. Overshoot:
+    the largest excursion past the final value on the side opposite to the initial error (0 when
+    none). Raises ValueError on an empty, short or not finite record, an initial error inside the
+    band (no step), or a record still outside the band within its last final_cycles cycles."""
+    e = np.asarray(err_s, dtype=float)
+    if e.ndim != 1 or len(e) < final_cycles + 2 or not np.all(np.isfinite(e)):
+        raise ValueError(f"step_figures: the trajectory is missing, shorter than {final_cycles + 2} cycles or not finite")
+    if not band_s > 0:
+        raise ValueError("step_figures: the band must be positive")
+    d = e - np.mean(e[-final_cycles:])
+    if abs(d[0]) <= band_s:
+        raise ValueError("step_figures: the initial error lies inside the band: no step to settle")
+    k = int(np.nonzero(np.abs(d) > band_s)[0][-1]) + 1
+    if k > len(e) - final_cycles:
+        raise ValueError("step_figures: the error leaves the band within the cycles that give its final value")
+    overshoot = max(0.0, float(np.max(-np.sign(d[0]) * d)))
+    return k * t_ref * 1e9, overshoot * 1e12
+
+
+def relative_error_pct(model, transistor):
+    """|model - transistor| / transistor x 100; raises when the transistor's figure is not positive."""
+    if not (np.isfinite(model) and np.isfinite(transistor)) or transistor <= 0:
+        raise ValueError(f"relative_error_pct: the transistor's figure {transistor:g} gives no relative error")
+    return abs(model - transistor) / transistor * 100
+
+
+def compare_step(model_err, tran_err, band_s):
+    """The model's and the settling run's trajectories through step_figures: the six figures."""
+    model_settle, model_over = step_figures(model_err, band_s)
+    tran_settle, tran_over = step_figures(tran_err, band_s)
+    return {"model_settle_ns": model_settle, "tran_settle_ns": tran_settle,
+            "model_overshoot_ps": model_over, "tran_overshoot_ps": tran_over,
+            "settle_err_pct": relative_error_pct(model_settle, tran_settle),
+            "overshoot_err_pct": relative_error_pct(model_over, tran_over)}
+
+
+def read_trajectory(path):
+    """div - ref (s) of each cycle of the model's step file (`cycle div_minus_ref_s e fine coarse`
+    a line, '#' comments); raises on a missing or empty file, a garbled line or a cycle out of order."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"read_trajectory: {path} does not exist")
+    cycles, err = [], []
+    for lineno, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.split("#")[0].strip()
+        if not line:
+            continue
+        fields = line.split()
+        try:
+            values = [float(x) for x in fields]
+        except ValueError:
+            raise ValueError(f"read_trajectory: {path}:{lineno}: not numbers") from None
+        if len(values) != 5 or not all(np.isfinite(values)):
+            raise ValueError(f"read_trajectory: {path}:{lineno}: {len(values)} fields, not 5 finite numbers")
+        cycles.append(values[0])
+        err.append(values[1])
+    if not err:
+        raise ValueError(f"read_trajectory: {path} holds no cycle")
+    if np.any(np.diff(cycles) != 1):
+        raise ValueError(f"read_trajectory: {path}: the cycles do not follow one another")
+    return np.array(err)
+
+
+def settle_trajectory(name):
+    """The settling run's per-cycle div - ref (s) from its first div edge (after the restart) to its end."""
+    wave = measure.read_wrdata(spicelib.workdir() / f"{name}.dat", ["v(ref)", "v(div)"], single_scale=True)
+    vdd = spicelib.param("vdd")
+    ref = measure.edges(wave["time"], wave["v(ref)"], vdd / 2, rising=True)
+    div = measure.edges(wave["time"], wave["v(div)"], vdd / 2, rising=True)
+    return measure.phase_error(ref, div)
+
+
+def step_params(p, preset_n, code_delay_s, div_delay_s, tdc_fig):
+    """The model's parameter file for the settling run: the behavioural DCO's law as the run has it
+    (one fine gain), and this bench's measured delays and TDC transfer."""
+    import model
+    values = {"corner": spicelib.corner(), "f_ref_hz": F_REF, "units": model.UNITS,
+              "dco_f0_hz": [p["f0"] * 1e9, p["k1"] * 1e6, p["k2"] * 1e3, p["k3"]],
+              "dco_kf_n": [preset_n - 1, preset_n, preset_n + 1], "dco_kf_hz": [p["kf"] * 1e6] * 3,
+              "code_delay_s": code_delay_s, "div_delay_s": div_delay_s, "div_restart_frac": 0.0,
+              "tdc_step_s": tdc_fig["tdc_step_ps"] * 1e-12, "tdc_zero_code": tdc_fig["tdc_zero_code"],
+              "tdc_offset_s": 0.0, "dco_pn_dbc_1mhz": None, "dco_flicker_corner_hz": None}
+    comments = {"dco_f0_hz": "the settling run's behavioural DCO (local runs)", "dco_kf_hz": "its one fine gain",
+                "code_delay_s": "measured: fine step at the preset code", "div_delay_s": "run div_count",
+                "div_restart_frac": "not measured here: the step takes the first edge's phase from the run",
+                "tdc_offset_s": "none beyond the zero code", "dco_pn_dbc_1mhz": "no DCO noise bench yet",
+                "dco_flicker_corner_hz": "no DCO noise bench yet"}
+    return model.params_text(values, comments)
+
+
+def model_step(params_text, coarse, fine, kc_ratio, tran_err):
+    """The model from the settling run's start (coarse and fine preset, GF_SETTLE, kc_ratio, the first
+    div edge's phase) for as many cycles as the run has: its per-cycle div - ref (s) and figures."""
+    import model
+    folder = spicelib.workdir()
+    params = folder / "loop_model.params"
+    params.write_text(f"# loop model parameters for the settling run at corner {spicelib.corner()}\n" + params_text)
+    out = folder / "loop_model_step.txt"
+    if out.exists():
+        out.unlink()
+    args = ["--coarse", coarse, "--fine", fine, "--phase-s", f"{tran_err[0]:.6e}", "--cycles", len(tran_err),
+            "--out", out, "--gf", GF_SETTLE, "--kckf", kc_ratio]
+    figures = model.run_model(model.MODEL, params, "step", args, ["step_settle_ns", "step_overshoot_ps"], cwd=folder)
+    return read_trajectory(out), figures
 
 
 def tran_deck(preset_n, preset_fine, kc_ratio, ic, stop, t_start=T_START, so=None):
@@ -464,23 +676,30 @@ def transistor_run(preset_n, preset_fine, kc_ratio, f_preset_ghz, kf_mhz, full):
 
 
 def main():
-    import dco
-    import divider
     import tdc
     full = os.environ.get("LOOP_FULL") == "1"
     kitcells.write_cdl(KIT_CELLS, spicelib.workdir() / "kit.sp")
-    # 1. the block benches at this corner: the behavioural blocks' fits and the TDC's mismatch
-    (dco_fig, p, preset_n, preset_fine, kc_ratio), tdc_fig, mm_ps, div_fig = in_parallel(
-        dco_fit, tdc.step_and_zero, tdc.mismatch_3sigma_ps, divider.measure)
+
+    # 1. the blocks at this corner, three ngspice runs at most at once: the DCO at a few codes around
+    #    the preset (then the divider's delay), the TDC's step and zero, and its seeded mismatch
+    def dco_and_divider():
+        import divider
+        return dco_fit(), divider.delay_only()
+    ((dco_fig, p, preset_n, preset_fine, kc_ratio, code_delay), div_fig), tdc_fig, mm_ps = in_parallel(
+        dco_and_divider, tdc.step_and_zero, tdc.mismatch_3sigma_ps)
     step_ps = tdc_fig["tdc_step_ps"]
     delay = max(div_fig["div_delay_ps"] * 1e-12 - 20e-12, 1e-12)   # less the kit buffer and the bridge's edge
     for name, value in (("f_preset_ghz", dco_fig["f_preset_ghz"]), ("preset_n", preset_n),
-                        ("preset_fine", preset_fine), ("kc_ratio", kc_ratio), ("tdc_step_ps", step_ps),
-                        ("tdc_mm_3sigma_ps", mm_ps)):
+                        ("preset_fine", preset_fine), ("kc_ratio", kc_ratio), ("kf_mhz", p["kf"]),
+                        ("kc_mhz", dco_fig["kc_mhz"]), ("local_runs", dco_fig["local_runs"]),
+                        ("cpu_local_s", dco_fig["local_cpu_s"]), ("code_delay_ps", code_delay * 1e12),
+                        ("div_delay_ps", div_fig["div_delay_ps"]), ("tdc_step_ps", step_ps),
+                        ("tdc_zero_code", tdc_fig["tdc_zero_code"]), ("tdc_mm_3sigma_ps", mm_ps)):
         spicelib.figure(name, value)
     # 2. the settling run, from the preset FINE_OFFSET fine LSBs off the lock point until lock has
     #    risen and held LOCK_AFTER cycles, and the transistor run, started in lock, side by side
-    settle_lines, settle_stop = settle_deck(p, preset_n, min(255, preset_fine + FINE_OFFSET), kc_ratio, delay, SETTLE_MAX)
+    settle_fine = min(255, preset_fine + FINE_OFFSET)
+    settle_lines, settle_stop = settle_deck(p, preset_n, settle_fine, kc_ratio, delay, SETTLE_MAX)
     (_, cpu_settle, end_settle), (values, cpu_tran, cycles, first_div, first_update) = in_parallel(
         lambda: run_deck("loop_settle", settle_lines, settle_stop, ["ref", "div"], minutes=45, max_step="10p",
                          options=OPTIONS_SETTLE, stop_when=("lock_end", 0.75 * spicelib.param("vdd"))),
@@ -500,7 +719,27 @@ def main():
     if settle["static_ps"] is not None:
         spicelib.figure("static_ps", settle["static_ps"])
         spicelib.figure("spe_ps", abs(settle["static_ps"]) + mm_ps)
-    # 4. the transistor run: count, sign of the correction, spur and power
+    # 4. the model on the settling run's phase step: its start, the same cycles, the same measure
+    compared = True
+    try:
+        tran_err = settle_trajectory("loop_settle")
+        spicelib.figure("step_phase_ps", tran_err[0] * 1e12)
+        model_err, own = model_step(step_params(p, preset_n, code_delay, div_fig["div_delay_ps"] * 1e-12, tdc_fig),
+                                    preset_n, settle_fine, kc_ratio, tran_err)
+        if abs(model_err[0] - tran_err[0]) > 0.5 * step_ps * 1e-12:
+            print(f"loop bench: the model's first cycle is {model_err[0] * 1e12:.1f} ps, the run's "
+                  f"{tran_err[0] * 1e12:.1f} ps", file=sys.stderr)
+        figures = compare_step(model_err, tran_err, SETTLE_BAND_STEPS * step_ps * 1e-12)
+        for name in ("model_settle_ns", "tran_settle_ns", "model_overshoot_ps", "tran_overshoot_ps"):
+            spicelib.figure(name, figures[name])
+        spicelib.figure("model_step_settle_ns", own["step_settle_ns"])
+        spicelib.figure("model_step_overshoot_ps", own["step_overshoot_ps"])
+        spicelib.figure("settle_err_pct", figures["settle_err_pct"])
+        spicelib.figure("overshoot_err_pct", figures["overshoot_err_pct"])
+    except (ValueError, OSError) as error:
+        print(f"loop bench: no comparison of the model with the settling run: {error}", file=sys.stderr)
+        compared = False
+    # 5. the transistor run: count, sign of the correction, spur and power
     spicelib.figure("tran_cycles", cycles)
     spicelib.figure("cpu_tran_s", cpu_tran)
     spicelib.figure("sec_per_cycle_tran", cpu_tran / cycles)
@@ -522,11 +761,12 @@ def main():
         spicelib.figure("spur_dbc", tran["spur"])
         spicelib.figure("spur_cycles", len(tran["e"]) - tran["spur_from"])
     spicelib.figure("locked", int(settled and count_ok and sign_ok))
+    return 0 if compared else 1
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (spicelib.SimulationFailed, ValueError, KeyError, OSError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -115,5 +115,197 @@ class PlaceReferenceTest(unittest.TestCase):
             loop.place_reference([], 1.6e-9, 0.168e-9)
 
 
+# ---------------------------------------------------------------- the model against the settling run
+
+T_REF = 4e-9
+BAND = 2 * 7.31e-12            # 2 TDC steps at tt
+
+
+def second_order(e0, final, zeta, wn_cycles, cycles):
+    """The per-cycle error of an underdamped second-order step: final + (e0 - final) e^(-zeta wn t)
+    (cos wd t + zeta / sqrt(1 - zeta^2) sin wd t), t in reference cycles."""
+    t = np.arange(cycles, dtype=float)
+    wd = wn_cycles * np.sqrt(1 - zeta ** 2)
+    x = np.exp(-zeta * wn_cycles * t) * (np.cos(wd * t) + zeta / np.sqrt(1 - zeta ** 2) * np.sin(wd * t))
+    return final + (e0 - final) * x
+
+
+def continuous_settle_cycles(e0, final, zeta, wn_cycles, band, cycles):
+    """The last time (cycles, on a fine grid) that the continuous response lies outside the band."""
+    t = np.arange(0, cycles, 0.001)
+    wd = wn_cycles * np.sqrt(1 - zeta ** 2)
+    x = np.exp(-zeta * wn_cycles * t) * (np.cos(wd * t) + zeta / np.sqrt(1 - zeta ** 2) * np.sin(wd * t))
+    return t[np.nonzero(np.abs((e0 - final) * x) > band)[0][-1]]
+
+
+class StepFiguresTest(unittest.TestCase):
+    def test_first_order_exact(self):
+        # d = -100 ps x 0.8^k about -6 ps: outside 14.62 ps while 0.8^k > 0.1462, k <= 8; settled at k = 9
+        e = -6e-12 - 100e-12 * 0.8 ** np.arange(80)
+        settle, over = loop.step_figures(e, BAND)
+        self.assertAlmostEqual(settle, 9 * 4.0, places=6)
+        self.assertAlmostEqual(over, 0.0, delta=1e-3)      # the final mean sits a hair below the last cycles
+
+    def test_second_order_settling_and_overshoot(self):
+        # zeta 0.4, peak at cycle 10 (wd = pi / 10): overshoot exp(-pi zeta / sqrt(1 - zeta^2)) = 25.4 %
+        zeta = 0.4
+        wn = np.pi / 10 / np.sqrt(1 - zeta ** 2)
+        e = second_order(-100e-12, -6e-12, zeta, wn, 120)
+        settle, over = loop.step_figures(e, BAND)
+        expected_over = 94e-12 * np.exp(-np.pi * zeta / np.sqrt(1 - zeta ** 2)) * 1e12
+        self.assertAlmostEqual(over, expected_over, delta=0.01)
+        self.assertAlmostEqual(over, 23.9, delta=0.1)
+        t_s = continuous_settle_cycles(-100e-12, -6e-12, zeta, wn, BAND, 120)
+        self.assertGreaterEqual(settle, t_s * 4.0 - 1e-9)
+        self.assertLessEqual(settle, (t_s + 1) * 4.0)
+
+    def test_swapped_sign_gives_the_same(self):
+        zeta = 0.4
+        wn = np.pi / 10 / np.sqrt(1 - zeta ** 2)
+        e = second_order(-100e-12, -6e-12, zeta, wn, 120)
+        self.assertEqual(loop.step_figures(e, BAND), loop.step_figures(-e, BAND))
+        # an overshoot on the initial error's own side is no overshoot: -e first goes the other way
+        undershoot = np.concatenate([[-100e-12, -130e-12, -60e-12, -20e-12], np.full(40, -6e-12)])
+        self.assertEqual(loop.step_figures(undershoot, BAND)[1], 0.0)
+        self.assertAlmostEqual(loop.step_figures(-undershoot + 12e-12, BAND)[1], 0.0)
+
+    def test_unequal_figures_in_both_orders(self):
+        slow = second_order(-100e-12, -6e-12, 0.3, np.pi / 12 / np.sqrt(1 - 0.09), 150)
+        fast = second_order(-100e-12, -6e-12, 0.5, np.pi / 8 / np.sqrt(1 - 0.25), 150)
+        a, b = loop.compare_step(slow, fast, BAND), loop.compare_step(fast, slow, BAND)
+        self.assertEqual(a["model_settle_ns"], b["tran_settle_ns"])
+        self.assertEqual(a["tran_overshoot_ps"], b["model_overshoot_ps"])
+        self.assertGreater(a["model_settle_ns"], a["tran_settle_ns"])
+        ratio = a["model_settle_ns"] / a["tran_settle_ns"]
+        self.assertAlmostEqual(a["settle_err_pct"], (ratio - 1) * 100, places=9)
+        self.assertAlmostEqual(b["settle_err_pct"], (1 - 1 / ratio) * 100, places=9)
+        self.assertAlmostEqual(loop.relative_error_pct(60.0, 50.0), 20.0)
+        self.assertAlmostEqual(loop.relative_error_pct(50.0, 60.0), 100 / 6)
+        with self.assertRaises(ValueError):
+            loop.relative_error_pct(5.0, 0.0)
+
+    def test_missing_empty_or_unsettled_trajectory_fails(self):
+        for bad in ([], [1e-12] * 10, [float("nan")] * 40, np.full(40, -6e-12)):
+            with self.assertRaises(ValueError):
+                loop.step_figures(bad, BAND)
+        ringing = second_order(-100e-12, -6e-12, 0.05, 0.3, 60)     # still outside the band at the end
+        with self.assertRaises(ValueError):
+            loop.step_figures(ringing, BAND)
+        with self.assertRaises(ValueError):
+            loop.compare_step([], second_order(-100e-12, -6e-12, 0.4, 0.34, 100), BAND)
+
+
+class TrajectoryFileTest(unittest.TestCase):
+    def write(self, text):
+        import tempfile
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(Path(handle.name).unlink)
+        return handle.name
+
+    def test_read(self):
+        path = self.write("# cycle div_minus_ref_s e fine coarse\n0 -1.02e-10 -14 97 15\n1 -1.25e-10 -16 99 15\n")
+        self.assertEqual(list(loop.read_trajectory(path)), [-1.02e-10, -1.25e-10])
+
+    def test_missing_empty_garbled_or_out_of_order_fails(self):
+        for text in ("", "# nothing\n", "0 -1e-10 -14 97\n", "0 -1e-10 x 97 15\n", "0 -1e-10 -14 97 15\n2 -1e-10 -14 97 15\n",
+                     "0 nan -14 97 15\n"):
+            with self.assertRaises(ValueError, msg=text):
+                loop.read_trajectory(self.write(text))
+        with self.assertRaises(ValueError):
+            loop.read_trajectory("/nonexistent/step.txt")
+
+
+# ---------------------------------------------------------------- the preset from a few codes
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def stored_sweep():
+    """The DCO bench's whole sweep at tt as segments, from its printed figures (tests/cases)."""
+    import dco
+    fig = {}
+    for line in (CASES / "dco_sweep_tt.txt").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, value = line.split("=")
+            fig[key.strip()] = float(value)
+    seg = []
+    for key, f in fig.items():
+        if key.startswith("f_n"):
+            n = int(key[3:-4])
+            seg.append({"n": n, "fine": 0, "dith": 0, "f_ghz": f})
+            if f"kf_n{n}_mhz" in fig:
+                seg.append({"n": n, "fine": dco.FINE_MAX, "dith": 0, "f_ghz": f + fig[f"kf_n{n}_mhz"] * dco.FINE_MAX * 1e-3})
+    return fig, seg
+
+
+class LocalPresetTest(unittest.TestCase):
+    """The local runs give the preset codes and K_f as the whole sweep gives them: on the stored
+    sweep's law (its fine-0 cubic and its K_f along the range, as bench dco takes its preset), and
+    on a local run at tt (typed in from it)."""
+
+    def setUp(self):
+        import dco
+        self.dco = dco
+        self.fig, seg = stored_sweep()
+        self.f0, self.kf = dco.local_law(seg)
+        self.calls = []
+
+    def run_on_law(self, n):
+        self.calls.append(n)
+        return [{"n": k, "fine": m, "dith": 0, "f_ghz": self.f0(k) + self.kf(k) * 1e-3 * m}
+                for k, m, _ in self.dco.local_codes(n)]
+
+    def test_whole_sweep_preset(self):
+        self.assertEqual(self.dco.preset(self.f0, self.kf, 6.0), (15, 89))
+        self.assertEqual((self.fig["preset_n"], self.fig["preset_fine"]), (15, 89))
+
+    def test_local_runs_find_it_from_any_first_estimate(self):
+        for first, runs in ((15, 1), (16, 2), (17, 2), (12, 2), (14, 2)):
+            self.calls = []
+            n, m, seg, count = loop.find_preset(self.run_on_law, first)
+            self.assertEqual((n, m), (15, 89), msg=first)
+            self.assertEqual(count, runs, msg=(first, self.calls))
+            p, kc = loop.behavioural_law(seg, n, m)
+            self.assertAlmostEqual(p["kf"], 2.63174, delta=1e-5)
+            self.assertAlmostEqual(kc, (self.f0(16) - self.f0(14)) / 2 * 1e3, delta=1e-6)
+            # the behavioural law is the stored law at the preset and one unit on either side at fine 0
+            self.assertAlmostEqual(self.dco.model_f_ghz(p, 15, 89), self.f0(15) + self.kf(15) * 0.089, delta=1e-9)
+            for k in (14, 16):
+                self.assertAlmostEqual(self.dco.model_f_ghz(p, k, 0), self.f0(k), delta=1e-9)
+            # kc_ratio from the central step: between the steps down (14 -> 15) and up (15 -> 16) over K_f
+            down, up = (self.f0(15) - self.f0(14)) * 1e3 / p["kf"], (self.f0(16) - self.f0(15)) * 1e3 / p["kf"]
+            self.assertTrue(min(up, down) <= kc / p["kf"] <= max(up, down))
+            self.assertEqual(round(kc / p["kf"]), 92)
+
+    def test_real_local_run_at_tt(self):
+        seg = []
+        for line in (CASES / "dco_local_tt.txt").read_text().splitlines():
+            if line.strip() and not line.startswith("#"):
+                n, fine, f = line.split()
+                seg.append({"n": int(n), "fine": int(fine), "dith": 0, "f_ghz": float(f)})
+        n, m, got, count = loop.find_preset(lambda k: seg if k == 15 else self.fail(f"ran at {k}"), 15)
+        self.assertEqual((n, count), (15, 1))
+        self.assertLessEqual(abs(m - 89), 1)                       # the sweep's cubic sits 0.7 MHz off f(15, 0)
+        _, kf, _ = loop.local_law(got, 15)
+        self.assertAlmostEqual(kf[15], self.fig["kf_n15_mhz"], delta=0.01 * self.fig["kf_n15_mhz"])
+        p, _ = loop.behavioural_law(got, n, m)
+        # the fine step's gain across the lock region (64 -> 192), within 3 % of the sweep's 0 -> 255
+        self.assertAlmostEqual(p["kf"], self.fig["kf_n15_mhz"], delta=0.03 * self.fig["kf_n15_mhz"])
+        self.assertAlmostEqual(self.dco.model_f_ghz(p, 15, 64), 5.952139368, delta=1e-9)
+        self.assertAlmostEqual(self.dco.model_f_ghz(p, 15, 192), 6.296059172, delta=1e-9)
+
+    def test_missing_code_or_no_preset_fails(self):
+        seg = self.run_on_law(15)
+        with self.assertRaises(ValueError):
+            loop.local_law([s for s in seg if (s["n"], s["fine"]) != (16, 0)], 15)
+        with self.assertRaises(ValueError):
+            loop.find_preset(lambda n: self.run_on_law(n)[:-1], 15)
+        flat = lambda n: [dict(s, f_ghz=3.0 + 0.001 * s["fine"]) for s in self.run_on_law(n)]   # noqa: E731
+        with self.assertRaises(ValueError):
+            loop.find_preset(flat, 15)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -1,0 +1,314 @@
+"""Model bench: the blocks measured at this corner, the loop model's parameter file, and the model's
+cold start, N-to-N sweep, bandwidth and dither tones.
+
+    /usr/bin/python3 benches/model.py     (as signoff's command bench "model", every block in its cells)
+
+Runs (decks and logs in $SIGNOFF_DIR), three ngspice processes at most at once:
+  the DCO bench (benches/dco.py: dco_bias, dco_bias_start, dco_sweep, dco_6g), then dco_local at the
+  preset code (the fine step across the lock region: the code's latency, measured);
+  the TDC's transfer and aperture runs (benches/tdc.py: step and zero code);
+  the divider bench (benches/divider.py: ck-to-div delay and restart error).
+From them model.params (the model's parameter file) in $SIGNOFF_DIR:
+  dco_f0_hz      f at fine 0 along the coarse code, a cubic in the units on, least squares over
+                 the sweep's fine-0 points between 3 and 6 GHz and the nearest one outside each end
+  dco_kf_n/_hz   K_f where the sweep measured it (fine 0 -> 255 at codes 0, 7, 15, 23, 31)
+  code_delay_s   measured: the equivalent delay of a fine step of 128 LSB at the preset code, from
+                 the control source's step through its kit driver (dco.equivalent_delay)
+  div_delay_s    the divider's ck-to-div delay; div_restart_frac its worst restart error (signed)
+  tdc_step_s, tdc_zero_code   the TDC's transfer; tdc_offset_s 0 (the zero code carries the offset)
+  dco_pn_dbc_1mhz, dco_flicker_corner_hz   none: no DCO noise bench exists yet
+Then build/model/adpll_model with the tasks cold, sweep, bw and tones, whose figures are printed
+as the model prints them. Exits non-zero when a simulation or the model fails, or a figure is missing.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicelib  # noqa: E402
+
+ROOT = Path.cwd()
+MODEL = ROOT / "build" / "model" / "adpll_model"
+F_REF = 250e6
+UNITS = 32
+LAW_RANGE = (3.0e9, 6.0e9)    # the outputs N x 250 MHz, N = 12..24
+LAW_POINTS = 5                # fine-0 points of the cubic at least (four coefficients and one to spare)
+SEED = 1                      # fixed seed of the model's cold start and sweep
+MODEL_MINUTES = 15            # each task at most
+
+# The model's tasks and the figures each must print (its command line)
+TASKS = {
+    "cold": (["--seed", str(SEED)], ["cal_fail", "m24", "gf", "kckf", "lock_us"]),
+    "sweep": (["--seed", str(SEED)], ["settle_us", "settle_from", "settle_to", "sweep_cpu_s"]),
+    "bw": ([], ["bw_min_mhz", "bw_max_mhz", "peaking_db"]),
+    "tones": ([], ["dither_tone_dbc"]),
+}
+
+# The parameter file's keys in order: (key, number of values, may be none)
+KEYS = [("corner", 1, False), ("f_ref_hz", 1, False), ("units", 1, False), ("dco_f0_hz", 4, False),
+        ("dco_kf_n", None, False), ("dco_kf_hz", None, False), ("code_delay_s", 1, False),
+        ("div_delay_s", 1, False), ("div_restart_frac", 1, False), ("tdc_step_s", 1, False),
+        ("tdc_zero_code", 1, False), ("tdc_offset_s", 1, False), ("dco_pn_dbc_1mhz", 1, True),
+        ("dco_flicker_corner_hz", 1, True)]
+
+
+# ---------------------------------------------------------------- the DCO's law from its bench
+
+def sweep_points(fig):
+    """The DCO bench's figures -> ({n: f at fine 0 (Hz)}, {n: K_f (Hz a fine LSB)})."""
+    f0 = {int(k[3:-4]): v * 1e9 for k, v in fig.items() if re.fullmatch(r"f_n\d+_ghz", k)}
+    kf = {int(k[4:-4]): v * 1e6 for k, v in fig.items() if re.fullmatch(r"kf_n\d+_mhz", k)}
+    values = list(f0.values()) + list(kf.values())
+    if not all(math.isfinite(v) for v in values):
+        raise ValueError("sweep_points: a frequency or fine gain is not finite")
+    return f0, kf
+
+
+def law_points(f0, f_range=LAW_RANGE, least=LAW_POINTS):
+    """The fine-0 points (n, f) that the cubic is fitted to: those with f inside f_range, the
+    nearest code below and above it, and more codes nearest the range until `least` are taken."""
+    pts = sorted(f0.items())
+    if len(pts) < least:
+        raise ValueError(f"law_points: {len(pts)} codes at fine 0, {least} needed")
+    fs = [f for _, f in pts]
+    if any(b <= a for a, b in zip(fs, fs[1:])):
+        raise ValueError("law_points: f at fine 0 does not rise with the coarse code")
+    lo, hi = f_range
+    inside = [i for i, (_, f) in enumerate(pts) if lo <= f <= hi]
+    below = [i for i, (_, f) in enumerate(pts) if f < lo]
+    above = [i for i, (_, f) in enumerate(pts) if f > hi]
+    if not below or not above:
+        raise ValueError(f"law_points: the sweep does not reach past {lo / 1e9:.2f} to {hi / 1e9:.2f} GHz")
+    take = set(inside) | {below[-1], above[0]}
+    while len(take) < least:
+        a, b = min(take) - 1, max(take) + 1
+        gap_a = lo - pts[a][1] if a >= 0 else math.inf
+        gap_b = pts[b][1] - hi if b < len(pts) else math.inf
+        take.add(a if gap_a <= gap_b else b)
+    return [pts[i] for i in sorted(take)]
+
+
+def dco_law(fig):
+    """The model's DCO law from the DCO bench's figures: {dco_f0_hz: [a0..a3] (Hz, n in units),
+    dco_kf_n, dco_kf_hz, fit_max_hz (the cubic's largest error over its points)}."""
+    f0, kf = sweep_points(fig)
+    if len(kf) < 2:
+        raise ValueError("dco_law: K_f measured at fewer than two coarse codes")
+    pts = law_points(f0)
+    n = np.array([p[0] for p in pts], dtype=float)
+    f = np.array([p[1] for p in pts])
+    a = np.column_stack([n ** k for k in range(4)])
+    coef, *_ = np.linalg.lstsq(a, f, rcond=None)
+    codes = sorted(kf)
+    if any(kf[c] <= 0 for c in codes):
+        raise ValueError("dco_law: a fine gain is not positive")
+    return {"dco_f0_hz": [float(c) for c in coef], "dco_kf_n": codes, "dco_kf_hz": [kf[c] for c in codes],
+            "fit_max_hz": float(np.max(np.abs(a @ coef - f)))}
+
+
+def law_f(law, n, m=0):
+    """f (Hz) of the parameter file's DCO law at n units and fine code m."""
+    f = sum(c * n ** k for k, c in enumerate(law["dco_f0_hz"]))
+    return f + float(np.interp(n, law["dco_kf_n"], law["dco_kf_hz"])) * m
+
+
+# ---------------------------------------------------------------- the parameter file
+
+def _value(v):
+    if v is None:
+        return "none"
+    if isinstance(v, str):
+        return v
+    if isinstance(v, (int, np.integer)):
+        return str(int(v))
+    if not math.isfinite(v):
+        raise ValueError(f"params_text: a value is not finite ({v})")
+    return f"{v:.9g}"
+
+
+def params_text(p, comments=None):
+    """The parameter file's text from {key: value or list}: every key of KEYS, in its order, and
+    no other; a comment after a value where `comments` gives one."""
+    unknown = set(p) - {k for k, _, _ in KEYS}
+    if unknown:
+        raise ValueError(f"params_text: unknown keys {sorted(unknown)}")
+    lines = []
+    for key, count, may_be_none in KEYS:
+        if key not in p:
+            raise ValueError(f"params_text: {key} is missing")
+        v = p[key]
+        values = list(v) if isinstance(v, (list, tuple, np.ndarray)) else [v]
+        if (count is not None and len(values) != count) or not values:
+            raise ValueError(f"params_text: {key} takes {count} values, not {len(values)}")
+        if any(x is None for x in values) and not may_be_none:
+            raise ValueError(f"params_text: {key} must be a number")
+        line = f"{key} = {' '.join(_value(x) for x in values)}"
+        if comments and key in comments:
+            line = f"{line:<48s} # {comments[key]}"
+        lines.append(line)
+    if len(p["dco_kf_n"]) != len(p["dco_kf_hz"]):
+        raise ValueError("params_text: dco_kf_n and dco_kf_hz differ in length")
+    return "\n".join(lines) + "\n"
+
+
+def read_params(text):
+    """{key: [values]} of a parameter file; raises on an unknown, missing or repeated key, or a line
+    that is not key = values."""
+    out = {}
+    for lineno, line in enumerate(text.splitlines(), 1):
+        line = line.split("#")[0].strip()
+        if not line:
+            continue
+        m = re.fullmatch(r"(\w+)\s*=\s*(\S.*)", line)
+        if not m:
+            raise ValueError(f"read_params: line {lineno} is not key = value")
+        key = m[1]
+        if key not in {k for k, _, _ in KEYS} or key in out:
+            raise ValueError(f"read_params: line {lineno}: key {key} unknown or repeated")
+        out[key] = m[2].split()
+    missing = [k for k, _, _ in KEYS if k not in out]
+    if missing:
+        raise ValueError(f"read_params: missing {missing}")
+    return out
+
+
+# ---------------------------------------------------------------- the model's command line
+
+_FIG = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+def parse_figures(text, required):
+    """{name: value} of the model's output, every line `name = number`; raises on another line, a
+    repeated name, a value that is not a finite number, or a required name missing."""
+    out = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        m = _FIG.fullmatch(line)
+        if not m:
+            raise ValueError(f"model output: not a figure: {line[:80]!r}")
+        try:
+            value = float(m[2])
+        except ValueError:
+            raise ValueError(f"model output: {m[1]} is not a number: {m[2]!r}") from None
+        if not math.isfinite(value) or m[1] in out:
+            raise ValueError(f"model output: {m[1]} is repeated or not finite")
+        out[m[1]] = value
+    missing = [name for name in required if name not in out]
+    if missing:
+        raise ValueError(f"model output: {', '.join(missing)} missing")
+    return out
+
+
+def run_model(binary, params, task, args=(), required=(), minutes=MODEL_MINUTES, cwd=None):
+    """Run the model: `binary params task args...`; its figures. Raises when it is missing, fails,
+    runs too long, or leaves a required figure out."""
+    binary = Path(binary)
+    if not binary.is_file() or not os.access(binary, os.X_OK):
+        raise OSError(f"the model {binary} is missing: run make first")
+    try:
+        done = subprocess.run([str(binary), str(params), task, *map(str, args)], capture_output=True, text=True,
+                              timeout=minutes * 60, cwd=cwd)
+    except subprocess.TimeoutExpired:
+        raise OSError(f"model {task}: not finished after {minutes} minutes") from None
+    if done.returncode != 0:
+        raise OSError(f"model {task} failed (exit {done.returncode}): {done.stderr.strip()[-300:]}")
+    return parse_figures(done.stdout, required)
+
+
+# ---------------------------------------------------------------- the bench
+
+def in_parallel(*calls, workers=3):
+    """The calls side by side (each one ngspice or model process at a time); their results in order.
+    The block benches' own prints go to stderr, so that the figures are this bench's."""
+    import contextlib
+    with contextlib.redirect_stdout(sys.stderr), ThreadPoolExecutor(min(workers, len(calls))) as pool:
+        futures = [pool.submit(call) for call in calls]
+        return [future.result() for future in futures]
+
+
+def measure_blocks():
+    """The three block measurements at this corner: (DCO figures, code delay (s), TDC figures,
+    divider figures)."""
+    import dco
+    import divider
+    import tdc
+
+    def dco_chain():
+        fig = dco.measure()
+        _, delay, _ = dco.local_run(int(fig["preset_n"]))
+        return fig, delay
+    (dco_fig, delay), tdc_fig, div_fig = in_parallel(dco_chain, tdc.step_and_zero, divider.measure)
+    return dco_fig, delay, tdc_fig, div_fig
+
+
+def block_params(dco_fig, code_delay_s, tdc_fig, div_fig):
+    """The parameter file's values and comments from the block measurements."""
+    law = dco_law(dco_fig)
+    p = {"corner": spicelib.corner(), "f_ref_hz": F_REF, "units": UNITS,
+         "dco_f0_hz": law["dco_f0_hz"], "dco_kf_n": law["dco_kf_n"], "dco_kf_hz": law["dco_kf_hz"],
+         "code_delay_s": code_delay_s, "div_delay_s": div_fig["div_delay_ps"] * 1e-12,
+         "div_restart_frac": div_fig["restart_err_frac"], "tdc_step_s": tdc_fig["tdc_step_ps"] * 1e-12,
+         "tdc_zero_code": tdc_fig["tdc_zero_code"], "tdc_offset_s": 0.0,
+         "dco_pn_dbc_1mhz": None, "dco_flicker_corner_hz": None}
+    comments = {
+        "dco_f0_hz": f"run dco_sweep, fine 0, codes {' '.join(str(n) for n, _ in law_points(sweep_points(dco_fig)[0]))}; "
+                     f"largest error {law['fit_max_hz'] / 1e6:.1f} MHz",
+        "dco_kf_hz": "run dco_sweep: fine 0 -> 255",
+        "code_delay_s": "measured: run dco_local, fine step at the preset code",
+        "div_delay_s": "run div_count", "div_restart_frac": "run div_restart: worst over N and phase",
+        "tdc_step_s": "run tdc_transfer", "tdc_offset_s": "none beyond the zero code",
+        "dco_pn_dbc_1mhz": "no DCO noise bench yet", "dco_flicker_corner_hz": "no DCO noise bench yet"}
+    return p, comments, law
+
+
+def run_tasks(params, binary=MODEL, tasks=TASKS, cwd=None):
+    """Every task of the model, three at once: {task: figures}."""
+    names = list(tasks)
+    results = in_parallel(*[lambda t=t: run_model(binary, params, t, tasks[t][0], tasks[t][1], cwd=cwd)
+                            for t in names])
+    return dict(zip(names, results))
+
+
+def main():
+    folder = spicelib.workdir()
+    dco_fig, delay, tdc_fig, div_fig = measure_blocks()
+    p, comments, law = block_params(dco_fig, delay, tdc_fig, div_fig)
+    params = folder / "model.params"
+    params.write_text(f"# loop model parameters at corner {p['corner']} from this bench's block runs\n"
+                      + params_text(p, comments))
+    read_params(params.read_text())
+    for name, value in (("dco_fit_max_mhz", law["fit_max_hz"] / 1e6), ("code_delay_ps", delay * 1e12),
+                        ("div_delay_ps", div_fig["div_delay_ps"]), ("div_restart_frac", div_fig["restart_err_frac"]),
+                        ("tdc_step_ps", tdc_fig["tdc_step_ps"]), ("tdc_zero_code", tdc_fig["tdc_zero_code"]),
+                        ("dco_preset_n", dco_fig["preset_n"])):
+        spicelib.figure(name, value)
+    for n, k in zip(law["dco_kf_n"], law["dco_kf_hz"]):
+        spicelib.figure(f"dco_kf_n{n}_mhz", k / 1e6)
+    print("model bench: dco_pn_dbc_1mhz and dco_flicker_corner_hz are none: no DCO noise bench exists yet",
+          file=sys.stderr)
+    printed = {}
+    for task, figures in run_tasks(params, cwd=folder).items():
+        for name, value in figures.items():
+            if name in printed:
+                if printed[name] != value:
+                    raise ValueError(f"model {task} prints {name} = {value:g}, another task {printed[name]:g}")
+                continue
+            printed[name] = value
+            spicelib.figure(name, value, digits=10)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicelib.SimulationFailed, ValueError, KeyError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)
