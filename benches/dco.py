@@ -398,15 +398,16 @@ def start_run(n, m, stop_ns=10.0, max_step_ps=MAX_STEP_PS):
             "start_sec_per_ns": cpu / stop_ns}
 
 
-# ---------------------------------------------------------------- a short run at a few codes
+# ---------------------------------------------------------------- short runs at a few codes
 #
-# For another bench at the same corner (the loop and model benches): one transient through the
-# codes n+1, n, n-1 at fine 255 and 0, then a fine step inside code n from LOCAL_STEP[0] to
-# LOCAL_STEP[1] with long windows on both sides. The step gives the fine gain across the lock
-# region and the code's latency (equivalent_delay); the others give f at fine 0 and K_f there.
+# For another bench at the same corner (the loop and model benches). local_run: one transient
+# through the codes n+1, n, n-1 at fine 255 and 0 (f at fine 0 and K_f there, for the preset).
+# preset_run: at a preset (n, m), a fine step from m - PRESET_STEP to m + PRESET_STEP with long
+# windows on both sides (the fine gain across the lock point and the code's latency,
+# equivalent_delay), then the preset code itself (its frequency).
 
 LOCAL_SETTLE_NS = 0.4      # vdd_dco after a change of the fine word or of one unit (tau about 0.15 ns)
-LOCAL_STEP = (64, 192)     # the preset window's ends: the lock point lies between them
+PRESET_STEP = 32           # fine LSBs either side of the preset: 64 in all, about 170 MHz at tt
 STEP_BEFORE_NS = 0.6       # window of the line fitted before the step
 STEP_SETTLE_NS = 0.9       # vdd_dco after the step (6 tau) before the line fitted after it
 STEP_AFTER_NS = 1.0        # window of that line
@@ -416,20 +417,25 @@ def local_codes(n):
     """The codes of a local run around coarse code n (which must have both neighbours in 0..32)."""
     if not 1 <= n <= UNITS - 1:
         raise ValueError(f"local_codes: code {n} has no neighbour on one side")
-    return [(n + 1, FINE_MAX, 0), (n + 1, 0, 0), (n, FINE_MAX, 0), (n, 0, 0), (n - 1, FINE_MAX, 0), (n - 1, 0, 0),
-            (n, LOCAL_STEP[0], 0), (n, LOCAL_STEP[1], 0)]
+    return [(n + 1, FINE_MAX, 0), (n + 1, 0, 0), (n, FINE_MAX, 0), (n, 0, 0), (n - 1, FINE_MAX, 0), (n - 1, 0, 0)]
 
 
 def local_plan(n, corner):
-    """Segments of the local run: the six codes with LOCAL_SETTLE_NS before 1.3 estimated periods,
-    then the step's two long segments."""
+    """Segments of the local run: its six codes, LOCAL_SETTLE_NS before 1.3 estimated periods each."""
     plan = []
-    for k, (m, fine, dith) in enumerate(local_codes(n)[:6]):
+    for k, (m, fine, dith) in enumerate(local_codes(n)):
         settle = SETTLE_START_NS if k == 0 else LOCAL_SETTLE_NS
         plan.append((m, fine, dith, settle, settle + WINDOW_PERIODS / f_estimate_ghz(m, fine, corner)))
-    plan.append((n, LOCAL_STEP[0], 0, SETTLE_JUMP_NS, SETTLE_JUMP_NS + STEP_BEFORE_NS))
-    plan.append((n, LOCAL_STEP[1], 0, STEP_SETTLE_NS, STEP_SETTLE_NS + STEP_AFTER_NS))
     return plan
+
+
+def preset_plan(n, m, corner):
+    """Segments of the preset run: m - PRESET_STEP and m + PRESET_STEP at code n, long, then (n, m)."""
+    if not (0 <= n <= UNITS and PRESET_STEP <= m <= FINE_MAX - PRESET_STEP):
+        raise ValueError(f"preset_plan: the preset ({n}, {m}) leaves no fine step of {PRESET_STEP} either side")
+    return [(n, m - PRESET_STEP, 0, SETTLE_START_NS, SETTLE_START_NS + STEP_BEFORE_NS),
+            (n, m + PRESET_STEP, 0, STEP_SETTLE_NS, STEP_SETTLE_NS + STEP_AFTER_NS),
+            (n, m, 0, LOCAL_SETTLE_NS, LOCAL_SETTLE_NS + 3 * WINDOW_PERIODS / f_estimate_ghz(n, m, corner))]
 
 
 def equivalent_delay(rises, t_step, before, after):
@@ -457,12 +463,10 @@ def equivalent_delay(rises, t_step, before, after):
     return float((c1 - c2) / (f2 - f1) - t_step)
 
 
-def local_run(n, name="dco_local"):
-    """Run the local transient around code n: (segments as segment_measures gives them, the code's
-    latency (s) from the fine step, CPU seconds). The latency runs from the control source's step
-    (mid-edge) through its kit driver into the ring, as the logic's buffers drive the controls."""
-    corner, vdd = spicelib.corner(), spicelib.param("vdd")
-    plan = local_plan(n, corner)
+def _short_run(name, plan):
+    """One transient through a plan: (segments, the waveforms, the segments' start times (ns), the
+    ring's mid-level, CPU seconds)."""
+    vdd = spicelib.param("vdd")
     body, starts, tstop = deck_body(name, plan, vdd)
     before = cpu_seconds()
     spicelib.run(name, body, minutes=10, required=["sim_done"])
@@ -472,11 +476,25 @@ def local_run(n, name="dco_local"):
         raise ValueError(f"{name}: the transient stopped at {wave['time'][-1] * 1e9:.3f} ns of {tstop:.3f} ns")
     level = float(np.mean(wave["vd"])) / 2
     seg = segment_measures(wave["time"], [wave["a"], wave["b"], wave["c"]], -wave["i"], wave["vd"], level, plan, starts)
-    t_step = (starts[-1] + EDGE_PS / 2000) * 1e-9
-    pre, post = plan[-2], plan[-1]
+    return seg, wave, starts, level, cpu
+
+
+def local_run(n, name="dco_local"):
+    """The local run around code n: (segments as segment_measures gives them, CPU seconds)."""
+    seg, _, _, _, cpu = _short_run(name, local_plan(n, spicelib.corner()))
+    return seg, cpu
+
+
+def preset_run(n, m, name="dco_preset"):
+    """The preset run at (n, m): (segments, the code's latency (s) from the fine step, CPU seconds).
+    The latency runs from the control source's step (mid-edge) through its kit driver into the
+    ring, as the logic's buffers drive the controls."""
+    plan = preset_plan(n, m, spicelib.corner())
+    seg, wave, starts, level, cpu = _short_run(name, plan)
+    t_step = (starts[1] + EDGE_PS / 2000) * 1e-9
     delay = equivalent_delay(edges(wave["time"], wave["a"], level, rising=True), t_step,
-                             ((starts[-2] + pre[3]) * 1e-9, starts[-1] * 1e-9),
-                             ((starts[-1] + post[3]) * 1e-9, (starts[-1] + post[4]) * 1e-9))
+                             ((starts[0] + plan[0][3]) * 1e-9, starts[1] * 1e-9),
+                             ((starts[1] + plan[1][3]) * 1e-9, (starts[1] + plan[1][4]) * 1e-9))
     return seg, delay, cpu
 
 

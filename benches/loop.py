@@ -2,9 +2,9 @@
 the loop model on the settling run's phase step.
 
 Benches share no results, so the script first measures what its fits need at its corner: the DCO
-at a few codes around the preset (dco.local_run: n-1, n, n+1 at fine 0 and 255 and a fine step
-inside n, run again around another code when the preset is not at n; the whole sweep stays in
-bench dco), the divider's ck-to-div delay (divider.delay_only), and the TDC's step, zero and
+at a few codes around the preset (dco.local_run: n-1, n, n+1 at fine 0 and 255, run again around
+another code when the preset is not at n; then dco.preset_run: a fine step across the preset and
+the preset itself; the whole sweep stays in bench dco), the divider's ck-to-div delay (divider.delay_only), and the TDC's step, zero and
 seeded mismatch (benches/tdc.py).
 
 1. Settling run: behavioural DCO (model/dco_beh.sp) and divider (model/divider_beh.v) fitted at
@@ -32,7 +32,6 @@ whole transistor lock; hours a corner, not in CI).
 
 import contextlib
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -230,8 +229,7 @@ LOCAL_RUNS = 3
 
 
 def local_law(seg, n):
-    """A local run's segments around code n -> ({n': f(n', 0) GHz}, {n': K_f(n') MHz, fine 0 -> 255},
-    (f(n, m0), f(n, m1)) GHz at the fine step's two codes m0, m1 (dco.LOCAL_STEP)).
+    """A local run's segments around code n -> ({n': f(n', 0) GHz}, {n': K_f(n') MHz, fine 0 -> 255}).
 
     Raises ValueError when a code of the run is missing or a fine gain is not positive."""
     import dco
@@ -239,12 +237,11 @@ def local_law(seg, n):
     try:
         f0 = {k: f[(k, 0, 0)] for k in (n - 1, n, n + 1)}
         kf = {k: (f[(k, dco.FINE_MAX, 0)] - f0[k]) / dco.FINE_MAX * 1e3 for k in f0}
-        step = tuple(f[(n, m, 0)] for m in dco.LOCAL_STEP)
     except KeyError as missing:
         raise ValueError(f"local_law: the run has no segment at code {missing}") from None
-    if any(v <= 0 for v in kf.values()) or step[1] <= step[0]:
+    if any(v <= 0 for v in kf.values()):
         raise ValueError("local_law: a fine gain is not positive")
-    return f0, kf, step
+    return f0, kf
 
 
 def local_preset(f0, kf, f_ghz=N_DIV * F_REF / 1e9):
@@ -274,7 +271,7 @@ def find_preset(run, n_first, runs=LOCAL_RUNS):
     for k in range(runs):
         seen.append(n)
         seg = run(n)
-        f0, kf, _ = local_law(seg, n)
+        f0, kf = local_law(seg, n)
         found = local_preset(f0, kf)
         if found is not None and found[0] == n:
             return found[0], found[1], seg, k + 1
@@ -284,45 +281,54 @@ def find_preset(run, n_first, runs=LOCAL_RUNS):
     raise ValueError(f"find_preset: no preset at the centre of {runs} local runs (codes {seen})")
 
 
-def behavioural_law(seg, n, m):
-    """The behavioural DCO's parameters (model/dco_beh.sp) from the local run around the preset (n, m),
-    and the coarse step there (MHz a unit, central difference).
+def behavioural_law(local_seg, preset_seg, n, m):
+    """The behavioural DCO's parameters (model/dco_beh.sp) from the local run around n and the preset
+    run at (n, m), and the coarse step there (MHz a unit, central difference).
 
-    Its coarse shape is the quadratic through f(n-1, 0), f(n, 0), f(n+1, 0) (k3 = 0); its fine gain is
-    the step's (fine m0 -> m1 at code n, long windows) and its offset puts it on the line between
-    f(n, m0) and f(n, m1): near the lock point it is the transistor DCO's local law."""
+    Its coarse shape is the quadratic through f(n-1, 0), f(n, 0), f(n+1, 0) (k3 = 0); its fine gain
+    the preset run's step (m - PRESET_STEP -> m + PRESET_STEP, long windows), and its offset puts it
+    at the frequency measured at the preset code: near the lock point it is the transistor DCO's
+    local law."""
     import dco
-    f0, _, (fa, fb) = local_law(seg, n)
-    m0, m1 = dco.LOCAL_STEP
-    kf = (fb - fa) / (m1 - m0) * 1e3
+    f0, _ = local_law(local_seg, n)
+    f = {(s["n"], s["fine"], s["dith"]): s["f_ghz"] for s in preset_seg}
+    try:
+        lo, hi, at = (f[(n, m + d, 0)] for d in (-dco.PRESET_STEP, dco.PRESET_STEP, 0))
+    except KeyError as missing:
+        raise ValueError(f"behavioural_law: the preset run has no segment at code {missing}") from None
+    kf = (hi - lo) / (2 * dco.PRESET_STEP) * 1e3
+    if kf <= 0:
+        raise ValueError("behavioural_law: the fine gain at the preset is not positive")
     c2, c1, c0 = np.polyfit([n - 1, n, n + 1], [f0[n - 1], f0[n], f0[n + 1]], 2)
     p = {"f0": float(c0), "k1": float(c1) * 1e3, "k2": float(c2) * 1e6, "k3": 0.0, "kf": kf}
-    p["f0"] += fa + kf * 1e-3 * (m - m0) - dco.model_f_ghz(p, n, m)
+    p["f0"] += at - dco.model_f_ghz(p, n, m)
     kc = (f0[n + 1] - f0[n - 1]) / 2 * 1e3
     return p, kc
 
 
 def dco_fit():
-    """Local runs of the transistor DCO at this corner: (figures, the behavioural DCO's parameters, the
+    """Short runs of the transistor DCO at this corner: (figures, the behavioural DCO's parameters, the
     preset codes, kc_ratio, the code's latency (s)).
 
-    The codes n-1, n, n+1 at fine 0 and 255 around FIRST_N give the preset as the whole sweep
-    would (dco.preset over the measured codes), and the run's fine step at the preset code its
-    local law and the code's latency; the whole sweep stays in bench dco."""
+    Local runs (n-1, n, n+1 at fine 0 and 255 from FIRST_N) give the preset as the whole sweep
+    would (dco.preset over the measured codes); the preset run gives the local law there and the
+    code's latency. The whole sweep stays in bench dco."""
     import dco
-    runs = {}
+    cpu = []
 
     def run(n):
-        runs[n] = dco.local_run(n, name=f"dco_local_{n}")
-        return runs[n][0]
+        seg, seconds = dco.local_run(n, name=f"dco_local_{n}")
+        cpu.append(seconds)
+        return seg
     first = FIRST_N.get(spicelib.corner())
     if first is None:
         raise ValueError(f"no first estimate of the 6 GHz code at corner {spicelib.corner()}")
     n, m, seg, count = find_preset(run, first)
-    p, kc = behavioural_law(seg, n, m)
-    fig = {"f_preset_ghz": dco.model_f_ghz(p, n, m), "local_runs": count, "local_cpu_s": sum(r[2] for r in runs.values()),
+    preset_seg, code_delay, seconds = dco.preset_run(n, m)
+    p, kc = behavioural_law(seg, preset_seg, n, m)
+    fig = {"f_preset_ghz": dco.model_f_ghz(p, n, m), "local_runs": count, "local_cpu_s": sum(cpu) + seconds,
            "kc_mhz": kc, "kf_mhz": p["kf"]}
-    return fig, p, n, m, max(1, round(kc / p["kf"])), runs[n][1]
+    return fig, p, n, m, max(1, round(kc / p["kf"])), code_delay
 
 
 def settle_deck(p, preset_n, preset_fine, kc_ratio, div_delay_s, cycles):

@@ -4,15 +4,15 @@ cold start, N-to-N sweep, bandwidth and dither tones.
     /usr/bin/python3 benches/model.py     (as signoff's command bench "model", every block in its cells)
 
 Runs (decks and logs in $SIGNOFF_DIR), three ngspice processes at most at once:
-  the DCO bench (benches/dco.py: dco_bias, dco_bias_start, dco_sweep, dco_6g), then dco_local at the
-  preset code (the fine step across the lock region: the code's latency, measured);
+  the DCO bench (benches/dco.py: dco_bias, dco_bias_start, dco_sweep, dco_6g), then dco_preset at
+  its preset code (a fine step of 64 LSB across it: the code's latency, measured);
   the TDC's transfer and aperture runs (benches/tdc.py: step and zero code);
   the divider bench (benches/divider.py: ck-to-div delay and restart error).
 From them model.params (the model's parameter file) in $SIGNOFF_DIR:
   dco_f0_hz      f at fine 0 along the coarse code, a cubic in the units on, least squares over
                  the sweep's fine-0 points between 3 and 6 GHz and the nearest one outside each end
   dco_kf_n/_hz   K_f where the sweep measured it (fine 0 -> 255 at codes 0, 7, 15, 23, 31)
-  code_delay_s   measured: the equivalent delay of a fine step of 128 LSB at the preset code, from
+  code_delay_s   measured: the equivalent delay of a fine step of 64 LSB across the preset code, from
                  the control source's step through its kit driver (dco.equivalent_delay)
   div_delay_s    the divider's ck-to-div delay; div_restart_frac its worst restart error (signed)
   tdc_step_s, tdc_zero_code   the TDC's transfer; tdc_offset_s 0 (the zero code carries the offset)
@@ -244,7 +244,7 @@ def measure_blocks():
 
     def dco_chain():
         fig = dco.measure()
-        _, delay, _ = dco.local_run(int(fig["preset_n"]))
+        _, delay, _ = dco.preset_run(int(fig["preset_n"]), int(fig["preset_fine"]))
         return fig, delay
     (dco_fig, delay), tdc_fig, div_fig = in_parallel(dco_chain, tdc.step_and_zero, divider.measure)
     return dco_fig, delay, tdc_fig, div_fig
@@ -263,7 +263,7 @@ def block_params(dco_fig, code_delay_s, tdc_fig, div_fig):
         "dco_f0_hz": f"run dco_sweep, fine 0, codes {' '.join(str(n) for n, _ in law_points(sweep_points(dco_fig)[0]))}; "
                      f"largest error {law['fit_max_hz'] / 1e6:.1f} MHz",
         "dco_kf_hz": "run dco_sweep: fine 0 -> 255",
-        "code_delay_s": "measured: run dco_local, fine step at the preset code",
+        "code_delay_s": "measured: run dco_preset, fine step across the preset code",
         "div_delay_s": "run div_count", "div_restart_frac": "run div_restart: worst over N and phase",
         "tdc_step_s": "run tdc_transfer", "tdc_offset_s": "none beyond the zero code",
         "dco_pn_dbc_1mhz": "no DCO noise bench yet", "dco_flicker_corner_hz": "no DCO noise bench yet"}

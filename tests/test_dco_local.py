@@ -51,14 +51,18 @@ class DelayTest(unittest.TestCase):
 
 
 class LocalPlanTest(unittest.TestCase):
-    def test_codes_around_n_and_the_step_last(self):
+    def test_codes_around_n(self):
         codes = dco.local_codes(15)
-        self.assertEqual({(n, m) for n, m, _ in codes[:6]}, {(n, m) for n in (14, 15, 16) for m in (0, 255)})
-        self.assertEqual(codes[6:], [(15, 64, 0), (15, 192, 0)])
-        plan = dco.local_plan(15, "tt")
-        self.assertEqual(plan[-1][3], dco.STEP_SETTLE_NS)
-        for n, fine, dith, settle, length in plan[:6]:
+        self.assertEqual({(n, m) for n, m, _ in codes}, {(n, m) for n in (14, 15, 16) for m in (0, 255)})
+        for n, fine, dith, settle, length in dco.local_plan(15, "tt"):
             self.assertGreaterEqual((length - settle) * dco.f_estimate_ghz(n, fine, "tt"), 7 / 6)
+
+    def test_preset_plan_steps_across_the_preset_then_holds_it(self):
+        plan = dco.preset_plan(15, 89, "tt")
+        self.assertEqual([(n, m) for n, m, _, _, _ in plan], [(15, 57), (15, 121), (15, 89)])
+        self.assertEqual(plan[1][3], dco.STEP_SETTLE_NS)
+        with self.assertRaises(ValueError):
+            dco.preset_plan(15, 240, "tt")
 
     def test_codes_without_a_neighbour_fail(self):
         for n in (0, 32, 40):

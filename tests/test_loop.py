@@ -257,6 +257,10 @@ class LocalPresetTest(unittest.TestCase):
         return [{"n": k, "fine": m, "dith": 0, "f_ghz": self.f0(k) + self.kf(k) * 1e-3 * m}
                 for k, m, _ in self.dco.local_codes(n)]
 
+    def preset_on_law(self, n, m):
+        return [{"n": k, "fine": j, "dith": 0, "f_ghz": self.f0(k) + self.kf(k) * 1e-3 * j}
+                for k, j, _, _, _ in self.dco.preset_plan(n, m, "tt")]
+
     def test_whole_sweep_preset(self):
         self.assertEqual(self.dco.preset(self.f0, self.kf, 6.0), (15, 89))
         self.assertEqual((self.fig["preset_n"], self.fig["preset_fine"]), (15, 89))
@@ -267,7 +271,7 @@ class LocalPresetTest(unittest.TestCase):
             n, m, seg, count = loop.find_preset(self.run_on_law, first)
             self.assertEqual((n, m), (15, 89), msg=first)
             self.assertEqual(count, runs, msg=(first, self.calls))
-            p, kc = loop.behavioural_law(seg, n, m)
+            p, kc = loop.behavioural_law(seg, self.preset_on_law(n, m), n, m)
             self.assertAlmostEqual(p["kf"], 2.63174, delta=1e-5)
             self.assertAlmostEqual(kc, (self.f0(16) - self.f0(14)) / 2 * 1e3, delta=1e-6)
             # the behavioural law is the stored law at the preset and one unit on either side at fine 0
@@ -279,27 +283,28 @@ class LocalPresetTest(unittest.TestCase):
             self.assertTrue(min(up, down) <= kc / p["kf"] <= max(up, down))
             self.assertEqual(round(kc / p["kf"]), 92)
 
-    def test_real_local_run_at_tt(self):
+    def read_case(self, name):
         seg = []
-        for line in (CASES / "dco_local_tt.txt").read_text().splitlines():
+        for line in (CASES / name).read_text().splitlines():
             if line.strip() and not line.startswith("#"):
                 n, fine, f = line.split()
                 seg.append({"n": int(n), "fine": int(fine), "dith": 0, "f_ghz": float(f)})
+        return seg
+
+    def test_real_local_run_at_tt(self):
+        seg = self.read_case("dco_local_tt.txt")
         n, m, got, count = loop.find_preset(lambda k: seg if k == 15 else self.fail(f"ran at {k}"), 15)
         self.assertEqual((n, count), (15, 1))
         self.assertLessEqual(abs(m - 89), 1)                       # the sweep's cubic sits 0.7 MHz off f(15, 0)
-        _, kf, _ = loop.local_law(got, 15)
+        _, kf = loop.local_law(got, 15)
         self.assertAlmostEqual(kf[15], self.fig["kf_n15_mhz"], delta=0.01 * self.fig["kf_n15_mhz"])
-        p, _ = loop.behavioural_law(got, n, m)
-        # the fine step's gain across the lock region (64 -> 192), within 3 % of the sweep's 0 -> 255
-        self.assertAlmostEqual(p["kf"], self.fig["kf_n15_mhz"], delta=0.03 * self.fig["kf_n15_mhz"])
-        self.assertAlmostEqual(self.dco.model_f_ghz(p, 15, 64), 5.952139368, delta=1e-9)
-        self.assertAlmostEqual(self.dco.model_f_ghz(p, 15, 192), 6.296059172, delta=1e-9)
 
     def test_missing_code_or_no_preset_fails(self):
         seg = self.run_on_law(15)
         with self.assertRaises(ValueError):
             loop.local_law([s for s in seg if (s["n"], s["fine"]) != (16, 0)], 15)
+        with self.assertRaises(ValueError):
+            loop.behavioural_law(seg, self.preset_on_law(15, 89)[:2], 15, 89)
         with self.assertRaises(ValueError):
             loop.find_preset(lambda n: self.run_on_law(n)[:-1], 15)
         flat = lambda n: [dict(s, f_ghz=3.0 + 0.001 * s["fine"]) for s in self.run_on_law(n)]   # noqa: E731
