@@ -15,7 +15,7 @@ seeded mismatch (benches/tdc.py).
    the count of each division, the sign of the correction (the integrator's move against the
    error), the spur over the locked updates and the power.
 3. The model (build/model/adpll_model, task step) from the settling run's start (preset coarse
-   and fine, GF_SETTLE, kc_ratio, the first div edge's phase against ref), with a parameter file
+   and fine, GF_LOOP, kc_ratio, the first div edge's phase against ref), with a parameter file
    from this bench's measurements (loop_model.params), for as many cycles as the run has. Both
    per-cycle errors div - ref go through step_figures: settling time (until the error stays
    within SETTLE_BAND_STEPS TDC steps of its final value) and overshoot (past the final value,
@@ -384,7 +384,8 @@ def analyse_settle(name, fig_step_ps):
 
 SETTLE_BAND_STEPS = 2   # the settling band: within 2 TDC steps of the final value
 FINAL_CYCLES = 16       # the final value: the mean error of the last 16 reference cycles
-GF_SETTLE = 113         # the settling run's g_f register value (0.22 in 1/512): its logic's alpha and beta
+MODEL_CYCLES = 200      # the model's step runs at least this long (its own figures need a settled end);
+#                         its trajectory is cut to the settling run's cycles for the comparison
 
 
 def step_figures(err_s, band_s, t_ref=T_REF, final_cycles=FINAL_CYCLES):
@@ -483,8 +484,9 @@ def step_params(p, preset_n, code_delay_s, div_delay_s, tdc_fig):
 
 
 def model_step(params_text, coarse, fine, kc_ratio, tran_err):
-    """The model from the settling run's start (coarse and fine preset, GF_SETTLE, kc_ratio, the first
-    div edge's phase) for as many cycles as the run has: its per-cycle div - ref (s) and figures."""
+    """The model from the settling run's start (coarse and fine preset, GF_LOOP, kc_ratio, the first
+    div edge's phase): its per-cycle div - ref (s) over as many cycles as the run has, and its own
+    figures."""
     import model
     folder = spicelib.workdir()
     params = folder / "loop_model.params"
@@ -492,10 +494,13 @@ def model_step(params_text, coarse, fine, kc_ratio, tran_err):
     out = folder / "loop_model_step.txt"
     if out.exists():
         out.unlink()
-    args = ["--coarse", coarse, "--fine", fine, "--phase-s", f"{tran_err[0]:.6e}", "--cycles", len(tran_err),
-            "--out", out, "--gf", GF_SETTLE, "--kckf", kc_ratio]
+    args = ["--coarse", coarse, "--fine", fine, "--phase-s", f"{tran_err[0]:.6e}",
+            "--cycles", max(len(tran_err), MODEL_CYCLES), "--out", out, "--gf", GF_LOOP, "--kckf", kc_ratio]
     figures = model.run_model(model.MODEL, params, "step", args, ["step_settle_ns", "step_overshoot_ps"], cwd=folder)
-    return read_trajectory(out), figures
+    err = read_trajectory(out)
+    if len(err) < len(tran_err):
+        raise ValueError(f"the model's step gave {len(err)} cycles, the settling run {len(tran_err)}")
+    return err[:len(tran_err)], figures
 
 
 def tran_deck(preset_n, preset_fine, kc_ratio, ic, stop, t_start=T_START, so=None):
