@@ -430,30 +430,30 @@ def compare_step(model_err, tran_err, band_s):
 
 
 def read_trajectory(path):
-    """div - ref (s) of each cycle of the model's step file (`cycle div_minus_ref_s e fine coarse`
-    a line, '#' comments); raises on a missing or empty file, a garbled line or a cycle out of order."""
+    """The model's step file (`cycle div_minus_ref_s e fine coarse` a line, '#' comments): {err (s),
+    e, fine, coarse} arrays, one value a cycle; raises on a missing or empty file, a garbled line or
+    a cycle out of order."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"read_trajectory: {path} does not exist")
-    cycles, err = [], []
+    rows = []
     for lineno, line in enumerate(path.read_text().splitlines(), 1):
         line = line.split("#")[0].strip()
         if not line:
             continue
-        fields = line.split()
         try:
-            values = [float(x) for x in fields]
+            values = [float(x) for x in line.split()]
         except ValueError:
             raise ValueError(f"read_trajectory: {path}:{lineno}: not numbers") from None
         if len(values) != 5 or not all(np.isfinite(values)):
             raise ValueError(f"read_trajectory: {path}:{lineno}: {len(values)} fields, not 5 finite numbers")
-        cycles.append(values[0])
-        err.append(values[1])
-    if not err:
+        rows.append(values)
+    if not rows:
         raise ValueError(f"read_trajectory: {path} holds no cycle")
-    if np.any(np.diff(cycles) != 1):
+    rows = np.array(rows)
+    if np.any(np.diff(rows[:, 0]) != 1):
         raise ValueError(f"read_trajectory: {path}: the cycles do not follow one another")
-    return np.array(err)
+    return {"err": rows[:, 1], "e": rows[:, 2], "fine": rows[:, 3], "coarse": rows[:, 4]}
 
 
 def settle_trajectory(name):
@@ -497,10 +497,12 @@ def model_step(params_text, coarse, fine, kc_ratio, tran_err):
     args = ["--coarse", coarse, "--fine", fine, "--phase-s", f"{tran_err[0]:.6e}",
             "--cycles", max(len(tran_err), MODEL_CYCLES), "--out", out, "--gf", GF_LOOP, "--kckf", kc_ratio]
     figures = model.run_model(model.MODEL, params, "step", args, ["step_settle_ns", "step_overshoot_ps"], cwd=folder)
-    err = read_trajectory(out)
-    if len(err) < len(tran_err):
-        raise ValueError(f"the model's step gave {len(err)} cycles, the settling run {len(tran_err)}")
-    return err[:len(tran_err)], figures
+    got = read_trajectory(out)
+    if got["coarse"][0] != coarse:
+        raise ValueError(f"the model's step starts at coarse {got['coarse'][0]:.0f}, not at the run's {coarse}")
+    if len(got["err"]) < len(tran_err):
+        raise ValueError(f"the model's step gave {len(got['err'])} cycles, the settling run {len(tran_err)}")
+    return got["err"][:len(tran_err)], figures
 
 
 def tran_deck(preset_n, preset_fine, kc_ratio, ic, stop, t_start=T_START, so=None):

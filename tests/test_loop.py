@@ -205,8 +205,11 @@ class TrajectoryFileTest(unittest.TestCase):
         return handle.name
 
     def test_read(self):
-        path = self.write("# cycle div_minus_ref_s e fine coarse\n0 -1.02e-10 -14 97 15\n1 -1.25e-10 -16 99 15\n")
-        self.assertEqual(list(loop.read_trajectory(path)), [-1.02e-10, -1.25e-10])
+        path = self.write("# cycle div_minus_ref_s e fine coarse\n0 -1.02e-10 -14 97 15\n1 -1.25e-10 -16 99 16\n")
+        got = loop.read_trajectory(path)
+        self.assertEqual(list(got["err"]), [-1.02e-10, -1.25e-10])
+        self.assertEqual(list(got["fine"]), [97, 99])
+        self.assertEqual(list(got["coarse"]), [15, 16])
 
     def test_missing_empty_garbled_or_out_of_order_fails(self):
         for text in ("", "# nothing\n", "0 -1e-10 -14 97\n", "0 -1e-10 x 97 15\n", "0 -1e-10 -14 97 15\n2 -1e-10 -14 97 15\n",
@@ -310,6 +313,61 @@ class LocalPresetTest(unittest.TestCase):
         flat = lambda n: [dict(s, f_ghz=3.0 + 0.001 * s["fine"]) for s in self.run_on_law(n)]   # noqa: E731
         with self.assertRaises(ValueError):
             loop.find_preset(flat, 15)
+
+
+# A stand-in for the model's step task, for these tests only: it writes a trajectory from the
+# options it is given (a first-order return from --phase-s, the coarse code given, or one more
+# when the parameter file's corner is "walk") and prints its own figures.
+STEP_STAND_IN = """#!/usr/bin/env python3
+import sys
+args = dict(zip(sys.argv[3::2], sys.argv[4::2]))
+walk = "corner = walk" in open(sys.argv[1]).read()
+coarse = int(args["--coarse"]) + (7 if walk else 0)
+with open(args["--out"], "w") as out:
+    out.write("# cycle div_minus_ref_s e fine coarse\\n")
+    for k in range(int(args["--cycles"])):
+        x = -6e-12 + (float(args["--phase-s"]) + 6e-12) * 0.8 ** k
+        out.write(f"{k} {x:.6e} 0 {args['--fine']} {coarse}\\n")
+print("step_settle_ns = 36\\nstep_overshoot_ps = 0\\nstep_final_ps = -6\\nstep_lock = 1")
+"""
+
+
+class ModelStepTest(unittest.TestCase):
+    def setUp(self):
+        import os
+        import stat
+        import tempfile
+        from unittest import mock
+        import model
+        self.dir = tempfile.TemporaryDirectory()
+        self.addCleanup(self.dir.cleanup)
+        stand_in = Path(self.dir.name) / "stand_in_model"
+        stand_in.write_text(STEP_STAND_IN)
+        stand_in.chmod(stand_in.stat().st_mode | stat.S_IXUSR)
+        for patch in (mock.patch.object(model, "MODEL", stand_in),
+                      mock.patch.dict(os.environ, {"SIGNOFF_DIR": self.dir.name, "SIGNOFF_CORNER": "tt"})):
+            patch.start()
+            self.addCleanup(patch.stop)
+        self.p = {"f0": 1.94, "k1": 271.9, "k2": -989.3, "k3": 0.0, "kf": 2.7276}
+        self.tdc = {"tdc_step_ps": 7.30926, "tdc_zero_code": 16.146}
+        self.tran = -6e-12 - 96e-12 * 0.8 ** np.arange(82)
+
+    def test_same_start_same_cycles(self):
+        text = loop.step_params(self.p, 15, 20e-12, 18e-12, self.tdc)
+        err, own = loop.model_step(text, 15, 96, 89, self.tran)
+        self.assertEqual(len(err), len(self.tran))
+        self.assertAlmostEqual(err[0], self.tran[0], delta=1e-16)
+        self.assertEqual(own["step_settle_ns"], 36.0)
+        figures = loop.compare_step(err, self.tran, 2 * 7.30926e-12)
+        self.assertAlmostEqual(figures["settle_err_pct"], 0.0, places=6)
+        written = (Path(self.dir.name) / "loop_model.params").read_text()
+        self.assertIn("dco_kf_n = 14 15 16", written)
+        self.assertIn("tdc_step_s = 7.30926e-12", written)
+
+    def test_a_model_that_starts_elsewhere_fails(self):
+        text = loop.step_params(self.p, 15, 20e-12, 18e-12, self.tdc).replace("corner = tt", "corner = walk")
+        with self.assertRaises(ValueError):
+            loop.model_step(text, 15, 96, 89, self.tran)
 
 
 if __name__ == "__main__":
