@@ -302,6 +302,15 @@ class LocalPresetTest(unittest.TestCase):
         _, kf = loop.local_law(got, 15)
         self.assertAlmostEqual(kf[15], self.fig["kf_n15_mhz"], delta=0.01 * self.fig["kf_n15_mhz"])
 
+    def test_real_preset_run_at_tt(self):
+        local, preset = self.read_case("dco_local_tt.txt"), self.read_case("dco_preset_tt.txt")
+        p, kc = loop.behavioural_law(local, preset, 15, 88)
+        self.assertAlmostEqual(p["kf"], (6.096918091 - 5.922353115) / 64 * 1e3, delta=1e-9)
+        self.assertAlmostEqual(self.dco.model_f_ghz(p, 15, 88), 6.012978164, delta=1e-12)
+        self.assertEqual(round(kc / p["kf"]), 89)
+        # the DCO bench's own run at (15, 89) measured 6.01392 GHz: the law meets it within one LSB
+        self.assertLess(abs(self.dco.model_f_ghz(p, 15, 89) - self.fig["f_preset_ghz"]) * 1e3, p["kf"])
+
     def test_missing_code_or_no_preset_fails(self):
         seg = self.run_on_law(15)
         with self.assertRaises(ValueError):
