@@ -384,8 +384,6 @@ def analyse_settle(name, fig_step_ps):
 
 SETTLE_BAND_STEPS = 2   # the settling band: within 2 TDC steps of the final value
 FINAL_CYCLES = 16       # the final value: the mean error of the last 16 reference cycles
-MODEL_CYCLES = 200      # the model's step runs at least this long (its own figures need a settled end);
-#                         its trajectory is cut to the settling run's cycles for the comparison
 
 
 def step_figures(err_s, band_s, t_ref=T_REF, final_cycles=FINAL_CYCLES):
@@ -495,14 +493,14 @@ def model_step(params_text, coarse, fine, kc_ratio, tran_err):
     if out.exists():
         out.unlink()
     args = ["--coarse", coarse, "--fine", fine, "--phase-s", f"{tran_err[0]:.6e}",
-            "--cycles", max(len(tran_err), MODEL_CYCLES), "--out", out, "--gf", GF_LOOP, "--kckf", kc_ratio]
+            "--cycles", len(tran_err), "--out", out, "--gf", GF_LOOP, "--kckf", kc_ratio]
     figures = model.run_model(model.MODEL, params, "step", args, ["step_settle_ns", "step_overshoot_ps"], cwd=folder)
     got = read_trajectory(out)
     if got["coarse"][0] != coarse:
         raise ValueError(f"the model's step starts at coarse {got['coarse'][0]:.0f}, not at the run's {coarse}")
-    if len(got["err"]) < len(tran_err):
+    if len(got["err"]) != len(tran_err):
         raise ValueError(f"the model's step gave {len(got['err'])} cycles, the settling run {len(tran_err)}")
-    return got["err"][:len(tran_err)], figures
+    return got["err"], figures
 
 
 def tran_deck(preset_n, preset_fine, kc_ratio, ic, stop, t_start=T_START, so=None):
