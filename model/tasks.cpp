@@ -6,11 +6,13 @@
 #include <cstdio>
 #include <cstdlib>
 #include <ctime>
+#include <random>
 #include <fstream>
 #include <set>
 #include <stdexcept>
 #include <vector>
 
+#include "common.h"
 #include "loop.h"
 #include "spectrum.h"
 
@@ -52,131 +54,29 @@ struct Opts {
     }
 };
 
-void put(const char* name, double v) { std::printf("%s = %.6g\n", name, v); }
+void put(const char* name, double v) { std::printf("%s = %.10g\n", name, v); }
 
 // ---- helpers --------------------------------------------------------------------------------
 
 const double PPM_BAND = 100e-6;
 
-// A code with `units` matrix units on (rows filled from row 0, columns from col 0) and fine word f.
-Code code_of(int units, int fine) {
-    Code c;
-    units = std::max(0, std::min(32, units));
-    int rows = units / 8, cols = units % 8;
-    if (rows == 4) {
-        rows = 3;
-        cols = 8;
-    }
-    c.row_on = (1u << rows) - 1;
-    c.row_sel = 1u << rows;
-    c.col = (1u << cols) - 1;
-    c.fine = fine;
-    c.dith = 0;
-    return c;
-}
-
-// The coarse code whose fine word for f lies nearest the middle of the fine row.
-int code_for(const Params& p, double f, double* fine) {
-    int best = 0;
-    double bm = 1e9;
-    for (int n = 0; n <= p.units; ++n) {
-        double m = (f - p.f0(n)) / p.kf(n);
-        if (std::fabs(m - 128) < std::fabs(bm - 128)) {
-            bm = m;
-            best = n;
+// The worst of a set of figures (largest, or least), with the tags of the case that gave it; the
+// first of equal values is kept.
+struct Worst {
+    bool largest;
+    bool any = false;
+    double v = 0;
+    int a = 0, b = 0;
+    explicit Worst(bool big) : largest(big) {}
+    void add(double x, int ta, int tb = 0) {
+        if (!any || (largest ? x > v : x < v)) {
+            any = true;
+            v = x;
+            a = ta;
+            b = tb;
         }
     }
-    if (fine) *fine = bm;
-    return best;
-}
-
-// K_c / K_f in fine LSBs at coarse n and fine m: the fine move that keeps f over one unit up,
-// and over one unit down; their mean (the logic may learn either direction).
-double kckf_at(const Params& p, int n, double m) {
-    auto ratio = [&](int a, int b) {   // a -> b = a + 1
-        return (p.f0(b) - p.f0(a) + (p.kf(b) - p.kf(a)) * m) / p.kf(b);
-    };
-    int up = std::min(n + 1, p.units), dn = std::max(n - 1, 0);
-    double r1 = up > n ? ratio(n, up) : ratio(dn, n);
-    double r2 = dn < n ? ratio(dn, n) : r1;
-    return (r1 + r2) / 2;
-}
-
-// Runs until pred() holds after a cycle, at most max cycles; returns whether it held.
-template <class F>
-bool run_until(Loop& L, long max, F pred) {
-    for (long i = 0; i < max; ++i) {
-        L.run_cycle();
-        if (pred()) return true;
-    }
-    return false;
-}
-
-// Output frequency averaged over W reference cycles, from the DCO's phase at the reference edges
-// (the edges the DCO made in that window, counted to a fraction of a period).
-//   W = 16 cycles (64 ns). A single cycle's window reads the modulator itself: the fine row's
-//   dither unit toggles by one fine LSB a cycle (about 440 ppm of 6 GHz, 900 ppm of 3 GHz at
-//   typical K_f), and the proportional path moves the code with each TDC code; the first-order
-//   modulator's error averages as 1/W, so over 16 cycles the locked loop reads well inside
-//   100 ppm while a frequency error of 100 ppm still shows whole (it lasts much longer than
-//   16 cycles: the loop's bandwidth is 10 MHz). The frequency is taken at the window's end, so
-//   the settling time it gives is late, never early, by up to W cycles.
-const int W_AVG = 16;
-
-struct FreqWatch {
-    std::vector<double> ph, t;
-    void add(const Cycle& c) {
-        ph.push_back(c.phase);
-        t.push_back(c.t_ref);
-    }
-    bool ready() const { return ph.size() > size_t(W_AVG); }
-    double f() const {
-        size_t n = ph.size() - 1;
-        return (ph[n] - ph[n - W_AVG]) / (t[n] - t[n - W_AVG]);
-    }
 };
-
-// Cold start from reset (the logic's reset value of CTRL starts it), until lock rises.
-struct Cold {
-    bool locked = false;
-    double lock_us = 0;
-    int n_norm = -1;       // coarse code seen while normalising (or at lock)
-    double m_norm = 0;     // mean fine word there
-};
-
-Cold cold_start(Loop& L, long max_cycles) {
-    Cold c;
-    double msum = 0;
-    long mcount = 0;
-    for (long i = 0; i < max_cycles; ++i) {
-        const Cycle& y = L.run_cycle();
-        if (y.state == S_NORM || (y.state == S_LOCKED && c.n_norm < 0 && i > 0)) {
-            if (y.state == S_NORM && c.n_norm != y.units) {
-                msum = 0;
-                mcount = 0;
-            }
-            c.n_norm = y.units;
-            msum += y.fine + y.dith;
-            ++mcount;
-        }
-        if (y.lock) {
-            c.locked = true;
-            c.lock_us = y.t_ref * 1e6;
-            break;
-        }
-    }
-    if (mcount) c.m_norm = msum / mcount;
-    return c;
-}
-
-// The logic's registers in their units
-struct Regs {
-    int status, coarse, fine, m24, gf, kckf, n;
-};
-Regs read_regs(Logic& g) {
-    return Regs{g.read(R_STATUS), g.read(R_COARSE), g.read(R_FINE), g.read(R_M24),
-                g.read(R_GF),     g.read(R_KCKF),   g.read(R_N)};
-}
 
 // The closed loop's response to reference phase steps, in lock: the output's phase (its div
 // edges against a fixed grid) for J cycles after each step, averaged over the steps with their
@@ -295,6 +195,24 @@ int task_cold(const Params& p, const Options& opt) {
 // ---- sweep ----------------------------------------------------------------------------------
 
 namespace {
+// The settling of one step: settle() is from t0 to the last time given as outside the band;
+// done once inside for `hold` calls in a row with lock high.
+struct SettleWatch {
+    double t0, last_out;
+    long hold, in_band = 0;
+    bool done = false;
+    SettleWatch(double t, long h) : t0(t), last_out(t), hold(h) {}
+    void add(double t, bool ok, bool lock) {
+        if (!ok) {
+            last_out = t;
+            in_band = 0;
+        } else if (++in_band >= hold && lock) {
+            done = true;
+        }
+    }
+    double settle() const { return last_out - t0; }
+};
+
 // An Euler circuit of the complete directed graph on N = 12..24 from 24: every ordered pair once.
 std::vector<int> euler_from(int start) {
     std::vector<std::vector<int>> out(25);
@@ -319,8 +237,14 @@ std::vector<int> euler_from(int start) {
 }  // namespace
 
 int task_sweep(const Params& p, const Options& opt) {
-    Opts o(opt, {"seed"});
+    Opts o(opt, {"seed", "trace"});
     std::clock_t c0 = std::clock();
+    std::ofstream trace;
+    if (o.has("trace")) {
+        trace.open(o.o.at("trace"));
+        if (!trace) throw std::runtime_error("cannot write " + o.o.at("trace"));
+        trace << "# from to t_us state units fine dith e lock f_ppm\n";
+    }
     long seed = o.whole("seed", 1, 0, 1L << 40);
     Loop L(p, seed);
     Logic& g = *L.logic();
@@ -328,46 +252,44 @@ int task_sweep(const Params& p, const Options& opt) {
     if (!c.locked) throw std::runtime_error("sweep: the cold start did not lock within 40 us");
     std::vector<int> path = euler_from(24);
     if (path.size() != 157) throw std::runtime_error("sweep: the pair walk is not 156 steps");
-    // Each step: N written; from the ckr edge that takes it, the output frequency (W-cycle
-    // average) must enter 100 ppm of N f_ref and stay; the step ends once it has stayed 2 us
-    // (500 cycles) with lock high, or after 20 us. A step that never settles counts as 20 us.
-    const long HOLD = 500, MAX = 5000;
-    double worst = -1, total = 0;
-    int from = 0, to = 0, over = 0, unsettled = 0;
+    // Each step: N written; from the ckr edge that takes it, the output frequency (W_AVG-cycle
+    // average, at the window's centre) must enter 100 ppm of N f_ref and stay; settle is the
+    // centre of the last window outside (before a window is full, its cycles count as outside).
+    // The step ends once the frequency has stayed inside 10 us (2,500 cycles) and lock is high,
+    // or after 40 us; a step that never settles counts as 40 us.
+    const long HOLD = 2500, MAX = 10000;
+    Worst worst(true);
+    double total = 0;
+    int over = 0, unsettled = 0;
     for (size_t i = 1; i < path.size(); ++i) {
         int a = path[i - 1], b = path[i];
         g.write(R_N, b);
         L.run_cycle();                      // the ckr edge that takes the write
         double t_w = L.time();
         FreqWatch fw;
-        double last_out = t_w;
-        long in_band = 0;
-        bool done = false;
-        for (long k = 0; k < MAX; ++k) {
+        SettleWatch sw(t_w, HOLD);
+        for (long k = 0; k < MAX && !sw.done; ++k) {
             const Cycle& y = L.run_cycle();
             fw.add(y);
             bool ok = fw.ready() && std::fabs(fw.f() / (b * p.f_ref_hz) - 1) <= PPM_BAND;
-            if (!ok) {
-                last_out = y.t_ref;
-                in_band = 0;
-            } else if (++in_band >= HOLD && y.lock) {
-                done = true;
-                break;
+            if (trace.is_open()) {
+                char line[200];
+                std::snprintf(line, sizeof line, "%d %d %.3f %d %d %d %d %d %d %.1f\n", a, b, (y.t_ref - t_w) * 1e6,
+                              y.state, y.units, y.fine, y.dith, y.e, int(y.lock),
+                              fw.ready() ? (fw.f() / (b * p.f_ref_hz) - 1) * 1e6 : 0.0);
+                trace << line;
             }
+            sw.add(fw.ready() ? fw.t_centre() : y.t_ref, ok, y.lock);
         }
-        double settle = done ? last_out - t_w : MAX * L.t_ref();
-        if (!done) ++unsettled;
+        double settle = sw.done ? sw.settle() : MAX * L.t_ref();
+        if (!sw.done) ++unsettled;
         if (settle > 1e-6) ++over;
         total += settle;
-        if (settle > worst) {
-            worst = settle;
-            from = a;
-            to = b;
-        }
+        worst.add(settle, a, b);
     }
-    put("settle_us", worst * 1e6);
-    put("settle_from", from);
-    put("settle_to", to);
+    put("settle_us", worst.v * 1e6);
+    put("settle_from", worst.a);
+    put("settle_to", worst.b);
     put("settle_mean_us", total / 156 * 1e6);
     put("settle_over_1us", over);
     put("settle_unsettled", unsettled);
@@ -377,12 +299,19 @@ int task_sweep(const Params& p, const Options& opt) {
 
 // ---- bw -------------------------------------------------------------------------------------
 
+// For each seed (DCO noise on, its own noise and dither): a cold start, then N = 24, 23 .. 12 in
+// turn; at each N, once locked and 200 cycles on, 128 reference phase steps of +-8 TDC steps (well
+// inside the TDC's line, large against its quantiser), 256 cycles each, averaged with their signs
+// into the closed loop's step response from the reference's phase to the output's (its div
+// edges). Its transform gives the -3 dB bandwidth and the peaking. The rows take the worst over N
+// and seeds. The averaging sets how much of the TDC's quantisation noise is left in each
+// (N, seed) figure: with 24 steps the spread over N reads 8.2 to 10.7 MHz at tt, with 128 steps
+// 9.3 to 10.5 MHz.
 int task_bw(const Params& p, const Options& opt) {
     Opts o(opt, {"seeds", "steps"});
     long seeds = o.whole("seeds", 4, 1, 64);
-    long steps = o.whole("steps", 24, 2, 1000);
-    double bmin = 1e30, bmax = -1, pk = -1;
-    int nmin = 0, nmax = 0, npk = 0;
+    long steps = o.whole("steps", 128, 2, 1000);
+    Worst bmin(false), bmax(true), pk(true);
     for (long s = 1; s <= seeds; ++s) {
         Loop L(p, s);
         RefSteps rs;
@@ -393,35 +322,40 @@ int task_bw(const Params& p, const Options& opt) {
         for (int n = 24; n >= 12; --n) {
             g.write(R_N, n);
             L.run_cycle();
-            if (!run_until(L, 5000, [&] { return g.lock(); }))
+            if (!run_until(L, 40 * 250, [&] { return g.lock() && g.p() == n && g.state() == S_LOCKED; }))
                 throw std::runtime_error("bw: no lock at N = " + std::to_string(n));
             for (int i = 0; i < 200; ++i) L.run_cycle();
-            Response r = measure_response(L, rs, steps, 4 * p.tdc_step_s, 256);
+            Response r = measure_response(L, rs, steps, 8 * p.tdc_step_s, 256);
             transfer(r, L.t_ref());
-            if (r.bw_hz < bmin) { bmin = r.bw_hz; nmin = n; }
-            if (r.bw_hz > bmax) { bmax = r.bw_hz; nmax = n; }
-            if (r.peaking_db > pk) { pk = r.peaking_db; npk = n; }
+            if (getenv("MODEL_DUMP"))
+                std::fprintf(stderr, "seed %ld N %d: %.2f MHz %.2f dB overshoot %.3f at %d units %d\n", s, n,
+                             r.bw_hz / 1e6, r.peaking_db, r.overshoot, r.peak, g.read(R_COARSE));
+            bmin.add(r.bw_hz, n, s);
+            bmax.add(r.bw_hz, n, s);
+            pk.add(r.peaking_db, n, s);
         }
     }
-    put("bw_min_mhz", bmin / 1e6);
-    put("bw_min_n", nmin);
-    put("bw_max_mhz", bmax / 1e6);
-    put("bw_max_n", nmax);
-    put("peaking_db", pk);
-    put("peaking_n", npk);
+    put("bw_min_mhz", bmin.v / 1e6);
+    put("bw_min_n", bmin.a);
+    put("bw_max_mhz", bmax.v / 1e6);
+    put("bw_max_n", bmax.a);
+    put("peaking_db", pk.v);
+    put("peaking_n", pk.a);
     return 0;
 }
 
 // ---- response (one N; for the gain test) ----------------------------------------------------
 
+// One N, the gains either the normalisation's (after a cold start) or forced: with --gf G the
+// cold start's lock is followed by CTRL = EN | NORM_OFF and GF = G (and KCKF with --kckf), so the
+// filter's gains are a and b over the g that G stands for. Then as bw at that N.
 int task_response(const Params& p, const Options& opt) {
-    Opts o(opt, {"n", "seeds", "steps", "gf", "kckf", "coarse", "fine", "step-s", "cycles"});
+    Opts o(opt, {"n", "seeds", "steps", "gf", "kckf", "step-s", "cycles"});
     int n = o.whole("n", 24, 12, 24, true);
     long seeds = o.whole("seeds", 2, 1, 64);
-    long steps = o.whole("steps", 24, 2, 1000);
+    long steps = o.whole("steps", 64, 2, 1000);
     int J = o.whole("cycles", 256, 16, 4096);
-    double P = o.num("step-s", 4 * p.tdc_step_s, 1e-13, 1e-9);
-    bool fixed = o.has("gf");
+    double P = o.num("step-s", 8 * p.tdc_step_s, 1e-13, 1e-9);
     Response sum;
     sum.s.assign(J, 0.0);
     for (long s = 1; s <= seeds; ++s) {
@@ -429,24 +363,21 @@ int task_response(const Params& p, const Options& opt) {
         RefSteps rs;
         L.ref_shift = [&rs](long k) { return rs.at(k); };
         Logic& g = *L.logic();
-        if (fixed) {
-            g.write(R_CTRL, 0);
-            g.write(R_N, n);
-            g.write(R_GF, o.whole("gf", 0, 1, 255, true));
-            g.write(R_KCKF, o.whole("kckf", 0, 1, 255, true));
-            g.write(R_PRESET_C, o.whole("coarse", 0, 0, 32, true));
-            g.write(R_PRESET_F, o.whole("fine", 0, 0, 255, true));
-            g.write(R_CTRL, C_EN | C_BAND_OFF | C_NORM_OFF);
-        } else {
-            Cold c = cold_start(L, 10000);
-            if (!c.locked) throw std::runtime_error("response: the cold start did not lock");
-            g.write(R_N, n);
+        Cold c = cold_start(L, 40 * 250);
+        if (!c.locked) throw std::runtime_error("response: the cold start did not lock");
+        if (o.has("gf")) {
+            g.write(R_CTRL, C_EN | C_NORM_OFF);
+            g.write(R_GF, o.whole("gf", 0, 1, 255));
         }
-        L.run_cycle();
+        if (o.has("kckf")) g.write(R_KCKF, o.whole("kckf", 0, 1, 255));
+        if (n != 24) g.write(R_N, n);
         while (g.writes_pending()) L.run_cycle();
-        if (!run_until(L, 10000, [&] { return g.lock(); }))
+        L.run_cycle();
+        if (!run_until(L, 40 * 250, [&] { return g.lock() && g.p() == n; }))
             throw std::runtime_error("response: no lock at N = " + std::to_string(n));
         for (int i = 0; i < 200; ++i) L.run_cycle();
+        if (o.has("gf") && g.read(R_GF) != o.whole("gf", 0, 1, 255))
+            throw std::runtime_error("response: GF did not keep the value written");
         Response r = measure_response(L, rs, steps, P, J);
         for (int j = 0; j < J; ++j) sum.s[j] += r.s[j] / seeds;
     }
@@ -462,68 +393,108 @@ int task_response(const Params& p, const Options& opt) {
 
 // ---- tones ----------------------------------------------------------------------------------
 
-// Lock at 6 GHz, then the DCO's law moved so that the locked fine word's mean is an integer plus
-// 1/16 (the fraction whose tone at f_ref/16 sits nearest the loop's bandwidth); the output's phase
-// at the reference edges over 16,384 locked cycles, its largest tone from 1 MHz to f_ref/2.
+// Lock at 6 GHz (DCO noise off: the tones alone), then the DCO's law moved so that the locked fine
+// word's mean is an integer plus 1/16, the fraction whose tone at f_ref/16 sits nearest the loop's
+// bandwidth (iterated four times on 4,096-cycle means). Then 65,536 locked cycles of the output's
+// time error at the reference edges. The dither's lines sit at k d f_ref (d the fraction measured
+// over the record, k = 1 .. 8, folded into 0 .. f_ref/2); each is the power within +-0.5 MHz of it
+// above the floor around it (the loop's wander moves d a little). dither_tone_dbc: the largest.
 int task_tones(const Params& p, const Options& opt) {
     Opts o(opt, {"seed", "fraction"});
     long seed = o.whole("seed", 1, 0, 1L << 40);
-    double frac = o.num("fraction", 1.0 / 16, 1.0 / 256, 0.5);
+    double frac = o.num("fraction", 1.0 / 16, 1.0 / 64, 0.25);
     Params q = p;
-    q.dco_noise = false;          // the tone alone: no DCO noise
+    q.dco_noise = false;
     q.dco_flicker = false;
     Loop L(q, seed);
     Logic& g = *L.logic();
-    Cold c = cold_start(L, 10000);
+    Cold c = cold_start(L, 40 * 250);
     if (!c.locked) throw std::runtime_error("tones: the cold start did not lock");
     const int AVG = 4096;
-    double shift = 0, mean = 0;
-    int units = 0;
+    double shift = 0;
     for (int it = 0; it < 4; ++it) {
         for (int i = 0; i < 1000; ++i) L.run_cycle();
         double acc = 0;
+        int units = 0;
         for (int i = 0; i < AVG; ++i) {
             const Cycle& y = L.run_cycle();
             acc += y.fine + y.dith;
             units = y.units;
         }
-        mean = acc / AVG;
-        double target = std::floor(mean) + frac;
-        shift += (mean - target) * q.kf(units);
+        double mean = acc / AVG;
+        shift += (mean - (std::floor(mean) + frac)) * q.kf(units);
         L.law_step_hz = shift;
         L.law_step_t = L.time();
     }
     for (int i = 0; i < 1000; ++i) L.run_cycle();
+    const int NS = 65536;
     std::vector<double> x;
-    double acc = 0;
-    const int NS = 16384;
-    double f_out = 24 * q.f_ref_hz;
+    double acc = 0, f_out = 24 * q.f_ref_hz;
     for (int i = 0; i < NS; ++i) {
         const Cycle& y = L.run_cycle();
+        if (!y.lock) throw std::runtime_error("tones: lock fell while the tones were recorded");
         acc += y.fine + y.dith;
         x.push_back(-(y.phase - f_out * y.t_ref) / f_out);
     }
-    if (!g.lock()) throw std::runtime_error("tones: lock fell while the tones were recorded");
-    double ft = 0;
-    double dbc = largest_tone_dbc(x, q.f_ref_hz, f_out, 1e6, q.f_ref_hz / 2, &ft);
-    double m = acc / NS;
-    put("dither_tone_dbc", dbc);
-    put("dither_tone_mhz", ft / 1e6);
-    put("fraction", m - std::floor(m));
+    (void)g;
+    if (getenv("MODEL_DUMP"))
+        for (double v : x) std::fprintf(stderr, "%.6e\n", v);
+    double m = acc / NS, d = m - std::floor(m);
+    LineSpectrum sp(x, q.f_ref_hz);
+    double worst = -1e9, at = 0;
+    for (int k = 1; k <= 8; ++k) {
+        double f = std::fmod(k * d * q.f_ref_hz, q.f_ref_hz);
+        if (f > q.f_ref_hz / 2) f = q.f_ref_hz - f;
+        if (f < 5e6 || f > q.f_ref_hz / 2 - 5e6) continue;   // the floor needs 4 MHz each side
+        double v = sp.line_dbc(f_out, f, 0.5e6);
+        if (v > worst) {
+            worst = v;
+            at = f;
+        }
+    }
+    put("dither_tone_dbc", worst);
+    put("dither_tone_mhz", at / 1e6);
+    put("fraction", d);
     return 0;
 }
 
 // ---- step -----------------------------------------------------------------------------------
 
+namespace {
+// The step's figures from x(k) = div - ref, k = 0 from the first compared edge (see task_step).
+struct StepFigures {
+    long settle_cycles;
+    bool settled;
+    double overshoot, final;
+};
+StepFigures step_figures(const std::vector<double>& x, double band) {
+    const long TAIL = 16;
+    long K = x.size();
+    if (K < 2 * TAIL) throw std::runtime_error("step: fewer than 32 cycles");
+    double xf = 0;
+    for (long i = K - TAIL; i < K; ++i) xf += x[i] / TAIL;
+    long last_out = -1;
+    for (long i = 0; i < K; ++i)
+        if (std::fabs(x[i] - xf) > band) last_out = i;
+    double side = x[0] - xf >= 0 ? 1 : -1, over = 0;
+    for (double v : x) over = std::max(over, -side * (v - xf));
+    bool settled = last_out < K - TAIL;
+    return StepFigures{settled ? last_out + 1 : K, settled, over, xf};
+}
+}  // namespace
+
 // The settling run's start: BAND_OFF / NORM_OFF at N = 24 from the given coarse and fine codes,
 // the filter's gains from the given GF and KCKF registers, and the divider's first edge after the
 // release P off its reference edge (in place of div_restart_frac's placement).
+// No DCO noise, as the transistor settling run it is compared with.
 // Cycle 0 is the first reference cycle whose TDC saw a div edge after the release; x(k) is that
-// cycle's div - ref. Final value x_f: the mean of the last 32 cycles.
-//   step_settle_ns: from cycle 0 to the first cycle after which |x - x_f| stays within one TDC
-//                   step (the loop's own resolution).
-//   step_overshoot_ps: the largest excursion of x beyond x_f on the side away from x(0) (0 when
-//                   none): the overshoot of the phase error's return.
+// cycle's div - ref. Final value x_f: the mean of the last 16 cycles.
+//   step_settle_ns: k T_ref, cycle k the first from which |x - x_f| stays within 2 TDC steps (the
+//                   quantised loop's limit cycle reaches past one step) to the end; when x is
+//                   still outside within the last 16 cycles, the record's length, with
+//                   step_settled = 0 (the settling takes at least that).
+//   step_overshoot_ps: the largest excursion of x beyond x_f on the side opposite to x(0) - x_f
+//                   (0 when none).
 int task_step(const Params& p, const Options& opt) {
     Opts o(opt, {"coarse", "fine", "phase-s", "cycles", "out", "gf", "kckf", "n", "seed"});
     int coarse = o.whole("coarse", 0, 0, 32, true);
@@ -533,7 +504,10 @@ int task_step(const Params& p, const Options& opt) {
     if (!o.has("out")) throw std::runtime_error("--out is needed");
     int n = o.whole("n", 24, 12, 24);
     long seed = o.whole("seed", 1, 0, 1L << 40);
-    Loop L(p, seed);
+    // as the settling run it is compared with (ngspice's devices are silent in transient): no DCO noise
+    Params q = p;
+    q.dco_noise = q.dco_flicker = false;
+    Loop L(q, seed);
     Logic& g = *L.logic();
     L.first_edge_set = true;
     L.first_edge_s = P;
@@ -546,35 +520,45 @@ int task_step(const Params& p, const Options& opt) {
     g.write(R_CTRL, C_EN | C_BAND_OFF | C_NORM_OFF);
     std::ofstream out(o.o.at("out"));
     if (!out) throw std::runtime_error("cannot write " + o.o.at("out"));
+    // one line a reference cycle: its div - ref, the logic's decoded error of that cycle's taps
+    // (its dbg_e, which shows it one ckr later), and the fine and coarse codes put out at its ckr
     out << "# cycle div_minus_ref_s e fine coarse\n";
     std::vector<double> x;
     long start = -1;
     bool taken = false;   // every register write taken: the next div edge follows the release
+    Cycle prev{};
     for (long i = 0; i < 20000 && long(x.size()) < K; ++i) {
         const Cycle& y = L.run_cycle();
+        if (start >= 0 && i > start) {
+            char line[160];
+            std::snprintf(line, sizeof line, "%ld %.6e %d %d %d\n", long(x.size()) - 1, prev.div_minus_ref, y.e,
+                          prev.fine, prev.units);
+            out << line;
+        }
         if (start < 0 && taken && std::isfinite(y.div_minus_ref)) start = i;
         taken = taken || !g.writes_pending();
         if (start < 0) continue;
+        if (long(x.size()) == K - 1) {   // the last line needs the next cycle's dbg_e
+            x.push_back(y.div_minus_ref);
+            prev = y;
+            const Cycle& z = L.run_cycle();
+            char line[160];
+            std::snprintf(line, sizeof line, "%ld %.6e %d %d %d\n", K - 1, prev.div_minus_ref, z.e, prev.fine,
+                          prev.units);
+            out << line;
+            break;
+        }
         x.push_back(y.div_minus_ref);
-        char line[160];
-        std::snprintf(line, sizeof line, "%ld %.6e %d %d %d\n", i - start, y.div_minus_ref, y.e, y.fine, y.units);
-        out << line;
+        prev = y;
     }
     if (long(x.size()) < K) throw std::runtime_error("step: no div edge after the release");
     for (double v : x)
         if (!std::isfinite(v)) throw std::runtime_error("step: a div edge is missing after the release");
-    double xf = 0;
-    for (long i = K - 32; i < K; ++i) xf += x[i];
-    xf /= 32;
-    long last_out = -1;
-    for (long i = 0; i < K; ++i)
-        if (std::fabs(x[i] - xf) > p.tdc_step_s) last_out = i;
-    if (last_out >= K - 32) throw std::runtime_error("step: not settled within --cycles");
-    double side = x[0] - xf >= 0 ? 1 : -1, over = 0;
-    for (double v : x) over = std::max(over, -side * (v - xf));
-    put("step_settle_ns", (last_out + 1) / p.f_ref_hz * 1e9);
-    put("step_overshoot_ps", over * 1e12);
-    put("step_final_ps", xf * 1e12);
+    StepFigures f = step_figures(x, 2 * p.tdc_step_s);
+    put("step_settle_ns", f.settle_cycles / p.f_ref_hz * 1e9);
+    put("step_settled", f.settled);
+    put("step_overshoot_ps", f.overshoot * 1e12);
+    put("step_final_ps", f.final * 1e12);
     put("step_lock", g.lock());
     return 0;
 }
@@ -582,7 +566,7 @@ int task_step(const Params& p, const Options& opt) {
 // ---- open loop: the DCO and the divider at a fixed code --------------------------------------
 
 int task_open(const Params& p, const Options& opt) {
-    Opts o(opt, {"coarse", "fine", "n", "cycles"});
+    Opts o(opt, {"coarse", "fine", "n", "cycles", "out"});
     int coarse = o.whole("coarse", 0, 0, 32, true);
     int fine = o.whole("fine", 0, 0, 255, true);
     int n = o.whole("n", 24, 1, 31, true);
@@ -594,9 +578,20 @@ int task_open(const Params& p, const Options& opt) {
     L.release_divider();
     std::vector<double> div;
     L.div_log = &div;
+    std::ofstream trace;
+    if (o.has("out")) {
+        trace.open(o.o.at("out"));
+        if (!trace) throw std::runtime_error("cannot write " + o.o.at("out"));
+        trace << "# cycle div_minus_ref_s ones\n";
+    }
     double ph0 = 0, t0 = 0, ph1 = 0, t1 = 0;
     for (long i = 0; i < K; ++i) {
         const Cycle& y = L.run_cycle();
+        if (trace.is_open() && std::isfinite(y.div_minus_ref)) {
+            char line[96];
+            std::snprintf(line, sizeof line, "%ld %.9e %d\n", i, y.div_minus_ref, y.ones);
+            trace << line;
+        }
         if (i == 1) { ph0 = y.phase; t0 = y.t_ref; }
         ph1 = y.phase;
         t1 = y.t_ref;
@@ -637,4 +632,138 @@ int task_noise(const Params& p, const Options& opt) {
     put("pn_10mhz_dbc", phase_noise_dbc(s, f_c, 10e6));
     put("jitter_1m_100m_ps", integrate_jitter(s, 1e6, 100e6) * 1e12);
     return 0;
+}
+
+// ---- selftest: the pieces that pick a worst, walk the pairs and read a transfer ---------------
+
+int task_selftest(const Params& p, const Options& opt) {
+    Opts o(opt, {});
+    int checks = 0, failures = 0;
+    auto check = [&](bool ok, const char* what) {
+        ++checks;
+        if (!ok) {
+            ++failures;
+            std::fprintf(stderr, "selftest: %s\n", what);
+        }
+    };
+    // worst: unequal values in both orders
+    {
+        Worst a(true), b(true), c(false), d(false);
+        double v[3] = {1.0, 3.0, 2.0};
+        for (int i = 0; i < 3; ++i) { a.add(v[i], i); c.add(v[i], i); }
+        for (int i = 2; i >= 0; --i) { b.add(v[i], i); d.add(v[i], i); }
+        check(a.v == 3 && a.a == 1 && b.v == 3 && b.a == 1, "largest picked in both orders");
+        check(c.v == 1 && c.a == 0 && d.v == 1 && d.a == 0, "least picked in both orders");
+    }
+    // the pair walk: 156 distinct ordered pairs of 12..24, from 24
+    {
+        std::vector<int> w = euler_from(24);
+        std::set<std::pair<int, int>> seen;
+        bool ok = w.size() == 157 && w.front() == 24;
+        for (size_t i = 1; i < w.size(); ++i) {
+            ok = ok && w[i] != w[i - 1] && w[i] >= 12 && w[i] <= 24 && w[i - 1] >= 12 && w[i - 1] <= 24;
+            seen.insert({w[i - 1], w[i]});
+        }
+        check(ok && seen.size() == 156, "the walk covers the 156 ordered pairs once");
+    }
+    // transfer: a first-order sampled response s[k] = 1 - r^k, H = (1 - r) z^-1 / (1 - r z^-1):
+    // |H| = 1/sqrt(2) where cos(w) = 1 - (1 - r)^2 / (2 r); r = 0.8: 10.42 MHz at 250 MHz
+    {
+        Response r;
+        double q = 0.8;
+        for (int k = 0; k < 256; ++k) r.s.push_back(1 - std::pow(q, k));
+        transfer(r, 4e-9);
+        double w = std::acos(1 - (1 - q) * (1 - q) / (2 * q));
+        double f3 = w / (2 * M_PI) * 250e6;
+        check(std::fabs(r.bw_hz / f3 - 1) < 0.005, "first-order -3 dB point");
+        check(r.peaking_db < 0.01 && r.overshoot < 1e-9, "first order: no peaking, no overshoot");
+    }
+    // transfer: the sampled loop with a = 0.14, b = 0.004 (9.70 MHz, 1.31 dB, 14.4 % at cycle 23-24)
+    {
+        Response r;
+        std::vector<double> y(256, 0.0), u(256, 0.0);
+        double integ = 0;
+        for (int k = 0; k < 256; ++k) {
+            if (k) y[k] = y[k - 1] + 0.5 * ((k >= 2 ? u[k - 2] : 0) + (k >= 3 ? u[k - 3] : 0));
+            double e = 1 - y[k];
+            integ += 0.004 * e;
+            u[k] = 0.14 * e + integ;
+        }
+        r.s = y;
+        transfer(r, 4e-9);
+        check(std::fabs(r.bw_hz / 9.70e6 - 1) < 0.01, "sampled loop bandwidth 9.70 MHz");
+        check(std::fabs(r.peaking_db - 1.31) < 0.03, "sampled loop peaking 1.31 dB");
+        check(std::fabs(r.overshoot - 0.144) < 0.002, "sampled loop overshoot 14.4 %");
+    }
+    // the windowed frequency: a phase ramp of 6.0006 GHz reads 100 ppm
+    {
+        FreqWatch fw;
+        for (int k = 0; k < 100; ++k) {
+            Cycle c{};
+            c.t_ref = k * 4e-9;
+            c.phase = 6.0006e9 * c.t_ref;
+            fw.add(c);
+        }
+        check(fw.ready() && std::fabs(fw.f() / 6e9 - 1 - 100e-6) < 1e-9, "windowed frequency");
+        check(std::fabs(fw.t_centre() - (99 - W_AVG / 2.0) * 4e-9) < 1e-15, "window centre");
+    }
+    // the matrix code: units round trip
+    {
+        bool ok = true;
+        for (int n = 0; n <= 32; ++n) ok = ok && code_of(n, 0).units() == n;
+        check(ok, "units of the matrix code");
+    }
+    // K_c / K_f on a linear law is K_c / K_f
+    {
+        Params q = p;
+        q.dco_f0_hz = {2e9, 240e6, 0, 0};
+        q.dco_kf_n = {15};
+        q.dco_kf_hz = {2.4e6};
+        check(std::fabs(kckf_at(q, 15, 100) - 100) < 1e-9, "K_c / K_f on a linear law");
+    }
+    // a line: a time-error sine of A = 0.01 x 2 / (2 pi 6 GHz) gives -40 dBc, over a white floor
+    {
+        std::mt19937_64 rng(7);
+        std::normal_distribution<double> n01(0.0, 1.0);
+        double A = 0.02 / (2 * M_PI * 6e9), f = 15.625e6;
+        std::vector<double> x(65536);
+        for (size_t k = 0; k < x.size(); ++k) x[k] = A * std::sin(2 * M_PI * f * k * 4e-9 + 0.3) + 0.3e-12 * n01(rng);
+        LineSpectrum sp(x, 250e6);
+        check(std::fabs(sp.line_dbc(6e9, f, 0.5e6) + 40) < 0.3, "a -40 dBc line reads -40 dBc");
+        check(sp.line_dbc(6e9, 41e6, 0.5e6) < -60, "no line where there is none");
+    }
+    // the step's figures: a ringing return from +10 ps (and its mirror): the last cycle outside
+    // 1 ps is 5 (-2 ps), so 6 cycles; the overshoot past the final value is 3 ps
+    {
+        std::vector<double> x = {10, 8, 4, 0, -3, -2, -0.5, 0.2, 0.1};
+        x.resize(80, 0.0);
+        for (double& v : x) v *= 1e-12;
+        StepFigures a = step_figures(x, 1e-12);
+        for (double& v : x) v = -v;
+        StepFigures b = step_figures(x, 1e-12);
+        check(a.settle_cycles == 6 && b.settle_cycles == 6 && a.settled, "step settling, both signs");
+        check(std::fabs(a.overshoot - 3e-12) < 1e-18 && std::fabs(b.overshoot - 3e-12) < 1e-18,
+              "step overshoot, both signs");
+        x.assign(80, 0.0);
+        x[0] = 5e-12;
+        check(step_figures(x, 1e-12).overshoot == 0, "no overshoot when none");
+        x[75] = 2e-12;
+        check(!step_figures(x, 1e-12).settled && step_figures(x, 1e-12).settle_cycles == 80,
+              "still outside at the end: not settled");
+    }
+    // the sweep's settling: outside at 0.3 and 0.5 us, inside after, lock from 0.6 us
+    {
+        SettleWatch sw(0.1e-6, 3);
+        double t[] = {0.3e-6, 0.4e-6, 0.5e-6, 0.6e-6, 0.7e-6, 0.8e-6, 0.9e-6};
+        bool ok[] = {false, true, false, true, true, true, true};
+        bool lk[] = {false, false, false, false, false, true, true};
+        for (int i = 0; i < 7 && !sw.done; ++i) sw.add(t[i], ok[i], lk[i]);
+        check(sw.done && std::fabs(sw.settle() - 0.4e-6) < 1e-15, "settling from the last window outside");
+        SettleWatch never(0, 3);
+        for (int i = 0; i < 7; ++i) never.add(t[i], ok[i], false);
+        check(!never.done, "no settling without lock");
+    }
+    put("selftest_checks", checks);
+    put("selftest_failures", failures);
+    return failures ? 1 : 0;
 }
