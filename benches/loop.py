@@ -4,8 +4,8 @@ the loop model on the settling run's phase step.
 Benches share no results, so the script first measures what its fits need at its corner: the DCO
 at a few codes around the preset (dco.local_run: n-1, n, n+1 at fine 0 and 255, run again around
 another code when the preset is not at n; then dco.preset_run: a fine step across the preset and
-the preset itself; the whole sweep stays in bench dco), the divider's ck-to-div delay (divider.delay_only), and the TDC's step, zero and
-seeded mismatch (benches/tdc.py).
+the preset itself; the whole sweep stays in bench dco), the divider's ck-to-div delay
+(divider.delay_only), and the TDC's step, zero and seeded mismatch (benches/tdc.py).
 
 1. Settling run: behavioural DCO (model/dco_beh.sp) and divider (model/divider_beh.v) fitted at
    the corner; TDC on transistors; the logic through d_cosim, its controls through kit buffers.
@@ -16,7 +16,8 @@ seeded mismatch (benches/tdc.py).
    error), the spur over the locked updates and the power.
 3. The model (build/model/adpll_model, task step) from the settling run's start (preset coarse
    and fine, GF_LOOP, kc_ratio, the first div edge's phase against ref), with a parameter file
-   from this bench's measurements (loop_model.params), for as many cycles as the run has. Both
+   from this bench's measurements (loop_model.params), for as many cycles as the run has; it must
+   start at the run's coarse code. Both
    per-cycle errors div - ref go through step_figures: settling time (until the error stays
    within SETTLE_BAND_STEPS TDC steps of its final value) and overshoot (past the final value,
    opposite to the initial error).
