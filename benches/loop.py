@@ -203,7 +203,7 @@ def run_deck(name, lines, stop, save, minutes, max_step, options, meas=(), stop_
     """Run one transient deck; returns (measures, CPU seconds of its ngspice, last time point).
 
     stop_when: (node, level) ends the transient early once v(node) rises past level."""
-    digital = (control_nets("d_") + bus_nets("d_e", "", 5) + bus_nets("d_st", "", 3) + bus_nets("d_i", "", 12)
+    digital = (control_nets("d_") + bus_nets("d_e", "", 5) + bus_nets("d_st", "", 4) + bus_nets("d_i", "", 12)
                + ["d_lock", "d_restart", "d_ckr"])
     halt = f"stop when v({stop_when[0]}) > {stop_when[1]:.4g}\n" if stop_when else ""
     saved = list(save) + ([stop_when[0]] if stop_when else [])
