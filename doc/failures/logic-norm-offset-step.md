@@ -4,10 +4,10 @@
 at the slow corner's figures, the cycle swallow that measures M starts from a lock point moved to
 about -15 codes. Applied as one step of the error's offset, the loop's proportional path answered
 with a phase excursion past the TDC's end (its linear range is about +-161 ps at ss, where M is
-about 16.5 codes a DCO period), the error saturated and the measured M came out wrong.
+about 16.5 codes a DCO period), so the swallow would have started from a saturated error.
 
 **Cause.** A step of 15 codes in the loop's set point is a large-signal step for a loop whose
-TDC saturates at 16 codes: the overshoot alone reaches the line's end.
+TDC saturates at 16 codes: an overshoot can reach the line's end.
 
 **Fix.** The offset is applied as a ramp, a code at a time (rtl/norm.sv), and M is taken from two
 windows before the swallow, so that the frozen loop's drift is measured and taken out. The unit
