@@ -3,20 +3,21 @@
 #                     the loop model build/model/adpll_model with the logic's bench build/model/logic_bench)
 #   make test         the short tests of the project's own code, then `signoff run` whole
 #   make lock         the main job: the closed loop at the typical corner (bench loop, tt)
-#   make bench-B-C    one bench B (dco tdc divider outbuf loop) at one corner C (tt ss ff)
+#   make bench-B-C    one bench B (dco tdc divider outbuf model loop) at one corner C (tt ss ff)
+#   make logic reset  the logic's bench around the model, and its reset test in Icarus (no corner)
 #   make lock-full    the whole transistor lock at every corner (not in CI; results recorded)
 #   make sizing       regenerate the sizing tables in doc/sizing
 #   make plots        the datasheet's plots from the last whole sign-off run (RUN=build/signoff/adpll)
 PY      ?= /usr/bin/python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/adpll.toml
-BENCHES := dco tdc divider outbuf loop
+BENCHES := dco tdc divider outbuf model loop
 CORNERS := tt ss ff
 
 RTL      := $(wildcard rtl/*.sv)
 COSIM    := build/cosim/adpll/adpll_cosim.so build/cosim/settle/settle_cosim.so
 
-.PHONY: all test unit signoff lock lock-full sizing plots clean
+.PHONY: all test unit signoff lock lock-full sizing plots clean logic reset
 
 MODEL_BIN := build/model/adpll_model build/model/logic_bench
 
@@ -59,6 +60,9 @@ unit: all
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+
+logic reset: all
+	$(SIGNOFF) sim $(CONFIG) $@
 
 lock: all
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt

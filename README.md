@@ -7,9 +7,11 @@ tristate-inverter units, moved by a bidirectional smart shifter with no DAC or t
 decoder, plus a short binary fine row dithered at the reference rate by a first-order
 modulator. A 32-step delay-line TDC compares the reference with the divided clock; the logic
 (SystemVerilog, clocked by the retimed reference) holds the PI filter, the shifter, the
-modulator, the hand-over between fine and coarse codes and the start-up sequencer. This is a
-pre-layout design: every analog block is a hand-written transistor schematic with estimated
-wire loads.
+modulator, the hand-over between fine and coarse codes, a frequency counter for band search, the
+loop-gain normalisation, lock and loss-of-lock detection, the start-up sequencer and a small
+register block. An event-driven C++ model around the Verilated logic, fitted to the block benches
+at each corner, gives the loop's settling, bandwidth and peaking. This is a pre-layout design:
+every analog block is a hand-written transistor schematic with estimated wire loads.
 
 ```
 ref 250 MHz --+--> TDC (32-step line, signed) --tdc_q[31:0]--+
@@ -18,8 +20,8 @@ ref 250 MHz --+--> TDC (32-step line, signed) --tdc_q[31:0]--+
               +-> ckr (ref falling edge) ------------> adpll_ctrl (SystemVerilog, clocked by ckr)
               |       |                                 PI filter -> first-order modulator -> fine[7:0], dith
               +-> divider <-- p[4:0], restart --------- smart shifter -> row_on[3:0] row_sel[3:0] col[7:0]
-               (4 x 2/3 E-TSPC)                         sequencer, lock
-                      ^ ck_div                                |
+               (4 x 2/3 TSPC)       div --------------> band search (frequency counter), normalisation,
+                      ^ ck_div                          sequencer, lock / loss of lock, registers
                       |                                       |
  bias (const-gm) -> PMOS header -> vdd_dco -> DCO (3-stage ring, unit matrix + fine row) -> ck_out -> outbuf -> 20 fF
 ```
@@ -240,7 +242,8 @@ The tests (the project's own short tests, then the sign-off of every configurati
     make test
 
 `make` alone builds everything from source (the Verilated logic that ngspice runs through
-d_cosim). `make bench-B-C` runs one bench B (dco, tdc, divider, outbuf, loop) at one corner C
+d_cosim, and the loop model with the logic's bench). `make bench-B-C` runs one bench B (dco, tdc,
+divider, outbuf, model, loop; logic and reset have no corner) at one corner C
 (tt, ss, ff); `make lock-full` runs the whole transistor lock (over 30 minutes a corner, not in
 CI); `make sizing` regenerates the sizing tables in doc/sizing.
 
@@ -251,17 +254,21 @@ CI); `make sizing` regenerates the sizing tables in doc/sizing.
   the verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
   failed stands in signoff/pending.
 - ngspice 45 (with the XSPICE d_cosim model and its vlnggen script), Verilator, Icarus Verilog,
-  Yosys, GNU make, and /usr/bin/python3 with NumPy; the ASAP7 kit under $PDK_ROOT.
+  Yosys, GNU make, g++ (C++17, for the loop model), and /usr/bin/python3 with NumPy; the ASAP7
+  kit under $PDK_ROOT.
 
 ## Layout of the tree
 
 ```
 analog/     one .subckt a file: dco, tdc, divider, bias, outbuf and their unit cells
-benches/    one bench script a block (dco, tdc, divider, outbuf) and the loop's; measurement code
-model/      the behavioural DCO and divider of the settling run, fitted to the benches at each corner
+benches/    one bench script a block (dco, tdc, divider, outbuf), the model's and the loop's; the
+            reset test's script; measurement code
+model/      the C++ loop model around the Verilated logic (tasks cold, sweep, bw, tones, step; the
+            logic's self-checking bench); the behavioural DCO and divider of the settling run
 rtl/        the logic, one SystemVerilog module a file; rtl/cosim the d_cosim wrappers
 tools/      sizing tables generator
 signoff/    adpll.toml, adpll.limits.toml (the locked specification, unchanged), wire.spice, pending
 doc/        design_review.rst, failures/ (one note a design failure), sizing/ (generated), plots
-tests/      short tests of the project's own code; cases/ (inputs written here)
+tests/      short tests of the project's own code; cases/ (inputs written here: unit benches of the
+            logic, the model's parameter files); faults/ (planted test bugs, as patches)
 ```
