@@ -6,6 +6,7 @@
 #   make lock-full    the whole transistor lock at every corner (not in CI; results recorded)
 #   make sizing       regenerate the sizing tables in doc/sizing
 #   make plots        the datasheet's plots from the last whole sign-off run (RUN=build/signoff/adpll)
+#   make solver-study the loop bench's runs at tt rerun with one solver option loosened at a time
 PY      ?= /usr/bin/python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/adpll.toml
@@ -15,7 +16,7 @@ CORNERS := tt ss ff
 RTL      := $(wildcard rtl/*.sv)
 COSIM    := build/cosim/adpll/adpll_cosim.so build/cosim/settle/settle_cosim.so
 
-.PHONY: all test unit signoff lock lock-full sizing plots clean
+.PHONY: all test unit signoff lock lock-full sizing plots solver-study clean
 
 all: $(COSIM)
 
@@ -49,6 +50,15 @@ lock-full: all
 
 sizing:
 	$(PY) tools/sizing.py --out doc/sizing
+
+# The loop bench's two runs, each rerun with one solver option loosened (or the tolerances at
+# ngspice's defaults), compared with the bench's own run on counts, codes, frequency and
+# div - ref, one run at a time: about two CPU hours. Results recorded in doc/runs/solver.md.
+# LOOP_RUN: a finished loop bench folder (made by `make lock` when missing).
+LOOP_RUN ?= build/signoff/adpll.sim.loop/spec/loop/tt
+solver-study: all
+	test -f $(LOOP_RUN)/loop_tran.vcd -a -f $(LOOP_RUN)/loop_settle.vcd || $(SIGNOFF) sim $(CONFIG) loop --corner tt
+	$(PY) tools/solver_study.py $(LOOP_RUN) --out build/solver
 
 RUN ?= build/signoff/adpll
 LABEL ?= signoff run signoff/adpll.toml
