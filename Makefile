@@ -53,7 +53,7 @@ sizing:
 
 # The loop bench's two runs, each rerun with one solver option loosened (or the tolerances at
 # ngspice's defaults), compared with the bench's own run on counts, codes, frequency and
-# div - ref, one run at a time: about two CPU hours. Results recorded in doc/runs/solver.md.
+# div - ref, one run at a time: about four CPU hours. Results recorded in doc/runs/solver.md.
 # LOOP_RUN: a finished loop bench folder (made by `make lock` when missing).
 LOOP_RUN ?= build/signoff/adpll.sim.loop/spec/loop/tt
 solver-study: all

@@ -13,7 +13,7 @@ Each run is compared with its reference on what the loop does with it:
   counts   dividing-clock edges between successive div edges (24 each)
   codes    the fine code and its dither bit, the coarse units and e just after each ckr rising edge
   freq     the output's mean frequency over each reference cycle (the transistor run's out
-           edges; the settling run's ck_div events over its div cycles)
+           edges; the settling run's ck_div events)
   div-ref  div's rising edge minus the reference's, each reference cycle
 The references: the bench's own outputs, except for the settling run's counts and frequency,
 which need its ck_div events; the bench's deck is rerun with those added to its dump
@@ -54,13 +54,13 @@ VARIANTS = {
     "tran_step4": ("loop_tran", "largest step", "4 ps", [("step", "4p")]),
     "settle_chgtol": ("loop_settle", "chgtol", "1e-15", [("option", "chgtol", "1e-15")]),
     "settle_step20": ("loop_settle", "largest step", "20 ps", [("step", "20p")]),
-    "tran_tol": ("loop_tran", "abstol, vntol", "1e-12 A, 1e-6 V (defaults)",
+    "tran_tol": ("loop_tran", "abstol, vntol", "1e-12 A, 1e-6 V (defaults, tighter)",
                  [("option", "abstol", None), ("option", "vntol", None)]),
-    "settle_tol": ("loop_settle", "abstol, vntol", "1e-12 A, 1e-6 V (defaults)",
+    "settle_tol": ("loop_settle", "abstol, vntol", "1e-12 A, 1e-6 V (defaults, tighter)",
                    [("option", "abstol", None), ("option", "vntol", None)]),
     "settle_itl4": ("loop_settle", "itl4", "10 (default)", [("option", "itl4", None)]),
     "tran_itl4": ("loop_tran", "itl4", "10 (default)", [("option", "itl4", None)]),
-    "tran_chgtol16": ("loop_tran", "chgtol (tighter: is the bench's run itself settled?)", "1e-16",
+    "tran_chgtol16": ("loop_tran", "chgtol, tighter: has the bench's run settled?", "1e-16",
                       [("option", "chgtol", "1e-16")]),
     "settle_base": ("loop_settle", "none (the bench's deck, ck_div dumped)", "-", [("base",)]),
     "tran_base": ("loop_tran", "none (the bench's deck)", "-", [("base",)]),
@@ -304,7 +304,7 @@ def main(argv=None):
     parser.add_argument("--analyse-only", action="store_true", help="tabulate the runs already in --out")
     args = parser.parse_args(argv)
     bench = args.bench.resolve()
-    names = args.only if args.only is not None else STUDY + BASES
+    names = args.only if args.only is not None else STUDY + BASES + CHECKS
     stops = {k: float(v) * 1e-9 for k, v in (item.split("=") for item in args.stop_ns)}
     for deck in sorted({VARIANTS[name][0] for name in names}):
         for suffix in (".sp", ".dat", ".vcd", ".log"):
@@ -365,7 +365,9 @@ def main(argv=None):
         except ValueError as error:
             cmp = {"counts": "-", "codes": f"none to compare ({error})", "freq_ppm": np.nan, "divref_ps": np.nan,
                    "same": False, "updates": 0}
-        short = f" (to {stops[name] * 1e9:.0f} ns)" if name in stops else ""
+        ends = [float(_TRAN.search(text)[2]) for text in ((out / f"{name}.sp").read_text(), (bench / f"{base}.sp").read_text())]
+        cut = ends[0] < ends[1] * (1 - 1e-6)
+        short = f" (to {ends[0] * 1e9:.1f} ns)" if cut else ""
         if name in CHECKS:
             verdict = "tighter gives the bench's result" if cmp["same"] else "tighter changes the result too"
         elif option.startswith("none"):
@@ -374,6 +376,8 @@ def main(argv=None):
             verdict = "the bench's setting earns its cost (looser stops)"
         elif not cmp["same"]:
             verdict = "the bench's setting earns its cost (looser changes the result)"
+        elif cut:
+            verdict = "same result over the cut run; its CPU is not comparable with the whole run's"
         elif cpu_ref[base] is not None and cpu < cpu_ref[base]:
             verdict = "loosen: same result for less CPU"
         else:

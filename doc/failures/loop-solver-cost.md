@@ -28,7 +28,8 @@ stopped by the bench's own 80-minute limits with no loop figure printed.
 - Each run's CPU seconds are those of its own ngspice process (wait4), printed as cpu_settle_s,
   cpu_tran_s and per reference cycle; .ci/run prints its wall and CPU minutes.
 
-Not done: a comparison showing that these settings give the same count, codes and frequency as
-the tighter ones within 0.1 %.
+Checked at tt (doc/runs/solver.md): the settling run stops with chgtol 1e-15 or a 20 ps step;
+the transistor run's codes change with a 4 ps step or chgtol 1e-14, and also with the tighter
+chgtol 1e-16, which moves its DCO 0.11 % faster: its codes are solver-bound at one code.
 
 **Runs.** Bench loop at tt (`make lock`), 2026-12-20; figures in the README's table.
