@@ -128,8 +128,8 @@ module adpll_ctrl #(
 
   sequencer #(.NU(NR * NC), .PW(CW), .DW(SW), .EW(EW), .N_RST(N_RST)) u_seq (
     .ckr, .rst_n, .e, .en, .band_off, .norm_off, .lol_off, .hold, .recal, .n_reg, .preset_c,
-    .preset_f, .kckf, .q16, .integ16(integ[IW+FI-1 -: 12]), .ho_up, .ho_dn, .c_top, .c_bottom,
-    .fc_valid, .fc_count, .nm_done, .nm_sub, .nm_swallow, .fc_en, .nm_start, .nm_active,
+    .preset_f, .units, .kckf, .q16, .integ16(integ[IW+FI-1 -: 12]), .ho_up, .ho_dn, .c_top,
+    .c_bottom, .fc_valid, .fc_count, .nm_done, .nm_sub, .nm_swallow, .fc_en, .nm_start, .nm_active,
     .state(dbg_state), .walk_dx, .f_load, .load_val, .f_run, .f_gear, .p, .n_act, .restart, .lock,
     .lol_set, .recal_ack, .kc_we, .kc_new
   );

@@ -3,7 +3,8 @@
 // State codes (dbg_state, STATUS[7:4]); NORM's own sub-states 6..12 come from norm:
 //   0 RESET     after rst_n or with CTRL.EN low: restart held, the integrator at PRESET_F; the
 //               N of the start is taken (24 for a cold start with normalisation, else N).
-//   1 PRESET    the smart shifter walks to PRESET_C units, DX_MAX a cycle; restart held.
+//   1 PRESET    the smart shifter walks to PRESET_C units, DX_MAX a cycle, up or down from the
+//               units on at RESET (the matrix keeps its state through RESET); restart held.
 //               BAND_OFF: restart released, TRACK. Else BAND (cold start from PRESET_C).
 //  13 BMOVE     band search, coarse move: the target fine word t (1/16 LSB) is brought into the
 //               middle of the fine row one coarse unit a cycle, t -+ 16 K_c/K_f a unit (the
@@ -34,7 +35,8 @@
 //   6..12 NORM  normalisation (norm.sv); then TRACK without blanking or gear, to lock again.
 // HOLD freezes the state in TRACK, LOCKED and NORM (and the filter, in adpll_ctrl).
 //
-// The walk counts the units still to move, not the coarse word: the word is the matrix state.
+// The walk counts the units still to move, taken in RESET as PRESET_C less the units on (the
+// word is the matrix state, which RESET does not clear), so a start always lands at PRESET_C.
 module sequencer #(
   // NU = NR x NC: units in the coarse matrix (4 x 8 = 32); PRESET_C above NU walks to NU
   parameter int unsigned NU = 32,
@@ -85,6 +87,7 @@ module sequencer #(
   input  logic                 recal,
   input  logic [4:0]           n_reg,
   input  logic [PW-1:0]        preset_c,
+  input  logic [PW-1:0]        units,       // units on (the matrix state)
   input  logic [7:0]           preset_f,
   input  logic [7:0]           kckf,
   input  logic [15:0]          q16,         // fine LSBs of one N step, 1/16 LSB
@@ -138,7 +141,7 @@ module sequencer #(
   localparam logic signed [XW-1:0] MID = XW'(128 * 16);
 
   state_e        state_q, state_d;
-  logic [PW-1:0] rem_q, rem_d;
+  logic signed [PW:0] rem_q, rem_d;             // units still to walk, signed
   logic [TW-1:0] trk_q, trk_d;
   logic [LW-1:0] lcnt_q, lcnt_d;
   logic [3:0]    sat_q, sat_d;
@@ -151,7 +154,7 @@ module sequencer #(
   logic [RW-1:0] lrn_q, lrn_d;
   logic          lrn_up_q, lrn_up_d, lrn_on_q, lrn_on_d;
   logic [11:0]   lrn_i0_q, lrn_i0_d;
-  logic [DW-1:0] step;
+  logic signed [DW:0] step;
   logic          small_e, sat_e, slip, big_err, mv_up, mv_dn, b_last;
   logic [4:0]    n_tgt;
   logic signed [8:0]  err;                         // 64 - count, clamped
@@ -166,7 +169,8 @@ module sequencer #(
   always_comb begin
     small_e = (e <= $signed(EW'(LOCK_E))) && (e >= -$signed(EW'(LOCK_E)));
     sat_e   = (e >= $signed(EW'(SAT_E))) || (e <= -$signed(EW'(SAT_E)));
-    step    = (rem_q > PW'(DX_MAX)) ? DW'(DX_MAX) : rem_q[DW-1:0];
+    step    = (rem_q > $signed((PW+1)'(DX_MAX))) ? $signed((DW+1)'(DX_MAX)) :
+              ((rem_q < -$signed((PW+1)'(DX_MAX))) ? -$signed((DW+1)'(DX_MAX)) : rem_q[DW:0]);
     n_tgt   = (cold_q && !norm_off) ? 5'(N_NORM) : n_reg;
     q16c    = (q16 > 16'd4095) ? 12'd4095 : q16[11:0];
     kc8     = (kckf > 8'(KC_HI)) ? 8'(KC_HI) : ((kckf == '0) ? 8'd1 : kckf);
@@ -234,14 +238,15 @@ module sequencer #(
       S_RESET: begin
         f_load    = 1'b1;
         n_act_d   = n_tgt;
-        rem_d     = (preset_c > PW'(NU)) ? PW'(NU) : preset_c;
+        rem_d     = $signed({1'b0, (preset_c > PW'(NU)) ? PW'(NU) : preset_c})
+                  - $signed({1'b0, units});
         restart_d = 1'b1;
         if (en) state_d = S_PRESET;
       end
       S_PRESET: begin
         f_load  = 1'b1;
-        walk_dx = $signed({1'b0, step});
-        rem_d   = rem_q - PW'(step);
+        walk_dx = step;
+        rem_d   = rem_q - (PW+1)'(step);
         if (rem_q == '0) begin
           restart_d = 1'b0;
           trk_d     = '0;

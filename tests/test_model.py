@@ -228,6 +228,21 @@ class ParamFileTest(unittest.TestCase):
         self.assertIn("--speed", p.stderr)
 
 
+class StepStartTest(unittest.TestCase):
+    """The step task starts at the coarse and fine codes given (the settling run's preset), after
+    the logic's reset has left units on: its first line carries them (the run itself may then
+    slip cycles far from 6 GHz: only its start is read)."""
+
+    def test_starts_at_preset(self):
+        for coarse, fine in ((15, 96), (3, 200), (28, 40)):
+            with tempfile.TemporaryDirectory() as d:
+                out = Path(d) / "step.txt"
+                run(CASES / "model_tt.params", "step", "--coarse", coarse, "--fine", fine, "--phase-s", -1e-11,
+                    "--cycles", 40, "--gf", 113, "--kckf", 89, "--out", out, check=False)
+                first = out.read_text().splitlines()[1].split()
+                self.assertEqual((int(first[4]), int(first[3])), (coarse, fine))
+
+
 class SelfTest(unittest.TestCase):
     """The model's own pieces that pick a worst, walk the N pairs and read a transfer."""
 
