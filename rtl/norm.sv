@@ -25,7 +25,11 @@
 //               response is part of u and is measured, not assumed.
 //  11  K_C      the hand-over still held off: the integrator averaged over NAVG cycles, one forced
 //               hand-over (up when the integrator is at or above the middle, else down), T_KC
-//               cycles to settle, the integrator averaged again; K_c / K_f = |change|.
+//               cycles to settle, the integrator averaged again; K_c / K_f = |change|. The
+//               integrator at either end of its range, or the error saturated (|e| >= 15), in
+//               any cycle of the second average: the loop has not settled where the ratio puts
+//               it (a ratio past the room the force left the integrator; it then slips cycles
+//               with the integrator short of its end) and the measurement fails.
 //  12  CALC     GF by the serial divider; every result checked against its range.
 // Results into M24, GF, KCKF (cal_we). A result out of range fails the normalisation: cal_fail
 // is set, GF takes the typical GF_TYP (the gains then follow N from it) and M24, KCKF keep their
@@ -41,6 +45,7 @@ module norm #(
   parameter int unsigned NCOR   = 1024,
   parameter int unsigned NAVG   = 64,
   parameter int unsigned T_KC   = 256,
+  parameter int unsigned SAT_E  = 15,     // |e| at the TDC's ends: saturated
   parameter int unsigned M_LO   = 96,     // 12 codes in 1/8
   parameter int unsigned M_HI   = 248,    // 31 codes
   parameter int unsigned GF_LO  = 32,     // g 0.0625
@@ -96,7 +101,7 @@ module norm #(
   logic           s1_q, s2_q, s3_q;
   logic signed [EW-1:0] ep_q;
   logic [17:0]    isum_q, ibef_q;
-  logic           up_q, fail_q, swal_q, dstart;
+  logic           up_q, fail_q, swal_q, dstart, isat_q;
   logic [15:0]    gq;
   logic           dbusy, ddone, dgo_q;
   logic [7:0]     kc_meas_q;
@@ -130,7 +135,7 @@ module norm #(
       sub_q <= N_IDLE; cnt_q <= '0; ph_q <= '0; sum_q <= '0; pre1_q <= '0; pre2_q <= '0; m8_q <= '0;
       a_q <= '0; b_q <= '0; u1_q <= '0; u2_q <= '0; u3_q <= '0; s1_q <= 1'b0; s2_q <= 1'b0;
       s3_q <= 1'b0; ep_q <= '0; isum_q <= '0; ibef_q <= '0; up_q <= 1'b0; fail_q <= 1'b0;
-      swal_q <= 1'b0; dgo_q <= 1'b0; kc_meas_q <= '0;
+      swal_q <= 1'b0; dgo_q <= 1'b0; kc_meas_q <= '0; isat_q <= 1'b0;
     end else if (!stall) begin
       // histories for the correlation
       u1_q <= w16;   u2_q <= u1_q;  u3_q <= u2_q;
@@ -173,7 +178,7 @@ module norm #(
             b_q <= b_q + 25'(r * $signed({2'b0, u2_q} + {2'b0, u3_q}));
           end
           if (cnt_q == CW'(T_SET + 16 + NCOR - 1)) begin
-            sub_q <= N_KC; cnt_q <= '0; isum_q <= '0;
+            sub_q <= N_KC; cnt_q <= '0; isum_q <= '0; isat_q <= 1'b0;
           end
         end
         N_KC: begin
@@ -181,6 +186,12 @@ module norm #(
           if ((cnt_q >= CW'(NAVG) && cnt_q < CW'(2 * NAVG)) ||
               (cnt_q >= CW'(2 * NAVG + 1 + T_KC) && cnt_q < CW'(3 * NAVG + 1 + T_KC)))
             isum_q <= isum_q + 18'(integ16);
+          // the integrator at an end of its range, or the error at the TDC's ends, after the
+          // forced hand-over: saturated, not settled
+          if (cnt_q >= CW'(2 * NAVG + 1 + T_KC) && cnt_q < CW'(3 * NAVG + 1 + T_KC) &&
+              (integ16 == '0 || integ16 == '1 || e >= $signed(EW'(SAT_E)) ||
+               e <= -$signed(EW'(SAT_E))))
+            isat_q <= 1'b1;
           if (cnt_q == CW'(2 * NAVG)) begin
             ibef_q <= isum_q;
             isum_q <= '0;
@@ -194,7 +205,8 @@ module norm #(
           if (cnt_q == CW'(1)) begin
             // NAVG = 64 samples of 1/16 LSB: LSBs = sum / 1024, rounded
             kc_meas_q <= 8'(((up_q ? di : -di) + 19'sd512) >>> 10);
-            if ((up_q ? di : -di) < 0 || (((up_q ? di : -di) + 19'sd512) >>> 10) > 19'sd255)
+            if ((up_q ? di : -di) < 0 || (((up_q ? di : -di) + 19'sd512) >>> 10) > 19'sd255 ||
+                isat_q)
               kc_meas_q <= '0;
           end
           if (ddone) begin
