@@ -17,7 +17,9 @@ namespace {
 std::string dir = "tests/cases";
 const long US = 250;                 // reference cycles a microsecond
 
-Params load(const std::string& corner) { return read_params(dir + "/model_" + corner + ".params"); }
+// model_<name>.params: name a corner (tt, ss, ff: typed-in figures) or <corner>_bench (the
+// files the model bench measured at that corner)
+Params load(const std::string& name) { return read_params(dir + "/model_" + name + ".params"); }
 
 struct Fail : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -146,8 +148,8 @@ void hand_overs(Loop& L, int n) {
     }
 }
 
-void step_24_12() {
-    Params p = load("tt");
+void step_24_12(const std::string& name) {
+    Params p = load(name);
     Loop L(p, 3);
     need(cold_start(L, 40 * US).locked, "no lock at cold start");
     step_to(L, 12, 20 * US);
@@ -286,8 +288,15 @@ int main(int argc, char** argv) {
         {"cold_tt", [] { cold("tt"); }},
         {"cold_ss", [] { cold("ss"); }},
         {"cold_ff", [] { cold("ff"); }},
+        {"cold_tt_bench", [] { cold("tt_bench"); }},
+        {"cold_ss_bench", [] { cold("ss_bench"); }},
+        {"cold_ff_bench", [] { cold("ff_bench"); }},
         {"cold_n12", cold_n12},
-        {"step_24_12_handover", step_24_12},
+        {"step_24_12_handover", [] { step_24_12("tt"); }},
+        {"step_24_12_handover_ff", [] { step_24_12("ff"); }},
+        {"step_24_12_handover_tt_bench", [] { step_24_12("tt_bench"); }},
+        {"step_24_12_handover_ss_bench", [] { step_24_12("ss_bench"); }},
+        {"step_24_12_handover_ff_bench", [] { step_24_12("ff_bench"); }},
         {"step_12_24_handover", step_12_24},
         {"cal_fail_m_range", cal_fail_m},
         {"cal_fail_kckf_range", cal_fail_kckf},

@@ -5,7 +5,8 @@
 //   sequencer: RESET -> PRESET -> BAND -> REALIGN -> TRACK -> LOCKED -> NORM (cold start);
 //              p, restart, lock, loss of lock, the hand-over's learning
 //   freq_counter: div counted over 64 reference cycles (band search, cycle slips)
-//   norm: the normalisation (M24, GF, KCKF)
+//   norm: the normalisation (M24, GF, KCKF, and K_c / K_f's second point)
+//   kc_line: K_c / K_f along the coarse code, for the hand-over and the band search's moves
 //   regs: the register block (reg_addr, reg_wdata, reg_we, reg_rdata), reset values by strap
 //   gains: alpha and beta from GF, N and BW, the band search's step from M24 and GF (a serial
 //          divider)
@@ -95,6 +96,11 @@ module adpll_ctrl #(
   logic signed [EW:0]   e_off, e_f;
   logic signed [IW:0]   w_add;
   logic [IW+FI-1:0]     load_val;
+  logic                 kc_hi_we, kc_hi_bad, lo_we, lo_fail, ho_hold, near_lo, lrn_lo_we, nm_fail;
+  logic [7:0]           lo_kc, kc_lo, lrn_lo;
+  logic [CW+1:0]        lo_x;
+  logic                 kc_wait;
+  logic [11:0]          kc_up16, kc_dn16;
 
   regs #(.N_RST(N_RST), .CTRL_RST(CTRL_RST), .PRESET_C_RST(PRESET_C_RST),
          .PRESET_F_RST(PRESET_F_RST), .M24_RST(M24_RST), .GF_RST(GF_RST), .KCKF_RST(KCKF_RST),
@@ -128,10 +134,11 @@ module adpll_ctrl #(
 
   sequencer #(.NU(NR * NC), .PW(CW), .DW(SW), .EW(EW), .N_RST(N_RST)) u_seq (
     .ckr, .rst_n, .e, .en, .band_off, .norm_off, .lol_off, .hold, .recal, .n_reg, .preset_c,
-    .preset_f, .units, .kckf, .q16, .integ16(integ[IW+FI-1 -: 12]), .ho_up, .ho_dn, .c_top,
-    .c_bottom, .fc_valid, .fc_count, .nm_done, .nm_sub, .nm_swallow, .fc_en, .nm_start, .nm_active,
-    .state(dbg_state), .walk_dx, .f_load, .load_val, .f_run, .f_gear, .p, .n_act, .restart, .lock,
-    .lol_set, .recal_ack, .kc_we, .kc_new
+    .preset_f, .units, .kckf, .kc_up16, .kc_dn16, .near_lo, .kc_lo, .q16,
+    .integ16(integ[IW+FI-1 -: 12]), .ho_up, .ho_dn, .c_top, .c_bottom, .fc_valid, .fc_count,
+    .nm_done, .nm_bad(kc_hi_bad), .nm_sub, .nm_swallow, .fc_en, .nm_start,
+    .nm_active, .state(dbg_state), .walk_dx, .f_load, .load_val, .f_run, .f_gear, .p, .n_act,
+    .restart, .lock, .lol_set, .recal_ack, .kc_we, .kc_new, .lrn_lo_we, .lrn_lo, .lo_we, .lo_kc, .lo_x, .lo_fail, .ho_hold
   );
 
   norm #(.EW(EW)) u_norm (
@@ -139,7 +146,17 @@ module adpll_ctrl #(
     .w16({w_int, w_frac[FW-1 -: 4]}), .m24, .kckf, .c_top, .c_bottom, .sub(nm_sub),
     .f_run(nm_run), .e_off, .w_add, .ho_en(nm_ho_en), .force_up(nm_up), .force_dn(nm_dn),
     .swallow(nm_swallow), .done(nm_done), .cal_we, .m24_new(cal_m24), .gf_new(cal_gf),
-    .kc_new(cal_kckf), .cal_fail
+    .kc_new(cal_kckf), .cal_fail(nm_fail), .kc_hi_we, .kc_hi_bad
+  );
+
+  // cal_fail: the normalisation failed, or the cold start's second K_c / K_f point
+  assign cal_fail = nm_fail || lo_fail;
+
+  kc_line #(.CW(CW)) u_kc (
+    .ckr, .rst_n, .units, .kckf, .flat(norm_off), .meas_ho(nm_active && (nm_up || nm_dn) && !hold),
+    .meas_up(nm_up), .meas_hi_we(kc_hi_we), .meas_hi_bad(kc_hi_bad), .meas_lo_we(lo_we),
+    .meas_kc(lo_kc), .meas_x(lo_x), .lrn_lo_we, .lrn_lo, .kc_lo, .near_lo, .kc_up16, .kc_dn16,
+    .wait_q16(kc_wait)
   );
 
   // the filter's error: e less the normalisation's offset (-16..+30)
@@ -149,8 +166,8 @@ module adpll_ctrl #(
   pi_filter #(.IW(IW), .FW(FW), .FI(FI), .EW(EW + 1), .AW(AW), .BTW(BTW)) u_filter (
     .ckr, .rst_n, .e(e_f), .alpha, .alpha_g, .beta, .load(s_load), .load_val,
     .run(((nm_active ? nm_run : f_run)) && !hold), .gear(f_gear),
-    .ho_en(!nm_active || nm_ho_en), .force_up(nm_active && nm_up),
-    .force_dn(nm_active && nm_dn), .w_add(nm_active ? w_add : '0), .kc_ratio(kckf), .c_top,
+    .ho_en((!nm_active || nm_ho_en) && !ho_hold && !kc_wait), .force_up(nm_active && nm_up),
+    .force_dn(nm_active && nm_dn), .w_add(nm_active ? w_add : '0), .kc_up16, .kc_dn16, .c_top,
     .c_bottom, .w_int, .w_frac, .ho_up, .ho_dn, .integ
   );
 

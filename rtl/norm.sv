@@ -78,7 +78,9 @@ module norm #(
   output logic [7:0]           m24_new,
   output logic [7:0]           gf_new,
   output logic [7:0]           kc_new,
-  output logic                 cal_fail
+  output logic                 cal_fail,
+  output logic                 kc_hi_we,    // the ratio stored with the results
+  output logic                 kc_hi_bad    // the normalisation failed
 );
 
   typedef enum logic [3:0] {
@@ -245,6 +247,8 @@ module norm #(
   assign swallow  = swal_q;
   assign done     = fin;
   assign cal_we   = fin;
+  assign kc_hi_we  = fin && ok_m && ok_g && ok_k;
+  assign kc_hi_bad = fin && !(ok_m && ok_g && ok_k);
   assign m24_new  = (ok_m && ok_g && ok_k) ? m8_q[7:0] : m24;
   assign gf_new   = (ok_m && ok_g && ok_k) ? gq[7:0] : 8'(GF_TYP);
   assign kc_new   = (ok_m && ok_g && ok_k) ? kc_meas_q : kckf;

@@ -14,11 +14,11 @@
 //
 // Hand-over: when the integer part of the integrator leaves HO_LO..HO_HI, the coarse matrix
 // moves one unit (ho_up when the fine word is high) and the integrator takes -+K_c/K_f fine LSBs
-// in the same update, so the frequency stays where it was. The window is checked on the
-// integrator, the held part of the fine word: the proportional part swings alpha x 16 = 10 LSB
-// (20 with the gear shift) with the phase error and would move the coarse word back and forth
-// with it. No move is asked
-// for when the matrix is already at its end (c_top, c_bottom); the integrator then saturates.
+// (the ratio at the move's half unit: kc_up16, kc_dn16, in 1/16 LSB) in the same update, so the
+// frequency stays where it was. The window is checked on the integrator, the held part of the
+// fine word: the proportional part swings alpha x 16 = 10 LSB (20 with the gear shift) with the
+// phase error and would move the coarse word back and forth with it. No move is asked for when
+// the matrix is already at its end (c_top, c_bottom); the integrator then saturates.
 //
 // The new word is combinational from e (registered taps) and the integrator register; the fine
 // code register is in dsm1, so the code changes at ckr edge k+1 for taps sampled at edge k.
@@ -42,10 +42,10 @@ module pi_filter #(
   parameter int unsigned HO_LO = (1 << IW) / 4,
   parameter int unsigned HO_HI = 3 * (1 << IW) / 4 - 1,
   // KC_MAX = HO_HI - HO_LO = 127, the window's width: a larger K_c/K_f would throw the
-  //          integrator across the whole window and back on the next update; kc_ratio
-  //          (typical K_c/K_f about 110) is clamped to 1..KC_MAX
+  //          integrator across the whole window and back on the next update; the ratios
+  //          (typical K_c/K_f 90 to 110, 1/16 LSB) are clamped to 1..KC_MAX
   parameter int unsigned KC_MAX = HO_HI - HO_LO,
-  // KW: width of kc_ratio, up to 255
+  // KW: whole bits of the ratios, up to 255
   parameter int unsigned KW = 8
 ) (
   input  logic                 ckr,
@@ -62,7 +62,8 @@ module pi_filter #(
   input  logic                 force_up,     // forced hand-over up (matrix +1, integrator -K_c/K_f)
   input  logic                 force_dn,     // forced hand-over down
   input  logic signed [IW:0]   w_add,        // added to the fine word, whole LSBs
-  input  logic [KW-1:0]        kc_ratio,     // K_c/K_f in fine LSBs per coarse unit
+  input  logic [KW+3:0]        kc_up16,      // K_c/K_f for a move up, 1/16 fine LSB
+  input  logic [KW+3:0]        kc_dn16,      // and for a move down
   input  logic                 c_top,        // coarse matrix full: no move up
   input  logic                 c_bottom,     // coarse matrix empty: no move down
   output logic [IW-1:0]        w_int,        // fine word, integer part (next code)
@@ -83,8 +84,13 @@ module pi_filter #(
 
   logic [UW-1:0] integ_q, integ_d;
 
-  logic signed [SW-1:0] e_s, pa, ib, p, i1, i2, kc, w, wa;
-  logic [KW-1:0] kc_c;
+  logic signed [SW-1:0] e_s, pa, ib, p, i1, i2, kcu, kcd, w, wa;
+
+  function automatic logic [KW+3:0] kc_clamp(input logic [KW+3:0] v);
+    if (v > (KW+4)'(KC_MAX * 16)) return (KW+4)'(KC_MAX * 16);
+    else if (v < (KW+4)'(16))     return (KW+4)'(16);
+    else                          return v;
+  endfunction
 
   function automatic logic signed [SW-1:0] sat(input logic signed [SW-1:0] x);
     if (x < 0)          return '0;
@@ -99,8 +105,8 @@ module pi_filter #(
     ib   = $signed({{(SW-BTW){1'b0}}, beta}) * e_s;
     if (gear) ib = ib <<< GB_SH;
     wa   = SW'(w_add) <<< FI;
-    kc_c = (kc_ratio > KW'(KC_MAX)) ? KW'(KC_MAX) : ((kc_ratio == '0) ? KW'(1) : kc_ratio);
-    kc   = SW'(kc_c) <<< FI;
+    kcu  = SW'(kc_clamp(kc_up16)) <<< (FI - 4);
+    kcd  = SW'(kc_clamp(kc_dn16)) <<< (FI - 4);
 
     p  = run ? pa : '0;
     i1 = run ? sat($signed({{(SW-UW){1'b0}}, integ_q}) + ib)
@@ -108,8 +114,8 @@ module pi_filter #(
 
     ho_up = ((run && ho_en && i1 >= HI) || force_up) && !c_top;
     ho_dn = ((run && ho_en && i1 <  LO) || force_dn) && !c_bottom && !ho_up;
-    if (ho_up)      i2 = sat(i1 - kc);
-    else if (ho_dn) i2 = sat(i1 + kc);
+    if (ho_up)      i2 = sat(i1 - kcu);
+    else if (ho_dn) i2 = sat(i1 + kcd);
     else            i2 = i1;
 
     w = sat(p + i2 + wa);

@@ -33,6 +33,13 @@
 //               give the integrator's settled change, and K_c / K_f moves a quarter of the way
 //               toward the ratio it shows (written to KCKF).
 //   6..12 NORM  normalisation (norm.sv); then TRACK without blanking or gear, to lock again.
+//               A cold start then steps to N_LO, locks, and measures K_c / K_f there (the line's
+//               low point, kc_line): the integrator averaged over 64 updates, the matrix moved
+//               one unit by a band search that makes no other move (its counter pulls the loop
+//               in, however far the stored ratio is off), lock, the integrator averaged again;
+//               the settled change is the ratio (48..127, no saturated sample, else cal_fail and
+//               one ratio for the whole range). The hand-over is held off meanwhile. Only then
+//               does the cold start take the N register's value.
 // HOLD freezes the state in TRACK, LOCKED and NORM (and the filter, in adpll_ctrl).
 //
 // The walk counts the units still to move, taken in RESET as PRESET_C less the units on (the
@@ -70,8 +77,10 @@ module sequencer #(
   // KC_LO..KC_HI: K_c / K_f kept by the learning
   parameter int unsigned KC_LO = 48,
   parameter int unsigned KC_HI = 127,
-  // N_NORM: the N of the normalisation; N_RST: the N strap (p at reset)
+  // N_NORM: the N of the normalisation; N_LO: the N of the cold start's second K_c / K_f point
+  // (3 GHz, the bottom of the output range); N_RST: the N strap (p at reset)
   parameter int unsigned N_NORM = 24,
+  parameter int unsigned N_LO = 12,
   parameter int unsigned N_RST = 24,
   // EW: phase-error width (tdc_decode: -16..+15)
   parameter int unsigned EW = 5
@@ -90,6 +99,10 @@ module sequencer #(
   input  logic [PW-1:0]        units,       // units on (the matrix state)
   input  logic [7:0]           preset_f,
   input  logic [7:0]           kckf,
+  input  logic [11:0]          kc_up16,     // K_c / K_f for a move up from the units on, 1/16 LSB
+  input  logic [11:0]          kc_dn16,     // and down (kc_line)
+  input  logic                 near_lo,     // the units on nearer the line's low point
+  input  logic [7:0]           kc_lo,       // its ratio
   input  logic [15:0]          q16,         // fine LSBs of one N step, 1/16 LSB
   input  logic [11:0]          integ16,     // the integrator, 1/16 LSB
   input  logic                 ho_up,       // hand-over in this update
@@ -99,6 +112,7 @@ module sequencer #(
   input  logic                 fc_valid,    // counter window done
   input  logic [7:0]           fc_count,
   input  logic                 nm_done,     // normalisation ended
+  input  logic                 nm_bad,      // a whole normalisation failed (with nm_done)
   input  logic [3:0]           nm_sub,      // its sub-state
   input  logic                 nm_swallow,  // p = N + 1 from the next edge, for one cycle
   output logic                 fc_en,
@@ -117,7 +131,14 @@ module sequencer #(
   output logic                 lol_set,
   output logic                 recal_ack,
   output logic                 kc_we,
-  output logic [7:0]           kc_new
+  output logic [7:0]           kc_new,
+  output logic                 lrn_lo_we,   // the learning moves the line's low point
+  output logic [7:0]           lrn_lo,
+  output logic                 lo_we,       // the cold start's second K_c / K_f point measured
+  output logic [7:0]           lo_kc,       // its ratio
+  output logic [PW+1:0]        lo_x,        // its half unit
+  output logic                 lo_fail,     // its measurement failed (cal_fail)
+  output logic                 ho_hold      // the hand-over held off (while it is measured)
 );
 
   typedef enum logic [3:0] {
@@ -148,22 +169,31 @@ module sequencer #(
   logic [1:0]    slip_q, slip_d;
   logic [2:0]    win_q, win_d;
   logic [4:0]    n_act_q, n_act_d;
-  logic          restart_q, restart_d, lock_q, lock_d, cold_q, cold_d;
+  logic          restart_q, restart_d, lock_q, lock_d, cold_q, cold_d, lo_q, lo_d;
   logic [4:0]    p_q;
   logic signed [XW-1:0] t_q, t_d;
   logic [RW-1:0] lrn_q, lrn_d;
   logic          lrn_up_q, lrn_up_d, lrn_on_q, lrn_on_d;
+  // the second point: lph 1 averages the integrator, 2 moves one unit (band search without
+  // other moves, realign, track, lock), 3 averages again
+  logic [1:0]    lph_q, lph_d;
+  logic [5:0]    pcnt_q, pcnt_d;
+  logic [17:0]   lsum_q, lsum_d, li0_q, li0_d;
+  logic          lup_q, lup_d, frc_q, frc_d, lsat_q, lsat_d, lfail_q, lfail_d;
+  logic [PW+1:0] lx_q, lx_d;
+  logic signed [18:0] ldi;
+  logic [18:0]   lrat;
   logic [11:0]   lrn_i0_q, lrn_i0_d;
   logic signed [DW:0] step;
   logic          small_e, sat_e, slip, big_err, mv_up, mv_dn, b_last;
   logic [4:0]    n_tgt;
   logic signed [8:0]  err;                         // 64 - count, clamped
-  logic signed [XW-1:0] kc16, t_win, t_half, t_step, dt;
+  logic signed [XW-1:0] kcu, kcd, t_win, t_half, t_step, dt;
   logic signed [12:0] dn;
   logic signed [13:0] r16, r_rnd;
   logic signed [9:0]  kc_est;
   logic [11:0]   q16c;
-  logic [7:0]    kc8;
+  logic [7:0]    kc_base;
   logic [11:0]   t_fine;
 
   always_comb begin
@@ -171,10 +201,11 @@ module sequencer #(
     sat_e   = (e >= $signed(EW'(SAT_E))) || (e <= -$signed(EW'(SAT_E)));
     step    = (rem_q > $signed((PW+1)'(DX_MAX))) ? $signed((DW+1)'(DX_MAX)) :
               ((rem_q < -$signed((PW+1)'(DX_MAX))) ? -$signed((DW+1)'(DX_MAX)) : rem_q[DW:0]);
-    n_tgt   = (cold_q && !norm_off) ? 5'(N_NORM) : n_reg;
+    n_tgt   = (cold_q && !norm_off) ? (lo_q ? 5'(N_LO) : 5'(N_NORM)) : n_reg;
     q16c    = (q16 > 16'd4095) ? 12'd4095 : q16[11:0];
-    kc8     = (kckf > 8'(KC_HI)) ? 8'(KC_HI) : ((kckf == '0) ? 8'd1 : kckf);
-    kc16    = $signed({{(XW-12){1'b0}}, kc8, 4'd0});
+    // the band search's moves take the ratio at each move's half unit (clamped in kc_line)
+    kcu     = $signed({{(XW-12){1'b0}}, kc_up16});
+    kcd     = $signed({{(XW-12){1'b0}}, kc_dn16});
     // the counter's remainder in counts, and the fine target it gives
     err     = 9'sd64 - $signed({1'b0, fc_count});
     if (err > 9'sd63)  err = 9'sd63;
@@ -196,8 +227,8 @@ module sequencer #(
     // correction jump between two units, the counter's resolution apart, window after window
     b_last = (win_q != '0) && (!big_err || win_q == 3'(BAND_MAX));
     if (win_q == '0 || b_last) begin
-      mv_up = dt >= (kc16 >>> 1);
-      mv_dn = dt < -(kc16 >>> 1);
+      mv_up = dt >= (kcu >>> 1);
+      mv_dn = dt < -(kcd >>> 1);
     end else begin
       mv_up = t_q >= $signed(XW'(FW_HI * 16));
       mv_dn = t_q < $signed(XW'(FW_LO * 16));
@@ -205,7 +236,11 @@ module sequencer #(
     // learning: the integrator's settled change after a hand-over, in 1/16 LSB
     r16     = $signed({2'b0, integ16}) - $signed({2'b0, lrn_i0_q});
     r_rnd   = (r16 + 14'sd32) >>> 6;                // a quarter of the change, in whole LSBs
-    kc_est  = lrn_up_q ? $signed({2'b0, kckf}) - 10'(r_rnd) : $signed({2'b0, kckf}) + 10'(r_rnd);
+    kc_base = near_lo ? kc_lo : kckf;              // the line's point nearer the move
+    // the second point: the integrator's settled change over the move, 64 samples of 1/16 LSB
+    ldi     = $signed({1'b0, li0_q}) - $signed({1'b0, lsum_q + 18'(integ16)});
+    lrat    = 19'(((lup_q ? ldi : -ldi) + 19'sd512) >>> 10);
+    kc_est  = lrn_up_q ? $signed({2'b0, kc_base}) - 10'(r_rnd) : $signed({2'b0, kc_base}) + 10'(r_rnd);
 
     state_d   = state_q;
     rem_d     = rem_q;
@@ -217,6 +252,17 @@ module sequencer #(
     n_act_d   = n_act_q;
     restart_d = restart_q;
     cold_d    = cold_q;
+    lo_d      = lo_q;
+    lph_d     = lph_q;
+    pcnt_d    = pcnt_q;
+    lsum_d    = lsum_q;
+    li0_d     = li0_q;
+    lup_d     = lup_q;
+    frc_d     = frc_q;
+    lsat_d    = lsat_q;
+    lfail_d   = lfail_q;
+    lx_d      = lx_q;
+    lo_we     = 1'b0;
     t_d       = t_q;
     lrn_d     = lrn_q;
     lrn_up_d  = lrn_up_q;
@@ -229,10 +275,12 @@ module sequencer #(
     f_gear    = 1'b0;
     fc_en     = 1'b0;
     nm_start  = 1'b0;
+    lrn_lo_we = 1'b0;
     lol_set   = 1'b0;
     recal_ack = 1'b0;
     kc_we     = 1'b0;
     kc_new    = kckf;
+    lrn_lo    = kc_lo;
 
     unique case (state_q)
       S_RESET: begin
@@ -259,12 +307,17 @@ module sequencer #(
         end
       end
       S_BMOVE: begin
-        if (mv_up && !c_top) begin
+        if (frc_q) begin
+          // the second point's one-unit move; no other move in its search
+          frc_d   = 1'b0;
+          walk_dx = lup_q ? (DW+1)'(1) : -(DW+1)'(1);
+          t_d     = lup_q ? t_q - kcu : t_q + kcd;
+        end else if (mv_up && !c_top && lph_q == '0) begin
           walk_dx = (DW+1)'(1);
-          t_d     = t_q - kc16;
-        end else if (mv_dn && !c_bottom) begin
+          t_d     = t_q - kcu;
+        end else if (mv_dn && !c_bottom && lph_q == '0) begin
           walk_dx = -(DW+1)'(1);
-          t_d     = t_q + kc16;
+          t_d     = t_q + kcd;
         end else begin
           f_load   = 1'b1;
           load_val = {t_fine, 8'd0};
@@ -329,14 +382,17 @@ module sequencer #(
             if (lrn_q == RW'(0)) lrn_i0_d = integ16;   // the integrator just after the move
             lrn_d = lrn_q + 1'b1;
             if (lrn_q == RW'(LEARN_N - 1)) begin
-              lrn_on_d = 1'b0;
-              kc_we    = (r_rnd != '0);
-              kc_new   = (kc_est < 10'(KC_LO)) ? 8'(KC_LO) :
-                         ((kc_est > 10'(KC_HI)) ? 8'(KC_HI) : kc_est[7:0]);
+              lrn_on_d  = 1'b0;
+              kc_we     = (r_rnd != '0) && !near_lo;
+              lrn_lo_we = (r_rnd != '0) && near_lo;
+              kc_new    = (kc_est < 10'(KC_LO)) ? 8'(KC_LO) :
+                          ((kc_est > 10'(KC_HI)) ? 8'(KC_HI) : kc_est[7:0]);
+              lrn_lo    = kc_new;
             end
           end
           if (!lol_off && ((sat_e && sat_q == 4'(SAT_N - 1)) || slip)) begin
             lol_set = 1'b1;
+            lph_d   = '0;                              // the second point starts again
             win_d   = '0;
             t_d     = $signed({{(XW-12){1'b0}}, integ16});
             if (band_off) begin
@@ -358,18 +414,58 @@ module sequencer #(
           end else if (recal && !norm_off) begin
             recal_ack = 1'b1;
             cold_d    = 1'b1;
+            lo_d      = 1'b0;
           end else if (cold_q) begin
-            if (norm_off) cold_d = 1'b0;
-            else begin
+            if (norm_off) begin
+              cold_d = 1'b0;
+              lo_d   = 1'b0;
+            end else if (!lo_q) begin
               nm_start = 1'b1;
               state_d  = S_NORM;
+            end else begin
+              // the second point at N_LO: the integrator averaged, one unit moved (the band
+              // search pulls the loop in, whatever the ratio), locked, averaged again; the
+              // hand-over held off meanwhile
+              pcnt_d = pcnt_q + 1'b1;
+              if (lph_q == 2'd0 || lph_q == 2'd2) begin
+                lph_d  = lph_q + 1'b1;
+                pcnt_d = '0;
+                lsum_d = '0;
+                lsat_d = 1'b0;
+              end else begin
+                lsum_d = lsum_q + 18'(integ16);
+                if (integ16 == '0 || integ16 == '1 || sat_e) lsat_d = 1'b1;
+              end
+              if (lph_q == 2'd1 && pcnt_q == '1) begin
+                li0_d   = lsum_q + 18'(integ16);
+                lup_d   = (integ16 >= 12'd2048 && !c_top) || c_bottom;
+                lx_d    = ((integ16 >= 12'd2048 && !c_top) || c_bottom) ? {1'b0, units, 1'b1}
+                                                                          : {1'b0, units, 1'b0} - 1'b1;
+                lph_d   = 2'd2;
+                frc_d   = 1'b1;
+                win_d   = '0;
+                t_d     = $signed({{(XW-12){1'b0}}, integ16});
+                state_d = S_BMOVE;
+              end
+              if (lph_q == 2'd3 && pcnt_q == '1) begin
+                lo_we   = !lsat_q && !lsat_d && lrat >= 19'(KC_LO) && lrat <= 19'(KC_HI);
+                lfail_d = !lo_we;
+                lph_d   = '0;
+                lo_d    = 1'b0;
+                cold_d  = 1'b0;
+              end
             end
           end
         end
       end
       S_NORM: begin
         if (nm_done) begin
-          cold_d  = 1'b0;
+          // after the normalisation at N_NORM, the ratio's second point at N_LO (not after a
+          // failed one); after that, the cold start has ended
+          lo_d    = !nm_bad;
+          cold_d  = !nm_bad;
+          lph_d   = '0;
+          lfail_d = 1'b0;
           trk_d   = TW'(TN);
           lcnt_d  = '0;
           slip_d  = '0;
@@ -383,13 +479,18 @@ module sequencer #(
       state_d = state_q; rem_d = rem_q; trk_d = trk_q; lcnt_d = lcnt_q; sat_d = sat_q;
       slip_d = slip_q; win_d = win_q; n_act_d = n_act_q; restart_d = restart_q; cold_d = cold_q;
       t_d = t_q; lrn_d = lrn_q; lrn_up_d = lrn_up_q; lrn_on_d = lrn_on_q; lrn_i0_d = lrn_i0_q;
-      f_run = 1'b0; fc_en = 1'b0; nm_start = 1'b0; lol_set = 1'b0; recal_ack = 1'b0;
-      kc_we = 1'b0; walk_dx = '0; f_load = 1'b0;
+      lo_d = lo_q; lph_d = lph_q; pcnt_d = pcnt_q; lsum_d = lsum_q; li0_d = li0_q; lup_d = lup_q;
+      frc_d = frc_q; lsat_d = lsat_q; lfail_d = lfail_q; lx_d = lx_q; lo_we = 1'b0;
+      f_run = 1'b0; fc_en = 1'b0; nm_start = 1'b0; lol_set = 1'b0;
+      recal_ack = 1'b0; kc_we = 1'b0; lrn_lo_we = 1'b0; walk_dx = '0; f_load = 1'b0;
     end
     if (!en) begin
       state_d   = S_RESET;
       restart_d = 1'b1;
       cold_d    = 1'b1;
+      lo_d      = 1'b0;
+      lph_d     = '0;
+      frc_d     = 1'b0;
     end
     lock_d = (state_d == S_LOCKED) && (n_act_d == n_reg) && !(cold_d && !norm_off);
   end
@@ -408,6 +509,16 @@ module sequencer #(
       lock_q    <= 1'b0;
       p_q       <= 5'(N_RST);
       cold_q    <= 1'b1;
+      lo_q      <= 1'b0;
+      lph_q     <= '0;
+      pcnt_q    <= '0;
+      lsum_q    <= '0;
+      li0_q     <= '0;
+      lup_q     <= 1'b0;
+      frc_q     <= 1'b0;
+      lsat_q    <= 1'b0;
+      lfail_q   <= 1'b0;
+      lx_q      <= '0;
       t_q       <= '0;
       lrn_q     <= '0;
       lrn_up_q  <= 1'b0;
@@ -426,6 +537,16 @@ module sequencer #(
       lock_q    <= lock_d;
       p_q       <= n_act_d + 5'(nm_swallow);
       cold_q    <= cold_d;
+      lo_q      <= lo_d;
+      lph_q     <= lph_d;
+      pcnt_q    <= pcnt_d;
+      lsum_q    <= lsum_d;
+      li0_q     <= li0_d;
+      lup_q     <= lup_d;
+      frc_q     <= frc_d;
+      lsat_q    <= lsat_d;
+      lfail_q   <= lfail_d;
+      lx_q      <= lx_d;
       t_q       <= t_d;
       lrn_q     <= lrn_d;
       lrn_up_q  <= lrn_up_d;
@@ -439,5 +560,9 @@ module sequencer #(
   assign n_act     = n_act_q;
   assign restart   = restart_q;
   assign lock      = lock_q;
+  assign lo_kc     = (lrat > 19'd255) ? 8'd255 : lrat[7:0];
+  assign lo_x      = lx_q;
+  assign lo_fail   = lfail_q;
+  assign ho_hold   = (lph_q != '0);
 
 endmodule

@@ -15,7 +15,7 @@ module rtl_norm;
   logic [7:0] m24 = 8'd170, kckf = 8'd91;
   logic c_top = 1'b0, c_bottom = 1'b0;
   logic [3:0] sub;
-  logic f_run, ho_en, force_up, force_dn, swallow, done, cal_we, cal_fail;
+  logic f_run, ho_en, force_up, force_dn, swallow, done, cal_we, cal_fail, kc_hi_we, kc_hi_bad;
   logic signed [5:0] e_off;
   logic signed [8:0] w_add;
   logic [7:0] m24_new, gf_new, kc_new;

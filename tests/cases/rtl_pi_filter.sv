@@ -3,8 +3,10 @@
 // (+3 and -4), and single updates at e = -16 and +15, checked against the real-valued equation
 // (alpha = 0.14/0.22, beta = 0.004/0.22, the gear x2 and x4) to 0.02 LSB + 1 % of the move, and
 // against the same equation at the filter's 2^-12 resolution exactly.
-// Hand-over up and down at the window 64..191 (one coarse unit, the integrator takes -+kc_ratio
-// in the same update), kc_ratio 200 clamped to 127 and 0 raised to 1, saturation at both ends of
+// Hand-over up and down at the window 64..191 (one coarse unit, the integrator takes -kc_up16 or
+// +kc_dn16 in 1/16 LSB in the same update; here kc_up16 = 16 kc_ratio and kc_dn16 half an LSB
+// more, so each move shows its own ratio), kc_ratio 200 clamped to 127 and 0 raised to 1,
+// saturation at both ends of
 // the 8-bit word with the matrix at its end.
 `timescale 1ns/1ps
 module rtl_pi_filter;
@@ -17,6 +19,9 @@ module rtl_pi_filter;
   logic load = 1'b0, run = 1'b0, gear = 1'b0, c_top = 1'b0, c_bottom = 1'b0;
   logic [IW-1:0] preset_fine = '0, w_int;
   logic [7:0] kc_ratio = 8'd110, w_frac;
+  logic [11:0] kc_up16, kc_dn16;
+  assign kc_up16 = {kc_ratio, 4'd0};
+  assign kc_dn16 = {kc_ratio, 4'd0} + 12'd8;
   logic ho_up, ho_dn;
   logic [IW+FI-1:0] integ;
   int errors = 0;
@@ -28,7 +33,7 @@ module rtl_pi_filter;
   logic ho_en = 1'b1, force_up = 1'b0, force_dn = 1'b0;
   logic signed [IW:0] w_add = '0;
   pi_filter dut (.ckr, .rst_n, .e, .alpha, .alpha_g, .beta, .load, .load_val({preset_fine, 12'd0}),
-                 .run, .gear, .ho_en, .force_up, .force_dn, .w_add, .kc_ratio, .c_top, .c_bottom,
+                 .run, .gear, .ho_en, .force_up, .force_dn, .w_add, .kc_up16, .kc_dn16, .c_top, .c_bottom,
                  .w_int, .w_frac, .ho_up, .ho_dn, .integ);
 
   always #2 ckr = ~ckr;
@@ -58,19 +63,20 @@ module rtl_pi_filter;
 
   // one update with phase error ee: checks w (exact and real) and the hand-over before the edge
   task automatic update(input int ee, input bit g, input real w_real, input string what);
-    int a, b, kc, i1, p, w, up, dn;
+    int a, b, kcu, kcd, i1, p, w, up, dn;
     real tol;
     e = EW'(ee); gear = g; run = 1'b1;
     #0.5;
     a = g ? 2 * ALPHA : ALPHA;
     b = g ? 4 * BETA : BETA;
-    kc = (kc_ratio > KC_MAX) ? KC_MAX : ((kc_ratio == 0) ? 1 : kc_ratio);
+    kcu = (kc_up16 > 16 * KC_MAX) ? 16 * KC_MAX : ((kc_up16 < 16) ? 16 : kc_up16);
+    kcd = (kc_dn16 > 16 * KC_MAX) ? 16 * KC_MAX : ((kc_dn16 < 16) ? 16 : kc_dn16);
     p  = a * ee;
     i1 = sat(i_ref + b * ee);
     up = (i1 >= ((HO_HI + 1) << FI)) && !c_top;
     dn = (i1 < (HO_LO << FI)) && !c_bottom;
-    if (up) i1 = sat(i1 - (kc << FI));
-    if (dn) i1 = sat(i1 + (kc << FI));
+    if (up) i1 = sat(i1 - (kcu << (FI - 4)));
+    if (dn) i1 = sat(i1 + (kcd << (FI - 4)));
     w = sat(p + i1);
     n_up = n_up + ho_up;
     n_dn = n_dn + ho_dn;
