@@ -68,6 +68,10 @@ module sequencer #(
   parameter int unsigned WAIT_N = 4,
   // BAND_MAX: counter windows of one band search at most
   parameter int unsigned BAND_MAX = 4,
+  // ONE_E: a first window whose remainder is within +-ONE_E counts ends the search (the
+  //        acquisition budget's one window: the preset from it leaves at most a count, 1.6 %,
+  //        for TRACK); a larger one (a prediction or a K_f far off) takes more windows
+  parameter int unsigned ONE_E = 4,
   // FW_LO..FW_HI: the fine word a window's correction keeps without a coarse move (1/8 and 7/8
   //               of the row: a move of K_c/K_f <= 127 from past either end lands inside)
   parameter int unsigned FW_LO = 32,
@@ -185,7 +189,7 @@ module sequencer #(
   logic [18:0]   lrat;
   logic [11:0]   lrn_i0_q, lrn_i0_d;
   logic signed [DW:0] step;
-  logic          small_e, sat_e, slip, big_err, mv_up, mv_dn, b_last;
+  logic          small_e, sat_e, slip, big_err, one_err, mv_up, mv_dn, b_last;
   logic [4:0]    n_tgt;
   logic signed [8:0]  err;                         // 64 - count, clamped
   logic signed [XW-1:0] kcu, kcd, t_win, t_half, t_step, dt;
@@ -212,6 +216,7 @@ module sequencer #(
     if (err < -9'sd63) err = -9'sd63;
     slip    = fc_valid && (fc_count != 8'(WIN));
     big_err = (err > 9'sd1) || (err < -9'sd1);
+    one_err = (err <= $signed(9'(ONE_E))) && (err >= -$signed(9'(ONE_E)));
     t_win   = $signed({{(XW-12){1'b0}}, integ16})
             + ((XW'(err) * $signed({{(XW-5){1'b0}}, n_act_q}) * $signed({{(XW-12){1'b0}}, q16c})
                 + XW'(32)) >>> 6);
@@ -225,7 +230,7 @@ module sequencer #(
     // of the middle); between windows a correction moves the matrix only when the fine word
     // would leave FW_LO..FW_HI, so that a K_c/K_f off by some percent does not make the
     // correction jump between two units, the counter's resolution apart, window after window
-    b_last = (win_q != '0) && (!big_err || win_q == 3'(BAND_MAX));
+    b_last = (win_q != '0) && (!big_err || win_q == 3'(BAND_MAX) || (win_q == 3'd1 && one_err));
     if (win_q == '0 || b_last) begin
       mv_up = dt >= (kcu >>> 1);
       mv_dn = dt < -(kcd >>> 1);
