@@ -1,6 +1,7 @@
 // logic_bench: the loop logic's self-checking bench, its loops closed around the loop model.
 // Run from the project's root: build/model/logic_bench [CASES_DIR] (default tests/cases, where
-// model_tt.params, model_ss.params and model_ff.params are). Prints `failures = F` and
+// model_tt.params, model_ss.params and model_ff.params are, and model_{tt,ss,ff}_bench.params,
+// the files the model bench measured at each corner). Prints `failures = F` and
 // `cases = C` on stdout, and one line a case on stderr: its name, pass or FAIL, and why.
 // A case that cannot run (a missing file, the model's error) counts as failed.
 #include <cmath>
