@@ -48,7 +48,7 @@ module kc_line #(
   logic [15:0]    num;
   logic [7:0]     den;
   logic signed [27:0] prod;
-  logic signed [20:0] r16, r_up, r_dn;
+  logic signed [20:0] r16, r_up, r_dn, qh;
   logic signed [16:0] qs;
   logic           on;
 
@@ -57,16 +57,18 @@ module kc_line #(
     dx_p = $signed({1'b0, x_lo_q}) - $signed({1'b0, x_hi_q});
     dr_abs = (dr < 0) ? -dr : dr;
     dx_abs = (dx_p < 0) ? -dx_p : dx_p;
-    num  = {dr_abs[7:0], 8'd0};
     den  = 8'(dx_abs);
+    num  = {dr_abs[7:0], 8'd0} + 16'(den >> 1);      // q rounded
     on   = hi_ok_q && lo_ok_q && q_ok_q && !flat && (x_lo_q != x_hi_q);
     // the ratio at the current code (x = 2 units), and half a unit either side
     d_x  = $signed({1'b0, units, 1'b0}) - $signed({1'b0, x_hi_q});
     qs   = s_q ? -$signed({1'b0, q_q}) : $signed({1'b0, q_q});
     prod = 28'(qs) * 28'(d_x);
-    r16  = on ? $signed({9'd0, kckf, 4'd0}) + 21'(prod >>> 4) : $signed({9'd0, kckf, 4'd0});
-    r_up = on ? r16 + 21'(qs >>> 4) : r16;
-    r_dn = on ? r16 - 21'(qs >>> 4) : r16;
+    r16  = on ? $signed({9'd0, kckf, 4'd0}) + 21'((prod + 28'sd8) >>> 4)
+              : $signed({9'd0, kckf, 4'd0});
+    qh   = (21'(qs) + 21'sd8) >>> 4;                 // half a unit's change, 1/16 LSB, rounded
+    r_up = on ? r16 + qh : r16;
+    r_dn = on ? r16 - qh : r16;
   end
 
   // clamped to 1..KC_HI LSB, as the filter does: a ratio written with NORM_OFF is used as written
