@@ -17,5 +17,11 @@ fix); a first window within +-4 counts (ONE_E) ends the search with the preset f
 remainder and a correcting move; only a larger one (a prediction or a K_f far off, e.g. after a
 failed normalisation) takes more windows, halved as before.
 
-**Run.** `adpll_model FILE sweep`: worst 0.61 / 0.90 / 0.81 us (typed tt / ss / ff) and 0.78 /
-0.83 / 0.82 us (measured tt / ss / ff), no pair over 1 us.
+**Run.** `adpll_model FILE sweep`: worst 0.70 / 0.91 / 0.80 us (typed tt / ss / ff) and 0.78 /
+0.85 / 0.81 us (measured tt / ss / ff), no pair over 1 us.
+
+**Left.** The predicted move still goes one unit a cycle (up to 17 cycles, 68 ns, on the largest
+steps) where the budget has +-7 units an update; and the counter's one-count resolution (1.6 %)
+is applied whole, so a window that reads one count off a nearly right frequency presets the
+integrator 1.5 % off and TRACK takes about 0.55 us to pull in (ss, 12 -> 21). A window aligned to
+a divider restart (the remainder then known to half a count, 0.8 %) would remove most of it.
