@@ -1,6 +1,7 @@
 // logic_bench: the loop logic's self-checking bench, its loops closed around the loop model.
 // Run from the project's root: build/model/logic_bench [CASES_DIR] (default tests/cases, where
-// model_tt.params, model_ss.params and model_ff.params are). Prints `failures = F` and
+// model_tt.params, model_ss.params and model_ff.params are, and model_{tt,ss,ff}_bench.params,
+// the files the model bench measured at each corner). Prints `failures = F` and
 // `cases = C` on stdout, and one line a case on stderr: its name, pass or FAIL, and why.
 // A case that cannot run (a missing file, the model's error) counts as failed.
 #include <cmath>
@@ -17,7 +18,9 @@ namespace {
 std::string dir = "tests/cases";
 const long US = 250;                 // reference cycles a microsecond
 
-Params load(const std::string& corner) { return read_params(dir + "/model_" + corner + ".params"); }
+// model_<name>.params: name a corner (tt, ss, ff: typed-in figures) or <corner>_bench (the
+// files the model bench measured at that corner)
+Params load(const std::string& name) { return read_params(dir + "/model_" + name + ".params"); }
 
 struct Fail : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -146,8 +149,8 @@ void hand_overs(Loop& L, int n) {
     }
 }
 
-void step_24_12() {
-    Params p = load("tt");
+void step_24_12(const std::string& name) {
+    Params p = load(name);
     Loop L(p, 3);
     need(cold_start(L, 40 * US).locked, "no lock at cold start");
     step_to(L, 12, 20 * US);
@@ -286,8 +289,15 @@ int main(int argc, char** argv) {
         {"cold_tt", [] { cold("tt"); }},
         {"cold_ss", [] { cold("ss"); }},
         {"cold_ff", [] { cold("ff"); }},
+        {"cold_tt_bench", [] { cold("tt_bench"); }},
+        {"cold_ss_bench", [] { cold("ss_bench"); }},
+        {"cold_ff_bench", [] { cold("ff_bench"); }},
         {"cold_n12", cold_n12},
-        {"step_24_12_handover", step_24_12},
+        {"step_24_12_handover", [] { step_24_12("tt"); }},
+        {"step_24_12_handover_ff", [] { step_24_12("ff"); }},
+        {"step_24_12_handover_tt_bench", [] { step_24_12("tt_bench"); }},
+        {"step_24_12_handover_ss_bench", [] { step_24_12("ss_bench"); }},
+        {"step_24_12_handover_ff_bench", [] { step_24_12("ff_bench"); }},
         {"step_12_24_handover", step_12_24},
         {"cal_fail_m_range", cal_fail_m},
         {"cal_fail_kckf_range", cal_fail_kckf},

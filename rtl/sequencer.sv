@@ -3,7 +3,8 @@
 // State codes (dbg_state, STATUS[7:4]); NORM's own sub-states 6..12 come from norm:
 //   0 RESET     after rst_n or with CTRL.EN low: restart held, the integrator at PRESET_F; the
 //               N of the start is taken (24 for a cold start with normalisation, else N).
-//   1 PRESET    the smart shifter walks to PRESET_C units, DX_MAX a cycle; restart held.
+//   1 PRESET    the smart shifter walks to PRESET_C units, DX_MAX a cycle, up or down from the
+//               units on at RESET (the matrix keeps its state through RESET); restart held.
 //               BAND_OFF: restart released, TRACK. Else BAND (cold start from PRESET_C).
 //  13 BMOVE     band search, coarse move: the target fine word t (1/16 LSB) is brought into the
 //               middle of the fine row one coarse unit a cycle, t -+ 16 K_c/K_f a unit (the
@@ -32,9 +33,17 @@
 //               give the integrator's settled change, and K_c / K_f moves a quarter of the way
 //               toward the ratio it shows (written to KCKF).
 //   6..12 NORM  normalisation (norm.sv); then TRACK without blanking or gear, to lock again.
+//               A cold start then steps to N_LO, locks, and measures K_c / K_f there (the line's
+//               low point, kc_line): the integrator averaged over 64 updates, the matrix moved
+//               one unit by a band search that makes no other move (its counter pulls the loop
+//               in, however far the stored ratio is off), lock, the integrator averaged again;
+//               the settled change is the ratio (48..127, no saturated sample, else cal_fail and
+//               one ratio for the whole range). The hand-over is held off meanwhile. Only then
+//               does the cold start take the N register's value.
 // HOLD freezes the state in TRACK, LOCKED and NORM (and the filter, in adpll_ctrl).
 //
-// The walk counts the units still to move, not the coarse word: the word is the matrix state.
+// The walk counts the units still to move, taken in RESET as PRESET_C less the units on (the
+// word is the matrix state, which RESET does not clear), so a start always lands at PRESET_C.
 module sequencer #(
   // NU = NR x NC: units in the coarse matrix (4 x 8 = 32); PRESET_C above NU walks to NU
   parameter int unsigned NU = 32,
@@ -59,6 +68,10 @@ module sequencer #(
   parameter int unsigned WAIT_N = 4,
   // BAND_MAX: counter windows of one band search at most
   parameter int unsigned BAND_MAX = 4,
+  // ONE_E: a first window whose remainder is within +-ONE_E counts ends the search (the
+  //        acquisition budget's one window: the preset from it leaves at most a count, 1.6 %,
+  //        for TRACK); a larger one (a prediction or a K_f far off) takes more windows
+  parameter int unsigned ONE_E = 4,
   // FW_LO..FW_HI: the fine word a window's correction keeps without a coarse move (1/8 and 7/8
   //               of the row: a move of K_c/K_f <= 127 from past either end lands inside)
   parameter int unsigned FW_LO = 32,
@@ -68,8 +81,10 @@ module sequencer #(
   // KC_LO..KC_HI: K_c / K_f kept by the learning
   parameter int unsigned KC_LO = 48,
   parameter int unsigned KC_HI = 127,
-  // N_NORM: the N of the normalisation; N_RST: the N strap (p at reset)
+  // N_NORM: the N of the normalisation; N_LO: the N of the cold start's second K_c / K_f point
+  // (3 GHz, the bottom of the output range); N_RST: the N strap (p at reset)
   parameter int unsigned N_NORM = 24,
+  parameter int unsigned N_LO = 12,
   parameter int unsigned N_RST = 24,
   // EW: phase-error width (tdc_decode: -16..+15)
   parameter int unsigned EW = 5
@@ -85,8 +100,13 @@ module sequencer #(
   input  logic                 recal,
   input  logic [4:0]           n_reg,
   input  logic [PW-1:0]        preset_c,
+  input  logic [PW-1:0]        units,       // units on (the matrix state)
   input  logic [7:0]           preset_f,
   input  logic [7:0]           kckf,
+  input  logic [11:0]          kc_up16,     // K_c / K_f for a move up from the units on, 1/16 LSB
+  input  logic [11:0]          kc_dn16,     // and down (kc_line)
+  input  logic                 near_lo,     // the units on nearer the line's low point
+  input  logic [7:0]           kc_lo,       // its ratio
   input  logic [15:0]          q16,         // fine LSBs of one N step, 1/16 LSB
   input  logic [11:0]          integ16,     // the integrator, 1/16 LSB
   input  logic                 ho_up,       // hand-over in this update
@@ -96,6 +116,7 @@ module sequencer #(
   input  logic                 fc_valid,    // counter window done
   input  logic [7:0]           fc_count,
   input  logic                 nm_done,     // normalisation ended
+  input  logic                 nm_bad,      // a whole normalisation failed (with nm_done)
   input  logic [3:0]           nm_sub,      // its sub-state
   input  logic                 nm_swallow,  // p = N + 1 from the next edge, for one cycle
   output logic                 fc_en,
@@ -114,7 +135,14 @@ module sequencer #(
   output logic                 lol_set,
   output logic                 recal_ack,
   output logic                 kc_we,
-  output logic [7:0]           kc_new
+  output logic [7:0]           kc_new,
+  output logic                 lrn_lo_we,   // the learning moves the line's low point
+  output logic [7:0]           lrn_lo,
+  output logic                 lo_we,       // the cold start's second K_c / K_f point measured
+  output logic [7:0]           lo_kc,       // its ratio
+  output logic [PW+1:0]        lo_x,        // its half unit
+  output logic                 lo_fail,     // its measurement failed (cal_fail)
+  output logic                 ho_hold      // the hand-over held off (while it is measured)
 );
 
   typedef enum logic [3:0] {
@@ -138,45 +166,57 @@ module sequencer #(
   localparam logic signed [XW-1:0] MID = XW'(128 * 16);
 
   state_e        state_q, state_d;
-  logic [PW-1:0] rem_q, rem_d;
+  logic signed [PW:0] rem_q, rem_d;             // units still to walk, signed
   logic [TW-1:0] trk_q, trk_d;
   logic [LW-1:0] lcnt_q, lcnt_d;
   logic [3:0]    sat_q, sat_d;
   logic [1:0]    slip_q, slip_d;
   logic [2:0]    win_q, win_d;
   logic [4:0]    n_act_q, n_act_d;
-  logic          restart_q, restart_d, lock_q, lock_d, cold_q, cold_d;
+  logic          restart_q, restart_d, lock_q, lock_d, cold_q, cold_d, lo_q, lo_d;
   logic [4:0]    p_q;
   logic signed [XW-1:0] t_q, t_d;
   logic [RW-1:0] lrn_q, lrn_d;
   logic          lrn_up_q, lrn_up_d, lrn_on_q, lrn_on_d;
+  // the second point: lph 1 averages the integrator, 2 moves one unit (band search without
+  // other moves, realign, track, lock), 3 averages again
+  logic [1:0]    lph_q, lph_d;
+  logic [5:0]    pcnt_q, pcnt_d;
+  logic [17:0]   lsum_q, lsum_d, li0_q, li0_d;
+  logic          lup_q, lup_d, frc_q, frc_d, lsat_q, lsat_d, lfail_q, lfail_d;
+  logic [PW+1:0] lx_q, lx_d;
+  logic signed [18:0] ldi;
+  logic [18:0]   lrat;
   logic [11:0]   lrn_i0_q, lrn_i0_d;
-  logic [DW-1:0] step;
-  logic          small_e, sat_e, slip, big_err, mv_up, mv_dn, b_last;
+  logic signed [DW:0] step;
+  logic          small_e, sat_e, slip, big_err, one_err, mv_up, mv_dn, b_last;
   logic [4:0]    n_tgt;
   logic signed [8:0]  err;                         // 64 - count, clamped
-  logic signed [XW-1:0] kc16, t_win, t_half, t_step, dt;
+  logic signed [XW-1:0] kcu, kcd, t_win, t_half, t_step, dt;
   logic signed [12:0] dn;
   logic signed [13:0] r16, r_rnd;
   logic signed [9:0]  kc_est;
   logic [11:0]   q16c;
-  logic [7:0]    kc8;
+  logic [7:0]    kc_base;
   logic [11:0]   t_fine;
 
   always_comb begin
     small_e = (e <= $signed(EW'(LOCK_E))) && (e >= -$signed(EW'(LOCK_E)));
     sat_e   = (e >= $signed(EW'(SAT_E))) || (e <= -$signed(EW'(SAT_E)));
-    step    = (rem_q > PW'(DX_MAX)) ? DW'(DX_MAX) : rem_q[DW-1:0];
-    n_tgt   = (cold_q && !norm_off) ? 5'(N_NORM) : n_reg;
+    step    = (rem_q > $signed((PW+1)'(DX_MAX))) ? $signed((DW+1)'(DX_MAX)) :
+              ((rem_q < -$signed((PW+1)'(DX_MAX))) ? -$signed((DW+1)'(DX_MAX)) : rem_q[DW:0]);
+    n_tgt   = (cold_q && !norm_off) ? (lo_q ? 5'(N_LO) : 5'(N_NORM)) : n_reg;
     q16c    = (q16 > 16'd4095) ? 12'd4095 : q16[11:0];
-    kc8     = (kckf > 8'(KC_HI)) ? 8'(KC_HI) : ((kckf == '0) ? 8'd1 : kckf);
-    kc16    = $signed({{(XW-12){1'b0}}, kc8, 4'd0});
+    // the band search's moves take the ratio at each move's half unit (clamped in kc_line)
+    kcu     = $signed({{(XW-12){1'b0}}, kc_up16});
+    kcd     = $signed({{(XW-12){1'b0}}, kc_dn16});
     // the counter's remainder in counts, and the fine target it gives
     err     = 9'sd64 - $signed({1'b0, fc_count});
     if (err > 9'sd63)  err = 9'sd63;
     if (err < -9'sd63) err = -9'sd63;
     slip    = fc_valid && (fc_count != 8'(WIN));
     big_err = (err > 9'sd1) || (err < -9'sd1);
+    one_err = (err <= $signed(9'(ONE_E))) && (err >= -$signed(9'(ONE_E)));
     t_win   = $signed({{(XW-12){1'b0}}, integ16})
             + ((XW'(err) * $signed({{(XW-5){1'b0}}, n_act_q}) * $signed({{(XW-12){1'b0}}, q16c})
                 + XW'(32)) >>> 6);
@@ -190,10 +230,10 @@ module sequencer #(
     // of the middle); between windows a correction moves the matrix only when the fine word
     // would leave FW_LO..FW_HI, so that a K_c/K_f off by some percent does not make the
     // correction jump between two units, the counter's resolution apart, window after window
-    b_last = (win_q != '0) && (!big_err || win_q == 3'(BAND_MAX));
+    b_last = (win_q != '0) && (!big_err || win_q == 3'(BAND_MAX) || (win_q == 3'd1 && one_err));
     if (win_q == '0 || b_last) begin
-      mv_up = dt >= (kc16 >>> 1);
-      mv_dn = dt < -(kc16 >>> 1);
+      mv_up = dt >= (kcu >>> 1);
+      mv_dn = dt < -(kcd >>> 1);
     end else begin
       mv_up = t_q >= $signed(XW'(FW_HI * 16));
       mv_dn = t_q < $signed(XW'(FW_LO * 16));
@@ -201,7 +241,11 @@ module sequencer #(
     // learning: the integrator's settled change after a hand-over, in 1/16 LSB
     r16     = $signed({2'b0, integ16}) - $signed({2'b0, lrn_i0_q});
     r_rnd   = (r16 + 14'sd32) >>> 6;                // a quarter of the change, in whole LSBs
-    kc_est  = lrn_up_q ? $signed({2'b0, kckf}) - 10'(r_rnd) : $signed({2'b0, kckf}) + 10'(r_rnd);
+    kc_base = near_lo ? kc_lo : kckf;              // the line's point nearer the move
+    // the second point: the integrator's settled change over the move, 64 samples of 1/16 LSB
+    ldi     = $signed({1'b0, li0_q}) - $signed({1'b0, lsum_q + 18'(integ16)});
+    lrat    = 19'(((lup_q ? ldi : -ldi) + 19'sd512) >>> 10);
+    kc_est  = lrn_up_q ? $signed({2'b0, kc_base}) - 10'(r_rnd) : $signed({2'b0, kc_base}) + 10'(r_rnd);
 
     state_d   = state_q;
     rem_d     = rem_q;
@@ -213,6 +257,17 @@ module sequencer #(
     n_act_d   = n_act_q;
     restart_d = restart_q;
     cold_d    = cold_q;
+    lo_d      = lo_q;
+    lph_d     = lph_q;
+    pcnt_d    = pcnt_q;
+    lsum_d    = lsum_q;
+    li0_d     = li0_q;
+    lup_d     = lup_q;
+    frc_d     = frc_q;
+    lsat_d    = lsat_q;
+    lfail_d   = lfail_q;
+    lx_d      = lx_q;
+    lo_we     = 1'b0;
     t_d       = t_q;
     lrn_d     = lrn_q;
     lrn_up_d  = lrn_up_q;
@@ -225,23 +280,26 @@ module sequencer #(
     f_gear    = 1'b0;
     fc_en     = 1'b0;
     nm_start  = 1'b0;
+    lrn_lo_we = 1'b0;
     lol_set   = 1'b0;
     recal_ack = 1'b0;
     kc_we     = 1'b0;
     kc_new    = kckf;
+    lrn_lo    = kc_lo;
 
     unique case (state_q)
       S_RESET: begin
         f_load    = 1'b1;
         n_act_d   = n_tgt;
-        rem_d     = (preset_c > PW'(NU)) ? PW'(NU) : preset_c;
+        rem_d     = $signed({1'b0, (preset_c > PW'(NU)) ? PW'(NU) : preset_c})
+                  - $signed({1'b0, units});
         restart_d = 1'b1;
         if (en) state_d = S_PRESET;
       end
       S_PRESET: begin
         f_load  = 1'b1;
-        walk_dx = $signed({1'b0, step});
-        rem_d   = rem_q - PW'(step);
+        walk_dx = step;
+        rem_d   = rem_q - (PW+1)'(step);
         if (rem_q == '0) begin
           restart_d = 1'b0;
           trk_d     = '0;
@@ -254,12 +312,17 @@ module sequencer #(
         end
       end
       S_BMOVE: begin
-        if (mv_up && !c_top) begin
+        if (frc_q) begin
+          // the second point's one-unit move; no other move in its search
+          frc_d   = 1'b0;
+          walk_dx = lup_q ? (DW+1)'(1) : -(DW+1)'(1);
+          t_d     = lup_q ? t_q - kcu : t_q + kcd;
+        end else if (mv_up && !c_top && lph_q == '0) begin
           walk_dx = (DW+1)'(1);
-          t_d     = t_q - kc16;
-        end else if (mv_dn && !c_bottom) begin
+          t_d     = t_q - kcu;
+        end else if (mv_dn && !c_bottom && lph_q == '0) begin
           walk_dx = -(DW+1)'(1);
-          t_d     = t_q + kc16;
+          t_d     = t_q + kcd;
         end else begin
           f_load   = 1'b1;
           load_val = {t_fine, 8'd0};
@@ -324,14 +387,17 @@ module sequencer #(
             if (lrn_q == RW'(0)) lrn_i0_d = integ16;   // the integrator just after the move
             lrn_d = lrn_q + 1'b1;
             if (lrn_q == RW'(LEARN_N - 1)) begin
-              lrn_on_d = 1'b0;
-              kc_we    = (r_rnd != '0);
-              kc_new   = (kc_est < 10'(KC_LO)) ? 8'(KC_LO) :
-                         ((kc_est > 10'(KC_HI)) ? 8'(KC_HI) : kc_est[7:0]);
+              lrn_on_d  = 1'b0;
+              kc_we     = (r_rnd != '0) && !near_lo;
+              lrn_lo_we = (r_rnd != '0) && near_lo;
+              kc_new    = (kc_est < 10'(KC_LO)) ? 8'(KC_LO) :
+                          ((kc_est > 10'(KC_HI)) ? 8'(KC_HI) : kc_est[7:0]);
+              lrn_lo    = kc_new;
             end
           end
           if (!lol_off && ((sat_e && sat_q == 4'(SAT_N - 1)) || slip)) begin
             lol_set = 1'b1;
+            lph_d   = '0;                              // the second point starts again
             win_d   = '0;
             t_d     = $signed({{(XW-12){1'b0}}, integ16});
             if (band_off) begin
@@ -353,18 +419,58 @@ module sequencer #(
           end else if (recal && !norm_off) begin
             recal_ack = 1'b1;
             cold_d    = 1'b1;
+            lo_d      = 1'b0;
           end else if (cold_q) begin
-            if (norm_off) cold_d = 1'b0;
-            else begin
+            if (norm_off) begin
+              cold_d = 1'b0;
+              lo_d   = 1'b0;
+            end else if (!lo_q) begin
               nm_start = 1'b1;
               state_d  = S_NORM;
+            end else begin
+              // the second point at N_LO: the integrator averaged, one unit moved (the band
+              // search pulls the loop in, whatever the ratio), locked, averaged again; the
+              // hand-over held off meanwhile
+              pcnt_d = pcnt_q + 1'b1;
+              if (lph_q == 2'd0 || lph_q == 2'd2) begin
+                lph_d  = lph_q + 1'b1;
+                pcnt_d = '0;
+                lsum_d = '0;
+                lsat_d = 1'b0;
+              end else begin
+                lsum_d = lsum_q + 18'(integ16);
+                if (integ16 == '0 || integ16 == '1 || sat_e) lsat_d = 1'b1;
+              end
+              if (lph_q == 2'd1 && pcnt_q == '1) begin
+                li0_d   = lsum_q + 18'(integ16);
+                lup_d   = (integ16 >= 12'd2048 && !c_top) || c_bottom;
+                lx_d    = ((integ16 >= 12'd2048 && !c_top) || c_bottom) ? {1'b0, units, 1'b1}
+                                                                          : {1'b0, units, 1'b0} - 1'b1;
+                lph_d   = 2'd2;
+                frc_d   = 1'b1;
+                win_d   = '0;
+                t_d     = $signed({{(XW-12){1'b0}}, integ16});
+                state_d = S_BMOVE;
+              end
+              if (lph_q == 2'd3 && pcnt_q == '1) begin
+                lo_we   = !lsat_q && !lsat_d && lrat >= 19'(KC_LO) && lrat <= 19'(KC_HI);
+                lfail_d = !lo_we;
+                lph_d   = '0;
+                lo_d    = 1'b0;
+                cold_d  = 1'b0;
+              end
             end
           end
         end
       end
       S_NORM: begin
         if (nm_done) begin
-          cold_d  = 1'b0;
+          // after the normalisation at N_NORM, the ratio's second point at N_LO (not after a
+          // failed one); after that, the cold start has ended
+          lo_d    = !nm_bad;
+          cold_d  = !nm_bad;
+          lph_d   = '0;
+          lfail_d = 1'b0;
           trk_d   = TW'(TN);
           lcnt_d  = '0;
           slip_d  = '0;
@@ -378,13 +484,18 @@ module sequencer #(
       state_d = state_q; rem_d = rem_q; trk_d = trk_q; lcnt_d = lcnt_q; sat_d = sat_q;
       slip_d = slip_q; win_d = win_q; n_act_d = n_act_q; restart_d = restart_q; cold_d = cold_q;
       t_d = t_q; lrn_d = lrn_q; lrn_up_d = lrn_up_q; lrn_on_d = lrn_on_q; lrn_i0_d = lrn_i0_q;
-      f_run = 1'b0; fc_en = 1'b0; nm_start = 1'b0; lol_set = 1'b0; recal_ack = 1'b0;
-      kc_we = 1'b0; walk_dx = '0; f_load = 1'b0;
+      lo_d = lo_q; lph_d = lph_q; pcnt_d = pcnt_q; lsum_d = lsum_q; li0_d = li0_q; lup_d = lup_q;
+      frc_d = frc_q; lsat_d = lsat_q; lfail_d = lfail_q; lx_d = lx_q; lo_we = 1'b0;
+      f_run = 1'b0; fc_en = 1'b0; nm_start = 1'b0; lol_set = 1'b0;
+      recal_ack = 1'b0; kc_we = 1'b0; lrn_lo_we = 1'b0; walk_dx = '0; f_load = 1'b0;
     end
     if (!en) begin
       state_d   = S_RESET;
       restart_d = 1'b1;
       cold_d    = 1'b1;
+      lo_d      = 1'b0;
+      lph_d     = '0;
+      frc_d     = 1'b0;
     end
     lock_d = (state_d == S_LOCKED) && (n_act_d == n_reg) && !(cold_d && !norm_off);
   end
@@ -403,6 +514,16 @@ module sequencer #(
       lock_q    <= 1'b0;
       p_q       <= 5'(N_RST);
       cold_q    <= 1'b1;
+      lo_q      <= 1'b0;
+      lph_q     <= '0;
+      pcnt_q    <= '0;
+      lsum_q    <= '0;
+      li0_q     <= '0;
+      lup_q     <= 1'b0;
+      frc_q     <= 1'b0;
+      lsat_q    <= 1'b0;
+      lfail_q   <= 1'b0;
+      lx_q      <= '0;
       t_q       <= '0;
       lrn_q     <= '0;
       lrn_up_q  <= 1'b0;
@@ -421,6 +542,16 @@ module sequencer #(
       lock_q    <= lock_d;
       p_q       <= n_act_d + 5'(nm_swallow);
       cold_q    <= cold_d;
+      lo_q      <= lo_d;
+      lph_q     <= lph_d;
+      pcnt_q    <= pcnt_d;
+      lsum_q    <= lsum_d;
+      li0_q     <= li0_d;
+      lup_q     <= lup_d;
+      frc_q     <= frc_d;
+      lsat_q    <= lsat_d;
+      lfail_q   <= lfail_d;
+      lx_q      <= lx_d;
       t_q       <= t_d;
       lrn_q     <= lrn_d;
       lrn_up_q  <= lrn_up_d;
@@ -434,5 +565,9 @@ module sequencer #(
   assign n_act     = n_act_q;
   assign restart   = restart_q;
   assign lock      = lock_q;
+  assign lo_kc     = (lrat > 19'd255) ? 8'd255 : lrat[7:0];
+  assign lo_x      = lx_q;
+  assign lo_fail   = lfail_q;
+  assign ho_hold   = (lph_q != '0);
 
 endmodule
