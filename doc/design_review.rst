@@ -23,14 +23,20 @@ run of the sampled loop with the measured numbers, no circuit simulation).
      - Filter gains a = 0.21, b = 0.0091 were set without the loop's delay (1.5 T_ref latency plus
        half a period of held code); on the sampled loop the bandwidth is 18 MHz against 13.
      - Gains designed on L(z) with z^-2 and the hold: a = 0.14, b = 0.004 (9.7 MHz, 1.3 dB).
-     - Gains in rtl/pi_filter.sv from a and b with a fixed typical g. The model rows bw_low,
-       bw_high and peaking and a test of the gain formula against the sampled loop: not built
-       yet (model, normalisation in signoff/pending).
+     - Gains from a and b over the normalised g (rtl/gains.sv, unit bench rtl_gains). The model's
+       bandwidth and peaking at every N after a cold start, over four noise seeds (bench model,
+       rows bw_low, bw_high, peaking at every corner); tests/test_model.py runs the model with
+       forced gains against the sampled loop's difference equation (overshoot 0.141 against
+       0.144, 9.82 MHz against 9.70, 1.34 dB against 1.31; a doubled g reads 0.212).
    * - R2
      - high
      - Normalisation after every band search saturates the TDC and sets cal_fail on every N step.
      - Normalise once, at cold start, at N = 24, in lock; scale M and g_f as 24/N.
-     - Not built yet (normalisation, logic-bench in signoff/pending).
+     - rtl/norm.sv: normalisation once, in the cold start at N = 24, in lock; M and g_f scaled
+       as 24/N by rtl/gains.sv. Logic bench (bench logic) cold starts at tt, ss and ff with
+       typed-in and measured parameter files (cal_fail 0), the calibrations that can't succeed
+       (M out of range; K_c/K_f out of range: cal_fail, loop closed and locking); unit benches
+       rtl_norm and rtl_adpll_loop.
    * - R3
      - high
      - Restarting the divider on ckr puts its first edge at the TDC's sign wrap.
@@ -48,8 +54,12 @@ run of the sampled loop with the measured numbers, no circuit simulation).
        search in a loop.
      - Loss of lock armed only in LOCKED; integrator preset from the counter's remainder; gear
        shift for 40 cycles.
-     - Gear shift in rtl/pi_filter.sv. Band search, loss of lock and the model's settle row: not
-       built yet (band-search, loss-of-lock, model in signoff/pending).
+     - Loss of lock armed in LOCKED only, two slips in TRACK back to BAND (rtl/sequencer.sv, unit
+       bench rtl_sequencer: fires at the 8th saturated update, not the 7th); the integrator preset
+       from the counter's remainder (rtl/freq_counter.sv, rtl_freq_counter); the model's settle
+       row over all 156 ordered N pairs with band search and saturated pull-in (bench model,
+       every corner); logic bench case lol_jump. The residual is the counter's whole count
+       (1.6 %), not 0.8 % (band-residual in signoff/pending).
    * - R5
      - high
      - The replica's buffer tree sat in the div path only: zero phase read tap 37 to 41, the loop
@@ -70,15 +80,17 @@ run of the sampled loop with the measured numbers, no circuit simulation).
      - K_c/K_f from g_c at cold start over g_f at the new N is off by N_new/N_old: a 25 MHz kick at
        each hand-over after 24 -> 12.
      - K_c/K_f is stored once and does not depend on N.
-     - The hand-over takes K_c/K_f from one port (kc_ratio), with no N in it. The logic bench's
-       24 -> 12 -> 24 steps: not built yet (logic-bench in signoff/pending).
+     - K_c/K_f is measured and stored with no N in it (rtl/norm.sv, rtl/kc_line.sv). Logic bench
+       cases step_24_12_handover (tt, ff and the three measured files) and step_12_24_handover:
+       the error within 2 codes after each hand-over.
    * - R8
      - medium
      - K_f = 4 MHz gives a -40 dBc dither tone at f_ref/2 (-37.7 at ff); a fraction of 1/8 puts
        -33 dBc inside the jitter band.
      - K_f about 2 MHz, 7-bit fine row, LFSR dither on the accumulator.
-     - K_f from the DCO bench (kf_mhz); LFSR dither in rtl/dsm1.sv. The model's jitter split:
-       not built yet (model in signoff/pending).
+     - K_f from the DCO bench (kf_mhz); the dither in rtl/dsm1.sv (see R13). The model bench
+       prints the largest dither tone (dither_tone_dbc); the jitter split waits for the DCO noise
+       bench (jitter in signoff/pending).
    * - R9
      - medium
      - The whole transistor loop, about 3,900 devices, takes over 40 minutes a corner to lock.
@@ -94,7 +106,9 @@ run of the sampled loop with the measured numbers, no circuit simulation).
      - Cold start runs at N = 24, and LOCKED comes before NORM: lock rises at 6 GHz whatever N the
        user wrote (N = 12 waits), and NORM then swallows a cycle on the live clock.
      - lock held low until NORM has ended and the loop has locked at the N in the register.
-     - Not built yet: the first-cut sequencer has no NORM state (lock-at-n in signoff/pending).
+     - rtl/sequencer.sv: lock rises only after NORM has ended and the loop has locked at the N in
+       the register. Logic bench case cold_n12 (a cold start asking N = 12: lock stays low until
+       the output is at 3 GHz).
    * - S2
      - high
      - loop.spe_ps read from the ten-cycle transistor run, which starts in lock, repeats the preset
@@ -109,7 +123,10 @@ run of the sampled loop with the measured numbers, no circuit simulation).
        error, so many cold starts miss 7 to 13 MHz.
      - Measure g_f with +-16 LSB, a 4-cycle period and at least 1,024 cycles, hand-over held off;
        run the bandwidth row over several noise seeds and report the worst.
-     - Not built yet (normalisation in signoff/pending, with this rule).
+     - rtl/norm.sv: +-16 LSB, a 4-cycle period, 1,024 cycles, hand-over held off (unit bench
+       rtl_norm); the model bench's bandwidth rows are the worst over N and four noise seeds. The
+       correlation reads 10 to 18 % low with a TDC step 1.5 to 2.4 times the typical
+       (norm-gf-bias in signoff/pending).
    * - S4
      - high
      - At N = 16 a first count of N-1 = 15 set through p (01111) drops the last cell, which
@@ -141,20 +158,33 @@ run of the sampled loop with the measured numbers, no circuit simulation).
        loss of lock on abs(e) >= 31 can never fire.
      - K_c/K_f from one forced hand-over in lock, accepted 48..127; gains scaled by N; loss of
        lock on abs(e) >= 15 for 8 cycles.
-     - Not built yet (normalisation, loss-of-lock in signoff/pending).
+     - rtl/norm.sv: K_c/K_f from one forced hand-over in lock, accepted 48..127, failing when the
+       integrator reaches an end of its range or e saturates; rtl/gains.sv scales the fallback
+       and the geared gain by N (unit bench rtl_adpll_ctrl: the geared alpha's cap at N = 24 and
+       12); loss of lock at abs(e) >= 15 for 8 updates. Logic bench cold starts at tt, ss, ff
+       (cal_fail 0, stored ratio within 2 of the parameter file's), cal_fail_kckf_range; the
+       model's bandwidth rows at every N and corner.
    * - R12
      - medium
      - One stored K_c/K_f (91 at the 6 GHz code) against 97.5 at the bottom of the range leaves
        13.7 MHz after a hand-over near 3 GHz; the error stays above 4 codes for about 55 cycles.
      - Learn the ratio from each hand-over in lock, or interpolate two stored values.
-     - Not built yet (normalisation in signoff/pending).
+     - rtl/kc_line.sv: a line through K_c/K_f measured at N = 24 and, in the cold start, at
+       N = 12 (one unit moved by a band search); each hand-over and band move takes the ratio at
+       its half unit; the learning in lock moves the nearer point. Logic bench cases
+       step_24_12_handover at tt and ff and with the measured files at tt, ss, ff (within 2
+       codes); unit bench rtl_kc_line.
    * - R13
      - medium
      - A fraction d of the fine word puts a tone of K_f T_ref sin(pi d)/(pi d) at d f_ref:
        -39.6 dBc at d = 1/16, tt; the one-bit LFSR at the accumulator's bottom bit leaves most of
        the dither power near the tone.
      - A zero-mean dither as large as the quantiser's step; the modulator stays first order.
-     - Not built yet: rtl/dsm1.sv still adds one LFSR bit (dither-r13 in signoff/pending).
+     - rtl/dsm1.sv: a zero-mean LFSR dither of +-1/2 LSB of the accumulator's step, first order
+       (unit bench rtl_dsm1: every fraction's mean within 1/2048, the dither over one LFSR period
+       spans -255..+255 half units and sums to -1). The model bench's tones task forces the
+       fraction to 1/16 at each corner and prints the largest tone (dither_tone_dbc; -41.8 to
+       -62 dBc in the model bench runs of the present logic).
    * - R14
      - medium
      - The loop bench alone was twice the CI aim (the ten-cycle run 50 to 60 minutes, the
