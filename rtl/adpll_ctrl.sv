@@ -1,22 +1,4 @@
-// adpll_ctrl: the ADPLL's loop logic, one clock (ckr, the reference's falling edge, buffered).
-//
-//   tdc_q -> tdc_decode (e) -> pi_filter (w, hand-over) -> dsm1 (fine, dith)
-//                                        \-> smart_shifter (row_on, row_sel, col)
-//   sequencer: RESET -> PRESET -> BAND -> REALIGN -> TRACK -> LOCKED -> NORM (cold start);
-//              p, restart, lock, loss of lock, the hand-over's learning
-//   freq_counter: div counted over 64 reference cycles (band search, cycle slips)
-//   norm: the normalisation (M24, GF, KCKF, and K_c / K_f's second point)
-//   kc_line: K_c / K_f along the coarse code, for the hand-over and the band search's moves
-//   regs: the register block (reg_addr, reg_wdata, reg_we, reg_rdata), reset values by strap
-//   gains: alpha and beta from GF, N and BW, the band search's step from M24 and GF (a serial
-//          divider)
-//
-// Latency (architecture, "Loop gains (R1)"): the taps are sampled at ckr edge k and the new
-// code (fine, dith, matrix) is registered at ckr edge k+1, 1.5 T_ref after the reference edge
-// the TDC measured. Every loop output comes from a register; reg_rdata is a combinational read.
-//
-// Signs: e > 0 (more than NQ/2 = 16 ones: the divider edge is late, the DCO slow) moves the
-// fine word and, through the hand-over, the matrix up (more units on, higher frequency).
+// The ADPLL's loop logic, on one clock: ckr, the reference's falling edge, buffered.
 module adpll_ctrl #(
   // register reset values (straps): after reset the IP starts by itself at N_RST when CTRL's EN
   // is set (CTRL_RST bit 0)
@@ -37,7 +19,7 @@ module adpll_ctrl #(
   parameter int unsigned SW = $clog2(NC),
   // CW = log2(NR x NC + 1) = 6: coarse counts 0..32 units
   parameter int unsigned CW = $clog2(NR * NC + 1),
-  // IW + FW: fine word, 8 integer + 8 fractional bits (architecture, "Logic", PI filter)
+  // IW + FW: fine word, 8 integer + 8 fractional bits
   parameter int unsigned IW = 8,
   parameter int unsigned FW = 8,
   // FI: the integrator's fractional bits (12)
@@ -51,16 +33,16 @@ module adpll_ctrl #(
 ) (
   input  logic              ckr,
   input  logic              rst_n,
-  input  logic [NQ-1:0]     tdc_q,
-  input  logic              div,
+  input  logic [NQ-1:0]     tdc_q,      // e > 0 (over NQ/2 ones): divider late, DCO slow; fine and matrix go up
+  input  logic              div,        // divider output, for the frequency counter only
   input  logic [3:0]        reg_addr,
   input  logic [7:0]        reg_wdata,
   input  logic              reg_we,
-  output logic [7:0]        reg_rdata,
+  output logic [7:0]        reg_rdata,  // combinational read; every other output is a register
   output logic [NR-1:0]     row_on,
   output logic [NR-1:0]     row_sel,
   output logic [NC-1:0]     col,
-  output logic [IW-1:0]     fine,
+  output logic [IW-1:0]     fine,       // fine, dith and matrix change at ckr edge k+1 for taps of edge k
   output logic              dith,
   output logic [4:0]        p,
   output logic              restart,
