@@ -1,31 +1,12 @@
-// dsm1: first-order modulator of the fine word's fraction, with a zero-mean dither, and the fine
-// code register.
-//
-//   y(n)     = 1 when acc(n-1) + frac(n) + d(n) >= 2^FW, else 0      (dith, one fine LSB)
-//   acc(n)   = acc(n-1) + frac(n) - y(n) 2^FW
-//
-// The dither d(n) enters the quantiser's decision only, not the accumulator, so
-// y = frac + (acc(n-1) - acc(n)) / 2^FW: the error stays first-order shaped and the mean of y is
-// frac / 2^FW exactly (acc is bounded: -2^(FW-1) < acc < 3 x 2^(FW-1)). d is uniform over
-// +-1/2 of the quantiser's step: d = v + 1/2, v the LFSR's low FW bits read as a signed
-// number (-2^(FW-1) .. 2^(FW-1) - 1), so d runs -127.5 .. +127.5 in steps of 1 (FW = 8) and its
-// mean over the LFSR's period is zero but for the one missing state (a sum of -1/2 in 65535
-// cycles). It is as large as the quantiser's step, which breaks the idle tones of simple
-// fractions. The decision is taken in half units so that the 1/2 needs no extra bit:
-// 2 (acc + frac) + (2 v + 1) >= 2^(FW+1).
-//
-// The LFSR advances FW steps a cycle, so successive values of v share no bits; FW = 8 is
-// prime to its period 2^16 - 1, so the cycle still visits every non-zero state once.
-//
-// The integer part of the word is registered here too: fine and dith change together at ckr
-// edge k+1 for TDC taps sampled at edge k.
+// First-order modulator of the fine word's fraction, with a zero-mean dither, and the fine code register.
 module dsm1 #(
   // IW: fine-row integer bits, the 8-bit binary fine row fine[7:0]
   parameter int unsigned IW = 8,
-  // FW: fractional bits of the fine word (architecture, "Logic": 8)
+  // FW: fractional bits of the fine word
   parameter int unsigned FW = 8,
   // LFSR: x^16 + x^14 + x^13 + x^11 + 1 (taps at bits 15, 13, 12, 10: mask 16'hB400), maximal:
-  //       period 2^16 - 1 = 65535 reference cycles (262 us)
+  //       period 2^16 - 1 = 65535 reference cycles (262 us). It steps FW times a cycle, so
+  //       successive v share no bits; FW = 8 is prime to the period, so every state is still visited.
   parameter int unsigned LW = 16,
   parameter logic [LW-1:0] TAPS = 16'hB400,
   parameter logic [LW-1:0] SEED = 16'hACE1  // fixed seed at reset, non-zero
@@ -35,7 +16,7 @@ module dsm1 #(
   input  logic [IW-1:0] w_int,
   input  logic [FW-1:0] w_frac,
   output logic [IW-1:0] fine,
-  output logic          dith
+  output logic          dith    // one fine LSB, changes with fine at ckr edge k+1 for taps of edge k
 );
 
   // AW: the accumulator and acc + frac, signed: -2^(FW-1) .. 5 x 2^(FW-1): FW + 3 bits
@@ -48,6 +29,9 @@ module dsm1 #(
   logic signed [AW+1:0] dec;
   logic signed [FW-1:0] v;
 
+  // The dither d = v + 1/2 (v the LFSR's low FW bits, signed: d within +-1/2 of a step, zero mean)
+  // enters the decision only, not the accumulator, so the error stays first-order shaped and
+  // the mean of dith is frac / 2^FW exactly. Decided in half units so the 1/2 needs no extra bit.
   always_comb begin
     lfsr_d = lfsr_q;
     for (int i = 0; i < FW; i++) lfsr_d = {lfsr_d[LW-2:0], ^(lfsr_d & TAPS)};
