@@ -1,31 +1,20 @@
-// freq_counter: the divider's edges counted over a window of reference cycles.
-//
-// A Gray counter clocked by div (the divider's output, about f_ref: f_out / N) is read in the
-// ckr domain through two flops; a Gray word changes one bit an edge, so a flop that samples it
-// mid-change reads the old or the new count, never another. The window is WIN ckr cycles: the
-// count is the difference of the synchronised count at its end and at its start, modulo 2^GW,
-// so both ends carry the same two-cycle latency.
-//
-// While en is high the windows follow one another without a gap, the first starting at the
-// edge after en rises; valid pulses with each count. At lock the count is WIN exactly: div
-// edges come near the reference's rising edge, half a period from the ckr edges that sample,
-// and a count of WIN -+ 1 is a divider edge that crossed a ckr edge, a cycle slip as the TDC
-// sees it. The count resolves 1 / WIN of f_out (1.6 % with WIN = 64).
+// The divider's edges counted over a window of reference cycles, for the band search and cycle slips.
 module freq_counter #(
   parameter int unsigned WIN = 64,   // reference cycles a window
   parameter int unsigned GW  = 8     // count bits: counts up to 2^GW - 1 = 4 x WIN
 ) (
   input  logic          ckr,
   input  logic          rst_n,
-  input  logic          div,
-  input  logic          en,
-  output logic          valid,
-  output logic [GW-1:0] count
+  input  logic          div,    // divider output, about f_ref
+  input  logic          en,     // windows back to back while high, the first from the edge after it rises
+  output logic          valid,  // one pulse with each count
+  output logic [GW-1:0] count   // WIN at lock; WIN -+ 1 is a cycle slip (1 / WIN of f_out a count)
 );
 
   localparam int unsigned TW = $clog2(WIN);
 
-  // div domain: binary count and its Gray code, both registered
+  // div domain: binary count and its Gray code, both registered. Gray changes one bit an edge,
+  // so a ckr flop sampling it mid-change reads the old or the new count, never another.
   logic [GW-1:0] bin_q, gray_q, bin_next;
 
   assign bin_next = bin_q + 1'b1;
