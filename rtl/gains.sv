@@ -1,18 +1,4 @@
-// gains: the loop filter's gains and the band search's fine step, from the registers.
-//
-//   g(N)  = GF x 24 / N / 512                  (GF: g_f at N = 24 in 1/512)
-//   alpha = 4096 x a / g(N),  a = 0.14 x BW / 16
-//         = 764.59 x BW x N / GF               -> (12233 x BW x N) / (16 GF)
-//   beta  = 4096 x b / g(N),  b = 0.004 x BW / 16
-//         = 21.845 x BW x N / GF               -> (1398 x BW x N) / (64 GF)
-//   q16   = f_ref / K_f in 1/16 fine LSB = 16 x 64 x M24 / GF   (K_f = GF f_ref / (64 M24),
-//           with M24 in 1/8 code and GF in 1/512: the fine LSBs of one N step)
-// At GF = 113, N = 24, BW = 16: alpha 2598, beta 74 (a = 0.14, b = 0.004 at g = 0.2207).
-// Each quotient is rounded (half the denominator added) and saturated.
-//
-// One serial divider takes the three quotients in turn (3 x 29 cycles) whenever N, GF, BW or
-// M24 differ from the values of the last result; the three outputs change together. The reset
-// values are the straps' quotients, so the gains are right from the first update.
+// The loop filter's gains and the band search's fine step, from the registers, by one serial divider.
 module gains #(
   parameter int unsigned N_RST  = 24,
   parameter int unsigned GF_RST = 123,
@@ -28,16 +14,17 @@ module gains #(
   input  logic [7:0]     gf,
   input  logic [7:0]     bw,
   input  logic [7:0]     m24,
-  output logic [AW-1:0]  alpha,
-  output logic [BTW-1:0] beta,
-  output logic [QW-1:0]  q16,
-  output logic           busy         // a new set is being computed
+  output logic [AW-1:0]  alpha,       // 4096 a / g(N), a = 0.14 BW / 16, g(N) = GF x 24 / N / 512
+  output logic [BTW-1:0] beta,        // 4096 b / g(N), b = 0.004 BW / 16 (GF 113, N 24, BW 16: 2598, 74)
+  output logic [QW-1:0]  q16,         // fine LSBs of one N step in 1/16: 16 x 64 x M24 / GF
+  output logic           busy         // a new set is being computed (3 x 29 cycles); the three change together
 );
 
   localparam int unsigned CA = 12233;   // round(16 x 4096 x 0.14 x 512 / (16 x 24))
   localparam int unsigned CB = 1398;    // round(64 x 4096 x 0.004 x 512 / (16 x 24))
   localparam int unsigned NW = 28, DW = 16;
 
+  // Each quotient is rounded (half the denominator added) and saturated.
   function automatic int unsigned quot(input longint unsigned num, input longint unsigned den,
                                        input longint unsigned qmax);
     longint unsigned d, q;
@@ -46,6 +33,7 @@ module gains #(
     return int'((q > qmax) ? qmax : q);
   endfunction
 
+  // The reset values are the straps' quotients, so the gains are right from the first update.
   localparam int unsigned GF0 = (GF_RST == 0) ? 1 : GF_RST;
   localparam longint unsigned GFL = 64'(GF0);
   localparam int unsigned ALPHA_RST = quot(64'(CA * BW_RST * N_RST), 16 * GFL, 64'((1 << AW) - 1));
