@@ -1,15 +1,4 @@
-// kc_line: K_c / K_f along the coarse code, a line through the ratios measured at two codes.
-//
-// K_c / K_f does not depend on N but does on the coarse code (97 at the bottom of the range, 91
-// at 6 GHz, tt; more at ff). The normalisation measures it at N = 24 (the high point, KCKF) and
-// the sequencer, in the same cold start, at N = N_LO (the low point, kept here); a move from u to u + 1 units
-// takes the ratio at the half unit x = 2u + 1 between them (x in half units), from
-//   r16(x) = 16 KCKF + s q (x - x_hi) / 16,   q = 256 |r_lo - r_hi| / |x_lo - x_hi|
-// (s the sign of the slope; 1/16 LSB). Without both points (NORM_OFF, a failed normalisation,
-// or before the cold start has measured them) the line is flat at KCKF. The learning in lock
-// moves the point nearer the hand-over (KCKF, or r_lo here); q is recomputed by a serial divider
-// whenever a point moves (after a learned move the old slope is used meanwhile; after a
-// measured point the hand-over waits for the new one, wait_q16, about 20 cycles).
+// K_c / K_f along the coarse code, a line through the ratios measured at two codes (it falls from 97 to 91 toward 6 GHz at tt).
 module kc_line #(
   parameter int unsigned CW = 6,     // units, 0..32
   parameter int unsigned KC_HI = 127  // the largest ratio, whole LSBs (the hand-over window)
@@ -18,7 +7,7 @@ module kc_line #(
   input  logic          rst_n,
   input  logic [CW-1:0] units,        // units on
   input  logic [7:0]    kckf,         // the high point's ratio (register KCKF)
-  input  logic          flat,         // NORM_OFF: KCKF alone
+  input  logic          flat,         // NORM_OFF: KCKF alone (so too until both points are measured)
   input  logic          meas_ho,      // the normalisation's forced hand-over, this update
   input  logic          meas_up,      // its direction
   input  logic          meas_hi_we,   // a good measurement at N = 24 (KCKF written with it)
@@ -26,7 +15,7 @@ module kc_line #(
   input  logic          meas_lo_we,   // a good measurement at N = N_LO (sequencer)
   input  logic [7:0]    meas_kc,      // its ratio
   input  logic [CW+1:0] meas_x,       // and its half unit
-  input  logic          lrn_lo_we,    // the learning moves the low point
+  input  logic          lrn_lo_we,    // the learning in lock moves the point nearer the hand-over
   input  logic [7:0]    lrn_lo,
   output logic [7:0]    kc_lo,        // the low point's ratio
   output logic          near_lo,      // units nearer the low point than the high one
@@ -52,6 +41,8 @@ module kc_line #(
   logic signed [16:0] qs;
   logic           on;
 
+  // A move from u to u + 1 units takes the ratio at the half unit x = 2u + 1:
+  //   r16(x) = 16 KCKF + s q (x - x_hi) / 16,  q = 256 |r_lo - r_hi| / |x_lo - x_hi|, s the slope's sign.
   always_comb begin
     dr   = $signed({1'b0, r_lo_q}) - $signed({1'b0, kckf});
     dx_p = $signed({1'b0, x_lo_q}) - $signed({1'b0, x_hi_q});
