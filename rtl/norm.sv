@@ -1,50 +1,15 @@
-// norm: the normalisation, at N = 24 in lock (cold start, or RECAL): M24, GF and KCKF measured.
-//
-// Sub-states (dbg_state, STATUS[7:4]):
-//   6  OFFSET   the loop's error is offset by -E_OFF = -15 codes, one code every T_RAMP cycles,
-//               then held T_OFF cycles in all, so that after the swallow the error, -15 + M,
-//               stays inside the TDC's -16..+15 for M up to 30 codes (accepted 12..31).
-//   7  M_PRE    the filter frozen (codes held); the error summed over two windows of NSUM
-//               cycles, pre1 and pre2 (their centres NSUM apart).
-//   8  SWALLOW  p = N + 1 for one division: the divider's edge comes one DCO period late, M codes.
-//   9  M_POST   the error summed over NSUM cycles, post, its centre 2 NSUM after pre2's: the
-//               frozen loop's residual frequency error drifts the phase linearly, and
-//               post - pre2 - 2 (pre2 - pre1) takes that drift out: M = that / NSUM;
-//               M24 = 8 M = (post - 3 pre2 + 2 pre1) / 2 for NSUM = 16.
-//  10  G_F      the loop runs (error offset 0) T_SET cycles, then the hand-over is held off and a
-//               +-SQ LSB square wave of 4 cycles (+, +, -, -) is added to the fine word. Over
-//               NCOR cycles the error's first difference de(j) = e(j) - e(j-1) is correlated
-//               with r(j) = (s(j-2) + s(j-1)) / 2, where s is the wave's sign in code c(j) (the
-//               code registered at ckr edge j), and so is the applied fine word
-//               u(j) = (c(j-2) + c(j-1)) / 2: the phase step that de(j) measures sees half of
-//               each (the code changes half a reference period after the reference edge), so
-//               de(j) = -g u(j) + ..., and over the wave
-//                   A = sum r de,  B = sum r (c(j-2) + c(j-1)),  g = -2 A / B  (B in LSBs),
-//               GF = 512 g = -16384 A / B with u in 1/16 LSB. r is 0 where the two codes
-//               differ, so the split of the step between them does not enter; the loop's own
-//               response is part of u and is measured, not assumed.
-//  11  K_C      the hand-over still held off: the integrator averaged over NAVG cycles, one forced
-//               hand-over (up when the integrator is at or above the middle, else down), T_KC
-//               cycles to settle, the integrator averaged again; K_c / K_f = |change|. The
-//               integrator at either end of its range, or the error saturated (|e| >= 15), in
-//               any cycle of the second average: the loop has not settled where the ratio puts
-//               it (a ratio past the room the force left the integrator; it then slips cycles
-//               with the integrator short of its end) and the measurement fails.
-//  12  CALC     GF by the serial divider; every result checked against its range.
-// Results into M24, GF, KCKF (cal_we). A result out of range fails the normalisation: cal_fail
-// is set, GF takes the typical GF_TYP (the gains then follow N from it) and M24, KCKF keep their
-// values; the loop stays closed.
+// The normalisation, at N = 24 in lock: M24, GF and K_c / K_f measured.
 module norm #(
   parameter int unsigned EW     = 5,
-  parameter int unsigned E_OFF  = 15,     // the offset, -E_OFF codes
+  parameter int unsigned E_OFF  = 15,     // the offset, -E_OFF codes: -15 + M stays in -16..+15 for M <= 30
   parameter int unsigned T_RAMP = 16,     // cycles a code while the offset is applied
-  parameter int unsigned T_OFF  = 512,
-  parameter int unsigned NSUM   = 16,
-  parameter int unsigned T_SET  = 256,
-  parameter int unsigned SQ     = 16,
-  parameter int unsigned NCOR   = 1024,
-  parameter int unsigned NAVG   = 64,
-  parameter int unsigned T_KC   = 256,
+  parameter int unsigned T_OFF  = 512,    // cycles offset, ramp included
+  parameter int unsigned NSUM   = 16,     // cycles an error sum
+  parameter int unsigned T_SET  = 256,    // cycles to settle before the square wave
+  parameter int unsigned SQ     = 16,     // square wave on the fine word, +-SQ LSB, 4 cycles a period
+  parameter int unsigned NCOR   = 1024,   // cycles correlated
+  parameter int unsigned NAVG   = 64,     // cycles the integrator is averaged, before and after
+  parameter int unsigned T_KC   = 256,    // cycles to settle after the forced hand-over
   parameter int unsigned SAT_E  = 15,     // |e| at the TDC's ends: saturated
   parameter int unsigned M_LO   = 96,     // 12 codes in 1/8
   parameter int unsigned M_HI   = 248,    // 31 codes
@@ -52,7 +17,7 @@ module norm #(
   parameter int unsigned GF_HI  = 255,
   parameter int unsigned KC_LO  = 48,
   parameter int unsigned KC_HI  = 127,
-  parameter int unsigned GF_TYP = 123
+  parameter int unsigned GF_TYP = 123     // taken after a failed normalisation
 ) (
   input  logic                 ckr,
   input  logic                 rst_n,
@@ -115,6 +80,11 @@ module norm #(
   logic signed [1:0] r;
   logic signed [EW:0] de;
 
+  // M = (post - pre2 - 2 (pre2 - pre1)) / NSUM: the frozen loop's residual frequency error drifts
+  // the phase linearly, and the second difference takes it out. g_f: de(j) = e(j) - e(j-1) is
+  // correlated with r(j), the wave's sign in the two codes c(j-2), c(j-1) the step sees (0 where
+  // they differ): GF = -16384 A / B, A = sum r de, B = sum r (u3 + u2) in 1/16 LSB, so the loop's
+  // own response is measured, not assumed.
   always_comb begin
     s_now   = !ph_q[1];                                      // +, +, -, -
     wave_on = (sub_q == N_GF) && (cnt_q >= CW'(T_SET));
@@ -220,7 +190,8 @@ module norm #(
       endcase
     end
 
-  // the result, one cycle: written with cal_we, cal_fail kept until the next normalisation
+  // the result, one cycle: written with cal_we, cal_fail kept until the next normalisation. A
+  // result out of range fails it all: GF takes GF_TYP, M24 and KCKF stay, the loop stays closed.
   logic ok_m, ok_g, ok_k, fin;
   assign fin  = (sub_q == N_CALC) && ddone && !stall;
   assign ok_m = m8_q >= 9'(M_LO) && m8_q <= 9'(M_HI);
