@@ -1,31 +1,8 @@
-// pi_filter: the loop's proportional-integral filter and the coarse hand-over.
-//
-//   w(n) = alpha e(n) + I(n),   I(n) = I(n-1) + beta e(n)          (architecture, "Logic")
-//
-// w is the fine word in fine-row LSBs: IW integer bits to the fine row, FW fractional bits to
-// the first-order modulator. The integrator keeps FI >= FW fractional bits, since beta needs
-// them (below). All arithmetic saturates; nothing wraps.
-//
-// Gains: alpha and beta come from the gains block (12 fractional bits); with gear high the
-// proportional gain is alpha_g (2 alpha, capped) and beta x4 (the first GEAR_N cycles of TRACK).
-// w_add (whole fine LSBs) is added to the fine word after the filter (the normalisation's
-// square wave); ho_en low holds the hand-over off; force_up / force_dn move the matrix one unit
-// and the integrator -+K_c/K_f whatever the window (the normalisation's forced hand-over).
-//
-// Hand-over: when the integer part of the integrator leaves HO_LO..HO_HI, the coarse matrix
-// moves one unit (ho_up when the fine word is high) and the integrator takes -+K_c/K_f fine LSBs
-// (the ratio at the move's half unit: kc_up16, kc_dn16, in 1/16 LSB) in the same update, so the
-// frequency stays where it was. The window is checked on the integrator, the held part of the
-// fine word: the proportional part swings alpha x 16 = 10 LSB (20 with the gear shift) with the
-// phase error and would move the coarse word back and forth with it. No move is asked for when
-// the matrix is already at its end (c_top, c_bottom); the integrator then saturates.
-//
-// The new word is combinational from e (registered taps) and the integrator register; the fine
-// code register is in dsm1, so the code changes at ckr edge k+1 for taps sampled at edge k.
+// Proportional-integral loop filter with the coarse hand-over: w = alpha e + I, I += beta e, saturating.
 module pi_filter #(
   // IW: fine-row integer bits, the 8-bit binary fine row fine[7:0]
   parameter int unsigned IW = 8,
-  // FW: fractional bits to the modulator (architecture, "Logic": 8 fractional bits)
+  // FW: fractional bits to the modulator
   parameter int unsigned FW = 8,
   // FI: integrator fractional bits. beta = 0.018 needs 2^-FI <= 1 % of beta: FI = 12
   //     gives a quantisation error of 0.6 % on beta and 0.02 % on alpha.
@@ -35,7 +12,7 @@ module pi_filter #(
   // AW, BTW: widths of alpha (up to 16383 at FI = 12: 4 LSB a code) and beta
   parameter int unsigned AW = 14,
   parameter int unsigned BTW = 10,
-  // Gear shift: beta x 2^GB_SH (architecture, "Logic": x4); alpha's comes as alpha_g
+  // Gear shift: beta x 2^GB_SH (x4); alpha's comes as alpha_g
   parameter int unsigned GB_SH = 2,
   // Hand-over window on the integer fine word, the middle half of 0..2^IW - 1:
   //   HO_LO = 2^IW / 4 = 64, HO_HI = 3 x 2^IW / 4 - 1 = 191
@@ -66,7 +43,7 @@ module pi_filter #(
   input  logic [KW+3:0]        kc_dn16,      // and for a move down
   input  logic                 c_top,        // coarse matrix full: no move up
   input  logic                 c_bottom,     // coarse matrix empty: no move down
-  output logic [IW-1:0]        w_int,        // fine word, integer part (next code)
+  output logic [IW-1:0]        w_int,        // fine word, integer part (next code, registered in dsm1)
   output logic [FW-1:0]        w_frac,       // fine word, fractional bits to the modulator
   output logic                 ho_up,        // coarse +1 unit in this update
   output logic                 ho_dn,        // coarse -1 unit in this update
@@ -112,6 +89,9 @@ module pi_filter #(
     i1 = run ? sat($signed({{(SW-UW){1'b0}}, integ_q}) + ib)
              : $signed({{(SW-UW){1'b0}}, integ_q});
 
+    // The window is checked on the integrator, not on w: the proportional part swings 10 LSB
+    // (20 geared) with the phase error and would move the coarse word back and forth. A move
+    // takes -+K_c/K_f from the integrator in the same update, so the frequency stays.
     ho_up = ((run && ho_en && i1 >= HI) || force_up) && !c_top;
     ho_dn = ((run && ho_en && i1 <  LO) || force_dn) && !c_bottom && !ho_up;
     if (ho_up)      i2 = sat(i1 - kcu);
