@@ -1,20 +1,4 @@
-// regs: the register block (ckr domain, 8-bit registers, 4-bit address), reset values by strap.
-//
-//   0 CTRL      RW  bit0 EN, bit1 BAND_OFF, bit2 NORM_OFF, bit3 LOL_OFF, bit4 HOLD,
-//                   bit5 RECAL (write 1: normalise again in lock; cleared when taken)
-//   1 N         RW  12..24; a write outside is refused (N kept, STATUS.NERR set)
-//   2 STATUS    RO  bit0 lock, bit1 lol (sticky), bit2 cal_fail, bit3 NERR (sticky),
-//                   bits 7:4 state; bits 1 and 3 clear on a write of 1 (an event wins)
-//   3 COARSE    RO  units on, 0..32
-//   4 FINE      RO  integrator's integer part
-//   5 PRESET_C  RW  coarse preset, units
-//   6 PRESET_F  RW  fine preset
-//   7 M24       RW  M at N = 24 in 1/8 code; also written by normalisation
-//   8 GF        RW  g_f at N = 24 in 1/512; also written by normalisation
-//   9 KCKF      RW  K_c / K_f in fine LSBs; also written by normalisation and the lock's learning
-//  10 BW        RW  bandwidth scale, gains x BW / 16
-//  11..15       RO  0
-// A bus write and an internal write in the same cycle: the internal write wins.
+// The register block: ckr domain, 8-bit registers at a 4-bit address, reset values by strap.
 module regs #(
   parameter int unsigned N_RST        = 24,
   parameter logic [7:0]  CTRL_RST     = 8'h01,
@@ -24,7 +8,7 @@ module regs #(
   parameter int unsigned GF_RST       = 123,
   parameter int unsigned KCKF_RST     = 91,
   parameter int unsigned BW_RST       = 16,
-  parameter int unsigned N_MIN        = 12,
+  parameter int unsigned N_MIN        = 12,   // a write of N outside N_MIN..N_MAX is refused, NERR set
   parameter int unsigned N_MAX        = 24
 ) (
   input  logic       ckr,
@@ -32,7 +16,7 @@ module regs #(
   input  logic [3:0] reg_addr,
   input  logic [7:0] reg_wdata,
   input  logic       reg_we,
-  output logic [7:0] reg_rdata,
+  output logic [7:0] reg_rdata,      // combinational read
   // read-back and events
   input  logic       lock,
   input  logic       cal_fail,
@@ -90,6 +74,7 @@ module regs #(
       lol_q  <= 1'b0;
       nerr_q <= 1'b0;
     end else begin
+      // An internal write (normalisation, learning, an event) wins over a bus write in the same cycle.
       if (wr_ctrl)        ctrl_q <= reg_wdata[5:0];
       else if (recal_ack) ctrl_q[5] <= 1'b0;
       if (wr_n && n_ok) n_q <= reg_wdata[4:0];
