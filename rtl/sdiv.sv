@@ -1,9 +1,4 @@
-// sdiv: serial restoring divider, one quotient bit a ckr cycle (no combinational divider).
-//
-//   q = floor(num / den), saturated to 2^QW - 1; den = 0 is taken as 1
-//
-// start loads num and den (while idle); done pulses one cycle when q is valid, NW + 1 cycles
-// after start. q holds its value until the next result.
+// Serial restoring divider, one quotient bit a ckr cycle: q = floor(num / den), no combinational divider.
 module sdiv #(
   parameter int unsigned NW = 28,   // numerator bits
   parameter int unsigned DW = 16,   // denominator bits
@@ -11,12 +6,12 @@ module sdiv #(
 ) (
   input  logic          ckr,
   input  logic          rst_n,
-  input  logic          start,
+  input  logic          start,    // loads num and den while idle
   input  logic [NW-1:0] num,
-  input  logic [DW-1:0] den,
+  input  logic [DW-1:0] den,      // 0 is taken as 1
   output logic          busy,
-  output logic          done,
-  output logic [QW-1:0] q
+  output logic          done,     // one cycle, NW + 1 cycles after start
+  output logic [QW-1:0] q         // saturated to 2^QW - 1, held until the next result
 );
 
   localparam int unsigned CW = $clog2(NW + 1);
