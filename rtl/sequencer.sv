@@ -1,49 +1,4 @@
-// sequencer: the loop's modes, band search, lock and loss of lock, and the hand-over learning.
-//
-// State codes (dbg_state, STATUS[7:4]); NORM's own sub-states 6..12 come from norm:
-//   0 RESET     after rst_n or with CTRL.EN low: restart held, the integrator at PRESET_F; the
-//               N of the start is taken (24 for a cold start with normalisation, else N).
-//   1 PRESET    the smart shifter walks to PRESET_C units, DX_MAX a cycle, up or down from the
-//               units on at RESET (the matrix keeps its state through RESET); restart held.
-//               BAND_OFF: restart released, TRACK. Else BAND (cold start from PRESET_C).
-//  13 BMOVE     band search, coarse move: the target fine word t (1/16 LSB) is brought into the
-//               middle of the fine row one coarse unit a cycle, t -+ 16 K_c/K_f a unit (the
-//               integrator held); then the integrator is preset to t. Between windows a unit
-//               moves only when t would leave FW_LO..FW_HI. On an N step
-//               t = I + dN x q16 (q16: the fine LSBs of one N step, from M24 / GF), the move
-//               predicted from the stored K_c / K_f.
-//  14 BWAIT     WAIT_N cycles for the new code and the counter's synchroniser
-//   2 BAND      one counter window of 64 reference cycles (freq_counter): the remainder
-//               64 - count (f_out / 64 a count) gives t = I + (64 - count) x N x q16 / 64, and
-//               BMOVE makes the correcting coarse move and the integrator preset (the
-//               corrections after the first window halved); after a window with
-//               |64 - count| <= 1, or BAND_MAX windows, REALIGN.
-//   3 REALIGN   restart high for one cycle (the divider restarts at the next reference edge):
-//               then TRACK.
-//   4 TRACK     the filter runs after BLANK updates, with the gear shift for its first GEAR_N
-//               updates; |e| <= LOCK_E for LOCK_N updates in a row -> LOCKED. Two cycle slips
-//               seen by the counter (count != 64 in a window) go back to BAND (not with BAND_OFF).
-//   5 LOCKED    the filter runs without the gear shift. lock is high when the cold start's
-//               normalisation has ended (or NORM_OFF) and the loop is locked at the N register.
-//               Loss of lock (not with LOL_OFF): e saturated (|e| >= 15) for SAT_N updates in a
-//               row, or a cycle slip seen by the counter; STATUS.lol is set and the search starts
-//               again (BAND; REALIGN with BAND_OFF). A new N starts a step: BAND with the
-//               predicted move (REALIGN at the new N with BAND_OFF). A cold start (or RECAL)
-//               goes to NORM at N = 24. After each hand-over, LEARN_N updates with no other one
-//               give the integrator's settled change, and K_c / K_f moves a quarter of the way
-//               toward the ratio it shows (written to KCKF).
-//   6..12 NORM  normalisation (norm.sv); then TRACK without blanking or gear, to lock again.
-//               A cold start then steps to N_LO, locks, and measures K_c / K_f there (the line's
-//               low point, kc_line): the integrator averaged over 64 updates, the matrix moved
-//               one unit by a band search that makes no other move (its counter pulls the loop
-//               in, however far the stored ratio is off), lock, the integrator averaged again;
-//               the settled change is the ratio (48..127, no saturated sample, else cal_fail and
-//               one ratio for the whole range). The hand-over is held off meanwhile. Only then
-//               does the cold start take the N register's value.
-// HOLD freezes the state in TRACK, LOCKED and NORM (and the filter, in adpll_ctrl).
-//
-// The walk counts the units still to move, taken in RESET as PRESET_C less the units on (the
-// word is the matrix state, which RESET does not clear), so a start always lands at PRESET_C.
+// The loop's modes: preset walk, band search, lock and loss of lock, the hand-over's learning.
 module sequencer #(
   // NU = NR x NC: units in the coarse matrix (4 x 8 = 32); PRESET_C above NU walks to NU
   parameter int unsigned NU = 32,
@@ -69,7 +24,7 @@ module sequencer #(
   // BAND_MAX: counter windows of one band search at most
   parameter int unsigned BAND_MAX = 4,
   // ONE_E: a first window whose remainder is within +-ONE_E counts ends the search (the
-  //        acquisition budget's one window: the preset from it leaves at most a count, 1.6 %,
+  //        search is meant to take one window: the preset from it leaves at most a count, 1.6 %,
   //        for TRACK); a larger one (a prediction or a K_f far off) takes more windows
   parameter int unsigned ONE_E = 4,
   // FW_LO..FW_HI: the fine word a window's correction keeps without a coarse move (1/8 and 7/8
@@ -96,7 +51,7 @@ module sequencer #(
   input  logic                 band_off,
   input  logic                 norm_off,
   input  logic                 lol_off,
-  input  logic                 hold,
+  input  logic                 hold,        // freezes the state in TRACK, LOCKED and NORM
   input  logic                 recal,
   input  logic [4:0]           n_reg,
   input  logic [PW-1:0]        preset_c,
@@ -131,7 +86,7 @@ module sequencer #(
   output logic [4:0]           p,
   output logic [4:0]           n_act,       // the N in use (p but for the swallow)
   output logic                 restart,
-  output logic                 lock,
+  output logic                 lock,        // locked at the N register, the cold start's normalisation over
   output logic                 lol_set,
   output logic                 recal_ack,
   output logic                 kc_we,
@@ -146,15 +101,15 @@ module sequencer #(
 );
 
   typedef enum logic [3:0] {
-    S_RESET   = 4'd0,
-    S_PRESET  = 4'd1,
-    S_BAND    = 4'd2,
-    S_REALIGN = 4'd3,
-    S_TRACK   = 4'd4,
-    S_LOCKED  = 4'd5,
-    S_NORM    = 4'd6,
-    S_BMOVE   = 4'd13,
-    S_BWAIT   = 4'd14
+    S_RESET   = 4'd0,   // restart held; the matrix keeps its state, so the walk counts from it
+    S_PRESET  = 4'd1,   // walk to PRESET_C, DX_MAX a cycle
+    S_BAND    = 4'd2,   // one counter window: t = I + (64 - count) x N x q16 / 64
+    S_REALIGN = 4'd3,   // restart for one cycle: the divider restarts at the next reference edge
+    S_TRACK   = 4'd4,   // filter after BLANK, geared for GEAR_N; two slips: back to BAND
+    S_LOCKED  = 4'd5,   // loss of lock: SAT_N saturated updates or a slip; a new N: a step
+    S_NORM    = 4'd6,   // norm's sub-states 6..12 in dbg_state
+    S_BMOVE   = 4'd13,  // a coarse unit a cycle until t is in the row's middle, then I <= t
+    S_BWAIT   = 4'd14   // WAIT_N cycles for the new code and the counter's synchroniser
   } state_e;
 
   localparam int unsigned DX_MAX = (1 << DW) - 1;
