@@ -1,26 +1,5 @@
-// smart_shifter: the coarse tuning word, held as the DCO matrix state itself.
-//
-// State: row_on[NR-1:0] (rows fully on), row_sel[NR-1:0] (one-hot, the partly filled row) and
-// col[NC-1:0] (thermometer of the selected row's columns, filled from col[0] up). Unit (r, c)
-// is on when row_on[r] | (row_sel[r] & col[c]), so the coarse word is
-//   units = NC x (rows on) + (ones of col)                     (0 .. NR x NC)
-// and there is no accumulator, no DAC and no thermometer decoder (the dissertation "Frequency
-// Synthesis in Wireless and Wireline Systems", chapter VII, section B, eq. 7.4).
-//
-// Each update adds dx units, -7..+7, with at most one row wrap. One left shifter that shifts
-// ones in: SW stages of 2^i columns each; stage i wraps to the next row when it has to place
-// more ones than the row has zeros (eq. 7.6): MC_i = s_i & X_i[NC - 2^i]; it then turns the
-// row fully on, selects the next row, and restarts the column word with the ones of the 2^i
-// leftmost bits of X_i, which count the units the full row could not take (eq. 7.7, 7.8,
-// Fig. 68 and 69; chapter VII, section D). The bit 2^(i-1) further left is checked too, so a
-// bubble at X_i[NC - 2^i] still wraps (Fig. 69).
-// A move down bit-reverses and inverts the column word around the same left shifter: ones
-// shifted in at the left of the inverted word are zeros shifted in at the right (section D.1,
-// "Bidirectional Shifting", Fig. 71); its row wrap clears the row below and selects it.
-// At the ends the word saturates: a wrap past the top row fills the top row (NR x NC units),
-// one past the bottom row empties row 0 (0 units).
-//
-// The state is registered at ckr: the matrix moves at ckr edge k+1 for taps sampled at edge k.
+// Coarse tuning word held as the DCO matrix state itself, moved by the smart shifter of
+// "Frequency Synthesis in Wireless and Wireline Systems", chapter VII (no accumulator, no decoder).
 module smart_shifter #(
   // NR, NC: matrix rows and columns, 4 x 8 = 32 units a stage (K_c about 220 MHz at tt)
   parameter int unsigned NR = 4,
@@ -32,9 +11,9 @@ module smart_shifter #(
   input  logic              ckr,
   input  logic              rst_n,
   input  logic signed [SW:0] dx,      // units to add, -7..+7 (-8 acts as -7)
-  output logic [NR-1:0]     row_on,
-  output logic [NR-1:0]     row_sel,
-  output logic [NC-1:0]     col,
+  output logic [NR-1:0]     row_on,   // rows fully on; unit (r, c) on: row_on[r] | (row_sel[r] & col[c])
+  output logic [NR-1:0]     row_sel,  // one-hot, the partly filled row
+  output logic [NC-1:0]     col,      // thermometer of the selected row, filled from col[0] up
   output logic              at_top,   // NR x NC units on
   output logic              at_bottom // no unit on
 );
@@ -62,7 +41,8 @@ module smart_shifter #(
     else             s = neg[SW-1:0];
   end
 
-  // Bit-reverse and invert in front of the left shifter for a move down.
+  // Bit-reverse and invert in front of the left shifter for a move down: ones shifted in at the
+  // left of the inverted word are zeros shifted in at the right (section D.1, Fig. 71).
   assign x0 = up ? col_q : ~bitrev(col_q);
 
   for (genvar i = 0; i < SW; i++) begin : g_stage
