@@ -1,13 +1,4 @@
-// tdc_decode: the TDC's NQ = 32 sampled taps to the signed phase error e.
-//
-// The taps are registered at ckr first (the TDC's outputs are sampled at ckr, the reference's
-// falling edge, when the line has settled; architecture, "TDC"). e is the count of ones minus
-// NQ/2, so a bubble in the thermometer code moves e by at most its own size instead of by the
-// distance to the first zero, as a priority encoder would. Zero phase error reads NQ/2 ones.
-// e > 0 (more than NQ/2 ones) means the divider edge is late: the DCO is slow.
-//
-// Latency: tdc_q is registered at ckr edge k; e is combinational from that register and is
-// used by the filter's update registered at ckr edge k+1.
+// The TDC's sampled taps to the signed phase error e, the count of ones less NQ/2.
 module tdc_decode #(
   // NQ: taps of the TDC line, 32 steps (the short line that keeps the transistor loop's
   //     device count in reach); zero phase error reads NQ/2 = 16 ones
@@ -17,8 +8,8 @@ module tdc_decode #(
 ) (
   input  logic                 ckr,
   input  logic                 rst_n,
-  input  logic [NQ-1:0]        tdc_q,
-  output logic signed [EW-1:0] e
+  input  logic [NQ-1:0]        tdc_q,  // sampled at ckr, the reference's falling edge, once the line has settled
+  output logic signed [EW-1:0] e       // > 0: the divider edge is late, the DCO slow; used at ckr edge k+1
 );
 
   // E_MAX = NQ/2 - 1: NQ ones (NQ/2 above zero) saturate to the largest positive code
@@ -32,6 +23,7 @@ module tdc_decode #(
     if (!rst_n) q_q <= '0;
     else        q_q <= tdc_q;
 
+  // Count the ones rather than find the first zero: a bubble moves e by its own size only.
   always_comb begin
     ones = '0;
     for (int i = 0; i < NQ; i++) ones = ones + (EW+1)'(q_q[i]);
