@@ -1,51 +1,7 @@
-// adpll_cosim: adpll_ctrl behind one input word and one output word, for ngspice's d_cosim
-// code model (built by ngspice's vlnggen script with Verilator; rtl/cosim/build.sh).
-//
-// d_cosim sees the ports in the order of the Verilated model's header, which groups them by
-// C++ type (8-bit, 16-bit, 32-bit, 64-bit, wide) and keeps the source order inside a group;
-// its input shim also sets a bit with an int shift, which fails for ports over 32 bits (and
-// does not compile over 64). So the 48-bit din and the 63-bit dout are cut into ports of 8 bits
-// or fewer, declared most significant first: all one type, in source order. The d_cosim
-// instance then lists din[47] ... din[0] and dout[62] ... dout[0], most significant first:
-//
-//   acosim [din47 ... din0] [dout62 ... dout0] adpll_model
-//
-//   din = {reg_we, reg_wdata, reg_addr, tdc_q, div, rst_n, ckr}
-//   dout = {reg_rdata, dbg_i, dbg_state, dbg_e, cal_fail, lol, lock, restart, p, dith, fine, col,
-//           row_sel, row_on}
-//
-// din (48 bits)                          dout (63 bits)
-//   [0]      ckr                           [3:0]    row_on[3:0]
-//   [1]      rst_n                         [7:4]    row_sel[3:0]
-//   [2]      div                           [15:8]   col[7:0]
-//   [34:3]   tdc_q[31:0]                   [23:16]  fine[7:0]
-//   [38:35]  reg_addr[3:0]                 [24]     dith
-//   [46:39]  reg_wdata[7:0]                [29:25]  p[4:0]
-//   [47]     reg_we                        [30]     restart
-//                                          [31]     lock
-//                                          [32]     lol
-//                                          [33]     cal_fail
-//                                          [38:34]  dbg_e[4:0] (two's complement, -16..+15)
-//                                          [42:39]  dbg_state[3:0]
-//                                          [54:43]  dbg_i[11:0] (integrator, 1/16 LSB)
-//                                          [62:55]  reg_rdata[7:0]
-//
-// Ports: din5 = din[47:40], ..., din0 = din[7:0]; dout7 = dout[62:56], dout6 = dout[55:48],
-//        ..., dout0 = dout[7:0].
-//
-// The register straps are this wrapper's parameters (Verilator -G at build time), so that a
-// run needs no bus write: the loop bench's runs take CTRL_RST = EN | BAND_OFF | NORM_OFF (8'h07),
-// the corner's preset codes, GF and KCKF.
-//
-// START_LOCKED = 1 starts the logic in lock at time zero, as .ic starts the analog nodes: LOCKED,
-// restart low, p = N_RST, the registers at their straps, the matrix at PRESET_C_RST units, the
-// integrator at PRESET_F_RST + PRESET_FRAC / 4096 (the lock point's fine word) and the fine code
-// at PRESET_F_RST, with two updates blanked while the divider takes its release. The transistor
-// run builds it with its corner's codes (rtl/cosim/build.sh OUT adpll -GSTART_LOCKED=1 ...);
-// rst_n must then stay high. With 0 (make's build) the logic starts from its reset.
+// adpll_ctrl behind one input word and one output word, for ngspice's d_cosim (built by rtl/cosim/build.sh).
 module adpll_cosim #(
-  parameter int START_LOCKED = 0,
-  parameter int N_RST = 24,
+  parameter int START_LOCKED = 0,    // 1: in lock at time zero, as .ic starts the analog nodes; rst_n held high
+  parameter int N_RST = 24,          // straps set by Verilator -G, so a run needs no bus write
   parameter int CTRL_RST = 1,         // EN
   parameter int PRESET_C_RST = 15,    // units on, 0..32
   parameter int PRESET_F_RST = 128,
@@ -55,6 +11,8 @@ module adpll_cosim #(
   parameter int KCKF_RST = 91,
   parameter int BW_RST = 16
 ) (
+  // Ports of 8 bits or fewer, most significant first: d_cosim orders ports by C++ type and its
+  // input shim fails over 32 bits. The instance lists din[47] ... din[0], dout[62] ... dout[0].
   input  [7:0] din5,
   input  [7:0] din4,
   input  [7:0] din3,
@@ -108,6 +66,8 @@ module adpll_cosim #(
     .reg_rdata (dout[62:55])
   );
 
+  // START_LOCKED: the lock point's state (integrator at PRESET_F_RST + PRESET_FRAC / 4096), two
+  // updates blanked while the divider takes its release.
   localparam int ROWS = PRESET_C_RST / 8;
   localparam int COLS = PRESET_C_RST % 8;
 
