@@ -1,36 +1,6 @@
-// settle_cosim: the loop logic and the behavioural divider in one Verilated model, for the
-// settling run (architecture, "Views and simulation budget": behavioural DCO and divider fitted
-// at the corner, TDC and logic real). adpll_ctrl drives the divider's p and restart inside the
-// model; the divider's output feeds adpll_ctrl's div and leaves as dout[63] for the TDC.
-//
-// d_cosim gives every output one delay (its delay parameter): set to the divider's fitted
-// ck-to-div delay, it also delays the logic's outputs after ckr by that much (tens of ps against
-// the 2 ns between ckr and the next div edge), which the loop's latency already counts.
-//
-// Ports as in adpll_cosim (cut into ports of 8 bits or fewer, most significant first, for
-// d_cosim's input shim), with din extended by {ck, ref} and dout by {div}:
-//
-//   acosim [din49 ... din0] [dout63 ... dout0] settle_model
-//
-//   din = {ck, ref, reg_we, reg_wdata, reg_addr, tdc_q, div, rst_n, ckr}
-//   dout = {div, reg_rdata, dbg_i, dbg_state, dbg_e, cal_fail, lol, lock, restart, p, dith, fine,
-//           col, row_sel, row_on}
-//
-// din (50 bits)                          dout (64 bits)
-//   [0]      ckr                           [62:0]   as adpll_cosim (row_on ... reg_rdata)
-//   [1]      rst_n                         [63]     div (divider_beh)
-//   [2]      not used (div comes from the divider inside)
-//   [47:3]   as adpll_cosim (tdc_q, reg_addr, reg_wdata, reg_we)
-//   [48]     ref (the reference, for the divider's restart release)
-//   [49]     ck (the DCO's clock into the divider)
-//
-// Ports: din6 = din[49:48], din5 = din[47:40], ..., din0 = din[7:0];
-//        dout7 = dout[63:56], ..., dout0 = dout[7:0].
-//
-// The register straps are parameters, as in adpll_cosim: the settling run builds this model
-// at its corner with CTRL_RST = EN | BAND_OFF | NORM_OFF and its preset codes, GF and KCKF.
+// The loop logic and the behavioural divider in one Verilated model for ngspice's d_cosim, for the settling run.
 module settle_cosim #(
-  parameter int N_RST = 24,
+  parameter int N_RST = 24,          // straps set by Verilator -G, so a run needs no bus write
   parameter int CTRL_RST = 1,
   parameter int PRESET_C_RST = 15,
   parameter int PRESET_F_RST = 128,
@@ -39,6 +9,8 @@ module settle_cosim #(
   parameter int KCKF_RST = 91,
   parameter int BW_RST = 16
 ) (
+  // Ports as in adpll_cosim (8 bits or fewer, most significant first), din extended by
+  // {ck, ref} at [49:48], dout by div at [63].
   input  [1:0] din6,
   input  [7:0] din5,
   input  [7:0] din4,
@@ -59,7 +31,7 @@ module settle_cosim #(
   wire [49:0] din = {din6, din5, din4, din3, din2, din1, din0};
   wire [63:0] dout;
   wire        div;
-  wire        unused_div_in = din[2];
+  wire        unused_div_in = din[2];   // div comes from the divider inside
 
   assign {dout7, dout6, dout5, dout4, dout3, dout2, dout1, dout0} = dout;
   assign dout[63] = div;
@@ -90,6 +62,8 @@ module settle_cosim #(
     .reg_rdata (dout[62:55])
   );
 
+  // d_cosim gives every output one delay: set to the divider's ck-to-div delay, it also delays
+  // the logic's outputs (tens of ps against 2 ns to the next div edge; the loop's latency counts it).
   divider_beh u_div (
     .ck      (din[49]),
     .\ref    (din[48]),   // escaped: ref is a SystemVerilog keyword
