@@ -33,7 +33,7 @@ module adpll_ctrl #(
 ) (
   input  logic              ckr,
   input  logic              rst_n,
-  input  logic [NQ-1:0]     tdc_q,      // e > 0 (over NQ/2 ones): divider late, DCO slow; fine and matrix go up
+  input  logic [NQ-1:0]     tdc_q,      // e > 0: divider late, DCO slow; code goes up
   input  logic              div,        // divider output, for the frequency counter only
   input  logic [3:0]        reg_addr,
   input  logic [7:0]        reg_wdata,
@@ -42,7 +42,7 @@ module adpll_ctrl #(
   output logic [NR-1:0]     row_on,
   output logic [NR-1:0]     row_sel,
   output logic [NC-1:0]     col,
-  output logic [IW-1:0]     fine,       // fine, dith and matrix change at ckr edge k+1 for taps of edge k
+  output logic [IW-1:0]     fine,       // with dith and matrix: edge k+1 for taps of k
   output logic              dith,
   output logic [4:0]        p,
   output logic              restart,

@@ -1,4 +1,4 @@
-// First-order modulator of the fine word's fraction, with a zero-mean dither, and the fine code register.
+// First-order dithered modulator of the fine word's fraction, and the fine code register.
 module dsm1 #(
   // IW: fine-row integer bits, the 8-bit binary fine row fine[7:0]
   parameter int unsigned IW = 8,
@@ -6,7 +6,7 @@ module dsm1 #(
   parameter int unsigned FW = 8,
   // LFSR: x^16 + x^14 + x^13 + x^11 + 1 (taps at bits 15, 13, 12, 10: mask 16'hB400), maximal:
   //       period 2^16 - 1 = 65535 reference cycles (262 us). It steps FW times a cycle, so
-  //       successive v share no bits; FW = 8 is prime to the period, so every state is still visited.
+  //       successive v share no bits; FW = 8 is prime to the period: every state is visited.
   parameter int unsigned LW = 16,
   parameter logic [LW-1:0] TAPS = 16'hB400,
   parameter logic [LW-1:0] SEED = 16'hACE1  // fixed seed at reset, non-zero
@@ -16,7 +16,7 @@ module dsm1 #(
   input  logic [IW-1:0] w_int,
   input  logic [FW-1:0] w_frac,
   output logic [IW-1:0] fine,
-  output logic          dith    // one fine LSB, changes with fine at ckr edge k+1 for taps of edge k
+  output logic          dith    // one fine LSB, with fine: edge k+1 for taps of k
 );
 
   // AW: the accumulator and acc + frac, signed: -2^(FW-1) .. 5 x 2^(FW-1): FW + 3 bits

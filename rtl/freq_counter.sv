@@ -1,4 +1,4 @@
-// The divider's edges counted over a window of reference cycles, for the band search and cycle slips.
+// The divider's edges counted over a window of reference cycles.
 module freq_counter #(
   parameter int unsigned WIN = 64,   // reference cycles a window
   parameter int unsigned GW  = 8     // count bits: counts up to 2^GW - 1 = 4 x WIN
@@ -6,7 +6,7 @@ module freq_counter #(
   input  logic          ckr,
   input  logic          rst_n,
   input  logic          div,    // divider output, about f_ref
-  input  logic          en,     // windows back to back while high, the first from the edge after it rises
+  input  logic          en,     // windows back to back while high
   output logic          valid,  // one pulse with each count
   output logic [GW-1:0] count   // WIN at lock; WIN -+ 1 is a cycle slip (1 / WIN of f_out a count)
 );

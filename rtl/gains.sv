@@ -1,4 +1,4 @@
-// The loop filter's gains and the band search's fine step, from the registers, by one serial divider.
+// The loop filter's gains and the band search's fine step, from the registers.
 module gains #(
   parameter int unsigned N_RST  = 24,
   parameter int unsigned GF_RST = 123,
@@ -15,9 +15,9 @@ module gains #(
   input  logic [7:0]     bw,
   input  logic [7:0]     m24,
   output logic [AW-1:0]  alpha,       // 4096 a / g(N), a = 0.14 BW / 16, g(N) = GF x 24 / N / 512
-  output logic [BTW-1:0] beta,        // 4096 b / g(N), b = 0.004 BW / 16 (GF 113, N 24, BW 16: 2598, 74)
+  output logic [BTW-1:0] beta,        // 4096 b / g(N), b = 0.004 BW / 16
   output logic [QW-1:0]  q16,         // fine LSBs of one N step in 1/16: 16 x 64 x M24 / GF
-  output logic           busy         // a new set is being computed (3 x 29 cycles); the three change together
+  output logic           busy         // a new set, 3 x 29 cycles; all three change at once
 );
 
   localparam int unsigned CA = 12233;   // round(16 x 4096 x 0.14 x 512 / (16 x 24))

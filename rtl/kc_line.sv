@@ -1,4 +1,4 @@
-// K_c / K_f along the coarse code, a line through the ratios measured at two codes (it falls from 97 to 91 toward 6 GHz at tt).
+// K_c / K_f along the coarse code, a line through the ratios measured at two codes.
 module kc_line #(
   parameter int unsigned CW = 6,     // units, 0..32
   parameter int unsigned KC_HI = 127  // the largest ratio, whole LSBs (the hand-over window)
@@ -7,7 +7,7 @@ module kc_line #(
   input  logic          rst_n,
   input  logic [CW-1:0] units,        // units on
   input  logic [7:0]    kckf,         // the high point's ratio (register KCKF)
-  input  logic          flat,         // NORM_OFF: KCKF alone (so too until both points are measured)
+  input  logic          flat,         // NORM_OFF: KCKF alone, as before both points exist
   input  logic          meas_ho,      // the normalisation's forced hand-over, this update
   input  logic          meas_up,      // its direction
   input  logic          meas_hi_we,   // a good measurement at N = 24 (KCKF written with it)
@@ -42,7 +42,7 @@ module kc_line #(
   logic           on;
 
   // A move from u to u + 1 units takes the ratio at the half unit x = 2u + 1:
-  //   r16(x) = 16 KCKF + s q (x - x_hi) / 16,  q = 256 |r_lo - r_hi| / |x_lo - x_hi|, s the slope's sign.
+  //   r16(x) = 16 KCKF + s q (x - x_hi) / 16,  q = 256 |r_lo - r_hi| / |x_lo - x_hi|  (s: sign)
   always_comb begin
     dr   = $signed({1'b0, r_lo_q}) - $signed({1'b0, kckf});
     dx_p = $signed({1'b0, x_lo_q}) - $signed({1'b0, x_hi_q});

@@ -1,12 +1,12 @@
 // The normalisation, at N = 24 in lock: M24, GF and K_c / K_f measured.
 module norm #(
   parameter int unsigned EW     = 5,
-  parameter int unsigned E_OFF  = 15,     // the offset, -E_OFF codes: -15 + M stays in -16..+15 for M <= 30
+  parameter int unsigned E_OFF  = 15,     // -E_OFF codes: -15 + M fits the TDC up to M = 30
   parameter int unsigned T_RAMP = 16,     // cycles a code while the offset is applied
   parameter int unsigned T_OFF  = 512,    // cycles offset, ramp included
   parameter int unsigned NSUM   = 16,     // cycles an error sum
   parameter int unsigned T_SET  = 256,    // cycles to settle before the square wave
-  parameter int unsigned SQ     = 16,     // square wave on the fine word, +-SQ LSB, 4 cycles a period
+  parameter int unsigned SQ     = 16,     // square wave, +-SQ LSB, period 4
   parameter int unsigned NCOR   = 1024,   // cycles correlated
   parameter int unsigned NAVG   = 64,     // cycles the integrator is averaged, before and after
   parameter int unsigned T_KC   = 256,    // cycles to settle after the forced hand-over

@@ -1,4 +1,4 @@
-// Proportional-integral loop filter with the coarse hand-over: w = alpha e + I, I += beta e, saturating.
+// Proportional-integral loop filter with the coarse hand-over; all arithmetic saturates.
 module pi_filter #(
   // IW: fine-row integer bits, the 8-bit binary fine row fine[7:0]
   parameter int unsigned IW = 8,
@@ -43,7 +43,7 @@ module pi_filter #(
   input  logic [KW+3:0]        kc_dn16,      // and for a move down
   input  logic                 c_top,        // coarse matrix full: no move up
   input  logic                 c_bottom,     // coarse matrix empty: no move down
-  output logic [IW-1:0]        w_int,        // fine word, integer part (next code, registered in dsm1)
+  output logic [IW-1:0]        w_int,        // fine word, integer part (registered in dsm1)
   output logic [FW-1:0]        w_frac,       // fine word, fractional bits to the modulator
   output logic                 ho_up,        // coarse +1 unit in this update
   output logic                 ho_dn,        // coarse -1 unit in this update

@@ -8,7 +8,7 @@ module regs #(
   parameter int unsigned GF_RST       = 123,
   parameter int unsigned KCKF_RST     = 91,
   parameter int unsigned BW_RST       = 16,
-  parameter int unsigned N_MIN        = 12,   // a write of N outside N_MIN..N_MAX is refused, NERR set
+  parameter int unsigned N_MIN        = 12,   // N outside: refused, NERR set
   parameter int unsigned N_MAX        = 24
 ) (
   input  logic       ckr,
@@ -74,7 +74,7 @@ module regs #(
       lol_q  <= 1'b0;
       nerr_q <= 1'b0;
     end else begin
-      // An internal write (normalisation, learning, an event) wins over a bus write in the same cycle.
+      // An internal write or event wins over a bus write in the same cycle.
       if (wr_ctrl)        ctrl_q <= reg_wdata[5:0];
       else if (recal_ack) ctrl_q[5] <= 1'b0;
       if (wr_n && n_ok) n_q <= reg_wdata[4:0];

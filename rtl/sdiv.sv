@@ -1,4 +1,4 @@
-// Serial restoring divider, one quotient bit a ckr cycle: q = floor(num / den), no combinational divider.
+// Serial restoring divider, q = floor(num / den), one quotient bit a ckr cycle.
 module sdiv #(
   parameter int unsigned NW = 28,   // numerator bits
   parameter int unsigned DW = 16,   // denominator bits

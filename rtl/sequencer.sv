@@ -86,7 +86,7 @@ module sequencer #(
   output logic [4:0]           p,
   output logic [4:0]           n_act,       // the N in use (p but for the swallow)
   output logic                 restart,
-  output logic                 lock,        // locked at the N register, the cold start's normalisation over
+  output logic                 lock,        // locked at the N register, cold start over
   output logic                 lol_set,
   output logic                 recal_ack,
   output logic                 kc_we,

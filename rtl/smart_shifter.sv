@@ -11,7 +11,7 @@ module smart_shifter #(
   input  logic              ckr,
   input  logic              rst_n,
   input  logic signed [SW:0] dx,      // units to add, -7..+7 (-8 acts as -7)
-  output logic [NR-1:0]     row_on,   // rows fully on; unit (r, c) on: row_on[r] | (row_sel[r] & col[c])
+  output logic [NR-1:0]     row_on,   // rows fully on; unit (r, c): row_on | row_sel & col
   output logic [NR-1:0]     row_sel,  // one-hot, the partly filled row
   output logic [NC-1:0]     col,      // thermometer of the selected row, filled from col[0] up
   output logic              at_top,   // NR x NC units on

@@ -8,8 +8,8 @@ module tdc_decode #(
 ) (
   input  logic                 ckr,
   input  logic                 rst_n,
-  input  logic [NQ-1:0]        tdc_q,  // sampled at ckr, the reference's falling edge, once the line has settled
-  output logic signed [EW-1:0] e       // > 0: the divider edge is late, the DCO slow; used at ckr edge k+1
+  input  logic [NQ-1:0]        tdc_q,  // at ckr, the reference's falling edge: settled
+  output logic signed [EW-1:0] e       // > 0: divider edge late, DCO slow
 );
 
   // E_MAX = NQ/2 - 1: NQ ones (NQ/2 above zero) saturate to the largest positive code

@@ -1,6 +1,6 @@
-// adpll_ctrl behind one input word and one output word, for ngspice's d_cosim (built by rtl/cosim/build.sh).
+// adpll_ctrl behind one input word and one output word, for ngspice's d_cosim.
 module adpll_cosim #(
-  parameter int START_LOCKED = 0,    // 1: in lock at time zero, as .ic starts the analog nodes; rst_n held high
+  parameter int START_LOCKED = 0,    // 1: in lock at time zero, like .ic; rst_n stays high
   parameter int N_RST = 24,          // straps set by Verilator -G, so a run needs no bus write
   parameter int CTRL_RST = 1,         // EN
   parameter int PRESET_C_RST = 15,    // units on, 0..32

@@ -1,4 +1,4 @@
-// The loop logic and the behavioural divider in one Verilated model for ngspice's d_cosim, for the settling run.
+// The loop logic and the behavioural divider in one d_cosim model, for the settling run.
 module settle_cosim #(
   parameter int N_RST = 24,          // straps set by Verilator -G, so a run needs no bus write
   parameter int CTRL_RST = 1,
@@ -63,7 +63,7 @@ module settle_cosim #(
   );
 
   // d_cosim gives every output one delay: set to the divider's ck-to-div delay, it also delays
-  // the logic's outputs (tens of ps against 2 ns to the next div edge; the loop's latency counts it).
+  // the logic's outputs: tens of ps against 2 ns to the next div edge, in the loop's latency.
   divider_beh u_div (
     .ck      (din[49]),
     .\ref    (din[48]),   // escaped: ref is a SystemVerilog keyword
