@@ -61,12 +61,44 @@ KCKF_RST, BW_RST); with the defaults the IP starts a cold start at N = 24 by its
 | 10 | BW | RW | 16 | bandwidth scale: alpha and beta x BW / 16 |
 | 11..15 | - | RO | 0 | read 0 |
 
-State codes (STATUS[7:4], dbg_state): 0 RESET, 1 PRESET, 2 BAND (counter window), 3 REALIGN,
-4 TRACK, 5 LOCKED, 6 NORM (offset lock), 7 NORM M before the swallow, 8 NORM swallow, 9 NORM M
-after it, 10 NORM g_f correlation, 11 NORM forced hand-over, 12 NORM result, 13 BAND coarse move
-and integrator preset, 14 BAND wait before the window, 15 not used. The gains follow the
-registers: alpha = 4096 a / g(N), beta = 4096 b / g(N), g(N) = GF / 512 x 24 / N, a = 0.14 x
-BW / 16, b = 0.004 x BW / 16 (a serial divider, recomputed when N, GF or BW change).
+A register written by the logic (normalisation, learning, RECAL's clear, lol and NERR events) in
+the same cycle as a bus write keeps the logic's value. STATUS bits 1 and 3 clear on a write of
+1; an event in that cycle wins. cal_fail is set by a failed normalisation or a failed second
+K_c / K_f point and held until the next normalisation's result.
+
+K_c / K_f has a second point with no register address: the cold start, after the normalisation
+at N = 24 (the high point, KCKF), steps to N = 12 (not after a failed normalisation), locks, and measures the ratio there (the low
+point, 48..127 with no saturated sample, else cal_fail and KCKF alone for the whole range).
+rtl/kc_line.sv keeps it with its coarse code and uses the line through both points for every
+hand-over and band-search move; with NORM_OFF, after a failed normalisation, or before both
+points are measured, the line is flat at KCKF. The learning in lock moves whichever point is
+nearer the hand-over. Only then does the cold start take the N register's value.
+
+State codes (STATUS[7:4], dbg_state):
+
+| code | state | what it does |
+|---|---|---|
+| 0 | RESET | after rst_n or with EN low: restart held, the integrator at PRESET_F; the matrix keeps its units |
+| 1 | PRESET | walk to PRESET_C, 7 units a cycle; then TRACK (BAND_OFF) or BAND |
+| 2 | BAND | one counter window of 64 reference cycles; the search ends on a remainder within 1 (within 4 in its first window) or after 4 windows, then REALIGN |
+| 3 | REALIGN | restart for one cycle (the divider restarts at the next reference edge); then TRACK |
+| 4 | TRACK | filter after 2 blanked updates, geared (alpha x 2, beta x 4) for 40; lock after 64 updates with \|e\| <= 4; two cycle slips: BAND |
+| 5 | LOCKED | loss of lock (8 updates with \|e\| >= 15, or a slip; not with LOL_OFF): lol set, BAND; a new N: a step |
+| 6 | NORM offset | the error offset by -15 codes, a code every 16 cycles, 512 cycles in all |
+| 7 | NORM M before | filter frozen, the error summed over two windows of 16 cycles |
+| 8 | NORM swallow | p = N + 1 for one division: the divider edge comes M codes late |
+| 9 | NORM M after | the error summed again; M24 = 8 M from the second difference |
+| 10 | NORM g_f | +-16 LSB square wave on the fine word, correlated with the error over 1024 cycles |
+| 11 | NORM K_c / K_f | hand-over held off; one forced hand-over, the integrator averaged before and after |
+| 12 | NORM result | GF by the serial divider, every result range-checked; one out of range sets cal_fail, GF takes 123, M24 and KCKF stay |
+| 13 | BAND coarse move | the target fine word brought into the row's middle, a unit a cycle; the integrator preset |
+| 14 | BAND wait | 4 cycles for the new code and the counter's synchroniser |
+| 15 | - | not used |
+
+The gains follow the registers: alpha = 4096 a / g(N), beta = 4096 b / g(N), g(N) = GF / 512 x
+24 / N, a = 0.14 x BW / 16, b = 0.004 x BW / 16; the band search's step q16 = 16 x 64 x M24 / GF
+(the fine LSBs of one N step, in 1/16). One serial divider recomputes all three when N, GF, BW
+or M24 change; the reset values are the straps' quotients.
 
 ## Results
 
