@@ -38,6 +38,9 @@ The architecture's plan holds, with these changes, each for a reason recorded in
 | TDC | 64 steps, zero at tap 32 | 32 steps, zero at tap 16, e in -16..+15 | simulation time, as above |
 | divider flops | E-TSPC | TSPC, no ratioed stages | no static current while held (divider notes) |
 | settling run's DCO | behavioural | an XSPICE controlled digital oscillator fed by the fitted tuning law | its clock sets no analog time step |
+| hand-over ratio K_c/K_f | learned after each hand-over, or stored at two codes | a line through two measured points (N = 24 in normalisation, N = 12 in the cold start), moved by the learning | one ratio at the 6 GHz code left 15 codes of error after the first hand-over near 3 GHz (logic-handover-ratio-one-code.md) |
+| band search | predicted coarse move of up to 7 units an update; residual 0.8 % | the predicted move one unit a cycle; the counter's whole count (1.6 %) into the integrator preset | settle is met without them (signoff/pending: band-move-rate, band-residual) |
+| logic | about 1,250 cells (first cut) | about 12,900 generic cells (Yosys) | normalisation, the ratio line and the gains' serial divider |
 
 ## Registers
 
@@ -99,6 +102,33 @@ The gains follow the registers: alpha = 4096 a / g(N), beta = 4096 b / g(N), g(N
 24 / N, a = 0.14 x BW / 16, b = 0.004 x BW / 16; the band search's step q16 = 16 x 64 x M24 / GF
 (the fine LSBs of one N step, in 1/16). One serial divider recomputes all three when N, GF, BW
 or M24 change; the reset values are the straps' quotients.
+
+## The loop model
+
+model/ is an event-driven C++ model around the Verilated logic (build/model/adpll_model). Its
+cycle is the loop's equations in order: the DCO's phase advances by f(n, m) dt with
+f(n, m) = f0(n) + K_f(n) (fine + dith); the divider's edge comes where the phase reaches the next
+multiple of p (its first edge after restart placed by the divider bench's restart error); the
+TDC quantises div - ref by its measured step around its zero code, saturating at the line's
+ends and wrapping at +-T_ref/2; the logic takes the div edges (its frequency counter) and one
+ckr; the new code reaches the DCO code_delay_s later. Seeded white and flicker FM of the DCO can
+be added from a given spectrum (none until a DCO noise bench exists). Its parameter file is
+written by the bench that runs it, from that bench's own block runs at its corner:
+
+- bench model: the DCO sweep (f0(n) as a cubic over the codes that span 3 to 6 GHz, K_f at five
+  codes), a preset run (the code's latency from a fine step), the TDC's step and zero, the
+  divider's delay and restart error; then the tasks cold (cold start and normalisation at
+  N = 24), sweep (all 156 ordered N pairs, band search included: the time until the output
+  frequency, averaged over 64 reference cycles, stays within 100 ppm), bw (the closed-loop
+  phase transfer at every N after normalisation, four noise seeds; bandwidth and peaking) and
+  tones (the largest dither tone with the fraction forced to 1/16);
+- bench loop: the settling run's start (coarse and fine preset, the restart's phase, the same
+  register values) as the task step, compared with the settling run on settling time (to
+  2 TDC steps of the final value) and overshoot.
+
+The logic's own bench (build/model/logic_bench, bench logic) closes the logic's loops around the
+model with parameter files in tests/cases (typed in from the block benches at tt, ss and ff,
+and three written by bench model, each naming its run) and prints its failures and cases.
 
 ## Results
 
