@@ -195,4 +195,7 @@ run of the sampled loop with the measured numbers, no circuit simulation).
        settling run, 1e-15 for the transistor run), the settling run ended LOCK_AFTER = 8 cycles
        after lock rises (120 at most), the transistor run ten updates after its blanking; each
        run prints its CPU seconds (cpu_settle_s, cpu_tran_s) and per reference cycle; .ci/run
-       prints its wall and CPU minutes.
+       prints its wall and CPU minutes. The loop bench's fits take a short DCO run of the codes
+       around the preset and the divider's delay alone, not the whole sweep. Each solver option
+       was rerun loosened at tt (make solver-study, doc/runs/solver.md): every looser setting
+       stopped the run or changed a code, so none was loosened.
