@@ -133,34 +133,36 @@ and three written by bench model, each naming its run) and prints its failures a
 ## Results
 
 Figures from the whole sign-off run on a clean clone (`signoff run signoff/adpll.toml` through
-.ci/run, 2026-12-20), worst over the corners a row names (plots in doc/plots: the DCO's tuning
-curve and the lock transient of the settling run at tt, each naming its run); "schematic" means the pre-layout
-transistor netlists with estimated wire loads (nothing is drawn on ASAP7); the loop rows name
-their run. Rows of the specification first, then the project's own rows from the plan's budgets
-and the design review.
+.ci/run, 2026-12-20: SIGNOFF OPEN, every failed item on signoff/pending; both planted faults
+caught), worst over the corners a row names (plots in doc/plots: the DCO's tuning curve and the
+lock transient of the settling run at tt, each naming its run). "schematic" means the
+pre-layout transistor netlists with estimated wire loads (nothing is drawn on ASAP7); "model"
+means the C++ loop model with parameters that the same bench measured on the schematics at that
+corner; the loop rows name their run. Rows of the specification first, then the project's own
+rows from the plan's budgets and the design review.
 
 | row | limit | figure (worst) | where | run | status |
 |---|---|---|---|---|---|
 | f_low | <= 3.0 GHz | 2.32 GHz | ff | bench dco, dco_sweep (schematic, bias and header in place) | met (tt 1.92, ss 1.41) |
 | f_high | >= 6.0 GHz | 7.72 GHz | ss | bench dco, dco_sweep (schematic) | met (tt 10.09, ff 12.10) |
 | band_overlap | >= 1.0 | 2.44 | ss | bench dco, dco_sweep: fine span over the next coarse step, least over n = 0, 7, 15, 23, 31 | met (tt 2.62, ff 2.78) |
-| settle | <= 1 us | none | | loop model not built | pending |
-| bw_low | >= 7 MHz | none | | loop model, normalisation not built | pending |
-| bw_high | <= 13 MHz | none | | loop model, normalisation not built | pending |
-| peaking | <= 2 dB | none | | loop model not built | pending |
-| jitter | <= 5 ps | none | | loop model and noise estimate not built | pending |
+| settle | <= 1 us | 0.846 us | ss | bench model, task sweep: all 156 ordered N pairs after a cold start, band search included (model) | met (tt 0.778, ff 0.810; no pair over 1 us) |
+| bw_low | >= 7 MHz | 9.31 MHz | ff | bench model, task bw: every N after normalisation, four noise seeds (model) | met (tt 10.12, ss 9.94) |
+| bw_high | <= 13 MHz | 12.02 MHz | ss | as bw_low (model) | met (tt 11.04, ff 10.38) |
+| peaking | <= 2 dB | 1.66 dB | ss | as bw_low (model) | met (tt 1.44, ff 1.40) |
+| jitter | <= 5 ps | none | | the model's noise path is built; no DCO noise bench yet | pending |
 | jitter_stretch | <= 4 ps | none | | as jitter | stretch, not measured |
-| ref_spur | <= -35 dBc | -53.9 dBc | tt | bench loop, transistor run (every analog block on transistors, 6 GHz): spur from the output's edge times over the locked updates | met at tt and ss (-54.2); ff not measured, pending |
-| static_phase | <= 20 ps | 20.38 ps | ss | bench loop: settled end of the settling run (TDC on transistors) + the TDC's 3-sigma mismatch offset, rerun in the bench | missed at ss (-9.62 + 10.76), pending; tt 14.05 (-6.62 + 7.43); ff not measured |
+| ref_spur | <= -35 dBc | -53.5 dBc | tt | bench loop, transistor run (every analog block on transistors, 6 GHz): spur from the output's edge times over the locked updates | met at tt and ss (-57.0); ff not measured, pending |
+| static_phase | <= 20 ps | 20.08 ps | ss | bench loop: settled end of the settling run (TDC on transistors) + the TDC's 3-sigma mismatch offset, rerun in the bench | missed at ss (-9.32 + 10.76), pending; tt 13.43 (-6.00 + 7.43); ff not measured |
 | power | <= 32 mW | 1.22 mW | tt | bench loop, transistor run: supply of the analog blocks, the output buffer into 20 fF and the kit buffers of the controls (logic not included) | met (ss 1.03) |
 | power_stretch | <= 25 mW | 1.22 mW | tt | as power | stretch, met |
-| lock_tt | >= 1 | 1 | tt | bench loop: settling run locks (lock at 320 ns) and holds 8 cycles; transistor run counts 24 in ten divisions and its integrator moves against the error | met |
-| lock | >= 1 | 1 at tt, ss | all | as lock_tt at every corner (ss: lock at 356 ns) | ff: both runs stop on their time step, no figure; pending |
-| model_settle | <= 20 % | none | | loop model not built | pending |
-| model_overshoot | <= 20 % | none | | loop model not built | pending |
-| logic_failures | <= 0 | none | | logic bench around the model not built | pending |
-| logic_cases | >= 6 | none | | logic bench not built | pending |
-| reset_unknown | <= 0 | none | | Icarus reset test not written | pending |
+| lock_tt | >= 1 | 1 | tt | bench loop: settling run locks (lock at 324 ns) and holds 8 cycles; transistor run counts 24 in ten divisions and its integrator moves against the error | met |
+| lock | >= 1 | 1 at tt, ss | all | as lock_tt at every corner (ss: lock at 348 ns) | ff: both runs stop on their time step, no figure; pending |
+| model_settle | <= 20 % | 9.1 % | tt, ss | bench loop: the model's task step from the settling run's start against the settling run, time to 2 TDC steps of the final error (model 48 ns against 44 at tt; 96 against 88 at ss) | met at tt and ss; ff no figure, pending |
+| model_overshoot | <= 20 % | 39.4 % | ss | as model_settle, overshoot past the final error (1.23 ps against 2.03 at ss; 1.55 against 1.80 at tt) | missed at ss (tt 13.9 %); both under a third of a TDC step; pending |
+| logic_failures | <= 0 | 0 | | bench logic: the logic's self-checking bench around the model (model) | met |
+| logic_cases | >= 6 | 19 | | as logic_failures: cold starts at tt, ss, ff (typed-in and measured parameter files), cold start at N = 12, hand-overs after 24 -> 12 and 12 -> 24, two calibrations that can't succeed, N = 11 and 25 refused, loss of lock and recovery, a preset start | met |
+| reset_unknown | <= 0 | 0 | | bench reset: Icarus, every input unknown before reset | met |
 | flow_setup | >= 0 ns | none | | flow script not written | pending |
 | flow_hold | >= 0 ns | none | | flow script not written | pending |
 | flow_violations | <= 0 | none | | flow script not written | pending |
@@ -169,12 +171,30 @@ and the design review.
 | div_restart (own, R3) | +-0.5 T_dco | -0.750 | ff | bench divider, div_restart, N = 12, 15, 16, 24 (schematic) | missed, pending (tt -0.683, ss +0.745) |
 | outbuf_duty (own) | 45..55 % | 48.75 % | ss | bench outbuf (schematic), 6 GHz into 20 fF | met (tt 49.57, ff 49.87) |
 
+Planted faults (tests/faults), each caught in that run: the N register's range check with ||
+for && (bench logic: n11_refused and n25_refused fail, logic_failures 2); the TDC's delay stage
+at 4 fins a device (step to two thirds; at ff M reads past the swallow's range, normalisation
+fails and bw_high reads 32.8 MHz, model).
+
+Model figures of the same run (bench model; model, from the schematic benches at the corner):
+
+| corner | cal_fail | M24 read (bench) | g_f read (bench) | K_c/K_f read (bench) | cold start to lock | worst settle (pair) | mean settle | dither tone at 1/16 | sweep CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 23 (22.80) | 0.246 (0.240) | 91 (91.6) | 12.9 us | 0.778 us (19 -> 24) | 0.508 us | -43.0 dBc | 0.40 s |
+| ss | 0 | 16 (16.53) | 0.121 (0.116) | 98 (99.2) | 14.9 us | 0.846 us (12 -> 21) | 0.547 us | -62.4 dBc | 0.46 s |
+| ff | 0 | 29.6 (29.77) | 0.422 (0.407) | 88 (87.7) | 14.1 us | 0.810 us (15 -> 19) | 0.557 us | -41.8 dBc | 0.35 s |
+
 Note on the loop rows: the loop bench's figures come from its two runs at each corner, side by
-side, after it reruns the DCO, TDC and divider benches at that corner for its fits:
+side, after short block runs at that corner for its fits (a DCO run of the codes around the
+preset and a preset run with a fine step for the local law and the code's latency, the
+divider's delay, the TDC's step, zero and 20-seed mismatch):
 - the settling run (behavioural DCO and divider fitted at the corner; TDC, logic and the kit
-  buffers of the controls real) starts from the preset codes 8 fine LSBs off the lock point and
-  runs until lock has risen and held 8 reference cycles (120 at most); it gives lock, the lock time
-  and the static phase error (mean div - ref over its last 48 cycles);
+  buffers of the controls real) starts from reset with the logic strapped to BAND_OFF and
+  NORM_OFF at the preset codes 8 fine LSBs off the lock point, with the typical gains (GF 113),
+  and runs until lock has risen and held 8 reference cycles (120 at most); it gives lock, the
+  lock time and the static phase error (mean div - ref over its last 48 cycles);
+- the model's task step starts from the same codes, registers and first div edge (-169 ps at tt)
+  and is compared with the settling run on settling time and overshoot;
 - the transistor run (DCO with bias and header, TDC, divider, output buffer into 20 fF, the logic
   through d_cosim) starts in lock: the logic's registers are set at time zero by its
   co-simulation wrapper (LOCKED, the corner's preset coarse code, the integrator at the lock
@@ -182,17 +202,11 @@ side, after it reruns the DCO, TDC and divider benches at that corner for its fi
   placed on the ring's edges from a short first run so that the divider's release is taken
   mid-window; two updates are blanked and ten follow. It gives the count of each division, the
   sign of the correction (the integrator's move against the error), the spur and the power.
-At tt the transistor run's first error was +2 codes (div - ref +11.0 ps, ending at -5.0 ps),
-at ss +5 codes (+44.4 ps, ending at +14.4 ps). At ff both runs stop on their time step (settling run at
-66 ns, transistor run at 13.8 ns), so the bench prints no figure there; see signoff/pending.
-Block benches at tt, ss and ff from that run gave the DCO's preset codes for 6.0 GHz (n = 15,
-fine 89 at tt; 23, 105 at ss; 10, 161 at ff; 6.014, 6.007, 6.030 GHz measured) and the
-hand-over ratio K_c/K_f (91, 99, 88).
-
-Other figures of the same run (schematic): K_c 238 / 185 / 284 MHz and K_f at the code nearest
-6 GHz 2.63 / 1.75 / 3.27 MHz (tt / ss / ff); DCO power at 6 GHz 1.08 / 0.91 / 1.36 mW; TDC step
-7.31 / 10.08 / 5.60 ps, its 3-sigma mismatch offset (20 seeds, 15 mV on every device) 7.4 / 10.8
-/ 5.2 ps; divider power at 6 GHz 0.021 / 0.020 / 0.024 mW; output buffer 0.085 mW.
+At tt the transistor run's first error was +2 codes (ending at 0), at ss +5 (ending at +2). At ff
+both runs stop on their time step (settling run at 234.5 ns, transistor run at 13.8 ns), so the
+bench prints no figure there; see signoff/pending. The preset codes for 6.0 GHz from the local
+runs: n = 15, fine 88 at tt (6.013 GHz measured); 23, 105 at ss (6.007); 10, 160 at ff (6.028);
+K_c/K_f from the central coarse step 89, 95, 90.
 
 ## Block figures
 
@@ -275,22 +289,25 @@ Output buffer at 6 GHz into 20 fF (bench outbuf, run not recorded):
 
 ngspice with the kit's BSIM-CMG models (OSDI) costs about 12 us a device evaluation and 3 to 4
 evaluations a time point (a 101-stage inverter ring at tt), so the closed loop is run as the
-specification allows, in two runs a corner (design review R9). Both use trap; the settling run
-with chgtol 1e-16 and a 10 ps largest step, the transistor run with chgtol 1e-15 and a 3 ps
-largest step (doc/failures/loop-solver-cost.md). CPU seconds of each run's own ngspice, as the
-loop bench printed them in the clean-clone CI run of 2026-12-20 (the results' run):
+specification allows, in two runs a corner. Both use trap; the settling run with chgtol 1e-16
+and a 10 ps largest step, the transistor run with chgtol 1e-15 and a 3 ps largest step
+(doc/failures/loop-solver-cost.md). Each option was rerun loosened at tt (make solver-study,
+doc/runs/solver.md): a looser chgtol or step stopped the settling run or changed the transistor
+run's codes, so none was loosened. CPU seconds of each run's own ngspice, as the loop bench
+printed them in the clean-clone CI run of 2026-12-20 (the results' run):
 
 | run | tt | ss |
 |---|---|---|
-| settling run: cycles, CPU s, CPU s a cycle | 87.5, 1,237, 14.1 | 96.5, 1,246, 12.9 |
-| transistor run (first run included): cycles, CPU s, CPU s a cycle | 12.1, 1,274, 106 | 12.1, 1,121, 93.0 |
+| block runs for the fits (local DCO runs), CPU s | 168 | 166 |
+| settling run: cycles, CPU s, CPU s a cycle | 88.5, 1,051, 11.9 | 94.5, 990, 10.5 |
+| transistor run (first run included): cycles, CPU s, CPU s a cycle | 12.1, 1,073, 88.9 | 12.1, 932, 77.3 |
 
-At ff both runs stop on their time step early (doc/failures/loop-ff-timestep.md). That CI run took
-24.8 minutes wall and 117.6 CPU minutes on 8 cores.
+At ff both runs stop on their time step early (doc/failures/loop-ff-timestep.md). The model's
+156-pair sweep takes 0.35 to 0.46 CPU s a corner. That CI run took 25.5 minutes wall and 142.7
+CPU minutes on 8 cores (.ci/run prints both).
 
 The whole transistor lock from reset (about 90 reference cycles) is `make lock-full`; it has not
-been run: at the transistor run's rate it takes two to three hours a corner. .ci/run prints its
-wall and CPU minutes.
+been run: at the transistor run's rate it takes two to three hours a corner.
 
 ## Commands on a fresh machine
 
@@ -322,15 +339,17 @@ CI); `make sizing` regenerates the sizing tables in doc/sizing.
 ## Layout of the tree
 
 ```
-analog/     one .subckt a file: dco, tdc, divider, bias, outbuf and their unit cells
+analog/     the blocks: dco, tdc, divider, bias, outbuf and their unit cells (tdc_cells.sp holds the
+            TDC's leaf cells together)
 benches/    one bench script a block (dco, tdc, divider, outbuf), the model's and the loop's; the
             reset test's script; measurement code
 model/      the C++ loop model around the Verilated logic (tasks cold, sweep, bw, tones, step; the
             logic's self-checking bench); the behavioural DCO and divider of the settling run
 rtl/        the logic, one SystemVerilog module a file; rtl/cosim the d_cosim wrappers
-tools/      sizing tables generator
+tools/      sizing tables generator, plots, the solver study
 signoff/    adpll.toml, adpll.limits.toml (the locked specification, unchanged), wire.spice, pending
-doc/        design_review.rst, failures/ (one note a design failure), sizing/ (generated), plots
+doc/        design_review.rst, failures/ (one note a design failure), runs/ (recorded sweeps),
+            sizing/ (generated), plots
 tests/      short tests of the project's own code; cases/ (inputs written here: unit benches of the
             logic, the model's parameter files); faults/ (planted test bugs, as patches)
 ```
