@@ -309,16 +309,7 @@ def cpu_seconds():
 
 def run_plan(name, plan, vdd, max_step_ps=MAX_STEP_PS):
     """Run one transient of the DCO through `plan`: its segments' measures and ngspice's CPU seconds."""
-    body, starts, tstop = deck_body(name, plan, vdd, max_step_ps)
-    before = cpu_seconds()
-    spicelib.run(name, body, minutes=10, required=["sim_done"])
-    cpu = cpu_seconds() - before
-    wave = read_wrdata(spicelib.workdir() / f"{name}.dat", ["ck", "i", "vd", "a", "b", "c"], single_scale=True)
-    if wave["time"][-1] < tstop * 1e-9 - 1e-12:
-        raise ValueError(f"{name}: the transient stopped at {wave['time'][-1] * 1e9:.3f} ns of {tstop:.3f} ns")
-    # the phases swing 0..vdd_dco: their crossings of vdd_dco's mid-level (a fixed level per run)
-    level = float(np.mean(wave["vd"])) / 2
-    seg = segment_measures(wave["time"], [wave["a"], wave["b"], wave["c"]], -wave["i"], wave["vd"], level, plan, starts)
+    seg, _, _, _, cpu, tstop = _short_run(name, plan, vdd, max_step_ps)
     return seg, cpu, tstop
 
 
@@ -463,25 +454,26 @@ def equivalent_delay(rises, t_step, before, after):
     return float((c1 - c2) / (f2 - f1) - t_step)
 
 
-def _short_run(name, plan):
+def _short_run(name, plan, vdd=None, max_step_ps=MAX_STEP_PS):
     """One transient through a plan: (segments, the waveforms, the segments' start times (ns), the
-    ring's mid-level, CPU seconds)."""
-    vdd = spicelib.param("vdd")
-    body, starts, tstop = deck_body(name, plan, vdd)
+    ring's mid-level, CPU seconds, the stop time (ns))."""
+    vdd = spicelib.param("vdd") if vdd is None else vdd
+    body, starts, tstop = deck_body(name, plan, vdd, max_step_ps)
     before = cpu_seconds()
     spicelib.run(name, body, minutes=10, required=["sim_done"])
     cpu = cpu_seconds() - before
     wave = read_wrdata(spicelib.workdir() / f"{name}.dat", ["ck", "i", "vd", "a", "b", "c"], single_scale=True)
     if wave["time"][-1] < tstop * 1e-9 - 1e-12:
         raise ValueError(f"{name}: the transient stopped at {wave['time'][-1] * 1e9:.3f} ns of {tstop:.3f} ns")
+    # the phases swing 0..vdd_dco: their crossings of vdd_dco's mid-level (a fixed level per run)
     level = float(np.mean(wave["vd"])) / 2
     seg = segment_measures(wave["time"], [wave["a"], wave["b"], wave["c"]], -wave["i"], wave["vd"], level, plan, starts)
-    return seg, wave, starts, level, cpu
+    return seg, wave, starts, level, cpu, tstop
 
 
 def local_run(n, name="dco_local"):
     """The local run around code n: (segments as segment_measures gives them, CPU seconds)."""
-    seg, _, _, _, cpu = _short_run(name, local_plan(n, spicelib.corner()))
+    seg, _, _, _, cpu, _ = _short_run(name, local_plan(n, spicelib.corner()))
     return seg, cpu
 
 
@@ -490,7 +482,7 @@ def preset_run(n, m, name="dco_preset"):
     The latency runs from the control source's step (mid-edge) through its kit driver into the
     ring, as the logic's buffers drive the controls."""
     plan = preset_plan(n, m, spicelib.corner())
-    seg, wave, starts, level, cpu = _short_run(name, plan)
+    seg, wave, starts, level, cpu, _ = _short_run(name, plan)
     t_step = (starts[1] + EDGE_PS / 2000) * 1e-9
     delay = equivalent_delay(edges(wave["time"], wave["a"], level, rising=True), t_step,
                              ((starts[0] + plan[0][3]) * 1e-9, starts[1] * 1e-9),

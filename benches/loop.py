@@ -31,11 +31,9 @@ With LOOP_FULL=1 the transistor run goes from reset and the off-lock preset to l
 whole transistor lock; hours a corner, not in CI).
 """
 
-import contextlib
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -45,6 +43,7 @@ import kitcells  # noqa: E402
 import measure  # noqa: E402
 import spicelib  # noqa: E402
 import vcd  # noqa: E402
+from model import in_parallel  # noqa: E402
 
 ROOT = Path.cwd()
 F_REF = 250e6
@@ -649,16 +648,6 @@ def correction_ok(e, integ):
         print("loop bench: the transistor run shows no error or no integrator move to judge", file=sys.stderr)
         return False
     return bool(np.sign(moved) == np.sign(error))
-
-
-def in_parallel(*calls):
-    """Run the calls side by side (each runs its own ngspice, one thread each); their results in order.
-
-    The block benches' functions print nothing of their own here: their output goes to stderr,
-    so that the loop bench's figures are its own."""
-    with contextlib.redirect_stdout(sys.stderr), ThreadPoolExecutor(len(calls)) as pool:
-        futures = [pool.submit(call) for call in calls]
-        return [future.result() for future in futures]
 
 
 PLACE_AT = 1.6e-9   # the ring has settled from its kick (about 0.7 ns): the reference is placed after this
