@@ -125,8 +125,8 @@ run of the sampled loop with the measured numbers, no circuit simulation).
        run the bandwidth row over several noise seeds and report the worst.
      - rtl/norm.sv: +-16 LSB, a 4-cycle period, 1,024 cycles, hand-over held off (unit bench
        rtl_norm); the model bench's bandwidth rows are the worst over N and four noise seeds. The
-       correlation reads 10 to 18 % low with a TDC step 1.5 to 2.4 times the typical
-       (norm-gf-bias in signoff/pending).
+       correlation reads 10 to 18 % low with a TDC step far from the corner's (two thirds of it,
+       or 1.5 to 2.4 times the typical; norm-gf-bias in signoff/pending).
    * - S4
      - high
      - At N = 16 a first count of N-1 = 15 set through p (01111) drops the last cell, which
