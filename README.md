@@ -298,12 +298,12 @@ printed them in the clean-clone CI run of 2026-12-20 (the results' run):
 
 | run | tt | ss |
 |---|---|---|
-| block runs for the fits (local DCO runs), CPU s | 168 | 166 |
-| settling run: cycles, CPU s, CPU s a cycle | 88.5, 1,051, 11.9 | 94.5, 990, 10.5 |
-| transistor run (first run included): cycles, CPU s, CPU s a cycle | 12.1, 1,073, 88.9 | 12.1, 932, 77.3 |
+| block runs for the fits (local DCO runs), CPU s | 155 | 156 |
+| settling run: cycles, CPU s, CPU s a cycle | 88.5, 1,044, 11.8 | 94.5, 1,001, 10.6 |
+| transistor run (first run included): cycles, CPU s, CPU s a cycle | 12.1, 1,083, 89.8 | 12.1, 963, 79.8 |
 
 At ff both runs stop on their time step early (doc/failures/loop-ff-timestep.md). The model's
-156-pair sweep takes 0.35 to 0.46 CPU s a corner. That CI run took 25.5 minutes wall and 142.7
+156-pair sweep takes 0.35 to 0.46 CPU s a corner. That CI run took 25.7 minutes wall and 140.9
 CPU minutes on 8 cores (.ci/run prints both).
 
 The whole transistor lock from reset (about 90 reference cycles) is `make lock-full`; it has not
