@@ -7,6 +7,10 @@ another code when the preset is not at n; then dco.preset_run: a fine step acros
 the preset itself; the whole sweep stays in bench dco), the divider's ck-to-div delay
 (divider.delay_only), and the TDC's step, zero and seeded mismatch (benches/tdc.py).
 
+0. Gains: the model's cold start (build/model/adpll_model, task cold, normalisation included) on a
+   parameter file from this bench's measurements (loop_model.params) gives the registers M24, GF
+   and KCKF that normalisation leaves at this corner; both runs' logic holds them as its
+   registers' reset values (straps), with normalisation off in the run.
 1. Settling run: behavioural DCO (model/dco_beh.sp) and divider (model/divider_beh.v) fitted at
    the corner; TDC on transistors; the logic through d_cosim, its controls through kit buffers.
    From reset and the preset walk, FINE_OFFSET fine LSBs off the lock point, until lock has
@@ -14,9 +18,9 @@ the preset itself; the whole sweep stays in bench dco), the divider's ck-to-div 
 2. Transistor run: every analog block on transistors, started in lock (transistor_run). Gives
    the count of each division, the sign of the correction (the integrator's move against the
    error), the spur over the locked updates and the power.
-3. The model (build/model/adpll_model, task step) from the settling run's start (preset coarse
-   and fine, GF_LOOP, kc_ratio, the first div edge's phase against ref), with a parameter file
-   from this bench's measurements (loop_model.params), for as many cycles as the run has; it must
+3. The model (task step) from the settling run's start (preset coarse and fine, the run's GF and
+   KCKF, the first div edge's phase against ref), on the same parameter file, for as many cycles
+   as the run has; it must
    start at the run's coarse code. Both
    per-cycle errors div - ref go through step_figures: settling time (until the error stays
    within SETTLE_BAND_STEPS TDC steps of its final value) and overshoot (past the final value,
@@ -56,7 +60,7 @@ LOCK_AFTER = 8          # reference cycles the settling run goes on after lock h
 SETTLE_MAX = 120        # reference cycles at most of the settling run (preset, pull-in, 64 to lock, LOCK_AFTER)
 TRACK_UPDATES = 10      # filter updates of the ten-cycle run
 LOCK_E = 4              # the logic's lock band on e (rtl/sequencer.sv)
-FINE_OFFSET = 8         # fine LSBs off the lock point at preset: a frequency error that builds a phase error
+FINE_OFFSET = 2         # fine LSBs off the lock point at preset: a small frequency error beside the restart's phase step
 
 # The bench's own kit cells (reference driver, control and div buffers), from the kit's CDL view
 KIT_CELLS = ["INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L", "BUFx2_ASAP7_75t_L", "BUFx4_ASAP7_75t_L"]
@@ -158,12 +162,12 @@ def config_bits(settle):
     return bits
 
 
-def logic_lines(settle, preset_n, preset_fine, kc_ratio, so=None):
+def logic_lines(settle, preset_n, preset_fine, gains, so=None):
     """The logic through d_cosim, its inputs through adc bridges, constants from pull-ups and -downs.
 
-    Without a library `so`, one is built with the preset codes and kc_ratio as register straps,
-    starting from reset."""
-    so = so or lock_logic(preset_n, preset_fine, kc_ratio, settle=settle, start_locked=False)
+    Without a library `so`, one is built with the preset codes and the normalised gains as register
+    straps, starting from reset."""
+    so = so or lock_logic(preset_n, preset_fine, gains, settle=settle, start_locked=False)
     if not so.is_file():
         raise OSError(f"{so} is missing: run make first")
     din, dout = din_nets(settle), dout_nets(settle)
@@ -194,8 +198,11 @@ def control_drivers(prefix, supply="vdd"):
 # run's samplers decide near balance every cycle once locked: with a free step it stopped on its
 # time step there, and a 10 ps largest step takes it through (doc/failures/loop-solver-cost.md).
 # The transistor run's 3 ps largest step is the DCO's (about 55 points a 6 GHz period).
-OPTIONS_SETTLE = "method=trap klu rshunt=1e9 itl4=100 abstol=1e-10 vntol=1e-5 chgtol=1e-16"
-OPTIONS_TRAN = "method=trap klu rshunt=1e9 itl4=100 abstol=1e-10 vntol=1e-5 chgtol=1e-15"
+# gmin 1e-10 S (70 pA at vdd) takes both runs through a sampler deciding near balance at ff, where
+# each stopped on its time step; the first 19 ns of the ff transistor run moved under 0.1 ps with it
+# (doc/failures/loop-ff-timestep.md).
+OPTIONS_SETTLE = "method=trap klu rshunt=1e9 itl4=100 abstol=1e-10 vntol=1e-5 chgtol=1e-16 gmin=1e-10"
+OPTIONS_TRAN = "method=trap klu rshunt=1e9 itl4=100 abstol=1e-10 vntol=1e-5 chgtol=1e-15 gmin=1e-10"
 
 
 def run_deck(name, lines, stop, save, minutes, max_step, options, meas=(), stop_when=None):
@@ -332,14 +339,14 @@ def dco_fit():
     return fig, p, n, m, max(1, round(kc / p["kf"])), code_delay
 
 
-def settle_deck(p, preset_n, preset_fine, kc_ratio, div_delay_s, cycles):
+def settle_deck(p, preset_n, preset_fine, gains, div_delay_s, cycles):
     """The settling run: behavioural DCO and divider, TDC on transistors, logic through d_cosim."""
     params = " ".join(f"{key}={value:.8g}" for key, value in p.items())
     lines = [".include " + str(ROOT / "model" / "dco_beh.sp"), ".include kit.sp",
              "Vip vdd 0 {vdd}", *reference_lines(),
              f"Xdco vdd vdd_dco 0 {' '.join(control_nets(''))} ck_div ck_out dco_beh {params}",
              *control_drivers(""),
-             *logic_lines(True, preset_n, preset_fine, kc_ratio),
+             *logic_lines(True, preset_n, preset_fine, gains),
              # the behavioural divider's output: its fitted ck-to-div delay, then a kit buffer into the TDC
              f"Adivd d_divo d_divd divdly_m",
              f".model divdly_m d_buffer rise_delay={div_delay_s:.4g} fall_delay={div_delay_s:.4g}",
@@ -481,19 +488,18 @@ def step_params(p, preset_n, code_delay_s, div_delay_s, tdc_fig):
     return model.params_text(values, comments)
 
 
-def model_step(params_text, coarse, fine, kc_ratio, tran_err):
-    """The model from the settling run's start (coarse and fine preset, GF_LOOP, kc_ratio, the first
-    div edge's phase): its per-cycle div - ref (s) over as many cycles as the run has, and its own
-    figures."""
+def model_step(coarse, fine, gains, tran_err):
+    """The model (on loop_model.params, written by normalised_gains) from the settling run's start
+    (coarse and fine preset, the run's GF and KCKF, the first div edge's phase): its per-cycle
+    div - ref (s) over as many cycles as the run has, and its own figures."""
     import model
     folder = spicelib.workdir()
     params = folder / "loop_model.params"
-    params.write_text(f"# loop model parameters for the settling run at corner {spicelib.corner()}\n" + params_text)
     out = folder / "loop_model_step.txt"
     if out.exists():
         out.unlink()
     args = ["--coarse", coarse, "--fine", fine, "--phase-s", f"{tran_err[0]:.6e}",
-            "--cycles", len(tran_err), "--out", out, "--gf", GF_LOOP, "--kckf", kc_ratio]
+            "--cycles", len(tran_err), "--out", out, "--gf", gains["GF"], "--kckf", gains["KCKF"]]
     figures = model.run_model(model.MODEL, params, "step", args, ["step_settle_ns", "step_overshoot_ps"], cwd=folder)
     got = read_trajectory(out)
     if got["coarse"][0] != coarse:
@@ -503,7 +509,7 @@ def model_step(params_text, coarse, fine, kc_ratio, tran_err):
     return got["err"], figures
 
 
-def tran_deck(preset_n, preset_fine, kc_ratio, ic, stop, t_start=T_START, so=None):
+def tran_deck(preset_n, preset_fine, gains, ic, stop, t_start=T_START, so=None):
     """The transistor run: every analog block on transistors, the logic through d_cosim. With a
     logic library `so` built to start in lock, rst_n stays high; else the logic starts from reset."""
     p = " ".join(f"p{k}" for k in range(4, -1, -1))
@@ -521,34 +527,52 @@ def tran_deck(preset_n, preset_fine, kc_ratio, ic, stop, t_start=T_START, so=Non
                           ["a_restart"] + [f"a_p{k}" for k in range(4, -1, -1)], "dac_div"),
              *[f"Xb_{net} a_{net} vdd 0 {net} BUFx2_ASAP7_75t_L_cdl" for net in ["restart"] + [f"p{k}" for k in range(5)]],
              *[f"Cw_a_{net} a_{net} 0 {{cw}}" for net in ["restart"] + [f"p{k}" for k in range(5)]],
-             *logic_lines(False, preset_n, preset_fine, kc_ratio, so),
+             *logic_lines(False, preset_n, preset_fine, gains, so),
              *ic]
     return lines, stop
 
 
 # The register straps of the loop runs' logic (rtl/cosim/adpll_cosim.v): EN | BAND_OFF | NORM_OFF
-# (the preset walk, no band search, no normalisation), and g_f 0.22 at N = 24 in 1/512, which
-# gives the first cut's alpha and beta.
+# (the preset walk, no band search, no renormalisation in the run), with the gains that
+# normalisation gives at this corner (normalised_gains) as the registers' reset values.
 CTRL_LOOP = 0x07
-GF_LOOP = 113
+GAIN_REGS = ("M24", "GF", "KCKF")
 
 
-def lock_logic(preset_n, lock_fine, kc_ratio=None, settle=False, start_locked=True):
+def normalised_gains(params_text):
+    """The model's cold start (N = 24, normalisation included) on this bench's parameter file: the
+    registers M24 (1/8 code), GF (1/512) and KCKF that normalisation leaves, and its figures.
+    Raises when the cold start fails, sets cal_fail or gives a register out of its field."""
+    import model
+    folder = spicelib.workdir()
+    params = folder / "loop_model.params"
+    params.write_text(f"# loop model parameters for the settling run at corner {spicelib.corner()}\n" + params_text)
+    fig = model.run_model(model.MODEL, params, "cold", [], ["cal_fail", "m24", "gf", "kckf", "locked"], cwd=folder)
+    if fig["locked"] != 1 or fig["cal_fail"] != 0:
+        raise ValueError(f"the model's cold start at this corner gives locked {fig['locked']:g}, cal_fail {fig['cal_fail']:g}")
+    gains = {"M24": round(fig["m24"] * 8), "GF": round(fig["gf"] * 512), "KCKF": round(fig["kckf"])}
+    if not all(1 <= value <= 255 for value in gains.values()):
+        raise ValueError(f"the model's cold start gives registers out of their fields: {gains}")
+    return gains, fig
+
+
+def lock_logic(preset_n, lock_fine, gains, settle=False, start_locked=True):
     """Build the logic's d_cosim library with this corner's register straps in the run's folder.
 
     Started in lock (the transistor run): at the coarse code preset_n and the fine word of the
     lock point (LSBs, with its fraction). With start_locked False it starts from reset with the
-    preset codes preset_n, lock_fine; settle builds the settling run's model (logic and divider)."""
+    preset codes preset_n, lock_fine; settle builds the settling run's model (logic and divider).
+    gains: the registers M24, GF and KCKF (normalised_gains)."""
     if not 0 <= lock_fine < 256:
         raise ValueError(f"the lock point's fine word {lock_fine:.2f} is outside the fine row")
+    if sorted(gains) != sorted(GAIN_REGS):
+        raise ValueError(f"lock_logic: the gains must be {GAIN_REGS}, not {sorted(gains)}")
     whole = int(np.floor(lock_fine))
     frac = min(4095, int(round((lock_fine - whole) * 4096)))
     what = "settle" if settle else "adpll"
     out = spicelib.workdir() / ("cosim_lock" if start_locked and not settle else f"cosim_{what}")
     params = [f"-GCTRL_RST={CTRL_LOOP}", f"-GN_RST={N_DIV}", f"-GPRESET_C_RST={preset_n}",
-              f"-GPRESET_F_RST={whole}", f"-GGF_RST={GF_LOOP}"]
-    if kc_ratio is not None:
-        params.append(f"-GKCKF_RST={kc_ratio}")
+              f"-GPRESET_F_RST={whole}"] + [f"-G{name}_RST={gains[name]}" for name in GAIN_REGS]
     if start_locked and not settle:
         params += ["-GSTART_LOCKED=1", f"-GPRESET_FRAC={frac}"]
     done = subprocess.run(["bash", str(ROOT / "rtl" / "cosim" / "build.sh"), str(out), what, *params],
@@ -650,10 +674,18 @@ def correction_ok(e, integ):
     return bool(np.sign(moved) == np.sign(error))
 
 
+def lock_point(preset_fine, f_preset_ghz, kf_mhz):
+    """The fine word (LSBs, with its fraction) at which the preset code gives N f_ref: the preset's
+    fine word less its measured frequency error over K_f."""
+    if not kf_mhz > 0:
+        raise ValueError("lock_point: the fine gain is not positive")
+    return preset_fine + (N_DIV * F_REF / 1e9 - f_preset_ghz) * 1e3 / kf_mhz
+
+
 PLACE_AT = 1.6e-9   # the ring has settled from its kick (about 0.7 ns): the reference is placed after this
 
 
-def transistor_run(preset_n, preset_fine, kc_ratio, f_preset_ghz, kf_mhz, full):
+def transistor_run(preset_n, preset_fine, gains, f_preset_ghz, kf_mhz, full):
     """The transistor run: (measures, CPU seconds, reference cycles, first_div, first_update).
 
     Started in lock: the logic by its wrapper, the ring by its kick, the divider held with
@@ -667,26 +699,26 @@ def transistor_run(preset_n, preset_fine, kc_ratio, f_preset_ghz, kf_mhz, full):
     meas = lambda stop: [f".meas tran iavg avg i(Vip) from={stop - 8 * T_REF:.4g} to={stop:.4g}"]
     if full:
         stop = T_START + SETTLE_MAX * T_REF
-        lines, _ = tran_deck(preset_n, min(255, preset_fine + FINE_OFFSET), kc_ratio,
+        lines, _ = tran_deck(preset_n, min(255, preset_fine + FINE_OFFSET), gains,
                              list(dco.ic_lines("xdco")) + list(divider.ic_lines("xdiv", N_DIV)), stop)
         values, cpu, _ = run_deck("loop_tran", lines, stop, ["ref", "div", "ck_div", "out"], minutes=600,
                                   max_step="3p", options=OPTIONS_TRAN, meas=meas(stop))
         release = T_START + (1 + -(-preset_n // 7) + 0.5) * T_REF
         return values, cpu, SETTLE_MAX, release + T_REF / 2, release + 2.75 * T_REF
-    lock_fine = preset_fine + (N_DIV * F_REF / 1e9 - f_preset_ghz) * 1e3 / kf_mhz
+    lock_fine = lock_point(preset_fine, f_preset_ghz, kf_mhz)
     spicelib.figure("tran_lock_fine", lock_fine)
-    so = lock_logic(preset_n, lock_fine)
+    so = lock_logic(preset_n, lock_fine, gains)
     ic = lock_ic()
     lead = divider.APERTURE[spicelib.corner()] + 0.5e-9 / f_preset_ghz
     place_stop = PLACE_AT + lead + 3e-9 / f_preset_ghz
-    lines, _ = tran_deck(preset_n, int(lock_fine), kc_ratio, ic, place_stop, t_start=1e-6, so=so)
+    lines, _ = tran_deck(preset_n, int(lock_fine), gains, ic, place_stop, t_start=1e-6, so=so)
     _, cpu_place, _ = run_deck("loop_place", lines, place_stop, ["ck_div"], minutes=10, max_step="3p",
                                options=OPTIONS_TRAN)
     wave = measure.read_wrdata(spicelib.workdir() / "loop_place.dat", ["v(ck_div)"], single_scale=True)
     t_start = place_reference(measure.edges(wave["time"], wave["v(ck_div)"], spicelib.param("vdd") / 2), PLACE_AT, lead)
     # ckr edges at t_start + (k + 1/2) T_ref: k = 0, 1 blanked, updates k = 2 .. TRACK_UPDATES + 1
     stop = t_start + (TRACK_UPDATES + 1.5) * T_REF + 0.6e-9
-    lines, _ = tran_deck(preset_n, int(lock_fine), kc_ratio, ic, stop, t_start=t_start, so=so)
+    lines, _ = tran_deck(preset_n, int(lock_fine), gains, ic, stop, t_start=t_start, so=so)
     values, cpu, _ = run_deck("loop_tran", lines, stop, ["ref", "div", "ck_div", "out"], minutes=45, max_step="3p",
                               options=OPTIONS_TRAN, meas=meas(stop))
     spicelib.figure("tran_ref_start_ns", t_start * 1e9)
@@ -714,15 +746,22 @@ def main():
                         ("div_delay_ps", div_fig["div_delay_ps"]), ("tdc_step_ps", step_ps),
                         ("tdc_zero_code", tdc_fig["tdc_zero_code"]), ("tdc_mm_3sigma_ps", mm_ps)):
         spicelib.figure(name, value)
-    # 2. the settling run, from the preset FINE_OFFSET fine LSBs off the lock point until lock has
+    # 2. the gains that normalisation gives at this corner: the model's cold start on this bench's
+    #    parameter file; both runs start with them in the logic's registers
+    gains, cold = normalised_gains(step_params(p, preset_n, code_delay, div_fig["div_delay_ps"] * 1e-12, tdc_fig))
+    for name in ("m24", "gf", "kckf"):
+        spicelib.figure(f"norm_{name}", cold[name])
+    for name in GAIN_REGS:
+        spicelib.figure(f"reg_{name.lower()}", gains[name])
+    # 3. the settling run, from the preset FINE_OFFSET fine LSBs off the lock point until lock has
     #    risen and held LOCK_AFTER cycles, and the transistor run, started in lock, side by side
-    settle_fine = min(255, preset_fine + FINE_OFFSET)
-    settle_lines, settle_stop = settle_deck(p, preset_n, settle_fine, kc_ratio, delay, SETTLE_MAX)
+    settle_fine = int(np.clip(round(lock_point(preset_fine, dco_fig["f_preset_ghz"], p["kf"])) + FINE_OFFSET, 0, 255))
+    settle_lines, settle_stop = settle_deck(p, preset_n, settle_fine, gains, delay, SETTLE_MAX)
     (_, cpu_settle, end_settle), (values, cpu_tran, cycles, first_div, first_update) = in_parallel(
         lambda: run_deck("loop_settle", settle_lines, settle_stop, ["ref", "div"], minutes=45, max_step="10p",
                          options=OPTIONS_SETTLE, stop_when=("lock_end", 0.75 * spicelib.param("vdd"))),
-        lambda: transistor_run(preset_n, preset_fine, kc_ratio, dco_fig["f_preset_ghz"], p["kf"], full))
-    # 3. the settling run: lock, its time and the static phase error of its settled end (S2)
+        lambda: transistor_run(preset_n, preset_fine, gains, dco_fig["f_preset_ghz"], p["kf"], full))
+    # 4. the settling run: lock, its time and the static phase error of its settled end (S2)
     settle = analyse_settle("loop_settle", step_ps)
     settle_cycles = (end_settle - T_START) / T_REF
     spicelib.figure("settle_cycles", settle_cycles)
@@ -737,13 +776,12 @@ def main():
     if settle["static_ps"] is not None:
         spicelib.figure("static_ps", settle["static_ps"])
         spicelib.figure("spe_ps", abs(settle["static_ps"]) + mm_ps)
-    # 4. the model on the settling run's phase step: its start, the same cycles, the same measure
+    # 5. the model on the settling run's phase step: its start, the same cycles, the same measure
     compared = True
     try:
         tran_err = settle_trajectory("loop_settle")
         spicelib.figure("step_phase_ps", tran_err[0] * 1e12)
-        model_err, own = model_step(step_params(p, preset_n, code_delay, div_fig["div_delay_ps"] * 1e-12, tdc_fig),
-                                    preset_n, settle_fine, kc_ratio, tran_err)
+        model_err, own = model_step(preset_n, settle_fine, gains, tran_err)
         if abs(model_err[0] - tran_err[0]) > 0.5 * step_ps * 1e-12:
             print(f"loop bench: the model's first cycle is {model_err[0] * 1e12:.1f} ps, the run's "
                   f"{tran_err[0] * 1e12:.1f} ps", file=sys.stderr)
@@ -757,7 +795,7 @@ def main():
     except (ValueError, OSError) as error:
         print(f"loop bench: no comparison of the model with the settling run: {error}", file=sys.stderr)
         compared = False
-    # 5. the transistor run: count, sign of the correction, spur and power
+    # 6. the transistor run: count, sign of the correction, spur and power
     spicelib.figure("tran_cycles", cycles)
     spicelib.figure("cpu_tran_s", cpu_tran)
     spicelib.figure("sec_per_cycle_tran", cpu_tran / cycles)

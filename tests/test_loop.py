@@ -324,13 +324,20 @@ class LocalPresetTest(unittest.TestCase):
             loop.find_preset(flat, 15)
 
 
-# A stand-in for the model's step task, for these tests only: it writes a trajectory from the
-# options it is given (a first-order return from --phase-s, the coarse code given, or one more
-# when the parameter file's corner is "walk") and prints its own figures.
+# A stand-in for the model, for these tests only. Task cold prints the registers of a tt cold start
+# (cal_fail 1 when the parameter file's corner is "fail"; no gf when it is "short"). Task step
+# writes a trajectory from the options it is given (a first-order return from --phase-s, the
+# coarse code given, or seven more when the corner is "walk") and prints its own figures.
 STEP_STAND_IN = """#!/usr/bin/env python3
 import sys
+text = open(sys.argv[1]).read()
+if sys.argv[2] == "cold":
+    print(f"cal_fail = {int('corner = fail' in text)}\\nm24 = 22.875\\nkckf = 91\\nlocked = 1")
+    if "corner = short" not in text:
+        print("gf = 0.24609375")
+    sys.exit(0)
 args = dict(zip(sys.argv[3::2], sys.argv[4::2]))
-walk = "corner = walk" in open(sys.argv[1]).read()
+walk = "corner = walk" in text
 coarse = int(args["--coarse"]) + (7 if walk else 0)
 with open(args["--out"], "w") as out:
     out.write("# cycle div_minus_ref_s e fine coarse\\n")
@@ -339,6 +346,18 @@ with open(args["--out"], "w") as out:
         out.write(f"{k} {x:.6e} 0 {args['--fine']} {coarse}\\n")
 print("step_settle_ns = 36\\nstep_overshoot_ps = 0\\nstep_final_ps = -6\\nstep_lock = 1")
 """
+
+
+class LockPointTest(unittest.TestCase):
+    def test_known_answer_and_sign(self):
+        # 6.0279 GHz at fine 160 with 3.369 MHz an LSB: 8.28 LSBs down to 6 GHz (the ff bench's)
+        self.assertAlmostEqual(loop.lock_point(160, 6.02792, 3.36899), 151.7126, places=3)
+        self.assertAlmostEqual(loop.lock_point(88, 5.99, 2.5), 92.0, places=9)   # slow: up
+
+    def test_no_gain_fails(self):
+        for kf in (0.0, -2.5, float("nan")):
+            with self.assertRaises(ValueError):
+                loop.lock_point(88, 6.01, kf)
 
 
 class ModelStepTest(unittest.TestCase):
@@ -361,9 +380,26 @@ class ModelStepTest(unittest.TestCase):
         self.tdc = {"tdc_step_ps": 7.30926, "tdc_zero_code": 16.146}
         self.tran = -6e-12 - 96e-12 * 0.8 ** np.arange(82)
 
+    def test_cold_start_gives_the_registers(self):
+        text = loop.step_params(self.p, 15, 20e-12, 18e-12, self.tdc)
+        gains, fig = loop.normalised_gains(text)
+        self.assertEqual(gains, {"M24": 183, "GF": 126, "KCKF": 91})   # 22.875 x 8, 0.246 x 512
+        self.assertEqual(fig["kckf"], 91)
+
+    def test_failed_or_short_cold_start_fails(self):
+        text = loop.step_params(self.p, 15, 20e-12, 18e-12, self.tdc)
+        for corner in ("fail", "short"):
+            with self.subTest(corner=corner), self.assertRaises((ValueError, KeyError)):
+                loop.normalised_gains(text.replace("corner = tt", f"corner = {corner}"))
+
+    def test_gains_must_be_the_three_registers(self):
+        with self.assertRaises(ValueError):
+            loop.lock_logic(15, 96.5, {"GF": 126, "KCKF": 91})
+
     def test_same_start_same_cycles(self):
         text = loop.step_params(self.p, 15, 20e-12, 18e-12, self.tdc)
-        err, own = loop.model_step(text, 15, 96, 89, self.tran)
+        loop.normalised_gains(text)
+        err, own = loop.model_step(15, 96, {"M24": 183, "GF": 126, "KCKF": 89}, self.tran)
         self.assertEqual(len(err), len(self.tran))
         self.assertAlmostEqual(err[0], self.tran[0], delta=1e-16)
         self.assertEqual(own["step_settle_ns"], 36.0)
@@ -375,8 +411,9 @@ class ModelStepTest(unittest.TestCase):
 
     def test_a_model_that_starts_elsewhere_fails(self):
         text = loop.step_params(self.p, 15, 20e-12, 18e-12, self.tdc).replace("corner = tt", "corner = walk")
+        loop.normalised_gains(text)
         with self.assertRaises(ValueError):
-            loop.model_step(text, 15, 96, 89, self.tran)
+            loop.model_step(15, 96, {"M24": 183, "GF": 126, "KCKF": 89}, self.tran)
 
 
 if __name__ == "__main__":
