@@ -8,34 +8,74 @@
 * held state is dynamic (single-phase flops).
 
 * RESTART RETIMING
-* Delay ref by four slow stages, about 45 ps at tt, into the restart flop: the first div edge's
-* one-T_dco window then balances the early edge at 3 GHz, ff against the late edge at 6 GHz, ss.
-Nrp1 rs1  ref  vdd vdd pmos_lvt l=20n nfin=1   $ two-high, one fin: about 11 ps a stage
-Nrp2 rd1  ref  rs1 vdd pmos_lvt l=20n nfin=1
-Nrn2 rd1  ref  rs2 vss nmos_lvt l=20n nfin=1
-Nrn1 rs2  ref  vss vss nmos_lvt l=20n nfin=1
-Nrp3 rs3  rd1  vdd vdd pmos_lvt l=20n nfin=1
-Nrp4 rd2  rd1  rs3 vdd pmos_lvt l=20n nfin=1
-Nrn4 rd2  rd1  rs4 vss nmos_lvt l=20n nfin=1
-Nrn3 rs4  rd1  vss vss nmos_lvt l=20n nfin=1
-Nrp5 rs5  rd2  vdd vdd pmos_lvt l=20n nfin=1
-Nrp6 rd3  rd2  rs5 vdd pmos_lvt l=20n nfin=1
-Nrn6 rd3  rd2  rs6 vss nmos_lvt l=20n nfin=1
-Nrn5 rs6  rd2  vss vss nmos_lvt l=20n nfin=1
-Nrp7 rs7  rd3  vdd vdd pmos_lvt l=20n nfin=1
-Nrp8 refd rd3  rs7 vdd pmos_lvt l=20n nfin=1
-Nrn8 refd rd3  rs8 vss nmos_lvt l=20n nfin=1
-Nrn7 rs8  rd3  vss vss nmos_lvt l=20n nfin=1
-XR0  vdd vss refd restart r0 div_sff                $ static flop on the delayed ref: holds for 4 ns periods at 105 C
-Xh1  vdd vss ck r0 h1q h1qb div_dff                 $ first ck flop: may go metastable, a whole ck period to settle
-Xh2  vdd vss ck h1q hold h2qb div_dff               $ second ck flop: hold changes just after a ck edge
+* The release is taken by the first ck edge of either polarity after it (a: rising, b: falling),
+* so the first div edge's window is T_dco/2 wide. hold follows b at the next rising edge; sel
+* latches a as b falls: 0 when a rising edge took the release (div retimed on the falling edge,
+* T_dco/2 after dv), 1 when a falling edge did (div retimed on the rising edge, T_dco after dv).
+* Either way the first div edge comes N - 1/2 ck periods after the edge that took the release.
+XR0  vdd vss ref restart r0 div_sff                 $ static flop on ref itself: no delay ahead of it
+Xh1  vdd vss ck r0 h1q h1qb div_dff                 $ a: r0 on the rising edge; its q feeds the sel latch only
+* b: r0 on the falling edge, the complement of div_dff (x = not r0 while ck is high, y discharged while
+* ck is high and evaluated as ck falls, qb = not y while ck is low)
+Nnb1 b_n1 r0   vss  vss nmos_lvt l=20n nfin=1       $ 1 fin: r0 comes from a slow flop
+Nnb2 b_x  ck   b_n1 vss nmos_lvt l=20n nfin=1       $ clock device at the output: x can only rise while ck is low
+Npb1 b_x  r0   vdd  vdd pmos_lvt l=20n nfin=1       $ the release: x rises with r0 at any time
+Nnb3 b_y  ck   vss  vss nmos_lvt l=20n nfin=1       $ discharge, a whole high phase to do it
+Npb2 b_y  b_x  b_n2 vdd pmos_lvt l=20n nfin=2       $ twice the stage-3 head: y rises before qb moves far
+Npb3 b_n2 ck   vdd  vdd pmos_lvt l=20n nfin=2       $ evaluate head, matches Npb2
+Nnb4 b_qb b_y  vss  vss nmos_lvt l=20n nfin=1       $ pulls qb low when y has risen
+Npb4 b_qb b_y  b_n3 vdd pmos_lvt l=20n nfin=1
+Npb5 b_n3 ck   vdd  vdd pmos_lvt l=20n nfin=1       $ weaker head than stage 2's
+Npb6 b_q  b_qb vdd  vdd pmos_lvt l=20n nfin=2       $ b: h2's stage 1 and the latch's gates, about FO3
+Nnb6 b_q  b_qb vss  vss nmos_lvt l=20n nfin=2
+Xh2  vdd vss ck b_q hold h2qb div_dff               $ hold follows b half a ck period later
 Nph1 hold_b hold vdd vdd pmos_lvt l=20n nfin=2      $ hold_b: 3 stage-1 gates and 6 load devices, about FO4
 Nnh1 hold_b hold vss vss nmos_lvt l=20n nfin=2
+* sel latch: transparent while b is high (held), closed as b falls; static, holds for a whole count
+Nns1 s_m  b_q  h1q  vss nmos_lvt l=20n nfin=1       $ input gate: a settled half a ck period before b falls
+Nps1 s_m  b_qb h1q  vdd pmos_lvt l=20n nfin=1
+Nps2 selb s_m  vdd  vdd pmos_lvt l=20n nfin=1
+Nns2 selb s_m  vss  vss nmos_lvt l=20n nfin=1
+Nps3 sel  selb vdd  vdd pmos_lvt l=20n nfin=1       $ sel and selb are static inputs of the retiming flops
+Nns3 sel  selb vss  vss nmos_lvt l=20n nfin=1
+Nns4 s_m  b_qb sel  vss nmos_lvt l=20n nfin=1       $ keeper gate: closed while b is low
+Nps4 s_m  b_q  sel  vdd pmos_lvt l=20n nfin=1
+
+* OUTPUT RETIMING
+* dv, launched by a rising ck edge, is retimed by the flop that sel picks; the other holds 0.
+* r: rising edge, qb = not (dv and sel); f: falling edge, the complement form, qb = not (dv and selb).
+Npr1 r_n1 dv   vdd  vdd pmos_lvt l=20n nfin=1       $ parallel pull-ups: one conducts at a time
+Npr2 r_n1 sel  vdd  vdd pmos_lvt l=20n nfin=1
+Npr3 r_x  ck   r_n1 vdd pmos_lvt l=20n nfin=2       $ clock device at the output
+Nnr1 r_x  dv   r_n2 vss nmos_lvt l=20n nfin=2       $ dv has half a ck period to pull x down
+Nnr2 r_n2 sel  vss  vss nmos_lvt l=20n nfin=2       $ static sel at the rail
+Npr4 r_y  ck   vdd  vdd pmos_lvt l=20n nfin=1       $ precharge
+Nnr3 r_y  r_x  r_n3 vss nmos_lvt l=20n nfin=2       $ stage 2 evaluate: 2 fins, faster than stage 3's foot
+Nnr4 r_n3 ck   vss  vss nmos_lvt l=20n nfin=2
+Npr5 r_qb r_y  vdd  vdd pmos_lvt l=20n nfin=2
+Nnr5 r_qb r_y  r_n4 vss nmos_lvt l=20n nfin=1       $ qb falls through this stack: the div path
+Nnr6 r_n4 ck   vss  vss nmos_lvt l=20n nfin=1       $ 1-fin foot: qb dips little while y falls
+Npf1 f_x  dv   vdd  vdd pmos_lvt l=20n nfin=1       $ parallel pull-ups, unclocked: x can only rise while ck is low
+Npf2 f_x  selb vdd  vdd pmos_lvt l=20n nfin=1
+Nnf1 f_x  ck   f_n1 vss nmos_lvt l=20n nfin=2       $ clock device at the output; 3-stack at 2 fins
+Nnf2 f_n1 dv   f_n2 vss nmos_lvt l=20n nfin=2       $ dv rises in the high phase it must be sampled in
+Nnf3 f_n2 selb vss  vss nmos_lvt l=20n nfin=2       $ static selb at the rail
+Nnf4 f_y  ck   vss  vss nmos_lvt l=20n nfin=1       $ discharge
+Npf3 f_y  f_x  f_n3 vdd pmos_lvt l=20n nfin=2       $ stage 2 evaluate at ck's fall
+Npf4 f_n3 ck   vdd  vdd pmos_lvt l=20n nfin=2
+Nnf5 f_qb f_y  vss  vss nmos_lvt l=20n nfin=2       $ qb falls when y has risen: the div path
+Npf5 f_qb f_y  f_n4 vdd pmos_lvt l=20n nfin=1
+Npf6 f_n4 ck   vdd  vdd pmos_lvt l=20n nfin=1       $ weaker head than stage 2's
+* div = r or f: one pull-up device from either flop's qb, as the 3-fin inverter it replaces
+Npq1 div  r_qb vdd  vdd pmos_lvt l=20n nfin=3       $ div: the TDC's input and the counter's clock buffer
+Npq2 div  f_qb vdd  vdd pmos_lvt l=20n nfin=3
+Nnq1 div  r_qb n_o  vss nmos_lvt l=20n nfin=2       $ the falling edge sets the width only
+Nnq2 n_o  f_qb vss  vss nmos_lvt l=20n nfin=2
 
 * RESTART LOAD
-* Under hold cell 1 loads q1 = 0, q2 = p0, div = 0 at each ck edge and cells 2 to 4 are forced
-* with N - 2 in their pending-swallow bits, so the first div edge comes N - 1 ck edges after h1
-* rises and every later one N edges after it. The load is valid for N = 10..25.
+* Under hold cell 1 loads q1 = 0, q2 = p0, dv = 0 at each ck edge and cells 2 to 4 are forced
+* with N - 2 in their pending-swallow bits, so dv's first pulse comes N - 2 ck edges after the edge
+* that clears hold and every later one N edges after it. The load is valid for N = 10..25.
 * values from p, static while held: x2 = p2 xor p1, o3 = p3 or p2 or p1
 Npi1 p1b p1 vdd vdd pmos_lvt l=20n nfin=1           $ static logic: one fin, minimum load on p
 Nni1 p1b p1 vss vss nmos_lvt l=20n nfin=1
@@ -95,7 +135,7 @@ Nnm1 mi3 m4b nm1 vss nmos_lvt l=20n nfin=1
 Nnm2 nm1 p4  vss vss nmos_lvt l=20n nfin=1
 
 * CHAIN
-X1 vdd vss ck m2 p0 hold hold_b o1 div div_cell1                                    $ at f_out
+X1 vdd vss ck m2 p0 hold hold_b o1 dv div_cell1                                     $ at f_out
 X2 vdd vss o1 m3  p1 hold_b vss  b_rb2 b_s2 hold_b o2 m2 m2b div_cell           $ at f_out / 2
 X3 vdd vss o2 mi3 p2 hold_b vss  b_rb3 b_s3 hold_b o3c m3 m3b div_cell          $ at f_out / 4
 X4 vdd vss o3c vdd p3 a_rb4 a_s4 hold_b vss hold_b o4 m4 m4b div_cell           $ last cell, modin = 1
@@ -110,18 +150,34 @@ Cw_p2 p2 vss {cw}
 Cw_p1 p1 vss {cw}
 Cw_p0 p0 vss {cw}
 Cw_r0  r0  vss {cw}
-Cw_rs1 rs1 vss {cw}
-Cw_rs2 rs2 vss {cw}
-Cw_rs3 rs3 vss {cw}
-Cw_rs4 rs4 vss {cw}
-Cw_rs5 rs5 vss {cw}
-Cw_rs6 rs6 vss {cw}
-Cw_rs7 rs7 vss {cw}
-Cw_rs8 rs8 vss {cw}
-Cw_rd1 rd1 vss {cw}
-Cw_rd2 rd2 vss {cw}
-Cw_rd3 rd3 vss {cw}
-Cw_refd refd vss {cw}
+Cw_h1q h1q vss {cw}
+Cw_b_n1 b_n1 vss {cw}
+Cw_b_x  b_x  vss {cw}
+Cw_b_y  b_y  vss {cw}
+Cw_b_n2 b_n2 vss {cw}
+Cw_b_qb b_qb vss {cw}
+Cw_b_n3 b_n3 vss {cw}
+Cw_b_q  b_q  vss {cw}
+Cw_s_m  s_m  vss {cw}
+Cw_selb selb vss {cw}
+Cw_sel  sel  vss {cw}
+Cw_dv   dv   vss {cw + cwl}     $ dv runs from cell 1 to the retiming flops, about 1 um
+Cw_r_n1 r_n1 vss {cw}
+Cw_r_x  r_x  vss {cw}
+Cw_r_n2 r_n2 vss {cw}
+Cw_r_y  r_y  vss {cw}
+Cw_r_n3 r_n3 vss {cw}
+Cw_r_qb r_qb vss {cw}
+Cw_r_n4 r_n4 vss {cw}
+Cw_f_x  f_x  vss {cw}
+Cw_f_n1 f_n1 vss {cw}
+Cw_f_n2 f_n2 vss {cw}
+Cw_f_y  f_y  vss {cw}
+Cw_f_n3 f_n3 vss {cw}
+Cw_f_qb f_qb vss {cw}
+Cw_f_n4 f_n4 vss {cw}
+Cw_n_o  n_o  vss {cw}
+Cw_div  div  vss {cw}
 Cw_hold   hold   vss {cw + 4*cwl}   $ hold and hold_b run along the four cells, about 4 um
 Cw_hold_b hold_b vss {cw + 4*cwl}
 Cw_p1b p1b vss {cw}

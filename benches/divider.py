@@ -10,11 +10,12 @@ the frequency counter's clock buffer).
                Gives div_count_ok, div_fmax_ghz, div_delay_ps, div_width_ps.
   div_restart  ck at N x 250 MHz (the locked frequency) for N = 12, 15, 16, 24, the period changed
                while the divider is held; each release is taken at a reference rising edge placed
-               just ahead of the restart path's aperture (the first ck edge takes it: the earliest
-               first div edge) or just behind it (the next ck edge takes it: the latest). The first
-               div edge is compared with ref0 + N T_ck, the reference edge one period after the
-               releasing edge ref0. The last release (N = 24) runs on for one whole division, over
-               which the divider's supply current gives power_mw (one reference edge included).
+               just ahead of the restart path's aperture at a rising or a falling ck edge (that edge
+               takes it: the earliest first div edge) or just behind it (the next ck edge, of the
+               other polarity, takes it: the latest). The first div edge is compared with
+               ref0 + N T_ck, the reference edge one period after the releasing edge ref0. The last
+               release (N = 24) runs on for one whole division, over which the divider's supply
+               current gives power_mw (one reference edge included).
                Gives restart_err_ps, restart_err_frac (worst magnitude, signed), restart_err_frac_min,
                restart_err_frac_max (extremes over N and the two phases), power_mw.
 """
@@ -37,23 +38,26 @@ F_TOP = {"tt": 9.5e9, "ss": 6.5e9, "ff": 12.0e9}
 # top-clock counts: 23 swallows in cells 1 to 3 with cell 4 in the chain (cell 1's swallow is its
 # critical path, ck -> o -> cell 2's modout -> cell 1's stage 1), 12 drops the last cell (p4 = 0)
 COUNT_N = (23, 12)
-# Restart releases (N, side): "taken" puts the releasing reference edge just ahead of the restart
-# path's aperture, so that the first ck edge after it takes the release (the earliest first div
-# edge, worst at the longest period, N = 12); "missed" just behind it, so that the next ck edge takes
-# it (the latest, worst at the shortest period, N = 24). 15 and 16 check their loads (N - 2 with
-# and without the borrow past 2^4). The last release runs on for one whole division (power).
-RESTART = ((12, "taken"), (15, "missed"), (16, "taken"), (24, "missed"))
-# Restart aperture: how long before a ck source edge (the source's falling step, which the kit
-# inverter turns into a ck rise) the reference source's rising step must come for that ck edge to
-# take the release; from release-phase sweeps of the bench's own drivers in 10 ps steps at each
-# corner, with the reference delay in place (between 80 and 90 ps at tt, 110 and 120 ss, 60 and 70
-# ff; doc/failures/divider-restart-window.md). The run checks which ck edge took each release.
-APERTURE = {"tt": 85e-12, "ss": 115e-12, "ff": 65e-12}
-SPAN = 8e-12         # releases at APERTURE +- SPAN: clear of the aperture's 10 ps bracket
+# Restart releases (N, side, edge): "taken" puts the releasing reference edge just ahead of the
+# restart path's aperture at a ck edge of the polarity named, so that this edge takes the release
+# (the earliest first div edge, worst at the longest period, N = 12); "missed" just behind it, so
+# that the next ck edge, of the other polarity, takes it (the latest, worst at the shortest period,
+# N = 24). Both polarities at both ends; 15 and 16 check their loads (N - 2 with and without the
+# borrow past 2^4). The last release runs on for one whole division (power).
+RESTART = ((12, "taken", "rise"), (12, "taken", "fall"), (15, "missed", "rise"), (16, "taken", "fall"),
+           (24, "missed", "fall"), (24, "missed", "rise"))
+# Restart apertures: how long before a ck source edge the reference source's rising step must come
+# for the ck edge it makes to take the release. APERTURE: before the source's falling step (a ck
+# rise after the kit inverter; flop a); APERTURE_FALL: before its rising step (a ck fall; flop b).
+# From release-phase sweeps of the bench's own drivers in 10 ps steps at N = 24, each corner
+# (doc/failures/divider-restart-window.md). The run checks which ck edge took each release.
+APERTURE = {"tt": 34.5e-12, "ss": 51e-12, "ff": 32.5e-12}
+APERTURE_FALL = {"tt": 24e-12, "ss": 34e-12, "ff": 19e-12}
+SPAN = 8e-12         # releases at the aperture +- SPAN: clear of its 10 ps bracket
 KIT = ["INVx2_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"]   # from the kit's CDL (kitcells.write_cdl): the extracted
 KIT_FILE = "div_kit.sp"                            # views cost several times the iterations a time point
 EDGE = 15e-12        # source edges
-MAX_STEP = "5p"      # edges take 0.3 to 1 ps steps by truncation error; div edges within 0.3 ps of a 1 ps run
+MAX_STEP = "4p"      # edges take 0.3 to 1 ps steps by truncation error; div edges within 0.3 ps of a 1 ps run
 
 
 # ---------------------------------------------------------------------------------------------
@@ -63,19 +67,25 @@ MAX_STEP = "5p"      # edges take 0.3 to 1 ps steps by truncation error; div edg
 def held_state(n, ck_high=False):
     """{node inside the divider: logic level} with restart high at a reference edge and p = N.
 
-    The retiming flops hold 1 (r0, h1, hold), hold_b = 0. Cell 1 loads q1 = 0, q2 = p0, dv = 0 at
-    every ck edge; cells 2 to 4 have their clocks low and their stage-3 nodes forced by the load
-    gates: cell 2 q2 = not p1, cell 3 q2 = p2 xnor p1, cell 4 q1 = not (p3 or p2 or p1), mo = 0.
-    Each single-phase flop stage: x = its next state's complement (stage 1), y precharged high
-    while its clock is low and y = not x while it is high (stage 2), qb = x as last evaluated.
-    ck_high: the level of ck at the operating point (cell 1's stage-2 nodes depend on it).
+    The retiming flops hold 1 (r0, a = h1, b, hold), hold_b = 0, and the sel latch, transparent
+    while b is high, holds a (sel = 1). Cell 1 loads q1 = 0, q2 = p0, dv = 0 at every ck edge; cells
+    2 to 4 have their clocks low and their stage-3 nodes forced by the load gates: cell 2 q2 = not
+    p1, cell 3 q2 = p2 xnor p1, cell 4 q1 = not (p3 or p2 or p1), mo = 0. The output retiming flops
+    hold 0 (both qb = 1). Each rising-edge flop stage: x = its next state's complement (stage 1), y
+    precharged high while its clock is low and y = not x while it is high (stage 2), qb = x as last
+    evaluated; a falling-edge flop (b, f) is the complement: y discharged while ck is high and y =
+    not x while it is low.
+    ck_high: the level of ck at the operating point (the stage-2 nodes clocked by ck depend on it).
     """
     if not 10 <= n <= 25:
         raise ValueError(f"held_state: the restart load holds for N = 10..25, not {n}")
     p = [(n >> b) & 1 for b in range(5)]
     s = {"xr0.m": 1, "xr0.mb": 0, "xr0.mf": 1, "xr0.s": 0, "xr0.sf": 0, "r0": 1,
          "xh1.x": 0, "xh1.y": 1, "h1qb": 0, "h1q": 1,
-         "xh2.x": 0, "xh2.y": 1, "h2qb": 0, "hold": 1, "hold_b": 0}
+         "b_x": 0, "b_y": 0 if ck_high else 1, "b_qb": 0, "b_q": 1,
+         "xh2.x": 0, "xh2.y": 1, "h2qb": 0, "hold": 1, "hold_b": 0,
+         "s_m": 1, "selb": 0, "sel": 1,
+         "dv": 0, "r_x": 1, "r_y": 0 if ck_high else 1, "r_qb": 1, "f_x": 1, "f_y": 0, "f_qb": 1}
     # cell 1: xa = 1 (hold), xb = not p0, xc = 1 (hold_b = 0); stage 3 holds qb = x
     xb = 1 - p[0]
     s.update({"x1.xa": 1, "x1.ya": 0 if ck_high else 1, "x1.q1b": 1, "o1": 0,
@@ -171,20 +181,21 @@ def worst_signed(values):
     return max(v, key=abs)
 
 
-def taking_edge(ck_rises, div_first, n):
-    """The ck rising edge that took a release: the first div edge is launched by the (N - 1)th ck
-    edge after it, the latest ck edge before the div edge. Raises ValueError when too few ck edges
+def taking_edge(ck_rises, ck_falls, div_first, n):
+    """(time, "rise" or "fall"): the ck edge that took a release. The first div edge is retimed by the
+    latest ck edge before it, of either polarity, N - 1/2 ck periods after the edge that took the
+    release: 2N - 1 edges back in the merged edge list. Raises ValueError when too few ck edges
     precede the div edge."""
-    ck = np.asarray(ck_rises, dtype=float)
-    before = np.nonzero(ck < div_first)[0]
-    if n < 1 or len(before) < n:
-        raise ValueError("taking_edge: fewer than N ck edges before the first div edge")
-    return float(ck[before[-1] - (n - 1)])
+    edges = sorted([(float(t), "rise") for t in ck_rises] + [(float(t), "fall") for t in ck_falls])
+    before = [e for e in edges if e[0] < div_first]
+    if n < 1 or len(before) < 2 * n:
+        raise ValueError("taking_edge: fewer than 2N ck edges before the first div edge")
+    return before[-1 - (2 * n - 1)]
 
 
-def delay_after(src_rises, dst_rises, max_s):
+def delay_after(src_edges, dst_rises, max_s):
     """For each dst edge, the time since the latest src edge before it (s); all within max_s."""
-    src = np.asarray(src_rises, dtype=float)
+    src = np.sort(np.asarray(src_edges, dtype=float))
     out = []
     for t in dst_rises:
         before = src[src < t]
@@ -328,8 +339,8 @@ def falls(data, name, vdd):
 def count_run(corner, vdd):
     """N = 23 and 12 at the top clock, one release each; p is changed while the divider is held.
 
-    A segment: restart falls, a reference edge releases, the first div edge comes N - 1 ck edges
-    after the release is taken, then one whole count of N; restart is raised again and taken at a
+    A segment: restart falls, a reference edge releases, the first div edge comes N - 1/2 ck
+    periods after the ck edge (of either polarity) that takes the release, then one whole count of N; restart is raised again and taken at a
     reference edge, p changes, and the next segment's release follows.
     """
     t_ck = 1 / F_TOP[corner]
@@ -345,7 +356,7 @@ def count_run(corner, vdd):
             t = cap + 6 * t_ck
         restart += [(t - 0.1e-9, 0), (t + 0.1e-9, 1)]
         ref.append(t)
-        end = t + (2 * n + 1.5) * t_ck                  # first div edge (N - 1), one count of N
+        end = t + (2 * n + 1.5) * t_ck                  # first div edge (N - 1/2), one count of N
         segments.append((n, t, end))
         t = end
     t += 3 * t_ck                                       # the last div pulse ends (2 + p0 ck periods)
@@ -364,18 +375,19 @@ def count_run(corner, vdd):
             raise spicelib.SimulationFailed(f"div_count: N = {n}: {len(got) + 1} div edges, expected 2")
         ok = ok and got[0] == n
     div = div[div > segments[0][1]]                     # edges after the first release
-    d = delay_after(ck, div, t_ck)
+    # div is retimed by a rising or a falling ck edge (the release's phase picks which): the delay
+    # is from the latest ck edge of either polarity
+    d = delay_after(np.concatenate((ck, falls(data, "v(ck)", vdd))), div, 0.5 * t_ck)
     w = widths(div, falls(data, "v(div)", vdd))
     return ok, 1 / t_ck, float(np.median(d)), float(np.min(w))
 
 
 def restart_plan(corner):
     """Source times of the restart deck: ck source falls, reference edges, restart, p changes,
-    releases (N, side, reference edge, the ck source fall that a taken release is taken at)."""
-    a = APERTURE[corner]
+    releases (N, side, edge, reference edge, ck source step the aperture is taken at)."""
     ck_falls, ref, restart, p_changes, releases = [], [], [(0, 1)], [], []
     s = 0.1e-9
-    for k, (n, side) in enumerate(RESTART):
+    for k, (n, side, edge) in enumerate(RESTART):
         t_ck = 1 / (n * F_REF)
         if k:
             # the previous first div edge is out: restart is taken half a period before the new ck
@@ -384,10 +396,13 @@ def restart_plan(corner):
             p_changes.append((s + 2.5 * t_ck, n))
         ck_falls += [s + j * t_ck for j in range(4)]
         s += 4 * t_ck
-        r = s - a - (SPAN if side == "taken" else -SPAN)   # release ahead of or behind the aperture
+        # the source step of the aperture: its falling step at s (a ck rise), its rising step half a
+        # period later (a ck fall)
+        step, a = (s, APERTURE[corner]) if edge == "rise" else (s + 0.5 * t_ck, APERTURE_FALL[corner])
+        r = step - a - (SPAN if side == "taken" else -SPAN)   # ahead of or behind the aperture
         restart += [(r - 0.15e-9, 0), (r + 0.1e-9, 1)]
         ref.append(r)
-        releases.append((n, side, r, s))
+        releases.append((n, side, edge, r, step))
         last = k + 1 == len(RESTART)
         cycles = 2 * n + 2 if last else n + 1
         ck_falls += [s + j * t_ck for j in range(cycles)]
@@ -398,6 +413,23 @@ def restart_plan(corner):
     return ck_falls, ref, restart, p_changes, releases, s
 
 
+def planned_edge(ck_rises, ck_falls, step, edge, side):
+    """(time, polarity) of the ck edge that should take a release placed at the aperture of source
+    step `step`: the first ck edge of polarity `edge` after the step when taken, else the next ck
+    edge after that one (the other polarity)."""
+    first = {"rise": np.asarray(ck_rises, dtype=float), "fall": np.asarray(ck_falls, dtype=float)}
+    t = first[edge][first[edge] > step]
+    if not len(t):
+        raise ValueError("planned_edge: no ck edge after the source step")
+    if side == "taken":
+        return float(t[0]), edge
+    other = "fall" if edge == "rise" else "rise"
+    u = first[other][first[other] > t[0]]
+    if not len(u):
+        raise ValueError("planned_edge: no ck edge after the planned one")
+    return float(u[0]), other
+
+
 def restart_run(corner, vdd):
     """First div edge after each release at the locked frequency; power over one N = 24 division."""
     ck_falls, ref, restart, p_changes, releases, t_stop = restart_plan(corner)
@@ -406,24 +438,26 @@ def restart_run(corner, vdd):
                 RESTART[0][0], probes, t_stop)
     data = run_deck("div_restart", body, probes)
     ck = rises(data, "v(ck)", vdd)
+    ckf = falls(data, "v(ck)", vdd)
     ref_r = rises(data, "v(ref)", vdd)
     rs_f = falls(data, "v(restart)", vdd)
     div = rises(data, "v(div)", vdd)
     result = []
-    for n, side, r, s in releases:
+    for n, side, edge, r, step in releases:
         t_ck = 1 / (n * F_REF)
         fall = rs_f[(rs_f < r) & (rs_f > r - 0.3e-9)]
         if len(fall) != 1:
             raise spicelib.SimulationFailed(f"div_restart: no restart fall before the release at N = {n}")
         err, ref0 = restart_error(ref_r, fall[0], div, n, t_ck)
         # the release must have been taken by the ck edge its side names: else the aperture moved
-        e_s = ck[ck > s][0] + (t_ck if side == "missed" else 0)
-        e = taking_edge(ck, div[div > ref0][0], n)
-        if abs(e - e_s) > 0.25 * t_ck:
+        e_s, pol_s = planned_edge(ck, ckf, step, edge, side)
+        e, pol = taking_edge(ck, ckf, div[div > ref0][0], n)
+        if pol != pol_s or abs(e - e_s) > 0.25 * t_ck:
             raise spicelib.SimulationFailed(
-                f"div_restart: the {side} release at N = {n} was taken {(e - e_s) / t_ck:+.0f} ck periods "
-                f"from the edge planned: APERTURE[{corner}] needs measuring again")
-        result.append((n, side, err, e - ref0))
+                f"div_restart: the {side} release at the {edge} aperture, N = {n}, was taken by a ck {pol} "
+                f"{(e - e_s) / t_ck:+.1f} ck periods from the {pol_s} planned: the apertures of {corner} need "
+                "measuring again")
+        result.append((n, f"{side} at {edge}", err, e - ref0))
     # power: the last release's first and second div edges bound one division cycle
     n_last = releases[-1][0]
     last = div[div > ref0]
@@ -438,8 +472,8 @@ def measure():
     bench, which fits the behavioural divider from them)."""
     corner = spicelib.corner()
     vdd = spicelib.param("vdd")
-    if corner not in F_TOP or corner not in APERTURE:
-        raise spicelib.SimulationFailed(f"no top clock frequency or aperture for corner {corner}")
+    if corner not in F_TOP or corner not in APERTURE or corner not in APERTURE_FALL:
+        raise spicelib.SimulationFailed(f"no top clock frequency or apertures for corner {corner}")
     kitcells.write_cdl(KIT, spicelib.workdir() / KIT_FILE)
     ok, f_ck, delay, width = count_run(corner, vdd)
     result, power = restart_run(corner, vdd)
