@@ -101,20 +101,51 @@ class RestartError(unittest.TestCase):
 
 class TakingEdge(unittest.TestCase):
     CK = 0.1e-9 + np.arange(40) * 0.25e-9      # ck rises
+    CKF = CK + 0.125e-9                        # ck falls, half a period later
 
-    def test_known_edge(self):
-        # taken at ck edge 3; first div edge launched by edge 3 + 15, 20 ps after it
-        div_first = self.CK[18] + 20e-12
-        self.assertAlmostEqual(divider.taking_edge(self.CK, div_first, 16), self.CK[3])
-        # one count more or less moves the answer by one edge, the other way
-        self.assertAlmostEqual(divider.taking_edge(self.CK, div_first, 17), self.CK[2])
-        self.assertAlmostEqual(divider.taking_edge(self.CK, div_first, 15), self.CK[4])
+    def test_rising_edge_took_it(self):
+        # taken by rise 3; div retimed by the fall N - 1/2 periods later (fall 3 + 15), 20 ps after it
+        div_first = self.CKF[18] + 20e-12
+        self.assertEqual(divider.taking_edge(self.CK, self.CKF, div_first, 16), (self.CK[3], "rise"))
+
+    def test_falling_edge_took_it(self):
+        # taken by fall 3; div retimed by the rise N - 1/2 periods later (rise 4 + 15)
+        div_first = self.CK[19] + 20e-12
+        self.assertEqual(divider.taking_edge(self.CK, self.CKF, div_first, 16), (self.CKF[3], "fall"))
+
+    def test_count_moves_the_answer_by_half_periods(self):
+        div_first = self.CKF[18] + 20e-12
+        self.assertEqual(divider.taking_edge(self.CK, self.CKF, div_first, 17), (self.CK[2], "rise"))
+        self.assertEqual(divider.taking_edge(self.CK, self.CKF, div_first, 15), (self.CK[4], "rise"))
+
+    def test_swapped_polarities_swap_the_answer(self):
+        div_first = self.CKF[18] + 20e-12
+        self.assertEqual(divider.taking_edge(self.CKF - 0.25e-9, self.CK, div_first, 16)[1], "fall")
 
     def test_too_few_edges_fail(self):
         with self.assertRaises(ValueError):
-            divider.taking_edge(self.CK, self.CK[5] + 20e-12, 16)
+            divider.taking_edge(self.CK, self.CKF, self.CK[5] + 20e-12, 16)
         with self.assertRaises(ValueError):
-            divider.taking_edge([], 1e-9, 16)
+            divider.taking_edge([], [], 1e-9, 16)
+
+
+class PlannedEdge(unittest.TestCase):
+    CK = 0.1e-9 + np.arange(10) * 0.25e-9
+    CKF = CK + 0.125e-9
+
+    def test_taken_is_the_first_edge_of_its_polarity(self):
+        self.assertEqual(divider.planned_edge(self.CK, self.CKF, 0.34e-9, "rise", "taken"), (self.CK[1], "rise"))
+        self.assertEqual(divider.planned_edge(self.CK, self.CKF, 0.34e-9, "fall", "taken"), (self.CKF[1], "fall"))
+
+    def test_missed_is_the_next_edge_of_the_other(self):
+        self.assertEqual(divider.planned_edge(self.CK, self.CKF, 0.34e-9, "rise", "missed"), (self.CKF[1], "fall"))
+        self.assertEqual(divider.planned_edge(self.CK, self.CKF, 0.34e-9, "fall", "missed"), (self.CK[2], "rise"))
+
+    def test_no_edge_fails(self):
+        with self.assertRaises(ValueError):
+            divider.planned_edge(self.CK, self.CKF, 3e-9, "rise", "taken")
+        with self.assertRaises(ValueError):
+            divider.planned_edge(self.CK, self.CKF[:1], 0.34e-9, "rise", "missed")
 
 
 class Widths(unittest.TestCase):
@@ -160,10 +191,19 @@ class HeldState(unittest.TestCase):
         s = divider.held_state(24)
         self.assertEqual((s["r0"], s["hold"], s["hold_b"], s["o1"], s["o2"], s["o3c"]), (1, 1, 0, 0, 0, 0))
         self.assertEqual((s["m2"], s["m3"], s["m4"], s["x1.dvb"]), (0, 0, 0, 1))
+        # both restart flops hold, the sel latch follows a (1), both output flops hold 0 (qb = 1)
+        self.assertEqual((s["h1q"], s["b_q"], s["b_qb"], s["sel"], s["selb"]), (1, 1, 0, 1, 0))
+        self.assertEqual((s["dv"], s["r_qb"], s["f_qb"], s["r_x"], s["f_x"]), (0, 1, 1, 1, 1))
 
     def test_ck_level(self):
         self.assertEqual(divider.held_state(15)["x1.ya"], 1)
         self.assertEqual(divider.held_state(15, ck_high=True)["x1.ya"], 0)
+        # rising-edge stage 2 precharged high while ck is low; falling-edge stage 2 discharged
+        # while ck is high and = not x (x = 0 for b, 1 for f) while low
+        low, high = divider.held_state(15), divider.held_state(15, ck_high=True)
+        self.assertEqual((low["r_y"], high["r_y"]), (1, 0))
+        self.assertEqual((low["b_y"], high["b_y"]), (1, 0))
+        self.assertEqual((low["f_y"], high["f_y"]), (0, 0))
 
     def test_lines(self):
         lines = divider.ic_lines("xdiv", 16, vdd=0.7)
@@ -198,6 +238,17 @@ class Delay(unittest.TestCase):
         ck = np.arange(10) * T
         d = divider.delay_after(ck, [3 * T + 20e-12, 7 * T + 25e-12], T)
         np.testing.assert_allclose(d, [20e-12, 25e-12])
+
+    def test_edges_of_both_polarities_unsorted(self):
+        # rises then falls, as the count run joins them: a div edge after a fall is timed from it
+        rises, falls = np.arange(10) * T, np.arange(10) * T + 0.5 * T
+        d = divider.delay_after(np.concatenate((rises, falls)), [3.5 * T + 15e-12, 5 * T + 18e-12], 0.5 * T)
+        np.testing.assert_allclose(d, [15e-12, 18e-12])
+        d = divider.delay_after(np.concatenate((falls, rises)), [3.5 * T + 15e-12, 5 * T + 18e-12], 0.5 * T)
+        np.testing.assert_allclose(d, [15e-12, 18e-12])
+        # the rises alone put the first half a period later, past the half-period limit
+        with self.assertRaises(ValueError):
+            divider.delay_after(rises, [3.5 * T + 15e-12], 0.5 * T)
 
     def test_no_source_before_fails(self):
         with self.assertRaises(ValueError):
