@@ -1,8 +1,8 @@
 // Self-checking Icarus bench of model/divider_beh.v: for N = 12..24, release restart at a reference
-// rising edge with ck at N x f_ref and check the first div edge (N - 1 ck edges after the first ck
-// edge that follows the reference edge), four further counts of N, and the pulse width 2 + p0; and,
-// for a second instance with RESTART_DELAY = 80 ps, that its first div edge comes N - 1 ck edges
-// after the first ck edge at least 80 ps after the reference edge.
+// rising edge with ck at N x f_ref and check the first div edge (N - 1/2 ck periods after the first
+// ck edge of either polarity that follows the reference edge), four further counts of N, and the
+// pulse width 2 + p0; and, for a second instance with RESTART_DELAY = 80 ps, that its first div edge
+// comes N - 1/2 ck periods after the first ck edge at least 80 ps after the reference edge.
 // Prints "divider_beh: N passed, N failed" and ends with $fatal on any failure.
 `timescale 1ps/1ps
 module divider_beh_tb;
@@ -19,11 +19,12 @@ module divider_beh_tb;
   always #(TCK / 2) ck = ~ck;
 
   // div edge log
-  time div_rise[$], div_fall[$], ck_rise[$], div_d_rise[$];
+  time div_rise[$], div_fall[$], ck_rise[$], ck_fall[$], div_d_rise[$];
   always @(posedge div) div_rise.push_back($time);
   always @(posedge div_d) div_d_rise.push_back($time);
   always @(negedge div) div_fall.push_back($time);
   always @(posedge ck)  ck_rise.push_back($time);
+  always @(negedge ck)  ck_fall.push_back($time);
 
   task automatic check(input bit ok, input string what);
     if (ok) passed++;
@@ -50,7 +51,7 @@ module divider_beh_tb;
     end
     ref_ck = 1'b1; #(n * TCK / 2);
     ref_ck = 1'b0; restart = 1'b0; #(n * TCK - n * TCK / 2);
-    div_rise.delete(); div_fall.delete(); ck_rise.delete(); div_d_rise.delete();
+    div_rise.delete(); div_fall.delete(); ck_rise.delete(); ck_fall.delete(); div_d_rise.delete();
     ref_ck = 1'b1; t_ref0 = $time;      // the releasing edge
     fork
       begin
@@ -60,15 +61,17 @@ module divider_beh_tb;
         end
       end
     join
-    // first ck edge after the reference edge
+    // first ck edge of either polarity after the reference edge
     e1 = 0;
     e1d = 0;
     foreach (ck_rise[j]) if (e1 == 0 && ck_rise[j] > t_ref0) e1 = ck_rise[j];
+    foreach (ck_fall[j]) if (ck_fall[j] > t_ref0 && (e1 == 0 || ck_fall[j] < e1)) e1 = ck_fall[j];
     foreach (ck_rise[j]) if (e1d == 0 && ck_rise[j] >= t_ref0 + DELAY) e1d = ck_rise[j];
-    check(div_d_rise.size() >= 1 && div_d_rise[0] == e1d + (n - 1) * TCK,
+    foreach (ck_fall[j]) if (ck_fall[j] >= t_ref0 + DELAY && (e1d == 0 || ck_fall[j] < e1d)) e1d = ck_fall[j];
+    check(div_d_rise.size() >= 1 && div_d_rise[0] == e1d + (2 * n - 1) * TCK / 2,
           $sformatf("delayed instance: first div edge at %0t, expected %0t",
-                    div_d_rise.size() ? div_d_rise[0] : 0, e1d + (n - 1) * TCK));
-    expect_first = e1 + (n - 1) * TCK;
+                    div_d_rise.size() ? div_d_rise[0] : 0, e1d + (2 * n - 1) * TCK / 2));
+    expect_first = e1 + (2 * n - 1) * TCK / 2;
     check(div_rise.size() >= 5, "fewer than five div edges after release");
     if (div_rise.size() >= 5) begin
       first = div_rise[0];
