@@ -13,3 +13,10 @@ ngspice names. A second rejection remains at 6 ps.
 counter's first flops, with their wire), and the maximum step is 5 ps: both decks run at tt, ss,
 ff; div edges move 0.07 ps (4 ps) and 0.3 ps (6 ps) against a 1 ps run. The decks also end in `quit`: ngspice -b ran each
 .control `run` deck a second time, which had doubled the bench time.
+
+**Seen again** with the restart of either ck polarity (its falling-edge flop, latch and output
+flops added): the restart deck at ff stopped at 22.888 ns, "trouble with node ckr" (with the ck
+source's 100 ohm shorted, "node ck", at the same instant), as the sel latch switched one ck edge
+after a release; the same deck started at 22.80 ns, or stopped at 22.8884 ns, went through. The
+aperture sweep deck at ff stopped likewise at a reference edge. At a 4 ps maximum step the three
+corners run, tt in 63 CPU s against 66 at 5 ps. **Fix:** MAX_STEP 4 ps.

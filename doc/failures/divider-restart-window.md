@@ -34,7 +34,30 @@ the delay the same phases would give about -0.89 at N = 12, ff.
 **Why |frac| <= 0.5 is out of reach with a fixed latency:** at N = 12 (T = 333 ps) the early edge
 needs L >= 167 ps, at N = 24 (T = 167 ps) the late edge needs L <= 83 ps; no single L meets both,
 and the corner spread of L (35 to 75 ps before the delay) widens the gap. Every error stays far
-inside the TDC's sign wrap (+-2 ns), which was R3's failing case. A bound of T_dco/4 would need the
-window halved: choose, at release, the ck edge of either polarity nearest the reference edge and
-time div from it (a falling-edge retiming flop on div and a selector), which moves the divided
-phase by T_dco/2 at most and costs a flop in the div path; not built.
+inside the TDC's sign wrap (+-2 ns), which was R3's failing case.
+
+**Fix (third attempt, either ck polarity):** the release is taken by the first ck edge of either
+polarity after it, so the window is T_dco/2 wide, and the reference delay is gone. Beside the
+rising-edge flop a (h1) sits a falling-edge flop b on r0 (the complement of the TSPC flop); hold
+follows b at the next rising edge; a static latch, transparent while b is high, keeps a as b falls
+(sel: whether a rising edge took the release). dv from cell 1 is retimed by one of two flops that
+sel picks: on the falling edge (T_dco/2) after a rising-edge release, on the rising edge (T_dco)
+after a falling-edge one, and div = either flop's output through a NAND, one pull-up device as
+the inverter it replaces. The first div edge then comes N - 1/2 ck periods after the edge that took
+the release, and lies in [L - T_dco/2, L) around its reference edge, L = d + t_div: every L from 0
+to T_dco/2 meets R3 at every N, and L is now 47 (tt) to 66 ps (ss), against 83 ps at 6 GHz.
+Apertures from release-phase sweeps at N = 24 (ps before the ck source's step): rising 34 to 35 (tt),
+50 to 52 (ss), 30 to 35 (ff); falling 22 to 27, 33 to 35, 17 to 22. The bench releases at both
+apertures, 8 ps either side (divider bench, 21 December 2026, `signoff sim signoff/adpll.toml
+divider --corner tt|ss|ff`, schematic):
+
+| corner | 12 taken, rise | 12 taken, fall | 15 missed, rise | 16 taken, fall | 24 missed, fall | 24 missed, rise |
+|---|---|---|---|---|---|---|
+| tt | -0.332 | -0.368 | +0.145 | -0.324 | +0.177 | +0.232 |
+| ss | -0.266 | -0.325 | +0.224 | -0.266 | +0.267 | +0.357 |
+| ff | -0.346 | -0.390 | +0.129 | -0.353 | +0.127 | +0.205 |
+
+At the apertures themselves the extremes are about 8 ps further out: -0.41 (N = 12, ff) and +0.40
+(N = 24, ss). The falling aperture comes 10 to 18 ps after the rising one (a's stage 1 pulls x up
+through two stacked devices, b's through one), which widens the window by that much. b has half a
+ck period (83 ps at 6 GHz) to resolve before h2 takes it, the rising-edge path a whole one before.
