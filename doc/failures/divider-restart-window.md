@@ -45,8 +45,10 @@ sel picks: on the falling edge (T_dco/2) after a rising-edge release, on the ris
 after a falling-edge one, and div = either flop's output through a NAND, one pull-up device as
 the inverter it replaces. The first div edge then comes N - 1/2 ck periods after the edge that took
 the release, and lies in [L - T_dco/2, L) around its reference edge, L = d + t_div: every L from 0
-to T_dco/2 meets R3 at every N, and L is now 47 (tt) to 66 ps (ss), against 83 ps at 6 GHz.
-Apertures from release-phase sweeps at N = 24 (ps before the ck source's step): rising 34 to 35 (tt),
+to T_dco/2 meets R3 at every N, and L is now about 42 (ff), 47 (tt) and 67 ps (ss), against
+83 ps at 6 GHz.
+Apertures from release-phase sweeps at N = 24 (scratch decks of the bench's own drivers, 21
+December 2026; ps before the ck source's step): rising 34 to 35 (tt),
 50 to 52 (ss), 30 to 35 (ff); falling 22 to 27, 33 to 35, 17 to 22. The bench releases at both
 apertures, 8 ps either side (divider bench, 21 December 2026, `signoff sim signoff/adpll.toml
 divider --corner tt|ss|ff`, schematic):
@@ -58,6 +60,7 @@ divider --corner tt|ss|ff`, schematic):
 | ff | -0.346 | -0.390 | +0.129 | -0.353 | +0.127 | +0.205 |
 
 At the apertures themselves the extremes are about 8 ps further out: -0.41 (N = 12, ff) and +0.40
-(N = 24, ss). The falling aperture comes 10 to 18 ps after the rising one (a's stage 1 pulls x up
-through two stacked devices, b's through one), which widens the window by that much. b has half a
-ck period (83 ps at 6 GHz) to resolve before h2 takes it, the rising-edge path a whole one before.
+(N = 24, ss). b's aperture is 10 to 17 ps shorter than a's (a's stage 1 pulls x up through two
+stacked devices, b's through one), which widens the window by that much. b has half a ck period
+(83 ps at 6 GHz) to resolve before h2 takes it, and a half a period before the latch closes on it;
+the first design gave h1 a whole period.
