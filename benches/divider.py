@@ -49,8 +49,9 @@ RESTART = ((12, "taken", "rise"), (12, "taken", "fall"), (15, "missed", "rise"),
 # Restart apertures: how long before a ck source edge the reference source's rising step must come
 # for the ck edge it makes to take the release. APERTURE: before the source's falling step (a ck
 # rise after the kit inverter; flop a); APERTURE_FALL: before its rising step (a ck fall; flop b).
-# From release-phase sweeps of the bench's own drivers in 10 ps steps at N = 24, each corner
-# (doc/failures/divider-restart-window.md). The run checks which ck edge took each release.
+# From release-phase sweeps of the bench's own drivers at N = 24, each corner, in 10 ps steps
+# refined to 2 to 5 ps (doc/failures/divider-restart-window.md). The run checks which ck edge took
+# each release.
 APERTURE = {"tt": 34.5e-12, "ss": 51e-12, "ff": 32.5e-12}
 APERTURE_FALL = {"tt": 24e-12, "ss": 34e-12, "ff": 19e-12}
 SPAN = 8e-12         # releases at the aperture +- SPAN: clear of its 10 ps bracket
