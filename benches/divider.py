@@ -54,7 +54,7 @@ RESTART = ((12, "taken", "rise"), (12, "taken", "fall"), (15, "missed", "rise"),
 # each release.
 APERTURE = {"tt": 34.5e-12, "ss": 51e-12, "ff": 32.5e-12}
 APERTURE_FALL = {"tt": 24e-12, "ss": 34e-12, "ff": 19e-12}
-SPAN = 8e-12         # releases at the aperture +- SPAN: clear of its 10 ps bracket
+SPAN = 8e-12         # releases at the aperture +- SPAN: clear of its bracket (5 ps at most)
 KIT = ["INVx2_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"]   # from the kit's CDL (kitcells.write_cdl): the extracted
 KIT_FILE = "div_kit.sp"                            # views cost several times the iterations a time point
 EDGE = 15e-12        # source edges
