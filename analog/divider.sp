@@ -9,12 +9,16 @@
 
 * RESTART RETIMING
 * The release is taken by the first ck edge of either polarity after it (a: rising, b: falling),
-* so the first div edge's window is T_dco/2 wide. hold follows b at the next rising edge; sel
-* latches a as b falls: 0 when a rising edge took the release (div retimed on the falling edge,
+* so the first div edge's window is T_dco/2 wide. hold follows b at the next rising edge; the latch
+* keeps a as b falls: sel = 0 when a rising edge took the release (div retimed on the falling edge,
 * T_dco/2 after dv), 1 when a falling edge did (div retimed on the rising edge, T_dco after dv).
+* Both flops take the release through a stage-1 device that no clock gates (a: x falls with r0b,
+* b: x rises as r0 falls), so their apertures differ by r0b's inverter only.
 * Either way the first div edge comes N - 1/2 ck periods after the edge that took the release.
 XR0  vdd vss ref restart r0 div_sff                 $ static flop on ref itself: no delay ahead of it
-Xh1  vdd vss ck r0 h1q h1qb div_dff                 $ a: r0 on the rising edge; its q feeds the sel latch only
+Npr0 r0b  r0   vdd  vdd pmos_lvt l=20n nfin=1       $ r0b: a's stage 1 only
+Nnr0 r0b  r0   vss  vss nmos_lvt l=20n nfin=1
+Xh1  vdd vss ck r0b h1q h1qb div_dff                $ a: r0b on the rising edge, 1 once released; its q feeds the latch only
 * b: r0 on the falling edge, the complement of div_dff (x = not r0 while ck is high, y discharged while
 * ck is high and evaluated as ck falls, qb = not y while ck is low)
 Nnb1 b_n1 r0   vss  vss nmos_lvt l=20n nfin=1       $ 1 fin: r0 comes from a slow flop
@@ -34,12 +38,12 @@ Nnh1 hold_b hold vss vss nmos_lvt l=20n nfin=2
 * sel latch: transparent while b is high (held), closed as b falls; static, holds for a whole count
 Nns1 s_m  b_q  h1q  vss nmos_lvt l=20n nfin=1       $ input gate: a settled half a ck period before b falls
 Nps1 s_m  b_qb h1q  vdd pmos_lvt l=20n nfin=1
-Nps2 selb s_m  vdd  vdd pmos_lvt l=20n nfin=1
-Nns2 selb s_m  vss  vss nmos_lvt l=20n nfin=1
-Nps3 sel  selb vdd  vdd pmos_lvt l=20n nfin=1       $ sel and selb are static inputs of the retiming flops
-Nns3 sel  selb vss  vss nmos_lvt l=20n nfin=1
-Nns4 s_m  b_qb sel  vss nmos_lvt l=20n nfin=1       $ keeper gate: closed while b is low
-Nps4 s_m  b_q  sel  vdd pmos_lvt l=20n nfin=1
+Nps2 sel  s_m  vdd  vdd pmos_lvt l=20n nfin=1
+Nns2 sel  s_m  vss  vss nmos_lvt l=20n nfin=1
+Nps3 selb sel  vdd  vdd pmos_lvt l=20n nfin=1       $ sel and selb are static inputs of the retiming flops
+Nns3 selb sel  vss  vss nmos_lvt l=20n nfin=1
+Nns4 s_m  b_qb selb vss nmos_lvt l=20n nfin=1       $ keeper gate: closed while b is low
+Nps4 s_m  b_q  selb vdd pmos_lvt l=20n nfin=1
 
 * OUTPUT RETIMING
 * dv, launched by a rising ck edge, is retimed by the flop that sel picks; the other holds 0.
@@ -150,6 +154,7 @@ Cw_p2 p2 vss {cw}
 Cw_p1 p1 vss {cw}
 Cw_p0 p0 vss {cw}
 Cw_r0  r0  vss {cw}
+Cw_r0b r0b vss {cw}
 Cw_h1q h1q vss {cw}
 Cw_b_n1 b_n1 vss {cw}
 Cw_b_x  b_x  vss {cw}

@@ -50,11 +50,11 @@ RESTART = ((12, "taken", "rise"), (12, "taken", "fall"), (15, "missed", "rise"),
 # for the ck edge it makes to take the release. APERTURE: before the source's falling step (a ck
 # rise after the kit inverter; flop a); APERTURE_FALL: before its rising step (a ck fall; flop b).
 # From release-phase sweeps of the bench's own drivers at N = 24, each corner, in 10 ps steps
-# refined to 2 to 5 ps (doc/failures/divider-restart-window.md). The run checks which ck edge took
+# refined to 1 to 2 ps (doc/failures/divider-restart-window.md). The run checks which ck edge took
 # each release.
-APERTURE = {"tt": 34.5e-12, "ss": 51e-12, "ff": 32.5e-12}
-APERTURE_FALL = {"tt": 24e-12, "ss": 34e-12, "ff": 19e-12}
-SPAN = 8e-12         # releases at the aperture +- SPAN: clear of its bracket (5 ps at most)
+APERTURE = {"tt": 31.5e-12, "ss": 40.5e-12, "ff": 25.5e-12}
+APERTURE_FALL = {"tt": 25.7e-12, "ss": 33.7e-12, "ff": 20.7e-12}
+SPAN = 8e-12         # releases at the aperture +- SPAN: clear of its bracket (2 ps at most)
 KIT = ["INVx2_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"]   # from the kit's CDL (kitcells.write_cdl): the extracted
 KIT_FILE = "div_kit.sp"                            # views cost several times the iterations a time point
 EDGE = 15e-12        # source edges
@@ -68,8 +68,8 @@ MAX_STEP = "4p"      # edges take 0.3 to 1 ps steps by truncation error; div edg
 def held_state(n, ck_high=False):
     """{node inside the divider: logic level} with restart high at a reference edge and p = N.
 
-    The retiming flops hold 1 (r0, a = h1, b, hold), hold_b = 0, and the sel latch, transparent
-    while b is high, holds a (sel = 1). Cell 1 loads q1 = 0, q2 = p0, dv = 0 at every ck edge; cells
+    The restart flops hold r0 = 1, a = 0 (it takes r0b), b = 1, hold = 1, hold_b = 0, and the latch,
+    transparent while b is high, holds a (sel = 1). Cell 1 loads q1 = 0, q2 = p0, dv = 0 at every ck edge; cells
     2 to 4 have their clocks low and their stage-3 nodes forced by the load gates: cell 2 q2 = not
     p1, cell 3 q2 = p2 xnor p1, cell 4 q1 = not (p3 or p2 or p1), mo = 0. The output retiming flops
     hold 0 (both qb = 1). Each rising-edge flop stage: x = its next state's complement (stage 1), y
@@ -81,11 +81,11 @@ def held_state(n, ck_high=False):
     if not 10 <= n <= 25:
         raise ValueError(f"held_state: the restart load holds for N = 10..25, not {n}")
     p = [(n >> b) & 1 for b in range(5)]
-    s = {"xr0.m": 1, "xr0.mb": 0, "xr0.mf": 1, "xr0.s": 0, "xr0.sf": 0, "r0": 1,
-         "xh1.x": 0, "xh1.y": 1, "h1qb": 0, "h1q": 1,
+    s = {"xr0.m": 1, "xr0.mb": 0, "xr0.mf": 1, "xr0.s": 0, "xr0.sf": 0, "r0": 1, "r0b": 0,
+         "xh1.x": 1, "xh1.y": 0 if ck_high else 1, "h1qb": 1, "h1q": 0,
          "b_x": 0, "b_y": 0 if ck_high else 1, "b_qb": 0, "b_q": 1,
          "xh2.x": 0, "xh2.y": 1, "h2qb": 0, "hold": 1, "hold_b": 0,
-         "s_m": 1, "selb": 0, "sel": 1,
+         "s_m": 0, "selb": 0, "sel": 1,
          "dv": 0, "r_x": 1, "r_y": 0 if ck_high else 1, "r_qb": 1, "f_x": 1, "f_y": 0, "f_qb": 1}
     # cell 1: xa = 1 (hold), xb = not p0, xc = 1 (hold_b = 0); stage 3 holds qb = x
     xb = 1 - p[0]
