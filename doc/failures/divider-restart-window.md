@@ -40,27 +40,35 @@ inside the TDC's sign wrap (+-2 ns), which was R3's failing case.
 polarity after it, so the window is T_dco/2 wide, and the reference delay is gone. Beside the
 rising-edge flop a (h1) sits a falling-edge flop b on r0 (the complement of the TSPC flop); hold
 follows b at the next rising edge; a static latch, transparent while b is high, keeps a as b falls
-(sel: whether a rising edge took the release). dv from cell 1 is retimed by one of two flops that
+(sel: whether a falling edge took the release). dv from cell 1 is retimed by one of two flops that
 sel picks: on the falling edge (T_dco/2) after a rising-edge release, on the rising edge (T_dco)
 after a falling-edge one, and div = either flop's output through a NAND, one pull-up device as
 the inverter it replaces. The first div edge then comes N - 1/2 ck periods after the edge that took
 the release, and lies in [L - T_dco/2, L) around its reference edge, L = d + t_div: every L from 0
-to T_dco/2 meets R3 at every N, and L is now about 42 (ff), 47 (tt) and 67 ps (ss), against
-83 ps at 6 GHz.
+to T_dco/2 meets R3 at every N, and L is now about 35 (ff), 44 (tt) and 57 ps (ss), against 83 ps
+at 6 GHz.
+
+a first took r0 itself: its stage 1 pulls x up through the clocked device, which stops pulling at
+the rising edge, while b's x rises through a device no clock gates; a's aperture was 10 to 17 ps
+longer than b's (28 ps at ss with doubled wires, where the latest edge reached +0.51 T_dco). a now
+takes r0 through an inverter and its x falls through its unclocked device: the apertures differ
+by 5 to 7 ps.
+
 Apertures from release-phase sweeps at N = 24 (scratch decks of the bench's own drivers, 21
-December 2026; ps before the ck source's step): rising 34 to 35 (tt),
-50 to 52 (ss), 30 to 35 (ff); falling 22 to 27, 33 to 35, 17 to 22. The bench releases at both
-apertures, 8 ps either side (divider bench, 21 December 2026, `signoff sim signoff/adpll.toml
-divider --corner tt|ss|ff`, schematic):
+December 2026; ps before the ck source's step): rising 31 to 32 (tt), 40 to 41 (ss), 25 to 26
+(ff); falling 24.7 to 26.7, 32.7 to 34.7, 19.7 to 21.7. The bench releases at both apertures, 8 ps
+either side (divider bench, 21 December 2026, `signoff sim signoff/adpll.toml divider --corner
+tt|ss|ff`, schematic; first div edge against its reference edge, in T_dco):
 
 | corner | 12 taken, rise | 12 taken, fall | 15 missed, rise | 16 taken, fall | 24 missed, fall | 24 missed, rise |
 |---|---|---|---|---|---|---|
-| tt | -0.332 | -0.368 | +0.145 | -0.324 | +0.177 | +0.232 |
-| ss | -0.266 | -0.325 | +0.224 | -0.266 | +0.267 | +0.357 |
-| ff | -0.346 | -0.390 | +0.129 | -0.353 | +0.127 | +0.205 |
+| tt | -0.341 | -0.363 | +0.134 | -0.317 | +0.187 | +0.213 |
+| ss | -0.298 | -0.326 | +0.184 | -0.268 | +0.265 | +0.293 |
+| ff | -0.368 | -0.385 | +0.102 | -0.347 | +0.137 | +0.163 |
 
-At the apertures themselves the extremes are about 8 ps further out: -0.41 (N = 12, ff) and +0.40
-(N = 24, ss). b's aperture is 10 to 17 ps shorter than a's (a's stage 1 pulls x up through two
-stacked devices, b's through one), which widens the window by that much. b has half a ck period
-(83 ps at 6 GHz) to resolve before h2 takes it, and a half a period before the latch closes on it;
-the first design gave h1 a whole period.
+At the apertures themselves the extremes are about 8 ps further out: -0.41 (N = 12, ff) and +0.34
+(N = 24, ss). With every wire load doubled (scratch run of the bench's restart deck at ss, 21
+December 2026, apertures re-measured there: 57.5 and 44 ps) the latest edge is +0.420 (N = 24,
+missed at rise) and the earliest -0.282. b has half a ck period (83 ps at 6 GHz) to resolve before
+h2 takes it, and a half a period before the latch closes on it; the first design gave h1 a whole
+period.
