@@ -690,8 +690,10 @@ def transistor_run(preset_n, preset_fine, gains, f_preset_ghz, kf_mhz, full):
 
     Started in lock: the logic by its wrapper, the ring by its kick, the divider held with
     restart low; a short first run of the same deck (ref held off) gives the ring's ck edges, and
-    the reference's first rising edge is placed APERTURE + T_dco/2 ahead of one of them, so that
-    the divider's release is taken mid-window and the first error is the divider's restart offset.
+    the reference's first rising edge is placed ahead of one of them by the mean of the restart
+    flops' two apertures (rising and falling ck edge) plus T_dco/4, mid-way in the half-period
+    window in which that rising edge takes the release; the first error is the divider's restart
+    offset.
     The integrator starts at the lock point's fine word: the preset code's, less its measured
     frequency error over K_f. With full, the whole lock from reset, the preset walk and FINE_OFFSET off the lock point."""
     import dco
@@ -709,7 +711,8 @@ def transistor_run(preset_n, preset_fine, gains, f_preset_ghz, kf_mhz, full):
     spicelib.figure("tran_lock_fine", lock_fine)
     so = lock_logic(preset_n, lock_fine, gains)
     ic = lock_ic()
-    lead = divider.APERTURE[spicelib.corner()] + 0.5e-9 / f_preset_ghz
+    corner = spicelib.corner()
+    lead = 0.5 * (divider.APERTURE[corner] + divider.APERTURE_FALL[corner]) + 0.25e-9 / f_preset_ghz
     place_stop = PLACE_AT + lead + 3e-9 / f_preset_ghz
     lines, _ = tran_deck(preset_n, int(lock_fine), gains, ic, place_stop, t_start=1e-6, so=so)
     _, cpu_place, _ = run_deck("loop_place", lines, place_stop, ["ck_div"], minutes=10, max_step="3p",

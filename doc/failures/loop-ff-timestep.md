@@ -25,6 +25,26 @@ gain at ff is about 1.6 times the typical until normalisation exists, and the tr
 integrator starts from the fitted lock point, which at ff leaves the DCO slow enough for the
 error to grow to 6 codes.
 
-**Fix.** Not made: the corner stays pending (signoff/pending, rows lock, static_phase and
-ref_spur). Normalisation should remove the ringing and the error at ff; the solver settings then
-need their check again at ff.
+**Second round** (2026-12-21, with the gains that normalisation gives at ff in both runs: GF 213
+against the fixed 113, KCKF 89). The settling run still stopped, at 203.9 ns, once locked (e at
+-1 and -2); the transistor run at 17.8 ns, 125 ps after a div edge 2.5 ps late (the samplers
+deciding near balance). Normalisation removed the ringing, not the stops. The transistor deck
+was rerun to 19 to 26 ns with one option changed at a time (one thread each, beside other runs):
+
+| option | result | div - ref of the first four cycles (ps) |
+|---|---|---|
+| none (the bench's) | stops at 17.8 ns | -7.63, -4.12, -0.93, 2.49 |
+| xmu 0.4 (trap damped towards backward Euler) | through | -78.6, -125.5, -169.1, -207.6: the ring runs 1 % slow |
+| xmu 0.3 | through | -153.6, -253.6, -350.2, -441.5 |
+| abstol 1e-12 (against 1e-10) | stops at 13.8 ns | |
+| chgtol 1e-16 (against 1e-15) | still running at 19 ns after 12 minutes; stopped | |
+| gmin 1e-10 (against 1e-12) | through to 19 ns, 453 CPU s | -7.58, -4.04, -0.85, 2.59 |
+
+Damping the trapezoidal rule changes the ring's frequency, so it is out. gmin 1e-10 S is 70 pA at
+vdd on each junction, against microamperes in every path of the samplers, and moved the edges by
+under 0.1 ps.
+
+**Fix.** gmin 1e-10 in both loop runs at every corner (benches/loop.py, OPTIONS_SETTLE and
+OPTIONS_TRAN), with the normalised gains; the settling run starts 2 fine LSBs off the lock point
+(it started 8 LSBs off the preset code, which at ff is itself 8.3 LSBs off the lock point: a
+55 MHz error whose pull-in saturated the TDC for 20 cycles).
