@@ -13,8 +13,10 @@ the preset itself; the whole sweep stays in bench dco), the divider's ck-to-div 
    registers' reset values (straps), with normalisation off in the run.
 1. Settling run: behavioural DCO (model/dco_beh.sp) and divider (model/divider_beh.v) fitted at
    the corner; TDC on transistors; the logic through d_cosim, its controls through kit buffers.
-   From reset and the preset walk, FINE_OFFSET fine LSBs off the lock point, until lock has
-   risen and held LOCK_AFTER cycles. Gives lock, its time and the static phase error.
+   From reset and the preset walk at the lock point's fine word, with the reference stepped
+   PHASE_STEPS TDC steps later at the edge that the first div edge after the restart is compared
+   with (a phase step on top of the restart's own offset), until lock has risen and held
+   LOCK_AFTER cycles. Gives lock, its time and the static phase error.
 2. Transistor run: every analog block on transistors, started in lock (transistor_run). Gives
    the count of each division, the sign of the correction (the integrator's move against the
    error), the spur over the locked updates and the power.
@@ -60,7 +62,8 @@ LOCK_AFTER = 8          # reference cycles the settling run goes on after lock h
 SETTLE_MAX = 120        # reference cycles at most of the settling run (preset, pull-in, 64 to lock, LOCK_AFTER)
 TRACK_UPDATES = 10      # filter updates of the ten-cycle run
 LOCK_E = 4              # the logic's lock band on e (rtl/sequencer.sv)
-FINE_OFFSET = 2         # fine LSBs off the lock point at preset: a small frequency error beside the restart's phase step
+FINE_OFFSET = 0         # fine LSBs off the lock point at preset (the lock point's word, rounded)
+PHASE_STEPS = 6         # the settling run's reference phase step at the first compared edge, in TDC steps
 
 # The bench's own kit cells (reference driver, control and div buffers), from the kit's CDL view
 KIT_CELLS = ["INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L", "BUFx2_ASAP7_75t_L", "BUFx4_ASAP7_75t_L"]
@@ -107,15 +110,31 @@ def constants(bits, prefix):
     return lines
 
 
-def reference_lines(t_start=T_START, reset=True):
+def reference_source(t_start, cycles, jump_at, jump_s, edge=20e-12):
+    """The reference source's PWL (times in s, levels as the text {vdd}): a 250 MHz square wave
+    whose rising steps are centred on t_start + k T_ref, and from cycle jump_at on later by jump_s
+    (a phase step of the reference), falling half a period after each."""
+    if not 0 < jump_at < cycles or not abs(jump_s) < T_REF / 4:
+        raise ValueError(f"reference_source: a phase step of {jump_s:.3g} s at cycle {jump_at} of {cycles}")
+    points = [(0.0, "0")]
+    for k in range(cycles):
+        t = t_start + k * T_REF + (jump_s if k >= jump_at else 0.0) - edge / 2
+        points += [(t, "0"), (t + edge, "{vdd}"), (t + T_REF / 2, "{vdd}"), (t + T_REF / 2 + edge, "0")]
+    return "PWL(" + " ".join(f"{t:.6g} {v}" for t, v in points) + ")"
+
+
+def reference_lines(t_start=T_START, reset=True, jump=None):
     """The 250 MHz reference with real edges, its first rising step centred on t_start: a source
     through 100 ohm into two kit inverters (bench supply). reset: the logic's reset pulse; without
-    it rst_n stays high (the logic started in lock by its wrapper)."""
+    it rst_n stays high (the logic started in lock by its wrapper). jump: (cycles, cycle, s), a
+    phase step of the reference at that cycle (reference_source)."""
     rst = (f"Vrst rstn_a 0 PWL(0 {{vdd}} 0.5n {{vdd}} 0.52n 0 {RESET_END:.4g} 0 {RESET_END + 20e-12:.4g} {{vdd}})"
            if reset else "Vrst rstn_a 0 {vdd}")
+    source = (reference_source(t_start, *jump) if jump else
+              f"PULSE(0 {{vdd}} {t_start - 10e-12:.6g} 20p 20p {T_REF / 2 - 20e-12:.4g} {T_REF:.4g})")
     return [
         "Vbench vddb 0 {vdd}",
-        f"Vrefs refs 0 PULSE(0 {{vdd}} {t_start - 10e-12:.6g} 20p 20p {T_REF / 2 - 20e-12:.4g} {T_REF:.4g})",
+        f"Vrefs refs 0 {source}",
         "Rref refs refi 100",
         "Xrefa refi vddb 0 refn INVx2_ASAP7_75t_L_cdl",
         "Xrefb refn vddb 0 ref INVx4_ASAP7_75t_L_cdl",
@@ -339,11 +358,21 @@ def dco_fit():
     return fig, p, n, m, max(1, round(kc / p["kf"])), code_delay
 
 
-def settle_deck(p, preset_n, preset_fine, gains, div_delay_s, cycles):
-    """The settling run: behavioural DCO and divider, TDC on transistors, logic through d_cosim."""
+def first_compared(preset_n):
+    """The reference cycle (from the one at T_START) whose rising edge the first div edge after
+    the settling run's restart is compared with: reset's cycle, the preset walk of at most 7 units
+    an update, the release at the next ckr, taken by the divider at the next ref edge, and N - 1/2
+    ck periods later the first div edge."""
+    return 1 + -(-preset_n // 7) + 2
+
+
+def settle_deck(p, preset_n, preset_fine, gains, div_delay_s, cycles, phase_step_s):
+    """The settling run: behavioural DCO and divider, TDC on transistors, logic through d_cosim; the
+    reference steps later by phase_step_s at the first compared edge (a phase step of -phase_step_s
+    on top of the restart's own offset)."""
     params = " ".join(f"{key}={value:.8g}" for key, value in p.items())
     lines = [".include " + str(ROOT / "model" / "dco_beh.sp"), ".include kit.sp",
-             "Vip vdd 0 {vdd}", *reference_lines(),
+             "Vip vdd 0 {vdd}", *reference_lines(jump=(cycles + 1, first_compared(preset_n), phase_step_s)),
              f"Xdco vdd vdd_dco 0 {' '.join(control_nets(''))} ck_div ck_out dco_beh {params}",
              *control_drivers(""),
              *logic_lines(True, preset_n, preset_fine, gains),
@@ -759,7 +788,8 @@ def main():
     # 3. the settling run, from the preset FINE_OFFSET fine LSBs off the lock point until lock has
     #    risen and held LOCK_AFTER cycles, and the transistor run, started in lock, side by side
     settle_fine = int(np.clip(round(lock_point(preset_fine, dco_fig["f_preset_ghz"], p["kf"])) + FINE_OFFSET, 0, 255))
-    settle_lines, settle_stop = settle_deck(p, preset_n, settle_fine, gains, delay, SETTLE_MAX)
+    settle_lines, settle_stop = settle_deck(p, preset_n, settle_fine, gains, delay, SETTLE_MAX,
+                                            PHASE_STEPS * step_ps * 1e-12)
     (_, cpu_settle, end_settle), (values, cpu_tran, cycles, first_div, first_update) = in_parallel(
         lambda: run_deck("loop_settle", settle_lines, settle_stop, ["ref", "div"], minutes=45, max_step="10p",
                          options=OPTIONS_SETTLE, stop_when=("lock_end", 0.75 * spicelib.param("vdd"))),

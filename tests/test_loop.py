@@ -348,6 +348,37 @@ print("step_settle_ns = 36\\nstep_overshoot_ps = 0\\nstep_final_ps = -6\\nstep_l
 """
 
 
+class ReferenceStepTest(unittest.TestCase):
+    def rising(self, text):
+        """Mid-points of the PWL's rising steps (s)."""
+        v = text[len("PWL("):-1].split()
+        pts = [(float(t), level) for t, level in zip(v[0::2], v[1::2])]
+        return [(a[0] + b[0]) / 2 for a, b in zip(pts, pts[1:]) if a[1] == "0" and b[1] == "{vdd}"]
+
+    def test_edges_and_the_step(self):
+        text = loop.reference_source(2e-9, 10, 7, 60e-12)
+        r = self.rising(text)
+        self.assertEqual(len(r), 10)
+        self.assertAlmostEqual(r[0], 2e-9, delta=1e-15)
+        self.assertAlmostEqual(r[6], 2e-9 + 6 * loop.T_REF, delta=1e-15)          # before the step: on time
+        self.assertAlmostEqual(r[7], 2e-9 + 7 * loop.T_REF + 60e-12, delta=1e-15)  # from cycle 7 on: later
+        self.assertAlmostEqual(r[9] - r[8], loop.T_REF, delta=1e-15)
+        early = self.rising(loop.reference_source(2e-9, 10, 3, -30e-12))
+        self.assertAlmostEqual(early[3] - early[2], loop.T_REF - 30e-12, delta=1e-15)
+
+    def test_bad_step_fails(self):
+        for args in ((2e-9, 10, 0, 60e-12), (2e-9, 10, 10, 60e-12), (2e-9, 10, 5, 1.2e-9)):
+            with self.subTest(args=args), self.assertRaises(ValueError):
+                loop.reference_source(*args)
+
+    def test_first_compared_edge(self):
+        # ss run of 2026-12-21: preset 23, release at the ckr of 24 ns, taken at 26 ns, first div
+        # edge at 29.977 ns against the reference's edge at 30 ns, cycle 7
+        self.assertEqual(loop.first_compared(23), 7)
+        self.assertEqual(loop.first_compared(15), 6)
+        self.assertEqual(loop.first_compared(14), 5)
+
+
 class LockPointTest(unittest.TestCase):
     def test_known_answer_and_sign(self):
         # 6.0279 GHz at fine 160 with 3.369 MHz an LSB: 8.28 LSBs down to 6 GHz (the ff bench's)
