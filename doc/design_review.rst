@@ -42,12 +42,13 @@ run of the sampled loop with the measured numbers, no circuit simulation).
      - Restarting the divider on ckr puts its first edge at the TDC's sign wrap.
      - Restart released by the next ref rising edge, retimed by two ck flops; first count N-1.
      - Divider bench (benches/divider.py): restart_err_frac, the first div edge after restart
-       against ref, at N = 12, 15, 16 and 24, every corner; project row div_restart. The fix is
-       only partly right: the release is quantised by a ck flop, so the first edge lies in a
-       window one T_dco wide whose place is a fixed latency; with a 45 ps delay of ref into the
-       restart flop the worst is about 0.75 T_dco (needs at least 167 ps of latency at N = 12 and
-       at most 83 ps at N = 24 to stay within T_dco/2). Open: a falling-edge retiming that halves
-       the window (div_restart in signoff/pending). The edge stays far from the TDC's wrap.
+       against ref, at N = 12, 15, 16 and 24, releases taken by either ck polarity, every corner;
+       project row div_restart. The first fix quantised the release by one ck flop and left a
+       window one T_dco wide (worst 0.75 T_dco); the release is now taken by the first ck edge of
+       either polarity (a rising-edge and a falling-edge flop and a select latch, div retimed on
+       the same polarity), a window of half a period: worst -0.363 / -0.326 / -0.385 T_dco at
+       tt / ss / ff (divider bench runs of 2026-12-21, schematic; the three attempts in
+       doc/failures/divider-restart-window.md). The edge stays far from the TDC's wrap.
    * - R4
      - high
      - Pull-in from a 1.6 % residual saturates the TDC; loss of lock armed in TRACK restarts band

@@ -93,8 +93,8 @@ void cold_seed(const std::string& corner, long seed) {
 
 // Cold start with N = 12 written at once: the write waits for the cold start's end, and lock
 // stays low until the output is at 3 GHz: whenever lock is high the output (over the last 64
-// cycles) is within 0.1 % of 12 f_ref (lock's |e| <= 4 for 64 cycles allows up to about 250 ppm
-// over that window; 6 GHz is 100 % away), and 256 cycles on it is within 100 ppm.
+// cycles) is within 0.1 % of 12 f_ref (lock's |e| <= 4 for 32 cycles allows up to about 500 ppm
+// over that run; 6 GHz is 100 % away), and 256 cycles on it is within 100 ppm.
 void cold_n12() {
     Params p = load("tt");
     Loop L(p, 2);

@@ -12,9 +12,9 @@ module sequencer #(
   parameter int unsigned BLANK = 2,
   // GEAR_N: updates with the gear shift (the first 40 cycles of TRACK)
   parameter int unsigned GEAR_N = 40,
-  // LOCK_E, LOCK_N: lock when |e| <= 4 for 64 updates in a row
+  // LOCK_E, LOCK_N: lock when |e| <= 4 for 32 updates in a row (128 ns)
   parameter int unsigned LOCK_E = 4,
-  parameter int unsigned LOCK_N = 64,
+  parameter int unsigned LOCK_N = 32,
   // SAT_E, SAT_N: loss of lock after 8 updates in a row with |e| >= 15 (the TDC's ends)
   parameter int unsigned SAT_E = 15,
   parameter int unsigned SAT_N = 8,

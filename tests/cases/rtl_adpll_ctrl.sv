@@ -1,7 +1,7 @@
 // Unit bench: adpll_ctrl from reset to lock. The preset walk (at most 7 units a cycle, restart
 // held), restart released into TRACK, p = n_cfg; the code's latency (taps sampled at ckr edge
 // k, fine changes at edge k+1) and its sign (more than 16 ones moves fine, and through the
-// hand-over the matrix, UP); the hand-over takes kc_ratio = 110 fine LSBs; lock after 64
+// hand-over the matrix, UP); the hand-over takes kc_ratio = 110 fine LSBs; lock after 32
 // updates with |e| <= 4 and not one update sooner; a preset above 32 units walks to 32; the
 // geared alpha's cap at N = 24 and 12.
 `timescale 1ns/1ps
@@ -130,18 +130,18 @@ module rtl_adpll_ctrl;
     if (fine + 8'(KC - 2) > f_prev || fine + 8'(KC + 1) < f_prev)
       fail("hand-over up: fine did not drop 110");
 
-    // lock: 64 updates with |e| <= 4 (alternating -4 and +4), not 63
-    for (int i = 0; i < 63; i++) begin
+    // lock: 32 updates with |e| <= 4 (alternating -4 and +4), not 31
+    for (int i = 0; i < 31; i++) begin
       @(negedge ckr); tdc_q = thermo(i % 2 ? 12 : 20);
     end
     @(negedge ckr); tdc_q = thermo(21);                   // e = +5 breaks the run
-    for (int i = 0; i < 63; i++) begin
+    for (int i = 0; i < 31; i++) begin
       @(negedge ckr); tdc_q = thermo(i % 2 ? 12 : 20);
-      if (i == 62) begin tick(); tick(); if (lock) fail("lock after 63 updates"); end
+      if (i == 30) begin tick(); tick(); if (lock) fail("lock after 31 updates"); end
     end
     @(negedge ckr); tdc_q = thermo(NQ / 2);
     tick(); tick();
-    if (!lock || dbg_state != 4'd5) fail("no lock after 64 updates");
+    if (!lock || dbg_state != 4'd5) fail("no lock after 32 updates");
     // lock is held once reached; lol and cal_fail are 0 in this cut
     tdc_q = thermo(0);
     repeat (5) tick();

@@ -85,7 +85,7 @@ State codes (STATUS[7:4], dbg_state):
 | 1 | PRESET | walk to PRESET_C, 7 units a cycle; then TRACK (BAND_OFF) or BAND |
 | 2 | BAND | one counter window of 64 reference cycles; the search ends on a remainder within 1 (within 4 in its first window) or after 4 windows, then REALIGN |
 | 3 | REALIGN | restart for one cycle (the divider restarts at the next reference edge); then TRACK |
-| 4 | TRACK | filter after 2 blanked updates, geared (alpha x 2, beta x 4) for 40; lock after 64 updates with \|e\| <= 4; two cycle slips: BAND |
+| 4 | TRACK | filter after 2 blanked updates, geared (alpha x 2, beta x 4) for 40; lock after 32 updates with \|e\| <= 4; two cycle slips: BAND |
 | 5 | LOCKED | loss of lock (8 updates with \|e\| >= 15, or a slip; not with LOL_OFF): lol set, BAND; a new N: a step |
 | 6 | NORM offset | the error offset by -15 codes, a code every 16 cycles, 512 cycles in all |
 | 7 | NORM M before | filter frozen, the error summed over two windows of 16 cycles |
