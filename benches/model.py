@@ -1,11 +1,13 @@
 """Model bench: the blocks measured at this corner, the loop model's parameter file, and the model's
-cold start, N-to-N sweep, bandwidth and dither tones.
+cold start, N-to-N sweep, bandwidth, dither tones and jitter.
 
     /usr/bin/python3 benches/model.py     (as signoff's command bench "model", every block in its cells)
 
 Runs (decks and logs in $SIGNOFF_DIR), three ngspice processes at most at once:
   the DCO bench (benches/dco.py: dco_bias, dco_bias_start, dco_sweep, dco_6g), then dco_preset at
-  its preset code (a fine step of 64 LSB across it: the code's latency, measured);
+  its preset code (a fine step of 64 LSB across it: the code's latency, measured), then at tt and
+  ss the DCO noise bench at that code (benches/dco_noise.py: dco_isf, dco_noise; the jitter rows
+  are at tt and ss only, so at ff it is skipped, and said so on stderr);
   the TDC's transfer and aperture runs (benches/tdc.py: step and zero code);
   the divider bench (benches/divider.py: ck-to-div delay and restart error).
 From them model.params (the model's parameter file) in $SIGNOFF_DIR:
@@ -16,9 +18,15 @@ From them model.params (the model's parameter file) in $SIGNOFF_DIR:
                  the control source's step through its kit driver (dco.equivalent_delay)
   div_delay_s    the divider's ck-to-div delay; div_restart_frac its worst restart error (signed)
   tdc_step_s, tdc_zero_code   the TDC's transfer; tdc_offset_s 0 (the zero code carries the offset)
-  dco_pn_dbc_1mhz, dco_flicker_corner_hz   none: no DCO noise bench exists yet
-Then build/model/adpll_model with the tasks cold, sweep, bw and tones, whose figures are printed
-as the model prints them. Exits non-zero when a simulation or the model fails, or a figure is missing.
+  dco_pn_dbc_1mhz, dco_flicker_corner_hz   the DCO noise bench's estimate of the free-running
+                 white phase noise at 1 MHz (6 GHz) and its flicker corner (none at ff)
+Then build/model/adpll_model with the tasks cold, sweep, bw and tones, and at tt and ss jitter four
+times with the same seed and length (every source; the DCO's noise alone with the modulator made
+ideal; the modulator's dither alone; neither, the TDC's quantisation alone), whose figures are
+printed as the model prints them: jitter_ps, jitter_dco_ps, jitter_dither_ps, jitter_tdc_ps, and
+jitter_split_rss_ps (the three parts' rss). The jitter task writes each run's L(f) into
+jitter_<sources>.txt in $SIGNOFF_DIR (tools/plot_phase_noise.py reads them).
+Exits non-zero when a simulation or the model fails, or a figure is missing.
 """
 
 import math
@@ -43,6 +51,8 @@ LAW_POINTS = 5                # fine-0 points of the cubic at least (four coeffi
 SEED = 1                      # fixed seed of the model's cold start and sweep
 MODEL_MINUTES = 15            # each task at most
 
+NOISE_CORNERS = ("tt", "ss")  # the jitter rows' corners: the DCO noise bench and the jitter tasks run there
+
 # The model's tasks and the figures each must print (its command line)
 TASKS = {
     "cold": (["--seed", str(SEED)], ["cal_fail", "m24", "gf", "kckf", "lock_us"]),
@@ -50,6 +60,11 @@ TASKS = {
     "bw": ([], ["bw_min_mhz", "bw_max_mhz", "peaking_db"]),
     "tones": ([], ["dither_tone_dbc"]),
 }
+# The jitter split: the same seed and length, one source on at a time (the model's task jitter)
+JITTER_TASKS = {
+    f"jitter_{src}": (["--sources", src, "--seed", str(SEED), "--spectrum", f"jitter_{src}.txt"],
+                      ["jitter_ps" if src == "all" else f"jitter_{src}_ps"])
+    for src in ("all", "dco", "dither", "tdc")}
 
 # The parameter file's keys in order: (key, number of values, may be none)
 KEYS = [("corner", 1, False), ("f_ref_hz", 1, False), ("units", 1, False), ("dco_f0_hz", 4, False),
@@ -235,30 +250,35 @@ def in_parallel(*calls, workers=3):
         return [future.result() for future in futures]
 
 
-def measure_blocks():
-    """The three block measurements at this corner: (DCO figures, code delay (s), TDC figures,
-    divider figures)."""
+def measure_blocks(noise=True):
+    """The block measurements at this corner: (DCO figures, code delay (s), DCO noise figures or
+    None, TDC figures, divider figures). The noise runs at the DCO bench's preset code."""
     import dco
+    import dco_noise
     import divider
     import tdc
 
     def dco_chain():
         fig = dco.measure()
-        _, delay, _ = dco.preset_run(int(fig["preset_n"]), int(fig["preset_fine"]))
-        return fig, delay
-    (dco_fig, delay), tdc_fig, div_fig = in_parallel(dco_chain, tdc.step_and_zero, divider.measure)
-    return dco_fig, delay, tdc_fig, div_fig
+        n, m = int(fig["preset_n"]), int(fig["preset_fine"])
+        _, delay, _ = dco.preset_run(n, m)
+        noise_fig = dco_noise.measure(n, m, fig["f_preset_ghz"])[0] if noise else None
+        return fig, delay, noise_fig
+    (dco_fig, delay, noise_fig), tdc_fig, div_fig = in_parallel(dco_chain, tdc.step_and_zero, divider.measure)
+    return dco_fig, delay, noise_fig, tdc_fig, div_fig
 
 
-def block_params(dco_fig, code_delay_s, tdc_fig, div_fig):
-    """The parameter file's values and comments from the block measurements."""
+def block_params(dco_fig, code_delay_s, tdc_fig, div_fig, noise_fig=None):
+    """The parameter file's values and comments from the block measurements (noise_fig None: no
+    DCO noise, the keys none)."""
     law = dco_law(dco_fig)
     p = {"corner": spicelib.corner(), "f_ref_hz": F_REF, "units": UNITS,
          "dco_f0_hz": law["dco_f0_hz"], "dco_kf_n": law["dco_kf_n"], "dco_kf_hz": law["dco_kf_hz"],
          "code_delay_s": code_delay_s, "div_delay_s": div_fig["div_delay_ps"] * 1e-12,
          "div_restart_frac": div_fig["restart_err_frac"], "tdc_step_s": tdc_fig["tdc_step_ps"] * 1e-12,
          "tdc_zero_code": tdc_fig["tdc_zero_code"], "tdc_offset_s": 0.0,
-         "dco_pn_dbc_1mhz": None, "dco_flicker_corner_hz": None}
+         "dco_pn_dbc_1mhz": noise_fig["pn_white_1mhz_dbc"] if noise_fig else None,
+         "dco_flicker_corner_hz": noise_fig["flicker_corner_hz"] if noise_fig else None}
     comments = {
         "dco_f0_hz": f"run dco_sweep, fine 0, codes {' '.join(str(n) for n, _ in law_points(sweep_points(dco_fig)[0]))}; "
                      f"largest error {law['fit_max_hz'] / 1e6:.1f} MHz",
@@ -266,7 +286,10 @@ def block_params(dco_fig, code_delay_s, tdc_fig, div_fig):
         "code_delay_s": "measured: run dco_preset, fine step across the preset code",
         "div_delay_s": "run div_count", "div_restart_frac": "run div_restart: worst over N and phase",
         "tdc_step_s": "run tdc_transfer", "tdc_offset_s": "none beyond the zero code",
-        "dco_pn_dbc_1mhz": "no DCO noise bench yet", "dco_flicker_corner_hz": "no DCO noise bench yet"}
+        "dco_pn_dbc_1mhz": ("estimate, runs dco_isf and dco_noise: impulse sensitivity x device noise, white part"
+                            if noise_fig else "not estimated at this corner"),
+        "dco_flicker_corner_hz": ("estimate, runs dco_isf and dco_noise: flicker through the sensitivity's dc"
+                                  if noise_fig else "not estimated at this corner")}
     return p, comments, law
 
 
@@ -280,8 +303,12 @@ def run_tasks(params, binary=MODEL, tasks=TASKS, cwd=None):
 
 def main():
     folder = spicelib.workdir()
-    dco_fig, delay, tdc_fig, div_fig = measure_blocks()
-    p, comments, law = block_params(dco_fig, delay, tdc_fig, div_fig)
+    noise = spicelib.corner() in NOISE_CORNERS
+    if not noise:
+        print(f"model bench: corner {spicelib.corner()}: the DCO noise bench and the jitter tasks are not run "
+              f"(the jitter rows are at {' and '.join(NOISE_CORNERS)} only); the DCO noise keys are none", file=sys.stderr)
+    dco_fig, delay, noise_fig, tdc_fig, div_fig = measure_blocks(noise)
+    p, comments, law = block_params(dco_fig, delay, tdc_fig, div_fig, noise_fig)
     params = folder / "model.params"
     params.write_text(f"# loop model parameters at corner {p['corner']} from this bench's block runs\n"
                       + params_text(p, comments))
@@ -293,10 +320,12 @@ def main():
         spicelib.figure(name, value)
     for n, k in zip(law["dco_kf_n"], law["dco_kf_hz"]):
         spicelib.figure(f"dco_kf_n{n}_mhz", k / 1e6)
-    print("model bench: dco_pn_dbc_1mhz and dco_flicker_corner_hz are none: no DCO noise bench exists yet",
-          file=sys.stderr)
+    if noise_fig:
+        for name, value in noise_fig.items():
+            spicelib.figure(f"dco_{name}" if not name.startswith("sec_") else f"sec_dco_{name[4:]}", value)
+    tasks = dict(TASKS, **(JITTER_TASKS if noise else {}))
     printed = {}
-    for task, figures in run_tasks(params, cwd=folder).items():
+    for task, figures in run_tasks(params, tasks=tasks, cwd=folder).items():
         for name, value in figures.items():
             if name in printed:
                 if printed[name] != value:
@@ -304,6 +333,17 @@ def main():
                 continue
             printed[name] = value
             spicelib.figure(name, value, digits=10)
+    if noise:
+        spicelib.figure("jitter_split_rss_ps", jitter_rss(printed))
+
+
+def jitter_rss(figures):
+    """The rss of the split's three parts (ps); raises when one is missing."""
+    parts = ["jitter_tdc_ps", "jitter_dco_ps", "jitter_dither_ps"]
+    missing = [k for k in parts if k not in figures]
+    if missing:
+        raise ValueError(f"jitter split: {', '.join(missing)} missing")
+    return math.sqrt(sum(figures[k] ** 2 for k in parts))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 #include "logic.h"
 
 #include "Vadpll_ctrl.h"
+#include "Vadpll_ctrl___024root.h"
 
 int Code::units() const {
     int n = 0;
@@ -78,3 +79,10 @@ bool Logic::cal_fail() const { return top_->cal_fail; }
 int Logic::state() const { return top_->dbg_state; }
 int Logic::e() const { int v = top_->dbg_e & 31; return v >= 16 ? v - 32 : v; }
 double Logic::integ() const { return top_->dbg_i / 16.0; }
+
+// The modulator's accumulator, read inside the Verilated model (no port carries it): with the dither
+// bit of the same ckr it gives the modulator's input fraction exactly (Loop::ideal_dither).
+int Logic::dsm_acc() const {
+    int v = top_->rootp->adpll_ctrl__DOT__u_dsm__DOT__acc_q & 0x7ff;   // AW = FW + 3 = 11 bits
+    return v >= 0x400 ? v - 0x800 : v;
+}

@@ -19,8 +19,10 @@ enum State : int { S_RESET = 0, S_PRESET = 1, S_BAND = 2, S_REALIGN = 3, S_TRACK
 // The DCO's control word: the matrix state and the fine row with its dither unit.
 struct Code {
     unsigned row_on = 0, row_sel = 1, col = 0, fine = 0, dith = 0;
+    double m_exact = -1;   // >= 0: the fine word the DCO takes instead of fine + dith (Loop::ideal_dither)
     int units() const;   // enabled matrix units: 8 a full row, the selected row's columns
     int m() const { return int(fine) + int(dith); }
+    double m_dco() const { return m_exact >= 0 ? m_exact : double(m()); }
 };
 
 class Logic {
@@ -44,6 +46,7 @@ public:
     int state() const;
     int e() const;                       // dbg_e, signed
     double integ() const;                // dbg_i in fine LSBs
+    int dsm_acc() const;                 // the fine modulator's accumulator (u_dsm.acc_q), signed
 
 private:
     std::unique_ptr<Vadpll_ctrl> top_;

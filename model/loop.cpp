@@ -63,6 +63,7 @@ void Loop::reset() {
     if (logic_) {
         logic_->reset();
         code_ = logic_->code();
+        dsm_acc_ = logic_->dsm_acc();
     }
     f_noise_ = 0;
     apply_code(code_);
@@ -86,7 +87,7 @@ void Loop::update_f() {
 void Loop::apply_code(const Code& c) {
     code_ = c;
     int n = c.units();
-    f_code_ = p_.f(n, c.m());
+    f_code_ = p_.f(n, c.m_dco());
     update_f();
 }
 
@@ -169,6 +170,10 @@ const Cycle& Loop::run_cycle() {
                 logic_->set_taps(taps_);
                 logic_->ckr(true);
                 Code c = logic_->code();
+                // the modulator: acc' = acc + frac - 2^8 dith', so frac = 2^8 dith' + acc' - acc
+                int acc = logic_->dsm_acc();
+                if (ideal_dither) c.m_exact = c.fine + c.dith + (acc - dsm_acc_) / 256.0;
+                dsm_acc_ = acc;
                 push(t_ + p_.code_delay_s, CODE, c);
                 cyc_.e = logic_->e();
                 cyc_.state = logic_->state();

@@ -62,6 +62,9 @@ public:
     // law_ramp_t on (a drift, as of temperature); both move f at the next event after their time.
     double law_step_hz = 0, law_step_t = std::numeric_limits<double>::infinity();
     double law_ramp_hz_s = 0, law_ramp_t = std::numeric_limits<double>::infinity();
+    // The modulator made ideal (the dither's noise removed): the DCO takes the modulator's input
+    // word, fine + frac / 2^8, in place of fine + dith. For the jitter split only.
+    bool ideal_dither = false;
     // When set, every div edge's time is appended here.
     std::vector<double>* div_log = nullptr;
 
@@ -102,5 +105,6 @@ private:
     double last_div_ = 0;            // last div edge
     double window_lo_ = -1e9;        // the TDC's pairing window for the next ckr
     uint32_t taps_ = 0;
+    int dsm_acc_ = 0;                // the modulator's accumulator after the last ckr
     Cycle cyc_{};
 };

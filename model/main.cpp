@@ -18,6 +18,8 @@ const char* usage =
     "                                BAND_OFF / NORM_OFF start: step_settle_ns, step_overshoot_ps\n"
     "  open  --coarse C --fine F --n N [--cycles K]   fixed code, open loop: DCO and divider\n"
     "  noise [--coarse C] [--fine F] [--cycles K] [--seed S]  free-running DCO: phase noise, jitter\n"
+    "  jitter [--sources all|dco|dither|tdc] [--seed S] [--cycles K] [--spectrum FILE]\n"
+    "                                locked at 6 GHz: jitter_ps (10 kHz to 100 MHz) by source\n"
     "  response --n N [--seeds K] [--steps S] [--gf G] [--kckf K] [--step-s P]\n"
     "                                reference phase steps in lock at one N: overshoot, bw, peaking\n"
     "  selftest                      the model's own pieces on known answers\n";
@@ -46,6 +48,7 @@ int main(int argc, char** argv) {
         if (task == "step") return task_step(p, o);
         if (task == "open") return task_open(p, o);
         if (task == "noise") return task_noise(p, o);
+        if (task == "jitter") return task_jitter(p, o);
         if (task == "response") return task_response(p, o);
         if (task == "selftest") return task_selftest(p, o);
         std::fprintf(stderr, "adpll_model: unknown task '%s'\n%s", task.c_str(), usage);

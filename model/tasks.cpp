@@ -634,6 +634,70 @@ int task_noise(const Params& p, const Options& opt) {
     return 0;
 }
 
+// ---- jitter: the locked loop at 6 GHz, its output's integrated jitter by source ----------------
+
+// A cold start at N = 24 until lock, 4,096 cycles more, then `cycles` locked reference cycles of the
+// output's time error at the reference edges, x = -(phi - 24 f_ref t) / (24 f_ref); its PSD (Welch,
+// segments of 32,768 cycles: 7.6 kHz bins) integrated from 10 kHz to 100 MHz. The sources, with the
+// same seed and length:
+//   all     the DCO's white and flicker FM from the parameter file, the modulator's dither, the
+//           TDC's quantisation: jitter_ps
+//   dco     the DCO's noise, the modulator made ideal (Loop::ideal_dither): jitter_dco_ps
+//   dither  the modulator as built, the DCO quiet: jitter_dither_ps
+//   tdc     the DCO quiet and the modulator ideal: the TDC's quantisation alone, jitter_tdc_ps
+// The loop quantises its phase error in every run (it cannot lock without its TDC), so the dco and
+// dither runs carry the TDC's quantisation of their own noise as well.
+// --spectrum FILE: L(f) of the run (dBc/Hz at 24 f_ref), one line a bin from 10 kHz, thinned to
+// about 40 a decade.
+int task_jitter(const Params& p, const Options& opt) {
+    Opts o(opt, {"seed", "cycles", "sources", "spectrum"});
+    long seed = o.whole("seed", 1, 0, 1L << 40);
+    long K = o.whole("cycles", 1L << 20, 1L << 16, 1L << 24);
+    std::string src = o.has("sources") ? o.o.at("sources") : "all";
+    Params q = p;
+    bool ideal = false;
+    if (src == "dco" || src == "tdc") ideal = true;
+    if (src == "dither" || src == "tdc") q.dco_noise = q.dco_flicker = false;
+    if (src != "all" && src != "dco" && src != "dither" && src != "tdc")
+        throw std::runtime_error("--sources: all, dco, dither or tdc, not '" + src + "'");
+    if ((src == "all" || src == "dco") && !p.dco_noise)
+        throw std::runtime_error("jitter: the parameter file has no DCO noise (dco_pn_dbc_1mhz = none)");
+    Loop L(q, seed);
+    L.ideal_dither = ideal;
+    Cold c = cold_start(L, 10000);
+    if (!c.locked) throw std::runtime_error("jitter: the cold start did not lock within 40 us");
+    for (int i = 0; i < 4096; ++i) L.run_cycle();
+    const double f_out = 24 * q.f_ref_hz;
+    std::vector<double> x;
+    x.reserve(K);
+    for (long i = 0; i < K; ++i) {
+        const Cycle& y = L.run_cycle();
+        if (!y.lock) throw std::runtime_error("jitter: lock fell while the time error was recorded");
+        x.push_back(-(y.phase - f_out * y.t_ref) / f_out);
+    }
+    Psd s = time_error_psd(x, q.f_ref_hz, 32768);
+    std::string tag = src == "all" ? "" : "_" + src;
+    put(("jitter" + tag + "_ps").c_str(), integrate_jitter(s, 10e3, 100e6) * 1e12);
+    put(("pn_100khz" + tag + "_dbc").c_str(), phase_noise_dbc(s, f_out, 100e3));
+    put(("pn_1mhz" + tag + "_dbc").c_str(), phase_noise_dbc(s, f_out, 1e6));
+    put(("pn_10mhz" + tag + "_dbc").c_str(), phase_noise_dbc(s, f_out, 10e6));
+    if (o.has("spectrum")) {
+        std::ofstream out(o.o.at("spectrum"));
+        if (!out) throw std::runtime_error("cannot write " + o.o.at("spectrum"));
+        out << "# f_hz L_dbc_hz (" << src << ", seed " << seed << ", " << K << " cycles)\n";
+        double next = 10e3;
+        for (size_t k = 1; k < s.f.size(); ++k)
+            if (s.f[k] >= next && s.s[k] > 0) {
+                char line[64];
+                std::snprintf(line, sizeof line, "%.6g %.4f\n", s.f[k],
+                              10 * std::log10(std::pow(2 * M_PI * f_out, 2) * s.s[k] / 2));
+                out << line;
+                next = s.f[k] * std::pow(10.0, 1.0 / 40);
+            }
+    }
+    return 0;
+}
+
 // ---- selftest: the pieces that pick a worst, walk the pairs and read a transfer ---------------
 
 int task_selftest(const Params& p, const Options& opt) {

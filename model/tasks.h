@@ -14,5 +14,6 @@ int task_tones(const Params& p, const Options& o);
 int task_step(const Params& p, const Options& o);
 int task_open(const Params& p, const Options& o);
 int task_noise(const Params& p, const Options& o);
+int task_jitter(const Params& p, const Options& o);
 int task_response(const Params& p, const Options& o);
 int task_selftest(const Params& p, const Options& o);
