@@ -1,6 +1,7 @@
 """Short tests of the loop model (build/model/adpll_model, built by `make`): the DCO law and the
 divider's count, the TDC's quantiser and sign wrap, the loop's gains against the sampled loop's
-difference equation, the DCO noise through the jitter integrator, and bad parameter files."""
+difference equation, the DCO noise through the jitter integrator, free-running and in the locked
+loop, and bad parameter files."""
 
 import math
 import subprocess
@@ -172,6 +173,79 @@ class NoiseTest(unittest.TestCase):
             path.write_text(text)
             _, p = run(path, "noise", check=False)
             self.assertNotEqual(p.returncode, 0)
+
+
+class JitterTest(unittest.TestCase):
+    """The locked loop at 6 GHz (task jitter). Far above the loop's bandwidth the closed loop leaves
+    the DCO's noise alone: the white FM of -80 dBc/Hz reads as the free-running textbook
+    L(f) = L(1 MHz) (1 MHz / f)^2, sampled once a reference cycle (f replaced by
+    sin(pi f / f_ref) f_ref / pi, the held random walk's own spectrum); far inside it the loop
+    takes the DCO's noise out. The split's runs name their figures, and a file without DCO noise
+    refuses the runs that need it."""
+
+    def spectrum(self, params, sources, cycles=1 << 19):
+        with tempfile.TemporaryDirectory() as tmp:
+            path = Path(tmp) / "spectrum.txt"
+            fig, _ = run(params, "jitter", "--sources", sources, "--cycles", cycles, "--spectrum", path)
+            rows = [tuple(map(float, line.split())) for line in path.read_text().splitlines()[1:]]
+        if not rows:
+            raise AssertionError("empty spectrum")
+        return fig, rows
+
+    def test_far_above_and_far_inside_the_bandwidth(self):
+        fig, rows = self.spectrum(LINEAR, "dco")
+        def free(f):
+            return -80 - 20 * math.log10(math.sin(math.pi * f / F_REF) * F_REF / math.pi / 1e6)
+        far = [l - free(f) for f, l in rows if f > 50e6]
+        self.assertGreater(len(far), 10)
+        self.assertLess(abs(sum(far) / len(far)), 1.0)
+        inside = [l - free(f) for f, l in rows if 80e3 < f < 125e3]
+        self.assertLess(max(inside), -20)
+        # the figure is the spectrum's integral from 10 kHz to 100 MHz: not the free-running
+        # DCO's (its random walk alone gives 2 L(1 MHz) (1 MHz)^2 / (2 pi 6 GHz)^2 / 10 kHz)
+        free_var = 2 * 1e-8 * 1e12 / (2 * math.pi * 6e9) ** 2 * (1 / 10e3 - 1 / 100e6)
+        self.assertLess(fig["jitter_dco_ps"], 0.2 * math.sqrt(free_var) * 1e12)
+        self.assertGreater(fig["jitter_dco_ps"], 0.1)
+
+    def test_split_names_and_refusals(self):
+        for src, name in (("all", "jitter_ps"), ("dco", "jitter_dco_ps"), ("dither", "jitter_dither_ps"),
+                          ("tdc", "jitter_tdc_ps")):
+            fig, _ = run(LINEAR, "jitter", "--sources", src, "--cycles", 1 << 16)
+            self.assertIn(name, fig)
+            self.assertGreater(fig[name], 0)
+        with tempfile.TemporaryDirectory() as tmp:
+            path = Path(tmp) / "quiet.params"
+            path.write_text(LINEAR.read_text().replace("dco_pn_dbc_1mhz = -80", "dco_pn_dbc_1mhz = none"))
+            for src in ("all", "dco"):
+                _, p = run(path, "jitter", "--sources", src, "--cycles", 1 << 16, check=False)
+                self.assertNotEqual(p.returncode, 0)
+            run(path, "jitter", "--sources", "tdc", "--cycles", 1 << 16)
+        _, p = run(LINEAR, "jitter", "--sources", "ref", check=False)
+        self.assertNotEqual(p.returncode, 0)
+
+
+class BenchJitterTest(unittest.TestCase):
+    """The model bench's side of the split: the task list and the parts' rss."""
+
+    def setUp(self):
+        import sys
+        sys.path.insert(0, str(ROOT / "benches"))
+        import model as bench
+        self.bench = bench
+
+    def test_tasks_and_rss(self):
+        tasks = self.bench.JITTER_TASKS
+        self.assertEqual(sorted(tasks), ["jitter_all", "jitter_dco", "jitter_dither", "jitter_tdc"])
+        self.assertEqual(tasks["jitter_all"][1], ["jitter_ps"])
+        for src in ("dco", "dither", "tdc"):
+            args = tasks[f"jitter_{src}"][0]
+            self.assertEqual(args[args.index("--sources") + 1], src)
+            self.assertEqual(args[args.index("--seed") + 1], tasks["jitter_all"][0][3])
+        fig = {"jitter_tdc_ps": 0.6, "jitter_dco_ps": 2.5, "jitter_dither_ps": 0.5}
+        self.assertAlmostEqual(self.bench.jitter_rss(fig), math.sqrt(0.36 + 6.25 + 0.25), delta=1e-12)
+        del fig["jitter_dither_ps"]
+        with self.assertRaises(ValueError):
+            self.bench.jitter_rss(fig)
 
 
 class ParamFileTest(unittest.TestCase):
