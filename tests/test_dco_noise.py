@@ -11,7 +11,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import dco_noise as dn  # noqa: E402
+import plot_phase_noise as plot  # noqa: E402
 
 TWO_PI = 2 * math.pi
 
@@ -207,6 +209,34 @@ class OutputTest(unittest.TestCase):
         values = dn.read_noise_log(self.text(total=math.sqrt(9e-22)), 1)[0]
         with self.assertRaises(ValueError):
             dn.node_noise(values, self.DEVS)                             # parts short of the total
+
+
+class PlotInputTest(unittest.TestCase):
+    """The plot reads the model's spectra and parameter file; a missing or garbled one fails."""
+
+    def test_spectrum(self):
+        import tempfile
+        with tempfile.TemporaryDirectory() as tmp:
+            path = Path(tmp) / "jitter_all.txt"
+            rows = [f"{1e4 * 1.2 ** k:.6g} {-90 - k:.4f}" for k in range(20)]
+            path.write_text("# f_hz L_dbc_hz\n" + "\n".join(rows) + "\n")
+            got = plot.read_spectrum(path)
+            self.assertEqual(len(got), 20)
+            self.assertAlmostEqual(got[3][1], -93)
+            path.write_text("# f_hz L_dbc_hz\n" + "\n".join(rows[:5] + ["1e5 -9O.0"] + rows[5:]) + "\n")
+            with self.assertRaises(ValueError):
+                plot.read_spectrum(path)
+            path.write_text("# f_hz L_dbc_hz\n" + "\n".join(rows[:4]) + "\n")
+            with self.assertRaises(ValueError):
+                plot.read_spectrum(path)
+            with self.assertRaises(ValueError):
+                plot.read_spectrum(Path(tmp) / "jitter_tdc.txt")
+            params = Path(tmp) / "model.params"
+            params.write_text("dco_pn_dbc_1mhz = -89.5   # estimate\ndco_flicker_corner_hz = 1.8e5\n")
+            self.assertEqual(plot.free_running(params), (-89.5, 1.8e5))
+            params.write_text("dco_pn_dbc_1mhz = none\ndco_flicker_corner_hz = none\n")
+            with self.assertRaises(ValueError):
+                plot.free_running(params)
 
 
 if __name__ == "__main__":
