@@ -13,28 +13,34 @@ tap loads (benches/dco_noise_cell.sp):
              that their phases step through the cycle. Each kick's phase shift (the kicked copy's
              edges against the quiet copy's, on the same time grid) over its charge is
              Gamma(phase) / q_max, in rad/C (Hajimiri and Lee's impulse sensitivity function).
-  dco_noise  the cell with a, b and c held by voltage sources at BIAS_POINTS phases of the quiet
-             copy's cycle (the ring frozen there; bias, header and stack nodes find their own
-             operating point), and .noise at F_NOISE of the current into each held node (a
-             current-controlled source of 1 ohm turns it into the output voltage). The deck sums
-             each device's flicker part into a PMOS and an NMOS group and prints them with the
-             total; the rest of the total is the white part (channel thermal, gate and access
-             resistances, gate-current shot noise).
+  dco_noise  the cell with a, b and c held by voltage sources at BIAS_POINTS states of the quiet
+             copy's last cycle, over its first third (the ring frozen there; bias, header and
+             stack nodes find their own operating point), and .noise at F_NOISE of the sum of the
+             three held currents (a current-controlled source, 1 V an ampere). Every device's and
+             resistor's density and its flicker part go into dco_noise.txt. A stage's device
+             drives one phase only, so the bench gives its noise to that phase (ring_node); the
+             rest (bias core, header, enable logic, taps, drivers) is the supply part. The white
+             part is the density less its flicker part (channel thermal, gate and access
+             resistances, gate-current shot noise). A state a third of a cycle on is the same
+             state with the phases renamed (rotate), so each phase gets 3 x BIAS_POINTS phases.
 
-The sum (isf_phase_noise): with Gamma_x(phi) / q_max from dco_isf and the current noise S_x(phi)
-into node x from dco_noise, white noise gives
+The sum (isf_phase_noise): with Gamma_x(phi) / q_max from dco_isf (a trigonometric series to the
+third harmonic through the kicks) and the current noise S_x(phi) into node x from dco_noise
+(linear between the phases), white noise gives
     L(f) = sum_x mean_phi[(Gamma_x / q_max)^2 S_x,white(phi)] / (2 (2 pi f)^2)
 (the cyclostationary noise weighted by the sensitivity at its phase), and flicker, each group g of
 one polarity at node x a single source modulated along the cycle, through the dc of its
-effective sensitivity:
+effective sensitivity (Gamma's dc c0 where the noise does not vary):
     L(f) = sum_x,g (mean_phi[Gamma_x / q_max sqrt(K_x,g(phi))])^2 / f / (2 (2 pi f)^2),
-K the flicker density times f (the kit's EF is 1). Noise at the three nodes and the two groups is
-taken as uncorrelated. The free-running figures the model takes: dco_pn_dbc_1mhz, the white part at
+K the flicker density times f (the kit's EF is 1). The supply part enters both sums with the
+mean of the three nodes' Gamma / q_max (it reaches the three phases alike). Noise at the three
+nodes, the two groups and the supply part is taken as uncorrelated. The free-running figures the model takes: dco_pn_dbc_1mhz, the white part at
 1 MHz, and dco_flicker_corner_hz, where the flicker part equals the white part.
 
 Figures (stdout, "name = value"): pn_white_1mhz_dbc, flicker_corner_hz, pn_1mhz_dbc (both parts),
-gamma_rms_per_fc and gamma_dc_per_fc (the three nodes' rms of Gamma / q_max and of its dc, 1/fC),
-gamma_max_per_fc_a (b, c), q_kick_fc, f_isf_ghz, s_white_a2hz (mean white density into a node),
+gamma_rms_per_fc and gamma_dc_per_fc (the three nodes' rms of Gamma / q_max and of its dc, rad/fC),
+gamma_max_per_fc_a (b, c), q_kick_fc, f_isf_ghz (the quiet copy), s_white_a2hz (mean white density
+into a phase at its states), white_other_share and flicker_other_share (the supply part's shares),
 sec_isf, sec_noise (ngspice CPU seconds).
 """
 
@@ -55,15 +61,14 @@ HERE = Path(__file__).resolve().parent
 CELL = HERE / "dco_noise_cell.sp"
 NODES = ("a", "b", "c")
 KICKS = 8               # kicks a node, phases k / KICKS of the cycle: 24 in one transient
-Q_KICK = 1.0e-15        # C: about 1 % of a phase's swing times its capacitance (about 0.1 pC)
+Q_KICK = 1.0e-15        # C: 1 to 2 % of q_max (a phase's swing times its capacitance, 50 to 100 fC
+#                         from the ring's supply current); 2 fC gives the same Gamma within 1 %
 KICK_RISE_PS = 1.0      # the pulse's edges and top: 4 ps in all, short against an edge (about 25 ps)
 KICK_TOP_PS = 2.0
 KICK_START_NS = 0.35    # the ring runs from the operating point's kick: its period is steady from 0.3 ns
-MAX_STEP_PS = 2.0       # the DCO bench's step (3 ps) is too coarse for 10 fs edge shifts
+MAX_STEP_PS = 2.0       # the quiet copy's period repeats within 0.05 ps; kicks move edges by 0.1 to 0.5 ps
 BIAS_POINTS = 3         # ring states frozen for .noise, over a third of the cycle: each gives all three
-#                         stages, and the three stages are alike (run at tt with 12 states over the
-#                         whole cycle: the rotated densities agree within a few per cent), so 9 phases
-#                         a stage
+#                         stages, and the three stages are alike (doc/failures/dco-noise-held-op.md)
 F_NOISE = 1.0e6         # Hz: the frequency of the .noise run (flicker and white both read there)
 EF = 1.0                # the kit's flicker exponent (BSIM-CMG default; the model cards set none)
 

@@ -60,11 +60,17 @@ TASKS = {
     "bw": ([], ["bw_min_mhz", "bw_max_mhz", "peaking_db"]),
     "tones": ([], ["dither_tone_dbc"]),
 }
-# The jitter split: the same seed and length, one source on at a time (the model's task jitter)
+# The jitter split: the same seed and length, one source on at a time (the model's task jitter,
+# named here jitter_<sources>)
 JITTER_TASKS = {
     f"jitter_{src}": (["--sources", src, "--seed", str(SEED), "--spectrum", f"jitter_{src}.txt"],
                       ["jitter_ps" if src == "all" else f"jitter_{src}_ps"])
     for src in ("all", "dco", "dither", "tdc")}
+
+
+def task_of(name):
+    """The model's task for an entry of TASKS or JITTER_TASKS."""
+    return "jitter" if name.startswith("jitter_") else name
 
 # The parameter file's keys in order: (key, number of values, may be none)
 KEYS = [("corner", 1, False), ("f_ref_hz", 1, False), ("units", 1, False), ("dco_f0_hz", 4, False),
@@ -296,7 +302,7 @@ def block_params(dco_fig, code_delay_s, tdc_fig, div_fig, noise_fig=None):
 def run_tasks(params, binary=MODEL, tasks=TASKS, cwd=None):
     """Every task of the model, three at once: {task: figures}."""
     names = list(tasks)
-    results = in_parallel(*[lambda t=t: run_model(binary, params, t, tasks[t][0], tasks[t][1], cwd=cwd)
+    results = in_parallel(*[lambda t=t: run_model(binary, params, task_of(t), tasks[t][0], tasks[t][1], cwd=cwd)
                             for t in names])
     return dict(zip(names, results))
 

@@ -647,8 +647,8 @@ int task_noise(const Params& p, const Options& opt) {
 //   tdc     the DCO quiet and the modulator ideal: the TDC's quantisation alone, jitter_tdc_ps
 // The loop quantises its phase error in every run (it cannot lock without its TDC), so the dco and
 // dither runs carry the TDC's quantisation of their own noise as well.
-// --spectrum FILE: L(f) of the run (dBc/Hz at 24 f_ref), one line a bin from 10 kHz, thinned to
-// about 40 a decade.
+// --spectrum FILE: L(f) of the run (dBc/Hz at 24 f_ref) from 10 kHz, about 40 lines a decade, each
+// the mean density of its bins (a tone keeps its power, spread over its line's bins).
 int task_jitter(const Params& p, const Options& opt) {
     Opts o(opt, {"seed", "cycles", "sources", "spectrum"});
     long seed = o.whole("seed", 1, 0, 1L << 40);
@@ -684,16 +684,26 @@ int task_jitter(const Params& p, const Options& opt) {
     if (o.has("spectrum")) {
         std::ofstream out(o.o.at("spectrum"));
         if (!out) throw std::runtime_error("cannot write " + o.o.at("spectrum"));
-        out << "# f_hz L_dbc_hz (" << src << ", seed " << seed << ", " << K << " cycles)\n";
-        double next = 10e3;
-        for (size_t k = 1; k < s.f.size(); ++k)
-            if (s.f[k] >= next && s.s[k] > 0) {
+        out << "# f_hz L_dbc_hz (" << src << ", seed " << seed << ", " << K << " cycles; each line the mean "
+               "density of the bins from the line before, at their centre)\n";
+        const double step = std::pow(10.0, 1.0 / 40);
+        double lo = 10e3, acc = 0, fsum = 0;
+        int n = 0;
+        for (size_t k = 1; k < s.f.size(); ++k) {
+            if (s.f[k] < lo) continue;
+            acc += s.s[k];
+            fsum += s.f[k];
+            ++n;
+            if (s.f[k] >= lo * step || k + 1 == s.f.size()) {
                 char line[64];
-                std::snprintf(line, sizeof line, "%.6g %.4f\n", s.f[k],
-                              10 * std::log10(std::pow(2 * M_PI * f_out, 2) * s.s[k] / 2));
+                std::snprintf(line, sizeof line, "%.6g %.4f\n", fsum / n,
+                              10 * std::log10(std::pow(2 * M_PI * f_out, 2) * (acc / n) / 2));
                 out << line;
-                next = s.f[k] * std::pow(10.0, 1.0 / 40);
+                lo = s.f[k] * (1 + 1e-9);
+                acc = fsum = 0;
+                n = 0;
             }
+        }
     }
     return 0;
 }
