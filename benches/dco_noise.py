@@ -66,7 +66,7 @@ Q_KICK = 1.0e-15        # C: 1 to 2 % of q_max (a phase's swing times its capaci
 KICK_RISE_PS = 1.0      # the pulse's edges and top: 4 ps in all, short against an edge (about 25 ps)
 KICK_TOP_PS = 2.0
 KICK_START_NS = 0.35    # the ring runs from the operating point's kick: its period is steady from 0.3 ns
-MAX_STEP_PS = 2.0       # the quiet copy's period repeats within 0.05 ps; kicks move edges by 0.1 to 0.5 ps
+MAX_STEP_PS = 3.0       # the DCO bench's: against 2 ps (tt) the white part moved 0.02 dB, the corner 0.5 %
 BIAS_POINTS = 3         # ring states frozen for .noise, over a third of the cycle: each gives all three
 #                         stages, and the three stages are alike (doc/failures/dco-noise-held-op.md)
 F_NOISE = 1.0e6         # Hz: the frequency of the .noise run (flicker and white both read there)
