@@ -32,7 +32,10 @@ third harmonic through the kicks) and the current noise S_x(phi) into node x fro
 one polarity at node x a single source modulated along the cycle, through the dc of its
 effective sensitivity (Gamma's dc c0 where the noise does not vary):
     L(f) = sum_x,g (mean_phi[Gamma_x / q_max sqrt(K_x,g(phi))])^2 / f / (2 (2 pi f)^2),
-K the flicker density times f (the kit's EF is 1). The supply part enters both sums with the
+K the flicker density times f. The kit's model cards (models/ngspice/7nm_TT.pm, _SS, _FF) leave
+their noise section empty, so the BSIM-CMG 111.0.0 defaults of the OSDI model hold for NMOS and PMOS
+alike: flicker NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7, EM 4.1e7 V/m, EF 1 (so K = S f), LINTNOI 0;
+thermal TNOIMOD 0 (charge-based), NTNOI 1. The supply part enters both sums with the
 mean of the three nodes' Gamma / q_max (it reaches the three phases alike). Noise at the three
 nodes, the two groups and the supply part is taken as uncorrelated. The free-running figures the model takes: dco_pn_dbc_1mhz, the white part at
 1 MHz, and dco_flicker_corner_hz, where the flicker part equals the white part.

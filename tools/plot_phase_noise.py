@@ -75,7 +75,7 @@ def main():
     corners = [c for c in CORNERS if (run / "spec" / "model" / c).is_dir()]
     if not corners:
         raise ValueError(f"{run}: no model bench folder at tt or ss")
-    fig, axes = plt.subplots(1, len(corners), figsize=(6.2 * len(corners), 4.4), squeeze=False, sharey=True)
+    fig, axes = plt.subplots(1, len(corners), figsize=(5.6 * len(corners), 4.0), squeeze=False, sharey=True)
     for ax, corner in zip(axes[0], corners):
         folder = run / "spec" / "model" / corner
         figures = read_figures(folder / "command.log")
@@ -99,7 +99,7 @@ def main():
     fig.suptitle(f"Phase noise by source, loop model, estimates from simulated sensitivities and device noise\n"
                  f"{label}; jitter 10 kHz to 100 MHz", fontsize=9)
     fig.tight_layout()
-    fig.savefig(out, dpi=90)
+    fig.savefig(out, dpi=80)
     return 0
 
 
