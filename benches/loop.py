@@ -512,8 +512,8 @@ def step_params(p, preset_n, code_delay_s, div_delay_s, tdc_fig):
     comments = {"dco_f0_hz": "the settling run's behavioural DCO (local runs)", "dco_kf_hz": "its one fine gain",
                 "code_delay_s": "measured: fine step at the preset code", "div_delay_s": "run div_count",
                 "div_restart_frac": "not measured here: the step takes the first edge's phase from the run",
-                "tdc_offset_s": "none beyond the zero code", "dco_pn_dbc_1mhz": "no DCO noise bench yet",
-                "dco_flicker_corner_hz": "no DCO noise bench yet"}
+                "tdc_offset_s": "none beyond the zero code", "dco_pn_dbc_1mhz": "none: the settling run's devices are silent in transient",
+                "dco_flicker_corner_hz": "none: as the settling run"}
     return model.params_text(values, comments)
 
 
