@@ -215,11 +215,12 @@ def control_drivers(prefix, supply="vdd"):
 # (at its default the step runs past the TDC's samplers' regeneration and Newton fails,
 # doc/failures/tdc-loop-timestep.md); rshunt gives dummy devices' inner nodes a path. The settling
 # run's samplers decide near balance every cycle once locked: with a free step it stopped on its
-# time step there, and a 10 ps largest step takes it through (doc/failures/loop-solver-cost.md).
+# time step there, and a 10 ps largest step took it through at tt and ss (doc/failures/loop-solver-cost.md).
 # The transistor run's 3 ps largest step is the DCO's (about 55 points a 6 GHz period).
-# gmin 1e-10 S (70 pA at vdd) takes both runs through a sampler deciding near balance at ff, where
-# each stopped on its time step; the first 19 ns of the ff transistor run moved under 0.1 ps with it
-# (doc/failures/loop-ff-timestep.md).
+# gmin 1e-10 S (70 pA at vdd) takes the transistor run through a sampler deciding near balance at
+# ff, where it stopped on its time step; its first 19 ns moved under 0.1 ps with it. The settling
+# run still stopped there once locked, with gmin 1e-10 or 1e-9 and chgtol 1e-15: it takes a 5 ps
+# largest step at every corner (12.8 CPU s a cycle at ff; doc/failures/loop-ff-timestep.md).
 OPTIONS_SETTLE = "method=trap klu rshunt=1e9 itl4=100 abstol=1e-10 vntol=1e-5 chgtol=1e-16 gmin=1e-10"
 OPTIONS_TRAN = "method=trap klu rshunt=1e9 itl4=100 abstol=1e-10 vntol=1e-5 chgtol=1e-15 gmin=1e-10"
 
@@ -791,7 +792,7 @@ def main():
     settle_lines, settle_stop = settle_deck(p, preset_n, settle_fine, gains, delay, SETTLE_MAX,
                                             PHASE_STEPS * step_ps * 1e-12)
     (_, cpu_settle, end_settle), (values, cpu_tran, cycles, first_div, first_update) = in_parallel(
-        lambda: run_deck("loop_settle", settle_lines, settle_stop, ["ref", "div"], minutes=45, max_step="10p",
+        lambda: run_deck("loop_settle", settle_lines, settle_stop, ["ref", "div"], minutes=45, max_step="5p",
                          options=OPTIONS_SETTLE, stop_when=("lock_end", 0.75 * spicelib.param("vdd"))),
         lambda: transistor_run(preset_n, preset_fine, gains, dco_fig["f_preset_ghz"], p["kf"], full))
     # 4. the settling run: lock, its time and the static phase error of its settled end (S2)
