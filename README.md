@@ -270,13 +270,39 @@ Odd samplers' tail width against their sampling instant (aperture runs, tt):
 
 Divider:
 
-- First div edge after a restart at N = 12, tt: within [-0.84, 0.16) T_dco before the reference
-  delay, [-0.69, 0.31) with it (first-cut bench, run not recorded).
-- With the delay, -0.75 to +0.75 T_dco over N = 12..24 and the three corners, at the ck phases
-  either side of the restart aperture (bench divider, run not recorded).
-- Restart aperture from the ref port (reference delay, the restart flop's clock-to-q, h1's
-  set-up): about 75 ps at tt, 100 at ss, 55 at ff (bench divider, its APERTURE less the drivers'
-  delays); the settling run's RESTART_DELAY.
+- First div edge after a restart, over N = 12, 15, 16, 24 and releases taken by either ck
+  polarity: -0.363 to +0.213 T_dco at tt, -0.326 to +0.293 at ss, -0.385 to +0.163 at ff (bench
+  divider, run div_restart, 2026-12-21). The release is taken by the first ck edge of either
+  polarity (a rising-edge and a falling-edge flop and a select latch, div retimed on the same
+  polarity), so the window is half a period wide. Before: one rising-edge flop with a fixed
+  reference delay, -0.75 to +0.75 T_dco (doc/failures/divider-restart-window.md holds the three
+  attempts).
+- Restart apertures from the ck source's step (bench divider, APERTURE and APERTURE_FALL):
+  rising 31.5 / 40.5 / 25.5 ps, falling 25.7 / 33.7 / 20.7 ps at tt / ss / ff; the loop's
+  transistor run places the reference mid-way between them.
+- ck to div: 17.1 / 22.3 / 13.9 ps; power 0.021 / 0.020 / 0.024 mW (bench divider, 2026-12-21).
+
+DCO noise (estimates: ngspice has no periodic noise analysis; bench model runs benches/dco_noise.py
+at tt and ss at the DCO bench's 6 GHz preset code, with bias, header, kit drivers and tap loads):
+
+- Impulse sensitivity: one transient of four copies of the DCO, one quiet and one kicked on each
+  of the ring's phases a, b, c, eight kicks of 1 fC a phase spread over the cycle; each kick's
+  phase shift against the quiet copy over its charge gives Gamma(phi) / q_max (kicks of 2 fC gave
+  the same rms within 1 %).
+- Device noise: the ring frozen at three states of its cycle (a, b, c held), .noise at 1 MHz
+  (default solver) gives each device's thermal and flicker drain-current density; the states a
+  third of a cycle apart are the same with the phases renamed, so each node has nine phases.
+- Sum (Hajimiri and Lee): white L(f) = sum over sources of mean[(Gamma / q_max)^2 S(phi)] /
+  (2 (2 pi f)^2); flicker through the dc of the effective sensitivity; the bias and header noise
+  through the three phases' mean Gamma.
+- Kit flicker parameters: the ASAP7 model cards set no noise parameter, so the BSIM-CMG defaults
+  hold for nmos and pmos: NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7, EM 4.1e7 V/m, EF 1,
+  LINTNOI 0; thermal TNOIMOD 0, NTNOI 1.
+- Figures (bench model, `signoff sim ... model --corner tt / ss`, 2026-12-21; estimates):
+  white -89.6 / -88.7 dBc/Hz at 1 MHz from 6 GHz, flicker corner 181 / 135 kHz, Gamma_rms /
+  q_max 0.0167 / 0.0177 rad/fC, its dc 0.0012 / 0.0017 rad/fC (the dc from eight kicks a node
+  moved 37 % between kick sizes, so the corner is known within about a factor of 2); noise bench
+  CPU 109 / 163 s.
 
 Output buffer at 6 GHz into 20 fF (bench outbuf, run not recorded):
 
