@@ -92,9 +92,12 @@ def cosim_lines(tag, so, inputs, outputs):
 
 
 def bridges_in(analog, digital, tag):
-    """Analog nodes into digital ones, switching at vdd/2 with no unknown band."""
+    """Analog nodes into digital ones: 0 below 0.35 vdd, 1 above 0.65 vdd, unknown between (as a
+    logic input's switching band). With one threshold at vdd/2, a sampler's output hanging near
+    balance toggled the bridge at every time point and the co-simulation's input queue cut the
+    step until the run stopped (doc/failures/loop-ff-timestep.md)."""
     return [f"A{tag} [{' '.join(analog)}] [{' '.join(digital)}] {tag}_m",
-            f".model {tag}_m adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12"]
+            f".model {tag}_m adc_bridge in_low={{0.35*vdd}} in_high={{0.65*vdd}} rise_delay=1e-12 fall_delay=1e-12"]
 
 
 def bridges_out(digital, analog, tag, rise=10e-12):
@@ -215,12 +218,11 @@ def control_drivers(prefix, supply="vdd"):
 # (at its default the step runs past the TDC's samplers' regeneration and Newton fails,
 # doc/failures/tdc-loop-timestep.md); rshunt gives dummy devices' inner nodes a path. The settling
 # run's samplers decide near balance every cycle once locked: with a free step it stopped on its
-# time step there, and a 10 ps largest step took it through at tt and ss (doc/failures/loop-solver-cost.md).
+# time step there, and a 10 ps largest step took it through (doc/failures/loop-solver-cost.md).
 # The transistor run's 3 ps largest step is the DCO's (about 55 points a 6 GHz period).
-# gmin 1e-10 S (70 pA at vdd) takes the transistor run through a sampler deciding near balance at
-# ff, where it stopped on its time step; its first 19 ns moved under 0.1 ps with it. The settling
-# run still stopped there once locked, with gmin 1e-10 or 1e-9 and chgtol 1e-15: it takes a 5 ps
-# largest step at every corner (12.8 CPU s a cycle at ff; doc/failures/loop-ff-timestep.md).
+# gmin 1e-10 S (70 pA at vdd) moved the transistor run's edges by under 0.1 ps; the runs' stops at
+# ff on their time step came from the adc bridges' single threshold (bridges_in;
+# doc/failures/loop-ff-timestep.md).
 OPTIONS_SETTLE = "method=trap klu rshunt=1e9 itl4=100 abstol=1e-10 vntol=1e-5 chgtol=1e-16 gmin=1e-10"
 OPTIONS_TRAN = "method=trap klu rshunt=1e9 itl4=100 abstol=1e-10 vntol=1e-5 chgtol=1e-15 gmin=1e-10"
 
@@ -792,7 +794,7 @@ def main():
     settle_lines, settle_stop = settle_deck(p, preset_n, settle_fine, gains, delay, SETTLE_MAX,
                                             PHASE_STEPS * step_ps * 1e-12)
     (_, cpu_settle, end_settle), (values, cpu_tran, cycles, first_div, first_update) = in_parallel(
-        lambda: run_deck("loop_settle", settle_lines, settle_stop, ["ref", "div"], minutes=45, max_step="5p",
+        lambda: run_deck("loop_settle", settle_lines, settle_stop, ["ref", "div"], minutes=45, max_step="10p",
                          options=OPTIONS_SETTLE, stop_when=("lock_end", 0.75 * spicelib.param("vdd"))),
         lambda: transistor_run(preset_n, preset_fine, gains, dco_fig["f_preset_ghz"], p["kf"], full))
     # 4. the settling run: lock, its time and the static phase error of its settled end (S2)
