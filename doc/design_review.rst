@@ -90,8 +90,11 @@ run of the sampled loop with the measured numbers, no circuit simulation).
        -33 dBc inside the jitter band.
      - K_f about 2 MHz, 7-bit fine row, LFSR dither on the accumulator.
      - K_f from the DCO bench (kf_mhz); the dither in rtl/dsm1.sv (see R13). The model bench
-       prints the largest dither tone (dither_tone_dbc); the jitter split waits for the DCO noise
-       bench (jitter in signoff/pending).
+       prints the largest dither tone (dither_tone_dbc) and the jitter (row jitter at tt and ss,
+       from the DCO noise estimate of benches/dco_noise.py) with its split, one source at a time:
+       jitter_tdc_ps, jitter_dco_ps, jitter_dither_ps. Each source alone gives about the total
+       (the loop's error stays within one TDC step, whose wander sets the jitter), so the split
+       does not add up as the plan's budget does (jitter-split in signoff/pending).
    * - R9
      - medium
      - The whole transistor loop, about 3,900 devices, takes over 40 minutes a corner to lock.

@@ -44,7 +44,20 @@ Damping the trapezoidal rule changes the ring's frequency, so it is out. gmin 1e
 vdd on each junction, against microamperes in every path of the samplers, and moved the edges by
 under 0.1 ps.
 
-**Fix.** gmin 1e-10 in both loop runs at every corner (benches/loop.py, OPTIONS_SETTLE and
-OPTIONS_TRAN), with the normalised gains; the settling run starts 2 fine LSBs off the lock point
-(it started 8 LSBs off the preset code, which at ff is itself 8.3 LSBs off the lock point: a
-55 MHz error whose pull-in saturated the TDC for 20 cycles).
+**Third round** (2026-12-21, the new divider and the reference phase step in the bench). With
+gmin 1e-10 the transistor run stopped again at ff, at 21.74 ns, 125 ps after a div edge 8 ps late;
+the settling run stopped at 143.6 ns with a 10 ps largest step and went through with 5 ps (12.8
+CPU s a cycle). The transistor deck rerun to 23 ns: trtol 1 stopped at the same 21.74 ns; a 2 ps
+largest step went through but moved the first error by 4.3 ps (trapezoidal frequency warping at
+another step, against the DCO fits made at 3 ps); the logic's input bridges with an unknown band
+(0 below 0.35 vdd, 1 above 0.65 vdd, against one threshold at vdd/2) went through, with the same
+errors to 0.1 ps until the cycle whose sampler decided near balance, which then read the other
+code (e 1 against 0 at a 2.7 ps error, half a step). The cause: with one threshold, an adc
+bridge fed by a sampler output hanging near vdd/2 toggles at every time point; the
+co-simulation's input queue fills and forces a shorter step each time, until the step is gone.
+
+**Fix.** The loop bench's input bridges switch with an unknown band (0.35 to 0.65 vdd), as a
+logic input's switching band does; gmin 1e-10 stays in both runs (it moved no edge by more than
+0.1 ps); both runs use the normalised gains, and the settling run starts at the lock point's fine
+word with a reference phase step (it started 8 LSBs off the preset code, which at ff is itself
+8.3 LSBs off the lock point: a 55 MHz error whose pull-in saturated the TDC for 20 cycles).
