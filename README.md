@@ -188,13 +188,19 @@ Note on the loop rows: the loop bench's figures come from its two runs at each c
 side, after short block runs at that corner for its fits (a DCO run of the codes around the
 preset and a preset run with a fine step for the local law and the code's latency, the
 divider's delay, the TDC's step, zero and 20-seed mismatch):
+- the gains: the model's cold start (normalisation included) on a parameter file from the bench's
+  own block runs gives the registers M24, GF and KCKF that normalisation leaves at the corner;
+  both runs' logic holds them as its registers' reset values, with normalisation off in the run;
 - the settling run (behavioural DCO and divider fitted at the corner; TDC, logic and the kit
   buffers of the controls real) starts from reset with the logic strapped to BAND_OFF and
-  NORM_OFF at the preset codes 8 fine LSBs off the lock point, with the typical gains (GF 113),
-  and runs until lock has risen and held 8 reference cycles (120 at most); it gives lock, the
-  lock time and the static phase error (mean div - ref over its last 48 cycles);
-- the model's task step starts from the same codes, registers and first div edge (-169 ps at tt)
-  and is compared with the settling run on settling time and overshoot;
+  NORM_OFF at the preset coarse code and the lock point's fine word; the reference steps six
+  TDC steps later at the edge that the first div edge after the restart meets (a phase step on
+  top of the restart's own offset), and the run goes on until lock (|e| <= 4 for 32 updates) has
+  risen and held 8 reference cycles (100 at most); it gives lock, the lock time and the static
+  phase error (mean div - ref over its last 32 cycles);
+- the model's task step starts from the same codes, registers and first div edge and is
+  compared with the settling run on settling time (to within 2 TDC steps of the final error) and
+  overshoot;
 - the transistor run (DCO with bias and header, TDC, divider, output buffer into 20 fF, the logic
   through d_cosim) starts in lock: the logic's registers are set at time zero by its
   co-simulation wrapper (LOCKED, the corner's preset coarse code, the integrator at the lock
