@@ -517,6 +517,10 @@ int task_step(const Params& p, const Options& opt) {
     if (o.has("kckf")) g.write(R_KCKF, o.whole("kckf", 0, 1, 255));
     g.write(R_PRESET_C, coarse);
     g.write(R_PRESET_F, fine);
+    // the gains take written registers through a serial divider (tens of cycles): let them settle
+    // before the loop runs, as the run's logic has them from reset
+    while (g.writes_pending()) L.run_cycle();
+    for (int i = 0; i < 256; ++i) L.run_cycle();
     g.write(R_CTRL, C_EN | C_BAND_OFF | C_NORM_OFF);
     std::ofstream out(o.o.at("out"));
     if (!out) throw std::runtime_error("cannot write " + o.o.at("out"));
