@@ -317,6 +317,30 @@ class StepStartTest(unittest.TestCase):
                 self.assertEqual((int(first[4]), int(first[3])), (coarse, fine))
 
 
+class StepGainTest(unittest.TestCase):
+    """The step task runs on the GF it is given from its first update, as the run's logic does
+    from reset: at ss (g_f 0.12) the geared proportional gain is capped at 263 x 24 / 4096 = 1.54
+    LSB a code, against 2 x 0.14 / 0.24 = 1.17 with GF 123, so the first move for the same error
+    is about 1.3 times larger with GF 63."""
+
+    def first_move(self, gf):
+        with tempfile.TemporaryDirectory() as d:
+            out = Path(d) / "step.txt"
+            run(CASES / "model_ss_bench.params", "step", "--coarse", 23, "--fine", 101, "--phase-s", -74e-12,
+                "--cycles", 46, "--gf", gf, "--kckf", 95, "--out", out)
+            rows = [line.split() for line in out.read_text().splitlines()[1:]]
+            e, fine = int(rows[0][2]), [int(r[3]) for r in rows]
+            return e, fine[1] - fine[0]
+
+    def test_the_given_gain_acts_at_once(self):
+        (e63, m63), (e123, m123) = self.first_move(63), self.first_move(123)
+        self.assertEqual(e63, e123)
+        self.assertLess(e63, 0)
+        self.assertLess(m63, 0)                       # the right sign: a late reference slows the DCO
+        self.assertGreater(m63 / m123, 1.15)
+        self.assertLess(m63 / m123, 1.5)
+
+
 class SelfTest(unittest.TestCase):
     """The model's own pieces that pick a worst, walk the N pairs and read a transfer."""
 
