@@ -59,7 +59,9 @@ co-simulation's input queue fills and forces a shorter step each time, until the
 **Fix.** The loop bench's input bridges switch with an unknown band (0.35 to 0.65 vdd), as a
 logic input's switching band does; gmin 1e-10 stays in both runs (it moved no edge by more than
 0.1 ps). The settling run, with the band and a 10 ps largest step, still stopped at ff at 82.7 ns
-(the fifth stop between 66 and 204 ns at 10 ps); with 5 ps it went through, so it takes 5 ps at
-every corner; both runs use the normalised gains, and the settling run starts at the lock point's fine
+(the fifth stop between 66 and 204 ns at 10 ps); with 5 ps it went through (lock at 168 ns,
+static error -0.35 ps, 845 CPU s for 49.5 cycles beside other runs), so the settling run takes
+5 ps at ff; tt and ss went through at 10 ps with the band (ss: 540 CPU s for 50.5 cycles) and keep
+it; both runs use the normalised gains, and the settling run starts at the lock point's fine
 word with a reference phase step (it started 8 LSBs off the preset code, which at ff is itself
 8.3 LSBs off the lock point: a 55 MHz error whose pull-in saturated the TDC for 20 cycles).
