@@ -419,7 +419,10 @@ def analyse_settle(name, fig_step_ps):
         print(f"loop bench: the settling run did not settle: {error}", file=sys.stderr)
         err, ok, settled_at = None, False, None
     return {"err": err, "lock_end": lock_end, "lock_rise": rise[0] if len(rise) else None, "settled": ok,
-            "static_ps": measure.static_phase_ps(err, len(err) - LOCK_HOLD) if ok else None}
+            # the static error: the settled end, the last FINAL_CYCLES (as the step's final value);
+            # the lock window's first cycles may still carry the pull-in's tail (at ss in a dead
+            # zone of the quantiser, e = 0 from about 7 ps off)
+            "static_ps": measure.static_phase_ps(err, len(err) - FINAL_CYCLES) if ok else None}
 
 
 # ---------------------------------------------------------------- the model against the settling run

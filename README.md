@@ -197,7 +197,7 @@ divider's delay, the TDC's step, zero and 20-seed mismatch):
   TDC steps later at the edge that the first div edge after the restart meets (a phase step on
   top of the restart's own offset), and the run goes on until lock (|e| <= 4 for 32 updates) has
   risen and held 8 reference cycles (100 at most); it gives lock, the lock time and the static
-  phase error (mean div - ref over its last 32 cycles);
+  phase error (mean div - ref over its last 16 cycles);
 - the model's task step starts from the same codes, registers and first div edge and is
   compared with the settling run on settling time (to within 2 TDC steps of the final error) and
   overshoot;
