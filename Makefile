@@ -9,6 +9,7 @@
 #   make sizing       regenerate the sizing tables in doc/sizing
 #   make plots        the datasheet's plots from the last whole sign-off run (RUN=build/signoff/adpll)
 #   make solver-study the loop bench's runs at tt rerun with one solver option loosened at a time
+#   make crossings    each block's shortest bench at the crossings of the ranges, and at tt ss ff (doc/crossings.md)
 PY      ?= /usr/bin/python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/adpll.toml
@@ -18,7 +19,7 @@ CORNERS := tt ss ff
 RTL      := $(wildcard rtl/*.sv)
 COSIM    := build/cosim/adpll/adpll_cosim.so build/cosim/settle/settle_cosim.so
 
-.PHONY: all test unit signoff lock lock-full sizing plots solver-study clean logic reset
+.PHONY: all test unit signoff lock lock-full sizing plots solver-study crossings clean logic reset
 
 MODEL_BIN := build/model/adpll_model build/model/logic_bench
 
@@ -91,6 +92,13 @@ LOOP_RUN ?= build/signoff/adpll.sim.loop/spec/loop/tt
 solver-study: all
 	test -f $(LOOP_RUN)/loop_tran.vcd -a -f $(LOOP_RUN)/loop_settle.vcd || $(SIGNOFF) sim $(CONFIG) loop --corner tt
 	$(PY) tools/solver_study.py $(LOOP_RUN) --out build/solver
+
+# Each analog block's shortest bench (dco, tdc, divider, outbuf) at the crossings of the
+# specification's ranges (tools/crossings.toml: slow and cold, fast and hot at the low supply,
+# passives against transistors) and at tt, ss and ff, one bench at a time: about 35 CPU minutes.
+# Not in CI; the results, failures too, are recorded in doc/crossings.md.
+crossings:
+	$(PY) tools/crossings.py
 
 RUN ?= build/signoff/adpll
 LABEL ?= signoff run signoff/adpll.toml

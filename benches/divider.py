@@ -19,6 +19,7 @@ the frequency counter's clock buffer).
                restart_err_frac_max (extremes over N and the two phases), power_mw.
 """
 
+import os
 import sys
 from pathlib import Path
 
@@ -49,11 +50,40 @@ RESTART = ((12, "taken"), (15, "missed"), (16, "taken"), (24, "missed"))
 # corner, with the reference delay in place (between 80 and 90 ps at tt, 110 and 120 ss, 60 and 70
 # ff; doc/failures/divider-restart-window.md). The run checks which ck edge took each release.
 APERTURE = {"tt": 85e-12, "ss": 115e-12, "ff": 65e-12}
+# A corner of another name (a crossing of the specification's ranges, tools/crossings.toml) brings
+# both as its parameters div_f_top_ghz and div_aperture_ps: neither follows its process alone.
 SPAN = 8e-12         # releases at APERTURE +- SPAN: clear of the aperture's 10 ps bracket
 KIT = ["INVx2_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"]   # from the kit's CDL (kitcells.write_cdl): the extracted
 KIT_FILE = "div_kit.sp"                            # views cost several times the iterations a time point
 EDGE = 15e-12        # source edges
 MAX_STEP = "5p"      # edges take 0.3 to 1 ps steps by truncation error; div edges within 0.3 ps of a 1 ps run
+
+
+def corner_value(table, corner, param, unit):
+    """TABLE's entry for CORNER, else the corner's parameter PARAM times UNIT (s or Hz).
+    Raises SimulationFailed when neither is given or the parameter is not a positive number."""
+    if corner in table:
+        return table[corner]
+    text = os.environ.get("SIGNOFF_" + param.upper())
+    if text is None:
+        raise spicelib.SimulationFailed(f"corner {corner}: no entry in the bench's table and no parameter {param}")
+    try:
+        value = float(text)
+    except ValueError:
+        raise spicelib.SimulationFailed(f"corner {corner}: parameter {param} = {text!r} is not a number") from None
+    if not np.isfinite(value) or value <= 0:
+        raise spicelib.SimulationFailed(f"corner {corner}: parameter {param} = {value} is not positive")
+    return value * unit
+
+
+def top_clock(corner):
+    """The count run's ck frequency (Hz) at CORNER."""
+    return corner_value(F_TOP, corner, "div_f_top_ghz", 1e9)
+
+
+def aperture(corner):
+    """The restart aperture (s) at CORNER."""
+    return corner_value(APERTURE, corner, "div_aperture_ps", 1e-12)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -332,7 +362,7 @@ def count_run(corner, vdd):
     after the release is taken, then one whole count of N; restart is raised again and taken at a
     reference edge, p changes, and the next segment's release follows.
     """
-    t_ck = 1 / F_TOP[corner]
+    t_ck = 1 / top_clock(corner)
     t_stop_guess = 0.3e-9 + sum((2 * n + 8) * t_ck for n in COUNT_N)
     ck_falls = list(np.arange(0.1e-9, t_stop_guess, t_ck))
     ref, restart, p_changes, segments = [], [(0, 1)], [], []
@@ -372,7 +402,7 @@ def count_run(corner, vdd):
 def restart_plan(corner):
     """Source times of the restart deck: ck source falls, reference edges, restart, p changes,
     releases (N, side, reference edge, the ck source fall that a taken release is taken at)."""
-    a = APERTURE[corner]
+    a = aperture(corner)
     ck_falls, ref, restart, p_changes, releases = [], [], [(0, 1)], [], []
     s = 0.1e-9
     for k, (n, side) in enumerate(RESTART):
@@ -422,7 +452,7 @@ def restart_run(corner, vdd):
         if abs(e - e_s) > 0.25 * t_ck:
             raise spicelib.SimulationFailed(
                 f"div_restart: the {side} release at N = {n} was taken {(e - e_s) / t_ck:+.0f} ck periods "
-                f"from the edge planned: APERTURE[{corner}] needs measuring again")
+                f"from the edge planned: the aperture of corner {corner} needs measuring again")
         result.append((n, side, err, e - ref0))
     # power: the last release's first and second div edges bound one division cycle
     n_last = releases[-1][0]
@@ -438,8 +468,6 @@ def measure():
     bench, which fits the behavioural divider from them)."""
     corner = spicelib.corner()
     vdd = spicelib.param("vdd")
-    if corner not in F_TOP or corner not in APERTURE:
-        raise spicelib.SimulationFailed(f"no top clock frequency or aperture for corner {corner}")
     kitcells.write_cdl(KIT, spicelib.workdir() / KIT_FILE)
     ok, f_ck, delay, width = count_run(corner, vdd)
     result, power = restart_run(corner, vdd)
@@ -465,8 +493,6 @@ def delay_only():
     """The count run alone at this corner (for the loop bench): {div_count_ok, div_delay_ps}, the
     ck-to-div delay over the run's div edges. Raises when the counts are wrong."""
     corner = spicelib.corner()
-    if corner not in F_TOP:
-        raise spicelib.SimulationFailed(f"no top clock frequency for corner {corner}")
     kitcells.write_cdl(KIT, spicelib.workdir() / KIT_FILE)
     ok, _, delay, _ = count_run(corner, spicelib.param("vdd"))
     if not ok:

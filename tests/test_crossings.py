@@ -1,0 +1,75 @@
+"""tools/crossings.py: the figures and verdicts it reads from a bench's log and signoff's output,
+a garbled or repeated figure failing, and the page naming a failed run and a missed row."""
+
+import sys
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import crossings  # noqa: E402
+
+LOG = """divider bench: N = 12 taken: taken by the ck edge 87.7 ps after ref0, first div edge -227.7 ps (-0.683 T_dco)
+div_count_ok = 1
+restart_err_frac = -0.683177
+power_mw = 2.07485e-02
+"""
+STDOUT = """divider ff_hot_low: div_count_ok=1, restart_err_frac=-0.68427
+row div_count, met on the schematic: 1 (at least 1) at ff_hot_low
+row div_restart, missed on the schematic: -0.684265 (at least -0.5, at most 0.5) at ff_hot_low
+Not a sign-off. Schematic of divider; runs in build/signoff/crossings.sim.divider/spec
+"""
+
+
+class Parsing(unittest.TestCase):
+    def test_figures_known_answer(self):
+        f = crossings.parse_figures(LOG)
+        self.assertEqual(f, {"div_count_ok": 1.0, "restart_err_frac": -0.683177, "power_mw": 0.0207485})
+
+    def test_figures_garbled_or_repeated_fail(self):
+        with self.assertRaises(ValueError):
+            crossings.parse_figures("f_low_ghz = \n")
+        with self.assertRaises(ValueError):
+            crossings.parse_figures("f_low_ghz = 1.9\nf_low_ghz = 2.0\n")
+
+    def test_rows(self):
+        rows = crossings.parse_rows(STDOUT)
+        self.assertEqual(rows["div_count"][0], "met on the schematic")
+        self.assertEqual(rows["div_restart"][0], "missed on the schematic")
+        self.assertEqual(crossings.parse_rows("nothing here\n"), {})
+
+
+class Page(unittest.TestCase):
+    CONFIG = {"corner": [{"name": "tt", "process": "tt", "vdd": 0.7, "temp": 25,
+                          "params": {"res_scale": 1.0, "cap_scale": 1.0}},
+                         {"name": "ss_cold", "process": "ss", "vdd": 0.665, "temp": 0,
+                          "params": {"res_scale": 1.2, "cap_scale": 1.2, "div_f_top_ghz": 8.6,
+                                     "div_aperture_ps": 105}}],
+              "spec": [{"name": "div_restart", "figure": "divider.restart_err_frac", "min": -0.5, "max": 0.5}],
+              "bench": []}
+    META = {"date": "2026-12-21 00:00 UTC", "command": "make crossings", "commit": "abc", "dirty": ""}
+
+    def record(self, corner, rc, stdout, log):
+        return {"bench": "divider", "corner": corner, "rc": rc, "cpu_s": 10.0, "wall_s": 10.0,
+                "stdout": stdout, "log": log, "figures": crossings.parse_figures(log) if log else None}
+
+    def test_missed_row_and_failed_run_are_listed(self):
+        ok = self.record("tt", 0, STDOUT.replace("ff_hot_low", "tt"), LOG)
+        bad = self.record("ss_cold", 1, "divider ss_cold: the command of bench divider exited with 1: "
+                          "divider bench: div_restart: ngspice failed (Error); see x\n"
+                          "row div_restart, not measured: 1 of 1 runs gave no value\n", "")
+        text, failed = crossings.page(self.META, [ok, bad], self.CONFIG)
+        self.assertIn("| div_restart | divider.restart_err_frac | >= -0.5 and <= 0.5 | -0.6832 missed | not measured |", text)
+        self.assertIn("row div_restart at tt: missed", failed)
+        self.assertIn("row div_restart at ss_cold: not measured", failed)
+        self.assertIn("bench divider at ss_cold: exit 1", failed)
+        self.assertIn("ngspice failed (Error)", text)
+        self.assertIn("| ss_cold | crossing | ss | 0.665 | 0 | 1.2 | 1.2 | 8.6 GHz, 105 ps |", text)
+
+    def test_all_met_gives_no_failure(self):
+        met = STDOUT.replace("missed on the schematic", "met on the schematic").replace("ff_hot_low", "tt")
+        _, failed = crossings.page(self.META, [self.record("tt", 0, met, LOG)], self.CONFIG)
+        self.assertEqual(failed, [])
+
+
+if __name__ == "__main__":
+    unittest.main()
