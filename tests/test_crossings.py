@@ -61,9 +61,19 @@ class Page(unittest.TestCase):
         self.assertIn("| div_restart | divider.restart_err_frac | >= -0.5 and <= 0.5 | -0.6832 missed | not measured |", text)
         self.assertIn("row div_restart at tt: missed", failed)
         self.assertIn("row div_restart at ss_cold: not measured", failed)
-        self.assertIn("bench divider at ss_cold: exit 1", failed)
+        self.assertIn("bench divider at ss_cold: the command of bench divider exited with 1: "
+                      "divider bench: div_restart: ngspice failed (Error); see x", failed)
+        # a missed row exits 1 too, but the run gave its figures: no run failure
+        self.assertFalse([f for f in failed if f.startswith("bench divider at tt")])
         self.assertIn("ngspice failed (Error)", text)
         self.assertIn("| ss_cold | crossing | ss | 0.665 | 0 | 1.2 | 1.2 | 8.6 GHz, 105 ps |", text)
+
+    def test_run_failure(self):
+        r = self.record("tt", 1, "", None)
+        self.assertEqual(crossings.run_failure(r), "no log")
+        r = self.record("tt", 0, "", "divider bench: N = 12\n")
+        self.assertEqual(crossings.run_failure(r), "no figure in the log")
+        self.assertEqual(crossings.run_failure(self.record("tt", 1, STDOUT, LOG)), "")
 
     def test_all_met_gives_no_failure(self):
         met = STDOUT.replace("missed on the schematic", "met on the schematic").replace("ff_hot_low", "tt")

@@ -96,6 +96,20 @@ def run_one(bench, corner):
             "log": log.read_text() if log.exists() else None}
 
 
+def run_failure(r):
+    """Why a run gave no figures ("" when it gave them): signoff's line saying that the bench's
+    command failed, else a missing log or no figure in it."""
+    said = [ln.strip() for ln in r["stdout"].splitlines()
+            if ln.startswith(f"{r['bench']} {r['corner']}: ") and " exited with " in ln]
+    if said:
+        return said[0].split(": ", 1)[1]
+    if r["log"] is None:
+        return "no log"
+    if not r["figures"]:
+        return "no figure in the log"
+    return ""
+
+
 def plan(corners, benches):
     """(bench, corner) in order: the corners one after another, each through its benches."""
     return [(b, c) for c in corners for b in BENCHES + (CROSSING_ONLY if c in CROSSINGS else []) if b in benches]
@@ -176,17 +190,16 @@ def page(meta, records, config):
             vals = [fmt(((by.get((bench, c)) or {}).get("figures") or {}).get(n)) for c in corners]
             lines.append(f"| {n} | " + " | ".join(vals) + " |")
     lines += ["", "## Runs", "",
-              "CPU seconds of each run: signoff, the bench script and its ngspice processes together.", "",
+              "CPU seconds of each run: signoff, the bench script and its ngspice processes together. "
+              "`signoff sim` exits 1 when its bench failed and also when a row was missed.", "",
               "| bench | corner | exit | CPU s | wall s | failure |", "|---|---|---|---|---|---|"]
     total = 0.0
     for r in records:
         total += r["cpu_s"]
-        why = ""
-        if r["rc"] != 0 or r["figures"] is None:
-            why = next((ln.strip() for ln in r["stdout"].splitlines() if ln.startswith(f"{r['bench']} {r['corner']}:")),
-                       "no log")
-            why = why.split(": ", 1)[-1].replace("|", "/")
-            failed.append(f"bench {r['bench']} at {r['corner']}: exit {r['rc']}")
+        why = run_failure(r)
+        if why:
+            failed.append(f"bench {r['bench']} at {r['corner']}: {why}")
+            why = why.replace("|", "/")
         lines.append(f"| {r['bench']} | {r['corner']} | {r['rc']} | {r['cpu_s']:.1f} | {r['wall_s']:.1f} | {why} |")
     lines += ["", f"CPU seconds in all: {total:.0f}."]
     if NOTES.exists():
@@ -196,7 +209,8 @@ def page(meta, records, config):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--page-only", action="store_true", help="write the page from build/crossings/runs.json")
+    ap.add_argument("--page-only", action="store_true",
+                    help="write the page from build/crossings/runs.json (the runs and the configuration they used)")
     ap.add_argument("--corners", nargs="+", default=MAIN + CROSSINGS)
     ap.add_argument("--benches", nargs="+", default=BENCHES + CROSSING_ONLY)
     ap.add_argument("--out", default="doc/crossings.md")
@@ -204,14 +218,14 @@ def main():
     store = OUT / "runs.json"
     if args.page_only:
         saved = json.loads(store.read_text())
-        meta, records = saved["meta"], saved["records"]
+        meta, records, config = saved["meta"], saved["records"], saved["config"]
     else:
         OUT.mkdir(parents=True, exist_ok=True)
         status = git("status", "--porcelain", "--untracked-files=no")
         meta = {"date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
                 "command": "make crossings", "commit": git("rev-parse", "--short=12", "HEAD"),
                 "dirty": " with uncommitted changes" if status else ""}
-        records = []
+        records, config = [], load_config(CONFIG)
         for bench, corner in plan(args.corners, args.benches):
             print(f"crossings: {bench} at {corner}", flush=True)
             r = run_one(bench, corner)
@@ -224,8 +238,8 @@ def main():
                 r["stdout"] += f"\n{bench} {corner}: {err}\n"
             print(f"crossings: {bench} at {corner}: exit {r['rc']}, {r['cpu_s']:.0f} CPU s", flush=True)
             records.append(r)
-            store.write_text(json.dumps({"meta": meta, "records": records}, indent=1))
-    text, failed = page(meta, records, load_config(CONFIG))
+            store.write_text(json.dumps({"meta": meta, "records": records, "config": config}, indent=1))
+    text, failed = page(meta, records, config)
     (ROOT / args.out).write_text(text)
     print(f"crossings: wrote {args.out}")
     for f in failed:
