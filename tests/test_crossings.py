@@ -1,5 +1,6 @@
 """tools/crossings.py: the figures and verdicts it reads from a bench's log and signoff's output,
-a garbled or repeated figure failing, and the page naming a failed run and a missed row."""
+a garbled or repeated figure failing, and the page naming a failed run and a missed row; the DCO
+bench's frequency estimate at a corner of another name."""
 
 import sys
 import unittest
@@ -79,6 +80,26 @@ class Page(unittest.TestCase):
         met = STDOUT.replace("missed on the schematic", "met on the schematic").replace("ff_hot_low", "tt")
         _, failed = crossings.page(self.META, [self.record("tt", 0, met, LOG)], self.CONFIG)
         self.assertEqual(failed, [])
+
+
+class UnnamedCornerDefaults(unittest.TestCase):
+    """A corner of another name takes the DCO bench's slowest frequency estimate (ss's): ff's own
+    would be wrong where temperature and supply cross (ff at 0.665 V and 105 C runs near tt). The
+    estimate only sets window lengths and must stay under the measured frequency; the figures are
+    bench dco's at ss_cold and ss_rc_fast, the two slowest crossings (make crossings, 2026-12-21,
+    schematic)."""
+
+    MEASURED = {"ss_cold": {0: 1.634, 15: 4.889, 32: 8.055}, "ss_rc_fast": {0: 1.416, 15: 4.383, 32: 7.373}}
+
+    def test_dco_estimate_under_the_crossings(self):
+        sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+        import dco
+        for corner, points in self.MEASURED.items():
+            for n, f in points.items():
+                est = dco.f_estimate_ghz(n, 0, corner)
+                self.assertEqual(est, dco.f_estimate_ghz(n, 0, "ss"))
+                self.assertLess(est, f)
+                self.assertGreater(est, 0.5 * f)       # not so low that the windows grow past twice
 
 
 if __name__ == "__main__":

@@ -1,0 +1,219 @@
+# Crossings of the specification's ranges
+
+Each analog block's shortest bench, once, at the crossings of the specification's ranges that the three locked corners leave out (slow and cold; fast and hot at the low supply; passives against transistors), with the locked corners tt, ss and ff from the same run beside them. Every figure is from the schematic (pre-layout transistor netlists with estimated wire loads); none is from the model.
+
+- Run: 2026-12-21 01:57 UTC, `make crossings` (each bench as `signoff sim tools/crossings.toml BENCH --corner C`, one after another), at commit 97e5ed972efc.
+- Configuration: tools/crossings.toml, the project's configuration whole with these corners added; not in signoff/, so CI does not run it.
+
+## Corners
+
+| corner | kind | process | vdd (V) | temp (C) | res_scale | cap_scale | divider top clock, aperture |
+|---|---|---|---|---|---|---|---|
+| tt | locked | tt | 0.7 | 25 | 1.0 | 1.0 | the divider bench's table |
+| ss | locked | ss | 0.665 | 105 | 1.2 | 1.2 | the divider bench's table |
+| ff | locked | ff | 0.735 | 0 | 0.8 | 0.8 | the divider bench's table |
+| ss_cold | crossing | ss | 0.665 | 0 | 1.2 | 1.2 | 8.6 GHz, 110 ps |
+| ff_hot_low | crossing | ff | 0.665 | 105 | 0.8 | 0.8 | 10.0 GHz, 85 ps |
+| ff_rc_slow | crossing | ff | 0.735 | 0 | 1.2 | 1.2 | 11.9 GHz, 65 ps |
+| ss_rc_fast | crossing | ss | 0.665 | 105 | 0.8 | 0.8 | 7.8 GHz, 115 ps |
+
+## Rows
+
+Each row of these benches with its limit; the figure at each corner and signoff's verdict (met, missed, or not measured when the bench stopped).
+
+| row | figure | limit | tt | ss | ff | ss_cold | ff_hot_low | ff_rc_slow | ss_rc_fast |
+|---|---|---|---|---|---|---|---|---|---|
+| f_low | dco.f_low_ghz | <= 3 GHz | 1.916 met | 1.414 met | 2.321 met | 1.634 met | 1.817 met | 2.308 met | 1.416 met |
+| f_high | dco.f_high_ghz | >= 6 GHz | 10.09 met | 7.721 met | 12.1 met | 8.508 met | 9.936 met | 11.81 met | 7.777 met |
+| band_overlap | dco.overlap_ratio | >= 1 | 2.615 met | 2.44 met | 2.784 met | 2.523 met | 2.604 met | 2.753 met | 2.431 met |
+| outbuf_duty | outbuf.outbuf_duty_pct | >= 45 and <= 55 % | 49.57 met | 48.75 met | 49.87 met | 49.3 met | 49.49 met | 50.01 met | 48.68 met |
+| tdc_zero | tdc.tdc_zero_code | >= 15.5 and <= 16.5 | 16.15 met | 16.22 met | 15.96 met | 16.37 met | 16.02 met | 16.27 met | 16 met |
+| div_count | divider.div_count_ok | >= 1 | 1 met | 1 met | 1 met | not measured | 1 met | 1 met | 1 met |
+| div_restart | divider.restart_err_frac | >= -0.5 and <= 0.5 | -0.6832 missed | 0.7449 missed | -0.7495 missed | not measured | -0.6843 missed | -0.7496 missed | 0.7449 missed |
+| div_count_alone | divcount.div_count_ok | >= 1 |  |  |  | 1 met | 1 met | 1 met | 1 met |
+
+## Figures of bench dco
+
+| figure | tt | ss | ff | ss_cold | ff_hot_low | ff_rc_slow | ss_rc_fast |
+|---|---|---|---|---|---|---|---|
+| bias_iref_ua | 22.91 | 19.56 | 29.06 | 16.69 | 30.64 | 15.59 | 25.5 |
+| bias_start_ns | 21.28 | 40.74 | 10.34 | 28.64 | 18.23 | 12.09 | 23.01 |
+| sec_sweep | 54.27 | 112.9 | 58.36 | 59.94 | 122.3 | 72.43 | 56.75 |
+| f_low_ghz | 1.916 | 1.414 | 2.321 | 1.634 | 1.817 | 2.308 | 1.416 |
+| f_high_ghz | 10.09 | 7.721 | 12.1 | 8.508 | 9.936 | 11.81 | 7.777 |
+| kc_mhz | 238.2 | 184.6 | 284.3 | 200.6 | 237 | 276.7 | 186.1 |
+| overlap_ratio | 2.615 | 2.44 | 2.784 | 2.523 | 2.604 | 2.753 | 2.431 |
+| overlap_n0 | 2.615 | 2.44 | 2.784 | 2.523 | 2.604 | 2.753 | 2.431 |
+| kc_n0_mhz | 268 | 199.8 | 316.8 | 227.1 | 256.4 | 319.6 | 200.5 |
+| kf_n0_mhz | 2.749 | 1.911 | 3.459 | 2.247 | 2.618 | 3.45 | 1.912 |
+| overlap_n7 | 2.783 | 2.596 | 2.907 | 2.711 | 2.722 | 2.909 | 2.585 |
+| kc_n7_mhz | 256.7 | 196.8 | 307.4 | 217 | 253.2 | 302.5 | 198.4 |
+| kf_n7_mhz | 2.802 | 2.003 | 3.504 | 2.307 | 2.703 | 3.45 | 2.012 |
+| overlap_n15 | 2.788 | 2.607 | 2.903 | 2.748 | 2.709 | 2.918 | 2.588 |
+| kc_n15_mhz | 240.8 | 186.3 | 287 | 201.4 | 239.6 | 279.1 | 188.6 |
+| kf_n15_mhz | 2.632 | 1.904 | 3.267 | 2.17 | 2.545 | 3.193 | 1.913 |
+| overlap_n23 | 2.749 | 2.592 | 2.831 | 2.748 | 2.655 | 2.909 | 2.55 |
+| kc_n23_mhz | 223.8 | 172.4 | 269.4 | 184.6 | 223.7 | 253.7 | 176.1 |
+| kf_n23_mhz | 2.413 | 1.753 | 2.99 | 1.989 | 2.329 | 2.895 | 1.761 |
+| overlap_n31 | 2.725 | 2.54 | 2.833 | 2.691 | 2.61 | 2.933 | 2.514 |
+| kc_n31_mhz | 203.6 | 160.3 | 241.3 | 172.7 | 205.9 | 224.9 | 162.9 |
+| kf_n31_mhz | 2.175 | 1.597 | 2.681 | 1.823 | 2.107 | 2.587 | 1.606 |
+| kf_mhz | 2.632 | 1.753 | 3.267 | 1.989 | 2.545 | 3.193 | 1.761 |
+| header_drop_top_mv | 32.8 | 30.01 | 36.07 | 29.2 | 30.21 | 52.31 | 26.1 |
+| header_drop_low_mv | 6.315 | 5.932 | 6.843 | 5.638 | 5.858 | 9.487 | 5.118 |
+| f_n0_ghz | 1.916 | 1.414 | 2.321 | 1.634 | 1.817 | 2.308 | 1.416 |
+| f_n1_ghz | 2.184 | 1.614 | 2.638 | 1.862 | 2.073 | 2.628 | 1.617 |
+| f_n7_ghz | 3.767 | 2.819 | 4.534 | 3.201 | 3.616 | 4.502 | 2.826 |
+| f_n8_ghz | 4.023 | 3.015 | 4.842 | 3.418 | 3.869 | 4.805 | 3.024 |
+| f_n15_ghz | 5.769 | 4.365 | 6.924 | 4.889 | 5.6 | 6.845 | 4.383 |
+| f_n16_ghz | 6.01 | 4.551 | 7.211 | 5.091 | 5.84 | 7.124 | 4.572 |
+| f_n23_ghz | 7.624 | 5.816 | 9.136 | 6.449 | 7.463 | 8.988 | 5.848 |
+| f_n24_ghz | 7.848 | 5.989 | 9.405 | 6.633 | 7.687 | 9.241 | 6.024 |
+| f_n31_ghz | 9.336 | 7.162 | 11.18 | 7.882 | 9.195 | 10.94 | 7.21 |
+| f_n32_ghz | 9.539 | 7.322 | 11.42 | 8.055 | 9.401 | 11.16 | 7.373 |
+| fit_f0_ghz | 1.937 | 1.422 | 2.35 | 1.65 | 1.833 | 2.345 | 1.424 |
+| fit_k1_mhz | 271.9 | 205.6 | 325 | 231.1 | 262.6 | 322.5 | 206.2 |
+| fit_k2_khz | -989.3 | -503.3 | -1216 | -947.7 | -605.3 | -1371 | -469.5 |
+| fit_k3_hz | -4015 | -5938 | -4429 | -1787 | -7945 | -5045 | -6132 |
+| fit_kf_mhz | 2.515 | 1.808 | 3.128 | 2.074 | 2.426 | 3.056 | 1.816 |
+| fit_rms_mhz | 30.79 | 19.8 | 41.07 | 24.46 | 28.73 | 44.76 | 19.32 |
+| fit_max_mhz | 50.11 | 33.71 | 66.16 | 40.59 | 47.69 | 70.47 | 33.43 |
+| preset_n | 15 | 23 | 10 | 19 | 15 | 11 | 23 |
+| preset_fine | 89 | 105 | 161 | 152 | 158 | 91 | 86 |
+| f_preset_ghz | 6.014 | 6.007 | 6.03 | 6.017 | 6.016 | 6.016 | 6.005 |
+| preset_error_mhz | 13.92 | 6.76 | 29.6 | 17.31 | 15.65 | 15.74 | 4.937 |
+| fit_error_6g_mhz | 11.47 | 5.001 | 52.09 | 15.8 | 23.09 | 17.92 | 4.435 |
+| power_mw | 1.083 | 0.9097 | 1.357 | 0.8544 | 1.147 | 1.328 | 0.9187 |
+| vdd_dco_6g_v | 0.6808 | 0.6417 | 0.7177 | 0.6449 | 0.6467 | 0.7106 | 0.6448 |
+| sec_6g | 8.73 | 23.29 | 13.65 | 10.06 | 11.17 | 14.23 | 8.41 |
+| sec_per_ns_6g | 7.275 | 19.41 | 11.38 | 8.383 | 9.308 | 11.86 | 7.008 |
+
+## Figures of bench tdc
+
+| figure | tt | ss | ff | ss_cold | ff_hot_low | ff_rc_slow | ss_rc_fast |
+|---|---|---|---|---|---|---|---|
+| tdc_step_ps | 7.309 | 10.08 | 5.599 | 9.259 | 6.748 | 5.595 | 10.05 |
+| tdc_zero_code | 16.15 | 16.22 | 15.96 | 16.37 | 16.02 | 16.27 | 16 |
+| tdc_offset_ps | 1.067 | 2.228 | -0.2383 | 3.417 | 0.1286 | 1.51 | -0.0294 |
+| tdc_range_ps | 226.6 | 312.6 | 173.6 | 287 | 209.2 | 173.4 | 311.6 |
+| tdc_dnl_max | 0.1711 | 0.14 | 0.1753 | 0.3543 | 0.2677 | 0.1957 | 0.2415 |
+| tdc_code_zero | 16 | 16 | 16 | 16 | 16 | 16 | 16 |
+| tdc_hold_ps | 154.3 | 216.2 | 118.5 | 197.3 | 146.5 | 118.9 | 215.4 |
+| tdc_aperture_even_ps | 16.43 | 23.55 | 11.29 | 23.84 | 13.84 | 13.31 | 20.49 |
+| tdc_aperture_odd_ps | 17.2 | 24.06 | 11.97 | 26.41 | 15.14 | 14.12 | 21.98 |
+| tdc_slice_err_ps | -0.5862 | -0.8297 | -0.4193 | -1.091 | -0.5987 | -0.5906 | -0.6206 |
+| tdc_mm_3sigma_ps | 7.428 | 10.76 | 5.188 | 11.05 | 7.061 | 5.189 | 10.76 |
+| tdc_power_mw | 0.02177 | 0.01975 | 0.02601 | 0.01789 | 0.02319 | 0.02611 | 0.01966 |
+
+## Figures of bench divider
+
+| figure | tt | ss | ff | ss_cold | ff_hot_low | ff_rc_slow | ss_rc_fast |
+|---|---|---|---|---|---|---|---|
+| div_count_ok | 1 | 1 | 1 |  | 1 | 1 | 1 |
+| div_fmax_ghz | 9.5 | 6.5 | 12 |  | 10 | 11.9 | 7.8 |
+| restart_err_ps | -227.7 | -193.2 | -249.8 |  | -228.1 | -249.9 | -193.2 |
+| restart_err_frac | -0.6832 | 0.7449 | -0.7495 |  | -0.6843 | -0.7496 | 0.7449 |
+| restart_err_frac_min | -0.6832 | -0.5797 | -0.7495 |  | -0.6843 | -0.7496 | -0.5797 |
+| restart_err_frac_max | 0.5367 | 0.7449 | 0.4049 |  | 0.5348 | 0.4048 | 0.7449 |
+| div_delay_ps | 18.01 | 23.02 | 15.12 |  | 17.73 | 15.1 | 23.05 |
+| div_width_ps | 209.7 | 307.2 | 166.1 |  | 198.8 | 167.5 | 255.8 |
+| power_mw | 0.02075 | 0.01965 | 0.02432 |  | 0.02261 | 0.02432 | 0.01965 |
+
+## Figures of bench outbuf
+
+| figure | tt | ss | ff | ss_cold | ff_hot_low | ff_rc_slow | ss_rc_fast |
+|---|---|---|---|---|---|---|---|
+| outbuf_duty_pct | 49.57 | 48.75 | 49.87 | 49.3 | 49.49 | 50.01 | 48.68 |
+| outbuf_power_mw | 0.08475 | 0.08602 | 0.08385 | 0.08462 | 0.06985 | 0.1099 | 0.06494 |
+| outbuf_rise_ps | 17.01 | 28.33 | 11.14 | 24.04 | 14.23 | 14.52 | 21.47 |
+| outbuf_fall_ps | 16.97 | 26.98 | 11.36 | 23.79 | 14.03 | 14.97 | 20.54 |
+| outbuf_delay_ps | 34.03 | 46.93 | 26.21 | 43.24 | 31.17 | 28.33 | 43.19 |
+| outbuf_duty_in_pct | 50.45 | 50.38 | 50.48 | 50.44 | 50.39 | 50.48 | 50.38 |
+
+## Figures of bench divcount
+
+| figure | tt | ss | ff | ss_cold | ff_hot_low | ff_rc_slow | ss_rc_fast |
+|---|---|---|---|---|---|---|---|
+| div_count_ok |  |  |  | 1 | 1 | 1 | 1 |
+| div_fmax_ghz |  |  |  | 8.6 | 10 | 11.9 | 7.8 |
+| div_delay_ps |  |  |  | 21.42 | 17.73 | 15.1 | 23.05 |
+| div_width_ps |  |  |  | 231.6 | 198.8 | 167.5 | 255.8 |
+
+## Runs
+
+CPU seconds of each run: signoff, the bench script and its ngspice processes together. `signoff sim` exits 1 when its bench failed and also when a row was missed.
+
+| bench | corner | exit | CPU s | wall s | failure |
+|---|---|---|---|---|---|
+| dco | tt | 0 | 65.9 | 66.2 |  |
+| tdc | tt | 0 | 49.7 | 25.2 |  |
+| divider | tt | 1 | 39.9 | 39.5 |  |
+| outbuf | tt | 0 | 2.5 | 2.3 |  |
+| dco | ss | 0 | 139.5 | 155.0 |  |
+| tdc | ss | 0 | 151.7 | 110.9 |  |
+| divider | ss | 1 | 86.0 | 87.8 |  |
+| outbuf | ss | 0 | 4.3 | 4.0 |  |
+| dco | ff | 0 | 75.6 | 75.3 |  |
+| tdc | ff | 0 | 48.9 | 25.1 |  |
+| divider | ff | 1 | 37.9 | 37.7 |  |
+| outbuf | ff | 0 | 2.4 | 2.2 |  |
+| dco | ss_cold | 0 | 72.8 | 72.5 |  |
+| tdc | ss_cold | 0 | 128.4 | 72.8 |  |
+| divider | ss_cold | 1 | 49.7 | 55.1 | the command of bench divider exited with 1: divider bench: div_restart: ngspice failed (Error); see build/signoff/crossings.sim.divider/spec/divider/ss_cold/command.log |
+| outbuf | ss_cold | 0 | 5.8 | 6.1 |  |
+| divcount | ss_cold | 0 | 37.5 | 40.4 |  |
+| dco | ff_hot_low | 0 | 140.0 | 144.5 |  |
+| tdc | ff_hot_low | 0 | 58.2 | 29.7 |  |
+| divider | ff_hot_low | 1 | 42.4 | 42.1 |  |
+| outbuf | ff_hot_low | 0 | 2.9 | 2.5 |  |
+| divcount | ff_hot_low | 0 | 13.2 | 12.8 |  |
+| dco | ff_rc_slow | 0 | 89.6 | 89.3 |  |
+| tdc | ff_rc_slow | 0 | 52.5 | 26.4 |  |
+| divider | ff_rc_slow | 1 | 44.3 | 43.8 |  |
+| outbuf | ff_rc_slow | 0 | 2.6 | 2.1 |  |
+| divcount | ff_rc_slow | 0 | 12.0 | 11.6 |  |
+| dco | ss_rc_fast | 0 | 68.1 | 67.6 |  |
+| tdc | ss_rc_fast | 0 | 54.5 | 27.9 |  |
+| divider | ss_rc_fast | 1 | 39.6 | 39.0 |  |
+| outbuf | ss_rc_fast | 0 | 2.8 | 2.3 |  |
+| divcount | ss_rc_fast | 0 | 14.3 | 13.7 |  |
+
+CPU seconds in all: 1635.
+
+## What the run shows
+
+Written from the run named at the top of this page (schematic figures; the loop and model benches
+were not run at the crossings, so no loop row is judged there).
+
+- **The locked corners** give the figures of the project's README (Results and Block figures, from
+  the clean-clone CI run of 2026-12-20) to the digits printed there: the divider bench, which now
+  takes a crossing's top clock and aperture from the corner's parameters, gives the same figures
+  at tt, ss and ff (restart_err_frac -0.683 / +0.745 / -0.750).
+- **DCO with bias and header:** f_low, f_high and band_overlap met at every crossing. The top of
+  the range is least at ss_rc_fast, 7.78 GHz (ss 7.72), and the least overlap is there too, 2.43
+  (ss 2.44). Slow and cold runs faster than slow and hot (8.51 against 7.72 GHz at the top);
+  fast and hot at the low supply runs near tt (9.94 against 10.09 GHz).
+- **Bias:** the reference current follows the resistor: 15.6 uA at ff_rc_slow (29.1 at ff), 25.5
+  at ss_rc_fast (19.6 at ss). With the smaller current the header drops 52 mV at the top code at
+  ff_rc_slow (36 at ff), and vdd_dco at 6 GHz is 0.711 V; the DCO's rows still hold there. Start-up
+  12 to 29 ns at the crossings (41 at ss). These figures have no row of their own.
+- **TDC:** tdc_zero met everywhere, 16.00 to 16.37; ss_cold comes closest to the limit (0.13 code
+  inside 16.5), with the largest DNL of any corner (0.35; 0.14 to 0.18 at the locked corners) and
+  a 3-sigma mismatch offset of 11.05 ps, above ss's 10.76. The static phase row adds that offset to
+  the loop's settled error, and at ss the sum is already 20.08 ps against 20 (signoff/pending).
+  The step, 5.60 to 10.05 ps, keeps M at 6 GHz (166.7 ps over the step) between 16.6 and 29.8,
+  inside the normalisation's accepted 12 to 31.
+- **Divider:** it counts N = 23 and 12 right at each crossing's DCO top (8.6, 10.0, 11.9, 7.8 GHz).
+  div_restart is missed wherever it is measured (-0.684 ff_hot_low, -0.750 ff_rc_slow, +0.745
+  ss_rc_fast), as at the locked corners: the same one-T_dco window of a fixed latency (the note
+  "divider: first div edge after restart up to 0.66 T_dco early"). At ss_cold the restart deck
+  finds no operating point, so the bench prints nothing there; the count deck alone (bench
+  divcount) meets at 8.6 GHz. With a 1 Gohm shunt on every node, in a scratch copy of the bench,
+  the restart deck runs there and gives +0.706 (the note "divider: no operating point for the
+  restart deck at ss, 0 C").
+- **The divider bench's ss table** counts at 6.5 GHz, under the DCO's 7.72 GHz top at ss; the
+  crossing ss_rc_fast (the same transistors, supply and temperature, fast passives) counts right at
+  7.8 GHz.
+- **Output buffer:** duty 48.68 to 50.01 % at the crossings, least at ss_rc_fast.
+- Nothing of the output buffer, TDC, bias or DCO stopped or missed a row at a crossing, so no
+  circuit was changed.
