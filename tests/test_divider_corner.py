@@ -1,5 +1,6 @@
-"""The divider bench's top clock and restart aperture: the locked corners from its tables, any other
-corner (a crossing, tools/crossings.toml) from its parameters, a missing or garbled one failing."""
+"""The divider bench's top clock and two restart apertures (at a ck rise and at a ck fall): the
+locked corners from its tables, any other corner (a crossing, tools/crossings.toml) from its
+parameters, a missing or garbled one failing."""
 
 import os
 import sys
@@ -11,45 +12,57 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import divider  # noqa: E402
 import spicelib  # noqa: E402
 
+PARAMS = {"SIGNOFF_DIV_F_TOP_GHZ": "8.6", "SIGNOFF_DIV_APERTURE_PS": "39", "SIGNOFF_DIV_APERTURE_FALL_PS": "31"}
+
 
 class CornerValues(unittest.TestCase):
     def test_locked_corners_keep_their_tables(self):
-        params = {"SIGNOFF_DIV_F_TOP_GHZ": "3.0", "SIGNOFF_DIV_APERTURE_PS": "500"}
+        params = {"SIGNOFF_DIV_F_TOP_GHZ": "3.0", "SIGNOFF_DIV_APERTURE_PS": "500",
+                  "SIGNOFF_DIV_APERTURE_FALL_PS": "400"}
         with mock.patch.dict(os.environ, params):
-            self.assertEqual(divider.top_clock("tt"), 9.5e9)
-            self.assertEqual(divider.top_clock("ss"), 6.5e9)
+            for corner in ("tt", "ss", "ff"):
+                self.assertEqual(divider.top_clock(corner), divider.F_TOP[corner])
+                self.assertEqual(divider.aperture(corner), divider.APERTURE[corner])
+                self.assertEqual(divider.aperture_fall(corner), divider.APERTURE_FALL[corner])
             self.assertEqual(divider.top_clock("ff"), 12.0e9)
-            self.assertEqual(divider.aperture("ss"), 115e-12)
-            self.assertEqual(divider.aperture("ff"), 65e-12)
+            self.assertEqual(divider.aperture("ss"), 40.5e-12)
+            self.assertEqual(divider.aperture_fall("ss"), 33.7e-12)
+            self.assertEqual(divider.aperture("tt"), 31.5e-12)
+            self.assertEqual(divider.aperture_fall("tt"), 25.7e-12)
 
     def test_other_corner_from_its_parameters(self):
-        params = {"SIGNOFF_DIV_F_TOP_GHZ": "8.6", "SIGNOFF_DIV_APERTURE_PS": "105"}
-        with mock.patch.dict(os.environ, params):
+        with mock.patch.dict(os.environ, PARAMS):
             self.assertAlmostEqual(divider.top_clock("ss_cold"), 8.6e9, delta=1.0)
-            self.assertAlmostEqual(divider.aperture("ss_cold"), 105e-12, delta=1e-18)
-            # the two parameters are not swapped
+            self.assertAlmostEqual(divider.aperture("ss_cold"), 39e-12, delta=1e-18)
+            self.assertAlmostEqual(divider.aperture_fall("ss_cold"), 31e-12, delta=1e-18)
+            # the parameters are not swapped
             self.assertNotAlmostEqual(divider.aperture("ss_cold") * 1e12, 8.6, places=3)
 
     def test_missing_garbled_or_negative_parameter_fails(self):
         env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_DIV_")}
         with mock.patch.dict(os.environ, env, clear=True):
-            with self.assertRaises(spicelib.SimulationFailed):
-                divider.top_clock("ss_cold")
-        for bad in ("8,6", "", "-105", "0", "nan"):
-            with mock.patch.dict(os.environ, {"SIGNOFF_DIV_APERTURE_PS": bad}):
+            for get in (divider.top_clock, divider.aperture, divider.aperture_fall):
                 with self.assertRaises(spicelib.SimulationFailed):
-                    divider.aperture("ff_hot_low")
+                    get("ss_cold")
+        for bad in ("8,6", "", "-105", "0", "nan"):
+            for name, get in (("SIGNOFF_DIV_APERTURE_PS", divider.aperture),
+                              ("SIGNOFF_DIV_APERTURE_FALL_PS", divider.aperture_fall)):
+                with mock.patch.dict(os.environ, {name: bad}):
+                    with self.assertRaises(spicelib.SimulationFailed):
+                        get("ff_hot_low")
 
-    def test_restart_plan_follows_the_aperture(self):
-        # releases sit APERTURE +- SPAN before the ck source fall that a taken release is taken at
-        with mock.patch.dict(os.environ, {"SIGNOFF_DIV_APERTURE_PS": "100"}):
+    def test_restart_plan_follows_both_apertures(self):
+        # a release sits its polarity's aperture + SPAN (taken) or - SPAN (missed) before its source step
+        with mock.patch.dict(os.environ, PARAMS):
             *_, releases, _ = divider.restart_plan("x_corner")
-        (n, side, r, s) = releases[0]
-        self.assertEqual((n, side), (12, "taken"))
-        self.assertAlmostEqual(s - r, 100e-12 + divider.SPAN, delta=1e-15)
-        (n, side, r, s) = releases[1]
-        self.assertEqual(side, "missed")
-        self.assertAlmostEqual(s - r, 100e-12 - divider.SPAN, delta=1e-15)
+        want = {"rise": 39e-12, "fall": 31e-12}
+        self.assertEqual([(n, side, edge) for n, side, edge, _, _ in releases], list(divider.RESTART))
+        seen = set()
+        for n, side, edge, r, step in releases:
+            span = divider.SPAN if side == "taken" else -divider.SPAN
+            self.assertAlmostEqual(step - r, want[edge] + span, delta=1e-15, msg=(n, side, edge))
+            seen.add((side, edge))
+        self.assertEqual(seen, {("taken", "rise"), ("taken", "fall"), ("missed", "rise"), ("missed", "fall")})
 
 
 if __name__ == "__main__":
