@@ -95,8 +95,9 @@ solver-study: all
 
 # Each analog block's shortest bench (dco, tdc, divider, outbuf) at the crossings of the
 # specification's ranges (tools/crossings.toml: slow and cold, fast and hot at the low supply,
-# passives against transistors) and at tt, ss and ff, one bench at a time: about 35 CPU minutes.
-# Not in CI; the results, failures too, are recorded in doc/crossings.md.
+# passives against transistors) and at tt, ss and ff, two benches at a time on two cores (the TDC
+# bench, two ngspice itself, alone): about 45 CPU minutes. Not in CI; the results, failures too,
+# are recorded in doc/crossings.md.
 crossings:
 	$(PY) tools/crossings.py
 

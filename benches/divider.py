@@ -35,7 +35,7 @@ import spicelib  # noqa: E402
 F_REF = 250e6
 T_REF = 1 / F_REF
 # the DCO's highest code at each corner, with margin: the count clock
-F_TOP = {"tt": 9.5e9, "ss": 6.5e9, "ff": 12.0e9}
+F_TOP = {"tt": 9.5e9, "ss": 7.8e9, "ff": 12.0e9}
 # A corner of another name (a crossing of the specification's ranges, tools/crossings.toml) brings
 # its top clock and both restart apertures as its parameters div_f_top_ghz, div_aperture_ps and
 # div_aperture_fall_ps: none of them follows its process alone.
@@ -313,10 +313,11 @@ def ck_source(falls, t_stop):
     return pwl(pts, EDGE)
 
 
-def deck(ck_pwl, ref_pts, restart_pts, p_pwl, n_held, probes, t_stop):
+def deck(ck_pwl, ref_pts, restart_pts, p_pwl, n_held, probes, t_stop, shunt=False):
     """Bench sources, each through 100 ohm into a kit cell with 15 to 20 ps edges (ck into an
     inverter, the DCO tap's stand-in; ref and restart into buffers); p (static while the divider
-    counts) straight from its source impedance. The divider's own supply Vdiv gives its power."""
+    counts) straight from its source impedance. The divider's own supply Vdiv gives its power.
+    shunt: 1 Gohm from every node to ground (the restart deck's operating point at slow and cold)."""
     lines = [
         f".include {spicelib.workdir() / KIT_FILE}",
         "Vsup vdd 0 {vdd}",
@@ -347,7 +348,10 @@ def deck(ck_pwl, ref_pts, restart_pts, p_pwl, n_held, probes, t_stop):
         "Cw_rsr rsr vss {cw}",
     ]
     lines += ic_lines("xdut", n_held)
-    lines += ["", ".options method=trap klu",
+    # rshunt: with slow transistors at 10 C or below a net that the held state leaves free, tied to
+    # the rest by little more than leakage, left the restart deck without an operating point;
+    # 1 Gohm on every node (0.7 nA at most) gives it one and moves tt's figures by under 1e-3 T_dco
+    lines += ["", ".options method=trap klu" + (" rshunt=1e9" if shunt else ""),
               f".tran {MAX_STEP} {t_stop:.5e}",   # no uic: the operating point holds the divider
               ".control", "run", "rusage", f"wrdata {{file}} {' '.join(probes)}", "quit", ".endc"]
     return "\n".join(lines)
@@ -472,7 +476,7 @@ def restart_run(corner, vdd):
     ck_falls, ref, restart, p_changes, releases, t_stop = restart_plan(corner)
     probes = ["v(ck)", "v(ref)", "v(restart)", "v(div)", "i(Vdiv)"]
     body = deck(ck_source(ck_falls, t_stop), pulses(ref), restart, bits(RESTART[0][0], p_changes),
-                RESTART[0][0], probes, t_stop)
+                RESTART[0][0], probes, t_stop, shunt=True)
     data = run_deck("div_restart", body, probes)
     ck = rises(data, "v(ck)", vdd)
     ckf = falls(data, "v(ck)", vdd)

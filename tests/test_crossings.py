@@ -4,6 +4,7 @@ bench's frequency estimate at a corner of another name."""
 
 import sys
 import unittest
+from unittest import mock
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
@@ -44,7 +45,7 @@ class Page(unittest.TestCase):
                           "params": {"res_scale": 1.0, "cap_scale": 1.0}},
                          {"name": "ss_cold", "process": "ss", "vdd": 0.665, "temp": 0,
                           "params": {"res_scale": 1.2, "cap_scale": 1.2, "div_f_top_ghz": 8.6,
-                                     "div_aperture_ps": 105}}],
+                                     "div_aperture_ps": 105, "div_aperture_fall_ps": 98}}],
               "spec": [{"name": "div_restart", "figure": "divider.restart_err_frac", "min": -0.5, "max": 0.5}],
               "bench": []}
     META = {"date": "2026-12-21 00:00 UTC", "command": "make crossings", "commit": "abc", "dirty": ""}
@@ -67,7 +68,30 @@ class Page(unittest.TestCase):
         # a missed row exits 1 too, but the run gave its figures: no run failure
         self.assertFalse([f for f in failed if f.startswith("bench divider at tt")])
         self.assertIn("ngspice failed (Error)", text)
-        self.assertIn("| ss_cold | crossing | ss | 0.665 | 0 | 1.2 | 1.2 | 8.6 GHz, 105 ps |", text)
+        self.assertIn("| ss_cold | crossing | ss | 0.665 | 0 | 1.2 | 1.2 | 8.6 GHz, 105 ps, 98 ps |", text)
+
+    def test_run_all_keeps_one_ngspice_a_core(self):
+        # tdc runs two ngspice (alone); others one, two at once; every job ends once, its index kept
+        import threading
+        import time as _time
+        running, seen, lock, ends = [], [], threading.Lock(), {}
+
+        def fake(bench, corner):
+            with lock:
+                running.append(bench)
+                seen.append(list(running))
+            _time.sleep(0.02)
+            with lock:
+                running.remove(bench)
+            return {"bench": bench, "corner": corner}
+
+        jobs = [("dco", "tt"), ("tdc", "tt"), ("divider", "tt"), ("outbuf", "tt"), ("tdc", "ss"), ("dco", "ss")]
+        with mock.patch.object(crossings, "run_one", fake):
+            crossings.run_all(jobs, lambda i, r: ends.setdefault(i, (r["bench"], r["corner"])))
+        self.assertEqual([ends[i] for i in range(len(jobs))], jobs)
+        self.assertTrue(all(len(s) <= 2 for s in seen))
+        self.assertTrue(all(s == ["tdc"] for s in seen if "tdc" in s), seen)
+        self.assertTrue(any(len(s) == 2 for s in seen), seen)
 
     def test_run_failure(self):
         r = self.record("tt", 1, "", None)

@@ -4,8 +4,9 @@ locked corners beside them; writes doc/crossings.md.
     /usr/bin/python3 tools/crossings.py                 (make crossings: run, then write the page)
     /usr/bin/python3 tools/crossings.py --page-only     (write the page again from build/crossings)
 
-Runs `signoff sim tools/crossings.toml BENCH --corner C` one after another (the TDC bench runs two
-ngspice at once for its mismatch loop), keeps each run's bench log in build/crossings/, and writes
+Runs `signoff sim tools/crossings.toml BENCH --corner C --out build/signoff/crossings.BENCH.C`
+two at a time (one ngspice a core on two cores; the TDC bench runs two ngspice at once for its
+mismatch loop, so it runs alone), keeps each run's bench log in build/crossings/, and writes
 every figure each bench printed, each row of those benches with its limit and signoff's verdict
 at that corner, and the CPU seconds of each run. The page's last section is
 tools/crossings_notes.md as written. Exits 1, after writing, when a run failed or a row is not met.
@@ -15,9 +16,10 @@ import argparse
 import datetime
 import json
 import re
-import resource
+import os
 import subprocess
 import sys
+import threading
 import time
 import tomllib
 from pathlib import Path
@@ -82,18 +84,59 @@ def limit_text(spec):
     return " and ".join(parts) + (f" {spec['unit']}" if spec.get("unit") else "")
 
 
+CORES = 2
+NGSPICE = {"tdc": 2}                  # ngspice processes a bench runs at once (others: one)
+
+
 def run_one(bench, corner):
-    """One `signoff sim` run: its record (exit code, CPU and wall seconds, stdout, the bench's log)."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    """One `signoff sim` run: its record (exit code, CPU and wall seconds, stdout, the bench's log).
+    The CPU seconds are the run's own (wait4 on its process: signoff, the script and its ngspice)."""
     t0 = time.monotonic()
-    proc = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=ROOT,
-                          capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    log = ROOT / "build" / "signoff" / f"crossings.sim.{bench}" / "spec" / bench / corner / "command.log"
+    out_dir = Path("build") / "signoff" / f"crossings.{bench}.{corner}"   # a folder a run: signoff locks its own
+    proc = subprocess.Popen(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out_dir)], cwd=ROOT,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    out = proc.stdout.read()
+    proc.stdout.close()
+    _, status, use = os.wait4(proc.pid, 0)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    cpu = use.ru_utime + use.ru_stime
+    log = ROOT / out_dir / "spec" / bench / corner / "command.log"
     return {"bench": bench, "corner": corner, "rc": proc.returncode, "cpu_s": round(cpu, 1),
-            "wall_s": round(time.monotonic() - t0, 1), "stdout": proc.stdout + proc.stderr,
+            "wall_s": round(time.monotonic() - t0, 1), "stdout": out,
             "log": log.read_text() if log.exists() else None}
+
+
+def run_all(jobs, done):
+    """Runs the (bench, corner) jobs in order with at most CORES ngspice at once; a job starts when
+    the cores its bench takes are free. done(index, record) is called as each one ends."""
+    free = threading.Condition()
+    cores = [CORES]
+
+    def work(i, bench, corner, need):
+        try:
+            r = run_one(bench, corner)
+        except OSError as err:
+            r = {"bench": bench, "corner": corner, "rc": 1, "cpu_s": 0.0, "wall_s": 0.0,
+                 "stdout": f"{bench} {corner}: exited with no run: {err}\n", "log": None}
+        with free:
+            try:
+                done(i, r)
+            finally:
+                cores[0] += need
+                free.notify_all()
+
+    threads = []
+    for i, (bench, corner) in enumerate(jobs):
+        need = min(NGSPICE.get(bench, 1), CORES)
+        with free:
+            free.wait_for(lambda: cores[0] >= need)
+            cores[0] -= need
+        print(f"crossings: {bench} at {corner}", flush=True)
+        t = threading.Thread(target=work, args=(i, bench, corner, need))
+        t.start()
+        threads.append(t)
+    for t in threads:
+        t.join()
 
 
 def run_failure(r):
@@ -138,18 +181,19 @@ def page(meta, records, config):
              "estimated wire loads); none is from the model.",
              "",
              f"- Run: {meta['date']}, `{meta['command']}` (each bench as `signoff sim {CONFIG} BENCH "
-             f"--corner C`, one after another), at commit {meta['commit']}{meta['dirty']}.",
+             f"--corner C`, two at a time), at commit {meta['commit']}{meta['dirty']}.",
              f"- Configuration: {CONFIG}, the project's configuration whole with these corners added; "
              "not in signoff/, so CI does not run it.",
              "",
              "## Corners",
              "",
-             "| corner | kind | process | vdd (V) | temp (C) | res_scale | cap_scale | divider top clock, aperture |",
+             "| corner | kind | process | vdd (V) | temp (C) | res_scale | cap_scale | divider top clock, apertures (rise, fall) |",
              "|---|---|---|---|---|---|---|---|"]
     for c in corners:
         d = cdef[c]
         p = d.get("params", {})
-        div = (f"{p['div_f_top_ghz']} GHz, {p['div_aperture_ps']} ps" if "div_f_top_ghz" in p
+        div = (f"{p['div_f_top_ghz']} GHz, {p.get('div_aperture_ps')} ps, {p.get('div_aperture_fall_ps')} ps"
+               if "div_f_top_ghz" in p
                else "the divider bench's table")
         kind = "locked" if c in MAIN else "crossing"
         lines.append(f"| {c} | {kind} | {d['process']} | {d['vdd']} | {d['temp']} | {p.get('res_scale')} | "
@@ -225,10 +269,12 @@ def main():
         meta = {"date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
                 "command": "make crossings", "commit": git("rev-parse", "--short=12", "HEAD"),
                 "dirty": " with uncommitted changes" if status else ""}
-        records, config = [], load_config(CONFIG)
-        for bench, corner in plan(args.corners, args.benches):
-            print(f"crossings: {bench} at {corner}", flush=True)
-            r = run_one(bench, corner)
+        config = load_config(CONFIG)
+        jobs = plan(args.corners, args.benches)
+        slots = [None] * len(jobs)
+
+        def done(i, r):
+            bench, corner = r["bench"], r["corner"]
             if r["log"] is not None:
                 (OUT / f"{bench}.{corner}.log").write_text(r["log"])
             try:
@@ -237,8 +283,14 @@ def main():
                 r["figures"], r["rc"] = None, r["rc"] or 1
                 r["stdout"] += f"\n{bench} {corner}: {err}\n"
             print(f"crossings: {bench} at {corner}: exit {r['rc']}, {r['cpu_s']:.0f} CPU s", flush=True)
-            records.append(r)
+            slots[i] = r
+            records = [x for x in slots if x is not None]          # the plan's order
             store.write_text(json.dumps({"meta": meta, "records": records, "config": config}, indent=1))
+
+        run_all(jobs, done)
+        records = [x for x in slots if x is not None]
+        if len(records) != len(jobs):
+            raise SystemExit("crossings: a run left no record")
     text, failed = page(meta, records, config)
     (ROOT / args.out).write_text(text)
     print(f"crossings: wrote {args.out}")
