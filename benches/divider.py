@@ -34,8 +34,9 @@ import spicelib  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1 / F_REF
-# the DCO's highest code at each corner, with margin: the count clock
-F_TOP = {"tt": 9.5e9, "ss": 7.8e9, "ff": 12.0e9}
+# the count clock: at or above the DCO's highest code at each corner (bench dco, 21 December 2026:
+# 10.09 tt, 7.72 ss, 12.10 ff GHz), rounded up to 0.1 GHz
+F_TOP = {"tt": 10.2e9, "ss": 7.8e9, "ff": 12.2e9}
 # A corner of another name (a crossing of the specification's ranges, tools/crossings.toml) brings
 # its top clock and both restart apertures as its parameters div_f_top_ghz, div_aperture_ps and
 # div_aperture_fall_ps: none of them follows its process alone.

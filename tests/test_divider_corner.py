@@ -24,11 +24,16 @@ class CornerValues(unittest.TestCase):
                 self.assertEqual(divider.top_clock(corner), divider.F_TOP[corner])
                 self.assertEqual(divider.aperture(corner), divider.APERTURE[corner])
                 self.assertEqual(divider.aperture_fall(corner), divider.APERTURE_FALL[corner])
-            self.assertEqual(divider.top_clock("ff"), 12.0e9)
+            self.assertEqual(divider.top_clock("ff"), 12.2e9)
             self.assertEqual(divider.aperture("ss"), 40.5e-12)
             self.assertEqual(divider.aperture_fall("ss"), 33.7e-12)
             self.assertEqual(divider.aperture("tt"), 31.5e-12)
             self.assertEqual(divider.aperture_fall("tt"), 25.7e-12)
+
+    def test_top_clock_at_or_above_the_dco_top(self):
+        # the DCO's f_high (bench dco, 2026-12-21, schematic): 10.09 tt, 7.72 ss, 12.10 ff GHz
+        for corner, f_high in (("tt", 10.09e9), ("ss", 7.72e9), ("ff", 12.10e9)):
+            self.assertGreaterEqual(divider.top_clock(corner), f_high, corner)
 
     def test_other_corner_from_its_parameters(self):
         with mock.patch.dict(os.environ, PARAMS):

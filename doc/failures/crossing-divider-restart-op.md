@@ -16,13 +16,19 @@ flop's slave feedback gate (xr0, nt4), a flop whose storage nodes the held state
 cold, so a net tied to the rest by little more than leakage, which the .ic lines leave free, is
 the likely cause; which net it is was not traced.
 
-**Fix (not made here; the divider's deck is the divider's):** 1 Gohm from every node
-(`.options ... rshunt=1e9` on the divider bench's deck, 0.7 nA at most) gives the restart deck
-its operating point at ss_cold; in a scratch copy of the bench it then counts at 8.6 GHz and
-gives restart_err_frac +0.706 (N = 24 missed; -0.600 at N = 12 taken), a miss of the row as at
-every corner. The same option at tt moves restart_err_frac from -0.68318 to -0.68325 and the
-divider's power from 20.75 to 20.94 uW. The restart aperture at ss_cold: with 105 ps the first
-release (N = 12, taken at 113 ps) missed its edge, with 115 the second (N = 15, missed at 107) was
-taken, so the aperture moves by 6 ps or more from one release to the next; 110 ps (releases at
-118 and 102 ps) puts every release on its planned edge, with under 5 ps to spare where the bench
-allows for 8.
+**Fix (made, in the divider bench's restart deck):** `.options method=trap klu rshunt=1e9`, 1 Gohm
+from every node to ground (0.7 nA at most), on the restart deck only; the count deck converges
+without it. Its reason stands beside the option in the bench. With the divider's third attempt
+(restart at either ck polarity) the bench gives at tt, ss and ff the first div edges of the third
+attempt's table to the digit (the note "divider: first div edge after restart up to 0.66 T_dco
+early", Fix (third attempt)): restart_err_frac -0.36293 without the option and -0.36299 with it
+at tt, -0.326 at ss; the divider's power at tt moves from 20.62 to 20.83 uW (+1 %, the shunts'
+own current), a figure with no row (divider bench, `signoff sim signoff/adpll.toml divider
+--corner tt|ss`, 21 December 2026, schematic). The third attempt's restart deck
+converges at ss_cold without the option too (scratch copy of the bench, 21 December 2026:
+restart_err_frac -0.33668 against -0.33676 with it, power 16.71 against 16.88 uW), so the option
+is kept as the guard against the first attempt's failure, at a cost of 1 % of the power figure.
+
+With the first divider the option at tt moved restart_err_frac from -0.68318 to -0.68325 and the
+power from 20.75 to 20.94 uW, and the restart aperture at ss_cold was 110 ps (105 and 115 each
+put one release on the wrong edge).
