@@ -2,20 +2,20 @@
 
 Each analog block's shortest bench, once, at the crossings of the specification's ranges that the three locked corners leave out (slow and cold; fast and hot at the low supply; passives against transistors), with the locked corners tt, ss and ff from the same run beside them. Every figure is from the schematic (pre-layout transistor netlists with estimated wire loads); none is from the model.
 
-- Run: 2026-12-21 01:57 UTC, `make crossings` (each bench as `signoff sim tools/crossings.toml BENCH --corner C`, one after another), at commit 97e5ed972efc.
+- Run: 2026-12-21 02:44 UTC, `make crossings` (each bench as `signoff sim tools/crossings.toml BENCH --corner C`, two at a time), at commit d8957f1069a0.
 - Configuration: tools/crossings.toml, the project's configuration whole with these corners added; not in signoff/, so CI does not run it.
 
 ## Corners
 
-| corner | kind | process | vdd (V) | temp (C) | res_scale | cap_scale | divider top clock, aperture |
+| corner | kind | process | vdd (V) | temp (C) | res_scale | cap_scale | divider top clock, apertures (rise, fall) |
 |---|---|---|---|---|---|---|---|
 | tt | locked | tt | 0.7 | 25 | 1.0 | 1.0 | the divider bench's table |
 | ss | locked | ss | 0.665 | 105 | 1.2 | 1.2 | the divider bench's table |
 | ff | locked | ff | 0.735 | 0 | 0.8 | 0.8 | the divider bench's table |
-| ss_cold | crossing | ss | 0.665 | 0 | 1.2 | 1.2 | 8.6 GHz, 110 ps |
-| ff_hot_low | crossing | ff | 0.665 | 105 | 0.8 | 0.8 | 10.0 GHz, 85 ps |
-| ff_rc_slow | crossing | ff | 0.735 | 0 | 1.2 | 1.2 | 11.9 GHz, 65 ps |
-| ss_rc_fast | crossing | ss | 0.665 | 105 | 0.8 | 0.8 | 7.8 GHz, 115 ps |
+| ss_cold | crossing | ss | 0.665 | 0 | 1.2 | 1.2 | 8.6 GHz, 37.5 ps, 31.5 ps |
+| ff_hot_low | crossing | ff | 0.665 | 105 | 0.8 | 0.8 | 10.0 GHz, 29.5 ps, 26.5 ps |
+| ff_rc_slow | crossing | ff | 0.735 | 0 | 1.2 | 1.2 | 11.9 GHz, 24.5 ps, 22.5 ps |
+| ss_rc_fast | crossing | ss | 0.665 | 105 | 0.8 | 0.8 | 7.8 GHz, 39.5 ps, 32.5 ps |
 
 ## Rows
 
@@ -28,8 +28,8 @@ Each row of these benches with its limit; the figure at each corner and signoff'
 | band_overlap | dco.overlap_ratio | >= 1 | 2.615 met | 2.44 met | 2.784 met | 2.523 met | 2.604 met | 2.753 met | 2.431 met |
 | outbuf_duty | outbuf.outbuf_duty_pct | >= 45 and <= 55 % | 49.57 met | 48.75 met | 49.87 met | 49.3 met | 49.49 met | 50.01 met | 48.68 met |
 | tdc_zero | tdc.tdc_zero_code | >= 15.5 and <= 16.5 | 16.15 met | 16.22 met | 15.96 met | 16.37 met | 16.02 met | 16.27 met | 16 met |
-| div_count | divider.div_count_ok | >= 1 | 1 met | 1 met | 1 met | not measured | 1 met | 1 met | 1 met |
-| div_restart | divider.restart_err_frac | >= -0.5 and <= 0.5 | -0.6832 missed | 0.7449 missed | -0.7495 missed | not measured | -0.6843 missed | -0.7496 missed | 0.7449 missed |
+| div_count | divider.div_count_ok | >= 1 | 1 met | 1 met | 1 met | 1 met | 1 met | 1 met | 1 met |
+| div_restart | divider.restart_err_frac | >= -0.5 and <= 0.5 | -0.363 met | -0.3262 met | -0.3852 met | -0.3368 met | -0.3617 met | -0.3798 met | -0.3297 met |
 | div_count_alone | divcount.div_count_ok | >= 1 |  |  |  | 1 met | 1 met | 1 met | 1 met |
 
 ## Figures of bench dco
@@ -38,7 +38,7 @@ Each row of these benches with its limit; the figure at each corner and signoff'
 |---|---|---|---|---|---|---|---|
 | bias_iref_ua | 22.91 | 19.56 | 29.06 | 16.69 | 30.64 | 15.59 | 25.5 |
 | bias_start_ns | 21.28 | 40.74 | 10.34 | 28.64 | 18.23 | 12.09 | 23.01 |
-| sec_sweep | 54.27 | 112.9 | 58.36 | 59.94 | 122.3 | 72.43 | 56.75 |
+| sec_sweep | 62.43 | 57.04 | 85.75 | 127.5 | 57.74 | 115.9 | 82.55 |
 | f_low_ghz | 1.916 | 1.414 | 2.321 | 1.634 | 1.817 | 2.308 | 1.416 |
 | f_high_ghz | 10.09 | 7.721 | 12.1 | 8.508 | 9.936 | 11.81 | 7.777 |
 | kc_mhz | 238.2 | 184.6 | 284.3 | 200.6 | 237 | 276.7 | 186.1 |
@@ -85,8 +85,8 @@ Each row of these benches with its limit; the figure at each corner and signoff'
 | fit_error_6g_mhz | 11.47 | 5.001 | 52.09 | 15.8 | 23.09 | 17.92 | 4.435 |
 | power_mw | 1.083 | 0.9097 | 1.357 | 0.8544 | 1.147 | 1.328 | 0.9187 |
 | vdd_dco_6g_v | 0.6808 | 0.6417 | 0.7177 | 0.6449 | 0.6467 | 0.7106 | 0.6448 |
-| sec_6g | 8.73 | 23.29 | 13.65 | 10.06 | 11.17 | 14.23 | 8.41 |
-| sec_per_ns_6g | 7.275 | 19.41 | 11.38 | 8.383 | 9.308 | 11.86 | 7.008 |
+| sec_6g | 9.18 | 7.95 | 38.58 | 9.6 | 10.64 | 31.5 | 12.72 |
+| sec_per_ns_6g | 7.65 | 6.625 | 32.15 | 8 | 8.867 | 26.25 | 10.6 |
 
 ## Figures of bench tdc
 
@@ -109,15 +109,15 @@ Each row of these benches with its limit; the figure at each corner and signoff'
 
 | figure | tt | ss | ff | ss_cold | ff_hot_low | ff_rc_slow | ss_rc_fast |
 |---|---|---|---|---|---|---|---|
-| div_count_ok | 1 | 1 | 1 |  | 1 | 1 | 1 |
-| div_fmax_ghz | 9.5 | 6.5 | 12 |  | 10 | 11.9 | 7.8 |
-| restart_err_ps | -227.7 | -193.2 | -249.8 |  | -228.1 | -249.9 | -193.2 |
-| restart_err_frac | -0.6832 | 0.7449 | -0.7495 |  | -0.6843 | -0.7496 | 0.7449 |
-| restart_err_frac_min | -0.6832 | -0.5797 | -0.7495 |  | -0.6843 | -0.7496 | -0.5797 |
-| restart_err_frac_max | 0.5367 | 0.7449 | 0.4049 |  | 0.5348 | 0.4048 | 0.7449 |
-| div_delay_ps | 18.01 | 23.02 | 15.12 |  | 17.73 | 15.1 | 23.05 |
-| div_width_ps | 209.7 | 307.2 | 166.1 |  | 198.8 | 167.5 | 255.8 |
-| power_mw | 0.02075 | 0.01965 | 0.02432 |  | 0.02261 | 0.02432 | 0.01965 |
+| div_count_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| div_fmax_ghz | 9.5 | 7.8 | 12 | 8.6 | 10 | 11.9 | 7.8 |
+| restart_err_ps | -121 | -108.7 | -128.4 | -112.3 | -120.6 | -126.6 | -109.9 |
+| restart_err_frac | -0.363 | -0.3262 | -0.3852 | -0.3368 | -0.3617 | -0.3798 | -0.3297 |
+| restart_err_frac_min | -0.363 | -0.3262 | -0.3852 | -0.3368 | -0.3617 | -0.3798 | -0.3297 |
+| restart_err_frac_max | 0.213 | 0.2926 | 0.1629 | 0.2668 | 0.1986 | 0.1563 | 0.2867 |
+| div_delay_ps | 17.1 | 22.24 | 13.88 | 19.61 | 16.64 | 13.88 | 22.26 |
+| div_width_ps | 226.2 | 263 | 170.8 | 238.1 | 215.6 | 172.2 | 263 |
+| power_mw | 0.02083 | 0.01977 | 0.02457 | 0.01688 | 0.02274 | 0.02457 | 0.01976 |
 
 ## Figures of bench outbuf
 
@@ -136,8 +136,8 @@ Each row of these benches with its limit; the figure at each corner and signoff'
 |---|---|---|---|---|---|---|---|
 | div_count_ok |  |  |  | 1 | 1 | 1 | 1 |
 | div_fmax_ghz |  |  |  | 8.6 | 10 | 11.9 | 7.8 |
-| div_delay_ps |  |  |  | 21.42 | 17.73 | 15.1 | 23.05 |
-| div_width_ps |  |  |  | 231.6 | 198.8 | 167.5 | 255.8 |
+| div_delay_ps |  |  |  | 19.61 | 16.64 | 13.88 | 22.26 |
+| div_width_ps |  |  |  | 238.1 | 215.6 | 172.2 | 263 |
 
 ## Runs
 
@@ -145,75 +145,95 @@ CPU seconds of each run: signoff, the bench script and its ngspice processes tog
 
 | bench | corner | exit | CPU s | wall s | failure |
 |---|---|---|---|---|---|
-| dco | tt | 0 | 65.9 | 66.2 |  |
-| tdc | tt | 0 | 49.7 | 25.2 |  |
-| divider | tt | 1 | 39.9 | 39.5 |  |
-| outbuf | tt | 0 | 2.5 | 2.3 |  |
-| dco | ss | 0 | 139.5 | 155.0 |  |
-| tdc | ss | 0 | 151.7 | 110.9 |  |
-| divider | ss | 1 | 86.0 | 87.8 |  |
-| outbuf | ss | 0 | 4.3 | 4.0 |  |
-| dco | ff | 0 | 75.6 | 75.3 |  |
-| tdc | ff | 0 | 48.9 | 25.1 |  |
-| divider | ff | 1 | 37.9 | 37.7 |  |
-| outbuf | ff | 0 | 2.4 | 2.2 |  |
-| dco | ss_cold | 0 | 72.8 | 72.5 |  |
-| tdc | ss_cold | 0 | 128.4 | 72.8 |  |
-| divider | ss_cold | 1 | 49.7 | 55.1 | the command of bench divider exited with 1: divider bench: div_restart: ngspice failed (Error); see build/signoff/crossings.sim.divider/spec/divider/ss_cold/command.log |
-| outbuf | ss_cold | 0 | 5.8 | 6.1 |  |
-| divcount | ss_cold | 0 | 37.5 | 40.4 |  |
-| dco | ff_hot_low | 0 | 140.0 | 144.5 |  |
-| tdc | ff_hot_low | 0 | 58.2 | 29.7 |  |
-| divider | ff_hot_low | 1 | 42.4 | 42.1 |  |
-| outbuf | ff_hot_low | 0 | 2.9 | 2.5 |  |
-| divcount | ff_hot_low | 0 | 13.2 | 12.8 |  |
-| dco | ff_rc_slow | 0 | 89.6 | 89.3 |  |
-| tdc | ff_rc_slow | 0 | 52.5 | 26.4 |  |
-| divider | ff_rc_slow | 1 | 44.3 | 43.8 |  |
-| outbuf | ff_rc_slow | 0 | 2.6 | 2.1 |  |
-| divcount | ff_rc_slow | 0 | 12.0 | 11.6 |  |
-| dco | ss_rc_fast | 0 | 68.1 | 67.6 |  |
-| tdc | ss_rc_fast | 0 | 54.5 | 27.9 |  |
-| divider | ss_rc_fast | 1 | 39.6 | 39.0 |  |
-| outbuf | ss_rc_fast | 0 | 2.8 | 2.3 |  |
-| divcount | ss_rc_fast | 0 | 14.3 | 13.7 |  |
+| dco | tt | 0 | 75.2 | 75.0 |  |
+| tdc | tt | 0 | 51.4 | 26.4 |  |
+| divider | tt | 0 | 62.7 | 63.8 |  |
+| outbuf | tt | 0 | 2.5 | 2.5 |  |
+| dco | ss | 0 | 67.8 | 67.8 |  |
+| tdc | ss | 0 | 54.9 | 28.4 |  |
+| divider | ss | 0 | 109.6 | 149.8 |  |
+| outbuf | ss | 0 | 2.5 | 2.5 |  |
+| dco | ff | 0 | 127.5 | 185.7 |  |
+| tdc | ff | 0 | 131.0 | 117.2 |  |
+| divider | ff | 0 | 128.9 | 139.4 |  |
+| outbuf | ff | 0 | 5.2 | 8.2 |  |
+| dco | ss_cold | 0 | 142.9 | 149.9 |  |
+| tdc | ss_cold | 0 | 57.1 | 29.2 |  |
+| divider | ss_cold | 0 | 63.8 | 63.6 |  |
+| outbuf | ss_cold | 0 | 2.6 | 2.4 |  |
+| divcount | ss_cold | 0 | 17.5 | 17.3 |  |
+| dco | ff_hot_low | 0 | 71.2 | 70.9 |  |
+| tdc | ff_hot_low | 0 | 57.5 | 29.3 |  |
+| divider | ff_hot_low | 0 | 87.6 | 87.7 |  |
+| outbuf | ff_hot_low | 0 | 2.7 | 2.6 |  |
+| divcount | ff_hot_low | 0 | 20.5 | 20.5 |  |
+| dco | ff_rc_slow | 0 | 152.6 | 152.5 |  |
+| tdc | ff_rc_slow | 0 | 90.6 | 46.3 |  |
+| divider | ff_rc_slow | 0 | 89.4 | 89.6 |  |
+| outbuf | ff_rc_slow | 0 | 4.6 | 4.6 |  |
+| divcount | ff_rc_slow | 0 | 22.9 | 22.8 |  |
+| dco | ss_rc_fast | 0 | 98.5 | 98.4 |  |
+| tdc | ss_rc_fast | 0 | 59.0 | 30.3 |  |
+| divider | ss_rc_fast | 0 | 71.5 | 71.4 |  |
+| outbuf | ss_rc_fast | 0 | 2.6 | 2.5 |  |
+| divcount | ss_rc_fast | 0 | 18.8 | 18.8 |  |
 
-CPU seconds in all: 1635.
+CPU seconds in all: 1953.
 
 ## What the run shows
 
 Written from the run named at the top of this page (schematic figures; the loop and model benches
-were not run at the crossings, so no loop row is judged there).
+were not run at the crossings, so no loop row is judged there). The divider is the third attempt
+(the note "divider: first div edge after restart up to 0.66 T_dco early", Fix (third attempt)):
+the release is taken by the first ck edge of either polarity, and the bench releases 8 ps either
+side of two apertures, one at a ck rise and one at a ck fall.
 
-- **The locked corners** give the figures of the project's README (Results and Block figures, from
-  the clean-clone CI run of 2026-12-20) to the digits printed there: the divider bench, which now
-  takes a crossing's top clock and aperture from the corner's parameters, gives the same figures
-  at tt, ss and ff (restart_err_frac -0.683 / +0.745 / -0.750).
+- **Every row is met at every corner of the run**, the divider's div_restart included; no bench
+  stopped. 1,953 CPU s in all, two benches at a time (the TDC bench alone).
+- **The locked corners:** the divider bench gives at tt, ss and ff each release's first div edge
+  as the third attempt's table in that note, to the digit (restart_err_frac -0.363 / -0.326 /
+  -0.385). Its restart deck now has 1 Gohm from every node (`rshunt=1e9`), which moves tt's worst
+  from -0.36293 to -0.36299 and the divider's power from 20.62 to 20.83 uW (divider bench at tt
+  without and with the option, 21 December 2026). The DCO, TDC and output buffer figures are those
+  of this page's previous run (2026-12-21 01:57 UTC, commit 97e5ed972efc) to every digit printed.
+- **Divider at the crossings:** it counts N = 23 and 12 right at each crossing's DCO top (8.6,
+  10.0, 11.9, 7.8 GHz), in the divider bench and in its count deck alone (bench divcount).
+  div_restart is met everywhere: earliest first div edge -0.337 T_dco (ss_cold), -0.362
+  (ff_hot_low), -0.380 (ff_rc_slow), -0.330 (ss_rc_fast); latest +0.267, +0.199, +0.156, +0.287;
+  the extremes of all seven corners are -0.385 (ff) and +0.293 (ss). The restart deck finds its
+  operating point at ss_cold; a scratch copy of the bench without the shunts also converges there
+  and gives -0.33668 against -0.33676 with them (power 16.71 against 16.88 uW), so the third
+  attempt's restart deck does not need the option at ss_cold (the note "divider: no operating
+  point for the restart deck at ss, 0 C").
+- **The restart apertures at the crossings** (release-phase sweeps at N = 24 in 3 ps steps,
+  scratch decks with the bench's drivers and options, 21 December 2026, ps before the ck source's
+  step): rising 36 to 39 (ss_cold), 28 to 31 (ff_hot_low), 23 to 26 (ff_rc_slow), 38 to 41
+  (ss_rc_fast); falling 30 to 33, 24.5 to 25.5, 21 to 24, 31 to 34. The bench used the middle of
+  each bracket (tools/crossings.toml).
+- **A release within a picosecond of the falling aperture is taken a whole ck period late.** At
+  ff_hot_low, N = 24, a release 25.0 ps before the ck source's rising step was taken neither by
+  that ck fall nor by the next ck rise but by the ck fall one period later: first div edge +0.720
+  T_dco, outside R3's 0.5. 24.5 ps gave +0.224 (the next rise took it), 25.5 ps -0.277 (the fall
+  took it). The bench's releases sit 8 ps either side of each aperture and do not see it (the note
+  "divider: a release at the falling aperture taken one ck period late").
+- **The divider bench's count clocks against the DCO's tops:** ss counts at 7.8 GHz in this run
+  (the DCO's ss top is 7.72 GHz; it counted at 6.5 before) and counts right. tt counted at 9.5 and
+  ff at 12.0 GHz, under the DCO's tops there, 10.09 and 12.10 GHz; after this run the bench's
+  tables became 10.2 and 12.2 GHz, where the count deck alone counts right (bench divcount at
+  scratch corners with tt's and ff's conditions, 21 December 2026: delay 17.07 and 13.87 ps
+  against 17.10 and 13.88 at 9.5 and 12.0).
 - **DCO with bias and header:** f_low, f_high and band_overlap met at every crossing. The top of
   the range is least at ss_rc_fast, 7.78 GHz (ss 7.72), and the least overlap is there too, 2.43
   (ss 2.44). Slow and cold runs faster than slow and hot (8.51 against 7.72 GHz at the top);
   fast and hot at the low supply runs near tt (9.94 against 10.09 GHz).
 - **Bias:** the reference current follows the resistor: 15.6 uA at ff_rc_slow (29.1 at ff), 25.5
   at ss_rc_fast (19.6 at ss). With the smaller current the header drops 52 mV at the top code at
-  ff_rc_slow (36 at ff), and vdd_dco at 6 GHz is 0.711 V; the DCO's rows still hold there. Start-up
-  12 to 29 ns at the crossings (41 at ss). These figures have no row of their own.
-- **TDC:** tdc_zero met everywhere, 16.00 to 16.37; ss_cold comes closest to the limit (0.13 code
+  ff_rc_slow (36 at ff); the DCO's rows still hold there. Start-up 12 to 29 ns at the crossings
+  (41 at ss). These figures have no row of their own.
+- **TDC:** tdc_zero met everywhere, 15.96 to 16.37; ss_cold comes closest to the limit (0.13 code
   inside 16.5), with the largest DNL of any corner (0.35; 0.14 to 0.18 at the locked corners) and
   a 3-sigma mismatch offset of 11.05 ps, above ss's 10.76. The static phase row adds that offset to
-  the loop's settled error, and at ss the sum is already 20.08 ps against 20 (signoff/pending).
-  The step, 5.60 to 10.05 ps, keeps M at 6 GHz (166.7 ps over the step) between 16.6 and 29.8,
-  inside the normalisation's accepted 12 to 31.
-- **Divider:** it counts N = 23 and 12 right at each crossing's DCO top (8.6, 10.0, 11.9, 7.8 GHz).
-  div_restart is missed wherever it is measured (-0.684 ff_hot_low, -0.750 ff_rc_slow, +0.745
-  ss_rc_fast), as at the locked corners: the same one-T_dco window of a fixed latency (the note
-  "divider: first div edge after restart up to 0.66 T_dco early"). At ss_cold the restart deck
-  finds no operating point, so the bench prints nothing there; the count deck alone (bench
-  divcount) meets at 8.6 GHz. With a 1 Gohm shunt on every node, in a scratch copy of the bench,
-  the restart deck runs there and gives +0.706 (the note "divider: no operating point for the
-  restart deck at ss, 0 C").
-- **The divider bench's ss table** counts at 6.5 GHz, under the DCO's 7.72 GHz top at ss; the
-  crossing ss_rc_fast (the same transistors, supply and temperature, fast passives) counts right at
-  7.8 GHz.
+  the loop's settled error. The step, 5.60 to 10.08 ps, keeps M at 6 GHz (166.7 ps over the step)
+  between 16.5 and 29.8, inside the normalisation's accepted 12 to 31.
 - **Output buffer:** duty 48.68 to 50.01 % at the crossings, least at ss_rc_fast.
-- Nothing of the output buffer, TDC, bias or DCO stopped or missed a row at a crossing, so no
-  circuit was changed.
+- No circuit was changed.

@@ -34,9 +34,12 @@ side of two apertures, one at a ck rise and one at a ck fall.
   T_dco, outside R3's 0.5. 24.5 ps gave +0.224 (the next rise took it), 25.5 ps -0.277 (the fall
   took it). The bench's releases sit 8 ps either side of each aperture and do not see it (the note
   "divider: a release at the falling aperture taken one ck period late").
-- **The divider bench's count clocks against the DCO's tops:** ss now counts at 7.8 GHz (the DCO's
-  ss top is 7.72 GHz; it counted at 6.5 before) and counts right. tt counts at 9.5 and ff at 12.0
-  GHz, under the DCO's tops there, 10.09 and 12.10 GHz.
+- **The divider bench's count clocks against the DCO's tops:** ss counts at 7.8 GHz in this run
+  (the DCO's ss top is 7.72 GHz; it counted at 6.5 before) and counts right. tt counted at 9.5 and
+  ff at 12.0 GHz, under the DCO's tops there, 10.09 and 12.10 GHz; after this run the bench's
+  tables became 10.2 and 12.2 GHz, where the count deck alone counts right (bench divcount at
+  scratch corners with tt's and ff's conditions, 21 December 2026: delay 17.07 and 13.87 ps
+  against 17.10 and 13.88 at 9.5 and 12.0).
 - **DCO with bias and header:** f_low, f_high and band_overlap met at every crossing. The top of
   the range is least at ss_rc_fast, 7.78 GHz (ss 7.72), and the least overlap is there too, 2.43
   (ss 2.44). Slow and cold runs faster than slow and hot (8.51 against 7.72 GHz at the top);
