@@ -2,7 +2,7 @@
 
 Each analog block's shortest bench, once, at the crossings of the specification's ranges that the three locked corners leave out (slow and cold; fast and hot at the low supply; passives against transistors), with the locked corners tt, ss and ff from the same run beside them. Every figure is from the schematic (pre-layout transistor netlists with estimated wire loads); none is from the model.
 
-- Run: 2026-12-21 02:44 UTC, `make crossings` (each bench as `signoff sim tools/crossings.toml BENCH --corner C`, two at a time), at commit d8957f1069a0.
+- Run: 2026-12-21 03:12 UTC, `make crossings` (each bench as `signoff sim tools/crossings.toml BENCH --corner C`, two at a time), at commit 061bba09be88.
 - Configuration: tools/crossings.toml, the project's configuration whole with these corners added; not in signoff/, so CI does not run it.
 
 ## Corners
@@ -38,7 +38,7 @@ Each row of these benches with its limit; the figure at each corner and signoff'
 |---|---|---|---|---|---|---|---|
 | bias_iref_ua | 22.91 | 19.56 | 29.06 | 16.69 | 30.64 | 15.59 | 25.5 |
 | bias_start_ns | 21.28 | 40.74 | 10.34 | 28.64 | 18.23 | 12.09 | 23.01 |
-| sec_sweep | 62.43 | 57.04 | 85.75 | 127.5 | 57.74 | 115.9 | 82.55 |
+| sec_sweep | 73.64 | 81.64 | 100.3 | 91.73 | 131 | 160 | 99.62 |
 | f_low_ghz | 1.916 | 1.414 | 2.321 | 1.634 | 1.817 | 2.308 | 1.416 |
 | f_high_ghz | 10.09 | 7.721 | 12.1 | 8.508 | 9.936 | 11.81 | 7.777 |
 | kc_mhz | 238.2 | 184.6 | 284.3 | 200.6 | 237 | 276.7 | 186.1 |
@@ -85,8 +85,8 @@ Each row of these benches with its limit; the figure at each corner and signoff'
 | fit_error_6g_mhz | 11.47 | 5.001 | 52.09 | 15.8 | 23.09 | 17.92 | 4.435 |
 | power_mw | 1.083 | 0.9097 | 1.357 | 0.8544 | 1.147 | 1.328 | 0.9187 |
 | vdd_dco_6g_v | 0.6808 | 0.6417 | 0.7177 | 0.6449 | 0.6467 | 0.7106 | 0.6448 |
-| sec_6g | 9.18 | 7.95 | 38.58 | 9.6 | 10.64 | 31.5 | 12.72 |
-| sec_per_ns_6g | 7.65 | 6.625 | 32.15 | 8 | 8.867 | 26.25 | 10.6 |
+| sec_6g | 10.01 | 11.71 | 27.59 | 14.45 | 12.33 | 37.12 | 10.12 |
+| sec_per_ns_6g | 8.342 | 9.758 | 22.99 | 12.04 | 10.28 | 30.93 | 8.433 |
 
 ## Figures of bench tdc
 
@@ -110,13 +110,13 @@ Each row of these benches with its limit; the figure at each corner and signoff'
 | figure | tt | ss | ff | ss_cold | ff_hot_low | ff_rc_slow | ss_rc_fast |
 |---|---|---|---|---|---|---|---|
 | div_count_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| div_fmax_ghz | 9.5 | 7.8 | 12 | 8.6 | 10 | 11.9 | 7.8 |
+| div_fmax_ghz | 10.2 | 7.8 | 12.2 | 8.6 | 10 | 11.9 | 7.8 |
 | restart_err_ps | -121 | -108.7 | -128.4 | -112.3 | -120.6 | -126.6 | -109.9 |
 | restart_err_frac | -0.363 | -0.3262 | -0.3852 | -0.3368 | -0.3617 | -0.3798 | -0.3297 |
 | restart_err_frac_min | -0.363 | -0.3262 | -0.3852 | -0.3368 | -0.3617 | -0.3798 | -0.3297 |
 | restart_err_frac_max | 0.213 | 0.2926 | 0.1629 | 0.2668 | 0.1986 | 0.1563 | 0.2867 |
-| div_delay_ps | 17.1 | 22.24 | 13.88 | 19.61 | 16.64 | 13.88 | 22.26 |
-| div_width_ps | 226.2 | 263 | 170.8 | 238.1 | 215.6 | 172.2 | 263 |
+| div_delay_ps | 17.07 | 22.24 | 13.87 | 19.61 | 16.64 | 13.88 | 22.26 |
+| div_width_ps | 211.9 | 263 | 168.1 | 238.1 | 215.6 | 172.2 | 263 |
 | power_mw | 0.02083 | 0.01977 | 0.02457 | 0.01688 | 0.02274 | 0.02457 | 0.01976 |
 
 ## Figures of bench outbuf
@@ -145,40 +145,40 @@ CPU seconds of each run: signoff, the bench script and its ngspice processes tog
 
 | bench | corner | exit | CPU s | wall s | failure |
 |---|---|---|---|---|---|
-| dco | tt | 0 | 75.2 | 75.0 |  |
-| tdc | tt | 0 | 51.4 | 26.4 |  |
-| divider | tt | 0 | 62.7 | 63.8 |  |
-| outbuf | tt | 0 | 2.5 | 2.5 |  |
-| dco | ss | 0 | 67.8 | 67.8 |  |
-| tdc | ss | 0 | 54.9 | 28.4 |  |
-| divider | ss | 0 | 109.6 | 149.8 |  |
-| outbuf | ss | 0 | 2.5 | 2.5 |  |
-| dco | ff | 0 | 127.5 | 185.7 |  |
-| tdc | ff | 0 | 131.0 | 117.2 |  |
-| divider | ff | 0 | 128.9 | 139.4 |  |
-| outbuf | ff | 0 | 5.2 | 8.2 |  |
-| dco | ss_cold | 0 | 142.9 | 149.9 |  |
-| tdc | ss_cold | 0 | 57.1 | 29.2 |  |
-| divider | ss_cold | 0 | 63.8 | 63.6 |  |
-| outbuf | ss_cold | 0 | 2.6 | 2.4 |  |
-| divcount | ss_cold | 0 | 17.5 | 17.3 |  |
-| dco | ff_hot_low | 0 | 71.2 | 70.9 |  |
-| tdc | ff_hot_low | 0 | 57.5 | 29.3 |  |
-| divider | ff_hot_low | 0 | 87.6 | 87.7 |  |
-| outbuf | ff_hot_low | 0 | 2.7 | 2.6 |  |
-| divcount | ff_hot_low | 0 | 20.5 | 20.5 |  |
-| dco | ff_rc_slow | 0 | 152.6 | 152.5 |  |
-| tdc | ff_rc_slow | 0 | 90.6 | 46.3 |  |
-| divider | ff_rc_slow | 0 | 89.4 | 89.6 |  |
-| outbuf | ff_rc_slow | 0 | 4.6 | 4.6 |  |
-| divcount | ff_rc_slow | 0 | 22.9 | 22.8 |  |
-| dco | ss_rc_fast | 0 | 98.5 | 98.4 |  |
-| tdc | ss_rc_fast | 0 | 59.0 | 30.3 |  |
-| divider | ss_rc_fast | 0 | 71.5 | 71.4 |  |
-| outbuf | ss_rc_fast | 0 | 2.6 | 2.5 |  |
-| divcount | ss_rc_fast | 0 | 18.8 | 18.8 |  |
+| dco | tt | 0 | 89.0 | 88.7 |  |
+| tdc | tt | 0 | 51.8 | 26.8 |  |
+| divider | tt | 0 | 83.5 | 83.7 |  |
+| outbuf | tt | 0 | 2.6 | 2.8 |  |
+| dco | ss | 0 | 96.5 | 96.5 |  |
+| tdc | ss | 0 | 90.4 | 47.0 |  |
+| divider | ss | 0 | 128.6 | 129.2 |  |
+| outbuf | ss | 0 | 4.2 | 4.3 |  |
+| dco | ff | 0 | 132.4 | 132.4 |  |
+| tdc | ff | 0 | 89.3 | 45.4 |  |
+| divider | ff | 0 | 85.9 | 86.2 |  |
+| outbuf | ff | 0 | 3.1 | 3.4 |  |
+| dco | ss_cold | 0 | 109.9 | 109.9 |  |
+| tdc | ss_cold | 0 | 114.1 | 58.2 |  |
+| divider | ss_cold | 0 | 143.6 | 144.0 |  |
+| outbuf | ss_cold | 0 | 5.3 | 5.3 |  |
+| divcount | ss_cold | 0 | 40.9 | 40.9 |  |
+| dco | ff_hot_low | 0 | 148.7 | 148.7 |  |
+| tdc | ff_hot_low | 0 | 80.3 | 40.8 |  |
+| divider | ff_hot_low | 0 | 111.3 | 111.5 |  |
+| outbuf | ff_hot_low | 0 | 5.1 | 4.9 |  |
+| divcount | ff_hot_low | 0 | 29.4 | 29.0 |  |
+| dco | ff_rc_slow | 0 | 202.2 | 203.7 |  |
+| tdc | ff_rc_slow | 0 | 116.1 | 59.2 |  |
+| divider | ff_rc_slow | 0 | 119.6 | 120.2 |  |
+| outbuf | ff_rc_slow | 0 | 5.1 | 5.3 |  |
+| divcount | ff_rc_slow | 0 | 37.3 | 37.6 |  |
+| dco | ss_rc_fast | 0 | 115.1 | 114.9 |  |
+| tdc | ss_rc_fast | 0 | 71.4 | 36.4 |  |
+| divider | ss_rc_fast | 0 | 101.5 | 101.0 |  |
+| outbuf | ss_rc_fast | 0 | 3.2 | 3.0 |  |
+| divcount | ss_rc_fast | 0 | 27.7 | 27.2 |  |
 
-CPU seconds in all: 1953.
+CPU seconds in all: 2445.
 
 ## What the run shows
 
@@ -189,13 +189,14 @@ the release is taken by the first ck edge of either polarity, and the bench rele
 side of two apertures, one at a ck rise and one at a ck fall.
 
 - **Every row is met at every corner of the run**, the divider's div_restart included; no bench
-  stopped. 1,953 CPU s in all, two benches at a time (the TDC bench alone).
+  stopped. 2,445 CPU s in all, two benches at a time (the TDC bench alone).
 - **The locked corners:** the divider bench gives at tt, ss and ff each release's first div edge
   as the third attempt's table in that note, to the digit (restart_err_frac -0.363 / -0.326 /
   -0.385). Its restart deck now has 1 Gohm from every node (`rshunt=1e9`), which moves tt's worst
   from -0.36293 to -0.36299 and the divider's power from 20.62 to 20.83 uW (divider bench at tt
   without and with the option, 21 December 2026). The DCO, TDC and output buffer figures are those
-  of this page's previous run (2026-12-21 01:57 UTC, commit 97e5ed972efc) to every digit printed.
+  of this page's earlier runs (2026-12-21 01:57 UTC at 97e5ed972efc, the first divider; 02:44 UTC
+  at d8957f1069a0) to every digit printed, apart from the DCO bench's own run times (sec_*).
 - **Divider at the crossings:** it counts N = 23 and 12 right at each crossing's DCO top (8.6,
   10.0, 11.9, 7.8 GHz), in the divider bench and in its count deck alone (bench divcount).
   div_restart is met everywhere: earliest first div edge -0.337 T_dco (ss_cold), -0.362
@@ -216,12 +217,9 @@ side of two apertures, one at a ck rise and one at a ck fall.
   T_dco, outside R3's 0.5. 24.5 ps gave +0.224 (the next rise took it), 25.5 ps -0.277 (the fall
   took it). The bench's releases sit 8 ps either side of each aperture and do not see it (the note
   "divider: a release at the falling aperture taken one ck period late").
-- **The divider bench's count clocks against the DCO's tops:** ss counts at 7.8 GHz in this run
-  (the DCO's ss top is 7.72 GHz; it counted at 6.5 before) and counts right. tt counted at 9.5 and
-  ff at 12.0 GHz, under the DCO's tops there, 10.09 and 12.10 GHz; after this run the bench's
-  tables became 10.2 and 12.2 GHz, where the count deck alone counts right (bench divcount at
-  scratch corners with tt's and ff's conditions, 21 December 2026: delay 17.07 and 13.87 ps
-  against 17.10 and 13.88 at 9.5 and 12.0).
+- **The divider bench's count clocks against the DCO's tops:** 10.2 (tt), 7.8 (ss) and 12.2 GHz
+  (ff), at or above the DCO's tops there, 10.09, 7.72 and 12.10 GHz; the divider counts right at
+  all three. They were 9.5, 6.5 and 12.0 GHz, under those tops, before this run.
 - **DCO with bias and header:** f_low, f_high and band_overlap met at every crossing. The top of
   the range is least at ss_rc_fast, 7.78 GHz (ss 7.72), and the least overlap is there too, 2.43
   (ss 2.44). Slow and cold runs faster than slow and hot (8.51 against 7.72 GHz at the top);

@@ -7,13 +7,14 @@ the release is taken by the first ck edge of either polarity, and the bench rele
 side of two apertures, one at a ck rise and one at a ck fall.
 
 - **Every row is met at every corner of the run**, the divider's div_restart included; no bench
-  stopped. 1,953 CPU s in all, two benches at a time (the TDC bench alone).
+  stopped. 2,445 CPU s in all, two benches at a time (the TDC bench alone).
 - **The locked corners:** the divider bench gives at tt, ss and ff each release's first div edge
   as the third attempt's table in that note, to the digit (restart_err_frac -0.363 / -0.326 /
   -0.385). Its restart deck now has 1 Gohm from every node (`rshunt=1e9`), which moves tt's worst
   from -0.36293 to -0.36299 and the divider's power from 20.62 to 20.83 uW (divider bench at tt
   without and with the option, 21 December 2026). The DCO, TDC and output buffer figures are those
-  of this page's previous run (2026-12-21 01:57 UTC, commit 97e5ed972efc) to every digit printed.
+  of this page's earlier runs (2026-12-21 01:57 UTC at 97e5ed972efc, the first divider; 02:44 UTC
+  at d8957f1069a0) to every digit printed, apart from the DCO bench's own run times (sec_*).
 - **Divider at the crossings:** it counts N = 23 and 12 right at each crossing's DCO top (8.6,
   10.0, 11.9, 7.8 GHz), in the divider bench and in its count deck alone (bench divcount).
   div_restart is met everywhere: earliest first div edge -0.337 T_dco (ss_cold), -0.362
@@ -34,12 +35,9 @@ side of two apertures, one at a ck rise and one at a ck fall.
   T_dco, outside R3's 0.5. 24.5 ps gave +0.224 (the next rise took it), 25.5 ps -0.277 (the fall
   took it). The bench's releases sit 8 ps either side of each aperture and do not see it (the note
   "divider: a release at the falling aperture taken one ck period late").
-- **The divider bench's count clocks against the DCO's tops:** ss counts at 7.8 GHz in this run
-  (the DCO's ss top is 7.72 GHz; it counted at 6.5 before) and counts right. tt counted at 9.5 and
-  ff at 12.0 GHz, under the DCO's tops there, 10.09 and 12.10 GHz; after this run the bench's
-  tables became 10.2 and 12.2 GHz, where the count deck alone counts right (bench divcount at
-  scratch corners with tt's and ff's conditions, 21 December 2026: delay 17.07 and 13.87 ps
-  against 17.10 and 13.88 at 9.5 and 12.0).
+- **The divider bench's count clocks against the DCO's tops:** 10.2 (tt), 7.8 (ss) and 12.2 GHz
+  (ff), at or above the DCO's tops there, 10.09, 7.72 and 12.10 GHz; the divider counts right at
+  all three. They were 9.5, 6.5 and 12.0 GHz, under those tops, before this run.
 - **DCO with bias and header:** f_low, f_high and band_overlap met at every crossing. The top of
   the range is least at ss_rc_fast, 7.78 GHz (ss 7.72), and the least overlap is there too, 2.43
   (ss 2.44). Slow and cold runs faster than slow and hot (8.51 against 7.72 GHz at the top);
