@@ -20,6 +20,7 @@ the frequency counter's clock buffer).
                restart_err_frac_max (extremes over N and the two phases), power_mw.
 """
 
+import os
 import sys
 from pathlib import Path
 
@@ -33,8 +34,12 @@ import spicelib  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1 / F_REF
-# the DCO's highest code at each corner, with margin: the count clock
-F_TOP = {"tt": 9.5e9, "ss": 6.5e9, "ff": 12.0e9}
+# the count clock: at or above the DCO's highest code at each corner (bench dco, 21 December 2026:
+# 10.09 tt, 7.72 ss, 12.10 ff GHz), rounded up to 0.1 GHz
+F_TOP = {"tt": 10.2e9, "ss": 7.8e9, "ff": 12.2e9}
+# A corner of another name (a crossing of the specification's ranges, tools/crossings.toml) brings
+# its top clock and both restart apertures as its parameters div_f_top_ghz, div_aperture_ps and
+# div_aperture_fall_ps: none of them follows its process alone.
 # top-clock counts: 23 swallows in cells 1 to 3 with cell 4 in the chain (cell 1's swallow is its
 # critical path, ck -> o -> cell 2's modout -> cell 1's stage 1), 12 drops the last cell (p4 = 0)
 COUNT_N = (23, 12)
@@ -59,6 +64,38 @@ KIT = ["INVx2_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"]   # from the kit's CDL (kitcell
 KIT_FILE = "div_kit.sp"                            # views cost several times the iterations a time point
 EDGE = 15e-12        # source edges
 MAX_STEP = "4p"      # edges take 0.3 to 1 ps steps by truncation error; div edges within 0.3 ps of a 1 ps run
+
+
+def corner_value(table, corner, param, unit):
+    """TABLE's entry for CORNER, else the corner's parameter PARAM times UNIT (s or Hz).
+    Raises SimulationFailed when neither is given or the parameter is not a positive number."""
+    if corner in table:
+        return table[corner]
+    text = os.environ.get("SIGNOFF_" + param.upper())
+    if text is None:
+        raise spicelib.SimulationFailed(f"corner {corner}: no entry in the bench's table and no parameter {param}")
+    try:
+        value = float(text)
+    except ValueError:
+        raise spicelib.SimulationFailed(f"corner {corner}: parameter {param} = {text!r} is not a number") from None
+    if not np.isfinite(value) or value <= 0:
+        raise spicelib.SimulationFailed(f"corner {corner}: parameter {param} = {value} is not positive")
+    return value * unit
+
+
+def top_clock(corner):
+    """The count run's ck frequency (Hz) at CORNER."""
+    return corner_value(F_TOP, corner, "div_f_top_ghz", 1e9)
+
+
+def aperture(corner):
+    """The restart aperture (s) at a ck rise (source falling step) at CORNER."""
+    return corner_value(APERTURE, corner, "div_aperture_ps", 1e-12)
+
+
+def aperture_fall(corner):
+    """The restart aperture (s) at a ck fall (source rising step) at CORNER."""
+    return corner_value(APERTURE_FALL, corner, "div_aperture_fall_ps", 1e-12)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -277,10 +314,11 @@ def ck_source(falls, t_stop):
     return pwl(pts, EDGE)
 
 
-def deck(ck_pwl, ref_pts, restart_pts, p_pwl, n_held, probes, t_stop):
+def deck(ck_pwl, ref_pts, restart_pts, p_pwl, n_held, probes, t_stop, shunt=False):
     """Bench sources, each through 100 ohm into a kit cell with 15 to 20 ps edges (ck into an
     inverter, the DCO tap's stand-in; ref and restart into buffers); p (static while the divider
-    counts) straight from its source impedance. The divider's own supply Vdiv gives its power."""
+    counts) straight from its source impedance. The divider's own supply Vdiv gives its power.
+    shunt: 1 Gohm from every node to ground (the restart deck's operating point at slow and cold)."""
     lines = [
         f".include {spicelib.workdir() / KIT_FILE}",
         "Vsup vdd 0 {vdd}",
@@ -311,7 +349,10 @@ def deck(ck_pwl, ref_pts, restart_pts, p_pwl, n_held, probes, t_stop):
         "Cw_rsr rsr vss {cw}",
     ]
     lines += ic_lines("xdut", n_held)
-    lines += ["", ".options method=trap klu",
+    # rshunt: with slow transistors at 10 C or below a net that the held state leaves free, tied to
+    # the rest by little more than leakage, left the restart deck without an operating point;
+    # 1 Gohm on every node (0.7 nA at most) gives it one and moves tt's figures by under 1e-3 T_dco
+    lines += ["", ".options method=trap klu" + (" rshunt=1e9" if shunt else ""),
               f".tran {MAX_STEP} {t_stop:.5e}",   # no uic: the operating point holds the divider
               ".control", "run", "rusage", f"wrdata {{file}} {' '.join(probes)}", "quit", ".endc"]
     return "\n".join(lines)
@@ -344,7 +385,7 @@ def count_run(corner, vdd):
     periods after the ck edge (of either polarity) that takes the release, then one whole count of N; restart is raised again and taken at a
     reference edge, p changes, and the next segment's release follows.
     """
-    t_ck = 1 / F_TOP[corner]
+    t_ck = 1 / top_clock(corner)
     t_stop_guess = 0.3e-9 + sum((2 * n + 8) * t_ck for n in COUNT_N)
     ck_falls = list(np.arange(0.1e-9, t_stop_guess, t_ck))
     ref, restart, p_changes, segments = [], [(0, 1)], [], []
@@ -399,7 +440,7 @@ def restart_plan(corner):
         s += 4 * t_ck
         # the source step of the aperture: its falling step at s (a ck rise), its rising step half a
         # period later (a ck fall)
-        step, a = (s, APERTURE[corner]) if edge == "rise" else (s + 0.5 * t_ck, APERTURE_FALL[corner])
+        step, a = (s, aperture(corner)) if edge == "rise" else (s + 0.5 * t_ck, aperture_fall(corner))
         r = step - a - (SPAN if side == "taken" else -SPAN)   # ahead of or behind the aperture
         restart += [(r - 0.15e-9, 0), (r + 0.1e-9, 1)]
         ref.append(r)
@@ -436,7 +477,7 @@ def restart_run(corner, vdd):
     ck_falls, ref, restart, p_changes, releases, t_stop = restart_plan(corner)
     probes = ["v(ck)", "v(ref)", "v(restart)", "v(div)", "i(Vdiv)"]
     body = deck(ck_source(ck_falls, t_stop), pulses(ref), restart, bits(RESTART[0][0], p_changes),
-                RESTART[0][0], probes, t_stop)
+                RESTART[0][0], probes, t_stop, shunt=True)
     data = run_deck("div_restart", body, probes)
     ck = rises(data, "v(ck)", vdd)
     ckf = falls(data, "v(ck)", vdd)
@@ -473,8 +514,7 @@ def measure():
     bench, which fits the behavioural divider from them)."""
     corner = spicelib.corner()
     vdd = spicelib.param("vdd")
-    if corner not in F_TOP or corner not in APERTURE or corner not in APERTURE_FALL:
-        raise spicelib.SimulationFailed(f"no top clock frequency or apertures for corner {corner}")
+    top_clock(corner), aperture(corner), aperture_fall(corner)   # a missing one fails before any run
     kitcells.write_cdl(KIT, spicelib.workdir() / KIT_FILE)
     ok, f_ck, delay, width = count_run(corner, vdd)
     result, power = restart_run(corner, vdd)
@@ -500,8 +540,6 @@ def delay_only():
     """The count run alone at this corner (for the loop bench): {div_count_ok, div_delay_ps}, the
     ck-to-div delay over the run's div edges. Raises when the counts are wrong."""
     corner = spicelib.corner()
-    if corner not in F_TOP:
-        raise spicelib.SimulationFailed(f"no top clock frequency for corner {corner}")
     kitcells.write_cdl(KIT, spicelib.workdir() / KIT_FILE)
     ok, _, delay, _ = count_run(corner, spicelib.param("vdd"))
     if not ok:
