@@ -9,6 +9,9 @@
 #   make sizing       regenerate the sizing tables in doc/sizing
 #   make plots        the datasheet's plots from the last whole sign-off run (RUN=build/signoff/adpll)
 #   make solver-study the loop bench's runs at tt rerun with one solver option loosened at a time
+#   make wire-study   every bench of the blocks, model and loop at tt, ss, ff with every wire load doubled,
+#                     then doc/wire_study.md against the 1x run RUN (its report.json; else the README's
+#                     record); WIRE_BENCHES= WIRE_ASIS= narrow the runs (both empty: the doc alone)
 PY      ?= /usr/bin/python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/adpll.toml
@@ -18,7 +21,7 @@ CORNERS := tt ss ff
 RTL      := $(wildcard rtl/*.sv)
 COSIM    := build/cosim/adpll/adpll_cosim.so build/cosim/settle/settle_cosim.so
 
-.PHONY: all test unit signoff lock lock-full sizing plots solver-study clean logic reset
+.PHONY: all test unit signoff lock lock-full sizing plots solver-study clean logic reset wire-study
 
 MODEL_BIN := build/model/adpll_model build/model/logic_bench
 
@@ -96,6 +99,25 @@ RUN ?= build/signoff/adpll
 LABEL ?= signoff run signoff/adpll.toml
 plots:
 	$(PY) tools/plots.py $(RUN) doc/plots "$(LABEL)"
+
+# The doubled-wire study, in place of layout: configurations in build/wire_study (not among the
+# sign-off configurations) with cw and cwl doubled; each bench at each corner by `signoff sim`, one
+# after another (bench model runs 3 ngspice at once, bench loop 2 to 3), tdc, divider, model and
+# loop through tools/wire_study_bench.py (the timing constants they hold from 1x runs re-measured),
+# and tdc and divider also as written; each run's figures, exit, commit and CPU seconds kept in
+# build/wire_study/runs (asis)/BENCH/CORNER. About half an hour of CPU for the blocks, 12 minutes
+# on 3 cores for the model, and 25 to 40 minutes wall a corner for the loop.
+WIRE_BENCHES ?= dco tdc divider outbuf model loop
+WIRE_ASIS    ?= tdc divider
+WIRE_CORNERS ?= tt ss ff
+WIRE_1X      ?= $(if $(wildcard $(RUN)/report.json),$(RUN),readme)
+WIRE_LABEL1  ?= $(LABEL)
+wire-study: all
+	$(PY) tools/wire_study.py config build/wire_study
+	for b in $(WIRE_ASIS); do for c in $(WIRE_CORNERS); do bash tools/wire_study_run.sh $$b $$c asis; done; done
+	for b in $(WIRE_BENCHES); do for c in $(WIRE_CORNERS); do bash tools/wire_study_run.sh $$b $$c; done; done
+	$(PY) tools/wire_study.py doc --run1 $(WIRE_1X) --label1 "$(WIRE_LABEL1)" --run2 build/wire_study/runs \
+	  --asis build/wire_study/asis --out doc/wire_study.md
 
 clean:
 	rm -rf build

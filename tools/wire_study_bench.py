@@ -1,0 +1,101 @@
+"""One of the project's benches (benches/BENCH.py) as the doubled-wire study runs it: the bench's
+own code and decks, with the two timing constants that the benches hold from 1x runs re-measured
+where the doubled loads move past them; every change is printed as a figure.
+
+    /usr/bin/python3 tools/wire_study_bench.py BENCH     (signoff's command for tdc, divider,
+                                                          model and loop in the study's configuration)
+
+- TDC mismatch slice (tdc.SL_STOP): each slice run stops at a fixed time, set for tap 19's
+  crossing at 1x (0.263 ns at tt against 0.30); with the slower line at 2x the crossing measures
+  fall out of the run and the bench stops. Here the window is 1.5 times as long (printed as
+  wire_slice_stop_ns); the measures take the first crossing, so the figures are the same as with
+  a window that just covers it.
+- Divider restart aperture (divider.APERTURE): the restart run releases restart APERTURE +- 8 ps
+  from a ck edge and checks which edge took each release; at 2x the aperture moves. When the check
+  says which way ("taken ... +1 ck periods"), the run is repeated with APERTURE moved 10 ps that
+  way, as the 1x value was found by 10 ps release sweeps, up to 6 times; the value that passes is
+  printed as wire_div_aperture_ps, and each try as wire_div_aperture_try_ps (stderr).
+Nothing else of the bench changes: its figures, checks and exit code are its own.
+"""
+
+import atexit
+import importlib
+import re
+import sys
+import threading
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import divider  # noqa: E402
+import spicelib  # noqa: E402
+import tdc  # noqa: E402
+
+SLICE_SCALE = 1.5
+APERTURE_STEP = 10e-12
+APERTURE_TRIES = 6
+_lock = threading.Lock()
+_original_restart_run = divider.restart_run
+_aperture_used = {}
+
+
+def aperture_direction(message):
+    """+1 when the restart check saw a release taken later than planned (the aperture is longer
+    than APERTURE: move it up), -1 when earlier; None for any other failure."""
+    m = re.search(r"was taken ([+-]\d+) ck periods from the edge planned: APERTURE\[\w+\] needs measuring again", message)
+    if not m or int(m.group(1)) == 0:
+        return None
+    return 1 if int(m.group(1)) > 0 else -1
+
+
+def restart_run(corner, vdd):
+    """divider.restart_run, repeated with the aperture moved the way its own check points."""
+    with _lock:
+        start = divider.APERTURE[corner]
+        for attempt in range(APERTURE_TRIES + 1):
+            try:
+                result = _original_restart_run(corner, vdd)
+                _aperture_used[corner] = divider.APERTURE[corner]
+                return result
+            except spicelib.SimulationFailed as failure:
+                way = aperture_direction(str(failure))
+                if way is None or attempt == APERTURE_TRIES:
+                    divider.APERTURE[corner] = start
+                    raise
+                print(f"wire study: {failure}; again with APERTURE[{corner}] "
+                      f"{(divider.APERTURE[corner] + way * APERTURE_STEP) * 1e12:.0f} ps", file=sys.stderr)
+                divider.APERTURE[corner] += way * APERTURE_STEP
+
+
+def report(bench):
+    corner = spicelib.corner()
+    if bench in ("tdc", "loop"):
+        spicelib.figure("wire_slice_stop_ns", tdc.SL_STOP[corner] * 1e9)
+    if corner in _aperture_used:
+        spicelib.figure("wire_div_aperture_ps", _aperture_used[corner] * 1e12)
+
+
+def adapt(bench):
+    for corner in list(tdc.SL_STOP):
+        tdc.SL_STOP[corner] *= SLICE_SCALE
+    divider.restart_run = restart_run
+    atexit.register(report, bench)
+
+
+def main(bench):
+    adapt(bench)
+    module = importlib.import_module(bench)
+    try:
+        rc = module.main()
+    except (spicelib.SimulationFailed, ValueError, KeyError, OSError) as error:
+        print(f"{bench} bench: {error}", file=sys.stderr)
+        return 1
+    return rc or 0
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in ("tdc", "divider", "model", "loop"):
+        print(__doc__, file=sys.stderr)
+        sys.exit(2)
+    sys.exit(main(sys.argv[1]))
