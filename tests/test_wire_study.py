@@ -169,6 +169,13 @@ class StudyTest(unittest.TestCase):
         self.assertIn("Not run at 2x: dco at ff, model at ss, model at ff", text)
         self.assertIn("| bw_high | <= 13 MHz | 11 (tt) | 12 (tt) | 2 | 1 | -1 |", text)
 
+    def test_constants_section(self):
+        write_run(self.runs, "divider", "tt", "div_count_ok = 1\nwire_div_aperture_ps = 115\n")
+        write_run(self.runs, "tdc", "ss", "tdc_zero_code = 16\nwire_slice_stop_ns = 0.6\n")
+        lines = ws.constants_section(ws.FolderSource(self.runs, []))
+        self.assertIn("| restart aperture (ps) | tt | 85 | 115 | divider |", lines)
+        self.assertIn("| TDC slice window (ns) | ss | 0.40 | 0.60 | tdc |", lines)
+
     def test_missing_figure_fails(self):
         write_run(self.runs, "model", "tt", "peaking_db = 1.2\n")
         src2 = ws.FolderSource(self.runs, [ROW_MAX])

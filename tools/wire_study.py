@@ -411,6 +411,31 @@ def cell(v, e=None):
     return num(v)
 
 
+def constants_section(src2):
+    """The timing constants that tools/wire_study_bench.py re-measured at 2x, against the benches' own."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import divider
+    import tdc
+    lines = ["", "## Bench constants re-measured at 2x", "",
+             "The divider bench releases restart APERTURE +- 8 ps from a ck edge and checks which edge took "
+             "each release; the TDC bench stops each mismatch slice run at a fixed time. Both constants "
+             "come from 1x runs; the study's runs print the values they ran with (wire_div_aperture_ps: "
+             "the aperture found in 10 ps steps from the bench's own, within +- 8 ps; wire_slice_stop_ns: "
+             "the window, 1.5 times the bench's).", "",
+             "| constant | corner | bench (1x) | 2x run | bench run |", "|---|---|---|---|---|"]
+    found = False
+    for (bench, corner), figs in sorted(src2.logs.items()):
+        if "wire_div_aperture_ps" in figs:
+            found = True
+            lines.append(f"| restart aperture (ps) | {corner} | {divider.APERTURE[corner] * 1e12:.0f} | "
+                         f"{figs['wire_div_aperture_ps']:.0f} | {bench} |")
+        if "wire_slice_stop_ns" in figs:
+            found = True
+            lines.append(f"| TDC slice window (ns) | {corner} | {tdc.SL_STOP[corner] * 1e9:.2f} | "
+                         f"{figs['wire_slice_stop_ns']:.2f} | {bench} |")
+    return lines if found else lines[:4] + ["No run of the study printed a re-measured constant."]
+
+
 def render(rows, study, src1, src2, command, asis=()):
     table, extras, outside = study_table(rows, study, src1, src2)
     now = __import__("datetime").datetime.now(__import__("datetime").timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
@@ -494,6 +519,11 @@ def render(rows, study, src1, src2, command, asis=()):
               "", "| figure | what | corner | 1x | 2x | change |", "|---|---|---|---|---|---|"]
     for x in extras:
         lines.append(f"| {x['figure']} | {x['words']} | {x['corner']} | {cell(x['v1'])} | {cell(x['v2'])} | {change(x['v1'], x['v2'])} |")
+    lines += constants_section(src2)
+    if study.get("failure"):
+        lines += ["", "## Design failures met in the study", ""]
+        for f in study["failure"]:
+            lines += [f"- {f['title']}. Cause: {f['cause']}. Fix: {f['fix']}."]
     lines += ["", "## Rows that fail at 2x", ""]
     if fails:
         for e in fails:
