@@ -418,10 +418,12 @@ def constants_section(src2):
     import tdc
     lines = ["", "## Bench constants re-measured at 2x", "",
              "The divider bench releases restart APERTURE +- 8 ps from a ck edge and checks which edge took "
-             "each release; the TDC bench stops each mismatch slice run at a fixed time. Both constants "
-             "come from 1x runs; the study's runs print the values they ran with (wire_div_aperture_ps: "
-             "the aperture found in 10 ps steps from the bench's own, within +- 8 ps; wire_slice_stop_ns: "
-             "the window, 1.5 times the bench's).", "",
+             "each release; the TDC bench stops each mismatch slice run at a fixed time, and times its "
+             "transfer run for the 1x line (cycle 1 samples 400 ps late, after the edge has passed tap 32). "
+             "These constants come from 1x runs; the study's runs print the values they ran with "
+             "(wire_div_aperture_ps: the aperture found in 10 ps steps from the bench's own, within +- 8 ps; "
+             "wire_slice_stop_ns: the window, 1.5 times the bench's; wire_transfer_scale: 1.6 when the "
+             "transfer run had to be repeated with its times stretched, else 1).", "",
              "| constant | corner | bench (1x) | 2x run | bench run |", "|---|---|---|---|---|"]
     found = False
     for (bench, corner), figs in sorted(src2.logs.items()):
@@ -429,6 +431,10 @@ def constants_section(src2):
             found = True
             lines.append(f"| restart aperture (ps) | {corner} | {divider.APERTURE[corner] * 1e12:.0f} | "
                          f"{figs['wire_div_aperture_ps']:.0f} | {bench} |")
+        if "wire_transfer_scale" in figs:
+            found = True
+            lines.append(f"| TDC transfer run's times (x the bench's) | {corner} | 1 | "
+                         f"{figs['wire_transfer_scale']:.2g} | {bench} |")
         if "wire_slice_stop_ns" in figs:
             found = True
             lines.append(f"| TDC slice window (ns) | {corner} | {tdc.SL_STOP[corner] * 1e9:.2f} | "

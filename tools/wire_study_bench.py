@@ -15,6 +15,14 @@ where the doubled loads move past them; every change is printed as a figure.
   says which way ("taken ... +1 ck periods"), the run is repeated with APERTURE moved 10 ps that
   way, as the 1x value was found by 10 ps release sweeps, up to 6 times; the value that passes is
   printed as wire_div_aperture_ps, and each try as wire_div_aperture_try_ps (stderr).
+- TDC transfer run timing (tdc.T2, HIGHS, DELAYS, T_STOP): cycle 1 samples 400 ps late, after
+  the edge has passed tap 32 (330 ps at ss at 1x), and cycle 2 stops soon after its sampling
+  instant. When the run fails (a crossing measure past the stop) or the bench's own check finds
+  that cycle 1 sampled before the edge had passed every tap, the run is repeated once with these
+  times 1.6 times as long (printed as wire_transfer_scale; 1 when the bench's own timing served).
+  The thresholds come from the same crossings, and the bench's checks (every tap passed before
+  cycle 1's sampling, the two cycles' thresholds within a tenth of a step, every sampler read
+  against its threshold) still judge the run.
 Nothing else of the bench changes: its figures, checks and exit code are its own.
 """
 
@@ -37,7 +45,11 @@ APERTURE_STEP = 10e-12
 APERTURE_TRIES = 6
 _lock = threading.Lock()
 _original_restart_run = divider.restart_run
+_original_run_transfer = tdc.run_transfer
+_original_transfer = tdc.transfer
 _aperture_used = {}
+TRANSFER_SCALE = 1.6
+_transfer = {"scale": 1.0}
 
 
 def aperture_direction(message):
@@ -68,10 +80,48 @@ def restart_run(corner, vdd):
                 divider.APERTURE[corner] += way * APERTURE_STEP
 
 
+def stretch_transfer():
+    """The transfer run's times TRANSFER_SCALE times as long (once)."""
+    with _lock:
+        if _transfer["scale"] != 1.0:
+            return False
+        tdc.T2 *= TRANSFER_SCALE
+        tdc.HIGHS = tuple(h * TRANSFER_SCALE for h in tdc.HIGHS)
+        tdc.DELAYS = tuple(d * TRANSFER_SCALE for d in tdc.DELAYS)
+        tdc.T_STOP = tdc.T2 + tdc.HIGHS[1] + 0.02e-9
+        _transfer["scale"] = TRANSFER_SCALE
+        return True
+
+
+def run_transfer():
+    """tdc.run_transfer, repeated once with stretched times when a measure fell past the stop."""
+    try:
+        return _original_run_transfer()
+    except spicelib.SimulationFailed as failure:
+        if "tdc_transfer: ngspice failed" not in str(failure) or not stretch_transfer():
+            raise
+        print(f"wire study: {failure}; again with the transfer run's times x {TRANSFER_SCALE}", file=sys.stderr)
+        return _original_run_transfer()
+
+
+def transfer(v, aperture):
+    """tdc.transfer; when cycle 1 sampled before the edge had passed every tap, the run again
+    with stretched times."""
+    try:
+        return _original_transfer(v, aperture)
+    except spicelib.SimulationFailed as failure:
+        if "cycle 1 sampled before the edge had passed every tap" not in str(failure) or not stretch_transfer():
+            raise
+        print(f"wire study: {failure}; again with the transfer run's times x {TRANSFER_SCALE}", file=sys.stderr)
+        return _original_transfer(_original_run_transfer(), aperture)
+
+
 def report(bench):
     corner = spicelib.corner()
     if bench in ("tdc", "loop"):
         spicelib.figure("wire_slice_stop_ns", tdc.SL_STOP[corner] * 1e9)
+    if bench in ("tdc", "model", "loop"):
+        spicelib.figure("wire_transfer_scale", _transfer["scale"])
     if corner in _aperture_used:
         spicelib.figure("wire_div_aperture_ps", _aperture_used[corner] * 1e12)
 
@@ -80,6 +130,8 @@ def adapt(bench):
     for corner in list(tdc.SL_STOP):
         tdc.SL_STOP[corner] *= SLICE_SCALE
     divider.restart_run = restart_run
+    tdc.run_transfer = run_transfer
+    tdc.transfer = transfer
     atexit.register(report, bench)
 
 
