@@ -457,13 +457,17 @@ def render(rows, study, src1, src2, command, asis=()):
         "cw = 0.15 fF, cwl = 0.2 fF/um; 2x, the study, cw = 0.30 fF, cwl = 0.4 fF/um, in every bench "
         "of the listed blocks at tt, ss and ff, on a configuration generated from the sign-off "
         "configuration with its wire include doubled (it lives in build/, not among the sign-off "
-        "configurations). Block rows are from the transistor schematics; the model rows from the C++ "
+        "configurations); benches tdc, divider, model and loop run there through "
+        "tools/wire_study_bench.py, which re-measures the few timing constants that those benches hold "
+        "from 1x runs where the doubled loads move past them (Bench constants re-measured at 2x, below), "
+        "and changes nothing else. Block rows are from the transistor schematics; the model rows from the C++ "
         "loop model that bench model fits to its own block runs at that corner and load, so the 2x "
         "model rows carry the 2x K_c, K_f and TDC step; the loop rows from the loop bench (settling "
         "run with the TDC and logic real, transistor run with every analog block on transistors). "
         "A margin is the distance to the nearer limit, positive inside it, in the row's unit; "
-        "'moved' is the 2x margin less the 1x margin (negative: the margin shrank). 1x figures from "
-        "the README are at its rounding, so a move smaller than that rounding is no move.",
+        "'moved' is the 2x margin less the 1x margin (negative: the margin shrank)."
+        + (" 1x figures from the README are at its rounding, so a move smaller than that rounding is no move."
+           if isinstance(src1, ReadmeSource) else ""),
         "",
         "## Runs",
         "",
@@ -472,11 +476,12 @@ def render(rows, study, src1, src2, command, asis=()):
         "",
     ]
     if src2.runs:
-        lines += ["| bench | corner | command | commit | start (UTC) | end (UTC) | exit | CPU s |",
-                  "|---|---|---|---|---|---|---|---|"]
+        lines += ["| bench | corner | command | commit | start (UTC) | end (UTC) | exit | CPU s | processes at once |",
+                  "|---|---|---|---|---|---|---|---|---|"]
         for run in sorted(src2.runs, key=lambda x: (study["benches"].index(x["bench"]), CORNERS.index(x["corner"]))):
             lines.append(f"| {run['bench']} | {run['corner']} | `{run['command']}` | {run['commit'][:12]}"
-                         f"{run['commit'][40:]} | {run['start']} | {run['end']} | {run['exit']} | {run['cpu_s']:.0f} |")
+                         f"{run['commit'][40:]} | {run['start']} | {run['end']} | {run['exit']} | {run['cpu_s']:.0f} | "
+                         f"{run.get('workers', 'the bench\'s own')} |")
         total = sum(run["cpu_s"] for run in src2.runs)
         lines += ["", f"CPU time of the 2x runs: {total:.0f} s ({total / 60:.1f} min), signoff, the bench scripts "
                   "and their ngspice and model runs together."]

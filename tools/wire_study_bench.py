@@ -24,10 +24,13 @@ where the doubled loads move past them; every change is printed as a figure.
   cycle 1's sampling, the two cycles' thresholds within a tenth of a step, every sampler read
   against its threshold) still judge the run.
 Nothing else of the bench changes: its figures, checks and exit code are its own.
+With WIRE_STUDY_WORKERS=N in the environment, benches model and loop run N of their ngspice and
+model processes at once instead of 3 (a machine's core budget; the same runs, in another order).
 """
 
 import atexit
 import importlib
+import os
 import re
 import sys
 import threading
@@ -137,6 +140,10 @@ def adapt(bench):
 
 def main(bench):
     adapt(bench)
+    if os.environ.get("WIRE_STUDY_WORKERS"):
+        import model
+        model.in_parallel.__kwdefaults__["workers"] = int(os.environ["WIRE_STUDY_WORKERS"])
+        print(f"wire study: {bench} runs {os.environ['WIRE_STUDY_WORKERS']} processes at once", file=sys.stderr)
     module = importlib.import_module(bench)
     try:
         rc = module.main()

@@ -33,6 +33,7 @@ end = $end
 exit = $rc
 wall_s = $wall
 cpu_s = $(echo "$user + $sys" | bc)
+workers = ${WIRE_STUDY_WORKERS:-the bench's own}
 EOT
 cat "$dst/run.txt"
 exit $rc
