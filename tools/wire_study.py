@@ -131,6 +131,7 @@ class Absent:
 
 
 NOT_RUN = "not run"
+OWN_WORKERS = "the bench's own"
 
 
 def load_rows(config=CONFIG):
@@ -481,7 +482,7 @@ def render(rows, study, src1, src2, command, asis=()):
         for run in sorted(src2.runs, key=lambda x: (study["benches"].index(x["bench"]), CORNERS.index(x["corner"]))):
             lines.append(f"| {run['bench']} | {run['corner']} | `{run['command']}` | {run['commit'][:12]}"
                          f"{run['commit'][40:]} | {run['start']} | {run['end']} | {run['exit']} | {run['cpu_s']:.0f} | "
-                         f"{run.get('workers', 'the bench\'s own')} |")
+                         f"{run.get('workers', OWN_WORKERS)} |")
         total = sum(run["cpu_s"] for run in src2.runs)
         lines += ["", f"CPU time of the 2x runs: {total:.0f} s ({total / 60:.1f} min), signoff, the bench scripts "
                   "and their ngspice and model runs together."]
