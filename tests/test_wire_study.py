@@ -112,6 +112,16 @@ class MarginTest(unittest.TestCase):
         self.assertIsNone(ws.worst([("tt", ws.Absent("x"), None)]))
 
 
+class ChangeTest(unittest.TestCase):
+    def test_largest_changes_both_orders_and_sign_flip(self):
+        a = ("tdc.tdc_step_ps", "tt", 7.3, 11.49)        # +57 %
+        b = ("dco.kf_mhz", "ss", 1.75, 1.388)            # -21 %
+        c = ("divider.restart_err_frac", "tt", -0.683, 0.738)   # sign flips: no ratio
+        self.assertEqual(ws.largest_changes([a, b, c]), [a, b])
+        self.assertEqual(ws.largest_changes([c, b, a]), [a, b])
+        self.assertEqual(ws.largest_changes([("x", "tt", ws.Absent("r"), 1.0)]), [])
+
+
 class ParseTest(unittest.TestCase):
     def test_log_known_answer_and_messages(self):
         figs = ws.parse_log("divider bench: N = 12 taken\nkc_mhz = 238.5\nlocked = 1\n", "log")

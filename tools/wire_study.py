@@ -389,6 +389,13 @@ def study_table(rows, study, src1, src2):
     return out, extras, out_rows
 
 
+def largest_changes(figs):
+    """(figure, corner, 1x, 2x) by |2x - 1x| / |1x|, largest first; a figure whose sign flips (a
+    worst signed error from one side to the other) has no ratio and is left out."""
+    figs = [f for f in figs if isinstance(f[2], float) and isinstance(f[3], float) and f[2] * f[3] > 0]
+    return sorted(figs, key=lambda f: -abs((f[3] - f[2]) / f[2]))
+
+
 def status(e):
     if e["m2"] is None:
         return "no 2x figure" if e["v2"] != NOT_RUN else "2x not run"
@@ -427,7 +434,7 @@ def constants_section(src2):
              "transfer run had to be repeated with its times stretched, else 1).", "",
              "| constant | corner | bench (1x) | 2x run | bench run |", "|---|---|---|---|---|"]
     found = False
-    for (bench, corner), figs in sorted(src2.logs.items()):
+    for (bench, corner), figs in sorted(src2.logs.items(), key=lambda kv: (kv[0][0], CORNERS.index(kv[0][1]))):
         if "wire_div_aperture_ps" in figs:
             found = True
             lines.append(f"| restart aperture (ps) | {corner} | {divider.APERTURE[corner] * 1e12:.0f} | "
@@ -540,7 +547,8 @@ def render(rows, study, src1, src2, command, asis=()):
     if fails:
         for e in fails:
             r = e["row"]
-            lines.append(f"- {r['name']} at {e['corner']}: {num(e['v2'])} {r['unit']} against {limit_text(r)} "
+            unit = f" {r['unit']}" if r["unit"] else ""
+            lines.append(f"- {r['name']} at {e['corner']}: {num(e['v2'])}{unit} against {limit_text(r)} "
                          f"(1x {cell(e['v1'])}; margin {num(e['m1']) if e['m1'] is not None else 'none'} -> {num(e['m2'])})"
                          + ("; missed at 1x too" if e["m1"] is not None and e["m1"] < 0 else ""))
     else:
@@ -550,14 +558,13 @@ def render(rows, study, src1, src2, command, asis=()):
     moved.sort(key=lambda e: -abs(e["moved"] / e["m1"]))
     for e in moved[:6]:
         r = e["row"]
-        lines.append(f"- {r['name']} at {e['corner']}: margin {num(e['m1'])} -> {num(e['m2'])} {r['unit']} "
+        unit = f" {r['unit']}" if r["unit"] else ""
+        lines.append(f"- {r['name']} at {e['corner']}: margin {num(e['m1'])} -> {num(e['m2'])}{unit} "
                      f"({100 * e['moved'] / abs(e['m1']):+.0f} % of the 1x margin); figure {num(e['v1'])} -> {num(e['v2'])}")
-    figs = [(x["figure"], x["corner"], x["v1"], x["v2"]) for x in extras] + \
-           [(e["row"]["figure"], e["corner"], e["v1"], e["v2"]) for e in table]
-    figs = [f for f in figs if isinstance(f[2], float) and isinstance(f[3], float) and f[2] != 0]
-    figs.sort(key=lambda f: -abs((f[3] - f[2]) / f[2]))
+    figs = largest_changes([(x["figure"], x["corner"], x["v1"], x["v2"]) for x in extras] +
+                           [(e["row"]["figure"], e["corner"], e["v1"], e["v2"]) for e in table])
     if figs:
-        lines += ["", "Largest relative changes of a figure:", ""]
+        lines += ["", "Largest relative changes of a figure (figures that keep their sign):", ""]
         for f in figs[:8]:
             lines.append(f"- {f[0]} at {f[1]}: {num(f[2])} -> {num(f[3])} ({100 * (f[3] - f[2]) / abs(f[2]):+.1f} %)")
     lines += ["", "## Rows the wire loads don't reach", ""]
