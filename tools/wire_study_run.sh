@@ -23,6 +23,7 @@ TIMEFORMAT="%R %U %S"
 rc=$?
 end=$(date -u +%FT%TZ)
 read -r wall user sys <"$dst/time.txt"
+workers=${WIRE_STUDY_WORKERS:-3}
 cp "$src/values.csv" "$src/table.md" "$dst/" 2>/dev/null
 cp "$src/$bench/$corner/command.log" "$src/$bench/$corner/header.spice" "$dst/" 2>/dev/null
 cat >"$dst/run.txt" <<EOT
@@ -33,7 +34,7 @@ end = $end
 exit = $rc
 wall_s = $wall
 cpu_s = $(echo "$user + $sys" | bc)
-workers = ${WIRE_STUDY_WORKERS:-the bench's own}
+workers = $workers
 EOT
 cat "$dst/run.txt"
 exit $rc
