@@ -122,6 +122,21 @@ class ChangeTest(unittest.TestCase):
         self.assertEqual(ws.largest_changes([("x", "tt", ws.Absent("r"), 1.0)]), [])
 
 
+class NormTest(unittest.TestCase):
+    def test_ranges_known_answer(self):
+        text = ("parameter int unsigned M_LO = 96,\nparameter int unsigned M_HI = 248,\nparameter int unsigned GF_LO = 32,\n"
+                "parameter int unsigned GF_HI = 255,\nparameter int unsigned KC_LO = 48,\nparameter int unsigned KC_HI = 127\n")
+        r = ws.norm_ranges(text)
+        self.assertEqual(r["model.m24_true"], (12.0, 31.0))
+        self.assertEqual(r["model.gf_true"], (0.0625, 255 / 512))
+        self.assertEqual(r["model.kckf_true"], (48, 127))
+        with self.assertRaises(ws.StudyError):
+            ws.norm_ranges(text.replace("GF_LO", "GF_LOW"))
+
+    def test_the_logic_has_them(self):
+        ws.norm_ranges((ws.ROOT / "rtl" / "norm.sv").read_text())
+
+
 class ParseTest(unittest.TestCase):
     def test_log_known_answer_and_messages(self):
         figs = ws.parse_log("divider bench: N = 12 taken\nkc_mhz = 238.5\nlocked = 1\n", "log")

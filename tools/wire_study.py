@@ -419,6 +419,43 @@ def cell(v, e=None):
     return num(v)
 
 
+def norm_ranges(text):
+    """The normalisation's accepted ranges from rtl/norm.sv's parameters: {figure: (lo, hi)} in the
+    model's units (M in codes, g_f as a fraction, K_c / K_f in LSBs); a missing one raises."""
+    p = {}
+    for name in ("M_LO", "M_HI", "GF_LO", "GF_HI", "KC_LO", "KC_HI"):
+        m = re.search(rf"parameter\s+int\s+unsigned\s+{name}\s*=\s*(\d+)", text)
+        if not m:
+            raise StudyError(f"rtl/norm.sv: no parameter {name}")
+        p[name] = int(m.group(1))
+    return {"model.m24_true": (p["M_LO"] / 8, p["M_HI"] / 8), "model.gf_true": (p["GF_LO"] / 512, p["GF_HI"] / 512),
+            "model.kckf_true": (p["KC_LO"], p["KC_HI"])}
+
+
+def norm_section(src1, src2, absences):
+    """What the normalisation reads at each corner and load, against the ranges it accepts."""
+    ranges = norm_ranges((ROOT / "rtl" / "norm.sv").read_text())
+    lines = ["", "## The normalisation's readings against the ranges it accepts", "",
+             "Bench model's own blocks give M (T_dco over the TDC step at N = 24), g_f and K_c / K_f; the "
+             "logic's normalisation (its parameters M_LO .. KC_HI) accepts each only within a range, and a "
+             "reading outside fails the normalisation (cal_fail = 1): GF takes its typical value and the "
+             "loop runs with gains set for the typical g_f.", "",
+             "| reading | corner | 1x | 2x | accepted | 2x inside |", "|---|---|---|---|---|---|"]
+    used = set()
+    for figure, (lo, hi) in ranges.items():
+        for corner in CORNERS:
+            v1 = resolve(src1, figure, corner, "1x", absences, used)
+            v2 = resolve(src2, figure, corner, "2x", absences, used)
+            inside = ("yes" if lo <= v2 <= hi else "no") if isinstance(v2, float) else ""
+            lines.append(f"| {figure} | {corner} | {cell(v1)} | {cell(v2)} | {num(lo)} to {num(hi)} | {inside} |")
+    for corner in CORNERS:
+        v1 = resolve(src1, "model.cal_fail", corner, "1x", absences, used)
+        v2 = resolve(src2, "model.cal_fail", corner, "2x", absences, used)
+        lines.append(f"| model.cal_fail | {corner} | {cell(v1)} | {cell(v2)} | 0 | "
+                     f"{('yes' if v2 == 0 else 'no') if isinstance(v2, float) else ''} |")
+    return lines
+
+
 def constants_section(src2):
     """The timing constants that tools/wire_study_bench.py re-measured at 2x, against the benches' own."""
     sys.path.insert(0, str(ROOT / "benches"))
@@ -538,6 +575,8 @@ def render(rows, study, src1, src2, command, asis=()):
               "", "| figure | what | corner | 1x | 2x | change |", "|---|---|---|---|---|---|"]
     for x in extras:
         lines.append(f"| {x['figure']} | {x['words']} | {x['corner']} | {cell(x['v1'])} | {cell(x['v2'])} | {change(x['v1'], x['v2'])} |")
+    if study.get("normalisation"):
+        lines += norm_section(src1, src2, study.get("absent", []))
     lines += constants_section(src2)
     if study.get("failure"):
         lines += ["", "## Design failures met in the study", ""]
