@@ -520,13 +520,18 @@ def render(rows, study, src1, src2, command, asis=()):
         f"- 2x: {src2.label}.",
         "",
     ]
+    src2.runs.sort(key=lambda x: (study["benches"].index(x["bench"]) if x["bench"] in study["benches"] else 99,
+                                  CORNERS.index(x["corner"]) if x["corner"] in CORNERS else 9))
     if src2.runs:
         lines += ["| bench | corner | command | commit | start (UTC) | end (UTC) | exit | CPU s | processes at once |",
                   "|---|---|---|---|---|---|---|---|---|"]
-        for run in sorted(src2.runs, key=lambda x: (study["benches"].index(x["bench"]), CORNERS.index(x["corner"]))):
+        for run in src2.runs:
             lines.append(f"| {run['bench']} | {run['corner']} | `{run['command']}` | {run['commit'][:12]}"
                          f"{run['commit'][40:]} | {run['start']} | {run['end']} | {run['exit']} | {run['cpu_s']:.0f} | "
                          f"{run.get('workers', OWN_WORKERS)} |")
+        for run in src2.runs:
+            if "note" in run:
+                lines += ["", f"Note on {run['bench']} at {run['corner']}: its record was {run['note']}."]
         total = sum(run["cpu_s"] for run in src2.runs)
         lines += ["", f"CPU time of the 2x runs: {total:.0f} s ({total / 60:.1f} min), signoff, the bench scripts "
                   "and their ngspice and model runs together."]
@@ -622,8 +627,9 @@ def asis_runs(folder):
                 if "exited with" in line and "exited with 1: " in line and not line.startswith("row ")]
         if info["exit"] != 0 and not said:
             said = [f"signoff sim exited with {info['exit']}"]
+        said = [t.split("; see build/", 1)[0] for t in said]
         out.append((txt.parent.parent.name, txt.parent.name, info, said[0] if said else "ran through"))
-    return out
+    return sorted(out, key=lambda a: (a[0], CORNERS.index(a[1]) if a[1] in CORNERS else 9))
 
 
 def main(argv):

@@ -27,6 +27,10 @@ The specification asks, in place of layout, how every margin moves when all wire
 | model | ss | `signoff sim build/wire_study/adpll_wire2x.toml model --corner ss` | 355c5a412616 | 2026-12-21T01:34:50Z | 2026-12-21T01:40:46Z | 1 | 357 | 1 |
 | model | ff | `signoff sim build/wire_study/adpll_wire2x.toml model --corner ff` | 021ccefcff9d | 2026-12-21T01:40:46Z | 2026-12-21T01:45:01Z | 1 | 254 | 1 |
 
+Note on model at tt: its record was written after the run from time.txt, the folder's times, the reflog and signoff_sim.log (a row missed, so exit 1): the run script's record failed on a quoting error, fixed since.
+
+Note on model at ss: its record was written after the run from time.txt, the folder's times, the reflog and signoff_sim.log (rows missed, so exit 1): the run script's record failed on a quoting error, fixed since.
+
 CPU time of the 2x runs: 2159 s (36.0 min), signoff, the bench scripts and their ngspice and model runs together.
 
 Not run at 2x: loop at tt, loop at ss, loop at ff; their cells below say 'not run'.
@@ -35,12 +39,12 @@ The benches as written, at 2x (configuration adpll_wire2x_asis: the same, with e
 
 | bench | corner | start (UTC) | exit | CPU s | the bench says |
 |---|---|---|---|---|---|
-| divider | ff | 2026-12-21T01:23:45Z | 1 | 38 | divider bench: div_restart: the taken release at N = 12 was taken +1 ck periods from the edge planned: APERTURE[ff] needs measuring again; see build/signoff/adpll_wire2x_asis.sim.divider/spec/divider/ff/command.log |
-| divider | ss | 2026-12-21T01:22:41Z | 1 | 45 | divider bench: div_restart: the taken release at N = 12 was taken +1 ck periods from the edge planned: APERTURE[ss] needs measuring again; see build/signoff/adpll_wire2x_asis.sim.divider/spec/divider/ss/command.log |
-| divider | tt | 2026-12-21T01:20:50Z | 1 | 77 | divider bench: div_restart: the taken release at N = 12 was taken +1 ck periods from the edge planned: APERTURE[tt] needs measuring again; see build/signoff/adpll_wire2x_asis.sim.divider/spec/divider/tt/command.log |
-| tdc | ff | 2026-12-21T01:23:26Z | 1 | 31 | tdc bench: tdc_slice_0: ngspice failed (Error); see build/signoff/adpll_wire2x_asis.sim.tdc/spec/tdc/ff/command.log |
-| tdc | ss | 2026-12-21T01:22:08Z | 1 | 53 | tdc bench: tdc_slice_0: ngspice failed (Error); see build/signoff/adpll_wire2x_asis.sim.tdc/spec/tdc/ss/command.log |
-| tdc | tt | 2026-12-21T01:20:07Z | 1 | 67 | tdc bench: tdc_slice_0: ngspice failed (Error); see build/signoff/adpll_wire2x_asis.sim.tdc/spec/tdc/tt/command.log |
+| divider | tt | 2026-12-21T01:20:50Z | 1 | 77 | divider bench: div_restart: the taken release at N = 12 was taken +1 ck periods from the edge planned: APERTURE[tt] needs measuring again |
+| divider | ss | 2026-12-21T01:22:41Z | 1 | 45 | divider bench: div_restart: the taken release at N = 12 was taken +1 ck periods from the edge planned: APERTURE[ss] needs measuring again |
+| divider | ff | 2026-12-21T01:23:45Z | 1 | 38 | divider bench: div_restart: the taken release at N = 12 was taken +1 ck periods from the edge planned: APERTURE[ff] needs measuring again |
+| tdc | tt | 2026-12-21T01:20:07Z | 1 | 67 | tdc bench: tdc_slice_0: ngspice failed (Error) |
+| tdc | ss | 2026-12-21T01:22:08Z | 1 | 53 | tdc bench: tdc_slice_0: ngspice failed (Error) |
+| tdc | ff | 2026-12-21T01:23:26Z | 1 | 31 | tdc bench: tdc_slice_0: ngspice failed (Error) |
 
 CPU time of these runs: 312 s.
 
