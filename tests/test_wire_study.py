@@ -137,6 +137,14 @@ class NormTest(unittest.TestCase):
         ws.norm_ranges((ws.ROOT / "rtl" / "norm.sv").read_text())
 
 
+class ChangeTextTest(unittest.TestCase):
+    def test_change(self):
+        self.assertEqual(ws.change(7.3, 11.49), "+4.19, +57.4 %")
+        self.assertEqual(ws.change(11.49, 7.3), "-4.19, -36.5 %")
+        self.assertEqual(ws.change(-0.683, 0.738), "+1.42")       # across zero: no ratio
+        self.assertEqual(ws.change(ws.Absent("r"), 1.0), "")
+
+
 class ParseTest(unittest.TestCase):
     def test_log_known_answer_and_messages(self):
         figs = ws.parse_log("divider bench: N = 12 taken\nkc_mhz = 238.5\nlocked = 1\n", "log")

@@ -409,7 +409,7 @@ def status(e):
 def change(v1, v2):
     if not (isinstance(v1, float) and isinstance(v2, float)):
         return ""
-    rel = f", {100 * (v2 - v1) / abs(v1):+.1f} %" if v1 != 0 else ""
+    rel = f", {100 * (v2 - v1) / abs(v1):+.1f} %" if v1 * v2 > 0 else ""   # no ratio across zero
     return f"{signed(v2 - v1)}{rel}"
 
 

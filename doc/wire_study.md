@@ -130,7 +130,7 @@ CPU time of these runs: 312 s.
 | div_count (divider) | tt | 1 | 1 | >= 1 | 0 | 0 | +0 | +0, +0.0 % | met |
 | div_count (divider) | ss | 1 | 1 | >= 1 | 0 | 0 | +0 | +0, +0.0 % | met |
 | div_count (divider) | ff | 1 | 1 | >= 1 | 0 | 0 | +0 | +0, +0.0 % | met |
-| div_restart (divider) | tt | -0.683 | 0.7377 | -0.5 to 0.5 | -0.183 | -0.2377 | -0.0547 | +1.42, +208.0 % | fails (missed at 1x too) |
+| div_restart (divider) | tt | -0.683 | 0.7377 | -0.5 to 0.5 | -0.183 | -0.2377 | -0.0547 | +1.42 | fails (missed at 1x too) |
 | div_restart (divider) | ss | 0.745 | 1.013 | -0.5 to 0.5 | -0.245 | -0.5128 | -0.268 | +0.268, +35.9 % | fails (missed at 1x too) |
 | div_restart (divider) | ff | -0.75 | -0.683 | -0.5 to 0.5 | -0.25 | -0.183 | +0.067 | +0.067, +8.9 % | fails (missed at 1x too) |
 
