@@ -82,15 +82,19 @@ class ConfigTest(unittest.TestCase):
 
 
 class BenchTest(unittest.TestCase):
-    def test_aperture_direction(self):
+    def test_aperture_move(self):
         import wire_study_bench as wb
-        msg = "div_restart: the {} release at N = 12 was taken {} ck periods from the edge planned: APERTURE[tt] needs measuring again"
-        self.assertEqual(wb.aperture_direction(msg.format("taken", "+1")), 1)
-        self.assertEqual(wb.aperture_direction(msg.format("missed", "-1")), -1)
-        self.assertEqual(wb.aperture_direction(msg.format("missed", "-2")), -1)
-        self.assertIsNone(wb.aperture_direction(msg.format("taken", "+0")))
-        self.assertIsNone(wb.aperture_direction("div_restart: no restart fall before the release at N = 12"))
-        self.assertIsNone(wb.aperture_direction(""))
+        new = ("div_restart: the {} release at the {} aperture, N = 12, was taken by a ck {} {} ck periods from the "
+               "{} planned: the apertures of tt need measuring again")
+        self.assertEqual(wb.aperture_move(new.format("taken", "rise", "fall", "+0.5", "rise")), ("APERTURE", 1))
+        self.assertEqual(wb.aperture_move(new.format("missed", "fall", "fall", "-0.5", "rise")), ("APERTURE_FALL", -1))
+        self.assertEqual(wb.aperture_move(new.format("taken", "fall", "rise", "+1.0", "fall")), ("APERTURE_FALL", 1))
+        self.assertIsNone(wb.aperture_move(new.format("taken", "rise", "rise", "+0.0", "rise")))
+        old = "div_restart: the {} release at N = 12 was taken {} ck periods from the edge planned: APERTURE[tt] needs measuring again"
+        self.assertEqual(wb.aperture_move(old.format("taken", "+1")), ("APERTURE", 1))
+        self.assertEqual(wb.aperture_move(old.format("missed", "-1")), ("APERTURE", -1))
+        self.assertIsNone(wb.aperture_move("div_restart: no restart fall before the release at N = 12"))
+        self.assertIsNone(wb.aperture_move(""))
 
 
 class MarginTest(unittest.TestCase):
@@ -206,7 +210,7 @@ class StudyTest(unittest.TestCase):
         write_run(self.runs, "divider", "tt", "div_count_ok = 1\nwire_div_aperture_ps = 115\n")
         write_run(self.runs, "tdc", "ss", "tdc_zero_code = 16\nwire_slice_stop_ns = 0.6\n")
         lines = ws.constants_section(ws.FolderSource(self.runs, []))
-        self.assertIn("| restart aperture (ps) | tt | 85 | 115 | divider |", lines)
+        self.assertIn("| restart aperture (ps) | tt | 85.0 | 115.0 | divider |", lines)
         self.assertIn("| TDC slice window (ns) | ss | 0.40 | 0.60 | tdc |", lines)
 
     def test_missing_figure_fails(self):

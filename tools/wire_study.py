@@ -474,8 +474,11 @@ def constants_section(src2):
     for (bench, corner), figs in sorted(src2.logs.items(), key=lambda kv: (kv[0][0], CORNERS.index(kv[0][1]))):
         if "wire_div_aperture_ps" in figs:
             found = True
-            lines.append(f"| restart aperture (ps) | {corner} | {divider.APERTURE[corner] * 1e12:.0f} | "
-                         f"{figs['wire_div_aperture_ps']:.0f} | {bench} |")
+            lines.append(f"| restart aperture (ps) | {corner} | {divider.APERTURE[corner] * 1e12:.1f} | "
+                         f"{figs['wire_div_aperture_ps']:.1f} | {bench} |")
+        if "wire_div_aperture_fall_ps" in figs and hasattr(divider, "APERTURE_FALL"):
+            lines.append(f"| restart aperture at a ck fall (ps) | {corner} | {divider.APERTURE_FALL[corner] * 1e12:.1f} | "
+                         f"{figs['wire_div_aperture_fall_ps']:.1f} | {bench} |")
         if "wire_transfer_scale" in figs:
             found = True
             lines.append(f"| TDC transfer run's times (x the bench's) | {corner} | 1 | "

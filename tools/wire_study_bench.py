@@ -10,11 +10,12 @@ where the doubled loads move past them; every change is printed as a figure.
   fall out of the run and the bench stops. Here the window is 1.5 times as long (printed as
   wire_slice_stop_ns); the measures take the first crossing, so the figures are the same as with
   a window that just covers it.
-- Divider restart aperture (divider.APERTURE): the restart run releases restart APERTURE +- 8 ps
-  from a ck edge and checks which edge took each release; at 2x the aperture moves. When the check
-  says which way ("taken ... +1 ck periods"), the run is repeated with APERTURE moved 10 ps that
-  way, as the 1x value was found by 10 ps release sweeps, up to 6 times; the value that passes is
-  printed as wire_div_aperture_ps, and each try as wire_div_aperture_try_ps (stderr).
+- Divider restart apertures (divider.APERTURE, and APERTURE_FALL where the bench has it): the
+  restart run releases restart an aperture +- 8 ps from a ck edge and checks which edge took each
+  release; at 2x the apertures move. When the check says which aperture and which way, the run is
+  repeated with that aperture moved 10 ps that way (within the +- 8 ps that the release straddles),
+  up to 10 times; the values that pass are printed as wire_div_aperture_ps and
+  wire_div_aperture_fall_ps, and each try goes to stderr.
 - TDC transfer run timing (tdc.T2, HIGHS, DELAYS, T_STOP): cycle 1 samples 400 ps late, after
   the edge has passed tap 32 (330 ps at ss at 1x), and cycle 2 stops soon after its sampling
   instant. When the run fails (a crossing measure past the stop) or the bench's own check finds
@@ -45,7 +46,7 @@ import tdc  # noqa: E402
 
 SLICE_SCALE = 1.5
 APERTURE_STEP = 10e-12
-APERTURE_TRIES = 6
+APERTURE_TRIES = 10
 _lock = threading.Lock()
 _original_restart_run = divider.restart_run
 _original_run_transfer = tdc.run_transfer
@@ -55,32 +56,45 @@ TRANSFER_SCALE = 1.6
 _transfer = {"scale": 1.0}
 
 
-def aperture_direction(message):
-    """+1 when the restart check saw a release taken later than planned (the aperture is longer
-    than APERTURE: move it up), -1 when earlier; None for any other failure."""
-    m = re.search(r"was taken ([+-]\d+) ck periods from the edge planned: APERTURE\[\w+\] needs measuring again", message)
-    if not m or int(m.group(1)) == 0:
+def aperture_move(message):
+    """(the divider's aperture table, +1 or -1) from the restart check's failure: +1 when a release
+    was taken later than planned (the aperture is longer than the table's: move it up), -1 when
+    earlier; None for any other failure. A release at a ck fall's aperture names APERTURE_FALL."""
+    m = re.search(r"release at the (rise|fall) aperture, N = \d+, was taken by a ck \w+ ([+-][\d.]+) ck periods "
+                  r"from the \w+ planned: the apertures of \w+ need measuring again", message)
+    if m:
+        table, moved = ("APERTURE" if m.group(1) == "rise" else "APERTURE_FALL"), float(m.group(2))
+    else:
+        m = re.search(r"was taken ([+-]\d+) ck periods from the edge planned: APERTURE\[\w+\] needs measuring again",
+                      message)
+        if not m:
+            return None
+        table, moved = "APERTURE", float(m.group(1))
+    if moved == 0:
         return None
-    return 1 if int(m.group(1)) > 0 else -1
+    return table, (1 if moved > 0 else -1)
 
 
 def restart_run(corner, vdd):
-    """divider.restart_run, repeated with the aperture moved the way its own check points."""
+    """divider.restart_run, repeated with an aperture moved the way its own check points."""
     with _lock:
-        start = divider.APERTURE[corner]
+        tables = [t for t in ("APERTURE", "APERTURE_FALL") if hasattr(divider, t)]
+        start = {t: getattr(divider, t)[corner] for t in tables}
         for attempt in range(APERTURE_TRIES + 1):
             try:
                 result = _original_restart_run(corner, vdd)
-                _aperture_used[corner] = divider.APERTURE[corner]
+                _aperture_used[corner] = {t: getattr(divider, t)[corner] for t in tables}
                 return result
             except spicelib.SimulationFailed as failure:
-                way = aperture_direction(str(failure))
-                if way is None or attempt == APERTURE_TRIES:
-                    divider.APERTURE[corner] = start
+                move = aperture_move(str(failure))
+                if move is None or move[0] not in tables or attempt == APERTURE_TRIES:
+                    for t in tables:
+                        getattr(divider, t)[corner] = start[t]
                     raise
-                print(f"wire study: {failure}; again with APERTURE[{corner}] "
-                      f"{(divider.APERTURE[corner] + way * APERTURE_STEP) * 1e12:.0f} ps", file=sys.stderr)
-                divider.APERTURE[corner] += way * APERTURE_STEP
+                table, way = move
+                getattr(divider, table)[corner] += way * APERTURE_STEP
+                print(f"wire study: {failure}; again with {table}[{corner}] "
+                      f"{getattr(divider, table)[corner] * 1e12:.1f} ps", file=sys.stderr)
 
 
 def stretch_transfer():
@@ -126,7 +140,9 @@ def report(bench):
     if bench in ("tdc", "model", "loop"):
         spicelib.figure("wire_transfer_scale", _transfer["scale"])
     if corner in _aperture_used:
-        spicelib.figure("wire_div_aperture_ps", _aperture_used[corner] * 1e12)
+        spicelib.figure("wire_div_aperture_ps", _aperture_used[corner]["APERTURE"] * 1e12)
+        if "APERTURE_FALL" in _aperture_used[corner]:
+            spicelib.figure("wire_div_aperture_fall_ps", _aperture_used[corner]["APERTURE_FALL"] * 1e12)
 
 
 def adapt(bench):
