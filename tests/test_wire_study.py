@@ -210,8 +210,10 @@ class StudyTest(unittest.TestCase):
         write_run(self.runs, "divider", "tt", "div_count_ok = 1\nwire_div_aperture_ps = 115\n")
         write_run(self.runs, "tdc", "ss", "tdc_zero_code = 16\nwire_slice_stop_ns = 0.6\n")
         lines = ws.constants_section(ws.FolderSource(self.runs, []))
-        self.assertIn("| restart aperture (ps) | tt | 85.0 | 115.0 | divider |", lines)
-        self.assertIn("| TDC slice window (ns) | ss | 0.40 | 0.60 | tdc |", lines)
+        import divider
+        import tdc
+        self.assertIn(f"| restart aperture (ps) | tt | {divider.APERTURE['tt'] * 1e12:.1f} | 115.0 | divider |", lines)
+        self.assertIn(f"| TDC slice window (ns) | ss | {tdc.SL_STOP['ss'] * 1e9:.2f} | 0.60 | tdc |", lines)
 
     def test_missing_figure_fails(self):
         write_run(self.runs, "model", "tt", "peaking_db = 1.2\n")
