@@ -11,7 +11,8 @@
 #   make solver-study the loop bench's runs at tt rerun with one solver option loosened at a time
 #   make wire-study   every bench of the blocks, model and loop at tt, ss, ff with every wire load doubled,
 #                     then doc/wire_study.md against the 1x run RUN (its report.json; else the README's
-#                     record); WIRE_BENCHES= WIRE_ASIS= narrow the runs (both empty: the doc alone)
+#                     record, before which WIRE_OWN1's benches run at 1x stand); WIRE_BENCHES= WIRE_ASIS=
+#                     narrow the runs (both empty: the doc alone)
 PY      ?= /usr/bin/python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/adpll.toml
@@ -104,11 +105,13 @@ plots:
 # sign-off configurations) with cw and cwl doubled; each bench at each corner by `signoff sim`, one
 # after another (bench model runs 3 ngspice at once, bench loop 2 to 3), tdc, divider, model and
 # loop through tools/wire_study_bench.py (the timing constants they hold from 1x runs re-measured),
-# and tdc and divider also as written; each run's figures, exit, commit and CPU seconds kept in
+# and tdc and divider also as written (WIRE_OWN1: benches also run at 1x, for a 1x that the
+# README's record no longer gives); each run's figures, exit, commit and CPU seconds kept in
 # build/wire_study/runs (asis)/BENCH/CORNER. About half an hour of CPU for the blocks, 12 minutes
 # on 3 cores for the model, and 25 to 40 minutes wall a corner for the loop.
 WIRE_BENCHES ?= dco tdc divider outbuf model loop
 WIRE_ASIS    ?= tdc divider
+WIRE_OWN1    ?=
 WIRE_CORNERS ?= tt ss ff
 WIRE_1X      ?= $(if $(wildcard $(RUN)/report.json),$(RUN),readme)
 WIRE_LABEL1  ?= $(LABEL)
@@ -116,8 +119,9 @@ wire-study: all
 	$(PY) tools/wire_study.py config build/wire_study
 	for b in $(WIRE_ASIS); do for c in $(WIRE_CORNERS); do bash tools/wire_study_run.sh $$b $$c asis; done; done
 	for b in $(WIRE_BENCHES); do for c in $(WIRE_CORNERS); do bash tools/wire_study_run.sh $$b $$c; done; done
+	for b in $(WIRE_OWN1); do for c in $(WIRE_CORNERS); do bash tools/wire_study_run.sh $$b $$c 1x; done; done
 	$(PY) tools/wire_study.py doc --run1 $(WIRE_1X) --label1 "$(WIRE_LABEL1)" --run2 build/wire_study/runs \
-	  --asis build/wire_study/asis --out doc/wire_study.md
+	  --asis build/wire_study/asis $(if $(filter readme,$(WIRE_1X)),--own1 build/wire_study/runs1x) --out doc/wire_study.md
 
 clean:
 	rm -rf build

@@ -215,6 +215,17 @@ class StudyTest(unittest.TestCase):
         self.assertIn(f"| restart aperture (ps) | tt | {divider.APERTURE['tt'] * 1e12:.1f} | 115.0 | divider |", lines)
         self.assertIn(f"| TDC slice window (ns) | ss | {tdc.SL_STOP['ss'] * 1e9:.2f} | 0.60 | tdc |", lines)
 
+    def test_own_1x_runs_stand_before_the_record(self):
+        own = Path(self.tmp.name) / "own"
+        write_run(own, "model", "tt", "bw_max_mhz = 10.5\n")
+        write_run(self.runs, "model", "tt", "bw_max_mhz = 12.0\n")
+        write_run(self.runs, "model", "ss", "bw_max_mhz = 12.5\n")
+        src1 = ws.MixedSource(Readme({"model.bw_max_mhz": {"tt": 11.0, "ss": 12.02}}), ws.FolderSource(own, [ROW_MAX]))
+        table, _, _ = ws.study_table([ROW_MAX], dict(STUDY, extra={}), src1, ws.FolderSource(self.runs, [ROW_MAX]))
+        self.assertEqual(self.one(table, "bw_high", "tt")["v1"], 10.5)        # the own run
+        self.assertEqual(self.one(table, "bw_high", "ss")["v1"], 12.02)       # the record
+        self.assertAlmostEqual(self.one(table, "bw_high", "tt")["moved"], (13 - 12.0) - (13 - 10.5))
+
     def test_missing_figure_fails(self):
         write_run(self.runs, "model", "tt", "peaking_db = 1.2\n")
         src2 = ws.FolderSource(self.runs, [ROW_MAX])

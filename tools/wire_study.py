@@ -301,6 +301,24 @@ class FolderSource:
         return self.logs[(bench, corner)].get(name)
 
 
+class MixedSource:
+    """1x figures from single runs of the sign-off configuration (build/wire_study/runs1x) where a
+    bench was run there at that corner, else from the base source (the README's record)."""
+
+    def __init__(self, base, runs):
+        self.base, self.runs_src = base, runs
+        self.runs = runs.runs
+        self.label = (f"{base.label}; except where the table marks a 1x figure 'own run': single runs "
+                      f"of the sign-off configuration as it now stands (1x loads), listed below")
+        self.short = f"{base.short} and own 1x runs"
+
+    def own(self, figure, corner):
+        return (figure.partition(".")[0], corner) in self.runs_src.logs
+
+    def get(self, figure, corner):
+        return self.runs_src.get(figure, corner) if self.own(figure, corner) else self.base.get(figure, corner)
+
+
 def resolve(source, figure, corner, load, absences, used):
     """The figure, NOT_RUN, or an Absent with its reason; a figure missing for no recorded reason raises."""
     value = source.get(figure, corner)
@@ -543,6 +561,14 @@ def render(rows, study, src1, src2, command, asis=()):
         if missing:
             lines += ["", "Not run at 2x: " + ", ".join(missing) + "; their cells below say 'not run'."]
         lines.append("")
+    if isinstance(src1, MixedSource) and src1.runs:
+        lines += ["1x runs of the sign-off configuration as it now stands (own runs):", "",
+                  "| bench | corner | command | commit | start (UTC) | end (UTC) | exit | CPU s | processes at once |",
+                  "|---|---|---|---|---|---|---|---|---|"]
+        for run in sorted(src1.runs, key=lambda x: (x["bench"], CORNERS.index(x["corner"]) if x["corner"] in CORNERS else 9)):
+            lines.append(f"| {run['bench']} | {run['corner']} | `{run['command']}` | {run['commit'][:12]}{run['commit'][40:]} | "
+                         f"{run['start']} | {run['end']} | {run['exit']} | {run['cpu_s']:.0f} | {run.get('workers', OWN_WORKERS)} |")
+        lines += ["", f"CPU time of these runs: {sum(r['cpu_s'] for r in src1.runs):.0f} s.", ""]
     if asis:
         lines += ["The benches as written, at 2x (configuration adpll_wire2x_asis: the same, with every bench's own "
                   "command); where one stops on a timing constant it holds from 1x runs, the study's runs above take "
@@ -573,7 +599,8 @@ def render(rows, study, src1, src2, command, asis=()):
               "|---|---|---|---|---|---|---|---|---|---|"]
     for e in table:
         r = e["row"]
-        lines.append(f"| {r['name']} ({r['bench']}) | {e['corner']} | {cell(e['v1'])} | {cell(e['v2'])} | {limit_text(r)} | "
+        own = " (own run)" if isinstance(src1, MixedSource) and src1.own(r["figure"], e["corner"]) else ""
+        lines.append(f"| {r['name']} ({r['bench']}) | {e['corner']} | {cell(e['v1'])}{own} | {cell(e['v2'])} | {limit_text(r)} | "
                      f"{num(e['m1']) if e['m1'] is not None else ''} | {num(e['m2']) if e['m2'] is not None else ''} | "
                      f"{signed(e['moved']) if e['moved'] is not None else ''} | {change(e['v1'], e['v2'])} | {status(e)} |")
         if e["m2"] is not None and e["m2"] < 0 and not r["stretch"]:
@@ -582,7 +609,9 @@ def render(rows, study, src1, src2, command, asis=()):
               "What moves the rows: the DCO's gains, the TDC's step and mismatch, and what the model reads from them.",
               "", "| figure | what | corner | 1x | 2x | change |", "|---|---|---|---|---|---|"]
     for x in extras:
-        lines.append(f"| {x['figure']} | {x['words']} | {x['corner']} | {cell(x['v1'])} | {cell(x['v2'])} | {change(x['v1'], x['v2'])} |")
+        own = " (own run)" if isinstance(src1, MixedSource) and src1.own(x["figure"], x["corner"]) else ""
+        lines.append(f"| {x['figure']} | {x['words']} | {x['corner']} | {cell(x['v1'])}{own} | {cell(x['v2'])} | "
+                     f"{change(x['v1'], x['v2'])} |")
     if study.get("normalisation"):
         lines += norm_section(src1, src2, study.get("absent", []))
     lines += constants_section(src2)
@@ -647,15 +676,18 @@ def main(argv):
     ap.add_argument("--run2", required=True, help="the study's 2x runs (BENCH/CORNER/run.txt), or a whole 2x run")
     ap.add_argument("--label2", default=None)
     ap.add_argument("--asis", default=None, help="the benches as written at 2x (BENCH/CORNER/run.txt)")
+    ap.add_argument("--own1", default=None, help="own 1x runs (BENCH/CORNER/run.txt) that stand before --run1's figures")
     ap.add_argument("--out", required=True)
     args = ap.parse_args(argv)
     rows = load_rows()
     study = tomllib.loads(STUDY.read_text())
     src1 = ReadmeSource(study) if args.run1 == "readme" else FolderSource(args.run1, rows, args.label1)
+    if args.own1 and list(Path(args.own1).glob("*/*/run.txt")):
+        src1 = MixedSource(src1, FolderSource(args.own1, rows, "own 1x runs"))
     src2 = FolderSource(args.run2, rows, args.label2)
     asis = asis_runs(args.asis) if args.asis else []
     command = f"tools/wire_study.py doc --run1 {args.run1} --run2 {args.run2}" + \
-        (f" --asis {args.asis}" if args.asis else "") + f" --out {args.out}"
+        (f" --asis {args.asis}" if args.asis else "") + (f" --own1 {args.own1}" if args.own1 else "") + f" --out {args.out}"
     Path(args.out).write_text(render(rows, study, src1, src2, command, asis))
     print(f"wire study: {args.out} written")
     return 0
