@@ -226,6 +226,17 @@ class StudyTest(unittest.TestCase):
         self.assertEqual(self.one(table, "bw_high", "ss")["v1"], 12.02)       # the record
         self.assertAlmostEqual(self.one(table, "bw_high", "tt")["moved"], (13 - 12.0) - (13 - 10.5))
 
+    def test_marker(self):
+        own = Path(self.tmp.name) / "own"
+        write_run(own, "model", "tt", "bw_max_mhz = 10.5\n")
+        readme = Readme({"model.bw_max_mhz": {"tt": 11.0, "ss": 12.0}})
+        study = dict(STUDY, changed_since_1x={"model": "changed"})
+        mixed = ws.MixedSource(readme, ws.FolderSource(own, [ROW_MAX]))
+        self.assertEqual(ws.marker(mixed, study, "model.bw_max_mhz", "tt", 10.5), " (own run)")
+        self.assertEqual(ws.marker(mixed, study, "model.bw_max_mhz", "ss", 12.0), " (earlier bench)")
+        self.assertEqual(ws.marker(readme, STUDY, "model.bw_max_mhz", "ss", 12.0), "")
+        self.assertEqual(ws.marker(readme, study, "dco.f_high_ghz", "ss", 7.7), "")
+
     def test_missing_figure_fails(self):
         write_run(self.runs, "model", "tt", "peaking_db = 1.2\n")
         src2 = ws.FolderSource(self.runs, [ROW_MAX])

@@ -414,6 +414,16 @@ def largest_changes(figs):
     return sorted(figs, key=lambda f: -abs((f[3] - f[2]) / f[2]))
 
 
+def marker(src1, study, figure, corner, v1):
+    """What a 1x cell adds: 'own run', or 'earlier bench' for a README figure of a bench changed since."""
+    if isinstance(src1, MixedSource) and src1.own(figure, corner):
+        return " (own run)"
+    base = src1.base if isinstance(src1, MixedSource) else src1
+    if isinstance(base, ReadmeSource) and isinstance(v1, float) and figure.partition(".")[0] in study.get("changed_since_1x", {}):
+        return " (earlier bench)"
+    return ""
+
+
 def status(e):
     if e["m2"] is None:
         return "no 2x figure" if e["v2"] != NOT_RUN else "2x not run"
@@ -541,6 +551,13 @@ def render(rows, study, src1, src2, command, asis=()):
         f"- 2x: {src2.label}.",
         "",
     ]
+    base = src1.base if isinstance(src1, MixedSource) else src1
+    if isinstance(base, ReadmeSource):
+        for bench, words in study.get("changed_since_1x", {}).items():
+            lines.append(f"- Bench {bench}: {words}; its 1x figures from the README's run are of the earlier "
+                         "bench and marked so, and a move beside them mixes that change with the wire's.")
+        if study.get("changed_since_1x"):
+            lines.append("")
     src2.runs.sort(key=lambda x: (study["benches"].index(x["bench"]) if x["bench"] in study["benches"] else 99,
                                   CORNERS.index(x["corner"]) if x["corner"] in CORNERS else 9))
     if src2.runs:
@@ -599,7 +616,7 @@ def render(rows, study, src1, src2, command, asis=()):
               "|---|---|---|---|---|---|---|---|---|---|"]
     for e in table:
         r = e["row"]
-        own = " (own run)" if isinstance(src1, MixedSource) and src1.own(r["figure"], e["corner"]) else ""
+        own = marker(src1, study, r["figure"], e["corner"], e["v1"])
         lines.append(f"| {r['name']} ({r['bench']}) | {e['corner']} | {cell(e['v1'])}{own} | {cell(e['v2'])} | {limit_text(r)} | "
                      f"{num(e['m1']) if e['m1'] is not None else ''} | {num(e['m2']) if e['m2'] is not None else ''} | "
                      f"{signed(e['moved']) if e['moved'] is not None else ''} | {change(e['v1'], e['v2'])} | {status(e)} |")
@@ -609,7 +626,7 @@ def render(rows, study, src1, src2, command, asis=()):
               "What moves the rows: the DCO's gains, the TDC's step and mismatch, and what the model reads from them.",
               "", "| figure | what | corner | 1x | 2x | change |", "|---|---|---|---|---|---|"]
     for x in extras:
-        own = " (own run)" if isinstance(src1, MixedSource) and src1.own(x["figure"], x["corner"]) else ""
+        own = marker(src1, study, x["figure"], x["corner"], x["v1"])
         lines.append(f"| {x['figure']} | {x['words']} | {x['corner']} | {cell(x['v1'])}{own} | {cell(x['v2'])} | "
                      f"{change(x['v1'], x['v2'])} |")
     if study.get("normalisation"):
