@@ -7,16 +7,22 @@ another code when the preset is not at n; then dco.preset_run: a fine step acros
 the preset itself; the whole sweep stays in bench dco), the divider's ck-to-div delay
 (divider.delay_only), and the TDC's step, zero and seeded mismatch (benches/tdc.py).
 
+0. Gains: the model's cold start (build/model/adpll_model, task cold, normalisation included) on a
+   parameter file from this bench's measurements (loop_model.params) gives the registers M24, GF
+   and KCKF that normalisation leaves at this corner; both runs' logic holds them as its
+   registers' reset values (straps), with normalisation off in the run.
 1. Settling run: behavioural DCO (model/dco_beh.sp) and divider (model/divider_beh.v) fitted at
    the corner; TDC on transistors; the logic through d_cosim, its controls through kit buffers.
-   From reset and the preset walk, FINE_OFFSET fine LSBs off the lock point, until lock has
-   risen and held LOCK_AFTER cycles. Gives lock, its time and the static phase error.
+   From reset and the preset walk at the lock point's fine word, with the reference stepped
+   PHASE_STEPS TDC steps later at the edge that the first div edge after the restart is compared
+   with (a phase step on top of the restart's own offset), until lock has risen and held
+   LOCK_AFTER cycles. Gives lock, its time and the static phase error.
 2. Transistor run: every analog block on transistors, started in lock (transistor_run). Gives
    the count of each division, the sign of the correction (the integrator's move against the
    error), the spur over the locked updates and the power.
-3. The model (build/model/adpll_model, task step) from the settling run's start (preset coarse
-   and fine, GF_LOOP, kc_ratio, the first div edge's phase against ref), with a parameter file
-   from this bench's measurements (loop_model.params), for as many cycles as the run has; it must
+3. The model (task step) from the settling run's start (preset coarse and fine, the run's GF and
+   KCKF, the first div edge's phase against ref), on the same parameter file, for as many cycles
+   as the run has; it must
    start at the run's coarse code. Both
    per-cycle errors div - ref go through step_figures: settling time (until the error stays
    within SETTLE_BAND_STEPS TDC steps of its final value) and overshoot (past the final value,
@@ -51,12 +57,13 @@ T_REF = 1 / F_REF
 N_DIV = 24
 T_START = 2e-9          # first ref rising edge
 RESET_END = 3e-9        # rst_n released before the first ckr edge (ref's first falling edge, 4 ns)
-LOCK_HOLD = 48          # reference cycles the measured phase error must stay in its band to the end
+LOCK_HOLD = 32          # reference cycles the measured phase error must stay in its band to the end (lock's own count)
 LOCK_AFTER = 8          # reference cycles the settling run goes on after lock has risen
-SETTLE_MAX = 120        # reference cycles at most of the settling run (preset, pull-in, 64 to lock, LOCK_AFTER)
+SETTLE_MAX = 100        # reference cycles at most of the settling run (preset, pull-in, 32 to lock, LOCK_AFTER)
 TRACK_UPDATES = 10      # filter updates of the ten-cycle run
 LOCK_E = 4              # the logic's lock band on e (rtl/sequencer.sv)
-FINE_OFFSET = 8         # fine LSBs off the lock point at preset: a frequency error that builds a phase error
+FINE_OFFSET = 0         # fine LSBs off the lock point at preset (the lock point's word, rounded)
+PHASE_STEPS = 6         # the settling run's reference phase step at the first compared edge, in TDC steps
 
 # The bench's own kit cells (reference driver, control and div buffers), from the kit's CDL view
 KIT_CELLS = ["INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L", "BUFx2_ASAP7_75t_L", "BUFx4_ASAP7_75t_L"]
@@ -103,15 +110,31 @@ def constants(bits, prefix):
     return lines
 
 
-def reference_lines(t_start=T_START, reset=True):
+def reference_source(t_start, cycles, jump_at, jump_s, edge=20e-12):
+    """The reference source's PWL (times in s, levels as the text {vdd}): a 250 MHz square wave
+    whose rising steps are centred on t_start + k T_ref, and from cycle jump_at on later by jump_s
+    (a phase step of the reference), falling half a period after each."""
+    if not 0 < jump_at < cycles or not abs(jump_s) < T_REF / 4:
+        raise ValueError(f"reference_source: a phase step of {jump_s:.3g} s at cycle {jump_at} of {cycles}")
+    points = [(0.0, "0")]
+    for k in range(cycles):
+        t = t_start + k * T_REF + (jump_s if k >= jump_at else 0.0) - edge / 2
+        points += [(t, "0"), (t + edge, "{vdd}"), (t + T_REF / 2, "{vdd}"), (t + T_REF / 2 + edge, "0")]
+    return "PWL(" + " ".join(f"{t:.6g} {v}" for t, v in points) + ")"
+
+
+def reference_lines(t_start=T_START, reset=True, jump=None):
     """The 250 MHz reference with real edges, its first rising step centred on t_start: a source
     through 100 ohm into two kit inverters (bench supply). reset: the logic's reset pulse; without
-    it rst_n stays high (the logic started in lock by its wrapper)."""
+    it rst_n stays high (the logic started in lock by its wrapper). jump: (cycles, cycle, s), a
+    phase step of the reference at that cycle (reference_source)."""
     rst = (f"Vrst rstn_a 0 PWL(0 {{vdd}} 0.5n {{vdd}} 0.52n 0 {RESET_END:.4g} 0 {RESET_END + 20e-12:.4g} {{vdd}})"
            if reset else "Vrst rstn_a 0 {vdd}")
+    source = (reference_source(t_start, *jump) if jump else
+              f"PULSE(0 {{vdd}} {t_start - 10e-12:.6g} 20p 20p {T_REF / 2 - 20e-12:.4g} {T_REF:.4g})")
     return [
         "Vbench vddb 0 {vdd}",
-        f"Vrefs refs 0 PULSE(0 {{vdd}} {t_start - 10e-12:.6g} 20p 20p {T_REF / 2 - 20e-12:.4g} {T_REF:.4g})",
+        f"Vrefs refs 0 {source}",
         "Rref refs refi 100",
         "Xrefa refi vddb 0 refn INVx2_ASAP7_75t_L_cdl",
         "Xrefb refn vddb 0 ref INVx4_ASAP7_75t_L_cdl",
@@ -158,12 +181,12 @@ def config_bits(settle):
     return bits
 
 
-def logic_lines(settle, preset_n, preset_fine, kc_ratio, so=None):
+def logic_lines(settle, preset_n, preset_fine, gains, so=None):
     """The logic through d_cosim, its inputs through adc bridges, constants from pull-ups and -downs.
 
-    Without a library `so`, one is built with the preset codes and kc_ratio as register straps,
-    starting from reset."""
-    so = so or lock_logic(preset_n, preset_fine, kc_ratio, settle=settle, start_locked=False)
+    Without a library `so`, one is built with the preset codes and the normalised gains as register
+    straps, starting from reset."""
+    so = so or lock_logic(preset_n, preset_fine, gains, settle=settle, start_locked=False)
     if not so.is_file():
         raise OSError(f"{so} is missing: run make first")
     din, dout = din_nets(settle), dout_nets(settle)
@@ -192,10 +215,14 @@ def control_drivers(prefix, supply="vdd"):
 # (at its default the step runs past the TDC's samplers' regeneration and Newton fails,
 # doc/failures/tdc-loop-timestep.md); rshunt gives dummy devices' inner nodes a path. The settling
 # run's samplers decide near balance every cycle once locked: with a free step it stopped on its
-# time step there, and a 10 ps largest step takes it through (doc/failures/loop-solver-cost.md).
+# time step there, and a 10 ps largest step took it through at tt and ss (doc/failures/loop-solver-cost.md).
 # The transistor run's 3 ps largest step is the DCO's (about 55 points a 6 GHz period).
-OPTIONS_SETTLE = "method=trap klu rshunt=1e9 itl4=100 abstol=1e-10 vntol=1e-5 chgtol=1e-16"
-OPTIONS_TRAN = "method=trap klu rshunt=1e9 itl4=100 abstol=1e-10 vntol=1e-5 chgtol=1e-15"
+# gmin 1e-10 S (70 pA at vdd) takes the transistor run through a sampler deciding near balance at
+# ff, where it stopped on its time step; its first 19 ns moved under 0.1 ps with it. The settling
+# run still stopped there once locked, with gmin 1e-10 or 1e-9 and chgtol 1e-15: it takes a 5 ps
+# largest step at every corner (12.8 CPU s a cycle at ff; doc/failures/loop-ff-timestep.md).
+OPTIONS_SETTLE = "method=trap klu rshunt=1e9 itl4=100 abstol=1e-10 vntol=1e-5 chgtol=1e-16 gmin=1e-10"
+OPTIONS_TRAN = "method=trap klu rshunt=1e9 itl4=100 abstol=1e-10 vntol=1e-5 chgtol=1e-15 gmin=1e-10"
 
 
 def run_deck(name, lines, stop, save, minutes, max_step, options, meas=(), stop_when=None):
@@ -332,14 +359,24 @@ def dco_fit():
     return fig, p, n, m, max(1, round(kc / p["kf"])), code_delay
 
 
-def settle_deck(p, preset_n, preset_fine, kc_ratio, div_delay_s, cycles):
-    """The settling run: behavioural DCO and divider, TDC on transistors, logic through d_cosim."""
+def first_compared(preset_n):
+    """The reference cycle (from the one at T_START) whose rising edge the first div edge after
+    the settling run's restart is compared with: reset's cycle, the preset walk of at most 7 units
+    an update, the release at the next ckr, taken by the divider at the next ref edge, and N - 1/2
+    ck periods later the first div edge."""
+    return 1 + -(-preset_n // 7) + 2
+
+
+def settle_deck(p, preset_n, preset_fine, gains, div_delay_s, cycles, phase_step_s):
+    """The settling run: behavioural DCO and divider, TDC on transistors, logic through d_cosim; the
+    reference steps later by phase_step_s at the first compared edge (a phase step of -phase_step_s
+    on top of the restart's own offset)."""
     params = " ".join(f"{key}={value:.8g}" for key, value in p.items())
     lines = [".include " + str(ROOT / "model" / "dco_beh.sp"), ".include kit.sp",
-             "Vip vdd 0 {vdd}", *reference_lines(),
+             "Vip vdd 0 {vdd}", *reference_lines(jump=(cycles + 1, first_compared(preset_n), phase_step_s)),
              f"Xdco vdd vdd_dco 0 {' '.join(control_nets(''))} ck_div ck_out dco_beh {params}",
              *control_drivers(""),
-             *logic_lines(True, preset_n, preset_fine, kc_ratio),
+             *logic_lines(True, preset_n, preset_fine, gains),
              # the behavioural divider's output: its fitted ck-to-div delay, then a kit buffer into the TDC
              f"Adivd d_divo d_divd divdly_m",
              f".model divdly_m d_buffer rise_delay={div_delay_s:.4g} fall_delay={div_delay_s:.4g}",
@@ -476,24 +513,23 @@ def step_params(p, preset_n, code_delay_s, div_delay_s, tdc_fig):
     comments = {"dco_f0_hz": "the settling run's behavioural DCO (local runs)", "dco_kf_hz": "its one fine gain",
                 "code_delay_s": "measured: fine step at the preset code", "div_delay_s": "run div_count",
                 "div_restart_frac": "not measured here: the step takes the first edge's phase from the run",
-                "tdc_offset_s": "none beyond the zero code", "dco_pn_dbc_1mhz": "no DCO noise bench yet",
-                "dco_flicker_corner_hz": "no DCO noise bench yet"}
+                "tdc_offset_s": "none beyond the zero code", "dco_pn_dbc_1mhz": "none: the settling run's devices are silent in transient",
+                "dco_flicker_corner_hz": "none: as the settling run"}
     return model.params_text(values, comments)
 
 
-def model_step(params_text, coarse, fine, kc_ratio, tran_err):
-    """The model from the settling run's start (coarse and fine preset, GF_LOOP, kc_ratio, the first
-    div edge's phase): its per-cycle div - ref (s) over as many cycles as the run has, and its own
-    figures."""
+def model_step(coarse, fine, gains, tran_err):
+    """The model (on loop_model.params, written by normalised_gains) from the settling run's start
+    (coarse and fine preset, the run's GF and KCKF, the first div edge's phase): its per-cycle
+    div - ref (s) over as many cycles as the run has, and its own figures."""
     import model
     folder = spicelib.workdir()
     params = folder / "loop_model.params"
-    params.write_text(f"# loop model parameters for the settling run at corner {spicelib.corner()}\n" + params_text)
     out = folder / "loop_model_step.txt"
     if out.exists():
         out.unlink()
     args = ["--coarse", coarse, "--fine", fine, "--phase-s", f"{tran_err[0]:.6e}",
-            "--cycles", len(tran_err), "--out", out, "--gf", GF_LOOP, "--kckf", kc_ratio]
+            "--cycles", len(tran_err), "--out", out, "--gf", gains["GF"], "--kckf", gains["KCKF"]]
     figures = model.run_model(model.MODEL, params, "step", args, ["step_settle_ns", "step_overshoot_ps"], cwd=folder)
     got = read_trajectory(out)
     if got["coarse"][0] != coarse:
@@ -503,7 +539,7 @@ def model_step(params_text, coarse, fine, kc_ratio, tran_err):
     return got["err"], figures
 
 
-def tran_deck(preset_n, preset_fine, kc_ratio, ic, stop, t_start=T_START, so=None):
+def tran_deck(preset_n, preset_fine, gains, ic, stop, t_start=T_START, so=None):
     """The transistor run: every analog block on transistors, the logic through d_cosim. With a
     logic library `so` built to start in lock, rst_n stays high; else the logic starts from reset."""
     p = " ".join(f"p{k}" for k in range(4, -1, -1))
@@ -521,34 +557,52 @@ def tran_deck(preset_n, preset_fine, kc_ratio, ic, stop, t_start=T_START, so=Non
                           ["a_restart"] + [f"a_p{k}" for k in range(4, -1, -1)], "dac_div"),
              *[f"Xb_{net} a_{net} vdd 0 {net} BUFx2_ASAP7_75t_L_cdl" for net in ["restart"] + [f"p{k}" for k in range(5)]],
              *[f"Cw_a_{net} a_{net} 0 {{cw}}" for net in ["restart"] + [f"p{k}" for k in range(5)]],
-             *logic_lines(False, preset_n, preset_fine, kc_ratio, so),
+             *logic_lines(False, preset_n, preset_fine, gains, so),
              *ic]
     return lines, stop
 
 
 # The register straps of the loop runs' logic (rtl/cosim/adpll_cosim.v): EN | BAND_OFF | NORM_OFF
-# (the preset walk, no band search, no normalisation), and g_f 0.22 at N = 24 in 1/512, which
-# gives the first cut's alpha and beta.
+# (the preset walk, no band search, no renormalisation in the run), with the gains that
+# normalisation gives at this corner (normalised_gains) as the registers' reset values.
 CTRL_LOOP = 0x07
-GF_LOOP = 113
+GAIN_REGS = ("M24", "GF", "KCKF")
 
 
-def lock_logic(preset_n, lock_fine, kc_ratio=None, settle=False, start_locked=True):
+def normalised_gains(params_text):
+    """The model's cold start (N = 24, normalisation included) on this bench's parameter file: the
+    registers M24 (1/8 code), GF (1/512) and KCKF that normalisation leaves, and its figures.
+    Raises when the cold start fails, sets cal_fail or gives a register out of its field."""
+    import model
+    folder = spicelib.workdir()
+    params = folder / "loop_model.params"
+    params.write_text(f"# loop model parameters for the settling run at corner {spicelib.corner()}\n" + params_text)
+    fig = model.run_model(model.MODEL, params, "cold", [], ["cal_fail", "m24", "gf", "kckf", "locked"], cwd=folder)
+    if fig["locked"] != 1 or fig["cal_fail"] != 0:
+        raise ValueError(f"the model's cold start at this corner gives locked {fig['locked']:g}, cal_fail {fig['cal_fail']:g}")
+    gains = {"M24": round(fig["m24"] * 8), "GF": round(fig["gf"] * 512), "KCKF": round(fig["kckf"])}
+    if not all(1 <= value <= 255 for value in gains.values()):
+        raise ValueError(f"the model's cold start gives registers out of their fields: {gains}")
+    return gains, fig
+
+
+def lock_logic(preset_n, lock_fine, gains, settle=False, start_locked=True):
     """Build the logic's d_cosim library with this corner's register straps in the run's folder.
 
     Started in lock (the transistor run): at the coarse code preset_n and the fine word of the
     lock point (LSBs, with its fraction). With start_locked False it starts from reset with the
-    preset codes preset_n, lock_fine; settle builds the settling run's model (logic and divider)."""
+    preset codes preset_n, lock_fine; settle builds the settling run's model (logic and divider).
+    gains: the registers M24, GF and KCKF (normalised_gains)."""
     if not 0 <= lock_fine < 256:
         raise ValueError(f"the lock point's fine word {lock_fine:.2f} is outside the fine row")
+    if sorted(gains) != sorted(GAIN_REGS):
+        raise ValueError(f"lock_logic: the gains must be {GAIN_REGS}, not {sorted(gains)}")
     whole = int(np.floor(lock_fine))
     frac = min(4095, int(round((lock_fine - whole) * 4096)))
     what = "settle" if settle else "adpll"
     out = spicelib.workdir() / ("cosim_lock" if start_locked and not settle else f"cosim_{what}")
     params = [f"-GCTRL_RST={CTRL_LOOP}", f"-GN_RST={N_DIV}", f"-GPRESET_C_RST={preset_n}",
-              f"-GPRESET_F_RST={whole}", f"-GGF_RST={GF_LOOP}"]
-    if kc_ratio is not None:
-        params.append(f"-GKCKF_RST={kc_ratio}")
+              f"-GPRESET_F_RST={whole}"] + [f"-G{name}_RST={gains[name]}" for name in GAIN_REGS]
     if start_locked and not settle:
         params += ["-GSTART_LOCKED=1", f"-GPRESET_FRAC={frac}"]
     done = subprocess.run(["bash", str(ROOT / "rtl" / "cosim" / "build.sh"), str(out), what, *params],
@@ -650,16 +704,26 @@ def correction_ok(e, integ):
     return bool(np.sign(moved) == np.sign(error))
 
 
+def lock_point(preset_fine, f_preset_ghz, kf_mhz):
+    """The fine word (LSBs, with its fraction) at which the preset code gives N f_ref: the preset's
+    fine word less its measured frequency error over K_f."""
+    if not kf_mhz > 0:
+        raise ValueError("lock_point: the fine gain is not positive")
+    return preset_fine + (N_DIV * F_REF / 1e9 - f_preset_ghz) * 1e3 / kf_mhz
+
+
 PLACE_AT = 1.6e-9   # the ring has settled from its kick (about 0.7 ns): the reference is placed after this
 
 
-def transistor_run(preset_n, preset_fine, kc_ratio, f_preset_ghz, kf_mhz, full):
+def transistor_run(preset_n, preset_fine, gains, f_preset_ghz, kf_mhz, full):
     """The transistor run: (measures, CPU seconds, reference cycles, first_div, first_update).
 
     Started in lock: the logic by its wrapper, the ring by its kick, the divider held with
     restart low; a short first run of the same deck (ref held off) gives the ring's ck edges, and
-    the reference's first rising edge is placed APERTURE + T_dco/2 ahead of one of them, so that
-    the divider's release is taken mid-window and the first error is the divider's restart offset.
+    the reference's first rising edge is placed ahead of one of them by the mean of the restart
+    flops' two apertures (rising and falling ck edge) plus T_dco/4, mid-way in the half-period
+    window in which that rising edge takes the release; the first error is the divider's restart
+    offset.
     The integrator starts at the lock point's fine word: the preset code's, less its measured
     frequency error over K_f. With full, the whole lock from reset, the preset walk and FINE_OFFSET off the lock point."""
     import dco
@@ -667,26 +731,27 @@ def transistor_run(preset_n, preset_fine, kc_ratio, f_preset_ghz, kf_mhz, full):
     meas = lambda stop: [f".meas tran iavg avg i(Vip) from={stop - 8 * T_REF:.4g} to={stop:.4g}"]
     if full:
         stop = T_START + SETTLE_MAX * T_REF
-        lines, _ = tran_deck(preset_n, min(255, preset_fine + FINE_OFFSET), kc_ratio,
+        lines, _ = tran_deck(preset_n, min(255, preset_fine + FINE_OFFSET), gains,
                              list(dco.ic_lines("xdco")) + list(divider.ic_lines("xdiv", N_DIV)), stop)
         values, cpu, _ = run_deck("loop_tran", lines, stop, ["ref", "div", "ck_div", "out"], minutes=600,
                                   max_step="3p", options=OPTIONS_TRAN, meas=meas(stop))
         release = T_START + (1 + -(-preset_n // 7) + 0.5) * T_REF
         return values, cpu, SETTLE_MAX, release + T_REF / 2, release + 2.75 * T_REF
-    lock_fine = preset_fine + (N_DIV * F_REF / 1e9 - f_preset_ghz) * 1e3 / kf_mhz
+    lock_fine = lock_point(preset_fine, f_preset_ghz, kf_mhz)
     spicelib.figure("tran_lock_fine", lock_fine)
-    so = lock_logic(preset_n, lock_fine)
+    so = lock_logic(preset_n, lock_fine, gains)
     ic = lock_ic()
-    lead = divider.APERTURE[spicelib.corner()] + 0.5e-9 / f_preset_ghz
+    corner = spicelib.corner()
+    lead = 0.5 * (divider.APERTURE[corner] + divider.APERTURE_FALL[corner]) + 0.25e-9 / f_preset_ghz
     place_stop = PLACE_AT + lead + 3e-9 / f_preset_ghz
-    lines, _ = tran_deck(preset_n, int(lock_fine), kc_ratio, ic, place_stop, t_start=1e-6, so=so)
+    lines, _ = tran_deck(preset_n, int(lock_fine), gains, ic, place_stop, t_start=1e-6, so=so)
     _, cpu_place, _ = run_deck("loop_place", lines, place_stop, ["ck_div"], minutes=10, max_step="3p",
                                options=OPTIONS_TRAN)
     wave = measure.read_wrdata(spicelib.workdir() / "loop_place.dat", ["v(ck_div)"], single_scale=True)
     t_start = place_reference(measure.edges(wave["time"], wave["v(ck_div)"], spicelib.param("vdd") / 2), PLACE_AT, lead)
     # ckr edges at t_start + (k + 1/2) T_ref: k = 0, 1 blanked, updates k = 2 .. TRACK_UPDATES + 1
     stop = t_start + (TRACK_UPDATES + 1.5) * T_REF + 0.6e-9
-    lines, _ = tran_deck(preset_n, int(lock_fine), kc_ratio, ic, stop, t_start=t_start, so=so)
+    lines, _ = tran_deck(preset_n, int(lock_fine), gains, ic, stop, t_start=t_start, so=so)
     values, cpu, _ = run_deck("loop_tran", lines, stop, ["ref", "div", "ck_div", "out"], minutes=45, max_step="3p",
                               options=OPTIONS_TRAN, meas=meas(stop))
     spicelib.figure("tran_ref_start_ns", t_start * 1e9)
@@ -714,15 +779,23 @@ def main():
                         ("div_delay_ps", div_fig["div_delay_ps"]), ("tdc_step_ps", step_ps),
                         ("tdc_zero_code", tdc_fig["tdc_zero_code"]), ("tdc_mm_3sigma_ps", mm_ps)):
         spicelib.figure(name, value)
-    # 2. the settling run, from the preset FINE_OFFSET fine LSBs off the lock point until lock has
+    # 2. the gains that normalisation gives at this corner: the model's cold start on this bench's
+    #    parameter file; both runs start with them in the logic's registers
+    gains, cold = normalised_gains(step_params(p, preset_n, code_delay, div_fig["div_delay_ps"] * 1e-12, tdc_fig))
+    for name in ("m24", "gf", "kckf"):
+        spicelib.figure(f"norm_{name}", cold[name])
+    for name in GAIN_REGS:
+        spicelib.figure(f"reg_{name.lower()}", gains[name])
+    # 3. the settling run, from the preset FINE_OFFSET fine LSBs off the lock point until lock has
     #    risen and held LOCK_AFTER cycles, and the transistor run, started in lock, side by side
-    settle_fine = min(255, preset_fine + FINE_OFFSET)
-    settle_lines, settle_stop = settle_deck(p, preset_n, settle_fine, kc_ratio, delay, SETTLE_MAX)
+    settle_fine = int(np.clip(round(lock_point(preset_fine, dco_fig["f_preset_ghz"], p["kf"])) + FINE_OFFSET, 0, 255))
+    settle_lines, settle_stop = settle_deck(p, preset_n, settle_fine, gains, delay, SETTLE_MAX,
+                                            PHASE_STEPS * step_ps * 1e-12)
     (_, cpu_settle, end_settle), (values, cpu_tran, cycles, first_div, first_update) = in_parallel(
-        lambda: run_deck("loop_settle", settle_lines, settle_stop, ["ref", "div"], minutes=45, max_step="10p",
+        lambda: run_deck("loop_settle", settle_lines, settle_stop, ["ref", "div"], minutes=45, max_step="5p",
                          options=OPTIONS_SETTLE, stop_when=("lock_end", 0.75 * spicelib.param("vdd"))),
-        lambda: transistor_run(preset_n, preset_fine, kc_ratio, dco_fig["f_preset_ghz"], p["kf"], full))
-    # 3. the settling run: lock, its time and the static phase error of its settled end (S2)
+        lambda: transistor_run(preset_n, preset_fine, gains, dco_fig["f_preset_ghz"], p["kf"], full))
+    # 4. the settling run: lock, its time and the static phase error of its settled end (S2)
     settle = analyse_settle("loop_settle", step_ps)
     settle_cycles = (end_settle - T_START) / T_REF
     spicelib.figure("settle_cycles", settle_cycles)
@@ -737,13 +810,12 @@ def main():
     if settle["static_ps"] is not None:
         spicelib.figure("static_ps", settle["static_ps"])
         spicelib.figure("spe_ps", abs(settle["static_ps"]) + mm_ps)
-    # 4. the model on the settling run's phase step: its start, the same cycles, the same measure
+    # 5. the model on the settling run's phase step: its start, the same cycles, the same measure
     compared = True
     try:
         tran_err = settle_trajectory("loop_settle")
         spicelib.figure("step_phase_ps", tran_err[0] * 1e12)
-        model_err, own = model_step(step_params(p, preset_n, code_delay, div_fig["div_delay_ps"] * 1e-12, tdc_fig),
-                                    preset_n, settle_fine, kc_ratio, tran_err)
+        model_err, own = model_step(preset_n, settle_fine, gains, tran_err)
         if abs(model_err[0] - tran_err[0]) > 0.5 * step_ps * 1e-12:
             print(f"loop bench: the model's first cycle is {model_err[0] * 1e12:.1f} ps, the run's "
                   f"{tran_err[0] * 1e12:.1f} ps", file=sys.stderr)
@@ -757,7 +829,7 @@ def main():
     except (ValueError, OSError) as error:
         print(f"loop bench: no comparison of the model with the settling run: {error}", file=sys.stderr)
         compared = False
-    # 5. the transistor run: count, sign of the correction, spur and power
+    # 6. the transistor run: count, sign of the correction, spur and power
     spicelib.figure("tran_cycles", cycles)
     spicelib.figure("cpu_tran_s", cpu_tran)
     spicelib.figure("sec_per_cycle_tran", cpu_tran / cycles)
