@@ -156,7 +156,7 @@ def adapt(bench):
 
 def main(bench):
     adapt(bench)
-    if os.environ.get("WIRE_STUDY_WORKERS"):
+    if os.environ.get("WIRE_STUDY_WORKERS") and bench in ("model", "loop"):
         import model
         model.in_parallel.__kwdefaults__["workers"] = int(os.environ["WIRE_STUDY_WORKERS"])
         print(f"wire study: {bench} runs {os.environ['WIRE_STUDY_WORKERS']} processes at once", file=sys.stderr)
