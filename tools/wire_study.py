@@ -113,6 +113,8 @@ def write_config(out_dir):
     rel = (out_dir / "wire2x.spice").resolve().relative_to(ROOT)
     (out_dir / f"{NAME2X}.toml").write_text(doubled_config(CONFIG.read_text(), str(rel)))
     (out_dir / f"{NAME2X}_asis.toml").write_text(doubled_config(CONFIG.read_text(), str(rel), adapted=()))
+    # 1x loads with tdc, divider, model and loop through the wrapper (WIRE_STUDY_WORKERS for a core budget)
+    (out_dir / "adpll_1x_wrapped.toml").write_text(doubled_config(CONFIG.read_text(), "signoff/wire.spice"))
     print(f"wire study: cw = {femto(values['cw'])}, cwl = {femto(values['cwl'])}; {out_dir / (NAME2X + '.toml')}, "
           f"and {NAME2X}_asis.toml with every bench as written")
 

@@ -6,14 +6,16 @@
 # commit, start and end (UTC), exit code, wall and CPU seconds (signoff, the bench and its ngspice).
 # With "asis", the bench as written (build/wire_study/adpll_wire2x_asis.toml), kept in
 # build/wire_study/asis/BENCH/CORNER; with "1x", the sign-off configuration itself (1x wire loads),
-# kept in build/wire_study/runs1x/BENCH/CORNER.
-#   bash tools/wire_study_run.sh BENCH CORNER [asis|1x]
+# kept in build/wire_study/runs1x/BENCH/CORNER ("1xw": the same through tools/wire_study_bench.py,
+# for WIRE_STUDY_WORKERS).
+#   bash tools/wire_study_run.sh BENCH CORNER [asis|1x|1xw]
 set -u
 bench=$1 corner=$2
 name=adpll_wire2x dst=build/wire_study/runs/$bench/$corner
 config=build/wire_study/$name.toml
 if [ "${3:-}" = asis ]; then name=adpll_wire2x_asis dst=build/wire_study/asis/$bench/$corner config=build/wire_study/$name.toml; fi
 if [ "${3:-}" = 1x ]; then name=adpll dst=build/wire_study/runs1x/$bench/$corner config=signoff/adpll.toml; fi
+if [ "${3:-}" = 1xw ]; then name=adpll_1x_wrapped dst=build/wire_study/runs1x/$bench/$corner config=build/wire_study/$name.toml; fi
 test -f "$config" || { echo "wire study: no $config (make wire-study writes it)" >&2; exit 2; }
 src=build/signoff/$name.sim.$bench/spec
 rm -rf "$dst"; mkdir -p "$dst"
