@@ -48,7 +48,10 @@ run of the sampled loop with the measured numbers, no circuit simulation).
        either polarity (a rising-edge and a falling-edge flop and a select latch, div retimed on
        the same polarity), a window of half a period: worst -0.363 / -0.326 / -0.385 T_dco at
        tt / ss / ff (divider bench runs of 2026-12-21, schematic; the three attempts in
-       doc/failures/divider-restart-window.md). The edge stays far from the TDC's wrap.
+       doc/failures/divider-restart-window.md). The edge stays far from the TDC's wrap. Sweeps in
+       0.25 to 0.5 ps steps found a window under 1 ps wide, just before the falling aperture,
+       where the release is taken a period late (+0.726 T_dco at tt; divider-fall-aperture in
+       signoff/pending): not mended.
    * - R4
      - high
      - Pull-in from a 1.6 % residual saturates the TDC; loss of lock armed in TRACK restarts band
@@ -75,7 +78,9 @@ run of the sampled loop with the measured numbers, no circuit simulation).
        reaches 5.7 GHz only.
      - Range measured with the header in place; typical top code >= 9.2 GHz.
      - DCO bench (benches/dco.py) with bias and header: rows f_low, f_high at every corner. The
-       crossing runs (slow and cold): not run yet (crossing-runs in signoff/pending).
+       crossing runs (make crossings, doc/crossings.md, 2026-12-21, schematic): f_high 8.51 GHz at
+       ss, 0.665 V, 0 C and 7.78 GHz at ss with fast passives; every block's rows met at the four
+       crossings.
    * - R7
      - medium
      - K_c/K_f from g_c at cold start over g_f at the new N is off by N_new/N_old: a 25 MHz kick at
@@ -119,8 +124,9 @@ run of the sampled loop with the measured numbers, no circuit simulation).
        phase: a 15 ps TDC offset would read about 10 ps after ten cycles against 15 settled.
      - spe_ps taken from the settled end of the settling run, which has the real TDC, at every
        corner, plus the 3-sigma mismatch offset of the TDC bench.
-     - benches/loop.py: spe_ps = |mean ref-to-div error over the settled end of the settling run|
-       + tdc 3 sigma; row static_phase at every corner.
+     - benches/loop.py: spe_ps = |mean ref-to-div error over the settling run's last 16 cycles|
+       + the TDC's 3-sigma offset from the bench's own seeded runs; row static_phase at every
+       corner.
    * - S3
      - medium
      - At ss a +-4 LSB fine square wave over 64 cycles measures g_f with a 15 to 31 % one-sigma
