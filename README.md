@@ -317,6 +317,31 @@ Output buffer at 6 GHz into 20 fF (bench outbuf, run not recorded):
 | tt | 49.6 % | 17 ps | equal to the fall |
 | ss | - | 27 ps | 28 ps |
 
+## Crossings and doubled wire loads
+
+Runs outside CI; each page names its runs and commits.
+
+- Crossings of the specification's ranges (`make crossings`, doc/crossings.md, 2026-12-21,
+  schematic, the divider as now built): each block's shortest bench (dco with bias, tdc,
+  divider, outbuf) at slow and cold (ss, 0.665 V, 0 C), fast and hot at the low supply (ff,
+  0.665 V, 105 C), and passives against transistors (ff with res_scale and cap_scale 1.2; ss
+  with 0.8). Every block's rows are met at all four: f_high 7.78 GHz at the least (ss with fast
+  passives), f_low 2.31 GHz at the most (ff with slow passives), band overlap 2.43 at the least,
+  TDC zero 16.00 to 16.37, output duty 48.7 to 50.0 %, the divider counting at each crossing's
+  top DCO frequency, restart error -0.380 to +0.287 T_dco. The TDC's 3-sigma offset reads
+  11.05 ps at ss and 0 C (tdc-mismatch-ss). Sweeps of the divider's release in 0.25 to 0.5 ps
+  steps found a window under 1 ps wide, just before the falling restart aperture, where the
+  release is taken a period late (+0.726 T_dco at tt; divider-fall-aperture in signoff/pending).
+- Doubled wire loads in place of layout (`make wire-study`, doc/wire_study.md, 2026-12-21:
+  every bench of the blocks and the model at tt, ss and ff, the loop at tt; the loop at ss and ff
+  was not run at 2x). What moved most is the TDC step, 7.3 to 11.5 ps at tt (16.2 at ss): the
+  line's taps carry more wire than the ring's phases do. At ss the normalisation's readings (M
+  10.3, g_f 0.060) fall under the ranges it accepts, cal_fail is set and the loop runs on the
+  typical gains: bw_low 2.39 MHz, peaking 2.78 dB and settle 3.54 us fail there; at tt settle
+  reads 1.09 us, bw_high 13.01 MHz, static_phase 22.07 ps and the loop's model comparison 52.9
+  and 41.2 %. f_high at ss falls from 7.72 to 6.77 GHz, still over 6. These stand in
+  signoff/pending (wire-study) with their cause (doc/failures/wire2x-tdc-step-normalisation.md).
+
 ## Simulation time
 
 ngspice with the kit's BSIM-CMG models (OSDI) costs about 12 us a device evaluation and 3 to 4
@@ -356,7 +381,9 @@ The tests (the project's own short tests, then the sign-off of every configurati
 d_cosim, and the loop model with the logic's bench). `make bench-B-C` runs one bench B (dco, tdc,
 divider, outbuf, model, loop; logic and reset have no corner) at one corner C
 (tt, ss, ff); `make lock-full` runs the whole transistor lock (over 30 minutes a corner, not in
-CI); `make sizing` regenerates the sizing tables in doc/sizing.
+CI); `make sizing` regenerates the sizing tables in doc/sizing; `make crossings` runs each block's
+shortest bench at the crossings of the ranges (doc/crossings.md); `make wire-study` runs the
+benches with every wire load doubled (doc/wire_study.md); both are outside CI.
 
 ## Tools the project needs
 
@@ -373,12 +400,14 @@ CI); `make sizing` regenerates the sizing tables in doc/sizing.
 ```
 analog/     the blocks: dco, tdc, divider, bias, outbuf and their unit cells (tdc_cells.sp holds the
             TDC's leaf cells together)
-benches/    one bench script a block (dco, tdc, divider, outbuf), the model's and the loop's; the
-            reset test's script; measurement code
-model/      the C++ loop model around the Verilated logic (tasks cold, sweep, bw, tones, step; the
+benches/    one bench script a block (dco, tdc, divider, outbuf), the DCO noise estimate
+            (dco_noise.py, dco_noise_cell.sp), the model's and the loop's; the reset test's
+            script; measurement code
+model/      the C++ loop model around the Verilated logic (tasks cold, sweep, bw, tones, step, jitter; the
             logic's self-checking bench); the behavioural DCO and divider of the settling run
 rtl/        the logic, one SystemVerilog module a file; rtl/cosim the d_cosim wrappers
-tools/      sizing tables generator, plots, the solver study
+tools/      sizing tables generator, plots, the solver study, the crossings (crossings.toml, a
+            configuration outside signoff/) and the doubled-wire study
 signoff/    adpll.toml, adpll.limits.toml (the locked specification, unchanged), wire.spice, pending
 doc/        design_review.rst, failures/ (one note a design failure), runs/ (recorded sweeps),
             sizing/ (generated), plots
