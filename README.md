@@ -40,6 +40,8 @@ The architecture's plan holds, with these changes, each for a reason recorded in
 | settling run's DCO | behavioural | an XSPICE controlled digital oscillator fed by the fitted tuning law | its clock sets no analog time step |
 | hand-over ratio K_c/K_f | learned after each hand-over, or stored at two codes | a line through two measured points (N = 24 in normalisation, N = 12 in the cold start), moved by the learning | one ratio at the 6 GHz code left 15 codes of error after the first hand-over near 3 GHz (logic-handover-ratio-one-code.md) |
 | band search | predicted coarse move of up to 7 units an update; residual 0.8 % | the predicted move one unit a cycle; the counter's whole count (1.6 %) into the integrator preset | settle is met without them (signoff/pending: band-move-rate, band-residual) |
+| lock detector | \|e\| <= 4 for 64 updates | for 32 updates (128 ns) | the settling run ends 32 cycles sooner; the logic bench and the model's rows hold with it |
+| divider restart | released by a ref edge retimed by two ck flops, first count N-1 | a rising-edge and a falling-edge restart flop and a select latch: the first ck edge of either polarity takes the release, div retimed on it | a single ck flop leaves a window one T_dco wide (divider-restart-window.md) |
 | logic | about 1,250 cells (first cut) | about 12,900 generic cells (Yosys) | normalisation, the ratio line and the gains' serial divider |
 
 ## Registers
