@@ -10,7 +10,7 @@ module sequencer #(
   //        leaves restart at the ref rising edge T_ref/2 later, and its first edge comes one
   //        T_ref after that; the taps sampled at edges k and k+1 hold no divider edge: BLANK = 2
   parameter int unsigned BLANK = 2,
-  // GEAR_N: updates with the gear shift (the first 40 cycles of TRACK)
+  // GEAR_N: updates with the gear shift (the first 40 cycles of TRACK, and while |e| is saturated)
   parameter int unsigned GEAR_N = 40,
   // LOCK_E, LOCK_N: lock when |e| <= 4 for 32 updates in a row (128 ns)
   parameter int unsigned LOCK_E = 4,
@@ -313,7 +313,9 @@ module sequencer #(
       end
       S_TRACK, S_LOCKED: begin
         f_run  = (trk_q >= TW'(BLANK));
-        f_gear = f_run && (state_q == S_TRACK) && (trk_q < TW'(TN));
+        // geared for GEAR_N updates, and on while the TDC is saturated in TRACK: a pull-in past
+        // the TDC's range slews at the geared integrator's rate, not a quarter of it
+        f_gear = f_run && (state_q == S_TRACK) && ((trk_q < TW'(TN)) || sat_e);
         fc_en  = (trk_q >= TW'(BLANK + 2));   // the divider's first edge after a restart is in
         if (trk_q < TW'(TN)) trk_d = trk_q + 1'b1;
         if (f_run && state_q == S_TRACK) begin
@@ -380,8 +382,15 @@ module sequencer #(
               cold_d = 1'b0;
               lo_d   = 1'b0;
             end else if (!lo_q) begin
-              nm_start = 1'b1;
-              state_d  = S_NORM;
+              // normalisation 32 updates after lock (64 after the lock window's start): the
+              // pull-in's tail has died down before M is swallowed and g_f correlated (at ff it
+              // read M 8 % low when it started at lock)
+              pcnt_d = pcnt_q + 1'b1;
+              if (pcnt_q == 6'd31) begin
+                pcnt_d   = '0;
+                nm_start = 1'b1;
+                state_d  = S_NORM;
+              end
             end else begin
               // the second point at N_LO: the integrator averaged, one unit moved (the band
               // search pulls the loop in, whatever the ratio), locked, averaged again; the
