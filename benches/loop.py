@@ -218,14 +218,15 @@ def control_drivers(prefix, supply="vdd"):
 # (at its default the step runs past the TDC's samplers' regeneration and Newton fails,
 # doc/failures/tdc-loop-timestep.md); rshunt gives dummy devices' inner nodes a path. The settling
 # run's samplers decide near balance every cycle once locked: with a free step it stopped on its
-# time step there, and a 10 ps largest step took it through (doc/failures/loop-solver-cost.md).
+# time step there, and a 10 ps largest step took it through at tt (doc/failures/loop-solver-cost.md).
 # The transistor run's 3 ps largest step is the DCO's (about 55 points a 6 GHz period).
 # gmin 1e-10 S (70 pA at vdd) moved the transistor run's edges by under 0.1 ps; the transistor
 # run's stops at ff on its time step came from the adc bridges' single threshold (bridges_in). The
 # settling run still stopped at ff with a 10 ps largest step (at 82.7 to 203.9 ns in five runs) and
-# went through with 5 ps (17 CPU s a cycle against about 11), so ff takes 5 ps and tt and ss, which
-# went through at 10 ps, keep it (doc/failures/loop-ff-timestep.md).
-SETTLE_STEP = {"ff": "5p"}   # the settling run's largest step where 10 ps is not enough
+# went through with 5 ps (17 CPU s a cycle against about 11). At tt, 10 ps went through but moved
+# the phase step's overshoot from 14.9 to 10.3 ps (a TDC step is 7.3 ps), so every corner takes
+# 5 ps (doc/failures/loop-ff-timestep.md).
+SETTLE_STEP = {"tt": "5p", "ss": "5p", "ff": "5p"}   # the settling run's largest step
 OPTIONS_SETTLE = "method=trap klu rshunt=1e9 itl4=100 abstol=1e-10 vntol=1e-5 chgtol=1e-16 gmin=1e-10"
 OPTIONS_TRAN = "method=trap klu rshunt=1e9 itl4=100 abstol=1e-10 vntol=1e-5 chgtol=1e-15 gmin=1e-10"
 
@@ -801,7 +802,7 @@ def main():
                                             PHASE_STEPS * step_ps * 1e-12)
     (_, cpu_settle, end_settle), (values, cpu_tran, cycles, first_div, first_update) = in_parallel(
         lambda: run_deck("loop_settle", settle_lines, settle_stop, ["ref", "div"], minutes=45,
-                         max_step=SETTLE_STEP.get(spicelib.corner(), "10p"),
+                         max_step=SETTLE_STEP.get(spicelib.corner(), "5p"),
                          options=OPTIONS_SETTLE, stop_when=("lock_end", 0.75 * spicelib.param("vdd"))),
         lambda: transistor_run(preset_n, preset_fine, gains, dco_fig["f_preset_ghz"], p["kf"], full))
     # 4. the settling run: lock, its time and the static phase error of its settled end (S2)
