@@ -201,9 +201,10 @@ run of the sampled loop with the measured numbers, no circuit simulation).
        settling run 110 cycles at 18 to 30 s); CI took 86 minutes on 8 cores.
      - Start the transistor run in lock, shorten the settling run to what lock needs, cut solver
        costs that buy no accuracy; 25 CPU minutes a run, 40 minutes and 180 CPU minutes for CI.
-     - benches/loop.py: trap for both runs (chgtol 1e-16 and a 10 ps largest step for the
-       settling run, 1e-15 for the transistor run), the settling run ended LOCK_AFTER = 8 cycles
-       after lock rises (120 at most), the transistor run ten updates after its blanking; each
+     - benches/loop.py: trap for both runs (chgtol 1e-16 and a 5 ps largest step for the
+       settling run, 1e-15 and 3 ps for the transistor run, gmin 1e-10 in both), the settling run
+       ended LOCK_AFTER = 8 cycles after lock rises (lock after 32 updates; 100 cycles at most),
+       the transistor run ten updates after its blanking; each
        run prints its CPU seconds (cpu_settle_s, cpu_tran_s) and per reference cycle; .ci/run
        prints its wall and CPU minutes. The loop bench's fits take a short DCO run of the codes
        around the preset and the divider's delay alone, not the whole sweep. Each solver option
