@@ -223,9 +223,9 @@ def control_drivers(prefix, supply="vdd"):
 # gmin 1e-10 S (70 pA at vdd) moved the transistor run's edges by under 0.1 ps; the transistor
 # run's stops at ff on its time step came from the adc bridges' single threshold (bridges_in). The
 # settling run still stopped at ff with a 10 ps largest step (at 82.7 to 203.9 ns in five runs) and
-# went through with 5 ps (17 CPU s a cycle against about 11). At tt, 10 ps went through but moved
-# the phase step's overshoot from 14.9 to 10.3 ps (a TDC step is 7.3 ps), so every corner takes
-# 5 ps (doc/failures/loop-ff-timestep.md).
+# went through with 5 ps (17 CPU s a cycle against about 11). At ss, 10 ps went through but read
+# the static error -5.6 ps against -2.2 at 5 ps and the phase step's overshoot 22.4 ps against
+# 18.4 (a TDC step is 10.1 ps), so every corner takes 5 ps (doc/failures/loop-ff-timestep.md).
 SETTLE_STEP = {"tt": "5p", "ss": "5p", "ff": "5p"}   # the settling run's largest step
 OPTIONS_SETTLE = "method=trap klu rshunt=1e9 itl4=100 abstol=1e-10 vntol=1e-5 chgtol=1e-16 gmin=1e-10"
 OPTIONS_TRAN = "method=trap klu rshunt=1e9 itl4=100 abstol=1e-10 vntol=1e-5 chgtol=1e-15 gmin=1e-10"

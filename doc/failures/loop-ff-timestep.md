@@ -61,8 +61,9 @@ logic input's switching band does; gmin 1e-10 stays in both runs (it moved no ed
 0.1 ps). The settling run, with the band and a 10 ps largest step, still stopped at ff at 82.7 ns
 (the fifth stop between 66 and 204 ns at 10 ps); with 5 ps it went through (lock at 168 ns,
 static error -0.35 ps, 845 CPU s for 49.5 cycles beside other runs), so the settling run takes
-5 ps at ff. tt and ss went through at 10 ps with the band, but at tt the phase step's overshoot
-read 10.3 ps at 10 ps against 14.9 at 5 ps (a TDC step is 7.3 ps; clean-clone CI run and a single
-bench run of 2026-12-21), so the settling run takes 5 ps at every corner; both runs use the normalised gains, and the settling run starts at the lock point's fine
+5 ps at ff. tt and ss went through at 10 ps with the band, but at ss 10 ps read the static error
+-5.6 ps against -2.2 at 5 ps, and the phase step's overshoot 22.4 ps against 18.4 (a TDC step is
+10.1 ps; a single bench run and the clean-clone CI run of 2026-12-21; at tt both steps read 10.2
+to 10.3 ps), so the settling run takes 5 ps at every corner; both runs use the normalised gains, and the settling run starts at the lock point's fine
 word with a reference phase step (it started 8 LSBs off the preset code, which at ff is itself
 8.3 LSBs off the lock point: a 55 MHz error whose pull-in saturated the TDC for 20 cycles).
