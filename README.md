@@ -135,33 +135,34 @@ and three written by bench model, each naming its run) and prints its failures a
 ## Results
 
 Figures from the whole sign-off run on a clean clone (`signoff run signoff/adpll.toml` through
-.ci/run, 2026-12-20: SIGNOFF OPEN, every failed item on signoff/pending; both planted faults
-caught), worst over the corners a row names (plots in doc/plots: the DCO's tuning curve and the
-lock transient of the settling run at tt, each naming its run). "schematic" means the
-pre-layout transistor netlists with estimated wire loads (nothing is drawn on ASAP7); "model"
-means the C++ loop model with parameters that the same bench measured on the schematics at that
-corner; the loop rows name their run. Rows of the specification first, then the project's own
-rows from the plan's budgets and the design review.
+.ci/run, 2026-12-21; its verdict and times are under Simulation time), worst over the corners a
+row names (plots in doc/plots: the DCO's tuning curve and the lock transient of the settling run
+at tt, and phase noise by source, each naming its run). "schematic" means the pre-layout
+transistor netlists with estimated wire loads (nothing is drawn on ASAP7); "model" means the C++
+loop model with parameters that the same bench measured on the schematics at that corner; the
+loop rows name their run. How each margin moves with every wire load doubled is in
+doc/wire_study.md (the doubled-wire study, not this run). Rows of the specification first, then
+the project's own rows from the plan's budgets and the design review.
 
 | row | limit | figure (worst) | where | run | status |
 |---|---|---|---|---|---|
 | f_low | <= 3.0 GHz | 2.32 GHz | ff | bench dco, dco_sweep (schematic, bias and header in place) | met (tt 1.92, ss 1.41) |
 | f_high | >= 6.0 GHz | 7.72 GHz | ss | bench dco, dco_sweep (schematic) | met (tt 10.09, ff 12.10) |
 | band_overlap | >= 1.0 | 2.44 | ss | bench dco, dco_sweep: fine span over the next coarse step, least over n = 0, 7, 15, 23, 31 | met (tt 2.62, ff 2.78) |
-| settle | <= 1 us | 0.846 us | ss | bench model, task sweep: all 156 ordered N pairs after a cold start, band search included (model) | met (tt 0.778, ff 0.810; no pair over 1 us) |
-| bw_low | >= 7 MHz | 9.31 MHz | ff | bench model, task bw: every N after normalisation, four noise seeds (model) | met (tt 10.12, ss 9.94) |
-| bw_high | <= 13 MHz | 12.02 MHz | ss | as bw_low (model) | met (tt 11.04, ff 10.38) |
-| peaking | <= 2 dB | 1.66 dB | ss | as bw_low (model) | met (tt 1.44, ff 1.40) |
-| jitter | <= 5 ps | none | | the model's noise path is built; no DCO noise bench yet | pending |
-| jitter_stretch | <= 4 ps | none | | as jitter | stretch, not measured |
-| ref_spur | <= -35 dBc | -53.5 dBc | tt | bench loop, transistor run (every analog block on transistors, 6 GHz): spur from the output's edge times over the locked updates | met at tt and ss (-57.0); ff not measured, pending |
-| static_phase | <= 20 ps | 20.08 ps | ss | bench loop: settled end of the settling run (TDC on transistors) + the TDC's 3-sigma mismatch offset, rerun in the bench | missed at ss (-9.32 + 10.76), pending; tt 13.43 (-6.00 + 7.43); ff not measured |
-| power | <= 32 mW | 1.22 mW | tt | bench loop, transistor run: supply of the analog blocks, the output buffer into 20 fF and the kit buffers of the controls (logic not included) | met (ss 1.03) |
+| settle | <= 1 us | 0.898 us | ff | bench model, task sweep: all 156 ordered N pairs after a cold start, band search included (model) | met (tt 0.806, ss 0.782; no pair over 1 us) |
+| bw_low | >= 7 MHz | 9.36 MHz | ff | bench model, task bw: every N after normalisation, four noise seeds (model) | met (tt 9.69, ss 9.80) |
+| bw_high | <= 13 MHz | 12.44 MHz | ss | as bw_low (model) | met (tt 11.17, ff 10.47) |
+| peaking | <= 2 dB | 1.37 dB | tt | as bw_low (model) | met (ss 1.34, ff 1.35) |
+| jitter | <= 5 ps | 2.52 ps | ss | bench model, task jitter: 10 kHz to 100 MHz at 6 GHz, locked after the cold start, every source on; the DCO's phase noise an estimate from its impulse sensitivity and device noise (model) | met (tt 1.84) |
+| jitter_stretch | <= 4 ps | 2.52 ps | ss | as jitter | stretch, met |
+| ref_spur | <= -35 dBc | -55.1 dBc | ff | bench loop, transistor run (every analog block on transistors, 6 GHz): spur from the output's edge times over the locked updates | met (tt -71.4, ss -71.4) |
+| static_phase | <= 20 ps | 12.99 ps | ss | bench loop: settled end of the settling run (TDC on transistors; mean of its last 16 cycles) + the TDC's 3-sigma mismatch offset, both from the bench's own runs | met (ss -2.23 + 10.76; tt 9.27 = -1.84 + 7.43; ff 5.74 = -0.56 + 5.19) |
+| power | <= 32 mW | 1.22 mW | tt | bench loop, transistor run: supply of the analog blocks, the output buffer into 20 fF and the kit buffers of the controls (logic not included) | met (ss 1.03, ff 1.51) |
 | power_stretch | <= 25 mW | 1.22 mW | tt | as power | stretch, met |
-| lock_tt | >= 1 | 1 | tt | bench loop: settling run locks (lock at 324 ns) and holds 8 cycles; transistor run counts 24 in ten divisions and its integrator moves against the error | met |
-| lock | >= 1 | 1 at tt, ss | all | as lock_tt at every corner (ss: lock at 348 ns) | ff: both runs stop on their time step, no figure; pending |
-| model_settle | <= 20 % | 9.1 % | tt, ss | bench loop: the model's task step from the settling run's start against the settling run, time to 2 TDC steps of the final error (model 48 ns against 44 at tt; 96 against 88 at ss) | met at tt and ss; ff no figure, pending |
-| model_overshoot | <= 20 % | 39.4 % | ss | as model_settle, overshoot past the final error (1.23 ps against 2.03 at ss; 1.55 against 1.80 at tt) | missed at ss (tt 13.9 %); both under a third of a TDC step; pending |
+| lock_tt | >= 1 | 1 | tt | bench loop: settling run locks (lock at 168 ns) and holds 8 cycles; transistor run counts 24 in ten divisions and its integrator moves with the error | met |
+| lock | >= 1 | 1 | all | as lock_tt at every corner (lock at 172 ns at ss, 168 at ff) | met |
+| model_settle | <= 20 % | 0 % | all | bench loop: the model's task step from the settling run's start against the settling run, time to 2 TDC steps of the final error (16 / 24 / 20 ns at tt / ss / ff, both) | met |
+| model_overshoot | <= 20 % | 30.5 % | tt | as model_settle, overshoot past the final error (model 13.3 ps against the run's 10.2 at tt; 19.0 against 18.4 at ss, 3.4 %; 9.4 against 8.2 at ff, 13.9 %) | missed at tt, pending |
 | logic_failures | <= 0 | 0 | | bench logic: the logic's self-checking bench around the model (model) | met |
 | logic_cases | >= 6 | 19 | | as logic_failures: cold starts at tt, ss, ff (typed-in and measured parameter files), cold start at N = 12, hand-overs after 24 -> 12 and 12 -> 24, two calibrations that can't succeed, N = 11 and 25 refused, loss of lock and recovery, a preset start | met |
 | reset_unknown | <= 0 | 0 | | bench reset: Icarus, every input unknown before reset | met |
@@ -169,22 +170,34 @@ rows from the plan's budgets and the design review.
 | flow_hold | >= 0 ns | none | | flow script not written | pending |
 | flow_violations | <= 0 | none | | flow script not written | pending |
 | tdc_zero (own, R5) | 16 +- 0.5 | 16.22 | ss | bench tdc, tdc_transfer (schematic) | met (tt 16.15, ff 15.96) |
-| div_count (own) | 1 | 1 | all | bench divider, div_count at the corner's top DCO frequency (schematic) | met |
-| div_restart (own, R3) | +-0.5 T_dco | -0.750 | ff | bench divider, div_restart, N = 12, 15, 16, 24 (schematic) | missed, pending (tt -0.683, ss +0.745) |
+| div_count (own) | 1 | 1 | all | bench divider, div_count at or above the corner's top DCO frequency (10.2 / 7.8 / 12.2 GHz; schematic) | met |
+| div_restart (own, R3) | +-0.5 T_dco | -0.385 | ff | bench divider, div_restart, N = 12, 15, 16, 24, releases taken by either ck polarity (schematic) | met (tt -0.363, ss -0.326); a window under 1 ps wide at the falling aperture reads +0.726 in sweeps (divider-fall-aperture, pending) |
 | outbuf_duty (own) | 45..55 % | 48.75 % | ss | bench outbuf (schematic), 6 GHz into 20 fF | met (tt 49.57, ff 49.87) |
 
 Planted faults (tests/faults), each caught in that run: the N register's range check with ||
-for && (bench logic: n11_refused and n25_refused fail, logic_failures 2); the TDC's delay stage
-at 4 fins a device (step to two thirds; at ff M reads past the swallow's range, normalisation
-fails and bw_high reads 32.8 MHz, model).
+for && (bench logic: n11_refused and n25_refused fail); the TDC's delay stage at 4 fins a device
+(step to two thirds; at ff normalisation fails and bw_high reads far over 13 MHz, model); units 1
+to 3 of the DCO matrix's row 0 left on the column enable col0, a copied line not renumbered (the
+first coarse step is four units; bench dco, band_overlap 0.655 / 0.609 / 0.693 at tt / ss / ff in
+single runs of 2026-12-21, schematic).
 
-Model figures of the same run (bench model; model, from the schematic benches at the corner):
+Model figures of the same run (bench model; model, from the schematic benches at the corner;
+the DCO's phase noise an estimate):
 
-| corner | cal_fail | M24 read (bench) | g_f read (bench) | K_c/K_f read (bench) | cold start to lock | worst settle (pair) | mean settle | dither tone at 1/16 | sweep CPU |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 23 (22.80) | 0.246 (0.240) | 91 (91.6) | 12.9 us | 0.778 us (19 -> 24) | 0.508 us | -43.0 dBc | 0.40 s |
-| ss | 0 | 16 (16.53) | 0.121 (0.116) | 98 (99.2) | 14.9 us | 0.846 us (12 -> 21) | 0.547 us | -62.4 dBc | 0.46 s |
-| ff | 0 | 29.6 (29.77) | 0.422 (0.407) | 88 (87.7) | 14.1 us | 0.810 us (15 -> 19) | 0.557 us | -41.8 dBc | 0.35 s |
+| corner | cal_fail | M24 read (bench) | g_f read (bench) | K_c/K_f read (bench) | cold start to lock | worst settle (pair) | mean settle | jitter: all / TDC / DCO / dither alone | dither tone at 1/16 | sweep CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 21 (22.80) | 0.244 (0.240) | 91 (91.6) | 12.2 us | 0.806 us (24 -> 12) | 0.504 us | 1.84 / 1.64 / 1.90 / 1.57 ps | -61.1 dBc | 0.67 s |
+| ss | 0 | 15.1 (16.53) | 0.119 (0.116) | 98 (99.2) | 14.0 us | 0.782 us (20 -> 24) | 0.525 us | 2.52 / 2.59 / 2.55 / 2.12 ps | -65.8 dBc | 0.42 s |
+| ff | 0 | 29.4 (29.77) | 0.420 (0.407) | 88 (87.7) | 13.4 us | 0.898 us (14 -> 24) | 0.533 us | not estimated (rows at tt and ss) | -61.2 dBc | 0.51 s |
+
+The jitter split runs one source at a time with the same seed and length: each alone gives about
+the total, because the loop's error stays within one TDC step, whose wander (about step / sqrt
+12) sets the jitter whichever source drives it (jitter-split in signoff/pending). M from one
+swallow reads up to 8 % off the bench's value (norm-m-spread). The dither tone (no row; R8 and R13's
+printout) read -43.0 / -62.4 / -41.8 dBc at tt / ss / ff in the run of 2026-12-20, -61.0 / -64.7
+/ -41.1 in an earlier clean-clone run of this day (stopped before its faults; the model's jitter
+hooks in, the sequencer's gear not yet) and -61.1 / -65.8 / -61.2 here: why it moved this much
+was not traced.
 
 Note on the loop rows: the loop bench's figures come from its two runs at each corner, side by
 side, after short block runs at that corner for its fits (a DCO run of the codes around the
@@ -210,11 +223,15 @@ divider's delay, the TDC's step, zero and 20-seed mismatch):
   placed on the ring's edges from a short first run so that the divider's release is taken
   mid-window; two updates are blanked and ten follow. It gives the count of each division, the
   sign of the correction (the integrator's move against the error), the spur and the power.
-At tt the transistor run's first error was +2 codes (ending at 0), at ss +5 (ending at +2). At ff
-both runs stop on their time step (settling run at 234.5 ns, transistor run at 13.8 ns), so the
-bench prints no figure there; see signoff/pending. The preset codes for 6.0 GHz from the local
-runs: n = 15, fine 88 at tt (6.013 GHz measured); 23, 105 at ss (6.007); 10, 160 at ff (6.028);
-K_c/K_f from the central coarse step 89, 95, 90.
+In that run the registers from the model's cold start were GF 128 / 63 / 214, KCKF 89 / 95 / 89
+and M24 184 / 136 / 232 (1/8 code) at tt / ss / ff; the phase step's first error -49.7 / -74.0 /
+-52.2 ps; the transistor run's first error +1 / +2 / 0 codes, ending at +1 everywhere, its
+integrator moving with the error. The preset codes for 6.0 GHz from the local runs: n = 15,
+fine 88 at tt (6.013 GHz measured); 23, 105 at ss (6.007); 10, 160 at ff (6.028); K_c/K_f from
+the central coarse step 89, 95, 90. Solver settings: trap in both runs, gmin 1e-10, the logic's
+input bridges with a switching band (0.35 to 0.65 vdd); the settling run at a 5 ps largest step,
+the transistor run at 3 ps (doc/failures/loop-ff-timestep.md: the runs at ff had stopped on their
+time step).
 
 ## Block figures
 
