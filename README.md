@@ -365,25 +365,29 @@ Runs outside CI; each page names its runs and commits.
 
 ngspice with the kit's BSIM-CMG models (OSDI) costs about 12 us a device evaluation and 3 to 4
 evaluations a time point (a 101-stage inverter ring at tt), so the closed loop is run as the
-specification allows, in two runs a corner. Both use trap; the settling run with chgtol 1e-16
-and a 10 ps largest step, the transistor run with chgtol 1e-15 and a 3 ps largest step
-(doc/failures/loop-solver-cost.md). Each option was rerun loosened at tt (make solver-study,
-doc/runs/solver.md): a looser chgtol or step stopped the settling run or changed the transistor
-run's codes, so none was loosened. CPU seconds of each run's own ngspice, as the loop bench
-printed them in the clean-clone CI run of 2026-12-20 (the results' run):
+specification allows, in two runs a corner. Both use trap with gmin 1e-10; the settling run with
+chgtol 1e-16 and a 5 ps largest step, the transistor run with chgtol 1e-15 and a 3 ps largest
+step (doc/failures/loop-solver-cost.md, loop-ff-timestep.md). The solver study of 2026-12-20
+(make solver-study, doc/runs/solver.md: every looser chgtol or step stopped the settling run or
+changed the transistor run's codes at tt) was not rerun on these settings. CPU seconds of each
+run's own ngspice, as the loop bench printed them in the clean-clone CI run of 2026-12-21 (the
+results' run; eight cores busy):
 
-| run | tt | ss |
-|---|---|---|
-| block runs for the fits (local DCO runs), CPU s | 155 | 156 |
-| settling run: cycles, CPU s, CPU s a cycle | 88.5, 1,044, 11.8 | 94.5, 1,001, 10.6 |
-| transistor run (first run included): cycles, CPU s, CPU s a cycle | 12.1, 1,083, 89.8 | 12.1, 963, 79.8 |
+| run | tt | ss | ff |
+|---|---|---|---|
+| block runs for the fits (local DCO runs), CPU s | 232 | 228 | 205 |
+| settling run: cycles, CPU s, CPU s a cycle | 49.5, 720, 14.5 | 50.5, 630, 12.5 | 49.5, 737, 14.9 |
+| transistor run (first run included): cycles, CPU s, CPU s a cycle | 12.1, 1,230, 102 | 12.1, 971, 80.6 | 12.1, 1,385, 115 |
 
-At ff both runs stop on their time step early (doc/failures/loop-ff-timestep.md). The model's
-156-pair sweep takes 0.35 to 0.46 CPU s a corner. That CI run took 25.7 minutes wall and 140.9
-CPU minutes on 8 cores (.ci/run prints both).
+The model's 156-pair sweep takes 0.42 to 0.67 CPU s a corner. That CI run took 44.0 minutes wall
+and 180.5 CPU minutes on 8 cores (.ci/run prints both), over the 40 minutes and 180 CPU minutes
+that CI must stay within; a single model bench run with a planted fault ran beside it for its
+first twelve minutes, on two to three cores, so the figures are high by an unmeasured amount
+(ci-budget in signoff/pending). Its verdict: SIGNOFF OPEN, every failed item on signoff/pending,
+the three planted faults caught, exit 0.
 
-The whole transistor lock from reset (about 90 reference cycles) is `make lock-full`; it has not
-been run: at the transistor run's rate it takes two to three hours a corner.
+The whole transistor lock from reset (100 reference cycles) is `make lock-full`; it has not been
+run: at the transistor run's rate it takes two to three hours a corner.
 
 ## Commands on a fresh machine
 
