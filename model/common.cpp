@@ -69,7 +69,18 @@ Cold cold_start(Loop& L, long max_cycles) {
 }
 
 Regs read_regs(Logic& g) {
-    return Regs{g.read(R_STATUS), g.read(R_COARSE), g.read(R_FINE), g.read(R_M24),
-                g.read(R_GF),     g.read(R_KCKF),   g.read(R_N)};
+    return Regs{g.read(R_STATUS), g.read(R_COARSE), g.read(R_FINE),
+                g.read(R_M24) | (g.read(R_M24H) & 1) << 8, g.read(R_GF) | (g.read(R_GFH) & 1) << 8,
+                g.read(R_KCKF), g.read(R_N)};
 }
 
+
+void write_gf(Logic& g, int gf) {
+    g.write(R_GF, gf & 0xff);
+    g.write(R_GFH, (gf >> 8) & 1);
+}
+
+void write_m24(Logic& g, int m24) {
+    g.write(R_M24, m24 & 0xff);
+    g.write(R_M24H, (m24 >> 8) & 1);
+}

@@ -71,3 +71,8 @@ struct Regs {
     int status, coarse, fine, m24, gf, kckf, n;
 };
 Regs read_regs(Logic& g);
+
+// GF (1/512, 9 bits) and M24 (1/8 code, 9 bits) written as the bus takes them: the low byte, then
+// bit 8 at its own address.
+void write_gf(Logic& g, int gf);
+void write_m24(Logic& g, int m24);

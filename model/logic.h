@@ -11,7 +11,7 @@ class Vadpll_ctrl;
 // Register addresses (ckr domain, 8 bits)
 enum Reg : int {
     R_CTRL = 0, R_N = 1, R_STATUS = 2, R_COARSE = 3, R_FINE = 4, R_PRESET_C = 5, R_PRESET_F = 6,
-    R_M24 = 7, R_GF = 8, R_KCKF = 9, R_BW = 10
+    R_M24 = 7, R_GF = 8, R_KCKF = 9, R_BW = 10, R_M24H = 11, R_GFH = 12   // M24H, GFH: bit 8
 };
 enum Ctrl : int { C_EN = 1, C_BAND_OFF = 2, C_NORM_OFF = 4, C_LOL_OFF = 8, C_HOLD = 16, C_RECAL = 32 };
 enum State : int { S_RESET = 0, S_PRESET = 1, S_BAND = 2, S_REALIGN = 3, S_TRACK = 4, S_LOCKED = 5, S_NORM = 6 };

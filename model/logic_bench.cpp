@@ -4,6 +4,7 @@
 // the files the model bench measured at each corner). Prints `failures = F` and
 // `cases = C` on stdout, and one line a case on stderr: its name, pass or FAIL, and why.
 // A case that cannot run (a missing file, the model's error) counts as failed.
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <functional>
@@ -18,8 +19,9 @@ namespace {
 std::string dir = "tests/cases";
 const long US = 250;                 // reference cycles a microsecond
 
-// model_<name>.params: name a corner (tt, ss, ff: typed-in figures) or <corner>_bench (the
-// files the model bench measured at that corner)
+// model_<name>.params: name a corner (tt, ss, ff: typed-in figures), <corner>_bench (the
+// files the model bench measured at that corner), ss_wire2x (ss with every wire load doubled)
+// or ff_short (ff with a TDC step 10 % short)
 Params load(const std::string& name) { return read_params(dir + "/model_" + name + ".params"); }
 
 struct Fail : std::runtime_error {
@@ -62,7 +64,10 @@ long step_to(Loop& L, int n, long max) {
 
 // Cold start at a corner: band search, normalisation, lock at 6 GHz; cal_fail 0; the stored
 // K_c / K_f within 2 of the parameter file's at the code normalised at; GF within 10 % of the
-// file's g_f there (+-10 % in g keeps the bandwidth in 8.5 to 11.6 MHz). Seeds 1 to 4 (the DCO's
+// file's g_f there (+-10 % in g keeps the bandwidth in 8.5 to 11.6 MHz); M24 within 5 % of the
+// file's M = T_dco / t_res, and the band search's step q16 = 1024 M24 / GF within 5 % of
+// 16 f_ref / K_f there (a step 5 % off leaves 0.6 N steps, 2.5 % of the output, of error after a
+// move from 24 to 12, within the first window's end of +-4 counts). Seeds 1 to 4 (the DCO's
 // noise, the seeds the model's bandwidth rows use): each must pass.
 void cold_seed(const std::string& corner, long seed);
 void cold(const std::string& corner) {
@@ -87,6 +92,10 @@ void cold_seed(const std::string& corner, long seed) {
     need(std::fabs(r.kckf - kc) <= 2, fmt("KCKF %.0f against %.1f at coarse %.0f", r.kckf, kc, n));
     double gf = p.kf(n) / (24 * p.f_ref_hz * p.tdc_step_s) / p.f_ref_hz;
     need(std::fabs(r.gf / 512.0 / gf - 1) <= 0.10, fmt("GF %.3f against %.3f", r.gf / 512.0, gf));
+    double m = 1 / (24 * p.f_ref_hz * p.tdc_step_s);
+    need(std::fabs(r.m24 / 8.0 / m - 1) <= 0.05, fmt("M24 %.3f codes against %.3f", r.m24 / 8.0, m));
+    double q16 = 1024.0 * r.m24 / r.gf, q16_true = 16 * p.f_ref_hz / p.kf(n);
+    need(std::fabs(q16 / q16_true - 1) <= 0.05, fmt("1024 M24 / GF %.0f against 16 f_ref / K_f %.0f", q16, q16_true));
     double e = ppm_now(L, 24);
     need(std::fabs(e) <= 100, fmt("locked at %.0f ppm from 6 GHz", e));
 }
@@ -171,7 +180,13 @@ void step_12_24() {
 }
 
 // A calibration that can't succeed: cal_fail set, the loop still closed and locking at 6 GHz.
-void cal_fail_case(Params p) {
+// Returns the registers and the file's figures at the code normalised at, for the case's checks:
+// each reading that passed is kept, the failed one clamped to its range's end.
+struct Readings {
+    Regs r;
+    double m, gf, kc, q16;     // the file's M, g_f, K_c / K_f and 16 f_ref / K_f
+};
+Readings cal_fail_case(Params p) {
     Loop L(p, 5);
     Logic& g = *L.logic();
     Cold c = cold_start(L, 60 * US);
@@ -181,21 +196,99 @@ void cal_fail_case(Params p) {
     for (int i = 0; i < 256; ++i) need(L.run_cycle().lock, "lock fell after the failed calibration");
     double e = ppm_now(L, 24);
     need(std::fabs(e) <= 100, fmt("locked at %.0f ppm from 6 GHz", e));
+    int n = c.n_norm >= 0 ? c.n_norm : read_regs(g).coarse;
+    double m = 1 / (24 * p.f_ref_hz * p.tdc_step_s);
+    return Readings{read_regs(g), m, p.kf(n) * m / p.f_ref_hz, kckf_at(p, n, c.m_norm),
+                    16 * p.f_ref_hz / p.kf(n)};
 }
 
 void cal_fail_m() {
-    // TDC step 3.0 ps: M = T_dco / t_res = 55.6 codes at 6 GHz, outside the accepted 12..31
+    // TDC step 3.5 ps: M = T_dco / t_res = 47.6 codes at 6 GHz, over the accepted 7.9..37;
+    // g_f 0.50 and K_c / K_f 92 inside theirs
     Params p = load("tt");
-    p.tdc_step_s = 3.0e-12;
-    cal_fail_case(p);
+    p.tdc_step_s = 3.5e-12;
+    Readings x = cal_fail_case(p);
+    need(x.r.m24 == 296, fmt("M24 %.0f, clamped to 296 (37 codes) expected (M %.1f)", x.r.m24, x.m));
+    need(std::fabs(x.r.gf / 512.0 / x.gf - 1) <= 0.10, fmt("GF %.3f not kept: %.3f", x.r.gf / 512.0, x.gf));
+    need(std::fabs(x.r.kckf - x.kc) <= 2, fmt("KCKF %.0f not kept: %.1f", x.r.kckf, x.kc));
 }
 
 void cal_fail_kckf() {
-    // K_f 1.8 MHz: K_c / K_f = 134 at the 6 GHz code, outside the accepted 48..127 (the fine
-    // row still spans 459 MHz, more than a coarse step)
+    // K_f 1.8 MHz: K_c / K_f = 134 at the 6 GHz code, over the accepted 48..127 (the fine row
+    // still spans 459 MHz, more than a coarse step); M 22.8 and g_f 0.16 inside theirs
     Params p = load("tt");
     p.dco_kf_hz.assign(p.dco_kf_n.size(), 1.8e6);
-    cal_fail_case(p);
+    Readings x = cal_fail_case(p);
+    need(x.r.kckf == 127, fmt("KCKF %.0f, clamped to 127 expected (K_c / K_f %.1f)", x.r.kckf, x.kc));
+    need(std::fabs(x.r.gf / 512.0 / x.gf - 1) <= 0.10, fmt("GF %.3f not kept: %.3f", x.r.gf / 512.0, x.gf));
+    need(std::fabs(x.r.m24 / 8.0 / x.m - 1) <= 0.05, fmt("M24 %.2f not kept: %.2f", x.r.m24 / 8.0, x.m));
+    need(std::fabs(1024.0 * x.r.m24 / x.r.gf / x.q16 - 1) <= 0.05,
+         fmt("1024 M24 / GF %.0f against 16 f_ref / K_f %.0f", 1024.0 * x.r.m24 / x.r.gf, x.q16));
+}
+
+// The cold start's normalisation interrupted: EN low for 4 cycles 100 cycles into NORM, then EN
+// again. The start over normalises afresh: cal_fail 0, GF within 10 % of the file's g_f, KCKF
+// within 2, lock at 6 GHz.
+void norm_abort() {
+    Params p = load("tt");
+    Loop L(p, 10);
+    Logic& g = *L.logic();
+    need(run_until(L, 40 * US, [&] { return g.state() >= 6 && g.state() <= 12; }), "no NORM within 40 us");
+    for (int i = 0; i < 100; ++i) L.run_cycle();
+    g.write(R_CTRL, 0);
+    for (int i = 0; i < 4; ++i) L.run_cycle();
+    g.write(R_CTRL, C_EN);
+    Cold c = cold_start(L, 60 * US);
+    need(c.locked, "no lock within 60 us of the start over");
+    Regs r = read_regs(g);
+    need(((r.status >> 2) & 1) == 0, "cal_fail set after the start over");
+    int n = c.n_norm >= 0 ? c.n_norm : r.coarse;
+    double gf = p.kf(n) / (24 * p.f_ref_hz * p.tdc_step_s) / p.f_ref_hz;
+    need(std::fabs(r.gf / 512.0 / gf - 1) <= 0.10, fmt("GF %.3f against %.3f", r.gf / 512.0, gf));
+    double kc = kckf_at(p, n, c.m_norm);
+    need(std::fabs(r.kckf - kc) <= 2, fmt("KCKF %.0f against %.1f", r.kckf, kc));
+    double e = ppm_now(L, 24);
+    need(std::fabs(e) <= 100, fmt("locked at %.0f ppm from 6 GHz", e));
+}
+
+// HOLD in the cold start's g_f measurement (from the wave's first step of 10 LSB or more in NORM)
+// for 2 us: the output within 1,000 ppm of 6 GHz over every 64 cycles of it (the wave's 8 to 16
+// LSB held on would be 3,500 to 7,000 ppm), and after it the normalisation ends with cal_fail 0,
+// GF within 10 %, KCKF within 2, lock at 6 GHz.
+void norm_hold() {
+    Params p = load("tt");
+    Loop L(p, 11);
+    Logic& g = *L.logic();
+    int prev = -1;
+    bool wave = false;
+    for (long k = 0; k < 40 * US && !wave; ++k) {
+        const Cycle& y = L.run_cycle();
+        bool norm = y.state >= 6 && y.state <= 12;
+        wave = norm && prev >= 0 && std::abs(y.fine - prev) >= 10;
+        prev = norm ? y.fine : -1;
+    }
+    need(wave, "no wave on the fine word within 40 us");
+    g.write(R_CTRL, C_EN | C_HOLD);
+    while (g.writes_pending()) L.run_cycle();
+    FreqWatch fw;
+    double worst = 0;
+    for (int i = 0; i < 2 * US; ++i) {
+        fw.add(L.run_cycle());
+        if (fw.ready()) worst = std::max(worst, std::fabs((fw.f() / (24 * p.f_ref_hz) - 1) * 1e6));
+    }
+    need(worst <= 1000, fmt("the output %.0f ppm from 6 GHz while held", worst));
+    g.write(R_CTRL, C_EN);
+    Cold c = cold_start(L, 40 * US);
+    need(c.locked, "no lock within 40 us after the hold");
+    Regs r = read_regs(g);
+    need(((r.status >> 2) & 1) == 0, "cal_fail set after the hold");
+    int n = c.n_norm >= 0 ? c.n_norm : r.coarse;
+    double gf = p.kf(n) / (24 * p.f_ref_hz * p.tdc_step_s) / p.f_ref_hz;
+    need(std::fabs(r.gf / 512.0 / gf - 1) <= 0.10, fmt("GF %.3f against %.3f", r.gf / 512.0, gf));
+    double kc = kckf_at(p, n, c.m_norm);
+    need(std::fabs(r.kckf - kc) <= 2, fmt("KCKF %.0f against %.1f", r.kckf, kc));
+    double e = ppm_now(L, 24);
+    need(std::fabs(e) <= 100, fmt("locked at %.0f ppm from 6 GHz", e));
 }
 
 // N outside 12..24 written in lock: refused, old N kept, NERR set (and cleared by writing 1).
@@ -255,7 +348,7 @@ void band_off_start() {
     Logic& g = *L.logic();
     g.write(R_CTRL, 0);
     g.write(R_N, 24);
-    g.write(R_GF, 113);
+    write_gf(g, 113);
     g.write(R_KCKF, 91);
     g.write(R_PRESET_C, 15);
     g.write(R_PRESET_F, 81);
@@ -271,7 +364,7 @@ void band_off_start() {
         }
     }
     need(released, "the divider was not released within 200 cycles");
-    need(g.read(R_GF) == 113 && g.read(R_KCKF) == 91, "GF or KCKF moved with NORM_OFF");
+    need(read_regs(g).gf == 113 && g.read(R_KCKF) == 91, "GF or KCKF moved with NORM_OFF");
     need(run_until(L, 20 * US, [&] { return g.lock(); }), "no lock within 20 us");
     double e = ppm_now(L, 24);
     need(std::fabs(e) <= 100, fmt("locked at %.0f ppm from 6 GHz", e));
@@ -292,6 +385,8 @@ int main(int argc, char** argv) {
         {"cold_tt_bench", [] { cold("tt_bench"); }},
         {"cold_ss_bench", [] { cold("ss_bench"); }},
         {"cold_ff_bench", [] { cold("ff_bench"); }},
+        {"cold_ss_wire2x", [] { cold("ss_wire2x"); }},
+        {"cold_ff_short", [] { cold("ff_short"); }},
         {"cold_n12", cold_n12},
         {"step_24_12_handover", [] { step_24_12("tt"); }},
         {"step_24_12_handover_ff", [] { step_24_12("ff"); }},
@@ -301,6 +396,8 @@ int main(int argc, char** argv) {
         {"step_12_24_handover", step_12_24},
         {"cal_fail_m_range", cal_fail_m},
         {"cal_fail_kckf_range", cal_fail_kckf},
+        {"norm_abort", norm_abort},
+        {"norm_hold", norm_hold},
         {"n11_refused", [] { n_refused(11); }},
         {"n25_refused", [] { n_refused(25); }},
         {"lol_jump", lol_jump},

@@ -367,7 +367,7 @@ int task_response(const Params& p, const Options& opt) {
         if (!c.locked) throw std::runtime_error("response: the cold start did not lock");
         if (o.has("gf")) {
             g.write(R_CTRL, C_EN | C_NORM_OFF);
-            g.write(R_GF, o.whole("gf", 0, 1, 255));
+            write_gf(g, o.whole("gf", 0, 1, 511));
         }
         if (o.has("kckf")) g.write(R_KCKF, o.whole("kckf", 0, 1, 255));
         if (n != 24) g.write(R_N, n);
@@ -376,7 +376,7 @@ int task_response(const Params& p, const Options& opt) {
         if (!run_until(L, 40 * 250, [&] { return g.lock() && g.p() == n; }))
             throw std::runtime_error("response: no lock at N = " + std::to_string(n));
         for (int i = 0; i < 200; ++i) L.run_cycle();
-        if (o.has("gf") && g.read(R_GF) != o.whole("gf", 0, 1, 255))
+        if (o.has("gf") && read_regs(g).gf != o.whole("gf", 0, 1, 511))
             throw std::runtime_error("response: GF did not keep the value written");
         Response r = measure_response(L, rs, steps, P, J);
         for (int j = 0; j < J; ++j) sum.s[j] += r.s[j] / seeds;
@@ -513,7 +513,7 @@ int task_step(const Params& p, const Options& opt) {
     L.first_edge_s = P;
     g.write(R_CTRL, 0);
     g.write(R_N, n);
-    if (o.has("gf")) g.write(R_GF, o.whole("gf", 0, 1, 255));
+    if (o.has("gf")) write_gf(g, o.whole("gf", 0, 1, 511));
     if (o.has("kckf")) g.write(R_KCKF, o.whole("kckf", 0, 1, 255));
     g.write(R_PRESET_C, coarse);
     g.write(R_PRESET_F, fine);

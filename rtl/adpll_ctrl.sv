@@ -6,8 +6,8 @@ module adpll_ctrl #(
   parameter logic [7:0]  CTRL_RST     = 8'h01,
   parameter int unsigned PRESET_C_RST = 15,    // units: 6 GHz at tt
   parameter int unsigned PRESET_F_RST = 128,
-  parameter int unsigned M24_RST      = 182,   // 22.8 codes, tt
-  parameter int unsigned GF_RST       = 123,   // g_f 0.24, tt
+  parameter int unsigned M24_RST      = 182,   // 22.8 codes, tt (1/8 code, 9 bits)
+  parameter int unsigned GF_RST       = 123,   // g_f 0.24, tt (1/512, 9 bits)
   parameter int unsigned KCKF_RST     = 91,    // K_c / K_f at 6 GHz, tt
   parameter int unsigned BW_RST       = 16,
   // NQ: TDC taps, 32 steps; EW = log2(NQ) = 5: e signed -16..+15
@@ -24,8 +24,9 @@ module adpll_ctrl #(
   parameter int unsigned FW = 8,
   // FI: the integrator's fractional bits (12)
   parameter int unsigned FI = 12,
-  // AW, BTW: alpha and beta widths at FI fractional bits
-  parameter int unsigned AW = 14,
+  // AW, BTW: alpha and beta widths at FI fractional bits (alpha up to 19,600 at the smallest g
+  //          normalisation accepts)
+  parameter int unsigned AW = 15,
   parameter int unsigned BTW = 10,
   // GCAP: the geared alpha's cap per unit of N, alpha_g <= GCAP x N: a = 0.6 at the largest g
   //       before normalisation, g = 0.39 x 24 / N (ff): 4096 x 0.6 / (0.39 x 24) = 263
@@ -65,17 +66,18 @@ module adpll_ctrl #(
   logic                 en, band_off, norm_off, lol_off, hold, recal, lol_q, nerr;
   logic [4:0]           n_reg, n_act;
   logic [5:0]           preset_c;
-  logic [7:0]           preset_f, m24, gf, kckf, bw;
+  logic [7:0]           preset_f, kckf, bw;
+  logic [8:0]           m24, gf;
   logic [AW-1:0]        alpha, alpha_g, a_cap;
   logic [AW:0]          a_two;
   logic [BTW-1:0]       beta;
   logic [15:0]          q16;
   logic                 g_busy;
-  logic                 fc_en, fc_valid, nm_start, nm_active, nm_done, nm_swallow, nm_run;
-  logic                 nm_ho_en, nm_up, nm_dn, cal_we, kc_we, lol_set, recal_ack, s_load;
-  logic [7:0]           fc_count, cal_m24, cal_gf, cal_kckf, kc_new;
+  logic                 fc_en, fc_valid, nm_go, nm_active, nm_done, nm_swallow, nm_swallow_dn, nm_run;
+  logic                 nm_ho_en, nm_up, nm_dn, cal_we, nm_gf_we, kc_we, lol_set, recal_ack, s_load;
+  logic [7:0]           fc_count, cal_kckf, kc_new;
+  logic [8:0]           cal_m24, cal_gf;
   logic [3:0]           nm_sub;
-  logic signed [EW:0]   e_off, e_f;
   logic signed [IW:0]   w_add;
   logic [IW+FI-1:0]     load_val;
   logic                 kc_hi_we, kc_hi_bad, lo_we, lo_fail, ho_hold, near_lo, lrn_lo_we, nm_fail;
@@ -89,7 +91,7 @@ module adpll_ctrl #(
          .BW_RST(BW_RST)) u_regs (
     .ckr, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .lock, .cal_fail, .state(dbg_state), .coarse(6'(units)), .fine(integ[IW+FI-1 -: IW]),
-    .lol_set, .recal_ack, .cal_we, .cal_m24, .cal_gf, .cal_kckf, .kc_we, .kc_new,
+    .lol_set, .recal_ack, .cal_we, .gf_we(nm_gf_we), .cal_m24, .cal_gf, .cal_kckf, .kc_we, .kc_new,
     .en, .band_off, .norm_off, .lol_off, .hold, .recal, .n_reg, .preset_c, .preset_f, .m24, .gf,
     .kckf, .bw, .lol(lol_q), .nerr
   );
@@ -102,7 +104,7 @@ module adpll_ctrl #(
   // the gear's proportional gain: 2 alpha, capped at GCAP x N
   always_comb begin
     a_two   = {alpha, 1'b0};
-    a_cap   = AW'(14'(GCAP) * 14'(n_act));
+    a_cap   = AW'(AW'(GCAP) * AW'(n_act));
     alpha_g = (a_two > {1'b0, a_cap}) ? a_cap : a_two[AW-1:0];
   end
 
@@ -118,16 +120,17 @@ module adpll_ctrl #(
     .ckr, .rst_n, .e, .en, .band_off, .norm_off, .lol_off, .hold, .recal, .n_reg, .preset_c,
     .preset_f, .units, .kckf, .kc_up16, .kc_dn16, .near_lo, .kc_lo, .q16,
     .integ16(integ[IW+FI-1 -: 12]), .ho_up, .ho_dn, .c_top, .c_bottom, .fc_valid, .fc_count,
-    .nm_done, .nm_bad(kc_hi_bad), .nm_sub, .nm_swallow, .fc_en, .nm_start,
+    .nm_done, .nm_bad(kc_hi_bad), .nm_sub, .nm_swallow, .nm_swallow_dn, .fc_en, .nm_go,
     .nm_active, .state(dbg_state), .walk_dx, .f_load, .load_val, .f_run, .f_gear, .p, .n_act,
     .restart, .lock, .lol_set, .recal_ack, .kc_we, .kc_new, .lrn_lo_we, .lrn_lo, .lo_we, .lo_kc, .lo_x, .lo_fail, .ho_hold
   );
 
   norm #(.EW(EW)) u_norm (
-    .ckr, .rst_n, .start(nm_start), .stall(hold), .e, .integ16(integ[IW+FI-1 -: 12]),
-    .w16({w_int, w_frac[FW-1 -: 4]}), .m24, .kckf, .c_top, .c_bottom, .sub(nm_sub),
-    .f_run(nm_run), .e_off, .w_add, .ho_en(nm_ho_en), .force_up(nm_up), .force_dn(nm_dn),
-    .swallow(nm_swallow), .done(nm_done), .cal_we, .m24_new(cal_m24), .gf_new(cal_gf),
+    .ckr, .rst_n, .run(nm_go), .stall(hold), .e, .integ16(integ[IW+FI-1 -: 12]),
+    .w16({w_int, w_frac[FW-1 -: 4]}), .c_top, .c_bottom, .sub(nm_sub),
+    .f_run(nm_run), .w_add, .ho_en(nm_ho_en), .force_up(nm_up), .force_dn(nm_dn),
+    .swallow(nm_swallow), .swallow_dn(nm_swallow_dn), .gf_we(nm_gf_we), .done(nm_done), .cal_we,
+    .m24_new(cal_m24), .gf_new(cal_gf),
     .kc_new(cal_kckf), .cal_fail(nm_fail), .kc_hi_we, .kc_hi_bad
   );
 
@@ -141,12 +144,10 @@ module adpll_ctrl #(
     .wait_q16(kc_wait)
   );
 
-  // the filter's error: e less the normalisation's offset (-16..+30)
-  assign e_f    = $signed({e[EW-1], e}) - e_off;
   assign s_load = f_load;
 
-  pi_filter #(.IW(IW), .FW(FW), .FI(FI), .EW(EW + 1), .AW(AW), .BTW(BTW)) u_filter (
-    .ckr, .rst_n, .e(e_f), .alpha, .alpha_g, .beta, .load(s_load), .load_val,
+  pi_filter #(.IW(IW), .FW(FW), .FI(FI), .EW(EW), .AW(AW), .BTW(BTW)) u_filter (
+    .ckr, .rst_n, .e, .alpha, .alpha_g, .beta, .load(s_load), .load_val,
     .run(((nm_active ? nm_run : f_run)) && !hold), .gear(f_gear),
     .ho_en((!nm_active || nm_ho_en) && !ho_hold && !kc_wait), .force_up(nm_active && nm_up),
     .force_dn(nm_active && nm_dn), .w_add(nm_active ? w_add : '0), .kc_up16, .kc_dn16, .c_top,

@@ -1,19 +1,20 @@
 // The loop filter's gains and the band search's fine step, from the registers.
 module gains #(
   parameter int unsigned N_RST  = 24,
-  parameter int unsigned GF_RST = 123,
+  parameter int unsigned GF_RST = 123,   // 1/512, 1..511
   parameter int unsigned BW_RST = 16,
-  parameter int unsigned M24_RST = 182,
-  parameter int unsigned AW = 14,        // alpha bits (12 fractional), up to 16383
+  parameter int unsigned M24_RST = 182,  // 1/8 code, 0..511
+  parameter int unsigned AW = 15,        // alpha bits (12 fractional), up to 32767: 4096 x 0.14 / g
+                                         // at the smallest g accepted (0.029) and N = 24 is 19,600
   parameter int unsigned BTW = 10,       // beta bits (12 fractional), up to 1023
   parameter int unsigned QW = 16         // q16 bits
 ) (
   input  logic           ckr,
   input  logic           rst_n,
   input  logic [4:0]     n,
-  input  logic [7:0]     gf,
+  input  logic [8:0]     gf,
   input  logic [7:0]     bw,
-  input  logic [7:0]     m24,
+  input  logic [8:0]     m24,
   output logic [AW-1:0]  alpha,       // 4096 a / g(N), a = 0.14 BW / 16, g(N) = GF x 24 / N / 512
   output logic [BTW-1:0] beta,        // 4096 b / g(N), b = 0.004 BW / 16
   output logic [QW-1:0]  q16,         // fine LSBs of one N step in 1/16: 16 x 64 x M24 / GF
@@ -41,7 +42,8 @@ module gains #(
   localparam int unsigned Q16_RST   = quot(64'(1024 * M24_RST), GFL, 64'((1 << QW) - 1));
 
   logic [4:0]     n_q;
-  logic [7:0]     gf_q, bw_q, m24_q, gfn;
+  logic [7:0]     bw_q;
+  logic [8:0]     gf_q, m24_q, gfn;
   logic [1:0]     step_q;          // 0 idle, 1 alpha, 2 beta, 3 q16
   logic [AW-1:0]  alpha_q, a_tmp_q;
   logic [BTW-1:0] beta_q, b_tmp_q;
@@ -51,7 +53,7 @@ module gains #(
   logic [DW-1:0]  den;
   logic [QW-1:0]  quo;
 
-  assign gfn     = (gf_q == '0) ? 8'd1 : gf_q;
+  assign gfn     = (gf_q == '0) ? 9'd1 : gf_q;
   assign changed = (n != n_q) || (gf != gf_q) || (bw != bw_q) || (m24 != m24_q);
 
   always_comb begin
@@ -75,9 +77,9 @@ module gains #(
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
       n_q     <= 5'(N_RST);
-      gf_q    <= 8'(GF_RST);
+      gf_q    <= 9'(GF_RST);
       bw_q    <= 8'(BW_RST);
-      m24_q   <= 8'(M24_RST);
+      m24_q   <= 9'(M24_RST);
       step_q  <= 2'd0;
       alpha_q <= AW'(ALPHA_RST);
       beta_q  <= BTW'(BETA_RST);

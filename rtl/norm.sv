@@ -1,100 +1,133 @@
-// The normalisation, at N = 24 in lock: M24, GF and K_c / K_f measured.
+// The normalisation, at N = 24 in lock: GF, M24 and K_c / K_f measured.
 module norm #(
   parameter int unsigned EW     = 5,
-  parameter int unsigned E_OFF  = 15,     // -E_OFF codes: -15 + M fits the TDC up to M = 30
-  parameter int unsigned T_RAMP = 16,     // cycles a code while the offset is applied
-  parameter int unsigned T_OFF  = 512,    // cycles offset, ramp included
-  parameter int unsigned NSUM   = 16,     // cycles an error sum
-  parameter int unsigned T_SET  = 256,    // cycles to settle before the square wave
-  parameter int unsigned SQ     = 16,     // square wave, +-SQ LSB, period 4
+  parameter int unsigned T_SET  = 256,    // cycles to settle before the wave
+  parameter int unsigned SQ     = 8,      // the wave, +-SQ LSB: a step of 3.6 codes at g 0.45
   parameter int unsigned NCOR   = 1024,   // cycles correlated
+  parameter int unsigned NGSAT  = 128,    // correlated cycles at the TDC's ends that void g_f: it
+                                          // is above the range (the phase's steps too large)
+  parameter int unsigned T_G    = 128,    // cycles from GF's write to the first swallow: the
+                                          // gains' divider (87 cycles), then the loop on them
+  parameter int unsigned NSW    = 8,      // swallows, a power of two: as many up as down
+  parameter int unsigned LNSW   = 3,      // log2(NSW)
+  parameter int unsigned T_SW   = 256,    // cycles summed after a swallow: the recovery's slow
+                                          // pole (25 cycles at the normalised gain) is gone
   parameter int unsigned NAVG   = 64,     // cycles the integrator is averaged, before and after
   parameter int unsigned T_KC   = 256,    // cycles to settle after the forced hand-over
   parameter int unsigned SAT_E  = 15,     // |e| at the TDC's ends: saturated
-  parameter int unsigned M_LO   = 96,     // 12 codes in 1/8
-  parameter int unsigned M_HI   = 248,    // 31 codes
-  parameter int unsigned GF_LO  = 32,     // g 0.0625
-  parameter int unsigned GF_HI  = 255,
+  parameter int unsigned M_LO   = 63,     // 7.9 codes in 1/8: a 21 ps TDC step at 6 GHz
+  parameter int unsigned M_HI   = 296,    // 37 codes: a 4.5 ps step
+  parameter int unsigned GF_LO  = 15,     // g 0.029
+  parameter int unsigned GF_HI  = 307,    // g 0.60
   parameter int unsigned KC_LO  = 48,
-  parameter int unsigned KC_HI  = 127,
-  parameter int unsigned GF_TYP = 123     // taken after a failed normalisation
+  parameter int unsigned KC_HI  = 127
 ) (
   input  logic                 ckr,
   input  logic                 rst_n,
-  input  logic                 start,
+  input  logic                 run,         // high while the sequencer is in NORM
   input  logic                 stall,       // HOLD
   input  logic signed [EW-1:0] e,
   input  logic [11:0]          integ16,     // the integrator, 1/16 LSB
   input  logic [11:0]          w16,         // the fine word into the modulator, 1/16 LSB
-  input  logic [7:0]           m24,
-  input  logic [7:0]           kckf,
   input  logic                 c_top,
   input  logic                 c_bottom,
   output logic [3:0]           sub,
   output logic                 f_run,
-  output logic signed [EW:0]   e_off,       // the filter takes e - e_off
-  output logic signed [8:0]    w_add,       // square wave, whole LSBs
+  output logic signed [8:0]    w_add,       // the wave, whole LSBs
   output logic                 ho_en,
   output logic                 force_up,
   output logic                 force_dn,
-  output logic                 swallow,
-  output logic                 done,
+  output logic                 swallow,     // p = N + 1 for one division
+  output logic                 swallow_dn,  // p = N - 1 for one division
+  output logic                 gf_we,       // GF written alone, before the swallows
+  output logic                 done,        // from the cycle after cal_we until run falls
   output logic                 cal_we,
-  output logic [7:0]           m24_new,
-  output logic [7:0]           gf_new,
+  output logic [8:0]           m24_new,
+  output logic [8:0]           gf_new,
   output logic [7:0]           kc_new,
   output logic                 cal_fail,
-  output logic                 kc_hi_we,    // the ratio stored with the results
-  output logic                 kc_hi_bad    // the normalisation failed
+  output logic                 kc_hi_we,    // the ratio stored with the results (with done)
+  output logic                 kc_hi_bad    // the normalisation failed (with done)
 );
 
   typedef enum logic [3:0] {
-    N_IDLE = 4'd0, N_OFFSET = 4'd6, N_MPRE = 4'd7, N_SWAL = 4'd8, N_MPOST = 4'd9,
-    N_GF = 4'd10, N_KC = 4'd11, N_CALC = 4'd12
+    N_IDLE = 4'd0, N_GF = 4'd6, N_GSET = 4'd7, N_SWUP = 4'd8, N_SWDN = 4'd9, N_KC = 4'd10,
+    N_CALC = 4'd11
   } sub_e;
 
   localparam int unsigned CW = 12;          // cycle counter, up to 4095
+  localparam int unsigned AW = 25;          // the swallows' sum: NSW x T_SW x 4095 at most
 
   sub_e           sub_q;
   logic [CW-1:0]  cnt_q;
-  logic [1:0]     ph_q;                     // square wave phase
-  logic signed [9:0]  sum_q;                // error sums, NSUM x 16 at most
-  logic signed [9:0]  pre1_q, pre2_q;
-  logic signed [12:0] msum;                 // 16 M: post - pre2 - 2 (pre2 - pre1)
-  logic [8:0]     m8_q;
+  logic [15:0]    pn_q;                     // the wave's sequence
+  logic [11:0]    uref_q;                   // the fine word's level under the wave
   logic signed [15:0] a_q;
   logic signed [24:0] b_q;
+  logic [CW-1:0]  gsat_q;                   // correlated cycles with e at the TDC's ends
   logic [11:0]    u1_q, u2_q, u3_q;
   logic           s1_q, s2_q, s3_q;
   logic signed [EW-1:0] ep_q;
+  logic           gw_q, okg_q;              // GF written, and whether it passed
+  logic [8:0]     gfo_q;
+  logic [LNSW-1:0] sw_q;                    // the swallow in progress
+  logic signed [AW-1:0] acc_q;              // sum of +-w16 over the swallows' windows
+  logic           msat_q;                   // the integrator at an end of its range meanwhile
   logic [17:0]    isum_q, ibef_q;
-  logic           up_q, fail_q, swal_q, dstart, isat_q;
+  logic           up_q, isat_q, ibig_q;     // ibig: saturated on the side of a ratio over the move's
+  logic [7:0]     kc_raw_q;
+  logic           fail_q, done_q, ok_q;
   logic [15:0]    gq;
-  logic           dbusy, ddone, dgo_q;
-  logic [7:0]     kc_meas_q;
-  logic signed [18:0] di;
+  logic           dbusy, ddone, dgo_q, dstart;
   logic [31:0]    dnum;
   logic [23:0]    dden;
 
-  logic s_now, wave_on, corr_on;
-  logic signed [1:0] r;
+  logic               wave_on, corr_on, tm_next, last_sw, fin;
+  logic signed [1:0]  r;
   logic signed [EW:0] de;
+  logic signed [13:0] du;
+  logic signed [18:0] di, dk;
+  logic signed [AW-1:0] q16s;
+  logic [15:0]        q16, gf_raw;
+  logic [8:0]         gf_o, m24_o;
+  logic [24:0]        mq;
+  logic               ok_m, ok_g, ok_k;
 
-  // M = (post - pre2 - 2 (pre2 - pre1)) / NSUM: the frozen loop's residual frequency error drifts
-  // the phase linearly, and the second difference takes it out. g_f: de(j) = e(j) - e(j-1) is
-  // correlated with r(j), the wave's sign in the two codes c(j-2), c(j-1) the step sees (0 where
-  // they differ): GF = -16384 A / B, A = sum r de, B = sum r (u3 + u2) in 1/16 LSB, so the loop's
-  // own response is measured, not assumed.
+  // g_f, first, on the gains in use: a pseudo-random +-SQ LSB wave on the fine word; the phase's
+  // step de(j) = e(j) - e(j-1) is correlated with r(j), the wave's sign in the two codes c(j-2),
+  // c(j-1) the step sees (0 where they differ): GF = -16384 A / B, A = sum r de,
+  // B = sum r (u3 + u2 - 2 u_ref) in 1/16 LSB, so the loop's own response is measured, not
+  // assumed. The wave's random walk spreads the phase over codes, so the TDC's rounding averages
+  // out where a periodic wave of under a code (g 0.06) stayed inside one code and read nothing.
+  // GF is written at once, so the swallows run on the normalised loop.
+  // q16 = 16 f_ref / K_f: a swallow of one DCO period (p = N +- 1 once) is made up by the closed
+  // loop, the DCO's phase advancing by exactly one period more or less, so the fine word's
+  // excursion summed over the recovery is +-f_ref / K_f LSBs whatever the TDC saturates on the
+  // way (M up to the physical 37 codes and past the line's 32). Up and down swallows in
+  // Thue-Morse order (+ - - + - + + -) take out the fine word's level and its drift to second
+  // order: q16 = sum / NSW. M = q16 g / 16, so M24 = 8 M = q16 GF / 1024.
   always_comb begin
-    s_now   = !ph_q[1];                                      // +, +, -, -
     wave_on = (sub_q == N_GF) && (cnt_q >= CW'(T_SET));
     corr_on = wave_on && (cnt_q >= CW'(T_SET + 16));
     r       = (s2_q != s3_q) ? 2'sd0 : (s2_q ? 2'sd1 : -2'sd1);
     de      = $signed({e[EW-1], e}) - $signed({ep_q[EW-1], ep_q});
-    di      = $signed({1'b0, ibef_q}) - $signed({1'b0, isum_q});  // before - after, x NAVG
-    msum    = 13'(sum_q + 10'(e)) - 13'sd3 * 13'(pre2_q) + 13'sd2 * 13'(pre1_q);
+    du      = 14'($signed({2'b0, u2_q} + {2'b0, u3_q}) - $signed({1'b0, uref_q, 1'b0}));
     dnum    = (a_q < 0) ? (32'(-a_q) << 14) : 32'd0;
     dden    = (b_q > 0) ? b_q[23:0] : 24'd0;
+    gf_raw  = (gsat_q > CW'(NGSAT)) ? 16'hffff : ((a_q < 0 && b_q > 0) ? gq : 16'd0);
+    ok_g    = gf_raw >= 16'(GF_LO) && gf_raw <= 16'(GF_HI);
+    gf_o    = (gf_raw < 16'(GF_LO)) ? 9'(GF_LO) : ((gf_raw > 16'(GF_HI)) ? 9'(GF_HI) : gf_raw[8:0]);
+    tm_next = ^(sw_q + 1'b1);                                // the next swallow is down
+    last_sw = (sw_q == LNSW'(NSW - 1));
+    q16s    = (acc_q + AW'(NSW / 2)) >>> LNSW;
+    q16     = (acc_q <= 0 || msat_q) ? 16'd0 :
+              ((q16s > AW'(16'hffff)) ? 16'hffff : q16s[15:0]);
+    mq      = (25'(q16) * 25'(gfo_q) + 25'd512) >> 10;
+    ok_m    = mq >= 25'(M_LO) && mq <= 25'(M_HI);
+    m24_o   = (mq < 25'(M_LO)) ? 9'(M_LO) : ((mq > 25'(M_HI)) ? 9'(M_HI) : mq[8:0]);
+    ok_k    = kc_raw_q >= 8'(KC_LO) && kc_raw_q <= 8'(KC_HI) && !isat_q;
+    di      = $signed({1'b0, ibef_q}) - $signed({1'b0, isum_q});  // before - after, x NAVG
+    dk      = up_q ? di : -di;
   end
 
   sdiv #(.NW(32), .DW(24), .QW(16)) u_div (
@@ -102,130 +135,149 @@ module norm #(
   );
   assign dstart = dgo_q && !dbusy && !ddone;
 
+  // the writes, one cycle each, while run is high and HOLD is not
+  assign gf_we = (sub_q == N_GSET) && !gw_q && dgo_q && ddone && run && !stall;
+  assign fin   = (sub_q == N_CALC) && cnt_q == CW'(1) && !done_q && run && !stall;
+
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
-      sub_q <= N_IDLE; cnt_q <= '0; ph_q <= '0; sum_q <= '0; pre1_q <= '0; pre2_q <= '0; m8_q <= '0;
-      a_q <= '0; b_q <= '0; u1_q <= '0; u2_q <= '0; u3_q <= '0; s1_q <= 1'b0; s2_q <= 1'b0;
-      s3_q <= 1'b0; ep_q <= '0; isum_q <= '0; ibef_q <= '0; up_q <= 1'b0; fail_q <= 1'b0;
-      swal_q <= 1'b0; dgo_q <= 1'b0; kc_meas_q <= '0; isat_q <= 1'b0;
-    end else if (!stall) begin
+      sub_q <= N_IDLE; cnt_q <= '0; pn_q <= 16'hace1; uref_q <= '0; a_q <= '0; b_q <= '0;
+      gsat_q <= '0;
+      u1_q <= '0; u2_q <= '0; u3_q <= '0; s1_q <= 1'b0; s2_q <= 1'b0; s3_q <= 1'b0; ep_q <= '0;
+      gw_q <= 1'b0; okg_q <= 1'b0; gfo_q <= '0; sw_q <= '0; acc_q <= '0; msat_q <= 1'b0;
+      isum_q <= '0; ibef_q <= '0; up_q <= 1'b0; isat_q <= 1'b0; ibig_q <= 1'b0; kc_raw_q <= '0;
+      dgo_q <= 1'b0;
+      done_q <= 1'b0; ok_q <= 1'b0;
+    end else if (!run) begin
+      // run fell (the sequencer left NORM): idle at once, nothing kept but cal_fail
+      sub_q <= N_IDLE; cnt_q <= '0; dgo_q <= 1'b0; done_q <= 1'b0;
+    end else if (stall) begin
+      // HOLD: the measurement in progress starts again after it (the correlation from its
+      // settling, the swallows from the wait before them, the ratio from its first average);
+      // the wave is off meanwhile and the filter frozen
+      unique case (sub_q)
+        N_GF: begin cnt_q <= '0; a_q <= '0; b_q <= '0; gsat_q <= '0; end
+        N_GSET, N_SWUP, N_SWDN: if (gw_q) begin sub_q <= N_GSET; cnt_q <= '0; end
+        N_KC: begin cnt_q <= '0; isum_q <= '0; isat_q <= 1'b0; ibig_q <= 1'b0; end
+        default: ;
+      endcase
+    end else begin
       // histories for the correlation
       u1_q <= w16;   u2_q <= u1_q;  u3_q <= u2_q;
-      s1_q <= wave_on ? s_now : 1'b0;  s2_q <= s1_q;  s3_q <= s2_q;
+      s1_q <= wave_on ? pn_q[0] : 1'b0;  s2_q <= s1_q;  s3_q <= s2_q;
       ep_q <= e;
-      swal_q <= 1'b0;
       cnt_q <= cnt_q + 1'b1;
       unique case (sub_q)
         N_IDLE: begin
-          cnt_q <= '0;
-          if (start) sub_q <= N_OFFSET;
-        end
-        N_OFFSET:
-          if (cnt_q == CW'(T_OFF - 1)) begin sub_q <= N_MPRE; cnt_q <= '0; sum_q <= '0; end
-        N_MPRE: begin
-          if (cnt_q >= 2) sum_q <= sum_q + 10'(e);
-          if (cnt_q == CW'(NSUM + 1)) begin
-            pre1_q <= sum_q + 10'(e);
-            sum_q  <= '0;
-          end
-          if (cnt_q == CW'(2 * NSUM + 1)) begin
-            pre2_q <= sum_q + 10'(e);
-            sub_q  <= N_SWAL; cnt_q <= '0; swal_q <= 1'b1;
-          end
-        end
-        N_SWAL:
-          if (cnt_q == CW'(NSUM - 1)) begin sub_q <= N_MPOST; cnt_q <= '0; sum_q <= '0; end
-        N_MPOST: begin
-          sum_q <= sum_q + 10'(e);
-          if (cnt_q == CW'(NSUM - 1)) begin
-            m8_q  <= 9'(msum >>> 1);
-            if (msum < 0 || msum > 13'sd511) m8_q <= '0;
-            sub_q <= N_GF; cnt_q <= '0; a_q <= '0; b_q <= '0; ph_q <= '0;
-          end
+          sub_q <= N_GF; cnt_q <= '0; a_q <= '0; b_q <= '0; gsat_q <= '0; gw_q <= 1'b0;
         end
         N_GF: begin
-          if (wave_on) ph_q <= ph_q + 1'b1;
+          // x^16 + x^14 + x^13 + x^11 + 1, one bit a cycle
+          if (wave_on) pn_q <= {pn_q[0] ^ pn_q[2] ^ pn_q[3] ^ pn_q[5], pn_q[15:1]};
+          if (cnt_q == CW'(T_SET - 1)) uref_q <= integ16;
           if (corr_on) begin
             a_q <= a_q + 16'(r * de);
-            b_q <= b_q + 25'(r * $signed({2'b0, u2_q} + {2'b0, u3_q}));
+            b_q <= b_q + 25'(r * du);
+            if (e >= $signed(EW'(SAT_E)) || e <= -$signed(EW'(SAT_E))) gsat_q <= gsat_q + 1'b1;
           end
           if (cnt_q == CW'(T_SET + 16 + NCOR - 1)) begin
-            sub_q <= N_KC; cnt_q <= '0; isum_q <= '0; isat_q <= 1'b0;
+            sub_q <= N_GSET; cnt_q <= '0; dgo_q <= 1'b1;
+          end
+        end
+        N_GSET: begin
+          if (!gw_q) cnt_q <= '0;
+          if (gf_we) begin
+            gw_q <= 1'b1; dgo_q <= 1'b0; gfo_q <= gf_o; okg_q <= ok_g;
+          end
+          if (gw_q && cnt_q == CW'(T_G - 1)) begin
+            sub_q <= N_SWUP; cnt_q <= '0; sw_q <= '0; acc_q <= '0; msat_q <= 1'b0;
+          end
+        end
+        N_SWUP, N_SWDN: begin
+          acc_q <= (sub_q == N_SWUP) ? acc_q + AW'(w16) : acc_q - AW'(w16);
+          if (integ16 == '0 || integ16 == '1) msat_q <= 1'b1;
+          if (cnt_q == CW'(T_SW - 1)) begin
+            cnt_q <= '0;
+            sw_q  <= sw_q + 1'b1;
+            if (last_sw) begin
+              sub_q <= N_KC; isum_q <= '0; isat_q <= 1'b0; ibig_q <= 1'b0;
+            end else if (tm_next) begin
+              sub_q <= N_SWDN;
+            end else begin
+              sub_q <= N_SWUP;
+            end
           end
         end
         N_KC: begin
-          // 0..63 settle from the wave; 64..127 average; 128 force; 129..384 settle; 385..448
+          // 0..63 settle; 64..127 average; 128 force; 129..384 settle; 385..448 average
           if ((cnt_q >= CW'(NAVG) && cnt_q < CW'(2 * NAVG)) ||
               (cnt_q >= CW'(2 * NAVG + 1 + T_KC) && cnt_q < CW'(3 * NAVG + 1 + T_KC)))
             isum_q <= isum_q + 18'(integ16);
           // the integrator at an end of its range, or the error at the TDC's ends, after the
-          // forced hand-over: saturated, not settled
+          // forced hand-over: saturated, not settled. Its side tells the ratio's: after a move
+          // up (the integrator less the ratio in use) a larger ratio leaves the DCO fast (e < 0)
+          // and pulls the integrator to 0; after a move down, the other way
           if (cnt_q >= CW'(2 * NAVG + 1 + T_KC) && cnt_q < CW'(3 * NAVG + 1 + T_KC) &&
               (integ16 == '0 || integ16 == '1 || e >= $signed(EW'(SAT_E)) ||
-               e <= -$signed(EW'(SAT_E))))
+               e <= -$signed(EW'(SAT_E)))) begin
             isat_q <= 1'b1;
+            ibig_q <= up_q ? (integ16 == '0 || e <= -$signed(EW'(SAT_E)))
+                           : (integ16 == '1 || e >= $signed(EW'(SAT_E)));
+          end
           if (cnt_q == CW'(2 * NAVG)) begin
             ibef_q <= isum_q;
             isum_q <= '0;
             up_q   <= (integ16 >= 12'd2048 && !c_top) || c_bottom;
           end
           if (cnt_q == CW'(3 * NAVG + T_KC)) begin
-            sub_q <= N_CALC; cnt_q <= '0; dgo_q <= 1'b1;
+            sub_q <= N_CALC; cnt_q <= '0;
           end
         end
         N_CALC: begin
-          if (cnt_q == CW'(1)) begin
-            // NAVG = 64 samples of 1/16 LSB: LSBs = sum / 1024, rounded
-            kc_meas_q <= 8'(((up_q ? di : -di) + 19'sd512) >>> 10);
-            if ((up_q ? di : -di) < 0 || (((up_q ? di : -di) + 19'sd512) >>> 10) > 19'sd255 ||
-                isat_q)
-              kc_meas_q <= '0;
-          end
-          if (ddone) begin
-            dgo_q <= 1'b0;
-            sub_q <= N_IDLE;
+          // NAVG = 64 samples of 1/16 LSB: LSBs = sum / 1024, rounded, 0..255; a saturated
+          // reading past the range's end on its side
+          if (cnt_q == '0)
+            kc_raw_q <= isat_q ? (ibig_q ? 8'd255 : 8'd0) : (dk < 0) ? 8'd0 :
+                        ((((dk + 19'sd512) >>> 10) > 19'sd255) ? 8'd255 : 8'((dk + 19'sd512) >>> 10));
+          if (fin) begin
+            done_q <= 1'b1;
+            ok_q   <= ok_m && okg_q && ok_k;
           end
         end
         default: sub_q <= N_IDLE;
       endcase
     end
 
-  // the result, one cycle: written with cal_we, cal_fail kept until the next normalisation. A
-  // result out of range fails it all: GF takes GF_TYP, M24 and KCKF stay, the loop stays closed.
-  logic ok_m, ok_g, ok_k, fin;
-  assign fin  = (sub_q == N_CALC) && ddone && !stall;
-  assign ok_m = m8_q >= 9'(M_LO) && m8_q <= 9'(M_HI);
-  assign ok_g = gq >= 16'(GF_LO) && gq <= 16'(GF_HI) && b_q > 0 && a_q < 0;
-  assign ok_k = kc_meas_q >= 8'(KC_LO) && kc_meas_q <= 8'(KC_HI);
-
+  // cal_fail: kept until the next normalisation's result
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n)   fail_q <= 1'b0;
-    else if (fin) fail_q <= !(ok_m && ok_g && ok_k);
+    else if (fin) fail_q <= !(ok_m && okg_q && ok_k);
 
-  assign sub      = sub_q;
-  assign f_run    = (sub_q != N_MPRE) && (sub_q != N_SWAL) && (sub_q != N_MPOST) && (sub_q != N_CALC);
-  // the offset, one code every T_RAMP cycles (a ramp the type-2 loop follows without a lag,
-  // where a step would throw the phase past the TDC's end and leave it there)
-  logic [CW-1:0] ramp;
-  assign ramp     = cnt_q / CW'(T_RAMP);
-  assign e_off    = (sub_q != N_OFFSET)          ? '0 :
-                    (ramp >= CW'(E_OFF))         ? -(EW+1)'(E_OFF) : -(EW+1)'(ramp);
-  assign w_add    = wave_on ? (s_now ? 9'(SQ) : -9'(SQ)) : '0;
-  assign ho_en    = !((sub_q == N_GF && wave_on) || sub_q == N_KC || sub_q == N_CALC);
-  assign force_up = (sub_q == N_KC) && cnt_q == CW'(2 * NAVG) && !stall &&
-                    ((integ16 >= 12'd2048 && !c_top) || c_bottom);
-  assign force_dn = (sub_q == N_KC) && cnt_q == CW'(2 * NAVG) && !stall && !force_up;
-  assign swallow  = swal_q;
-  assign done     = fin;
-  assign cal_we   = fin;
-  assign kc_hi_we  = fin && ok_m && ok_g && ok_k;
-  assign kc_hi_bad = fin && !(ok_m && ok_g && ok_k);
-  assign m24_new  = (ok_m && ok_g && ok_k) ? m8_q[7:0] : m24;
-  assign gf_new   = (ok_m && ok_g && ok_k) ? gq[7:0] : 8'(GF_TYP);
-  assign kc_new   = (ok_m && ok_g && ok_k) ? kc_meas_q : kckf;
-  assign cal_fail = fail_q;
+  assign sub        = sub_q;
+  assign f_run      = (sub_q != N_CALC);
+  // every output that acts on the loop is zero once run falls, and while HOLD is set
+  assign w_add      = (wave_on && run && !stall) ? (pn_q[0] ? 9'(SQ) : -9'(SQ)) : '0;
+  // no hand-over while the fine word is waved, summed or averaged: its K_c / K_f step would read
+  // as frequency
+  assign ho_en      = !((sub_q == N_GF && wave_on) || sub_q == N_SWUP || sub_q == N_SWDN ||
+                        sub_q == N_KC || sub_q == N_CALC);
+  assign force_up   = (sub_q == N_KC) && cnt_q == CW'(2 * NAVG) && run && !stall &&
+                      ((integ16 >= 12'd2048 && !c_top) || c_bottom);
+  assign force_dn   = (sub_q == N_KC) && cnt_q == CW'(2 * NAVG) && run && !stall &&
+                      !((integ16 >= 12'd2048 && !c_top) || c_bottom);
+  assign swallow    = (sub_q == N_SWUP) && cnt_q == '0 && run && !stall;
+  assign swallow_dn = (sub_q == N_SWDN) && cnt_q == '0 && run && !stall;
+  assign cal_we     = fin;
+  assign done       = done_q;
+  assign kc_hi_we   = done_q && ok_q;
+  assign kc_hi_bad  = done_q && !ok_q;
+  // a passing reading is kept, a failed one clamped to its range (cal_fail set)
+  assign gf_new     = gw_q ? gfo_q : gf_o;
+  assign m24_new    = m24_o;
+  assign kc_new     = (kc_raw_q < 8'(KC_LO)) ? 8'(KC_LO) : ((kc_raw_q > 8'(KC_HI)) ? 8'(KC_HI) : kc_raw_q);
+  assign cal_fail   = fail_q;
 
   logic unused;
-  assign unused = ^{s1_q, dbusy};
+  assign unused = ^{s1_q, dbusy, q16s[AW-1], mq[24:9]};
 
 endmodule

@@ -26,8 +26,9 @@ module regs #(
   input  logic       lol_set,        // loss of lock seen
   input  logic       recal_ack,      // RECAL taken
   input  logic       cal_we,         // normalisation's results
-  input  logic [7:0] cal_m24,
-  input  logic [7:0] cal_gf,
+  input  logic       gf_we,          // its GF alone, before the rest
+  input  logic [8:0] cal_m24,
+  input  logic [8:0] cal_gf,
   input  logic [7:0] cal_kckf,
   input  logic       kc_we,          // learned K_c / K_f
   input  logic [7:0] kc_new,
@@ -41,8 +42,8 @@ module regs #(
   output logic [4:0] n_reg,
   output logic [5:0] preset_c,
   output logic [7:0] preset_f,
-  output logic [7:0] m24,
-  output logic [7:0] gf,
+  output logic [8:0] m24,        // 1/8 code: addr 7 bits 7:0, addr 11 bit 0 its bit 8
+  output logic [8:0] gf,         // 1/512: addr 8 bits 7:0, addr 12 bit 0 its bit 8
   output logic [7:0] kckf,
   output logic [7:0] bw,
   output logic       lol,
@@ -52,7 +53,8 @@ module regs #(
   logic [5:0] ctrl_q;
   logic [4:0] n_q;
   logic [5:0] pc_q;
-  logic [7:0] pf_q, m24_q, gf_q, kc_q, bw_q;
+  logic [7:0] pf_q, kc_q, bw_q;
+  logic [8:0] m24_q, gf_q;
   logic       lol_q, nerr_q;
   logic       wr_ctrl, wr_n, wr_st, n_ok;
 
@@ -67,8 +69,8 @@ module regs #(
       n_q    <= 5'(N_RST);
       pc_q   <= 6'(PRESET_C_RST);
       pf_q   <= 8'(PRESET_F_RST);
-      m24_q  <= 8'(M24_RST);
-      gf_q   <= 8'(GF_RST);
+      m24_q  <= 9'(M24_RST);
+      gf_q   <= 9'(GF_RST);
       kc_q   <= 8'(KCKF_RST);
       bw_q   <= 8'(BW_RST);
       lol_q  <= 1'b0;
@@ -80,10 +82,12 @@ module regs #(
       if (wr_n && n_ok) n_q <= reg_wdata[4:0];
       if (reg_we && reg_addr == 4'd5) pc_q <= reg_wdata[5:0];
       if (reg_we && reg_addr == 4'd6) pf_q <= reg_wdata;
-      if (cal_we)                          m24_q <= cal_m24;
-      else if (reg_we && reg_addr == 4'd7) m24_q <= reg_wdata;
-      if (cal_we)                          gf_q <= cal_gf;
-      else if (reg_we && reg_addr == 4'd8) gf_q <= reg_wdata;
+      if (cal_we)                           m24_q <= cal_m24;
+      else if (reg_we && reg_addr == 4'd7)  m24_q[7:0] <= reg_wdata;
+      else if (reg_we && reg_addr == 4'd11) m24_q[8] <= reg_wdata[0];
+      if (cal_we || gf_we)                  gf_q <= cal_gf;
+      else if (reg_we && reg_addr == 4'd8)  gf_q[7:0] <= reg_wdata;
+      else if (reg_we && reg_addr == 4'd12) gf_q[8] <= reg_wdata[0];
       if (cal_we)                          kc_q <= cal_kckf;
       else if (kc_we)                      kc_q <= kc_new;
       else if (reg_we && reg_addr == 4'd9) kc_q <= reg_wdata;
@@ -103,10 +107,12 @@ module regs #(
       4'd4:    reg_rdata = fine;
       4'd5:    reg_rdata = {2'b00, pc_q};
       4'd6:    reg_rdata = pf_q;
-      4'd7:    reg_rdata = m24_q;
-      4'd8:    reg_rdata = gf_q;
+      4'd7:    reg_rdata = m24_q[7:0];
+      4'd8:    reg_rdata = gf_q[7:0];
       4'd9:    reg_rdata = kc_q;
       4'd10:   reg_rdata = bw_q;
+      4'd11:   reg_rdata = {7'd0, m24_q[8]};
+      4'd12:   reg_rdata = {7'd0, gf_q[8]};
       default: reg_rdata = 8'h00;
     endcase
   end

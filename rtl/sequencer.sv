@@ -74,8 +74,9 @@ module sequencer #(
   input  logic                 nm_bad,      // a whole normalisation failed (with nm_done)
   input  logic [3:0]           nm_sub,      // its sub-state
   input  logic                 nm_swallow,  // p = N + 1 from the next edge, for one cycle
+  input  logic                 nm_swallow_dn, // p = N - 1 from the next edge, for one cycle
   output logic                 fc_en,
-  output logic                 nm_start,
+  output logic                 nm_go,       // the normalisation runs: the next state is NORM
   output logic                 nm_active,
   output logic [3:0]           state,
   output logic signed [DW:0]   walk_dx,     // smart shifter move in PRESET and BMOVE
@@ -107,7 +108,7 @@ module sequencer #(
     S_REALIGN = 4'd3,   // restart for one cycle: the divider restarts at the next reference edge
     S_TRACK   = 4'd4,   // filter after BLANK, geared for GEAR_N; two slips: back to BAND
     S_LOCKED  = 4'd5,   // loss of lock: SAT_N saturated updates or a slip; a new N: a step
-    S_NORM    = 4'd6,   // norm's sub-states 6..12 in dbg_state
+    S_NORM    = 4'd6,   // norm's sub-states 6..11 in dbg_state
     S_BMOVE   = 4'd13,  // a coarse unit a cycle until t is in the row's middle, then I <= t
     S_BWAIT   = 4'd14   // WAIT_N cycles for the new code and the counter's synchroniser
   } state_e;
@@ -234,7 +235,6 @@ module sequencer #(
     f_run     = 1'b0;
     f_gear    = 1'b0;
     fc_en     = 1'b0;
-    nm_start  = 1'b0;
     lrn_lo_we = 1'b0;
     lol_set   = 1'b0;
     recal_ack = 1'b0;
@@ -388,7 +388,6 @@ module sequencer #(
               pcnt_d = pcnt_q + 1'b1;
               if (pcnt_q == 6'd31) begin
                 pcnt_d   = '0;
-                nm_start = 1'b1;
                 state_d  = S_NORM;
               end
             end else begin
@@ -450,7 +449,7 @@ module sequencer #(
       t_d = t_q; lrn_d = lrn_q; lrn_up_d = lrn_up_q; lrn_on_d = lrn_on_q; lrn_i0_d = lrn_i0_q;
       lo_d = lo_q; lph_d = lph_q; pcnt_d = pcnt_q; lsum_d = lsum_q; li0_d = li0_q; lup_d = lup_q;
       frc_d = frc_q; lsat_d = lsat_q; lfail_d = lfail_q; lx_d = lx_q; lo_we = 1'b0;
-      f_run = 1'b0; fc_en = 1'b0; nm_start = 1'b0; lol_set = 1'b0;
+      f_run = 1'b0; fc_en = 1'b0; lol_set = 1'b0;
       recal_ack = 1'b0; kc_we = 1'b0; lrn_lo_we = 1'b0; walk_dx = '0; f_load = 1'b0;
     end
     if (!en) begin
@@ -504,7 +503,7 @@ module sequencer #(
       n_act_q   <= n_act_d;
       restart_q <= restart_d;
       lock_q    <= lock_d;
-      p_q       <= n_act_d + 5'(nm_swallow);
+      p_q       <= n_act_d + 5'(nm_swallow) - 5'(nm_swallow_dn);
       cold_q    <= cold_d;
       lo_q      <= lo_d;
       lph_q     <= lph_d;
@@ -524,6 +523,7 @@ module sequencer #(
     end
 
   assign nm_active = (state_q == S_NORM);
+  assign nm_go     = (state_d == S_NORM);
   assign state     = (state_q == S_NORM) ? nm_sub : state_q;
   assign p         = p_q;
   assign n_act     = n_act_q;

@@ -5,11 +5,13 @@
 // corners' figures: tt (step 7.31 ps, K_f 2.63 MHz, K_c 259 MHz at 6 GHz: K_c / K_f 98, not the
 // strap's 91), ss (10.08 ps, 1.75 MHz, 6 GHz at 23 units, 8 from PRESET_C), ff (5.60 ps,
 // 3.27 MHz, 6 GHz near 11 units), and one that cannot normalise (K_f 8 MHz: K_c / K_f 32,
-// below 48).
+// below 48, and g_f 0.73, above 0.60).
 // From reset with the straps (CTRL = EN, N = 24, PRESET_C 15): band search, lock, normalisation,
 // lock high only after it, at 6 GHz: cal_fail 0, M24 within 8 % of 8 T_dco / step, GF within
 // 8 % of 512 K_f M / f_ref, KCKF within 2 of K_c / K_f at the coarse code of the forced
-// hand-over (the failing DCO: cal_fail 1, GF the typical 123, and lock all the same). Then
+// hand-over (the failing DCO: cal_fail 1, GF and KCKF clamped to their ranges' ends, 307 and
+// 48, and the band search's step 1024 M24 / GF within 5 % of 16 f_ref / K_f, its swallows'
+// reading kept; and lock all the same). Then
 // N = 12 (3 GHz) and back to 24, each locked within 1,000 cycles at its frequency (0.1 %);
 // writes of N = 11 and 25 refused (N kept, NERR set, cleared by a write of 1); a 3 % jump of
 // the DCO in lock: loss of lock (STATUS.lol, sticky), and lock again at 6 GHz. At tt the
@@ -142,6 +144,7 @@ module rtl_adpll_loop;
   endtask
 
   int took, u_ho, k, m24, gf, kc;
+  real q16_true;
   real kckf_true, m_true, g_true;
 
   task automatic corner(input string name, input real step, input real f0, input real k1,
@@ -155,19 +158,28 @@ module rtl_adpll_loop;
     while (dbg_state != 4'd6 && k < 5000) begin @(posedge ckr); k++; end
     $display("rtl_adpll_loop: %s: NORM after %0d cycles, lock %b", name, k, lock);
     if (lock || dbg_state != 4'd6) begin $display("FAIL %s: no NORM, or lock before it", name); errors++; end
-    while (dbg_state != 4'd11 && k < 20000) begin @(posedge ckr); k++; end
+    while (dbg_state != 4'd10 && k < 20000) begin @(posedge ckr); k++; end
     u_ho = units();
     wait_lock(20000, {name, " cold start"}, took);
     kckf_true = (KC1 + KC2 * (2 * u_ho + 1)) / KF;   // the step u_ho -> u_ho + 1
     m_true = 1e12 / 6e9 / STEP;
     g_true = KF * m_true / 250e6;
     rd(4'd7); m24 = rv;
+    rd(4'd11); m24 += 256 * rv;
     rd(4'd8); gf = rv;
+    rd(4'd12); gf += 256 * rv;
+    q16_true = 16 * 250e6 / KF;
     rd(4'd9); kc = rv;
     $display("rtl_adpll_loop: %s: M24 %0d (%.0f), GF %0d (%.0f), KCKF %0d (%.1f at %0d units), cal_fail %b",
              name, m24, 8 * m_true, gf, 512 * g_true, kc, kckf_true, u_ho, cal_fail);
     if (fails) begin
-      if (!cal_fail || gf != 123) begin $display("FAIL %s: cal_fail 1 and GF 123 expected", name); errors++; end
+      if (!cal_fail || gf != 307 || kc != 48) begin
+        $display("FAIL %s: cal_fail 1, GF 307 and KCKF 48 expected", name); errors++;
+      end
+      if (1024.0 * m24 / gf < 0.95 * q16_true || 1024.0 * m24 / gf > 1.05 * q16_true) begin
+        $display("FAIL %s: 1024 M24 / GF %.0f against 16 f_ref / K_f %.0f", name, 1024.0 * m24 / gf, q16_true);
+        errors++;
+      end
     end else begin
       if (cal_fail) begin $display("FAIL %s: cal_fail", name); errors++; end
       if (m24 < 0.92 * 8 * m_true || m24 > 1.08 * 8 * m_true) begin $display("FAIL %s: M24", name); errors++; end

@@ -1,10 +1,12 @@
 // Unit bench: regs. Reset values from the straps (here unlike the defaults: N 20, CTRL 8'h05,
-// PRESET_C 9, PRESET_F 100, M24 150, GF 90, KCKF 77, BW 12); every RW register written and read
-// back (unequal values), RO registers unchanged by a write; N: 11 and 25 refused (N kept,
+// PRESET_C 9, PRESET_F 100, M24 300, GF 90, KCKF 77, BW 12); every RW register written and read
+// back (unequal values), M24 and GF as 9 bits (low byte at 7 and 8, bit 8 at 11 and 12, each
+// write leaving the other part), RO registers unchanged by a write; N: 11 and 25 refused (N kept,
 // NERR set), 12 and 24 taken; STATUS: lock, cal_fail and state read through, lol and NERR
 // sticky, cleared by writing 1 to their bit (not by 0, not by writing the other bit), an event
 // in the same cycle as the clear wins; RECAL cleared when taken; the normalisation's write and
-// the learning's write win over a bus write in the same cycle; addresses 11..15 read 0.
+// the learning's write win over a bus write in the same cycle, GF's early write alone too;
+// addresses 13..15 read 0.
 `timescale 1ns/1ps
 module rtl_regs;
   logic ckr = 1'b0, rst_n = 1'b1;
@@ -12,16 +14,18 @@ module rtl_regs;
   logic [7:0] reg_wdata = '0, reg_rdata;
   logic reg_we = 1'b0;
   logic lock = 1'b0, cal_fail = 1'b0, lol_set = 1'b0, recal_ack = 1'b0, cal_we = 1'b0, kc_we = 1'b0;
+  logic gf_we = 1'b0;
   logic [3:0] state = 4'd9;
   logic [5:0] coarse = 6'd17;
-  logic [7:0] fine = 8'd201, cal_m24 = 8'd190, cal_gf = 8'd130, cal_kckf = 8'd99, kc_new = 8'd88;
+  logic [7:0] fine = 8'd201, cal_kckf = 8'd99, kc_new = 8'd88;
+  logic [8:0] cal_m24 = 9'd290, cal_gf = 9'd260, m24, gf;
   logic en, band_off, norm_off, lol_off, hold, recal, lol, nerr;
   logic [4:0] n_reg;
   logic [5:0] preset_c;
-  logic [7:0] preset_f, m24, gf, kckf, bw;
+  logic [7:0] preset_f, kckf, bw;
   int errors = 0;
 
-  regs #(.N_RST(20), .CTRL_RST(8'h05), .PRESET_C_RST(9), .PRESET_F_RST(100), .M24_RST(150),
+  regs #(.N_RST(20), .CTRL_RST(8'h05), .PRESET_C_RST(9), .PRESET_F_RST(100), .M24_RST(300),
          .GF_RST(90), .KCKF_RST(77), .BW_RST(12)) dut (.*);
 
   always #2 ckr = ~ckr;
@@ -48,7 +52,9 @@ module rtl_regs;
     expect_rd(4, 8'd201, "FINE");
     expect_rd(5, 8'd9, "PRESET_C strap");
     expect_rd(6, 8'd100, "PRESET_F strap");
-    expect_rd(7, 8'd150, "M24 strap");
+    expect_rd(7, 8'd44, "M24 strap, low byte");
+    expect_rd(11, 8'd1, "M24 strap, bit 8");
+    expect_rd(12, 8'd0, "GF strap, bit 8");
     expect_rd(8, 8'd90, "GF strap");
     expect_rd(9, 8'd77, "KCKF strap");
     expect_rd(10, 8'd12, "BW strap");
@@ -60,17 +66,21 @@ module rtl_regs;
     if (en || !band_off || norm_off || !lol_off || !hold) begin $display("FAIL CTRL bits from 8'h1a"); errors++; end
     wr(5, 8'd31); expect_rd(5, 8'd31, "PRESET_C write");
     wr(6, 8'd7);  expect_rd(6, 8'd7, "PRESET_F write");
-    wr(7, 8'd201); expect_rd(7, 8'd201, "M24 write");
+    wr(7, 8'd201); expect_rd(7, 8'd201, "M24 write"); expect_rd(11, 8'd1, "M24 bit 8 kept");
+    wr(11, 8'hfe); expect_rd(11, 8'd0, "M24 bit 8 write"); expect_rd(7, 8'd201, "M24 low byte kept");
     wr(8, 8'd45); expect_rd(8, 8'd45, "GF write");
+    wr(12, 8'h01); expect_rd(12, 8'd1, "GF bit 8 write"); expect_rd(8, 8'd45, "GF low byte kept");
+    if (gf != 9'd301) begin $display("FAIL GF output %0d, 301 expected", gf); errors++; end
+    wr(12, 8'h00);
     wr(9, 8'd120); expect_rd(9, 8'd120, "KCKF write");
     wr(10, 8'd32); expect_rd(10, 8'd32, "BW write");
-    if (preset_c != 6'd31 || preset_f != 8'd7 || m24 != 8'd201 || gf != 8'd45 || kckf != 8'd120 || bw != 8'd32) begin
+    if (preset_c != 6'd31 || preset_f != 8'd7 || m24 != 9'd201 || gf != 9'd45 || kckf != 8'd120 || bw != 8'd32) begin
       $display("FAIL register outputs"); errors++;
     end
     // RO registers
     wr(3, 8'h55); expect_rd(3, 8'd17, "COARSE after a write");
     wr(4, 8'h55); expect_rd(4, 8'd201, "FINE after a write");
-    for (int a = 11; a < 16; a++) begin wr(4'(a), 8'hff); expect_rd(4'(a), 8'h00, "unused address"); end
+    for (int a = 13; a < 16; a++) begin wr(4'(a), 8'hff); expect_rd(4'(a), 8'h00, "unused address"); end
     // N
     wr(1, 8'd11); expect_rd(1, 8'd20, "N = 11 refused"); expect_rd(2, 8'h98, "NERR after 11");
     wr(2, 8'h00); expect_rd(2, 8'h98, "NERR kept by a write of 0");
@@ -103,9 +113,19 @@ module rtl_regs;
     // internal writes win
     @(negedge ckr); reg_addr = 4'd8; reg_wdata = 8'd11; reg_we = 1'b1; cal_we = 1'b1;
     @(negedge ckr); reg_we = 1'b0; cal_we = 1'b0;
-    expect_rd(7, 8'd190, "M24 from the normalisation");
-    expect_rd(8, 8'd130, "GF from the normalisation, over a bus write");
+    expect_rd(7, 8'd34, "M24 from the normalisation, low byte");
+    expect_rd(11, 8'd1, "M24 from the normalisation, bit 8");
+    expect_rd(8, 8'd4, "GF from the normalisation, over a bus write");
+    expect_rd(12, 8'd1, "GF from the normalisation, bit 8");
     expect_rd(9, 8'd99, "KCKF from the normalisation");
+    // GF's early write: GF alone, over a bus write to GF's bit 8; M24 and KCKF stay
+    cal_gf = 9'd77; cal_m24 = 9'd5;
+    @(negedge ckr); reg_addr = 4'd12; reg_wdata = 8'd1; reg_we = 1'b1; gf_we = 1'b1;
+    @(negedge ckr); reg_we = 1'b0; gf_we = 1'b0;
+    expect_rd(8, 8'd77, "GF's early write");
+    expect_rd(12, 8'd0, "GF's early write, bit 8");
+    expect_rd(7, 8'd34, "M24 kept at GF's early write");
+    expect_rd(9, 8'd99, "KCKF kept at GF's early write");
     @(negedge ckr); reg_addr = 4'd9; reg_wdata = 8'd11; reg_we = 1'b1; kc_we = 1'b1;
     @(negedge ckr); reg_we = 1'b0; kc_we = 1'b0;
     expect_rd(9, 8'd88, "KCKF learned, over a bus write");
