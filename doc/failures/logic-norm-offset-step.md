@@ -13,3 +13,6 @@ TDC saturates at 16 codes: an overshoot can reach the line's end.
 windows before the swallow, so that the frozen loop's drift is measured and taken out. The unit
 bench's normalisation results at tt, ss and ff: M24 183 / 134 / 240 against 182 / 132 / 238 (1/8
 code).
+
+The offset and the frozen loop's M are gone since: f_ref / K_f is summed over swallows with the
+loop closed (logic-norm-m-swallow-range.md).

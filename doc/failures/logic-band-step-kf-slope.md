@@ -1,0 +1,15 @@
+# logic: an exact f_ref / K_f at the 6 GHz code lengthens the band search's long moves down at ss
+
+**Seen.** Once the normalisation read q16 = 16 f_ref / K_f within 2 % (2326 against 2282 at ss),
+the model's sweep at ss (model_ss_bench.params) read settle_us 1.166 for the step 23 -> 12,
+against 0.85 us (12 -> 21) with the single swallow's reading (q16 2114, 7 % low); tt 0.766 and
+ff 0.87 us. Its first window read -9 % and the search took three windows.
+
+**Cause.** The band search converts an N step into fine LSBs with one q16, measured at the 6 GHz
+code; at ss K_f at the 3 GHz code (about 2.0 MHz) is 14 % above K_f at the 6 GHz code (1.75 MHz),
+so a long move down is over-predicted by up to that much. The old reading's low bias happened to
+sit near the path's mean.
+
+**Fix.** Not made (a listed miss): a second q16 point at N = 12, measured by the same swallows in
+the cold start's second K_c / K_f point, and the step taken as the mean of q16 at both ends of
+the move, as the K_c / K_f line does for the matrix.
