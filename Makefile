@@ -42,9 +42,9 @@ MODEL_LIB  := build/model/obj/libVadpll_ctrl.a build/model/obj/libverilated.a
 MODEL_SRC  := model/common.cpp model/params.cpp model/logic.cpp model/loop.cpp model/spectrum.cpp model/tasks.cpp
 MODEL_HDR  := $(wildcard model/*.h)
 
-$(MODEL_LIB) &: $(MODEL_RTL)
+$(MODEL_LIB) &: $(MODEL_RTL) model/public.vlt
 	rm -rf build/model/obj && mkdir -p build/model
-	$(VERILATOR) --cc --build -j 2 -Wno-fatal -O3 --top-module adpll_ctrl --Mdir build/model/obj \
+	$(VERILATOR) --cc --build -j 2 -Wno-fatal -O3 --top-module adpll_ctrl --Mdir build/model/obj model/public.vlt \
 	  -CFLAGS -O2 -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1 OPT_GLOBAL=-O2" $(MODEL_RTL) >build/model/verilator.log 2>&1 \
 	  || { cat build/model/verilator.log; exit 1; }
 

@@ -365,12 +365,15 @@ def dco_fit():
     return fig, p, n, m, max(1, round(kc / p["kf"])), code_delay
 
 
+RESET_SYNC = 2          # ckr edges of the logic's reset synchroniser before its first update
+
+
 def first_compared(preset_n):
     """The reference cycle (from the one at T_START) whose rising edge the first div edge after
-    the settling run's restart is compared with: reset's cycle, the preset walk of at most 7 units
-    an update, the release at the next ckr, taken by the divider at the next ref edge, and N - 1/2
-    ck periods later the first div edge."""
-    return 1 + -(-preset_n // 7) + 2
+    the settling run's restart is compared with: reset's cycle, the reset synchroniser's two ckr
+    edges, the preset walk of at most 7 units an update, the release at the next ckr, taken by the
+    divider at the next ref edge, and N - 1/2 ck periods later the first div edge."""
+    return 1 + RESET_SYNC + -(-preset_n // 7) + 2
 
 
 def settle_deck(p, preset_n, preset_fine, gains, div_delay_s, cycles, phase_step_s):
@@ -744,7 +747,7 @@ def transistor_run(preset_n, preset_fine, gains, f_preset_ghz, kf_mhz, full):
                              list(dco.ic_lines("xdco")) + list(divider.ic_lines("xdiv", N_DIV)), stop)
         values, cpu, _ = run_deck("loop_tran", lines, stop, ["ref", "div", "ck_div", "out"], minutes=600,
                                   max_step="3p", options=OPTIONS_TRAN, meas=meas(stop))
-        release = T_START + (1 + -(-preset_n // 7) + 0.5) * T_REF
+        release = T_START + (1 + RESET_SYNC + -(-preset_n // 7) + 0.5) * T_REF
         return values, cpu, SETTLE_MAX, release + T_REF / 2, release + 2.75 * T_REF
     lock_fine = lock_point(preset_fine, f_preset_ghz, kf_mhz)
     spicelib.figure("tran_lock_fine", lock_fine)

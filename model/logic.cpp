@@ -41,8 +41,11 @@ int Logic::read(int addr) {
 
 void Logic::set_taps(uint32_t q) { top_->tdc_q = q; }
 
+// A bus write waits until the logic's ckr domain is out of reset (its synchroniser releases it on
+// the second ckr edge after rst_n rises): a write into a register held in reset would be lost.
 void Logic::ckr(bool level) {
-    if (level && !queue_.empty()) {
+    bool out_of_reset = (top_->rootp->adpll_ctrl__DOT__u_rs_ckr__DOT__q_q >> 1) & 1;
+    if (level && !queue_.empty() && out_of_reset) {
         top_->reg_addr = queue_.front().first;
         top_->reg_wdata = queue_.front().second;
         top_->reg_we = 1;
@@ -86,3 +89,22 @@ int Logic::dsm_acc() const {
     int v = top_->rootp->adpll_ctrl__DOT__u_dsm__DOT__acc_q & 0x7ff;   // AW = FW + 3 = 11 bits
     return v >= 0x400 ? v - 0x800 : v;
 }
+
+// The second K_c / K_f point's phase: 0 the step to N = 12, 1 averaging, 2 the forced move and its
+// relock, 3 averaging again.
+int Logic::lo_phase() const {
+    const auto* r = top_->rootp;
+    return r->adpll_ctrl__DOT__u_seq__DOT__lo_q ? int(r->adpll_ctrl__DOT__u_seq__DOT__lph_q) : -1;
+}
+
+// The gear of the next update (the sequencer's f_gear, kept readable by model/public.vlt).
+bool Logic::gear_on() const { return top_->rootp->adpll_ctrl__DOT__u_seq__DOT__f_gear; }
+
+// The N of the gains in use: the N the gains block last took, once alpha and beta of it are in
+// (its serial division past step 2), else -1 (the old set still in use).
+int Logic::gains_n() const {
+    const auto* r = top_->rootp;
+    int step = r->adpll_ctrl__DOT__u_gains__DOT__step_q;
+    return step == 0 || step == 3 ? int(r->adpll_ctrl__DOT__u_gains__DOT__n_q) : -1;
+}
+int Logic::n_act() const { return top_->rootp->adpll_ctrl__DOT__u_seq__DOT__n_act_q; }

@@ -47,6 +47,11 @@ public:
     int e() const;                       // dbg_e, signed
     double integ() const;                // dbg_i in fine LSBs
     int dsm_acc() const;                 // the fine modulator's accumulator (u_dsm.acc_q), signed
+    // Read inside the Verilated model, for the bench's white-box checks:
+    int lo_phase() const;                // the cold start's second K_c / K_f point: -1 outside, else its phase 0..3
+    bool gear_on() const;                // the filter geared in the next update
+    int gains_n() const;                 // the N of the gains in use (-1: a new set being computed)
+    int n_act() const;                   // the N in use
 
 private:
     std::unique_ptr<Vadpll_ctrl> top_;

@@ -277,6 +277,173 @@ void band_off_start() {
     need(std::fabs(e) <= 100, fmt("locked at %.0f ppm from 6 GHz", e));
 }
 
+// ---- writes during the cold start ------------------------------------------------------------
+
+// Where in the cold start a write lands: each normalisation sub-state (STATUS 6..12, as a cold
+// start at tt shows them) and each phase of the second K_c / K_f point (at N = 12: 0 the step to
+// it, 1 the integrator averaged, 2 the forced one-unit move and its relock, 3 averaged again).
+// The write is taken 3 updates after the spot begins.
+struct Spot {
+    std::string name;
+    int state;   // a normalisation sub-state, or -1
+    int lph;     // a phase of the second point, or -1
+};
+
+std::vector<Spot> spots() {
+    // the sub-states a cold start at tt passes through, in order
+    Params p = load("tt");
+    Loop L(p, 11);
+    Logic& g = *L.logic();
+    std::vector<Spot> s;
+    for (long k = 0; k < 40 * US && !g.lock(); ++k) {
+        int st = L.run_cycle().state;
+        if (st >= S_NORM && st <= 12 && (s.empty() || s.back().state != st))
+            s.push_back(Spot{"NORM state " + std::to_string(st), st, -1});
+    }
+    need(s.size() >= 4, "a cold start at tt shows fewer than four normalisation sub-states");
+    const char* ph[] = {"the step to N = 12", "averaging before the move", "the forced move", "averaging after the move"};
+    for (int i = 0; i < 4; ++i) s.push_back(Spot{std::string("second point: ") + ph[i], -1, i});
+    return s;
+}
+
+// Runs a cold start at tt until the spot has lasted 3 updates; false when it never comes.
+bool reach(Loop& L, const Spot& sp) {
+    Logic& g = *L.logic();
+    int in = 0;
+    for (long k = 0; k < 40 * US; ++k) {
+        const Cycle& y = L.run_cycle();
+        bool at = sp.state >= 0 ? y.state == sp.state : g.lo_phase() == sp.lph;
+        in = at ? in + 1 : 0;
+        if (in == 3) return true;
+        if (y.lock) return false;
+    }
+    return false;
+}
+
+// After the event: the loop ends locked at the N register (24), the cold start over, within
+// END_US; it stays locked 256 cycles at 6 GHz within 100 ppm; cal_fail is 0 and, where the event
+// left the normalisation to run again (renorm), GF is within 10 % of the file's g_f (as cold).
+const long END_US = 40;
+void settles_after(Loop& L, const Params& p, bool renorm, const std::string& what) {
+    Logic& g = *L.logic();
+    need(run_until(L, END_US * US, [&] { return g.lock() && g.p() == 24; }),
+         what + fmt(": no lock at N = 24 within %.0f us", END_US));
+    for (int i = 0; i < 256; ++i) need(L.run_cycle().lock, what + ": lock fell");
+    double e = ppm_now(L, 24);
+    need(std::fabs(e) <= 100, what + fmt(": locked at %.0f ppm from 6 GHz", e));
+    Regs r = read_regs(g);
+    need(((r.status >> 2) & 1) == 0, what + ": cal_fail set");
+    if (renorm) {
+        int n = r.coarse;
+        double gf = p.kf(n) / (24 * p.f_ref_hz * p.tdc_step_s) / p.f_ref_hz;
+        need(std::fabs(r.gf / 512.0 / gf - 1) <= 0.10, what + fmt(": GF %.3f against %.3f", r.gf / 512.0, gf));
+    }
+}
+
+// One event at every spot; the failures of all spots in one message.
+void at_every_spot(const std::function<void(Loop&, const Params&, const std::string&)>& event) {
+    std::string fails;
+    int nf = 0;
+    for (const Spot& sp : spots()) {
+        Params p = load("tt");
+        Loop L(p, 12);
+        try {
+            need(reach(L, sp), sp.name + ": never reached");
+            event(L, p, sp.name);
+        } catch (const Fail& f) {
+            fails += std::string(nf++ ? "; " : "") + f.what();
+        }
+    }
+    need(nf == 0, fmt("%.0f spots: ", nf) + fails);
+}
+
+// RECAL written: the normalisation starts again at N = 24, in lock, and the cold start ends.
+void recal_spots() {
+    at_every_spot([](Loop& L, const Params& p, const std::string& at) {
+        L.logic()->write(R_CTRL, C_EN | C_RECAL);
+        settles_after(L, p, true, at);
+    });
+}
+
+// NORM_OFF written: the measurement ends, the registers stay as they are, the loop locks at 24.
+void norm_off_spots() {
+    at_every_spot([](Loop& L, const Params& p, const std::string& at) {
+        L.logic()->write(R_CTRL, C_EN | C_NORM_OFF);
+        settles_after(L, p, false, at);
+    });
+}
+
+// EN low for 4 updates: a new cold start from reset.
+void en_spots() {
+    at_every_spot([](Loop& L, const Params& p, const std::string& at) {
+        Logic& g = *L.logic();
+        g.write(R_CTRL, 0);
+        for (int i = 0; i < 4; ++i) L.run_cycle();
+        g.write(R_CTRL, C_EN);
+        settles_after(L, p, true, at);
+    });
+}
+
+// HOLD for 128 updates: where the loop is frozen (the normalisation's sub-states, the point's
+// averaging at N = 12) the output stays near N f_ref over the hold's last 64 updates: within 100
+// ppm at N = 24; within one fine LSB at N = 12 (K_f / 3 GHz, about 900 ppm), since a hold keeps the
+// integrator and drops the proportional part, and the integrator's own wander in lock at N = 12
+// is a few tenths of an LSB. After the hold the cold start goes on and ends as it would have.
+void hold_spots() {
+    at_every_spot([](Loop& L, const Params& p, const std::string& at) {
+        Logic& g = *L.logic();
+        int lph = g.lo_phase();
+        bool frozen = lph == 1 || lph == 3 || (lph < 0 && g.state() >= S_NORM && g.state() <= 12);
+        int n = g.n_act();
+        g.write(R_CTRL, C_EN | C_HOLD);
+        for (int i = 0; i < 64; ++i) L.run_cycle();
+        double e = ppm_now(L, n);
+        double lim = n == 24 ? 100 : 1e6 * p.kf(g.read(R_COARSE)) / (n * p.f_ref_hz);
+        if (frozen) need(std::fabs(e) <= lim, at + fmt(": %.0f ppm from N = %.0f while held (limit %.0f)", e, n, lim));
+        g.write(R_CTRL, C_EN);
+        settles_after(L, p, true, at);
+    });
+}
+
+// A bus write to CTRL in the update that takes RECAL (the logic clears it): the logic's value
+// wins, so RECAL reads 0 right after that update and the written LOL_OFF stands (a read-modify-
+// write of CTRL that still saw RECAL set).
+void ctrl_write_at_recal_clear() {
+    Params p = load("tt");
+    Loop L(p, 13);
+    Logic& g = *L.logic();
+    need(cold_start(L, 40 * US).locked, "no lock at cold start");
+    for (int i = 0; i < 64; ++i) L.run_cycle();
+    g.write(R_CTRL, C_EN | C_RECAL);
+    g.write(R_CTRL, C_EN | C_RECAL | C_LOL_OFF);
+    while (g.writes_pending()) L.run_cycle();      // the second write is taken in RECAL's update
+    int c = g.read(R_CTRL);
+    need((c & C_RECAL) == 0, fmt("CTRL %.0f after the write in RECAL's update: RECAL still set", c));
+    need((c & C_LOL_OFF) != 0, fmt("CTRL %.0f: the written LOL_OFF lost", c));
+}
+
+// The gear after a new N: the filter never runs geared on the gains of another N (the gains of
+// a new N take a serial division, about 87 updates). BAND_OFF steps 24 -> 23 -> 24 at ff, where
+// the step goes to TRACK at once (a BAND_OFF step has no band search: one N step, the fine word
+// preset by the predicted move).
+void gear_gains() {
+    Params p = load("ff");
+    Loop L(p, 14);
+    Logic& g = *L.logic();
+    need(cold_start(L, 40 * US).locked, "no lock at cold start");
+    g.write(R_CTRL, C_EN | C_BAND_OFF);
+    for (int n : {23, 24}) {
+        g.write(R_N, n);
+        int stale = 0;
+        for (long k = 0; k < 20 * US && !(g.lock() && g.p() == n); ++k) {
+            if (g.gear_on() && g.gains_n() != g.n_act()) ++stale;
+            L.run_cycle();
+        }
+        need(g.lock() && g.p() == n, fmt("no lock at N = %.0f within 20 us", n));
+        need(stale == 0, fmt("%.0f geared updates on the gains of another N (step to %.0f)", stale, n));
+    }
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -305,6 +472,12 @@ int main(int argc, char** argv) {
         {"n25_refused", [] { n_refused(25); }},
         {"lol_jump", lol_jump},
         {"band_off_start", band_off_start},
+        {"recal_in_cold_start", recal_spots},
+        {"norm_off_in_cold_start", norm_off_spots},
+        {"en_low_in_cold_start", en_spots},
+        {"hold_in_cold_start", hold_spots},
+        {"ctrl_write_at_recal_clear", ctrl_write_at_recal_clear},
+        {"gear_waits_for_gains", gear_gains},
     };
     int failures = 0;
     for (auto& c : cases) {

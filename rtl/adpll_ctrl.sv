@@ -32,7 +32,7 @@ module adpll_ctrl #(
   parameter int unsigned GCAP = 263
 ) (
   input  logic              ckr,
-  input  logic              rst_n,
+  input  logic              rst_n,      // asynchronous; released in each clock domain by its synchroniser
   input  logic [NQ-1:0]     tdc_q,      // e > 0: divider late, DCO slow; code goes up
   input  logic              div,        // divider output, for the frequency counter only
   input  logic [3:0]        reg_addr,
@@ -71,7 +71,7 @@ module adpll_ctrl #(
   logic [BTW-1:0]       beta;
   logic [15:0]          q16;
   logic                 g_busy;
-  logic                 fc_en, fc_valid, nm_start, nm_active, nm_done, nm_swallow, nm_run;
+  logic                 fc_en, fc_valid, nm_go, nm_active, nm_done, nm_swallow, nm_run;
   logic                 nm_ho_en, nm_up, nm_dn, cal_we, kc_we, lol_set, recal_ack, s_load;
   logic [7:0]           fc_count, cal_m24, cal_gf, cal_kckf, kc_new;
   logic [3:0]           nm_sub;
@@ -84,19 +84,25 @@ module adpll_ctrl #(
   logic                 kc_wait;
   logic [11:0]          kc_up16, kc_dn16;
 
+  // reset: asserted at once, released two edges later in each clock domain (ckr, and div for the
+  // frequency counter's count)
+  logic rst_ckr_n, rst_div_n;
+  rst_sync u_rs_ckr (.ck(ckr), .rst_n, .rst_sync_n(rst_ckr_n));
+  rst_sync u_rs_div (.ck(div), .rst_n, .rst_sync_n(rst_div_n));
+
   regs #(.N_RST(N_RST), .CTRL_RST(CTRL_RST), .PRESET_C_RST(PRESET_C_RST),
          .PRESET_F_RST(PRESET_F_RST), .M24_RST(M24_RST), .GF_RST(GF_RST), .KCKF_RST(KCKF_RST),
          .BW_RST(BW_RST)) u_regs (
-    .ckr, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
+    .ckr, .rst_n(rst_ckr_n), .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .lock, .cal_fail, .state(dbg_state), .coarse(6'(units)), .fine(integ[IW+FI-1 -: IW]),
-    .lol_set, .recal_ack, .cal_we, .cal_m24, .cal_gf, .cal_kckf, .kc_we, .kc_new,
+    .lol_set, .recal_ack, .cal_we(cal_we && nm_go), .cal_m24, .cal_gf, .cal_kckf, .kc_we, .kc_new,
     .en, .band_off, .norm_off, .lol_off, .hold, .recal, .n_reg, .preset_c, .preset_f, .m24, .gf,
     .kckf, .bw, .lol(lol_q), .nerr
   );
 
   gains #(.N_RST(N_RST), .GF_RST(GF_RST), .BW_RST(BW_RST), .M24_RST(M24_RST), .AW(AW),
           .BTW(BTW)) u_gains (
-    .ckr, .rst_n, .n(n_act), .gf, .bw, .m24, .alpha, .beta, .q16, .busy(g_busy)
+    .ckr, .rst_n(rst_ckr_n), .n(n_act), .gf, .bw, .m24, .alpha, .beta, .q16, .busy(g_busy)
   );
 
   // the gear's proportional gain: 2 alpha, capped at GCAP x N
@@ -107,24 +113,24 @@ module adpll_ctrl #(
   end
 
   tdc_decode #(.NQ(NQ), .EW(EW)) u_decode (
-    .ckr, .rst_n, .tdc_q, .e
+    .ckr, .rst_n(rst_ckr_n), .tdc_q, .e
   );
 
   freq_counter #(.WIN(64), .GW(8)) u_count (
-    .ckr, .rst_n, .div, .en(fc_en), .valid(fc_valid), .count(fc_count)
+    .ckr, .rst_n(rst_ckr_n), .rst_div_n, .div, .en(fc_en), .valid(fc_valid), .count(fc_count)
   );
 
   sequencer #(.NU(NR * NC), .PW(CW), .DW(SW), .EW(EW), .N_RST(N_RST)) u_seq (
-    .ckr, .rst_n, .e, .en, .band_off, .norm_off, .lol_off, .hold, .recal, .n_reg, .preset_c,
+    .ckr, .rst_n(rst_ckr_n), .e, .en, .band_off, .norm_off, .lol_off, .hold, .recal, .n_reg, .preset_c,
     .preset_f, .units, .kckf, .kc_up16, .kc_dn16, .near_lo, .kc_lo, .q16,
     .integ16(integ[IW+FI-1 -: 12]), .ho_up, .ho_dn, .c_top, .c_bottom, .fc_valid, .fc_count,
-    .nm_done, .nm_bad(kc_hi_bad), .nm_sub, .nm_swallow, .fc_en, .nm_start,
+    .nm_done, .nm_bad(kc_hi_bad), .nm_sub, .nm_swallow, .g_busy, .fc_en, .nm_go,
     .nm_active, .state(dbg_state), .walk_dx, .f_load, .load_val, .f_run, .f_gear, .p, .n_act,
     .restart, .lock, .lol_set, .recal_ack, .kc_we, .kc_new, .lrn_lo_we, .lrn_lo, .lo_we, .lo_kc, .lo_x, .lo_fail, .ho_hold
   );
 
   norm #(.EW(EW)) u_norm (
-    .ckr, .rst_n, .start(nm_start), .stall(hold), .e, .integ16(integ[IW+FI-1 -: 12]),
+    .ckr, .rst_n(rst_ckr_n), .start(nm_go), .stall(hold), .e, .integ16(integ[IW+FI-1 -: 12]),
     .w16({w_int, w_frac[FW-1 -: 4]}), .m24, .kckf, .c_top, .c_bottom, .sub(nm_sub),
     .f_run(nm_run), .e_off, .w_add, .ho_en(nm_ho_en), .force_up(nm_up), .force_dn(nm_dn),
     .swallow(nm_swallow), .done(nm_done), .cal_we, .m24_new(cal_m24), .gf_new(cal_gf),
@@ -135,18 +141,18 @@ module adpll_ctrl #(
   assign cal_fail = nm_fail || lo_fail;
 
   kc_line #(.CW(CW)) u_kc (
-    .ckr, .rst_n, .units, .kckf, .flat(norm_off), .meas_ho(nm_active && (nm_up || nm_dn) && !hold),
-    .meas_up(nm_up), .meas_hi_we(kc_hi_we), .meas_hi_bad(kc_hi_bad), .meas_lo_we(lo_we),
+    .ckr, .rst_n(rst_ckr_n), .units, .kckf, .flat(norm_off), .meas_ho(nm_active && (nm_up || nm_dn) && !hold),
+    .meas_up(nm_up), .meas_hi_we(kc_hi_we && nm_go), .meas_hi_bad(kc_hi_bad && nm_go), .meas_lo_we(lo_we),
     .meas_kc(lo_kc), .meas_x(lo_x), .lrn_lo_we, .lrn_lo, .kc_lo, .near_lo, .kc_up16, .kc_dn16,
     .wait_q16(kc_wait)
   );
 
-  // the filter's error: e less the normalisation's offset (-16..+30)
-  assign e_f    = $signed({e[EW-1], e}) - e_off;
+  // the filter's error: e less the normalisation's offset (-16..+30), only while normalising
+  assign e_f    = $signed({e[EW-1], e}) - (nm_active ? e_off : '0);
   assign s_load = f_load;
 
   pi_filter #(.IW(IW), .FW(FW), .FI(FI), .EW(EW + 1), .AW(AW), .BTW(BTW)) u_filter (
-    .ckr, .rst_n, .e(e_f), .alpha, .alpha_g, .beta, .load(s_load), .load_val,
+    .ckr, .rst_n(rst_ckr_n), .e(e_f), .alpha, .alpha_g, .beta, .load(s_load), .load_val,
     .run(((nm_active ? nm_run : f_run)) && !hold), .gear(f_gear),
     .ho_en((!nm_active || nm_ho_en) && !ho_hold && !kc_wait), .force_up(nm_active && nm_up),
     .force_dn(nm_active && nm_dn), .w_add(nm_active ? w_add : '0), .kc_up16, .kc_dn16, .c_top,
@@ -154,7 +160,7 @@ module adpll_ctrl #(
   );
 
   dsm1 #(.IW(IW), .FW(FW)) u_dsm (
-    .ckr, .rst_n, .w_int, .w_frac, .fine, .dith
+    .ckr, .rst_n(rst_ckr_n), .w_int, .w_frac, .fine, .dith
   );
 
   // The matrix moves by the preset walk in PRESET and by the hand-over in TRACK and LOCKED.
@@ -165,7 +171,7 @@ module adpll_ctrl #(
   end
 
   smart_shifter #(.NR(NR), .NC(NC), .SW(SW)) u_shifter (
-    .ckr, .rst_n, .dx, .row_on, .row_sel, .col, .at_top(c_top), .at_bottom(c_bottom)
+    .ckr, .rst_n(rst_ckr_n), .dx, .row_on, .row_sel, .col, .at_top(c_top), .at_bottom(c_bottom)
   );
 
   // units on: NC x (rows on) + (columns on in the selected row)
@@ -175,8 +181,8 @@ module adpll_ctrl #(
     for (int c = 0; c < NC; c++) units = units + CW'(col[c]);
   end
 
-  always_ff @(posedge ckr or negedge rst_n)
-    if (!rst_n) dbg_e_q <= '0;
+  always_ff @(posedge ckr or negedge rst_ckr_n)
+    if (!rst_ckr_n) dbg_e_q <= '0;
     else        dbg_e_q <= e;
 
   assign dbg_e = dbg_e_q;
@@ -185,6 +191,6 @@ module adpll_ctrl #(
   assign lol = lol_q;          // STATUS.lol, sticky until written 1
 
   logic unused;
-  assign unused = ^{integ[FI-5:0], nerr, g_busy, a_two[AW], w_frac[FW-5:0]};
+  assign unused = ^{integ[FI-5:0], nerr, a_two[AW], w_frac[FW-5:0]};
 
 endmodule

@@ -4,7 +4,8 @@ module freq_counter #(
   parameter int unsigned GW  = 8     // count bits: counts up to 2^GW - 1 = 4 x WIN
 ) (
   input  logic          ckr,
-  input  logic          rst_n,
+  input  logic          rst_n,      // ckr domain's reset
+  input  logic          rst_div_n,  // div domain's reset (its own synchroniser)
   input  logic          div,    // divider output, about f_ref
   input  logic          en,     // windows back to back while high
   output logic          valid,  // one pulse with each count
@@ -19,8 +20,8 @@ module freq_counter #(
 
   assign bin_next = bin_q + 1'b1;
 
-  always_ff @(posedge div or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge div or negedge rst_div_n)
+    if (!rst_div_n) begin
       bin_q  <= '0;
       gray_q <= '0;
     end else begin

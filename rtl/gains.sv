@@ -17,7 +17,7 @@ module gains #(
   output logic [AW-1:0]  alpha,       // 4096 a / g(N), a = 0.14 BW / 16, g(N) = GF x 24 / N / 512
   output logic [BTW-1:0] beta,        // 4096 b / g(N), b = 0.004 BW / 16
   output logic [QW-1:0]  q16,         // fine LSBs of one N step in 1/16: 16 x 64 x M24 / GF
-  output logic           busy         // a new set, 3 x 29 cycles; all three change at once
+  output logic           busy         // alpha and beta of a new set not in yet (2 x 30 cycles)
 );
 
   localparam int unsigned CA = 12233;   // round(16 x 4096 x 0.14 x 512 / (16 x 24))
@@ -44,7 +44,7 @@ module gains #(
   logic [7:0]     gf_q, bw_q, m24_q, gfn;
   logic [1:0]     step_q;          // 0 idle, 1 alpha, 2 beta, 3 q16
   logic [AW-1:0]  alpha_q, a_tmp_q;
-  logic [BTW-1:0] beta_q, b_tmp_q;
+  logic [BTW-1:0] beta_q;
   logic [QW-1:0]  q16_q;
   logic           start, d_busy, d_done, changed;
   logic [NW-1:0]  num;
@@ -83,7 +83,6 @@ module gains #(
       beta_q  <= BTW'(BETA_RST);
       q16_q   <= QW'(Q16_RST);
       a_tmp_q <= '0;
-      b_tmp_q <= '0;
     end else if (step_q == 2'd0) begin
       if (changed) begin
         n_q    <= n;
@@ -93,14 +92,14 @@ module gains #(
         step_q <= 2'd1;
       end
     end else if (d_done) begin
+      // alpha and beta change together, as soon as both are in; q16 (no N in it) follows
       unique case (step_q)
         2'd1: a_tmp_q <= (quo > QW'((1 << AW) - 1)) ? '1 : quo[AW-1:0];
-        2'd2: b_tmp_q <= (quo > QW'((1 << BTW) - 1)) ? '1 : quo[BTW-1:0];
-        default: begin
+        2'd2: begin
           alpha_q <= a_tmp_q;
-          beta_q  <= b_tmp_q;
-          q16_q   <= quo;
+          beta_q  <= (quo > QW'((1 << BTW) - 1)) ? '1 : quo[BTW-1:0];
         end
+        default: q16_q <= quo;
       endcase
       step_q <= step_q + 2'd1;        // 3 -> 0: the set is complete
     end
@@ -108,6 +107,6 @@ module gains #(
   assign alpha = alpha_q;
   assign beta  = beta_q;
   assign q16   = q16_q;
-  assign busy  = (step_q != 2'd0) || changed;
+  assign busy  = step_q == 2'd1 || step_q == 2'd2 || changed;
 
 endmodule

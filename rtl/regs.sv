@@ -75,7 +75,7 @@ module regs #(
       nerr_q <= 1'b0;
     end else begin
       // An internal write or event wins over a bus write in the same cycle.
-      if (wr_ctrl)        ctrl_q <= reg_wdata[5:0];
+      if (wr_ctrl)        ctrl_q <= {reg_wdata[5] && !recal_ack, reg_wdata[4:0]};
       else if (recal_ack) ctrl_q[5] <= 1'b0;
       if (wr_n && n_ok) n_q <= reg_wdata[4:0];
       if (reg_we && reg_addr == 4'd5) pc_q <= reg_wdata[5:0];

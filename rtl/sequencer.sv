@@ -10,7 +10,8 @@ module sequencer #(
   //        leaves restart at the ref rising edge T_ref/2 later, and its first edge comes one
   //        T_ref after that; the taps sampled at edges k and k+1 hold no divider edge: BLANK = 2
   parameter int unsigned BLANK = 2,
-  // GEAR_N: updates with the gear shift (the first 40 cycles of TRACK, and while |e| is saturated)
+  // GEAR_N: updates with the gear shift (the first 40 of TRACK on the new N's gains, and while
+  //         |e| is saturated)
   parameter int unsigned GEAR_N = 40,
   // LOCK_E, LOCK_N: lock when |e| <= 4 for 32 updates in a row (128 ns)
   parameter int unsigned LOCK_E = 4,
@@ -74,8 +75,9 @@ module sequencer #(
   input  logic                 nm_bad,      // a whole normalisation failed (with nm_done)
   input  logic [3:0]           nm_sub,      // its sub-state
   input  logic                 nm_swallow,  // p = N + 1 from the next edge, for one cycle
+  input  logic                 g_busy,      // the filter's gains of a new N not in yet
   output logic                 fc_en,
-  output logic                 nm_start,
+  output logic                 nm_go,       // normalisation runs; falls with an abort (EN, RECAL, NORM_OFF)
   output logic                 nm_active,
   output logic [3:0]           state,
   output logic signed [DW:0]   walk_dx,     // smart shifter move in PRESET and BMOVE
@@ -123,6 +125,7 @@ module sequencer #(
   state_e        state_q, state_d;
   logic signed [PW:0] rem_q, rem_d;             // units still to walk, signed
   logic [TW-1:0] trk_q, trk_d;
+  logic [5:0]    gcnt_q, gcnt_d;                   // geared updates, counted on the new gains
   logic [LW-1:0] lcnt_q, lcnt_d;
   logic [3:0]    sat_q, sat_d;
   logic [1:0]    slip_q, slip_d;
@@ -205,6 +208,7 @@ module sequencer #(
     state_d   = state_q;
     rem_d     = rem_q;
     trk_d     = trk_q;
+    gcnt_d    = gcnt_q;
     lcnt_d    = lcnt_q;
     sat_d     = sat_q;
     slip_d    = slip_q;
@@ -234,7 +238,7 @@ module sequencer #(
     f_run     = 1'b0;
     f_gear    = 1'b0;
     fc_en     = 1'b0;
-    nm_start  = 1'b0;
+    nm_go     = 1'b0;
     lrn_lo_we = 1'b0;
     lol_set   = 1'b0;
     recal_ack = 1'b0;
@@ -258,6 +262,7 @@ module sequencer #(
         if (rem_q == '0) begin
           restart_d = 1'b0;
           trk_d     = '0;
+          gcnt_d    = '0;
           lcnt_d    = '0;
           slip_d    = '0;
           win_d     = '0;
@@ -282,6 +287,7 @@ module sequencer #(
           f_load   = 1'b1;
           load_val = {t_fine, 8'd0};
           trk_d    = '0;
+          gcnt_d   = '0;
           if (b_last) begin
             restart_d = 1'b1;
             state_d   = S_REALIGN;
@@ -307,6 +313,7 @@ module sequencer #(
       S_REALIGN: begin
         restart_d = 1'b0;
         trk_d     = '0;
+        gcnt_d    = '0;
         lcnt_d    = '0;
         slip_d    = '0;
         state_d   = S_TRACK;
@@ -314,8 +321,11 @@ module sequencer #(
       S_TRACK, S_LOCKED: begin
         f_run  = (trk_q >= TW'(BLANK));
         // geared for GEAR_N updates, and on while the TDC is saturated in TRACK: a pull-in past
-        // the TDC's range slews at the geared integrator's rate, not a quarter of it
-        f_gear = f_run && (state_q == S_TRACK) && ((trk_q < TW'(TN)) || sat_e);
+        // the TDC's range slews at the geared integrator's rate, not a quarter of it. Never on
+        // another N's gains: while a new N's set is computed (about 60 updates after the step)
+        // the filter runs ungeared on the old set, and the gear's count waits.
+        f_gear = f_run && (state_q == S_TRACK) && !g_busy && ((gcnt_q < 6'(GEAR_N)) || sat_e);
+        if (f_gear && gcnt_q < 6'(GEAR_N)) gcnt_d = gcnt_q + 1'b1;
         fc_en  = (trk_q >= TW'(BLANK + 2));   // the divider's first edge after a restart is in
         if (trk_q < TW'(TN)) trk_d = trk_q + 1'b1;
         if (f_run && state_q == S_TRACK) begin
@@ -388,7 +398,7 @@ module sequencer #(
               pcnt_d = pcnt_q + 1'b1;
               if (pcnt_q == 6'd31) begin
                 pcnt_d   = '0;
-                nm_start = 1'b1;
+                nm_go    = 1'b1;
                 state_d  = S_NORM;
               end
             end else begin
@@ -428,7 +438,29 @@ module sequencer #(
         end
       end
       S_NORM: begin
-        if (nm_done) begin
+        nm_go = 1'b1;
+        if (norm_off) begin
+          // abandoned: the loop tracks on with the registers as they are; the cold start ends
+          nm_go  = 1'b0;
+          cold_d = 1'b0;
+          lo_d   = 1'b0;
+          trk_d  = TW'(TN);
+          gcnt_d = 6'(GEAR_N);
+          lcnt_d = '0;
+          slip_d = '0;
+          state_d = S_TRACK;
+        end else if (recal) begin
+          // taken: the measurement stops and starts again from lock, as a cold start's
+          nm_go     = 1'b0;
+          recal_ack = 1'b1;
+          cold_d    = 1'b1;
+          lo_d      = 1'b0;
+          trk_d     = TW'(TN);
+          gcnt_d    = 6'(GEAR_N);
+          lcnt_d    = '0;
+          slip_d    = '0;
+          state_d   = S_TRACK;
+        end else if (nm_done) begin
           // after the normalisation at N_NORM, the ratio's second point at N_LO (not after a
           // failed one); after that, the cold start has ended
           lo_d    = !nm_bad;
@@ -436,6 +468,7 @@ module sequencer #(
           lph_d   = '0;
           lfail_d = 1'b0;
           trk_d   = TW'(TN);
+          gcnt_d  = 6'(GEAR_N);
           lcnt_d  = '0;
           slip_d  = '0;
           state_d = S_TRACK;
@@ -445,12 +478,12 @@ module sequencer #(
     endcase
 
     if (hold && (state_q == S_TRACK || state_q == S_LOCKED || state_q == S_NORM)) begin
-      state_d = state_q; rem_d = rem_q; trk_d = trk_q; lcnt_d = lcnt_q; sat_d = sat_q;
+      state_d = state_q; rem_d = rem_q; trk_d = trk_q; gcnt_d = gcnt_q; lcnt_d = lcnt_q; sat_d = sat_q;
       slip_d = slip_q; win_d = win_q; n_act_d = n_act_q; restart_d = restart_q; cold_d = cold_q;
       t_d = t_q; lrn_d = lrn_q; lrn_up_d = lrn_up_q; lrn_on_d = lrn_on_q; lrn_i0_d = lrn_i0_q;
       lo_d = lo_q; lph_d = lph_q; pcnt_d = pcnt_q; lsum_d = lsum_q; li0_d = li0_q; lup_d = lup_q;
       frc_d = frc_q; lsat_d = lsat_q; lfail_d = lfail_q; lx_d = lx_q; lo_we = 1'b0;
-      f_run = 1'b0; fc_en = 1'b0; nm_start = 1'b0; lol_set = 1'b0;
+      f_run = 1'b0; fc_en = 1'b0; lol_set = 1'b0; nm_go = (state_q == S_NORM);
       recal_ack = 1'b0; kc_we = 1'b0; lrn_lo_we = 1'b0; walk_dx = '0; f_load = 1'b0;
     end
     if (!en) begin
@@ -458,9 +491,18 @@ module sequencer #(
       restart_d = 1'b1;
       cold_d    = 1'b1;
       lo_d      = 1'b0;
-      lph_d     = '0;
-      frc_d     = 1'b0;
+      nm_go     = 1'b0;
     end
+    // The second K_c / K_f point lives only within its cold start: any branch that ends it (EN,
+    // RECAL, NORM_OFF, a failed point) ends the point too, so that coarse moves and hand-overs,
+    // which wait for it, go on.
+    if (!(cold_d && lo_d) || norm_off) begin
+      lph_d = '0;
+      frc_d = 1'b0;
+    end
+    // the counts of the wait before normalisation and of the point's averaging restart whenever
+    // the loop leaves lock
+    if (state_d != S_LOCKED) pcnt_d = '0;
     lock_d = (state_d == S_LOCKED) && (n_act_d == n_reg) && !(cold_d && !norm_off);
   end
 
@@ -469,6 +511,7 @@ module sequencer #(
       state_q   <= S_RESET;
       rem_q     <= '0;
       trk_q     <= '0;
+      gcnt_q    <= '0;
       lcnt_q    <= '0;
       sat_q     <= '0;
       slip_q    <= '0;
@@ -497,6 +540,7 @@ module sequencer #(
       state_q   <= state_d;
       rem_q     <= rem_d;
       trk_q     <= trk_d;
+      gcnt_q    <= gcnt_d;
       lcnt_q    <= lcnt_d;
       sat_q     <= sat_d;
       slip_q    <= slip_d;
@@ -504,7 +548,7 @@ module sequencer #(
       n_act_q   <= n_act_d;
       restart_q <= restart_d;
       lock_q    <= lock_d;
-      p_q       <= n_act_d + 5'(nm_swallow);
+      p_q       <= n_act_d + 5'(nm_swallow && nm_go);   // a swallow only while normalising
       cold_q    <= cold_d;
       lo_q      <= lo_d;
       lph_q     <= lph_d;

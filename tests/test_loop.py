@@ -372,11 +372,12 @@ class ReferenceStepTest(unittest.TestCase):
                 loop.reference_source(*args)
 
     def test_first_compared_edge(self):
-        # ss run of 2026-12-21: preset 23, release at the ckr of 24 ns, taken at 26 ns, first div
-        # edge at 29.977 ns against the reference's edge at 30 ns, cycle 7
-        self.assertEqual(loop.first_compared(23), 7)
-        self.assertEqual(loop.first_compared(15), 6)
-        self.assertEqual(loop.first_compared(14), 5)
+        # ss run of 2026-12-21 (before the reset synchroniser): preset 23, release at the ckr of
+        # 24 ns, taken at 26 ns, first div edge at 29.977 ns against the reference's edge at 30
+        # ns, cycle 7; the synchroniser's two ckr edges put it at cycle 9
+        self.assertEqual(loop.first_compared(23), 9)
+        self.assertEqual(loop.first_compared(15), 8)
+        self.assertEqual(loop.first_compared(14), 7)
 
 
 class LockPointTest(unittest.TestCase):

@@ -73,7 +73,10 @@ module adpll_cosim #(
 
   initial
     if (START_LOCKED != 0) begin
-      // the registers at their straps (rst_n never falls in this run)
+      // both reset synchronisers released, the registers at their straps (rst_n never falls in
+      // this run)
+      u_ctrl.u_rs_ckr.q_q = 2'b11;
+      u_ctrl.u_rs_div.q_q = 2'b11;
       u_ctrl.u_regs.ctrl_q = 6'(CTRL_RST);
       u_ctrl.u_regs.n_q    = 5'(N_RST);
       u_ctrl.u_regs.pc_q   = 6'(PRESET_C_RST);

@@ -78,6 +78,9 @@ module rtl_adpll_ctrl;
     if (dbg_state != 4'd0 || !restart || lock || units() != 0) fail("reset state");
     #4 rst_n = 1'b1;
 
+    // the reset's synchroniser: two ckr edges still in RESET
+    tick(); tick();
+    if (dbg_state != 4'd0 || !restart) fail("RESET left before the synchroniser's second edge");
     // RESET -> PRESET: the walk to 20 units, 7 a cycle at most (7, 7, 6), restart held
     tick();
     if (dbg_state != 4'd1 || !restart) fail("PRESET not entered");
@@ -148,17 +151,21 @@ module rtl_adpll_ctrl;
     if (!lock || lol || cal_fail) fail("lock not held, or lol / cal_fail set");
 
     // a preset above the matrix walks to 32 units (50, and the largest, 63)
+    // (bus writes wait two ckr edges for the reset's synchroniser)
     rst_n = 1'b0; #1 rst_n = 1'b1;
     tdc_q = thermo(NQ / 2);
+    tick(); tick();
     restart_at(8'd50);
     repeat (10) tick();
     if (units() != NU || dbg_state != 4'd4) fail("preset 50 did not end at 32 units");
     rst_n = 1'b0; #1 rst_n = 1'b1;
+    tick(); tick();
     restart_at(8'd63);
     repeat (10) tick();
     if (units() != NU || dbg_state != 4'd4) fail("preset 63 did not end at 32 units");
     // and 32 exactly, from the walk 7, 7, 7, 7, 4
     rst_n = 1'b0; #1 rst_n = 1'b1;
+    tick(); tick();
     restart_at(8'd32);
     repeat (10) tick();
     if (units() != NU || dbg_state != 4'd4) fail("preset 32 did not end at 32 units");

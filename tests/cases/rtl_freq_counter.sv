@@ -11,7 +11,7 @@ module rtl_freq_counter;
   bit skip = 1'b0;
   int errors = 0;
 
-  freq_counter #(.WIN(64), .GW(8)) dut (.*);
+  freq_counter #(.WIN(64), .GW(8)) dut (.rst_div_n(rst_n), .*);
 
   always #2 ckr = ~ckr;
   initial begin

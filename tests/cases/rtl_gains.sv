@@ -38,7 +38,14 @@ module rtl_gains;
     int k = 0;
     @(negedge ckr);
     while (busy && k < 200) begin @(negedge ckr); k++; end
-    if (k > 100) begin $display("FAIL %s: %0d cycles", what, k); errors++; end
+    // alpha and beta in within two divisions (2 x 30 cycles); q16 one division later
+    if (k > 64) begin $display("FAIL %s: %0d cycles", what, k); errors++; end
+    if (alpha != 14'(a_want) || beta != 10'(b_want)) begin
+      $display("FAIL %s: alpha %0d beta %0d when busy fell, expected %0d %0d", what, alpha, beta,
+               a_want, b_want);
+      errors++;
+    end
+    repeat (32) @(negedge ckr);
     if (alpha != 14'(a_want) || beta != 10'(b_want) || q16 != 16'(q_want)) begin
       $display("FAIL %s: alpha %0d beta %0d q16 %0d, expected %0d %0d %0d", what, alpha, beta,
                q16, a_want, b_want, q_want);
