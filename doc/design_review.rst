@@ -7,7 +7,10 @@ they could show. This table keeps the result: the failing case, its severity, th
 test or run of this project that covers it, or plainly "not built yet". R1 to R9 come from the
 first review; S1 to S4 from a second reading of the plan and the specification (nothing was
 simulated for them); R10 to R14 from the review of the blocks as first built (a difference-equation
-run of the sampled loop with the measured numbers, no circuit simulation).
+run of the sampled loop with the measured numbers, no circuit simulation); R15 to R28 from the
+review of the loop as built at three corners (the Verilated logic under small drivers on the
+project's parameter files, and a few ngspice decks of a latch, a lumped ring and a line stage).
+A "before" figure is what the named case printed on the logic before its mend (2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -210,3 +213,30 @@ run of the sampled loop with the measured numbers, no circuit simulation).
        around the preset and the divider's delay alone, not the whole sweep. Each solver option
        was rerun loosened at tt (make solver-study, doc/runs/solver.md): every looser setting
        stopped the run or changed a code, so none was loosened.
+   * - R15
+     - high
+     - RECAL or NORM_OFF written during the cold start's second K_c/K_f point (N = 12, just after
+       lock there): the branches that abandon the point never cleared it, and coarse moves and
+       hand-overs wait for it, so the step to N = 24 never moved the matrix.
+     - rtl/sequencer.sv: the point lives only within its cold start; any branch that ends it (EN,
+       RECAL, NORM_OFF, a failed point) clears its phase and its forced move; the counts of its
+       averaging and of the wait before normalisation restart whenever the loop leaves lock.
+     - Logic bench recal_in_cold_start and norm_off_in_cold_start: the write in each
+       normalisation sub-state and in each phase of the second point (the step to N = 12, the
+       averaging before the move, the forced move, the averaging after), each ending locked at
+       N = 24 within 40 us, cal_fail 0 (GF within 10 % after RECAL). Before: no lock at N = 24
+       within 40 us in the point's last three phases, for both writes.
+   * - R21
+     - medium
+     - rst_n reached both clock domains with no synchroniser; a bus write to CTRL beat RECAL's
+       clear; the gains of a new N arrived about 87 updates late, so the gear ran on the old
+       N's gains.
+     - rtl/rst_sync.sv in each domain (ckr; div for the frequency counter's count): asserted at
+       once, released on the second edge; RECAL's clear wins over a bus write in its update;
+       rtl/gains.sv publishes alpha and beta after two divisions (about 60 updates; q16, with no N
+       in it, follows) and the sequencer's gear counts its 40 updates only on the new N's set.
+     - Unit bench rtl_reset_release (released 0.1 ns after an edge: the sequencer leaves RESET on
+       the third ckr edge, the div count moves on the third div edge; before: on the second);
+       logic bench ctrl_write_at_recal_clear (before: CTRL read 41, RECAL still set) and
+       gear_waits_for_gains (BAND_OFF steps 24 -> 23 -> 24 at ff; before: 59 geared updates on
+       the gains of another N); unit bench rtl_gains (alpha and beta within 64 cycles).

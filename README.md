@@ -49,7 +49,10 @@ The architecture's plan holds, with these changes, each for a reason recorded in
 The logic's register block (rtl/regs.sv): ckr domain, 8-bit registers, reg_addr[3:0], a write at
 the ckr rising edge with reg_we, reg_rdata a combinational read. Every reset value is a strap
 (a parameter of adpll_ctrl: N_RST, CTRL_RST, PRESET_C_RST, PRESET_F_RST, M24_RST, GF_RST,
-KCKF_RST, BW_RST); with the defaults the IP starts a cold start at N = 24 by itself.
+KCKF_RST, BW_RST); with the defaults the IP starts a cold start at N = 24 by itself. rst_n is
+asynchronous: each clock domain (ckr, and div for the frequency counter's count) takes it through
+its own synchroniser, asserted at once and released on the domain's second edge, so a bus write is
+taken from the third ckr edge after rst_n rises.
 
 | addr | name | access | reset | meaning |
 |---|---|---|---|---|
@@ -67,8 +70,15 @@ KCKF_RST, BW_RST); with the defaults the IP starts a cold start at N = 24 by its
 | 11..15 | - | RO | 0 | read 0 |
 
 A register written by the logic (normalisation, learning, RECAL's clear, lol and NERR events) in
-the same cycle as a bus write keeps the logic's value. STATUS bits 1 and 3 clear on a write of
-1; an event in that cycle wins. cal_fail is set by a failed normalisation or a failed second
+the same cycle as a bus write keeps the logic's value (a CTRL write in the update that takes RECAL
+sets the other bits and leaves RECAL clear). STATUS bits 1 and 3 clear on a write of 1; an event
+in that cycle wins.
+
+The cold start (normalisation and the second K_c / K_f point below) ends cleanly on any of: EN low
+(back to RESET, and a new cold start when EN returns), NORM_OFF (the measurement stops, the
+registers stay as they are, the loop tracks on at the N register), RECAL (the measurement stops
+and starts again 32 updates after lock), HOLD (the measurement stands while held and restarts its
+own step after it). A new N written during it waits for its end. cal_fail is set by a failed normalisation or a failed second
 K_c / K_f point and held until the next normalisation's result.
 
 K_c / K_f has a second point with no register address: the cold start, after the normalisation
@@ -87,7 +97,7 @@ State codes (STATUS[7:4], dbg_state):
 | 1 | PRESET | walk to PRESET_C, 7 units a cycle; then TRACK (BAND_OFF) or BAND |
 | 2 | BAND | one counter window of 64 reference cycles; the search ends on a remainder within 1 (within 4 in its first window) or after 4 windows, then REALIGN |
 | 3 | REALIGN | restart for one cycle (the divider restarts at the next reference edge); then TRACK |
-| 4 | TRACK | filter after 2 blanked updates, geared (alpha x 2, beta x 4) for 40; lock after 32 updates with \|e\| <= 4; two cycle slips: BAND |
+| 4 | TRACK | filter after 2 blanked updates, geared (alpha x 2, beta x 4) for 40 updates on the new N's gains (ungeared on the old set while a new N's alpha and beta are computed); lock after 32 updates with \|e\| <= 4; two cycle slips: BAND |
 | 5 | LOCKED | loss of lock (8 updates with \|e\| >= 15, or a slip; not with LOL_OFF): lol set, BAND; a new N: a step |
 | 6 | NORM offset | the error offset by -15 codes, a code every 16 cycles, 512 cycles in all |
 | 7 | NORM M before | filter frozen, the error summed over two windows of 16 cycles |
@@ -103,7 +113,8 @@ State codes (STATUS[7:4], dbg_state):
 The gains follow the registers: alpha = 4096 a / g(N), beta = 4096 b / g(N), g(N) = GF / 512 x
 24 / N, a = 0.14 x BW / 16, b = 0.004 x BW / 16; the band search's step q16 = 16 x 64 x M24 / GF
 (the fine LSBs of one N step, in 1/16). One serial divider recomputes all three when N, GF, BW
-or M24 change; the reset values are the straps' quotients.
+or M24 change, alpha and beta first (both in together, about 60 updates after the change; q16,
+with no N in it, one division later); the reset values are the straps' quotients.
 
 ## The loop model
 
