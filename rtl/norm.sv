@@ -40,6 +40,8 @@ module norm #(
   output logic                 swallow,     // p = N + 1 for one division
   output logic                 swallow_dn,  // p = N - 1 for one division
   output logic                 gf_we,       // GF written alone, before the swallows
+  output logic                 i_load,      // HOLD: the integrator back to its level before the
+  output logic [11:0]          i_val,       // wave (1/16 LSB), so the held loop does not drift
   output logic                 done,        // from the cycle after cal_we until run falls
   output logic                 cal_we,
   output logic [8:0]           m24_new,
@@ -75,6 +77,7 @@ module norm #(
   logic           msat_q;                   // the integrator at an end of its range meanwhile
   logic [17:0]    isum_q, ibef_q;
   logic           up_q, isat_q, ibig_q;     // ibig: saturated on the side of a ratio over the move's
+  logic           kseen_q, ksat;
   logic [7:0]     kc_raw_q;
   logic           fail_q, done_q, ok_q;
   logic [15:0]    gq;
@@ -126,6 +129,8 @@ module norm #(
     ok_m    = mq >= 25'(M_LO) && mq <= 25'(M_HI);
     m24_o   = (mq < 25'(M_LO)) ? 9'(M_LO) : ((mq > 25'(M_HI)) ? 9'(M_HI) : mq[8:0]);
     ok_k    = kc_raw_q >= 8'(KC_LO) && kc_raw_q <= 8'(KC_HI) && !isat_q;
+    ksat    = integ16 == '0 || integ16 == '1 || e >= $signed(EW'(SAT_E)) ||
+              e <= -$signed(EW'(SAT_E));
     di      = $signed({1'b0, ibef_q}) - $signed({1'b0, isum_q});  // before - after, x NAVG
     dk      = up_q ? di : -di;
   end
@@ -145,8 +150,8 @@ module norm #(
       gsat_q <= '0;
       u1_q <= '0; u2_q <= '0; u3_q <= '0; s1_q <= 1'b0; s2_q <= 1'b0; s3_q <= 1'b0; ep_q <= '0;
       gw_q <= 1'b0; okg_q <= 1'b0; gfo_q <= '0; sw_q <= '0; acc_q <= '0; msat_q <= 1'b0;
-      isum_q <= '0; ibef_q <= '0; up_q <= 1'b0; isat_q <= 1'b0; ibig_q <= 1'b0; kc_raw_q <= '0;
-      dgo_q <= 1'b0;
+      isum_q <= '0; ibef_q <= '0; up_q <= 1'b0; isat_q <= 1'b0; ibig_q <= 1'b0; kseen_q <= 1'b0;
+      kc_raw_q <= '0; dgo_q <= 1'b0;
       done_q <= 1'b0; ok_q <= 1'b0;
     end else if (!run) begin
       // run fell (the sequencer left NORM): idle at once, nothing kept but cal_fail
@@ -158,7 +163,7 @@ module norm #(
       unique case (sub_q)
         N_GF: begin cnt_q <= '0; a_q <= '0; b_q <= '0; gsat_q <= '0; end
         N_GSET, N_SWUP, N_SWDN: if (gw_q) begin sub_q <= N_GSET; cnt_q <= '0; end
-        N_KC: begin cnt_q <= '0; isum_q <= '0; isat_q <= 1'b0; ibig_q <= 1'b0; end
+        N_KC: begin cnt_q <= '0; isum_q <= '0; isat_q <= 1'b0; ibig_q <= 1'b0; kseen_q <= 1'b0; end
         default: ;
       endcase
     end else begin
@@ -200,7 +205,7 @@ module norm #(
             cnt_q <= '0;
             sw_q  <= sw_q + 1'b1;
             if (last_sw) begin
-              sub_q <= N_KC; isum_q <= '0; isat_q <= 1'b0; ibig_q <= 1'b0;
+              sub_q <= N_KC; isum_q <= '0; isat_q <= 1'b0; ibig_q <= 1'b0; kseen_q <= 1'b0;
             end else if (tm_next) begin
               sub_q <= N_SWDN;
             end else begin
@@ -214,15 +219,17 @@ module norm #(
               (cnt_q >= CW'(2 * NAVG + 1 + T_KC) && cnt_q < CW'(3 * NAVG + 1 + T_KC)))
             isum_q <= isum_q + 18'(integ16);
           // the integrator at an end of its range, or the error at the TDC's ends, after the
-          // forced hand-over: saturated, not settled. Its side tells the ratio's: after a move
-          // up (the integrator less the ratio in use) a larger ratio leaves the DCO fast (e < 0)
-          // and pulls the integrator to 0; after a move down, the other way
-          if (cnt_q >= CW'(2 * NAVG + 1 + T_KC) && cnt_q < CW'(3 * NAVG + 1 + T_KC) &&
-              (integ16 == '0 || integ16 == '1 || e >= $signed(EW'(SAT_E)) ||
-               e <= -$signed(EW'(SAT_E)))) begin
+          // forced hand-over: saturated, not settled
+          if (cnt_q >= CW'(2 * NAVG + 1 + T_KC) && cnt_q < CW'(3 * NAVG + 1 + T_KC) && ksat)
             isat_q <= 1'b1;
-            ibig_q <= up_q ? (integ16 == '0 || e <= -$signed(EW'(SAT_E)))
-                           : (integ16 == '1 || e >= $signed(EW'(SAT_E)));
+          // the first saturation after the move tells the ratio's side (later the phase may wrap
+          // past the TDC's range): after a move up (the integrator less the ratio in use) a
+          // larger ratio leaves the DCO fast (e < 0) and pulls the integrator to 0; after a move
+          // down, the other way
+          if (cnt_q > CW'(2 * NAVG) && ksat && !kseen_q) begin
+            kseen_q <= 1'b1;
+            ibig_q  <= up_q ? (integ16 == '0 || e <= -$signed(EW'(SAT_E)))
+                            : (integ16 == '1 || e >= $signed(EW'(SAT_E)));
           end
           if (cnt_q == CW'(2 * NAVG)) begin
             ibef_q <= isum_q;
@@ -267,6 +274,11 @@ module norm #(
                       !((integ16 >= 12'd2048 && !c_top) || c_bottom);
   assign swallow    = (sub_q == N_SWUP) && cnt_q == '0 && run && !stall;
   assign swallow_dn = (sub_q == N_SWDN) && cnt_q == '0 && run && !stall;
+  // HOLD in the wave, the wait after it or the swallows: the integrator, moved by them, is set
+  // back to its level before the wave, and the held DCO stays at the locked frequency
+  assign i_load     = run && stall && ((sub_q == N_GF && cnt_q >= CW'(T_SET)) || sub_q == N_GSET ||
+                                       sub_q == N_SWUP || sub_q == N_SWDN);
+  assign i_val      = uref_q;
   assign cal_we     = fin;
   assign done       = done_q;
   assign kc_hi_we   = done_q && ok_q;

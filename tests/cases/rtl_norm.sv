@@ -15,7 +15,8 @@
 // answers. Case 5: HOLD during the wave, during a swallow's window
 // and during the ratio's averaging: no wave, swallow or forced hand-over while held, the
 // correlation restarts from its settling, the swallows from the wait before them (eight more
-// after the hold), the ratio from its start; case 1's answers.
+// after the hold), the ratio from its start; the integrator set back to its level before the
+// wave while held in the wave and the swallows; case 1's answers.
 `timescale 1ns/1ps
 module rtl_norm;
   logic ckr = 1'b0, rst_n = 1'b1, run = 1'b0, stall = 1'b0;
@@ -24,7 +25,8 @@ module rtl_norm;
   logic c_top = 1'b0, c_bottom = 1'b0;
   logic [3:0] sub;
   logic f_run, ho_en, force_up, force_dn, swallow, swallow_dn, gf_we, done, cal_we, cal_fail;
-  logic kc_hi_we, kc_hi_bad;
+  logic kc_hi_we, kc_hi_bad, i_load;
+  logic [11:0] i_val;
   logic signed [8:0] w_add;
   logic [8:0] m24_new, gf_new;
   logic [7:0] kc_new;
@@ -39,10 +41,19 @@ module rtl_norm;
   real c1 = 2100.0, c2 = 2100.0, c3 = 2100.0;   // c1 = c(j), c2 = c(j-1), c3 = c(j-2)
   int kc_true = 95, seed = 3;
   int n_wave = 0, n_sw_up = 0, n_sw_dn = 0, n_gf_we = 0, n_cal_we = 0, n_force = 0, gf_early = 0;
-  int held_bad = 0;
+  int held_bad = 0, n_iload = 0;
 
   // the proportional path: 8/16 LSB a code (e > 0: the DCO slow, the word up)
   assign w16 = 12'(int'(integ16) + 16 * int'(w_add) + 8 * int'(e));
+
+  // the integrator's loads, as the edge takes them
+  always @(posedge ckr)
+    if (i_load) begin
+      n_iload++;
+      if (!stall || i_val != 12'd2100) begin
+        $display("FAIL integrator load %0d (HOLD %b), 2100 expected under HOLD alone", i_val, stall); errors++;
+      end
+    end
 
   // the loop, after each ckr edge j: e(j) for the cycle that follows
   always @(posedge ckr) begin
@@ -73,7 +84,7 @@ module rtl_norm;
 
   task automatic clear();
     integ16 = 12'd2100; ph = 0.0; n_wave = 0; n_sw_up = 0; n_sw_dn = 0; n_gf_we = 0; n_cal_we = 0;
-    n_force = 0; gf_early = 0; held_bad = 0;
+    n_force = 0; gf_early = 0; held_bad = 0; n_iload = 0;
   endtask
 
   // run high until done (at most 9000 cycles), then low
@@ -193,6 +204,9 @@ module rtl_norm;
     check("with HOLD", 184, 7, 154, 6, 95, 1'b0);
     if (held_bad != 0) begin $display("FAIL HOLD: %0d held cycles with an output on", held_bad); errors++; end
     if (n_force != 1) begin $display("FAIL HOLD: %0d forced hand-overs", n_force); errors++; end
+    // the integrator set back to its level before the wave while held in the wave and in the
+    // swallows (40 cycles each: the wave's restarts at once, so one cycle there), not in the ratio
+    if (n_iload != 41) begin $display("FAIL HOLD: %0d integrator loads, 41 expected", n_iload); errors++; end
 
     if (errors != 0) $fatal(1, "rtl_norm: %0d errors", errors);
     $display("PASS rtl_norm");
