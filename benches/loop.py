@@ -583,8 +583,9 @@ GAIN_REGS = ("M24", "GF", "KCKF")
 
 def normalised_gains(params_text):
     """The model's cold start (N = 24, normalisation included) on this bench's parameter file: the
-    registers M24 (1/8 code), GF (1/512) and KCKF that normalisation leaves, and its figures.
-    Raises when the cold start fails, sets cal_fail or gives a register out of its field."""
+    registers M24 (1/8 code, 9 bits), GF (1/512, 9 bits) and KCKF that normalisation leaves, and
+    its figures. Raises when the cold start fails, sets cal_fail or gives a register out of its
+    field."""
     import model
     folder = spicelib.workdir()
     params = folder / "loop_model.params"
@@ -593,7 +594,8 @@ def normalised_gains(params_text):
     if fig["locked"] != 1 or fig["cal_fail"] != 0:
         raise ValueError(f"the model's cold start at this corner gives locked {fig['locked']:g}, cal_fail {fig['cal_fail']:g}")
     gains = {"M24": round(fig["m24"] * 8), "GF": round(fig["gf"] * 512), "KCKF": round(fig["kckf"])}
-    if not all(1 <= value <= 255 for value in gains.values()):
+    fields = {"M24": 511, "GF": 511, "KCKF": 255}
+    if not all(1 <= value <= fields[name] for name, value in gains.items()):
         raise ValueError(f"the model's cold start gives registers out of their fields: {gains}")
     return gains, fig
 

@@ -332,7 +332,8 @@ STEP_STAND_IN = """#!/usr/bin/env python3
 import sys
 text = open(sys.argv[1]).read()
 if sys.argv[2] == "cold":
-    print(f"cal_fail = {int('corner = fail' in text)}\\nm24 = 22.875\\nkckf = 91\\nlocked = 1")
+    m24 = 33.125 if "corner = longm" in text else 64.0 if "corner = hugem" in text else 22.875
+    print(f"cal_fail = {int('corner = fail' in text)}\\nm24 = {m24}\\nkckf = 91\\nlocked = 1")
     if "corner = short" not in text:
         print("gf = 0.24609375")
     sys.exit(0)
@@ -417,6 +418,15 @@ class ModelStepTest(unittest.TestCase):
         gains, fig = loop.normalised_gains(text)
         self.assertEqual(gains, {"M24": 183, "GF": 126, "KCKF": 91})   # 22.875 x 8, 0.246 x 512
         self.assertEqual(fig["kckf"], 91)
+
+    def test_m24_takes_nine_bits(self):
+        # ff with a short TDC step reads M 33.1 codes: M24 265, over a byte; 64 codes (512) is
+        # past the register's 9 bits
+        text = loop.step_params(self.p, 15, 20e-12, 18e-12, self.tdc)
+        gains, _ = loop.normalised_gains(text.replace("corner = tt", "corner = longm"))
+        self.assertEqual(gains["M24"], 265)
+        with self.assertRaises(ValueError):
+            loop.normalised_gains(text.replace("corner = tt", "corner = hugem"))
 
     def test_failed_or_short_cold_start_fails(self):
         text = loop.step_params(self.p, 15, 20e-12, 18e-12, self.tdc)
