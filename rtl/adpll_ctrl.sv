@@ -77,7 +77,8 @@ module adpll_ctrl #(
   logic                 nm_ho_en, nm_up, nm_dn, cal_we, nm_gf_we, kc_we, lol_set, recal_ack, s_load;
   logic [7:0]           fc_count, cal_kckf, kc_new;
   logic [8:0]           cal_m24, cal_gf;
-  logic                 nm_iload;
+  logic                 nm_iload, nm_qonly, nm_qwe;
+  logic [11:0]          nm_q;
   logic [11:0]          nm_ival;
   logic [3:0]           nm_sub;
   logic signed [IW:0]   w_add;
@@ -129,17 +130,17 @@ module adpll_ctrl #(
     .ckr, .rst_n(rst_ckr_n), .e, .en, .band_off, .norm_off, .lol_off, .hold, .recal, .n_reg, .preset_c,
     .preset_f, .units, .kckf, .kc_up16, .kc_dn16, .near_lo, .kc_lo, .q16,
     .integ16(integ[IW+FI-1 -: 12]), .ho_up, .ho_dn, .c_top, .c_bottom, .fc_valid, .fc_count,
-    .nm_done, .nm_bad(kc_hi_bad), .nm_sub, .nm_swallow, .nm_swallow_dn, .g_busy, .fc_en, .nm_go,
-    .nm_active, .state(dbg_state), .walk_dx, .f_load, .load_val, .f_run, .f_gear, .p, .n_act,
+    .nm_done, .nm_bad(kc_hi_bad), .nm_sub, .nm_swallow, .nm_swallow_dn, .g_busy, .nm_qwe, .nm_q,
+    .fc_en, .nm_go, .nm_active, .nm_qonly, .state(dbg_state), .walk_dx, .f_load, .load_val, .f_run, .f_gear, .p, .n_act,
     .restart, .lock, .lol_set, .recal_ack, .kc_we, .kc_new, .lrn_lo_we, .lrn_lo, .lo_we, .lo_kc, .lo_x, .lo_fail, .ho_hold
   );
 
   norm #(.EW(EW)) u_norm (
-    .ckr, .rst_n(rst_ckr_n), .run(nm_go), .stall(hold), .e, .integ16(integ[IW+FI-1 -: 12]),
+    .ckr, .rst_n(rst_ckr_n), .run(nm_go), .qonly(nm_qonly), .stall(hold), .e, .integ16(integ[IW+FI-1 -: 12]),
     .w16({w_int, w_frac[FW-1 -: 4]}), .c_top, .c_bottom, .sub(nm_sub),
     .f_run(nm_run), .w_add, .ho_en(nm_ho_en), .force_up(nm_up), .force_dn(nm_dn),
     .swallow(nm_swallow), .swallow_dn(nm_swallow_dn), .gf_we(nm_gf_we), .i_load(nm_iload),
-    .i_val(nm_ival), .done(nm_done), .cal_we,
+    .i_val(nm_ival), .done(nm_done), .cal_we, .q_we(nm_qwe), .q_new(nm_q),
     .m24_new(cal_m24), .gf_new(cal_gf),
     .kc_new(cal_kckf), .cal_fail(nm_fail), .kc_hi_we, .kc_hi_bad
   );

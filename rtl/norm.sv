@@ -25,6 +25,7 @@ module norm #(
   input  logic                 ckr,
   input  logic                 rst_n,
   input  logic                 run,         // high while the sequencer is in NORM
+  input  logic                 qonly,       // at the start: the swallows alone (q16 at N = 12)
   input  logic                 stall,       // HOLD
   input  logic signed [EW-1:0] e,
   input  logic [11:0]          integ16,     // the integrator, 1/16 LSB
@@ -44,6 +45,8 @@ module norm #(
   output logic [11:0]          i_val,       // wave (1/16 LSB), so the held loop does not drift
   output logic                 done,        // from the cycle after cal_we until run falls
   output logic                 cal_we,
+  output logic                 q_we,        // the swallows' q16 alone (qonly), with its value:
+  output logic [11:0]          q_new,       // 16 f_ref / K_f, 1/16 LSB
   output logic [8:0]           m24_new,
   output logic [8:0]           gf_new,
   output logic [7:0]           kc_new,
@@ -79,13 +82,13 @@ module norm #(
   logic           up_q, isat_q, ibig_q;     // ibig: saturated on the side of a ratio over the move's
   logic           kseen_q, ksat;
   logic [7:0]     kc_raw_q;
-  logic           fail_q, done_q, ok_q;
+  logic           fail_q, done_q, ok_q, qmode_q;
   logic [15:0]    gq;
   logic           dbusy, ddone, dgo_q, dstart;
   logic [31:0]    dnum;
   logic [23:0]    dden;
 
-  logic               wave_on, corr_on, tm_next, last_sw, fin;
+  logic               wave_on, corr_on, tm_next, last_sw, fin, qfin;
   logic signed [1:0]  r;
   logic signed [EW:0] de;
   logic signed [13:0] du;
@@ -142,7 +145,8 @@ module norm #(
 
   // the writes, one cycle each, while run is high and HOLD is not
   assign gf_we = (sub_q == N_GSET) && !gw_q && dgo_q && ddone && run && !stall;
-  assign fin   = (sub_q == N_CALC) && cnt_q == CW'(1) && !done_q && run && !stall;
+  assign fin   = (sub_q == N_CALC) && cnt_q == CW'(1) && !done_q && run && !stall && !qmode_q;
+  assign qfin  = (sub_q == N_CALC) && cnt_q == CW'(1) && !done_q && run && !stall && qmode_q;
 
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
@@ -152,7 +156,7 @@ module norm #(
       gw_q <= 1'b0; okg_q <= 1'b0; gfo_q <= '0; sw_q <= '0; acc_q <= '0; msat_q <= 1'b0;
       isum_q <= '0; ibef_q <= '0; up_q <= 1'b0; isat_q <= 1'b0; ibig_q <= 1'b0; kseen_q <= 1'b0;
       kc_raw_q <= '0; dgo_q <= 1'b0;
-      done_q <= 1'b0; ok_q <= 1'b0;
+      done_q <= 1'b0; ok_q <= 1'b0; qmode_q <= 1'b0;
     end else if (!run) begin
       // run fell (the sequencer left NORM): idle at once, nothing kept but cal_fail
       sub_q <= N_IDLE; cnt_q <= '0; dgo_q <= 1'b0; done_q <= 1'b0;
@@ -174,7 +178,14 @@ module norm #(
       cnt_q <= cnt_q + 1'b1;
       unique case (sub_q)
         N_IDLE: begin
-          sub_q <= N_GF; cnt_q <= '0; a_q <= '0; b_q <= '0; gsat_q <= '0; gw_q <= 1'b0;
+          cnt_q   <= '0;
+          qmode_q <= qonly;
+          if (qonly) begin
+            // the swallows alone, from the wait before them; the integrator's level for HOLD
+            sub_q <= N_GSET; gw_q <= 1'b1; uref_q <= integ16;
+          end else begin
+            sub_q <= N_GF; a_q <= '0; b_q <= '0; gsat_q <= '0; gw_q <= 1'b0;
+          end
         end
         N_GF: begin
           // x^16 + x^14 + x^13 + x^11 + 1, one bit a cycle
@@ -204,7 +215,9 @@ module norm #(
           if (cnt_q == CW'(T_SW - 1)) begin
             cnt_q <= '0;
             sw_q  <= sw_q + 1'b1;
-            if (last_sw) begin
+            if (last_sw && qmode_q) begin
+              sub_q <= N_CALC;
+            end else if (last_sw) begin
               sub_q <= N_KC; isum_q <= '0; isat_q <= 1'b0; ibig_q <= 1'b0; kseen_q <= 1'b0;
             end else if (tm_next) begin
               sub_q <= N_SWDN;
@@ -250,6 +263,7 @@ module norm #(
             done_q <= 1'b1;
             ok_q   <= ok_m && okg_q && ok_k;
           end
+          if (qfin) done_q <= 1'b1;
         end
         default: sub_q <= N_IDLE;
       endcase
@@ -281,8 +295,12 @@ module norm #(
   assign i_val      = uref_q;
   assign cal_we     = fin;
   assign done       = done_q;
-  assign kc_hi_we   = done_q && ok_q;
-  assign kc_hi_bad  = done_q && !ok_q;
+  assign kc_hi_we   = done_q && ok_q && !qmode_q;
+  assign kc_hi_bad  = done_q && !ok_q && !qmode_q;
+  // q16 alone: a reading that could be taken (no saturated integrator, a positive sum), within
+  // the field of the band search's step
+  assign q_we       = qfin && q16 != '0 && q16 <= 16'd4095;
+  assign q_new      = q16[11:0];
   // a passing reading is kept, a failed one clamped to its range (cal_fail set)
   assign gf_new     = gw_q ? gfo_q : gf_o;
   assign m24_new    = m24_o;

@@ -77,9 +77,12 @@ module sequencer #(
   input  logic                 nm_swallow,  // p = N + 1 from the next edge, for one cycle
   input  logic                 nm_swallow_dn, // p = N - 1 from the next edge, for one cycle
   input  logic                 g_busy,      // the filter's gains of a new N not in yet
+  input  logic                 nm_qwe,      // the swallows' q16 at N_LO measured
+  input  logic [11:0]          nm_q,        // its value, 1/16 LSB
   output logic                 fc_en,
   output logic                 nm_go,       // normalisation runs; falls with an abort (EN, RECAL, NORM_OFF)
   output logic                 nm_active,
+  output logic                 nm_qonly,    // the normalisation at N_LO: the swallows alone
   output logic [3:0]           state,
   output logic signed [DW:0]   walk_dx,     // smart shifter move in PRESET and BMOVE
   output logic                 f_load,      // integrator <= load_val
@@ -143,6 +146,11 @@ module sequencer #(
   logic [5:0]    pcnt_q, pcnt_d;
   logic [17:0]   lsum_q, lsum_d, li0_q, li0_d;
   logic          lup_q, lup_d, frc_q, frc_d, lsat_q, lsat_d, lfail_q, lfail_d;
+  // the band search's step at N_LO: measured by the swallows (lqd: in this cold start's second
+  // point), and its line to q16 at N_NORM
+  logic          lqd_q, lqd_d, qlo_ok_q, qlo_ok_d;
+  logic [11:0]   qlo_q;
+  logic signed [XW-1:0] q_tgt, q_act;
   logic [PW+1:0] lx_q, lx_d;
   logic signed [18:0] ldi;
   logic [18:0]   lrat;
@@ -159,13 +167,32 @@ module sequencer #(
   logic [7:0]    kc_base;
   logic [11:0]   t_fine;
 
+  // q16 at N on the line through (N_LO, qlo) and (N_NORM, q16c): (N - N_LO) / 12 as x 2731 / 2^15
+  function automatic logic signed [XW-1:0] q_at(input logic [4:0] n, input logic [11:0] qhi,
+                                                input logic [11:0] qlo, input logic line);
+    logic signed [XW-1:0] d, k;
+    if (!line || n <= 5'(N_LO)) begin
+      q_at = line ? XW'(qlo) : XW'(qhi);
+    end else begin
+      d    = XW'(qhi) - XW'(qlo);
+      k    = XW'(n) - XW'(N_LO);
+      q_at = XW'(qlo) + ((d * k * XW'(2731) + XW'(16384)) >>> 15);
+    end
+  endfunction
+
+  // the step of the N moved to (t_step) or locked at (t_win): on the line through q16 at N_LO and
+  // at N_NORM once both are measured (K_f at the 3 GHz code is up to 14 % above K_f at the 6 GHz
+  // code, at ss), else q16 alone
+  assign q16c  = (q16 > 16'd4095) ? 12'd4095 : q16[11:0];
+  assign n_tgt = (cold_q && !norm_off) ? (lo_q ? 5'(N_LO) : 5'(N_NORM)) : n_reg;
+  assign q_tgt = q_at(n_tgt, q16c, qlo_q, qlo_ok_q && !norm_off);
+  assign q_act = q_at(n_act_q, q16c, qlo_q, qlo_ok_q && !norm_off);
+
   always_comb begin
     small_e = (e <= $signed(EW'(LOCK_E))) && (e >= -$signed(EW'(LOCK_E)));
     sat_e   = (e >= $signed(EW'(SAT_E))) || (e <= -$signed(EW'(SAT_E)));
     step    = (rem_q > $signed((PW+1)'(DX_MAX))) ? $signed((DW+1)'(DX_MAX)) :
               ((rem_q < -$signed((PW+1)'(DX_MAX))) ? -$signed((DW+1)'(DX_MAX)) : rem_q[DW:0]);
-    n_tgt   = (cold_q && !norm_off) ? (lo_q ? 5'(N_LO) : 5'(N_NORM)) : n_reg;
-    q16c    = (q16 > 16'd4095) ? 12'd4095 : q16[11:0];
     // the band search's moves take the ratio at each move's half unit (clamped in kc_line)
     kcu     = $signed({{(XW-12){1'b0}}, kc_up16});
     kcd     = $signed({{(XW-12){1'b0}}, kc_dn16});
@@ -177,12 +204,12 @@ module sequencer #(
     big_err = (err > 9'sd1) || (err < -9'sd1);
     one_err = (err <= $signed(9'(ONE_E))) && (err >= -$signed(9'(ONE_E)));
     t_win   = $signed({{(XW-12){1'b0}}, integ16})
-            + ((XW'(err) * $signed({{(XW-5){1'b0}}, n_act_q}) * $signed({{(XW-12){1'b0}}, q16c})
+            + ((XW'(err) * $signed({{(XW-5){1'b0}}, n_act_q}) * q_act
                 + XW'(32)) >>> 6);
     dn      = $signed({8'd0, n_tgt}) - $signed({8'd0, n_act_q});
     t_half  = $signed({{(XW-12){1'b0}}, integ16})
             + ((t_win - $signed({{(XW-12){1'b0}}, integ16})) >>> 1);
-    t_step  = $signed({{(XW-12){1'b0}}, integ16}) + XW'(dn) * $signed({{(XW-12){1'b0}}, q16c});
+    t_step  = $signed({{(XW-12){1'b0}}, integ16}) + XW'(dn) * q_tgt;
     t_fine  = (t_q < 0) ? '0 : ((t_q > XW'(4095)) ? 12'd4095 : t_q[11:0]);
     dt      = t_q - MID;
     // before the first window, and after the last, the fine word is centred (within K_c/K_f / 2
@@ -229,6 +256,8 @@ module sequencer #(
     frc_d     = frc_q;
     lsat_d    = lsat_q;
     lfail_d   = lfail_q;
+    lqd_d     = lqd_q;
+    qlo_ok_d  = qlo_ok_q;
     lx_d      = lx_q;
     lo_we     = 1'b0;
     t_d       = t_q;
@@ -405,6 +434,15 @@ module sequencer #(
                 nm_go    = 1'b1;
                 state_d  = S_NORM;
               end
+            end else if (!lqd_q) begin
+              // at N_LO, first the band search's step: the normalisation's swallows alone, 32
+              // updates after lock as at N_NORM
+              pcnt_d = pcnt_q + 1'b1;
+              if (pcnt_q == 6'd31) begin
+                pcnt_d  = '0;
+                nm_go   = 1'b1;
+                state_d = S_NORM;
+              end
             end else begin
               // the second point at N_LO: the integrator averaged, one unit moved (the band
               // search pulls the loop in, whatever the ratio), locked, averaged again; the
@@ -464,9 +502,20 @@ module sequencer #(
           lcnt_d    = '0;
           slip_d    = '0;
           state_d   = S_TRACK;
+        end else if (nm_done && lo_q) begin
+          // the swallows at N_LO: on to the ratio's second point
+          lqd_d   = 1'b1;
+          trk_d   = TW'(TN);
+          gcnt_d  = 6'(GEAR_N);
+          lcnt_d  = '0;
+          slip_d  = '0;
+          state_d = S_TRACK;
         end else if (nm_done) begin
           // after the normalisation at N_NORM, the ratio's second point at N_LO (not after a
-          // failed one); after that, the cold start has ended
+          // failed one); after that, the cold start has ended. The step at N_LO is measured
+          // again there.
+          lqd_d    = 1'b0;
+          qlo_ok_d = 1'b0;
           lo_d    = !nm_bad;
           cold_d  = !nm_bad;
           lph_d   = '0;
@@ -487,6 +536,7 @@ module sequencer #(
       t_d = t_q; lrn_d = lrn_q; lrn_up_d = lrn_up_q; lrn_on_d = lrn_on_q; lrn_i0_d = lrn_i0_q;
       lo_d = lo_q; lph_d = lph_q; pcnt_d = pcnt_q; lsum_d = lsum_q; li0_d = li0_q; lup_d = lup_q;
       frc_d = frc_q; lsat_d = lsat_q; lfail_d = lfail_q; lx_d = lx_q; lo_we = 1'b0;
+      lqd_d = lqd_q;
       f_run = 1'b0; fc_en = 1'b0; lol_set = 1'b0; nm_go = (state_q == S_NORM);
       recal_ack = 1'b0; kc_we = 1'b0; lrn_lo_we = 1'b0; walk_dx = '0; f_load = 1'b0;
     end
@@ -503,6 +553,7 @@ module sequencer #(
     if (!(cold_d && lo_d) || norm_off) begin
       lph_d = '0;
       frc_d = 1'b0;
+      lqd_d = 1'b0;
     end
     // the counts of the wait before normalisation and of the point's averaging restart whenever
     // the loop leaves lock
@@ -534,6 +585,9 @@ module sequencer #(
       frc_q     <= 1'b0;
       lsat_q    <= 1'b0;
       lfail_q   <= 1'b0;
+      lqd_q     <= 1'b0;
+      qlo_q     <= '0;
+      qlo_ok_q  <= 1'b0;
       lx_q      <= '0;
       t_q       <= '0;
       lrn_q     <= '0;
@@ -564,6 +618,10 @@ module sequencer #(
       frc_q     <= frc_d;
       lsat_q    <= lsat_d;
       lfail_q   <= lfail_d;
+      lqd_q     <= lqd_d;
+      // the swallows' q16 at N_LO, as norm writes it (a write there needs run high)
+      if (nm_qwe && lo_q) qlo_q <= nm_q;
+      qlo_ok_q  <= qlo_ok_d || (nm_qwe && lo_q);
       lx_q      <= lx_d;
       t_q       <= t_d;
       lrn_q     <= lrn_d;
@@ -582,5 +640,6 @@ module sequencer #(
   assign lo_x      = lx_q;
   assign lo_fail   = lfail_q;
   assign ho_hold   = (lph_q != '0);
+  assign nm_qonly  = lo_q;
 
 endmodule

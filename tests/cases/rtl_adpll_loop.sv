@@ -267,7 +267,9 @@ module rtl_adpll_loop;
     while (dbg_state != 4'd6 && k < 2000) begin @(posedge ckr); k++; end
     if (dbg_state != 4'd6 || lock) begin $display("FAIL %s: RECAL: no NORM, or lock in it", name); errors++; end
     if (p != 5'd24) begin $display("FAIL %s: RECAL: NORM at N = %0d", name, p); errors++; end
-    wait_lock(6000, {name, " after RECAL"}, took);
+    // the normalisation (about 4,000 cycles), the step to N = 12, the swallows there (about
+    // 2,200) and the ratio's second point, then 12 again
+    wait_lock(10000, {name, " after RECAL"}, took);
     rd(4'd0);
     if (rv != 8'h01 || p != 5'd12) begin $display("FAIL %s: RECAL: CTRL %h, p %0d", name, rv, p); errors++; end
     check_f(12, {name, " after RECAL"});

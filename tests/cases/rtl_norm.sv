@@ -16,17 +16,18 @@
 // and during the ratio's averaging: no wave, swallow or forced hand-over while held, the
 // correlation restarts from its settling, the swallows from the wait before them (eight more
 // after the hold), the ratio from its start; the integrator set back to its level before the
-// wave while held in the wave and the swallows; case 1's answers.
+// wave while held in the wave and the swallows; case 1's answers. Case 6: the swallows alone
+// (qonly, as the cold start's step at N = 12 has them): q16 = 16 M / g = 1227 written alone.
 `timescale 1ns/1ps
 module rtl_norm;
-  logic ckr = 1'b0, rst_n = 1'b1, run = 1'b0, stall = 1'b0;
+  logic ckr = 1'b0, rst_n = 1'b1, run = 1'b0, stall = 1'b0, qonly = 1'b0;
   logic signed [4:0] e = '0;
   logic [11:0] integ16 = 12'd2100, w16;
   logic c_top = 1'b0, c_bottom = 1'b0;
   logic [3:0] sub;
   logic f_run, ho_en, force_up, force_dn, swallow, swallow_dn, gf_we, done, cal_we, cal_fail;
-  logic kc_hi_we, kc_hi_bad, i_load;
-  logic [11:0] i_val;
+  logic kc_hi_we, kc_hi_bad, i_load, q_we;
+  logic [11:0] i_val, q_new;
   logic signed [8:0] w_add;
   logic [8:0] m24_new, gf_new;
   logic [7:0] kc_new;
@@ -41,7 +42,7 @@ module rtl_norm;
   real c1 = 2100.0, c2 = 2100.0, c3 = 2100.0;   // c1 = c(j), c2 = c(j-1), c3 = c(j-2)
   int kc_true = 95, seed = 3;
   int n_wave = 0, n_sw_up = 0, n_sw_dn = 0, n_gf_we = 0, n_cal_we = 0, n_force = 0, gf_early = 0;
-  int held_bad = 0, n_iload = 0;
+  int held_bad = 0, n_iload = 0, n_q_we = 0, n_kc_hi = 0, q_got = 0;
 
   // the proportional path: 8/16 LSB a code (e > 0: the DCO slow, the word up)
   assign w16 = 12'(int'(integ16) + 16 * int'(w_add) + 8 * int'(e));
@@ -71,6 +72,8 @@ module rtl_norm;
     if (swallow_dn) begin ph = ph - m_codes; n_sw_dn++; end
     if (gf_we) begin n_gf_we++; if (n_sw_up + n_sw_dn == 0) gf_early = gf_new; end
     if (cal_we) n_cal_we++;
+    if (q_we) begin n_q_we++; q_got = q_new; end
+    if (kc_hi_we || kc_hi_bad) n_kc_hi++;
     if (force_up || force_dn) n_force++;
     ph = ph - g * ((c3 + c2) / 2.0 - 2100.0) / 16.0;
     // the word of cycle j + 1; a hand-over's integrator step is made up by its coarse unit
@@ -84,7 +87,7 @@ module rtl_norm;
 
   task automatic clear();
     integ16 = 12'd2100; ph = 0.0; n_wave = 0; n_sw_up = 0; n_sw_dn = 0; n_gf_we = 0; n_cal_we = 0;
-    n_force = 0; gf_early = 0; held_bad = 0; n_iload = 0;
+    n_force = 0; gf_early = 0; held_bad = 0; n_iload = 0; n_q_we = 0; n_kc_hi = 0; q_got = 0;
   endtask
 
   // run high until done (at most 9000 cycles), then low
@@ -207,6 +210,21 @@ module rtl_norm;
     // the integrator set back to its level before the wave while held in the wave and in the
     // swallows (40 cycles each: the wave's restarts at once, so one cycle there), not in the ratio
     if (n_iload != 41) begin $display("FAIL HOLD: %0d integrator loads, 41 expected", n_iload); errors++; end
+
+    // the swallows alone (qonly, as at N = 12): q16 = 16 M / g = 1227 (+-4 %) written with q_we,
+    // nothing else written, no wave and no forced hand-over
+    clear(); m_codes = 23.0; g = 0.30; qonly = 1'b1;
+    norm_run("swallows alone, M 23, g 0.30");
+    qonly = 1'b0;
+    $display("rtl_norm: swallows alone: q16 %0d", q_got);
+    if (n_q_we != 1 || q_got < 1178 || q_got > 1276) begin
+      $display("FAIL swallows alone: %0d q16 writes, q16 %0d, 1227 expected", n_q_we, q_got); errors++;
+    end
+    if (n_cal_we != 0 || n_gf_we != 0 || n_kc_hi != 0 || n_wave != 0 || n_force != 0 ||
+        n_sw_up != 4 || n_sw_dn != 4) begin
+      $display("FAIL swallows alone: %0d results, %0d GF writes, %0d ratio writes, %0d wave cycles, %0d forced, %0d + %0d swallows",
+               n_cal_we, n_gf_we, n_kc_hi, n_wave, n_force, n_sw_up, n_sw_dn); errors++;
+    end
 
     if (errors != 0) $fatal(1, "rtl_norm: %0d errors", errors);
     $display("PASS rtl_norm");

@@ -1,4 +1,4 @@
-# logic: an exact f_ref / K_f at the 6 GHz code lengthens the band search's long moves down at ss
+# logic: an exact f_ref / K_f at the 6 GHz code lengthened the band search's long moves down at ss
 
 **Seen.** Once the normalisation read q16 = 16 f_ref / K_f within 2 % (2326 against 2282 at ss),
 the model's sweep at ss (model_ss_bench.params) read settle_us 1.166 for the step 23 -> 12,
@@ -10,6 +10,9 @@ code; at ss K_f at the 3 GHz code (about 2.0 MHz) is 14 % above K_f at the 6 GHz
 so a long move down is over-predicted by up to that much. The old reading's low bias happened to
 sit near the path's mean.
 
-**Fix.** Not made (a listed miss): a second q16 point at N = 12, measured by the same swallows in
-the cold start's second K_c / K_f point, and the step taken as the mean of q16 at both ends of
-the move, as the K_c / K_f line does for the matrix.
+**Fix.** The cold start measures q16 at N = 12 too: at its second K_c / K_f point, 32 updates
+after lock, the normalisation runs its swallows alone (qonly) and the sequencer keeps the reading;
+the band search takes q16 on the line through both points at the N moved to (t_step) or locked at
+(the first window's correction), flat at q16 until both are measured, with NORM_OFF, or after a
+failed normalisation. The sweep (build/model/adpll_model FILE sweep): tt_bench 0.606 us, ss_bench
+0.894, ff_bench 0.886, ff_short 0.874, ss_wire2x 1.002 (24 -> 12).
