@@ -17,6 +17,6 @@ made up by the DCO's phase advancing exactly one period more, so the fine word's
 over the recovery is f_ref / K_f LSBs whatever the TDC saturates on the way. rtl/norm.sv sums the
 fine word (1/16 LSB) over eight windows of 256 cycles, each after a swallow up (p = N + 1) or down
 (p = N - 1) in Thue-Morse order (+ - - + - + + -, so the word's level and drift cancel), and
-takes q16 = sum / 8 and M24 = q16 GF / 1024. Cold start, M24 against the file's 8 M: tt_bench
-22.875 / 22.80 codes, ss_bench 16.75 / 16.53, ff_bench 29.5 / 29.77, ss_wire2x 10.25 / 10.29,
-ff_short 32.875 / 33.08 (build/model/adpll_model FILE cold).
+takes q16 = sum / 8 and M24 = q16 GF / 1024. Cold start, M24 against the file's M: tt_bench
+22.875 / 22.80 codes, ss_bench 16.75 / 16.53, ff_bench 29.625 / 29.77, ss_wire2x 10.375 / 10.29,
+ff_short 33.125 / 33.08 (build/model/adpll_model FILE cold).
