@@ -30,13 +30,15 @@ bool run_until(Loop& L, long max, F pred) {
 // (the edges the DCO made in that window, counted to a fraction of a period).
 //   W = 64 cycles (256 ns). A short window reads the modulator and the loop's own wander: the
 //   dither unit toggles the fine row by one LSB a cycle (about 440 ppm of 6 GHz at typical K_f,
-//   twice that of 3 GHz) and each TDC code moves the proportional path. Locked for 80 us with the
-//   DCO's noise (the tt, ss and ff test files, N = 24 and 12), the largest error read 117 to 172
-//   ppm over 16 cycles, 61 to 98 over 32, 31 to 54 over 64 and 15 to 24 over 128: 64 is the
-//   shortest window that leaves the locked loop clear of the 100 ppm band with margin. A 100 ppm
-//   error of the loop's settling lasts far longer than 256 ns (its bandwidth is 10 MHz), so the
-//   window does not hide one. The window's frequency is taken at its centre (a steady drift reads
-//   right there); the settling time is known to +-128 ns.
+//   twice that of 3 GHz) and each TDC code moves the proportional path; both are bounded in
+//   phase, so the error falls as 1 / W. Locked for 80 us (the tt, ss and ff test files with the
+//   DCO's noise and the three bench files without, N = 24 and 12, seeds 1 and 2), the largest
+//   error read 100 ppm over 32 cycles, 84 over 40, 78 over 48, 59 over 56 and 51 over 64: 64 is
+//   the shortest window that keeps the locked loop within half the 100 ppm band.
+//   A 100 ppm error of the loop's settling lasts far longer than 256 ns (its bandwidth is 10 MHz),
+//   so the window does not hide one.
+// Settling is read at the window's end: the time from which the averaged frequency stays inside
+// the band (the window's centre would credit the loop with half a window it has not yet spent).
 const int W_AVG = 64;
 
 struct FreqWatch {
@@ -50,10 +52,7 @@ struct FreqWatch {
         size_t n = ph.size() - 1;
         return (ph[n] - ph[n - W_AVG]) / (t[n] - t[n - W_AVG]);
     }
-    double t_centre() const {
-        size_t n = ph.size() - 1;
-        return (t[n] + t[n - W_AVG]) / 2;
-    }
+    double t_end() const { return t.back(); }
 };
 
 // Cold start from reset (the logic's reset value of CTRL starts it), until lock rises.

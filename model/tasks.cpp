@@ -253,8 +253,8 @@ int task_sweep(const Params& p, const Options& opt) {
     std::vector<int> path = euler_from(24);
     if (path.size() != 157) throw std::runtime_error("sweep: the pair walk is not 156 steps");
     // Each step: N written; from the ckr edge that takes it, the output frequency (W_AVG-cycle
-    // average, at the window's centre) must enter 100 ppm of N f_ref and stay; settle is the
-    // centre of the last window outside (before a window is full, its cycles count as outside).
+    // average, read at the window's end) must enter 100 ppm of N f_ref and stay; settle is the
+    // end of the last window outside (before a window is full, its cycles count as outside).
     // The step ends once the frequency has stayed inside 10 us (2,500 cycles) and lock is high,
     // or after 40 us; a step that never settles counts as 40 us.
     const long HOLD = 2500, MAX = 10000;
@@ -279,7 +279,7 @@ int task_sweep(const Params& p, const Options& opt) {
                               fw.ready() ? (fw.f() / (b * p.f_ref_hz) - 1) * 1e6 : 0.0);
                 trace << line;
             }
-            sw.add(fw.ready() ? fw.t_centre() : y.t_ref, ok, y.lock);
+            sw.add(fw.t_end(), ok, y.lock);
         }
         double settle = sw.done ? sw.settle() : MAX * L.t_ref();
         if (!sw.done) ++unsettled;
@@ -783,7 +783,7 @@ int task_selftest(const Params& p, const Options& opt) {
             fw.add(c);
         }
         check(fw.ready() && std::fabs(fw.f() / 6e9 - 1 - 100e-6) < 1e-9, "windowed frequency");
-        check(std::fabs(fw.t_centre() - (99 - W_AVG / 2.0) * 4e-9) < 1e-15, "window centre");
+        check(std::fabs(fw.t_end() - 99 * 4e-9) < 1e-15, "the window read at its end");
     }
     // the matrix code: units round trip
     {
