@@ -277,6 +277,33 @@ void band_off_start() {
     need(std::fabs(e) <= 100, fmt("locked at %.0f ppm from 6 GHz", e));
 }
 
+// The band search from the top of the DCO's range at N = 12: EN cleared, N = 12, PRESET_C = 32
+// and PRESET_F = 255 written, EN set with NORM_OFF (no normalisation first, so the first window
+// counts at N = 12). There the divider runs at 0.95 GHz (ff bench file, 11.45 GHz) and 1.03 GHz
+// (ff typed in, 12.41 GHz): 244 and 264 edges a window, the second past an 8-bit count's 255. The search must read the DCO as
+// fast, come down to 3 GHz and lock within 10 us of the divider's release, and stay within
+// 100 ppm of 3 GHz.
+void band_top_n12(const std::string& corner) {
+    Params p = load(corner);
+    Loop L(p, 9);
+    Logic& g = *L.logic();
+    g.write(R_CTRL, 0);
+    g.write(R_N, 12);
+    g.write(R_PRESET_C, 32);
+    g.write(R_PRESET_F, 255);
+    g.write(R_CTRL, C_EN | C_NORM_OFF);
+    while (g.writes_pending()) L.run_cycle();
+    need(run_until(L, 200, [&] { return !g.restart(); }), "the divider was not released within 200 cycles");
+    double t0 = L.time();
+    need(run_until(L, 10 * US, [&] { return g.lock() && g.p() == 12; }),
+         fmt("no lock at N = 12 within 10 us of the release (coarse %.0f, fine %.0f)", g.read(R_COARSE),
+             g.read(R_FINE)));
+    double t_lock = L.time() - t0;
+    for (int i = 0; i < 256; ++i) need(L.run_cycle().lock, "lock fell at N = 12");
+    double e = ppm_now(L, 12);
+    need(std::fabs(e) <= 100, fmt("locked at %.0f ppm from 3 GHz (lock %.2f us after the release)", e, t_lock * 1e6));
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -305,6 +332,8 @@ int main(int argc, char** argv) {
         {"n25_refused", [] { n_refused(25); }},
         {"lol_jump", lol_jump},
         {"band_off_start", band_off_start},
+        {"band_top_n12_ff", [] { band_top_n12("ff"); }},
+        {"band_top_n12_ff_bench", [] { band_top_n12("ff_bench"); }},
     };
     int failures = 0;
     for (auto& c : cases) {
