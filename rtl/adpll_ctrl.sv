@@ -73,7 +73,9 @@ module adpll_ctrl #(
   logic                 g_busy;
   logic                 fc_en, fc_valid, nm_start, nm_active, nm_done, nm_swallow, nm_run;
   logic                 nm_ho_en, nm_up, nm_dn, cal_we, kc_we, lol_set, recal_ack, s_load;
-  logic [7:0]           fc_count, cal_m24, cal_gf, cal_kckf, kc_new;
+  localparam int unsigned FCW = 9;  // the frequency counter's count bits: up to 8 x 64 a window
+  logic [FCW-1:0]       fc_count;
+  logic [7:0]           cal_m24, cal_gf, cal_kckf, kc_new;
   logic [3:0]           nm_sub;
   logic signed [EW:0]   e_off, e_f;
   logic signed [IW:0]   w_add;
@@ -110,11 +112,11 @@ module adpll_ctrl #(
     .ckr, .rst_n, .tdc_q, .e
   );
 
-  freq_counter #(.WIN(64), .GW(8)) u_count (
+  freq_counter #(.WIN(64), .GW(FCW)) u_count (
     .ckr, .rst_n, .div, .en(fc_en), .valid(fc_valid), .count(fc_count)
   );
 
-  sequencer #(.NU(NR * NC), .PW(CW), .DW(SW), .EW(EW), .N_RST(N_RST)) u_seq (
+  sequencer #(.NU(NR * NC), .PW(CW), .DW(SW), .EW(EW), .CNW(FCW), .N_RST(N_RST)) u_seq (
     .ckr, .rst_n, .e, .en, .band_off, .norm_off, .lol_off, .hold, .recal, .n_reg, .preset_c,
     .preset_f, .units, .kckf, .kc_up16, .kc_dn16, .near_lo, .kc_lo, .q16,
     .integ16(integ[IW+FI-1 -: 12]), .ho_up, .ho_dn, .c_top, .c_bottom, .fc_valid, .fc_count,

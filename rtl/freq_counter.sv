@@ -1,7 +1,8 @@
 // The divider's edges counted over a window of reference cycles.
 module freq_counter #(
   parameter int unsigned WIN = 64,   // reference cycles a window
-  parameter int unsigned GW  = 8     // count bits: counts up to 2^GW - 1 = 4 x WIN
+  parameter int unsigned GW  = 9     // count bits: up to 2^GW - 1 = 8 x WIN; the DCO's top at ff,
+                                     // 12.4 GHz, is 4.1 f_ref at N = 12 (8 bits wrapped there)
 ) (
   input  logic          ckr,
   input  logic          rst_n,

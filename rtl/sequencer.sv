@@ -20,6 +20,8 @@ module sequencer #(
   parameter int unsigned SAT_N = 8,
   // WIN: the counter's window (freq_counter); WAIT_N: cycles from a code change to the window
   parameter int unsigned WIN = 64,
+  // CNW: the counter's count bits (freq_counter GW: up to 8 x WIN, no wrap below the DCO's top)
+  parameter int unsigned CNW = 9,
   parameter int unsigned WAIT_N = 4,
   // BAND_MAX: counter windows of one band search at most
   parameter int unsigned BAND_MAX = 4,
@@ -69,7 +71,7 @@ module sequencer #(
   input  logic                 c_top,
   input  logic                 c_bottom,
   input  logic                 fc_valid,    // counter window done
-  input  logic [7:0]           fc_count,
+  input  logic [CNW-1:0]       fc_count,
   input  logic                 nm_done,     // normalisation ended
   input  logic                 nm_bad,      // a whole normalisation failed (with nm_done)
   input  logic [3:0]           nm_sub,      // its sub-state
@@ -146,6 +148,7 @@ module sequencer #(
   logic signed [DW:0] step;
   logic          small_e, sat_e, slip, big_err, one_err, mv_up, mv_dn, b_last;
   logic [4:0]    n_tgt;
+  logic signed [CNW:0] err_w;                      // 64 - count
   logic signed [8:0]  err;                         // 64 - count, clamped
   logic signed [XW-1:0] kcu, kcd, t_win, t_half, t_step, dt;
   logic signed [12:0] dn;
@@ -166,10 +169,9 @@ module sequencer #(
     kcu     = $signed({{(XW-12){1'b0}}, kc_up16});
     kcd     = $signed({{(XW-12){1'b0}}, kc_dn16});
     // the counter's remainder in counts, and the fine target it gives
-    err     = 9'sd64 - $signed({1'b0, fc_count});
-    if (err > 9'sd63)  err = 9'sd63;
-    if (err < -9'sd63) err = -9'sd63;
-    slip    = fc_valid && (fc_count != 8'(WIN));
+    err_w   = $signed((CNW+1)'(WIN)) - $signed({1'b0, fc_count});
+    err     = (err_w > (CNW+1)'(63)) ? 9'sd63 : ((err_w < -$signed((CNW+1)'(63))) ? -9'sd63 : err_w[8:0]);
+    slip    = fc_valid && (fc_count != CNW'(WIN));
     big_err = (err > 9'sd1) || (err < -9'sd1);
     one_err = (err <= $signed(9'(ONE_E))) && (err >= -$signed(9'(ONE_E)));
     t_win   = $signed({{(XW-12){1'b0}}, integ16})
