@@ -3,6 +3,8 @@
 #include "Vadpll_ctrl.h"
 #include "Vadpll_ctrl___024root.h"
 
+#include <stdexcept>
+
 int Code::units() const {
     int n = 0;
     for (int r = 0; r < 4; ++r) {
@@ -17,6 +19,7 @@ Logic::~Logic() { top_->final(); }
 
 void Logic::reset() {
     queue_.clear();
+    lfsr_next_ = 0;
     top_->ckr = 0;
     top_->div = 0;
     top_->tdc_q = 0;
@@ -29,6 +32,28 @@ void Logic::reset() {
     top_->eval();
     top_->rst_n = 1;
     top_->eval();
+}
+
+namespace {
+// One cycle of rtl/dsm1.sv's LFSR: 8 shifts, the new bit the parity of the state and 16'hB400
+unsigned lfsr_cycle(unsigned s) {
+    for (int i = 0; i < 8; ++i) s = ((s << 1) | __builtin_parity(s & 0xb400u)) & 0xffffu;
+    return s;
+}
+}  // namespace
+
+unsigned dither_seed(uint64_t seed) {
+    unsigned v = unsigned((0xace1u + (seed - 1) * 0x9e37u) & 0xffffu);
+    return v ? v : 1u;
+}
+
+// The state is put into the flop and into its next-state net, which the Verilated model keeps
+// from its last evaluation; the next ckr edge's state is checked against the LFSR's own step.
+void Logic::seed_dither(unsigned state) {
+    if (state == 0 || state > 0xffff) throw std::runtime_error("the modulator's LFSR state must be 1 .. 65535");
+    top_->rootp->adpll_ctrl__DOT__u_dsm__DOT__lfsr_q = state;
+    top_->rootp->adpll_ctrl__DOT__u_dsm__DOT__lfsr_d = lfsr_cycle(state);
+    lfsr_next_ = lfsr_cycle(state);
 }
 
 void Logic::write(int addr, int value) { queue_.emplace_back(addr, value); }
@@ -50,6 +75,11 @@ void Logic::ckr(bool level) {
     }
     top_->ckr = level;
     top_->eval();
+    if (level && lfsr_next_) {
+        if (top_->rootp->adpll_ctrl__DOT__u_dsm__DOT__lfsr_q != lfsr_next_)
+            throw std::runtime_error("the modulator's seed did not take in the Verilated logic");
+        lfsr_next_ = 0;
+    }
     if (level && top_->reg_we) {
         top_->reg_we = 0;
         top_->eval();

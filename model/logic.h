@@ -30,6 +30,9 @@ public:
     Logic();
     ~Logic();
     void reset();                        // rst_n low, then high: registers at their reset values
+    // The fine modulator's LFSR state, put in after reset (rtl/dsm1.sv: x^16 + x^14 + x^13 + x^11
+    // + 1, FW = 8 steps a cycle); non-zero. Checked at the next ckr rising edge.
+    void seed_dither(unsigned state);
     void write(int addr, int value);     // taken at the next ckr rising edge, one a cycle, in order
     int read(int addr);                  // combinational read of reg_addr
     void set_taps(uint32_t q);
@@ -51,4 +54,10 @@ public:
 private:
     std::unique_ptr<Vadpll_ctrl> top_;
     std::deque<std::pair<int, int>> queue_;
+    unsigned lfsr_next_ = 0;             // the LFSR's state due after the next ckr edge (0: none)
 };
+
+// The LFSR's state after reset for a model seed: seed 1 keeps the logic's strap (adpll_ctrl
+// DSM_SEED, 16'hACE1); others step through the 16-bit states by an odd multiplier (distinct for
+// 65,536 seeds in a row), the one zero among them taken as 1 (zero would hold the LFSR).
+unsigned dither_seed(uint64_t seed);

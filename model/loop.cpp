@@ -41,7 +41,7 @@ double DcoNoise::next(double f_dco) {
 // ---- the loop -------------------------------------------------------------------------------
 
 Loop::Loop(const Params& p, uint64_t seed, bool with_logic)
-    : p_(p), t_ref_(1 / p.f_ref_hz), logic_(with_logic ? new Logic : nullptr), noise_(p, seed) {
+    : p_(p), t_ref_(1 / p.f_ref_hz), logic_(with_logic ? new Logic : nullptr), noise_(p, seed), seed_(seed) {
     reset();
 }
 
@@ -62,6 +62,7 @@ void Loop::reset() {
     taps_ = 0;
     if (logic_) {
         logic_->reset();
+        logic_->seed_dither(dither_seed(seed_));
         code_ = logic_->code();
         dsm_acc_ = logic_->dsm_acc();
     }

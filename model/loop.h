@@ -41,6 +41,7 @@ struct Cycle {
 class Loop {
 public:
     // logic: the Verilated logic; without it the code and the divider ratio are fixed (open loop).
+    // seed: the DCO's noise and the modulator's dither (the LFSR's state after reset).
     Loop(const Params& p, uint64_t seed, bool with_logic = true);
 
     Logic* logic() { return logic_.get(); }
@@ -93,6 +94,7 @@ private:
     double t_ref_;
     std::unique_ptr<Logic> logic_;
     DcoNoise noise_;
+    uint64_t seed_;                  // the DCO's noise and the modulator's LFSR (dither_seed)
     std::priority_queue<Event, std::vector<Event>, std::greater<Event>> events_;
     long seq_ = 0;
 

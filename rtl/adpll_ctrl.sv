@@ -10,6 +10,8 @@ module adpll_ctrl #(
   parameter int unsigned GF_RST       = 123,   // g_f 0.24, tt
   parameter int unsigned KCKF_RST     = 91,    // K_c / K_f at 6 GHz, tt
   parameter int unsigned BW_RST       = 16,
+  // DSM_SEED: the fine modulator's LFSR state at reset (dsm1 SEED; 0 is taken as 1)
+  parameter logic [15:0] DSM_SEED     = 16'hACE1,
   // NQ: TDC taps, 32 steps; EW = log2(NQ) = 5: e signed -16..+15
   parameter int unsigned NQ = 32,
   parameter int unsigned EW = $clog2(NQ),
@@ -155,7 +157,7 @@ module adpll_ctrl #(
     .c_bottom, .w_int, .w_frac, .ho_up, .ho_dn, .integ
   );
 
-  dsm1 #(.IW(IW), .FW(FW)) u_dsm (
+  dsm1 #(.IW(IW), .FW(FW), .SEED(DSM_SEED)) u_dsm (
     .ckr, .rst_n, .w_int, .w_frac, .fine, .dith
   );
 

@@ -9,7 +9,7 @@ module dsm1 #(
   //       successive v share no bits; FW = 8 is prime to the period: every state is visited.
   parameter int unsigned LW = 16,
   parameter logic [LW-1:0] TAPS = 16'hB400,
-  parameter logic [LW-1:0] SEED = 16'hACE1  // fixed seed at reset, non-zero
+  parameter logic [LW-1:0] SEED = 16'hACE1  // the LFSR's state at reset (0 is taken as 1)
 ) (
   input  logic          ckr,
   input  logic          rst_n,
@@ -21,6 +21,8 @@ module dsm1 #(
 
   // AW: the accumulator and acc + frac, signed: -2^(FW-1) .. 5 x 2^(FW-1): FW + 3 bits
   localparam int unsigned AW = FW + 3;
+  // SEED_R: the reset state; zero is outside the LFSR's cycle and would hold it at zero
+  localparam logic [LW-1:0] SEED_R = (SEED == '0) ? LW'(1) : SEED;
 
   logic signed [AW-1:0] acc_q, acc_d, v_sum;
   logic [LW-1:0] lfsr_q, lfsr_d;
@@ -45,7 +47,7 @@ module dsm1 #(
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
       acc_q  <= '0;
-      lfsr_q <= SEED;
+      lfsr_q <= SEED_R;
       fine_q <= '0;
       dith_q <= 1'b0;
     end else begin

@@ -341,6 +341,24 @@ class StepGainTest(unittest.TestCase):
         self.assertLess(m63 / m123, 1.5)
 
 
+class DitherSeedTest(unittest.TestCase):
+    """The seed sets the modulator's dither as well as the DCO's noise: on the ff bench file (no
+    DCO noise) the same seed repeats its trajectory cycle for cycle, and two seeds give two."""
+
+    def trace(self, seed):
+        with tempfile.TemporaryDirectory() as d:
+            out = Path(d) / "step.txt"
+            run(CASES / "model_ff_bench.params", "step", "--coarse", 10, "--fine", 140, "--phase-s", 0,
+                "--cycles", 300, "--seed", seed, "--out", out)
+            return out.read_text()
+
+    def test_seeds(self):
+        one = self.trace(1)
+        self.assertEqual(len(one.splitlines()), 301)
+        self.assertTrue(one == self.trace(1), "seed 1 did not repeat its trajectory")
+        self.assertTrue(one != self.trace(2), "seeds 1 and 2 gave the same trajectory")
+
+
 class SelfTest(unittest.TestCase):
     """The model's own pieces that pick a worst, walk the N pairs and read a transfer."""
 

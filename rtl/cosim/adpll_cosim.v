@@ -108,7 +108,7 @@ module adpll_cosim #(
       u_ctrl.u_shifter.col_q     = (ROWS >= 4) ? 8'hff : 8'((1 << COLS) - 1);
       u_ctrl.u_filter.integ_q  = {8'(PRESET_F_RST), 12'(PRESET_FRAC)};
       u_ctrl.u_dsm.fine_q      = 8'(PRESET_F_RST);
-      u_ctrl.u_dsm.lfsr_q      = u_ctrl.u_dsm.SEED;
+      u_ctrl.u_dsm.lfsr_q      = u_ctrl.u_dsm.SEED_R;
     end
 
 endmodule
