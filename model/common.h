@@ -32,9 +32,10 @@ bool run_until(Loop& L, long max, F pred) {
 //   dither unit toggles the fine row by one LSB a cycle (about 440 ppm of 6 GHz at typical K_f,
 //   twice that of 3 GHz) and each TDC code moves the proportional path; both are bounded in
 //   phase, so the error falls as 1 / W. Locked for 80 us (the tt, ss and ff test files with the
-//   DCO's noise and the three bench files without, N = 24 and 12, seeds 1 and 2), the largest
-//   error read 100 ppm over 32 cycles, 84 over 40, 78 over 48, 59 over 56 and 51 over 64: 64 is
-//   the shortest window that keeps the locked loop within half the 100 ppm band.
+//   DCO's noise and the three bench files without, N = 24 and 12, seeds 1 to 4, each its own
+//   dither), the largest error read 99 ppm over 32 cycles, 84 over 40, 75 over 48, 59 over 56 and
+//   54 over 64 (the bench files alone: 71, 63, 57, 53, 43): 64 is the shortest window that keeps
+//   the locked loop near half the 100 ppm band, so that its own wander does not set the reading.
 //   A 100 ppm error of the loop's settling lasts far longer than 256 ns (its bandwidth is 10 MHz),
 //   so the window does not hide one.
 // Settling is read at the window's end: the time from which the averaged frequency stays inside
