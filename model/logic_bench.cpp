@@ -277,12 +277,90 @@ void band_off_start() {
     need(std::fabs(e) <= 100, fmt("locked at %.0f ppm from 6 GHz", e));
 }
 
+// The band search's predicted move: after N is written in lock (24 -> 12 and back, tt bench
+// file), the first coarse move of its BAND coarse move state takes up to 7 units a cycle, so the
+// state lasts at most ceil(units moved / 7) + 1 cycles (the last loads the integrator), and it
+// leaves the fine word in the row's middle, within half the largest K_c / K_f (127 / 2 LSB) of
+// 128, as one unit a cycle did.
+void band_moves() {
+    Params p = load("tt_bench");
+    Loop L(p, 10);
+    Logic& g = *L.logic();
+    need(cold_start(L, 40 * US).locked, "no lock at cold start");
+    for (int n : {12, 24}) {
+        for (int i = 0; i < 64; ++i) L.run_cycle();
+        int u0 = L.run_cycle().units;
+        g.write(R_N, n);
+        long in_move = 0;
+        bool left = false;
+        for (long k = 0; k < 200 && !left; ++k) {
+            const Cycle& y = L.run_cycle();
+            if (y.state == 13) ++in_move;
+            if (in_move && y.state != 13) {
+                left = true;
+                int moved = std::abs(y.units - u0);
+                need(in_move <= (moved + 6) / 7 + 1, fmt("%.0f cycles of coarse move for %.0f units (N = %.0f)",
+                                                         in_move, moved, n));
+                int f = g.read(R_FINE);
+                need(std::abs(f - 128) <= 63, fmt("fine word %.0f after the move (N = %.0f)", f, n));
+            }
+        }
+        need(left, fmt("the coarse move did not end within 200 cycles (N = %.0f)", n));
+        step_to(L, n, 20 * US);
+    }
+}
+
+// The band search's residual: over the 156 ordered N pairs (each step from lock), the DCO's
+// frequency at the search's end (the matrix and the integrator as preset, in REALIGN) against
+// N f_ref, in counts of the window (1 / 64 of f_ref at the divider). The count is read with the
+// divider restarted at the window's start, so a count stands for +-1/2; the line's K_c / K_f and
+// q16 add their own error to the larger first corrections (a first window within 4 counts ends
+// the search): the largest residual must stay within 0.75 counts (1.2 %).
+struct Residual {
+    double worst = 0;
+    int a = 0, b = 0;
+};
+
+void residual_step(Loop& L, int a, int b, Residual& r) {
+    const Params& p = L.params();
+    Logic& g = *L.logic();
+    g.write(R_N, b);
+    L.run_cycle();
+    bool seen = false;
+    for (long k = 0; k < 20 * US && !(g.lock() && g.p() == b); ++k) {
+        const Cycle& y = L.run_cycle();
+        if (y.state == S_REALIGN && !seen) {
+            seen = true;
+            double e = std::fabs(p.f(y.units, g.integ()) / (b * p.f_ref_hz) - 1) * 64;
+            if (e > r.worst) r = Residual{e, a, b};
+        }
+    }
+    need(seen, fmt("no band search after %.0f -> %.0f", a, b));
+    need(g.lock() && g.p() == b, fmt("no lock within 20 us after %.0f -> %.0f", a, b));
+}
+
+void band_residual(const std::string& corner) {
+    Params p = load(corner);
+    Loop L(p, 11);
+    need(cold_start(L, 40 * US).locked, "no lock at cold start");
+    Residual r;
+    int now = 24;
+    for (int a = 12; a <= 24; ++a)
+        for (int b = 12; b <= 24; ++b) {
+            if (a == b) continue;
+            if (now != a) step_to(L, a, 20 * US);
+            residual_step(L, a, b, r);
+            now = b;
+        }
+    need(r.worst <= 0.75, fmt("the band search's residual %.2f counts (%.0f -> %.0f)", r.worst, r.a, r.b));
+}
+
 // The band search from the top of the DCO's range at N = 12: EN cleared, N = 12, PRESET_C = 32
 // and PRESET_F = 255 written, EN set with NORM_OFF (no normalisation first, so the first window
 // counts at N = 12). There the divider runs at 0.95 GHz (ff bench file, 11.45 GHz) and 1.03 GHz
-// (ff typed in, 12.41 GHz): 244 and 264 edges a window, the second past an 8-bit count's 255. The search must read the DCO as
-// fast, come down to 3 GHz and lock within 10 us of the divider's release, and stay within
-// 100 ppm of 3 GHz.
+// (ff typed in, 12.41 GHz): 244 and 264 edges a window, the second past an 8-bit count's 255.
+// The search must read the DCO as fast, come down to 3 GHz and lock within 10 us of the
+// divider's release, and stay within 100 ppm of 3 GHz.
 void band_top_n12(const std::string& corner) {
     Params p = load(corner);
     Loop L(p, 9);
@@ -332,6 +410,10 @@ int main(int argc, char** argv) {
         {"n25_refused", [] { n_refused(25); }},
         {"lol_jump", lol_jump},
         {"band_off_start", band_off_start},
+        {"band_moves", band_moves},
+        {"band_residual_tt_bench", [] { band_residual("tt_bench"); }},
+        {"band_residual_ss_bench", [] { band_residual("ss_bench"); }},
+        {"band_residual_ff_bench", [] { band_residual("ff_bench"); }},
         {"band_top_n12_ff", [] { band_top_n12("ff"); }},
         {"band_top_n12_ff_bench", [] { band_top_n12("ff_bench"); }},
     };
