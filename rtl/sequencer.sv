@@ -18,11 +18,12 @@ module sequencer #(
   // SAT_E, SAT_N: loss of lock after 8 updates in a row with |e| >= 15 (the TDC's ends)
   parameter int unsigned SAT_E = 15,
   parameter int unsigned SAT_N = 8,
-  // WIN: the counter's window (freq_counter); WAIT_N: cycles from a code change to the window
+  // WIN: the counter's window (freq_counter)
   parameter int unsigned WIN = 64,
+  // WAIT_N: cycles from a code change to the window (the new code, the counter's synchroniser)
+  parameter int unsigned WAIT_N = 4,
   // CNW: the counter's count bits (freq_counter GW: up to 8 x WIN, no wrap below the DCO's top)
   parameter int unsigned CNW = 9,
-  parameter int unsigned WAIT_N = 4,
   // BAND_MAX: counter windows of one band search at most
   parameter int unsigned BAND_MAX = 4,
   // ONE_E: a first window whose remainder is within +-ONE_E counts ends the search (the
@@ -110,7 +111,7 @@ module sequencer #(
     S_TRACK   = 4'd4,   // filter after BLANK, geared for GEAR_N; two slips: back to BAND
     S_LOCKED  = 4'd5,   // loss of lock: SAT_N saturated updates or a slip; a new N: a step
     S_NORM    = 4'd6,   // norm's sub-states 6..12 in dbg_state
-    S_BMOVE   = 4'd13,  // a coarse unit a cycle until t is in the row's middle, then I <= t
+    S_BMOVE   = 4'd13,  // up to DX_MAX units a cycle until t is in the row's middle, then I <= t
     S_BWAIT   = 4'd14   // WAIT_N cycles for the new code and the counter's synchroniser
   } state_e;
 
@@ -157,6 +158,12 @@ module sequencer #(
   logic [11:0]   q16c;
   logic [7:0]    kc_base;
   logic [11:0]   t_fine;
+  // the band search's moves: s_up[j], s_dn[j] the fine change of a move of j units up or down
+  logic signed [XW-1:0] sl;
+  logic [DX_MAX:0][XW-1:0] s_up, s_dn;
+  logic [DW:0]   k_up, k_dn;
+  logic          ok_up, ok_dn;
+  logic [PW-1:0] room;
 
   always_comb begin
     small_e = (e <= $signed(EW'(LOCK_E))) && (e >= -$signed(EW'(LOCK_E)));
@@ -188,13 +195,38 @@ module sequencer #(
     // would leave FW_LO..FW_HI, so that a K_c/K_f off by some percent does not make the
     // correction jump between two units, the counter's resolution apart, window after window
     b_last = (win_q != '0) && (!big_err || win_q == 3'(BAND_MAX) || (win_q == 3'd1 && one_err));
-    if (win_q == '0 || b_last) begin
-      mv_up = dt >= (kcu >>> 1);
-      mv_dn = dt < -(kcd >>> 1);
-    end else begin
-      mv_up = t_q >= $signed(XW'(FW_HI * 16));
-      mv_dn = t_q < $signed(XW'(FW_LO * 16));
+    // A move of j units: the j-th unit up from the units on takes kc_up16 + (j - 1) sl, down
+    // kc_dn16 - (j - 1) sl, sl = kc_up16 - kc_dn16 the line's change a unit; so j units move the
+    // fine word by j kc + j (j - 1) / 2 sl. The move takes the most units, up to DX_MAX (the
+    // shifter's step, one row wrap at most) and the matrix's end, each of which the one-unit rule
+    // would take: to the middle, unit j while t - s(j - 1) is past half of unit j
+    // (2 dt >= s(j - 1) + s(j)); between windows, unit j while t - s(j - 1) is outside
+    // FW_LO..FW_HI.
+    sl = kcu - kcd;
+    for (int j = 0; j <= DX_MAX; j++) begin
+      s_up[j] = XW'(j) * kcu + XW'(j * (j - 1) / 2) * sl;
+      s_dn[j] = XW'(j) * kcd - XW'(j * (j - 1) / 2) * sl;
     end
+    room  = PW'(NU) - units;
+    k_up  = '0;
+    k_dn  = '0;
+    ok_up = 1'b1;
+    ok_dn = 1'b1;
+    for (int j = 1; j <= DX_MAX; j++) begin
+      if (win_q == '0 || b_last) begin
+        ok_up = ok_up && ((dt <<< 1) >= $signed(s_up[j-1]) + $signed(s_up[j]));
+        ok_dn = ok_dn && ((dt <<< 1) < -($signed(s_dn[j-1]) + $signed(s_dn[j])));
+      end else begin
+        ok_up = ok_up && (t_q - $signed(s_up[j-1]) >= $signed(XW'(FW_HI * 16)));
+        ok_dn = ok_dn && (t_q + $signed(s_dn[j-1]) < $signed(XW'(FW_LO * 16)));
+      end
+      ok_up = ok_up && (PW'(j) <= room);
+      ok_dn = ok_dn && (PW'(j) <= units);
+      if (ok_up) k_up = (DW+1)'(j);
+      if (ok_dn) k_dn = (DW+1)'(j);
+    end
+    mv_up = (k_up != '0);
+    mv_dn = (k_dn != '0);
     // learning: the integrator's settled change after a hand-over, in 1/16 LSB
     r16     = $signed({2'b0, integ16}) - $signed({2'b0, lrn_i0_q});
     r_rnd   = (r16 + 14'sd32) >>> 6;                // a quarter of the change, in whole LSBs
@@ -275,11 +307,11 @@ module sequencer #(
           walk_dx = lup_q ? (DW+1)'(1) : -(DW+1)'(1);
           t_d     = lup_q ? t_q - kcu : t_q + kcd;
         end else if (mv_up && !c_top && lph_q == '0) begin
-          walk_dx = (DW+1)'(1);
-          t_d     = t_q - kcu;
+          walk_dx = $signed(k_up);
+          t_d     = t_q - $signed(s_up[k_up]);
         end else if (mv_dn && !c_bottom && lph_q == '0) begin
-          walk_dx = -(DW+1)'(1);
-          t_d     = t_q + kcd;
+          walk_dx = -$signed(k_dn);
+          t_d     = t_q + $signed(s_dn[k_dn]);
         end else begin
           f_load   = 1'b1;
           load_val = {t_fine, 8'd0};
