@@ -20,8 +20,13 @@ module sequencer #(
   parameter int unsigned SAT_N = 8,
   // WIN: the counter's window (freq_counter)
   parameter int unsigned WIN = 64,
-  // WAIT_N: cycles from a code change to the window (the new code, the counter's synchroniser)
-  parameter int unsigned WAIT_N = 4,
+  // WAIT_N: BWAIT's cycles, restart raised at their start and the window after them. restart
+  //         falls at ckr edge k (BWAIT's first), the divider leaves restart at the ref rising edge
+  //         T_ref/2 later and its edges come at k + 1/2 + j T_ref. The counter's first sample, at
+  //         k + WAIT_N = k + 3, reads the count of edge k + 1 (its two synchronising flops), before
+  //         the first div edge; its last, 64 cycles on, reads the count of k + 65: 64 edges at
+  //         f_ref, each count 1 / 64.5 of f_div, the count's steps half a count either side of it
+  parameter int unsigned WAIT_N = 3,
   // CNW: the counter's count bits (freq_counter GW: up to 8 x WIN, no wrap below the DCO's top)
   parameter int unsigned CNW = 9,
   // BAND_MAX: counter windows of one band search at most
@@ -105,14 +110,14 @@ module sequencer #(
 
   typedef enum logic [3:0] {
     S_RESET   = 4'd0,   // restart held; the matrix keeps its state, so the walk counts from it
-    S_PRESET  = 4'd1,   // walk to PRESET_C, DX_MAX a cycle
-    S_BAND    = 4'd2,   // one counter window: t = I + (64 - count) x N x q16 / 64
+    S_PRESET  = 4'd1,   // walk to PRESET_C, DX_MAX a cycle; restart held for the band search
+    S_BAND    = 4'd2,   // one counter window from the release: t = I + (64 - count) x N x q16 / 64
     S_REALIGN = 4'd3,   // restart for one cycle: the divider restarts at the next reference edge
     S_TRACK   = 4'd4,   // filter after BLANK, geared for GEAR_N; two slips: back to BAND
     S_LOCKED  = 4'd5,   // loss of lock: SAT_N saturated updates or a slip; a new N: a step
     S_NORM    = 4'd6,   // norm's sub-states 6..12 in dbg_state
     S_BMOVE   = 4'd13,  // up to DX_MAX units a cycle until t is in the row's middle, then I <= t
-    S_BWAIT   = 4'd14   // WAIT_N cycles for the new code and the counter's synchroniser
+    S_BWAIT   = 4'd14   // restart for a cycle, the divider released WAIT_N cycles before the window
   } state_e;
 
   localparam int unsigned DX_MAX = (1 << DW) - 1;
@@ -290,7 +295,7 @@ module sequencer #(
         walk_dx = step;
         rem_d   = rem_q - (PW+1)'(step);
         if (rem_q == '0) begin
-          restart_d = 1'b0;
+          restart_d = !band_off;                     // the band search releases it in BWAIT
           trk_d     = '0;
           lcnt_d    = '0;
           slip_d    = '0;
@@ -313,19 +318,17 @@ module sequencer #(
           walk_dx = -$signed(k_dn);
           t_d     = t_q + $signed(s_dn[k_dn]);
         end else begin
-          f_load   = 1'b1;
-          load_val = {t_fine, 8'd0};
-          trk_d    = '0;
-          if (b_last) begin
-            restart_d = 1'b1;
-            state_d   = S_REALIGN;
-          end else begin
-            state_d   = S_BWAIT;
-          end
+          f_load    = 1'b1;
+          load_val  = {t_fine, 8'd0};
+          trk_d     = '0;
+          restart_d = 1'b1;
+          if (b_last) state_d = S_REALIGN;
+          else        state_d = S_BWAIT;
         end
       end
       S_BWAIT: begin
-        trk_d = trk_q + 1'b1;
+        restart_d = 1'b0;
+        trk_d     = trk_q + 1'b1;
         if (trk_q == TW'(WAIT_N - 1)) state_d = S_BAND;
       end
       S_BAND: begin
