@@ -25,3 +25,8 @@ steps) where the budget has +-7 units an update; and the counter's one-count res
 is applied whole, so a window that reads one count off a nearly right frequency presets the
 integrator 1.5 % off and TRACK takes about 0.55 us to pull in (ss, 12 -> 21). A window aligned to
 a divider restart (the remainder then known to half a count, 0.8 %) would remove most of it.
+
+**Second pass.** Both are built: the predicted move takes up to 7 units a cycle (the line's ratio
+summed over the units moved) and each window starts at a divider restart, so its count stands for
++-1/2. With settling read at the window's end, the worst pair reads 0.674 / 0.682 / 0.758 us
+(measured tt / ss / ff) against 0.902 / 0.978 / 0.962 before (doc/failures/model-settle-window-centre.md).
