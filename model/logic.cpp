@@ -19,7 +19,7 @@ Logic::~Logic() { top_->final(); }
 
 void Logic::reset() {
     queue_.clear();
-    lfsr_next_ = 0;
+    lfsr_seed_ = lfsr_next_ = 0;
     top_->ckr = 0;
     top_->div = 0;
     top_->tdc_q = 0;
@@ -47,13 +47,21 @@ unsigned dither_seed(uint64_t seed) {
     return v ? v : 1u;
 }
 
-// The state is put into the flop and into its next-state net, which the Verilated model keeps
-// from its last evaluation; the next ckr edge's state is checked against the LFSR's own step.
+// The state is put in at the ckr edge that ends the ckr domain's reset (the modulator's first
+// cycle out of reset starts from it, as from a SEED strap), into the flop and into its next-state
+// net, which the Verilated model keeps from its last evaluation; the next edge's state is
+// checked against the LFSR's own step.
 void Logic::seed_dither(unsigned state) {
     if (state == 0 || state > 0xffff) throw std::runtime_error("the modulator's LFSR state must be 1 .. 65535");
-    top_->rootp->adpll_ctrl__DOT__u_dsm__DOT__lfsr_q = state;
-    top_->rootp->adpll_ctrl__DOT__u_dsm__DOT__lfsr_d = lfsr_cycle(state);
-    lfsr_next_ = lfsr_cycle(state);
+    lfsr_seed_ = state;
+    lfsr_next_ = 0;
+}
+
+void Logic::put_seed() {
+    top_->rootp->adpll_ctrl__DOT__u_dsm__DOT__lfsr_q = lfsr_seed_;
+    top_->rootp->adpll_ctrl__DOT__u_dsm__DOT__lfsr_d = lfsr_cycle(lfsr_seed_);
+    lfsr_next_ = lfsr_cycle(lfsr_seed_);
+    lfsr_seed_ = 0;
 }
 
 void Logic::write(int addr, int value) { queue_.emplace_back(addr, value); }
@@ -66,8 +74,11 @@ int Logic::read(int addr) {
 
 void Logic::set_taps(uint32_t q) { top_->tdc_q = q; }
 
+// A bus write waits until the logic's ckr domain is out of reset (its synchroniser releases it on
+// the second ckr edge after rst_n rises): a write into a register held in reset would be lost.
 void Logic::ckr(bool level) {
-    if (level && !queue_.empty()) {
+    bool out_of_reset = (top_->rootp->adpll_ctrl__DOT__u_rs_ckr__DOT__q_q >> 1) & 1;
+    if (level && !queue_.empty() && out_of_reset) {
         top_->reg_addr = queue_.front().first;
         top_->reg_wdata = queue_.front().second;
         top_->reg_we = 1;
@@ -80,6 +91,7 @@ void Logic::ckr(bool level) {
             throw std::runtime_error("the modulator's seed did not take in the Verilated logic");
         lfsr_next_ = 0;
     }
+    if (level && lfsr_seed_ && ((top_->rootp->adpll_ctrl__DOT__u_rs_ckr__DOT__q_q >> 1) & 1)) put_seed();
     if (level && top_->reg_we) {
         top_->reg_we = 0;
         top_->eval();
@@ -116,3 +128,22 @@ int Logic::dsm_acc() const {
     int v = top_->rootp->adpll_ctrl__DOT__u_dsm__DOT__acc_q & 0x7ff;   // AW = FW + 3 = 11 bits
     return v >= 0x400 ? v - 0x800 : v;
 }
+
+// The second K_c / K_f point's phase: 0 the step to N = 12, 1 averaging, 2 the forced move and its
+// relock, 3 averaging again.
+int Logic::lo_phase() const {
+    const auto* r = top_->rootp;
+    return r->adpll_ctrl__DOT__u_seq__DOT__lo_q ? int(r->adpll_ctrl__DOT__u_seq__DOT__lph_q) : -1;
+}
+
+// The gear of the next update (the sequencer's f_gear, kept readable by model/public.vlt).
+bool Logic::gear_on() const { return top_->rootp->adpll_ctrl__DOT__u_seq__DOT__f_gear; }
+
+// The N of the gains in use: the N the gains block last took, once alpha and beta of it are in
+// (its serial division past step 2), else -1 (the old set still in use).
+int Logic::gains_n() const {
+    const auto* r = top_->rootp;
+    int step = r->adpll_ctrl__DOT__u_gains__DOT__step_q;
+    return step == 0 || step == 3 ? int(r->adpll_ctrl__DOT__u_gains__DOT__n_q) : -1;
+}
+int Logic::n_act() const { return top_->rootp->adpll_ctrl__DOT__u_seq__DOT__n_act_q; }

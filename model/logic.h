@@ -30,8 +30,8 @@ public:
     Logic();
     ~Logic();
     void reset();                        // rst_n low, then high: registers at their reset values
-    // The fine modulator's LFSR state, put in after reset (rtl/dsm1.sv: x^16 + x^14 + x^13 + x^11
-    // + 1, FW = 8 steps a cycle); non-zero. Checked at the next ckr rising edge.
+    // The fine modulator's LFSR state from its first cycle out of reset (rtl/dsm1.sv: x^16 + x^14
+    // + x^13 + x^11 + 1, FW = 8 steps a cycle); non-zero. Checked at the edge after it is put in.
     void seed_dither(unsigned state);
     void write(int addr, int value);     // taken at the next ckr rising edge, one a cycle, in order
     int read(int addr);                  // combinational read of reg_addr
@@ -50,11 +50,18 @@ public:
     int e() const;                       // dbg_e, signed
     double integ() const;                // dbg_i in fine LSBs
     int dsm_acc() const;                 // the fine modulator's accumulator (u_dsm.acc_q), signed
+    // Read inside the Verilated model, for the bench's white-box checks:
+    int lo_phase() const;                // the cold start's second K_c / K_f point: -1 outside, else its phase 0..3
+    bool gear_on() const;                // the filter geared in the next update
+    int gains_n() const;                 // the N of the gains in use (-1: a new set being computed)
+    int n_act() const;                   // the N in use
 
 private:
     std::unique_ptr<Vadpll_ctrl> top_;
     std::deque<std::pair<int, int>> queue_;
+    unsigned lfsr_seed_ = 0;             // the LFSR's state to put in when reset ends (0: none)
     unsigned lfsr_next_ = 0;             // the LFSR's state due after the next ckr edge (0: none)
+    void put_seed();
 };
 
 // The LFSR's state after reset for a model seed: seed 1 keeps the logic's strap (adpll_ctrl

@@ -5,7 +5,8 @@ module freq_counter #(
                                      // 12.4 GHz, is 4.1 f_ref at N = 12 (8 bits wrapped there)
 ) (
   input  logic          ckr,
-  input  logic          rst_n,
+  input  logic          rst_n,      // ckr domain's reset
+  input  logic          rst_div_n,  // div domain's reset (its own synchroniser)
   input  logic          div,    // divider output, about f_ref
   input  logic          en,     // windows back to back while high
   output logic          valid,  // one pulse with each count
@@ -20,8 +21,8 @@ module freq_counter #(
 
   assign bin_next = bin_q + 1'b1;
 
-  always_ff @(posedge div or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge div or negedge rst_div_n)
+    if (!rst_div_n) begin
       bin_q  <= '0;
       gray_q <= '0;
     end else begin
