@@ -28,5 +28,5 @@ a divider restart (the remainder then known to half a count, 0.8 %) would remove
 
 **Second pass.** Both are built: the predicted move takes up to 7 units a cycle (the line's ratio
 summed over the units moved) and each window starts at a divider restart, so its count stands for
-+-1/2. With settling read at the window's end, the worst pair reads 0.674 / 0.682 / 0.758 us
++-1/2. With settling read at the window's end, the worst pair reads 0.670 / 0.730 / 0.694 us
 (measured tt / ss / ff) against 0.902 / 0.978 / 0.962 before (doc/failures/model-settle-window-centre.md).

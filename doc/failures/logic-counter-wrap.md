@@ -11,5 +11,5 @@ ff file (12.41 GHz, the divider at 1.03 GHz): the window counts 264 edges, the 8
 **Fix.** A 9-bit count (freq_counter GW = 9, up to 8 f_ref), taken whole by the sequencer and
 clamped to +-63 counts as before; its unit bench counts a 0.96 ns divider (266 or 267).
 
-**Run.** `band_top_n12_ff` locks 3.2 us after the release; `band_top_n12_ff_bench` (11.45 GHz,
+**Run.** `band_top_n12_ff` locks 3.0 us after the release; `band_top_n12_ff_bench` (11.45 GHz,
 244 counts, no wrap) passes before and after.

@@ -13,5 +13,6 @@ seed's LFSR state (model/logic.h dither_seed: seed 1 keeps 16'hACE1) into the Ve
 after reset, with its next state, which the Verilated model keeps from its last evaluation
 (without it the deposit is overwritten at the first edge; the model checks that edge).
 
-**Run.** `tests/test_model.py` DitherSeedTest; the bw rows at ss and ff moved (seeds 2 to 4), and
-the dither tone at ff reads -41 or -59 to -61 dBc by seed.
+**Run.** `tests/test_model.py` DitherSeedTest; the bw rows moved (seeds 2 to 4). The dither tone
+reads in two groups by seed (seeds 1 to 8, bench files): -43.1 to -43.5 or -56.9 to -60.2 dBc at
+tt, -41.0 to -41.5 or -53.6 to -58.6 at ff (ss -61.6 to -66.7): one seed read one of them.

@@ -14,7 +14,9 @@ dither seeds: 56 cycles reads the locked loop's own wander at 59 ppm, 64 at 54, 
 in the band search: the predicted coarse move takes up to 7 units a cycle, the line's ratio
 summed over the units moved (it took one a cycle: 12 cycles for 11 units), and the divider is
 restarted at each counter window's start, so a count stands for +-1/2 of a count, not +-1 (the
-residual over the 156 pairs fell from 0.96 / 0.96 / 0.84 counts to 0.55 / 0.53 / 0.53).
+residual over the 156 pairs fell from 0.96 / 0.96 / 0.84 counts to 0.54 / 0.58 / 0.53).
 
-**Run.** `build/model/adpll_model tests/cases/model_X_bench.params sweep`: 0.674 / 0.682 / 0.758
-us (tt / ss / ff), no pair unsettled; logic bench `band_moves`, `band_residual_*_bench` pass.
+**Run.** `build/model/adpll_model tests/cases/model_X_bench.params sweep`: 0.670 / 0.730 / 0.694
+us (tt / ss / ff, with the reset synchronisers and the gear on the new N's gains), no pair
+unsettled, 0.67 to 0.71 us with seeds 2 to 4; logic bench `band_moves`,
+`band_residual_*_bench` pass.
