@@ -150,6 +150,7 @@ module sequencer #(
   logic [5:0]    pcnt_q, pcnt_d;
   logic [17:0]   lsum_q, lsum_d, li0_q, li0_d;
   logic          lup_q, lup_d, frc_q, frc_d, lsat_q, lsat_d, lfail_q, lfail_d;
+  logic [1:0]    mdir_q, mdir_d;                   // this coarse move's direction so far: up, down
   logic [PW+1:0] lx_q, lx_d;
   logic signed [18:0] ldi;
   logic [18:0]   lrat;
@@ -159,19 +160,66 @@ module sequencer #(
   logic [4:0]    n_tgt;
   logic signed [CNW:0] err_w;                      // 64 - count
   logic signed [8:0]  err;                         // 64 - count, clamped
-  logic signed [XW-1:0] kcu, kcd, t_win, t_half, t_step, dt;
+  logic signed [XW-1:0] kcu, kcd, t_win, t_half, t_step;
   logic signed [12:0] dn;
   logic signed [13:0] r16, r_rnd;
   logic signed [9:0]  kc_est;
   logic [11:0]   q16c;
   logic [7:0]    kc_base;
   logic [11:0]   t_fine;
-  // the band search's moves: s_up[j], s_dn[j] the fine change of a move of j units up or down
-  logic signed [XW-1:0] sl;
-  logic [DX_MAX:0][XW-1:0] s_up, s_dn;
-  logic [DW:0]   k_up, k_dn;
-  logic          ok_up, ok_dn;
+  // the band search's moves, in YW bits: |s| <= 28 x 127 x 16 (7 units of the largest ratio and
+  // its slope) < 2^16, the thresholds twice that. sm[j]: the fine change of j units, th[j]: twice
+  // the threshold unit j is taken at; xm: twice t against them, saturated to YW bits
+  localparam int unsigned YW = 19;
+  logic signed [YW-1:0] sl, xm, rm, dm, sm_run;
+  logic signed [XW-1:0] dt;                       // t less the row's middle
+  logic [DX_MAX:0][YW-1:0] sm, th;
+  logic [DW:0]   km;
+  logic          okm, centre, m_up;
   logic [PW-1:0] room;
+
+  // a band target difference saturated to YW bits (beyond any move's threshold either way)
+  function automatic logic signed [YW-1:0] sat_y(input logic signed [XW-1:0] v);
+    if (v > $signed(XW'((1 << (YW - 1)) - 1)))  return YW'((1 << (YW - 1)) - 1);
+    else if (v < -$signed(XW'(1 << (YW - 1))))  return YW'(1 << (YW - 1));
+    else                                        return v[YW-1:0];
+  endfunction
+
+  // A move of j units: unit j up from the units on takes kc_up16 + (j - 1) sl, down
+  // kc_dn16 - (j - 1) sl, sl = kc_up16 - kc_dn16 the line's change a unit, and j units move the
+  // fine word by sm[j], the sum of units 1 .. j. The move takes the most units, up to DX_MAX
+  // (the shifter's step, one row wrap at most) and the matrix's end, each of which the one-unit
+  // rule would take: to the middle, unit j while t - sm[j - 1] is past half of unit j; between
+  // windows, while t - sm[j - 1] is outside FW_LO..FW_HI. Its direction is known beforehand (t
+  // above the middle, or above FW_HI: up), so one chain serves both. Compared at twice their
+  // size, so that the half is exact: with it rounded, an odd ratio and t on the half took a unit
+  // up and the same unit down, cycle after cycle.
+  always_comb begin
+    centre = (win_q == '0) || b_last;
+    dt     = t_q - MID;
+    m_up   = centre ? (dt >= 0) : (t_q >= $signed(XW'(FW_HI * 16)));
+    sl     = YW'(kcu) - YW'(kcd);
+    if (m_up) xm = sat_y(centre ? (dt <<< 1) : ((t_q - XW'(FW_HI * 16)) <<< 1));
+    else      xm = sat_y(centre ? -(dt <<< 1) - XW'(1) : ((XW'(FW_LO * 16) - t_q) <<< 1) - XW'(1));
+    rm     = m_up ? YW'(kcu) : YW'(kcd);
+    dm     = m_up ? sl : -sl;
+    sm_run = '0;
+    sm[0]  = '0;
+    th[0]  = '0;
+    for (int j = 1; j <= DX_MAX; j++) begin
+      th[j]  = centre ? (sm_run <<< 1) + rm : (sm_run <<< 1);
+      sm_run = sm_run + rm;
+      sm[j]  = sm_run;
+      rm     = rm + dm;
+    end
+    room = m_up ? PW'(NU) - units : units;
+    km   = '0;
+    okm  = 1'b1;
+    for (int j = 1; j <= DX_MAX; j++) begin
+      okm = okm && (xm >= $signed(th[j])) && (PW'(j) <= room);
+      if (okm) km = (DW+1)'(j);
+    end
+  end
 
   always_comb begin
     small_e = (e <= $signed(EW'(LOCK_E))) && (e >= -$signed(EW'(LOCK_E)));
@@ -197,44 +245,13 @@ module sequencer #(
             + ((t_win - $signed({{(XW-12){1'b0}}, integ16})) >>> 1);
     t_step  = $signed({{(XW-12){1'b0}}, integ16}) + XW'(dn) * $signed({{(XW-12){1'b0}}, q16c});
     t_fine  = (t_q < 0) ? '0 : ((t_q > XW'(4095)) ? 12'd4095 : t_q[11:0]);
-    dt      = t_q - MID;
     // before the first window, and after the last, the fine word is centred (within K_c/K_f / 2
     // of the middle); between windows a correction moves the matrix only when the fine word
     // would leave FW_LO..FW_HI, so that a K_c/K_f off by some percent does not make the
     // correction jump between two units, the counter's resolution apart, window after window
     b_last = (win_q != '0) && (!big_err || win_q == 3'(BAND_MAX) || (win_q == 3'd1 && one_err));
-    // A move of j units: the j-th unit up from the units on takes kc_up16 + (j - 1) sl, down
-    // kc_dn16 - (j - 1) sl, sl = kc_up16 - kc_dn16 the line's change a unit; so j units move the
-    // fine word by j kc + j (j - 1) / 2 sl. The move takes the most units, up to DX_MAX (the
-    // shifter's step, one row wrap at most) and the matrix's end, each of which the one-unit rule
-    // would take: to the middle, unit j while t - s(j - 1) is past half of unit j
-    // (2 dt >= s(j - 1) + s(j)); between windows, unit j while t - s(j - 1) is outside
-    // FW_LO..FW_HI.
-    sl = kcu - kcd;
-    for (int j = 0; j <= DX_MAX; j++) begin
-      s_up[j] = XW'(j) * kcu + XW'(j * (j - 1) / 2) * sl;
-      s_dn[j] = XW'(j) * kcd - XW'(j * (j - 1) / 2) * sl;
-    end
-    room  = PW'(NU) - units;
-    k_up  = '0;
-    k_dn  = '0;
-    ok_up = 1'b1;
-    ok_dn = 1'b1;
-    for (int j = 1; j <= DX_MAX; j++) begin
-      if (win_q == '0 || b_last) begin
-        ok_up = ok_up && ((dt <<< 1) >= $signed(s_up[j-1]) + $signed(s_up[j]));
-        ok_dn = ok_dn && ((dt <<< 1) < -($signed(s_dn[j-1]) + $signed(s_dn[j])));
-      end else begin
-        ok_up = ok_up && (t_q - $signed(s_up[j-1]) >= $signed(XW'(FW_HI * 16)));
-        ok_dn = ok_dn && (t_q + $signed(s_dn[j-1]) < $signed(XW'(FW_LO * 16)));
-      end
-      ok_up = ok_up && (PW'(j) <= room);
-      ok_dn = ok_dn && (PW'(j) <= units);
-      if (ok_up) k_up = (DW+1)'(j);
-      if (ok_dn) k_dn = (DW+1)'(j);
-    end
-    mv_up = (k_up != '0);
-    mv_dn = (k_dn != '0);
+    mv_up  = m_up && (km != '0);
+    mv_dn  = !m_up && (km != '0);
     // learning: the integrator's settled change after a hand-over, in 1/16 LSB
     r16     = $signed({2'b0, integ16}) - $signed({2'b0, lrn_i0_q});
     r_rnd   = (r16 + 14'sd32) >>> 6;                // a quarter of the change, in whole LSBs
@@ -262,6 +279,7 @@ module sequencer #(
     li0_d     = li0_q;
     lup_d     = lup_q;
     frc_d     = frc_q;
+    mdir_d    = mdir_q;
     lsat_d    = lsat_q;
     lfail_d   = lfail_q;
     lx_d      = lx_q;
@@ -292,6 +310,7 @@ module sequencer #(
         rem_d     = $signed({1'b0, (preset_c > PW'(NU)) ? PW'(NU) : preset_c})
                   - $signed({1'b0, units});
         restart_d = 1'b1;
+        mdir_d    = '0;
         if (en) state_d = S_PRESET;
       end
       S_PRESET: begin
@@ -316,13 +335,18 @@ module sequencer #(
           frc_d   = 1'b0;
           walk_dx = lup_q ? (DW+1)'(1) : -(DW+1)'(1);
           t_d     = lup_q ? t_q - kcu : t_q + kcd;
-        end else if (mv_up && !c_top && lph_q == '0) begin
-          walk_dx = $signed(k_up);
-          t_d     = t_q - $signed(s_up[k_up]);
-        end else if (mv_dn && !c_bottom && lph_q == '0) begin
-          walk_dx = -$signed(k_dn);
-          t_d     = t_q + $signed(s_dn[k_dn]);
+        end else if (mv_up && !c_top && lph_q == '0 && !mdir_q[1]) begin
+          // a move goes one way within a visit: two half-unit ratios a rounding LSB apart
+          // would otherwise leave a t that takes a unit up and the same unit down for good
+          walk_dx = $signed(km);
+          t_d     = t_q - XW'($signed(sm[km]));
+          mdir_d  = 2'b01;
+        end else if (mv_dn && !c_bottom && lph_q == '0 && !mdir_q[0]) begin
+          walk_dx = -$signed(km);
+          t_d     = t_q + XW'($signed(sm[km]));
+          mdir_d  = 2'b10;
         end else begin
+          mdir_d    = '0;
           f_load    = 1'b1;
           load_val  = {t_fine, 8'd0};
           trk_d     = '0;
@@ -529,6 +553,7 @@ module sequencer #(
       cold_d    = 1'b1;
       lo_d      = 1'b0;
       nm_go     = 1'b0;
+      mdir_d    = '0;
     end
     // The second K_c / K_f point lives only within its cold start: any branch that ends it (EN,
     // RECAL, NORM_OFF, a failed point) ends the point too, so that coarse moves and hand-overs,
@@ -565,6 +590,7 @@ module sequencer #(
       li0_q     <= '0;
       lup_q     <= 1'b0;
       frc_q     <= 1'b0;
+      mdir_q    <= '0;
       lsat_q    <= 1'b0;
       lfail_q   <= 1'b0;
       lx_q      <= '0;
@@ -594,6 +620,7 @@ module sequencer #(
       li0_q     <= li0_d;
       lup_q     <= lup_d;
       frc_q     <= frc_d;
+      mdir_q    <= mdir_d;
       lsat_q    <= lsat_d;
       lfail_q   <= lfail_d;
       lx_q      <= lx_d;
