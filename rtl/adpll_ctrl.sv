@@ -10,6 +10,8 @@ module adpll_ctrl #(
   parameter int unsigned GF_RST       = 123,   // g_f 0.24, tt (1/512, 9 bits)
   parameter int unsigned KCKF_RST     = 91,    // K_c / K_f at 6 GHz, tt
   parameter int unsigned BW_RST       = 16,
+  // DSM_SEED: the fine modulator's LFSR state at reset (dsm1 SEED; 0 is taken as 1)
+  parameter logic [15:0] DSM_SEED     = 16'hACE1,
   // NQ: TDC taps, 32 steps; EW = log2(NQ) = 5: e signed -16..+15
   parameter int unsigned NQ = 32,
   parameter int unsigned EW = $clog2(NQ),
@@ -75,7 +77,9 @@ module adpll_ctrl #(
   logic                 g_busy;
   logic                 fc_en, fc_valid, nm_go, nm_active, nm_done, nm_swallow, nm_swallow_dn, nm_run;
   logic                 nm_ho_en, nm_up, nm_dn, cal_we, nm_gf_we, kc_we, lol_set, recal_ack, s_load;
-  logic [7:0]           fc_count, cal_kckf, kc_new;
+  localparam int unsigned FCW = 9;  // the frequency counter's count bits: up to 8 x 64 a window
+  logic [FCW-1:0]       fc_count;
+  logic [7:0]           cal_kckf, kc_new;
   logic [8:0]           cal_m24, cal_gf;
   logic                 nm_iload, nm_qonly, nm_qwe;
   logic [11:0]          nm_q;
@@ -122,11 +126,11 @@ module adpll_ctrl #(
     .ckr, .rst_n(rst_ckr_n), .tdc_q, .e
   );
 
-  freq_counter #(.WIN(64), .GW(8)) u_count (
+  freq_counter #(.WIN(64), .GW(FCW)) u_count (
     .ckr, .rst_n(rst_ckr_n), .rst_div_n, .div, .en(fc_en), .valid(fc_valid), .count(fc_count)
   );
 
-  sequencer #(.NU(NR * NC), .PW(CW), .DW(SW), .EW(EW), .N_RST(N_RST)) u_seq (
+  sequencer #(.NU(NR * NC), .PW(CW), .DW(SW), .EW(EW), .CNW(FCW), .N_RST(N_RST)) u_seq (
     .ckr, .rst_n(rst_ckr_n), .e, .en, .band_off, .norm_off, .lol_off, .hold, .recal, .n_reg, .preset_c,
     .preset_f, .units, .kckf, .kc_up16, .kc_dn16, .near_lo, .kc_lo, .q16,
     .integ16(integ[IW+FI-1 -: 12]), .ho_up, .ho_dn, .c_top, .c_bottom, .fc_valid, .fc_count,
@@ -167,7 +171,7 @@ module adpll_ctrl #(
     .c_bottom, .w_int, .w_frac, .ho_up, .ho_dn, .integ
   );
 
-  dsm1 #(.IW(IW), .FW(FW)) u_dsm (
+  dsm1 #(.IW(IW), .FW(FW), .SEED(DSM_SEED)) u_dsm (
     .ckr, .rst_n(rst_ckr_n), .w_int, .w_frac, .fine, .dith
   );
 

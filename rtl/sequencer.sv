@@ -19,9 +19,17 @@ module sequencer #(
   // SAT_E, SAT_N: loss of lock after 8 updates in a row with |e| >= 15 (the TDC's ends)
   parameter int unsigned SAT_E = 15,
   parameter int unsigned SAT_N = 8,
-  // WIN: the counter's window (freq_counter); WAIT_N: cycles from a code change to the window
+  // WIN: the counter's window (freq_counter)
   parameter int unsigned WIN = 64,
-  parameter int unsigned WAIT_N = 4,
+  // WAIT_N: BWAIT's cycles, restart raised at their start and the window after them. restart
+  //         falls at ckr edge k (BWAIT's first), the divider leaves restart at the ref rising edge
+  //         T_ref/2 later and its edges come at k + 1/2 + j T_ref. The counter's first sample, at
+  //         k + WAIT_N = k + 3, reads the count of edge k + 1 (its two synchronising flops), before
+  //         the first div edge; its last, 64 cycles on, reads the count of k + 65: 64 edges at
+  //         f_ref, each count 1 / 64.5 of f_div, the count's steps half a count either side of it
+  parameter int unsigned WAIT_N = 3,
+  // CNW: the counter's count bits (freq_counter GW: up to 8 x WIN, no wrap below the DCO's top)
+  parameter int unsigned CNW = 9,
   // BAND_MAX: counter windows of one band search at most
   parameter int unsigned BAND_MAX = 4,
   // ONE_E: a first window whose remainder is within +-ONE_E counts ends the search (the
@@ -70,7 +78,7 @@ module sequencer #(
   input  logic                 c_top,
   input  logic                 c_bottom,
   input  logic                 fc_valid,    // counter window done
-  input  logic [7:0]           fc_count,
+  input  logic [CNW-1:0]       fc_count,
   input  logic                 nm_done,     // normalisation ended
   input  logic                 nm_bad,      // a whole normalisation failed (with nm_done)
   input  logic [3:0]           nm_sub,      // its sub-state
@@ -108,14 +116,14 @@ module sequencer #(
 
   typedef enum logic [3:0] {
     S_RESET   = 4'd0,   // restart held; the matrix keeps its state, so the walk counts from it
-    S_PRESET  = 4'd1,   // walk to PRESET_C, DX_MAX a cycle
-    S_BAND    = 4'd2,   // one counter window: t = I + (64 - count) x N x q16 / 64
+    S_PRESET  = 4'd1,   // walk to PRESET_C, DX_MAX a cycle; restart held for the band search
+    S_BAND    = 4'd2,   // one counter window from the release: t = I + (64 - count) x N x q16 / 64
     S_REALIGN = 4'd3,   // restart for one cycle: the divider restarts at the next reference edge
     S_TRACK   = 4'd4,   // filter after BLANK, geared for GEAR_N; two slips: back to BAND
     S_LOCKED  = 4'd5,   // loss of lock: SAT_N saturated updates or a slip; a new N: a step
     S_NORM    = 4'd6,   // norm's sub-states 6..11 in dbg_state
-    S_BMOVE   = 4'd13,  // a coarse unit a cycle until t is in the row's middle, then I <= t
-    S_BWAIT   = 4'd14   // WAIT_N cycles for the new code and the counter's synchroniser
+    S_BMOVE   = 4'd13,  // up to DX_MAX units a cycle until t is in the row's middle, then I <= t
+    S_BWAIT   = 4'd14   // restart for a cycle, the divider released WAIT_N cycles before the window
   } state_e;
 
   localparam int unsigned DX_MAX = (1 << DW) - 1;
@@ -151,6 +159,7 @@ module sequencer #(
   logic          lqd_q, lqd_d, qlo_ok_q, qlo_ok_d;
   logic [11:0]   qlo_q;
   logic signed [XW-1:0] q_tgt, q_act;
+  logic [1:0]    mdir_q, mdir_d;                   // this coarse move's direction so far: up, down
   logic [PW+1:0] lx_q, lx_d;
   logic signed [18:0] ldi;
   logic [18:0]   lrat;
@@ -158,14 +167,68 @@ module sequencer #(
   logic signed [DW:0] step;
   logic          small_e, sat_e, slip, big_err, one_err, mv_up, mv_dn, b_last;
   logic [4:0]    n_tgt;
+  logic signed [CNW:0] err_w;                      // 64 - count
   logic signed [8:0]  err;                         // 64 - count, clamped
-  logic signed [XW-1:0] kcu, kcd, t_win, t_half, t_step, dt;
+  logic signed [XW-1:0] kcu, kcd, t_win, t_half, t_step;
   logic signed [12:0] dn;
   logic signed [13:0] r16, r_rnd;
   logic signed [9:0]  kc_est;
   logic [11:0]   q16c;
   logic [7:0]    kc_base;
   logic [11:0]   t_fine;
+  // the band search's moves, in YW bits: |s| <= 28 x 127 x 16 (7 units of the largest ratio and
+  // its slope) < 2^16, the thresholds twice that. sm[j]: the fine change of j units, th[j]: twice
+  // the threshold unit j is taken at; xm: twice t against them, saturated to YW bits
+  localparam int unsigned YW = 19;
+  logic signed [YW-1:0] sl, xm, rm, dm, sm_run;
+  logic signed [XW-1:0] dt;                       // t less the row's middle
+  logic [DX_MAX:0][YW-1:0] sm, th;
+  logic [DW:0]   km;
+  logic          okm, centre, m_up;
+  logic [PW-1:0] room;
+
+  // a band target difference saturated to YW bits (beyond any move's threshold either way)
+  function automatic logic signed [YW-1:0] sat_y(input logic signed [XW-1:0] v);
+    if (v > $signed(XW'((1 << (YW - 1)) - 1)))  return YW'((1 << (YW - 1)) - 1);
+    else if (v < -$signed(XW'(1 << (YW - 1))))  return YW'(1 << (YW - 1));
+    else                                        return v[YW-1:0];
+  endfunction
+
+  // A move of j units: unit j up from the units on takes kc_up16 + (j - 1) sl, down
+  // kc_dn16 - (j - 1) sl, sl = kc_up16 - kc_dn16 the line's change a unit, and j units move the
+  // fine word by sm[j], the sum of units 1 .. j. The move takes the most units, up to DX_MAX
+  // (the shifter's step, one row wrap at most) and the matrix's end, each of which the one-unit
+  // rule would take: to the middle, unit j while t - sm[j - 1] is past half of unit j; between
+  // windows, while t - sm[j - 1] is outside FW_LO..FW_HI. Its direction is known beforehand (t
+  // above the middle, or above FW_HI: up), so one chain serves both. Compared at twice their
+  // size, so that the half is exact: with it rounded, an odd ratio and t on the half took a unit
+  // up and the same unit down, cycle after cycle.
+  always_comb begin
+    centre = (win_q == '0) || b_last;
+    dt     = t_q - MID;
+    m_up   = centre ? (dt >= 0) : (t_q >= $signed(XW'(FW_HI * 16)));
+    sl     = YW'(kcu) - YW'(kcd);
+    if (m_up) xm = sat_y(centre ? (dt <<< 1) : ((t_q - XW'(FW_HI * 16)) <<< 1));
+    else      xm = sat_y(centre ? -(dt <<< 1) - XW'(1) : ((XW'(FW_LO * 16) - t_q) <<< 1) - XW'(1));
+    rm     = m_up ? YW'(kcu) : YW'(kcd);
+    dm     = m_up ? sl : -sl;
+    sm_run = '0;
+    sm[0]  = '0;
+    th[0]  = '0;
+    for (int j = 1; j <= DX_MAX; j++) begin
+      th[j]  = centre ? (sm_run <<< 1) + rm : (sm_run <<< 1);
+      sm_run = sm_run + rm;
+      sm[j]  = sm_run;
+      rm     = rm + dm;
+    end
+    room = m_up ? PW'(NU) - units : units;
+    km   = '0;
+    okm  = 1'b1;
+    for (int j = 1; j <= DX_MAX; j++) begin
+      okm = okm && (xm >= $signed(th[j])) && (PW'(j) <= room);
+      if (okm) km = (DW+1)'(j);
+    end
+  end
 
   // q16 at N on the line through (N_LO, qlo) and (N_NORM, q16c): (N - N_LO) / 12 as x 2731 / 2^15
   function automatic logic signed [XW-1:0] q_at(input logic [4:0] n, input logic [11:0] qhi,
@@ -197,10 +260,9 @@ module sequencer #(
     kcu     = $signed({{(XW-12){1'b0}}, kc_up16});
     kcd     = $signed({{(XW-12){1'b0}}, kc_dn16});
     // the counter's remainder in counts, and the fine target it gives
-    err     = 9'sd64 - $signed({1'b0, fc_count});
-    if (err > 9'sd63)  err = 9'sd63;
-    if (err < -9'sd63) err = -9'sd63;
-    slip    = fc_valid && (fc_count != 8'(WIN));
+    err_w   = $signed((CNW+1)'(WIN)) - $signed({1'b0, fc_count});
+    err     = (err_w > (CNW+1)'(63)) ? 9'sd63 : ((err_w < -$signed((CNW+1)'(63))) ? -9'sd63 : err_w[8:0]);
+    slip    = fc_valid && (fc_count != CNW'(WIN));
     big_err = (err > 9'sd1) || (err < -9'sd1);
     one_err = (err <= $signed(9'(ONE_E))) && (err >= -$signed(9'(ONE_E)));
     t_win   = $signed({{(XW-12){1'b0}}, integ16})
@@ -211,22 +273,13 @@ module sequencer #(
             + ((t_win - $signed({{(XW-12){1'b0}}, integ16})) >>> 1);
     t_step  = $signed({{(XW-12){1'b0}}, integ16}) + XW'(dn) * q_tgt;
     t_fine  = (t_q < 0) ? '0 : ((t_q > XW'(4095)) ? 12'd4095 : t_q[11:0]);
-    dt      = t_q - MID;
     // before the first window, and after the last, the fine word is centred (within K_c/K_f / 2
     // of the middle); between windows a correction moves the matrix only when the fine word
     // would leave FW_LO..FW_HI, so that a K_c/K_f off by some percent does not make the
     // correction jump between two units, the counter's resolution apart, window after window
     b_last = (win_q != '0) && (!big_err || win_q == 3'(BAND_MAX) || (win_q == 3'd1 && one_err));
-    if (win_q == '0 || b_last) begin
-      // half a step rounded up on both sides: a move never leaves the word where the move back
-      // is due (with K_c/K_f odd and halves rounded down, dt = -(k + 1) / 2 moved down and then
-      // up again, cycle after cycle)
-      mv_up = dt >= ((kcu + XW'(1)) >>> 1);
-      mv_dn = dt < -((kcd + XW'(1)) >>> 1);
-    end else begin
-      mv_up = t_q >= $signed(XW'(FW_HI * 16));
-      mv_dn = t_q < $signed(XW'(FW_LO * 16));
-    end
+    mv_up  = m_up && (km != '0);
+    mv_dn  = !m_up && (km != '0);
     // learning: the integrator's settled change after a hand-over, in 1/16 LSB
     r16     = $signed({2'b0, integ16}) - $signed({2'b0, lrn_i0_q});
     r_rnd   = (r16 + 14'sd32) >>> 6;                // a quarter of the change, in whole LSBs
@@ -254,6 +307,7 @@ module sequencer #(
     li0_d     = li0_q;
     lup_d     = lup_q;
     frc_d     = frc_q;
+    mdir_d    = mdir_q;
     lsat_d    = lsat_q;
     lfail_d   = lfail_q;
     lqd_d     = lqd_q;
@@ -286,6 +340,7 @@ module sequencer #(
         rem_d     = $signed({1'b0, (preset_c > PW'(NU)) ? PW'(NU) : preset_c})
                   - $signed({1'b0, units});
         restart_d = 1'b1;
+        mdir_d    = '0;
         if (en) state_d = S_PRESET;
       end
       S_PRESET: begin
@@ -293,7 +348,7 @@ module sequencer #(
         walk_dx = step;
         rem_d   = rem_q - (PW+1)'(step);
         if (rem_q == '0) begin
-          restart_d = 1'b0;
+          restart_d = !band_off;                     // the band search releases it in BWAIT
           trk_d     = '0;
           gcnt_d    = '0;
           lcnt_d    = '0;
@@ -310,27 +365,30 @@ module sequencer #(
           frc_d   = 1'b0;
           walk_dx = lup_q ? (DW+1)'(1) : -(DW+1)'(1);
           t_d     = lup_q ? t_q - kcu : t_q + kcd;
-        end else if (mv_up && !c_top && lph_q == '0) begin
-          walk_dx = (DW+1)'(1);
-          t_d     = t_q - kcu;
-        end else if (mv_dn && !c_bottom && lph_q == '0) begin
-          walk_dx = -(DW+1)'(1);
-          t_d     = t_q + kcd;
+        end else if (mv_up && !c_top && lph_q == '0 && !mdir_q[1]) begin
+          // a move goes one way within a visit: two half-unit ratios a rounding LSB apart
+          // would otherwise leave a t that takes a unit up and the same unit down for good
+          walk_dx = $signed(km);
+          t_d     = t_q - XW'($signed(sm[km]));
+          mdir_d  = 2'b01;
+        end else if (mv_dn && !c_bottom && lph_q == '0 && !mdir_q[0]) begin
+          walk_dx = -$signed(km);
+          t_d     = t_q + XW'($signed(sm[km]));
+          mdir_d  = 2'b10;
         end else begin
-          f_load   = 1'b1;
-          load_val = {t_fine, 8'd0};
-          trk_d    = '0;
-          gcnt_d   = '0;
-          if (b_last) begin
-            restart_d = 1'b1;
-            state_d   = S_REALIGN;
-          end else begin
-            state_d   = S_BWAIT;
-          end
+          mdir_d    = '0;
+          f_load    = 1'b1;
+          load_val  = {t_fine, 8'd0};
+          trk_d     = '0;
+          gcnt_d    = '0;
+          restart_d = 1'b1;
+          if (b_last) state_d = S_REALIGN;
+          else        state_d = S_BWAIT;
         end
       end
       S_BWAIT: begin
-        trk_d = trk_q + 1'b1;
+        restart_d = 1'b0;
+        trk_d     = trk_q + 1'b1;
         if (trk_q == TW'(WAIT_N - 1)) state_d = S_BAND;
       end
       S_BAND: begin
@@ -546,6 +604,7 @@ module sequencer #(
       cold_d    = 1'b1;
       lo_d      = 1'b0;
       nm_go     = 1'b0;
+      mdir_d    = '0;
     end
     // The second K_c / K_f point lives only within its cold start: any branch that ends it (EN,
     // RECAL, NORM_OFF, a failed point) ends the point too, so that coarse moves and hand-overs,
@@ -583,6 +642,7 @@ module sequencer #(
       li0_q     <= '0;
       lup_q     <= 1'b0;
       frc_q     <= 1'b0;
+      mdir_q    <= '0;
       lsat_q    <= 1'b0;
       lfail_q   <= 1'b0;
       lqd_q     <= 1'b0;
@@ -616,6 +676,7 @@ module sequencer #(
       li0_q     <= li0_d;
       lup_q     <= lup_d;
       frc_q     <= frc_d;
+      mdir_q    <= mdir_d;
       lsat_q    <= lsat_d;
       lfail_q   <= lfail_d;
       lqd_q     <= lqd_d;
