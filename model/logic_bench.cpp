@@ -64,11 +64,11 @@ long step_to(Loop& L, int n, long max) {
 
 // Cold start at a corner: band search, normalisation, lock at 6 GHz; cal_fail 0; the stored
 // K_c / K_f within 2 of the parameter file's at the code normalised at; GF within 10 % of the
-// file's g_f there (+-10 % in g keeps the bandwidth in 8.5 to 11.6 MHz); M24 within 5 % of the
-// file's M = T_dco / t_res, and the band search's step q16 = 1024 M24 / GF within 5 % of
-// 16 f_ref / K_f there (a step 5 % off leaves 0.6 N steps, 2.5 % of the output, of error after a
-// move from 24 to 12, within the first window's end of +-4 counts). Seeds 1 to 4 (the DCO's
-// noise, the seeds the model's bandwidth rows use): each must pass.
+// file's g_f there (+-10 % in g keeps the bandwidth in 8.5 to 11.6 MHz); M24 within 6 % of the
+// file's M = T_dco / t_res, and the band search's step q16 = 1024 M24 / GF within 6 % of
+// 16 f_ref / K_f there: a step off by d leaves d x dn / N of the output after a move of dn steps
+// to N, at most d (24 to 12), and the first window ends the search within +-4 counts (6.25 %).
+// Seeds 1 to 4 (the DCO's noise, the seeds the model's bandwidth rows use): each must pass.
 void cold_seed(const std::string& corner, long seed);
 void cold(const std::string& corner) {
     for (long seed = 1; seed <= 4; ++seed) {
@@ -93,9 +93,9 @@ void cold_seed(const std::string& corner, long seed) {
     double gf = p.kf(n) / (24 * p.f_ref_hz * p.tdc_step_s) / p.f_ref_hz;
     need(std::fabs(r.gf / 512.0 / gf - 1) <= 0.10, fmt("GF %.3f against %.3f", r.gf / 512.0, gf));
     double m = 1 / (24 * p.f_ref_hz * p.tdc_step_s);
-    need(std::fabs(r.m24 / 8.0 / m - 1) <= 0.05, fmt("M24 %.3f codes against %.3f", r.m24 / 8.0, m));
+    need(std::fabs(r.m24 / 8.0 / m - 1) <= 0.06, fmt("M24 %.3f codes against %.3f", r.m24 / 8.0, m));
     double q16 = 1024.0 * r.m24 / r.gf, q16_true = 16 * p.f_ref_hz / p.kf(n);
-    need(std::fabs(q16 / q16_true - 1) <= 0.05, fmt("1024 M24 / GF %.0f against 16 f_ref / K_f %.0f", q16, q16_true));
+    need(std::fabs(q16 / q16_true - 1) <= 0.06, fmt("1024 M24 / GF %.0f against 16 f_ref / K_f %.0f", q16, q16_true));
     double e = ppm_now(L, 24);
     need(std::fabs(e) <= 100, fmt("locked at %.0f ppm from 6 GHz", e));
 }
@@ -221,8 +221,8 @@ void cal_fail_kckf() {
     Readings x = cal_fail_case(p);
     need(x.r.kckf == 127, fmt("KCKF %.0f, clamped to 127 expected (K_c / K_f %.1f)", x.r.kckf, x.kc));
     need(std::fabs(x.r.gf / 512.0 / x.gf - 1) <= 0.10, fmt("GF %.3f not kept: %.3f", x.r.gf / 512.0, x.gf));
-    need(std::fabs(x.r.m24 / 8.0 / x.m - 1) <= 0.05, fmt("M24 %.2f not kept: %.2f", x.r.m24 / 8.0, x.m));
-    need(std::fabs(1024.0 * x.r.m24 / x.r.gf / x.q16 - 1) <= 0.05,
+    need(std::fabs(x.r.m24 / 8.0 / x.m - 1) <= 0.06, fmt("M24 %.2f not kept: %.2f", x.r.m24 / 8.0, x.m));
+    need(std::fabs(1024.0 * x.r.m24 / x.r.gf / x.q16 - 1) <= 0.06,
          fmt("1024 M24 / GF %.0f against 16 f_ref / K_f %.0f", 1024.0 * x.r.m24 / x.r.gf, x.q16));
 }
 
