@@ -14,5 +14,7 @@ sit near the path's mean.
 after lock, the normalisation runs its swallows alone (qonly) and the sequencer keeps the reading;
 the band search takes q16 on the line through both points at the N moved to (t_step) or locked at
 (the first window's correction), flat at q16 until both are measured, with NORM_OFF, or after a
-failed normalisation. The sweep (build/model/adpll_model FILE sweep): tt_bench 0.606 us, ss_bench
-0.894, ff_bench 0.886, ff_short 0.874, ss_wire2x 1.002 (24 -> 12).
+failed normalisation. The sweep (build/model/adpll_model FILE sweep, with the band search as
+merged from main on 2026-12-21, settling read at the averaging window's end), flat q16 against the
+line: tt_bench 0.674 / 0.666 us, ss_bench 1.066 (22 -> 12) / 0.666, ff_bench 0.698 / 0.678,
+ss_wire2x 1.038 / 0.834, ff_short 0.718 / 0.698.

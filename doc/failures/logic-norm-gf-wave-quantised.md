@@ -13,7 +13,8 @@ the rounding at one fixed point, not averaged over it.
 random walk spreads the phase over several codes, so the rounding averages out, while the phase
 stays inside the line up to g 0.5; the word's level is taken out of the correlation (u2 + u3 -
 2 u_ref). More than 128 of the 1,024 cycles at the TDC's ends void the reading (g over the
-range). Cold start, GF against 512 g_f: tt_bench 0.238 / 0.240, ss_bench 0.115 / 0.116,
-ff_bench 0.404 / 0.407, ss_wire2x 0.0566 / 0.0570, ff_short 0.451 / 0.452. GF is written as soon
+range). Cold start, g_f read against the file's: tt_bench 0.242 / 0.240, ss_bench 0.117 /
+0.116, ff_bench 0.408 / 0.407, ss_wire2x 0.0586 / 0.0570, ff_short 0.449 / 0.452 (seed 1; within
+2.9 % over seeds 1 to 4 and the eight files). GF is written as soon
 as it is read, so the swallows and the K_c / K_f hand-over run on the normalised loop (at
 ss_wire2x the strap's gains are four times under it, and the hand-over's error saturated there).

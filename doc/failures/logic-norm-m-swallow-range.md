@@ -18,5 +18,9 @@ over the recovery is f_ref / K_f LSBs whatever the TDC saturates on the way. rtl
 fine word (1/16 LSB) over eight windows of 256 cycles, each after a swallow up (p = N + 1) or down
 (p = N - 1) in Thue-Morse order (+ - - + - + + -, so the word's level and drift cancel), and
 takes q16 = sum / 8 and M24 = q16 GF / 1024. Cold start, M24 against the file's M: tt_bench
-22.875 / 22.80 codes, ss_bench 16.75 / 16.53, ff_bench 29.625 / 29.77, ss_wire2x 10.375 / 10.29,
-ff_short 33.125 / 33.08 (build/model/adpll_model FILE cold).
+23.375 / 22.80 codes, ss_bench 17.0 / 16.53, ff_bench 30.125 / 29.77, ss_wire2x 10.625 / 10.29,
+ff_short 33.0 / 33.08 (build/model/adpll_model FILE cold, seed 1); over seeds 1 to 4 and the
+eight parameter files M24 is within 5.1 % and q16 within 4.5 %, the DCO's own wander over the
+windows (the typed-in files' noise) the largest part. Summing the phase error's change over each
+window (e averaged at its ends) was tried and moved nothing; sixteen windows of 128 cycles halved
+the spread at tt, ss and ff but left ss_wire2x's recovery short (M24 +5.7 %).

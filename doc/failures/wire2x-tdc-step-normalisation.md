@@ -20,7 +20,7 @@ slowest corner with the wire's uncertainty.
 The normalisation's side is now made: M is accepted from 7.9 to 37 codes and g_f from 0.029 to
 0.60, over the TDC steps of 4.5 to 21 ps, and both are read over that range
 (logic-norm-m-swallow-range.md, logic-norm-gf-wave-quantised.md). With this study's ss figures
-(tests/cases/model_ss_wire2x.params) the cold start reads M 10.375, g_f 0.0566 with cal_fail 0, and
-the model's bandwidth is 10.5 to 12.9 MHz, peaking 1.53 dB, settle 1.002 us (24 -> 12). The TDC
-step's sensitivity to its wire stands, and lock's window in codes with it
+(tests/cases/model_ss_wire2x.params) the cold start reads M 10.625, g_f 0.0586 with cal_fail 0, and
+the model's bandwidth is 10.0 to 12.8 MHz, peaking 1.67 dB, settle 0.834 us. The TDC step's
+sensitivity to its wire stands, and lock's window in codes with it
 (logic-lock-window-tdc-step.md).
