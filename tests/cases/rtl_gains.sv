@@ -2,14 +2,17 @@
 // 1 % of the first cut's 2607 and 74; q16 = 1024 x 182 / 113 = 1649. Recomputed when an input
 // changes, the three outputs together, within 100 cycles: N 12 at GF 123: alpha 1193, beta 34
 // (764.59 x 16 x 12 / 123, 21.85 x 16 x 12 / 123: half of N = 24's, not double); BW 32: twice;
-// GF 200 (ff), N 24: alpha 1468, beta 42; M24 238 at GF 200: q16 1219. Every value against the
-// real-valued formula, to 0.5 % and one count.
+// GF 200 (ff), N 24: alpha 1468, beta 42; M24 238 at GF 200: q16 1219. The 9-bit registers at
+// the accepted ranges' ends: GF 307 (g 0.60) with M24 296 (37 codes): alpha 956, beta 27, q16 987;
+// GF 15 (g 0.029) with M24 63 (7.9 codes): alpha 19573 (over 14 bits), beta 559, q16 4301. Every
+// value against the real-valued formula, to 0.5 % and one count.
 `timescale 1ns/1ps
 module rtl_gains;
   logic ckr = 1'b0, rst_n = 1'b1, busy;
   logic [4:0] n = 5'd24;
-  logic [7:0] gf = 8'd113, bw = 8'd16, m24 = 8'd182;
-  logic [13:0] alpha;
+  logic [8:0] gf = 9'd113, m24 = 9'd182;
+  logic [7:0] bw = 8'd16;
+  logic [14:0] alpha;
   logic [9:0] beta;
   logic [15:0] q16;
   int errors = 0;
@@ -40,13 +43,13 @@ module rtl_gains;
     while (busy && k < 200) begin @(negedge ckr); k++; end
     // alpha and beta in within two divisions (2 x 30 cycles); q16 one division later
     if (k > 64) begin $display("FAIL %s: %0d cycles", what, k); errors++; end
-    if (alpha != 14'(a_want) || beta != 10'(b_want)) begin
+    if (alpha != 15'(a_want) || beta != 10'(b_want)) begin
       $display("FAIL %s: alpha %0d beta %0d when busy fell, expected %0d %0d", what, alpha, beta,
                a_want, b_want);
       errors++;
     end
     repeat (32) @(negedge ckr);
-    if (alpha != 14'(a_want) || beta != 10'(b_want) || q16 != 16'(q_want)) begin
+    if (alpha != 15'(a_want) || beta != 10'(b_want) || q16 != 16'(q_want)) begin
       $display("FAIL %s: alpha %0d beta %0d q16 %0d, expected %0d %0d %0d", what, alpha, beta,
                q16, a_want, b_want, q_want);
       errors++;
@@ -57,19 +60,23 @@ module rtl_gains;
   initial begin
     #0.5 rst_n = 1'b0;
     #1 rst_n = 1'b1;
-    if (alpha != 14'd2598 || beta != 10'd74 || q16 != 16'd1649) begin
+    if (alpha != 15'd2598 || beta != 10'd74 || q16 != 16'd1649) begin
       $display("FAIL reset values %0d %0d %0d", alpha, beta, q16); errors++;
     end
     if (alpha < 0.99 * 2607 || alpha > 1.01 * 2607) begin $display("FAIL alpha against 2607"); errors++; end
     check("reset");
-    gf = 8'd123; n = 5'd12;
+    gf = 9'd123; n = 5'd12;
     #0.1;
     if (!busy) begin $display("FAIL no recompute"); errors++; end
     settle(1193, 34, 1515, "GF 123, N 12");
     bw = 8'd32;
     settle(2387, 68, 1515, "BW 32");
-    bw = 8'd16; gf = 8'd200; n = 5'd24; m24 = 8'd238;
+    bw = 8'd16; gf = 9'd200; n = 5'd24; m24 = 9'd238;
     settle(1468, 42, 1219, "GF 200, N 24, M24 238");
+    gf = 9'd307; m24 = 9'd296;
+    settle(956, 27, 987, "GF 307, M24 296");
+    gf = 9'd15; m24 = 9'd63;
+    settle(19573, 559, 4301, "GF 15, M24 63");
     if (errors != 0) $fatal(1, "rtl_gains: %0d errors", errors);
     $display("PASS rtl_gains");
     $finish;
