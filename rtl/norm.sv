@@ -66,7 +66,8 @@ module norm #(
   sub_e           sub_q;
   logic [CW-1:0]  cnt_q;
   logic [15:0]    pn_q;                     // the wave's sequence
-  logic [11:0]    uref_q;                   // the fine word's level under the wave
+  logic [11:0]    uref_q;                   // the integrator before the wave (or the swallows
+                                            // alone): the word's level, and HOLD's restore
   logic signed [15:0] a_q;
   logic signed [24:0] b_q;
   logic [CW-1:0]  gsat_q;                   // correlated cycles with e at the TDC's ends

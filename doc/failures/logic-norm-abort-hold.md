@@ -13,6 +13,10 @@ next start pulse came, so that pulse was lost. HOLD froze its state, outputs inc
 starts; when run falls it is idle the next cycle, and the wave, swallows, forced hand-overs and
 writes are zero in that cycle. HOLD zeroes the same outputs and restarts the measurement in
 progress after it (the correlation from its settling, the swallows from the wait before them,
-K_c / K_f from its first average); the filter is frozen meanwhile. Both cases pass (the output
-within 1,000 ppm while held, cal_fail 0 after); the unit bench rtl_norm drops run in the wave and
-in the swallows and holds in the wave, a swallow's window and the ratio's average.
+K_c / K_f from its first average); the filter is frozen meanwhile, and held in the wave, the wait
+after it or the swallows the integrator is set back to its level before the wave (i_load, i_val),
+since the wave's random walk and a swallow's recovery move it (the cold-start hold case read 860
+ppm at 6 GHz in the wait after the wave before it). Both cases pass (the output within 1,000 ppm
+while held, cal_fail 0 after), and the hold case at every normalisation state within 100 ppm; the
+unit bench rtl_norm drops run in the wave and in the swallows and holds in the wave, a swallow's
+window and the ratio's average.
