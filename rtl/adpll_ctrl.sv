@@ -74,6 +74,7 @@ module adpll_ctrl #(
   logic [AW:0]          a_two;
   logic [BTW-1:0]       beta;
   logic [15:0]          q16;
+  logic [12:0]          q_n;
   logic                 g_busy;
   logic                 fc_en, fc_valid, nm_go, nm_active, nm_done, nm_swallow, nm_swallow_dn, nm_run;
   logic                 nm_ho_en, nm_up, nm_dn, cal_we, nm_gf_we, kc_we, lol_set, recal_ack, s_load;
@@ -112,7 +113,7 @@ module adpll_ctrl #(
 
   gains #(.N_RST(N_RST), .GF_RST(GF_RST), .BW_RST(BW_RST), .M24_RST(M24_RST), .AW(AW),
           .BTW(BTW)) u_gains (
-    .ckr, .rst_n(rst_ckr_n), .n(n_act), .gf, .bw, .m24, .alpha, .beta, .q16, .busy(g_busy)
+    .ckr, .rst_n(rst_ckr_n), .n(n_act), .gf, .bw, .m24, .q_n, .alpha, .beta, .q16, .busy(g_busy)
   );
 
   // the gear's proportional gain: 2 alpha, capped at GCAP x N
@@ -132,10 +133,10 @@ module adpll_ctrl #(
 
   sequencer #(.NU(NR * NC), .PW(CW), .DW(SW), .EW(EW), .CNW(FCW), .N_RST(N_RST)) u_seq (
     .ckr, .rst_n(rst_ckr_n), .e, .en, .band_off, .norm_off, .lol_off, .hold, .recal, .n_reg, .preset_c,
-    .preset_f, .units, .kckf, .kc_up16, .kc_dn16, .near_lo, .kc_lo, .q16,
+    .preset_f, .units, .kckf, .m24, .kc_up16, .kc_dn16, .near_lo, .kc_lo, .q16,
     .integ16(integ[IW+FI-1 -: 12]), .ho_up, .ho_dn, .c_top, .c_bottom, .fc_valid, .fc_count,
     .nm_done, .nm_bad(kc_hi_bad), .nm_sub, .nm_swallow, .nm_swallow_dn, .g_busy, .nm_qwe, .nm_q,
-    .fc_en, .nm_go, .nm_active, .nm_qonly, .state(dbg_state), .walk_dx, .f_load, .load_val, .f_run, .f_gear, .p, .n_act,
+    .fc_en, .q_n, .nm_go, .nm_active, .nm_qonly, .state(dbg_state), .walk_dx, .f_load, .load_val, .f_run, .f_gear, .p, .n_act,
     .restart, .lock, .lol_set, .recal_ack, .kc_we, .kc_new, .lrn_lo_we, .lrn_lo, .lo_we, .lo_kc, .lo_x, .lo_fail, .ho_hold
   );
 

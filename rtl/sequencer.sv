@@ -13,8 +13,12 @@ module sequencer #(
   // GEAR_N: updates with the gear shift (the first 40 of TRACK on the new N's gains, and while
   //         |e| is saturated)
   parameter int unsigned GEAR_N = 40,
-  // LOCK_E, LOCK_N: lock when |e| <= 4 for 32 updates in a row (128 ns)
+  // LOCK_E, LOCK_N: lock when |e| <= 4 for 32 updates in a row (128 ns); LOCK_E2 where the TDC's
+  // step is over 11.9 ps (M24 under M_COARSE, 14 codes; ss reads 16.5): the window stays 24 to
+  // 42 ps wide up to a 21 ps step, where four codes of a long step let lock rise at over 100 ppm
   parameter int unsigned LOCK_E = 4,
+  parameter int unsigned LOCK_E2 = 2,
+  parameter int unsigned M_COARSE = 112,
   parameter int unsigned LOCK_N = 32,
   // SAT_E, SAT_N: loss of lock after 8 updates in a row with |e| >= 15 (the TDC's ends)
   parameter int unsigned SAT_E = 15,
@@ -67,6 +71,7 @@ module sequencer #(
   input  logic [PW-1:0]        units,       // units on (the matrix state)
   input  logic [7:0]           preset_f,
   input  logic [7:0]           kckf,
+  input  logic [8:0]           m24,         // M at N = 24, 1/8 code (the TDC's step against T_dco)
   input  logic [11:0]          kc_up16,     // K_c / K_f for a move up from the units on, 1/16 LSB
   input  logic [11:0]          kc_dn16,     // and down (kc_line)
   input  logic                 near_lo,     // the units on nearer the line's low point
@@ -88,6 +93,7 @@ module sequencer #(
   input  logic                 nm_qwe,      // the swallows' q16 at N_LO measured
   input  logic [11:0]          nm_q,        // its value, 1/16 LSB
   output logic                 fc_en,
+  output logic [12:0]          q_n,         // q16 at the N in use, on the line (the gains' K_f at N)
   output logic                 nm_go,       // normalisation runs; falls with an abort (EN, RECAL, NORM_OFF)
   output logic                 nm_active,
   output logic                 nm_qonly,    // the normalisation at N_LO: the swallows alone
@@ -165,6 +171,7 @@ module sequencer #(
   logic [18:0]   lrat;
   logic [11:0]   lrn_i0_q, lrn_i0_d;
   logic signed [DW:0] step;
+  logic [EW-1:0] lock_e;
   logic          small_e, sat_e, slip, big_err, one_err, mv_up, mv_dn, b_last;
   logic [4:0]    n_tgt;
   logic signed [CNW:0] err_w;                      // 64 - count
@@ -173,7 +180,7 @@ module sequencer #(
   logic signed [12:0] dn;
   logic signed [13:0] r16, r_rnd;
   logic signed [9:0]  kc_est;
-  logic [11:0]   q16c;
+  logic [12:0]   q16c;
   logic [7:0]    kc_base;
   logic [11:0]   t_fine;
   // the band search's moves, in YW bits: |s| <= 28 x 127 x 16 (7 units of the largest ratio and
@@ -231,28 +238,33 @@ module sequencer #(
   end
 
   // q16 at N on the line through (N_LO, qlo) and (N_NORM, q16c): (N - N_LO) / 12 as x 2731 / 2^15
-  function automatic logic signed [XW-1:0] q_at(input logic [4:0] n, input logic [11:0] qhi,
+  function automatic logic signed [XW-1:0] q_at(input logic [4:0] n, input logic [12:0] qhi,
                                                 input logic [11:0] qlo, input logic line);
-    logic signed [XW-1:0] d, k;
+    logic signed [XW-1:0] d, k, lo;
+    // signed throughout: qlo above qhi (a flat K_f read with noise) makes d negative, and an
+    // unsigned operand would turn the arithmetic shift into a logical one
+    lo = $signed(XW'(qlo));
     if (!line || n <= 5'(N_LO)) begin
-      q_at = line ? XW'(qlo) : XW'(qhi);
+      q_at = line ? lo : $signed(XW'(qhi));
     end else begin
-      d    = XW'(qhi) - XW'(qlo);
-      k    = XW'(n) - XW'(N_LO);
-      q_at = XW'(qlo) + ((d * k * XW'(2731) + XW'(16384)) >>> 15);
+      d    = $signed(XW'(qhi)) - lo;
+      k    = $signed(XW'(n)) - $signed(XW'(N_LO));
+      q_at = lo + ((d * k * $signed(XW'(2731)) + $signed(XW'(16384))) >>> 15);
     end
   endfunction
 
   // the step of the N moved to (t_step) or locked at (t_win): on the line through q16 at N_LO and
   // at N_NORM once both are measured (K_f at the 3 GHz code is up to 14 % above K_f at the 6 GHz
   // code, at ss), else q16 alone
-  assign q16c  = (q16 > 16'd4095) ? 12'd4095 : q16[11:0];
+  assign q16c  = (q16 > 16'd8191) ? 13'd8191 : q16[12:0];
   assign n_tgt = (cold_q && !norm_off) ? (lo_q ? 5'(N_LO) : 5'(N_NORM)) : n_reg;
   assign q_tgt = q_at(n_tgt, q16c, qlo_q, qlo_ok_q && !norm_off);
   assign q_act = q_at(n_act_q, q16c, qlo_q, qlo_ok_q && !norm_off);
+  assign q_n   = q_act[12:0];
 
   always_comb begin
-    small_e = (e <= $signed(EW'(LOCK_E))) && (e >= -$signed(EW'(LOCK_E)));
+    lock_e  = (m24 < 9'(M_COARSE)) ? EW'(LOCK_E2) : EW'(LOCK_E);
+    small_e = (e <= $signed(lock_e)) && (e >= -$signed(lock_e));
     sat_e   = (e >= $signed(EW'(SAT_E))) || (e <= -$signed(EW'(SAT_E)));
     step    = (rem_q > $signed((PW+1)'(DX_MAX))) ? $signed((DW+1)'(DX_MAX)) :
               ((rem_q < -$signed((PW+1)'(DX_MAX))) ? -$signed((DW+1)'(DX_MAX)) : rem_q[DW:0]);

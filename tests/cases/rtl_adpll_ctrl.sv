@@ -171,15 +171,15 @@ module rtl_adpll_ctrl;
     if (units() != NU || dbg_state != 4'd4) fail("preset 32 did not end at 32 units");
 
     // the gear's alpha: 2 alpha, capped at 263 N (a = 0.6 at g = 0.39 x 24 / N): at GF 113,
-    // N 24: 2 x 2598 = 5196 (under 6312); BW 32: alpha 5196, geared 6312 (capped); N 12, BW 32:
-    // alpha 2598, geared 3156 (capped); N 12, BW 16: alpha 1299, geared 2598
-    check_gear(2598, 5196, "N 24, BW 16");
+    // N 24: 2 x 2596 = 5192 (under 6312); BW 32: alpha 5192, geared 6312 (capped); N 12, BW 32:
+    // alpha 2596, geared 3156 (capped); N 12, BW 16: alpha 1298, geared 2596
+    check_gear(2596, 5192, "N 24, BW 16");
     wr(4'd10, 8'd32);
-    check_gear(5196, 6312, "N 24, BW 32");
+    check_gear(5192, 6312, "N 24, BW 32");
     wr(4'd1, 8'd12);
-    check_gear(2598, 3156, "N 12, BW 32");
+    check_gear(2596, 3156, "N 12, BW 32");
     wr(4'd10, 8'd16);
-    check_gear(1299, 2598, "N 12, BW 16");
+    check_gear(1298, 2596, "N 12, BW 16");
 
     if (errors != 0) $fatal(1, "rtl_adpll_ctrl: %0d errors", errors);
     $display("PASS rtl_adpll_ctrl");

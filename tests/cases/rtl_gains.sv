@@ -1,11 +1,14 @@
-// Unit bench: gains. At reset (straps GF 113, N 24, BW 16, M24 182): alpha 2598, beta 74, within
-// 1 % of the first cut's 2607 and 74; q16 = 1024 x 182 / 113 = 1649. Recomputed when an input
-// changes, the three outputs together, within 100 cycles: N 12 at GF 123: alpha 1193, beta 34
-// (764.59 x 16 x 12 / 123, 21.85 x 16 x 12 / 123: half of N = 24's, not double); BW 32: twice;
-// GF 200 (ff), N 24: alpha 1468, beta 42; M24 238 at GF 200: q16 1219. The 9-bit registers at
-// the accepted ranges' ends: GF 307 (g 0.60) with M24 296 (37 codes): alpha 956, beta 27, q16 987;
-// GF 15 (g 0.029) with M24 63 (7.9 codes): alpha 19573 (over 14 bits), beta 559, q16 4301. Every
-// value against the real-valued formula, to 0.5 % and one count.
+// Unit bench: gains. At reset (straps GF 113, N 24, BW 16, M24 182): q16 = 1024 x 182 / 113 =
+// 1649, alpha 2596, beta 74, within 1 % of the first cut's 2607 and 74. The line's q16 at N (q_n)
+// is q16 here (a flat K_f) but in one case: alpha and beta follow g(N) = 48 M24 / (N q_n).
+// Recomputed when an input changes, alpha and beta together within 76 cycles (112 when M24
+// or GF changed: q16 first): N 12 at GF 123: alpha 1192, beta 34 (half of N = 24's, not
+// double); BW 32: twice; GF 200 (ff), N 24, M24 238: alpha 1467, beta 42, q16 1219. The 9-bit registers at the
+// accepted ranges' ends: GF 307 (g 0.60) with M24 296 (37 codes): alpha 955, beta 27, q16 987;
+// GF 15 (g 0.029) with M24 63 (7.9 codes): alpha 19559 (over 14 bits), beta 560, q16 4301 (over
+// 12 bits). A K_f 10 % lower at N than at the 6 GHz code (q_n 1814 against q16 1649, N 24, GF
+// 113): alpha 2856, beta 82, 10 % up. Every value against the real-valued formula, to 0.5 % and
+// one count.
 `timescale 1ns/1ps
 module rtl_gains;
   logic ckr = 1'b0, rst_n = 1'b1, busy;
@@ -15,7 +18,11 @@ module rtl_gains;
   logic [14:0] alpha;
   logic [9:0] beta;
   logic [15:0] q16;
+  logic [12:0] q_n, q_line = '0;          // q_line: a K_f slope's q16 at N; 0: flat (q_n = q16)
   int errors = 0;
+  int lim = 76;
+
+  assign q_n = (q_line != '0) ? q_line : ((q16 > 16'd8191) ? 13'd8191 : q16[12:0]);
 
   gains #(.N_RST(24), .GF_RST(113), .BW_RST(16), .M24_RST(182)) dut (.*);
 
@@ -26,10 +33,11 @@ module rtl_gains;
   endfunction
 
   task automatic check(input string what);
-    real a, b, qq;
-    a  = 4096.0 * 0.14 * bw / 16.0 / (gf / 512.0 * 24.0 / n);
-    b  = 4096.0 * 0.004 * bw / 16.0 / (gf / 512.0 * 24.0 / n);
+    real a, b, qq, k;
     qq = 1024.0 * m24 / gf;
+    k  = (q_line != '0) ? q_line / qq : 1.0;     // K_f at the 6 GHz code over K_f at N
+    a  = 4096.0 * 0.14 * bw / 16.0 / (gf / 512.0 * 24.0 / n) * k;
+    b  = 4096.0 * 0.004 * bw / 16.0 / (gf / 512.0 * 24.0 / n) * k;
     if (!near(alpha, a) || !near(beta, b) || !near(q16, qq)) begin
       $display("FAIL %s: alpha %0d beta %0d q16 %0d, the formula gives %.1f %.2f %.1f", what,
                alpha, beta, q16, a, b, qq);
@@ -41,8 +49,9 @@ module rtl_gains;
     int k = 0;
     @(negedge ckr);
     while (busy && k < 200) begin @(negedge ckr); k++; end
-    // alpha and beta in within two divisions (2 x 30 cycles); q16 one division later
-    if (k > 64) begin $display("FAIL %s: %0d cycles", what, k); errors++; end
+    // alpha and beta in within two divisions of 36 cycles after a new N, BW or q_n, three after
+    // a new M24 or GF (q16 first)
+    if (k > lim) begin $display("FAIL %s: %0d cycles (at most %0d)", what, k, lim); errors++; end
     if (alpha != 15'(a_want) || beta != 10'(b_want)) begin
       $display("FAIL %s: alpha %0d beta %0d when busy fell, expected %0d %0d", what, alpha, beta,
                a_want, b_want);
@@ -60,7 +69,7 @@ module rtl_gains;
   initial begin
     #0.5 rst_n = 1'b0;
     #1 rst_n = 1'b1;
-    if (alpha != 15'd2598 || beta != 10'd74 || q16 != 16'd1649) begin
+    if (alpha != 15'd2596 || beta != 10'd74 || q16 != 16'd1649) begin
       $display("FAIL reset values %0d %0d %0d", alpha, beta, q16); errors++;
     end
     if (alpha < 0.99 * 2607 || alpha > 1.01 * 2607) begin $display("FAIL alpha against 2607"); errors++; end
@@ -68,15 +77,28 @@ module rtl_gains;
     gf = 9'd123; n = 5'd12;
     #0.1;
     if (!busy) begin $display("FAIL no recompute"); errors++; end
-    settle(1193, 34, 1515, "GF 123, N 12");
+    lim = 112;
+    settle(1192, 34, 1515, "GF 123, N 12");
     bw = 8'd32;
-    settle(2387, 68, 1515, "BW 32");
+    lim = 76;
+    settle(2385, 68, 1515, "BW 32");
     bw = 8'd16; gf = 9'd200; n = 5'd24; m24 = 9'd238;
-    settle(1468, 42, 1219, "GF 200, N 24, M24 238");
+    lim = 112;
+    settle(1467, 42, 1219, "GF 200, N 24, M24 238");
     gf = 9'd307; m24 = 9'd296;
-    settle(956, 27, 987, "GF 307, M24 296");
+    lim = 112;
+    settle(955, 27, 987, "GF 307, M24 296");
     gf = 9'd15; m24 = 9'd63;
-    settle(19573, 559, 4301, "GF 15, M24 63");
+    lim = 112;
+    settle(19559, 560, 4301, "GF 15, M24 63");
+    gf = 9'd113; m24 = 9'd182;
+    lim = 112;
+    settle(2596, 74, 1649, "GF 113, M24 182");
+    q_line = 13'd1814;
+    #0.1;
+    if (!busy) begin $display("FAIL no recompute on a new q_n"); errors++; end
+    lim = 76;
+    settle(2856, 82, 1649, "q_n 1814 (K_f 10 % lower at N)");
     if (errors != 0) $fatal(1, "rtl_gains: %0d errors", errors);
     $display("PASS rtl_gains");
     $finish;
