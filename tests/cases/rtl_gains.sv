@@ -1,14 +1,13 @@
-// Unit bench: gains. At reset (straps GF 113, N 24, BW 16, M24 182): q16 = 1024 x 182 / 113 =
-// 1649, alpha 2596, beta 74, within 1 % of the first cut's 2607 and 74. The line's q16 at N (q_n)
-// is q16 here (a flat K_f) but in one case: alpha and beta follow g(N) = 48 M24 / (N q_n).
-// Recomputed when an input changes, alpha and beta together within 76 cycles (112 when M24
-// or GF changed: q16 first): N 12 at GF 123: alpha 1192, beta 34 (half of N = 24's, not
-// double); BW 32: twice; GF 200 (ff), N 24, M24 238: alpha 1467, beta 42, q16 1219. The 9-bit registers at the
-// accepted ranges' ends: GF 307 (g 0.60) with M24 296 (37 codes): alpha 955, beta 27, q16 987;
-// GF 15 (g 0.029) with M24 63 (7.9 codes): alpha 19559 (over 14 bits), beta 560, q16 4301 (over
-// 12 bits). A K_f 10 % lower at N than at the 6 GHz code (q_n 1814 against q16 1649, N 24, GF
-// 113): alpha 2856, beta 82, 10 % up. Every value against the real-valued formula, to 0.5 % and
-// one count.
+// Unit bench: gains. At reset (straps GF 113, N 24, BW 16, M24 182): q16 = 1024 x 182 / 113 = 1649,
+// alpha 2596, beta 74, within 1 % of the first cut's 2607 and 74. The line's q16 at N (q_n) is q16
+// here (a flat K_f) but in one case: alpha and beta follow g(N) = 48 M24 / (N q_n). Recomputed when
+// an input changes, alpha and beta together within 76 cycles (112 when M24 or GF changed: q16
+// first): N 12 at GF 123: alpha 1192, beta 34 (half of N = 24's, not double); BW 32: twice; GF 200
+// (ff), N 24, M24 238: alpha 1467, beta 42, q16 1219. The 9-bit registers at the accepted ranges'
+// ends: GF 307 (g 0.60) with M24 296 (37 codes): alpha 955, beta 27, q16 987; GF 15 (g 0.029) with
+// M24 63 (7.9 codes): alpha 19559 (over 14 bits), beta 560, q16 4301 (over 12 bits). A K_f 10 %
+// lower at N than at the 6 GHz code (q_n 1814 against q16 1649, N 24, GF 113): alpha 2856, beta 82,
+// 10 % up. Every value against the real-valued formula, to 0.5 % and one count.
 `timescale 1ns/1ps
 module rtl_gains;
   logic ckr = 1'b0, rst_n = 1'b1, busy;
