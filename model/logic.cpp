@@ -147,3 +147,4 @@ int Logic::gains_n() const {
     return step == 0 || step == 3 ? int(r->adpll_ctrl__DOT__u_gains__DOT__n_q) : -1;
 }
 int Logic::n_act() const { return top_->rootp->adpll_ctrl__DOT__u_seq__DOT__n_act_q; }
+int Logic::alpha() const { return top_->rootp->adpll_ctrl__DOT__u_gains__DOT__alpha_q; }

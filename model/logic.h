@@ -55,6 +55,7 @@ public:
     bool gear_on() const;                // the filter geared in the next update
     int gains_n() const;                 // the N of the gains in use (-1: a new set being computed)
     int n_act() const;                   // the N in use
+    int alpha() const;                   // the filter's proportional gain (u_gains.alpha_q)
 
 private:
     std::unique_ptr<Vadpll_ctrl> top_;

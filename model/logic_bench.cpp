@@ -642,6 +642,27 @@ void gear_gains() {
     }
 }
 
+// The gains over N follow K_f at each N's code: after a cold start, at N = 24, 20, 16, 13 and 12
+// in lock, alpha(N) / alpha(24) = N / 24 x K_f(6 GHz code) / K_f(N's code), within 6 % (the
+// swallows' reading of q16 at N = 12 spreads about 4.5 % over seeds), on a file with a flat K_f
+// (tt, typed in) and on one whose K_f is up to 14 % higher at the low codes (ss_bench).
+void gains_over_n(const std::string& name) {
+    Params p = load(name);
+    Loop L(p, 15);
+    Logic& g = *L.logic();
+    need(cold_start(L, 40 * US).locked, "no lock at cold start");
+    double a24 = 0, kf24 = p.kf(g.read(R_COARSE));
+    for (int n : {24, 20, 16, 13, 12}) {
+        if (n != 24) step_to(L, n, 20 * US);
+        for (int i = 0; i < 200; ++i) L.run_cycle();
+        double kf = p.kf(g.read(R_COARSE));
+        if (n == 24) a24 = g.alpha();
+        double want = a24 * n / 24.0 * kf24 / kf;
+        need(std::fabs(g.alpha() / want - 1) <= 0.06,
+             fmt("alpha %.0f at N = %.0f against %.0f from K_f's slope", g.alpha(), n, want));
+    }
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -686,6 +707,8 @@ int main(int argc, char** argv) {
         {"hold_in_cold_start", hold_spots},
         {"ctrl_write_at_recal_clear", ctrl_write_at_recal_clear},
         {"gear_waits_for_gains", gear_gains},
+        {"gains_over_n_tt", [] { gains_over_n("tt"); }},
+        {"gains_over_n_ss_bench", [] { gains_over_n("ss_bench"); }},
     };
     int failures = 0;
     for (auto& c : cases) {
