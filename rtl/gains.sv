@@ -69,13 +69,17 @@ module gains #(
   assign regs_changed = (gf != gf_q) || (m24 != m24_q);
   assign changed      = (n != n_q) || (bw != bw_q) || regs_changed || (q_n != qn_q);
 
+  // one product BW N q_n for both (q_n live at alpha's start, as taken for beta)
+  logic [25:0] bnq;
+  assign bnq = 26'(bw_q) * 26'(n_q) * 26'((step_q == 2'd2) ? q_n : qn_q);
+
   always_comb begin
     num = '0;
     den = DW'(1);
     unique case (step_q)
       2'd1: begin den = DW'(gfn);          num = (NW'(m24_q) << 10) + NW'(den >> 1); end
-      2'd2: begin den = DW'(m24n) << 8;    num = NW'(CA) * NW'(bw_q) * NW'(n_q) * NW'(q_n) + NW'(den >> 1); end
-      2'd3: begin den = DW'(m24n) << 13;   num = NW'(CB) * NW'(bw_q) * NW'(n_q) * NW'(qn_q) + NW'(den >> 1); end
+      2'd2: begin den = DW'(m24n) << 8;    num = NW'(CA) * NW'(bnq) + NW'(den >> 1); end
+      2'd3: begin den = DW'(m24n) << 13;   num = NW'(CB) * NW'(bnq) + NW'(den >> 1); end
       default: ;
     endcase
   end
