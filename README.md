@@ -39,10 +39,12 @@ The architecture's plan holds, with these changes, each for a reason recorded in
 | divider flops | E-TSPC | TSPC, no ratioed stages | no static current while held (divider notes) |
 | settling run's DCO | behavioural | an XSPICE controlled digital oscillator fed by the fitted tuning law | its clock sets no analog time step |
 | hand-over ratio K_c/K_f | learned after each hand-over, or stored at two codes | a line through two measured points (N = 24 in normalisation, N = 12 in the cold start), moved by the learning | one ratio at the 6 GHz code left 15 codes of error after the first hand-over near 3 GHz (logic-handover-ratio-one-code.md) |
-| band search | predicted coarse move of up to 7 units an update; residual 0.8 % | the predicted move one unit a cycle; the counter's whole count (1.6 %) into the integrator preset | settle is met without them (signoff/pending: band-move-rate, band-residual) |
-| lock detector | \|e\| <= 4 for 64 updates | for 32 updates (128 ns) | the settling run ends 32 cycles sooner; the logic bench and the model's rows hold with it |
+| band search | predicted coarse move of up to 7 units an update; residual 0.8 % | as planned: up to 7 units a cycle, the line's ratio summed over the units moved, one way within a move; each counter window starts at a divider restart, so a count stands for +-1/2 (0.8 %); a 9-bit count; the step's q16 on a line through N = 24 and N = 12 | the settle row read at the averaging window's end needed the margin (model-settle-window-centre.md, logic-counter-wrap.md, logic-band-move-tie.md, logic-band-step-kf-slope.md) |
+| normalisation | M by one swallow from a -M/2 offset, g_f by a +-16 LSB square wave, ranges 12..31 codes and 0.06..0.5 | g_f first, on a +-8 LSB pseudo-random wave, written at once; f_ref / K_f from the fine word summed over eight swallows with the loop closed (p = N + 1 and N - 1), M24 = q16 GF / 1024, also at N = 12; ranges 7.9..37 codes and 0.029..0.60 (9-bit M24 and GF); a failed reading clamped to its range | a 32-step line cannot hold a one-period swallow past M = 31 (a TDC step under 5.4 ps); the square wave moved the phase under a code at the doubled-wire step (logic-norm-m-swallow-range.md, logic-norm-gf-wave-quantised.md) |
+| gains over N | alpha and beta scaled by N alone | g(N) = 48 M24 / (N q16(N)), q16 on the line through N = 24 and N = 12 | K_f at the low codes is up to 14 % above the 6 GHz code's (ss): the bandwidth rose to 12.9 MHz at N = 16 (logic-gains-kf-slope.md) |
+| lock detector | \|e\| <= 4 for 64 updates | for 32 updates (128 ns); \|e\| <= 2 where M24 is under 14 codes (a TDC step over 11.9 ps) | the settling run ends 32 cycles sooner; four codes of a long step let lock rise at over 100 ppm |
 | divider restart | released by a ref edge retimed by two ck flops, first count N-1 | a rising-edge and a falling-edge restart flop and a select latch: the first ck edge of either polarity takes the release, div retimed on it | a single ck flop leaves a window one T_dco wide (divider-restart-window.md) |
-| logic | about 1,250 cells (first cut) | about 12,900 generic cells (Yosys) | normalisation, the ratio line and the gains' serial divider |
+| logic | about 1,250 cells (first cut) | about 20,500 generic cells (Yosys) | normalisation, the ratio line, the gains' serial divider, the band search's 7-unit move |
 
 ## Registers
 
@@ -56,18 +58,20 @@ taken from the third ckr edge after rst_n rises.
 
 | addr | name | access | reset | meaning |
 |---|---|---|---|---|
-| 0 | CTRL | RW | 0x01 | bit0 EN (0: held in RESET, divider in restart); bit1 BAND_OFF (start: walk to PRESET_C / PRESET_F, then TRACK; no band search); bit2 NORM_OFF (no normalisation: M24, GF, KCKF used as written); bit3 LOL_OFF; bit4 HOLD (filter and state frozen in TRACK, LOCKED, NORM); bit5 RECAL (write 1: normalise again, at N = 24, in lock; cleared when taken) |
+| 0 | CTRL | RW | 0x01 | bit0 EN (0: held in RESET, divider in restart); bit1 BAND_OFF (start: walk to PRESET_C / PRESET_F, then TRACK; no band search); bit2 NORM_OFF (no normalisation: M24, GF, KCKF used as written); bit3 LOL_OFF; bit4 HOLD (filter and state frozen in TRACK, LOCKED, NORM; in NORM the wave, swallows and forced hand-overs are off, the measurement in progress starts again after it, and in the wave or swallows the integrator is set back to its level before the wave); bit5 RECAL (write 1: normalise again, at N = 24, in lock; cleared when taken) |
 | 1 | N | RW | 24 | 12..24; a write outside is refused (N kept, STATUS.NERR set); a new N starts a step (band search, or realign alone with BAND_OFF); during a cold start it waits for its end |
 | 2 | STATUS | RO, W1C bits 1, 3 | 0x00 | bit0 lock, bit1 lol (sticky), bit2 cal_fail, bit3 NERR (sticky), bits 7:4 state |
 | 3 | COARSE | RO | - | units on, 0..32 |
 | 4 | FINE | RO | - | the integrator's integer part, 0..255 |
 | 5 | PRESET_C | RW | 15 | coarse preset, units: the walk's end (BAND_OFF) and the band search's start |
 | 6 | PRESET_F | RW | 128 | fine preset, LSBs |
-| 7 | M24 | RW | 182 | M = T_dco / t_res at N = 24, 1/8 code; written by normalisation |
-| 8 | GF | RW | 123 | g_f at N = 24, 1/512; written by normalisation (123 after a failed one) |
-| 9 | KCKF | RW | 91 | K_c / K_f, fine LSBs a unit; written by normalisation, learned after each hand-over in lock |
+| 7 | M24 | RW | 182 | M = T_dco / t_res at N = 24, 1/8 code, bits 7:0 of 9; written by normalisation; a failed reading clamped to 63..296 (7.9..37 codes) |
+| 8 | GF | RW | 123 | g_f at N = 24, 1/512, bits 7:0 of 9; written by normalisation as soon as it is read; a failed reading clamped to 15..307 (0.029..0.60) |
+| 9 | KCKF | RW | 91 | K_c / K_f, fine LSBs a unit; written by normalisation (a failed reading clamped to 48..127), learned after each hand-over in lock |
 | 10 | BW | RW | 16 | bandwidth scale: alpha and beta x BW / 16 |
-| 11..15 | - | RO | 0 | read 0 |
+| 11 | M24H | RW | 0 | bit0: M24 bit 8 (bits 7:1 read 0) |
+| 12 | GFH | RW | 0 | bit0: GF bit 8 (bits 7:1 read 0) |
+| 13..15 | - | RO | 0 | read 0 |
 
 A register written by the logic (normalisation, learning, RECAL's clear, lol and NERR events) in
 the same cycle as a bus write keeps the logic's value (a CTRL write in the update that takes RECAL
@@ -78,8 +82,13 @@ The cold start (normalisation and the second K_c / K_f point below) ends cleanly
 (back to RESET, and a new cold start when EN returns), NORM_OFF (the measurement stops, the
 registers stay as they are, the loop tracks on at the N register), RECAL (the measurement stops
 and starts again 32 updates after lock), HOLD (the measurement stands while held and restarts its
-own step after it). A new N written during it waits for its end. cal_fail is set by a failed normalisation or a failed second
-K_c / K_f point and held until the next normalisation's result.
+own step after it). A new N written during it waits for its end.
+
+cal_fail is set by a failed normalisation or a failed second K_c / K_f point and held until the
+next normalisation's result. A result out of range sets cal_fail; each reading that passed is kept
+and the failed one is clamped to its range; a saturated K_c / K_f reading goes to the range's end
+on the side its first saturation shows. The straps M24_RST and GF_RST are 0..511 (M24H and GFH
+reset to their bit 8).
 
 K_c / K_f has a second point with no register address: the cold start, after the normalisation
 at N = 24 (the high point, KCKF), steps to N = 12 (not after a failed normalisation), locks, and measures the ratio there (the low
@@ -87,34 +96,39 @@ point, 48..127 with no saturated sample, else cal_fail and KCKF alone for the wh
 rtl/kc_line.sv keeps it with its coarse code and uses the line through both points for every
 hand-over and band-search move; with NORM_OFF, after a failed normalisation, or before both
 points are measured, the line is flat at KCKF. The learning in lock moves whichever point is
-nearer the hand-over. Only then does the cold start take the N register's value.
+nearer the hand-over. At N = 12, 32 updates after lock and before the K_c / K_f point, the
+normalisation runs its swallows alone and keeps q16 there; once both points exist the band search
+takes q16 on the line through them at the N it moves to and the N it is locked at, and the gains
+take it at the N in use (K_f is up to 14 % larger at the 3 GHz code than at the 6 GHz one). With
+NORM_OFF, after a failed normalisation, or before both points exist, the line is flat at the
+N = 24 q16. Only then does the cold start take the N register's value.
 
 State codes (STATUS[7:4], dbg_state):
 
 | code | state | what it does |
 |---|---|---|
 | 0 | RESET | after rst_n or with EN low: restart held, the integrator at PRESET_F; the matrix keeps its units |
-| 1 | PRESET | walk to PRESET_C, 7 units a cycle; then TRACK (BAND_OFF) or BAND |
-| 2 | BAND | one counter window of 64 reference cycles; the search ends on a remainder within 1 (within 4 in its first window) or after 4 windows, then REALIGN |
+| 1 | PRESET | walk to PRESET_C, 7 units a cycle; then TRACK (BAND_OFF: the divider released at its end) or BAND (the divider held in restart until the first window) |
+| 2 | BAND | one counter window of 64 reference cycles from the divider's release (the count's start phase known: a count stands for +-1/2, 1 / 64.5 of f_div); the search ends on a remainder within 1 (within 4 in its first window) or after 4 windows, then REALIGN |
 | 3 | REALIGN | restart for one cycle (the divider restarts at the next reference edge); then TRACK |
-| 4 | TRACK | filter after 2 blanked updates, geared (alpha x 2, beta x 4) for 40 updates on the new N's gains (ungeared on the old set while a new N's alpha and beta are computed); lock after 32 updates with \|e\| <= 4; two cycle slips: BAND |
+| 4 | TRACK | filter after 2 blanked updates, geared (alpha x 2, beta x 4) for 40 updates on the new N's gains (ungeared on the old set while a new N's alpha and beta are computed); lock after 32 updates with \|e\| <= 4 (<= 2 where M24 is under 14 codes); two cycle slips: BAND |
 | 5 | LOCKED | loss of lock (8 updates with \|e\| >= 15, or a slip; not with LOL_OFF): lol set, BAND; a new N: a step |
-| 6 | NORM offset | the error offset by -15 codes, a code every 16 cycles, 512 cycles in all |
-| 7 | NORM M before | filter frozen, the error summed over two windows of 16 cycles |
-| 8 | NORM swallow | p = N + 1 for one division: the divider edge comes M codes late |
-| 9 | NORM M after | the error summed again; M24 = 8 M from the second difference |
-| 10 | NORM g_f | +-16 LSB square wave on the fine word, correlated with the error over 1024 cycles |
-| 11 | NORM K_c / K_f | hand-over held off; one forced hand-over, the integrator averaged before and after |
-| 12 | NORM result | GF by the serial divider, every result range-checked; one out of range sets cal_fail, GF takes 123, M24 and KCKF stay |
-| 13 | BAND coarse move | the target fine word brought into the row's middle, a unit a cycle; the integrator preset |
-| 14 | BAND wait | 4 cycles for the new code and the counter's synchroniser |
+| 6 | NORM g_f | settle 256 cycles, then a +-8 LSB pseudo-random wave on the fine word correlated with the error over 1,024 cycles |
+| 7 | NORM GF | GF by the serial divider and written; 128 cycles on the new gains |
+| 8, 9 | NORM swallow up, down | p = N + 1 (8) or N - 1 (9) for one division, the fine word's excursion summed for 256 cycles with the loop closed; eight swallows (+ - - + - + + -) give q16 = 16 f_ref / K_f |
+| 10 | NORM K_c / K_f | hand-over held off; one forced hand-over, the integrator averaged before and after |
+| 11 | NORM result | M24 = q16 GF / 1024, every reading range-checked; a failed one clamped to its range, cal_fail set |
+| 12 | - | not used |
+| 13 | BAND coarse move | the target fine word brought into the row's middle (between windows: back inside 32..223), up to 7 units a cycle, the line's ratio summed over the units moved, one way within a move; the integrator preset; restart raised |
+| 14 | BAND wait | 3 cycles: restart for the first (the divider held at one reference edge, released at the next); the window from the third cycle after the release |
 | 15 | - | not used |
 
-The gains follow the registers: alpha = 4096 a / g(N), beta = 4096 b / g(N), g(N) = GF / 512 x
-24 / N, a = 0.14 x BW / 16, b = 0.004 x BW / 16; the band search's step q16 = 16 x 64 x M24 / GF
-(the fine LSBs of one N step, in 1/16). One serial divider recomputes all three when N, GF, BW
-or M24 change, alpha and beta first (both in together, about 60 updates after the change; q16,
-with no N in it, one division later); the reset values are the straps' quotients.
+The gains follow the registers: alpha = 4096 a / g(N), beta = 4096 b / g(N), a = 0.14 x BW / 16,
+b = 0.004 x BW / 16, g(N) = K_f(N) M(N) / f_ref = 48 M24 / (N q16(N)) with q16(N) on the line
+(GF / 512 x 24 / N where the line is flat); the band search's step q16 = 1024 M24 / GF at N = 24
+(the fine LSBs of one N step, in 1/16). One serial divider recomputes them: q16 first when M24 or
+GF change, then alpha and beta (both in together, about 74 updates after a new N, BW or q16(N));
+the reset values are the straps' quotients.
 
 ## The loop model
 
@@ -131,13 +145,20 @@ written by the bench that runs it, from that bench's own block runs at its corne
 - bench model: the DCO sweep (f0(n) as a cubic over the codes that span 3 to 6 GHz, K_f at five
   codes), a preset run (the code's latency from a fine step), the TDC's step and zero, the
   divider's delay and restart error; then the tasks cold (cold start and normalisation at
-  N = 24), sweep (all 156 ordered N pairs, band search included: the time until the output
-  frequency, averaged over 64 reference cycles, stays within 100 ppm), bw (the closed-loop
+N = 24), sweep (all 156 ordered N pairs, band search included: the time from which the output
+  frequency, averaged over 64 reference cycles, stays within 100 ppm, read at the window's end;
+  a step's settling is the end of its last window outside the band), bw (the closed-loop
   phase transfer at every N after normalisation, four noise seeds; bandwidth and peaking) and
   tones (the largest dither tone with the fraction forced to 1/16);
 - bench loop: the settling run's start (coarse and fine preset, the restart's phase, the same
   register values) as the task step, compared with the settling run on settling time (to
   2 TDC steps of the final value) and overshoot.
+
+Settling is read at the averaging window's end: read at its centre it credited the loop with half
+a window (128 ns) it had not spent. 64 cycles is the shortest window that keeps the locked loop
+within about half the band (54 ppm worst over the six parameter files and four seeds; 59 at 56
+cycles). The model's seed sets the DCO's noise and the modulator's dither: the LFSR's state from
+its first cycle out of reset (seed 1 keeps the logic's strap DSM_SEED = 16'hACE1).
 
 The logic's own bench (build/model/logic_bench, bench logic) closes the logic's loops around the
 model with parameter files in tests/cases (typed in from the block benches at tt, ss and ff,
