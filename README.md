@@ -145,7 +145,7 @@ written by the bench that runs it, from that bench's own block runs at its corne
 - bench model: the DCO sweep (f0(n) as a cubic over the codes that span 3 to 6 GHz, K_f at five
   codes), a preset run (the code's latency from a fine step), the TDC's step and zero, the
   divider's delay and restart error; then the tasks cold (cold start and normalisation at
-N = 24), sweep (all 156 ordered N pairs, band search included: the time from which the output
+  N = 24), sweep (all 156 ordered N pairs, band search included: the time from which the output
   frequency, averaged over 64 reference cycles, stays within 100 ppm, read at the window's end;
   a step's settling is the end of its last window outside the band), bw (the closed-loop
   phase transfer at every N after normalisation, four noise seeds; bandwidth and peaking) and
