@@ -226,17 +226,131 @@ A "before" figure is what the named case printed on the logic before its mend (2
        averaging before the move, the forced move, the averaging after), each ending locked at
        N = 24 within 40 us, cal_fail 0 (GF within 10 % after RECAL). Before: no lock at N = 24
        within 40 us in the point's last three phases, for both writes.
+   * - R16
+     - high
+     - EN low for 4 updates during normalisation: norm had no abort, its error offset and its
+       swallow were not gated by the state, and the new start pulse was lost; the restart ended
+       with cal_fail and GF 123.
+     - rtl/norm.sv runs on a level (nm_go from the sequencer: high in NORM, low in the update
+       that aborts it on EN, RECAL or NORM_OFF) and returns to idle at once with every output
+       off; adpll_ctrl gates its offset, swallow, result and ratio writes with the state;
+       NORM_OFF and RECAL end a normalisation in the sequencer.
+     - Logic bench en_low_in_cold_start (EN low 4 updates in each normalisation sub-state and
+       each phase of the second point: locked at N = 24 within 40 us, cal_fail 0, GF within 10
+       %; before: cal_fail in the sub-states 6, 8 and 11 of the logic then built),
+       recal_in_cold_start, norm_abort; unit bench rtl_norm (two aborts).
+   * - R17
+     - medium
+     - HOLD written during the g_f measurement left the +-16 LSB square wave on the fine word:
+       about +-7,000 ppm for as long as HOLD was set.
+     - The wave, the swallows and the forced hand-overs are off while held; the measurement in
+       progress starts again after the hold, and in the wave or the swallows the integrator is
+       set back to its level before the wave.
+     - Logic bench hold_in_cold_start (HOLD for 128 updates in each sub-state and phase: within
+       100 ppm of 6 GHz while held in NORM, within one fine LSB at N = 12; before: 182 ppm in
+       the g_f state) and norm_hold (before: 7,031 ppm while held); unit bench rtl_norm (HOLD
+       in the wave, a swallow and the K_c/K_f average).
+   * - R18
+     - high
+     - The jitter split's "TDC alone" run has no random source (a limit cycle given as random
+       jitter); the three parts' rss is 2.96 ps against 1.84 in all; the modulator's LFSR
+       ignored the model's seed, so the bandwidth runs over four seeds were one trajectory.
+     - The LFSR's seed: rtl/dsm1.sv takes SEED from adpll_ctrl's DSM_SEED, and the model deposits
+       its own seed's state at the first cycle out of reset (seed 1 keeps the strap). The
+       linear budget, the uniform-noise check and the dead-zone line: not built yet.
+     - tests/test_model.py DitherSeedTest (before: seeds 1 and 2 gave the same trajectory; bw
+       at ff N = 24 10.09 MHz and 1.25 dB both); the jitter budget: not built yet
+       (jitter-split in signoff/pending).
+   * - R19
+     - high
+     - Normalisation's ranges at ss with doubled wire loads: M 10.3 and g_f 0.060 fell under
+       them, cal_fail kept the typical GF and the strap M24, and every band-search step landed
+       half-way (2.3 MHz, 2.8 dB, settle 3.5 us); at ff M 29.8 against the swallow's ceiling of
+       30.
+     - Ranges from a TDC step of 4.5 to 21 ps (M 7.9 to 37 codes) and g_f 0.029 to 0.60, M24 and
+       GF 9 bits (bit 8 at addresses 11, 12); g_f first on a +-8 LSB pseudo-random wave,
+       written at once; f_ref / K_f from the fine word summed over eight swallows with the loop
+       closed (p = N + 1 and N - 1: any M, whatever the TDC saturates on the way), M24 = q16 GF
+       / 1024, and again at N = 12 for the band search's and the gains' line; a failed reading
+       kept within its range, the others kept.
+     - Logic bench cold_ss_wire2x and cold_ff_short (four seeds each, cal_fail 0, M24 and q16
+       within 6 %; before: cal_fail set at ss with doubled wires, M24 29.4 codes against 33.1
+       with the short step), cal_fail_m_range and cal_fail_kckf_range (the failed reading
+       clamped, the others kept; before: M24 182 and KCKF 91 kept). Model on
+       tests/cases/model_ss_wire2x.params and model_ff_short.params: bandwidth 9.99 to 11.49
+       and 9.08 to 10.92 MHz, peaking 1.65 and 1.37 dB (model, 2026-12-21).
+   * - R20
+     - medium
+     - The settle figure was read at the centre of the model's 64-cycle window; read at its end
+       the worst pair was 0.902 / 0.978 / 0.962 us at tt / ss / ff (bench files).
+     - Read at the window's end; the band search's predicted move up to 7 units a cycle with the
+       line's ratio summed over the units moved, one way within a move; the divider restarted at
+       each counter window's start, so a count stands for half a count either side.
+     - Model task sweep over the 156 pairs on the bench files: 0.670 / 0.674 / 0.702 us at tt /
+       ss / ff (model, 2026-12-21; the sign-off run's figures are in the README); logic bench
+       band_moves (before: 12 cycles for 11 units) and band_residual_{tt,ss,ff}_bench (before:
+       0.96 / 0.96 / 0.84 counts; after 0.54 / 0.58 / 0.53).
    * - R21
      - medium
      - rst_n reached both clock domains with no synchroniser; a bus write to CTRL beat RECAL's
        clear; the gains of a new N arrived about 87 updates late, so the gear ran on the old
-       N's gains.
+       N's gains. The frequency counter's 8-bit count wrapped above 4 f_ref at the divider (264
+       read as 8 at the top of ff, N = 12).
      - rtl/rst_sync.sv in each domain (ckr; div for the frequency counter's count): asserted at
        once, released on the second edge; RECAL's clear wins over a bus write in its update;
-       rtl/gains.sv publishes alpha and beta after two divisions (about 60 updates; q16, with no N
-       in it, follows) and the sequencer's gear counts its 40 updates only on the new N's set.
+       rtl/gains.sv publishes alpha and beta together after two divisions (about 74 updates of a
+       new N) and the sequencer's gear counts its 40 updates only on the new N's set;
+       a 9-bit count (up to 8 f_ref).
      - Unit bench rtl_reset_release (released 0.1 ns after an edge: the sequencer leaves RESET on
        the third ckr edge, the div count moves on the third div edge; before: on the second);
        logic bench ctrl_write_at_recal_clear (before: CTRL read 41, RECAL still set) and
        gear_waits_for_gains (BAND_OFF steps 24 -> 23 -> 24 at ff; before: 59 geared updates on
-       the gains of another N); unit bench rtl_gains (alpha and beta within 64 cycles).
+       the gains of another N); unit bench rtl_gains (alpha and beta within 76 cycles of a new
+       N); logic bench band_top_n12_ff (before: no lock within 10 us at coarse 32, fine 255).
+   * - R22
+     - high
+     - The TDC's hold latch resets while ckr's delayed reset is high: div earlier than its pulse
+       width plus about 40 ps reads 32 ones (+15, late) where the loop needs -16.
+     - The decision held until the next ckr rising edge whatever div does.
+     - Not built yet (tdc-div-early in signoff/pending).
+   * - R23
+     - high
+     - No device carries junction areas or perimeters; with bulkmod = 1 the schematics have no
+       source/drain junction capacitance (ss top code 6.82 GHz instead of 7.72 in a scratch
+       estimate).
+     - Junction areas and perimeters on every device from the kit's layout rules; every bench
+       again; f_high at ss with 10 % margin.
+     - Not built yet (junction-areas in signoff/pending).
+   * - R24
+     - high
+     - The TDC's line stage carries about as much wire as device load: its step grows 57 % with
+       doubled wires.
+     - Wire a fifth of a tap's load or less.
+     - Not built yet (wire-study in signoff/pending).
+   * - R25
+     - medium
+     - A first-order modulator's tones reach about -39.6 / -37.7 dBc at tt / ff at fractions 1/64
+       to 1/16; the model's tones figure moved 20 dB between runs untraced.
+     - The largest tone over 1/64 to 1/2 from the code sequence as built; a smaller K_f or a
+       higher-order modulator where it exceeds -40 dBc.
+     - Not built yet (dither-tone in signoff/pending). The model's figure moves with the
+       dither's seed: -43.1 or -56.9 to -60.2 dBc at tt over seeds 1 to 8 (model, bench file).
+   * - R26
+     - medium
+     - The odd samplers' taps cross at about vdd/4: odd-even aperture skew 2.57 ps at ss, 0 C;
+       the mismatch loop counts no sampler offsets.
+     - Every sampler decides at mid-rail; the seed loop reads q against swept delays.
+     - Not built yet (tdc-sampler-midrail in signoff/pending).
+   * - R27
+     - medium
+     - The transistor run feeds every block from one ideal supply; div lacks the frequency
+       counter's clock buffer and ckr the logic's clock tree.
+     - A grid resistance and decoupling from the floorplan; the next stages' loads.
+     - Not built yet (loop-supply-grid in signoff/pending).
+   * - R28
+     - medium
+     - model_overshoot at tt (30.5 %): the overshoot after a six-step phase step is under half a
+       TDC step, inside the quantiser's dead zone.
+     - The model's TDC from the bench's measured thresholds; a larger step or several step
+       phases.
+     - Not built yet (model_overshoot in signoff/pending).
