@@ -60,6 +60,23 @@ long step_to(Loop& L, int n, long max) {
     return k;
 }
 
+// After a cold start that can succeed: cal_fail 0, KCKF within 2 of the parameter file's ratio at
+// the code normalised at, GF within 10 % of the file's g_f there (+-10 % in g keeps the bandwidth
+// in 8.5 to 11.6 MHz), and the output within 100 ppm of 6 GHz. Returns the coarse code.
+int calibrated(Loop& L, const Params& p, const Cold& c, const std::string& what = "") {
+    Regs r = read_regs(*L.logic());
+    std::string at = what.empty() ? "" : what + ": ";
+    need(((r.status >> 2) & 1) == 0, at + "cal_fail set");
+    int n = c.n_norm >= 0 ? c.n_norm : r.coarse;
+    double kc = kckf_at(p, n, c.m_norm);
+    need(std::fabs(r.kckf - kc) <= 2, at + fmt("KCKF %.0f against %.1f at coarse %.0f", r.kckf, kc, n));
+    double gf = p.kf(n) / (24 * p.f_ref_hz * p.tdc_step_s) / p.f_ref_hz;
+    need(std::fabs(r.gf / 512.0 / gf - 1) <= 0.10, at + fmt("GF %.3f against %.3f", r.gf / 512.0, gf));
+    double e = ppm_now(L, 24);
+    need(std::fabs(e) <= 100, at + fmt("locked at %.0f ppm from 6 GHz", e));
+    return n;
+}
+
 // ---- cases ----------------------------------------------------------------------------------
 
 // Cold start at a corner: band search, normalisation, lock at 6 GHz; cal_fail 0; the stored
@@ -86,18 +103,12 @@ void cold_seed(const std::string& corner, long seed) {
     Cold c = cold_start(L, 40 * US);
     need(c.locked, "no lock within 40 us");
     Regs r = read_regs(g);
-    need(((r.status >> 2) & 1) == 0, "cal_fail set");
     int n = c.n_norm >= 0 ? c.n_norm : r.coarse;
-    double kc = kckf_at(p, n, c.m_norm);
-    need(std::fabs(r.kckf - kc) <= 2, fmt("KCKF %.0f against %.1f at coarse %.0f", r.kckf, kc, n));
-    double gf = p.kf(n) / (24 * p.f_ref_hz * p.tdc_step_s) / p.f_ref_hz;
-    need(std::fabs(r.gf / 512.0 / gf - 1) <= 0.10, fmt("GF %.3f against %.3f", r.gf / 512.0, gf));
     double m = 1 / (24 * p.f_ref_hz * p.tdc_step_s);
     need(std::fabs(r.m24 / 8.0 / m - 1) <= 0.06, fmt("M24 %.3f codes against %.3f", r.m24 / 8.0, m));
     double q16 = 1024.0 * r.m24 / r.gf, q16_true = 16 * p.f_ref_hz / p.kf(n);
     need(std::fabs(q16 / q16_true - 1) <= 0.06, fmt("1024 M24 / GF %.0f against 16 f_ref / K_f %.0f", q16, q16_true));
-    double e = ppm_now(L, 24);
-    need(std::fabs(e) <= 100, fmt("locked at %.0f ppm from 6 GHz", e));
+    calibrated(L, p, c);
 }
 
 // Cold start with N = 12 written at once: the write waits for the cold start's end, and lock
@@ -240,15 +251,7 @@ void norm_abort() {
     g.write(R_CTRL, C_EN);
     Cold c = cold_start(L, 60 * US);
     need(c.locked, "no lock within 60 us of the start over");
-    Regs r = read_regs(g);
-    need(((r.status >> 2) & 1) == 0, "cal_fail set after the start over");
-    int n = c.n_norm >= 0 ? c.n_norm : r.coarse;
-    double gf = p.kf(n) / (24 * p.f_ref_hz * p.tdc_step_s) / p.f_ref_hz;
-    need(std::fabs(r.gf / 512.0 / gf - 1) <= 0.10, fmt("GF %.3f against %.3f", r.gf / 512.0, gf));
-    double kc = kckf_at(p, n, c.m_norm);
-    need(std::fabs(r.kckf - kc) <= 2, fmt("KCKF %.0f against %.1f", r.kckf, kc));
-    double e = ppm_now(L, 24);
-    need(std::fabs(e) <= 100, fmt("locked at %.0f ppm from 6 GHz", e));
+    calibrated(L, p, c, "after the start over");
 }
 
 // HOLD in the cold start's g_f measurement (from the wave's first step of 10 LSB or more in NORM)
@@ -280,15 +283,7 @@ void norm_hold() {
     g.write(R_CTRL, C_EN);
     Cold c = cold_start(L, 40 * US);
     need(c.locked, "no lock within 40 us after the hold");
-    Regs r = read_regs(g);
-    need(((r.status >> 2) & 1) == 0, "cal_fail set after the hold");
-    int n = c.n_norm >= 0 ? c.n_norm : r.coarse;
-    double gf = p.kf(n) / (24 * p.f_ref_hz * p.tdc_step_s) / p.f_ref_hz;
-    need(std::fabs(r.gf / 512.0 / gf - 1) <= 0.10, fmt("GF %.3f against %.3f", r.gf / 512.0, gf));
-    double kc = kckf_at(p, n, c.m_norm);
-    need(std::fabs(r.kckf - kc) <= 2, fmt("KCKF %.0f against %.1f", r.kckf, kc));
-    double e = ppm_now(L, 24);
-    need(std::fabs(e) <= 100, fmt("locked at %.0f ppm from 6 GHz", e));
+    calibrated(L, p, c, "after the hold");
 }
 
 // N outside 12..24 written in lock: refused, old N kept, NERR set (and cleared by writing 1).

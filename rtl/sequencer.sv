@@ -556,10 +556,6 @@ module sequencer #(
           nm_go  = 1'b0;
           cold_d = 1'b0;
           lo_d   = 1'b0;
-          trk_d  = TW'(TN);
-          gcnt_d = 6'(GEAR_N);
-          lcnt_d = '0;
-          slip_d = '0;
           state_d = S_TRACK;
         end else if (recal) begin
           // taken: the measurement stops and starts again from lock, as a cold start's
@@ -567,18 +563,10 @@ module sequencer #(
           recal_ack = 1'b1;
           cold_d    = 1'b1;
           lo_d      = 1'b0;
-          trk_d     = TW'(TN);
-          gcnt_d    = 6'(GEAR_N);
-          lcnt_d    = '0;
-          slip_d    = '0;
           state_d   = S_TRACK;
         end else if (nm_done && lo_q) begin
           // the swallows at N_LO: on to the ratio's second point
           lqd_d   = 1'b1;
-          trk_d   = TW'(TN);
-          gcnt_d  = 6'(GEAR_N);
-          lcnt_d  = '0;
-          slip_d  = '0;
           state_d = S_TRACK;
         end else if (nm_done) begin
           // after the normalisation at N_NORM, the ratio's second point at N_LO (not after a
@@ -590,16 +578,19 @@ module sequencer #(
           cold_d  = !nm_bad;
           lph_d   = '0;
           lfail_d = 1'b0;
-          trk_d   = TW'(TN);
-          gcnt_d  = 6'(GEAR_N);
-          lcnt_d  = '0;
-          slip_d  = '0;
           state_d = S_TRACK;
         end
       end
       default: state_d = S_RESET;
     endcase
 
+    // every way out of NORM goes on in TRACK, ungeared, its lock and slip counts from zero
+    if (state_q == S_NORM && state_d == S_TRACK) begin
+      trk_d  = TW'(TN);
+      gcnt_d = 6'(GEAR_N);
+      lcnt_d = '0;
+      slip_d = '0;
+    end
     if (hold && (state_q == S_TRACK || state_q == S_LOCKED || state_q == S_NORM)) begin
       state_d = state_q; rem_d = rem_q; trk_d = trk_q; gcnt_d = gcnt_q; lcnt_d = lcnt_q; sat_d = sat_q;
       slip_d = slip_q; win_d = win_q; n_act_d = n_act_q; restart_d = restart_q; cold_d = cold_q;
