@@ -658,6 +658,35 @@ void gains_over_n(const std::string& name) {
     }
 }
 
+// The band search's predicted move over a long step: 24 -> 12 at ss with the DCO's noise (the
+// model bench's file of a sign-off run, K_f 14 % larger at the 3 GHz code than at 6 GHz). The
+// step's fine target takes the line of q16 over the whole path, so the first counter window
+// already ends the search (one window, remainder within 4 counts) and the output is within
+// 100 ppm, over 64 cycles read at the window's end, 0.8 us after the write. Seeds 1 to 4.
+void long_step_one_window(const std::string& name) {
+    Params p = load(name);
+    for (long seed = 1; seed <= 4; ++seed) {
+        Loop L(p, seed);
+        Logic& g = *L.logic();
+        need(cold_start(L, 40 * US).locked, fmt("no lock at cold start (seed %.0f)", seed));
+        for (int i = 0; i < 256; ++i) L.run_cycle();
+        g.write(R_N, 12);
+        L.run_cycle();
+        double t0 = L.time(), last_out = t0;
+        int windows = 0, prev = -1;
+        FreqWatch fw;
+        for (long k = 0; k < 10 * US; ++k) {
+            const Cycle& y = L.run_cycle();
+            fw.add(y);
+            if (y.state == S_BAND && prev != S_BAND) ++windows;
+            prev = y.state;
+            if (!fw.ready() || std::fabs(fw.f() / (12 * p.f_ref_hz) - 1) > 100e-6) last_out = y.t_ref;
+        }
+        need(windows == 1, fmt("%.0f counter windows in the step (seed %.0f)", windows, seed));
+        need(last_out - t0 <= 0.8e-6, fmt("settled %.3f us after the write (seed %.0f)", (last_out - t0) * 1e6, seed));
+    }
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -704,6 +733,7 @@ int main(int argc, char** argv) {
         {"gear_waits_for_gains", gear_gains},
         {"gains_over_n_tt", [] { gains_over_n("tt"); }},
         {"gains_over_n_ss_bench", [] { gains_over_n("ss_bench"); }},
+        {"long_step_one_window_ss_noise", [] { long_step_one_window("ss_noise"); }},
     };
     int failures = 0;
     for (auto& c : cases) {

@@ -283,7 +283,9 @@ module sequencer #(
     dn      = $signed({8'd0, n_tgt}) - $signed({8'd0, n_act_q});
     t_half  = $signed({{(XW-12){1'b0}}, integ16})
             + ((t_win - $signed({{(XW-12){1'b0}}, integ16})) >>> 1);
-    t_step  = $signed({{(XW-12){1'b0}}, integ16}) + XW'(dn) * q_tgt;
+    // the step's fine target over the whole path: the line's q16 at its two ends averaged (the
+    // line is straight in N), not the target's alone (10 % off over 24 -> 12 at ss)
+    t_step  = $signed({{(XW-12){1'b0}}, integ16}) + ((XW'(dn) * (q_tgt + q_act)) >>> 1);
     t_fine  = (t_q < 0) ? '0 : ((t_q > XW'(4095)) ? 12'd4095 : t_q[11:0]);
     // before the first window, and after the last, the fine word is centred (within K_c/K_f / 2
     // of the middle); between windows a correction moves the matrix only when the fine word
