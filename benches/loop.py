@@ -766,7 +766,7 @@ def transistor_run(preset_n, preset_fine, gains, f_preset_ghz, kf_mhz, full):
     # ckr edges at t_start + (k + 1/2) T_ref: k = 0, 1 blanked, updates k = 2 .. TRACK_UPDATES + 1
     stop = t_start + (TRACK_UPDATES + 1.5) * T_REF + 0.6e-9
     lines, _ = tran_deck(preset_n, int(lock_fine), gains, ic, stop, t_start=t_start, so=so)
-    values, cpu, _ = run_deck("loop_tran", lines, stop, ["ref", "div", "ck_div", "out"], minutes=45, max_step="3p",
+    values, cpu, _ = run_deck("loop_tran", lines, stop, ["ref", "div", "ck_div", "out"], minutes=75, max_step="3p",
                               options=OPTIONS_TRAN, meas=meas(stop))
     spicelib.figure("tran_ref_start_ns", t_start * 1e9)
     return values, cpu + cpu_place, stop / T_REF, t_start + T_REF / 2, t_start + 2.25 * T_REF
@@ -806,7 +806,7 @@ def main():
     settle_lines, settle_stop = settle_deck(p, preset_n, settle_fine, gains, delay, SETTLE_MAX,
                                             PHASE_STEPS * step_ps * 1e-12)
     (_, cpu_settle, end_settle), (values, cpu_tran, cycles, first_div, first_update) = in_parallel(
-        lambda: run_deck("loop_settle", settle_lines, settle_stop, ["ref", "div"], minutes=45,
+        lambda: run_deck("loop_settle", settle_lines, settle_stop, ["ref", "div"], minutes=75,
                          max_step=SETTLE_STEP.get(spicelib.corner(), "5p"),
                          options=OPTIONS_SETTLE, stop_when=("lock_end", 0.75 * spicelib.param("vdd"))),
         lambda: transistor_run(preset_n, preset_fine, gains, dco_fig["f_preset_ghz"], p["kf"], full))
