@@ -166,8 +166,12 @@ and three written by bench model, each naming its run) and prints its failures a
 
 ## Results
 
-Figures from the whole sign-off run on a clean clone (`signoff run signoff/adpll.toml` through
-.ci/run, 2026-12-21; its verdict and times are under Simulation time), worst over the corners a
+Figures from the last whole sign-off run on a clean clone (`signoff run signoff/adpll.toml`
+through .ci/run, 2026-12-21, commit e0e9db9, "the last run"; its verdict and times are under
+Simulation time). In that run bench model stopped at its 15-minute time-out at tt and ss, so the
+model rows at tt and ss are from the run before it (commit 0bc60e1, "the run before": the same
+logic but the band search's step, which took the target's q16 alone there), and say so; the
+time-outs are now larger and no whole run has shown them yet. Worst over the corners a
 row names (plots in doc/plots: the DCO's tuning curve and the lock transient of the settling run
 at tt, and phase noise by source, each naming its run). "schematic" means the pre-layout
 transistor netlists with estimated wire loads (nothing is drawn on ASAP7); "model" means the C++
@@ -181,22 +185,22 @@ the project's own rows from the plan's budgets and the design review.
 | f_low | <= 3.0 GHz | 2.32 GHz | ff | bench dco, dco_sweep (schematic, bias and header in place) | met (tt 1.92, ss 1.41) |
 | f_high | >= 6.0 GHz | 7.72 GHz | ss | bench dco, dco_sweep (schematic) | met (tt 10.09, ff 12.10) |
 | band_overlap | >= 1.0 | 2.44 | ss | bench dco, dco_sweep: fine span over the next coarse step, least over n = 0, 7, 15, 23, 31 | met (tt 2.62, ff 2.78) |
-| settle | <= 1 us | 0.898 us | ff | bench model, task sweep: all 156 ordered N pairs after a cold start, band search included (model) | met (tt 0.806, ss 0.782; no pair over 1 us) |
-| bw_low | >= 7 MHz | 9.36 MHz | ff | bench model, task bw: every N after normalisation, four noise seeds (model) | met (tt 9.69, ss 9.80) |
-| bw_high | <= 13 MHz | 12.44 MHz | ss | as bw_low (model) | met (tt 11.17, ff 10.47) |
-| peaking | <= 2 dB | 1.37 dB | tt | as bw_low (model) | met (ss 1.34, ff 1.35) |
-| jitter | <= 5 ps | 2.52 ps | ss | bench model, task jitter: 10 kHz to 100 MHz at 6 GHz, locked after the cold start, every source on; the DCO's phase noise an estimate from its impulse sensitivity and device noise (model) | met (tt 1.84) |
-| jitter_stretch | <= 4 ps | 2.52 ps | ss | as jitter | stretch, met |
-| ref_spur | <= -35 dBc | -55.1 dBc | ff | bench loop, transistor run (every analog block on transistors, 6 GHz): spur from the output's edge times over the locked updates | met (tt -71.4, ss -71.4) |
-| static_phase | <= 20 ps | 12.99 ps | ss | bench loop: settled end of the settling run (TDC on transistors; mean of its last 16 cycles) + the TDC's 3-sigma mismatch offset, both from the bench's own runs | met (ss -2.23 + 10.76; tt 9.27 = -1.84 + 7.43; ff 5.74 = -0.56 + 5.19) |
+| settle | <= 1 us | 0.938 us | ss | bench model, task sweep: all 156 ordered N pairs after a cold start, band search included, read at the averaging window's end (model; ff from the last run, tt and ss from the run before) | met (ff 0.650 (21 -> 13), tt 0.662 (24 -> 12), ss 0.938 (24 -> 12: two counter windows, mended since; the same file reads 0.650 with the present logic, tests/cases/model_ss_noise.params) |
+| bw_low | >= 7 MHz | 8.88 MHz | ff | bench model, task bw: every N after normalisation, four seeds of noise and dither (model; ff from the last run, tt and ss from the run before) | met (tt 8.92, ss 9.69) |
+| bw_high | <= 13 MHz | 11.30 MHz | tt | as bw_low (model) | met (ss 10.97, ff 10.78) |
+| peaking | <= 2 dB | 1.47 dB | tt | as bw_low (model) | met (ss 1.34, ff 1.38) |
+| jitter | <= 5 ps | 2.51 ps | ss | bench model, task jitter: 10 kHz to 100 MHz at 6 GHz, locked after the cold start, every source on; the DCO's phase noise an estimate from its impulse sensitivity and device noise (model; the run before) | met (tt 1.83) |
+| jitter_stretch | <= 4 ps | 2.51 ps | ss | as jitter | stretch, met |
+| ref_spur | <= -35 dBc | -54.8 dBc | ff | bench loop, transistor run (every analog block on transistors, 6 GHz): spur from the output's edge times over the locked updates | met (tt -71.4, ss -76.5) |
+| static_phase | <= 20 ps | 13.76 ps | ss | bench loop: settled end of the settling run (TDC on transistors; mean of its last 16 cycles) + the TDC's 3-sigma mismatch offset, both from the bench's own runs | met (ss -3.00 + 10.76; tt 9.75 = -2.32 + 7.43; ff 5.41 = -0.22 + 5.19) |
 | power | <= 32 mW | 1.22 mW | tt | bench loop, transistor run: supply of the analog blocks, the output buffer into 20 fF and the kit buffers of the controls (logic not included) | met (ss 1.03, ff 1.51) |
 | power_stretch | <= 25 mW | 1.22 mW | tt | as power | stretch, met |
-| lock_tt | >= 1 | 1 | tt | bench loop: settling run locks (lock at 168 ns) and holds 8 cycles; transistor run counts 24 in ten divisions and its integrator moves with the error | met |
-| lock | >= 1 | 1 | all | as lock_tt at every corner (lock at 172 ns at ss, 168 at ff) | met |
-| model_settle | <= 20 % | 0 % | all | bench loop: the model's task step from the settling run's start against the settling run, time to 2 TDC steps of the final error (16 / 24 / 20 ns at tt / ss / ff, both) | met |
-| model_overshoot | <= 20 % | 30.5 % | tt | as model_settle, overshoot past the final error (model 13.3 ps against the run's 10.2 at tt; 19.0 against 18.4 at ss, 3.4 %; 9.4 against 8.2 at ff, 13.9 %) | missed at tt, pending |
+| lock_tt | >= 1 | 1 | tt | bench loop: settling run locks (lock at 176 ns) and holds 8 cycles; transistor run counts 24 in ten divisions and its integrator moves with the error | met |
+| lock | >= 1 | 1 | all | as lock_tt at every corner (lock at 180 ns at ss, 176 at ff) | met |
+| model_settle | <= 20 % | 20 % | ss | bench loop: the model's task step from the settling run's start against the settling run, time to 2 TDC steps of the final error (model 24 ns at ss, one reference cycle off the run's) | met (tt 10 %, ff 0 %) |
+| model_overshoot | <= 20 % | 23.4 % | ff | as model_settle, overshoot past the final error (tt 9.3 %, ss 5.6 %) | missed at ff, pending |
 | logic_failures | <= 0 | 0 | | bench logic: the logic's self-checking bench around the model (model) | met |
-| logic_cases | >= 6 | 19 | | as logic_failures: cold starts at tt, ss, ff (typed-in and measured parameter files), cold start at N = 12, hand-overs after 24 -> 12 and 12 -> 24, two calibrations that can't succeed, N = 11 and 25 refused, loss of lock and recovery, a preset start | met |
+| logic_cases | >= 6 | 38 | | as logic_failures: cold starts at tt, ss, ff (typed-in and measured files, ss with doubled wires, ff with a short TDC step), cold start at N = 12, hand-overs after 24 -> 12 and 12 -> 24, two calibrations that can't succeed (the failed reading clamped), N = 11 and 25 refused, loss of lock and recovery, a preset start, RECAL, NORM_OFF, EN and HOLD in every normalisation state and phase of the second K_c/K_f point, CTRL at RECAL's clear, the gear on a new N's gains, the gains over N, the band search's moves, residual and counter wrap, a long step in one window | met |
 | reset_unknown | <= 0 | 0 | | bench reset: Icarus, every input unknown before reset | met |
 | flow_setup | >= 0 ns | none | | flow script not written | pending |
 | flow_hold | >= 0 ns | none | | flow script not written | pending |
@@ -206,30 +210,36 @@ the project's own rows from the plan's budgets and the design review.
 | div_restart (own, R3) | +-0.5 T_dco | -0.385 | ff | bench divider, div_restart, N = 12, 15, 16, 24, releases taken by either ck polarity (schematic) | met (tt -0.363, ss -0.326); a window under 1 ps wide at the falling aperture reads +0.726 in sweeps (divider-fall-aperture, pending) |
 | outbuf_duty (own) | 45..55 % | 48.75 % | ss | bench outbuf (schematic), 6 GHz into 20 fF | met (tt 49.57, ff 49.87) |
 
-Planted faults (tests/faults), each caught in that run: the N register's range check with ||
-for && (bench logic: n11_refused and n25_refused fail); the TDC's delay stage at 4 fins a device
-(step to two thirds; at ff normalisation fails and bw_high reads far over 13 MHz, model); units 1
+Planted faults (tests/faults): the N register's range check with || for && (bench logic:
+n11_refused and n25_refused fail); the TDC's delay stage at 4 fins a device (step to two thirds;
+the normalisation now reads it at tt and ss, and bw_high no longer fails: in the run before, the
+fault was not caught by bw_high; at ff M reads 43 codes, past the 37 it accepts, M24 is clamped
+and the band step comes out 16 % short: settle 1.35 us at ff in that run's fault model, so the
+fault now names the row settle, whose catch no whole run has shown yet); units 1
 to 3 of the DCO matrix's row 0 left on the column enable col0, a copied line not renumbered (the
 first coarse step is four units; bench dco, band_overlap 0.655 / 0.609 / 0.693 at tt / ss / ff in
 single runs of 2026-12-21, schematic).
 
-Model figures of the same run (bench model; model, from the schematic benches at the corner;
-the DCO's phase noise an estimate):
+Model figures (bench model; model, from the schematic benches at the corner; the DCO's phase noise
+an estimate; tt and ss from the run before, ff from the last run):
 
 | corner | cal_fail | M24 read (bench) | g_f read (bench) | K_c/K_f read (bench) | cold start to lock | worst settle (pair) | mean settle | jitter: all / TDC / DCO / dither alone | dither tone at 1/16 | sweep CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 21 (22.80) | 0.244 (0.240) | 91 (91.6) | 12.2 us | 0.806 us (24 -> 12) | 0.504 us | 1.84 / 1.64 / 1.90 / 1.57 ps | -61.1 dBc | 0.67 s |
-| ss | 0 | 15.1 (16.53) | 0.119 (0.116) | 98 (99.2) | 14.0 us | 0.782 us (20 -> 24) | 0.525 us | 2.52 / 2.59 / 2.55 / 2.12 ps | -65.8 dBc | 0.42 s |
-| ff | 0 | 29.4 (29.77) | 0.420 (0.407) | 88 (87.7) | 13.4 us | 0.898 us (14 -> 24) | 0.533 us | not estimated (rows at tt and ss) | -61.2 dBc | 0.51 s |
+| tt | 0 | 22.4 (22.80) | 0.240 (0.240) | 91 (91.6) | 27.7 us | 0.662 us (24 -> 12) | 0.586 us | 1.83 / 1.87 / 1.89 / 1.50 ps | -43.5 dBc | 0.82 s |
+| ss | 0 | 16.75 (16.53) | 0.115 (0.116) | 98 (99.2) | 29.6 us | 0.938 us (24 -> 12; 0.650 with the present logic on the same file) | 0.614 us | 2.51 / 2.57 / 2.57 / 2.49 ps | -46.6 dBc | 0.67 s |
+| ff | 0 | 30.0 (29.77) | 0.408 (0.407) | 88 (87.7) | 28.5 us | 0.650 us (21 -> 13) | 0.596 us | not estimated (rows at tt and ss) | -41.4 dBc | 0.73 s |
+
+The cold start now takes about 28 to 30 us to lock: the normalisation's g_f wave, its eight
+swallows and the second point's swallows at N = 12.
 
 The jitter split runs one source at a time with the same seed and length: each alone gives about
 the total, because the loop's error stays within one TDC step, whose wander (about step / sqrt
 12) sets the jitter whichever source drives it (jitter-split in signoff/pending). M from one
-swallow reads up to 8 % off the bench's value (norm-m-spread). The dither tone (no row; R8 and R13's
-printout) read -43.0 / -62.4 / -41.8 dBc at tt / ss / ff in the run of 2026-12-20, -61.0 / -64.7
-/ -41.1 in an earlier clean-clone run of this day (stopped before its faults; the model's jitter
-hooks in, the sequencer's gear not yet) and -61.1 / -65.8 / -61.2 here: why it moved this much
-was not traced.
+M24 and q16 read within 5.1 and 4.5 % over four seeds and eight parameter files (eight
+swallows). The dither tone (no row; R8 and R13's printout) depends on the dither's seed, which
+the model now passes: -43.1 or -56.9 to -60.2 dBc at tt and -41.0 or -53.6 to -58.6 at ff over
+seeds 1 to 8 (model, bench files); ff read -63.8 in the run before and -41.4 in the last run
+(dither-tone in signoff/pending).
 
 Note on the loop rows: the loop bench's figures come from its two runs at each corner, side by
 side, after short block runs at that corner for its fits (a DCO run of the codes around the
@@ -255,10 +265,9 @@ divider's delay, the TDC's step, zero and 20-seed mismatch):
   placed on the ring's edges from a short first run so that the divider's release is taken
   mid-window; two updates are blanked and ten follow. It gives the count of each division, the
   sign of the correction (the integrator's move against the error), the spur and the power.
-In that run the registers from the model's cold start were GF 128 / 63 / 214, KCKF 89 / 95 / 89
-and M24 184 / 136 / 232 (1/8 code) at tt / ss / ff; the phase step's first error -49.7 / -74.0 /
--52.2 ps; the transistor run's first error +1 / +2 / 0 codes, ending at +1 everywhere, its
-integrator moving with the error. The preset codes for 6.0 GHz from the local runs: n = 15,
+In the last run the registers from the model's cold start were GF 127 / 62 / 206, KCKF 89 / 95 /
+89 and M24 186 / 133 / 239 (1/8 code) at tt / ss / ff; the transistor run's first error +1 / +2
+codes at tt / ss, its integrator moving with the error. The preset codes for 6.0 GHz from the local runs: n = 15,
 fine 88 at tt (6.013 GHz measured); 23, 105 at ss (6.007); 10, 160 at ff (6.028); K_c/K_f from
 the central coarse step 89, 95, 90. Solver settings: trap in both runs, gmin 1e-10, the logic's
 input bridges with a switching band (0.35 to 0.65 vdd); the settling run at a 5 ps largest step,
@@ -402,21 +411,29 @@ chgtol 1e-16 and a 5 ps largest step, the transistor run with chgtol 1e-15 and a
 step (doc/failures/loop-solver-cost.md, loop-ff-timestep.md). The solver study of 2026-12-20
 (make solver-study, doc/runs/solver.md: every looser chgtol or step stopped the settling run or
 changed the transistor run's codes at tt) was not rerun on these settings. CPU seconds of each
-run's own ngspice, as the loop bench printed them in the clean-clone CI run of 2026-12-21 (the
-results' run; eight cores busy):
+run's own ngspice, as the loop bench printed them in the last run (eight cores busy):
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| block runs for the fits (local DCO runs), CPU s | 232 | 228 | 205 |
-| settling run: cycles, CPU s, CPU s a cycle | 49.5, 720, 14.5 | 50.5, 630, 12.5 | 49.5, 737, 14.9 |
-| transistor run (first run included): cycles, CPU s, CPU s a cycle | 12.1, 1,230, 102 | 12.1, 971, 80.6 | 12.1, 1,385, 115 |
+| block runs for the fits (local DCO runs), CPU s | 343 | 347 | 382 |
+| settling run: cycles, CPU s | 51.5, 1,545 | 52.5, 1,438 | 51.5, 1,609 |
+| transistor run (first run included), CPU s | 2,018 | 1,740 | 2,404 |
 
-The model's 156-pair sweep takes 0.42 to 0.67 CPU s a corner. That CI run took 44.0 minutes wall
-and 180.5 CPU minutes on 8 cores (.ci/run prints both), over the 40 minutes and 180 CPU minutes
-that CI must stay within; a single model bench run with a planted fault ran beside it for its
-first twelve minutes, on two to three cores, so the figures are high by an unmeasured amount
-(ci-budget in signoff/pending). Its verdict: SIGNOFF OPEN, every failed item on signoff/pending,
-the three planted faults caught, exit 0.
+These are 1.5 to 2 times the figures of the clean-clone run before this work (block runs 232 /
+228 / 205, settling runs 720 / 630 / 737, transistor runs 1,230 / 971 / 1,385 CPU s); the block
+runs, which have no logic in them, rose as much as the others, and the Verilated logic costs
+the same an evaluation before and after this work's changes (about 100 ns, a micro-benchmark of
+both builds), so the rise is the machine's, not traced further (ci-budget in signoff/pending).
+The model's 156-pair sweep takes 0.65 to 0.82 CPU s a corner.
+
+The run before (commit 0bc60e1) took 67.5 minutes wall and 292.9 CPU minutes on 8 cores; its
+verdict SIGNOFF FAIL: the planted TDC fault was no longer caught by bw_high (the normalisation now
+reads the shorter step), every failed spec item on signoff/pending. The last run (commit e0e9db9)
+took 75.9 minutes wall and 325.0 CPU minutes; its verdict SIGNOFF FAIL: bench model ran past its
+15-minute time-out at tt and ss (its model rows not measured there), so the planted TDC fault's
+row, settle, failed without the fault too and the fault could not be judged (its own run read
+1.35 us at ff, 0.67 and 0.66 at tt and ss). Both are over the 40 minutes and 180 CPU minutes that CI
+must stay within, and over CI's 120 minutes on a 2-core machine (ci-budget in signoff/pending).
 
 The whole transistor lock from reset (100 reference cycles) is `make lock-full`; it has not been
 run: at the transistor run's rate it takes two to three hours a corner.
