@@ -171,7 +171,10 @@ through .ci/run, 2026-12-21, commit e0e9db9, "the last run"; its verdict and tim
 Simulation time). In that run bench model stopped at its 15-minute time-out at tt and ss, so the
 model rows at tt and ss are from the run before it (commit 0bc60e1, "the run before": the same
 logic but the band search's step, which took the target's q16 alone there), and say so; the
-time-outs are now larger and no whole run has shown them yet. Worst over the corners a
+time-outs are now larger and no whole run has shown them yet; bench model at tt alone with the
+present logic (`signoff sim signoff/adpll.toml model --corner tt`, commit b9046d5, a quiet machine,
+9.4 minutes wall) read settle 0.662 us, bandwidth 9.08 to 11.23 MHz, peaking 1.41 dB, jitter
+1.83 ps. Worst over the corners a
 row names (plots in doc/plots: the DCO's tuning curve and the lock transient of the settling run
 at tt, and phase noise by source, each naming its run). "schematic" means the pre-layout
 transistor netlists with estimated wire loads (nothing is drawn on ASAP7); "model" means the C++
