@@ -496,19 +496,11 @@ module sequencer #(
             if (norm_off) begin
               cold_d = 1'b0;
               lo_d   = 1'b0;
-            end else if (!lo_q) begin
+            end else if (!lo_q || !lqd_q) begin
               // normalisation 32 updates after lock (64 after the lock window's start): the
               // pull-in's tail has died down before M is swallowed and g_f correlated (at ff it
-              // read M 8 % low when it started at lock)
-              pcnt_d = pcnt_q + 1'b1;
-              if (pcnt_q == 6'd31) begin
-                pcnt_d   = '0;
-                nm_go    = 1'b1;
-                state_d  = S_NORM;
-              end
-            end else if (!lqd_q) begin
-              // at N_LO, first the band search's step: the normalisation's swallows alone, 32
-              // updates after lock as at N_NORM
+              // read M 8 % low when it started at lock); at N_LO, first the band search's step
+              // the same way: the normalisation's swallows alone
               pcnt_d = pcnt_q + 1'b1;
               if (pcnt_q == 6'd31) begin
                 pcnt_d  = '0;

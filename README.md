@@ -226,13 +226,15 @@ single runs of 2026-12-21, schematic).
 Model figures (bench model; model, from the schematic benches at the corner; the DCO's phase noise
 an estimate; tt and ss from the run before, ff from the last run):
 
-| corner | cal_fail | M24 read (bench) | g_f read (bench) | K_c/K_f read (bench) | cold start to lock | worst settle (pair) | mean settle | jitter: all / TDC / DCO / dither alone | dither tone at 1/16 | sweep CPU |
+| corner | cal_fail | M24 read (bench) | g_f read (bench) | K_c/K_f read (bench) | cold start to lock | worst settle (pair) | mean settle | jitter: all / DCO alone / dither alone | dither tone at 1/16 | sweep CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 22.4 (22.80) | 0.240 (0.240) | 91 (91.6) | 27.7 us | 0.662 us (24 -> 12) | 0.586 us | 1.83 / 1.87 / 1.89 / 1.50 ps | -43.5 dBc | 0.82 s |
-| ss | 0 | 16.75 (16.53) | 0.115 (0.116) | 98 (99.2) | 29.6 us | 0.938 us (24 -> 12; 0.650 with the present logic on the same file) | 0.614 us | 2.51 / 2.57 / 2.57 / 2.49 ps | -46.6 dBc | 0.67 s |
+| tt | 0 | 22.4 (22.80) | 0.240 (0.240) | 91 (91.6) | 27.7 us | 0.662 us (24 -> 12) | 0.586 us | 1.83 / 1.89 / 1.50 ps | -43.5 dBc | 0.82 s |
+| ss | 0 | 16.75 (16.53) | 0.115 (0.116) | 98 (99.2) | 29.6 us | 0.938 us (24 -> 12; 0.650 with the present logic on the same file) | 0.614 us | 2.51 / 2.57 / 2.49 ps | -46.6 dBc | 0.67 s |
 | ff | 0 | 30.0 (29.77) | 0.408 (0.407) | 88 (87.7) | 28.5 us | 0.650 us (21 -> 13) | 0.596 us | not estimated (rows at tt and ss) | -41.4 dBc | 0.73 s |
 
-The cold start now takes about 28 to 30 us to lock: the normalisation's g_f wave, its eight
+The model's "TDC alone" run (the DCO quiet, the modulator ideal) has no random source: its figure
+(1.87 and 2.57 ps at tt and ss) is a limit cycle's, not random jitter, and is not given in the
+table; its lines as spurs in dBc are not computed yet (jitter-split, design review R18). The cold start now takes about 28 to 30 us to lock: the normalisation's g_f wave, its eight
 swallows and the second point's swallows at N = 12.
 
 The jitter split runs one source at a time with the same seed and length: each alone gives about
