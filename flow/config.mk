@@ -17,6 +17,9 @@ export ADPLL_SDC     = $(FLOW_DIR)/constraint.sdc
 export ASAP7_USE_VT  = LVT
 # synthesis against the slow corner's cells (the platform's default is the fast one)
 export CORNER        = WC
+# no full or half adder cells (FAx1, HAxp5): their second output (SN) takes OpenROAD's hold
+# repair after the tree into ODB-1200 (a load pin taken for a driver, OpenROAD issue 10213)
+export ADDER_MAP_FILE =
 # placement, the tree, routing and their repairs see both corners
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)

@@ -58,7 +58,7 @@ module adpll_ctrl #(
 );
 
   logic signed [EW-1:0] e;
-  logic signed [SW:0]   dx, walk_dx;
+  logic signed [SW:0]   dx, dx_app, walk_dx;
   logic [IW-1:0]        w_int;
   logic [FW-1:0]        w_frac;
   logic                 f_load, f_run, f_gear, ho_up, ho_dn, c_top, c_bottom;
@@ -73,7 +73,10 @@ module adpll_ctrl #(
   logic [AW-1:0]        alpha, alpha_g, a_cap;
   logic [AW:0]          a_two;
   logic [BTW-1:0]       beta;
-  logic [15:0]          q16;
+  logic [15:0]          q16, q16_nx;
+  logic [4:0]           n_reg_nx;
+  logic                 norm_off_nx;
+  logic [7:0]           kckf_nx;
   logic [12:0]          q_n;
   logic                 g_busy;
   logic                 fc_en, fc_valid, nm_go, nm_active, nm_done, nm_swallow, nm_swallow_dn, nm_run;
@@ -108,12 +111,13 @@ module adpll_ctrl #(
     .lol_set, .recal_ack, .cal_we(cal_we && nm_go), .gf_we(nm_gf_we && nm_go), .cal_m24, .cal_gf,
     .cal_kckf, .kc_we, .kc_new,
     .en, .band_off, .norm_off, .lol_off, .hold, .recal, .n_reg, .preset_c, .preset_f, .m24, .gf,
-    .kckf, .bw, .lol(lol_q), .nerr
+    .kckf, .bw, .lol(lol_q), .nerr,
+    .n_reg_nx, .norm_off_nx, .kckf_nx
   );
 
   gains #(.N_RST(N_RST), .GF_RST(GF_RST), .BW_RST(BW_RST), .M24_RST(M24_RST), .AW(AW),
           .BTW(BTW)) u_gains (
-    .ckr, .rst_n(rst_ckr_n), .n(n_act), .gf, .bw, .m24, .q_n, .alpha, .beta, .q16, .busy(g_busy)
+    .ckr, .rst_n(rst_ckr_n), .n(n_act), .gf, .bw, .m24, .q_n, .alpha, .beta, .q16, .q16_nx, .busy(g_busy)
   );
 
   // the gear's proportional gain: 2 alpha, capped at GCAP x N
@@ -133,7 +137,7 @@ module adpll_ctrl #(
 
   sequencer #(.NU(NR * NC), .PW(CW), .DW(SW), .EW(EW), .CNW(FCW), .N_RST(N_RST)) u_seq (
     .ckr, .rst_n(rst_ckr_n), .e, .en, .band_off, .norm_off, .lol_off, .hold, .recal, .n_reg, .preset_c,
-    .preset_f, .units, .kckf, .m24, .kc_up16, .kc_dn16, .near_lo, .kc_lo, .q16,
+    .preset_f, .units, .kckf, .m24, .kc_up16, .kc_dn16, .near_lo, .kc_lo, .q16_nx, .n_reg_nx, .norm_off_nx,
     .integ16(integ[IW+FI-1 -: 12]), .ho_up, .ho_dn, .c_top, .c_bottom, .fc_valid, .fc_count,
     .nm_done, .nm_bad(kc_hi_bad), .nm_sub, .nm_swallow, .nm_swallow_dn, .g_busy, .nm_qwe, .nm_q,
     .fc_en, .q_n, .nm_go, .nm_active, .nm_qonly, .state(dbg_state), .walk_dx, .f_load, .load_val, .f_run, .f_gear, .p, .n_act,
@@ -153,8 +157,8 @@ module adpll_ctrl #(
   // cal_fail: the normalisation failed, or the cold start's second K_c / K_f point
   assign cal_fail = nm_fail || lo_fail;
 
-  kc_line #(.CW(CW)) u_kc (
-    .ckr, .rst_n(rst_ckr_n), .units, .kckf, .flat(norm_off), .meas_ho(nm_active && (nm_up || nm_dn) && !hold),
+  kc_line #(.CW(CW), .DXW(SW+1)) u_kc (
+    .ckr, .rst_n(rst_ckr_n), .units, .dx(dx_app), .kckf, .kckf_nx, .flat(norm_off), .meas_ho(nm_active && (nm_up || nm_dn) && !hold),
     .meas_up(nm_up), .meas_hi_we(kc_hi_we && nm_go), .meas_hi_bad(kc_hi_bad && nm_go), .meas_lo_we(lo_we),
     .meas_kc(lo_kc), .meas_x(lo_x), .lrn_lo_we, .lrn_lo, .kc_lo, .near_lo, .kc_up16, .kc_dn16,
     .wait_q16(kc_wait)
@@ -164,7 +168,8 @@ module adpll_ctrl #(
   assign s_load = f_load || (nm_active && nm_iload);
   assign s_val  = (nm_active && nm_iload) ? {nm_ival, (IW + FI - 12)'(0)} : load_val;
 
-  pi_filter #(.IW(IW), .FW(FW), .FI(FI), .EW(EW), .AW(AW), .BTW(BTW)) u_filter (
+  // the ratios come clamped to 1..127 LSB from kc_line, as the filter would clamp them
+  pi_filter #(.IW(IW), .FW(FW), .FI(FI), .EW(EW), .AW(AW), .BTW(BTW), .KC_CLAMP(1'b0)) u_filter (
     .ckr, .rst_n(rst_ckr_n), .e, .alpha, .alpha_g, .beta, .load(s_load), .load_val(s_val),
     .run(((nm_active ? nm_run : f_run)) && !hold), .gear(f_gear),
     .ho_en((!nm_active || nm_ho_en) && !ho_hold && !kc_wait), .force_up(nm_active && nm_up),
@@ -182,6 +187,11 @@ module adpll_ctrl #(
     else if (ho_dn) dx = -(SW+1)'(1);
     else            dx = walk_dx;
   end
+
+  // the units the shifter moves at this edge: -8 acts as -7 there; no move asks past the matrix's
+  // ends (the walk and the band search's moves stop at them, a hand-over waits at c_top and
+  // c_bottom), so units + dx_app are the units on after the edge
+  assign dx_app = (dx == -(SW+1)'(1 << SW)) ? -(SW+1)'((1 << SW) - 1) : dx;
 
   smart_shifter #(.NR(NR), .NC(NC), .SW(SW)) u_shifter (
     .ckr, .rst_n(rst_ckr_n), .dx, .row_on, .row_sel, .col, .at_top(c_top), .at_bottom(c_bottom)
@@ -204,6 +214,6 @@ module adpll_ctrl #(
   assign lol = lol_q;          // STATUS.lol, sticky until written 1
 
   logic unused;
-  assign unused = ^{integ[FI-5:0], nerr, a_two[AW], w_frac[FW-5:0]};
+  assign unused = ^{integ[FI-5:0], nerr, q16, a_two[AW], w_frac[FW-5:0]};
 
 endmodule

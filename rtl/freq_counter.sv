@@ -44,8 +44,6 @@ module freq_counter #(
     if (!rst_n) begin
       s1_q    <= '0;
       s2_q    <= '0;
-      base_q  <= '0;
-      count_q <= '0;
       t_q     <= '0;
       run_q   <= 1'b0;
       valid_q <= 1'b0;
@@ -57,16 +55,22 @@ module freq_counter #(
         run_q <= 1'b0;
       end else if (!run_q) begin
         run_q  <= 1'b1;
-        base_q <= sb;
         t_q    <= '0;
       end else begin
         t_q <= t_q + 1'b1;
         if (t_q == TW'(WIN - 1)) begin
-          count_q <= sb - base_q;
-          base_q  <= sb;
           valid_q <= 1'b1;
         end
       end
+    end
+
+  // the window's base and count: no reset, loaded before they are read (with valid)
+  always_ff @(posedge ckr)
+    if (en && !run_q) begin
+      base_q <= sb;
+    end else if (en && t_q == TW'(WIN - 1)) begin
+      count_q <= sb - base_q;
+      base_q  <= sb;
     end
 
   assign valid = valid_q;

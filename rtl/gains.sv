@@ -19,6 +19,7 @@ module gains #(
   output logic [AW-1:0]  alpha,       // 4096 a / g(N), a = 0.14 BW / 16
   output logic [BTW-1:0] beta,        // 4096 b / g(N), b = 0.004 BW / 16
   output logic [QW-1:0]  q16,         // fine LSBs of one N step in 1/16 at N = 24: 1024 M24 / GF
+  output logic [QW-1:0]  q16_nx,      // q16 after this edge (the sequencer's line is registered from it)
   output logic           busy         // alpha and beta of a new set not in yet (2 x 34 cycles)
 );
 
@@ -73,13 +74,17 @@ module gains #(
   logic [25:0] bnq;
   assign bnq = 26'(bw_q) * 26'(n_q) * 26'((step_q == 2'd2) ? q_n : qn_q);
 
+  // CA = 191 = 128 + 64 - 1 and CB = 175 = 128 + 48 - 1: one sum, alpha's or beta's middle term
+  logic [NW-1:0] bq, cq;
   always_comb begin
+    bq  = NW'(bnq);
+    cq  = (bq << 7) - bq + ((step_q == 2'd2) ? (bq << 6) : (bq << 5) + (bq << 4));
     num = '0;
     den = DW'(1);
     unique case (step_q)
       2'd1: begin den = DW'(gfn);          num = (NW'(m24_q) << 10) + NW'(den >> 1); end
-      2'd2: begin den = DW'(m24n) << 8;    num = NW'(CA) * NW'(bnq) + NW'(den >> 1); end
-      2'd3: begin den = DW'(m24n) << 13;   num = NW'(CB) * NW'(bnq) + NW'(den >> 1); end
+      2'd2: begin den = DW'(m24n) << 8;    num = cq + NW'(den >> 1); end
+      2'd3: begin den = DW'(m24n) << 13;   num = cq + NW'(den >> 1); end
       default: ;
     endcase
   end
@@ -87,7 +92,8 @@ module gains #(
   // a divider start in each step, once the divider is idle and has not just finished
   assign start = (step_q != 2'd0) && !d_busy && !d_done;
 
-  sdiv #(.NW(NW), .DW(DW), .QW(QW)) u_div (
+  // den comes from gf_q and m24_q, which hold through a set: the divider reads it directly
+  sdiv #(.NW(NW), .DW(DW), .QW(QW), .DEN_HELD(1'b1)) u_div (
     .ckr, .rst_n, .start, .num, .den, .busy(d_busy), .done(d_done), .q(quo)
   );
 
@@ -105,7 +111,6 @@ module gains #(
       alpha_q <= AW'(ALPHA_RST);
       beta_q  <= BTW'(BETA_RST);
       q16_q   <= QW'(Q16_RST);
-      a_tmp_q <= '0;
     end else if (step_q == 2'd0) begin
       if (changed) begin
         n_q    <= n;
@@ -119,7 +124,7 @@ module gains #(
     end else if (d_done) begin
       unique case (step_q)
         2'd1: q16_q <= quo;
-        2'd2: a_tmp_q <= (quo > QW'((1 << AW) - 1)) ? '1 : quo[AW-1:0];
+        2'd2: ;
         default: begin
           // alpha and beta change together
           alpha_q <= a_tmp_q;
@@ -129,9 +134,14 @@ module gains #(
       step_q <= step_q + 2'd1;        // 3 -> 0: the set is complete
     end
 
+  // alpha held while beta is divided (no reset: written before it is read)
+  always_ff @(posedge ckr)
+    if (step_q == 2'd2 && d_done) a_tmp_q <= (quo > QW'((1 << AW) - 1)) ? '1 : quo[AW-1:0];
+
   assign alpha = alpha_q;
   assign beta  = beta_q;
   assign q16   = q16_q;
+  assign q16_nx = (step_q == 2'd1 && d_done) ? quo : q16_q;
   assign busy  = (step_q != 2'd0) || changed;
 
 endmodule

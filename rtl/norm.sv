@@ -77,9 +77,18 @@ module norm #(
   logic           gw_q, okg_q;              // GF written, and whether it passed
   logic [8:0]     gfo_q;
   logic [LNSW-1:0] sw_q;                    // the swallow in progress
-  logic signed [AW-1:0] acc_q;              // sum of +-w16 over the swallows' windows
+  // the sum of +-w16 over the swallows' windows, (acc_h + acc_c) 4096 + acc_l: each cycle's w16
+  // meets a 12-bit sum, whose carry (-1, 0, +1) reaches the upper part a cycle later
+  logic signed [AW-1:0] acc;
+  logic [11:0]    acc_l_q;
+  logic signed [1:0]  acc_c_q;
+  logic signed [AW-13:0] acc_h_q;
+  logic signed [13:0] acc_t;
   logic           msat_q;                   // the integrator at an end of its range meanwhile
-  logic [17:0]    isum_q, ibef_q;
+  logic signed [18:0] isum_q;               // the integrator summed before the forced move, less
+                                            // the sum after it (x NAVG): |sum| < 2^18
+  logic [24:0]    mq_q;                     // q16 x GF, a bit of GF a cycle at the ratio's start
+  logic [15:0]    q16_q;                    // q16 a cycle later: at qfin the sum has held a cycle
   logic           up_q, isat_q, ibig_q;     // ibig: saturated on the side of a ratio over the move's
   logic           kseen_q, ksat;
   logic [7:0]     kc_raw_q;
@@ -126,16 +135,19 @@ module norm #(
     gf_o    = (gf_raw < 16'(GF_LO)) ? 9'(GF_LO) : ((gf_raw > 16'(GF_HI)) ? 9'(GF_HI) : gf_raw[8:0]);
     tm_next = ^(sw_q + 1'b1);                                // the next swallow is down
     last_sw = (sw_q == LNSW'(NSW - 1));
-    q16s    = (acc_q + AW'(NSW / 2)) >>> LNSW;
-    q16     = (acc_q <= 0 || msat_q) ? 16'd0 :
+    acc     = ((AW'(acc_h_q) + AW'(acc_c_q)) <<< 12) + AW'(acc_l_q);
+    acc_t   = (sub_q == N_SWUP) ? $signed({2'b0, acc_l_q}) + $signed({2'b0, w16})
+                                : $signed({2'b0, acc_l_q}) - $signed({2'b0, w16});
+    q16s    = (acc + AW'(NSW / 2)) >>> LNSW;
+    q16     = (acc <= 0 || msat_q) ? 16'd0 :
               ((q16s > AW'(16'hffff)) ? 16'hffff : q16s[15:0]);
-    mq      = (25'(q16) * 25'(gfo_q) + 25'd512) >> 10;
+    mq      = (mq_q + 25'd512) >> 10;
     ok_m    = mq >= 25'(M_LO) && mq <= 25'(M_HI);
     m24_o   = (mq < 25'(M_LO)) ? 9'(M_LO) : ((mq > 25'(M_HI)) ? 9'(M_HI) : mq[8:0]);
     ok_k    = kc_raw_q >= 8'(KC_LO) && kc_raw_q <= 8'(KC_HI) && !isat_q;
     ksat    = integ16 == '0 || integ16 == '1 || e >= $signed(EW'(SAT_E)) ||
               e <= -$signed(EW'(SAT_E));
-    di      = $signed({1'b0, ibef_q}) - $signed({1'b0, isum_q});  // before - after, x NAVG
+    di      = isum_q;                                      // before - after, x NAVG
     dk      = up_q ? di : -di;
   end
 
@@ -151,12 +163,11 @@ module norm #(
 
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
-      sub_q <= N_IDLE; cnt_q <= '0; pn_q <= 16'hace1; uref_q <= '0; a_q <= '0; b_q <= '0;
-      gsat_q <= '0;
-      u1_q <= '0; u2_q <= '0; u3_q <= '0; s1_q <= 1'b0; s2_q <= 1'b0; s3_q <= 1'b0; ep_q <= '0;
-      gw_q <= 1'b0; okg_q <= 1'b0; gfo_q <= '0; sw_q <= '0; acc_q <= '0; msat_q <= 1'b0;
-      isum_q <= '0; ibef_q <= '0; up_q <= 1'b0; isat_q <= 1'b0; ibig_q <= 1'b0; kseen_q <= 1'b0;
-      kc_raw_q <= '0; dgo_q <= 1'b0;
+      sub_q <= N_IDLE; cnt_q <= '0; pn_q <= 16'hace1;
+      s1_q <= 1'b0; s2_q <= 1'b0; s3_q <= 1'b0; ep_q <= '0;
+      gw_q <= 1'b0; okg_q <= 1'b0; sw_q <= '0; msat_q <= 1'b0;
+      up_q <= 1'b0; isat_q <= 1'b0; ibig_q <= 1'b0; kseen_q <= 1'b0;
+      dgo_q <= 1'b0;
       done_q <= 1'b0; ok_q <= 1'b0; qmode_q <= 1'b0;
     end else if (!run) begin
       // run fell (the sequencer left NORM): idle at once, nothing kept but cal_fail
@@ -166,14 +177,13 @@ module norm #(
       // settling, the swallows from the wait before them, the ratio from its first average);
       // the wave is off meanwhile and the filter frozen
       unique case (sub_q)
-        N_GF: begin cnt_q <= '0; a_q <= '0; b_q <= '0; gsat_q <= '0; end
+        N_GF: cnt_q <= '0;
         N_GSET, N_SWUP, N_SWDN: if (gw_q) begin sub_q <= N_GSET; cnt_q <= '0; end
-        N_KC: begin cnt_q <= '0; isum_q <= '0; isat_q <= 1'b0; ibig_q <= 1'b0; kseen_q <= 1'b0; end
+        N_KC: begin cnt_q <= '0; isat_q <= 1'b0; ibig_q <= 1'b0; kseen_q <= 1'b0; end
         default: ;
       endcase
     end else begin
       // histories for the correlation
-      u1_q <= w16;   u2_q <= u1_q;  u3_q <= u2_q;
       s1_q <= wave_on ? pn_q[0] : 1'b0;  s2_q <= s1_q;  s3_q <= s2_q;
       ep_q <= e;
       cnt_q <= cnt_q + 1'b1;
@@ -183,20 +193,14 @@ module norm #(
           qmode_q <= qonly;
           if (qonly) begin
             // the swallows alone, from the wait before them; the integrator's level for HOLD
-            sub_q <= N_GSET; gw_q <= 1'b1; uref_q <= integ16;
+            sub_q <= N_GSET; gw_q <= 1'b1;
           end else begin
-            sub_q <= N_GF; a_q <= '0; b_q <= '0; gsat_q <= '0; gw_q <= 1'b0;
+            sub_q <= N_GF; gw_q <= 1'b0;
           end
         end
         N_GF: begin
           // x^16 + x^14 + x^13 + x^11 + 1, one bit a cycle
           if (wave_on) pn_q <= {pn_q[0] ^ pn_q[2] ^ pn_q[3] ^ pn_q[5], pn_q[15:1]};
-          if (cnt_q == CW'(T_SET - 1)) uref_q <= integ16;
-          if (corr_on) begin
-            a_q <= a_q + 16'(r * de);
-            b_q <= b_q + 25'(r * du);
-            if (e >= $signed(EW'(SAT_E)) || e <= -$signed(EW'(SAT_E))) gsat_q <= gsat_q + 1'b1;
-          end
           if (cnt_q == CW'(T_SET + 16 + NCOR - 1)) begin
             sub_q <= N_GSET; cnt_q <= '0; dgo_q <= 1'b1;
           end
@@ -204,14 +208,13 @@ module norm #(
         N_GSET: begin
           if (!gw_q) cnt_q <= '0;
           if (gf_we) begin
-            gw_q <= 1'b1; dgo_q <= 1'b0; gfo_q <= gf_o; okg_q <= ok_g;
+            gw_q <= 1'b1; dgo_q <= 1'b0; okg_q <= ok_g;
           end
           if (gw_q && cnt_q == CW'(T_G - 1)) begin
-            sub_q <= N_SWUP; cnt_q <= '0; sw_q <= '0; acc_q <= '0; msat_q <= 1'b0;
+            sub_q <= N_SWUP; cnt_q <= '0; sw_q <= '0; msat_q <= 1'b0;
           end
         end
         N_SWUP, N_SWDN: begin
-          acc_q <= (sub_q == N_SWUP) ? acc_q + AW'(w16) : acc_q - AW'(w16);
           if (integ16 == '0 || integ16 == '1) msat_q <= 1'b1;
           if (cnt_q == CW'(T_SW - 1)) begin
             cnt_q <= '0;
@@ -219,7 +222,7 @@ module norm #(
             if (last_sw && qmode_q) begin
               sub_q <= N_CALC;
             end else if (last_sw) begin
-              sub_q <= N_KC; isum_q <= '0; isat_q <= 1'b0; ibig_q <= 1'b0; kseen_q <= 1'b0;
+              sub_q <= N_KC; isat_q <= 1'b0; ibig_q <= 1'b0; kseen_q <= 1'b0;
             end else if (tm_next) begin
               sub_q <= N_SWDN;
             end else begin
@@ -229,9 +232,6 @@ module norm #(
         end
         N_KC: begin
           // 0..63 settle; 64..127 average; 128 force; 129..384 settle; 385..448 average
-          if ((cnt_q >= CW'(NAVG) && cnt_q < CW'(2 * NAVG)) ||
-              (cnt_q >= CW'(2 * NAVG + 1 + T_KC) && cnt_q < CW'(3 * NAVG + 1 + T_KC)))
-            isum_q <= isum_q + 18'(integ16);
           // the integrator at an end of its range, or the error at the TDC's ends, after the
           // forced hand-over: saturated, not settled
           if (cnt_q >= CW'(2 * NAVG + 1 + T_KC) && cnt_q < CW'(3 * NAVG + 1 + T_KC) && ksat)
@@ -246,8 +246,6 @@ module norm #(
                             : (integ16 == '1 || e >= $signed(EW'(SAT_E)));
           end
           if (cnt_q == CW'(2 * NAVG)) begin
-            ibef_q <= isum_q;
-            isum_q <= '0;
             up_q   <= (integ16 >= 12'd2048 && !c_top) || c_bottom;
           end
           if (cnt_q == CW'(3 * NAVG + T_KC)) begin
@@ -255,11 +253,6 @@ module norm #(
           end
         end
         N_CALC: begin
-          // NAVG = 64 samples of 1/16 LSB: LSBs = sum / 1024, rounded, 0..255; a saturated
-          // reading past the range's end on its side
-          if (cnt_q == '0)
-            kc_raw_q <= isat_q ? (ibig_q ? 8'd255 : 8'd0) : (dk < 0) ? 8'd0 :
-                        ((((dk + 19'sd512) >>> 10) > 19'sd255) ? 8'd255 : 8'((dk + 19'sd512) >>> 10));
           if (fin) begin
             done_q <= 1'b1;
             ok_q   <= ok_m && okg_q && ok_k;
@@ -267,6 +260,71 @@ module norm #(
           if (qfin) done_q <= 1'b1;
         end
         default: sub_q <= N_IDLE;
+      endcase
+    end
+
+  // M24 = q16 GF / 1024 needs q16 x GF only at the results, with q16 (the swallows' sum) and GF
+  // final from the ratio's start: one bit of GF a cycle, most significant first, over its first
+  // nine cycles (no reset: taken anew from zero each time)
+  always_ff @(posedge ckr)
+    if (run && !stall && sub_q == N_KC && cnt_q < CW'(9))
+      mq_q <= ((cnt_q == '0) ? '0 : mq_q << 1) + (gfo_q[4'd8 - 4'(cnt_q)] ? 25'(q16) : '0);
+
+  // q16 for the swallows alone, registered: the sum is final from N_CALC's first cycle, and qfin
+  // comes at its second (HOLD freezes both), so the register holds the same value there; the
+  // sequencer's line then starts from a register (no reset: read only with qfin)
+  always_ff @(posedge ckr) q16_q <= q16;
+
+  // The measurements' data, each cleared or loaded before it is read: no reset. They move only
+  // while run is high (the sequencer in NORM), in step with the sub-states above.
+  always_ff @(posedge ckr)
+    if (run && stall) begin
+      // HOLD: the correlation's and the ratio's sums start again
+      if (sub_q == N_GF) begin a_q <= '0; b_q <= '0; gsat_q <= '0; end
+      if (sub_q == N_KC) isum_q <= '0;
+    end else if (run) begin
+      u1_q <= w16;   u2_q <= u1_q;  u3_q <= u2_q;
+      unique case (sub_q)
+        N_IDLE: begin
+          if (qonly) uref_q <= integ16;
+          else begin a_q <= '0; b_q <= '0; gsat_q <= '0; end
+        end
+        N_GF: begin
+          if (cnt_q == CW'(T_SET - 1)) uref_q <= integ16;
+          if (corr_on) begin
+            a_q <= a_q + 16'(r * de);
+            b_q <= b_q + 25'(r * du);
+            if (e >= $signed(EW'(SAT_E)) || e <= -$signed(EW'(SAT_E))) gsat_q <= gsat_q + 1'b1;
+          end
+        end
+        N_GSET: begin
+          if (gf_we) gfo_q <= gf_o;
+          if (gw_q && cnt_q == CW'(T_G - 1)) begin
+            acc_l_q <= '0; acc_c_q <= '0; acc_h_q <= '0;
+          end
+        end
+        N_SWUP, N_SWDN: begin
+          acc_l_q <= acc_t[11:0];
+          acc_c_q <= acc_t[13:12];
+          acc_h_q <= acc_h_q + (AW-12)'(acc_c_q);
+          if (cnt_q == CW'(T_SW - 1) && last_sw && !qmode_q) isum_q <= '0;
+        end
+        N_KC: begin
+          // 0..63 settle; 64..127 average (added); 128 force; 129..384 settle; 385..448 average
+          // (taken off)
+          if (cnt_q >= CW'(NAVG) && cnt_q < CW'(2 * NAVG))
+            isum_q <= isum_q + 19'(integ16);
+          if (cnt_q >= CW'(2 * NAVG + 1 + T_KC) && cnt_q < CW'(3 * NAVG + 1 + T_KC))
+            isum_q <= isum_q - 19'(integ16);
+        end
+        N_CALC: begin
+          // NAVG = 64 samples of 1/16 LSB: LSBs = sum / 1024, rounded, 0..255; a saturated
+          // reading past the range's end on its side
+          if (cnt_q == '0)
+            kc_raw_q <= isat_q ? (ibig_q ? 8'd255 : 8'd0) : (dk < 0) ? 8'd0 :
+                        ((((dk + 19'sd512) >>> 10) > 19'sd255) ? 8'd255 : 8'((dk + 19'sd512) >>> 10));
+        end
+        default: ;
       endcase
     end
 
@@ -300,8 +358,8 @@ module norm #(
   assign kc_hi_bad  = done_q && !ok_q && !qmode_q;
   // q16 alone: a reading that could be taken (no saturated integrator, a positive sum), within
   // the field of the band search's step
-  assign q_we       = qfin && q16 != '0 && q16 <= 16'd4095;
-  assign q_new      = q16[11:0];
+  assign q_we       = qfin && q16_q != '0 && q16_q <= 16'd4095;
+  assign q_new      = q16_q[11:0];
   // a passing reading is kept, a failed one clamped to its range (cal_fail set)
   assign gf_new     = gw_q ? gfo_q : gf_o;
   assign m24_new    = m24_o;

@@ -22,6 +22,8 @@ module pi_filter #(
   //          integrator across the whole window and back on the next update; the ratios
   //          (typical K_c/K_f 90 to 110, 1/16 LSB) are clamped to 1..KC_MAX
   parameter int unsigned KC_MAX = HO_HI - HO_LO,
+  // KC_CLAMP: 0 where the ratios come clamped to 1..KC_MAX already (kc_line's clamp16)
+  parameter bit          KC_CLAMP = 1'b1,
   // KW: whole bits of the ratios, up to 255
   parameter int unsigned KW = 8
 ) (
@@ -82,8 +84,8 @@ module pi_filter #(
     ib   = $signed({{(SW-BTW){1'b0}}, beta}) * e_s;
     if (gear) ib = ib <<< GB_SH;
     wa   = SW'(w_add) <<< FI;
-    kcu  = SW'(kc_clamp(kc_up16)) <<< (FI - 4);
-    kcd  = SW'(kc_clamp(kc_dn16)) <<< (FI - 4);
+    kcu  = SW'(KC_CLAMP ? kc_clamp(kc_up16) : kc_up16) <<< (FI - 4);
+    kcd  = SW'(KC_CLAMP ? kc_clamp(kc_dn16) : kc_dn16) <<< (FI - 4);
 
     p  = run ? pa : '0;
     i1 = run ? sat($signed({{(SW-UW){1'b0}}, integ_q}) + ib)

@@ -47,7 +47,11 @@ module regs #(
   output logic [7:0] kckf,
   output logic [7:0] bw,
   output logic       lol,
-  output logic       nerr
+  output logic       nerr,
+  // N and NORM_OFF after this edge, for registers computed from them (the sequencer's line)
+  output logic [4:0] n_reg_nx,
+  output logic       norm_off_nx,
+  output logic [7:0] kckf_nx        // KCKF after this edge (the K_c / K_f line's registers)
 );
 
   logic [5:0] ctrl_q;
@@ -124,6 +128,9 @@ module regs #(
   assign hold     = ctrl_q[4];
   assign recal    = ctrl_q[5];
   assign n_reg    = n_q;
+  assign n_reg_nx    = (wr_n && n_ok) ? reg_wdata[4:0] : n_q;
+  assign norm_off_nx = wr_ctrl ? reg_wdata[2] : ctrl_q[2];
+  assign kckf_nx     = cal_we ? cal_kckf : (kc_we ? kc_new : ((reg_we && reg_addr == 4'd9) ? reg_wdata : kc_q));
   assign preset_c = pc_q;
   assign preset_f = pf_q;
   assign m24      = m24_q;

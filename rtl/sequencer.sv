@@ -76,7 +76,9 @@ module sequencer #(
   input  logic [11:0]          kc_dn16,     // and down (kc_line)
   input  logic                 near_lo,     // the units on nearer the line's low point
   input  logic [7:0]           kc_lo,       // its ratio
-  input  logic [15:0]          q16,         // fine LSBs of one N step, 1/16 LSB
+  input  logic [15:0]          q16_nx,      // fine LSBs of one N step, 1/16 LSB, after this edge (gains)
+  input  logic [4:0]           n_reg_nx,    // N and NORM_OFF after this edge (regs)
+  input  logic                 norm_off_nx,
   input  logic [11:0]          integ16,     // the integrator, 1/16 LSB
   input  logic                 ho_up,       // hand-over in this update
   input  logic                 ho_dn,
@@ -136,7 +138,13 @@ module sequencer #(
   localparam int unsigned TN = BLANK + GEAR_N;
   localparam int unsigned TW = $clog2(TN + 1);
   localparam int unsigned LW = $clog2(LOCK_N + 1);
-  localparam int unsigned XW = 26;                 // band target t, signed, 1/16 LSB
+  // XW: the band target t, signed, 1/16 LSB: a window's target is within 4095 + 63 x 31 x 8191 / 64
+  //     (254,063), an N step's 4095 + 31 x 16382 / 2; a visit's moves then take it at most 32 units
+  //     of 14,128 further (a unit's change with the ratios clamped to 127 LSB): under 2^20
+  localparam int unsigned XW = 21;
+  // QW: the line's product (qhi - qlo) x 2731 x (N - N_LO), kept to 26 bits as the line was first
+  //     written (it wraps there for qhi - qlo over 1023 at N = 24)
+  localparam int unsigned QW = 26;
   localparam int unsigned RW = $clog2(LEARN_N + 1);
   localparam logic signed [XW-1:0] MID = XW'(128 * 16);
 
@@ -164,7 +172,24 @@ module sequencer #(
   // point), and its line to q16 at N_NORM
   logic          lqd_q, lqd_d, qlo_ok_q, qlo_ok_d;
   logic [11:0]   qlo_q;
-  logic signed [XW-1:0] q_tgt, q_act;
+  // the line's q16 at the N in use and at the N aimed at, -1024 .. 8191 (1/16 LSB)
+  // each as the base both share (qlo on the line, else q16: 0 .. 8191) and the line's offset from
+  // it at N (-1024 .. 1023), registered apart and added after the registers
+  logic signed [13:0] q_act, q_tgt;
+  logic [12:0]   qb_n, qb_q;
+  logic signed [10:0] qoa_n, qot_n, qoa_q, qot_q;
+  logic [12:0]   q16c_n;
+  logic [11:0]   qlo_n;
+  logic          line_n;
+  logic [4:0]    n_tgt_n;
+  logic signed [13:0] qd_n;
+  logic [QW-1:0] qm_n;
+  // the product that t_win and t_step share (the band's window and an N step come in different
+  // states): err N (-1953 .. 1953) or dn (-31 .. 31), times q16 at N or the sum at both ends
+  // (-2048 .. 16382); 26 bits signed
+  logic signed [11:0] m_a;
+  logic signed [14:0] m_b;
+  logic signed [25:0] m_p;
   logic [1:0]    mdir_q, mdir_d;                   // this coarse move's direction so far: up, down
   logic [PW+1:0] lx_q, lx_d;
   logic signed [18:0] ldi;
@@ -177,29 +202,25 @@ module sequencer #(
   logic signed [CNW:0] err_w;                      // 64 - count
   logic signed [8:0]  err;                         // 64 - count, clamped
   logic signed [XW-1:0] kcu, kcd, t_win, t_half, t_step;
-  logic signed [12:0] dn;
+  logic signed [5:0]  dn;                          // n_tgt - n_act: -31 .. 31
   logic signed [13:0] r16, r_rnd;
   logic signed [9:0]  kc_est;
-  logic [12:0]   q16c;
   logic [7:0]    kc_base;
   logic [11:0]   t_fine;
-  // the band search's moves, in YW bits: |s| <= 28 x 127 x 16 (7 units of the largest ratio and
-  // its slope) < 2^16, the thresholds twice that. sm[j]: the fine change of j units, th[j]: twice
-  // the threshold unit j is taken at; xm: twice t against them, saturated to YW bits
-  localparam int unsigned YW = 19;
-  logic signed [YW-1:0] sl, xm, rm, dm, sm_run;
-  logic signed [XW-1:0] dt;                       // t less the row's middle
-  logic [DX_MAX:0][YW-1:0] sm, th;
+  // The band search's moves. w: twice t's distance past the reference in the move's direction
+  // (|w| < 2^21, so YW = 23 bits with the thresholds, each under 2^18); kx: unit 1's change, dm:
+  // the change's step a unit (the line's slope); kam[a] = a kx, the multiples of kx and dm that
+  // the thresholds and the sums of units take.
+  localparam int unsigned YW = 23;
+  logic signed [YW-1:0] w, kx, sl, dm, kx3, kx5, kx7, kx9, dm3, dm5, dm9, dm15;
+  logic signed [XW-1:0] ref_t, t_mv, sa, sb;
+  logic [13:0][YW-1:0]  kam;
+  logic [DX_MAX:1][YW-1:0] tha, thb;
+  logic [DX_MAX:0][YW-1:0] smb;
+  logic [DX_MAX:1]      cond;
   logic [DW:0]   km;
   logic          okm, centre, m_up;
   logic [PW-1:0] room;
-
-  // a band target difference saturated to YW bits (beyond any move's threshold either way)
-  function automatic logic signed [YW-1:0] sat_y(input logic signed [XW-1:0] v);
-    if (v > $signed(XW'((1 << (YW - 1)) - 1)))  return YW'((1 << (YW - 1)) - 1);
-    else if (v < -$signed(XW'(1 << (YW - 1))))  return YW'(1 << (YW - 1));
-    else                                        return v[YW-1:0];
-  endfunction
 
   // A move of j units: unit j up from the units on takes kc_up16 + (j - 1) sl, down
   // kc_dn16 - (j - 1) sl, sl = kc_up16 - kc_dn16 the line's change a unit, and j units move the
@@ -210,56 +231,96 @@ module sequencer #(
   // above the middle, or above FW_HI: up), so one chain serves both. Compared at twice their
   // size, so that the half is exact: with it rounded, an odd ratio and t on the half took a unit
   // up and the same unit down, cycle after cycle.
+  // In the move's direction, w = 2 (t - ref) up and 2 (ref - t) - 1 down (ref: the middle, FW_HI
+  // or FW_LO); unit j's change is rm_j = kx + (j - 1) dm, the units 1 .. j sum to
+  // sm[j] = j kx + j (j - 1) / 2 dm, and unit j is taken while w >= 2 sm[j - 1] + c rm_j (c: to
+  // the middle), that is w >= (2j - 2 + c) kx + (j - 1) (j - 2 + c) dm: seven comparisons side by
+  // side on shared multiples, none waiting for another.
   always_comb begin
     centre = (win_q == '0) || b_last;
-    dt     = t_q - MID;
-    m_up   = centre ? (dt >= 0) : (t_q >= $signed(XW'(FW_HI * 16)));
+    m_up   = centre ? (t_q >= MID) : (t_q >= $signed(XW'(FW_HI * 16)));
+    ref_t  = centre ? MID : (m_up ? XW'(FW_HI * 16) : XW'(FW_LO * 16));
+    w      = m_up ? (YW'(t_q) - YW'(ref_t)) <<< 1 : ((YW'(ref_t) - YW'(t_q)) <<< 1) - YW'(1);
+    room   = m_up ? PW'(NU) - units : units;
+    kx     = m_up ? YW'(kcu) : YW'(kcd);
     sl     = YW'(kcu) - YW'(kcd);
-    if (m_up) xm = sat_y(centre ? (dt <<< 1) : ((t_q - XW'(FW_HI * 16)) <<< 1));
-    else      xm = sat_y(centre ? -(dt <<< 1) - XW'(1) : ((XW'(FW_LO * 16) - t_q) <<< 1) - XW'(1));
-    rm     = m_up ? YW'(kcu) : YW'(kcd);
     dm     = m_up ? sl : -sl;
-    sm_run = '0;
-    sm[0]  = '0;
-    th[0]  = '0;
+    kx3    = (kx <<< 1) + kx;
+    kx5    = (kx <<< 2) + kx;
+    kx7    = (kx <<< 3) - kx;
+    kx9    = (kx <<< 3) + kx;
+    dm3    = (dm <<< 1) + dm;
+    dm5    = (dm <<< 2) + dm;
+    dm9    = (dm <<< 3) + dm;
+    dm15   = (dm <<< 4) - dm;
+    kam    = {(kx <<< 4) - kx3, kx3 <<< 2, kx9 + (kx <<< 1), kx5 <<< 1, kx9, kx <<< 3, kx7,
+              kx3 <<< 1, kx5, kx <<< 2, kx3, kx <<< 1, kx, YW'(0)};
+    // the thresholds' dm parts, (j - 1)^2 to the middle, (j - 1) (j - 2) between windows
+    thb[1] = '0;
+    thb[2] = centre ? dm : '0;
+    thb[3] = centre ? dm <<< 2 : dm <<< 1;
+    thb[4] = centre ? dm9 : dm3 <<< 1;
+    thb[5] = centre ? dm <<< 4 : dm3 <<< 2;
+    thb[6] = centre ? (dm <<< 4) + dm9 : dm5 <<< 2;
+    thb[7] = centre ? dm9 <<< 2 : dm15 <<< 1;
     for (int j = 1; j <= DX_MAX; j++) begin
-      th[j]  = centre ? (sm_run <<< 1) + rm : (sm_run <<< 1);
-      sm_run = sm_run + rm;
-      sm[j]  = sm_run;
-      rm     = rm + dm;
+      tha[j]  = kam[2 * j - 2 + int'(centre)];
+      cond[j] = (w - $signed(tha[j]) - $signed(thb[j])) >= 0;
     end
-    room = m_up ? PW'(NU) - units : units;
-    km   = '0;
-    okm  = 1'b1;
+    km  = '0;
+    okm = 1'b1;
     for (int j = 1; j <= DX_MAX; j++) begin
-      okm = okm && (xm >= $signed(th[j])) && (PW'(j) <= room);
+      okm = okm && cond[j] && (PW'(j) <= room);
       if (okm) km = (DW+1)'(j);
     end
+    // sm[km] = km kx + km (km - 1) / 2 dm
+    smb  = {(dm <<< 4) + dm5, dm15, dm5 <<< 1, dm3 <<< 1, dm3, dm, YW'(0), YW'(0)};
+    sa   = XW'($signed(kam[km]));
+    sb   = XW'($signed(smb[km]));
+    // t less sm[km] up, plus it down: the sum inverted and one carried in for up
+    t_mv = t_q + ((sa + sb) ^ {XW{m_up}}) + XW'(m_up);
   end
 
-  // q16 at N on the line through (N_LO, qlo) and (N_NORM, q16c): (N - N_LO) / 12 as x 2731 / 2^15
-  function automatic logic signed [XW-1:0] q_at(input logic [4:0] n, input logic [12:0] qhi,
-                                                input logic [11:0] qlo, input logic line);
-    logic signed [XW-1:0] d, k, lo;
-    // signed throughout: qlo above qhi (a flat K_f read with noise) makes d negative, and an
-    // unsigned operand would turn the arithmetic shift into a logical one
-    lo = $signed(XW'(qlo));
-    if (!line || n <= 5'(N_LO)) begin
-      q_at = line ? lo : $signed(XW'(qhi));
-    end else begin
-      d    = $signed(XW'(qhi)) - lo;
-      k    = $signed(XW'(n)) - $signed(XW'(N_LO));
-      q_at = lo + ((d * k * $signed(XW'(2731)) + $signed(XW'(16384))) >>> 15);
-    end
+  // q16 at N on the line through (N_LO, qlo) and (N_NORM, qhi): (N - N_LO) / 12 as x 2731 / 2^15,
+  // qm = (qhi - qlo) x 2731 taken once for both N, in QW bits as the line was first written (its
+  // product wraps there: qhi - qlo over 1023 at N = 24, far outside K_f's slope)
+  // the offset from qlo at N (0 off the line and at N_LO and below)
+  function automatic logic signed [10:0] q_off(input logic [4:0] n, input logic line,
+                                               input logic [QW-1:0] qm);
+    logic [QW-1:0] m;
+    m     = qm * QW'(n - 5'(N_LO)) + QW'(16384);
+    q_off = (!line || n <= 5'(N_LO)) ? '0 : 11'($signed(m) >>> 15);
   endfunction
 
   // the step of the N moved to (t_step) or locked at (t_win): on the line through q16 at N_LO and
   // at N_NORM once both are measured (K_f at the 3 GHz code is up to 14 % above K_f at the 6 GHz
-  // code, at ss), else q16 alone
-  assign q16c  = (q16 > 16'd8191) ? 13'd8191 : q16[12:0];
+  // code, at ss), else q16 alone. Both are registered from the next cycle's N, q16, qlo and line,
+  // so that they hold the line at the registers' present values at every edge (no lag), and no
+  // multiplier stands between these registers and the band search, the N step or the gains.
   assign n_tgt = (cold_q && !norm_off) ? (lo_q ? 5'(N_LO) : 5'(N_NORM)) : n_reg;
-  assign q_tgt = q_at(n_tgt, q16c, qlo_q, qlo_ok_q && !norm_off);
-  assign q_act = q_at(n_act_q, q16c, qlo_q, qlo_ok_q && !norm_off);
+  always_comb begin
+    q16c_n  = (q16_nx > 16'd8191) ? 13'd8191 : q16_nx[12:0];
+    qlo_n   = (nm_qwe && lo_q) ? nm_q : qlo_q;
+    line_n  = (qlo_ok_d || (nm_qwe && lo_q)) && !norm_off_nx;
+    n_tgt_n = (cold_d && !norm_off_nx) ? (lo_d ? 5'(N_LO) : 5'(N_NORM)) : n_reg_nx;
+    // signed: qlo above qhi (a flat K_f read with noise) makes the difference negative, and the
+    // arithmetic shift must keep its sign
+    qd_n    = $signed({1'b0, q16c_n}) - $signed({2'b0, qlo_n});
+    qm_n    = QW'(qd_n) * QW'(2731);
+    qb_n    = line_n ? {1'b0, qlo_n} : q16c_n;
+    qoa_n   = q_off(n_act_d, line_n, qm_n);
+    qot_n   = q_off(n_tgt_n, line_n, qm_n);
+  end
+
+  // no reset: taken anew at every edge (the reset's edges give the straps' q16)
+  always_ff @(posedge ckr) begin
+    qb_q  <= qb_n;
+    qoa_q <= qoa_n;
+    qot_q <= qot_n;
+  end
+
+  assign q_act = $signed({1'b0, qb_q}) + 14'(qoa_q);
+  assign q_tgt = $signed({1'b0, qb_q}) + 14'(qot_q);
   assign q_n   = q_act[12:0];
 
   always_comb begin
@@ -277,15 +338,16 @@ module sequencer #(
     slip    = fc_valid && (fc_count != CNW'(WIN));
     big_err = (err > 9'sd1) || (err < -9'sd1);
     one_err = (err <= $signed(9'(ONE_E))) && (err >= -$signed(9'(ONE_E)));
-    t_win   = $signed({{(XW-12){1'b0}}, integ16})
-            + ((XW'(err) * $signed({{(XW-5){1'b0}}, n_act_q}) * q_act
-                + XW'(32)) >>> 6);
-    dn      = $signed({8'd0, n_tgt}) - $signed({8'd0, n_act_q});
+    dn      = $signed({1'b0, n_tgt}) - $signed({1'b0, n_act_q});
+    m_a     = (state_q == S_BAND) ? 12'(err) * $signed(12'(n_act_q)) : 12'(dn);
+    m_b     = (state_q == S_BAND) ? 15'(q_act) : 15'(q_tgt) + 15'(q_act);
+    m_p     = 26'(m_a) * 26'(m_b);
+    t_win   = $signed({{(XW-12){1'b0}}, integ16}) + XW'((m_p + 26'sd32) >>> 6);
     t_half  = $signed({{(XW-12){1'b0}}, integ16})
             + ((t_win - $signed({{(XW-12){1'b0}}, integ16})) >>> 1);
     // the step's fine target over the whole path: the line's q16 at its two ends averaged (the
     // line is straight in N), not the target's alone (10 % off over 24 -> 12 at ss)
-    t_step  = $signed({{(XW-12){1'b0}}, integ16}) + ((XW'(dn) * (q_tgt + q_act)) >>> 1);
+    t_step  = $signed({{(XW-12){1'b0}}, integ16}) + XW'(m_p >>> 1);
     t_fine  = (t_q < 0) ? '0 : ((t_q > XW'(4095)) ? 12'd4095 : t_q[11:0]);
     // before the first window, and after the last, the fine word is centred (within K_c/K_f / 2
     // of the middle); between windows a correction moves the matrix only when the fine word
@@ -383,11 +445,11 @@ module sequencer #(
           // a move goes one way within a visit: two half-unit ratios a rounding LSB apart
           // would otherwise leave a t that takes a unit up and the same unit down for good
           walk_dx = $signed(km);
-          t_d     = t_q - XW'($signed(sm[km]));
+          t_d     = t_mv;
           mdir_d  = 2'b01;
         end else if (mv_dn && !c_bottom && lph_q == '0 && !mdir_q[0]) begin
           walk_dx = -$signed(km);
-          t_d     = t_q + XW'($signed(sm[km]));
+          t_d     = t_mv;
           mdir_d  = 2'b10;
         end else begin
           mdir_d    = '0;
@@ -635,22 +697,16 @@ module sequencer #(
       lo_q      <= 1'b0;
       lph_q     <= '0;
       pcnt_q    <= '0;
-      lsum_q    <= '0;
-      li0_q     <= '0;
       lup_q     <= 1'b0;
       frc_q     <= 1'b0;
       mdir_q    <= '0;
       lsat_q    <= 1'b0;
       lfail_q   <= 1'b0;
       lqd_q     <= 1'b0;
-      qlo_q     <= '0;
       qlo_ok_q  <= 1'b0;
-      lx_q      <= '0;
-      t_q       <= '0;
       lrn_q     <= '0;
       lrn_up_q  <= 1'b0;
       lrn_on_q  <= 1'b0;
-      lrn_i0_q  <= '0;
     end else begin
       state_q   <= state_d;
       rem_q     <= rem_d;
@@ -669,24 +725,29 @@ module sequencer #(
       lo_q      <= lo_d;
       lph_q     <= lph_d;
       pcnt_q    <= pcnt_d;
-      lsum_q    <= lsum_d;
-      li0_q     <= li0_d;
       lup_q     <= lup_d;
       frc_q     <= frc_d;
       mdir_q    <= mdir_d;
       lsat_q    <= lsat_d;
       lfail_q   <= lfail_d;
       lqd_q     <= lqd_d;
-      // the swallows' q16 at N_LO, as norm writes it (a write there needs run high)
-      if (nm_qwe && lo_q) qlo_q <= nm_q;
       qlo_ok_q  <= qlo_ok_d || (nm_qwe && lo_q);
-      lx_q      <= lx_d;
-      t_q       <= t_d;
       lrn_q     <= lrn_d;
       lrn_up_q  <= lrn_up_d;
       lrn_on_q  <= lrn_on_d;
-      lrn_i0_q  <= lrn_i0_d;
     end
+
+  // the data the states load before they read it (the band target, the second point's sums and
+  // half unit, the learning's start, the step at N_LO behind qlo_ok): no reset
+  always_ff @(posedge ckr) begin
+    t_q      <= t_d;
+    lsum_q   <= lsum_d;
+    li0_q    <= li0_d;
+    lx_q     <= lx_d;
+    lrn_i0_q <= lrn_i0_d;
+    // the swallows' q16 at N_LO, as norm writes it (a write there needs run high)
+    if (nm_qwe && lo_q) qlo_q <= nm_q;
+  end
 
   assign nm_active = (state_q == S_NORM);
   assign state     = (state_q == S_NORM) ? nm_sub : state_q;

@@ -93,7 +93,6 @@ module adpll_cosim #(
       u_ctrl.u_gains.beta_q  = 10'(u_ctrl.u_gains.BETA_RST);
       u_ctrl.u_gains.q16_q   = 16'(u_ctrl.u_gains.Q16_RST);
       u_ctrl.u_gains.qn_q    = 13'(u_ctrl.u_gains.QN_RST);
-      u_ctrl.u_gains.u_div.d_q = 22'd1;
       // S_LOCKED: Icarus (the unit bench) has no type cast; Verilator misreads the enum reference
 `ifdef VERILATOR
       u_ctrl.u_seq.state_q     = type(u_ctrl.u_seq.state_q)'(4'd5);
@@ -106,6 +105,9 @@ module adpll_cosim #(
       u_ctrl.u_seq.p_q         = 5'(N_RST);
       u_ctrl.u_seq.n_act_q     = 5'(N_RST);
       u_ctrl.u_seq.cold_q      = 1'b0;                                // no normalisation pending
+      u_ctrl.u_seq.qb_q        = 13'(u_ctrl.u_gains.QN_RST);         // the line's q16: flat, q16
+      u_ctrl.u_seq.qoa_q       = '0;
+      u_ctrl.u_seq.qot_q       = '0;
       // the smart shifter's state for PRESET_C_RST units: full rows on, the next selected
       u_ctrl.u_shifter.row_on_q  = (ROWS >= 4) ? 4'b0111 : 4'((1 << ROWS) - 1);
       u_ctrl.u_shifter.row_sel_q = (ROWS >= 4) ? 4'b1000 : 4'(1 << ROWS);

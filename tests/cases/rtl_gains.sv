@@ -16,9 +16,19 @@ module rtl_gains;
   logic [7:0] bw = 8'd16;
   logic [14:0] alpha;
   logic [9:0] beta;
-  logic [15:0] q16;
+  logic [15:0] q16, q16_nx;
   logic [12:0] q_n, q_line = '0;          // q_line: a K_f slope's q16 at N; 0: flat (q_n = q16)
   int errors = 0;
+
+  // q16 after each edge is what q16_nx gave before it
+  logic [15:0] q16_nx_q;
+  logic nx_ok = 1'b0;
+  always @(posedge ckr) begin q16_nx_q <= q16_nx; nx_ok <= rst_n; end
+  always @(negedge ckr)
+    if (nx_ok && rst_n && q16 !== q16_nx_q) begin
+      $display("FAIL q16 %0d after the edge; before it q16_nx was %0d", q16, q16_nx_q);
+      errors++;
+    end
   int lim = 76;
 
   assign q_n = (q_line != '0) ? q_line : ((q16 > 16'd8191) ? 13'd8191 : q16[12:0]);

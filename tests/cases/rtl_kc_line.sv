@@ -10,7 +10,9 @@
 module rtl_kc_line;
   logic ckr = 1'b0, rst_n = 1'b0;
   logic [5:0] units = 6'd15;
+  logic signed [3:0] dx = '0;
   logic [7:0] kckf = 8'd92, meas_kc = '0, lrn_lo = '0, kc_lo;
+  wire  [7:0] kckf_nx = kckf;          // KCKF after each edge: held here
   logic flat = 1'b0, meas_ho = 1'b0, meas_up = 1'b0, meas_hi_we = 1'b0, meas_hi_bad = 1'b0;
   logic meas_lo_we = 1'b0, lrn_lo_we = 1'b0, near_lo, wait_q16;
   logic [7:0] meas_x = '0;
@@ -25,9 +27,18 @@ module rtl_kc_line;
     repeat (n) @(negedge ckr);
   endtask
 
-  // the ratios at `u` units, against the expected values in LSB (1/8 LSB of rounding)
+  // the ratios at `u` units, against the expected values in LSB (1/8 LSB of rounding): the units
+  // moved there as the shifter moves them, up to 7 an edge with dx (the ratios are registered)
   task automatic check(input int u, input real up, input real dn, input string what);
-    units = 6'(u);
+    int d;
+    do begin
+      d = u - int'(units);
+      d = (d > 7) ? 7 : ((d < -7) ? -7 : d);
+      dx = 4'(d);
+      tick(1);
+      units = 6'(int'(units) + d);
+      dx = '0;
+    end while (int'(units) != u);
     #0.1;
     if ((kc_up16 / 16.0 - up) > 1.0 / 8 || (up - kc_up16 / 16.0) > 1.0 / 8 ||
         (kc_dn16 / 16.0 - dn) > 1.0 / 8 || (dn - kc_dn16 / 16.0) > 1.0 / 8) begin

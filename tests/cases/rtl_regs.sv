@@ -20,10 +20,26 @@ module rtl_regs;
   logic [7:0] fine = 8'd201, cal_kckf = 8'd99, kc_new = 8'd88;
   logic [8:0] cal_m24 = 9'd290, cal_gf = 9'd260, m24, gf;
   logic en, band_off, norm_off, lol_off, hold, recal, lol, nerr;
-  logic [4:0] n_reg;
+  logic [4:0] n_reg, n_reg_nx;
+  logic norm_off_nx;
+  logic [7:0] kckf_nx;
   logic [5:0] preset_c;
   logic [7:0] preset_f, kckf, bw;
   int errors = 0;
+
+  // N and NORM_OFF after each edge are what n_reg_nx and norm_off_nx gave before it
+  logic [4:0] n_nx_q;
+  logic [7:0] kc_nx_q;
+  logic no_nx_q, nx_ok = 1'b0;
+  always @(posedge ckr) begin
+    n_nx_q <= n_reg_nx; no_nx_q <= norm_off_nx; kc_nx_q <= kckf_nx; nx_ok <= rst_n;
+  end
+  always @(negedge ckr)
+    if (nx_ok && rst_n && (n_reg !== n_nx_q || norm_off !== no_nx_q || kckf !== kc_nx_q)) begin
+      $display("FAIL N %0d, NORM_OFF %b, KCKF %0d after the edge; before it the next values were %0d, %b, %0d",
+               n_reg, norm_off, kckf, n_nx_q, no_nx_q, kc_nx_q);
+      errors++;
+    end
 
   regs #(.N_RST(20), .CTRL_RST(8'h05), .PRESET_C_RST(9), .PRESET_F_RST(100), .M24_RST(300),
          .GF_RST(90), .KCKF_RST(77), .BW_RST(12)) dut (.*);
