@@ -85,6 +85,9 @@ module adpll_cosim #(
       u_ctrl.u_regs.gf_q   = 9'(GF_RST);
       u_ctrl.u_regs.kc_q   = 8'(KCKF_RST);
       u_ctrl.u_regs.bw_q   = 8'(BW_RST);
+      // the decoder's e at its reset value (-16, no ones), as the taps' register read at zero: the
+      // first blanked update's dbg_e, and with it the co-simulation's events, as a reset leaves them
+      u_ctrl.u_decode.e_q  = 5'(-16);
       u_ctrl.u_gains.n_q     = 5'(N_RST);
       u_ctrl.u_gains.gf_q    = 9'(GF_RST);
       u_ctrl.u_gains.bw_q    = 8'(BW_RST);
