@@ -1,5 +1,6 @@
 // Unit bench: adpll_cosim built to start in lock holds the preset state at time zero and blanks
-// two ckr edges after its first falling edge, its level at time zero not counting as an edge.
+// two ckr edges after its first falling edge, its level at time zero not counting as an edge; the
+// first edge reads e = -16, as after a reset.
 module rtl_adpll_cosim_locked;
 
   logic        ckr = 1'b1;                    // high at time zero, as ref is low
@@ -39,6 +40,8 @@ module rtl_adpll_cosim_locked;
     if (dout[42:39] != 4'd5) fail("state is not LOCKED");
     if (dout[62:55] != 8'h07) fail("CTRL does not read EN | BAND_OFF | NORM_OFF");
     edge_up();
+    // the first edge's e as a reset leaves it (-16, no ones): the events the run sees from it
+    if (dout[38:34] !== 5'b10000) fail("the first blanked edge's e is not -16");
     edge_up();
     if (dout[23:16] != 8'd83 || dout[54:43] != 12'd1339) fail("an update in the two blanked edges");
     edge_up();

@@ -13,12 +13,37 @@ corner at the floorplan (against -2.06 ns). In its clean-clone CI run (2026-12-2
   point as doc/failures/loop-ff-timestep.md, with the same deck text as a run of the logic
   before the rework that went through.
 
-**Cause.** Not traced. The first looks like the repair meeting a tie-cell connection that the
-mixed flops (with and without a reset) leave; the second comes from the co-simulated logic
-(the wrapper's start in lock sets other registers in the rework), on a run known to sit near
-its time-step limit at ff.
+**Cause.** The flow's stop is not traced: it looks like the repair meeting a tie-cell connection
+that the mixed flops (with and without a reset) leave.
 
-**Fix.** None yet: the rework is not in the logic as it stands, and
-flow_setup stands missed by 1.29 ns with the logic as it is. Next: the flow's repair with the
-tie cells inserted after it (or a flop with a reset alone), and the ff transistor run's stop
-against the rework's first cycles.
+The ff transistor run's stop came from the co-simulation wrapper's start in lock, not from the
+logic's codes. The rework registers the TDC decoder's e (e_q, reset value -16) where the old
+logic registered the taps (q_q, reset 0, which decodes to e = -16). The wrapper never resets
+(rst_n stays high), and Verilator starts both registers at zero: the old logic read e = -16 at
+the first ckr edge, the rework e = 0. Both logics, built with the ff run's straps (-GPRESET_C_RST=10
+-GPRESET_F_RST=151 -GPRESET_FRAC=2924 -GM24_RST=239 -GGF_RST=206 -GKCKF_RST=89) and run under
+Verilator on the same ckr, div and tap words (12 and 400 cycles, errors up to saturation), gave
+the same row_on, row_sel, col, fine, dith, p, restart, lock and integrator at every edge; only
+dbg_e differed, at the first edge (-16 against 0), an update the blanking discards. dbg_e is
+read from the run's VCD alone, but its bit d_e4 then changed at 3.630 ns in the old run and not
+in the rework's, and an output event is a time point the analog solver must meet: the two runs'
+time points parted at 3.628 ns. Their edges stayed within 0.05 ps (div) and 0.23 ps (out) of
+each other, and the rework's run stopped at 13.738 ns, 125 ps after a div edge 2.7 ps late (a
+sampler deciding near balance), where the old run's points went through. The run at ff sits
+that close to its time-step limit (doc/failures/loop-ff-timestep.md): one event more or less on
+an unloaded node decides it.
+
+**Fix.** The wrapper's start in lock sets the decoder's e to its reset value (-16), so that the
+first blanked edge reads e as a reset, and the old logic, leave it; the unit bench
+rtl_adpll_cosim_locked checks it (Icarus starts e_q unknown, and the old wrapper fails there).
+The transistor deck rerun with that library and with the old logic's (the same straps) wrote
+byte-identical waveforms and events. The loop bench at ff then went through: locked 1, spur
+-54.51 dBc, static phase error 0.11 ps (spe 5.30 ps), power 1.51 mW, the settling run locked at
+176.1 ns (1,142 CPU s), the transistor run 1,289 CPU s: the figures of the old logic's last CI run at ff.
+The flow's stop stands: flow_setup stands missed by 1.29 ns with the logic as it is. Next: the
+flow's repair with the tie cells inserted after it (or a flop with a reset alone). The ff
+transistor run's margin on its time step is still none: a change to any co-simulated output,
+debug bits included, can move its points and bring the stop back.
+
+**Run.** `signoff sim signoff/adpll.toml loop --corner ff` before and after the fix (2026-12-21),
+and the bench's transistor deck rerun alone with each library, one thread each.

@@ -67,3 +67,10 @@ static error -0.35 ps, 845 CPU s for 49.5 cycles beside other runs), so the sett
 to 10.3 ps), so the settling run takes 5 ps at every corner; both runs use the normalised gains, and the settling run starts at the lock point's fine
 word with a reference phase step (it started 8 LSBs off the preset code, which at ff is itself
 8.3 LSBs off the lock point: a 55 MHz error whose pull-in saturated the TDC for 20 cycles).
+
+**Fourth stop** (2026-12-21, the logic's rework): the transistor run stopped again at 13.74 ns
+with the same deck, because the co-simulated logic made one output event fewer (a debug bit at
+the first reference edge), which moved the run's time points by tens of femtoseconds. With the
+event back, the run went through as before (doc/failures/logic-rework-not-merged.md). The run
+has no margin on its time step at ff: its points, and whether it goes through, follow every
+event of the co-simulation.
