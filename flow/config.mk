@@ -17,9 +17,6 @@ export ADPLL_SDC     = $(FLOW_DIR)/constraint.sdc
 export ASAP7_USE_VT  = LVT
 # synthesis against the slow corner's cells (the platform's default is the fast one)
 export CORNER        = WC
-# no full or half adder cells (FAx1, HAxp5): their second output (SN) takes OpenROAD's hold
-# repair after the tree into ODB-1200 (a load pin taken for a driver, OpenROAD issue 10213)
-export ADDER_MAP_FILE =
 # placement, the tree, routing and their repairs see both corners
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
@@ -63,6 +60,11 @@ export TNS_END_PERCENT     = 5
 export SKIP_LAST_GASP      = 1
 export SKIP_REPORT_METRICS = 1
 export SKIP_INCREMENTAL_REPAIR = 1
+# Global route keeps M2 and M3 for the cells' pins: with the platform's flat 0.25 it put 95 % of the
+# wire on M2 and M3 (M4 to M7 nearly empty), and detailed route's first pass left 4,599 violations
+# at the pins (M2 end-of-line keep-out, spacing, shorts) in 37.7 CPU minutes; with M2 at 0.7 and
+# M3 at 0.5, 2,494 in 24.5 (M2 0.85, M3 0.65, M4 0.4 gave 2,392, no faster)
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/grt_layers.tcl
 export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
 
 # No IR-drop analysis at the final report: the rows need the routed design and its parasitics

@@ -1,13 +1,20 @@
-# After clock tree synthesis (POST_CTS_TCL): the SDC read again with the tree built, so its port
-# budgets count from the registers' mean clock arrival (-reference_pin), then the timing repair
-# that SKIP_CTS_REPAIR_TIMING moved here, and a legal placement of what it added.
-set ::clock_tree_built 1
-read_sdc $::env(ADPLL_SDC)
+set ::clock_tree_built 1                   ;# POST_CTS_TCL: the tree is built
+read_sdc $::env(ADPLL_SDC)                 ;# port budgets again, from the registers' mean clock arrival
 set_propagated_clock [all_clocks]
 estimate_parasitics -placement
-# setup: at most 200 repair iterations in all (unbounded, a logic 1.35 ns short ran 520 of them in
-# over 8 minutes for 95 ps; 200 take about 3 minutes); hold: unbounded, to HOLD_SLACK_MARGIN
-repair_timing_helper -setup -max_iterations 200
-repair_timing_helper -hold
-detailed_placement
+repair_timing_helper -setup -max_iterations 200   ;# bounded: a logic 1.35 ns short ran 520 in 8 min for 95 ps
+# Hold repair stops in ODB-1200 on a full or half adder's second output (SN taken as a load of
+# another net: OpenROAD issue 10213): the adders' output nets are kept out of it, and each of their
+# hold paths is repaired at another net of the path.
+set adder_nets {}
+foreach inst [get_cells -quiet -filter "ref_name =~ FAx1* || ref_name =~ HAxp5*" *] {
+  foreach pin [get_pins -quiet -of_objects $inst -filter "direction == output"] {
+    set net [get_nets -quiet -of_objects $pin]
+    if {$net ne ""} { lappend adder_nets $net }
+  }
+}
+foreach net $adder_nets { set_dont_touch $net }
+repair_timing_helper -hold                 ;# unbounded, to HOLD_SLACK_MARGIN
+foreach net $adder_nets { unset_dont_touch $net }
+detailed_placement                         ;# the repair's buffers placed legally
 check_placement -verbose
