@@ -3,7 +3,7 @@ cold start, N-to-N sweep, bandwidth, dither tones and jitter.
 
     /usr/bin/python3 benches/model.py     (as signoff's command bench "model", every block in its cells)
 
-Runs (decks and logs in $SIGNOFF_DIR), three ngspice processes at most at once:
+Runs (decks and logs in $SIGNOFF_DIR), one ngspice process at a time:
   the DCO bench (benches/dco.py: dco_bias, dco_bias_start, dco_sweep, dco_6g), then dco_preset at
   its preset code (a fine step of 64 LSB across it: the code's latency, measured), then at tt and
   ss the DCO noise bench at that code (benches/dco_noise.py: dco_isf, dco_noise; the jitter rows
@@ -270,7 +270,10 @@ def measure_blocks(noise=True):
         _, delay, _ = dco.preset_run(n, m)
         noise_fig = dco_noise.measure(n, m, fig["f_preset_ghz"])[0] if noise else None
         return fig, delay, noise_fig
-    (dco_fig, delay, noise_fig), tdc_fig, div_fig = in_parallel(dco_chain, tdc.step_and_zero, divider.measure)
+    # one at a time: in a whole sign-off run the loop bench's corners run beside this bench and set
+    # the run's time, so its block runs take no more than one core (the DCO's sweep is shared)
+    (dco_fig, delay, noise_fig), tdc_fig, div_fig = in_parallel(dco_chain, tdc.step_and_zero, divider.measure,
+                                                                 workers=1)
     return dco_fig, delay, noise_fig, tdc_fig, div_fig
 
 

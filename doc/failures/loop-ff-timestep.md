@@ -71,6 +71,6 @@ word with a reference phase step (it started 8 LSBs off the preset code, which a
 **Fourth stop** (2026-12-21, the logic's rework): the transistor run stopped again at 13.74 ns
 with the same deck, because the co-simulated logic made one output event fewer (a debug bit at
 the first reference edge), which moved the run's time points by tens of femtoseconds. With the
-event back, the run went through as before (doc/failures/logic-rework-not-merged.md). The run
+event back, the run went through as before (doc/failures/logic-rework-flow-and-ff-stops.md). The run
 has no margin on its time step at ff: its points, and whether it goes through, follow every
 event of the co-simulation.

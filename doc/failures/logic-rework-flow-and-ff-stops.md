@@ -7,14 +7,20 @@ asynchronous one) kept the logic bench's outputs bit-identical at every ckr edge
 model's cold start, bandwidth and sweep unchanged) and met 250 MHz by 0.64 ns at the slow
 corner at the floorplan (against -2.06 ns). In its clean-clone CI run (2026-12-21):
 - bench flow stopped in OpenROAD's timing repair after the tree: `[ERROR ODB-1200]
-  InsertBufferBeforeLoads: Load pin '_37267_/SN' is not connected to net '_05224_'` (SN, the
-  unused set pin of asap7's only asynchronous-reset flop, DFFASRHQNx1, which the flow ties);
+  InsertBufferBeforeLoads: Load pin '_37267_/SN' is not connected to net '_05224_'`;
 - bench loop's transistor run at ff stopped with "Timestep too small" at 13.74 ns, the same
   point as doc/failures/loop-ff-timestep.md, with the same deck text as a run of the logic
   before the rework that went through.
 
-**Cause.** The flow's stop is not traced: it looks like the repair meeting a tie-cell connection
-that the mixed flops (with and without a reset) leave.
+**Cause.** The flow's stop is OpenROAD's (issue 10213 of its tracker, open): SN is the second
+output of the full and half adder cells (FAx1, HAxp5) that synthesis maps the sums to, and the
+hold repair after the tree takes that output for a load of another net when it inserts a buffer.
+A run of the flow up to the tree with the logic as reworked stopped at the same pin with the
+setup repair's buffer removal off (SKIP_BUFFER_REMOVAL), and went through once the adders' output
+nets were kept out of the hold repair (6,448 nets, dont_touch for that command alone: 528 hold
+buffers, the worst hold path at the 40 ps margin). A flow with no adder cells at all
+(ADDER_MAP_FILE empty) also went through: setup +0.745 ns at the slow corner, but 23,607 cells
+against 19,794 and 117.5 CPU minutes (bench flow, 2026-12-21), so the adders stay.
 
 The ff transistor run's stop came from the co-simulation wrapper's start in lock, not from the
 logic's codes. The rework registers the TDC decoder's e (e_q, reset value -16) where the old
@@ -40,10 +46,11 @@ The transistor deck rerun with that library and with the old logic's (the same s
 byte-identical waveforms and events. The loop bench at ff then went through: locked 1, spur
 -54.51 dBc, static phase error 0.11 ps (spe 5.30 ps), power 1.51 mW, the settling run locked at
 176.1 ns (1,142 CPU s), the transistor run 1,289 CPU s: the figures of the old logic's last CI run at ff.
-The flow's stop stands: flow_setup stands missed by 1.29 ns with the logic as it is. Next: the
-flow's repair with the tie cells inserted after it (or a flop with a reset alone). The ff
+The flow's hold repair keeps the adders' output nets out (flow/post_cts.tcl): each of their
+hold paths is repaired at another net of the path. The ff
 transistor run's margin on its time step is still none: a change to any co-simulated output,
 debug bits included, can move its points and bring the stop back.
 
-**Run.** `signoff sim signoff/adpll.toml loop --corner ff` before and after the fix (2026-12-21),
-and the bench's transistor deck rerun alone with each library, one thread each.
+**Runs.** `signoff sim signoff/adpll.toml loop --corner ff` before and after the fix (2026-12-21),
+and the bench's transistor deck rerun alone with each library, one thread each; the flow to the
+tree (make cts) with each repair setting, and bench flow with no adder cells (2026-12-21).
