@@ -1,6 +1,4 @@
-# adpll_ctrl through the stock OpenROAD flow on asap7 (make -f $FLOW_HOME/Makefile
-# DESIGN_CONFIG=flow/config.mk, from flow/run.sh). Every path counts from this file's folder, so a
-# copy of the project runs its own sources.
+# every path from this folder, so that a copy of the project runs its own sources
 FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 PROJECT  := $(abspath $(FLOW_DIR)/..)
 

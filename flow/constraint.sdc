@@ -1,7 +1,4 @@
-# adpll_ctrl: timing constraints. Units of the asap7 Liberty: ps and fF.
-# Read at synthesis, at the floorplan, and again after the clock tree (flow/post_cts.tcl, with
-# ::clock_tree_built set), when the port budgets count from the registers' mean clock arrival.
-source /opt/signoff/sdc.tcl
+source /opt/signoff/sdc.tcl   ;# ps and fF (asap7); read again after the tree (post_cts.tcl) for the port budgets
 
 # ckr: the reference's falling edge, buffered, 250 MHz. Defined first: ABC takes the first
 # clock's period.
