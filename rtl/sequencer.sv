@@ -183,12 +183,12 @@ module sequencer #(
   logic          line_n;
   logic [4:0]    n_tgt_n;
   logic signed [13:0] qd_n;
-  logic [QW-1:0] qm_n;
+  logic [QW-1:0] qm_n, qx5_n, qma_n, qmt_n;      // qm, 5 qd on the way to it, qm x (N - N_LO) at both N
   // the product that t_win and t_step share (the band's window and an N step come in different
-  // states): err N (-1953 .. 1953) or dn (-31 .. 31), times q16 at N or the sum at both ends
-  // (-2048 .. 16382); 26 bits signed
-  logic signed [11:0] m_a;
-  logic signed [14:0] m_b;
+  // states): err (-63 .. 63) times N q16 at N (N x -8192 .. 8191), or dn (-31 .. 31) times the
+  // sum at both ends (-2048 .. 16382); 26 bits signed
+  logic signed [6:0]  m_a;                         // the Booth-coded factor: four digits
+  logic signed [18:0] m_b, q_nn;                   // q_nn: N q16 at N, exact
   logic signed [25:0] m_p;
   logic [1:0]    mdir_q, mdir_d;                   // this coarse move's direction so far: up, down
   logic [PW+1:0] lx_q, lx_d;
@@ -284,11 +284,11 @@ module sequencer #(
   // q16 at N on the line through (N_LO, qlo) and (N_NORM, qhi): (N - N_LO) / 12 as x 2731 / 2^15,
   // qm = (qhi - qlo) x 2731 taken once for both N, in QW bits as the line was first written (its
   // product wraps there: qhi - qlo over 1023 at N = 24, far outside K_f's slope)
-  // the offset from qlo at N (0 off the line and at N_LO and below)
+  // the offset from qlo at N from qm x (N - N_LO) (0 off the line and at N_LO and below)
   function automatic logic signed [10:0] q_off(input logic [4:0] n, input logic line,
-                                               input logic [QW-1:0] qm);
+                                               input logic [QW-1:0] qmk);
     logic [QW-1:0] m;
-    m     = qm * QW'(n - 5'(N_LO)) + QW'(16384);
+    m     = qmk + QW'(16384);
     q_off = (!line || n <= 5'(N_LO)) ? '0 : 11'($signed(m) >>> 15);
   endfunction
 
@@ -306,11 +306,23 @@ module sequencer #(
     // signed: qlo above qhi (a flat K_f read with noise) makes the difference negative, and the
     // arithmetic shift must keep its sign
     qd_n    = $signed({1'b0, q16c_n}) - $signed({2'b0, qlo_n});
-    qm_n    = QW'(qd_n) * QW'(2731);
+    qx5_n   = QW'(qd_n) + (QW'(qd_n) << 2);
+    qm_n    = ((qx5_n + (qx5_n << 4) + (qx5_n << 8)) << 1) + QW'(qd_n);   // 2731 = 2 x 5 x 273 + 1
     qb_n    = line_n ? {1'b0, qlo_n} : q16c_n;
-    qoa_n   = q_off(n_act_d, line_n, qm_n);
-    qot_n   = q_off(n_tgt_n, line_n, qm_n);
+    qoa_n   = q_off(n_act_d, line_n, qma_n);
+    qot_n   = q_off(n_tgt_n, line_n, qmt_n);
   end
+
+  bmul #(.AW(6), .BW(14), .YW(19)) u_qn (.a($signed({1'b0, n_act_q})), .b(q_act), .y(q_nn));
+  bmul #(.AW(7), .BW(19), .YW(26)) u_mp (.a(m_a), .b(m_b), .y(m_p));
+
+  // qm x (N - N_LO) at both N, mod 2^QW (N - N_LO wraps below N_LO, where q_off takes 0)
+  bmul #(.AW(6), .BW(QW), .YW(QW)) u_qma (
+    .a($signed({1'b0, 5'(n_act_d - 5'(N_LO))})), .b($signed(qm_n)), .y(qma_n)
+  );
+  bmul #(.AW(6), .BW(QW), .YW(QW)) u_qmt (
+    .a($signed({1'b0, 5'(n_tgt_n - 5'(N_LO))})), .b($signed(qm_n)), .y(qmt_n)
+  );
 
   // no reset: taken anew at every edge (the reset's edges give the straps' q16)
   always_ff @(posedge ckr) begin
@@ -339,9 +351,8 @@ module sequencer #(
     big_err = (err > 9'sd1) || (err < -9'sd1);
     one_err = (err <= $signed(9'(ONE_E))) && (err >= -$signed(9'(ONE_E)));
     dn      = $signed({1'b0, n_tgt}) - $signed({1'b0, n_act_q});
-    m_a     = (state_q == S_BAND) ? 12'(err) * $signed(12'(n_act_q)) : 12'(dn);
-    m_b     = (state_q == S_BAND) ? 15'(q_act) : 15'(q_tgt) + 15'(q_act);
-    m_p     = 26'(m_a) * 26'(m_b);
+    m_a     = (state_q == S_BAND) ? 7'(err) : 7'(dn);
+    m_b     = (state_q == S_BAND) ? q_nn : 19'(q_tgt) + 19'(q_act);
     t_win   = $signed({{(XW-12){1'b0}}, integ16}) + XW'((m_p + 26'sd32) >>> 6);
     t_half  = $signed({{(XW-12){1'b0}}, integ16})
             + ((t_win - $signed({{(XW-12){1'b0}}, integ16})) >>> 1);
