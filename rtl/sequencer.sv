@@ -207,11 +207,16 @@ module sequencer #(
   logic signed [9:0]  kc_est;
   logic [7:0]    kc_base;
   logic [11:0]   t_fine;
-  // The band search's moves. w: twice t's distance past the reference in the move's direction
-  // (|w| < 2^21, so YW = 23 bits with the thresholds, each under 2^18); kx: unit 1's change, dm:
-  // the change's step a unit (the line's slope); kam[a] = a kx, the multiples of kx and dm that
-  // the thresholds and the sums of units take.
-  localparam int unsigned YW = 23;
+  // The band search's moves. w: twice t's distance past the reference in the move's direction,
+  // that distance held to -2^17 .. 2^17 - 1 (DY = 18 bits): the ratios are clamped to 1 .. 127
+  // LSB, so the thresholds are within +-98,992 (13 x 2032 + 36 x 2016), and a w beyond +-2^18
+  // passes or fails all of them as the whole one did. kx: unit 1's change, dm: the change's step
+  // a unit (the line's slope); kam[a] = a kx, the multiples of kx and dm that the thresholds and
+  // the sums of units take. YW = 20 bits: w less a threshold stays within +-361,136.
+  localparam int unsigned DY = 18;
+  localparam int unsigned YW = 20;
+  logic signed [XW:0]   d_ref;                   // t - ref, whole
+  logic signed [DY-1:0] d_sat;                   // and held to DY bits
   logic signed [YW-1:0] w, kx, sl, dm, kx3, kx5, kx7, kx9, dm3, dm5, dm9, dm15;
   logic signed [XW-1:0] ref_t, t_mv, sa, sb;
   logic [13:0][YW-1:0]  kam;
@@ -240,7 +245,10 @@ module sequencer #(
     centre = (win_q == '0) || b_last;
     m_up   = centre ? (t_q >= MID) : (t_q >= $signed(XW'(FW_HI * 16)));
     ref_t  = centre ? MID : (m_up ? XW'(FW_HI * 16) : XW'(FW_LO * 16));
-    w      = m_up ? (YW'(t_q) - YW'(ref_t)) <<< 1 : ((YW'(ref_t) - YW'(t_q)) <<< 1) - YW'(1);
+    d_ref  = (XW+1)'(t_q) - (XW+1)'(ref_t);
+    d_sat  = (d_ref > (XW+1)'((1 << (DY - 1)) - 1)) ? DY'((1 << (DY - 1)) - 1) :
+             ((d_ref < -$signed((XW+1)'(1 << (DY - 1)))) ? DY'(1 << (DY - 1)) : d_ref[DY-1:0]);
+    w      = (YW'(d_sat) <<< 1) ^ {YW{!m_up}};   // down: 2 (ref - t) - 1, the bits of 2 (t - ref) inverted
     room   = m_up ? PW'(NU) - units : units;
     kx     = m_up ? YW'(kcu) : YW'(kcd);
     sl     = YW'(kcu) - YW'(kcd);
