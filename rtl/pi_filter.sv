@@ -63,7 +63,11 @@ module pi_filter #(
 
   logic [UW-1:0] integ_q, integ_d;
 
-  logic signed [SW-1:0] e_s, pa, ib, p, i1, i2, kcu, kcd, w, wa;
+  logic signed [SW-1:0] pa, ib, p, i1, i2, kcu, kcd, w, wa;
+
+  logic signed [SW-1:0] pa_m, ib_m;              // alpha e and beta e, exact (under 2^19 and 2^14)
+  bmul #(.AW(EW), .BW(AW+1), .YW(SW)) u_pa (.a(e), .b($signed({1'b0, gear ? alpha_g : alpha})), .y(pa_m));
+  bmul #(.AW(EW), .BW(BTW+1), .YW(SW)) u_ib (.a(e), .b($signed({1'b0, beta})), .y(ib_m));
 
   function automatic logic [KW+3:0] kc_clamp(input logic [KW+3:0] v);
     if (v > (KW+4)'(KC_MAX * 16)) return (KW+4)'(KC_MAX * 16);
@@ -78,10 +82,9 @@ module pi_filter #(
   endfunction
 
   always_comb begin
-    e_s  = SW'(e);                                    // sign-extended
-    // constant multipliers, then the gear shift
-    pa   = $signed({{(SW-AW){1'b0}}, gear ? alpha_g : alpha}) * e_s;
-    ib   = $signed({{(SW-BTW){1'b0}}, beta}) * e_s;
+    // the gains times e (Booth on e: three digits), then the gear shift
+    pa   = pa_m;
+    ib   = ib_m;
     if (gear) ib = ib <<< GB_SH;
     wa   = SW'(w_add) <<< FI;
     kcu  = SW'(KC_CLAMP ? kc_clamp(kc_up16) : kc_up16) <<< (FI - 4);
