@@ -45,7 +45,7 @@ module kc_line #(
   logic signed [20:0] r_up, r_dn, qh_n;
   logic [3:0]     dxm;
   logic [8:0][PW-1:0] qsm;
-  logic signed [PW-1:0] pb, pm, pbu, pbd, pu_q, pd_q, pu_d, pd_d;
+  logic signed [PW-1:0] pq_n, pb, pbk, pm, pbu, pbd, pu_q, pd_q, pu_d, pd_d;
   logic signed [16:0] qs_n;
   logic [15:0]    q_n;
   logic           s_n, on, xne_q;
@@ -76,7 +76,7 @@ module kc_line #(
     // at the next units, units + dx: the step, which comes late in the cycle, picks a multiple of
     // 2 s q ready beforehand and meets one sum
     d_x_n  = $signed({1'b0, units, 1'b0}) - $signed({1'b0, x_hi_n});
-    pb     = PW'(qs_n * d_x_n) + PW'(8);
+    pb     = pq_n + PW'(8);
     qsm[0] = '0;
     qsm[1] = PW'(qs_n) <<< 1;
     qsm[2] = PW'(qs_n) <<< 2;
@@ -90,8 +90,9 @@ module kc_line #(
     // before the step: the registers hold 16 (16 KCKF +- qh) + s q (2u - x_hi) + 8, and the ratio
     // is their value / 16, floored (a multiple of 16 added commutes with the floor)
     qh_n   = (21'(qs_n) + 21'sd8) >>> 4;             // half a unit's change, 1/16 LSB, rounded
-    pbu    = pb + (PW'({kckf_nx, 8'd0}) + PW'(qh_n <<< 4));
-    pbd    = pb + (PW'({kckf_nx, 8'd0}) - PW'(qh_n <<< 4));
+    pbk    = pb + PW'({kckf_nx, 8'd0});           // one sum for both
+    pbu    = pbk + PW'(qh_n <<< 4);
+    pbd    = pbk - PW'(qh_n <<< 4);
     dxm    = dx[DXW-1] ? 4'(-dx) : 4'(dx);
     // the multiple, negated for a step down (inverted, and one carried in)
     pm     = $signed(qsm[dxm]) ^ {PW{dx[DXW-1]}};
@@ -100,6 +101,9 @@ module kc_line #(
     r_up = on ? 21'(pu_q >>> 4) : $signed({9'd0, kckf, 4'd0});
     r_dn = on ? 21'(pd_q >>> 4) : $signed({9'd0, kckf, 4'd0});
   end
+
+  // s q (2u - x_hi) at the next units (Booth on 2u - x_hi: five digits)
+  bmul #(.AW(XW+1), .BW(17), .YW(PW)) u_pq (.a(d_x_n), .b(qs_n), .y(pq_n));
 
   // clamped to 1..KC_HI LSB, the filter's range (it takes them as they come): a ratio written with
   // NORM_OFF is used as written
