@@ -71,8 +71,12 @@ module gains #(
   assign changed      = (n != n_q) || (bw != bw_q) || regs_changed || (q_n != qn_q);
 
   // one product BW N q_n for both (q_n live at alpha's start, as taken for beta)
-  logic [25:0] bnq;
-  assign bnq = 26'(bw_q) * 26'(n_q) * 26'((step_q == 2'd2) ? q_n : qn_q);
+  logic [25:0] bnq;                          // under 255 x 31 x 8191 < 2^26: exact
+  logic signed [18:0] nq;                    // N q_n, under 2^18
+  bmul #(.AW(6), .BW(14), .YW(19)) u_nq (
+    .a($signed({1'b0, n_q})), .b($signed({1'b0, (step_q == 2'd2) ? q_n : qn_q})), .y(nq)
+  );
+  bmul #(.AW(9), .BW(19), .YW(26)) u_bnq (.a($signed({1'b0, bw_q})), .b(nq), .y(bnq));
 
   // CA = 191 = 128 + 64 - 1 and CB = 175 = 128 + 48 - 1: one sum, alpha's or beta's middle term
   logic [NW-1:0] bq, cq;
