@@ -201,7 +201,7 @@ module sequencer #(
   logic [4:0]    n_tgt;
   logic signed [CNW:0] err_w;                      // 64 - count
   logic signed [8:0]  err;                         // 64 - count, clamped
-  logic signed [XW-1:0] kcu, kcd, t_win, t_half, t_step;
+  logic signed [XW-1:0] kcu, kcd, t_win, t_step, t_cor, t_new;
   logic signed [5:0]  dn;                          // n_tgt - n_act: -31 .. 31
   logic signed [13:0] r16, r_rnd;
   logic signed [9:0]  kc_est;
@@ -224,7 +224,7 @@ module sequencer #(
   logic [DX_MAX:0][YW-1:0] smb;
   logic [DX_MAX:1]      cond;
   logic [DW:0]   km;
-  logic          okm, centre, m_up;
+  logic          okm, centre, m_up, m_dir;
   logic [PW-1:0] room;
 
   // A move of j units: unit j up from the units on takes kc_up16 + (j - 1) sl, down
@@ -283,10 +283,12 @@ module sequencer #(
     end
     // sm[km] = km kx + km (km - 1) / 2 dm
     smb  = {(dm <<< 4) + dm5, dm15, dm5 <<< 1, dm3 <<< 1, dm3, dm, YW'(0), YW'(0)};
-    sa   = XW'($signed(kam[km]));
-    sb   = XW'($signed(smb[km]));
+    // the second point's one-unit move on the same sum: t less K_c/K_f up, plus it down
+    sa   = frc_q ? (lup_q ? kcu : kcd) : XW'($signed(kam[km]));
+    sb   = frc_q ? '0 : XW'($signed(smb[km]));
+    m_dir = frc_q ? lup_q : m_up;
     // t less sm[km] up, plus it down: the sum inverted and one carried in for up
-    t_mv = t_q + ((sa + sb) ^ {XW{m_up}}) + XW'(m_up);
+    t_mv = t_q + ((sa + sb) ^ {XW{m_dir}}) + XW'(m_dir);
   end
 
   // q16 at N on the line through (N_LO, qlo) and (N_NORM, qhi): (N - N_LO) / 12 as x 2731 / 2^15,
@@ -300,7 +302,7 @@ module sequencer #(
     q_off = (!line || n <= 5'(N_LO)) ? '0 : 11'($signed(m) >>> 15);
   endfunction
 
-  // the step of the N moved to (t_step) or locked at (t_win): on the line through q16 at N_LO and
+  // q16 at the N moved to (q_tgt) or locked at (q_act): on the line through q16 at N_LO and
   // at N_NORM once both are measured (K_f at the 3 GHz code is up to 14 % above K_f at the 6 GHz
   // code, at ss), else q16 alone. Both are registered from the next cycle's N, q16, qlo and line,
   // so that they hold the line at the registers' present values at every edge (no lag), and no
@@ -361,12 +363,14 @@ module sequencer #(
     dn      = $signed({1'b0, n_tgt}) - $signed({1'b0, n_act_q});
     m_a     = (state_q == S_BAND) ? 7'(err) : 7'(dn);
     m_b     = (state_q == S_BAND) ? q_nn : 19'(q_tgt) + 19'(q_act);
-    t_win   = $signed({{(XW-12){1'b0}}, integ16}) + XW'((m_p + 26'sd32) >>> 6);
-    t_half  = $signed({{(XW-12){1'b0}}, integ16})
-            + ((t_win - $signed({{(XW-12){1'b0}}, integ16})) >>> 1);
+    // the window's and the step's targets, I plus a correction, on one sum (BAND and LOCKED)
+    t_win   = XW'((m_p + 26'sd32) >>> 6);           // the window's correction
     // the step's fine target over the whole path: the line's q16 at its two ends averaged (the
     // line is straight in N), not the target's alone (10 % off over 24 -> 12 at ss)
-    t_step  = $signed({{(XW-12){1'b0}}, integ16}) + XW'(m_p >>> 1);
+    t_step  = XW'(m_p >>> 1);
+    // the first window's correction whole, later ones halved
+    t_cor   = (state_q != S_BAND) ? t_step : ((win_q == '0) ? t_win : t_win >>> 1);
+    t_new   = $signed({{(XW-12){1'b0}}, integ16}) + t_cor;
     t_fine  = (t_q < 0) ? '0 : ((t_q > XW'(4095)) ? 12'd4095 : t_q[11:0]);
     // before the first window, and after the last, the fine word is centred (within K_c/K_f / 2
     // of the middle); between windows a correction moves the matrix only when the fine word
@@ -459,7 +463,7 @@ module sequencer #(
           // the second point's one-unit move; no other move in its search
           frc_d   = 1'b0;
           walk_dx = lup_q ? (DW+1)'(1) : -(DW+1)'(1);
-          t_d     = lup_q ? t_q - kcu : t_q + kcd;
+          t_d     = t_mv;
         end else if (mv_up && !c_top && lph_q == '0 && !mdir_q[1]) begin
           // a move goes one way within a visit: two half-unit ratios a rounding LSB apart
           // would otherwise leave a t that takes a unit up and the same unit down for good
@@ -492,7 +496,7 @@ module sequencer #(
           win_d   = win_q + 1'b1;
           // the first window's correction whole, later ones halved: a K_f off by a factor up
           // to 3 (a failed normalisation) still converges instead of swinging
-          t_d     = (win_q == '0) ? t_win : t_half;
+          t_d     = t_new;
           state_d = S_BMOVE;
         end
       end
@@ -562,7 +566,7 @@ module sequencer #(
           end else if (n_tgt != n_act_q) begin
             n_act_d = n_tgt;
             win_d   = '0;
-            t_d     = t_step;
+            t_d     = t_new;
             if (band_off) begin
               restart_d = 1'b1;
               state_d   = S_REALIGN;
