@@ -292,8 +292,9 @@ module norm #(
         N_GF: begin
           if (cnt_q == CW'(T_SET - 1)) uref_q <= integ16;
           if (corr_on) begin
-            a_q <= a_q + 16'(r * de);
-            b_q <= b_q + 25'(r * du);
+            // r de and r du: 0, or the step negated for r = -1 (inverted, and one carried in)
+            a_q <= a_q + ((r[0] ? 16'(de) : 16'(0)) ^ {16{r[1]}}) + 16'(r[1]);
+            b_q <= b_q + ((r[0] ? 25'(du) : 25'(0)) ^ {25{r[1]}}) + 25'(r[1]);
             if (e >= $signed(EW'(SAT_E)) || e <= -$signed(EW'(SAT_E))) gsat_q <= gsat_q + 1'b1;
           end
         end
