@@ -183,7 +183,8 @@ module sequencer #(
   logic          line_n;
   logic [4:0]    n_tgt_n;
   logic signed [13:0] qd_n;
-  logic [QW-1:0] qm_n, qx5_n, qma_n, qmt_n;      // qm, 5 qd on the way to it, qm x (N - N_LO) at both N
+  logic [QW-1:0] qm_n, qx5_n;                    // qm, and 5 qd on the way to it
+  logic [QW-1:0] qma_n, qmt_n;                   // qm x (N - N_LO) at both N
   // the product that t_win and t_step share (the band's window and an N step come in different
   // states): err (-63 .. 63) times N q16 at N (N x -8192 .. 8191), or dn (-31 .. 31) times the
   // sum at both ends (-2048 .. 16382); 26 bits signed
@@ -192,7 +193,8 @@ module sequencer #(
   logic signed [25:0] m_p;
   logic [1:0]    mdir_q, mdir_d;                   // this coarse move's direction so far: up, down
   logic [PW+1:0] lx_q, lx_d;
-  logic signed [18:0] ldi;
+  logic signed [18:0] ldi;                         // the change in the move's direction
+  logic [17:0]   lsa;                              // the sum with this sample
   logic [18:0]   lrat;
   logic [11:0]   lrn_i0_q, lrn_i0_d;
   logic signed [DW:0] step;
@@ -212,7 +214,8 @@ module sequencer #(
   // LSB, so the thresholds are within +-98,992 (13 x 2032 + 36 x 2016), and a w beyond +-2^18
   // passes or fails all of them as the whole one did. kx: unit 1's change, dm: the change's step
   // a unit (the line's slope); kam[a] = a kx, the multiples of kx and dm that the thresholds and
-  // the sums of units take. YW = 20 bits: w less a threshold stays within +-361,136.
+  // the sums of units take. YW = 20 bits: w is within +-2^18, each threshold and its parts within
+  // +-2^17.
   localparam int unsigned DY = 18;
   localparam int unsigned YW = 20;
   logic signed [XW:0]   d_ref;                   // t - ref, whole
@@ -248,7 +251,7 @@ module sequencer #(
     d_ref  = (XW+1)'(t_q) - (XW+1)'(ref_t);
     d_sat  = (d_ref > (XW+1)'((1 << (DY - 1)) - 1)) ? DY'((1 << (DY - 1)) - 1) :
              ((d_ref < -$signed((XW+1)'(1 << (DY - 1)))) ? DY'(1 << (DY - 1)) : d_ref[DY-1:0]);
-    w      = (YW'(d_sat) <<< 1) ^ {YW{!m_up}};   // down: 2 (ref - t) - 1, the bits of 2 (t - ref) inverted
+    w      = (YW'(d_sat) <<< 1) ^ {YW{!m_up}};   // down: 2 (ref - t) - 1, 2 (t - ref) inverted
     room   = m_up ? PW'(NU) - units : units;
     kx     = m_up ? YW'(kcu) : YW'(kcd);
     sl     = YW'(kcu) - YW'(kcd);
@@ -273,7 +276,7 @@ module sequencer #(
     thb[7] = centre ? dm9 <<< 2 : dm15 <<< 1;
     for (int j = 1; j <= DX_MAX; j++) begin
       tha[j]  = kam[2 * j - 2 + int'(centre)];
-      cond[j] = (w - $signed(tha[j]) - $signed(thb[j])) >= 0;
+      cond[j] = w >= $signed(tha[j]) + $signed(thb[j]);   // the threshold apart from w
     end
     km  = '0;
     okm = 1'b1;
@@ -384,9 +387,12 @@ module sequencer #(
     r_rnd   = (r16 + 14'sd32) >>> 6;                // a quarter of the change, in whole LSBs
     kc_base = near_lo ? kc_lo : kckf;              // the line's point nearer the move
     // the second point: the integrator's settled change over the move, 64 samples of 1/16 LSB
-    ldi     = $signed({1'b0, li0_q}) - $signed({1'b0, lsum_q + 18'(integ16)});
-    lrat    = 19'(((lup_q ? ldi : -ldi) + 19'sd512) >>> 10);
-    kc_est  = lrn_up_q ? $signed({2'b0, kc_base}) - 10'(r_rnd) : $signed({2'b0, kc_base}) + 10'(r_rnd);
+    // taken in the move's direction: before less after up, after less before down (one subtraction)
+    lsa     = lsum_q + 18'(integ16);
+    ldi     = $signed({1'b0, lup_q ? li0_q : lsa}) - $signed({1'b0, lup_q ? lsa : li0_q});
+    lrat    = 19'((ldi + 19'sd512) >>> 10);
+    // the ratio less the change up, plus it down (inverted, and one carried in for up)
+    kc_est  = $signed({2'b0, kc_base}) + (10'(r_rnd) ^ {10{lrn_up_q}}) + 10'(lrn_up_q);
 
     state_d   = state_q;
     rem_d     = rem_q;
@@ -603,11 +609,11 @@ module sequencer #(
                 lsum_d = '0;
                 lsat_d = 1'b0;
               end else begin
-                lsum_d = lsum_q + 18'(integ16);
+                lsum_d = lsa;
                 if (integ16 == '0 || integ16 == '1 || sat_e) lsat_d = 1'b1;
               end
               if (lph_q == 2'd1 && pcnt_q == '1) begin
-                li0_d   = lsum_q + 18'(integ16);
+                li0_d   = lsa;
                 lup_d   = (integ16 >= 12'd2048 && !c_top) || c_bottom;
                 lx_d    = ((integ16 >= 12'd2048 && !c_top) || c_bottom) ? {1'b0, units, 1'b1}
                                                                           : {1'b0, units, 1'b0} - 1'b1;
