@@ -45,7 +45,7 @@ module kc_line #(
   logic signed [20:0] r_up, r_dn, qh_n;
   logic [3:0]     dxm;
   logic [8:0][PW-1:0] qsm;
-  logic signed [PW-1:0] pq_n, pb, pbk, pm, pbu, pbd, pu_q, pd_q, pu_d, pd_d;
+  logic signed [PW-1:0] pq_n, pb, pm, pbu, pbd, pu_q, pd_q, pu_d, pd_d;
   logic signed [16:0] qs_n;
   logic [15:0]    q_n;
   logic           s_n, on, xne_q;
@@ -90,9 +90,8 @@ module kc_line #(
     // before the step: the registers hold 16 (16 KCKF +- qh) + s q (2u - x_hi) + 8, and the ratio
     // is their value / 16, floored (a multiple of 16 added commutes with the floor)
     qh_n   = (21'(qs_n) + 21'sd8) >>> 4;             // half a unit's change, 1/16 LSB, rounded
-    pbk    = pb + PW'({kckf_nx, 8'd0});           // one sum for both
-    pbu    = pbk + PW'(qh_n <<< 4);
-    pbd    = pbk - PW'(qh_n <<< 4);
+    pbu    = pb + (PW'({kckf_nx, 8'd0}) + PW'(qh_n <<< 4));
+    pbd    = pb + (PW'({kckf_nx, 8'd0}) - PW'(qh_n <<< 4));
     dxm    = dx[DXW-1] ? 4'(-dx) : 4'(dx);
     // the multiple, negated for a step down (inverted, and one carried in)
     pm     = $signed(qsm[dxm]) ^ {PW{dx[DXW-1]}};

@@ -214,8 +214,7 @@ module sequencer #(
   // LSB, so the thresholds are within +-98,992 (13 x 2032 + 36 x 2016), and a w beyond +-2^18
   // passes or fails all of them as the whole one did. kx: unit 1's change, dm: the change's step
   // a unit (the line's slope); kam[a] = a kx, the multiples of kx and dm that the thresholds and
-  // the sums of units take. YW = 20 bits: w is within +-2^18, each threshold and its parts within
-  // +-2^17.
+  // the sums of units take. YW = 20 bits: w less a threshold stays within +-361,136.
   localparam int unsigned DY = 18;
   localparam int unsigned YW = 20;
   logic signed [XW:0]   d_ref;                   // t - ref, whole
@@ -227,7 +226,7 @@ module sequencer #(
   logic [DX_MAX:0][YW-1:0] smb;
   logic [DX_MAX:1]      cond;
   logic [DW:0]   km;
-  logic          okm, centre, m_up, m_dir;
+  logic          okm, centre, m_up;
   logic [PW-1:0] room;
 
   // A move of j units: unit j up from the units on takes kc_up16 + (j - 1) sl, down
@@ -276,7 +275,7 @@ module sequencer #(
     thb[7] = centre ? dm9 <<< 2 : dm15 <<< 1;
     for (int j = 1; j <= DX_MAX; j++) begin
       tha[j]  = kam[2 * j - 2 + int'(centre)];
-      cond[j] = w >= $signed(tha[j]) + $signed(thb[j]);   // the threshold apart from w
+      cond[j] = (w - $signed(tha[j]) - $signed(thb[j])) >= 0;
     end
     km  = '0;
     okm = 1'b1;
@@ -286,12 +285,10 @@ module sequencer #(
     end
     // sm[km] = km kx + km (km - 1) / 2 dm
     smb  = {(dm <<< 4) + dm5, dm15, dm5 <<< 1, dm3 <<< 1, dm3, dm, YW'(0), YW'(0)};
-    // the second point's one-unit move on the same sum: t less K_c/K_f up, plus it down
-    sa   = frc_q ? (lup_q ? kcu : kcd) : XW'($signed(kam[km]));
-    sb   = frc_q ? '0 : XW'($signed(smb[km]));
-    m_dir = frc_q ? lup_q : m_up;
+    sa   = XW'($signed(kam[km]));
+    sb   = XW'($signed(smb[km]));
     // t less sm[km] up, plus it down: the sum inverted and one carried in for up
-    t_mv = t_q + ((sa + sb) ^ {XW{m_dir}}) + XW'(m_dir);
+    t_mv = t_q + ((sa + sb) ^ {XW{m_up}}) + XW'(m_up);
   end
 
   // q16 at N on the line through (N_LO, qlo) and (N_NORM, qhi): (N - N_LO) / 12 as x 2731 / 2^15,
@@ -469,7 +466,7 @@ module sequencer #(
           // the second point's one-unit move; no other move in its search
           frc_d   = 1'b0;
           walk_dx = lup_q ? (DW+1)'(1) : -(DW+1)'(1);
-          t_d     = t_mv;
+          t_d     = lup_q ? t_q - kcu : t_q + kcd;
         end else if (mv_up && !c_top && lph_q == '0 && !mdir_q[1]) begin
           // a move goes one way within a visit: two half-unit ratios a rounding LSB apart
           // would otherwise leave a t that takes a unit up and the same unit down for good
