@@ -183,16 +183,18 @@ module sequencer #(
   logic          line_n;
   logic [4:0]    n_tgt_n;
   logic signed [13:0] qd_n;
-  logic [QW-1:0] qm_n;
+  logic [QW-1:0] qm_n, qx5_n;                    // qm, and 5 qd on the way to it
+  logic [QW-1:0] qma_n, qmt_n;                   // qm x (N - N_LO) at both N
   // the product that t_win and t_step share (the band's window and an N step come in different
-  // states): err N (-1953 .. 1953) or dn (-31 .. 31), times q16 at N or the sum at both ends
-  // (-2048 .. 16382); 26 bits signed
-  logic signed [11:0] m_a;
-  logic signed [14:0] m_b;
+  // states): err (-63 .. 63) times N q16 at N (N x -8192 .. 8191), or dn (-31 .. 31) times the
+  // sum at both ends (-2048 .. 16382); 26 bits signed
+  logic signed [6:0]  m_a;                         // the Booth-coded factor: four digits
+  logic signed [18:0] m_b, q_nn;                   // q_nn: N q16 at N, exact
   logic signed [25:0] m_p;
   logic [1:0]    mdir_q, mdir_d;                   // this coarse move's direction so far: up, down
   logic [PW+1:0] lx_q, lx_d;
-  logic signed [18:0] ldi;
+  logic signed [18:0] ldi;                         // the change in the move's direction
+  logic [17:0]   lsa;                              // the sum with this sample
   logic [18:0]   lrat;
   logic [11:0]   lrn_i0_q, lrn_i0_d;
   logic signed [DW:0] step;
@@ -201,17 +203,22 @@ module sequencer #(
   logic [4:0]    n_tgt;
   logic signed [CNW:0] err_w;                      // 64 - count
   logic signed [8:0]  err;                         // 64 - count, clamped
-  logic signed [XW-1:0] kcu, kcd, t_win, t_half, t_step;
+  logic signed [XW-1:0] kcu, kcd, t_win, t_step, t_cor, t_new;
   logic signed [5:0]  dn;                          // n_tgt - n_act: -31 .. 31
   logic signed [13:0] r16, r_rnd;
   logic signed [9:0]  kc_est;
   logic [7:0]    kc_base;
   logic [11:0]   t_fine;
-  // The band search's moves. w: twice t's distance past the reference in the move's direction
-  // (|w| < 2^21, so YW = 23 bits with the thresholds, each under 2^18); kx: unit 1's change, dm:
-  // the change's step a unit (the line's slope); kam[a] = a kx, the multiples of kx and dm that
-  // the thresholds and the sums of units take.
-  localparam int unsigned YW = 23;
+  // The band search's moves. w: twice t's distance past the reference in the move's direction,
+  // that distance held to -2^17 .. 2^17 - 1 (DY = 18 bits): the ratios are clamped to 1 .. 127
+  // LSB, so the thresholds are within +-98,992 (13 x 2032 + 36 x 2016), and a w beyond +-2^18
+  // passes or fails all of them as the whole one did. kx: unit 1's change, dm: the change's step
+  // a unit (the line's slope); kam[a] = a kx, the multiples of kx and dm that the thresholds and
+  // the sums of units take. YW = 20 bits: w less a threshold stays within +-361,136.
+  localparam int unsigned DY = 18;
+  localparam int unsigned YW = 20;
+  logic signed [XW:0]   d_ref;                   // t - ref, whole
+  logic signed [DY-1:0] d_sat;                   // and held to DY bits
   logic signed [YW-1:0] w, kx, sl, dm, kx3, kx5, kx7, kx9, dm3, dm5, dm9, dm15;
   logic signed [XW-1:0] ref_t, t_mv, sa, sb;
   logic [13:0][YW-1:0]  kam;
@@ -240,7 +247,10 @@ module sequencer #(
     centre = (win_q == '0) || b_last;
     m_up   = centre ? (t_q >= MID) : (t_q >= $signed(XW'(FW_HI * 16)));
     ref_t  = centre ? MID : (m_up ? XW'(FW_HI * 16) : XW'(FW_LO * 16));
-    w      = m_up ? (YW'(t_q) - YW'(ref_t)) <<< 1 : ((YW'(ref_t) - YW'(t_q)) <<< 1) - YW'(1);
+    d_ref  = (XW+1)'(t_q) - (XW+1)'(ref_t);
+    d_sat  = (d_ref > (XW+1)'((1 << (DY - 1)) - 1)) ? DY'((1 << (DY - 1)) - 1) :
+             ((d_ref < -$signed((XW+1)'(1 << (DY - 1)))) ? DY'(1 << (DY - 1)) : d_ref[DY-1:0]);
+    w      = (YW'(d_sat) <<< 1) ^ {YW{!m_up}};   // down: 2 (ref - t) - 1, 2 (t - ref) inverted
     room   = m_up ? PW'(NU) - units : units;
     kx     = m_up ? YW'(kcu) : YW'(kcd);
     sl     = YW'(kcu) - YW'(kcd);
@@ -284,15 +294,15 @@ module sequencer #(
   // q16 at N on the line through (N_LO, qlo) and (N_NORM, qhi): (N - N_LO) / 12 as x 2731 / 2^15,
   // qm = (qhi - qlo) x 2731 taken once for both N, in QW bits as the line was first written (its
   // product wraps there: qhi - qlo over 1023 at N = 24, far outside K_f's slope)
-  // the offset from qlo at N (0 off the line and at N_LO and below)
+  // the offset from qlo at N from qm x (N - N_LO) (0 off the line and at N_LO and below)
   function automatic logic signed [10:0] q_off(input logic [4:0] n, input logic line,
-                                               input logic [QW-1:0] qm);
+                                               input logic [QW-1:0] qmk);
     logic [QW-1:0] m;
-    m     = qm * QW'(n - 5'(N_LO)) + QW'(16384);
+    m     = qmk + QW'(16384);
     q_off = (!line || n <= 5'(N_LO)) ? '0 : 11'($signed(m) >>> 15);
   endfunction
 
-  // the step of the N moved to (t_step) or locked at (t_win): on the line through q16 at N_LO and
+  // q16 at the N moved to (q_tgt) or locked at (q_act): on the line through q16 at N_LO and
   // at N_NORM once both are measured (K_f at the 3 GHz code is up to 14 % above K_f at the 6 GHz
   // code, at ss), else q16 alone. Both are registered from the next cycle's N, q16, qlo and line,
   // so that they hold the line at the registers' present values at every edge (no lag), and no
@@ -306,11 +316,23 @@ module sequencer #(
     // signed: qlo above qhi (a flat K_f read with noise) makes the difference negative, and the
     // arithmetic shift must keep its sign
     qd_n    = $signed({1'b0, q16c_n}) - $signed({2'b0, qlo_n});
-    qm_n    = QW'(qd_n) * QW'(2731);
+    qx5_n   = QW'(qd_n) + (QW'(qd_n) << 2);
+    qm_n    = ((qx5_n + (qx5_n << 4) + (qx5_n << 8)) << 1) + QW'(qd_n);   // 2731 = 2 x 5 x 273 + 1
     qb_n    = line_n ? {1'b0, qlo_n} : q16c_n;
-    qoa_n   = q_off(n_act_d, line_n, qm_n);
-    qot_n   = q_off(n_tgt_n, line_n, qm_n);
+    qoa_n   = q_off(n_act_d, line_n, qma_n);
+    qot_n   = q_off(n_tgt_n, line_n, qmt_n);
   end
+
+  bmul #(.AW(6), .BW(14), .YW(19)) u_qn (.a($signed({1'b0, n_act_q})), .b(q_act), .y(q_nn));
+  bmul #(.AW(7), .BW(19), .YW(26)) u_mp (.a(m_a), .b(m_b), .y(m_p));
+
+  // qm x (N - N_LO) at both N, mod 2^QW (N - N_LO wraps below N_LO, where q_off takes 0)
+  bmul #(.AW(6), .BW(QW), .YW(QW)) u_qma (
+    .a($signed({1'b0, 5'(n_act_d - 5'(N_LO))})), .b($signed(qm_n)), .y(qma_n)
+  );
+  bmul #(.AW(6), .BW(QW), .YW(QW)) u_qmt (
+    .a($signed({1'b0, 5'(n_tgt_n - 5'(N_LO))})), .b($signed(qm_n)), .y(qmt_n)
+  );
 
   // no reset: taken anew at every edge (the reset's edges give the straps' q16)
   always_ff @(posedge ckr) begin
@@ -339,15 +361,16 @@ module sequencer #(
     big_err = (err > 9'sd1) || (err < -9'sd1);
     one_err = (err <= $signed(9'(ONE_E))) && (err >= -$signed(9'(ONE_E)));
     dn      = $signed({1'b0, n_tgt}) - $signed({1'b0, n_act_q});
-    m_a     = (state_q == S_BAND) ? 12'(err) * $signed(12'(n_act_q)) : 12'(dn);
-    m_b     = (state_q == S_BAND) ? 15'(q_act) : 15'(q_tgt) + 15'(q_act);
-    m_p     = 26'(m_a) * 26'(m_b);
-    t_win   = $signed({{(XW-12){1'b0}}, integ16}) + XW'((m_p + 26'sd32) >>> 6);
-    t_half  = $signed({{(XW-12){1'b0}}, integ16})
-            + ((t_win - $signed({{(XW-12){1'b0}}, integ16})) >>> 1);
+    m_a     = (state_q == S_BAND) ? 7'(err) : 7'(dn);
+    m_b     = (state_q == S_BAND) ? q_nn : 19'(q_tgt) + 19'(q_act);
+    // the window's and the step's targets, I plus a correction, on one sum (BAND and LOCKED)
+    t_win   = XW'((m_p + 26'sd32) >>> 6);           // the window's correction
     // the step's fine target over the whole path: the line's q16 at its two ends averaged (the
     // line is straight in N), not the target's alone (10 % off over 24 -> 12 at ss)
-    t_step  = $signed({{(XW-12){1'b0}}, integ16}) + XW'(m_p >>> 1);
+    t_step  = XW'(m_p >>> 1);
+    // the first window's correction whole, later ones halved
+    t_cor   = (state_q != S_BAND) ? t_step : ((win_q == '0) ? t_win : t_win >>> 1);
+    t_new   = $signed({{(XW-12){1'b0}}, integ16}) + t_cor;
     t_fine  = (t_q < 0) ? '0 : ((t_q > XW'(4095)) ? 12'd4095 : t_q[11:0]);
     // before the first window, and after the last, the fine word is centred (within K_c/K_f / 2
     // of the middle); between windows a correction moves the matrix only when the fine word
@@ -361,9 +384,12 @@ module sequencer #(
     r_rnd   = (r16 + 14'sd32) >>> 6;                // a quarter of the change, in whole LSBs
     kc_base = near_lo ? kc_lo : kckf;              // the line's point nearer the move
     // the second point: the integrator's settled change over the move, 64 samples of 1/16 LSB
-    ldi     = $signed({1'b0, li0_q}) - $signed({1'b0, lsum_q + 18'(integ16)});
-    lrat    = 19'(((lup_q ? ldi : -ldi) + 19'sd512) >>> 10);
-    kc_est  = lrn_up_q ? $signed({2'b0, kc_base}) - 10'(r_rnd) : $signed({2'b0, kc_base}) + 10'(r_rnd);
+    // taken in the move's direction: before less after up, after less before down (one subtraction)
+    lsa     = lsum_q + 18'(integ16);
+    ldi     = $signed({1'b0, lup_q ? li0_q : lsa}) - $signed({1'b0, lup_q ? lsa : li0_q});
+    lrat    = 19'((ldi + 19'sd512) >>> 10);
+    // the ratio less the change up, plus it down (inverted, and one carried in for up)
+    kc_est  = $signed({2'b0, kc_base}) + (10'(r_rnd) ^ {10{lrn_up_q}}) + 10'(lrn_up_q);
 
     state_d   = state_q;
     rem_d     = rem_q;
@@ -473,7 +499,7 @@ module sequencer #(
           win_d   = win_q + 1'b1;
           // the first window's correction whole, later ones halved: a K_f off by a factor up
           // to 3 (a failed normalisation) still converges instead of swinging
-          t_d     = (win_q == '0) ? t_win : t_half;
+          t_d     = t_new;
           state_d = S_BMOVE;
         end
       end
@@ -543,7 +569,7 @@ module sequencer #(
           end else if (n_tgt != n_act_q) begin
             n_act_d = n_tgt;
             win_d   = '0;
-            t_d     = t_step;
+            t_d     = t_new;
             if (band_off) begin
               restart_d = 1'b1;
               state_d   = S_REALIGN;
@@ -580,11 +606,11 @@ module sequencer #(
                 lsum_d = '0;
                 lsat_d = 1'b0;
               end else begin
-                lsum_d = lsum_q + 18'(integ16);
+                lsum_d = lsa;
                 if (integ16 == '0 || integ16 == '1 || sat_e) lsat_d = 1'b1;
               end
               if (lph_q == 2'd1 && pcnt_q == '1) begin
-                li0_d   = lsum_q + 18'(integ16);
+                li0_d   = lsa;
                 lup_d   = (integ16 >= 12'd2048 && !c_top) || c_bottom;
                 lx_d    = ((integ16 >= 12'd2048 && !c_top) || c_bottom) ? {1'b0, units, 1'b1}
                                                                           : {1'b0, units, 1'b0} - 1'b1;
