@@ -39,8 +39,8 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL  = $(FLOW_DIR)/post_cts.tcl
 
-# Time. What each bought on this logic (23,858 routed cells, failing setup by 1.3 to 2 ns at the
-# slow corner), 4 cores:
+# Time. What each bought on the logic before its rework (23,858 routed cells, failing setup by 1.3
+# to 2 ns at the slow corner), 4 cores; the rework meets setup after the tree with no repair:
 # - no timing repair at the floorplan, on wire-load models (ABC's buffers removed instead): the
 #   floorplan step 236 s -> 8 s; that repair had gained 36 ps of 2.09 ns
 # - repair on the worst 5 % of the failing endpoints (the worst one always) and no last-gasp
@@ -58,10 +58,12 @@ export TNS_END_PERCENT     = 5
 export SKIP_LAST_GASP      = 1
 export SKIP_REPORT_METRICS = 1
 export SKIP_INCREMENTAL_REPAIR = 1
-# Global route keeps M2 and M3 for the cells' pins: with the platform's flat 0.25 it put 95 % of the
-# wire on M2 and M3 (M4 to M7 nearly empty), and detailed route's first pass left 4,599 violations
-# at the pins (M2 end-of-line keep-out, spacing, shorts) in 37.7 CPU minutes; with M2 at 0.7 and
-# M3 at 0.5, 2,494 in 24.5 (M2 0.85, M3 0.65, M4 0.4 gave 2,392, no faster)
+# Global route keeps M2 and M3 for the cells' pins. With the platform's flat 0.25 it put 95 % of
+# the wire on M2 and M3 (M4 to M7 nearly empty) and detailed route's first pass left 3,563
+# violations at the pins in 35 CPU minutes (the logic before its rework), 4,599 in 37.7 (the
+# rework without adder cells); with M2 at 0.7 and M3 at 0.5 the rework with adder cells left
+# 2,494 in 24.5 (M2 0.85, M3 0.65, M4 0.4: 2,392, no faster). The pass took 24.6 CPU minutes
+# with 13 % fewer cells: its time does not follow the cell count.
 export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/grt_layers.tcl
 export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
 

@@ -25,3 +25,14 @@ Turning off timing-driven placement saved 2 minutes but the tree's repair then s
 ns, not -1.41 ns, and ended at -2.10, not -1.35: it was undone. The budget is not met: detailed
 route alone is over it. The lever left is the logic: fewer cells, and a logic that meets setup,
 so that no repair runs to its bound.
+
+**Second round** (2026-12-21, the reworked logic, three flows side by side on 8 cores): global
+route left M4 to M7 nearly empty, so detailed route's first pass worked on M2 and M3 alone;
+with M2 and M3 kept for the pins (layer adjustments 0.7 and 0.5, flow/grt_layers.tcl) the first
+pass left 2,494 violations in 24.5 CPU minutes (4,599 in 37.7 without adder cells and the flat
+setting). Detailed route in all: 62 CPU minutes (passes of about 25, 27 and 5, then 0
+violations). With 13 % fewer cells (17,293) the first pass took the same 24.6 CPU minutes: its
+time does not follow the cell count. The whole flow: 32.4 minutes wall and 76.6 CPU minutes on 4
+cores beside two other flows (bench flow; 37.7 and 82.7 for the rework before the shared
+multipliers). Still over the 15 minutes; the detailed router's passes are the floor left.
+

@@ -16,7 +16,10 @@ the fine word). ASAP7's LVT cells at SS and 0.63 V give about 30 ps a stage. The
 earlier logic (12,128 cells after synthesis) met 250 MHz by 70 ps; the present one
 has 19,425 after synthesis.
 
-**Fix:** not in the flow; open. The paths need registers in the RTL (a product registered before
-its sum, the band search's target and the normalisation's sum one cycle later, where the loop's
-delay budget allows) or two-cycle paths that the sequencer guarantees and the SDC then names.
-The flow repairs within a bound (200 iterations after the tree) and reports the slack it gets.
+**Fix:** in the RTL. The long sums split at registers that take next-cycle values (the band
+search's thresholds, the line's q16 at two N, the normalisation's products, the gains'
+constants; doc/failures/logic-rework-flow-and-ff-stops.md), then the arithmetic shared on Booth
+multipliers (rtl/bmul.sv), with the logic's outputs identical at every ckr edge over the logic
+bench's cases: bench flow (2026-12-21, the rework with the shared multipliers) read setup
++0.512 ns at the slow corner and +1.054 ns at the fast one, with no setup repair after the tree,
+17,293 cells and 2,043 um2.
