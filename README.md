@@ -44,7 +44,7 @@ The architecture's plan holds, with these changes, each for a reason recorded in
 | gains over N | alpha and beta scaled by N alone | g(N) = 48 M24 / (N q16(N)), q16 on the line through N = 24 and N = 12 | K_f at the low codes is up to 14 % above the 6 GHz code's (ss): the bandwidth rose to 12.9 MHz at N = 16 (logic-gains-kf-slope.md) |
 | lock detector | \|e\| <= 4 for 64 updates | for 32 updates (128 ns); \|e\| <= 2 where M24 is under 14 codes (a TDC step over 11.9 ps) | the settling run ends 32 cycles sooner; four codes of a long step let lock rise at over 100 ppm |
 | divider restart | released by a ref edge retimed by two ck flops, first count N-1 | a rising-edge and a falling-edge restart flop and a select latch: the first ck edge of either polarity takes the release, div retimed on it | a single ck flop leaves a window one T_dco wide (divider-restart-window.md) |
-| logic | about 1,250 cells (first cut) | about 20,500 generic cells (Yosys); 23,858 asap7 LVT cells and 2,554 um2 routed by the stock flow (bench flow, commit 394c05f) | normalisation, the ratio line, the gains' serial divider, the band search's 7-unit move |
+| logic | about 1,250 cells (first cut) | 16,922 generic cells (Yosys); 17,293 asap7 LVT cells and 2,043 um2 routed by the stock flow (the last run) | normalisation, the ratio line, the gains' serial divider, the band search's 7-unit move; the long sums split at registers that take next-cycle values and the products on shared Booth multipliers, for 250 MHz at the slow corner (flow-setup-slow-corner.md) |
 
 ## Registers
 
@@ -167,14 +167,10 @@ and three written by bench model, each naming its run) and prints its failures a
 ## Results
 
 Figures from the last whole sign-off run on a clean clone (`signoff run signoff/adpll.toml`
-through .ci/run, 2026-12-21, commit e0e9db9, "the last run"; its verdict and times are under
-Simulation time). In that run bench model stopped at its 15-minute time-out at tt and ss, so the
-model rows at tt and ss are from the run before it (commit 0bc60e1, "the run before": the same
-logic but the band search's step, which took the target's q16 alone there), and say so; the
-time-outs are now larger and no whole run has shown them yet; bench model at tt alone with the
-present logic (`signoff sim signoff/adpll.toml model --corner tt`, commit b9046d5, a quiet machine,
-9.4 minutes wall) read settle 0.662 us, bandwidth 9.08 to 11.23 MHz, peaking 1.41 dB, jitter
-1.83 ps. Worst over the corners a
+through .ci/run, 2026-12-21, commit cca6622, "the last run"; its verdict and times are under
+Simulation time). Every figure of the blocks, the model and the loop equals the run before
+(commit d7b2b5d): the commits between changed the logic (its outputs identical at every ckr edge over the
+logic bench's cases), the flow and the model bench's order of runs, and only the flow rows moved. Worst over the corners a
 row names (plots in doc/plots: the DCO's tuning curve and the lock transient of the settling run
 at tt, and phase noise by source, each naming its run). "schematic" means the pre-layout
 transistor netlists with estimated wire loads (nothing is drawn on ASAP7); "model" means the C++
@@ -188,25 +184,25 @@ the project's own rows from the plan's budgets and the design review.
 | f_low | <= 3.0 GHz | 2.32 GHz | ff | bench dco, dco_sweep (schematic, bias and header in place) | met (tt 1.92, ss 1.41) |
 | f_high | >= 6.0 GHz | 7.72 GHz | ss | bench dco, dco_sweep (schematic) | met (tt 10.09, ff 12.10) |
 | band_overlap | >= 1.0 | 2.44 | ss | bench dco, dco_sweep: fine span over the next coarse step, least over n = 0, 7, 15, 23, 31 | met (tt 2.62, ff 2.78) |
-| settle | <= 1 us | 0.938 us | ss | bench model, task sweep: all 156 ordered N pairs after a cold start, band search included, read at the averaging window's end (model; ff from the last run, tt and ss from the run before) | met (ff 0.650 (21 -> 13), tt 0.662 (24 -> 12), ss 0.938 (24 -> 12: two counter windows, mended since; the same file reads 0.650 with the present logic, tests/cases/model_ss_noise.params) |
-| bw_low | >= 7 MHz | 8.88 MHz | ff | bench model, task bw: every N after normalisation, four seeds of noise and dither (model; ff from the last run, tt and ss from the run before) | met (tt 8.92, ss 9.69) |
-| bw_high | <= 13 MHz | 11.30 MHz | tt | as bw_low (model) | met (ss 10.97, ff 10.78) |
-| peaking | <= 2 dB | 1.47 dB | tt | as bw_low (model) | met (ss 1.34, ff 1.38) |
-| jitter | <= 5 ps | 2.51 ps | ss | bench model, task jitter: 10 kHz to 100 MHz at 6 GHz, locked after the cold start, every source on; the DCO's phase noise an estimate from its impulse sensitivity and device noise (model; the run before) | met (tt 1.83) |
+| settle | <= 1 us | 0.662 us | tt | bench model, task sweep: all 156 ordered N pairs after a cold start, band search included, read at the averaging window's end (model) | met (24 -> 12; ss 0.650 (22 -> 14), ff 0.650 (21 -> 13)) |
+| bw_low | >= 7 MHz | 8.88 MHz | ff | bench model, task bw: every N after normalisation, four seeds of noise and dither (model) | met (tt 9.08, ss 9.77) |
+| bw_high | <= 13 MHz | 11.23 MHz | tt | as bw_low (model) | met (ss 10.99, ff 10.78) |
+| peaking | <= 2 dB | 1.41 dB | tt | as bw_low (model) | met (ss 1.38, ff 1.38) |
+| jitter | <= 5 ps | 2.51 ps | ss | bench model, task jitter: 10 kHz to 100 MHz at 6 GHz, locked after the cold start, every source on; the DCO's phase noise an estimate from its impulse sensitivity and device noise (model) | met (tt 1.83) |
 | jitter_stretch | <= 4 ps | 2.51 ps | ss | as jitter | stretch, met |
-| ref_spur | <= -35 dBc | -54.5 dBc | ff | bench loop, transistor run (every analog block on transistors, 6 GHz): spur from the output's edge times over its six locked updates (clean-clone CI run of 2026-12-21, commit d7b2b5d) | met (tt -71.3, ss -71.1) |
-| static_phase | <= 20 ps | 13.06 ps | ss | bench loop: settled end of the settling run (TDC on transistors; mean of its last 16 cycles) + the TDC's 3-sigma mismatch offset, both from the bench's own runs (clean-clone CI run of 2026-12-21, commit d7b2b5d) | met (ss 2.30 + 10.76; tt 9.16 = 1.73 + 7.43; ff 5.30 = 0.11 + 5.19) |
-| power | <= 32 mW | 1.22 mW | tt | bench loop, transistor run: supply of the analog blocks, the output buffer into 20 fF and the kit buffers of the controls (logic not included; its flow's figure is 1.24 mW at a stated activity) (clean-clone CI run of 2026-12-21, commit d7b2b5d) | met (ss 1.03, ff 1.51) |
+| ref_spur | <= -35 dBc | -54.5 dBc | ff | bench loop, transistor run (every analog block on transistors, 6 GHz): spur from the output's edge times over its six locked updates (the last run; the run before, commit d7b2b5d, read the same) | met (tt -71.3, ss -71.1) |
+| static_phase | <= 20 ps | 13.06 ps | ss | bench loop: settled end of the settling run (TDC on transistors; mean of its last 16 cycles) + the TDC's 3-sigma mismatch offset, both from the bench's own runs (the last run; the run before, commit d7b2b5d, read the same) | met (ss 2.30 + 10.76; tt 9.16 = 1.73 + 7.43; ff 5.30 = 0.11 + 5.19) |
+| power | <= 32 mW | 1.22 mW | tt | bench loop, transistor run: supply of the analog blocks, the output buffer into 20 fF and the kit buffers of the controls (logic not included; its flow's figure is 1.18 mW at a stated activity) (the last run; the run before, commit d7b2b5d, read the same) | met (ss 1.03, ff 1.51) |
 | power_stretch | <= 25 mW | 1.22 mW | tt | as power | stretch, met |
-| lock_tt | >= 1 | 1 | tt | bench loop: settling run locks (lock at 176 ns) and holds 3 cycles; transistor run counts 24 in six divisions and its integrator moves with the error (clean-clone CI run of 2026-12-21, commit d7b2b5d) | met |
+| lock_tt | >= 1 | 1 | tt | bench loop: settling run locks (lock at 176 ns) and holds 3 cycles; transistor run counts 24 in six divisions and its integrator moves with the error (the last run; the run before, commit d7b2b5d, read the same) | met |
 | lock | >= 1 | 1 | all | as lock_tt at every corner (lock at 180 ns at ss, 176 at ff) | met |
-| model_settle | <= 20 % | 10 % | tt | bench loop: the model's task step from the settling run's start against the settling run, time to 2 TDC steps of the final error (model 44 ns against 40 at tt) (clean-clone CI run of 2026-12-21, commit d7b2b5d) | met (ss 0 %, ff 0 %) |
-| model_overshoot | <= 20 % | 19.9 % | ff | as model_settle, overshoot past the final error (model 24.5 ps against 20.4 at ff; tt 13.2 %, ss 11.3 %); it read 23.4 % at ff with the settling run five cycles longer: the final value, the mean of the last 16 cycles, lies anywhere in the quantiser's dead zone (design review R28), so the figure moves with the record's length (clean-clone CI run of 2026-12-21, commit d7b2b5d) | met, bound to the dead zone |
+| model_settle | <= 20 % | 10 % | tt | bench loop: the model's task step from the settling run's start against the settling run, time to 2 TDC steps of the final error (model 44 ns against 40 at tt) (the last run; the run before, commit d7b2b5d, read the same) | met (ss 0 %, ff 0 %) |
+| model_overshoot | <= 20 % | 19.9 % | ff | as model_settle, overshoot past the final error (model 24.5 ps against 20.4 at ff; tt 13.2 %, ss 11.3 %); it read 23.4 % at ff with the settling run five cycles longer: the final value, the mean of the last 16 cycles, lies anywhere in the quantiser's dead zone (design review R28), so the figure moves with the record's length (the last run; the run before, commit d7b2b5d, read the same) | met, bound to the dead zone |
 | logic_failures | <= 0 | 0 | | bench logic: the logic's self-checking bench around the model (model) | met |
 | logic_cases | >= 6 | 38 | | as logic_failures: cold starts at tt, ss, ff (typed-in and measured files, ss with doubled wires, ff with a short TDC step), cold start at N = 12, hand-overs after 24 -> 12 and 12 -> 24, two calibrations that can't succeed (the failed reading clamped), N = 11 and 25 refused, loss of lock and recovery, a preset start, RECAL, NORM_OFF, EN and HOLD in every normalisation state and phase of the second K_c/K_f point, CTRL at RECAL's clear, the gear on a new N's gains, the gains over N, the band search's moves, residual and counter wrap, a long step in one window | met |
 | reset_unknown | <= 0 | 0 | | bench reset: Icarus, every input unknown before reset | met |
-| flow_setup | >= 0 ns | -1.286 ns | slow | bench flow: the logic through the kit's stock OpenROAD flow (flow/run.sh, asap7 LVT, SS and FF with a 5 % derate), OpenSTA on the routed design and its RCX parasitics, report_checks -corner slow / fast (`signoff sim ... flow`, commit 394c05f, not a whole run) | missed, pending (fast +1.310 ns; 134 endpoints at SS, doc/failures/flow-setup-slow-corner.md) |
-| flow_hold | >= 0 ns | +0.034 ns | fast | as flow_setup | met (slow +0.069) |
+| flow_setup | >= 0 ns | +0.512 ns | slow | bench flow: the logic through the kit's stock OpenROAD flow (flow/run.sh, asap7 LVT, SS and FF with a 5 % derate), OpenSTA on the routed design and its RCX parasitics, report_checks -corner slow / fast (the last run) | met (fast +1.054 ns; -1.286 ns before the logic's rework, doc/failures/flow-setup-slow-corner.md) |
+| flow_hold | >= 0 ns | +0.032 ns | fast | as flow_setup | met (slow +0.064) |
 | flow_violations | <= 0 | 0 | | as flow_setup: detailed route's DRC count 0 and check_antennas 0 (the asap7 tech LEF has no antenna rules, so that count checks nothing) | met |
 | tdc_zero (own, R5) | 16 +- 0.5 | 16.22 | ss | bench tdc, tdc_transfer (schematic) | met (tt 16.15, ff 15.96) |
 | div_count (own) | 1 | 1 | all | bench divider, div_count at or above the corner's top DCO frequency (10.2 / 7.8 / 12.2 GHz; schematic) | met |
@@ -221,27 +217,33 @@ and the band step comes out 16 % short: settle 1.35 us at ff in that run's fault
 fault now names the row settle, whose catch no whole run has shown yet); units 1
 to 3 of the DCO matrix's row 0 left on the column enable col0, a copied line not renumbered (the
 first coarse step is four units; bench dco, band_overlap 0.655 / 0.609 / 0.693 at tt / ss / ff in
-single runs of 2026-12-21, schematic). A layout fault is written (tests/faults/flow_hold_margin_sign.patch:
-the flow's hold margin with the wrong sign, aimed at row flow_hold) but is not in the configuration:
-no run has shown its catch yet (fault-layout in signoff/pending).
+single runs of 2026-12-21, schematic). No layout fault is in the configuration (fault-layout in signoff/pending): a fault that a flow row
+catches reruns the whole flow in CI's fault phase, about 30 minutes more than CI's 40 allow. Two are
+written. The flow's clock periods swapped in its SDC (tests/faults/flow_clock_periods_swapped.patch,
+aimed at flow_setup) is caught on a patched copy by bench flow alone: see signoff/pending. The
+hold margin typed with the wrong sign (tests/faults/flow_hold_margin_sign.patch, aimed at
+flow_hold) is a listed miss: with the reworked logic every hold path routed above zero without
+the hold repair (+0.003 ns on a patched copy of commit 158177e, bench flow, 2026-12-21).
 
-The logic's flow (bench flow, commit 394c05f, a single run beside other work): 23,858 cells and
-2,554 um2 routed, 1.24 mW at 250 MHz at the typical corner with every net but the clocks toggling
-in 10 % of the cycles (a stated activity, not the logic's own: doc/failures/flow-power-activity-propagated.md),
-40.9 minutes wall and 119.7 CPU minutes on 4 cores, detailed route about 25 of them
-(doc/failures/flow-detailed-route-time.md). Setup misses by 1.29 ns at the slow corner on paths
-of up to 173 cells; a reworked logic with the long sums split at registers that take next-cycle
-values met 250 MHz by 0.64 ns at the floorplan with the same behaviour, but its flow stopped in
-OpenROAD's repair and its transistor run at ff stopped on its time step, so it is not in main.
+The logic's flow (bench flow in the last run): 17,293 cells and 2,043 um2 routed, setup +0.512 ns
+at the slow corner with no setup repair after the tree, hold +0.032 ns after a repair to 40 ps
+(535 hold buffers), no DRC violation; 1.18 mW at 250 MHz at the typical corner with every net but
+the clocks toggling in 10 % of the cycles (a stated activity, not the logic's own:
+doc/failures/flow-power-activity-propagated.md); 29.6 minutes wall and 73.2 CPU minutes on 4 cores
+beside the loop bench, detailed route about 62 CPU minutes of them in three passes
+(doc/failures/flow-detailed-route-time.md). The logic before its rework (commit 394c05f) routed
+23,858 cells and missed setup by 1.29 ns; the rework's flow first stopped in OpenROAD's hold
+repair on the adder cells' second output, which the flow now keeps out of that repair
+(doc/failures/logic-rework-flow-and-ff-stops.md).
 
-Model figures (bench model; model, from the schematic benches at the corner; the DCO's phase noise
-an estimate; tt and ss from the run before, ff from the last run):
+Model figures (bench model in the last run; model, from the schematic benches at the corner; the
+DCO's phase noise an estimate):
 
 | corner | cal_fail | M24 read (bench) | g_f read (bench) | K_c/K_f read (bench) | cold start to lock | worst settle (pair) | mean settle | jitter: all / DCO alone / dither alone | dither tone at 1/16 | sweep CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 22.4 (22.80) | 0.240 (0.240) | 91 (91.6) | 27.7 us | 0.662 us (24 -> 12) | 0.586 us | 1.83 / 1.89 / 1.50 ps | -43.5 dBc | 0.82 s |
-| ss | 0 | 16.75 (16.53) | 0.115 (0.116) | 98 (99.2) | 29.6 us | 0.938 us (24 -> 12; 0.650 with the present logic on the same file) | 0.614 us | 2.51 / 2.57 / 2.49 ps | -46.6 dBc | 0.67 s |
-| ff | 0 | 30.0 (29.77) | 0.408 (0.407) | 88 (87.7) | 28.5 us | 0.650 us (21 -> 13) | 0.596 us | not estimated (rows at tt and ss) | -41.4 dBc | 0.73 s |
+| tt | 0 | 22.4 (22.80) | 0.240 (0.240) | 91 (91.6) | 27.7 us | 0.662 us (24 -> 12) | 0.592 us | 1.83 / 1.89 / 1.48 ps | -43.3 dBc | 0.81 s |
+| ss | 0 | 16.75 (16.53) | 0.115 (0.116) | 98 (99.2) | 29.7 us | 0.650 us (22 -> 14) | 0.610 us | 2.51 / 2.56 / 2.48 ps | -46.7 dBc | 0.81 s |
+| ff | 0 | 30.0 (29.77) | 0.408 (0.407) | 88 (87.7) | 28.5 us | 0.650 us (21 -> 13) | 0.596 us | not estimated (rows at tt and ss) | -41.4 dBc | 0.65 s |
 
 The model's "TDC alone" run (the DCO quiet, the modulator ideal) has no random source: its figure
 (1.87 and 2.57 ps at tt and ss) is a limit cycle's, not random jitter, and is not given in the
@@ -254,7 +256,7 @@ the total, because the loop's error stays within one TDC step, whose wander (abo
 M24 and q16 read within 5.1 and 4.5 % over four seeds and eight parameter files (eight
 swallows). The dither tone (no row; R8 and R13's printout) depends on the dither's seed, which
 the model now passes: -43.1 or -56.9 to -60.2 dBc at tt and -41.0 or -53.6 to -58.6 at ff over
-seeds 1 to 8 (model, bench files); ff read -63.8 in the run before and -41.4 in the last run
+seeds 1 to 8 (model, bench files); ff read -63.8 in an earlier run (commit 0bc60e1) and -41.4 in the last two
 (dither-tone in signoff/pending).
 
 Note on the loop rows: the loop bench's figures come from its two runs at each corner, side by
@@ -431,12 +433,13 @@ run's own ngspice, as the loop bench printed them in the last run (eight cores b
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| block runs for the fits (local DCO runs), CPU s | 138 | 128 | 173 |
-| settling run: cycles, CPU s | 46.5, 1,138 | 47.5, 1,063 | 46.5, 1,204 |
-| transistor run (first run included; six updates), CPU s | 1,189 | 1,019 | 1,440 |
+| block runs for the fits (local DCO runs), CPU s | 133 | 132 | 182 |
+| settling run: cycles, CPU s | 46.5, 1,022 | 47.5, 915 | 46.5, 1,061 |
+| transistor run (first run included; six updates), CPU s | 1,066 | 952 | 1,271 |
 
-(clean-clone CI run of 2026-12-21, commit d7b2b5d, with the settling run three cycles past lock
-and the transistor run six updates.) In the run before those cuts (commit e0e9db9, with other work
+(the last run, with the settling run three cycles past lock and the transistor run six updates;
+the run before, commit d7b2b5d, with another flow on the machine: 1,138 / 1,063 / 1,204 and
+1,189 / 1,019 / 1,440 CPU s.) In the run before those cuts (commit e0e9db9, with other work
 on the machine) the block runs took 343 / 347 / 382 CPU s, the settling runs 51.5 to 52.5 cycles
 and 1,438 to 1,609 CPU s, the transistor runs (ten updates) 1,740 to 2,404 CPU s.
 
@@ -447,12 +450,15 @@ the same an evaluation before and after this work's changes (about 100 ns, a mic
 both builds), so the rise is the machine's, not traced further (ci-budget in signoff/pending).
 The model's 156-pair sweep takes 0.65 to 0.82 CPU s a corner.
 
-The last clean-clone run (commit d7b2b5d, 2026-12-21) took 59.7 minutes wall and 291.7 CPU
-minutes on 8 cores (another flow run shared the machine for its first 16 minutes); its verdict
-SIGNOFF OPEN: every item passed but flow_setup (-1.286 ns at the slow corner, pending); spec 52
-minutes, set by bench flow (44.6 minutes wall, 112.8 CPU minutes on 4 cores) with the loop bench
-beside it; the three planted faults caught in 6 minutes (the TDC fault by settle at ff). It is
-over the 40 minutes and 180 CPU minutes (ci-budget in signoff/pending).
+The last clean-clone run (commit cca6622, 2026-12-21, a quiet machine) took 39.6 minutes wall
+and 235.9 CPU minutes on 8 cores; its verdict SIGNOFF PASS: every spec item passed (25 of 25, 33
+minutes), the three planted faults caught in 4.7 minutes (the TDC fault by settle at ff). The
+spec phase is set by bench flow (29.6 minutes wall, 73.2 CPU minutes on 4 cores), which starts
+when the first runs free their slots 3 minutes in, with bench loop at ff (started then too, the
+ninth run, 28 minutes) ending under 2 minutes before it. It is within the 40 minutes and over
+the 180 CPU minutes; on a 2-core machine it would take about 118 minutes at best (ci-budget in
+signoff/pending). The run before (commit d7b2b5d) took 59.7 minutes wall and 291.7 CPU minutes
+with another flow run on the machine for its first 16 minutes (SIGNOFF OPEN: flow_setup missed).
 
 An earlier run (commit 0bc60e1) took 67.5 minutes wall and 292.9 CPU minutes on 8 cores; its
 verdict SIGNOFF FAIL: the planted TDC fault was no longer caught by bw_high (the normalisation now
