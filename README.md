@@ -218,7 +218,7 @@ fault now names the row settle, whose catch no whole run has shown yet); units 1
 to 3 of the DCO matrix's row 0 left on the column enable col0, a copied line not renumbered (the
 first coarse step is four units; bench dco, band_overlap 0.655 / 0.609 / 0.693 at tt / ss / ff in
 single runs of 2026-12-21, schematic). No layout fault is in the configuration (fault-layout in signoff/pending): a fault that a flow row
-catches reruns the whole flow in CI's fault phase, about 30 minutes more than CI's 40 allow. Two are
+catches reruns the whole flow (about 30 minutes) in CI's fault phase, after a spec phase of 33 minutes, so CI would take about 65 minutes against its 40. Two are
 written. The flow's clock periods swapped in its SDC (tests/faults/flow_clock_periods_swapped.patch,
 aimed at flow_setup) is caught on a patched copy by bench flow alone: see signoff/pending. The
 hold margin typed with the wrong sign (tests/faults/flow_hold_margin_sign.patch, aimed at

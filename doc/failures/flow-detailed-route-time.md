@@ -35,4 +35,9 @@ violations). With 13 % fewer cells (17,293) the first pass took the same 24.6 CP
 time does not follow the cell count. The whole flow: 32.4 minutes wall and 76.6 CPU minutes on 4
 cores beside two other flows (bench flow; 37.7 and 82.7 for the rework before the shared
 multipliers). Still over the 15 minutes; the detailed router's passes are the floor left.
-
+Two cells of padding a side instead of one (the logic with the shared multipliers, 2026-12-21):
+2,588 violations after the first pass in 25.0 CPU minutes, against 2,462 in 24.6: no gain, not
+kept. The violations sit at the cells' pins on M1 and M2 in every case (M2 end-of-line keep-out
+about 870, M1 spacing about 390); the second pass took as long as the first in every run,
+whatever the first left (about 26 CPU minutes after 2,462), so detailed route costs two whole
+passes here.
