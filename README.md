@@ -230,7 +230,7 @@ at the slow corner with no setup repair after the tree, hold +0.032 ns after a r
 (535 hold buffers), no DRC violation; 1.18 mW at 250 MHz at the typical corner with every net but
 the clocks toggling in 10 % of the cycles (a stated activity, not the logic's own:
 doc/failures/flow-power-activity-propagated.md); 29.6 minutes wall and 73.2 CPU minutes on 4 cores
-beside the loop bench, detailed route about 62 CPU minutes of them in three passes
+beside the loop bench, detailed route 59 CPU minutes of them in three passes (25, 27, 7)
 (doc/failures/flow-detailed-route-time.md). The logic before its rework (commit 394c05f) routed
 23,858 cells and missed setup by 1.29 ns; the rework's flow first stopped in OpenROAD's hold
 repair on the adder cells' second output, which the flow now keeps out of that repair
