@@ -450,13 +450,15 @@ the same an evaluation before and after this work's changes (about 100 ns, a mic
 both builds), so the rise is the machine's, not traced further (ci-budget in signoff/pending).
 The model's 156-pair sweep takes 0.65 to 0.82 CPU s a corner.
 
-The last clean-clone run (commit cca6622, 2026-12-21, a quiet machine) took 39.6 minutes wall
-and 235.9 CPU minutes on 8 cores; its verdict SIGNOFF PASS: every spec item passed (25 of 25, 33
-minutes), the three planted faults caught in 4.7 minutes (the TDC fault by settle at ff). The
-spec phase is set by bench flow (29.6 minutes wall, 73.2 CPU minutes on 4 cores), which starts
+The last clean-clone run (commit 0cb2058, 2026-12-22, a quiet machine; its figures equal those of
+commit cca6622's run, the figures' run above, which took 39.6 minutes and 235.9 CPU minutes) took
+40.0 minutes wall and 240.2 CPU minutes on 8 cores; its verdict SIGNOFF PASS: every spec item passed (25 of 25, 33
+minutes), the three planted faults caught in 4.7 minutes (the TDC fault by settle at ff; in
+cca6622's run: spec 33.3, flow 29.6 minutes wall and 73.2 CPU minutes). The
+spec phase (33.8 minutes) is set by bench flow (30.0 minutes wall, 76.0 CPU minutes on 4 cores), which starts
 when the first runs free their slots 3 minutes in, with bench loop at ff (started then too, the
-ninth run, 28 minutes) ending under 2 minutes before it. It is within the 40 minutes and over
-the 180 CPU minutes; on a 2-core machine it would take about 118 minutes at best (ci-budget in
+ninth run, 29 minutes) ending about 2 minutes before it. It is at the 40 minutes and over
+the 180 CPU minutes; on a 2-core machine it would take about 120 minutes at best (ci-budget in
 signoff/pending). The run before (commit d7b2b5d) took 59.7 minutes wall and 291.7 CPU minutes
 with another flow run on the machine for its first 16 minutes (SIGNOFF OPEN: flow_setup missed).
 
