@@ -14,6 +14,18 @@ on the routed design and the flow's own RCX parasitics (benches/flow_sta.tcl), a
                                   toggling in 10 % of the cycles (set_power_activity -global
                                   -activity 0.1)
   flow_wall_min, flow_cpu_min     the flow's own time (flow/run.sh and every process under it)
+  flow_retries                    flow steps run once more after a hang (flow/bounded_step.py),
+                                  each also named on stderr
+  cts_setup_slack_slow_ns, cts_setup_slack_fast_ns
+                                  each corner's worst setup slack after the tree's repairs
+                                  (flow/post_cts.tcl, placement parasitics)
+  flow_last_step                  6 (the final report) when the flow routed; 4 (the tree) when
+                                  it stopped there
+The flow stops after the tree (step 4) when the slow corner's worst setup slack there is below
+-SETUP_UNRECOVERABLE_NS: nothing after the tree repairs setup, and routing moved that slack by far
+less on the clean design (see the constant). It then prints setup_slack_ns and its corners from
+that step, names the step on stderr and in flow_last_step, and prints no hold, DRC, cell or power
+figure (their rows then fail for want of a figure): a measured failure, with exit 0.
 Every report is parsed strictly: a missing report, a missing line or a figure that does not
 parse stops the bench with its reason and a non-zero exit. No figure is ever defaulted.
 """
@@ -34,6 +46,14 @@ CORNERS = ("slow", "fast")
 
 class ReportError(Exception):
     """A report that is missing, incomplete or garbled: the bench cannot measure."""
+
+
+def read_or_empty(path):
+    """A file that may be empty (run.sh's retries.txt) but must exist."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path} is missing")
+    return path.read_text(errors="replace")
 
 
 def read(path):
@@ -184,22 +204,78 @@ def parse_antennas(text):
 # The run
 # ---------------------------------------------------------------------------------------------
 
+# ---------------------------------------------------------------------------------------------
+# The stop after the tree
+# ---------------------------------------------------------------------------------------------
+
+# The most that the steps after the tree can add to the slow corner's worst setup slack. None of
+# them repairs setup: global route runs no repair (SKIP_INCREMENTAL_REPAIR = 1, RECOVER_POWER 0),
+# detailed route none, and their antenna repair has no rules to act on (asap7); hold was
+# repaired in the tree's step already. What moves is the wire: the routed RCX parasitics against
+# the tree's placement estimate. On the clean logic that moved the worst setup slack by +0.043 ns
+# at the slow corner (+0.469 after the tree, +0.512 routed) and by +0.033 ns at the fast one
+# (+1.021, +1.054) (bench flow, 2026-12-22, commit f8e4661). 0.25 ns is about six times that
+# shift and 6 % of ckr's period: a flow stops only when the tree leaves it more than 0.25 ns
+# short, which no routing of this flow has recovered.
+SETUP_UNRECOVERABLE_NS = 0.25
+
+
+def parse_retries(text):
+    """The steps named in run.sh's retries.txt, one line a retry (an empty file: none)."""
+    steps = [line.strip() for line in text.splitlines() if line.strip()]
+    for step in steps:
+        if step not in STEPS:
+            raise ReportError(f"retries.txt: {step!r} is not a flow step")
+    return steps
+
+
+def stop_after_cts(slow_ns):
+    """True when the slow corner's worst setup slack after the tree (ns) is below
+    -SETUP_UNRECOVERABLE_NS, so that the routed figure can no longer reach zero."""
+    if slow_ns != slow_ns or slow_ns in (float("inf"), float("-inf")):
+        raise ReportError(f"setup slack after the tree: {slow_ns!r} is not a finite number")
+    return slow_ns < -SETUP_UNRECOVERABLE_NS
+
+
+def cts_setup(reports):
+    """{corner: worst setup slack in ns} after the tree, from post_cts.tcl's reports."""
+    unit = parse_time_unit(read(reports / "4_cts_units.rpt"))
+    return {c: parse_checks(read(reports / f"4_cts_checks_{c}_max.rpt"), c, "max") * unit
+            for c in CORNERS}
+
+
 def cpu_children():
     r = resource.getrusage(resource.RUSAGE_CHILDREN)
     return r.ru_utime + r.ru_stime
 
 
-def run_flow(run):
+STEPS = ("synth", "floorplan", "place", "cts", "grt", "route", "final")
+BEFORE_ROUTE = STEPS[:4]
+ROUTE = STEPS[4:]
+
+
+def run_steps(run, steps):
+    proc = subprocess.run(["bash", str(ROOT / "flow" / "run.sh"), str(run), *steps], cwd=ROOT,
+                          stdout=sys.stderr, stderr=sys.stderr)
+    if proc.returncode != 0:
+        raise ReportError(f"flow/run.sh exited {proc.returncode} in steps {' '.join(steps)} "
+                          f"(log: {run / 'flow.log'})")
+
+
+def run_flow(run, reports):
+    """Runs the flow to the tree, then on to the final report unless the tree's setup slack
+    stops it. Returns (wall minutes, CPU minutes, {corner: slack after the tree}, stopped)."""
     if run.exists():
         shutil.rmtree(run)
     run.mkdir(parents=True)
     t0, c0 = time.monotonic(), cpu_children()
-    proc = subprocess.run(["bash", str(ROOT / "flow" / "run.sh"), str(run)], cwd=ROOT,
-                          stdout=sys.stderr, stderr=sys.stderr)
+    run_steps(run, BEFORE_ROUTE)
+    cts = cts_setup(reports)
+    stopped = stop_after_cts(cts["slow"])
+    if not stopped:
+        run_steps(run, ROUTE)
     wall, cpu = (time.monotonic() - t0) / 60, (cpu_children() - c0) / 60
-    if proc.returncode != 0:
-        raise ReportError(f"flow/run.sh exited {proc.returncode} (log: {run / 'flow.log'})")
-    return wall, cpu
+    return wall, cpu, cts, stopped
 
 
 def run_sta(results, libs, out, mode):
@@ -215,10 +291,12 @@ def run_sta(results, libs, out, mode):
         raise ReportError(f"openroad ({mode}) failed, exit {proc.returncode} (log: {log})")
 
 
+BASE = Path("asap7") / DESIGN / "base"
+
+
 def measure(run, flow_home):
     """Every figure from a finished run folder; raises ReportError on anything missing."""
-    base = Path("asap7") / DESIGN / "base"
-    results, logs, reports = run / "results" / base, run / "logs" / base, run / "reports" / base
+    results, logs, reports = run / "results" / BASE, run / "logs" / BASE, run / "reports" / BASE
     libs = Path(flow_home) / "platforms" / "asap7" / "lib" / "NLDM"
     out = run / "bench"
     out.mkdir(exist_ok=True)
@@ -270,23 +348,42 @@ def main():
     sig = os.environ.get("SIGNOFF_DIR")
     run = (Path(sig) if sig else ROOT / "build" / "flow") / "orfs"
     try:
-        wall, cpu = run_flow(run)
-        figures, ant_pins = measure(run, flow_home)
-        rules = tech_has_antenna_rules(flow_home)
+        wall, cpu, cts, stopped = run_flow(run, run / "reports" / BASE)
+        retries = parse_retries(read_or_empty(run / "retries.txt"))
+        if not stopped:
+            figures, ant_pins = measure(run, flow_home)
+            rules = tech_has_antenna_rules(flow_home)
     except ReportError as e:
         print(f"flow: {e}", file=sys.stderr)
         return 1
-    if not rules:
-        print("flow: the asap7 tech LEF has no antenna rules, so check_antennas finds nothing to "
-              f"check: antenna_violations = {figures['antenna_violations']} (pins "
-              f"{ant_pins}) checks nothing", file=sys.stderr)
+    for step in retries:
+        print(f"flow: step {step} hung and was run once more (flow.log in {run})", file=sys.stderr)
     print(f"flow: run folder {run}", file=sys.stderr)
-    figures["flow_wall_min"] = wall
-    figures["flow_cpu_min"] = cpu
-    for name in ("setup_slack_ns", "setup_slack_slow_ns", "setup_slack_fast_ns",
+    if stopped:
+        print(f"flow: stopped after the tree (step 4, cts): the slow corner's worst setup slack "
+              f"there is {cts['slow']:.3f} ns, below -{SETUP_UNRECOVERABLE_NS} ns, which the "
+              "steps after it cannot recover; setup_slack_ns and its corners are that step's, "
+              "not a routed design's; no hold, DRC, cell or power figure", file=sys.stderr)
+        figures = {"setup_slack_ns": worst(cts["slow"], cts["fast"]),
+                   "setup_slack_slow_ns": cts["slow"], "setup_slack_fast_ns": cts["fast"]}
+        names = ["setup_slack_ns", "setup_slack_slow_ns", "setup_slack_fast_ns"]
+    else:
+        if not rules:
+            print("flow: the asap7 tech LEF has no antenna rules, so check_antennas finds nothing to "
+                  f"check: antenna_violations = {figures['antenna_violations']} (pins "
+                  f"{ant_pins}) checks nothing", file=sys.stderr)
+        names = ["setup_slack_ns", "setup_slack_slow_ns", "setup_slack_fast_ns",
                  "hold_slack_ns", "hold_slack_slow_ns", "hold_slack_fast_ns",
                  "drc_violations", "antenna_violations", "violations", "cells", "area_um2",
-                 "power_mw", "flow_wall_min", "flow_cpu_min"):
+                 "power_mw"]
+    figures["cts_setup_slack_slow_ns"] = cts["slow"]
+    figures["cts_setup_slack_fast_ns"] = cts["fast"]
+    figures["flow_last_step"] = 4 if stopped else 6
+    figures["flow_retries"] = len(retries)
+    figures["flow_wall_min"] = wall
+    figures["flow_cpu_min"] = cpu
+    for name in names + ["cts_setup_slack_slow_ns", "cts_setup_slack_fast_ns", "flow_last_step",
+                         "flow_retries", "flow_wall_min", "flow_cpu_min"]:
         value = figures[name]
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     return 0

@@ -18,3 +18,12 @@ repair_timing_helper -hold                 ;# unbounded, to HOLD_SLACK_MARGIN
 foreach net $adder_nets { unset_dont_touch $net }
 detailed_placement                         ;# the repair's buffers placed legally
 check_placement -verbose
+# The tree's worst setup slack at each corner, as the repairs leave it (placement parasitics):
+# nothing after this step repairs setup (SKIP_INCREMENTAL_REPAIR, no repair at detailed route),
+# so bench flow reads it to stop a flow whose routed setup can no longer reach zero.
+estimate_parasitics -placement
+sta::redirect_file_begin $::env(REPORTS_DIR)/4_cts_units.rpt; report_units; sta::redirect_file_end
+foreach corner {slow fast} {
+  report_checks -corner $corner -path_delay max -format full -digits 3 \
+    > $::env(REPORTS_DIR)/4_cts_checks_${corner}_max.rpt
+}

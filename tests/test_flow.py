@@ -134,6 +134,104 @@ class PowerAndCells(unittest.TestCase):
                 flow.parse_cells(bad)
 
 
+class StopAfterTree(unittest.TestCase):
+    """The stop after the tree: its reports, its threshold and the flow it leaves out."""
+
+    def cts_reports(self, d, slow=None):
+        d = Path(d)
+        (d / "4_cts_units.rpt").write_text(case("flow_units.rpt"))
+        (d / "4_cts_checks_slow_max.rpt").write_text(slow or case("flow_checks_slow_max.rpt"))
+        (d / "4_cts_checks_fast_max.rpt").write_text(case("flow_checks_fast_max.rpt"))
+        return d
+
+    def test_known_reports(self):
+        with tempfile.TemporaryDirectory() as d:
+            cts = flow.cts_setup(self.cts_reports(d))
+        self.assertAlmostEqual(cts["slow"], -2.034021)
+        self.assertAlmostEqual(cts["fast"], 0.813800)
+        self.assertTrue(flow.stop_after_cts(cts["slow"]))
+
+    def test_both_sides_of_the_threshold(self):
+        t = flow.SETUP_UNRECOVERABLE_NS
+        self.assertGreater(t, 0)
+        self.assertTrue(flow.stop_after_cts(-t - 0.001))
+        self.assertFalse(flow.stop_after_cts(-t + 0.001))
+        self.assertFalse(flow.stop_after_cts(-t))
+        self.assertFalse(flow.stop_after_cts(0.0))
+        self.assertFalse(flow.stop_after_cts(0.512))
+        for bad in (float("nan"), float("-inf")):
+            with self.assertRaises(flow.ReportError):
+                flow.stop_after_cts(bad)
+
+    def test_missing_or_garbled_reports(self):
+        for gone in ("4_cts_units.rpt", "4_cts_checks_slow_max.rpt", "4_cts_checks_fast_max.rpt"):
+            with self.subTest(gone), tempfile.TemporaryDirectory() as d:
+                (self.cts_reports(d) / gone).unlink()
+                with self.assertRaises(flow.ReportError):
+                    flow.cts_setup(Path(d))
+        with tempfile.TemporaryDirectory() as d:
+            d = self.cts_reports(d)
+            text = case("flow_checks_slow_max.rpt").replace("-2034.021   slack", "-20x4.021   slack")
+            (d / "4_cts_checks_slow_max.rpt").write_text(text)
+            with self.assertRaises(flow.ReportError):
+                flow.cts_setup(d)
+        with tempfile.TemporaryDirectory() as d:
+            d = self.cts_reports(d)
+            # a fast-corner report in the slow corner's place
+            (d / "4_cts_checks_slow_max.rpt").write_text(case("flow_checks_fast_max.rpt"))
+            with self.assertRaises(flow.ReportError):
+                flow.cts_setup(d)
+
+    def run_flow(self, slow_report=None):
+        """run_flow with run.sh replaced by a stand-in that writes the tree's reports."""
+        called = []
+        with tempfile.TemporaryDirectory() as d:
+            run = Path(d) / "orfs"
+            reports = run / "reports"
+
+            def fake_steps(run_dir, steps):
+                called.append(tuple(steps))
+                if steps == flow.BEFORE_ROUTE:
+                    reports.mkdir(parents=True)
+                    self.cts_reports(reports, slow=slow_report)
+
+            saved = flow.run_steps
+            flow.run_steps = fake_steps
+            try:
+                wall, cpu, cts, stopped = flow.run_flow(run, reports)
+            finally:
+                flow.run_steps = saved
+        return called, cts, stopped
+
+    def test_a_failing_tree_is_not_routed(self):
+        called, cts, stopped = self.run_flow()  # -2.034 ns at slow
+        self.assertTrue(stopped)
+        self.assertEqual(called, [flow.BEFORE_ROUTE])
+
+    def test_a_passing_tree_is_routed(self):
+        # the violated path at half the threshold below zero: within what routing may still add
+        half = flow.SETUP_UNRECOVERABLE_NS / 2
+        slow = case("flow_checks_slow_max.rpt").replace("-2034.021   slack (VIOLATED)",
+                                                        f"{-half * 1000:.3f}   slack (VIOLATED)")
+        called, cts, stopped = self.run_flow(slow)
+        self.assertAlmostEqual(cts["slow"], -half)
+        self.assertFalse(stopped)
+        self.assertEqual(called, [flow.BEFORE_ROUTE, flow.ROUTE])
+
+    def test_retries(self):
+        self.assertEqual(flow.parse_retries(""), [])
+        self.assertEqual(flow.parse_retries("synth\n"), ["synth"])
+        self.assertEqual(flow.parse_retries("synth\nroute\n"), ["synth", "route"])
+        for bad in ("synthesis\n", "synth route\n"):
+            with self.subTest(bad), self.assertRaises(flow.ReportError):
+                flow.parse_retries(bad)
+        with tempfile.TemporaryDirectory() as d:
+            with self.assertRaises(flow.ReportError):
+                flow.read_or_empty(Path(d) / "retries.txt")
+            (Path(d) / "retries.txt").write_text("")
+            self.assertEqual(flow.read_or_empty(Path(d) / "retries.txt"), "")
+
+
 class Files(unittest.TestCase):
     def test_missing_and_empty(self):
         with tempfile.TemporaryDirectory() as d:
