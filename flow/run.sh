@@ -33,7 +33,9 @@ base=asap7/adpll_ctrl/base
 # the spec phase and the loop bench's ngspice at ff (one thread) runs beside its detailed route;
 # one more core is left for the rest (make, the flow's log, CI itself), so that none of the
 # router's threads waits for a core. The other steps keep 4: their time is mostly one thread.
-route_cores=$(( $(nproc) - 2 ))
+# nproc without OMP_NUM_THREADS: signoff sets it to 1 for a bench, and nproc takes it for the
+# machine's count (detailed route then ran on one thread: doc/failures/flow-route-one-thread.md).
+route_cores=$(( $(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc) - 2 ))
 [ "$route_cores" -ge 1 ] || route_cores=1
 
 # Bounds of a step (flow/bounded_step.py). Hung: no CPU time in the step's whole process tree
@@ -60,7 +62,7 @@ start=$SECONDS
 status=0
 for step in "${steps[@]}"; do
   cores=4
-  [ "$step" = route ] && cores=$route_cores
+  if [ "$step" = route ]; then cores=$route_cores; echo "flow/run.sh: detailed route on $cores threads" >&2; fi
   echo "=== flow/run.sh: step $step, NUM_CORES=$cores, $(date -u +%FT%TZ)" >>"$run/flow.log"
   # shellcheck disable=SC2086  # the final step's two targets
   python3 "$here/bounded_step.py" --name "$step" --idle "$idle_s" --limit $(( ${limit_min[$step]} * 60 )) \
