@@ -1,3 +1,4 @@
+// Signed product a x b on radix-4 Booth digits of a: half the rows of a shift-add array.
 module bmul #(                                 // y = a x b mod 2^YW, a in radix-4 Booth digits
   parameter int unsigned AW = 7,                // a's bits, signed (an unsigned a: one 0 above it)
   parameter int unsigned BW = 19,               // b's bits, signed
