@@ -51,9 +51,9 @@ set_output_delay {*}$outside -min 0    $ana_out
 set_output_delay {*}$outside -max 2000 $sta_out
 set_output_delay {*}$outside -min 0    $sta_out
 
-# rst_n: asynchronous by design. It clears the two reset synchronisers (u_rs_ckr, u_rs_div) at
-# once, and each releases its domain on its own second edge, so the release needs no timing to
-# either clock. Kept bounded: it reaches them within half a reference period (2000 ps), no hold.
+# rst_n: asynchronous by design. It clears the reset synchroniser (u_rs_ckr) at once, which
+# releases the ckr domain on its own second edge, so the release needs no timing to ckr. Kept
+# bounded: it reaches it within half a reference period (2000 ps), no hold.
 set_input_delay  -clock ckr 0 [get_ports rst_n]
 set_max_delay -ignore_clock_latency 2000 -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
@@ -64,4 +64,14 @@ set_false_path -hold -from [get_ports rst_n]
 # latencies left out, no hold (the second flop takes what the first resolved).
 set_max_delay -ignore_clock_latency 2000 -from [get_clocks div] -to [get_clocks ckr]
 set_false_path -hold -from [get_clocks div] -to [get_clocks ckr]
-# ckr -> div: rst_n alone crosses this way (above); nothing else from ckr reaches a div register.
+# ckr -> div: the ckr domain's released reset (u_rs_ckr.q_q[1]) clears the frequency counter's
+# div flops (u_count.bin_q, gray_q) asynchronously; nothing else from ckr reaches a div register.
+# It falls with rst_n and rises on ckr's second edge after it, while the divider is held in
+# restart (restart's reset value): the divider takes the hold at the reference's rising edge before
+# that ckr edge, half a reference period earlier, and gives its first edge after the hold a
+# reference period after restart falls, in the band search's wait, at least three ckr edges later.
+# No div edge comes within half a reference period of the release, so its recovery and removal
+# against div are met by the sequence, not by timing: bounded to half a reference period (2000 ps)
+# with the clock latencies left out, no hold (removal) check.
+set_max_delay -ignore_clock_latency 2000 -from [get_clocks ckr] -to [get_clocks div]
+set_false_path -hold -from [get_clocks ckr] -to [get_clocks div]

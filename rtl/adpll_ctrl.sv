@@ -30,8 +30,9 @@ module adpll_ctrl #(
   //          normalisation accepts)
   parameter int unsigned AW = 15,
   parameter int unsigned BTW = 10,
-  // GCAP: the geared alpha's cap per unit of N, alpha_g <= GCAP x N: a = 0.6 at the largest g
-  //       before normalisation, g = 0.39 x 24 / N (ff): 4096 x 0.6 / (0.39 x 24) = 263
+  // GCAP: the geared alpha's cap per unit of N where the gains are not normalised (gains),
+  //       alpha_g <= GCAP x N: a = 0.6 at the largest g before normalisation, g = 0.39 x 24 / N
+  //       (ff): 4096 x 0.6 / (0.39 x 24) = 263
   parameter int unsigned GCAP = 263
 ) (
   input  logic              ckr,
@@ -70,8 +71,8 @@ module adpll_ctrl #(
   logic [5:0]           preset_c;
   logic [7:0]           preset_f, kckf, bw;
   logic [8:0]           m24, gf;
-  logic [AW-1:0]        alpha, alpha_g, a_cap;
-  logic [AW:0]          a_two;
+  logic [AW-1:0]        alpha;
+  logic [AW:0]          alpha_g;
   logic [BTW-1:0]       beta;
   logic [15:0]          q16, q16_nx;
   logic [4:0]           n_reg_nx;
@@ -84,7 +85,9 @@ module adpll_ctrl #(
   localparam int unsigned FCW = 9;  // the frequency counter's count bits: up to 8 x 64 a window
   logic [FCW-1:0]       fc_count;
   logic [7:0]           cal_kckf, kc_new;
-  logic [8:0]           cal_m24, cal_gf;
+  logic [8:0]           cal_m24, cal_gf, nm_m24g;
+  logic                 nm_gf_ok, nm_q24_ok, mg_bus_we;
+  logic [12:0]          nm_q24;
   logic                 nm_iload, nm_qonly, nm_qwe;
   logic [11:0]          nm_q;
   logic [11:0]          nm_ival;
@@ -97,11 +100,12 @@ module adpll_ctrl #(
   logic                 kc_wait;
   logic [11:0]          kc_up16, kc_dn16;
 
-  // reset: asserted at once, released two edges later in each clock domain (ckr, and div for the
-  // frequency counter's count)
-  logic rst_ckr_n, rst_div_n;
+  // reset: asserted at once, released on the second ckr edge after rst_n rises. The frequency
+  // counter's div flops take the same released reset: the divider is held in restart from rst_n
+  // (restart's reset value) until the band search's wait, so no div edge comes near the release,
+  // and the first window counts every div edge (a synchroniser clocked by div took its first two)
+  logic rst_ckr_n;
   rst_sync u_rs_ckr (.ck(ckr), .rst_n, .rst_sync_n(rst_ckr_n));
-  rst_sync u_rs_div (.ck(div), .rst_n, .rst_sync_n(rst_div_n));
 
   regs #(.N_RST(N_RST), .CTRL_RST(CTRL_RST), .PRESET_C_RST(PRESET_C_RST),
          .PRESET_F_RST(PRESET_F_RST), .M24_RST(M24_RST), .GF_RST(GF_RST), .KCKF_RST(KCKF_RST),
@@ -112,27 +116,23 @@ module adpll_ctrl #(
     .cal_kckf, .kc_we, .kc_new,
     .en, .band_off, .norm_off, .lol_off, .hold, .recal, .n_reg, .preset_c, .preset_f, .m24, .gf,
     .kckf, .bw, .lol(lol_q), .nerr,
-    .n_reg_nx, .norm_off_nx, .kckf_nx
+    .n_reg_nx, .norm_off_nx, .kckf_nx, .mg_bus_we
   );
 
   gains #(.N_RST(N_RST), .GF_RST(GF_RST), .BW_RST(BW_RST), .M24_RST(M24_RST), .AW(AW),
-          .BTW(BTW)) u_gains (
-    .ckr, .rst_n(rst_ckr_n), .n(n_act), .gf, .bw, .m24, .q_n, .alpha, .beta, .q16, .q16_nx, .busy(g_busy)
+          .BTW(BTW), .GCAP(GCAP)) u_gains (
+    .ckr, .rst_n(rst_ckr_n), .n(n_act), .gf, .bw, .m24, .q_n, .norm_off,
+    .nm_gf_we((nm_gf_we || cal_we) && nm_go), .nm_gf_ok, .nm_q_we(cal_we && nm_go), .nm_q_ok(nm_q24_ok),
+    .nm_q16(nm_q24), .nm_m24(nm_m24g), .bus_we(mg_bus_we),
+    .alpha, .alpha_g, .beta, .q16, .q16_nx, .busy(g_busy)
   );
-
-  // the gear's proportional gain: 2 alpha, capped at GCAP x N
-  always_comb begin
-    a_two   = {alpha, 1'b0};
-    a_cap   = AW'(AW'(GCAP) * AW'(n_act));
-    alpha_g = (a_two > {1'b0, a_cap}) ? a_cap : a_two[AW-1:0];
-  end
 
   tdc_decode #(.NQ(NQ), .EW(EW)) u_decode (
     .ckr, .rst_n(rst_ckr_n), .tdc_q, .e
   );
 
   freq_counter #(.WIN(64), .GW(FCW)) u_count (
-    .ckr, .rst_n(rst_ckr_n), .rst_div_n, .div, .en(fc_en), .valid(fc_valid), .count(fc_count)
+    .ckr, .rst_n(rst_ckr_n), .rst_div_n(rst_ckr_n), .div, .en(fc_en), .valid(fc_valid), .count(fc_count)
   );
 
   sequencer #(.NU(NR * NC), .PW(CW), .DW(SW), .EW(EW), .CNW(FCW), .N_RST(N_RST)) u_seq (
@@ -148,9 +148,9 @@ module adpll_ctrl #(
     .ckr, .rst_n(rst_ckr_n), .run(nm_go), .qonly(nm_qonly), .stall(hold), .e, .integ16(integ[IW+FI-1 -: 12]),
     .w16({w_int, w_frac[FW-1 -: 4]}), .c_top, .c_bottom, .sub(nm_sub),
     .f_run(nm_run), .w_add, .ho_en(nm_ho_en), .force_up(nm_up), .force_dn(nm_dn),
-    .swallow(nm_swallow), .swallow_dn(nm_swallow_dn), .gf_we(nm_gf_we), .i_load(nm_iload),
+    .swallow(nm_swallow), .swallow_dn(nm_swallow_dn), .gf_we(nm_gf_we), .gf_ok(nm_gf_ok), .i_load(nm_iload),
     .i_val(nm_ival), .done(nm_done), .cal_we, .q_we(nm_qwe), .q_new(nm_q),
-    .m24_new(cal_m24), .gf_new(cal_gf),
+    .m24_new(cal_m24), .q24_ok(nm_q24_ok), .q24(nm_q24), .m24_g(nm_m24g), .gf_new(cal_gf),
     .kc_new(cal_kckf), .cal_fail(nm_fail), .kc_hi_we, .kc_hi_bad
   );
 
@@ -214,6 +214,6 @@ module adpll_ctrl #(
   assign lol = lol_q;          // STATUS.lol, sticky until written 1
 
   logic unused;
-  assign unused = ^{integ[FI-5:0], nerr, q16, a_two[AW], w_frac[FW-5:0]};
+  assign unused = ^{integ[FI-5:0], nerr, q16, w_frac[FW-5:0]};
 
 endmodule

@@ -6,7 +6,8 @@ module freq_counter #(
 ) (
   input  logic          ckr,
   input  logic          rst_n,      // ckr domain's reset
-  input  logic          rst_div_n,  // div domain's reset (its own synchroniser)
+  input  logic          rst_div_n,  // div domain's reset: released while the divider is held (no div
+                                    // edge near it), so the first window counts every edge
   input  logic          div,    // divider output, about f_ref
   input  logic          en,     // windows back to back while high
   output logic          valid,  // one pulse with each count

@@ -1,4 +1,5 @@
-// The loop filter's gains and the band search's fine step, from the registers.
+// The loop filter's gains and the band search's fine step, from the registers and the
+// normalisation's readings.
 module gains #(
   parameter int unsigned N_RST  = 24,
   parameter int unsigned GF_RST = 123,   // 1/512, 1..511
@@ -7,7 +8,11 @@ module gains #(
   parameter int unsigned AW = 15,        // alpha bits (12 fractional), up to 32767: 4096 x 0.14 / g
                                          // at the smallest g accepted (0.029) and N = 24 is 19,600
   parameter int unsigned BTW = 10,       // beta bits (12 fractional), up to 1023
-  parameter int unsigned QW = 16         // q16 bits
+  parameter int unsigned QW = 16,        // q16 bits
+  // GCAP: the geared alpha's cap per unit of N where the gains are not normalised, alpha_g <=
+  //       GCAP x N: a = 0.6 at the largest g before normalisation, g = 0.39 x 24 / N (ff):
+  //       4096 x 0.6 / (0.39 x 24) = 263
+  parameter int unsigned GCAP = 263
 ) (
   input  logic           ckr,
   input  logic           rst_n,
@@ -16,9 +21,19 @@ module gains #(
   input  logic [7:0]     bw,
   input  logic [8:0]     m24,
   input  logic [12:0]    q_n,         // q16 at N (the band search's line; q16 until both points exist)
+  input  logic           norm_off,    // NORM_OFF: the registers as written rule
+  input  logic           nm_gf_we,    // the normalisation writes GF (at once, and with its results)
+  input  logic           nm_gf_ok,    // that GF a passing g_f reading
+  input  logic           nm_q_we,     // its results at N = 24, with
+  input  logic           nm_q_ok,     // the swallows' q16 passing,
+  input  logic [12:0]    nm_q16,      // q16 = 16 f_ref / K_f (1/16 LSB),
+  input  logic [8:0]     nm_m24,      // and the M that q16 and GF give, q16 GF / 1024 (1/8 code),
+                                      // not clamped to M's range (saturated at 511)
+  input  logic           bus_we,      // M24 or GF written by the bus
   output logic [AW-1:0]  alpha,       // 4096 a / g(N), a = 0.14 BW / 16
+  output logic [AW:0]    alpha_g,     // the gear's: 2 alpha (at most GCAP x N where not normalised)
   output logic [BTW-1:0] beta,        // 4096 b / g(N), b = 0.004 BW / 16
-  output logic [QW-1:0]  q16,         // fine LSBs of one N step in 1/16 at N = 24: 1024 M24 / GF
+  output logic [QW-1:0]  q16,         // fine LSBs of one N step in 1/16 at N = 24
   output logic [QW-1:0]  q16_nx,      // q16 after this edge (the sequencer's line is registered from it)
   output logic           busy         // alpha and beta of a new set not in yet (2 x 34 cycles)
 );
@@ -27,6 +42,10 @@ module gains #(
   // g(N) = 48 M24 / (N q_n), so K_f's slope over the codes, which the line of q16 through N = 24
   // and N = 12 carries, reaches the gains too. With the line flat (q_n = q16 = 1024 M24 / GF) it
   // is GF / 512 x 24 / N.
+  // q16 and M24: after a normalisation whose swallows passed, the q16 they read and the M that it
+  // and GF give (a failed M reading clamps the register M24, not this one: every passing reading is
+  // kept, and g stays GF's); else, with NORM_OFF, or after M24 or GF is written by the bus, the
+  // registers: q16 = 1024 M24 / GF.
   //   alpha = 4096 a / g(N) = 0.74667 BW N q_n / M24   = CA BW N q_n / (2^8 M24),  CA = 191 (0.08 %)
   //   beta  = 4096 b / g(N) = 0.021333 BW N q_n / M24  = CB BW N q_n / (2^13 M24), CB = 175 (0.13 %)
   localparam int unsigned CA = 191;
@@ -51,6 +70,9 @@ module gains #(
                                            64'(M0) << 8, 64'((1 << AW) - 1));
   localparam int unsigned BETA_RST  = quot(64'(CB) * 64'(BW_RST) * 64'(N_RST) * 64'(QN_RST),
                                            64'(M0) << 13, 64'((1 << BTW) - 1));
+  // the straps are not normalised: the gear's alpha capped
+  localparam int unsigned ACAP_RST  = GCAP * N_RST;
+  localparam int unsigned AG_RST    = (2 * ALPHA_RST > ACAP_RST) ? ACAP_RST : 2 * ALPHA_RST;
 
   logic [4:0]     n_q;
   logic [7:0]     bw_q;
@@ -60,15 +82,48 @@ module gains #(
   logic [AW-1:0]  alpha_q, a_tmp_q;
   logic [BTW-1:0] beta_q;
   logic [QW-1:0]  q16_q;
-  logic           start, d_busy, d_done, changed, regs_changed;
+  logic           start, ld, d_busy, d_done, changed, regs_changed;
+  // the normalisation's readings: GF a passing g_f (gn), its q16 and M (qm) in use
+  logic           gn_q, qm_q, qp_q, cap_l, qm_l, capped, use_m;
+  logic [12:0]    q16m_q;
+  logic [8:0]     mm_q, m24e;
+  logic [AW:0]    alpha_g_q, a_two, a_cap;
   logic [NW-1:0]  num;
   logic [DW-1:0]  den;
   logic [QW-1:0]  quo;
 
+  // the gains are normalised while GF is a passing g_f reading and NORM_OFF is clear; else the
+  // gear's alpha is capped
+  assign use_m        = qm_q && !norm_off;
+  assign capped       = !(gn_q && !norm_off);
+  assign m24e         = use_m ? mm_q : m24;
   assign gfn          = (gf_q == '0) ? 9'd1 : gf_q;
   assign m24n         = (m24_q == '0) ? 9'd1 : m24_q;
-  assign regs_changed = (gf != gf_q) || (m24 != m24_q);
-  assign changed      = (n != n_q) || (bw != bw_q) || regs_changed || (q_n != qn_q);
+  assign regs_changed = (gf != gf_q) || (m24e != m24_q) || (use_m != qm_l) || qp_q;
+  assign changed      = (n != n_q) || (bw != bw_q) || regs_changed || (q_n != qn_q) || (capped != cap_l);
+
+  // the readings: set by the normalisation's writes, cleared by a failed one or a bus write
+  always_ff @(posedge ckr or negedge rst_n)
+    if (!rst_n) begin
+      gn_q <= 1'b0;
+      qm_q <= 1'b0;
+      qp_q <= 1'b0;
+    end else begin
+      if (nm_gf_we)    gn_q <= nm_gf_ok;
+      else if (bus_we) gn_q <= 1'b0;
+      if (nm_q_we)                qm_q <= nm_q_ok;
+      else if (nm_gf_we || bus_we) qm_q <= 1'b0;
+      // a new reading is taken by the next set, whatever else changed
+      if (nm_q_we)                       qp_q <= 1'b1;
+      else if (step_q == 2'd0 && changed) qp_q <= 1'b0;
+    end
+
+  // no reset: read only behind qm_q
+  always_ff @(posedge ckr)
+    if (nm_q_we) begin
+      q16m_q <= nm_q16;
+      mm_q   <= nm_m24;
+    end
 
   // one product BW N q_n for both (q_n live at alpha's start, as taken for beta)
   logic [25:0] bnq;                          // under 255 x 31 x 8191 < 2^26: exact
@@ -86,19 +141,22 @@ module gains #(
     num = '0;
     den = DW'(1);
     unique case (step_q)
-      2'd1: begin den = DW'(gfn);          num = (NW'(m24_q) << 10) + NW'(den >> 1); end
+      // q16: 1024 M24 / GF, or the reading (taken by the divider at once, as its quotient)
+      2'd1: begin den = DW'(gfn);          num = qm_l ? NW'(q16m_q) : (NW'(m24_q) << 10) + NW'(den >> 1); end
       2'd2: begin den = DW'(m24n) << 8;    num = cq + NW'(den >> 1); end
       2'd3: begin den = DW'(m24n) << 13;   num = cq + NW'(den >> 1); end
       default: ;
     endcase
   end
 
-  // a divider start in each step, once the divider is idle and has not just finished
-  assign start = (step_q != 2'd0) && !d_busy && !d_done;
+  // a divider start in each step, once the divider is idle and has not just finished; q16 read by
+  // the normalisation is loaded as the quotient, with no division
+  assign ld    = (step_q == 2'd1) && qm_l && !d_busy && !d_done;
+  assign start = (step_q != 2'd0) && !d_busy && !d_done && !ld;
 
   // den comes from gf_q and m24_q, which hold through a set: the divider reads it directly
   sdiv #(.NW(NW), .DW(DW), .QW(QW), .DEN_HELD(1'b1)) u_div (
-    .ckr, .rst_n, .start, .num, .den, .busy(d_busy), .done(d_done), .q(quo)
+    .ckr, .rst_n, .start, .ld, .num, .den, .busy(d_busy), .done(d_done), .q(quo)
   );
 
   // q16 first when M24 or GF changed (q_n follows it a cycle later, before alpha's division
@@ -115,12 +173,17 @@ module gains #(
       alpha_q <= AW'(ALPHA_RST);
       beta_q  <= BTW'(BETA_RST);
       q16_q   <= QW'(Q16_RST);
+      alpha_g_q <= (AW+1)'(AG_RST);
+      cap_l   <= 1'b1;
+      qm_l    <= 1'b0;
     end else if (step_q == 2'd0) begin
       if (changed) begin
         n_q    <= n;
         gf_q   <= gf;
         bw_q   <= bw;
-        m24_q  <= m24;
+        m24_q  <= m24e;
+        cap_l  <= capped;
+        qm_l   <= use_m;
         step_q <= regs_changed ? 2'd1 : 2'd2;
       end
     end else if (start && step_q == 2'd2) begin
@@ -130,8 +193,9 @@ module gains #(
         2'd1: q16_q <= quo;
         2'd2: ;
         default: begin
-          // alpha and beta change together
+          // alpha and beta change together, and the gear's alpha with them
           alpha_q <= a_tmp_q;
+          alpha_g_q <= (cap_l && a_two > a_cap) ? a_cap : a_two;
           beta_q  <= (quo > QW'((1 << BTW) - 1)) ? '1 : quo[BTW-1:0];
         end
       endcase
@@ -142,7 +206,14 @@ module gains #(
   always_ff @(posedge ckr)
     if (step_q == 2'd2 && d_done) a_tmp_q <= (quo > QW'((1 << AW) - 1)) ? '1 : quo[AW-1:0];
 
+  // the gear's proportional gain: 2 alpha once the gains are normalised, so that the geared loop
+  // keeps the ungeared one's damping (2 a, 4 b) at any g; capped at GCAP x N, a <= 0.6 at the
+  // largest g, only where they are not (straps, NORM_OFF, a failed g_f reading). The set's N.
+  assign a_two = {a_tmp_q, 1'b0};
+  assign a_cap = (AW+1)'(GCAP) * (AW+1)'(n_q);
+
   assign alpha = alpha_q;
+  assign alpha_g = alpha_g_q;
   assign beta  = beta_q;
   assign q16   = q16_q;
   assign q16_nx = (step_q == 2'd1 && d_done) ? quo : q16_q;

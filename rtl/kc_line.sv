@@ -127,7 +127,7 @@ module kc_line #(
 
   // the slope, recomputed after a point moves
   sdiv #(.NW(16), .DW(8), .QW(16)) u_div (
-    .ckr, .rst_n, .start(go), .num, .den, .busy, .done, .q(q_div)
+    .ckr, .rst_n, .start(go), .ld(1'b0), .num, .den, .busy, .done, .q(q_div)
   );
   assign go = dirty_q && !busy && !done;
 

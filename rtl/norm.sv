@@ -20,7 +20,11 @@ module norm #(
   parameter int unsigned GF_LO  = 15,     // g 0.029
   parameter int unsigned GF_HI  = 307,    // g 0.60
   parameter int unsigned KC_LO  = 48,
-  parameter int unsigned KC_HI  = 127
+  parameter int unsigned KC_HI  = 127,
+  // Q_LO..Q_HI: the swallows' q16 = 16 f_ref / K_f (1/16 LSB) kept at N = 24: from 1024 M24 / GF
+  // over the ranges of M and g_f (1024 x 63 / 307 = 210 up) to the band search's 13-bit step
+  parameter int unsigned Q_LO   = 210,
+  parameter int unsigned Q_HI   = 8191
 ) (
   input  logic                 ckr,
   input  logic                 rst_n,
@@ -41,6 +45,7 @@ module norm #(
   output logic                 swallow,     // p = N + 1 for one division
   output logic                 swallow_dn,  // p = N - 1 for one division
   output logic                 gf_we,       // GF written alone, before the swallows
+  output logic                 gf_ok,       // GF (with gf_we or cal_we) a passing g_f reading
   output logic                 i_load,      // HOLD: the integrator back to its level before the
   output logic [11:0]          i_val,       // wave (1/16 LSB), so the held loop does not drift
   output logic                 done,        // from the cycle after cal_we until run falls
@@ -48,6 +53,9 @@ module norm #(
   output logic                 q_we,        // the swallows' q16 alone (qonly), with its value:
   output logic [11:0]          q_new,       // 16 f_ref / K_f, 1/16 LSB
   output logic [8:0]           m24_new,
+  output logic                 q24_ok,      // with cal_we: the swallows' q16 passed, and its value and
+  output logic [12:0]          q24,         // the M that it and GF give, q16 GF / 1024 (1/8 code,
+  output logic [8:0]           m24_g,       // saturated at 511), not clamped to M's range, for the gains
   output logic [8:0]           gf_new,
   output logic [7:0]           kc_new,
   output logic                 cal_fail,
@@ -152,7 +160,7 @@ module norm #(
   end
 
   sdiv #(.NW(32), .DW(24), .QW(16)) u_div (
-    .ckr, .rst_n, .start(dstart), .num(dnum), .den(dden), .busy(dbusy), .done(ddone), .q(gq)
+    .ckr, .rst_n, .start(dstart), .ld(1'b0), .num(dnum), .den(dden), .busy(dbusy), .done(ddone), .q(gq)
   );
   assign dstart = dgo_q && !dbusy && !ddone;
 
@@ -364,6 +372,11 @@ module norm #(
   // a passing reading is kept, a failed one clamped to its range (cal_fail set)
   assign gf_new     = gw_q ? gfo_q : gf_o;
   assign m24_new    = m24_o;
+  // the passing readings kept whole for the gains: q16, and g through GF (M24 = q16 GF / 1024)
+  assign gf_ok      = gf_we ? ok_g : okg_q;
+  assign q24_ok     = q16_q >= 16'(Q_LO) && q16_q <= 16'(Q_HI);
+  assign q24        = q16_q[12:0];
+  assign m24_g      = (mq > 25'd511) ? 9'd511 : mq[8:0];
   assign kc_new     = (kc_raw_q < 8'(KC_LO)) ? 8'(KC_LO) : ((kc_raw_q > 8'(KC_HI)) ? 8'(KC_HI) : kc_raw_q);
   assign cal_fail   = fail_q;
 

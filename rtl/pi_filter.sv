@@ -31,7 +31,7 @@ module pi_filter #(
   input  logic                 rst_n,
   input  logic signed [EW-1:0] e,
   input  logic [AW-1:0]        alpha,
-  input  logic [AW-1:0]        alpha_g,      // proportional gain with the gear shift
+  input  logic [AW:0]          alpha_g,      // proportional gain with the gear shift (up to 2 alpha)
   input  logic [BTW-1:0]       beta,
   input  logic                 load,         // integrator <= load_val
   input  logic [IW+FI-1:0]     load_val,
@@ -66,7 +66,7 @@ module pi_filter #(
   logic signed [SW-1:0] pa, ib, p, i1, i2, kcu, kcd, w, wa;
 
   logic signed [SW-1:0] pa_m, ib_m;              // alpha e and beta e, exact (under 2^19 and 2^14)
-  bmul #(.AW(EW), .BW(AW+1), .YW(SW)) u_pa (.a(e), .b($signed({1'b0, gear ? alpha_g : alpha})), .y(pa_m));
+  bmul #(.AW(EW), .BW(AW+2), .YW(SW)) u_pa (.a(e), .b($signed({1'b0, gear ? alpha_g : {1'b0, alpha}})), .y(pa_m));
   bmul #(.AW(EW), .BW(BTW+1), .YW(SW)) u_ib (.a(e), .b($signed({1'b0, beta})), .y(ib_m));
 
   function automatic logic [KW+3:0] kc_clamp(input logic [KW+3:0] v);

@@ -51,7 +51,8 @@ module regs #(
   // N and NORM_OFF after this edge, for registers computed from them (the sequencer's line)
   output logic [4:0] n_reg_nx,
   output logic       norm_off_nx,
-  output logic [7:0] kckf_nx        // KCKF after this edge (the K_c / K_f line's registers)
+  output logic [7:0] kckf_nx,       // KCKF after this edge (the K_c / K_f line's registers)
+  output logic       mg_bus_we       // M24 or GF written by the bus (addresses 7, 8, 11, 12)
 );
 
   logic [5:0] ctrl_q;
@@ -131,6 +132,8 @@ module regs #(
   assign n_reg_nx    = (wr_n && n_ok) ? reg_wdata[4:0] : n_q;
   assign norm_off_nx = wr_ctrl ? reg_wdata[2] : ctrl_q[2];
   assign kckf_nx     = cal_we ? cal_kckf : (kc_we ? kc_new : ((reg_we && reg_addr == 4'd9) ? reg_wdata : kc_q));
+  assign mg_bus_we   = reg_we && (reg_addr == 4'd7 || reg_addr == 4'd8 || reg_addr == 4'd11 ||
+                                   reg_addr == 4'd12);
   assign preset_c = pc_q;
   assign preset_f = pf_q;
   assign m24      = m24_q;

@@ -9,6 +9,8 @@ module sdiv #(
   input  logic          ckr,
   input  logic          rst_n,
   input  logic          start,    // loads num and den while idle
+  input  logic          ld,       // while idle: num taken as the quotient at once (done the next
+                                  // cycle, no division; num under 2^QW)
   input  logic [NW-1:0] num,
   input  logic [DW-1:0] den,      // 0 is taken as 1
   output logic          busy,
@@ -64,7 +66,10 @@ module sdiv #(
     end else begin
       done_q <= 1'b0;
       if (!busy_q) begin
-        if (start) begin
+        if (ld) begin
+          done_q <= 1'b1;
+          q_q    <= num[QW-1:0];
+        end else if (start) begin
           cnt_q  <= CW'(NW);
           busy_q <= 1'b1;
         end

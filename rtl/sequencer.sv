@@ -168,6 +168,11 @@ module sequencer #(
   logic [5:0]    pcnt_q, pcnt_d;
   logic [17:0]   lsum_q, lsum_d, li0_q, li0_d;
   logic          lup_q, lup_d, frc_q, frc_d, lsat_q, lsat_d, lfail_q, lfail_d;
+  // an average of the second point held by HOLD: it starts again once the loop is back in its band
+  logic          hres_q, hres_d;
+  // the loop on the cold start's own leg at N_LO, until its step back: the cold start's steps take
+  // the band search whatever BAND_OFF says (realign alone cannot pull in half the frequency)
+  logic          lleg_q, lleg_d;
   // the band search's step at N_LO: measured by the swallows (lqd: in this cold start's second
   // point), and its line to q16 at N_NORM
   logic          lqd_q, lqd_d, qlo_ok_q, qlo_ok_d;
@@ -412,6 +417,8 @@ module sequencer #(
     mdir_d    = mdir_q;
     lsat_d    = lsat_q;
     lfail_d   = lfail_q;
+    hres_d    = hres_q;
+    lleg_d    = lleg_q;
     lqd_d     = lqd_q;
     qlo_ok_d  = qlo_ok_q;
     lx_d      = lx_q;
@@ -570,7 +577,8 @@ module sequencer #(
             n_act_d = n_tgt;
             win_d   = '0;
             t_d     = t_new;
-            if (band_off) begin
+            lleg_d  = 1'b0;
+            if (band_off && !cold_q && !lleg_q) begin
               restart_d = 1'b1;
               state_d   = S_REALIGN;
             end else begin
@@ -600,7 +608,16 @@ module sequencer #(
               // search pulls the loop in, whatever the ratio), locked, averaged again; the
               // hand-over held off meanwhile
               pcnt_d = pcnt_q + 1'b1;
-              if (lph_q == 2'd0 || lph_q == 2'd2) begin
+              if (hres_q) begin
+                // after a hold in an average: the filter was frozen, the phase drifted and the
+                // integrator had not settled; the average starts again from its first sample once
+                // |e| has stayed within the lock window for LOCK_N updates (lock's own rule)
+                pcnt_d = '0;
+                lsum_d = '0;
+                lsat_d = 1'b0;
+                lcnt_d = small_e ? lcnt_q + 1'b1 : '0;
+                if (small_e && lcnt_q == LW'(LOCK_N - 1)) hres_d = 1'b0;
+              end else if (lph_q == 2'd0 || lph_q == 2'd2) begin
                 lph_d  = lph_q + 1'b1;
                 pcnt_d = '0;
                 lsum_d = '0;
@@ -609,7 +626,7 @@ module sequencer #(
                 lsum_d = lsa;
                 if (integ16 == '0 || integ16 == '1 || sat_e) lsat_d = 1'b1;
               end
-              if (lph_q == 2'd1 && pcnt_q == '1) begin
+              if (lph_q == 2'd1 && pcnt_q == '1 && !hres_q) begin
                 li0_d   = lsa;
                 lup_d   = (integ16 >= 12'd2048 && !c_top) || c_bottom;
                 lx_d    = ((integ16 >= 12'd2048 && !c_top) || c_bottom) ? {1'b0, units, 1'b1}
@@ -620,7 +637,7 @@ module sequencer #(
                 t_d     = $signed({{(XW-12){1'b0}}, integ16});
                 state_d = S_BMOVE;
               end
-              if (lph_q == 2'd3 && pcnt_q == '1) begin
+              if (lph_q == 2'd3 && pcnt_q == '1 && !hres_q) begin
                 lo_we   = !lsat_q && !lsat_d && lrat >= 19'(KC_LO) && lrat <= 19'(KC_HI);
                 lfail_d = !lo_we;
                 lph_d   = '0;
@@ -681,6 +698,11 @@ module sequencer #(
       frc_d = frc_q; lsat_d = lsat_q; lfail_d = lfail_q; lx_d = lx_q; lo_we = 1'b0;
       lqd_d = lqd_q;
       f_run = 1'b0; fc_en = 1'b0; lol_set = 1'b0; nm_go = (state_q == S_NORM);
+      // held in one of the second point's averages (LOCKED, phase 1 or 3): it starts again after
+      if (state_q == S_LOCKED && lph_q[0] && cold_q && lo_q && lqd_q) begin
+        hres_d = 1'b1;
+        lcnt_d = '0;
+      end
       recal_ack = 1'b0; kc_we = 1'b0; lrn_lo_we = 1'b0; walk_dx = '0; f_load = 1'b0;
     end
     if (!en) begin
@@ -699,6 +721,9 @@ module sequencer #(
       frc_d = 1'b0;
       lqd_d = 1'b0;
     end
+    if (state_d != S_LOCKED || lph_d == '0) hres_d = 1'b0;
+    if (lo_d) lleg_d = 1'b1;
+    if (state_d == S_RESET) lleg_d = 1'b0;
     // the counts of the wait before normalisation and of the point's averaging restart whenever
     // the loop leaves lock
     if (state_d != S_LOCKED) pcnt_d = '0;
@@ -728,6 +753,8 @@ module sequencer #(
       mdir_q    <= '0;
       lsat_q    <= 1'b0;
       lfail_q   <= 1'b0;
+      hres_q    <= 1'b0;
+      lleg_q    <= 1'b0;
       lqd_q     <= 1'b0;
       qlo_ok_q  <= 1'b0;
       lrn_q     <= '0;
@@ -756,6 +783,8 @@ module sequencer #(
       mdir_q    <= mdir_d;
       lsat_q    <= lsat_d;
       lfail_q   <= lfail_d;
+      hres_q    <= hres_d;
+      lleg_q    <= lleg_d;
       lqd_q     <= lqd_d;
       qlo_ok_q  <= qlo_ok_d || (nm_qwe && lo_q);
       lrn_q     <= lrn_d;

@@ -73,10 +73,9 @@ module adpll_cosim #(
 
   initial
     if (START_LOCKED != 0) begin
-      // both reset synchronisers released, the registers at their straps (rst_n never falls in
-      // this run)
+      // the reset synchroniser released (the ckr domain's, which releases the frequency counter's
+      // div flops too), the registers at their straps (rst_n never falls in this run)
       u_ctrl.u_rs_ckr.q_q = 2'b11;
-      u_ctrl.u_rs_div.q_q = 2'b11;
       u_ctrl.u_regs.ctrl_q = 6'(CTRL_RST);
       u_ctrl.u_regs.n_q    = 5'(N_RST);
       u_ctrl.u_regs.pc_q   = 6'(PRESET_C_RST);
@@ -96,6 +95,13 @@ module adpll_cosim #(
       u_ctrl.u_gains.beta_q  = 10'(u_ctrl.u_gains.BETA_RST);
       u_ctrl.u_gains.q16_q   = 16'(u_ctrl.u_gains.Q16_RST);
       u_ctrl.u_gains.qn_q    = 13'(u_ctrl.u_gains.QN_RST);
+      u_ctrl.u_gains.alpha_g_q = 16'(u_ctrl.u_gains.AG_RST);
+      u_ctrl.u_gains.step_q  = '0;                                  // no set being computed
+      u_ctrl.u_gains.cap_l   = 1'b1;                                // the straps: not normalised
+      u_ctrl.u_gains.qm_l    = 1'b0;
+      u_ctrl.u_gains.gn_q    = 1'b0;
+      u_ctrl.u_gains.qm_q    = 1'b0;
+      u_ctrl.u_gains.qp_q    = 1'b0;
       // S_LOCKED: Icarus (the unit bench) has no type cast; Verilator misreads the enum reference
 `ifdef VERILATOR
       u_ctrl.u_seq.state_q     = type(u_ctrl.u_seq.state_q)'(4'd5);
@@ -108,6 +114,7 @@ module adpll_cosim #(
       u_ctrl.u_seq.p_q         = 5'(N_RST);
       u_ctrl.u_seq.n_act_q     = 5'(N_RST);
       u_ctrl.u_seq.cold_q      = 1'b0;                                // no normalisation pending
+      u_ctrl.u_seq.hres_q      = 1'b0;
       u_ctrl.u_seq.qb_q        = 13'(u_ctrl.u_gains.QN_RST);         // the line's q16: flat, q16
       u_ctrl.u_seq.qoa_q       = '0;
       u_ctrl.u_seq.qot_q       = '0;

@@ -8,6 +8,13 @@
 // M24 63 (7.9 codes): alpha 19559 (over 14 bits), beta 560, q16 4301 (over 12 bits). A K_f 10 %
 // lower at N than at the 6 GHz code (q_n 1814 against q16 1649, N 24, GF 113): alpha 2856, beta 82,
 // 10 % up. Every value against the real-valued formula, to 0.5 % and one count.
+// The gear's alpha: 2 alpha, capped at 263 N while the gains are not normalised (the straps, a GF
+// written by the bus, NORM_OFF): 5192 at reset, 6312 at GF 15 against 2 x 19559; once the
+// normalisation writes a passing GF, 2 alpha (39118 at GF 15). The normalisation's readings (M 47.6
+// codes clamped to M24 296, GF 256, the swallows' q16 1521 and the M it and GF give, 381): q16
+// 1521, alpha 1144, beta 33 (g from GF), not 1184 from the clamped M24; with NORM_OFF the registers
+// rule (q16 1184, alpha 1146, the gear capped), and again the readings when it clears; a bus write
+// to M24 drops them (q16 1200 at M24 300).
 `timescale 1ns/1ps
 module rtl_gains;
   logic ckr = 1'b0, rst_n = 1'b1, busy;
@@ -18,6 +25,10 @@ module rtl_gains;
   logic [9:0] beta;
   logic [15:0] q16, q16_nx;
   logic [12:0] q_n, q_line = '0;          // q_line: a K_f slope's q16 at N; 0: flat (q_n = q16)
+  logic norm_off = 1'b0, nm_gf_we = 1'b0, nm_gf_ok = 1'b0, nm_q_we = 1'b0, nm_q_ok = 1'b0, bus_we = 1'b0;
+  logic [12:0] nm_q16 = '0;
+  logic [8:0] nm_m24 = '0;
+  logic [15:0] alpha_g;
   int errors = 0;
 
   // q16 after each edge is what q16_nx gave before it
@@ -75,6 +86,30 @@ module rtl_gains;
     check(what);
   endtask
 
+  // alpha, beta, q16 and the gear's alpha, exactly, once busy has fallen and 32 cycles on
+  task automatic settle_g(input int a_want, input int b_want, input int q_want, input int ag_want,
+                          input string what);
+    int k = 0;
+    @(negedge ckr);
+    while (busy && k < 200) begin @(negedge ckr); k++; end
+    repeat (32) @(negedge ckr);
+    if (k > lim || alpha != 15'(a_want) || beta != 10'(b_want) || q16 != 16'(q_want) ||
+        alpha_g != 16'(ag_want)) begin
+      $display("FAIL %s: alpha %0d beta %0d q16 %0d alpha_g %0d after %0d cycles, expected %0d %0d %0d %0d",
+               what, alpha, beta, q16, alpha_g, k, a_want, b_want, q_want, ag_want);
+      errors++;
+    end
+  endtask
+
+  // one cycle of a write by the normalisation (GF alone, or its results); the registers GF and
+  // M24 take it at the same edge, as regs does
+  task automatic nm_write(input bit results, input logic [8:0] gf_v, input logic [8:0] m24_v);
+    @(negedge ckr);
+    nm_gf_we = 1'b1; nm_gf_ok = 1'b1; nm_q_we = results;
+    @(negedge ckr);
+    nm_gf_we = 1'b0; nm_q_we = 1'b0; gf = gf_v; m24 = m24_v;
+  endtask
+
   initial begin
     #0.5 rst_n = 1'b0;
     #1 rst_n = 1'b1;
@@ -82,6 +117,7 @@ module rtl_gains;
       $display("FAIL reset values %0d %0d %0d", alpha, beta, q16); errors++;
     end
     if (alpha < 0.99 * 2607 || alpha > 1.01 * 2607) begin $display("FAIL alpha against 2607"); errors++; end
+    if (alpha_g != 16'd5192) begin $display("FAIL the gear's alpha at reset %0d, 5192", alpha_g); errors++; end
     check("reset");
     gf = 9'd123; n = 5'd12;
     #0.1;
@@ -100,6 +136,10 @@ module rtl_gains;
     gf = 9'd15; m24 = 9'd63;
     lim = 112;
     settle(19559, 560, 4301, "GF 15, M24 63");
+    if (alpha_g != 16'd6312) begin $display("FAIL the gear's alpha %0d at GF 15, capped at 6312", alpha_g); errors++; end
+    nm_write(1'b0, 9'd15, 9'd63);
+    lim = 112;
+    settle_g(19559, 560, 4301, 39118, "GF 15 written by the normalisation, passing");
     gf = 9'd113; m24 = 9'd182;
     lim = 112;
     settle(2596, 74, 1649, "GF 113, M24 182");
@@ -108,6 +148,21 @@ module rtl_gains;
     if (!busy) begin $display("FAIL no recompute on a new q_n"); errors++; end
     lim = 76;
     settle(2856, 82, 1649, "q_n 1814 (K_f 10 % lower at N)");
+    // the normalisation's results with M failed: M24 clamped to 296, the readings kept
+    q_line = '0;
+    lim = 76;
+    settle(2596, 74, 1649, "q_n back to q16");
+    nm_q16 = 13'd1521; nm_m24 = 9'd381; nm_q_ok = 1'b1;
+    nm_write(1'b1, 9'd256, 9'd296);
+    lim = 112;
+    settle_g(1144, 33, 1521, 2288, "M failed, q16 1521 kept");
+    norm_off = 1'b1;
+    settle_g(1146, 33, 1184, 2292, "NORM_OFF: the registers");
+    norm_off = 1'b0;
+    settle_g(1144, 33, 1521, 2288, "NORM_OFF cleared: the readings");
+    @(negedge ckr); bus_we = 1'b1; m24 = 9'd300;
+    @(negedge ckr); bus_we = 1'b0;
+    settle_g(1146, 33, 1200, 2292, "M24 written by the bus");
     if (errors != 0) $fatal(1, "rtl_gains: %0d errors", errors);
     $display("PASS rtl_gains");
     $finish;

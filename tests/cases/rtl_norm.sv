@@ -18,6 +18,9 @@
 // after the hold), the ratio from its start; the integrator set back to its level before the
 // wave while held in the wave and the swallows; case 1's answers. Case 6: the swallows alone
 // (qonly, as the cold start's step at N = 12 has them): q16 = 16 M / g = 1227 written alone.
+// With the results (cases 1 and 3) the readings kept whole for the gains: GF passed (gf_ok, at the
+// early write and at the results), q16 = 16 M / g (1227, 1600) passed, and the M that q16 and GF
+// give (184; 320 in case 3, where M24 is clamped to 296), within 4 %.
 `timescale 1ns/1ps
 module rtl_norm;
   logic ckr = 1'b0, rst_n = 1'b1, run = 1'b0, stall = 1'b0, qonly = 1'b0;
@@ -26,7 +29,9 @@ module rtl_norm;
   logic c_top = 1'b0, c_bottom = 1'b0;
   logic [3:0] sub;
   logic f_run, ho_en, force_up, force_dn, swallow, swallow_dn, gf_we, done, cal_we, cal_fail;
-  logic kc_hi_we, kc_hi_bad, i_load, q_we;
+  logic kc_hi_we, kc_hi_bad, i_load, q_we, gf_ok, q24_ok;
+  logic [12:0] q24;
+  logic [8:0] m24_g;
   logic [11:0] i_val, q_new;
   logic signed [8:0] w_add;
   logic [8:0] m24_new, gf_new;
@@ -43,6 +48,8 @@ module rtl_norm;
   int kc_true = 95, seed = 3;
   int n_wave = 0, n_sw_up = 0, n_sw_dn = 0, n_gf_we = 0, n_cal_we = 0, n_force = 0, gf_early = 0;
   int held_bad = 0, n_iload = 0, n_q_we = 0, n_kc_hi = 0, q_got = 0;
+  int q24_got = 0, m24g_got = 0;
+  bit q24_ok_got = 1'b0, gfok_early = 1'b0, gfok_cal = 1'b0;
 
   // the proportional path: 8/16 LSB a code (e > 0: the DCO slow, the word up)
   assign w16 = 12'(int'(integ16) + 16 * int'(w_add) + 8 * int'(e));
@@ -71,7 +78,8 @@ module rtl_norm;
     if (swallow) begin ph = ph + m_codes; n_sw_up++; end
     if (swallow_dn) begin ph = ph - m_codes; n_sw_dn++; end
     if (gf_we) begin n_gf_we++; if (n_sw_up + n_sw_dn == 0) gf_early = gf_new; end
-    if (cal_we) n_cal_we++;
+    if (cal_we) begin n_cal_we++; q24_got = q24; m24g_got = m24_g; q24_ok_got = q24_ok; gfok_cal = gf_ok; end
+    if (gf_we) gfok_early = gf_ok;
     if (q_we) begin n_q_we++; q_got = q_new; end
     if (kc_hi_we || kc_hi_bad) n_kc_hi++;
     if (force_up || force_dn) n_force++;
@@ -88,6 +96,7 @@ module rtl_norm;
   task automatic clear();
     integ16 = 12'd2100; ph = 0.0; n_wave = 0; n_sw_up = 0; n_sw_dn = 0; n_gf_we = 0; n_cal_we = 0;
     n_force = 0; gf_early = 0; held_bad = 0; n_iload = 0; n_q_we = 0; n_kc_hi = 0; q_got = 0;
+    q24_got = 0; m24g_got = 0; q24_ok_got = 1'b0; gfok_early = 1'b0; gfok_cal = 1'b0;
   endtask
 
   // run high until done (at most 9000 cycles), then low
@@ -118,6 +127,15 @@ module rtl_norm;
     end
     if (gf_early != gf_new) begin
       $display("FAIL %s: GF %0d written before the swallows, %0d after", what, gf_early, gf_new); errors++;
+    end
+  endtask
+
+  // the readings kept for the gains, with the results: q16 and the M it and GF give, within 4 %
+  task automatic kept(input string what, input int q, input int m);
+    if (!gfok_early || !gfok_cal || !q24_ok_got || q24_got < 0.96 * q || q24_got > 1.04 * q ||
+        m24g_got < 0.96 * m || m24g_got > 1.04 * m) begin
+      $display("FAIL %s: gf_ok %b %b, q16 %0d (ok %b) against %0d, M %0d against %0d", what, gfok_early,
+               gfok_cal, q24_got, q24_ok_got, q, m24g_got, m); errors++;
     end
   endtask
 
@@ -157,6 +175,7 @@ module rtl_norm;
     clear();
     norm_run("M 23, g 0.30, K 95");
     check("case 1", 184, 7, 154, 6, 95, 1'b0);
+    kept("case 1", 1227, 184);
     if (n_wave < 1024 || n_sw_up != 4 || n_sw_dn != 4 || n_force != 1) begin
       $display("FAIL case 1: %0d wave cycles, %0d and %0d swallows, %0d forced hand-overs", n_wave,
                n_sw_up, n_sw_dn, n_force); errors++;
@@ -169,6 +188,7 @@ module rtl_norm;
     clear(); m_codes = 40.0; g = 0.40;
     norm_run("M 40, g 0.40");
     check("case 3", 296, 0, 205, 8, 95, 1'b1);
+    kept("case 3", 1600, 320);
 
     // abort during the wave, then during the swallows; then a whole run
     clear(); m_codes = 23.0; g = 0.30;

@@ -28,7 +28,8 @@ module rtl_pi_filter;
   int n_up = 0, n_dn = 0;   // hand-overs seen
 
   // the gains of the first cut (a = 0.14, b = 0.004 at g = 0.22) and the gear's 2 alpha
-  logic [13:0] alpha = 14'(ALPHA), alpha_g = 14'(2 * ALPHA);
+  logic [13:0] alpha = 14'(ALPHA);
+  logic [14:0] alpha_g = 15'(2 * ALPHA);
   logic [9:0] beta = 10'(BETA);
   logic ho_en = 1'b1, force_up = 1'b0, force_dn = 1'b0;
   logic signed [IW:0] w_add = '0;

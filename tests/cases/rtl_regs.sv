@@ -6,7 +6,8 @@
 // sticky, cleared by writing 1 to their bit (not by 0, not by writing the other bit), an event
 // in the same cycle as the clear wins; RECAL cleared when taken; the normalisation's write and
 // the learning's write win over a bus write in the same cycle, GF's early write alone too;
-// addresses 13..15 read 0.
+// addresses 13..15 read 0; mg_bus_we high in exactly the cycles that write address 7, 8, 11 or
+// 12 (M24 or GF by the bus).
 `timescale 1ns/1ps
 module rtl_regs;
   logic ckr = 1'b0, rst_n = 1'b1;
@@ -21,7 +22,7 @@ module rtl_regs;
   logic [8:0] cal_m24 = 9'd290, cal_gf = 9'd260, m24, gf;
   logic en, band_off, norm_off, lol_off, hold, recal, lol, nerr;
   logic [4:0] n_reg, n_reg_nx;
-  logic norm_off_nx;
+  logic norm_off_nx, mg_bus_we;
   logic [7:0] kckf_nx;
   logic [5:0] preset_c;
   logic [7:0] preset_f, kckf, bw;
@@ -38,6 +39,14 @@ module rtl_regs;
     if (nx_ok && rst_n && (n_reg !== n_nx_q || norm_off !== no_nx_q || kckf !== kc_nx_q)) begin
       $display("FAIL N %0d, NORM_OFF %b, KCKF %0d after the edge; before it the next values were %0d, %b, %0d",
                n_reg, norm_off, kckf, n_nx_q, no_nx_q, kc_nx_q);
+      errors++;
+    end
+
+  // mg_bus_we against the bus write of the same cycle
+  always @(posedge ckr)
+    if (rst_n && mg_bus_we !== (reg_we && (reg_addr == 4'd7 || reg_addr == 4'd8 || reg_addr == 4'd11 ||
+                                           reg_addr == 4'd12))) begin
+      $display("FAIL mg_bus_we %b with reg_we %b at address %0d", mg_bus_we, reg_we, reg_addr);
       errors++;
     end
 

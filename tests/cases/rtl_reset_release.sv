@@ -1,8 +1,10 @@
-// Unit bench: the reset's release in adpll_ctrl's two clock domains. rst_n asserts at once, with no
-// clock running, in both; it is released 0.1 ns after a ckr rising edge (and after a div one), and
-// each domain leaves reset on the second edge of its own clock after that: the sequencer (EN at
-// reset) leaves RESET on the third ckr edge, the frequency counter's div count moves on the third
-// div edge. A release near an edge then never splits one domain's flops across two cycles.
+// Unit bench: the reset's release in adpll_ctrl. rst_n asserts at once, with no clock running, in
+// the ckr domain and in the frequency counter's div flops; it is released 0.1 ns after a ckr rising
+// edge (and after a div one), and the ckr domain leaves reset on the second ckr edge after that:
+// the sequencer (EN at reset) leaves RESET on the third ckr edge. The div flops leave reset with
+// the ckr domain, while the divider is held (restart high from reset): with div held through the
+// release, the first div edge after it counts 1 (a synchroniser clocked by div took the first two).
+// A release near an edge then never splits one domain's flops across two cycles.
 `timescale 1ns/1ps
 module rtl_reset_release;
   logic ckr = 1'b0, rst_n = 1'b1, div = 1'b0, reg_we = 1'b0;
@@ -51,6 +53,17 @@ module rtl_reset_release;
       if (k == 3 && dut.u_count.bin_q != 1) fail($sformatf("div count %0d on the third div edge", dut.u_count.bin_q));
       #1.9 ckr = 1'b0; div = 1'b0;
     end
+    // div held, as the divider is in restart from reset until the band search's first window:
+    // the ckr domain released, then the first div edge is counted
+    #1 rst_n = 1'b0;
+    #1 rst_n = 1'b1;
+    if (restart !== 1'b1) fail("restart low after rst_n");
+    repeat (4) begin #2 ckr = 1'b1; #2 ckr = 1'b0; end
+    if (restart !== 1'b1) fail("restart low four ckr edges after rst_n");
+    #1 div = 1'b1;
+    #0.1;
+    if (dut.u_count.bin_q != 1) fail($sformatf("div count %0d on the first div edge after the release", dut.u_count.bin_q));
+    #1 div = 1'b0;
     if (errors != 0) $fatal(1, "rtl_reset_release: %0d errors", errors);
     $display("PASS rtl_reset_release");
     $finish;
