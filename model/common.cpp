@@ -68,6 +68,26 @@ Cold cold_start(Loop& L, long max_cycles) {
     return c;
 }
 
+std::vector<int> euler_from(int start) {
+    std::vector<std::vector<int>> out(25);
+    for (int a = 12; a <= 24; ++a)
+        for (int b = 24; b >= 12; --b)
+            if (a != b) out[a].push_back(b);
+    std::vector<int> stack{start}, path;
+    while (!stack.empty()) {
+        int v = stack.back();
+        if (!out[v].empty()) {
+            int w = out[v].back();
+            out[v].pop_back();
+            stack.push_back(w);
+        } else {
+            path.push_back(v);
+            stack.pop_back();
+        }
+    }
+    std::reverse(path.begin(), path.end());
+    return path;
+}
 Regs read_regs(Logic& g) {
     return Regs{g.read(R_STATUS), g.read(R_COARSE), g.read(R_FINE),
                 g.read(R_M24) | (g.read(R_M24H) & 1) << 8, g.read(R_GF) | (g.read(R_GFH) & 1) << 8,

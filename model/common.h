@@ -66,6 +66,28 @@ struct Cold {
 
 Cold cold_start(Loop& L, long max_cycles);
 
+// The settling of one step: settle() is from t0 to the last time given as outside the band;
+// done once inside for `hold` calls in a row with lock high.
+struct SettleWatch {
+    double t0, last_out;
+    long hold, in_band = 0;
+    bool done = false;
+    SettleWatch(double t, long h) : t0(t), last_out(t), hold(h) {}
+    void add(double t, bool ok, bool lock) {
+        if (!ok) {
+            last_out = t;
+            in_band = 0;
+        } else if (++in_band >= hold && lock) {
+            done = true;
+        }
+    }
+    double settle() const { return last_out - t0; }
+};
+
+// An Euler circuit of the complete directed graph on N = 12..24 from `start`: every ordered pair
+// once (157 values, 156 steps).
+std::vector<int> euler_from(int start);
+
 // The logic's registers in their units
 struct Regs {
     int status, coarse, fine, m24, gf, kckf, n;

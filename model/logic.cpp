@@ -30,6 +30,15 @@ void Logic::reset() {
     top_->eval();
     top_->rst_n = 0;
     top_->eval();
+    // In the circuit rst_n low resets every flop at once. The Verilated logic starts with every flop
+    // at 0, the ckr domain's reset synchroniser included, so that domain's reset never falls and
+    // its flops would keep their zeros (restart low, p 0: the divider released, dividing by one)
+    // until the first ckr edge after rst_n rises; one ckr edge while rst_n is low takes every ckr
+    // flop to its reset value, so that the divider is held from the first reference edge.
+    top_->ckr = 1;
+    top_->eval();
+    top_->ckr = 0;
+    top_->eval();
     top_->rst_n = 1;
     top_->eval();
 }
@@ -148,3 +157,6 @@ int Logic::gains_n() const {
 }
 int Logic::n_act() const { return top_->rootp->adpll_ctrl__DOT__u_seq__DOT__n_act_q; }
 int Logic::alpha() const { return top_->rootp->adpll_ctrl__DOT__u_gains__DOT__alpha_q; }
+int Logic::q16() const { return top_->rootp->adpll_ctrl__DOT__u_gains__DOT__q16_q; }
+bool Logic::count_valid() const { return top_->rootp->adpll_ctrl__DOT__u_count__DOT__valid_q; }
+int Logic::count() const { return top_->rootp->adpll_ctrl__DOT__u_count__DOT__count_q; }

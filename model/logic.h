@@ -56,6 +56,9 @@ public:
     int gains_n() const;                 // the N of the gains in use (-1: a new set being computed)
     int n_act() const;                   // the N in use
     int alpha() const;                   // the filter's proportional gain (u_gains.alpha_q)
+    int q16() const;                     // the band search's step at N = 24, 1/16 LSB (u_gains.q16_q)
+    bool count_valid() const;            // the frequency counter's window just ended (u_count.valid_q)
+    int count() const;                   // and its count (u_count.count_q)
 
 private:
     std::unique_ptr<Vadpll_ctrl> top_;

@@ -1,11 +1,14 @@
 // logic_bench: the loop logic's self-checking bench, its loops closed around the loop model.
-// Run from the project's root: build/model/logic_bench [CASES_DIR] (default tests/cases, where
-// model_tt.params, model_ss.params and model_ff.params are, and model_{tt,ss,ff}_bench.params,
-// the files the model bench measured at each corner). Prints `failures = F` and
-// `cases = C` on stdout, and one line a case on stderr: its name, pass or FAIL, and why.
-// A case that cannot run (a missing file, the model's error) counts as failed.
+// Run from the project's root: build/model/logic_bench [CASES_DIR [CASE ...]] (default
+// tests/cases, where model_tt.params, model_ss.params and model_ff.params are, and
+// model_{tt,ss,ff}_bench.params, the files the model bench measured at each corner; every case,
+// or those named). Prints `failures = F`, `cases = C` and the control writes' sweep's counts
+// (`sweep_cases`, `sweep_failed`, `sweep_skipped`) on stdout, and one line a case on stderr: its
+// name, pass or FAIL, and why, with the figures it prints under it. A case that cannot run (a
+// missing file, the model's error) counts as failed.
 #include <algorithm>
 #include <cmath>
+#include <cstdarg>
 #include <cstdio>
 #include <functional>
 #include <stdexcept>
@@ -36,6 +39,18 @@ std::string fmt(const char* f, double a, double b = 0, double c = 0) {
     char buf[200];
     std::snprintf(buf, sizeof buf, f, a, b, c);
     return buf;
+}
+
+// Lines of figures printed under the case's own line, on stderr (printf's format).
+std::string notes;
+void note(const char* f, ...) __attribute__((format(printf, 1, 2)));
+void note(const char* f, ...) {
+    char buf[600];
+    va_list ap;
+    va_start(ap, f);
+    std::vsnprintf(buf, sizeof buf, f, ap);
+    va_end(ap);
+    notes += std::string("    ") + buf + "\n";
 }
 
 // Output frequency over the last W_AVG cycles against n f_ref, in ppm (runs W_AVG + 1 cycles).
@@ -77,7 +92,7 @@ int calibrated(Loop& L, const Params& p, const Cold& c, const std::string& what 
     return n;
 }
 
-// ---- cases ----------------------------------------------------------------------------------
+// ---- cases --------------------------------------------------------------------------------------
 
 // Cold start at a corner: band search, normalisation, lock at 6 GHz; cal_fail 0; the stored
 // K_c / K_f within 2 of the parameter file's at the code normalised at; GF within 10 % of the
@@ -196,6 +211,7 @@ void step_12_24() {
 struct Readings {
     Regs r;
     double m, gf, kc, q16;     // the file's M, g_f, K_c / K_f and 16 f_ref / K_f
+    int q16_logic, alpha;      // the gains' q16 (the band search's step) and alpha at N = 24
 };
 Readings cal_fail_case(Params p) {
     Loop L(p, 5);
@@ -210,7 +226,7 @@ Readings cal_fail_case(Params p) {
     int n = c.n_norm >= 0 ? c.n_norm : read_regs(g).coarse;
     double m = 1 / (24 * p.f_ref_hz * p.tdc_step_s);
     return Readings{read_regs(g), m, p.kf(n) * m / p.f_ref_hz, kckf_at(p, n, c.m_norm),
-                    16 * p.f_ref_hz / p.kf(n)};
+                    16 * p.f_ref_hz / p.kf(n), g.q16(), g.alpha()};
 }
 
 void cal_fail_m() {
@@ -235,6 +251,25 @@ void cal_fail_kckf() {
     need(std::fabs(x.r.m24 / 8.0 / x.m - 1) <= 0.06, fmt("M24 %.2f not kept: %.2f", x.r.m24 / 8.0, x.m));
     need(std::fabs(1024.0 * x.r.m24 / x.r.gf / x.q16 - 1) <= 0.06,
          fmt("1024 M24 / GF %.0f against 16 f_ref / K_f %.0f", 1024.0 * x.r.m24 / x.r.gf, x.q16));
+}
+
+// A failed M reading with a passing q16 (the design review's row R33): the TDC step at 3.5 ps, as in
+// cal_fail_m_range (M = 47.6 codes at 6 GHz, over the accepted 37; g_f 0.50, K_c / K_f and the
+// swallows' 16 f_ref / K_f inside theirs). cal_fail is set and M24 clamped to 296, and the gains
+// keep the swallows' q16: the band search's step within 6 % of 16 f_ref / K_f at the code
+// normalised at (1024 M24 / GF from the clamped M24 is 22 % short), and alpha at N = 24 within
+// 3 % of 4096 x 0.14 x 512 / GF (g from the passing g_f, not from the clamped M).
+void cal_fail_m_q16() {
+    Params p = load("tt");
+    p.tdc_step_s = 3.5e-12;
+    Readings x = cal_fail_case(p);
+    double a = 4096 * 0.14 * 512 / x.r.gf;
+    note("M24 %d (M %.1f codes), GF %d; q16 %d against 16 f_ref / K_f %.0f (%+.1f %%); alpha %d against %.0f",
+         x.r.m24, x.m, x.r.gf, x.q16_logic, x.q16, (x.q16_logic / x.q16 - 1) * 100, x.alpha, a);
+    need(x.r.m24 == 296, fmt("M24 %.0f, clamped to 296 (37 codes) expected (M %.1f)", x.r.m24, x.m));
+    need(std::fabs(x.q16_logic / x.q16 - 1) <= 0.06,
+         fmt("the band search's step q16 %.0f against 16 f_ref / K_f %.0f", x.q16_logic, x.q16));
+    need(std::fabs(x.alpha / a - 1) <= 0.03, fmt("alpha %.0f at N = 24 against %.0f from GF", x.alpha, a));
 }
 
 // The cold start's normalisation interrupted: EN low for 4 cycles 100 cycles into NORM, then EN
@@ -470,7 +505,7 @@ void band_top_n12(const std::string& corner) {
     need(std::fabs(e) <= 100, fmt("locked at %.0f ppm from 3 GHz (lock %.2f us after the release)", e, t_lock * 1e6));
 }
 
-// ---- writes during the cold start ------------------------------------------------------------
+// ---- writes during the cold start ---------------------------------------------------------------
 
 // Where in the cold start a write lands: each normalisation sub-state (STATUS 6..12, as a cold
 // start at tt shows them) and each phase of the second K_c / K_f point (at N = 12: 0 the step to
@@ -482,32 +517,35 @@ struct Spot {
     int lph;     // a phase of the second point, or -1
 };
 
-std::vector<Spot> spots() {
-    // the sub-states a cold start at tt passes through, in order
-    Params p = load("tt");
+std::vector<Spot> spots(const std::string& corner = "tt") {
+    // the sub-states a cold start at the corner passes through, each once, in order (the write is
+    // taken at the first stay that lasts long enough)
+    Params p = load(corner);
     Loop L(p, 11);
     Logic& g = *L.logic();
     std::vector<Spot> s;
     for (long k = 0; k < 40 * US && !g.lock(); ++k) {
         int st = L.run_cycle().state;
-        if (st >= S_NORM && st <= 12 && (s.empty() || s.back().state != st))
-            s.push_back(Spot{"NORM state " + std::to_string(st), st, -1});
+        bool seen = false;
+        for (const Spot& x : s) seen = seen || x.state == st;
+        if (st >= S_NORM && st <= 12 && !seen) s.push_back(Spot{"NORM state " + std::to_string(st), st, -1});
     }
-    need(s.size() >= 4, "a cold start at tt shows fewer than four normalisation sub-states");
+    need(s.size() >= 4, "a cold start at " + corner + " shows fewer than four normalisation sub-states");
     const char* ph[] = {"the step to N = 12", "averaging before the move", "the forced move", "averaging after the move"};
     for (int i = 0; i < 4; ++i) s.push_back(Spot{std::string("second point: ") + ph[i], -1, i});
     return s;
 }
 
-// Runs a cold start at tt until the spot has lasted 3 updates; false when it never comes.
-bool reach(Loop& L, const Spot& sp) {
+// Runs a cold start until the spot has lasted `in_for` updates in a row (3 unless given); false
+// when it never does before lock.
+bool reach(Loop& L, const Spot& sp, int in_for = 3) {
     Logic& g = *L.logic();
     int in = 0;
     for (long k = 0; k < 40 * US; ++k) {
         const Cycle& y = L.run_cycle();
         bool at = sp.state >= 0 ? y.state == sp.state : g.lo_phase() == sp.lph;
         in = at ? in + 1 : 0;
-        if (in == 3) return true;
+        if (in == in_for) return true;
         if (y.lock) return false;
     }
     return false;
@@ -582,21 +620,20 @@ void en_spots() {
 // ppm at N = 24; within one fine LSB at N = 12 (K_f / 3 GHz, about 900 ppm), since a hold keeps the
 // integrator and drops the proportional part, and the integrator's own wander in lock at N = 12
 // is a few tenths of an LSB. After the hold the cold start goes on and ends as it would have.
-void hold_spots() {
-    at_every_spot([](Loop& L, const Params& p, const std::string& at) {
-        Logic& g = *L.logic();
-        int lph = g.lo_phase();
-        bool frozen = lph == 1 || lph == 3 || (lph < 0 && g.state() >= S_NORM && g.state() <= 12);
-        int n = g.n_act();
-        g.write(R_CTRL, C_EN | C_HOLD);
-        for (int i = 0; i < 64; ++i) L.run_cycle();
-        double e = ppm_now(L, n);
-        double lim = n == 24 ? 100 : 1e6 * p.kf(g.read(R_COARSE)) / (n * p.f_ref_hz);
-        if (frozen) need(std::fabs(e) <= lim, at + fmt(": %.0f ppm from N = %.0f while held (limit %.0f)", e, n, lim));
-        g.write(R_CTRL, C_EN);
-        settles_after(L, p, true, at);
-    });
+void hold_event(Loop& L, const Params& p, const std::string& at) {
+    Logic& g = *L.logic();
+    int lph = g.lo_phase();
+    bool frozen = lph == 1 || lph == 3 || (lph < 0 && g.state() >= S_NORM && g.state() <= 12);
+    int n = g.n_act();
+    g.write(R_CTRL, C_EN | C_HOLD);
+    for (int i = 0; i < 64; ++i) L.run_cycle();
+    double e = ppm_now(L, n);
+    double lim = n == 24 ? 100 : 1e6 * p.kf(g.read(R_COARSE)) / (n * p.f_ref_hz);
+    if (frozen) need(std::fabs(e) <= lim, at + fmt(": %.0f ppm from N = %.0f while held (limit %.0f)", e, n, lim));
+    g.write(R_CTRL, C_EN);
+    settles_after(L, p, true, at);
 }
+void hold_spots() { at_every_spot(hold_event); }
 
 // A bus write to CTRL in the update that takes RECAL (the logic clears it): the logic's value
 // wins, so RECAL reads 0 right after that update and the written LOL_OFF stands (a read-modify-
@@ -687,14 +724,210 @@ void long_step_one_window(const std::string& name) {
     }
 }
 
+// ---- the gear at a small g_f (the design review's row R31) --------------------------------------
+
+// The geared pull-in where normalisation reads a small g_f: after a cold start (seed 1), the
+// model's settle row over all 156 ordered N pairs as task sweep takes it (from the ckr edge that
+// takes the write, the 64-cycle mean read at the window's end within 100 ppm of N f_ref, band
+// search included; a step that does not settle within 40 us counts as 40 us): the worst must stay
+// within the row, 1 us. Printed with it: GF, and the overshoot of the geared pull-in after each
+// step's last REALIGN: the phase error at the TDC (div - ref, the model's, not quantised) from the
+// filter's first update, its largest excursion past zero against the excursion before (the first
+// extremum, the start's value included), over the steps whose first extremum lies inside the
+// TDC's line and is 4 steps or more. For a linear loop it is the step response's overshoot (about
+// 16 % at a = 0.14, b = 0.004, which the gear's 2 a, 4 b keep; 65 % at a = 0.093, b = 0.016, the
+// review's figures); the mean over the steps is printed, and the worst.
+void gear_low_gain(const std::string& name) {
+    Params p = load(name);
+    Loop L(p, 1);
+    Logic& g = *L.logic();
+    need(cold_start(L, 60 * US).locked, "no lock at cold start within 60 us");
+    Regs r0 = read_regs(g);
+    std::vector<int> path = euler_from(24);
+    const long HOLD = 2500, MAX = 10000;
+    const int PRE = 3, J = 200;
+    const double line = 15 * p.tdc_step_s;
+    double worst = 0, os_sum = 0, os_max = 0;
+    int wa = 0, wb = 0, oa = 0, ob = 0, over = 0, pulls = 0;
+    for (size_t i = 1; i < path.size(); ++i) {
+        int a = path[i - 1], b = path[i];
+        double fn = b * p.f_ref_hz;
+        g.write(R_N, b);
+        L.run_cycle();
+        double t_w = L.time();
+        FreqWatch fw;
+        SettleWatch sw(t_w, HOLD);
+        // div - ref from the cycle whose ckr took REALIGN: the filter's first update is the third after
+        std::vector<double> ph;
+        for (long k = 0; k < MAX && !sw.done; ++k) {
+            const Cycle& y = L.run_cycle();
+            fw.add(y);
+            sw.add(fw.t_end(), fw.ready() && std::fabs(fw.f() / fn - 1) <= 100e-6, y.lock);
+            if (y.state == S_REALIGN) ph.clear();
+            if ((y.state == S_REALIGN || !ph.empty()) && ph.size() < size_t(PRE + J)) ph.push_back(y.div_minus_ref);
+        }
+        double settle = sw.done ? sw.settle() : MAX * L.t_ref();
+        if (settle > worst) worst = settle, wa = a, wb = b;
+        if (settle > 1e-6) ++over;
+        if (ph.size() < size_t(PRE + J)) continue;
+        // the first excursion's extremum, then the largest one past zero until the next crossing
+        double first = 0, second = 0;
+        int k = PRE, sign = 0;
+        for (; k < PRE + J && std::isfinite(ph[k]); ++k) {
+            if (sign == 0 && ph[k] != 0) sign = ph[k] > 0 ? 1 : -1;
+            if (sign != 0 && ph[k] * sign < 0) break;
+            first = std::max(first, ph[k] * sign);
+        }
+        for (; k < PRE + J && std::isfinite(ph[k]) && ph[k] * sign <= 0; ++k) second = std::max(second, -ph[k] * sign);
+        if (first > line || first < 4 * p.tdc_step_s || !(k < PRE + J)) continue;
+        ++pulls;
+        os_sum += second / first;
+        if (second / first > os_max) os_max = second / first, oa = a, ob = b;
+    }
+    note("GF %d (g_f %.4f), M24 %d, cal_fail %d", r0.gf, r0.gf / 512.0, r0.m24, (r0.status >> 2) & 1);
+    note("settle %.3f us worst (%d -> %d), %d of 156 over 1 us", worst * 1e6, wa, wb, over);
+    if (pulls)
+        note("geared pull-in overshoot %.0f %% mean, %.0f %% worst (%d -> %d), over %d steps", os_sum / pulls * 100,
+             os_max * 100, oa, ob, pulls);
+    need(worst <= 1e-6, fmt("settle %.3f us (%.0f -> %.0f), over the settle row's 1 us", worst * 1e6, wa, wb));
+}
+
+// ---- the first counter window after reset (the design review's row R32) -------------------------
+
+// The first counter window after rst_n with the DCO exactly on frequency: the DCO's law shifted so
+// that the preset code (PRESET_C 15 units, PRESET_F 128 with no fraction, so no dither) gives
+// 24 f_ref, tt file, seed 1. The divider is held in restart from reset until the band search's
+// wait; the first window must count 64. Printed beside it: the cold start's time to lock on the
+// same file and seed with the law as it is (task cold's lock_us).
+void first_window() {
+    Params p = load("tt");
+    Loop L(p, 1);
+    L.law_step_hz = 24 * p.f_ref_hz - p.f(15, 128);
+    L.law_step_t = 0;
+    Logic& g = *L.logic();
+    int count = -1;
+    for (long k = 0; k < 2000 && count < 0; ++k) {
+        L.run_cycle();
+        if (g.count_valid()) count = g.count();
+    }
+    Loop C(p, 1);
+    Cold c = cold_start(C, 40 * US);
+    note("first window %d counts (the DCO at 24 f_ref); the cold start at tt, seed 1: lock at %.3f us", count,
+         c.lock_us);
+    need(count >= 0, "no counter window within 2,000 cycles of reset");
+    need(count == 64, fmt("the first window after reset counts %.0f, the DCO exactly at 24 f_ref", count));
+    need(c.locked, "the cold start did not lock within 40 us");
+}
+
+// ---- HOLD in the second point's average (the design review's row R34) ---------------------------
+
+// At tt, seeds 1, 2, 3, 4 and 12, HOLD for 128 updates written 8, 12, 16 and 20 updates into the
+// second K_c / K_f point's average after its forced move (the loop frozen before the integrator
+// has settled, the phase drifting meanwhile); after it the cold start must end as settles_after
+// asks: locked at N = 24, cal_fail 0, GF within 10 %. Each of the 20 must pass.
+void hold_in_second_average() {
+    const Spot sp{"the second point's average after the move", -1, 3};
+    int runs = 0, nf = 0, ncal = 0;
+    std::string fails;
+    for (long seed : {1, 2, 3, 4, 12})
+        for (int off : {8, 12, 16, 20}) {
+            Params p = load("tt");
+            Loop L(p, seed);
+            Logic& g = *L.logic();
+            ++runs;
+            std::string at = fmt("seed %.0f, %.0f updates in", seed, off);
+            try {
+                need(reach(L, sp, off), at + ": never reached");
+                g.write(R_CTRL, C_EN | C_HOLD);
+                for (int i = 0; i < 128; ++i) L.run_cycle();
+                g.write(R_CTRL, C_EN);
+                settles_after(L, p, true, at);
+            } catch (const Fail& f) {
+                if (g.cal_fail()) ++ncal;
+                fails += std::string(nf++ ? "; " : "") + f.what();
+            }
+        }
+    note("%d of %d runs failed, %d of them with cal_fail", nf, runs, ncal);
+    need(nf == 0, fmt("%.0f of %.0f runs: ", nf, runs) + fails);
+}
+
+// ---- the control writes' sweep ------------------------------------------------------------------
+
+// Each CTRL write (RECAL; NORM_OFF, BAND_OFF or LOL_OFF set and kept; EN low for 4 updates; HOLD
+// for 128 updates) entered at each spot of the cold start (each normalisation sub-state the
+// corner's cold start shows, each phase of the second K_c / K_f point) 0, 5, 10, 15 and 20
+// updates into it, on the tt, ss and ff parameter files. The DCO's noise and the modulator's seed
+// take 1 to 4 in turn over the spots and offsets, the same for every write at a spot and offset.
+// Each case must end as settles_after asks (locked at N = 24 within 40 us, 256 cycles in lock,
+// within 100 ppm of 6 GHz, cal_fail 0, and GF within 10 % of the file's g_f but after NORM_OFF),
+// and HOLD at a frozen spot must keep the output near N f_ref while held (hold_in_cold_start's
+// limits). A spot shorter than the offset is not run (sweep_skipped). Its misses are figures of
+// the bench, each listed with its figures, not failures: the case control_sweep fails only when
+// the sweep cannot run.
+struct Sweep {
+    int run = 0, failed = 0, skipped = 0;
+};
+Sweep sweep;
+
+void control_sweep() {
+    using Event = std::function<void(Loop&, const Params&, const std::string&)>;
+    auto kept = [](int bit, bool renorm) {
+        return Event([bit, renorm](Loop& L, const Params& p, const std::string& at) {
+            L.logic()->write(R_CTRL, C_EN | bit);
+            settles_after(L, p, renorm, at);
+        });
+    };
+    const std::vector<std::pair<std::string, Event>> writes = {
+        {"RECAL", kept(C_RECAL, true)},
+        {"NORM_OFF", kept(C_NORM_OFF, false)},
+        {"BAND_OFF", kept(C_BAND_OFF, true)},
+        {"LOL_OFF", kept(C_LOL_OFF, true)},
+        {"EN low", [](Loop& L, const Params& p, const std::string& at) {
+             Logic& g = *L.logic();
+             g.write(R_CTRL, 0);
+             for (int i = 0; i < 4; ++i) L.run_cycle();
+             g.write(R_CTRL, C_EN);
+             settles_after(L, p, true, at);
+         }},
+        {"HOLD", hold_event},
+    };
+    const int offsets[] = {0, 5, 10, 15, 20};
+    for (const char* corner : {"tt", "ss", "ff"}) {
+        std::vector<Spot> sp = spots(corner);
+        for (size_t i = 0; i < sp.size(); ++i) {
+            std::string short_at;
+            for (size_t j = 0; j < std::size(offsets); ++j) {
+                long seed = 1 + long(i + j) % 4;
+                for (const auto& w : writes) {
+                    Params p = load(corner);
+                    Loop L(p, seed);
+                    std::string at = std::string(corner) + ", " + sp[i].name + fmt(", %.0f updates in, ", offsets[j]) +
+                                     w.first + fmt(" (seed %.0f)", seed);
+                    if (!reach(L, sp[i], offsets[j] + 1)) {
+                        ++sweep.skipped;
+                        if (short_at.find(fmt(" %.0f", offsets[j])) == std::string::npos) short_at += fmt(" %.0f", offsets[j]);
+                        continue;
+                    }
+                    ++sweep.run;
+                    try {
+                        w.second(L, p, at);
+                    } catch (const Fail& f) {
+                        ++sweep.failed;
+                        note("sweep miss: %s", f.what());
+                    }
+                }
+            }
+            if (!short_at.empty()) note("not run: %s, %s, at%s updates in (shorter)", corner, sp[i].name.c_str(), short_at.c_str());
+        }
+    }
+    note("%d cases run, %d failed, %d skipped (a spot shorter than the offset)", sweep.run, sweep.failed, sweep.skipped);
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
-    if (argc > 2) {
-        std::fprintf(stderr, "usage: logic_bench [CASES_DIR]\n");
-        return 2;
-    }
-    if (argc == 2) dir = argv[1];
+    if (argc >= 2) dir = argv[1];
+    std::vector<std::string> only(argv + std::min(argc, 2), argv + argc);   // the cases named, else all
     std::vector<std::pair<std::string, std::function<void()>>> cases = {
         {"cold_tt", [] { cold("tt"); }},
         {"cold_ss", [] { cold("ss"); }},
@@ -734,7 +967,23 @@ int main(int argc, char** argv) {
         {"gains_over_n_tt", [] { gains_over_n("tt"); }},
         {"gains_over_n_ss_bench", [] { gains_over_n("ss_bench"); }},
         {"long_step_one_window_ss_noise", [] { long_step_one_window("ss_noise"); }},
+        {"gear_low_gain_ss_wire2x", [] { gear_low_gain("ss_wire2x"); }},
+        {"gear_low_gain_gf15", [] { gear_low_gain("gf15"); }},
+        {"first_window_on_frequency", first_window},
+        {"cal_fail_m_keeps_q16", cal_fail_m_q16},
+        {"hold_in_second_average_tt", hold_in_second_average},
+        {"control_sweep", control_sweep},
     };
+    if (!only.empty()) {
+        decltype(cases) some;
+        for (auto& c : cases)
+            if (std::find(only.begin(), only.end(), c.first) != only.end()) some.push_back(c);
+        if (some.size() != only.size()) {
+            std::fprintf(stderr, "usage: logic_bench [CASES_DIR [CASE ...]]: a case named is not in the bench\n");
+            return 2;
+        }
+        cases = some;
+    }
     int failures = 0;
     for (auto& c : cases) {
         std::string why;
@@ -744,8 +993,11 @@ int main(int argc, char** argv) {
             why = e.what();
         }
         if (!why.empty()) ++failures;
-        std::fprintf(stderr, "case %s: %s%s\n", c.first.c_str(), why.empty() ? "pass" : "FAIL: ", why.c_str());
+        std::fprintf(stderr, "case %s: %s%s\n%s", c.first.c_str(), why.empty() ? "pass" : "FAIL: ", why.c_str(),
+                     notes.c_str());
+        notes.clear();
     }
     std::printf("failures = %d\ncases = %zu\n", failures, cases.size());
+    std::printf("sweep_cases = %d\nsweep_failed = %d\nsweep_skipped = %d\n", sweep.run, sweep.failed, sweep.skipped);
     return 0;
 }

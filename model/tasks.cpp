@@ -194,48 +194,6 @@ int task_cold(const Params& p, const Options& opt) {
 
 // ---- sweep ----------------------------------------------------------------------------------
 
-namespace {
-// The settling of one step: settle() is from t0 to the last time given as outside the band;
-// done once inside for `hold` calls in a row with lock high.
-struct SettleWatch {
-    double t0, last_out;
-    long hold, in_band = 0;
-    bool done = false;
-    SettleWatch(double t, long h) : t0(t), last_out(t), hold(h) {}
-    void add(double t, bool ok, bool lock) {
-        if (!ok) {
-            last_out = t;
-            in_band = 0;
-        } else if (++in_band >= hold && lock) {
-            done = true;
-        }
-    }
-    double settle() const { return last_out - t0; }
-};
-
-// An Euler circuit of the complete directed graph on N = 12..24 from 24: every ordered pair once.
-std::vector<int> euler_from(int start) {
-    std::vector<std::vector<int>> out(25);
-    for (int a = 12; a <= 24; ++a)
-        for (int b = 24; b >= 12; --b)
-            if (a != b) out[a].push_back(b);
-    std::vector<int> stack{start}, path;
-    while (!stack.empty()) {
-        int v = stack.back();
-        if (!out[v].empty()) {
-            int w = out[v].back();
-            out[v].pop_back();
-            stack.push_back(w);
-        } else {
-            path.push_back(v);
-            stack.pop_back();
-        }
-    }
-    std::reverse(path.begin(), path.end());
-    return path;
-}
-}  // namespace
-
 int task_sweep(const Params& p, const Options& opt) {
     Opts o(opt, {"seed", "trace"});
     std::clock_t c0 = std::clock();
