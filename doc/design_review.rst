@@ -9,8 +9,11 @@ first review; S1 to S4 from a second reading of the plan and the specification (
 simulated for them); R10 to R14 from the review of the blocks as first built (a difference-equation
 run of the sampled loop with the measured numbers, no circuit simulation); R15 to R28 from the
 review of the loop as built at three corners (the Verilated logic under small drivers on the
-project's parameter files, and a few ngspice decks of a latch, a lumped ring and a line stage).
-A "before" figure is what the named case printed on the logic before its mend (2026-12-21).
+project's parameter files, and a few ngspice decks of a latch, a lumped ring and a line stage);
+R31 to R34 from the review of the logic's rework (a difference-equation run of the sampled loop,
+the logic in Icarus, the model with the Verilated logic). A "before" figure is what the named case
+printed on the logic before its mend (2026-12-21; 2026-12-22 for R31 to R34, the model bench's
+figures from the model).
 
 .. list-table::
    :header-rows: 1
@@ -357,3 +360,60 @@ A "before" figure is what the named case printed on the logic before its mend (2
      - The model's TDC from the bench's measured thresholds; a larger step or several step
        phases.
      - Not built yet (model_overshoot in signoff/pending).
+   * - R31
+     - high at the range's low end
+     - The gear's proportional gain was min(2 alpha, 263 N) in alpha's own units, sized before
+       normalisation: under GF 46 the geared alpha fell below the ungeared one while beta still
+       went x 4 (GF 31: geared a = 0.093, b = 0.016, 65 % overshoot against 16 %).
+     - rtl/gains.sv computes the gear's alpha with each set of gains: 2 alpha once the gains are
+       normalised (GF a passing g_f reading, NORM_OFF clear); the cap at 263 N (a <= 0.6 at the
+       largest g) only where they are not (the straps, NORM_OFF, GF written by the bus, a failed
+       g_f reading).
+     - Logic bench gear_low_gain_gf15 (tests/cases/model_gf15.params, g_f 0.0305: GF 16) and
+       gear_low_gain_ss_wire2x (GF 27): the settle row over the 156 pairs within 1 us, the geared
+       pull-in's phase overshoot printed. Before: 1.214 us (23 -> 12), six pairs over 1 us,
+       overshoot 116 % in the mean (GF 15 file); 0.862 us, 90 % (ss doubled wires). After: 0.966
+       us, 3 %; 0.678 us, 4 % (model). Unit bench rtl_gains (6312 capped on the straps, 39118
+       once normalised, at GF 15).
+   * - R32
+     - medium
+     - The frequency counter's div-domain reset synchroniser, clocked by div, spent the first band
+       window's first two div edges (the divider is held in restart until then): the first window
+       after rst_n counted 62 of 64 with the DCO on frequency, and the search ended 3.1 % fast.
+     - The div flops take the ckr domain's released reset, which rises while the divider is held;
+       the crossing bounded in flow/constraint.sdc (ckr -> div, 2000 ps, no hold check) with the
+       sequence that keeps div still. The model resets the Verilated logic with a ckr edge under
+       rst_n, so that its divider is held from reset as the circuit's is (it had run, dividing by
+       one, until the first ckr edge: the failure note "model: the divider ran, dividing by one, until
+       the logic's first ckr edge").
+     - Logic bench first_window_on_frequency (tt, the preset code at 24 f_ref exactly): before, 62
+       counts, the cold start at tt, seed 1, locked at 28.44 us; after, 64 and 27.62 us (model).
+       Unit bench rtl_reset_release (the first div edge after the release counts 1; 0 before).
+   * - R33
+     - medium
+     - A failed M reading clamped M24, and the gains rebuilt the band step q16 = 1024 M24 / GF from
+       it, so the swallows' passing q16 was thrown away.
+     - The normalisation hands the gains its q16 and the M that q16 and GF give, unclamped; they
+       rule while NORM_OFF is clear, until M24 or GF is written by the bus or the next
+       normalisation writes GF. With NORM_OFF the registers rule.
+     - Logic bench cal_fail_m_keeps_q16 (tt, TDC step 3.5 ps: M 47.6 codes): before, q16 1193
+       against 16 f_ref / K_f = 1521 (-21.6 %); after, 1521, alpha 1150 against 1151 from GF.
+       Unit benches rtl_gains, rtl_norm. The planted TDC fault at ff (the ff bench file with the
+       step x 0.69, model sweep): settle 1.422 us before, 0.962 us after, so the settle row no
+       longer catches it by that estimate (model, 2026-12-22).
+   * - R34
+     - medium
+     - HOLD for 128 updates landing 8 to 20 updates into the second K_c / K_f point's last average
+       froze the loop before it had settled after the forced move; the phase drifted to e = 15,
+       the average was voided and cal_fail rose.
+     - rtl/sequencer.sv: after a hold in either of the point's averages, the average stays at its
+       first sample until \|e\| has been within the lock window for 32 updates, then starts
+       again.
+     - Logic bench hold_in_second_average_tt (seeds 1, 2, 3, 4, 12; 8, 12, 16, 20 updates in):
+       before, 18 of 20 runs with cal_fail; after, none. The control writes' sweep (every CTRL
+       write at each normalisation state and each phase of the point, 0 to 20 updates in, tt, ss,
+       ff): before, 828 cases, 143 missed (five of them HOLD in the point's average, cal_fail;
+       138 BAND_OFF, mended: the failure note "logic: BAND_OFF during the cold start left the loop
+       at the matrix's top"); after, 828, four missed (HOLD's held output 101 to 178 ppm from
+       6 GHz against 100: the failure note "logic: the held output over 100 ppm early in the g_f
+       state and in the swallows"), listed by the bench (model).

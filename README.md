@@ -52,13 +52,15 @@ The logic's register block (rtl/regs.sv): ckr domain, 8-bit registers, reg_addr[
 the ckr rising edge with reg_we, reg_rdata a combinational read. Every reset value is a strap
 (a parameter of adpll_ctrl: N_RST, CTRL_RST, PRESET_C_RST, PRESET_F_RST, M24_RST, GF_RST,
 KCKF_RST, BW_RST); with the defaults the IP starts a cold start at N = 24 by itself. rst_n is
-asynchronous: each clock domain (ckr, and div for the frequency counter's count) takes it through
-its own synchroniser, asserted at once and released on the domain's second edge, so a bus write is
-taken from the third ckr edge after rst_n rises.
+asynchronous: the ckr domain takes it through a synchroniser, asserted at once and released on
+ckr's second edge, so a bus write is taken from the third ckr edge after rst_n rises. The
+frequency counter's div flops take the same released reset: the divider is held in restart from
+rst_n until the band search's wait, so no div edge comes near the release and the first counter
+window counts every div edge.
 
 | addr | name | access | reset | meaning |
 |---|---|---|---|---|
-| 0 | CTRL | RW | 0x01 | bit0 EN (0: held in RESET, divider in restart); bit1 BAND_OFF (start: walk to PRESET_C / PRESET_F, then TRACK; no band search); bit2 NORM_OFF (no normalisation: M24, GF, KCKF used as written); bit3 LOL_OFF; bit4 HOLD (filter and state frozen in TRACK, LOCKED, NORM; in NORM the wave, swallows and forced hand-overs are off, the measurement in progress starts again after it, and in the wave or swallows the integrator is set back to its level before the wave); bit5 RECAL (write 1: normalise again, at N = 24, in lock; cleared when taken) |
+| 0 | CTRL | RW | 0x01 | bit0 EN (0: held in RESET, divider in restart); bit1 BAND_OFF (start: walk to PRESET_C / PRESET_F, then TRACK; no band search for the start, a written N, a slip or a loss of lock: realign alone; the cold start's own steps to N = 12 and back keep it); bit2 NORM_OFF (no normalisation: M24, GF, KCKF used as written); bit3 LOL_OFF; bit4 HOLD (filter and state frozen in TRACK, LOCKED, NORM; in NORM the wave, swallows and forced hand-overs are off, the measurement in progress starts again after it, and in the wave or swallows the integrator is set back to its level before the wave); bit5 RECAL (write 1: normalise again, at N = 24, in lock; cleared when taken) |
 | 1 | N | RW | 24 | 12..24; a write outside is refused (N kept, STATUS.NERR set); a new N starts a step (band search, or realign alone with BAND_OFF); during a cold start it waits for its end |
 | 2 | STATUS | RO, W1C bits 1, 3 | 0x00 | bit0 lock, bit1 lol (sticky), bit2 cal_fail, bit3 NERR (sticky), bits 7:4 state |
 | 3 | COARSE | RO | - | units on, 0..32 |
@@ -82,7 +84,9 @@ The cold start (normalisation and the second K_c / K_f point below) ends cleanly
 (back to RESET, and a new cold start when EN returns), NORM_OFF (the measurement stops, the
 registers stay as they are, the loop tracks on at the N register), RECAL (the measurement stops
 and starts again 32 updates after lock), HOLD (the measurement stands while held and restarts its
-own step after it). A new N written during it waits for its end.
+own step after it; held in one of the second K_c / K_f point's averages, that average starts again
+once \|e\| has stayed within the lock window for 32 updates). A new N written during it waits for
+its end.
 
 cal_fail is set by a failed normalisation or a failed second K_c / K_f point and held until the
 next normalisation's result. A result out of range sets cal_fail; each reading that passed is kept
@@ -111,7 +115,7 @@ State codes (STATUS[7:4], dbg_state):
 | 1 | PRESET | walk to PRESET_C, 7 units a cycle; then TRACK (BAND_OFF: the divider released at its end) or BAND (the divider held in restart until the first window) |
 | 2 | BAND | one counter window of 64 reference cycles from the divider's release (the count's start phase known: a count stands for +-1/2, 1 / 64.5 of f_div); the search ends on a remainder within 1 (within 4 in its first window) or after 4 windows, then REALIGN |
 | 3 | REALIGN | restart for one cycle (the divider restarts at the next reference edge); then TRACK |
-| 4 | TRACK | filter after 2 blanked updates, geared (alpha x 2, beta x 4) for 40 updates on the new N's gains (ungeared on the old set while a new N's alpha and beta are computed); lock after 32 updates with \|e\| <= 4 (<= 2 where M24 is under 14 codes); two cycle slips: BAND |
+| 4 | TRACK | filter after 2 blanked updates, geared (alpha x 2, beta x 4; alpha capped at GCAP x N, a <= 0.6 at the largest g, only where the gains are not normalised: the straps, NORM_OFF, GF written by the bus, a failed g_f reading) for 40 updates on the new N's gains (ungeared on the old set while a new N's alpha and beta are computed); lock after 32 updates with \|e\| <= 4 (<= 2 where M24 is under 14 codes); two cycle slips: BAND |
 | 5 | LOCKED | loss of lock (8 updates with \|e\| >= 15, or a slip; not with LOL_OFF): lol set, BAND; a new N: a step |
 | 6 | NORM g_f | settle 256 cycles, then a +-8 LSB pseudo-random wave on the fine word correlated with the error over 1,024 cycles |
 | 7 | NORM GF | GF by the serial divider and written; 128 cycles on the new gains |
@@ -125,10 +129,13 @@ State codes (STATUS[7:4], dbg_state):
 
 The gains follow the registers: alpha = 4096 a / g(N), beta = 4096 b / g(N), a = 0.14 x BW / 16,
 b = 0.004 x BW / 16, g(N) = K_f(N) M(N) / f_ref = 48 M24 / (N q16(N)) with q16(N) on the line
-(GF / 512 x 24 / N where the line is flat); the band search's step q16 = 1024 M24 / GF at N = 24
-(the fine LSBs of one N step, in 1/16). One serial divider recomputes them: q16 first when M24 or
-GF change, then alpha and beta (both in together, about 74 updates after a new N, BW or q16(N));
-the reset values are the straps' quotients.
+(GF / 512 x 24 / N where the line is flat); the band search's step q16 at N = 24 (the fine LSBs
+of one N step, in 1/16) is the swallows' reading, kept apart from M24: a failed M reading clamps
+the register M24 alone, and the gains take the M that q16 and GF give (q16 GF / 1024), so g stays
+GF's; with NORM_OFF, or once M24 or GF is written by the bus, the registers rule: q16 = 1024 M24
+/ GF. One serial divider recomputes them: q16 first when M24, GF or the readings change, then
+alpha and beta (both in together, about 74 updates after a new N, BW or q16(N)), and the gear's
+alpha with them; the reset values are the straps' quotients.
 
 ## The loop model
 
@@ -162,7 +169,13 @@ its first cycle out of reset (seed 1 keeps the logic's strap DSM_SEED = 16'hACE1
 
 The logic's own bench (build/model/logic_bench, bench logic) closes the logic's loops around the
 model with parameter files in tests/cases (typed in from the block benches at tt, ss and ff,
-and three written by bench model, each naming its run) and prints its failures and cases.
+and three written by bench model, each naming its run; others say how they were made, such as
+ss with doubled wires and model_gf15, g_f at the bottom of the accepted range) and prints its
+failures and cases. Its
+control writes' sweep enters each CTRL write (RECAL; NORM_OFF, BAND_OFF, LOL_OFF set; EN low 4
+updates; HOLD 128 updates) at each normalisation state and each phase of the second K_c / K_f
+point, 0 to 20 updates in, at tt, ss and ff, and prints its counts (sweep_cases, sweep_failed,
+sweep_skipped) and each miss with its figures; its misses are listed, not failures.
 
 ## Results
 
