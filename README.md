@@ -227,7 +227,11 @@ n11_refused and n25_refused fail); the TDC's delay stage at 4 fins a device (ste
 the normalisation now reads it at tt and ss, and bw_high no longer fails: in the run before, the
 fault was not caught by bw_high; at ff M reads 43 codes, past the 37 it accepts, M24 is clamped
 and the band step comes out 16 % short: settle 1.35 us at ff in that run's fault model, so the
-fault now names the row settle, whose catch no whole run has shown yet); units 1
+fault now names the row settle, whose catch no whole run has shown yet; since the swallows' q16
+is kept apart from the clamped M24 (the design review's row R33) the band step is no longer short,
+and a model estimate on a copy of the ff bench file with the step scaled as the fault scales it
+reads settle 0.962 us against 1.422 before, bandwidth 9.42 to 11.16 MHz, peaking 1.37 dB
+(model, scratch runs of 2026-12-22): by it the settle row no longer catches the fault); units 1
 to 3 of the DCO matrix's row 0 left on the column enable col0, a copied line not renumbered (the
 first coarse step is four units; bench dco, band_overlap 0.655 / 0.609 / 0.693 at tt / ss / ff in
 single runs of 2026-12-21, schematic). No layout fault is in the configuration (fault-layout in signoff/pending): a fault that a flow row
