@@ -399,8 +399,10 @@ figures from the model).
      - Logic bench cal_fail_m_keeps_q16 (tt, TDC step 3.5 ps: M 47.6 codes): before, q16 1193
        against 16 f_ref / K_f = 1521 (-21.6 %); after, 1521, alpha 1150 against 1151 from GF.
        Unit benches rtl_gains, rtl_norm. The planted TDC fault at ff (the ff bench file with the
-       step x 0.69, model sweep): settle 1.422 us before, 0.962 us after, so the settle row no
-       longer catches it by that estimate (model, 2026-12-22).
+       step x 0.69, model sweep): settle 1.422 us before, 0.962 us after (model, scratch runs of
+       2026-12-22); bench model at ff on a patched copy of commit 2069c01, whose own block runs
+       also move the TDC's zero code (16.53), still reads 1.106 us (24 -> 12), so the settle row
+       catches it at ff, by 0.106 us.
    * - R34
      - medium
      - HOLD for 128 updates landing 8 to 20 updates into the second K_c / K_f point's last average
