@@ -9,7 +9,8 @@
 # Each step is one make target of the flow, run by flow/bounded_step.py: a hung step is killed,
 # the files it wrote removed and the step run once more, said in RUN_DIR/flow.log, on stderr and
 # in RUN_DIR/retries.txt (one line a retry); a second hang fails.
-# Threads: 4 for every step but detailed route, which gets $(nproc) - 2 (at least 1), see below.
+# Threads: 4 for every step but detailed route, which gets $(nproc) - 2 (at least 1), or
+# ROUTE_CORES; see below.
 # Prints the flow's wall and CPU minutes (every child process) as its last line.
 set -euo pipefail
 [ $# -ge 1 ] || { echo "usage: flow/run.sh RUN_DIR [STEP ...]" >&2; exit 2; }
@@ -35,7 +36,9 @@ base=asap7/adpll_ctrl/base
 # router's threads waits for a core. The other steps keep 4: their time is mostly one thread.
 # nproc without OMP_NUM_THREADS: signoff sets it to 1 for a bench, and nproc takes it for the
 # machine's count (detailed route then ran on one thread: doc/failures/flow-route-one-thread.md).
-route_cores=$(( $(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc) - 2 ))
+# ROUTE_CORES=N sets it instead, to compare thread counts.
+route_cores=${ROUTE_CORES:-$(( $(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc) - 2 ))}
+[[ "$route_cores" =~ ^[0-9]+$ ]] || { echo "flow/run.sh: ROUTE_CORES=$route_cores is not a count" >&2; exit 2; }
 [ "$route_cores" -ge 1 ] || route_cores=1
 
 # Bounds of a step (flow/bounded_step.py). Hung: no CPU time in the step's whole process tree

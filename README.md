@@ -234,13 +234,19 @@ reads settle 0.962 us against 1.422 before, bandwidth 9.42 to 11.16 MHz, peaking
 (model, scratch runs of 2026-12-22): by it the settle row no longer catches the fault); units 1
 to 3 of the DCO matrix's row 0 left on the column enable col0, a copied line not renumbered (the
 first coarse step is four units; bench dco, band_overlap 0.655 / 0.609 / 0.693 at tt / ss / ff in
-single runs of 2026-12-21, schematic). No layout fault is in the configuration (fault-layout in signoff/pending): a fault that a flow row
-catches reruns the whole flow (about 30 minutes) in CI's fault phase, after a spec phase of 33 minutes, so CI would take about 65 minutes against its 40. Two are
-written. The flow's clock periods swapped in its SDC (tests/faults/flow_clock_periods_swapped.patch,
-aimed at flow_setup) is caught on a patched copy by bench flow alone: see signoff/pending. The
-hold margin typed with the wrong sign (tests/faults/flow_hold_margin_sign.patch, aimed at
-flow_hold) is a listed miss: with the reworked logic every hold path routed above zero without
-the hold repair (+0.003 ns on a patched copy of commit 158177e, bench flow, 2026-12-21).
+single runs of 2026-12-21, schematic); the flow's two clock periods swapped in its SDC
+(ckr at 2,000 ps, div at 4,000; aimed at flow_setup). The last is a layout fault that CI can
+afford: bench flow stops after the tree when the slow corner's worst setup slack there is more
+than 0.25 ns below zero (nothing after the tree repairs setup; routing moved the clean logic's by
++0.043 ns), so the fault costs the flow to the tree, not a routed flow: setup -1.309 ns at the
+slow corner after the tree (-0.929 at the fast one), row flow_setup failed, 4.2 minutes wall and
+7.2 CPU minutes (`signoff run signoff/adpll.toml --only =spec --items=flow_setup`, the form the
+fault check runs in its copy, on a patched copy of commit 38c8070, 2026-12-22; routed to the end,
+a patched copy of commit cca6622 read -1.288 ns). No whole run's fault phase has shown its catch
+yet. A listed miss, not in the configuration: the hold margin typed with the wrong sign
+(tests/faults/flow_hold_margin_sign.patch, aimed at flow_hold): with the reworked logic every
+hold path routed above zero without the hold repair (+0.003 ns on a patched copy of commit
+158177e, bench flow, 2026-12-21; the clean flow +0.032), so flow_hold does not fail.
 
 The logic's flow (bench flow in the last run): 17,293 cells and 2,043 um2 routed, setup +0.512 ns
 at the slow corner with no setup repair after the tree, hold +0.032 ns after a repair to 40 ps
