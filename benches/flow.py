@@ -213,10 +213,11 @@ def parse_antennas(text):
 # detailed route none, and their antenna repair has no rules to act on (asap7); hold was
 # repaired in the tree's step already. What moves is the wire: the routed RCX parasitics against
 # the tree's placement estimate. On the clean logic that moved the worst setup slack by +0.043 ns
-# at the slow corner (+0.469 after the tree, +0.512 routed) and by +0.033 ns at the fast one
-# (+1.021, +1.054) (bench flow, 2026-12-22, commit f8e4661). 0.25 ns is about six times that
-# shift and 6 % of ckr's period: a flow stops only when the tree leaves it more than 0.25 ns
-# short, which no routing of this flow has recovered.
+# at the slow corner (+0.469 after the tree, +0.512 routed) and +0.033 ns at the fast one (bench
+# flow, 2026-12-22, commit f8e4661), and by +0.056 and +0.040 ns on the logic after its fourth
+# review (+0.386 -> +0.442 at the slow corner; commit 38c8070, 2026-12-22). 0.25 ns is over four
+# times the larger shift and 6 % of ckr's period: a flow stops only when the tree leaves it more
+# than 0.25 ns short, far past what routing added in these runs.
 SETUP_UNRECOVERABLE_NS = 0.25
 
 

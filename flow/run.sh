@@ -35,7 +35,8 @@ base=asap7/adpll_ctrl/base
 # one more core is left for the rest (make, the flow's log, CI itself), so that none of the
 # router's threads waits for a core. The other steps keep 4: their time is mostly one thread.
 # nproc without OMP_NUM_THREADS: signoff sets it to 1 for a bench, and nproc takes it for the
-# machine's count (detailed route then ran on one thread: doc/failures/flow-route-one-thread.md).
+# machine's count (detailed route then ran on one thread: failure note "flow: detailed route
+# ran on one thread under signoff").
 # ROUTE_CORES=N sets it instead, to compare thread counts.
 route_cores=${ROUTE_CORES:-$(( $(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc) - 2 ))}
 [[ "$route_cores" =~ ^[0-9]+$ ]] || { echo "flow/run.sh: ROUTE_CORES=$route_cores is not a count" >&2; exit 2; }
@@ -46,10 +47,10 @@ route_cores=${ROUTE_CORES:-$(( $(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT npro
 # ABC, openroad; none waits for input), and a live process on a loaded machine still gets CPU
 # every second, so three minutes with none at all is a blocked tree (ABC waiting in readline
 # while yosys waits for its reply), not a slow machine. As a last resort a step is also hung at
-# a wall-time bound of ten times its time here or more (4 cores, 2026-12-22, bench flow: synthesis
-# 1.5 minutes, floorplan 0.5, placement 2, the tree 1 (4.5 for a logic 1.3 ns short that ran its
-# repair to its bound), global route 0.5, detailed route 10.6, the final report 0.5), so that
-# only a step that spins without end meets it.
+# a wall-time bound of ten times its time here or more (4 cores, 2026-12-22, bench flow on
+# commit f8e4661: synthesis 1.5 minutes, floorplan 0.5, placement 2, the tree 1 (4.5 for a logic
+# 1.3 ns short that ran its repair to its bound), global route 0.5, detailed route 10.6, the final
+# report 0.5), so that only a step that spins without end meets it.
 idle_s=180
 declare -A limit_min=([synth]=15 [floorplan]=10 [place]=20 [cts]=45 [grt]=10 [route]=120 [final]=10)
 declare -A targets=(

@@ -259,6 +259,38 @@ beside the loop bench, detailed route 59 CPU minutes of them in three passes (25
 repair on the adder cells' second output, which the flow now keeps out of that repair
 (doc/failures/logic-rework-flow-and-ff-stops.md).
 
+How the flow runs (flow/run.sh): one make target of the stock flow at a time (synthesis,
+floorplan, placement, the tree, global route, detailed route, the final report), each under
+flow/bounded_step.py. A step whose whole process tree has used no CPU time for 180 s while it has
+not finished (or that has run about ten times its time here) is hung: it is killed, the files it
+wrote are removed and it runs once more, said in the run's flow.log, on the bench's stderr and in
+its figure flow_retries; a second hang fails the bench (failure note "flow: synthesis stood still
+for 10 minutes in ABC"). Bench flow reads each corner's worst setup slack after the tree's repairs
+and stops there when the slow corner's is below -0.25 ns: nothing after the tree repairs setup,
+and routing moved that slack by +0.043 ns (commit f8e4661) and +0.056 ns (commit 38c8070) on the
+clean logic. It then prints setup_slack_ns and its corners from that step, flow_last_step = 4
+and no hold, DRC, cell or power figure; otherwise it routes to the end and the rows judge the
+routed design (flow_last_step = 6). Detailed route runs on the machine's cores less two (6 on 8:
+in CI the loop bench's ngspice at ff runs beside it, and one core is left for the rest), the
+other steps on 4. Bench flow through `signoff run signoff/adpll.toml --only =spec
+--items='flow_*'` on this 8-core machine with other work beside it (2026-12-22; the load is
+uptime's one-minute average during detailed route, the flow's own threads included; one run
+each, not a CI run):
+
+| commit | route threads | flow wall / CPU minutes | detailed route wall / CPU minutes | load |
+|---|---|---|---|---|
+| 38c8070 | 4 | 13.6 / 39.0 | 8.5 / 31.2 | 2.1 to 3.9 |
+| 38c8070 | 6 | 11.2 / 41.0 | 6.4 / 33.5 | 4.6 to 5.7 |
+| f8e4661 | 4 | 16.9 / 47.3 | 10.2 / 37.0 | 4.4 near its start, 1.0 just after it (two readings; python3 benches/flow.py) |
+| f8e4661 | 6 | 17.0 / 60.8 | 9.6 / 49.6 | 6.0 to 7.8 (others' work on about two more cores) |
+
+The routed figures did not move with the thread count. On commit 38c8070 (the logic after its
+fourth review) both runs read setup +0.442 ns at the slow corner and +1.067 at the fast one,
+hold +0.062 and +0.031 ns, no DRC violation (detailed route's passes left 2,727, 146, 74, 4, 4
+and 0 in both), 17,877 cells, 2,096.5 um2 and 1.20 mW; on commit f8e4661 both read the last
+run's figures above. The layout fault's flow to the tree took 4.2 minutes wall and 7.2 CPU
+minutes (planted faults, above).
+
 Model figures (bench model in the last run; model, from the schematic benches at the corner; the
 DCO's phase noise an estimate):
 
@@ -539,7 +571,8 @@ benches/    one bench script a block (dco, tdc, divider, outbuf), the DCO noise 
 model/      the C++ loop model around the Verilated logic (tasks cold, sweep, bw, tones, step, jitter; the
             logic's self-checking bench); the behavioural DCO and divider of the settling run
 rtl/        the logic, one SystemVerilog module a file; rtl/cosim the d_cosim wrappers
-flow/       the logic through the stock OpenROAD flow: config.mk, constraint.sdc, post_cts.tcl, run.sh
+flow/       the logic through the stock OpenROAD flow: config.mk, constraint.sdc, post_cts.tcl, run.sh,
+            bounded_step.py (each step's hang bound and retry)
 tools/      sizing tables generator, plots, the solver study, the crossings (crossings.toml, a
             configuration outside signoff/) and the doubled-wire study
 signoff/    adpll.toml, adpll.limits.toml (the locked specification, unchanged), wire.spice, pending
