@@ -23,5 +23,8 @@ results, and it runs once more; this is said in the flow's log, on the bench's s
 bench flow's figure flow_retries. A second hang fails the bench. tests/test_flow_hang.py runs a
 step that sleeps forever (found hung, its partial file removed, retried once, then failed), one
 that hangs once and then works, one that spins past its wall-time bound, and one that works (run
-once). The hang itself has not been met again, so the retry has not yet been seen on the real
-synthesis.
+once). On the real synthesis, with its yosys-abc stopped by SIGSTOP 20 s in to stand for the
+hang (`flow/run.sh RUN synth floorplan`, 2026-12-22, commit 5bcf0a8): the step was found hung 3.4
+minutes after its start, killed and run once more, and the retry and the floorplan went through
+(5.0 minutes wall in all; flow.log and stderr said so, retries.txt named synth). The hang itself
+has not been met again.
