@@ -69,7 +69,7 @@ for step in "${steps[@]}"; do
   if [ "$step" = route ]; then cores=$route_cores; echo "flow/run.sh: detailed route on $cores threads" >&2; fi
   echo "=== flow/run.sh: step $step, NUM_CORES=$cores, $(date -u +%FT%TZ)" >>"$run/flow.log"
   # shellcheck disable=SC2086  # the final step's two targets
-  python3 "$here/bounded_step.py" --name "$step" --idle "$idle_s" --limit $(( ${limit_min[$step]} * 60 )) \
+  /usr/bin/python3 "$here/bounded_step.py" --name "$step" --idle "$idle_s" --limit $(( ${limit_min[$step]} * 60 )) \
     --log "$run/flow.log" --record "$run/retries.txt" \
     --keep "$run/results" --keep "$run/logs" --keep "$run/reports" --keep "$run/objects" --keep "$run/tmp" -- \
     make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$run" \
