@@ -224,14 +224,13 @@ the project's own rows from the plan's budgets and the design review.
 
 Planted faults (tests/faults): the N register's range check with || for && (bench logic:
 n11_refused and n25_refused fail); the TDC's delay stage at 4 fins a device (step to two thirds;
-the normalisation now reads it at tt and ss, and bw_high no longer fails: in the run before, the
-fault was not caught by bw_high; at ff M reads 43 codes, past the 37 it accepts, M24 is clamped
-and the band step comes out 16 % short: settle 1.35 us at ff in that run's fault model, so the
-fault now names the row settle, whose catch no whole run has shown yet; since the swallows' q16
-is kept apart from the clamped M24 (the design review's row R33) the band step is no longer short,
-and a model estimate on a copy of the ff bench file with the step scaled as the fault scales it
-reads settle 0.962 us against 1.422 before, bandwidth 9.42 to 11.16 MHz, peaking 1.37 dB
-(model, scratch runs of 2026-12-22): by it the settle row no longer catches the fault); units 1
+the normalisation reads it at tt and ss; at ff M reads 43 codes, past the 37 it accepts: cal_fail
+is set and M24 clamped, while the swallows' q16 is kept apart from it (the design review's row
+R33), so the band step is no longer 16 % short as it was when the fault was aimed at settle; bench
+model at ff on a patched copy of commit 2069c01, 2026-12-22, still reads settle 1.106 us (24 ->
+12, one pair over 1 us; bandwidth 9.27 to 11.69 MHz, peaking 1.36 dB), so row settle catches it
+at ff by 0.106 us, with its cause within the cold start's readings not traced (a model estimate
+that scaled the ff bench file's step alone read 0.962 us)); units 1
 to 3 of the DCO matrix's row 0 left on the column enable col0, a copied line not renumbered (the
 first coarse step is four units; bench dco, band_overlap 0.655 / 0.609 / 0.693 at tt / ss / ff in
 single runs of 2026-12-21, schematic); the flow's two clock periods swapped in its SDC
