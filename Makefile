@@ -134,7 +134,7 @@ wire-study: all
 	$(PY) tools/wire_study.py doc --run1 $(WIRE_1X) --label1 "$(WIRE_LABEL1)" --run2 build/wire_study/runs \
 	  --asis build/wire_study/asis $(if $(filter readme,$(WIRE_1X)),--own1 build/wire_study/runs1x) --out doc/wire_study.md
 
-# The logic through the kit's stock OpenROAD flow on asap7, 4 cores, about 40 minutes on this
+# The logic through the kit's stock OpenROAD flow on asap7, 4 cores (detailed route on nproc - 2), about 15 to 40 minutes on this
 # machine; bench flow (signoff sim signoff/adpll.toml flow) runs the same script in its own folder
 # and times the routed design. The layout plot is the final report's image, reduced.
 FLOW_RUN ?= build/flow/orfs

@@ -180,10 +180,11 @@ sweep_skipped) and each miss with its figures; its misses are listed, not failur
 ## Results
 
 Figures from the last whole sign-off run on a clean clone (`signoff run signoff/adpll.toml`
-through .ci/run, 2026-12-21, commit cca6622, "the last run"; its verdict and times are under
-Simulation time). Every figure of the blocks, the model and the loop equals the run before
-(commit d7b2b5d): the commits between changed the logic (its outputs identical at every ckr edge over the
-logic bench's cases), the flow and the model bench's order of runs, and only the flow rows moved. Worst over the corners a
+through .ci/run, 2026-12-22, commit b089f25, "the last run"; its verdict and times are under
+Simulation time). Against the run before (commit cca6622) the commits between changed the logic
+(the design review's rows R31 to R34) and the flow (its steps one at a time, detailed route on
+more threads): the model rows and the flow rows moved; every figure of the blocks and the loop
+reads as before. Worst over the corners a
 row names (plots in doc/plots: the DCO's tuning curve and the lock transient of the settling run
 at tt, and phase noise by source, each naming its run). "schematic" means the pre-layout
 transistor netlists with estimated wire loads (nothing is drawn on ASAP7); "model" means the C++
@@ -197,25 +198,25 @@ the project's own rows from the plan's budgets and the design review.
 | f_low | <= 3.0 GHz | 2.32 GHz | ff | bench dco, dco_sweep (schematic, bias and header in place) | met (tt 1.92, ss 1.41) |
 | f_high | >= 6.0 GHz | 7.72 GHz | ss | bench dco, dco_sweep (schematic) | met (tt 10.09, ff 12.10) |
 | band_overlap | >= 1.0 | 2.44 | ss | bench dco, dco_sweep: fine span over the next coarse step, least over n = 0, 7, 15, 23, 31 | met (tt 2.62, ff 2.78) |
-| settle | <= 1 us | 0.662 us | tt | bench model, task sweep: all 156 ordered N pairs after a cold start, band search included, read at the averaging window's end (model) | met (24 -> 12; ss 0.650 (22 -> 14), ff 0.650 (21 -> 13)) |
-| bw_low | >= 7 MHz | 8.88 MHz | ff | bench model, task bw: every N after normalisation, four seeds of noise and dither (model) | met (tt 9.08, ss 9.77) |
-| bw_high | <= 13 MHz | 11.23 MHz | tt | as bw_low (model) | met (ss 10.99, ff 10.78) |
-| peaking | <= 2 dB | 1.41 dB | tt | as bw_low (model) | met (ss 1.38, ff 1.38) |
-| jitter | <= 5 ps | 2.51 ps | ss | bench model, task jitter: 10 kHz to 100 MHz at 6 GHz, locked after the cold start, every source on; the DCO's phase noise an estimate from its impulse sensitivity and device noise (model) | met (tt 1.83) |
+| settle | <= 1 us | 0.670 us | ff | bench model, task sweep: all 156 ordered N pairs after a cold start, band search included, read at the averaging window's end (model) | met (22 -> 13; tt 0.662 (24 -> 13), ss 0.666 (23 -> 16)) |
+| bw_low | >= 7 MHz | 9.05 MHz | ff | bench model, task bw: every N after normalisation, four seeds of noise and dither (model) | met (tt 9.17, ss 9.61) |
+| bw_high | <= 13 MHz | 11.23 MHz | tt | as bw_low (model) | met (ss 11.10, ff 11.01) |
+| peaking | <= 2 dB | 1.42 dB | tt | as bw_low (model) | met (ss 1.37, ff 1.37) |
+| jitter | <= 5 ps | 2.51 ps | ss | bench model, task jitter: 10 kHz to 100 MHz at 6 GHz, locked after the cold start, every source on; the DCO's phase noise an estimate from its impulse sensitivity and device noise (model) | met (tt 1.84) |
 | jitter_stretch | <= 4 ps | 2.51 ps | ss | as jitter | stretch, met |
-| ref_spur | <= -35 dBc | -54.5 dBc | ff | bench loop, transistor run (every analog block on transistors, 6 GHz): spur from the output's edge times over its six locked updates (the last run; the run before, commit d7b2b5d, read the same) | met (tt -71.3, ss -71.1) |
-| static_phase | <= 20 ps | 13.06 ps | ss | bench loop: settled end of the settling run (TDC on transistors; mean of its last 16 cycles) + the TDC's 3-sigma mismatch offset, both from the bench's own runs (the last run; the run before, commit d7b2b5d, read the same) | met (ss 2.30 + 10.76; tt 9.16 = 1.73 + 7.43; ff 5.30 = 0.11 + 5.19) |
-| power | <= 32 mW | 1.22 mW | tt | bench loop, transistor run: supply of the analog blocks, the output buffer into 20 fF and the kit buffers of the controls (logic not included; its flow's figure is 1.18 mW at a stated activity) (the last run; the run before, commit d7b2b5d, read the same) | met (ss 1.03, ff 1.51) |
+| ref_spur | <= -35 dBc | -54.5 dBc | ff | bench loop, transistor run (every analog block on transistors, 6 GHz): spur from the output's edge times over its six locked updates (the last run; the run before, commit cca6622, read the same) | met (tt -71.3, ss -71.1) |
+| static_phase | <= 20 ps | 13.06 ps | ss | bench loop: settled end of the settling run (TDC on transistors; mean of its last 16 cycles) + the TDC's 3-sigma mismatch offset, both from the bench's own runs (the last run; the run before, commit cca6622, read the same) | met (ss 2.30 + 10.76; tt 9.16 = 1.73 + 7.43; ff 5.30 = 0.11 + 5.19) |
+| power | <= 32 mW | 1.22 mW | tt | bench loop, transistor run: supply of the analog blocks, the output buffer into 20 fF and the kit buffers of the controls (logic not included; its flow's figure is 1.20 mW at a stated activity) (the last run; the run before, commit cca6622, read the same) | met (ss 1.03, ff 1.51) |
 | power_stretch | <= 25 mW | 1.22 mW | tt | as power | stretch, met |
-| lock_tt | >= 1 | 1 | tt | bench loop: settling run locks (lock at 176 ns) and holds 3 cycles; transistor run counts 24 in six divisions and its integrator moves with the error (the last run; the run before, commit d7b2b5d, read the same) | met |
+| lock_tt | >= 1 | 1 | tt | bench loop: settling run locks (lock at 176 ns) and holds 3 cycles; transistor run counts 24 in six divisions and its integrator moves with the error (the last run; the run before, commit cca6622, read the same) | met |
 | lock | >= 1 | 1 | all | as lock_tt at every corner (lock at 180 ns at ss, 176 at ff) | met |
-| model_settle | <= 20 % | 10 % | tt | bench loop: the model's task step from the settling run's start against the settling run, time to 2 TDC steps of the final error (model 44 ns against 40 at tt) (the last run; the run before, commit d7b2b5d, read the same) | met (ss 0 %, ff 0 %) |
-| model_overshoot | <= 20 % | 19.9 % | ff | as model_settle, overshoot past the final error (model 24.5 ps against 20.4 at ff; tt 13.2 %, ss 11.3 %); it read 23.4 % at ff with the settling run five cycles longer: the final value, the mean of the last 16 cycles, lies anywhere in the quantiser's dead zone (design review R28), so the figure moves with the record's length (the last run; the run before, commit d7b2b5d, read the same) | met, bound to the dead zone |
+| model_settle | <= 20 % | 10 % | tt | bench loop: the model's task step from the settling run's start against the settling run, time to 2 TDC steps of the final error (model 44 ns against 40 at tt) (the last run; the run before, commit cca6622, read the same) | met (ss 0 %, ff 0 %) |
+| model_overshoot | <= 20 % | 19.9 % | ff | as model_settle, overshoot past the final error (model 24.5 ps against 20.4 at ff; tt 13.2 %, ss 11.3 %); it read 23.4 % at ff with the settling run five cycles longer: the final value, the mean of the last 16 cycles, lies anywhere in the quantiser's dead zone (design review R28), so the figure moves with the record's length (the last run; the run before, commit cca6622, read the same) | met, bound to the dead zone |
 | logic_failures | <= 0 | 0 | | bench logic: the logic's self-checking bench around the model (model) | met |
-| logic_cases | >= 6 | 38 | | as logic_failures: cold starts at tt, ss, ff (typed-in and measured files, ss with doubled wires, ff with a short TDC step), cold start at N = 12, hand-overs after 24 -> 12 and 12 -> 24, two calibrations that can't succeed (the failed reading clamped), N = 11 and 25 refused, loss of lock and recovery, a preset start, RECAL, NORM_OFF, EN and HOLD in every normalisation state and phase of the second K_c/K_f point, CTRL at RECAL's clear, the gear on a new N's gains, the gains over N, the band search's moves, residual and counter wrap, a long step in one window | met |
+| logic_cases | >= 6 | 44 | | as logic_failures: cold starts at tt, ss, ff (typed-in and measured files, ss with doubled wires, ff with a short TDC step), cold start at N = 12, hand-overs after 24 -> 12 and 12 -> 24, two calibrations that can't succeed (the failed reading clamped), N = 11 and 25 refused, loss of lock and recovery, a preset start, RECAL, NORM_OFF, EN and HOLD in every normalisation state and phase of the second K_c/K_f point, CTRL at RECAL's clear, the gear on a new N's gains, the gains over N, the band search's moves, residual and counter wrap, a long step in one window, the gear at small g_f (ss with doubled wires, GF 16), the first counter window after reset on frequency, a failed M keeping q16, HOLD in the second point's average; and the control writes' sweep, 828 cases, 4 listed misses (logic-hold-held-output in signoff/pending) | met |
 | reset_unknown | <= 0 | 0 | | bench reset: Icarus, every input unknown before reset | met |
-| flow_setup | >= 0 ns | +0.512 ns | slow | bench flow: the logic through the kit's stock OpenROAD flow (flow/run.sh, asap7 LVT, SS and FF with a 5 % derate), OpenSTA on the routed design and its RCX parasitics, report_checks -corner slow / fast (the last run) | met (fast +1.054 ns; -1.286 ns before the logic's rework, doc/failures/flow-setup-slow-corner.md) |
-| flow_hold | >= 0 ns | +0.032 ns | fast | as flow_setup | met (slow +0.064) |
+| flow_setup | >= 0 ns | +0.442 ns | slow | bench flow: the logic through the kit's stock OpenROAD flow (flow/run.sh, asap7 LVT, SS and FF with a 5 % derate), OpenSTA on the routed design and its RCX parasitics, report_checks -corner slow / fast (the last run) | met (fast +1.067 ns; +0.386 ns at the slow corner after the tree; -1.286 ns before the logic's rework, doc/failures/flow-setup-slow-corner.md) |
+| flow_hold | >= 0 ns | +0.031 ns | fast | as flow_setup | met (slow +0.062) |
 | flow_violations | <= 0 | 0 | | as flow_setup: detailed route's DRC count 0 and check_antennas 0 (the asap7 tech LEF has no antenna rules, so that count checks nothing) | met |
 | tdc_zero (own, R5) | 16 +- 0.5 | 16.22 | ss | bench tdc, tdc_transfer (schematic) | met (tt 16.15, ff 15.96) |
 | div_count (own) | 1 | 1 | all | bench divider, div_count at or above the corner's top DCO frequency (10.2 / 7.8 / 12.2 GHz; schematic) | met |
@@ -241,21 +242,24 @@ than 0.25 ns below zero (nothing after the tree repairs setup; routing moved the
 slow corner after the tree (-0.929 at the fast one), row flow_setup failed, 4.2 minutes wall and
 7.2 CPU minutes (`signoff run signoff/adpll.toml --only =spec --items=flow_setup`, the form the
 fault check runs in its copy, on a patched copy of commit 38c8070, 2026-12-22; routed to the end,
-a patched copy of commit cca6622 read -1.288 ns). No whole run's fault phase has shown its catch
-yet. A listed miss, not in the configuration: the hold margin typed with the wrong sign
+a patched copy of commit cca6622 read -1.288 ns). The last run's fault phase caught all four: the
+N range by logic_failures (2 failures), the TDC fault by settle at ff (1.106 us; 0.67 at tt and
+ss), the DCO fault by band_overlap (0.609 at ss, 0.61 to 0.69 at every corner) and the flow's
+clock periods by flow_setup (-1.309 ns after the tree), in 5.3 minutes. A listed miss, not in the configuration: the hold margin typed with the wrong sign
 (tests/faults/flow_hold_margin_sign.patch, aimed at flow_hold): with the reworked logic every
 hold path routed above zero without the hold repair (+0.003 ns on a patched copy of commit
 158177e, bench flow, 2026-12-21; the clean flow +0.032), so flow_hold does not fail.
 
-The logic's flow (bench flow in the last run): 17,293 cells and 2,043 um2 routed, setup +0.512 ns
-at the slow corner with no setup repair after the tree, hold +0.032 ns after a repair to 40 ps
-(535 hold buffers), no DRC violation; 1.18 mW at 250 MHz at the typical corner with every net but
-the clocks toggling in 10 % of the cycles (a stated activity, not the logic's own:
-doc/failures/flow-power-activity-propagated.md); 29.6 minutes wall and 73.2 CPU minutes on 4 cores
-beside the loop bench, detailed route 59 CPU minutes of them in three passes (25, 27, 7)
-(doc/failures/flow-detailed-route-time.md). The logic before its rework (commit 394c05f) routed
-23,858 cells and missed setup by 1.29 ns; the rework's flow first stopped in OpenROAD's hold
-repair on the adder cells' second output, which the flow now keeps out of that repair
+The logic's flow (bench flow in the last run): 17,877 cells and 2,096.5 um2 routed, setup
++0.442 ns at the slow corner (+0.386 ns after the tree's repair; no setup repair after it), hold
++0.031 ns at the fast corner after a repair to 40 ps, no DRC violation; 1.20 mW at 250 MHz at the
+typical corner with every net but the clocks toggling in 10 % of the cycles (a stated activity,
+not the logic's own: doc/failures/flow-power-activity-propagated.md); 14.7 minutes wall and 40.8
+CPU minutes beside the loop bench, detailed route on 6 threads, no step retried. The logic's
+repairs for the design review's rows R31 to R34 added 584 routed cells (17,293 in the run before,
+setup +0.512 ns). The logic before its rework (commit 394c05f) routed 23,858 cells and missed
+setup by 1.29 ns; the rework's flow first stopped in OpenROAD's hold repair on the adder cells'
+second output, which the flow now keeps out of that repair
 (doc/failures/logic-rework-flow-and-ff-stops.md).
 
 How the flow runs (flow/run.sh): one make target of the stock flow at a time (synthesis,
@@ -284,11 +288,11 @@ each, not a CI run):
 | f8e4661 | 4 | 16.9 / 47.3 | 10.2 / 37.0 | 4.4 near its start, 1.0 just after it (two readings; python3 benches/flow.py) |
 | f8e4661 | 6 | 17.0 / 60.8 | 9.6 / 49.6 | 6.0 to 7.8 (others' work on about two more cores) |
 
-The routed figures did not move with the thread count. On commit 38c8070 (the logic after its
-fourth review) both runs read setup +0.442 ns at the slow corner and +1.067 at the fast one,
+The routed figures did not move with the thread count. On commit 38c8070 (the logic with the
+repairs for rows R31 to R34) both runs read setup +0.442 ns at the slow corner and +1.067 at the fast one,
 hold +0.062 and +0.031 ns, no DRC violation (detailed route's passes left 2,727, 146, 74, 4, 4
 and 0 in both), 17,877 cells, 2,096.5 um2 and 1.20 mW; on commit f8e4661 both read the last
-run's figures above. The layout fault's flow to the tree took 4.2 minutes wall and 7.2 CPU
+run before's figures (17,293 cells, setup +0.512 ns). The layout fault's flow to the tree took 4.2 minutes wall and 7.2 CPU
 minutes (planted faults, above).
 
 Model figures (bench model in the last run; model, from the schematic benches at the corner; the
@@ -296,12 +300,12 @@ DCO's phase noise an estimate):
 
 | corner | cal_fail | M24 read (bench) | g_f read (bench) | K_c/K_f read (bench) | cold start to lock | worst settle (pair) | mean settle | jitter: all / DCO alone / dither alone | dither tone at 1/16 | sweep CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 22.4 (22.80) | 0.240 (0.240) | 91 (91.6) | 27.7 us | 0.662 us (24 -> 12) | 0.592 us | 1.83 / 1.89 / 1.48 ps | -43.3 dBc | 0.81 s |
-| ss | 0 | 16.75 (16.53) | 0.115 (0.116) | 98 (99.2) | 29.7 us | 0.650 us (22 -> 14) | 0.610 us | 2.51 / 2.56 / 2.48 ps | -46.7 dBc | 0.81 s |
-| ff | 0 | 30.0 (29.77) | 0.408 (0.407) | 88 (87.7) | 28.5 us | 0.650 us (21 -> 13) | 0.596 us | not estimated (rows at tt and ss) | -41.4 dBc | 0.65 s |
+| tt | 0 | 22.4 (22.80) | 0.240 (0.240) | 91 (91.6) | 27.7 us | 0.662 us (24 -> 13) | 0.593 us | 1.84 / 1.89 / 1.46 ps | -43.8 dBc | 0.62 s |
+| ss | 0 | 16.75 (16.53) | 0.115 (0.116) | 98 (99.2) | 29.0 us | 0.666 us (23 -> 16) | 0.595 us | 2.51 / 2.56 / 2.15 ps | -66.2 dBc | 0.90 s |
+| ff | 0 | 30.0 (29.77) | 0.408 (0.407) | 88 (87.7) | 28.2 us | 0.670 us (22 -> 13) | 0.601 us | not estimated (rows at tt and ss) | -59.2 dBc | 0.49 s |
 
 The model's "TDC alone" run (the DCO quiet, the modulator ideal) has no random source: its figure
-(1.87 and 2.57 ps at tt and ss) is a limit cycle's, not random jitter, and is not given in the
+(1.70 and 2.19 ps at tt and ss in the last run) is a limit cycle's, not random jitter, and is not given in the
 table; its lines as spurs in dBc are not computed yet (jitter-split, design review R18). The cold start now takes about 28 to 30 us to lock: the normalisation's g_f wave, its eight
 swallows and the second point's swallows at N = 12.
 
@@ -311,8 +315,8 @@ the total, because the loop's error stays within one TDC step, whose wander (abo
 M24 and q16 read within 5.1 and 4.5 % over four seeds and eight parameter files (eight
 swallows). The dither tone (no row; R8 and R13's printout) depends on the dither's seed, which
 the model now passes: -43.1 or -56.9 to -60.2 dBc at tt and -41.0 or -53.6 to -58.6 at ff over
-seeds 1 to 8 (model, bench files); ff read -63.8 in an earlier run (commit 0bc60e1) and -41.4 in the last two
-(dither-tone in signoff/pending).
+seeds 1 to 8 (model, bench files); ff read -63.8 in an earlier run (commit 0bc60e1), -41.4 in the two
+before the last and -59.2 in the last, with ss -46.7 and then -66.2 (dither-tone in signoff/pending).
 
 Note on the loop rows: the loop bench's figures come from its two runs at each corner, side by
 side, after short block runs at that corner for its fits (a DCO run of the codes around the
@@ -488,43 +492,26 @@ run's own ngspice, as the loop bench printed them in the last run (eight cores b
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| block runs for the fits (local DCO runs), CPU s | 133 | 132 | 182 |
-| settling run: cycles, CPU s | 46.5, 1,022 | 47.5, 915 | 46.5, 1,061 |
-| transistor run (first run included; six updates), CPU s | 1,066 | 952 | 1,271 |
+| block runs for the fits (local DCO runs), CPU s | 81 | 74 | 108 |
+| settling run: cycles, CPU s | 46.5, 589 | 47.5, 545 | 46.5, 606 |
+| transistor run (first run included; six updates), CPU s | 650 | 556 | 727 |
 
-(the last run, with the settling run three cycles past lock and the transistor run six updates;
-the run before, commit d7b2b5d, with another flow on the machine: 1,138 / 1,063 / 1,204 and
-1,189 / 1,019 / 1,440 CPU s.) In the run before those cuts (commit e0e9db9, with other work
-on the machine) the block runs took 343 / 347 / 382 CPU s, the settling runs 51.5 to 52.5 cycles
-and 1,438 to 1,609 CPU s, the transistor runs (ten updates) 1,740 to 2,404 CPU s.
+The same runs took 1.6 to 1.9 times as long in the clean-clone runs of commits cca6622 and
+0cb2058 (2026-12-21 and 22: settling runs 915 to 1,061, transistor runs 952 to 1,271 CPU s), with
+the same figures; the cause is the machine (the same decks, no change to the analog blocks or
+the solver), not traced further. The model's 156-pair
+sweep takes 0.49 to 0.90 CPU s a corner.
 
-Those were 1.5 to 2 times the figures of the clean-clone run before the logic's repairs (block runs 232 /
-228 / 205, settling runs 720 / 630 / 737, transistor runs 1,230 / 971 / 1,385 CPU s); the block
-runs, which have no logic in them, rose as much as the others, and the Verilated logic costs
-the same an evaluation before and after this work's changes (about 100 ns, a micro-benchmark of
-both builds), so the rise is the machine's, not traced further (ci-budget in signoff/pending).
-The model's 156-pair sweep takes 0.65 to 0.82 CPU s a corner.
-
-The last clean-clone run (commit 0cb2058, 2026-12-22, a quiet machine; its figures equal those of
-commit cca6622's run, the figures' run above, which took 39.6 minutes and 235.9 CPU minutes) took
-40.0 minutes wall and 240.2 CPU minutes on 8 cores; its verdict SIGNOFF PASS: every spec item passed (25 of 25, 33
-minutes), the three planted faults caught in 4.7 minutes (the TDC fault by settle at ff; in
-cca6622's run: spec 33.3, flow 29.6 minutes wall and 73.2 CPU minutes). The
-spec phase (33.8 minutes) is set by bench flow (30.0 minutes wall, 76.0 CPU minutes on 4 cores), which starts
-when the first runs free their slots 3 minutes in, with bench loop at ff (started then too, the
-ninth run, 29 minutes) ending about 2 minutes before it. It is at the 40 minutes and over
-the 180 CPU minutes; on a 2-core machine it would take about 120 minutes at best (ci-budget in
-signoff/pending). The run before (commit d7b2b5d) took 59.7 minutes wall and 291.7 CPU minutes
-with another flow run on the machine for its first 16 minutes (SIGNOFF OPEN: flow_setup missed).
-
-An earlier run (commit 0bc60e1) took 67.5 minutes wall and 292.9 CPU minutes on 8 cores; its
-verdict SIGNOFF FAIL: the planted TDC fault was no longer caught by bw_high (the normalisation now
-reads the shorter step), every failed spec item on signoff/pending. The last run (commit e0e9db9)
-took 75.9 minutes wall and 325.0 CPU minutes; its verdict SIGNOFF FAIL: bench model ran past its
-15-minute time-out at tt and ss (its model rows not measured there), so the planted TDC fault's
-row, settle, failed without the fault too and the fault could not be judged (its own run read
-1.35 us at ff, 0.67 and 0.66 at tt and ss). Both are over the 40 minutes and 180 CPU minutes that CI
-must stay within, and over CI's 120 minutes on a 2-core machine (ci-budget in signoff/pending).
+The last run (commit b089f25, 2026-12-22, a quiet machine) took 25.8 minutes wall and 146.7 CPU
+minutes on 8 cores; its verdict SIGNOFF PASS: every spec item passed (25 of 25, 19.4 minutes) and
+the four planted faults were caught (5.3 minutes). The spec phase is set by bench loop at ff
+(17.9 minutes from its start 1.5 minutes in), with bench flow (15.0 minutes, its
+flow 14.7 minutes wall and 40.8 CPU minutes, detailed route on 6 threads) ending 2.6 minutes
+before it and bench loop at tt and ss at 16.6 and 15.3 minutes. So it is within the 40 minutes
+and the 180 CPU minutes; the runs of commits cca6622 and 0cb2058 took 39.6 and 40.0 minutes wall and 235.9 and 240.2 CPU minutes (spec 33.3 and 33.8
+minutes, set by bench flow at 29.6 and 30.0 minutes with detailed route on 4 threads; three
+faults, 4.7 minutes). On a 2-core machine the last run's 146.7 CPU minutes would take about 75
+minutes at best.
 
 The whole transistor lock from reset (100 reference cycles) is `make lock-full`; it has not been
 run: at the transistor run's rate it takes two to three hours a corner.
@@ -544,7 +531,9 @@ The tests (the project's own short tests, then the sign-off of every configurati
 d_cosim, and the loop model with the logic's bench). `make bench-B-C` runs one bench B (dco, tdc,
 divider, outbuf, model, loop; logic, reset and flow have no corner) at one corner C
 (tt, ss, ff); `make flow` runs the logic through the kit's stock OpenROAD flow alone (flow/run.sh,
-4 cores, in build/flow/orfs) and draws doc/plots/flow_layout.png; `make lock-full` runs the whole transistor lock (over 30 minutes a corner, not in
+4 cores, detailed route on the machine's cores less two, in build/flow/orfs) and draws
+doc/plots/flow_layout.png (the last run's is the routed logic of its bench flow, the final
+report's image reduced); `make lock-full` runs the whole transistor lock (over 30 minutes a corner, not in
 CI); `make sizing` regenerates the sizing tables in doc/sizing; `make crossings` runs each block's
 shortest bench at the crossings of the ranges (doc/crossings.md); `make wire-study` runs the
 benches with every wire load doubled (doc/wire_study.md); both are outside CI.
