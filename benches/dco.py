@@ -39,8 +39,7 @@ Figures (stdout, "name = value"):
   bias_iref_ua, bias_start_ns, header_drop_top_mv, header_drop_low_mv, vdd_dco_6g_v
                  the bias block and header
   sec_sweep, sec_6g, sec_per_ns_6g   CPU seconds of ngspice for the two DCO runs, and per ns of
-                 the 6 GHz run, its operating point included (of the run that made the result: a
-                 deck that another bench ran first is taken from build/simcache, benches/spicelib.py)
+                 the 6 GHz run, its operating point included
 """
 
 import os

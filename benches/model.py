@@ -271,7 +271,7 @@ def measure_blocks(noise=True):
         noise_fig = dco_noise.measure(n, m, fig["f_preset_ghz"])[0] if noise else None
         return fig, delay, noise_fig
     # one at a time: in a whole sign-off run the loop bench's corners run beside this bench and set
-    # the run's time, so its block runs take no more than one core (the DCO's sweep is shared)
+    # the run's time, so its block runs take no more than one core
     (dco_fig, delay, noise_fig), tdc_fig, div_fig = in_parallel(dco_chain, tdc.step_and_zero, divider.measure,
                                                                  workers=1)
     return dco_fig, delay, noise_fig, tdc_fig, div_fig

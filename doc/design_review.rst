@@ -419,3 +419,14 @@ figures from the model).
        at the matrix's top"); after, 828, four missed (HOLD's held output 101 to 178 ppm from
        6 GHz against 100: the failure note "logic: the held output over 100 ppm early in the g_f
        state and in the swallows"), listed by the bench (model).
+   * - R36
+     - high
+     - Benches shared results: a block deck that another bench had run the same at a corner was
+       copied from a cache under build/ (benches/spicelib.py), so a figure of bench model or loop
+       could come from another bench's run.
+     - The cache is gone: every deck runs in the bench's own folder, and bench model and loop run
+       the DCO, TDC and divider decks that their fits need themselves.
+     - tests/test_spicelib_run.py: two benches running the same deck each run ngspice, and
+       nothing is written outside the bench's folder (before, its test showed the second bench
+       taking the first one's run from the cache). The whole sign-off run of .ci/run from a clean
+       clone, with no build/ folder beforehand.
