@@ -23,8 +23,9 @@ From them model.params (the model's parameter file) in $SIGNOFF_DIR:
 Then build/model/adpll_model with the tasks cold, sweep, bw and tones, and at tt and ss jitter four
 times with the same seed and length (every source; the DCO's noise alone with the modulator made
 ideal; the modulator's dither alone; neither, the TDC's quantisation alone), whose figures are
-printed as the model prints them: jitter_ps, jitter_dco_ps, jitter_dither_ps, jitter_tdc_ps, and
-jitter_split_rss_ps (the three parts' rss). The jitter task writes each run's L(f) into
+printed as the model prints them: jitter_ps, jitter_dco_ps, jitter_dither_ps, and for the TDC's
+quantisation alone, a run with no random source (a limit cycle, not random jitter), its three
+largest lines as spurs, tdc_spurK_dbc at tdc_spurK_mhz. The jitter task writes each run's L(f) into
 jitter_<sources>.txt in $SIGNOFF_DIR (tools/plot_phase_noise.py reads them).
 Exits non-zero when a simulation or the model fails, or a figure is missing.
 """
@@ -61,11 +62,12 @@ TASKS = {
     "tones": ([], ["dither_tone_dbc"]),
 }
 # The jitter split: the same seed and length, one source on at a time (the model's task jitter,
-# named here jitter_<sources>)
+# named here jitter_<sources>); the TDC alone has no random source, so its figures are spurs
+JITTER_FIGURES = {"all": ["jitter_ps"], "dco": ["jitter_dco_ps"], "dither": ["jitter_dither_ps"],
+                  "tdc": ["tdc_spur1_dbc", "tdc_spur1_mhz"]}
 JITTER_TASKS = {
-    f"jitter_{src}": (["--sources", src, "--seed", str(SEED), "--spectrum", f"jitter_{src}.txt"],
-                      ["jitter_ps" if src == "all" else f"jitter_{src}_ps"])
-    for src in ("all", "dco", "dither", "tdc")}
+    f"jitter_{src}": (["--sources", src, "--seed", str(SEED), "--spectrum", f"jitter_{src}.txt"], figures)
+    for src, figures in JITTER_FIGURES.items()}
 
 
 def task_of(name):
@@ -342,17 +344,6 @@ def main():
                 continue
             printed[name] = value
             spicelib.figure(name, value, digits=10)
-    if noise:
-        spicelib.figure("jitter_split_rss_ps", jitter_rss(printed))
-
-
-def jitter_rss(figures):
-    """The rss of the split's three parts (ps); raises when one is missing."""
-    parts = ["jitter_tdc_ps", "jitter_dco_ps", "jitter_dither_ps"]
-    missing = [k for k in parts if k not in figures]
-    if missing:
-        raise ValueError(f"jitter split: {', '.join(missing)} missing")
-    return math.sqrt(sum(figures[k] ** 2 for k in parts))
 
 
 if __name__ == "__main__":

@@ -131,3 +131,28 @@ double LineSpectrum::line_dbc(double f_c, double f_line, double half) const {
     double theta = 2 * M_PI * f_c * std::sqrt(amp2);  // peak phase deviation, rad
     return 20 * std::log10(theta / 2);
 }
+
+std::vector<std::pair<double, double>> LineSpectrum::largest_lines(double f_c, double f1, double f2, double half,
+                                                                   int count) const {
+    double df = fs_ / n_;
+    long w = std::max(1L, long(std::lround(half / df)));
+    long lo = long(std::ceil(f1 / df)), hi = long(std::floor(f2 / df));
+    if (lo < 1 || hi > long(n_ / 2) || hi <= lo || count < 1)
+        throw std::runtime_error("lines: no band to search");
+    std::vector<std::pair<double, double>> found;
+    for (long k = lo; k <= hi; ++k) {
+        bool peak = true;
+        for (long j = std::max(1L, k - w); j <= std::min(long(n_ / 2), k + w) && peak; ++j)
+            if (p_[j] > p_[k] || (p_[j] == p_[k] && j < k)) peak = false;
+        if (peak) found.emplace_back(k * df, line_dbc(f_c, k * df, half));
+    }
+    std::sort(found.begin(), found.end(), [](const auto& a, const auto& b) { return a.second > b.second; });
+    std::vector<std::pair<double, double>> kept;
+    for (const auto& l : found) {
+        bool skirt = false;
+        for (const auto& k : kept) skirt = skirt || std::fabs(l.first - k.first) < 2 * half;
+        if (!skirt) kept.push_back(l);
+        if (int(kept.size()) == count) break;
+    }
+    return kept;
+}

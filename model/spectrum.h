@@ -1,6 +1,7 @@
 // Phase spectra of a sampled time error: the jitter integrator, tones and the loop's transfer.
 #pragma once
 #include <complex>
+#include <utility>
 #include <vector>
 
 void fft(std::vector<std::complex<double>>& a);   // in place, size a power of 2
@@ -30,6 +31,11 @@ class LineSpectrum {
 public:
     LineSpectrum(const std::vector<double>& x, double fs);
     double line_dbc(double f_c, double f_line, double half) const;
+    // the `count` largest lines between f1 and f2, largest first, as (f_line, dBc): each the bin
+    // that is the largest within +-half of it, read by line_dbc with that half; a line within
+    // 2 half of a larger one is its skirt and not counted
+    std::vector<std::pair<double, double>> largest_lines(double f_c, double f1, double f2, double half,
+                                                         int count) const;
     double bin_hz() const { return fs_ / n_; }
 private:
     double fs_, w2_;

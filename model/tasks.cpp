@@ -606,7 +606,12 @@ int task_noise(const Params& p, const Options& opt) {
 //           TDC's quantisation: jitter_ps
 //   dco     the DCO's noise, the modulator made ideal (Loop::ideal_dither): jitter_dco_ps
 //   dither  the modulator as built, the DCO quiet: jitter_dither_ps
-//   tdc     the DCO quiet and the modulator ideal: the TDC's quantisation alone, jitter_tdc_ps
+//   tdc     the DCO quiet and the modulator ideal: the TDC's quantisation alone. The run has no
+//           random source (the same record with any seed): what it shows is a limit cycle, not
+//           random jitter, so it prints no jitter figure but its three largest lines from 10 kHz
+//           to 100 MHz as spurs of the 6 GHz output, tdc_spurK_dbc at tdc_spurK_mhz (K = 1, 2, 3,
+//           largest first; each read over +-1 kHz, four bins of the default record's transform,
+//           against its floor, LineSpectrum; a shorter record widens both)
 // The loop quantises its phase error in every run (it cannot lock without its TDC), so the dco and
 // dither runs carry the TDC's quantisation of their own noise as well.
 // --spectrum FILE: L(f) of the run (dBc/Hz at 24 f_ref) from 10 kHz, about 40 lines a decade, each
@@ -639,7 +644,17 @@ int task_jitter(const Params& p, const Options& opt) {
     }
     Psd s = time_error_psd(x, q.f_ref_hz, 32768);
     std::string tag = src == "all" ? "" : "_" + src;
-    put(("jitter" + tag + "_ps").c_str(), integrate_jitter(s, 10e3, 100e6) * 1e12);
+    if (src == "tdc") {
+        LineSpectrum sp(x, q.f_ref_hz);
+        double half = std::max(1e3, 4 * sp.bin_hz());     // four bins at the least (a short record)
+        auto lines = sp.largest_lines(f_out, std::max(10e3, 9 * half), 100e6, half, 3);
+        for (size_t k = 0; k < lines.size(); ++k) {
+            put(("tdc_spur" + std::to_string(k + 1) + "_dbc").c_str(), lines[k].second);
+            put(("tdc_spur" + std::to_string(k + 1) + "_mhz").c_str(), lines[k].first / 1e6);
+        }
+    } else {
+        put(("jitter" + tag + "_ps").c_str(), integrate_jitter(s, 10e3, 100e6) * 1e12);
+    }
     put(("pn_100khz" + tag + "_dbc").c_str(), phase_noise_dbc(s, f_out, 100e3));
     put(("pn_1mhz" + tag + "_dbc").c_str(), phase_noise_dbc(s, f_out, 1e6));
     put(("pn_10mhz" + tag + "_dbc").c_str(), phase_noise_dbc(s, f_out, 10e6));
@@ -767,6 +782,25 @@ int task_selftest(const Params& p, const Options& opt) {
         LineSpectrum sp(x, 250e6);
         check(std::fabs(sp.line_dbc(6e9, f, 0.5e6) + 40) < 0.3, "a -40 dBc line reads -40 dBc");
         check(sp.line_dbc(6e9, 41e6, 0.5e6) < -60, "no line where there is none");
+    }
+    // the largest lines: -40 and -50 dBc sines, in both orders of frequency, found largest first
+    for (int order = 0; order < 2; ++order) {
+        std::mt19937_64 rng(9);
+        std::normal_distribution<double> n01(0.0, 1.0);
+        double fa = order ? 3.1e6 : 21.7e6, fb = order ? 21.7e6 : 3.1e6;
+        double Aa = 0.02 / (2 * M_PI * 6e9), Ab = Aa / std::sqrt(10.0);
+        std::vector<double> x(1 << 18);
+        for (size_t k = 0; k < x.size(); ++k)
+            x[k] = Aa * std::sin(2 * M_PI * fa * k * 4e-9) + Ab * std::sin(2 * M_PI * fb * k * 4e-9 + 1.0) +
+                   0.3e-12 * n01(rng);
+        LineSpectrum sp(x, 250e6);
+        auto l = sp.largest_lines(6e9, 200e3, 100e6, 20e3, 3);
+        check(l.size() == 3, "three lines found");
+        check(l.size() == 3 && std::fabs(l[0].first - fa) < 2e3 && std::fabs(l[0].second + 40) < 0.5,
+              "the -40 dBc line first, at its frequency");
+        check(l.size() == 3 && std::fabs(l[1].first - fb) < 2e3 && std::fabs(l[1].second + 50) < 0.5,
+              "the -50 dBc line second, at its frequency");
+        check(l.size() == 3 && l[2].second < -60, "the third is the floor's, far below");
     }
     // the step's figures: a ringing return from +10 ps (and its mirror): the last cycle outside
     // 1 ps is 5 (-2 ps), so 6 cycles; the overshoot past the final value is 3 ps

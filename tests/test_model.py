@@ -208,11 +208,21 @@ class JitterTest(unittest.TestCase):
         self.assertGreater(fig["jitter_dco_ps"], 0.1)
 
     def test_split_names_and_refusals(self):
-        for src, name in (("all", "jitter_ps"), ("dco", "jitter_dco_ps"), ("dither", "jitter_dither_ps"),
-                          ("tdc", "jitter_tdc_ps")):
+        for src, name in (("all", "jitter_ps"), ("dco", "jitter_dco_ps"), ("dither", "jitter_dither_ps")):
             fig, _ = run(LINEAR, "jitter", "--sources", src, "--cycles", 1 << 16)
             self.assertIn(name, fig)
             self.assertGreater(fig[name], 0)
+        # the TDC alone has no random source: no jitter figure, its lines as spurs, the same with
+        # any seed
+        fig1, _ = run(LINEAR, "jitter", "--sources", "tdc", "--cycles", 1 << 16, "--seed", 1)
+        fig2, _ = run(LINEAR, "jitter", "--sources", "tdc", "--cycles", 1 << 16, "--seed", 5)
+        self.assertFalse([k for k in fig1 if k.startswith("jitter")])
+        for k in (1, 2, 3):
+            self.assertIn(f"tdc_spur{k}_dbc", fig1)
+            self.assertTrue(0.01 <= fig1[f"tdc_spur{k}_mhz"] <= 100)
+        self.assertGreaterEqual(fig1["tdc_spur1_dbc"], fig1["tdc_spur2_dbc"])
+        self.assertGreaterEqual(fig1["tdc_spur2_dbc"], fig1["tdc_spur3_dbc"])
+        self.assertEqual(fig1["tdc_spur1_dbc"], fig2["tdc_spur1_dbc"])
         with tempfile.TemporaryDirectory() as tmp:
             path = Path(tmp) / "quiet.params"
             path.write_text(LINEAR.read_text().replace("dco_pn_dbc_1mhz = -80", "dco_pn_dbc_1mhz = none"))
@@ -225,7 +235,7 @@ class JitterTest(unittest.TestCase):
 
 
 class BenchJitterTest(unittest.TestCase):
-    """The model bench's side of the split: the task list and the parts' rss."""
+    """The model bench's side of the split: the task list and the figures each must print."""
 
     def setUp(self):
         import sys
@@ -233,7 +243,7 @@ class BenchJitterTest(unittest.TestCase):
         import model as bench
         self.bench = bench
 
-    def test_tasks_and_rss(self):
+    def test_tasks(self):
         tasks = self.bench.JITTER_TASKS
         self.assertEqual(sorted(tasks), ["jitter_all", "jitter_dco", "jitter_dither", "jitter_tdc"])
         self.assertEqual(tasks["jitter_all"][1], ["jitter_ps"])
@@ -241,11 +251,7 @@ class BenchJitterTest(unittest.TestCase):
             args = tasks[f"jitter_{src}"][0]
             self.assertEqual(args[args.index("--sources") + 1], src)
             self.assertEqual(args[args.index("--seed") + 1], tasks["jitter_all"][0][3])
-        fig = {"jitter_tdc_ps": 0.6, "jitter_dco_ps": 2.5, "jitter_dither_ps": 0.5}
-        self.assertAlmostEqual(self.bench.jitter_rss(fig), math.sqrt(0.36 + 6.25 + 0.25), delta=1e-12)
-        del fig["jitter_dither_ps"]
-        with self.assertRaises(ValueError):
-            self.bench.jitter_rss(fig)
+        self.assertEqual(tasks["jitter_tdc"][1], ["tdc_spur1_dbc", "tdc_spur1_mhz"])
 
 
 class ParamFileTest(unittest.TestCase):

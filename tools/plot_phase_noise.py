@@ -8,7 +8,8 @@ panel for each of tt and ss that it holds. Each panel: L(f) at 6 GHz of the free
 white and flicker figures in model.params, from the DCO noise bench) and of the locked loop's
 model runs (jitter_all.txt, jitter_dco.txt, jitter_tdc.txt, jitter_dither.txt): every source, the
 DCO's noise alone, the TDC's quantisation alone, the modulator's dither alone, with each run's
-jitter from 10 kHz to 100 MHz. The title names the run and says that the figures are model
+jitter from 10 kHz to 100 MHz; the TDC alone has no random source, so its label gives its
+largest line in dBc, not a jitter. The title names the run and says that the figures are model
 estimates from simulated sensitivities and device noise. A missing or garbled input raises.
 """
 
@@ -19,7 +20,7 @@ from pathlib import Path
 
 CORNERS = ("tt", "ss")
 RUNS = [("all", "jitter_ps", "every source"), ("dco", "jitter_dco_ps", "DCO noise, closed loop"),
-        ("tdc", "jitter_tdc_ps", "TDC quantisation"), ("dither", "jitter_dither_ps", "dither")]
+        ("tdc", "tdc_spur1_dbc", "TDC quantisation alone, no random source"), ("dither", "jitter_dither_ps", "dither")]
 
 
 def read_spectrum(path):
@@ -88,7 +89,9 @@ def main():
             if key not in figures:
                 raise ValueError(f"{folder}: {key} missing from the log")
             ax.semilogx([r[0] for r in rows], [r[1] for r in rows], lw=1.6 if src == "all" else 1,
-                        label=f"{what}: {figures[key]:.2f} ps")
+                        label=f"{what}: {figures[key]:.2f} ps" if key.endswith("_ps") else
+                        f"{what}: a limit cycle, largest line {figures[key]:.1f} dBc "
+                        f"at {figures['tdc_spur1_mhz']:.3g} MHz")
         ax.set_xlim(1e4, 1.25e8)
         ax.set_ylim(-160, -50)
         ax.set_xlabel("offset (Hz)")

@@ -304,9 +304,12 @@ DCO's phase noise an estimate):
 | ss | 0 | 16.75 (16.53) | 0.115 (0.116) | 98 (99.2) | 29.0 us | 0.666 us (23 -> 16) | 0.595 us | 2.51 / 2.56 / 2.15 ps | -66.2 dBc | 0.90 s |
 | ff | 0 | 30.0 (29.77) | 0.408 (0.407) | 88 (87.7) | 28.2 us | 0.670 us (22 -> 13) | 0.601 us | not estimated (rows at tt and ss) | -59.2 dBc | 0.49 s |
 
-The model's "TDC alone" run (the DCO quiet, the modulator ideal) has no random source: its figure
-(1.70 and 2.19 ps at tt and ss in the last run) is a limit cycle's, not random jitter, and is not given in the
-table; its lines as spurs in dBc are not computed yet (jitter-split, design review R18). The cold start now takes about 28 to 30 us to lock: the normalisation's g_f wave, its eight
+The model's "TDC alone" run (the DCO quiet, the modulator ideal) has no random source: the same
+record with any seed, a limit cycle, not random jitter. The model gives no jitter figure for it but
+its three largest lines from 10 kHz to 100 MHz as spurs of the 6 GHz output (tdc_spurK_dbc at
+tdc_spurK_mhz; each over +-1 kHz against its floor): about -27 dBc at 0.59 MHz at tt, and at its
+harmonics (model, scratch runs on the tt bench file, 2026-12-22; jitter-split in signoff/pending).
+The cold start now takes about 28 to 30 us to lock: the normalisation's g_f wave, its eight
 swallows and the second point's swallows at N = 12.
 
 The jitter split runs one source at a time with the same seed and length: each alone gives about
