@@ -57,10 +57,7 @@ def read_or_empty(path):
 
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ReportError(f"{path} is missing")
-    text = path.read_text(errors="replace")
+    text = read_or_empty(path)
     if not text.strip():
         raise ReportError(f"{path} is empty")
     return text
@@ -201,11 +198,7 @@ def parse_antennas(text):
 
 
 # ---------------------------------------------------------------------------------------------
-# The run
-# ---------------------------------------------------------------------------------------------
-
-# ---------------------------------------------------------------------------------------------
-# The stop after the tree
+# The run, and its stop after the tree
 # ---------------------------------------------------------------------------------------------
 
 # The most that the steps after the tree can add to the slow corner's worst setup slack. None of
@@ -214,10 +207,10 @@ def parse_antennas(text):
 # repaired in the tree's step already. What moves is the wire: the routed RCX parasitics against
 # the tree's placement estimate. On the clean logic that moved the worst setup slack by +0.043 ns
 # at the slow corner (+0.469 after the tree, +0.512 routed) and +0.033 ns at the fast one (bench
-# flow, 2026-12-22, commit f8e4661), and by +0.056 and +0.040 ns on the logic after its fourth
-# review (+0.386 -> +0.442 at the slow corner; commit 38c8070, 2026-12-22). 0.25 ns is over four
-# times the larger shift and 6 % of ckr's period: a flow stops only when the tree leaves it more
-# than 0.25 ns short, far past what routing added in these runs.
+# flow, 2026-12-22, commit f8e4661), and by +0.056 and +0.040 ns on the logic with the repairs
+# for the design review's rows R31 to R34 (+0.386 -> +0.442 at the slow corner; commit 38c8070,
+# 2026-12-22). 0.25 ns is over four times the larger shift and 6 % of ckr's period: a flow stops
+# only when the tree leaves it more than 0.25 ns short, far past what routing added in these runs.
 SETUP_UNRECOVERABLE_NS = 0.25
 
 
