@@ -57,7 +57,10 @@ def read_or_empty(path):
 
 
 def read(path):
-    text = read_or_empty(path)
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path} is missing")
+    text = path.read_text(errors="replace")
     if not text.strip():
         raise ReportError(f"{path} is empty")
     return text
