@@ -360,6 +360,23 @@ figures from the model).
      - The model's TDC from the bench's measured thresholds; a larger step or several step
        phases.
      - Not built yet (model_overshoot in signoff/pending).
+   * - R29
+     - high
+     - The transistor run's "correction of the right sign" compares the integrator's move with the
+       error that the filter itself used (dbg_e), so it holds by construction; the run spans about
+       8 reference cycles against the specification's ten, and at tt a first error of one code
+       moves the phase about 1 ps a cycle, under a TDC step.
+     - Ten reference cycles or more from a known offset of about four TDC steps, both signs; the
+       correction judged on the analog (div - ref or the ring's period against the code put out).
+     - Not built yet (loop-correction-check in signoff/pending).
+   * - R30
+     - high
+     - model_overshoot and static_phase take the final value as the mean of the last 16 cycles of
+       a settling run that ends 3 cycles after lock rises, so both move with the record's length
+       (model_overshoot 30.5 -> 13.2 % at tt for five cycles less, no model change).
+     - A settled final value common to both runs, a larger phase step; the comparison run with two
+       record lengths.
+     - Not built yet (loop-final-value in signoff/pending).
    * - R31
      - high at the range's low end
      - The gear's proportional gain was min(2 alpha, 263 N) in alpha's own units, sized before
@@ -419,6 +436,15 @@ figures from the model).
        at the matrix's top"); after, 828, four missed (HOLD's held output 101 to 178 ppm from
        6 GHz against 100: the failure note "logic: the held output over 100 ppm early in the g_f
        state and in the swallows"), listed by the bench (model).
+   * - R35
+     - medium
+     - The DCO noise estimate's figure of merit (-164.8 dB at tt) sits at the RC oscillator's floor:
+       the bias, header and driver noise is weighted by the mean of the three nodes' impulse
+       sensitivity, which cancels the fundamental, so the supply's pushing reads about 0.2 of a
+       ring's.
+     - Measure the supply's pushing K_vdd and the density of vdd_dco; the supply part K_vdd^2 S /
+       (2 f^2), or each held current with its own node's sensitivity.
+     - Not built yet (dco-noise-supply in signoff/pending).
    * - R36
      - high
      - Benches shared results: a block deck that another bench had run the same at a corner was
