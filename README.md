@@ -180,11 +180,12 @@ sweep_skipped) and each miss with its figures; its misses are listed, not failur
 ## Results
 
 Figures from the last whole sign-off run on a clean clone (`signoff run signoff/adpll.toml`
-through .ci/run, 2026-12-22, commit b089f25, "the last run"; its verdict and times are under
-Simulation time). Against the run before (commit cca6622) the commits between changed the logic
-(the design review's rows R31 to R34) and the flow (its steps one at a time, detailed route on
-more threads): the model rows and the flow rows moved; every figure of the blocks and the loop
-reads as before. Worst over the corners a
+through .ci/run, 2026-12-22, commit df1f59e, "the last run"; its verdict and times are under
+Simulation time). It is the first run with no result shared between benches (design review R36):
+every row's figure equals the run before it (commit b089f25, which still shared them). Against
+the run of commit cca6622 the commits between changed the logic (the design review's rows R31 to
+R34) and the flow (its steps one at a time, detailed route on more threads): the model rows and
+the flow rows moved; every figure of the blocks and the loop reads as before. Worst over the corners a
 row names (plots in doc/plots: the DCO's tuning curve and the lock transient of the settling run
 at tt, and phase noise by source, each naming its run). "schematic" means the pre-layout
 transistor netlists with estimated wire loads (nothing is drawn on ASAP7); "model" means the C++
@@ -204,14 +205,14 @@ the project's own rows from the plan's budgets and the design review.
 | peaking | <= 2 dB | 1.42 dB | tt | as bw_low (model) | met (ss 1.37, ff 1.37) |
 | jitter | <= 5 ps | 2.51 ps | ss | bench model, task jitter: 10 kHz to 100 MHz at 6 GHz, locked after the cold start, every source on; the DCO's phase noise an estimate from its impulse sensitivity and device noise (model) | met (tt 1.84) |
 | jitter_stretch | <= 4 ps | 2.51 ps | ss | as jitter | stretch, met |
-| ref_spur | <= -35 dBc | -54.5 dBc | ff | bench loop, transistor run (every analog block on transistors, 6 GHz): spur from the output's edge times over its six locked updates (the last run; the run before, commit cca6622, read the same) | met (tt -71.3, ss -71.1) |
-| static_phase | <= 20 ps | 13.06 ps | ss | bench loop: settled end of the settling run (TDC on transistors; mean of its last 16 cycles) + the TDC's 3-sigma mismatch offset, both from the bench's own runs (the last run; the run before, commit cca6622, read the same) | met (ss 2.30 + 10.76; tt 9.16 = 1.73 + 7.43; ff 5.30 = 0.11 + 5.19) |
-| power | <= 32 mW | 1.22 mW | tt | bench loop, transistor run: supply of the analog blocks, the output buffer into 20 fF and the kit buffers of the controls (logic not included; its flow's figure is 1.20 mW at a stated activity) (the last run; the run before, commit cca6622, read the same) | met (ss 1.03, ff 1.51) |
+| ref_spur | <= -35 dBc | -54.5 dBc | ff | bench loop, transistor run (every analog block on transistors, 6 GHz): spur from the output's edge times over its six locked updates (the last run; the runs of commits b089f25 and cca6622 read the same) | met (tt -71.3, ss -71.1) |
+| static_phase | <= 20 ps | 13.06 ps | ss | bench loop: settled end of the settling run (TDC on transistors; mean of its last 16 cycles) + the TDC's 3-sigma mismatch offset, both from the bench's own runs (the last run; the runs of commits b089f25 and cca6622 read the same) | met (ss 2.30 + 10.76; tt 9.16 = 1.73 + 7.43; ff 5.30 = 0.11 + 5.19) |
+| power | <= 32 mW | 1.22 mW | tt | bench loop, transistor run: supply of the analog blocks, the output buffer into 20 fF and the kit buffers of the controls (logic not included; its flow's figure is 1.20 mW at a stated activity) (the last run; the runs of commits b089f25 and cca6622 read the same) | met (ss 1.03, ff 1.51) |
 | power_stretch | <= 25 mW | 1.22 mW | tt | as power | stretch, met |
-| lock_tt | >= 1 | 1 | tt | bench loop: settling run locks (lock at 176 ns) and holds 3 cycles; transistor run counts 24 in six divisions and its integrator moves with the error (the last run; the run before, commit cca6622, read the same) | met |
+| lock_tt | >= 1 | 1 | tt | bench loop: settling run locks (lock at 176 ns) and holds 3 cycles; transistor run counts 24 in six divisions and its integrator moves with the error (the last run; the runs of commits b089f25 and cca6622 read the same) | met |
 | lock | >= 1 | 1 | all | as lock_tt at every corner (lock at 180 ns at ss, 176 at ff) | met |
-| model_settle | <= 20 % | 10 % | tt | bench loop: the model's task step from the settling run's start against the settling run, time to 2 TDC steps of the final error (model 44 ns against 40 at tt) (the last run; the run before, commit cca6622, read the same) | met (ss 0 %, ff 0 %) |
-| model_overshoot | <= 20 % | 19.9 % | ff | as model_settle, overshoot past the final error (model 24.5 ps against 20.4 at ff; tt 13.2 %, ss 11.3 %); it read 23.4 % at ff with the settling run five cycles longer: the final value, the mean of the last 16 cycles, lies anywhere in the quantiser's dead zone (design review R28), so the figure moves with the record's length (the last run; the run before, commit cca6622, read the same) | met, bound to the dead zone |
+| model_settle | <= 20 % | 10 % | tt | bench loop: the model's task step from the settling run's start against the settling run, time to 2 TDC steps of the final error (model 44 ns against 40 at tt) (the last run; the runs of commits b089f25 and cca6622 read the same) | met (ss 0 %, ff 0 %) |
+| model_overshoot | <= 20 % | 19.9 % | ff | as model_settle, overshoot past the final error (model 24.5 ps against 20.4 at ff; tt 13.2 %, ss 11.3 %); it read 23.4 % at ff with the settling run five cycles longer: the final value, the mean of the last 16 cycles, lies anywhere in the quantiser's dead zone (design review R28), so the figure moves with the record's length (the last run; the runs of commits b089f25 and cca6622 read the same) | met, bound to the dead zone |
 | logic_failures | <= 0 | 0 | | bench logic: the logic's self-checking bench around the model (model) | met |
 | logic_cases | >= 6 | 44 | | as logic_failures: cold starts at tt, ss, ff (typed-in and measured files, ss with doubled wires, ff with a short TDC step), cold start at N = 12, hand-overs after 24 -> 12 and 12 -> 24, two calibrations that can't succeed (the failed reading clamped), N = 11 and 25 refused, loss of lock and recovery, a preset start, RECAL, NORM_OFF, EN and HOLD in every normalisation state and phase of the second K_c/K_f point, CTRL at RECAL's clear, the gear on a new N's gains, the gains over N, the band search's moves, residual and counter wrap, a long step in one window, the gear at small g_f (ss with doubled wires, GF 16), the first counter window after reset on frequency, a failed M keeping q16, HOLD in the second point's average; and the control writes' sweep, 828 cases, 4 listed misses (logic-hold-held-output in signoff/pending) | met |
 | reset_unknown | <= 0 | 0 | | bench reset: Icarus, every input unknown before reset | met |
@@ -245,7 +246,9 @@ fault check runs in its copy, on a patched copy of commit 38c8070, 2026-12-22; r
 a patched copy of commit cca6622 read -1.288 ns). The last run's fault phase caught all four: the
 N range by logic_failures (2 failures), the TDC fault by settle at ff (1.106 us; 0.67 at tt and
 ss), the DCO fault by band_overlap (0.609 at ss, 0.61 to 0.69 at every corner) and the flow's
-clock periods by flow_setup (-1.309 ns after the tree), in 5.3 minutes. A listed miss, not in the configuration: the hold margin typed with the wrong sign
+clock periods by flow_setup (-1.309 ns after the tree), in 13.8 minutes, set by the TDC fault's
+three model bench runs (5.3 minutes in the run of commit b089f25, whose benches still shared
+their block runs). A listed miss, not in the configuration: the hold margin typed with the wrong sign
 (tests/faults/flow_hold_margin_sign.patch, aimed at flow_hold): with the reworked logic every
 hold path routed above zero without the hold repair (+0.003 ns on a patched copy of commit
 158177e, bench flow, 2026-12-21; the clean flow +0.032), so flow_hold does not fail.
@@ -254,8 +257,9 @@ The logic's flow (bench flow in the last run): 17,877 cells and 2,096.5 um2 rout
 +0.442 ns at the slow corner (+0.386 ns after the tree's repair; no setup repair after it), hold
 +0.031 ns at the fast corner after a repair to 40 ps, no DRC violation; 1.20 mW at 250 MHz at the
 typical corner with every net but the clocks toggling in 10 % of the cycles (a stated activity,
-not the logic's own: doc/failures/flow-power-activity-propagated.md); 14.7 minutes wall and 40.8
-CPU minutes beside the loop bench, detailed route on 6 threads, no step retried. The logic's
+not the logic's own: doc/failures/flow-power-activity-propagated.md); 16.7 minutes wall and 46.3
+CPU minutes beside the loop bench, detailed route on 6 threads, no step retried (14.7 and 40.8 in
+the run of commit b089f25). The logic's
 repairs for the design review's rows R31 to R34 added 584 routed cells (17,293 in the run before,
 setup +0.512 ns). The logic before its rework (commit 394c05f) routed 23,858 cells and missed
 setup by 1.29 ns; the rework's flow first stopped in OpenROAD's hold repair on the adder cells'
@@ -307,8 +311,9 @@ DCO's phase noise an estimate):
 The model's "TDC alone" run (the DCO quiet, the modulator ideal) has no random source: the same
 record with any seed, a limit cycle, not random jitter. The model gives no jitter figure for it but
 its three largest lines from 10 kHz to 100 MHz as spurs of the 6 GHz output (tdc_spurK_dbc at
-tdc_spurK_mhz; each over +-1 kHz against its floor): about -27 dBc at 0.59 MHz at tt, and at its
-harmonics (model, scratch runs on the tt bench file, 2026-12-22; jitter-split in signoff/pending).
+tdc_spurK_mhz; each over +-1 kHz against its floor): in the last run -28.6 dBc at 0.296 MHz, -34.5
+at 0.592 and -38.2 at 0.887 at tt; -27.0 dBc at 17.6 kHz, -33.0 at 35.3 and -36.5 at 52.9 at ss
+(model; jitter-split in signoff/pending).
 The cold start now takes about 28 to 30 us to lock: the normalisation's g_f wave, its eight
 swallows and the second point's swallows at N = 12.
 
@@ -495,26 +500,32 @@ run's own ngspice, as the loop bench printed them in the last run (eight cores b
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| block runs for the fits (local DCO runs), CPU s | 81 | 74 | 108 |
-| settling run: cycles, CPU s | 46.5, 589 | 47.5, 545 | 46.5, 606 |
-| transistor run (first run included; six updates), CPU s | 650 | 556 | 727 |
+| block runs for the fits (local DCO runs), CPU s | 82 | 79 | 119 |
+| settling run: cycles, CPU s | 46.5, 673 | 47.5, 641 | 46.5, 720 |
+| transistor run (first run included; six updates), CPU s | 709 | 615 | 841 |
 
-The same runs took 1.6 to 1.9 times as long in the clean-clone runs of commits cca6622 and
-0cb2058 (2026-12-21 and 22: settling runs 915 to 1,061, transistor runs 952 to 1,271 CPU s), with
-the same figures; the cause is the machine (the same decks, no change to the analog blocks or
-the solver), not traced further. The model's 156-pair
-sweep takes 0.49 to 0.90 CPU s a corner.
+The loop bench now runs every block deck of its fits itself (the TDC's transfer, aperture and
+20 mismatch seeds, the divider's runs); the table's runs are the same decks as before. The same
+runs took 1.6 to 1.9 times as long in the clean-clone runs of commits cca6622 and 0cb2058
+(2026-12-21 and 22: settling runs 915 to 1,061, transistor runs 952 to 1,271 CPU s), with the same
+figures; the cause is the machine (the same decks, no change to the analog blocks or the
+solver), not traced further. The model's 156-pair sweep takes 0.49 to 0.90 CPU s a corner.
 
-The last run (commit b089f25, 2026-12-22, a quiet machine) took 25.8 minutes wall and 146.7 CPU
-minutes on 8 cores; its verdict SIGNOFF PASS: every spec item passed (25 of 25, 19.4 minutes) and
-the four planted faults were caught (5.3 minutes). The spec phase is set by bench loop at ff
-(17.9 minutes from its start 1.5 minutes in), with bench flow (15.0 minutes, its
-flow 14.7 minutes wall and 40.8 CPU minutes, detailed route on 6 threads) ending 2.6 minutes
-before it and bench loop at tt and ss at 16.6 and 15.3 minutes. So it is within the 40 minutes
-and the 180 CPU minutes; the runs of commits cca6622 and 0cb2058 took 39.6 and 40.0 minutes wall and 235.9 and 240.2 CPU minutes (spec 33.3 and 33.8
-minutes, set by bench flow at 29.6 and 30.0 minutes with detailed route on 4 threads; three
-faults, 4.7 minutes). On a 2-core machine the last run's 146.7 CPU minutes would take about 75
-minutes at best.
+The last run (commit df1f59e, 2026-12-22, a quiet machine) took 40.3 minutes wall and 205.3 CPU
+minutes on 8 cores; its verdict SIGNOFF PASS: every spec item passed (25 of 25, 25.1 minutes) and
+the four planted faults were caught (13.8 minutes). The spec phase is set by bench loop at ff
+(23.3 minutes from its start 1.8 minutes in), with bench loop at tt and ss at 20.8 and 19.3
+minutes, bench model at 13.0 (tt), 12.0 (ss) and 7.2 (ff) minutes, and bench flow at 17.0 minutes
+(its flow 16.7 minutes wall and 46.3 CPU minutes, detailed route on 6 threads). The fault phase
+is set by the TDC fault's three bench model runs (tt and ss side by side, 8.7 minutes, then ff,
+5.2). So it is over the 40 minutes by 0.3 and over the 180 CPU minutes by 25 (ci-budget in
+signoff/pending). The run before it (commit b089f25, the same day and machine), whose benches
+still took each other's block runs from a cache, took 25.8 minutes wall and 146.7 CPU minutes
+(spec 19.4, faults 5.3): the cache's removal (design review R36) cost 14.5 minutes wall and 58.6
+CPU minutes. The runs of commits cca6622 and 0cb2058 took 39.6 and 40.0 minutes wall and 235.9
+and 240.2 CPU minutes (spec 33.3 and 33.8 minutes, set by bench flow at 29.6 and 30.0 minutes
+with detailed route on 4 threads; three faults, 4.7 minutes). On a 2-core machine the last run's
+205.3 CPU minutes would take about 103 minutes at best, under CI's stop at 120.
 
 The whole transistor lock from reset (100 reference cycles) is `make lock-full`; it has not been
 run: at the transistor run's rate it takes two to three hours a corner.
