@@ -26,6 +26,53 @@ ref 250 MHz --+--> TDC (32-step line, signed) --tdc_q[31:0]--+
  bias (const-gm) -> PMOS header -> vdd_dco -> DCO (3-stage ring, unit matrix + fine row) -> ck_out -> outbuf -> 20 fF
 ```
 
+## Results
+
+Figures from the last whole sign-off run on a clean clone (`signoff run signoff/adpll.toml`
+through .ci/run, 2026-12-22, commit df1f59e, "the last run"; its verdict and times are under
+Simulation time). It is the first run with no result shared between benches (design review R36):
+every row's figure equals the run before it (commit b089f25, which still shared them). Against
+the run of commit cca6622 the commits between changed the logic (the design review's rows R31 to
+R34) and the flow (its steps one at a time, detailed route on more threads): the model rows and
+the flow rows moved; every figure of the blocks and the loop reads as before. Worst over the corners a
+row names (plots in doc/plots: the DCO's tuning curve and the lock transient of the settling run
+at tt, and phase noise by source, each naming its run). "schematic" means the pre-layout
+transistor netlists with estimated wire loads (nothing is drawn on ASAP7); "model" means the C++
+loop model with parameters that the same bench measured on the schematics at that corner; the
+loop rows name their run. How each margin moves with every wire load doubled is in
+doc/wire_study.md (the doubled-wire study, not this run). Rows of the specification first, then
+the project's own rows from the plan's budgets and the design review.
+
+| row | limit | figure (worst) | where | run | status |
+|---|---|---|---|---|---|
+| f_low | <= 3.0 GHz | 2.32 GHz | ff | bench dco, dco_sweep (schematic, bias and header in place) | met (tt 1.92, ss 1.41) |
+| f_high | >= 6.0 GHz | 7.72 GHz | ss | bench dco, dco_sweep (schematic) | met (tt 10.09, ff 12.10) |
+| band_overlap | >= 1.0 | 2.44 | ss | bench dco, dco_sweep: fine span over the next coarse step, least over n = 0, 7, 15, 23, 31 | met (tt 2.62, ff 2.78) |
+| settle | <= 1 us | 0.670 us | ff | bench model, task sweep: all 156 ordered N pairs after a cold start, band search included, read at the averaging window's end (model) | met (22 -> 13; tt 0.662 (24 -> 13), ss 0.666 (23 -> 16)) |
+| bw_low | >= 7 MHz | 9.05 MHz | ff | bench model, task bw: every N after normalisation, four seeds of noise and dither (model) | met (tt 9.17, ss 9.61) |
+| bw_high | <= 13 MHz | 11.23 MHz | tt | as bw_low (model) | met (ss 11.10, ff 11.01) |
+| peaking | <= 2 dB | 1.42 dB | tt | as bw_low (model) | met (ss 1.37, ff 1.37) |
+| jitter | <= 5 ps | 2.51 ps | ss | bench model, task jitter: 10 kHz to 100 MHz at 6 GHz, locked after the cold start, every source on; the DCO's phase noise an estimate from its impulse sensitivity and device noise (model) | met (tt 1.84) |
+| jitter_stretch | <= 4 ps | 2.51 ps | ss | as jitter | stretch, met |
+| ref_spur | <= -35 dBc | -54.5 dBc | ff | bench loop, transistor run (every analog block on transistors, 6 GHz): spur from the output's edge times over its six locked updates (the last run; the runs of commits b089f25 and cca6622 read the same) | met (tt -71.3, ss -71.1) |
+| static_phase | <= 20 ps | 13.06 ps | ss | bench loop: settled end of the settling run (TDC on transistors; mean of its last 16 cycles) + the TDC's 3-sigma mismatch offset, both from the bench's own runs (the last run; the runs of commits b089f25 and cca6622 read the same) | met (ss 2.30 + 10.76; tt 9.16 = 1.73 + 7.43; ff 5.30 = 0.11 + 5.19) |
+| power | <= 32 mW | 1.22 mW | tt | bench loop, transistor run: supply of the analog blocks, the output buffer into 20 fF and the kit buffers of the controls (logic not included; its flow's figure is 1.20 mW at a stated activity) (the last run; the runs of commits b089f25 and cca6622 read the same) | met (ss 1.03, ff 1.51) |
+| power_stretch | <= 25 mW | 1.22 mW | tt | as power | stretch, met |
+| lock_tt | >= 1 | 1 | tt | bench loop: settling run locks (lock at 176 ns) and holds 3 cycles; transistor run counts 24 in six divisions and its integrator moves with the error (the last run; the runs of commits b089f25 and cca6622 read the same) | met |
+| lock | >= 1 | 1 | all | as lock_tt at every corner (lock at 180 ns at ss, 176 at ff) | met |
+| model_settle | <= 20 % | 10 % | tt | bench loop: the model's task step from the settling run's start against the settling run, time to 2 TDC steps of the final error (model 44 ns against 40 at tt) (the last run; the runs of commits b089f25 and cca6622 read the same) | met (ss 0 %, ff 0 %) |
+| model_overshoot | <= 20 % | 19.9 % | ff | as model_settle, overshoot past the final error (model 24.5 ps against 20.4 at ff; tt 13.2 %, ss 11.3 %); it read 23.4 % at ff with the settling run five cycles longer: the final value, the mean of the last 16 cycles, lies anywhere in the quantiser's dead zone (design review R28), so the figure moves with the record's length (the last run; the runs of commits b089f25 and cca6622 read the same) | met, bound to the dead zone |
+| logic_failures | <= 0 | 0 | | bench logic: the logic's self-checking bench around the model (model) | met |
+| logic_cases | >= 6 | 44 | | as logic_failures: cold starts at tt, ss, ff (typed-in and measured files, ss with doubled wires, ff with a short TDC step), cold start at N = 12, hand-overs after 24 -> 12 and 12 -> 24, two calibrations that can't succeed (the failed reading clamped), N = 11 and 25 refused, loss of lock and recovery, a preset start, RECAL, NORM_OFF, EN and HOLD in every normalisation state and phase of the second K_c/K_f point, CTRL at RECAL's clear, the gear on a new N's gains, the gains over N, the band search's moves, residual and counter wrap, a long step in one window, the gear at small g_f (ss with doubled wires, GF 16), the first counter window after reset on frequency, a failed M keeping q16, HOLD in the second point's average; and the control writes' sweep, 828 cases, 4 listed misses (logic-hold-held-output in signoff/pending) | met |
+| reset_unknown | <= 0 | 0 | | bench reset: Icarus, every input unknown before reset | met |
+| flow_setup | >= 0 ns | +0.442 ns | slow | bench flow: the logic through the kit's stock OpenROAD flow (flow/run.sh, asap7 LVT, SS and FF with a 5 % derate), OpenSTA on the routed design and its RCX parasitics, report_checks -corner slow / fast (the last run) | met (fast +1.067 ns; +0.386 ns at the slow corner after the tree; -1.286 ns before the logic's rework, doc/failures/flow-setup-slow-corner.md) |
+| flow_hold | >= 0 ns | +0.031 ns | fast | as flow_setup | met (slow +0.062) |
+| flow_violations | <= 0 | 0 | | as flow_setup: detailed route's DRC count 0 and check_antennas 0 (the asap7 tech LEF has no antenna rules, so that count checks nothing) | met |
+| tdc_zero (own, R5) | 16 +- 0.5 | 16.22 | ss | bench tdc, tdc_transfer (schematic) | met (tt 16.15, ff 15.96) |
+| div_count (own) | 1 | 1 | all | bench divider, div_count at or above the corner's top DCO frequency (10.2 / 7.8 / 12.2 GHz; schematic) | met |
+| div_restart (own, R3) | +-0.5 T_dco | -0.385 | ff | bench divider, div_restart, N = 12, 15, 16, 24, releases taken by either ck polarity (schematic) | met (tt -0.363, ss -0.326); a window under 1 ps wide at the falling aperture reads +0.726 in sweeps (divider-fall-aperture, pending) |
+| outbuf_duty (own) | 45..55 % | 48.75 % | ss | bench outbuf (schematic), 6 GHz into 20 fF | met (tt 49.57, ff 49.87) |
+
 ## The design as built, against the plan
 
 The architecture's plan holds, with these changes, each for a reason recorded in doc/failures/:
@@ -177,52 +224,7 @@ updates; HOLD 128 updates) at each normalisation state and each phase of the sec
 point, 0 to 20 updates in, at tt, ss and ff, and prints its counts (sweep_cases, sweep_failed,
 sweep_skipped) and each miss with its figures; its misses are listed, not failures.
 
-## Results
-
-Figures from the last whole sign-off run on a clean clone (`signoff run signoff/adpll.toml`
-through .ci/run, 2026-12-22, commit df1f59e, "the last run"; its verdict and times are under
-Simulation time). It is the first run with no result shared between benches (design review R36):
-every row's figure equals the run before it (commit b089f25, which still shared them). Against
-the run of commit cca6622 the commits between changed the logic (the design review's rows R31 to
-R34) and the flow (its steps one at a time, detailed route on more threads): the model rows and
-the flow rows moved; every figure of the blocks and the loop reads as before. Worst over the corners a
-row names (plots in doc/plots: the DCO's tuning curve and the lock transient of the settling run
-at tt, and phase noise by source, each naming its run). "schematic" means the pre-layout
-transistor netlists with estimated wire loads (nothing is drawn on ASAP7); "model" means the C++
-loop model with parameters that the same bench measured on the schematics at that corner; the
-loop rows name their run. How each margin moves with every wire load doubled is in
-doc/wire_study.md (the doubled-wire study, not this run). Rows of the specification first, then
-the project's own rows from the plan's budgets and the design review.
-
-| row | limit | figure (worst) | where | run | status |
-|---|---|---|---|---|---|
-| f_low | <= 3.0 GHz | 2.32 GHz | ff | bench dco, dco_sweep (schematic, bias and header in place) | met (tt 1.92, ss 1.41) |
-| f_high | >= 6.0 GHz | 7.72 GHz | ss | bench dco, dco_sweep (schematic) | met (tt 10.09, ff 12.10) |
-| band_overlap | >= 1.0 | 2.44 | ss | bench dco, dco_sweep: fine span over the next coarse step, least over n = 0, 7, 15, 23, 31 | met (tt 2.62, ff 2.78) |
-| settle | <= 1 us | 0.670 us | ff | bench model, task sweep: all 156 ordered N pairs after a cold start, band search included, read at the averaging window's end (model) | met (22 -> 13; tt 0.662 (24 -> 13), ss 0.666 (23 -> 16)) |
-| bw_low | >= 7 MHz | 9.05 MHz | ff | bench model, task bw: every N after normalisation, four seeds of noise and dither (model) | met (tt 9.17, ss 9.61) |
-| bw_high | <= 13 MHz | 11.23 MHz | tt | as bw_low (model) | met (ss 11.10, ff 11.01) |
-| peaking | <= 2 dB | 1.42 dB | tt | as bw_low (model) | met (ss 1.37, ff 1.37) |
-| jitter | <= 5 ps | 2.51 ps | ss | bench model, task jitter: 10 kHz to 100 MHz at 6 GHz, locked after the cold start, every source on; the DCO's phase noise an estimate from its impulse sensitivity and device noise (model) | met (tt 1.84) |
-| jitter_stretch | <= 4 ps | 2.51 ps | ss | as jitter | stretch, met |
-| ref_spur | <= -35 dBc | -54.5 dBc | ff | bench loop, transistor run (every analog block on transistors, 6 GHz): spur from the output's edge times over its six locked updates (the last run; the runs of commits b089f25 and cca6622 read the same) | met (tt -71.3, ss -71.1) |
-| static_phase | <= 20 ps | 13.06 ps | ss | bench loop: settled end of the settling run (TDC on transistors; mean of its last 16 cycles) + the TDC's 3-sigma mismatch offset, both from the bench's own runs (the last run; the runs of commits b089f25 and cca6622 read the same) | met (ss 2.30 + 10.76; tt 9.16 = 1.73 + 7.43; ff 5.30 = 0.11 + 5.19) |
-| power | <= 32 mW | 1.22 mW | tt | bench loop, transistor run: supply of the analog blocks, the output buffer into 20 fF and the kit buffers of the controls (logic not included; its flow's figure is 1.20 mW at a stated activity) (the last run; the runs of commits b089f25 and cca6622 read the same) | met (ss 1.03, ff 1.51) |
-| power_stretch | <= 25 mW | 1.22 mW | tt | as power | stretch, met |
-| lock_tt | >= 1 | 1 | tt | bench loop: settling run locks (lock at 176 ns) and holds 3 cycles; transistor run counts 24 in six divisions and its integrator moves with the error (the last run; the runs of commits b089f25 and cca6622 read the same) | met |
-| lock | >= 1 | 1 | all | as lock_tt at every corner (lock at 180 ns at ss, 176 at ff) | met |
-| model_settle | <= 20 % | 10 % | tt | bench loop: the model's task step from the settling run's start against the settling run, time to 2 TDC steps of the final error (model 44 ns against 40 at tt) (the last run; the runs of commits b089f25 and cca6622 read the same) | met (ss 0 %, ff 0 %) |
-| model_overshoot | <= 20 % | 19.9 % | ff | as model_settle, overshoot past the final error (model 24.5 ps against 20.4 at ff; tt 13.2 %, ss 11.3 %); it read 23.4 % at ff with the settling run five cycles longer: the final value, the mean of the last 16 cycles, lies anywhere in the quantiser's dead zone (design review R28), so the figure moves with the record's length (the last run; the runs of commits b089f25 and cca6622 read the same) | met, bound to the dead zone |
-| logic_failures | <= 0 | 0 | | bench logic: the logic's self-checking bench around the model (model) | met |
-| logic_cases | >= 6 | 44 | | as logic_failures: cold starts at tt, ss, ff (typed-in and measured files, ss with doubled wires, ff with a short TDC step), cold start at N = 12, hand-overs after 24 -> 12 and 12 -> 24, two calibrations that can't succeed (the failed reading clamped), N = 11 and 25 refused, loss of lock and recovery, a preset start, RECAL, NORM_OFF, EN and HOLD in every normalisation state and phase of the second K_c/K_f point, CTRL at RECAL's clear, the gear on a new N's gains, the gains over N, the band search's moves, residual and counter wrap, a long step in one window, the gear at small g_f (ss with doubled wires, GF 16), the first counter window after reset on frequency, a failed M keeping q16, HOLD in the second point's average; and the control writes' sweep, 828 cases, 4 listed misses (logic-hold-held-output in signoff/pending) | met |
-| reset_unknown | <= 0 | 0 | | bench reset: Icarus, every input unknown before reset | met |
-| flow_setup | >= 0 ns | +0.442 ns | slow | bench flow: the logic through the kit's stock OpenROAD flow (flow/run.sh, asap7 LVT, SS and FF with a 5 % derate), OpenSTA on the routed design and its RCX parasitics, report_checks -corner slow / fast (the last run) | met (fast +1.067 ns; +0.386 ns at the slow corner after the tree; -1.286 ns before the logic's rework, doc/failures/flow-setup-slow-corner.md) |
-| flow_hold | >= 0 ns | +0.031 ns | fast | as flow_setup | met (slow +0.062) |
-| flow_violations | <= 0 | 0 | | as flow_setup: detailed route's DRC count 0 and check_antennas 0 (the asap7 tech LEF has no antenna rules, so that count checks nothing) | met |
-| tdc_zero (own, R5) | 16 +- 0.5 | 16.22 | ss | bench tdc, tdc_transfer (schematic) | met (tt 16.15, ff 15.96) |
-| div_count (own) | 1 | 1 | all | bench divider, div_count at or above the corner's top DCO frequency (10.2 / 7.8 / 12.2 GHz; schematic) | met |
-| div_restart (own, R3) | +-0.5 T_dco | -0.385 | ff | bench divider, div_restart, N = 12, 15, 16, 24, releases taken by either ck polarity (schematic) | met (tt -0.363, ss -0.326); a window under 1 ps wide at the falling aperture reads +0.726 in sweeps (divider-fall-aperture, pending) |
-| outbuf_duty (own) | 45..55 % | 48.75 % | ss | bench outbuf (schematic), 6 GHz into 20 fF | met (tt 49.57, ff 49.87) |
+## Results: faults, the flow, the model and the loop runs
 
 Planted faults (tests/faults): the N register's range check with || for && (bench logic:
 n11_refused and n25_refused fail); the TDC's delay stage at 4 fins a device (step to two thirds;
