@@ -3,10 +3,10 @@ cold start, N-to-N sweep, bandwidth, dither tones and jitter.
 
     /usr/bin/python3 benches/model.py     (as signoff's command bench "model", every block in its cells)
 
-Runs (decks and logs in $SIGNOFF_DIR), one ngspice process at a time:
+Runs (decks and logs in $SIGNOFF_DIR), three chains side by side, one ngspice thread each:
   the DCO bench (benches/dco.py: dco_bias, dco_bias_start, dco_sweep, dco_6g), then dco_preset at
-  its preset code (a fine step of 64 LSB across it: the code's latency, measured), then at tt and
-  ss the DCO noise bench at that code (benches/dco_noise.py: dco_isf, dco_noise; the jitter rows
+  its preset code (a fine step of 64 LSB across it: the code's latency, measured) and beside it, at
+  tt and ss, the DCO noise bench at that code (benches/dco_noise.py: dco_isf, dco_noise; the jitter rows
   are at tt and ss only, so at ff it is skipped, and said so on stderr);
   the TDC's transfer and aperture runs (benches/tdc.py: step and zero code);
   the divider bench (benches/divider.py: ck-to-div delay and restart error).
@@ -269,13 +269,13 @@ def measure_blocks(noise=True):
     def dco_chain():
         fig = dco.measure()
         n, m = int(fig["preset_n"]), int(fig["preset_fine"])
-        _, delay, _ = dco.preset_run(n, m)
-        noise_fig = dco_noise.measure(n, m, fig["f_preset_ghz"])[0] if noise else None
+        # the preset run and the noise runs both start from the sweep's preset code: side by side
+        (_, delay, _), noise_fig = in_parallel(
+            lambda: dco.preset_run(n, m),
+            lambda: dco_noise.measure(n, m, fig["f_preset_ghz"])[0] if noise else None, workers=2)
         return fig, delay, noise_fig
-    # one at a time: in a whole sign-off run the loop bench's corners run beside this bench and set
-    # the run's time, so its block runs take no more than one core
-    (dco_fig, delay, noise_fig), tdc_fig, div_fig = in_parallel(dco_chain, tdc.step_and_zero, divider.measure,
-                                                                 workers=1)
+    # three at once (one ngspice thread each): the DCO chain, the TDC and the divider
+    (dco_fig, delay, noise_fig), tdc_fig, div_fig = in_parallel(dco_chain, tdc.step_and_zero, divider.measure)
     return dco_fig, delay, noise_fig, tdc_fig, div_fig
 
 
