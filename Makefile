@@ -6,6 +6,7 @@
 #   make bench-B-C    one bench B (dco tdc divider outbuf model loop) at one corner C (tt ss ff)
 #   make logic reset  the logic's bench around the model, and its reset test in Icarus (no corner)
 #   make lock-full    the whole transistor lock at every corner (not in CI; results recorded)
+#   make fine-reversed the loop bench at tt on a copy with the transistor run's fine bus reversed (must not lock)
 #   make sizing       regenerate the sizing tables in doc/sizing
 #   make plots        the datasheet's plots from the last whole sign-off run (RUN=build/signoff/adpll)
 #   make flow         the logic through the kit's stock OpenROAD flow (flow/run.sh) in build/flow/orfs,
@@ -25,7 +26,7 @@ CORNERS := tt ss ff
 RTL      := $(wildcard rtl/*.sv)
 COSIM    := build/cosim/adpll/adpll_cosim.so build/cosim/settle/settle_cosim.so
 
-.PHONY: all test unit signoff lock lock-full sizing plots solver-study crossings clean logic reset wire-study flow
+.PHONY: all test unit signoff lock lock-full fine-reversed sizing plots solver-study crossings clean logic reset wire-study flow
 
 MODEL_BIN := build/model/adpll_model build/model/logic_bench
 
@@ -89,6 +90,18 @@ lock-full: all
 
 sizing:
 	$(PY) tools/sizing.py --out doc/sizing
+
+# The loop bench's planted fault (tests/faults/loop_fine_reversed.patch: the transistor run's fine
+# bus reversed), on a copy of the project's files in FR_DIR, bench loop at tt: about 20 minutes
+# wall, so not in CI. The copy's run must read correction_ok 0 and locked 0, and its settling run
+# (not patched) settle_locked 1. Result recorded in doc/runs/loop-fine-reversed.md.
+FR_DIR ?= build/fine-reversed
+fine-reversed:
+	rm -rf $(FR_DIR) && mkdir -p $(FR_DIR)
+	git ls-files -z | xargs -0 tar cf - | tar xf - -C $(FR_DIR)
+	cd $(FR_DIR) && patch -p1 < tests/faults/loop_fine_reversed.patch && $(MAKE) all
+	cd $(FR_DIR) && $(SIGNOFF) sim $(CONFIG) loop --corner tt > fine_reversed.log 2>&1 || true
+	$(PY) benches/fault_expect.py $(FR_DIR)/build/signoff/adpll.sim.loop/spec/values.csv correction_ok=0 locked=0 settle_locked=1
 
 # The loop bench's two runs, each rerun with one solver option loosened (or the tolerances at
 # ngspice's defaults), compared with the bench's own run on counts, codes, frequency and

@@ -18,9 +18,13 @@ the preset itself; the whole sweep stays in bench dco), the divider's ck-to-div 
    PHASE_STEPS TDC steps later at the edge that the first div edge after the restart is compared
    with (a phase step on top of the restart's own offset), until lock has risen and held
    LOCK_AFTER cycles. Gives lock, its time and the static phase error.
-2. Transistor run: every analog block on transistors, started in lock (transistor_run). Gives
-   the count of each division, the sign of the correction (the integrator's move against the
-   error), the spur over the locked updates and the power.
+2. Transistor run: every analog block on transistors, started in lock (transistor_run), with a
+   phase offset of OFFSET_STEPS TDC steps put in by the reference from its second edge (div late
+   at tt and ff, early at ss), over TRACK_UPDATES filter updates (ten reference cycles or more).
+   Gives the count of each division, the correction judged on the analog (analog_correction: the
+   ring's frequency between code arrivals against the code put out, each change's sign, and the
+   phase moving from its offset toward zero), the spur over the updates back within one code of
+   zero error, and the power.
 3. The model (task step) from the settling run's start (preset coarse and fine, the run's GF and
    KCKF, the first div edge's phase against ref), on the same parameter file, for as many cycles
    as the run has; it must
@@ -30,7 +34,7 @@ the preset itself; the whole sweep stays in bench dco), the divider's ck-to-div 
    opposite to the initial error).
 
 Prints locked (1 when the settling run locks and holds and the transistor run counts N and
-corrects with the right sign), spe_ps, spur_dbc, power_mw, each run's CPU seconds, and
+its analog corrects the offset), spe_ps, spur_dbc, power_mw, each run's CPU seconds, and
 model_settle_ns, tran_settle_ns, model_overshoot_ps, tran_overshoot_ps, settle_err_pct and
 overshoot_err_pct (|model - transistor| / transistor x 100). When the model can't be run or
 compared, those six are left out, the reason goes to stderr, and the bench exits 1 after the rest.
@@ -61,7 +65,8 @@ RESET_END = 3e-9        # rst_n released before the first ckr edge (ref's first 
 LOCK_HOLD = 32          # reference cycles the measured phase error must stay in its band to the end (lock's own count)
 LOCK_AFTER = 3          # reference cycles the settling run goes on after lock has risen (lock's own 32 in the band before it)
 SETTLE_MAX = 100        # reference cycles at most of the settling run (preset, pull-in, 32 to lock, LOCK_AFTER)
-TRACK_UPDATES = 6       # filter updates of the transistor run after its two blanked ones (over two reference periods for the spur fit, three for the correction's sign)
+TRACK_UPDATES = 10      # filter updates of the transistor run after its two blanked ones: with them it spans ten reference cycles or more (the specification's form)
+TRAN_MIN_CYCLES = 10    # the transistor run's least span after its start in lock, reference cycles
 LOCK_E = 4              # the logic's lock band on e (rtl/sequencer.sv)
 FINE_OFFSET = 0         # fine LSBs off the lock point at preset (the lock point's word, rounded)
 PHASE_STEPS = 6         # the settling run's reference phase step at the first compared edge, in TDC steps
@@ -552,11 +557,15 @@ def model_step(coarse, fine, gains, tran_err):
     return got["err"], figures
 
 
-def tran_deck(preset_n, preset_fine, gains, ic, stop, t_start=T_START, so=None):
+def tran_deck(preset_n, preset_fine, gains, ic, stop, t_start=T_START, so=None, offset_s=0.0):
     """The transistor run: every analog block on transistors, the logic through d_cosim. With a
-    logic library `so` built to start in lock, rst_n stays high; else the logic starts from reset."""
+    logic library `so` built to start in lock, rst_n stays high; else the logic starts from reset.
+    offset_s: a phase offset div - ref put in from the reference's second edge on (the reference
+    steps earlier by offset_s there), the first edge that a whole division is compared with."""
     p = " ".join(f"p{k}" for k in range(4, -1, -1))
-    lines = [".include kit.sp", "Vip vdd 0 {vdd}", *reference_lines(t_start, reset=so is None),
+    cycles = int(np.ceil((stop - t_start) / T_REF)) + 2
+    jump = (cycles, 1, -offset_s) if offset_s else None
+    lines = [".include kit.sp", "Vip vdd 0 {vdd}", *reference_lines(t_start, reset=so is None, jump=jump),
              "Xbias vdd 0 vdd_dco bias",
              f"Xdco vdd vdd_dco 0 {' '.join(control_nets(''))} ck_div ck_out dco",
              "Xob vdd 0 ck_out out outbuf",
@@ -646,15 +655,126 @@ def place_reference(ck_edges, t_after, lead):
     return float(later[0] - lead)
 
 
-def analyse_tran(name, first_div, first_update):
-    """Count, the logic's error and integrator at each update, and the spur over the locked cycles.
+CODE_EDGE_S = 5e-12     # half the dac bridge's 10 ps edge: the control source's mid-edge, as the DCO bench times it
+GUARD_S = 0.1e-9        # left out at each end of an interval: the ring's frequency moving to the new code
+MIN_PERIODS = 8         # ring periods an interval needs for its mean frequency
 
-    first_div: the time after which div edges start whole divisions; first_update: the time
-    after which the ckr edges are filter updates."""
+
+def code_arrivals(nodes, t_from, t_to, code_delay_s):
+    """When each new DCO code reaches the ring, and what it is: (arrival times (s), fine + dith
+    levels, coarse words) from the logic's outputs in the dump. A code change is the logic's output
+    change (any bit of fine, dith, row_on, row_sel or col), reached at the ring half the dac
+    bridge's edge and the DCO's measured code latency later (the DCO bench's preset run measures
+    it from its control source's mid-edge). The first entry is the code in force at t_from."""
+    fine_nets = bus_nets("d_fine", "", 8)
+    coarse_nets = bus_nets("d_row_on", "", 4) + bus_nets("d_row_sel", "", 4) + bus_nets("d_col", "", 8)
+    times = [t_from]
+    for net in fine_nets + ["d_dith"] + coarse_nets:
+        if net not in nodes:
+            raise ValueError(f"code_arrivals: no node {net} in the dump")
+        t = nodes[net][0]
+        times += list(t[(t > t_from) & (t < t_to)])
+    times = np.unique(np.round(np.asarray(times) / 1e-13) * 1e-13)   # bits that change together count once
+    read = times + 1e-13
+    level = vcd.bus(nodes, fine_nets, read) + vcd.bus(nodes, ["d_dith"], read)
+    coarse = vcd.bus(nodes, coarse_nets, read)
+    arrive = times + (CODE_EDGE_S + code_delay_s)
+    arrive[0] = t_from
+    return arrive, level.astype(float), coarse
+
+
+def interval_frequencies(edges, bounds, guard=GUARD_S, min_periods=MIN_PERIODS):
+    """The ring's mean frequency (Hz) in each interval [bounds[i], bounds[i+1]) between code
+    arrivals, from its rising edges within it less `guard` at each end: (edge count - 1) over the
+    time from the first to the last. NaN where fewer than min_periods periods lie inside. Raises
+    on bounds that are not ascending or edges that are not finite."""
+    e = np.asarray(edges, dtype=float)
+    b = np.asarray(bounds, dtype=float)
+    if e.ndim != 1 or b.ndim != 1 or len(b) < 2 or not np.all(np.isfinite(e)) or not np.all(np.isfinite(b)):
+        raise ValueError("interval_frequencies: edges and two or more bounds must be finite records")
+    if np.any(np.diff(b) <= 0) or np.any(np.diff(e) <= 0):
+        raise ValueError("interval_frequencies: bounds and edges must ascend")
+    f = np.full(len(b) - 1, np.nan)
+    for i, (lo, hi) in enumerate(zip(b[:-1], b[1:])):
+        inside = e[(e >= lo + guard) & (e <= hi - guard)]
+        if len(inside) > min_periods:
+            f[i] = (len(inside) - 1) / (inside[-1] - inside[0])
+    return f
+
+
+GAIN_BAND = (0.7, 1.3)  # the ring's measured gain on its code over K_f: within 30 %
+SIGN_MIN_LSB = 2        # a code change judged for its own sign: 2 LSB or more (one LSB sits at the fine row's DNL)
+FIRST_MIN_STEPS = 2     # the offset seen at the first update: 2 TDC steps or more, or no correction to judge
+MOVE_MIN = 0.25         # the phase must come from its first error toward zero by a quarter of it or more
+TAIL_CYCLES = 4         # the last cycles whose slope must point toward zero (when not within a step of it)
+
+
+def analog_correction(levels, f_hz, coarse, err_s, kf_hz, step_s):
+    """The loop's correction judged on the analog: the ring's frequency against the code put out,
+    and the phase div - ref against its offset.
+
+    levels, f_hz, coarse: each interval's fine + dith level, the ring's mean frequency (NaN where
+    not measured) and coarse word, in time order; err_s: div - ref at each reference edge from the
+    first updated one (s); kf_hz: the measured fine gain; step_s: the TDC step.
+      gain: the least-squares slope of f on the level over the intervals at the first coarse word,
+            over kf_hz; within GAIN_BAND. A level-based fit: the dither unit and the fine LSBs
+            about a level differ by the fine row's DNL (at ff the dither unit moved the ring
+            1.57 MHz against a mean K_f of 3.37), which a change-by-change ratio reads at full size.
+      signs: every change of SIGN_MIN_LSB or more between adjacent measured intervals moves the
+            ring its own way; one such change or more.
+      phase: the first error is FIRST_MIN_STEPS steps or more; the last lies MOVE_MIN of it or
+            more nearer zero (past zero counts), and the last TAIL_CYCLES cycles slope toward
+            zero or the last error lies within a step of it.
+    Returns a dict of the figures and ok; raises ValueError on garbled input."""
+    lv = np.asarray(levels, dtype=float)
+    f = np.asarray(f_hz, dtype=float)
+    cw = np.asarray(coarse)
+    err = np.asarray(err_s, dtype=float)
+    if not (lv.ndim == f.ndim == cw.ndim == err.ndim == 1) or not len(lv) == len(f) == len(cw):
+        raise ValueError("analog_correction: levels, frequencies and coarse words must be records of one length")
+    if not np.all(np.isfinite(lv)) or not np.all(np.isfinite(err)) or np.any(f[np.isfinite(f)] <= 0):
+        raise ValueError("analog_correction: a level or an error is not finite, or a frequency is not positive")
+    if not (kf_hz > 0 and step_s > 0):
+        raise ValueError("analog_correction: the fine gain and the TDC step must be positive")
+    if len(err) < TAIL_CYCLES + 1:
+        raise ValueError(f"analog_correction: fewer than {TAIL_CYCLES + 1} cycles of phase error")
+    out = {"gain": float("nan"), "gain_ok": False, "sign_changes": 0, "sign_wrong": 0, "signs_ok": False}
+    use = np.isfinite(f) & (cw == cw[0])
+    if len(np.unique(lv[use])) >= 3:
+        slope = np.polyfit(lv[use], f[use], 1)[0]
+        out["gain"] = float(slope / kf_hz)
+        out["gain_ok"] = GAIN_BAND[0] <= out["gain"] <= GAIN_BAND[1]
+    for i in range(len(lv) - 1):
+        dl = lv[i + 1] - lv[i]
+        if abs(dl) >= SIGN_MIN_LSB and use[i] and use[i + 1]:
+            out["sign_changes"] += 1
+            out["sign_wrong"] += int(np.sign(f[i + 1] - f[i]) != np.sign(dl))
+    out["signs_ok"] = out["sign_changes"] > 0 and out["sign_wrong"] == 0
+    first, last = err[0], err[-1]
+    out["first_ps"], out["last_ps"] = first * 1e12, last * 1e12
+    out["moved"] = float((first - last) / first) if first else float("nan")
+    tail = np.polyfit(np.arange(TAIL_CYCLES), err[-TAIL_CYCLES:], 1)[0]
+    out["tail_ps_per_cycle"] = tail * 1e12
+    out["phase_ok"] = bool(abs(first) >= FIRST_MIN_STEPS * step_s and out["moved"] >= MOVE_MIN
+                           and (abs(last) <= step_s or tail * last < 0))
+    out["ok"] = bool(out["gain_ok"] and out["signs_ok"] and out["phase_ok"])
+    return out
+
+
+SPUR_E = 1              # the spur is taken over the updates back within one code of zero error
+
+
+def analyse_tran(name, first_div, first_update, t_settled, code_delay_s):
+    """Count, the phase error at each reference edge, the ring's frequency between code arrivals,
+    the logic's error at each update, and the spur over the updates back within SPUR_E.
+
+    first_div: the time after which div edges start whole divisions; first_update: the time after
+    which the ckr edges are filter updates; t_settled: the ring has settled from its start kick."""
     folder = spicelib.workdir()
     vdd = spicelib.param("vdd")
     wave = measure.read_wrdata(folder / f"{name}.dat", ["v(ref)", "v(div)", "v(ck_div)", "v(out)"], single_scale=True)
     t = wave["time"]
+    ref = measure.edges(t, wave["v(ref)"], vdd / 2)
     div = measure.edges(t, wave["v(div)"], vdd / 2)
     ck = measure.edges(t, wave["v(ck_div)"], vdd / 2)
     out = measure.edges(t, wave["v(out)"], vdd / 2)
@@ -665,19 +785,33 @@ def analyse_tran(name, first_div, first_update):
     except ValueError as error:   # too few div edges to count: no count, which the lock decision takes as wrong
         print(f"loop bench: the transistor run gives no count: {error}", file=sys.stderr)
         counts = []
-    # the logic's error and integrator just after each update (both registered at the same ckr edge)
+    # the logic's error just after each update (it chooses the spur's window only)
     ckr_t, ckr_v = nodes["d_ckr"]
     updates = ckr_t[(ckr_v == 1) & (ckr_t > first_update) & (ckr_t < t[-1] - 0.5e-9)]
     e = vcd.signed(vcd.bus(nodes, bus_nets("d_e", "", 5), updates + 0.5e-9), 5)
-    integ = vcd.bus(nodes, bus_nets("d_i", "", 12), updates + 0.5e-9) / 16.0
+    # div - ref at each reference edge that an update reads (the first update reads the edge half
+    # a period before it), and the ring between code arrivals
+    err = measure.phase_error(ref[(ref > updates[0] - T_REF)], track_div) if len(updates) else np.array([])
+    arrive, level, coarse = code_arrivals(nodes, t_settled, t[-1], code_delay_s)
+    f = interval_frequencies(out, np.append(arrive, t[-1]))
     spur, spur_from = None, None
     try:
-        spur_from = locked_from(e)
+        spur_from = locked_from(e, band=SPUR_E)
         window = out[out > updates[spur_from]]
         spur = measure.spur_dbc(window, 1 / np.mean(np.diff(window)), F_REF)
     except ValueError as error:
         print(f"loop bench: the transistor run gives no spur: {error}", file=sys.stderr)
-    return {"counts": counts, "e": e, "integ": integ, "spur": spur, "spur_from": spur_from}
+    return {"counts": counts, "e": e, "err": err, "level": level, "coarse": coarse, "f": f,
+            "arrive": arrive, "spur": spur, "spur_from": spur_from}
+
+
+def print_correction(tran, lock_fine):
+    """The transistor run's correction as a table on stdout (comment lines, no figures)."""
+    print("# transistor run: div - ref at each updated reference edge (ps)")
+    print("#   " + " ".join(f"{x * 1e12:.1f}" for x in tran["err"]))
+    print(f"# the ring between code arrivals (lock point fine {lock_fine:.2f}): arrival ns, fine + dith, coarse, MHz")
+    for t, lv, cw, f in zip(tran["arrive"], tran["level"], tran["coarse"], tran["f"]):
+        print(f"#   {t * 1e9:8.3f} {lv:5.0f} {cw:6d} {f / 1e6:10.2f}")
 
 
 def locked_from(e, band=LOCK_E):
@@ -693,32 +827,6 @@ def locked_from(e, band=LOCK_E):
     return int(outside[-1]) + 1 if len(outside) else 0
 
 
-HANDOVER_LSB = 16   # an integrator move larger than this is a hand-over (beta x 4 x 16 = 1.2 LSB at most)
-
-
-def correction_ok(e, integ):
-    """The integrator moved the way that cancels the TDC's error: over the updates without a
-    hand-over, its summed move has the sign of the summed error (e > 0: div late, code up).
-
-    e[k] and integ[k] are read after update k: integ[k] - integ[k-1] = beta e[k]. Judged on the
-    integrator, not on the fine code, whose proportional part relaxes as the error shrinks. No
-    error to correct, or a summed error of zero, is not a correction: False."""
-    e = np.asarray(e, dtype=float)
-    integ = np.asarray(integ, dtype=float)
-    if e.shape != integ.shape or e.ndim != 1 or not np.all(np.isfinite(e)) or not np.all(np.isfinite(integ)):
-        raise ValueError("correction_ok: e and the integrator must be finite records of one length")
-    if len(e) < 3:
-        print("loop bench: fewer than three updates to judge the correction on", file=sys.stderr)
-        return False
-    move = np.diff(integ)
-    keep = np.abs(move) <= HANDOVER_LSB
-    moved, error = move[keep].sum(), e[1:][keep].sum()
-    if error == 0 or moved == 0:
-        print("loop bench: the transistor run shows no error or no integrator move to judge", file=sys.stderr)
-        return False
-    return bool(np.sign(moved) == np.sign(error))
-
-
 def lock_point(preset_fine, f_preset_ghz, kf_mhz):
     """The fine word (LSBs, with its fraction) at which the preset code gives N f_ref: the preset's
     fine word less its measured frequency error over K_f."""
@@ -730,15 +838,30 @@ def lock_point(preset_fine, f_preset_ghz, kf_mhz):
 PLACE_AT = 1.6e-9   # the ring has settled from its kick (about 0.7 ns): the reference is placed after this
 
 
-def transistor_run(preset_n, preset_fine, gains, f_preset_ghz, kf_mhz, full):
+OFFSET_STEPS = 4        # the transistor run's phase offset, TDC steps
+OFFSET_SIGN = {"tt": 1, "ss": -1, "ff": 1}   # its sign (div - ref) at each corner: both signs are run
+
+
+def tran_offset_s(corner, step_s):
+    """The transistor run's phase offset div - ref (s) at a corner: OFFSET_STEPS TDC steps, of
+    the corner's sign."""
+    if corner not in OFFSET_SIGN:
+        raise ValueError(f"no sign of the transistor run's offset at corner {corner}")
+    if not step_s > 0:
+        raise ValueError("tran_offset_s: the TDC step must be positive")
+    return OFFSET_SIGN[corner] * OFFSET_STEPS * step_s
+
+
+def transistor_run(preset_n, preset_fine, gains, f_preset_ghz, kf_mhz, step_s, full):
     """The transistor run: (measures, CPU seconds, reference cycles, first_div, first_update).
 
     Started in lock: the logic by its wrapper, the ring by its kick, the divider held with
     restart low; a short first run of the same deck (ref held off) gives the ring's ck edges, and
     the reference's first rising edge is placed ahead of one of them by the mean of the restart
     flops' two apertures (rising and falling ck edge) plus T_dco/4, mid-way in the half-period
-    window in which that rising edge takes the release; the first error is the divider's restart
-    offset.
+    window in which that rising edge takes the release. From its second edge on, the reference
+    steps by the corner's offset (tran_offset_s), so the first update sees that offset on top of
+    the divider's restart offset.
     The integrator starts at the lock point's fine word: the preset code's, less its measured
     frequency error over K_f. With full, the whole lock from reset, the preset walk and FINE_OFFSET off the lock point."""
     import dco
@@ -766,7 +889,9 @@ def transistor_run(preset_n, preset_fine, gains, f_preset_ghz, kf_mhz, full):
     t_start = place_reference(measure.edges(wave["time"], wave["v(ck_div)"], spicelib.param("vdd") / 2), PLACE_AT, lead)
     # ckr edges at t_start + (k + 1/2) T_ref: k = 0, 1 blanked, updates k = 2 .. TRACK_UPDATES + 1
     stop = t_start + (TRACK_UPDATES + 1.5) * T_REF + 0.6e-9
-    lines, _ = tran_deck(preset_n, int(lock_fine), gains, ic, stop, t_start=t_start, so=so)
+    offset = tran_offset_s(corner, step_s)
+    spicelib.figure("tran_offset_ps", offset * 1e12)
+    lines, _ = tran_deck(preset_n, int(lock_fine), gains, ic, stop, t_start=t_start, so=so, offset_s=offset)
     values, cpu, _ = run_deck("loop_tran", lines, stop, ["ref", "div", "ck_div", "out"], minutes=75, max_step="3p",
                               options=OPTIONS_TRAN, meas=meas(stop))
     spicelib.figure("tran_ref_start_ns", t_start * 1e9)
@@ -810,7 +935,7 @@ def main():
         lambda: run_deck("loop_settle", settle_lines, settle_stop, ["ref", "div"], minutes=75,
                          max_step=SETTLE_STEP.get(spicelib.corner(), "5p"),
                          options=OPTIONS_SETTLE, stop_when=("lock_end", 0.75 * spicelib.param("vdd"))),
-        lambda: transistor_run(preset_n, preset_fine, gains, dco_fig["f_preset_ghz"], p["kf"], full))
+        lambda: transistor_run(preset_n, preset_fine, gains, dco_fig["f_preset_ghz"], p["kf"], step_ps * 1e-12, full))
     # 4. the settling run: lock, its time and the static phase error of its settled end (S2)
     settle = analyse_settle("loop_settle", step_ps)
     settle_cycles = (end_settle - T_START) / T_REF
@@ -845,11 +970,13 @@ def main():
     except (ValueError, OSError) as error:
         print(f"loop bench: no comparison of the model with the settling run: {error}", file=sys.stderr)
         compared = False
-    # 6. the transistor run: count, sign of the correction, spur and power
+    # 6. the transistor run: count, the correction judged on the ring and the phase, spur and power
     spicelib.figure("tran_cycles", cycles)
     spicelib.figure("cpu_tran_s", cpu_tran)
     spicelib.figure("sec_per_cycle_tran", cpu_tran / cycles)
-    tran = analyse_tran("loop_tran", first_div, first_update)
+    if cycles < TRAN_MIN_CYCLES and not full:
+        raise ValueError(f"the transistor run spans {cycles:.2f} reference cycles, under {TRAN_MIN_CYCLES}")
+    tran = analyse_tran("loop_tran", first_div, first_update, PLACE_AT, code_delay)
     count_ok = bool(tran["counts"]) and all(n == N_DIV for n in tran["counts"])
     if tran["counts"]:
         spicelib.figure("count_min", min(tran["counts"]))
@@ -859,13 +986,24 @@ def main():
         spicelib.figure("tran_updates", len(tran["e"]))
         spicelib.figure("tran_e_first", tran["e"][0])
         spicelib.figure("tran_e_last", tran["e"][-1])
-        spicelib.figure("tran_integ_move_lsb", tran["integ"][-1] - tran["integ"][0])
-    sign_ok = correction_ok(tran["e"], tran["integ"])
+    print_correction(tran, lock_point(preset_fine, dco_fig["f_preset_ghz"], p["kf"]))
+    try:
+        judged = analog_correction(tran["level"], tran["f"], tran["coarse"], tran["err"][:len(tran["e"])],
+                                   p["kf"] * 1e6, step_ps * 1e-12)
+    except ValueError as error:
+        print(f"loop bench: the transistor run's correction can't be judged: {error}", file=sys.stderr)
+        judged = {"ok": False}
+    for name, key in (("tran_gain", "gain"), ("tran_sign_changes", "sign_changes"), ("tran_sign_wrong", "sign_wrong"),
+                      ("tran_phase_first_ps", "first_ps"), ("tran_phase_last_ps", "last_ps"),
+                      ("tran_phase_moved", "moved"), ("tran_tail_ps_per_cycle", "tail_ps_per_cycle")):
+        if key in judged and np.isfinite(judged[key]):
+            spicelib.figure(name, judged[key])
+    sign_ok = judged["ok"]
     spicelib.figure("correction_ok", int(sign_ok))
     spicelib.figure("power_mw", -values["iavg"] * spicelib.param("vdd") * 1e3)
     if tran["spur"] is not None:
         spicelib.figure("spur_dbc", tran["spur"])
-        spicelib.figure("spur_cycles", len(tran["e"]) - tran["spur_from"])
+        spicelib.figure("spur_updates", len(tran["e"]) - tran["spur_from"])
     spicelib.figure("locked", int(settled and count_ok and sign_ok))
     return 0 if compared else 1
 

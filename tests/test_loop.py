@@ -1,5 +1,6 @@
-"""Short tests of the loop bench's own judgements (benches/loop.py): the sign of the correction,
-the locked part of a record, the spur over it, and the transistor run's length."""
+"""Short tests of the loop bench's own judgements (benches/loop.py): the transistor run's correction
+judged on the ring and the phase, the locked part of a record, the spur over it, and the settling
+run's comparison with the model."""
 
 import sys
 import unittest
@@ -11,50 +12,174 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import loop  # noqa: E402
 import measure  # noqa: E402
 
-BETA_GEAR = 4 * 74 / 4096          # rtl/pi_filter.sv's beta with the gear shift, LSB a code of e
+T_REF_S = 4e-9
+F_LOCK, KF, STEP = 6e9, 3.0e6, 7.3e-12
 
 
-def integrator(e, start=100.0, beta=BETA_GEAR, jumps=None):
-    """The integrator read after each update, in 1/16 LSB steps, as the logic's read-back gives it."""
-    i = start + beta * np.cumsum(e)
-    for k, lsb in (jumps or {}).items():
-        i[k:] += lsb
-    return np.floor(i * 16) / 16
+def correcting_loop(offset_s, kf_ring=KF, cycles=10, lock=150.4, alpha=2.0, beta=0.15):
+    """A sampled loop correcting a phase offset: each cycle the code (fine + dith, whole LSBs)
+    is the lock point plus a proportional and an integral part of div - ref in TDC steps, the ring
+    runs at F_LOCK + kf_ring (code - lock) for the cycle, and div - ref falls by the cycle's
+    frequency error over F_LOCK times T_ref. Returns (levels, ring frequencies, errors)."""
+    err, integ, levels, freqs = [offset_s], 0.0, [], []
+    for _ in range(cycles):
+        x = err[-1] / STEP
+        integ += beta * x
+        level = float(np.round(lock + alpha * x + integ))
+        f = F_LOCK + kf_ring * (level - lock)
+        levels.append(level)
+        freqs.append(f)
+        err.append(err[-1] - (f - F_LOCK) / F_LOCK * T_REF_S)
+    return np.array(levels), np.array(freqs), np.array(err[:cycles])
 
 
-class CorrectionTest(unittest.TestCase):
-    R10 = [12, 11, 8, 3, -2, -5, -7, -8, -8]   # a correct loop ringing down (fine moved +16 ... -10)
+class AnalogCorrectionTest(unittest.TestCase):
+    """The transistor run's correction judged on the ring and the phase (loop.analog_correction)."""
 
-    def test_ringing_loop_is_right(self):
-        self.assertTrue(loop.correction_ok(self.R10, integrator(self.R10)))
+    def judge(self, levels, f, err, kf=KF):
+        return loop.analog_correction(levels, f, np.zeros(len(levels), dtype=int), err, kf, STEP)
 
-    def test_swapped_sign_is_wrong(self):
-        self.assertFalse(loop.correction_ok(self.R10, integrator(self.R10, beta=-BETA_GEAR)))
+    def test_late_and_early_both_right(self):
+        for sign in (1, -1):
+            lv, f, err = correcting_loop(sign * 4 * STEP)
+            got = self.judge(lv, f, err)
+            self.assertTrue(got["ok"], got)
+            self.assertAlmostEqual(got["gain"], 1.0, delta=0.01)
+            self.assertGreater(got["sign_changes"], 0)
+            self.assertEqual(got["sign_wrong"], 0)
+            self.assertAlmostEqual(got["first_ps"], sign * 4 * STEP * 1e12, places=6)
 
-    def test_late_and_early_both_ways(self):
-        late = [8, 7, 6, 5, 4, 4, 3, 2, 2, 1]
-        early = [-x for x in late]
-        self.assertTrue(loop.correction_ok(late, integrator(late)))
-        self.assertTrue(loop.correction_ok(early, integrator(early)))
-        self.assertFalse(loop.correction_ok(late, integrator(early)))
-        self.assertFalse(loop.correction_ok(early, integrator(late)))
+    def test_ring_the_wrong_way_fails(self):
+        lv, f, err = correcting_loop(4 * STEP)
+        got = self.judge(lv, 2 * F_LOCK - f, err)          # the ring moves against its code
+        self.assertFalse(got["ok"])
+        self.assertFalse(got["gain_ok"])
+        self.assertGreater(got["sign_wrong"], 0)
 
-    def test_hand_over_is_left_out(self):
-        # a small positive error and a hand-over down of 91 LSB in the middle: still a right correction
-        e = [3, 3, 2, 2, 2, 1, 1, 1, 1, 1]
-        self.assertTrue(loop.correction_ok(e, integrator(e, jumps={5: -91.0})))
-        self.assertFalse(loop.correction_ok(e, integrator(e, beta=-BETA_GEAR, jumps={5: 91.0})))
+    def test_twice_or_half_the_gain_fails(self):
+        lv, f, err = correcting_loop(-4 * STEP)
+        for scale in (2.0, 0.5):
+            with self.subTest(scale=scale):
+                got = self.judge(lv, F_LOCK + scale * (f - F_LOCK), err)
+                self.assertAlmostEqual(got["gain"], scale, delta=0.01)
+                self.assertFalse(got["ok"])
+        # the same records against a K_f twice the ring's: half the gain, and a miss
+        self.assertAlmostEqual(self.judge(lv, f, err, kf=2 * KF)["gain"], 0.5, delta=0.01)
 
-    def test_nothing_to_judge(self):
-        zero = [0] * 8
-        self.assertFalse(loop.correction_ok(zero, integrator(zero)))
-        self.assertFalse(loop.correction_ok([5, 4], integrator([5, 4])))
+    def test_ring_not_following_fails(self):
+        lv, _, err = correcting_loop(4 * STEP)
+        got = self.judge(lv, np.full(len(lv), F_LOCK), err)
+        self.assertFalse(got["ok"])
+        self.assertAlmostEqual(got["gain"], 0.0, delta=1e-9)
 
-    def test_garbled_input(self):
+    def test_phase_standing_or_growing_fails(self):
+        lv, f, err = correcting_loop(4 * STEP)
+        standing = np.full(len(err), err[0])
+        growing = err[0] + (err[0] - err)                    # moves away from zero as fast as the loop brings it in
+        for name, e in (("standing", standing), ("growing", growing)):
+            with self.subTest(name):
+                got = self.judge(lv, f, e)
+                self.assertFalse(got["phase_ok"])
+                self.assertFalse(got["ok"])
+
+    def test_offset_too_small_to_judge(self):
+        lv, f, err = correcting_loop(1.5 * STEP)
+        self.assertFalse(self.judge(lv, f, err)["phase_ok"])
+
+    def test_other_coarse_word_and_unmeasured_intervals_left_out(self):
+        lv, f, err = correcting_loop(4 * STEP)
+        coarse = np.zeros(len(lv), dtype=int)
+        f2, coarse[-1] = f.copy(), 1
+        f2[-1] = 7e9                                          # a hand-over: not on this coarse word's law
+        f2[2] = np.nan
+        got = loop.analog_correction(lv, f2, coarse, err, KF, STEP)
+        self.assertTrue(got["ok"], got)
+        self.assertAlmostEqual(got["gain"], 1.0, delta=0.01)
+
+    def test_no_code_change_is_no_correction(self):
+        n = 8
+        got = self.judge(np.full(n, 150.0), np.full(n, F_LOCK), np.linspace(30e-12, 10e-12, n))
+        self.assertFalse(got["ok"])
+        self.assertEqual(got["sign_changes"], 0)
+
+    def test_garbled_input_fails(self):
+        lv, f, err = correcting_loop(4 * STEP)
+        bad = [(lv[:-1], f, err), (lv, f, err[:3]), (np.append(lv[:-1], np.nan), f, err),
+               (lv, -f, err), (lv, f, np.append(err[:-1], np.inf))]
+        for args in bad:
+            with self.assertRaises(ValueError):
+                self.judge(*args)
         with self.assertRaises(ValueError):
-            loop.correction_ok([1, 2, 3], [100.0, 100.1])
+            loop.analog_correction(lv, f, np.zeros(len(lv), dtype=int), err, 0.0, STEP)
+
+
+class IntervalFrequencyTest(unittest.TestCase):
+    def test_known_frequencies(self):
+        # 6.000 GHz for 4 ns, then 6.003 GHz for 4 ns: each interval's mean, the guard leaving out the change
+        first = np.arange(1, 25) / 6.000e9
+        second = first[-1] + np.arange(1, 25) / 6.003e9
+        bounds = [0.0, first[-1] + 1e-13, second[-1] + 1e-13]
+        f = loop.interval_frequencies(np.concatenate([first, second]), bounds)
+        self.assertAlmostEqual(f[0] / 1e6, 6000.0, places=3)
+        self.assertAlmostEqual(f[1] / 1e6, 6003.0, places=3)
+
+    def test_short_interval_is_not_measured(self):
+        edges = np.arange(1, 49) / 6e9
+        f = loop.interval_frequencies(edges, [0.0, 1.0e-9, 8.1e-9])
+        self.assertTrue(np.isnan(f[0]))           # 6 periods, less the guard: under MIN_PERIODS
+        self.assertAlmostEqual(f[1] / 1e9, 6.0, places=6)
+
+    def test_garbled_input_fails(self):
+        edges = np.arange(1, 49) / 6e9
+        for bounds in ([0.0], [0.0, 4e-9, 2e-9], [0.0, np.nan, 8e-9]):
+            with self.assertRaises(ValueError):
+                loop.interval_frequencies(edges, bounds)
         with self.assertRaises(ValueError):
-            loop.correction_ok([1, 2, 3], [100.0, float("nan"), 100.2])
+            loop.interval_frequencies(edges[::-1], [0.0, 8e-9])
+
+
+class CodeArrivalTest(unittest.TestCase):
+    """The codes put out, as the dump holds them, and when they reach the ring."""
+
+    def nodes(self):
+        def bits(net, width, changes):
+            # changes: [(time, value)], the bus's value from each time on
+            return {f"{net}{b}": (np.array([t for t, _ in changes]), np.array([(v >> b) & 1 for _, v in changes]))
+                    for b in range(width)}
+        n = bits("d_fine", 8, [(0.0, 150), (10.5e-9, 153), (14.5e-9, 151)])
+        n |= bits("d_dith", 1, [(0.0, 0), (10.5e-9, 1), (18.5e-9, 0)])
+        n["d_dith"] = n.pop("d_dith0")
+        for net, width in (("d_row_on", 4), ("d_row_sel", 4), ("d_col", 8)):
+            n |= bits(net, width, [(0.0, 3)])
+        return n
+
+    def test_levels_and_times(self):
+        t, level, coarse = loop.code_arrivals(self.nodes(), 1.6e-9, 30e-9, 20e-12)
+        self.assertEqual(list(level), [150, 154, 152, 151])
+        self.assertEqual(len(set(coarse)), 1)
+        late = loop.CODE_EDGE_S + 20e-12
+        self.assertAlmostEqual(t[0], 1.6e-9, delta=1e-15)
+        for got, want in zip(t[1:], (10.5e-9, 14.5e-9, 18.5e-9)):
+            self.assertAlmostEqual(got, want + late, delta=1e-15)
+
+    def test_missing_node_fails(self):
+        n = self.nodes()
+        del n["d_fine3"]
+        with self.assertRaises(ValueError):
+            loop.code_arrivals(n, 1.6e-9, 30e-9, 20e-12)
+
+
+class OffsetTest(unittest.TestCase):
+    def test_both_signs_over_the_corners(self):
+        self.assertAlmostEqual(loop.tran_offset_s("tt", 7.31e-12), 29.24e-12, delta=1e-18)   # div late
+        self.assertAlmostEqual(loop.tran_offset_s("ss", 10.08e-12), -40.32e-12, delta=1e-18)  # div early
+        self.assertGreater(loop.tran_offset_s("ff", 5.6e-12), 0)
+
+    def test_unknown_corner_or_no_step_fails(self):
+        with self.assertRaises(ValueError):
+            loop.tran_offset_s("nokit", 7.3e-12)
+        with self.assertRaises(ValueError):
+            loop.tran_offset_s("tt", 0.0)
 
 
 class LockedFromTest(unittest.TestCase):
