@@ -101,7 +101,7 @@ fine-reversed:
 	git ls-files -z | xargs -0 tar cf - | tar xf - -C $(FR_DIR)
 	cd $(FR_DIR) && patch -p1 < tests/faults/loop_fine_reversed.patch && $(MAKE) all
 	cd $(FR_DIR) && $(SIGNOFF) sim $(CONFIG) loop --corner tt > fine_reversed.log 2>&1 || true
-	$(PY) benches/fault_expect.py $(FR_DIR)/build/signoff/adpll.sim.loop/spec/values.csv correction_ok=0 locked=0 settle_locked=1
+	$(PY) tools/fault_expect.py $(FR_DIR)/build/signoff/adpll.sim.loop/spec/loop/tt/command.log correction_ok=0 locked=0 settle_locked=1
 
 # The loop bench's two runs, each rerun with one solver option loosened (or the tolerances at
 # ngspice's defaults), compared with the bench's own run on counts, codes, frequency and
