@@ -703,7 +703,7 @@ def interval_frequencies(edges, bounds, guard=GUARD_S, min_periods=MIN_PERIODS):
 
 
 GAIN_BAND = (0.7, 1.3)  # the ring's measured gain on its code over K_f: within 30 %
-SIGN_MIN_LSB = 2        # a code change judged for its own sign: 2 LSB or more (one LSB sits at the fine row's DNL)
+SIGN_MIN_LSB = 1        # a code change judged for its own sign: every change (the ring must be monotonic in its code)
 FIRST_MIN_STEPS = 2     # the offset seen at the first update: 2 TDC steps or more, or no correction to judge
 MOVE_MIN = 0.25         # the phase must come from its first error toward zero by a quarter of it or more
 TAIL_CYCLES = 4         # the last cycles whose slope must point toward zero (when not within a step of it)
@@ -717,11 +717,12 @@ def analog_correction(levels, f_hz, coarse, err_s, kf_hz, step_s):
     not measured) and coarse word, in time order; err_s: div - ref at each reference edge from the
     first updated one (s); kf_hz: the measured fine gain; step_s: the TDC step.
       gain: the least-squares slope of f on the level over the intervals at the first coarse word,
-            over kf_hz; within GAIN_BAND. A level-based fit: the dither unit and the fine LSBs
-            about a level differ by the fine row's DNL (at ff the dither unit moved the ring
-            1.57 MHz against a mean K_f of 3.37), which a change-by-change ratio reads at full size.
-      signs: every change of SIGN_MIN_LSB or more between adjacent measured intervals moves the
-            ring its own way; one such change or more.
+            over kf_hz; within GAIN_BAND. A fit over every level the run visits, as the loop's
+            gain is: a change-by-change ratio reads each bit's own weight (at ff the dither unit
+            moved the ring 1.5 MHz and fine 151 -> 153 8.0 MHz, against a mean K_f of 3.37). This
+            form was chosen after a run at ff had read 0.64 change by change and 1.02 by levels.
+      signs: every change between adjacent measured intervals moves the ring its own way; one
+            change or more.
       phase: the first error is FIRST_MIN_STEPS steps or more; the last lies MOVE_MIN of it or
             more nearer zero (past zero counts), and the last TAIL_CYCLES cycles slope toward
             zero or the last error lies within a step of it.

@@ -113,6 +113,36 @@ class AnalogCorrectionTest(unittest.TestCase):
             loop.analog_correction(lv, f, np.zeros(len(lv), dtype=int), err, 0.0, STEP)
 
 
+class TransistorRecordTest(unittest.TestCase):
+    """The transistor runs' own records at ss and ff (bench loop, schematic, 2026-12-22): the ring's
+    frequency between code arrivals against fine + dith, and div - ref at the updated edges."""
+
+    SS = ([101, 99, 98, 99, 98, 100, 99, 100, 99],
+          [6000.31, 5996.58, 5996.21, 5996.46, 5996.28, 5996.91, 5996.55, 5996.96, 5996.64],
+          [-30.1, -29.2, -26.7, -24.2, -21.9, -19.5, -17.3, -15.3, -13.2, -11.0], 1.85172e6, 10.0847e-12)
+    FF = ([151, 152, 153, 154, 153, 154, 153, 154, 153],
+          [5993.55, 5994.81, 6001.55, 6003.11, 6001.63, 6003.09, 6001.06, 6003.18, 6001.62],
+          [21.8, 23.0, 21.9, 20.4, 18.7, 17.7, 16.2, 14.6, 13.0, 11.4], 3.36899e6, 5.59861e-12)
+
+    def judge(self, record):
+        lv, f, err, kf, step = record
+        return loop.analog_correction(lv, np.array(f) * 1e6, np.zeros(len(lv), dtype=int), np.array(err) * 1e-12, kf, step)
+
+    def test_ss_ring_moves_under_its_gain(self):
+        got = self.judge(self.SS)
+        self.assertAlmostEqual(got["gain"], 0.573, delta=0.002)   # the ring's fine LSB and dither unit near fine 99
+        self.assertEqual((got["sign_changes"], got["sign_wrong"]), (8, 0))
+        self.assertTrue(got["phase_ok"])
+        self.assertFalse(got["ok"])
+
+    def test_ff_corrects(self):
+        got = self.judge(self.FF)
+        self.assertAlmostEqual(got["gain"], 1.020, delta=0.002)
+        self.assertEqual((got["sign_changes"], got["sign_wrong"]), (8, 0))
+        self.assertAlmostEqual(got["moved"], (21.8 - 11.4) / 21.8, places=9)
+        self.assertTrue(got["ok"])
+
+
 class IntervalFrequencyTest(unittest.TestCase):
     def test_known_frequencies(self):
         # 6.000 GHz for 4 ns, then 6.003 GHz for 4 ns: each interval's mean, the guard leaving out the change
