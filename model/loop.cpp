@@ -1,5 +1,6 @@
 #include "loop.h"
 
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
 
@@ -97,12 +98,22 @@ void Loop::advance(double t) {
     t_ = t;
 }
 
-// The TDC: div - ref plus its offset, in steps around the zero code, into a thermometer of 32
-// taps; beyond the line it saturates (all ones or none). The sign wrap at +-T_ref/2 comes from
-// the pairing window: a div edge later than half a period after ref k is compared with ref k+1.
+// The TDC: div - ref plus its offset into a thermometer of 32 taps; beyond the line it saturates
+// (all ones or none). With measured thresholds (tdc_thresholds_s, the TDC bench's transfer) the
+// ones are the thresholds below it, tap k reading 1 when div - ref + offset > th[k]; without them,
+// the uniform law: its steps around the zero code, rounded. The loop bench always gives the
+// thresholds; the other benches' parameter files keep the uniform law. The sign wrap at +-T_ref/2
+// comes from the pairing window: a div edge later than half a period after ref k is compared with
+// ref k+1.
 uint32_t Loop::taps(double dt) const {
-    double x = p_.tdc_zero_code + (dt + p_.tdc_offset_s) / p_.tdc_step_s;
-    long ones = std::lround(std::floor(x + 0.5));
+    long ones;
+    if (!p_.tdc_thresholds_s.empty()) {
+        const auto& th = p_.tdc_thresholds_s;
+        ones = std::lower_bound(th.begin(), th.end(), dt + p_.tdc_offset_s) - th.begin();
+    } else {
+        double x = p_.tdc_zero_code + (dt + p_.tdc_offset_s) / p_.tdc_step_s;
+        ones = std::lround(std::floor(x + 0.5));
+    }
     if (ones < 0) ones = 0;
     if (ones > 32) ones = 32;
     return ones == 32 ? 0xffffffffu : ((1u << ones) - 1);

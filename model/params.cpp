@@ -48,7 +48,9 @@ Params read_params(const std::string& path) {
     const std::set<std::string> known = {
         "corner", "f_ref_hz", "units", "dco_f0_hz", "dco_kf_n", "dco_kf_hz", "code_delay_s",
         "div_delay_s", "div_restart_frac", "tdc_step_s", "tdc_zero_code", "tdc_offset_s",
-        "dco_pn_dbc_1mhz", "dco_flicker_corner_hz"};
+        "dco_pn_dbc_1mhz", "dco_flicker_corner_hz", "tdc_thresholds_s"};
+    // keys that may be left out: the TDC's measured thresholds (without them, the uniform law)
+    const std::set<std::string> optional = {"tdc_thresholds_s"};
     std::map<std::string, Field> got;
     std::string text;
     int line = 0;
@@ -78,7 +80,7 @@ Params read_params(const std::string& path) {
         got[key] = Field{std::vector<std::string>(words.begin() + 2, words.end()), line};
     }
     for (const auto& k : known)
-        if (!got.count(k)) throw std::runtime_error(path + ": missing key '" + k + "'");
+        if (!got.count(k) && !optional.count(k)) throw std::runtime_error(path + ": missing key '" + k + "'");
 
     auto where = [&](const std::string& k) { return path + ":" + std::to_string(got[k].line) + " " + k; };
     auto list = [&](const std::string& k) {
@@ -119,6 +121,16 @@ Params read_params(const std::string& path) {
     p.tdc_step_s = positive("tdc_step_s");
     p.tdc_zero_code = one("tdc_zero_code");
     p.tdc_offset_s = one("tdc_offset_s");
+    if (got.count("tdc_thresholds_s")) {
+        p.tdc_thresholds_s = list("tdc_thresholds_s");
+        if (p.tdc_thresholds_s.size() != 32)
+            throw std::runtime_error(where("tdc_thresholds_s") + ": 32 thresholds expected, " +
+                                     std::to_string(p.tdc_thresholds_s.size()) + " given");
+        for (size_t i = 1; i < p.tdc_thresholds_s.size(); ++i)
+            if (!(p.tdc_thresholds_s[i] > p.tdc_thresholds_s[i - 1]))
+                throw std::runtime_error(where("tdc_thresholds_s") + ": must rise strictly (threshold " +
+                                         std::to_string(i) + " is not above the one before)");
+    }
     double t_ref = 1 / p.f_ref_hz;
     if (p.code_delay_s < 0 || p.code_delay_s >= t_ref / 2)
         throw std::runtime_error(where("code_delay_s") + ": must lie in 0 .. T_ref/2");

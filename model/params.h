@@ -16,6 +16,8 @@ struct Params {
     double tdc_step_s = 0;
     double tdc_zero_code = 0;          // ones at zero phase error
     double tdc_offset_s = 0;           // added to div - ref before quantising
+    std::vector<double> tdc_thresholds_s;  // measured: tap k reads 1 when div - ref + offset > th[k];
+                                       // 32 ascending (s), or empty: the uniform step / zero-code law
     bool dco_noise = false;            // false: dco_pn_dbc_1mhz = none
     double dco_pn_dbc_1mhz = 0;        // white-FM phase noise at 1 MHz offset, 6 GHz
     bool dco_flicker = false;          // false: dco_flicker_corner_hz = none

@@ -419,24 +419,25 @@ int task_tones(const Params& p, const Options& opt) {
 // ---- step -----------------------------------------------------------------------------------
 
 namespace {
-// The step's figures from x(k) = div - ref, k = 0 from the first compared edge (see task_step).
+// The step's figures from x(k) = div - ref, k = 0 from the first compared edge (see task_step),
+// against a given final value x_f (not a mean of the record's end, which lies anywhere in the
+// quantiser's dead zone and so moves with the record's length).
 struct StepFigures {
     long settle_cycles;
     bool settled;
     double overshoot, final;
 };
-StepFigures step_figures(const std::vector<double>& x, double band) {
-    const long TAIL = 16;
+const long SETTLED_TAIL = 8;   // a settled record ends with at least this many cycles inside the band
+StepFigures step_figures(const std::vector<double>& x, double band, double xf) {
     long K = x.size();
-    if (K < 2 * TAIL) throw std::runtime_error("step: fewer than 32 cycles");
-    double xf = 0;
-    for (long i = K - TAIL; i < K; ++i) xf += x[i] / TAIL;
+    if (K < SETTLED_TAIL + 2) throw std::runtime_error("step: fewer than 10 cycles");
+    if (!std::isfinite(xf)) throw std::runtime_error("step: the final value is not finite");
     long last_out = -1;
     for (long i = 0; i < K; ++i)
         if (std::fabs(x[i] - xf) > band) last_out = i;
     double side = x[0] - xf >= 0 ? 1 : -1, over = 0;
     for (double v : x) over = std::max(over, -side * (v - xf));
-    bool settled = last_out < K - TAIL;
+    bool settled = last_out < K - SETTLED_TAIL;
     return StepFigures{settled ? last_out + 1 : K, settled, over, xf};
 }
 }  // namespace
@@ -446,19 +447,21 @@ StepFigures step_figures(const std::vector<double>& x, double band) {
 // release P off its reference edge (in place of div_restart_frac's placement).
 // No DCO noise, as the transistor settling run it is compared with.
 // Cycle 0 is the first reference cycle whose TDC saw a div edge after the release; x(k) is that
-// cycle's div - ref. Final value x_f: the mean of the last 16 cycles.
+// cycle's div - ref. Final value x_f: given (--final-s; the loop bench gives the centre of the
+// TDC's e = 0 bin as its settling run reads it, the value both runs settle about).
 //   step_settle_ns: k T_ref, cycle k the first from which |x - x_f| stays within 2 TDC steps (the
 //                   quantised loop's limit cycle reaches past one step) to the end; when x is
-//                   still outside within the last 16 cycles, the record's length, with
+//                   still outside within the last 8 cycles, the record's length, with
 //                   step_settled = 0 (the settling takes at least that).
 //   step_overshoot_ps: the largest excursion of x beyond x_f on the side opposite to x(0) - x_f
 //                   (0 when none).
 int task_step(const Params& p, const Options& opt) {
-    Opts o(opt, {"coarse", "fine", "phase-s", "cycles", "out", "gf", "kckf", "n", "seed"});
+    Opts o(opt, {"coarse", "fine", "phase-s", "final-s", "cycles", "out", "gf", "kckf", "n", "seed"});
     int coarse = o.whole("coarse", 0, 0, 32, true);
     int fine = o.whole("fine", 0, 0, 255, true);
     double P = o.num("phase-s", 0, -2e-9, 2e-9, true);
-    long K = o.whole("cycles", 0, 32, 100000, true);   // step_figures reads its final value from the last 16 of at least 32
+    double final_s = o.num("final-s", 0, -2e-9, 2e-9, true);
+    long K = o.whole("cycles", 0, 16, 100000, true);   // step_figures needs its last 8 cycles settled
     if (!o.has("out")) throw std::runtime_error("--out is needed");
     int n = o.whole("n", 24, 12, 24);
     long seed = o.whole("seed", 1, 0, 1L << 40);
@@ -516,7 +519,7 @@ int task_step(const Params& p, const Options& opt) {
     if (long(x.size()) < K) throw std::runtime_error("step: no div edge after the release");
     for (double v : x)
         if (!std::isfinite(v)) throw std::runtime_error("step: a div edge is missing after the release");
-    StepFigures f = step_figures(x, 2 * p.tdc_step_s);
+    StepFigures f = step_figures(x, 2 * p.tdc_step_s, final_s);
     put("step_settle_ns", f.settle_cycles / p.f_ref_hz * 1e9);
     put("step_settled", f.settled);
     put("step_overshoot_ps", f.overshoot * 1e12);
@@ -802,23 +805,31 @@ int task_selftest(const Params& p, const Options& opt) {
               "the -50 dBc line second, at its frequency");
         check(l.size() == 3 && l[2].second < -60, "the third is the floor's, far below");
     }
-    // the step's figures: a ringing return from +10 ps (and its mirror): the last cycle outside
-    // 1 ps is 5 (-2 ps), so 6 cycles; the overshoot past the final value is 3 ps
+    // the step's figures: a ringing return from +10 ps to the final value 0 (and its mirror): the
+    // last cycle outside 1 ps is 5 (-2 ps), so 6 cycles; the overshoot past the final value is 3 ps
     {
         std::vector<double> x = {10, 8, 4, 0, -3, -2, -0.5, 0.2, 0.1};
         x.resize(80, 0.0);
         for (double& v : x) v *= 1e-12;
-        StepFigures a = step_figures(x, 1e-12);
+        StepFigures a = step_figures(x, 1e-12, 0.0);
         for (double& v : x) v = -v;
-        StepFigures b = step_figures(x, 1e-12);
+        StepFigures b = step_figures(x, 1e-12, 0.0);
         check(a.settle_cycles == 6 && b.settle_cycles == 6 && a.settled, "step settling, both signs");
         check(std::fabs(a.overshoot - 3e-12) < 1e-18 && std::fabs(b.overshoot - 3e-12) < 1e-18,
               "step overshoot, both signs");
+        // the given final value, not the record's end: 10 more settled cycles change nothing, and
+        // a final value 1 ps higher moves the mirror's overshoot (upward) from 3 to 2 ps
+        std::vector<double> longer = x;
+        longer.resize(90, 0.4e-12);
+        StepFigures c = step_figures(longer, 1e-12, 0.0);
+        check(c.settle_cycles == b.settle_cycles && c.overshoot == b.overshoot, "step: a longer settled record, the same figures");
+        StepFigures d = step_figures(x, 1e-12, 1e-12);
+        check(std::fabs(d.overshoot - 2e-12) < 1e-18 && d.final == 1e-12, "step: the final value is the one given");
         x.assign(80, 0.0);
         x[0] = 5e-12;
-        check(step_figures(x, 1e-12).overshoot == 0, "no overshoot when none");
+        check(step_figures(x, 1e-12, 0.0).overshoot == 0, "no overshoot when none");
         x[75] = 2e-12;
-        check(!step_figures(x, 1e-12).settled && step_figures(x, 1e-12).settle_cycles == 80,
+        check(!step_figures(x, 1e-12, 0.0).settled && step_figures(x, 1e-12, 0.0).settle_cycles == 80,
               "still outside at the end: not settled");
     }
     // the sweep's settling: outside at 0.3 and 0.5 us, inside after, lock from 0.6 us

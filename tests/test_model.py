@@ -106,6 +106,54 @@ class TdcTest(unittest.TestCase):
         self.assertGreater(dts[i - 1], T_REF / 2 - 20e-12)
         self.assertLess(dts[i], -T_REF / 2 + 20e-12)
 
+    def test_measured_thresholds(self):
+        # 32 thresholds a step apart about 0, but the bin of 16 ones (e = 0) widened to 4 steps:
+        # a DCO 0.05 % slow (fine 127) drifts div about 2 ps a cycle late through the line from
+        # about 0, one 0.06 % fast (fine 130) early; every cycle's ones must be the thresholds below
+        # its div - ref (plus the offset), on both sides of the wide bin
+        step = 6.66667e-12
+        th = [(k - 15.5) * step + (3 * step if k >= 16 else 0.0) for k in range(32)]
+        offset = 1.5e-12
+        text = LINEAR.read_text().replace("tdc_offset_s = 0", f"tdc_offset_s = {offset}")
+        text += "tdc_thresholds_s = " + " ".join(f"{t:.6e}" for t in th) + "\n"
+        with tempfile.TemporaryDirectory() as tmp:
+            path, trace = Path(tmp) / "th.params", Path(tmp) / "open.txt"
+            path.write_text(text)
+            rows = []
+            for fine in (127, 130):
+                run(path, "open", "--coarse", 15, "--fine", fine, "--n", 24, "--cycles", 200, "--out", trace)
+                rows += [line.split() for line in trace.read_text().splitlines()[1:]]
+        seen = set()
+        for r in rows:
+            dt, ones = float(r[1]), int(r[2])
+            want = sum(t < dt + offset for t in th)
+            self.assertEqual(ones, want, f"div - ref {dt:.4e} s")
+            if th[14] < dt + offset <= th[15]:
+                seen.add(15)
+            elif th[15] < dt + offset <= th[16] - 2 * step:
+                seen.add("16 low")
+            elif th[16] - 2 * step < dt + offset <= th[16]:
+                seen.add("16 high")
+            elif th[16] < dt + offset <= th[17]:
+                seen.add(17)
+        # the wide bin read 16 across its whole width, and its neighbours 15 and 17
+        self.assertEqual(seen, {15, "16 low", "16 high", 17})
+
+    def test_garbled_thresholds_refused(self):
+        good = [(k - 15.5) * 6.66667e-12 for k in range(32)]
+        for values, word in ((good[:31], "32 thresholds"), (good[:16] + [good[15]] + good[17:], "rise"),
+                             (good[:20] + [good[21], good[20]] + good[22:], "rise"),
+                             (good[:31] + ["nan"], "not a number"), (good[:31] + ["7x-12"], "not a number")):
+            text = LINEAR.read_text() + "tdc_thresholds_s = " + " ".join(
+                v if isinstance(v, str) else f"{v:.6e}" for v in values) + "\n"
+            with tempfile.TemporaryDirectory() as tmp:
+                path = Path(tmp) / "bad.params"
+                path.write_text(text)
+                _, p = run(path, "open", "--coarse", 15, "--fine", 100, "--n", 24, check=False)
+            self.assertNotEqual(p.returncode, 0, word)
+            self.assertIn("tdc_thresholds_s", p.stderr)
+            self.assertIn(word, p.stderr)
+
 
 def sampled_loop_step(a, b, cycles=256):
     """The sampled loop L(z) = z^-2 (1 + z^-1)/2 / (1 - z^-1) (a + b / (1 - z^-1)): the output's
@@ -318,7 +366,7 @@ class StepStartTest(unittest.TestCase):
             with tempfile.TemporaryDirectory() as d:
                 out = Path(d) / "step.txt"
                 run(CASES / "model_tt.params", "step", "--coarse", coarse, "--fine", fine, "--phase-s", -1e-11,
-                    "--cycles", 40, "--gf", 113, "--kckf", 89, "--out", out, check=False)
+                    "--final-s", 0, "--cycles", 40, "--gf", 113, "--kckf", 89, "--out", out, check=False)
                 first = out.read_text().splitlines()[1].split()
                 self.assertEqual((int(first[4]), int(first[3])), (coarse, fine))
 
@@ -333,7 +381,7 @@ class StepGainTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as d:
             out = Path(d) / "step.txt"
             run(CASES / "model_ss_bench.params", "step", "--coarse", 23, "--fine", 101, "--phase-s", -74e-12,
-                "--cycles", 46, "--gf", gf, "--kckf", 95, "--out", out)
+                "--final-s", 0, "--cycles", 46, "--gf", gf, "--kckf", 95, "--out", out)
             rows = [line.split() for line in out.read_text().splitlines()[1:]]
             e, fine = int(rows[0][2]), [int(r[3]) for r in rows]
             return e, fine[1] - fine[0]
@@ -355,7 +403,7 @@ class DitherSeedTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as d:
             out = Path(d) / "step.txt"
             run(CASES / "model_ff_bench.params", "step", "--coarse", 10, "--fine", 140, "--phase-s", 0,
-                "--cycles", 300, "--seed", seed, "--out", out)
+                "--final-s", 0, "--cycles", 300, "--seed", seed, "--out", out)
             return out.read_text()
 
     def test_seeds(self):
