@@ -1,41 +1,52 @@
 """Closed-loop bench at 6 GHz (N = 24): the settling run and the transistor run, side by side, and
 the loop model on the settling run's phase step.
 
-The script first measures what its fits need at its corner (a block deck that another bench ran
-the same at this corner is taken from that run, benches/spicelib.py): the DCO
-at a few codes around the preset (dco.local_run: n-1, n, n+1 at fine 0 and 255, run again around
-another code when the preset is not at n; then dco.preset_run: a fine step across the preset and
-the preset itself; the whole sweep stays in bench dco), the divider's ck-to-div delay
-(divider.delay_only), and the TDC's step, zero and seeded mismatch (benches/tdc.py).
+The script first measures what its fits need at its corner, each block deck run here (no result is
+taken from another bench's run): the DCO at a few codes around the preset (dco.local_run: n-1, n,
+n+1 at fine 0 and 255, run again around another code when the preset is not at n; then
+dco.preset_run: a fine step across the preset and the preset itself; the whole sweep stays in
+bench dco), the divider's ck-to-div delay (divider.delay_only), and the TDC's step, zero, 32
+thresholds and seeded mismatch (benches/tdc.py).
 
 0. Gains: the model's cold start (build/model/adpll_model, task cold, normalisation included) on a
-   parameter file from this bench's measurements (loop_model.params) gives the registers M24, GF
-   and KCKF that normalisation leaves at this corner; both runs' logic holds them as its
-   registers' reset values (straps), with normalisation off in the run.
+   parameter file from this bench's measurements (loop_model.params, the TDC as its 32 measured
+   thresholds) gives the registers M24, GF and KCKF that normalisation leaves at this corner; both
+   runs' logic holds them as its registers' reset values (straps), with normalisation off in the run.
 1. Settling run: behavioural DCO (model/dco_beh.sp) and divider (model/divider_beh.v) fitted at
    the corner; TDC on transistors; the logic through d_cosim, its controls through kit buffers.
-   From reset and the preset walk at the lock point's fine word, with the reference stepped
-   PHASE_STEPS TDC steps later at the edge that the first div edge after the restart is compared
-   with (a phase step on top of the restart's own offset), until lock has risen and held
-   LOCK_AFTER cycles. Gives lock, its time and the static phase error.
+   From reset and the preset walk at the lock point's fine word, with the reference jumping at the
+   edge that the first div edge after the restart is compared with (phase_step_s: the corner's
+   restart offset, RESTART_OFFSET_PS, plus FIRST_STEPS = 13 TDC steps, so that the first compared
+   error is about -13 steps and the overshoot several), until lock has risen and held LOCK_AFTER
+   cycles. Gives lock and its time. Over its locked cycles (the last LOCK_HOLD), the shift of the
+   TDC bench's thresholds that best explains the logic's decoded e (the d_e bus, read 0.5 ns after
+   each ckr edge) against the measured div - ref at the nodes ref and div (tdc_shift_fit): the
+   TDC's zero as the run reads it, the centre of its e = 0 bin (16 ones, rtl/tdc_decode.sv) so
+   shifted. The loop rests in the quantiser's dead zone about it: it is the static phase error,
+   and the final value of the step's comparison, whatever the record's length.
 2. Transistor run: every analog block on transistors, started in lock (transistor_run). Gives
    the count of each division, the sign of the correction (the integrator's move against the
    error), the spur over the locked updates and the power.
 3. The model (task step) from the settling run's start (preset coarse and fine, the run's GF and
-   KCKF, the first div edge's phase against ref), on the same parameter file, for as many cycles
-   as the run has; it must
-   start at the run's coarse code. Both
-   per-cycle errors div - ref go through step_figures: settling time (until the error stays
-   within SETTLE_BAND_STEPS TDC steps of its final value) and overshoot (past the final value,
-   opposite to the initial error).
+   KCKF, the first div edge's phase against ref), for as many cycles as the run has, on the same
+   parameter file with the thresholds shifted as the run reads them (loop_model_step.params: its
+   e = 0 bin where the run's is, in measured div - ref); it must start at the run's coarse code.
+   Both per-cycle errors div - ref go through step_figures about the one final value, the TDC's
+   zero as the run reads it: settling time (until the error stays within SETTLE_BAND_STEPS TDC
+   steps of it) and overshoot (past it, opposite to the initial error).
 
 Prints locked (1 when the settling run locks and holds and the transistor run counts N and
-corrects with the right sign), spe_ps, spur_dbc, power_mw, each run's CPU seconds, and
-model_settle_ns, tran_settle_ns, model_overshoot_ps, tran_overshoot_ps, settle_err_pct and
-overshoot_err_pct (|model - transistor| / transistor x 100). When the model can't be run or
-compared, those six are left out, the reason goes to stderr, and the bench exits 1 after the rest.
-With LOOP_FULL=1 the transistor run goes from reset and the off-lock preset to lock instead (the
-whole transistor lock; hours a corner, not in CI).
+corrects with the right sign), settle_ref_step_ps (the reference's jump), step_phase_ps and
+step_first_steps (the first compared error, in ps and TDC steps), tdc_loop_offset_ps (the shift
+of the thresholds), tdc_loop_misfit_ps (the largest distance by which a locked cycle's div - ref
+misses the bin of its e at that shift; 0: every cycle explained), tdc_loop_missed (such cycles),
+tdc_loop_span_ps (the width of the shifts that fit as well), tdc_loop_zero_ps, static_ps (the
+same zero), spe_ps, spur_dbc, power_mw, each run's CPU seconds, and model_settle_ns,
+tran_settle_ns, model_overshoot_ps, tran_overshoot_ps, settle_err_pct and overshoot_err_pct
+(|model - transistor| / transistor x 100). When the model can't be run or compared, those six are
+left out, the reason goes to stderr, and the bench exits 1 after the rest. With LOOP_FULL=1 the
+transistor run goes from reset and the off-lock preset to lock instead (the whole transistor
+lock; hours a corner, not in CI).
 """
 
 import os
@@ -64,7 +75,6 @@ SETTLE_MAX = 100        # reference cycles at most of the settling run (preset, 
 TRACK_UPDATES = 6       # filter updates of the transistor run after its two blanked ones (over two reference periods for the spur fit, three for the correction's sign)
 LOCK_E = 4              # the logic's lock band on e (rtl/sequencer.sv)
 FINE_OFFSET = 0         # fine LSBs off the lock point at preset (the lock point's word, rounded)
-PHASE_STEPS = 6         # the settling run's reference phase step at the first compared edge, in TDC steps
 
 # The bench's own kit cells (reference driver, control and div buffers), from the kit's CDL view
 KIT_CELLS = ["INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L", "BUFx2_ASAP7_75t_L", "BUFx4_ASAP7_75t_L"]
@@ -403,8 +413,43 @@ def settle_deck(p, preset_n, preset_fine, gains, div_delay_s, cycles, phase_step
     return lines, T_START + cycles * T_REF
 
 
-def analyse_settle(name, fig_step_ps):
-    """Lock decision, settling cycle and static phase error of the settling run."""
+def compared_cycles(ref, div):
+    """The reference edges that measure.phase_error pairs with a div edge, and their errors div -
+    ref (s): (reference edge times, errors), one of each a compared cycle."""
+    ref = np.asarray(ref, dtype=float)
+    div = np.asarray(div, dtype=float)
+    err = measure.phase_error(ref, div)
+    # phase_error's own rule for the edges it keeps: within half a period of the div record
+    t_ref = measure.periods(ref)
+    half = 0.5 * np.concatenate([t_ref, t_ref[-1:]])
+    refs = ref[(ref >= div[0] - half) & (ref <= div[-1] + half)]
+    if len(refs) != len(err):
+        raise ValueError("compared_cycles: the compared reference edges do not match the errors")
+    return refs, err
+
+
+def decoded_e(nodes, refs, t_end):
+    """The logic's decoded error e of each compared cycle, as the runs read it: the d_e bus just
+    after the ckr rising edge that follows the cycle's reference edge (0.5 ns after it, as the
+    transistor run reads it). NaN for a cycle whose ckr edge, or the read after it, falls past
+    t_end (the run's last time point)."""
+    ckr_t, ckr_v = nodes["d_ckr"]
+    rises = ckr_t[ckr_v == 1]
+    e = np.full(len(refs), np.nan)
+    for i, r in enumerate(refs):
+        after = rises[(rises > r) & (rises < r + T_REF)]
+        if len(after) and after[0] + 0.5e-9 <= t_end:
+            e[i] = vcd.signed(vcd.bus(nodes, bus_nets("d_e", "", 5), [after[0] + 0.5e-9]), 5)[0]
+    return e
+
+
+def analyse_settle(name, fig_step_ps, thresholds_s):
+    """Lock decision of the settling run, and the TDC's zero as the run reads it.
+
+    thresholds_s: the TDC bench's 32 thresholds. Over the run's locked cycles (the last LOCK_HOLD
+    compared cycles whose e is read) the shift of those thresholds that best explains the logic's
+    decoded e against the measured div - ref (tdc_shift_fit); the zero (tdc_zero_bin, shifted) is
+    the static error: the loop rests in the dead zone about it, whatever the record's length."""
     folder = spicelib.workdir()
     wave = measure.read_wrdata(folder / f"{name}.dat", ["v(ref)", "v(div)"], single_scale=True)
     vdd = spicelib.param("vdd")
@@ -418,44 +463,137 @@ def analyse_settle(name, fig_step_ps):
     # (a cycle slip or an error past half a reference period there is no lock, not a crash)
     tail = ref[-(LOCK_HOLD + 2):]
     try:
-        err = measure.phase_error(tail, div)
+        refs, err = compared_cycles(tail, div)
         ok, settled_at = measure.locked(err - np.mean(err[-LOCK_HOLD:]), 4 * fig_step_ps * 1e-12, LOCK_HOLD)
     except ValueError as error:
         print(f"loop bench: the settling run did not settle: {error}", file=sys.stderr)
-        err, ok, settled_at = None, False, None
-    return {"err": err, "lock_end": lock_end, "lock_rise": rise[0] if len(rise) else None, "settled": ok,
-            # the static error: the settled end, the last FINAL_CYCLES (as the step's final value);
-            # the lock window's first cycles may still carry the pull-in's tail (at ss in a dead
-            # zone of the quantiser, e = 0 from about 7 ps off)
-            "static_ps": measure.static_phase_ps(err, len(err) - FINAL_CYCLES) if ok else None}
+        refs, err, ok, settled_at = None, None, False, None
+    out = {"err": err, "lock_end": lock_end, "lock_rise": rise[0] if len(rise) else None, "settled": ok,
+           "fit": None, "zero_s": None, "static_ps": None}
+    if ok:
+        try:
+            e = decoded_e(nodes, refs, float(wave["time"][-1]))
+            read = np.isfinite(e)
+            dt, e = err[read][-LOCK_HOLD:], e[read][-LOCK_HOLD:]
+            if len(dt) < LOCK_HOLD // 2:
+                raise ValueError(f"tdc_shift_fit: {len(dt)} locked cycles with e read, fewer than {LOCK_HOLD // 2}")
+            out["fit"] = tdc_shift_fit(thresholds_s, dt, e.astype(int))
+            out["fit"]["cycles"] = len(dt)
+            out["zero_s"] = tdc_zero_bin(thresholds_s) + out["fit"]["shift_s"]
+            out["static_ps"] = out["zero_s"] * 1e12
+        except ValueError as error:
+            print(f"loop bench: no TDC zero from the settling run: {error}", file=sys.stderr)
+    return out
+
+
+# ---------------------------------------------------------------- the TDC's zero in the loop
+
+E_ZERO_ONES = NTAP // 2   # rtl/tdc_decode.sv: e = ones - 16 (saturating at +15), so e = 0 is 16 ones
+
+
+def checked_thresholds(th):
+    """The TDC's thresholds as an array; ValueError unless 32 finite, strictly rising values."""
+    th = np.asarray(th, dtype=float)
+    if th.shape != (NTAP,) or not np.all(np.isfinite(th)) or np.any(np.diff(th) <= 0):
+        raise ValueError(f"the TDC's thresholds must be {NTAP} finite, strictly rising values")
+    return th
+
+
+def tdc_zero_bin(th):
+    """Centre (s) of the TDC's e = 0 bin: between the thresholds where the count of ones reaches
+    16 (th[15], the 16th tap) and 17 (th[16]), tap k reading 1 when div - ref > th[k]."""
+    th = checked_thresholds(th)
+    return 0.5 * (th[E_ZERO_ONES - 1] + th[E_ZERO_ONES])
+
+
+def tdc_decode(th, dt):
+    """The logic's e (rtl/tdc_decode.sv) for div - ref dt (s) on thresholds th: the count of
+    thresholds below dt, less 16, at most +15."""
+    ones = np.searchsorted(checked_thresholds(th), np.asarray(dt, dtype=float), side="left")
+    return np.minimum(ones - E_ZERO_ONES, E_ZERO_ONES - 1)
+
+
+def tdc_shift_fit(th, dt_s, e):
+    """The shift s (s) of the thresholds (th + s) that best explains the decoded errors e against
+    the measured div - ref dt_s, cycle by cycle.
+
+    Each cycle's e allows s in an interval (its div - ref less the thresholds that bound its count
+    of ones; e = +15 is 31 or 32 ones, e = -16 none). s is the middle of the shifts that explain
+    the most cycles (their common part: every cycle's, when the record is consistent), the least
+    summed distance to the other cycles' intervals deciding between such parts. Returns {shift_s,
+    misfit_s: the largest distance of a cycle's interval from s (0: every cycle explained),
+    missed: the cycles not explained, span_s: the width of the shifts that fit as well}.
+    ValueError on a record that is empty, of unequal lengths, not finite, with an e outside
+    -16..+15 or not whole, or whose every cycle saturates the line (no shift to place)."""
+    th = checked_thresholds(th)
+    dt = np.asarray(dt_s, dtype=float)
+    e = np.asarray(e, dtype=float)
+    if dt.ndim != 1 or dt.shape != e.shape or not len(dt) or not np.all(np.isfinite(dt)) or not np.all(np.isfinite(e)):
+        raise ValueError("tdc_shift_fit: div - ref and e must be finite records of one length, not empty")
+    if np.any(e != np.round(e)) or np.any(e < -E_ZERO_ONES) or np.any(e > E_ZERO_ONES - 1):
+        raise ValueError("tdc_shift_fit: e must be whole and within -16..+15")
+    ones = e.astype(int) + E_ZERO_ONES
+    bound = np.concatenate([[-np.inf], th, [np.inf]])     # bound[n] = th[n - 1], bound[n + 1] = th[n]
+    lo = bound[ones]
+    hi = np.where(e == E_ZERO_ONES - 1, np.inf, bound[ones + 1])
+    s_lo, s_hi = dt - hi, dt - lo                          # th[n-1] + s < dt <= th[n] + s
+    if not np.any(np.isfinite(s_lo) & np.isfinite(s_hi)):
+        raise ValueError("tdc_shift_fit: every cycle saturates the line: no shift to place")
+
+    def miss(s):
+        return np.maximum(0.0, np.maximum(s_lo - s, s - s_hi))
+    # candidates: every interval's ends, the middles between them and a step past the outermost
+    ends = np.unique(np.concatenate([s_lo[np.isfinite(s_lo)], s_hi[np.isfinite(s_hi)]]))
+    step = (th[-1] - th[0]) / (NTAP - 1)
+    cand = np.sort(np.concatenate([ends, 0.5 * (ends[1:] + ends[:-1]), [ends[0] - step, ends[-1] + step]]))
+    missed = np.array([np.count_nonzero(miss(s) > 0) for s in cand])
+    cost = np.array([miss(s).sum() for s in cand])
+    best = (missed == missed.min()) & (cost <= cost[missed == missed.min()].min() + 1e-18)
+    # the widest run of neighbouring best candidates (one part of the shift axis)
+    runs, start = [], None
+    for i, ok in enumerate(np.append(best, False)):
+        if ok and start is None:
+            start = i
+        elif not ok and start is not None:
+            runs.append((cand[i - 1] - cand[start], start, i - 1))
+            start = None
+    _, first, last = max(runs)
+    shift = 0.5 * (cand[first] + cand[last])
+    m = miss(shift)
+    return {"shift_s": float(shift), "misfit_s": float(m.max()), "missed": int(np.count_nonzero(m > 0)),
+            "span_s": float(cand[last] - cand[first])}
 
 
 # ---------------------------------------------------------------- the model against the settling run
 
 SETTLE_BAND_STEPS = 2   # the settling band: within 2 TDC steps of the final value
-FINAL_CYCLES = 16       # the final value: the mean error of the last 16 reference cycles
+SETTLED_TAIL = 8        # a settled record ends with at least 8 cycles inside the band (as the model's step task)
 
 
-def step_figures(err_s, band_s, t_ref=T_REF, final_cycles=FINAL_CYCLES):
+def step_figures(err_s, band_s, final_s, t_ref=T_REF, settled_tail=SETTLED_TAIL):
     """Settling time (ns) and overshoot (ps) of a phase step's per-cycle error div - ref (s), cycle 0
-    at time 0.
+    at time 0, about the given final value final_s (s; the TDC's zero as the settling run reads it,
+    tdc_loop_zero_ps: not a mean of the record's end, which lies anywhere in the quantiser's dead
+    zone and so moves with the record's length).
 
-    Final value: the mean of the last final_cycles errors. Settling time: k T_ref, where cycle k is
-    the first from which the error stays within band_s of the final value to the end. Overshoot:
-    the largest excursion past the final value on the side opposite to the initial error (0 when
-    none). Raises ValueError on an empty, short or not finite record, an initial error inside the
-    band (no step), or a record still outside the band within its last final_cycles cycles."""
+    Settling time: k T_ref, where cycle k is the first from which the error stays within band_s
+    of the final value to the end. Overshoot: the largest excursion past the final value on the
+    side opposite to the initial error (0 when none). Raises ValueError on an empty, short or not
+    finite record or final value, an initial error inside the band (no step), or a record still
+    outside the band within its last settled_tail cycles."""
     e = np.asarray(err_s, dtype=float)
-    if e.ndim != 1 or len(e) < final_cycles + 2 or not np.all(np.isfinite(e)):
-        raise ValueError(f"step_figures: the trajectory is missing, shorter than {final_cycles + 2} cycles or not finite")
+    if e.ndim != 1 or len(e) < settled_tail + 2 or not np.all(np.isfinite(e)):
+        raise ValueError(f"step_figures: the trajectory is missing, shorter than {settled_tail + 2} cycles or not finite")
     if not band_s > 0:
         raise ValueError("step_figures: the band must be positive")
-    d = e - np.mean(e[-final_cycles:])
+    if not np.isfinite(final_s):
+        raise ValueError("step_figures: the final value is not finite")
+    d = e - final_s
     if abs(d[0]) <= band_s:
         raise ValueError("step_figures: the initial error lies inside the band: no step to settle")
     k = int(np.nonzero(np.abs(d) > band_s)[0][-1]) + 1
-    if k > len(e) - final_cycles:
-        raise ValueError("step_figures: the error leaves the band within the cycles that give its final value")
+    if k > len(e) - settled_tail:
+        raise ValueError(f"step_figures: the error leaves the band within the last {settled_tail} cycles")
     overshoot = max(0.0, float(np.max(-np.sign(d[0]) * d)))
     return k * t_ref * 1e9, overshoot * 1e12
 
@@ -467,10 +605,11 @@ def relative_error_pct(model, transistor):
     return abs(model - transistor) / transistor * 100
 
 
-def compare_step(model_err, tran_err, band_s):
-    """The model's and the settling run's trajectories through step_figures: the six figures."""
-    model_settle, model_over = step_figures(model_err, band_s)
-    tran_settle, tran_over = step_figures(tran_err, band_s)
+def compare_step(model_err, tran_err, band_s, final_s):
+    """The model's and the settling run's trajectories through step_figures, about the one final
+    value final_s: the six figures."""
+    model_settle, model_over = step_figures(model_err, band_s, final_s)
+    tran_settle, tran_over = step_figures(tran_err, band_s, final_s)
     return {"model_settle_ns": model_settle, "tran_settle_ns": tran_settle,
             "model_overshoot_ps": model_over, "tran_overshoot_ps": tran_over,
             "settle_err_pct": relative_error_pct(model_settle, tran_settle),
@@ -513,10 +652,14 @@ def settle_trajectory(name):
     return measure.phase_error(ref, div)
 
 
-def step_params(p, preset_n, code_delay_s, div_delay_s, tdc_fig):
+def step_params(p, preset_n, code_delay_s, div_delay_s, tdc_fig, shift_s=0.0):
     """The model's parameter file for the settling run: the behavioural DCO's law as the run has it
-    (one fine gain), and this bench's measured delays and TDC transfer."""
+    (one fine gain), and this bench's measured delays and TDC transfer: its step and zero code, and
+    its 32 thresholds (tdc_thresholds_s, which the model's TDC takes in place of the step's uniform
+    law) shifted by shift_s (0: as the TDC bench measured them; the step's file: by the shift that
+    the settling run reads, tdc_shift_fit, so that the model's e = 0 bin sits where the run's does)."""
     import model
+    th = checked_thresholds(tdc_fig["tdc_thresholds_s"]) + shift_s
     values = {"corner": spicelib.corner(), "f_ref_hz": F_REF, "units": model.UNITS,
               "dco_f0_hz": [p["f0"] * 1e9, p["k1"] * 1e6, p["k2"] * 1e3, p["k3"]],
               "dco_kf_n": [preset_n - 1, preset_n, preset_n + 1], "dco_kf_hz": [p["kf"] * 1e6] * 3,
@@ -526,22 +669,26 @@ def step_params(p, preset_n, code_delay_s, div_delay_s, tdc_fig):
     comments = {"dco_f0_hz": "the settling run's behavioural DCO (local runs)", "dco_kf_hz": "its one fine gain",
                 "code_delay_s": "measured: fine step at the preset code", "div_delay_s": "run div_count",
                 "div_restart_frac": "not measured here: the step takes the first edge's phase from the run",
-                "tdc_offset_s": "none beyond the zero code", "dco_pn_dbc_1mhz": "none: the settling run's devices are silent in transient",
+                "tdc_zero_code": "not used: the thresholds below give the transfer",
+                "tdc_offset_s": "none: the thresholds carry it", "dco_pn_dbc_1mhz": "none: the settling run's devices are silent in transient",
                 "dco_flicker_corner_hz": "none: as the settling run"}
-    return model.params_text(values, comments)
+    where = "run tdc_transfer" if shift_s == 0 else f"run tdc_transfer, shifted {shift_s * 1e12:+.3f} ps as the settling run reads them"
+    return (model.params_text(values, comments) + f"# the TDC's thresholds (s), tap k reading 1 when div - ref > th[k]: {where}\n"
+            + "tdc_thresholds_s = " + " ".join(f"{t:.9e}" for t in th) + "\n")
 
 
-def model_step(coarse, fine, gains, tran_err):
-    """The model (on loop_model.params, written by normalised_gains) from the settling run's start
-    (coarse and fine preset, the run's GF and KCKF, the first div edge's phase): its per-cycle
-    div - ref (s) over as many cycles as the run has, and its own figures."""
+def model_step(coarse, fine, gains, tran_err, final_s, params_text):
+    """The model (on loop_model_step.params, written here from params_text) from the settling run's
+    start (coarse and fine preset, the run's GF and KCKF, the first div edge's phase): its per-cycle
+    div - ref (s) over as many cycles as the run has, and its own figures about final_s."""
     import model
     folder = spicelib.workdir()
-    params = folder / "loop_model.params"
+    params = folder / "loop_model_step.params"
+    params.write_text(f"# loop model parameters for the settling run's phase step at corner {spicelib.corner()}\n" + params_text)
     out = folder / "loop_model_step.txt"
     if out.exists():
         out.unlink()
-    args = ["--coarse", coarse, "--fine", fine, "--phase-s", f"{tran_err[0]:.6e}",
+    args = ["--coarse", coarse, "--fine", fine, "--phase-s", f"{tran_err[0]:.6e}", "--final-s", f"{final_s:.6e}",
             "--cycles", len(tran_err), "--out", out, "--gf", gains["GF"], "--kckf", gains["KCKF"]]
     figures = model.run_model(model.MODEL, params, "step", args, ["step_settle_ns", "step_overshoot_ps"], cwd=folder)
     got = read_trajectory(out)
@@ -550,6 +697,27 @@ def model_step(coarse, fine, gains, tran_err):
     if len(got["err"]) != len(tran_err):
         raise ValueError(f"the model's step gave {len(got['err'])} cycles, the settling run {len(tran_err)}")
     return got["err"], figures
+
+
+# The settling run's phase step: the reference jumps at the first compared edge so that the first
+# compared error is about FIRST_STEPS TDC steps (div early), inside the 16 steps of the line and
+# large enough for an overshoot of several steps (with six steps it was under one, inside the
+# quantiser's dead zone: doc/failures/loop-step-final-value.md). The jump is the restart's own
+# offset (the first compared div - ref with no jump, from the settling runs at each corner: their
+# first error plus their jump) plus FIRST_STEPS steps.
+FIRST_STEPS = 13
+RESTART_OFFSET_PS = {"tt": -6.0, "ss": -13.0, "ff": -6.0}
+
+
+def phase_step_s(corner, step_s):
+    """The reference's jump (s, later when positive) at the settling run's first compared edge for a
+    first error of -FIRST_STEPS TDC steps of step_s (s). Raises on a corner with no restart offset
+    or a step that is not positive."""
+    if corner not in RESTART_OFFSET_PS:
+        raise ValueError(f"phase_step_s: no restart offset at corner {corner}")
+    if not (np.isfinite(step_s) and step_s > 0):
+        raise ValueError("phase_step_s: the TDC step must be positive")
+    return RESTART_OFFSET_PS[corner] * 1e-12 + FIRST_STEPS * step_s
 
 
 def tran_deck(preset_n, preset_fine, gains, ic, stop, t_start=T_START, so=None):
@@ -804,15 +972,17 @@ def main():
     # 3. the settling run, from the preset FINE_OFFSET fine LSBs off the lock point until lock has
     #    risen and held LOCK_AFTER cycles, and the transistor run, started in lock, side by side
     settle_fine = int(np.clip(round(lock_point(preset_fine, dco_fig["f_preset_ghz"], p["kf"])) + FINE_OFFSET, 0, 255))
-    settle_lines, settle_stop = settle_deck(p, preset_n, settle_fine, gains, delay, SETTLE_MAX,
-                                            PHASE_STEPS * step_ps * 1e-12)
+    jump = phase_step_s(spicelib.corner(), step_ps * 1e-12)
+    spicelib.figure("settle_ref_step_ps", jump * 1e12)
+    settle_lines, settle_stop = settle_deck(p, preset_n, settle_fine, gains, delay, SETTLE_MAX, jump)
     (_, cpu_settle, end_settle), (values, cpu_tran, cycles, first_div, first_update) = in_parallel(
         lambda: run_deck("loop_settle", settle_lines, settle_stop, ["ref", "div"], minutes=75,
                          max_step=SETTLE_STEP.get(spicelib.corner(), "5p"),
                          options=OPTIONS_SETTLE, stop_when=("lock_end", 0.75 * spicelib.param("vdd"))),
         lambda: transistor_run(preset_n, preset_fine, gains, dco_fig["f_preset_ghz"], p["kf"], full))
-    # 4. the settling run: lock, its time and the static phase error of its settled end (S2)
-    settle = analyse_settle("loop_settle", step_ps)
+    # 4. the settling run: lock, its time, and the TDC's zero as it reads it once locked (the
+    #    static phase error, S2, and the final value of the step's comparison)
+    settle = analyse_settle("loop_settle", step_ps, tdc_fig["tdc_thresholds_s"])
     settle_cycles = (end_settle - T_START) / T_REF
     spicelib.figure("settle_cycles", settle_cycles)
     spicelib.figure("cpu_settle_s", cpu_settle)
@@ -823,19 +993,34 @@ def main():
     spicelib.figure("settle_locked", int(settled))
     if settle["lock_rise"] is not None:
         spicelib.figure("lock_time_ns", settle["lock_rise"] * 1e9)
+    spicelib.figure("tdc_bench_zero_ps", tdc_zero_bin(tdc_fig["tdc_thresholds_s"]) * 1e12)
+    if settle["fit"] is not None:
+        spicelib.figure("tdc_loop_offset_ps", settle["fit"]["shift_s"] * 1e12)
+        spicelib.figure("tdc_loop_misfit_ps", settle["fit"]["misfit_s"] * 1e12)
+        spicelib.figure("tdc_loop_missed", settle["fit"]["missed"])
+        spicelib.figure("tdc_loop_span_ps", settle["fit"]["span_s"] * 1e12)
+        spicelib.figure("tdc_loop_cycles", settle["fit"]["cycles"])
+        spicelib.figure("tdc_loop_zero_ps", settle["zero_s"] * 1e12)
     if settle["static_ps"] is not None:
         spicelib.figure("static_ps", settle["static_ps"])
         spicelib.figure("spe_ps", abs(settle["static_ps"]) + mm_ps)
-    # 5. the model on the settling run's phase step: its start, the same cycles, the same measure
+    # 5. the model on the settling run's phase step: its start, the same cycles, its TDC's zero
+    #    where the run reads its own, the same measure about that one final value
     compared = True
     try:
         tran_err = settle_trajectory("loop_settle")
         spicelib.figure("step_phase_ps", tran_err[0] * 1e12)
-        model_err, own = model_step(preset_n, settle_fine, gains, tran_err)
+        spicelib.figure("step_first_steps", tran_err[0] * 1e12 / step_ps)
+        if settle["zero_s"] is None:
+            raise ValueError("the settling run gives no TDC zero for the final value")
+        final = settle["zero_s"]
+        step_text = step_params(p, preset_n, code_delay, div_fig["div_delay_ps"] * 1e-12, tdc_fig,
+                                shift_s=settle["fit"]["shift_s"])
+        model_err, own = model_step(preset_n, settle_fine, gains, tran_err, final, step_text)
         if abs(model_err[0] - tran_err[0]) > 0.5 * step_ps * 1e-12:
             print(f"loop bench: the model's first cycle is {model_err[0] * 1e12:.1f} ps, the run's "
                   f"{tran_err[0] * 1e12:.1f} ps", file=sys.stderr)
-        figures = compare_step(model_err, tran_err, SETTLE_BAND_STEPS * step_ps * 1e-12)
+        figures = compare_step(model_err, tran_err, SETTLE_BAND_STEPS * step_ps * 1e-12, final)
         for name in ("model_settle_ns", "tran_settle_ns", "model_overshoot_ps", "tran_overshoot_ps"):
             spicelib.figure(name, figures[name])
         spicelib.figure("model_step_settle_ns", own["step_settle_ns"])

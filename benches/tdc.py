@@ -19,7 +19,7 @@ Runs (decks and logs in $SIGNOFF_DIR):
 Whole-TDC transients cost about 20 s per ns on one core (490 BSIM-CMG devices, 1 ps steps, tt),
 so the transfer is read from the crossing times of one cycle rather than from hundreds of swept
 cycles. For another bench at the same corner: step_and_zero() (the transfer and aperture
-runs: tdc_step_ps, tdc_zero_code) and mismatch_3sigma_ps() (the seeded loop); the pure
+runs: tdc_step_ps, tdc_zero_code and the 32 thresholds tdc_thresholds_s) and mismatch_3sigma_ps() (the seeded loop); the pure
 measurement functions are tested in tests/test_tdc_transfer.py.
 """
 
@@ -475,9 +475,11 @@ def aperture_ps():
 
 
 def step_and_zero():
-    """The transfer and aperture runs at this corner: {tdc_step_ps, tdc_zero_code} (for the loop bench)."""
+    """The transfer and aperture runs at this corner: {tdc_step_ps, tdc_zero_code,
+    tdc_thresholds_s} (for the loop and model benches). tdc_thresholds_s: the 32 thresholds (s,
+    ascending) of the transfer, tap k reading 1 when div - ref > th[k]."""
     fig = transfer(run_transfer(), aperture_ps())
-    return {"tdc_step_ps": fig["step_ps"], "tdc_zero_code": fig["zero_code"]}
+    return {"tdc_step_ps": fig["step_ps"], "tdc_zero_code": fig["zero_code"], "tdc_thresholds_s": list(fig["th"])}
 
 
 # mismatch slice: one cycle at zero delay, stopped once tap 19 has crossed (measures fail, and the

@@ -138,61 +138,235 @@ def continuous_settle_cycles(e0, final, zeta, wn_cycles, band, cycles):
     return t[np.nonzero(np.abs((e0 - final) * x) > band)[0][-1]]
 
 
+FINAL = -6e-12                 # the final value given (the TDC's zero as the run reads it)
+
+
 class StepFiguresTest(unittest.TestCase):
     def test_first_order_exact(self):
         # d = -100 ps x 0.8^k about -6 ps: outside 14.62 ps while 0.8^k > 0.1462, k <= 8; settled at k = 9
-        e = -6e-12 - 100e-12 * 0.8 ** np.arange(80)
-        settle, over = loop.step_figures(e, BAND)
+        e = FINAL - 100e-12 * 0.8 ** np.arange(80)
+        settle, over = loop.step_figures(e, BAND, FINAL)
         self.assertAlmostEqual(settle, 9 * 4.0, places=6)
-        self.assertAlmostEqual(over, 0.0, delta=1e-3)      # the final mean sits a hair below the last cycles
+        self.assertEqual(over, 0.0)
 
     def test_second_order_settling_and_overshoot(self):
         # zeta 0.4, peak at cycle 10 (wd = pi / 10): overshoot exp(-pi zeta / sqrt(1 - zeta^2)) = 25.4 %
         zeta = 0.4
         wn = np.pi / 10 / np.sqrt(1 - zeta ** 2)
-        e = second_order(-100e-12, -6e-12, zeta, wn, 120)
-        settle, over = loop.step_figures(e, BAND)
+        e = second_order(-100e-12, FINAL, zeta, wn, 120)
+        settle, over = loop.step_figures(e, BAND, FINAL)
         expected_over = 94e-12 * np.exp(-np.pi * zeta / np.sqrt(1 - zeta ** 2)) * 1e12
         self.assertAlmostEqual(over, expected_over, delta=0.01)
         self.assertAlmostEqual(over, 23.9, delta=0.1)
-        t_s = continuous_settle_cycles(-100e-12, -6e-12, zeta, wn, BAND, 120)
+        t_s = continuous_settle_cycles(-100e-12, FINAL, zeta, wn, BAND, 120)
         self.assertGreaterEqual(settle, t_s * 4.0 - 1e-9)
         self.assertLessEqual(settle, (t_s + 1) * 4.0)
+
+    def test_the_final_value_given_not_the_record_end(self):
+        # a step that ends in a dead zone: the error rests at -2 ps, 4 ps off the final value -6 ps;
+        # ten more settled cycles (or a record cut short, settled) leave both figures as they were,
+        # where a mean of the record's end would move with its length
+        zeta = 0.4
+        wn = np.pi / 10 / np.sqrt(1 - zeta ** 2)
+        e = second_order(-100e-12, FINAL, zeta, wn, 40)
+        e[30:] = -2e-12
+        longer = np.concatenate([e, np.full(10, -2e-12)])
+        self.assertEqual(loop.step_figures(e, BAND, FINAL), loop.step_figures(longer, BAND, FINAL))
+        self.assertEqual(loop.step_figures(e[:-8], BAND, FINAL), loop.step_figures(longer, BAND, FINAL))
+        # the overshoot is read from the value given: 1 ps lower, 1 ps more overshoot (not 2, not -1)
+        over = loop.step_figures(e, BAND, FINAL)[1]
+        self.assertAlmostEqual(loop.step_figures(e, BAND, FINAL - 1e-12)[1], over + 1.0, places=9)
+        self.assertAlmostEqual(over, (np.max(e) - FINAL) * 1e12, places=9)
 
     def test_swapped_sign_gives_the_same(self):
         zeta = 0.4
         wn = np.pi / 10 / np.sqrt(1 - zeta ** 2)
-        e = second_order(-100e-12, -6e-12, zeta, wn, 120)
-        self.assertEqual(loop.step_figures(e, BAND), loop.step_figures(-e, BAND))
+        e = second_order(-100e-12, FINAL, zeta, wn, 120)
+        self.assertEqual(loop.step_figures(e, BAND, FINAL), loop.step_figures(-e, BAND, -FINAL))
         # an overshoot on the initial error's own side is no overshoot: -e first goes the other way
-        undershoot = np.concatenate([[-100e-12, -130e-12, -60e-12, -20e-12], np.full(40, -6e-12)])
-        self.assertEqual(loop.step_figures(undershoot, BAND)[1], 0.0)
-        self.assertAlmostEqual(loop.step_figures(-undershoot + 12e-12, BAND)[1], 0.0)
+        undershoot = np.concatenate([[-100e-12, -130e-12, -60e-12, -20e-12], np.full(40, FINAL)])
+        self.assertEqual(loop.step_figures(undershoot, BAND, FINAL)[1], 0.0)
+        self.assertEqual(loop.step_figures(-undershoot, BAND, -FINAL)[1], 0.0)
 
     def test_unequal_figures_in_both_orders(self):
-        slow = second_order(-100e-12, -6e-12, 0.3, np.pi / 12 / np.sqrt(1 - 0.09), 150)
-        fast = second_order(-100e-12, -6e-12, 0.5, np.pi / 8 / np.sqrt(1 - 0.25), 150)
-        a, b = loop.compare_step(slow, fast, BAND), loop.compare_step(fast, slow, BAND)
+        slow = second_order(-100e-12, FINAL, 0.3, np.pi / 12 / np.sqrt(1 - 0.09), 150)
+        fast = second_order(-100e-12, FINAL, 0.5, np.pi / 8 / np.sqrt(1 - 0.25), 150)
+        a, b = loop.compare_step(slow, fast, BAND, FINAL), loop.compare_step(fast, slow, BAND, FINAL)
         self.assertEqual(a["model_settle_ns"], b["tran_settle_ns"])
         self.assertEqual(a["tran_overshoot_ps"], b["model_overshoot_ps"])
         self.assertGreater(a["model_settle_ns"], a["tran_settle_ns"])
         ratio = a["model_settle_ns"] / a["tran_settle_ns"]
         self.assertAlmostEqual(a["settle_err_pct"], (ratio - 1) * 100, places=9)
         self.assertAlmostEqual(b["settle_err_pct"], (1 - 1 / ratio) * 100, places=9)
+        over = a["model_overshoot_ps"] / a["tran_overshoot_ps"]
+        self.assertAlmostEqual(a["overshoot_err_pct"], abs(over - 1) * 100, places=9)
+        self.assertAlmostEqual(b["overshoot_err_pct"], abs(1 - 1 / over) * 100, places=9)
         self.assertAlmostEqual(loop.relative_error_pct(60.0, 50.0), 20.0)
         self.assertAlmostEqual(loop.relative_error_pct(50.0, 60.0), 100 / 6)
         with self.assertRaises(ValueError):
             loop.relative_error_pct(5.0, 0.0)
 
-    def test_missing_empty_or_unsettled_trajectory_fails(self):
-        for bad in ([], [1e-12] * 10, [float("nan")] * 40, np.full(40, -6e-12)):
+    def test_missing_empty_short_or_unsettled_trajectory_fails(self):
+        step = FINAL - 100e-12 * 0.8 ** np.arange(40)
+        for bad in ([], step[:9], [float("nan")] * 40, np.full(40, FINAL), np.array([step, step])):
             with self.assertRaises(ValueError):
-                loop.step_figures(bad, BAND)
-        ringing = second_order(-100e-12, -6e-12, 0.05, 0.3, 60)     # still outside the band at the end
+                loop.step_figures(bad, BAND, FINAL)
+        for final in (float("nan"), float("inf")):
+            with self.assertRaises(ValueError):
+                loop.step_figures(step, BAND, final)
         with self.assertRaises(ValueError):
-            loop.step_figures(ringing, BAND)
+            loop.step_figures(step, 0.0, FINAL)
+        ringing = second_order(-100e-12, FINAL, 0.05, 0.3, 60)     # still outside the band at the end
         with self.assertRaises(ValueError):
-            loop.compare_step([], second_order(-100e-12, -6e-12, 0.4, 0.34, 100), BAND)
+            loop.step_figures(ringing, BAND, FINAL)
+        # settled, but about another value than the one given
+        with self.assertRaises(ValueError):
+            loop.step_figures(step, BAND, FINAL + 20e-12)
+        with self.assertRaises(ValueError):
+            loop.compare_step([], second_order(-100e-12, FINAL, 0.4, 0.34, 100), BAND, FINAL)
+
+
+# ---------------------------------------------------------------- the TDC's zero in the loop
+
+STEP = 7.31e-12
+
+
+def uneven_thresholds(step=STEP, zero_code=16.15):
+    """32 rising thresholds a step apart with a known pattern of DNL (up to 0.3 step), the zero
+    code at zero_code as the TDC bench reads it."""
+    dnl = 0.3 * np.sin(np.arange(32) * 1.7)
+    return (np.arange(32) + 0.5 - zero_code) * step + dnl * step
+
+
+class TdcZeroTest(unittest.TestCase):
+    def test_bin_centre_known_answer(self):
+        # uniform thresholds k - 15.5 steps: the e = 0 bin (16 ones) lies from th[15] = -0.5 to
+        # th[16] = +0.5 steps: centre 0; moved 2 ps, centre 2 ps (not 4, not 1)
+        th = (np.arange(32) - 15.5) * STEP
+        self.assertAlmostEqual(loop.tdc_zero_bin(th), 0.0, delta=1e-18)
+        self.assertAlmostEqual(loop.tdc_zero_bin(th + 2e-12), 2e-12, delta=1e-18)
+        # an uneven line: the centre between its own 16th and 17th thresholds
+        th = uneven_thresholds()
+        self.assertAlmostEqual(loop.tdc_zero_bin(th), 0.5 * (th[15] + th[16]), delta=1e-20)
+        wide = (np.arange(32) - 15.5) * STEP
+        wide[16:] += 4e-12
+        self.assertAlmostEqual(loop.tdc_zero_bin(wide), 2e-12, delta=1e-18)
+
+    def test_decode_as_the_logic(self):
+        th = (np.arange(32) - 15.5) * STEP
+        dt = np.array([0.0, 0.49, 0.51, -0.51, -0.49, 15.6, 16.6, -15.6, -20.0]) * STEP
+        self.assertEqual(list(loop.tdc_decode(th, dt)), [0, 0, 1, -1, 0, 15, 15, -16, -16])
+
+    def test_garbled_thresholds_refused(self):
+        th = list((np.arange(32) - 15.5) * STEP)
+        for bad in (th[:31], th + [th[-1] + STEP], th[:16] + [th[15]] + th[17:], th[:5] + [float("nan")] + th[6:],
+                    [th[:16], th[16:]], th[::-1]):
+            with self.assertRaises(ValueError):
+                loop.tdc_zero_bin(bad)
+            with self.assertRaises(ValueError):
+                loop.tdc_shift_fit(bad, [0.0, 1e-12], [0, 0])
+
+
+class TdcShiftFitTest(unittest.TestCase):
+    """A locked loop's limit cycle about the zero: div - ref wandering over three bins, each cycle's
+    e decoded on the bench's thresholds moved by a known shift."""
+
+    def record(self, shift, cycles=32):
+        th = uneven_thresholds()
+        dt = loop.tdc_zero_bin(th) + shift + 1.6 * STEP * np.sin(np.arange(cycles) * 0.9) + 0.2 * STEP
+        return th, dt, loop.tdc_decode(th + shift, dt)
+
+    def test_known_shift_both_signs(self):
+        for shift in (3.2e-12, -4.1e-12, 9.0e-12, 0.0):
+            with self.subTest(shift=shift):
+                th, dt, e = self.record(shift)
+                fit = loop.tdc_shift_fit(th, dt, e)
+                self.assertEqual(fit["misfit_s"], 0.0)
+                self.assertEqual(fit["missed"], 0)
+                self.assertLess(abs(fit["shift_s"] - shift), 0.5e-12)
+                self.assertLess(fit["span_s"], 1.0e-12)
+                # the zero as the run reads it: the bench's e = 0 centre moved by the shift
+                self.assertAlmostEqual(loop.tdc_zero_bin(th) + fit["shift_s"], loop.tdc_zero_bin(th + shift),
+                                       delta=0.5e-12)
+
+    def test_swapped_sign_or_a_wrong_cycle_misfits(self):
+        th, dt, e = self.record(3.2e-12)
+        fit = loop.tdc_shift_fit(th, dt, -e)
+        self.assertGreater(fit["misfit_s"], 0.5 * STEP)
+        # one cycle read a code off: missed by the distance to that bin, the rest explained
+        e2 = e.copy()
+        e2[7] += 1
+        fit = loop.tdc_shift_fit(th, dt, e2)
+        self.assertEqual(fit["missed"], 1)
+        self.assertLess(fit["misfit_s"], STEP)
+        self.assertLess(abs(fit["shift_s"] - 3.2e-12), 1.5e-12)
+
+    def test_saturated_cycles_bound_only_one_side(self):
+        # cycles at e = +15 (31 or 32 ones) and -16 (none) are kept with one bound
+        th = (np.arange(32) - 15.5) * STEP
+        dt = np.array([0.1, 0.3, -0.2, 20.0, -20.0]) * STEP
+        fit = loop.tdc_shift_fit(th, dt, loop.tdc_decode(th, dt))
+        self.assertEqual(fit["misfit_s"], 0.0)
+        self.assertLessEqual(abs(fit["shift_s"]), 0.5 * STEP)
+
+    def test_garbled_or_empty_record_refused(self):
+        th, dt, e = self.record(1e-12)
+        for bad_dt, bad_e in (([], []), (dt, e[:-1]), (np.where(np.arange(len(dt)) == 3, np.nan, dt), e),
+                              (dt, np.where(np.arange(len(e)) == 3, 16, e)), (dt, e + 0.5),
+                              (dt, np.where(np.arange(len(e)) == 3, -17, e)), (dt[:4], np.array([15, 15, -16, 15]))):
+            with self.assertRaises(ValueError):
+                loop.tdc_shift_fit(th, bad_dt, bad_e)
+
+
+class SettleRecordTest(unittest.TestCase):
+    """The settling run's compared cycles and the logic's e of each, as a run's files give them."""
+
+    def test_compared_cycles(self):
+        ref = 2e-9 + 4e-9 * np.arange(12)
+        errors = np.array([-90, -40, 5, 12, 3, -2, 1, 0, -1, 2]) * 1e-12
+        div = ref[2:] + errors        # the divider held for two cycles
+        refs, err = loop.compared_cycles(ref, div)
+        self.assertTrue(np.array_equal(refs, ref[2:]))
+        self.assertTrue(np.allclose(err, errors, rtol=0, atol=1e-18))
+        with self.assertRaises(ValueError):
+            loop.compared_cycles(ref, [])
+
+    def nodes(self, ckr_rises, values, t_stop):
+        """A dump with d_ckr rising at ckr_rises and d_e taking values (5 bits) 1 ps after each."""
+        nodes = {}
+        nodes["d_ckr"] = (np.concatenate([[0.0], np.ravel(np.column_stack([ckr_rises, ckr_rises + 2e-9]))]),
+                          np.concatenate([[0], np.tile([1, 0], len(ckr_rises))]))
+        times = np.concatenate([[0.0], ckr_rises + 1e-12])
+        words = np.concatenate([[-16], values]) & 31
+        for bit in range(5):
+            nodes[f"d_e{bit}"] = (times, (words >> bit) & 1)
+        return nodes
+
+    def test_decoded_e(self):
+        ref = 2e-9 + 4e-9 * np.arange(6)
+        e = np.array([-13, -7, 2, 0, -1, 15])
+        nodes = self.nodes(ref + 2.05e-9, e, ref[-1] + 4e-9)
+        self.assertEqual(list(loop.decoded_e(nodes, ref, ref[-1] + 4e-9)), list(e))
+        # the last cycle's read falls past the run's end: not read
+        got = loop.decoded_e(nodes, ref, ref[-1] + 2.3e-9)
+        self.assertEqual(list(got[:-1]), list(e[:-1]))
+        self.assertTrue(np.isnan(got[-1]))
+        with self.assertRaises(ValueError):
+            loop.decoded_e({"d_ckr": nodes["d_ckr"]}, ref, ref[-1] + 4e-9)
+
+
+class PhaseStepTest(unittest.TestCase):
+    def test_known_jump(self):
+        # tt: the restart's own offset -6 ps; 13 steps of 7.31 ps later: a jump of 89.03 ps and a
+        # first error of -95.03 ps
+        self.assertAlmostEqual(loop.phase_step_s("tt", STEP), 89.03e-12, delta=1e-18)
+        offset = loop.RESTART_OFFSET_PS["ss"] * 1e-12
+        self.assertAlmostEqual(offset - loop.phase_step_s("ss", 10.1e-12), -13 * 10.1e-12, delta=1e-18)
+
+    def test_unknown_corner_or_no_step_fails(self):
+        for corner, step in (("sf", STEP), ("tt", 0.0), ("tt", -STEP), ("tt", float("nan"))):
+            with self.assertRaises(ValueError):
+                loop.phase_step_s(corner, step)
 
 
 class TrajectoryFileTest(unittest.TestCase):
@@ -338,6 +512,8 @@ if sys.argv[2] == "cold":
         print("gf = 0.24609375")
     sys.exit(0)
 args = dict(zip(sys.argv[3::2], sys.argv[4::2]))
+with open("stand_in_args.txt", "w") as log:
+    log.write(" ".join(sys.argv[2:]))
 walk = "corner = walk" in text
 coarse = int(args["--coarse"]) + (7 if walk else 0)
 with open(args["--out"], "w") as out:
@@ -410,7 +586,8 @@ class ModelStepTest(unittest.TestCase):
             patch.start()
             self.addCleanup(patch.stop)
         self.p = {"f0": 1.94, "k1": 271.9, "k2": -989.3, "k3": 0.0, "kf": 2.7276}
-        self.tdc = {"tdc_step_ps": 7.30926, "tdc_zero_code": 16.146}
+        self.tdc = {"tdc_step_ps": 7.30926, "tdc_zero_code": 16.146,
+                    "tdc_thresholds_s": list(uneven_thresholds(7.30926e-12, 16.146))}
         self.tran = -6e-12 - 96e-12 * 0.8 ** np.arange(82)
 
     def test_cold_start_gives_the_registers(self):
@@ -441,21 +618,39 @@ class ModelStepTest(unittest.TestCase):
     def test_same_start_same_cycles(self):
         text = loop.step_params(self.p, 15, 20e-12, 18e-12, self.tdc)
         loop.normalised_gains(text)
-        err, own = loop.model_step(15, 96, {"M24": 183, "GF": 126, "KCKF": 89}, self.tran)
+        shifted = loop.step_params(self.p, 15, 20e-12, 18e-12, self.tdc, shift_s=2.5e-12)
+        err, own = loop.model_step(15, 96, {"M24": 183, "GF": 126, "KCKF": 89}, self.tran, -6.5e-12, shifted)
         self.assertEqual(len(err), len(self.tran))
         self.assertAlmostEqual(err[0], self.tran[0], delta=1e-16)
         self.assertEqual(own["step_settle_ns"], 36.0)
-        figures = loop.compare_step(err, self.tran, 2 * 7.30926e-12)
+        figures = loop.compare_step(err, self.tran, 2 * 7.30926e-12, -6.5e-12)
         self.assertAlmostEqual(figures["settle_err_pct"], 0.0, places=6)
+        self.assertAlmostEqual(figures["tran_overshoot_ps"], 0.5, places=4)
+        self.assertAlmostEqual(figures["overshoot_err_pct"], 0.0, places=3)
         written = (Path(self.dir.name) / "loop_model.params").read_text()
         self.assertIn("dco_kf_n = 14 15 16", written)
         self.assertIn("tdc_step_s = 7.30926e-12", written)
+        # the cold start's file: the bench's thresholds as measured; the step's: shifted 2.5 ps,
+        # and the final value given to the model
+        th = np.array(self.tdc["tdc_thresholds_s"])
+        step_file = (Path(self.dir.name) / "loop_model_step.params").read_text()
+        for text_, want in ((written, th), (step_file, th + 2.5e-12)):
+            line = [x for x in text_.splitlines() if x.startswith("tdc_thresholds_s")]
+            self.assertEqual(len(line), 1)
+            got = np.array([float(v) for v in line[0].split("=")[1].split()])
+            self.assertTrue(np.allclose(got, want, rtol=0, atol=1e-17))
+        self.assertIn("--final-s -6.500000e-12", (Path(self.dir.name) / "stand_in_args.txt").read_text())
+
+    def test_garbled_thresholds_are_not_written(self):
+        for th in (self.tdc["tdc_thresholds_s"][:31], self.tdc["tdc_thresholds_s"][::-1]):
+            with self.assertRaises(ValueError):
+                loop.step_params(self.p, 15, 20e-12, 18e-12, dict(self.tdc, tdc_thresholds_s=th))
 
     def test_a_model_that_starts_elsewhere_fails(self):
         text = loop.step_params(self.p, 15, 20e-12, 18e-12, self.tdc).replace("corner = tt", "corner = walk")
         loop.normalised_gains(text)
         with self.assertRaises(ValueError):
-            loop.model_step(15, 96, {"M24": 183, "GF": 126, "KCKF": 89}, self.tran)
+            loop.model_step(15, 96, {"M24": 183, "GF": 126, "KCKF": 89}, self.tran, -6e-12, text)
 
 
 if __name__ == "__main__":

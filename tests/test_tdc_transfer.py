@@ -245,5 +245,23 @@ Xs1 div l2 l1 q31 vdd vss sa
             tdc.flatten(subs, "tdc", ["a", "b"])
 
 
+class StepAndZero(unittest.TestCase):
+    """What step_and_zero gives another bench: the transfer's step, zero code and its 32 thresholds,
+    ascending, as transfer() measured them (the runs themselves stood in for)."""
+
+    def test_thresholds_returned(self):
+        from unittest import mock
+        th = ideal(7.31 * PS, 16.15, {20: 2 * PS})
+        fig = dict(tdc.transfer_figures(th), th=th)
+        with mock.patch.object(tdc, "run_transfer", lambda: {}), mock.patch.object(tdc, "aperture_ps", lambda: (0.0, 0.0)), \
+                mock.patch.object(tdc, "transfer", lambda v, aperture: fig):
+            got = tdc.step_and_zero()
+        self.assertEqual(got["tdc_thresholds_s"], th)
+        self.assertEqual(len(got["tdc_thresholds_s"]), 32)
+        self.assertTrue(all(b > a for a, b in zip(th, th[1:])))
+        self.assertAlmostEqual(got["tdc_step_ps"], 7.31, places=9)
+        self.assertAlmostEqual(got["tdc_zero_code"], 16.15, places=9)
+
+
 if __name__ == "__main__":
     unittest.main()
