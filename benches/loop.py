@@ -703,10 +703,13 @@ def model_step(coarse, fine, gains, tran_err, final_s, params_text):
 # compared error is about FIRST_STEPS TDC steps (div early), inside the 16 steps of the line and
 # large enough for an overshoot of several steps (with six steps it was under one, inside the
 # quantiser's dead zone: doc/failures/loop-step-final-value.md). The jump is the restart's own
-# offset (the first compared div - ref with no jump, from the settling runs at each corner: their
-# first error plus their jump) plus FIRST_STEPS steps.
+# offset plus FIRST_STEPS steps. The offsets: the first compared div - ref of the settling deck
+# run with no jump to four cycles past that edge, at each corner (2026-12-22, the logic and
+# behavioural blocks of this bench; preset 15 / 23 / 10, TDC step 7.31 / 10.08 / 5.60 ps). They
+# are set by the DCO's phase at the divider's release, so a change to the preset walk, the DCO's
+# fit or the divider moves them; step_first_steps shows the first error that a run got.
 FIRST_STEPS = 13
-RESTART_OFFSET_PS = {"tt": -6.0, "ss": -13.0, "ff": -6.0}
+RESTART_OFFSET_PS = {"tt": -18.4, "ss": -4.0, "ff": -60.1}
 
 
 def phase_step_s(corner, step_s):

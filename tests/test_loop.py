@@ -357,9 +357,9 @@ class SettleRecordTest(unittest.TestCase):
 
 class PhaseStepTest(unittest.TestCase):
     def test_known_jump(self):
-        # tt: the restart's own offset -6 ps; 13 steps of 7.31 ps later: a jump of 89.03 ps and a
-        # first error of -95.03 ps
-        self.assertAlmostEqual(loop.phase_step_s("tt", STEP), 89.03e-12, delta=1e-18)
+        # tt: the restart's own offset -18.4 ps; 13 steps of 7.31 ps later: a jump of 76.63 ps and
+        # a first error of -95.03 ps
+        self.assertAlmostEqual(loop.phase_step_s("tt", STEP), 76.63e-12, delta=1e-18)
         offset = loop.RESTART_OFFSET_PS["ss"] * 1e-12
         self.assertAlmostEqual(offset - loop.phase_step_s("ss", 10.1e-12), -13 * 10.1e-12, delta=1e-18)
 
