@@ -19,8 +19,9 @@ thresholds and seeded mismatch (benches/tdc.py).
    restart offset, RESTART_OFFSET_PS, plus FIRST_STEPS = 13 TDC steps, so that the first compared
    error is about -13 steps and the overshoot several), until lock has risen and held LOCK_AFTER
    cycles. Gives lock and its time. Over its locked cycles (the last LOCK_HOLD), the shift of the
-   TDC bench's thresholds that best explains the logic's decoded e (the d_e bus, read 0.5 ns after
-   each ckr edge) against the measured div - ref at the nodes ref and div (tdc_shift_fit): the
+   TDC bench's thresholds that best explains the logic's decoded e (the d_e bus, dbg_e, read 0.5
+   ns after the ckr edge that shows the cycle's e, one after the edge that decodes it) against the
+   measured div - ref at the nodes ref and div (tdc_shift_fit): the
    TDC's zero as the run reads it, the centre of its e = 0 bin (16 ones, rtl/tdc_decode.sv) so
    shifted. The loop rests in the quantiser's dead zone about it: it is the static phase error,
    and the final value of the step's comparison, whatever the record's length.
@@ -429,17 +430,18 @@ def compared_cycles(ref, div):
 
 
 def decoded_e(nodes, refs, t_end):
-    """The logic's decoded error e of each compared cycle, as the runs read it: the d_e bus just
-    after the ckr rising edge that follows the cycle's reference edge (0.5 ns after it, as the
-    transistor run reads it). NaN for a cycle whose ckr edge, or the read after it, falls past
-    t_end (the run's last time point)."""
+    """The logic's decoded error e of each compared cycle, as the runs read it from the d_e bus
+    (dbg_e, rtl/adpll_ctrl.sv): e is decoded from the cycle's taps at the ckr rising edge that
+    follows its reference edge, and dbg_e shows it one ckr later, so it is read 0.5 ns after the
+    second ckr rising edge after the reference edge. NaN for a cycle whose read falls past t_end
+    (the run's last time point)."""
     ckr_t, ckr_v = nodes["d_ckr"]
     rises = ckr_t[ckr_v == 1]
     e = np.full(len(refs), np.nan)
     for i, r in enumerate(refs):
-        after = rises[(rises > r) & (rises < r + T_REF)]
-        if len(after) and after[0] + 0.5e-9 <= t_end:
-            e[i] = vcd.signed(vcd.bus(nodes, bus_nets("d_e", "", 5), [after[0] + 0.5e-9]), 5)[0]
+        after = rises[(rises > r) & (rises < r + 2 * T_REF)]
+        if len(after) == 2 and after[1] + 0.5e-9 <= t_end:
+            e[i] = vcd.signed(vcd.bus(nodes, bus_nets("d_e", "", 5), [after[1] + 0.5e-9]), 5)[0]
     return e
 
 

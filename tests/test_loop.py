@@ -331,25 +331,28 @@ class SettleRecordTest(unittest.TestCase):
         with self.assertRaises(ValueError):
             loop.compared_cycles(ref, [])
 
-    def nodes(self, ckr_rises, values, t_stop):
-        """A dump with d_ckr rising at ckr_rises and d_e taking values (5 bits) 1 ps after each."""
-        nodes = {}
-        nodes["d_ckr"] = (np.concatenate([[0.0], np.ravel(np.column_stack([ckr_rises, ckr_rises + 2e-9]))]),
-                          np.concatenate([[0], np.tile([1, 0], len(ckr_rises))]))
-        times = np.concatenate([[0.0], ckr_rises + 1e-12])
-        words = np.concatenate([[-16], values]) & 31
+    def nodes(self, ckr_rises, values):
+        """A dump with d_ckr rising at ckr_rises, and d_e showing values[k] (5 bits) 1 ps after
+        rise k + 1, as dbg_e shows the e decoded at rise k one ckr later."""
+        nodes = {"d_ckr": (np.concatenate([[0.0], np.ravel(np.column_stack([ckr_rises, ckr_rises + 2e-9]))]),
+                           np.concatenate([[0], np.tile([1, 0], len(ckr_rises))]))}
+        times = np.concatenate([[0.0, ckr_rises[0] + 1e-12], ckr_rises[1:] + 1e-12])
+        words = np.concatenate([[0, -16], values[:-1]]) & 31
         for bit in range(5):
             nodes[f"d_e{bit}"] = (times, (words >> bit) & 1)
         return nodes
 
     def test_decoded_e(self):
-        ref = 2e-9 + 4e-9 * np.arange(6)
-        e = np.array([-13, -7, 2, 0, -1, 15])
-        nodes = self.nodes(ref + 2.05e-9, e, ref[-1] + 4e-9)
-        self.assertEqual(list(loop.decoded_e(nodes, ref, ref[-1] + 4e-9)), list(e))
-        # the last cycle's read falls past the run's end: not read
-        got = loop.decoded_e(nodes, ref, ref[-1] + 2.3e-9)
+        ref = 2e-9 + 4e-9 * np.arange(7)
+        e = np.array([-13, -7, 2, 0, -1, 15, 3])
+        nodes = self.nodes(ref + 2.05e-9, e)
+        # the last cycle's e shows after a ckr edge past the record: not read
+        got = loop.decoded_e(nodes, ref, ref[-1] + 4e-9)
         self.assertEqual(list(got[:-1]), list(e[:-1]))
+        self.assertTrue(np.isnan(got[-1]))
+        # a run that ends before the read after the second ckr edge of cycle 5
+        got = loop.decoded_e(nodes, ref[:6], ref[5] + 4e-9 + 2.3e-9)
+        self.assertEqual(list(got[:-1]), list(e[:5]))
         self.assertTrue(np.isnan(got[-1]))
         with self.assertRaises(ValueError):
             loop.decoded_e({"d_ckr": nodes["d_ckr"]}, ref, ref[-1] + 4e-9)
