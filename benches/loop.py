@@ -21,10 +21,10 @@ thresholds and seeded mismatch (benches/tdc.py).
    cycles. Gives lock and its time. Over its locked cycles (the last LOCK_HOLD), the shift of the
    TDC bench's thresholds that best explains the logic's decoded e (the d_e bus, dbg_e, read 0.5
    ns after the ckr edge that shows the cycle's e, one after the edge that decodes it) against the
-   measured div - ref at the nodes ref and div (tdc_shift_fit): the
-   TDC's zero as the run reads it, the centre of its e = 0 bin (16 ones, rtl/tdc_decode.sv) so
-   shifted. The loop rests in the quantiser's dead zone about it: it is the static phase error,
-   and the final value of the step's comparison, whatever the record's length.
+   measured div - ref at the nodes ref and div (tdc_shift_fit); the centre of the TDC's e = 0 bin
+   (16 ones, rtl/tdc_decode.sv) so shifted is its zero as the run reads it. The loop rests in the
+   quantiser's dead zone about it: it is the static phase error, and the final value of the step's
+   comparison, whatever the record's length.
 2. Transistor run: every analog block on transistors, started in lock (transistor_run). Gives
    the count of each division, the sign of the correction (the integrator's move against the
    error), the spur over the locked updates and the power.
@@ -42,7 +42,7 @@ step_first_steps (the first compared error, in ps and TDC steps), tdc_loop_offse
 of the thresholds), tdc_loop_misfit_ps (the largest distance by which a locked cycle's div - ref
 misses the bin of its e at that shift; 0: every cycle explained), tdc_loop_missed (such cycles),
 tdc_loop_span_ps (the width of the shifts that fit as well), tdc_loop_zero_ps, static_ps (the
-same zero), spe_ps, spur_dbc, power_mw, each run's CPU seconds, and model_settle_ns,
+same zero), tdc_bench_zero_ps (the e = 0 bin's centre on the TDC bench's own thresholds), spe_ps, spur_dbc, power_mw, each run's CPU seconds, and model_settle_ns,
 tran_settle_ns, model_overshoot_ps, tran_overshoot_ps, settle_err_pct and overshoot_err_pct
 (|model - transistor| / transistor x 100). When the model can't be run or compared, those six are
 left out, the reason goes to stderr, and the bench exits 1 after the rest. With LOOP_FULL=1 the
@@ -703,11 +703,11 @@ def model_step(coarse, fine, gains, tran_err, final_s, params_text):
 
 # The settling run's phase step: the reference jumps at the first compared edge so that the first
 # compared error is about FIRST_STEPS TDC steps (div early), inside the 16 steps of the line and
-# large enough for an overshoot of several steps (with six steps it was under one, inside the
-# quantiser's dead zone: doc/failures/loop-step-final-value.md). The jump is the restart's own
-# offset plus FIRST_STEPS steps. The offsets: the first compared div - ref of the settling deck
-# run with no jump to four cycles past that edge, at each corner (2026-12-22, the logic and
-# behavioural blocks of this bench; preset 15 / 23 / 10, TDC step 7.31 / 10.08 / 5.60 ps). They
+# large enough for an overshoot of several steps (with six steps it was under half a step, inside
+# the quantiser's dead zone: failure note "loop: the step's final value taken as a mean of the
+# record's end"). The jump is the restart's own offset plus FIRST_STEPS steps. The offsets: the
+# first compared div - ref of this bench's settling deck run with no jump to four cycles past that
+# edge, at each corner (2026-12-22; preset 15 / 23 / 10, TDC step 7.31 / 10.08 / 5.60 ps). They
 # are set by the DCO's phase at the divider's release, so a change to the preset walk, the DCO's
 # fit or the divider moves them; step_first_steps shows the first error that a run got.
 FIRST_STEPS = 13
