@@ -279,14 +279,17 @@ def step_response(t, y, t_step, y_initial, y_final, band):
 # Reference spur
 # ---------------------------------------------------------------------------------------------
 
-def spur_dbc(edge_times, f_out, f_ref):
+def spur_dbc(edge_times, f_out, f_ref, drift_order=1):
     """Reference spur of a clock from its edge times (dBc).
 
-    The phase of each edge against the best-fit straight line (the ideal clock),
+    The phase of each edge against the best-fit polynomial in the edge count of order drift_order
+    (1: a straight line, the ideal clock; 3 takes out a loop's slow correction as well),
     phi_k = 2 pi f_out (t_k - t_fit_k), is fitted by least squares with a cos and a sin at f_ref
-    together with the line; a small phase modulation of amplitude A rad puts a sideband of
+    together with the polynomial; a small phase modulation of amplitude A rad puts a sideband of
     A/2 on each side: 20 log10(A/2) dBc. The record must span two reference periods or more.
     """
+    if drift_order not in (1, 2, 3):
+        raise ValueError("spur_dbc: the drift's order must be 1, 2 or 3")
     e = np.asarray(edge_times, dtype=float)
     if e.ndim != 1 or len(e) < 8 or not np.all(np.isfinite(e)):
         raise ValueError("spur_dbc: need eight or more finite edge times")
@@ -299,9 +302,10 @@ def spur_dbc(edge_times, f_out, f_ref):
     x = e - e[0]
     w = 2 * math.pi * f_ref * x
     # edge time = t0 + k T + (phase modulation)/(2 pi f_out): fit line and tone together
-    a = np.column_stack([np.ones_like(k), k, np.cos(w), np.sin(w)])
+    u = k / k[-1]
+    a = np.column_stack([np.cos(w), np.sin(w)] + [u ** j for j in range(drift_order + 1)])
     coef, *_ = np.linalg.lstsq(a, x, rcond=None)
-    amp_s = math.hypot(coef[2], coef[3])
+    amp_s = math.hypot(coef[0], coef[1])
     amp_rad = 2 * math.pi * f_out * amp_s
     if amp_rad == 0:
         return -math.inf

@@ -310,6 +310,20 @@ class Spur(unittest.TestCase):
         with self.assertRaises(ValueError):
             m.spur_dbc(pm_clock(0.01, n_edges=40), F_OUT, F_REF)
 
+    def test_slow_correction_taken_out_by_the_drift_order(self):
+        # a loop's correction: the phase moving 10 ps over the record as a parabola (about 8
+        # reference periods); order 1 reads it as a -53 dBc spur on a clean clock, order 3 takes it
+        # out, and with a 0.01 rad tone at f_ref order 3 reads the tone (-46.0 dBc)
+        clean = 1e-9 + np.arange(200) / F_OUT
+        e = pm_clock(0.01, n_edges=200)
+        for x in (clean, e):
+            x += 10e-12 * ((x - x[0]) / (x[-1] - x[0])) ** 2
+        self.assertGreater(m.spur_dbc(clean, F_OUT, F_REF, drift_order=1), -55.0)
+        self.assertLess(m.spur_dbc(clean, F_OUT, F_REF, drift_order=3), -150.0)
+        self.assertAlmostEqual(m.spur_dbc(e, F_OUT, F_REF, drift_order=3), -46.0, delta=0.3)
+        with self.assertRaises(ValueError):
+            m.spur_dbc(e, F_OUT, F_REF, drift_order=5)
+
     def test_garbled_raises(self):
         e = pm_clock(0.01)
         e[7] = float("nan")
