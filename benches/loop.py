@@ -840,7 +840,7 @@ MIN_PERIODS = 8         # ring periods an interval needs for its mean frequency
 
 def code_arrivals(nodes, t_from, t_to, code_delay_s):
     """When each new DCO code reaches the ring, and what it is: (arrival times (s), fine + dith
-    levels, coarse words) from the logic's outputs in the dump. A code change is the logic's output
+    levels, coarse words, dith) from the logic's outputs in the dump. A code change is the logic's output
     change (any bit of fine, dith, row_on, row_sel or col), reached at the ring half the dac
     bridge's edge and the DCO's measured code latency later (the DCO bench's preset run measures
     it from its control source's mid-edge). The first entry is the code in force at t_from."""
@@ -854,11 +854,12 @@ def code_arrivals(nodes, t_from, t_to, code_delay_s):
         times += list(t[(t > t_from) & (t < t_to)])
     times = np.unique(np.round(np.asarray(times) / 1e-13) * 1e-13)   # bits that change together count once
     read = times + 1e-13
-    level = vcd.bus(nodes, fine_nets, read) + vcd.bus(nodes, ["d_dith"], read)
+    dith = vcd.bus(nodes, ["d_dith"], read)
+    level = vcd.bus(nodes, fine_nets, read) + dith
     coarse = vcd.bus(nodes, coarse_nets, read)
     arrive = times + (CODE_EDGE_S + code_delay_s)
     arrive[0] = t_from
-    return arrive, level.astype(float), coarse
+    return arrive, level.astype(float), coarse, dith
 
 
 def interval_frequencies(edges, bounds, guard=GUARD_S, min_periods=MIN_PERIODS):
@@ -885,6 +886,20 @@ SIGN_MIN_LSB = 1        # a code change judged for its own sign: every change (t
 FIRST_MIN_STEPS = 2     # the offset seen at the first update: 2 TDC steps or more, or no correction to judge
 MOVE_MIN = 0.25         # the phase must come from its first error toward zero by a quarter of it or more
 TAIL_CYCLES = 4         # the last cycles whose slope must point toward zero (when not within a step of it)
+
+
+def dither_gain(levels, dith, f_hz, kf_hz):
+    """The dither unit's own gain over kf_hz: the mean change of the ring's frequency between
+    adjacent measured intervals with the same fine word and dith differing, signed as dith rises.
+    NaN when no such pair is measured. Shown, not judged: the judged gain is the loop's, over
+    fine + dith (analog_correction)."""
+    lv, d, f = (np.asarray(x, dtype=float) for x in (levels, dith, f_hz))
+    if not (lv.shape == d.shape == f.shape) or lv.ndim != 1 or not kf_hz > 0:
+        raise ValueError("dither_gain: levels, dith and frequencies must be records of one length")
+    fine = lv - d
+    steps = [(f[i + 1] - f[i]) * (d[i + 1] - d[i]) for i in range(len(f) - 1)
+             if fine[i] == fine[i + 1] and d[i] != d[i + 1] and np.isfinite(f[i]) and np.isfinite(f[i + 1])]
+    return float(np.mean(steps) / kf_hz) if steps else float("nan")
 
 
 def analog_correction(levels, f_hz, coarse, err_s, kf_hz, step_s):
@@ -980,7 +995,7 @@ def analyse_tran(name, first_div, first_update, t_settled, code_delay_s):
     # div - ref at each updated reference edge (the first update reads the edge half a period
     # before it), and the ring between code arrivals
     err = measure.phase_error(updated, track_div)
-    arrive, level, coarse = code_arrivals(nodes, t_settled, t[-1], code_delay_s)
+    arrive, level, coarse, dith = code_arrivals(nodes, t_settled, t[-1], code_delay_s)
     f = interval_frequencies(out, np.append(arrive, t[-1]))
     spur, spur_from = None, None
     try:
@@ -989,7 +1004,7 @@ def analyse_tran(name, first_div, first_update, t_settled, code_delay_s):
         spur = measure.spur_dbc(window, 1 / np.mean(np.diff(window)), F_REF, drift_order=SPUR_DRIFT)
     except ValueError as error:
         print(f"loop bench: the transistor run gives no spur: {error}", file=sys.stderr)
-    return {"counts": counts, "e": e, "err": err, "level": level, "coarse": coarse, "f": f,
+    return {"counts": counts, "e": e, "err": err, "level": level, "coarse": coarse, "dith": dith, "f": f,
             "arrive": arrive, "spur": spur, "spur_from": spur_from}
 
 
@@ -1203,6 +1218,13 @@ def main():
                       ("tran_phase_moved", "moved"), ("tran_tail_ps_per_cycle", "tail_ps_per_cycle")):
         if key in judged and np.isfinite(judged[key]):
             spicelib.figure(name, judged[key])
+    try:
+        # shown, not judged: the dither unit's own weight, where the fine row's small bits stand
+        dith_gain = dither_gain(tran["level"], tran["dith"], tran["f"], p["kf"] * 1e6)
+        if np.isfinite(dith_gain):
+            spicelib.figure("tran_dith_gain", dith_gain)
+    except ValueError as error:
+        print(f"loop bench: {error}", file=sys.stderr)
     sign_ok = judged["ok"]
     spicelib.figure("correction_ok", int(sign_ok))
     spicelib.figure("power_mw", -values["iavg"] * spicelib.param("vdd") * 1e3)

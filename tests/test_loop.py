@@ -143,6 +143,23 @@ class TransistorRecordTest(unittest.TestCase):
         self.assertTrue(got["ok"])
 
 
+class DitherGainTest(unittest.TestCase):
+    def test_known_weight_either_way(self):
+        fine = np.array([150, 150, 152, 152, 151, 151, 153])
+        dith = np.array([0, 1, 1, 0, 0, 1, 1])
+        for k in (0.4, 1.0):
+            f = F_LOCK + KF * ((fine - 150) + k * dith)
+            self.assertAlmostEqual(loop.dither_gain(fine + dith, dith, f, KF), k, places=6)
+        f = F_LOCK + KF * ((fine - 150) - 0.4 * dith)                      # a dither unit that slows the ring
+        self.assertAlmostEqual(loop.dither_gain(fine + dith, dith, f, KF), -0.4, places=6)
+
+    def test_no_pair_or_garbled(self):
+        lv = np.array([150.0, 152, 154])
+        self.assertTrue(np.isnan(loop.dither_gain(lv, np.zeros(3), F_LOCK + KF * (lv - 150), KF)))
+        with self.assertRaises(ValueError):
+            loop.dither_gain(lv, np.zeros(2), F_LOCK + KF * (lv - 150), KF)
+
+
 class IntervalFrequencyTest(unittest.TestCase):
     def test_known_frequencies(self):
         # 6.000 GHz for 4 ns, then 6.003 GHz for 4 ns: each interval's mean, the guard leaving out the change
@@ -184,8 +201,9 @@ class CodeArrivalTest(unittest.TestCase):
         return n
 
     def test_levels_and_times(self):
-        t, level, coarse = loop.code_arrivals(self.nodes(), 1.6e-9, 30e-9, 20e-12)
+        t, level, coarse, dith = loop.code_arrivals(self.nodes(), 1.6e-9, 30e-9, 20e-12)
         self.assertEqual(list(level), [150, 154, 152, 151])
+        self.assertEqual(list(dith), [0, 1, 1, 0])
         self.assertEqual(len(set(coarse)), 1)
         late = loop.CODE_EDGE_S + 20e-12
         self.assertAlmostEqual(t[0], 1.6e-9, delta=1e-15)
