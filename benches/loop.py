@@ -243,14 +243,9 @@ def control_drivers(prefix, supply="vdd"):
 # went through with 5 ps (17 CPU s a cycle against about 11). At ss, 10 ps went through but read
 # the static error -5.6 ps against -2.2 at 5 ps and the phase step's overshoot 22.4 ps against
 # 18.4 (a TDC step is 10.1 ps), so every corner takes 5 ps (doc/failures/loop-ff-timestep.md).
-# The transistor run at ff still stopped on its time step where a sampler decided near balance: with
-# the reference 22 ps later than the bench's start it stopped at 17.74 ns with 100 Newton iterations
-# a time point (itl4), and went through with 1,000, which sets how long Newton may work on a point
-# before the step is cut, not what a converged point is; the bench's own start at ff gave the
-# same waveforms with either (doc/failures/loop-ff-timestep.md, fifth round).
 SETTLE_STEP = {"tt": "5p", "ss": "5p", "ff": "5p"}   # the settling run's largest step
 OPTIONS_SETTLE = "method=trap klu rshunt=1e9 itl4=100 abstol=1e-10 vntol=1e-5 chgtol=1e-16 gmin=1e-10"
-OPTIONS_TRAN = "method=trap klu rshunt=1e9 itl4=1000 abstol=1e-10 vntol=1e-5 chgtol=1e-15 gmin=1e-10"
+OPTIONS_TRAN = "method=trap klu rshunt=1e9 itl4=100 abstol=1e-10 vntol=1e-5 chgtol=1e-15 gmin=1e-10"
 
 
 def run_deck(name, lines, stop, save, minutes, max_step, options, meas=(), stop_when=None):
