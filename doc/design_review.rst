@@ -359,7 +359,12 @@ figures from the model).
        TDC step, inside the quantiser's dead zone.
      - The model's TDC from the bench's measured thresholds; a larger step or several step
        phases.
-     - Not built yet (model_overshoot in signoff/pending).
+     - Built: the model's TDC counts the TDC bench's 32 thresholds (parameter tdc_thresholds_s;
+       tests/test_model.py, a wide e = 0 bin read on both sides, a garbled list refused), and the
+       settling run's first error is about 13 TDC steps (phase_step_s; tests/test_loop.py
+       PhaseStepTest). Bench loop on commit ca8383f (schematic, 2026-12-22): overshoot 27.8 ps
+       run against 29.5 model at tt (6.05 %), 40.2 against 41.4 at ss (3.04 %), 19.2 against 18.8
+       at ff (2.10 %).
    * - R29
      - high
      - The transistor run's "correction of the right sign" compares the integrator's move with the
@@ -368,7 +373,18 @@ figures from the model).
        moves the phase about 1 ps a cycle, under a TDC step.
      - Ten reference cycles or more from a known offset of about four TDC steps, both signs; the
        correction judged on the analog (div - ref or the ring's period against the code put out).
-     - Not built yet (loop-correction-check in signoff/pending).
+     - Built: the run starts in lock with an offset of four TDC steps (div late at tt and ff, early
+       at ss) and spans 12.05 reference cycles; analog_correction judges the ring's frequency
+       between code arrivals against fine + dith (gain over K_f within 0.7 to 1.3), each change's
+       sign and the phase moving toward zero (tests/test_loop.py AnalogCorrectionTest, both signs,
+       the ring the wrong way, twice and half the gain, no follow, the phase standing or growing,
+       garbled input; TransistorRecordTest on the ss and ff runs' own records). make fine-reversed
+       (tests/faults/loop_fine_reversed.patch, the fine bus reversed in the run's deck) read
+       correction_ok 0, locked 0, settle_locked 1 at tt (2026-12-22). Bench loop on commit ca8383f:
+       div - ref 28.8 -> 0.8 ps at tt, -30.1 -> -11.0 at ss, 21.8 -> 11.4 at ff; gain 0.69, 0.57,
+       1.02: the ring moves under K_f near the lock point at tt and ss (the dither unit 0.40 of K_f
+       at tt; the fine row's small bits are weak), so lock_tt and lock stay open
+       (doc/failures/loop-correction-by-construction.md).
    * - R30
      - high
      - model_overshoot and static_phase take the final value as the mean of the last 16 cycles of
@@ -376,7 +392,12 @@ figures from the model).
        (model_overshoot 30.5 -> 13.2 % at tt for five cycles less, no model change).
      - A settled final value common to both runs, a larger phase step; the comparison run with two
        record lengths.
-     - Not built yet (loop-final-value in signoff/pending).
+     - Built: the final value, and the static error, is the TDC's e = 0 bin centre on the TDC
+       bench's thresholds shifted as the settling run reads them (tdc_shift_fit over its 32 locked
+       cycles; tests/test_loop.py TdcZeroTest, TdcShiftFitTest, StepFiguresTest with a given final
+       value). Two record lengths at tt (doc/runs/loop-record-length.md): over 32 to 56 compared
+       cycles overshoot_err_pct 6.04 to 6.08 % and static_ps -4.83 to -5.04 ps, where the record's
+       last-16 mean moved the static error from +1.56 to -0.90 ps.
    * - R31
      - high at the range's low end
      - The gear's proportional gain was min(2 alpha, 263 N) in alpha's own units, sized before

@@ -74,3 +74,28 @@ the first reference edge), which moved the run's time points by tens of femtosec
 event back, the run went through as before (doc/failures/logic-rework-flow-and-ff-stops.md). The run
 has no margin on its time step at ff: its points, and whether it goes through, follow every
 event of the co-simulation.
+
+**Fifth round** (2026-12-22, the transistor run from an offset of four TDC steps, ten updates;
+each deck run alone, one thread, the bench's settings unless named). Start states varied by the
+reference's PWL in the bench's own ff deck:
+
+| start | settings | result | CPU s |
+|---|---|---|---|
+| the bench's: div late by 22.39 ps from the second edge | itl4 100 (the bench's) | through, 48.2 ns | 891 and 911 (bench loop at ff, two runs) |
+| the same | itl4 1,000 | through; every div and out edge equal to the above to 0.0 ps | 845 |
+| every reference edge 1 ps later | itl4 100 | through, 48.2 ns | 844 |
+| the same | itl4 1,000 | through | 822 |
+| div early by 22.39 ps (the jump of the other sign) | itl4 100 | stops at 17.743 ns | 336 |
+| the same | itl4 1,000 | stops at 17.743 ns | 422 |
+| the same, stopped at 20 ns | itl4 1,000 | through to 20 ns | 294 |
+
+The stop at 17.743 ns falls 128 ps after a div edge 22 ps early, as the div tree's leaf clocks
+the 32 samplers: in a rerun saving every node from 17.60 ns, the nodes moving fastest in the
+last accepted points are the samplers' tails and the inner nodes of their input pairs (falling
+at 1.5 to 2 x 10^11 V/s, from 0.65 to 0.12 V), not a sampler's regeneration later on. More
+Newton iterations a point do not take it through, and the same deck with another stop time does:
+whether the run goes through follows the solver's path of time points, as in the earlier rounds.
+Not made robust: of the two start variants run beside the bench's own, one went through and one
+stopped. A run of the early variant with chgtol 1e-16 (tighter than the bench's 1e-15; about
+twice the CPU) was started to see whether the step control's finer view of the samplers' charge
+takes it through; its result is below when recorded.
