@@ -29,12 +29,11 @@ ref 250 MHz --+--> TDC (32-step line, signed) --tdc_q[31:0]--+
 ## Results
 
 Figures from the last whole sign-off run on a clean clone (`signoff run signoff/adpll.toml`
-through .ci/run, 2026-12-22, commit df1f59e, "the last run"; its verdict and times are under
-Simulation time). It is the first run with no result shared between benches (design review R36):
-every row's figure equals the run before it (commit b089f25, which still shared them). Against
-the run of commit cca6622 the commits between changed the logic (the design review's rows R31 to
-R34) and the flow (its steps one at a time, detailed route on more threads): the model rows and
-the flow rows moved; every figure of the blocks and the loop reads as before. Worst over the corners a
+through .ci/run, 2026-12-22, commit 5365347, "the last run"; its verdict and times are under
+Simulation time). Against the run before it (commit df1f59e) the loop bench changed: its
+transistor run starts from an offset of four TDC steps, has ten updates and is judged on the
+ring and the phase, and its settling run's final value is the TDC's zero as the run reads it
+(design review R28 to R30); the loop rows moved, and every other row reads as before. Worst over the corners a
 row names (plots in doc/plots: the DCO's tuning curve and the lock transient of the settling run
 at tt, and phase noise by source, each naming its run). "schematic" means the pre-layout
 transistor netlists with estimated wire loads (nothing is drawn on ASAP7); "model" means the C++
@@ -54,14 +53,14 @@ the project's own rows from the plan's budgets and the design review.
 | peaking | <= 2 dB | 1.42 dB | tt | as bw_low (model) | met (ss 1.37, ff 1.37) |
 | jitter | <= 5 ps | 2.51 ps | ss | bench model, task jitter: 10 kHz to 100 MHz at 6 GHz, locked after the cold start, every source on; the DCO's phase noise an estimate from its impulse sensitivity and device noise (model) | met (tt 1.84) |
 | jitter_stretch | <= 4 ps | 2.51 ps | ss | as jitter | stretch, met |
-| ref_spur | <= -35 dBc | -54.5 dBc | ff | bench loop, transistor run (every analog block on transistors, 6 GHz): spur from the output's edge times over its six locked updates (the last run; the runs of commits b089f25 and cca6622 read the same) | met (tt -71.3, ss -71.1) |
-| static_phase | <= 20 ps | 13.06 ps | ss | bench loop: settled end of the settling run (TDC on transistors; mean of its last 16 cycles) + the TDC's 3-sigma mismatch offset, both from the bench's own runs (the last run; the runs of commits b089f25 and cca6622 read the same) | met (ss 2.30 + 10.76; tt 9.16 = 1.73 + 7.43; ff 5.30 = 0.11 + 5.19) |
-| power | <= 32 mW | 1.22 mW | tt | bench loop, transistor run: supply of the analog blocks, the output buffer into 20 fF and the kit buffers of the controls (logic not included; its flow's figure is 1.20 mW at a stated activity) (the last run; the runs of commits b089f25 and cca6622 read the same) | met (ss 1.03, ff 1.51) |
+| ref_spur | <= -35 dBc | -72.4 dBc | ff | bench loop, transistor run (every analog block on transistors, 6 GHz): spur from the output's edge times over its updates within the logic's lock band (7 at ff), the fit taking out the correction's slow drift as a cubic (the clean-clone CI run of commit 5365347) | met (tt -74.3, ss -79.8) |
+| static_phase | <= 20 ps | 17.30 ps | ss | bench loop: the TDC's zero as the settling run reads it (the centre of its e = 0 bin on the TDC bench's thresholds, shifted to fit the run's 32 locked cycles; TDC on transistors) + the TDC's 3-sigma mismatch offset, both from the bench's own runs (the clean-clone CI run of commit 5365347) | met (ss 6.54 + 10.76; tt 12.40 = 4.97 + 7.43; ff 8.18 = 2.99 + 5.19) |
+| power | <= 32 mW | 1.22 mW | tt | bench loop, transistor run: supply of the analog blocks, the output buffer into 20 fF and the kit buffers of the controls (logic not included; its flow's figure is 1.20 mW at a stated activity) (the clean-clone CI run of commit 5365347) | met (ss 1.03, ff 1.51) |
 | power_stretch | <= 25 mW | 1.22 mW | tt | as power | stretch, met |
-| lock_tt | >= 1 | 1 | tt | bench loop: settling run locks (lock at 176 ns) and holds 3 cycles; transistor run counts 24 in six divisions and its integrator moves with the error (the last run; the runs of commits b089f25 and cca6622 read the same) | met |
-| lock | >= 1 | 1 | all | as lock_tt at every corner (lock at 180 ns at ss, 176 at ff) | met |
-| model_settle | <= 20 % | 10 % | tt | bench loop: the model's task step from the settling run's start against the settling run, time to 2 TDC steps of the final error (model 44 ns against 40 at tt) (the last run; the runs of commits b089f25 and cca6622 read the same) | met (ss 0 %, ff 0 %) |
-| model_overshoot | <= 20 % | 19.9 % | ff | as model_settle, overshoot past the final error (model 24.5 ps against 20.4 at ff; tt 13.2 %, ss 11.3 %); it read 23.4 % at ff with the settling run five cycles longer: the final value, the mean of the last 16 cycles, lies anywhere in the quantiser's dead zone (design review R28), so the figure moves with the record's length (the last run; the runs of commits b089f25 and cca6622 read the same) | met, bound to the dead zone |
+| lock_tt | >= 1 | 0 | tt | bench loop: the settling run locks (lock at 180 ns) and holds 3 cycles; the transistor run, started in lock with div 4 TDC steps late, counts 24 in ten divisions and corrects (div - ref 28.8 -> 0.8 ps, every code change moving the ring its own way), but the ring moves 0.69 of K_f over the levels fine + dith it visits, against 0.7 to 1.3 (the clean-clone CI run of commit 5365347) | missed: the fine row's small bits are weak near the lock point (lock_tt in signoff/pending) |
+| lock | >= 1 | 0 | tt, ss | as lock_tt at every corner: the ring's gain over K_f 0.57 at ss (div early by 4 steps, -30.1 -> -11.0 ps), 1.02 at ff (21.8 -> 11.4 ps, locked 1) (the clean-clone CI run of commit 5365347) | missed at tt and ss (lock in signoff/pending) |
+| model_settle | <= 20 % | 0 % | all | bench loop: the model's task step from the settling run's start (a reference jump for a first error of 13 TDC steps) against the settling run, time to 2 TDC steps of the TDC's zero as the run reads it (52 ns against 52 at tt, 88 against 88 at ss, 52 against 52 at ff) (the clean-clone CI run of commit 5365347) | met |
+| model_overshoot | <= 20 % | 6.05 % | tt | as model_settle, overshoot past the same final value (model 29.5 ps against 27.8 at tt; ss 3.04 %, ff 2.10 %); over records of 32 to 56 compared cycles at tt it read 6.04 to 6.08 % (doc/runs/loop-record-length.md) (the clean-clone CI run of commit 5365347) | met |
 | logic_failures | <= 0 | 0 | | bench logic: the logic's self-checking bench around the model (model) | met |
 | logic_cases | >= 6 | 44 | | as logic_failures: cold starts at tt, ss, ff (typed-in and measured files, ss with doubled wires, ff with a short TDC step), cold start at N = 12, hand-overs after 24 -> 12 and 12 -> 24, two calibrations that can't succeed (the failed reading clamped), N = 11 and 25 refused, loss of lock and recovery, a preset start, RECAL, NORM_OFF, EN and HOLD in every normalisation state and phase of the second K_c/K_f point, CTRL at RECAL's clear, the gear on a new N's gains, the gains over N, the band search's moves, residual and counter wrap, a long step in one window, the gear at small g_f (ss with doubled wires, GF 16), the first counter window after reset on frequency, a failed M keeping q16, HOLD in the second point's average; and the control writes' sweep, 828 cases, 4 listed misses (logic-hold-held-output in signoff/pending) | met |
 | reset_unknown | <= 0 | 0 | | bench reset: Icarus, every input unknown before reset | met |
@@ -205,8 +204,9 @@ written by the bench that runs it, from that bench's own block runs at its corne
   phase transfer at every N after normalisation, four noise seeds; bandwidth and peaking) and
   tones (the largest dither tone with the fraction forced to 1/16);
 - bench loop: the settling run's start (coarse and fine preset, the restart's phase, the same
-  register values) as the task step, compared with the settling run on settling time (to
-  2 TDC steps of the final value) and overshoot.
+  register values, its TDC on the run's shifted thresholds) as the task step, compared with the
+  settling run on settling time (to 2 TDC steps of the TDC's zero as the run reads it) and
+  overshoot past that zero.
 
 Settling is read at the averaging window's end: read at its centre it credited the loop with half
 a window (128 ns) it had not spent. 64 cycles is the shortest window that keeps the locked loop
@@ -331,35 +331,48 @@ before the last and -59.2 in the last, with ss -46.7 and then -66.2 (dither-tone
 Note on the loop rows: the loop bench's figures come from its two runs at each corner, side by
 side, after short block runs at that corner for its fits (a DCO run of the codes around the
 preset and a preset run with a fine step for the local law and the code's latency, the
-divider's delay, the TDC's step, zero and 20-seed mismatch):
+divider's delay, the TDC's step, zero, 32 thresholds and 20-seed mismatch), each run in the
+bench's own folder:
 - the gains: the model's cold start (normalisation included) on a parameter file from the bench's
   own block runs gives the registers M24, GF and KCKF that normalisation leaves at the corner;
   both runs' logic holds them as its registers' reset values, with normalisation off in the run;
 - the settling run (behavioural DCO and divider fitted at the corner; TDC, logic and the kit
   buffers of the controls real) starts from reset with the logic strapped to BAND_OFF and
-  NORM_OFF at the preset coarse code and the lock point's fine word; the reference steps six
-  TDC steps later at the edge that the first div edge after the restart meets (a phase step on
-  top of the restart's own offset), and the run goes on until lock (|e| <= 4 for 32 updates) has
-  risen and held 3 reference cycles (100 at most); it gives lock, the lock time and the static
-  phase error (mean div - ref over its last 16 cycles);
-- the model's task step starts from the same codes, registers and first div edge and is
-  compared with the settling run on settling time (to within 2 TDC steps of the final error) and
-  overshoot;
+  NORM_OFF at the preset coarse code and the lock point's fine word; the reference jumps at the
+  edge that the first div edge after the restart meets, so that the first compared error is
+  about -13 TDC steps, and the run goes on until lock (|e| <= 4 for 32 updates) has risen and
+  held 3 reference cycles (100 at most). It gives lock, the lock time and the TDC's zero as the
+  run reads it: the shift of the TDC bench's 32 thresholds that explains the logic's decoded e
+  against the measured div - ref over the 32 locked cycles (-3.72 / -4.00 / -3.27 ps at tt / ss /
+  ff, every cycle explained), and the centre of the e = 0 bin so shifted, the static error;
+- the model's task step starts from the same codes, registers and first div edge, with its TDC on
+  the same shifted thresholds, and is compared with the settling run on settling time (to within
+  2 TDC steps of that zero) and overshoot past it: one final value for both, which does not move
+  with the record's length (doc/runs/loop-record-length.md);
 - the transistor run (DCO with bias and header, TDC, divider, output buffer into 20 fF, the logic
   through d_cosim) starts in lock: the logic's registers are set at time zero by its
   co-simulation wrapper (LOCKED, the corner's preset coarse code, the integrator at the lock
   point's fine word), the ring and the held divider by .ic, and the reference's first edge is
   placed on the ring's edges from a short first run so that the divider's release is taken
-  mid-window; two updates are blanked and six follow. It gives the count of each division, the
-  sign of the correction (the integrator's move against the error), the spur and the power.
-In the last run the registers from the model's cold start were GF 127 / 62 / 206, KCKF 89 / 95 /
-89 and M24 186 / 133 / 239 (1/8 code) at tt / ss / ff; the transistor run's first error +1 / +2
-codes at tt / ss, its integrator moving with the error. The preset codes for 6.0 GHz from the local runs: n = 15,
-fine 88 at tt (6.013 GHz measured); 23, 105 at ss (6.007); 10, 160 at ff (6.028); K_c/K_f from
-the central coarse step 89, 95, 90. Solver settings: trap in both runs, gmin 1e-10, the logic's
-input bridges with a switching band (0.35 to 0.65 vdd); the settling run at a 5 ps largest step,
-the transistor run at 3 ps (doc/failures/loop-ff-timestep.md: the runs at ff had stopped on their
-time step).
+  mid-window; from its second edge the reference puts in an offset of 4 TDC steps (div late at
+  tt and ff, early at ss); two updates are blanked and ten follow (12.05 reference cycles). It
+  gives the count of each division, the correction judged on the analog (the ring's mean
+  frequency between code arrivals against fine + dith, its gain over K_f within 0.7 to 1.3; every
+  change of code moving the ring its own way; div - ref moving from its offset toward zero), the
+  spur and the power. The fine bus reversed in its deck (make fine-reversed) reads locked 0.
+In the last run the registers from the model's cold start were GF 127 / 62 / 205, KCKF 89 / 95 /
+89 and M24 186 / 133 / 239 (1/8 code) at tt / ss / ff. The transistor run's div - ref went
+28.8 -> 0.8 ps at tt, -30.1 -> -11.0 at ss and 21.8 -> 11.4 at ff over its ten updates, every
+code change the right way; the ring's gain over fine + dith read 0.69, 0.57 and 1.02 of K_f, and
+the dither unit alone 0.40, 0.17 and 0.49: near the lock point the fine row's small bits move the
+ring less than the 64-LSB K_f that the loop and its model use (lock_tt and lock in
+signoff/pending; doc/failures/loop-correction-by-construction.md). The preset codes for 6.0 GHz
+from the local runs: n = 15, fine 88 at tt (6.013 GHz measured); 23, 105 at ss (6.007); 10, 160
+at ff (6.028); K_c/K_f from the central coarse step 89, 95, 90. Solver settings: trap in both
+runs, gmin 1e-10, the logic's input bridges with a switching band (0.35 to 0.65 vdd); the
+settling run at a 5 ps largest step, the transistor run at 3 ps. The transistor run at ff goes
+through from the bench's start and with the reference 1 ps later, but stops on its time step with
+the offset of the other sign (loop-ff-timestep in signoff/pending; doc/failures/loop-ff-timestep.md).
 
 ## Block figures
 
@@ -498,13 +511,14 @@ chgtol 1e-16 and a 5 ps largest step, the transistor run with chgtol 1e-15 and a
 step (doc/failures/loop-solver-cost.md, loop-ff-timestep.md). The solver study of 2026-12-20
 (make solver-study, doc/runs/solver.md: every looser chgtol or step stopped the settling run or
 changed the transistor run's codes at tt) was not rerun on these settings. CPU seconds of each
-run's own ngspice, as the loop bench printed them in the last run (eight cores busy, with the flow beside them):
+run's own ngspice, as the loop bench printed them in the last run (the clean-clone CI run of
+commit 5365347, eight cores busy, with the flow beside them):
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| block runs for the fits (local DCO runs), CPU s | 82 | 79 | 119 |
-| settling run: cycles, CPU s | 46.5, 673 | 47.5, 641 | 46.5, 720 |
-| transistor run (first run included; six updates), CPU s | 709 | 615 | 841 |
+| block runs for the fits (local DCO runs), CPU s | 77 | 72 | 89 |
+| settling run: cycles, CPU s | 47.5, 589 | 49.5, 563 | 46.5, 592 |
+| transistor run (first run included; ten updates, 12.05 cycles), CPU s | 909 | 796 | 1,047 |
 
 The loop bench now runs every block deck of its fits itself (the TDC's transfer, aperture and
 20 mismatch seeds, the divider's runs); the table's runs are the same decks as before. The same
@@ -513,21 +527,22 @@ runs took 1.6 to 1.9 times as long in the clean-clone runs of commits cca6622 an
 figures; the cause is the machine (the same decks, no change to the analog blocks or the
 solver), not traced further. The model's 156-pair sweep takes 0.49 to 0.90 CPU s a corner.
 
-The last run (commit df1f59e, 2026-12-22, a quiet machine) took 40.3 minutes wall and 205.3 CPU
-minutes on 8 cores; its verdict SIGNOFF PASS: every spec item passed (25 of 25, 25.1 minutes) and
-the four planted faults were caught (13.8 minutes). The spec phase is set by bench loop at ff
-(23.3 minutes from its start 1.8 minutes in), with bench loop at tt and ss at 20.8 and 19.3
-minutes, bench model at 13.0 (tt), 12.0 (ss) and 7.2 (ff) minutes, and bench flow at 17.0 minutes
-(its flow 16.7 minutes wall and 46.3 CPU minutes, detailed route on 6 threads). The fault phase
-is set by the TDC fault's three bench model runs (tt and ss side by side, 8.7 minutes, then ff,
-5.2). So it is over the 40 minutes by 0.3 and over the 180 CPU minutes by 25 (ci-budget in
-signoff/pending). The run before it (commit b089f25, the same day and machine), whose benches
+The last run (commit 5365347, 2026-12-22, a quiet machine) took 36.0 minutes wall and 193.2 CPU
+minutes on 8 cores; its verdict SIGNOFF OPEN: 23 of 25 spec items passed (26.7 minutes), the two
+others (lock_tt, lock) on the pending list, and the four planted faults were caught (8.3
+minutes). The spec phase is set by bench loop at ff (24.4 minutes from its start 2.3 minutes
+in), with bench loop at tt and ss at 22.6 and 20.8 minutes, bench model at 5.9 (tt), 5.4 (ss)
+and 3.8 (ff) minutes (its three block chains side by side), and bench flow at 14.5 minutes (its
+flow 14.2 minutes wall and 38.9 CPU minutes, detailed route on 6 threads). So it is within the
+40 minutes and over the 180 CPU minutes by 13.2 (ci-budget in signoff/pending), most of which
+is the loop bench's runs (its settling and transistor runs alone about 75 CPU minutes over the
+three corners). The run before it (commit df1f59e, the same day and machine; the transistor run
+then had six updates and bench model ran its block chains one after another) took 40.3 minutes
+wall and 205.3 CPU minutes (spec 25.1, faults 13.8); the run of commit b089f25, whose benches
 still took each other's block runs from a cache, took 25.8 minutes wall and 146.7 CPU minutes
 (spec 19.4, faults 5.3): the cache's removal (design review R36) cost 14.5 minutes wall and 58.6
-CPU minutes. The runs of commits cca6622 and 0cb2058 took 39.6 and 40.0 minutes wall and 235.9
-and 240.2 CPU minutes (spec 33.3 and 33.8 minutes, set by bench flow at 29.6 and 30.0 minutes
-with detailed route on 4 threads; three faults, 4.7 minutes). On a 2-core machine the last run's
-205.3 CPU minutes would take about 103 minutes at best, under CI's stop at 120.
+CPU minutes then. On a 2-core machine the last run's 193.2 CPU minutes would take about 97
+minutes at best, under CI's stop at 120.
 
 The whole transistor lock from reset (100 reference cycles) is `make lock-full`; it has not been
 run: at the transistor run's rate it takes two to three hours a corner.

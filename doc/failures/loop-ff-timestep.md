@@ -96,6 +96,5 @@ at 1.5 to 2 x 10^11 V/s, from 0.65 to 0.12 V), not a sampler's regeneration late
 Newton iterations a point do not take it through, and the same deck with another stop time does:
 whether the run goes through follows the solver's path of time points, as in the earlier rounds.
 Not made robust: of the two start variants run beside the bench's own, one went through and one
-stopped. A run of the early variant with chgtol 1e-16 (tighter than the bench's 1e-15; about
-twice the CPU) was started to see whether the step control's finer view of the samplers' charge
-takes it through; its result is below when recorded.
+stopped. Whether a tighter chgtol (1e-16 against the bench's 1e-15, about twice the CPU) takes
+the early variant through has not been run to its end yet.
