@@ -879,8 +879,8 @@ def interval_frequencies(edges, bounds, guard=GUARD_S, min_periods=MIN_PERIODS):
 GAIN_BAND = (0.7, 1.3)  # the ring's measured gain on its code over K_f: within 30 %
 SIGN_MIN_LSB = 1        # a code change judged for its own sign: every change (the ring must be monotonic in its code)
 FIRST_MIN_STEPS = 2     # the offset seen at the first update: 2 TDC steps or more, or no correction to judge
-MOVE_MIN = 0.25         # the phase must come from its first error toward zero by a quarter of it or more
-TAIL_CYCLES = 4         # the last cycles whose slope must point toward zero (when not within a step of it)
+MOVE_MIN = 0.25         # the phase must end a quarter or more nearer zero than its first error (either side of zero)
+TAIL_CYCLES = 4         # the last cycles whose slope must point toward zero (when not past zero or within a step of it)
 
 
 def dither_gain(levels, dith, f_hz, kf_hz):
@@ -912,8 +912,11 @@ def analog_correction(levels, f_hz, coarse, err_s, kf_hz, step_s):
       signs: every change between adjacent measured intervals moves the ring its own way; one
             change or more.
       phase: the first error is FIRST_MIN_STEPS steps or more; the last lies MOVE_MIN of it or
-            more nearer zero (past zero counts), and the last TAIL_CYCLES cycles slope toward
-            zero or the last error lies within a step of it.
+            more nearer zero, on either side (moved = 1 - |last| / |first|), and on the first
+            error's side the last TAIL_CYCLES cycles slope toward zero or the last error lies
+            within a step of it (past zero a ringing loop still moves toward its undershoot's
+            peak: a run with junction areas at tt, 37.4 -> -11.1 ps, read wrong on the tail alone
+            before this form).
     Returns a dict of the figures and ok; raises ValueError on garbled input."""
     lv = np.asarray(levels, dtype=float)
     f = np.asarray(f_hz, dtype=float)
@@ -941,11 +944,14 @@ def analog_correction(levels, f_hz, coarse, err_s, kf_hz, step_s):
     out["signs_ok"] = out["sign_changes"] > 0 and out["sign_wrong"] == 0
     first, last = err[0], err[-1]
     out["first_ps"], out["last_ps"] = first * 1e12, last * 1e12
-    out["moved"] = float((first - last) / first) if first else float("nan")
+    out["moved"] = float(1 - abs(last) / abs(first)) if first else float("nan")
     tail = np.polyfit(np.arange(TAIL_CYCLES), err[-TAIL_CYCLES:], 1)[0]
     out["tail_ps_per_cycle"] = tail * 1e12
+    # past zero, a ringing loop still moves away from it toward its undershoot's peak: the tail
+    # is judged only on this side of zero
+    crossed = last * first < 0
     out["phase_ok"] = bool(abs(first) >= FIRST_MIN_STEPS * step_s and out["moved"] >= MOVE_MIN
-                           and (abs(last) <= step_s or tail * last < 0))
+                           and (crossed or abs(last) <= step_s or tail * last < 0))
     out["ok"] = bool(out["gain_ok"] and out["signs_ok"] and out["phase_ok"])
     return out
 

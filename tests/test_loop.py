@@ -82,6 +82,17 @@ class AnalogCorrectionTest(unittest.TestCase):
                 self.assertFalse(got["phase_ok"])
                 self.assertFalse(got["ok"])
 
+    def test_ringing_past_zero(self):
+        # the loop rings past zero and still moves away from it at the record's end: right while
+        # the undershoot stays under 3/4 of the first error, wrong once it grows past it
+        lv, f, err = correcting_loop(4 * STEP)
+        ring = err[0] * np.array([1.0, 0.9, 0.6, 0.3, 0.0, -0.1, -0.2, -0.25, -0.28, -0.3])
+        got = self.judge(lv, f, ring)
+        self.assertTrue(got["phase_ok"], got)
+        self.assertAlmostEqual(got["moved"], 0.7, places=9)
+        grow = err[0] * np.array([1.0, 0.6, 0.2, -0.2, -0.5, -0.7, -0.9, -1.0, -1.1, -1.2])
+        self.assertFalse(self.judge(lv, f, grow)["phase_ok"])
+
     def test_offset_too_small_to_judge(self):
         lv, f, err = correcting_loop(1.5 * STEP)
         self.assertFalse(self.judge(lv, f, err)["phase_ok"])
@@ -139,7 +150,7 @@ class TransistorRecordTest(unittest.TestCase):
         got = self.judge(self.FF)
         self.assertAlmostEqual(got["gain"], 1.020, delta=0.002)
         self.assertEqual((got["sign_changes"], got["sign_wrong"]), (8, 0))
-        self.assertAlmostEqual(got["moved"], (21.8 - 11.4) / 21.8, places=9)
+        self.assertAlmostEqual(got["moved"], 1 - 11.4 / 21.8, places=9)
         self.assertTrue(got["ok"])
 
 

@@ -32,3 +32,12 @@ of the weak small bits that no run has checked yet. The loop model and the settl
 run's behavioural DCO assume one fine gain, so neither sees it. Not mended here: the fine row's
 small bits belong with the DCO's junction areas and K_f (the row lock stays open at ss with this
 figure).
+
+**Second round** (2026-12-22, a scratch run of the loop bench at tt with junction areas on every
+device, not merged). Its transistor run rang past zero: div - ref 37.4 -> -11.1 ps over the ten
+updates, still moving away from zero at the end, as an underdamped loop does on its way to the
+undershoot's peak; the phase part read wrong on the tail's slope alone. The phase is now judged
+on moved = 1 - |last| / |first| (a quarter or more, on either side of zero), and the tail's slope
+only while the error has not crossed zero. On the runs of commit 5365347 (none crossed zero) the
+verdicts are the same. tests/test_loop.py: a ring past zero under 3/4 of the first error passes,
+one that grows past it fails.
