@@ -326,7 +326,9 @@ figures from the model).
        estimate).
      - Junction areas and perimeters on every device from the kit's layout rules; every bench
        again; f_high at ss with 10 % margin.
-     - Not built yet (junction-areas in signoff/pending).
+     - Built in part: every device in analog/ carries its junction areas and perimeters
+       (doc/sizing/junctions.md; tests/test_junctions.py fails on a device without them). No
+       bench has been run with them yet (junction-areas in signoff/pending).
    * - R24
      - high
      - The TDC's line stage carries about as much wire as device load: its step grows 57 % with
