@@ -350,6 +350,14 @@ def measure():
     fig["vdd_dco_6g_v"] = s6["vdco"]
     fig["sec_6g"] = cpu6
     fig["sec_per_ns_6g"] = cpu6 / t6
+    # the dither tone: the largest line of the fine word's modulator as built over fractions 1/64
+    # to 1/2, on the DCO's phase at the fine gain of the 6 GHz code (before the loop's high-pass)
+    import dither_tone
+    fig["kf_6g_mhz"] = kf(n6)
+    tone, frac, offset = dither_tone.worst_tone(kf(n6) * 1e6)
+    fig["dither_tone_dbc"] = tone
+    fig["dither_tone_frac"] = frac
+    fig["dither_tone_offset_mhz"] = offset / 1e6
     return fig
 
 
