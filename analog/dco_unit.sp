@@ -23,8 +23,8 @@ Nni  en   en_b    vss vss nmos_lvt l=20n nfin=1   $ minimum
 * STAGE A TO B
 * Three devices in series set the ring's speed with no ballast capacitor: a two-high stack alone
 * runs too fast.
-Npe1 pa1 en_b vdd_dco vdd_dco pmos_lvt l=20n nfin=6    $ sets K_c; 6 fins keep f_high at ss 15 % over 6 GHz with junction areas (5 gave 9 %)
-+ asej=4.05e-15 adej=2.754e-15 psej=374n pdej=196n
+Npe1 pa1 en_b vdd_dco vdd_dco pmos_lvt l=20n nfin=5    $ sets K_c, about 240 MHz at tt
++ asej=3.375e-15 adej=2.295e-15 psej=320n pdej=169n
 Npa1 pa2 a    pa1     vdd_dco pmos_lvt l=20n nfin=10   $ stacked pair, 40 nm channel for flicker
 + asej=4.59e-15 adej=4.59e-15 psej=304n pdej=304n
 Npa2 b   a    pa2     vdd_dco pmos_lvt l=20n nfin=10   $ the unit's speed and share of the drive
@@ -33,12 +33,12 @@ Nna2 b   a    na2     vss     nmos_lvt l=20n nfin=10   $ as Npa2
 + asej=4.59e-15 adej=6.75e-15 psej=304n pdej=590n
 Nna1 na2 a    na1     vss     nmos_lvt l=20n nfin=10   $ as Npa1
 + asej=4.59e-15 adej=4.59e-15 psej=304n pdej=304n
-Nne1 na1 en   vss     vss     nmos_lvt l=20n nfin=6    $ as Npe1
-+ asej=4.05e-15 adej=2.754e-15 psej=374n pdej=196n
+Nne1 na1 en   vss     vss     nmos_lvt l=20n nfin=5    $ as Npe1
++ asej=3.375e-15 adej=2.295e-15 psej=320n pdej=169n
 
 * STAGE B TO C
-Npe2 pb1 en_b vdd_dco vdd_dco pmos_lvt l=20n nfin=6    $ as Npe1: stages match, 50 % duty
-+ asej=4.05e-15 adej=2.754e-15 psej=374n pdej=196n
+Npe2 pb1 en_b vdd_dco vdd_dco pmos_lvt l=20n nfin=5    $ as Npe1: stages match, 50 % duty
++ asej=3.375e-15 adej=2.295e-15 psej=320n pdej=169n
 Npb1 pb2 b    pb1     vdd_dco pmos_lvt l=20n nfin=10   $ as Npa1
 + asej=4.59e-15 adej=4.59e-15 psej=304n pdej=304n
 Npb2 c   b    pb2     vdd_dco pmos_lvt l=20n nfin=10   $ as Npa2
@@ -47,12 +47,12 @@ Nnb2 c   b    nb2     vss     nmos_lvt l=20n nfin=10   $ as Nna2
 + asej=4.59e-15 adej=6.75e-15 psej=304n pdej=590n
 Nnb1 nb2 b    nb1     vss     nmos_lvt l=20n nfin=10   $ as Nna1
 + asej=4.59e-15 adej=4.59e-15 psej=304n pdej=304n
-Nne2 nb1 en   vss     vss     nmos_lvt l=20n nfin=6    $ as Nne1
-+ asej=4.05e-15 adej=2.754e-15 psej=374n pdej=196n
+Nne2 nb1 en   vss     vss     nmos_lvt l=20n nfin=5    $ as Nne1
++ asej=3.375e-15 adej=2.295e-15 psej=320n pdej=169n
 
 * STAGE C TO A
-Npe3 pc1 en_b vdd_dco vdd_dco pmos_lvt l=20n nfin=6    $ as Npe1
-+ asej=4.05e-15 adej=2.754e-15 psej=374n pdej=196n
+Npe3 pc1 en_b vdd_dco vdd_dco pmos_lvt l=20n nfin=5    $ as Npe1
++ asej=3.375e-15 adej=2.295e-15 psej=320n pdej=169n
 Npc1 pc2 c    pc1     vdd_dco pmos_lvt l=20n nfin=10   $ as Npa1
 + asej=4.59e-15 adej=4.59e-15 psej=304n pdej=304n
 Npc2 a   c    pc2     vdd_dco pmos_lvt l=20n nfin=10   $ as Npa2
@@ -61,8 +61,8 @@ Nnc2 a   c    nc2     vss     nmos_lvt l=20n nfin=10   $ as Nna2
 + asej=4.59e-15 adej=6.75e-15 psej=304n pdej=590n
 Nnc1 nc2 c    nc1     vss     nmos_lvt l=20n nfin=10   $ as Nna1
 + asej=4.59e-15 adej=4.59e-15 psej=304n pdej=304n
-Nne3 nc1 en   vss     vss     nmos_lvt l=20n nfin=6    $ as Nne1
-+ asej=4.05e-15 adej=2.754e-15 psej=374n pdej=196n
+Nne3 nc1 en   vss     vss     nmos_lvt l=20n nfin=5    $ as Nne1
++ asej=3.375e-15 adej=2.295e-15 psej=320n pdej=169n
 
 * WIRE LOADS
 Cw_x1   x1   vss {cw}             $ unit 1.35 x 1.1 um: local wires only
