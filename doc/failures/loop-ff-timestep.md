@@ -96,5 +96,8 @@ at 1.5 to 2 x 10^11 V/s, from 0.65 to 0.12 V), not a sampler's regeneration late
 Newton iterations a point do not take it through, and the same deck with another stop time does:
 whether the run goes through follows the solver's path of time points, as in the earlier rounds.
 Not made robust: of the two start variants run beside the bench's own, one went through and one
-stopped. Whether a tighter chgtol (1e-16 against the bench's 1e-15, about twice the CPU) takes
-the early variant through has not been run to its end yet.
+stopped. The early variant with chgtol 1e-16 (tighter than the bench's 1e-15; itl4 100) went
+through to 48.2 ns in 2,124 CPU s, 2.4 times the bench's start at 1e-15 (a run beside others):
+a finer step control on the samplers' charge takes it past the stop, at a cost that would add
+about 20 CPU minutes a corner to CI; the bench's own start and the late variant were not rerun at
+1e-16, so whether it moves their figures is not known.
