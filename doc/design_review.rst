@@ -326,7 +326,11 @@ figures from the model).
        estimate).
      - Junction areas and perimeters on every device from the kit's layout rules; every bench
        again; f_high at ss with 10 % margin.
-     - Not built yet (junction-areas in signoff/pending).
+     - Not merged: the areas, their note and test are in commits ed07c6d to eafbd33, recorded in
+       the history without being applied; their first runs (doc/runs/junction-areas-first-look.md)
+       moved f_high at ss to 6.54 GHz (6.63 with the base's enables widened), the TDC step 15 %
+       up, the divider's apertures 5 to 11 ps, and stopped the model's cold start at ss
+       (junction-areas in signoff/pending).
    * - R24
      - high
      - The TDC's line stage carries about as much wire as device load: its step grows 57 % with
@@ -339,8 +343,12 @@ figures from the model).
        to 1/16; the model's tones figure moved 20 dB between runs untraced.
      - The largest tone over 1/64 to 1/2 from the code sequence as built; a smaller K_f or a
        higher-order modulator where it exceeds -40 dBc.
-     - Not built yet (dither-tone in signoff/pending). The model's figure moves with the
-       dither's seed: -43.1 or -56.9 to -60.2 dBc at tt over seeds 1 to 8 (model, bench file).
+     - Built in part: bench dco prints the largest line of the modulator's code sequence
+       (benches/dither_tone.py; tests/test_dither_tone.py: bit for bit against rtl/dsm1.sv in
+       Icarus, a known pulse train at -39.56 dBc, twice K_f +6.02 dB): -40.5 / -44.1 / -38.3 dBc
+       at tt / ss / ff, fraction 1/64 (clean-clone CI run of commit 28fcc58). Not mended at ff
+       (dither-tone in signoff/pending). The model's figure moves with the dither's seed: -43.1
+       or -56.9 to -60.2 dBc at tt over seeds 1 to 8 (model, bench file).
    * - R26
      - medium
      - The odd samplers' taps cross at about vdd/4: odd-even aperture skew 2.57 ps at ss, 0 C;
