@@ -29,8 +29,9 @@ ref 250 MHz --+--> TDC (32-step line, signed) --tdc_q[31:0]--+
 ## Results
 
 Figures from the last whole sign-off run on a clean clone (`signoff run signoff/adpll.toml`
-through .ci/run, 2026-12-22, commit 5365347, "the last run"; its verdict and times are under
-Simulation time). Against the run before it (commit df1f59e) the loop bench changed: its
+through .ci/run, 2026-12-22, commit 28fcc58, "the last run"; its verdict and times are under
+Simulation time; every figure equals the run of commit 5365347 before it). Against the run of
+commit df1f59e the loop bench changed: its
 transistor run starts from an offset of four TDC steps, has ten updates and is judged on the
 ring and the phase, and its settling run's final value is the TDC's zero as the run reads it
 (design review R28 to R30); the loop rows moved, and every other row reads as before. Worst over the corners a
@@ -53,14 +54,14 @@ the project's own rows from the plan's budgets and the design review.
 | peaking | <= 2 dB | 1.42 dB | tt | as bw_low (model) | met (ss 1.37, ff 1.37) |
 | jitter | <= 5 ps | 2.51 ps | ss | bench model, task jitter: 10 kHz to 100 MHz at 6 GHz, locked after the cold start, every source on; the DCO's phase noise an estimate from its impulse sensitivity and device noise (model) | met (tt 1.84) |
 | jitter_stretch | <= 4 ps | 2.51 ps | ss | as jitter | stretch, met |
-| ref_spur | <= -35 dBc | -72.4 dBc | ff | bench loop, transistor run (every analog block on transistors, 6 GHz): spur from the output's edge times over its updates within the logic's lock band (7 at ff), the fit taking out the correction's slow drift as a cubic (the clean-clone CI run of commit 5365347) | met (tt -74.3, ss -79.8) |
-| static_phase | <= 20 ps | 17.30 ps | ss | bench loop: the TDC's zero as the settling run reads it (the centre of its e = 0 bin on the TDC bench's thresholds, shifted to fit the run's 32 locked cycles; TDC on transistors) + the TDC's 3-sigma mismatch offset, both from the bench's own runs (the clean-clone CI run of commit 5365347) | met (ss 6.54 + 10.76; tt 12.40 = 4.97 + 7.43; ff 8.18 = 2.99 + 5.19) |
-| power | <= 32 mW | 1.22 mW | tt | bench loop, transistor run: supply of the analog blocks, the output buffer into 20 fF and the kit buffers of the controls (logic not included; its flow's figure is 1.20 mW at a stated activity) (the clean-clone CI run of commit 5365347) | met (ss 1.03, ff 1.51) |
+| ref_spur | <= -35 dBc | -72.4 dBc | ff | bench loop, transistor run (every analog block on transistors, 6 GHz): spur from the output's edge times over its updates within the logic's lock band (7 at ff), the fit taking out the correction's slow drift as a cubic (the clean-clone CI runs of commits 28fcc58 and 5365347, the same figures) | met (tt -74.3, ss -79.8) |
+| static_phase | <= 20 ps | 17.30 ps | ss | bench loop: the TDC's zero as the settling run reads it (the centre of its e = 0 bin on the TDC bench's thresholds, shifted to fit the run's 32 locked cycles; TDC on transistors) + the TDC's 3-sigma mismatch offset, both from the bench's own runs (the clean-clone CI runs of commits 28fcc58 and 5365347, the same figures) | met (ss 6.54 + 10.76; tt 12.40 = 4.97 + 7.43; ff 8.18 = 2.99 + 5.19) |
+| power | <= 32 mW | 1.22 mW | tt | bench loop, transistor run: supply of the analog blocks, the output buffer into 20 fF and the kit buffers of the controls (logic not included; its flow's figure is 1.20 mW at a stated activity) (the clean-clone CI runs of commits 28fcc58 and 5365347, the same figures) | met (ss 1.03, ff 1.51) |
 | power_stretch | <= 25 mW | 1.22 mW | tt | as power | stretch, met |
-| lock_tt | >= 1 | 0 | tt | bench loop: the settling run locks (lock at 180 ns) and holds 3 cycles; the transistor run, started in lock with div 4 TDC steps late, counts 24 in ten divisions and corrects (div - ref 28.8 -> 0.8 ps, every code change moving the ring its own way), but the ring moves 0.69 of K_f over the levels fine + dith it visits, against 0.7 to 1.3 (the clean-clone CI run of commit 5365347) | missed: the fine row's small bits are weak near the lock point (lock_tt in signoff/pending) |
-| lock | >= 1 | 0 | tt, ss | as lock_tt at every corner: the ring's gain over K_f 0.57 at ss (div early by 4 steps, -30.1 -> -11.0 ps), 1.02 at ff (21.8 -> 11.4 ps, locked 1) (the clean-clone CI run of commit 5365347) | missed at tt and ss (lock in signoff/pending) |
-| model_settle | <= 20 % | 0 % | all | bench loop: the model's task step from the settling run's start (a reference jump for a first error of 13 TDC steps) against the settling run, time to 2 TDC steps of the TDC's zero as the run reads it (52 ns against 52 at tt, 88 against 88 at ss, 52 against 52 at ff) (the clean-clone CI run of commit 5365347) | met |
-| model_overshoot | <= 20 % | 6.05 % | tt | as model_settle, overshoot past the same final value (model 29.5 ps against 27.8 at tt; ss 3.04 %, ff 2.10 %); over records of 32 to 56 compared cycles at tt it read 6.04 to 6.08 % (doc/runs/loop-record-length.md) (the clean-clone CI run of commit 5365347) | met |
+| lock_tt | >= 1 | 0 | tt | bench loop: the settling run locks (lock at 180 ns) and holds 3 cycles; the transistor run, started in lock with div 4 TDC steps late, counts 24 in ten divisions and corrects (div - ref 28.8 -> 0.8 ps, every code change moving the ring its own way), but the ring moves 0.69 of K_f over the levels fine + dith it visits, against 0.7 to 1.3 (the clean-clone CI runs of commits 28fcc58 and 5365347, the same figures) | missed: the fine row's small bits are weak near the lock point (lock_tt in signoff/pending) |
+| lock | >= 1 | 0 | tt, ss | as lock_tt at every corner: the ring's gain over K_f 0.57 at ss (div early by 4 steps, -30.1 -> -11.0 ps), 1.02 at ff (21.8 -> 11.4 ps, locked 1) (the clean-clone CI runs of commits 28fcc58 and 5365347, the same figures) | missed at tt and ss (lock in signoff/pending) |
+| model_settle | <= 20 % | 0 % | all | bench loop: the model's task step from the settling run's start (a reference jump for a first error of 13 TDC steps) against the settling run, time to 2 TDC steps of the TDC's zero as the run reads it (52 ns against 52 at tt, 88 against 88 at ss, 52 against 52 at ff) (the clean-clone CI runs of commits 28fcc58 and 5365347, the same figures) | met |
+| model_overshoot | <= 20 % | 6.05 % | tt | as model_settle, overshoot past the same final value (model 29.5 ps against 27.8 at tt; ss 3.04 %, ff 2.10 %); over records of 32 to 56 compared cycles at tt it read 6.04 to 6.08 % (doc/runs/loop-record-length.md) (the clean-clone CI runs of commits 28fcc58 and 5365347, the same figures) | met |
 | logic_failures | <= 0 | 0 | | bench logic: the logic's self-checking bench around the model (model) | met |
 | logic_cases | >= 6 | 44 | | as logic_failures: cold starts at tt, ss, ff (typed-in and measured files, ss with doubled wires, ff with a short TDC step), cold start at N = 12, hand-overs after 24 -> 12 and 12 -> 24, two calibrations that can't succeed (the failed reading clamped), N = 11 and 25 refused, loss of lock and recovery, a preset start, RECAL, NORM_OFF, EN and HOLD in every normalisation state and phase of the second K_c/K_f point, CTRL at RECAL's clear, the gear on a new N's gains, the gains over N, the band search's moves, residual and counter wrap, a long step in one window, the gear at small g_f (ss with doubled wires, GF 16), the first counter window after reset on frequency, a failed M keeping q16, HOLD in the second point's average; and the control writes' sweep, 828 cases, 4 listed misses (logic-hold-held-output in signoff/pending) | met |
 | reset_unknown | <= 0 | 0 | | bench reset: Icarus, every input unknown before reset | met |
@@ -326,7 +327,11 @@ M24 and q16 read within 5.1 and 4.5 % over four seeds and eight parameter files 
 swallows). The dither tone (no row; R8 and R13's printout) depends on the dither's seed, which
 the model now passes: -43.1 or -56.9 to -60.2 dBc at tt and -41.0 or -53.6 to -58.6 at ff over
 seeds 1 to 8 (model, bench files); ff read -63.8 in an earlier run (commit 0bc60e1), -41.4 in the two
-before the last and -59.2 in the last, with ss -46.7 and then -66.2 (dither-tone in signoff/pending).
+before the last and -59.2 in the last, with ss -46.7 and then -66.2 (dither-tone in signoff/pending). The modulator's own
+code sequence as built (bench dco, benches/dither_tone.py, checked bit for bit against
+rtl/dsm1.sv) puts its largest line, over fractions 1/64 to 1/2, at -40.5 dBc at tt, -44.1 at ss
+and -38.3 at ff, each at fraction 1/64 (3.91 MHz), on the DCO's phase at the 6 GHz code's K_f
+before the loop's high-pass (the last run): over the plan's -40 dBc at ff.
 
 Note on the loop rows: the loop bench's figures come from its two runs at each corner, side by
 side, after short block runs at that corner for its fits (a DCO run of the codes around the
@@ -512,13 +517,13 @@ step (doc/failures/loop-solver-cost.md, loop-ff-timestep.md). The solver study o
 (make solver-study, doc/runs/solver.md: every looser chgtol or step stopped the settling run or
 changed the transistor run's codes at tt) was not rerun on these settings. CPU seconds of each
 run's own ngspice, as the loop bench printed them in the last run (the clean-clone CI run of
-commit 5365347, eight cores busy, with the flow beside them):
+commit 28fcc58, eight cores busy, with the flow beside them):
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| block runs for the fits (local DCO runs), CPU s | 77 | 72 | 89 |
-| settling run: cycles, CPU s | 47.5, 589 | 49.5, 563 | 46.5, 592 |
-| transistor run (first run included; ten updates, 12.05 cycles), CPU s | 909 | 796 | 1,047 |
+| block runs for the fits (local DCO runs), CPU s | 94 | 85 | 105 |
+| settling run: cycles, CPU s | 47.5, 550 | 49.5, 516 | 46.5, 541 |
+| transistor run (first run included; ten updates, 12.05 cycles), CPU s | 866 | 757 | 952 |
 
 The loop bench now runs every block deck of its fits itself (the TDC's transfer, aperture and
 20 mismatch seeds, the divider's runs); the table's runs are the same decks as before. The same
@@ -527,22 +532,21 @@ runs took 1.6 to 1.9 times as long in the clean-clone runs of commits cca6622 an
 figures; the cause is the machine (the same decks, no change to the analog blocks or the
 solver), not traced further. The model's 156-pair sweep takes 0.49 to 0.90 CPU s a corner.
 
-The last run (commit 5365347, 2026-12-22, a quiet machine) took 36.0 minutes wall and 193.2 CPU
-minutes on 8 cores; its verdict SIGNOFF OPEN: 23 of 25 spec items passed (26.7 minutes), the two
-others (lock_tt, lock) on the pending list, and the four planted faults were caught (8.3
-minutes). The spec phase is set by bench loop at ff (24.4 minutes from its start 2.3 minutes
-in), with bench loop at tt and ss at 22.6 and 20.8 minutes, bench model at 5.9 (tt), 5.4 (ss)
-and 3.8 (ff) minutes (its three block chains side by side), and bench flow at 14.5 minutes (its
-flow 14.2 minutes wall and 38.9 CPU minutes, detailed route on 6 threads). So it is within the
-40 minutes and over the 180 CPU minutes by 13.2 (ci-budget in signoff/pending), most of which
-is the loop bench's runs (its settling and transistor runs alone about 75 CPU minutes over the
-three corners). The run before it (commit df1f59e, the same day and machine; the transistor run
-then had six updates and bench model ran its block chains one after another) took 40.3 minutes
-wall and 205.3 CPU minutes (spec 25.1, faults 13.8); the run of commit b089f25, whose benches
-still took each other's block runs from a cache, took 25.8 minutes wall and 146.7 CPU minutes
-(spec 19.4, faults 5.3): the cache's removal (design review R36) cost 14.5 minutes wall and 58.6
-CPU minutes then. On a 2-core machine the last run's 193.2 CPU minutes would take about 97
-minutes at best, under CI's stop at 120.
+The last run (commit 28fcc58, 2026-12-22, a quiet machine) took 32.3 minutes wall and 177.5 CPU
+minutes on 8 cores, within both budgets; its verdict SIGNOFF OPEN: 23 of 25 spec items passed
+(25.9 minutes), the two others (lock_tt, lock) on the pending list, and the four planted faults
+were caught (5.2 minutes). The spec phase is set by bench loop at ff (22.7 minutes from its start
+3.2 minutes in), with bench loop at tt and ss at 22.5 and 20.6 minutes, bench model at 7.0 (tt),
+6.7 (ss) and 4.8 (ff) minutes (its three block chains side by side), and bench flow at 13.7
+minutes (its flow 13.3 minutes wall and 36.1 CPU minutes, detailed route on 6 threads). The run
+of commit 5365347 before it, the same figures on the same machine, took 36.0 minutes wall and
+193.2 CPU minutes (spec 26.7, faults 8.3): the same benches, so runs on this machine vary by
+about a tenth. The run of commit df1f59e (the transistor run then six updates long, bench model's
+block chains one after another) took 40.3 minutes wall and 205.3 CPU minutes (spec 25.1, faults
+13.8); the run of commit b089f25, whose benches still took each other's block runs from a cache,
+took 25.8 minutes wall and 146.7 CPU minutes (spec 19.4, faults 5.3): the cache's removal (design
+review R36) cost 14.5 minutes wall and 58.6 CPU minutes then. On a 2-core machine the last run's
+177.5 CPU minutes would take about 89 minutes at best, under CI's stop at 120.
 
 The whole transistor lock from reset (100 reference cycles) is `make lock-full`; it has not been
 run: at the transistor run's rate it takes two to three hours a corner.
