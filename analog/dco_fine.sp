@@ -9,7 +9,9 @@ Nfd1 f3 a  f2  vss nmos_lvt l=20n nfin={w}   $ data stack of three sets K_f: a 6
 Nfd2 f4 a  f3  vss nmos_lvt l=20n nfin={w}   $ as Nfd1
 Nfd3 b  a  f4  vss nmos_lvt l=20n nfin={w}   $ at the output: drain on b in both states
 
-* NO WIRE LOADS: f1 to f4 are the stack's uncontacted inner diffusions, with no wire on them. A
-* fixed wire load on each, whatever w, made the small bits weak (the dither unit and fine0 moved
-* the ring 0.38 of K_f at tt; doc/failures/dco-fine-small-bits.md).
+* WIRE LOADS
+Cw_f1 f1 vss {cw}
+Cw_f2 f2 vss {cw}
+Cw_f3 f3 vss {cw}
+Cw_f4 f4 vss {cw}
 .ends dco_fine
