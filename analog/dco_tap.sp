@@ -1,6 +1,6 @@
 .subckt dco_tap vdd vdd_dco vss in out
 * Stage 2 on vdd takes stage 1's 0..vdd_dco swing with no keeper: with its input high the PMOS
-* sees |VGS| = vdd - vdd_dco, the header's drop (6 to 33 mV over the codes at tt), far under VT.
+* sees |VGS| = vdd - vdd_dco, at most 0.10 V at tt, under VT.
 
 * LEVEL-RESTORING TAP
 Np1 t1  in  vdd_dco vdd_dco pmos_lvt l=20n nfin=1   $ on vdd_dco: the phase's load whatever the tap drives
