@@ -532,7 +532,10 @@ runs took 1.6 to 1.9 times as long in the clean-clone runs of commits cca6622 an
 figures; the cause is the machine (the same decks, no change to the analog blocks or the
 solver), not traced further. The model's 156-pair sweep takes 0.49 to 0.90 CPU s a corner.
 
-The last run (commit 28fcc58, 2026-12-22, a quiet machine) took 32.3 minutes wall and 177.5 CPU
+Two later clean-clone runs failed: commit 3b71146 (the fine units' inner nodes without wire loads: bench dco's sweep at ff stopped on its
+time step; reverted) and commit e077994 (the code of 28fcc58 but for one netlist comment, since put back: every spec figure the same,
+but the planted TDC fault's bench model at ss stopped on an ngspice error in dco_preset, cause not traced; 33.2 minutes wall, 182.5
+CPU minutes). The last green run (commit 28fcc58, 2026-12-22, a quiet machine) took 32.3 minutes wall and 177.5 CPU
 minutes on 8 cores, within both budgets; its verdict SIGNOFF OPEN: 23 of 25 spec items passed
 (25.9 minutes), the two others (lock_tt, lock) on the pending list, and the four planted faults
 were caught (5.2 minutes). The spec phase is set by bench loop at ff (22.7 minutes from its start
