@@ -197,11 +197,12 @@ def isf_run(n, m, f_ghz, q=Q_KICK, name="dco_isf"):
 # ---------------------------------------------------------------- the frozen ring's device noise
 
 def _subcircuits(texts):
-    """{name: [lines]} of every .subckt in the texts (continuation lines joined, lower case)."""
+    """{name: [lines]} of every .subckt in the texts (comments dropped, then continuation lines
+    joined, as ngspice reads them; lower case)."""
     out, cur = {}, None
     for text in texts:
         joined = []
-        for line in text.splitlines():
+        for line in (whole.split("$")[0] for whole in text.splitlines()):
             if line.startswith("+") and joined:
                 joined[-1] += " " + line[1:]
             else:

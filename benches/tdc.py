@@ -171,8 +171,9 @@ def kit_cells(names):
 
 
 def parse_subckts(text):
-    """{name: (ports, [element tokens])} of a SPICE text (continuations joined, comments dropped)."""
-    text = re.sub(r"\n\+", " ", text)
+    """{name: (ports, [element tokens])} of a SPICE text (comments dropped, then continuations
+    joined, as ngspice reads it: a device line's comment does not hide its continuation)."""
+    text = re.sub(r"\n\+", " ", "\n".join(line.split("$")[0] for line in text.splitlines()))
     subs, cur = {}, None
     for line in text.splitlines():
         line = line.split("$")[0].strip()

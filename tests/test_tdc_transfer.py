@@ -239,6 +239,12 @@ Xs1 div l2 l1 q31 vdd vss sa
         self.assertEqual(len({ln.split("delvtrand=")[1] for ln in lines}), n)
         self.assertFalse(any("delvtrand" in ln for ln in text.splitlines() if ln.startswith("C")))
 
+    def test_continuation_after_a_comment(self):
+        # a device line's end-of-line comment does not swallow the junction parameters under it
+        subs = tdc.parse_subckts(".subckt inv a y vdd vss\nNn y a vss vss nmos_lvt l=20n nfin=2   $ 2 fins\n"
+                                 "+ asej=1.35e-15 adej=1.35e-15 psej=158n pdej=158n\n.ends inv\n")
+        self.assertEqual(subs["inv"][1][0][-4:], ["asej=1.35e-15", "adej=1.35e-15", "psej=158n", "pdej=158n"])
+
     def test_unknown_element_fails(self):
         subs = tdc.parse_subckts(".subckt tdc a b\nR1 a b 1k\n.ends\n")
         with self.assertRaises(Exception):
