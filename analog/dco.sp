@@ -50,9 +50,10 @@ Xu3_7 vdd vdd_dco vss row_on3 row_sel3 col7 a b c dco_unit
 
 * BASE UNITS
 * 7.2 always-on units a stage against 32 switched: the base sets the bottom of the range, and a
-* unit's share of it the coarse step there. A unit's stack with the enables tied on.
-Npbe1 qa1 vss vdd_dco vdd_dco pmos_lvt l=20n nfin=36    $ 7.2 x Npe1 (5 fins)
-+ asej=2.43e-14 adej=1.6524e-14 psej=1994n pdej=1006n
+* unit's share of it the coarse step there. A unit's stack with the enables tied on, the enables
+* 8.8 units wide: with junction areas, 7.2 left f_high at ss 9 % over 6 GHz (6.54 GHz).
+Npbe1 qa1 vss vdd_dco vdd_dco pmos_lvt l=20n nfin=44    $ 8.8 x Npe1 (5 fins): f_high at ss 10 % over 6 GHz with junction areas
++ asej=2.97e-14 adej=2.0196e-14 psej=2426n pdej=1222n
 Npbd1 qa2 a   qa1     vdd_dco pmos_lvt l=20n nfin=72    $ 7.2 x Npa1 (10 fins)
 + asej=3.3048e-14 adej=3.3048e-14 psej=1978n pdej=1978n
 Npbo1 b   a   qa2     vdd_dco pmos_lvt l=20n nfin=72    $ 7.2 x Npa2
@@ -61,10 +62,10 @@ Nnbo1 b   a   ra2     vss     nmos_lvt l=20n nfin=72    $ 7.2 x Nna2
 + asej=3.3048e-14 adej=4.86e-14 psej=1978n pdej=3938n
 Nnbd1 ra2 a   ra1     vss     nmos_lvt l=20n nfin=72    $ 7.2 x Nna1
 + asej=3.3048e-14 adej=3.3048e-14 psej=1978n pdej=1978n
-Nnbe1 ra1 vdd vss     vss     nmos_lvt l=20n nfin=36    $ 7.2 x Nne1
-+ asej=2.43e-14 adej=1.6524e-14 psej=1994n pdej=1006n
-Npbe2 qb1 vss vdd_dco vdd_dco pmos_lvt l=20n nfin=36    $ stage B->C, as above
-+ asej=2.43e-14 adej=1.6524e-14 psej=1994n pdej=1006n
+Nnbe1 ra1 vdd vss     vss     nmos_lvt l=20n nfin=44    $ 8.8 x Nne1
++ asej=2.97e-14 adej=2.0196e-14 psej=2426n pdej=1222n
+Npbe2 qb1 vss vdd_dco vdd_dco pmos_lvt l=20n nfin=44    $ stage B->C, as above
++ asej=2.97e-14 adej=2.0196e-14 psej=2426n pdej=1222n
 Npbd2 qb2 b   qb1     vdd_dco pmos_lvt l=20n nfin=72
 + asej=3.3048e-14 adej=3.3048e-14 psej=1978n pdej=1978n
 Npbo2 c   b   qb2     vdd_dco pmos_lvt l=20n nfin=72
@@ -73,10 +74,10 @@ Nnbo2 c   b   rb2     vss     nmos_lvt l=20n nfin=72
 + asej=3.3048e-14 adej=4.86e-14 psej=1978n pdej=3938n
 Nnbd2 rb2 b   rb1     vss     nmos_lvt l=20n nfin=72
 + asej=3.3048e-14 adej=3.3048e-14 psej=1978n pdej=1978n
-Nnbe2 rb1 vdd vss     vss     nmos_lvt l=20n nfin=36
-+ asej=2.43e-14 adej=1.6524e-14 psej=1994n pdej=1006n
-Npbe3 qc1 vss vdd_dco vdd_dco pmos_lvt l=20n nfin=36    $ stage C->A, as above
-+ asej=2.43e-14 adej=1.6524e-14 psej=1994n pdej=1006n
+Nnbe2 rb1 vdd vss     vss     nmos_lvt l=20n nfin=44
++ asej=2.97e-14 adej=2.0196e-14 psej=2426n pdej=1222n
+Npbe3 qc1 vss vdd_dco vdd_dco pmos_lvt l=20n nfin=44    $ stage C->A, as above
++ asej=2.97e-14 adej=2.0196e-14 psej=2426n pdej=1222n
 Npbd3 qc2 c   qc1     vdd_dco pmos_lvt l=20n nfin=72
 + asej=3.3048e-14 adej=3.3048e-14 psej=1978n pdej=1978n
 Npbo3 a   c   qc2     vdd_dco pmos_lvt l=20n nfin=72
@@ -85,8 +86,8 @@ Nnbo3 a   c   rc2     vss     nmos_lvt l=20n nfin=72
 + asej=3.3048e-14 adej=4.86e-14 psej=1978n pdej=3938n
 Nnbd3 rc2 c   rc1     vss     nmos_lvt l=20n nfin=72
 + asej=3.3048e-14 adej=3.3048e-14 psej=1978n pdej=1978n
-Nnbe3 rc1 vdd vss     vss     nmos_lvt l=20n nfin=36
-+ asej=2.43e-14 adej=1.6524e-14 psej=1994n pdej=1006n
+Nnbe3 rc1 vdd vss     vss     nmos_lvt l=20n nfin=44
++ asej=2.97e-14 adej=2.0196e-14 psej=2426n pdej=1222n
 
 * FINE ROW
 * Spread the three large bits over all three stages: on one edge alone the full span saturates
