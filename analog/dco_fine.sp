@@ -1,22 +1,20 @@
 .subckt dco_fine vss en a b w=1
-* w fine LSB units in parallel, pull-down only, on the stage from a to b. Data devices at the
-* output: off, their gates and drains stay on the phases, so the bits add linearly.
+* w fine LSB units in parallel, pull-down only, on the stage from a to b. Each unit is a 1-fin stack
+* with its own two inner nets and their wire loads, written as one stack of multiplicity w with w
+* wire loads on each inner net: a bit's devices, junctions and wires all scale with its weight, so
+* the bits keep their binary ratios (design review R37; the dither unit is fine0's cell, w = 1).
+* Data devices at the output: off, their gates and drains stay on the phases, so the bits add
+* linearly whatever the code.
 
-* FINE UNITS
-Nfe1 f1 en vss vss nmos_lvt l=20n nfin={w}   $ enable at the rail, 1 fin a unit: on at vdd, nearly a resistor
-+ asej={w*6.75e-16} adej={w*4.59e-16} psej={w*54e-9+50e-9} pdej={w*27e-9+34e-9}
-Nfe2 f2 en f1  vss nmos_lvt l=20n nfin={w}   $ as Nfe1; static between updates
-+ asej={w*4.59e-16} adej={w*4.59e-16} psej={w*27e-9+34e-9} pdej={w*27e-9+34e-9}
-Nfd1 f3 a  f2  vss nmos_lvt l=20n nfin={w}   $ data stack of three sets K_f: a 60 nm channel
-+ asej={w*4.59e-16} adej={w*4.59e-16} psej={w*27e-9+34e-9} pdej={w*27e-9+34e-9}
-Nfd2 f4 a  f3  vss nmos_lvt l=20n nfin={w}   $ as Nfd1
-+ asej={w*4.59e-16} adej={w*4.59e-16} psej={w*27e-9+34e-9} pdej={w*27e-9+34e-9}
-Nfd3 b  a  f4  vss nmos_lvt l=20n nfin={w}   $ at the output: drain on b in both states
-+ asej={w*4.59e-16} adej={w*6.75e-16} psej={w*27e-9+34e-9} pdej={w*54e-9+50e-9}
+* FINE UNIT
+Nfe f1 en vss vss nmos_lvt l=20n nfin=1 m={w}   $ enable at the rail, static between updates: one device, so the unit has two inner nets
++ asej=6.75e-16 adej=4.59e-16 psej=104n pdej=61n
+Nfd1 f2 a f1  vss nmos_lvt l=20n nfin=1 m={w}  $ data pair: a 40 nm channel sets K_f, about 1.45 MHz near 6 GHz at ss, K_c / K_f about 95
++ asej=4.59e-16 adej=4.59e-16 psej=61n pdej=61n
+Nfd2 b  a f2  vss nmos_lvt l=20n nfin=1 m={w}  $ at the output: drain on b in both states
++ asej=4.59e-16 adej=6.75e-16 psej=61n pdej=104n
 
-* WIRE LOADS
-Cw_f1 f1 vss {cw}
-Cw_f2 f2 vss {cw}
-Cw_f3 f3 vss {cw}
-Cw_f4 f4 vss {cw}
+* WIRE LOADS (each unit's own)
+Cw_f1 f1 vss {w*cw}
+Cw_f2 f2 vss {w*cw}
 .ends dco_fine

@@ -148,8 +148,9 @@ def pwl(values, starts, vdd):
     return f"PWL({' '.join(points)})" if len(points) > 1 else f"DC {values[0] * vdd:.4f}"
 
 
-def deck_body(name, plan, vdd, max_step_ps=MAX_STEP_PS):
-    """The deck of one run: bias, DCO, control drivers, tap loads, the ring's kick, transient, wrdata."""
+def deck_body(name, plan, vdd, max_step_ps=MAX_STEP_PS, meas=None):
+    """The deck of one run: bias, DCO, control drivers, tap loads, the ring's kick, transient, wrdata
+    (or, with meas, those measure commands in its place)."""
     starts, t = [], 0.0
     for seg in plan:
         starts.append(t)
@@ -175,7 +176,8 @@ def deck_body(name, plan, vdd, max_step_ps=MAX_STEP_PS):
               "Clout lout 0 20f                               $ the tile's clock load",
               *ic_lines("xdco"),
               ".control", f"tran 1p {tstop:.4f}n 0 {max_step_ps}p",
-              "set wr_singlescale", f"wrdata {name}.dat v(ck_out) i(vdd) v(vdd_dco) v(xdco.a) v(xdco.b) v(xdco.c)",
+              *(["set wr_singlescale", f"wrdata {name}.dat v(ck_out) i(vdd) v(vdd_dco) v(xdco.a) v(xdco.b) v(xdco.c)"]
+                if meas is None else meas),
               "echo sim_done = 1", ".endc"]
     return "\n".join(lines), starts, tstop
 
@@ -308,8 +310,103 @@ def run_plan(name, plan, vdd, max_step_ps=MAX_STEP_PS):
     return seg, cpu, tstop
 
 
-def measure():
-    """The DCO's figures at this corner, as a dict (runs dco_bias, dco_bias_start, dco_sweep, dco_6g)."""
+# ---------------------------------------------------------------- fine steps at the 6 GHz code
+#
+# Run dco_fine_steps (design review R37): at the preset code's coarse n, a base fine word b (the
+# preset's with its three low bits cleared), then fine0, fine1, fine2 and dith each set alone on
+# top of b, then b - FINE_SPAN and b + FINE_SPAN, whose slope is the local K_f that the loop and
+# the model take. Each segment's frequency comes from the deck's own .meas lines: FINE_PERIODS
+# whole periods of each of the three phases, rising and falling, after FINE_SETTLE_NS.
+
+FINE_SPAN = 32          # the local K_f over b - 32 .. b + 32, as the model's preset run steps
+FINE_BITS_STEPPED = (("fine0", 1), ("fine1", 2), ("fine2", 4), ("dith", 1))
+FINE_SETTLE_NS = 0.4    # vdd_dco after a change of the fine word (tau about 0.15 ns)
+FINE_SPAN_SETTLE_NS = 0.9   # after the jumps of 36 and 64 codes
+FINE_PERIODS = 8        # periods a train; six trains a segment
+FINE_DNL_LIMIT = 0.15   # row fine_dnl
+
+
+def fine_plan(n, m, corner):
+    """Segments (n, fine, dith, settle_ns, length_ns) of run dco_fine_steps at coarse code n around
+    fine m, and the names of the segments: base, fine0, fine1, fine2, dith, lo, hi."""
+    b = m & ~7
+    if not (0 <= n <= UNITS and FINE_SPAN <= b and b + FINE_SPAN <= FINE_MAX):
+        raise ValueError(f"fine_plan: code ({n}, {m}) leaves no fine span of {FINE_SPAN} either side")
+    codes = [("base", b, 0)] + [(bit, b + w if bit != "dith" else b, int(bit == "dith"))
+                                for bit, w in FINE_BITS_STEPPED]
+    codes += [("lo", b - FINE_SPAN, 0), ("hi", b + FINE_SPAN, 0)]
+    plan, names = [], []
+    for k, (name, fine, dith) in enumerate(codes):
+        settle = SETTLE_START_NS if k == 0 else FINE_SPAN_SETTLE_NS if name in ("lo", "hi") else FINE_SETTLE_NS
+        # 1.2 / f_estimate: the estimate is a little low, so FINE_PERIODS + 1 edges fit with room
+        plan.append((n, fine, dith, settle, settle + 1.2 * (FINE_PERIODS + 1) / f_estimate_ghz(n, fine + dith, corner)))
+        names.append(name)
+    return plan, names
+
+
+def fine_meas(names, plan, starts, level):
+    """The measure commands of run dco_fine_steps: for segment k and train (phase, edge) the time of
+    FINE_PERIODS whole periods after the segment's settling, t_<name>_<phase><r|f>."""
+    lines = []
+    for name, (_, _, _, settle, _), t0 in zip(names, plan, starts):
+        td = (t0 + settle) * 1e-9
+        for ph in "abc":
+            for edge, key in (("rise", "r"), ("fall", "f")):
+                lines.append(f"meas tran t_{name}_{ph}{key} trig v(xdco.{ph}) val={level:.4f} td={td:.6g} {edge}=1 "
+                             f"targ v(xdco.{ph}) val={level:.4f} td={td:.6g} {edge}={FINE_PERIODS + 1}")
+    return lines
+
+
+def fine_figures(values, names, weights=FINE_BITS_STEPPED, periods=FINE_PERIODS):
+    """The fine steps from the measures of run dco_fine_steps (seconds of `periods` periods, keyed
+    t_<segment>_<train>): {segment: frequency (Hz)}, the local K_f (Hz a code), and for each bit its
+    step over its weight times K_f. Raises on a missing, non-positive or inconsistent time."""
+    freq = {}
+    for name in names:
+        times = [values.get(f"t_{name}_{ph}{key}") for ph in "abc" for key in "rf"]
+        if any(t is None or not np.isfinite(t) or t <= 0 for t in times):
+            raise ValueError(f"fine steps: a train of segment {name} is missing or not positive")
+        f = periods / np.asarray(times)
+        if np.ptp(f) > 1e-3 * np.mean(f):
+            raise ValueError(f"fine steps: the trains of segment {name} disagree by {np.ptp(f) / 1e6:.2f} MHz")
+        freq[name] = float(np.mean(f))
+    kf = (freq["hi"] - freq["lo"]) / (2 * FINE_SPAN)
+    if kf <= 0:
+        raise ValueError(f"fine steps: the local fine gain is not positive ({kf / 1e6:.3f} MHz)")
+    ratio = {bit: (freq[bit] - freq["base"]) / (w * kf) for bit, w in weights}
+    return freq, kf, ratio, worst_deviation(ratio.values())
+
+
+def worst_deviation(ratios):
+    """The ratio's deviation from 1 of the largest magnitude, signed (the first of equal ones)."""
+    dev = [r - 1 for r in ratios]
+    if not dev:
+        raise ValueError("worst_deviation: no ratio")
+    return max(dev, key=abs)
+
+
+def fine_steps(n, m, name="dco_fine_steps"):
+    """Run dco_fine_steps at the preset code (n, m): {fine_kf_local_mhz, fine_<bit>_ratio for each
+    stepped bit, fine_dnl (the worst ratio less 1, signed), sec_fine}."""
+    corner, vdd = spicelib.corner(), spicelib.param("vdd")
+    plan, names = fine_plan(n, m, corner)
+    _, starts, _ = deck_body(name, plan, vdd)
+    # the phases swing 0..vdd_dco (6 to 33 mV under vdd): their crossings of a fixed level near its middle
+    body, _, _ = deck_body(name, plan, vdd, meas=fine_meas(names, plan, starts, (vdd - 0.02) / 2))
+    required = [f"t_{s}_{ph}{key}" for s in names for ph in "abc" for key in "rf"]
+    values, cpu = spicelib.run_timed(name, body, minutes=10, required=required + ["sim_done"])
+    freq, kf, ratio, dnl = fine_figures(values, names)
+    fig = {"fine_kf_local_mhz": kf / 1e6, "fine_base_ghz": freq["base"] / 1e9}
+    for bit, r in ratio.items():
+        fig[f"fine_{bit}_ratio"] = r
+    fig["fine_dnl"] = dnl
+    fig["sec_fine"] = cpu
+    return fig
+
+
+def measure(fine=True):
+    """The DCO's figures at this corner, as a dict (runs dco_bias, dco_bias_start, dco_sweep, dco_6g,
+    and with fine, dco_fine_steps at the preset code beside dco_6g)."""
     corner, vdd = spicelib.corner(), spicelib.param("vdd")
     op = bias_op()
     fig = {"bias_iref_ua": op["rs"] / (4e3 * spicelib.param("res_scale")) * 1e6,
@@ -341,7 +438,15 @@ def measure():
                 "preset_n": n6, "preset_fine": m6})
     # the code of 6.0 GHz: power there, and the fit checked
     plan6 = [(n6, m6, 0, SETTLE_START_NS, SETTLE_START_NS + 3 / F_TARGET_GHZ)]
-    seg6, cpu6, t6 = run_plan("dco_6g", plan6, vdd)
+    if fine:
+        from concurrent.futures import ThreadPoolExecutor
+        with ThreadPoolExecutor(2) as pool:
+            job6 = pool.submit(run_plan, "dco_6g", plan6, vdd)
+            job_fine = pool.submit(fine_steps, n6, m6)
+            (seg6, cpu6, t6), fine_fig = job6.result(), job_fine.result()
+        fig.update(fine_fig)
+    else:
+        seg6, cpu6, t6 = run_plan("dco_6g", plan6, vdd)
     s6 = seg6[0]
     fig["f_preset_ghz"] = s6["f_ghz"]
     fig["preset_error_mhz"] = (s6["f_ghz"] - F_TARGET_GHZ) * 1e3

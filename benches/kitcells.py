@@ -9,6 +9,7 @@ already defines are left out, so that nothing is defined twice.
 
 import os
 import re
+import threading
 from pathlib import Path
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_L.sp"
@@ -74,6 +75,12 @@ def write_cdl(names, out):
             raise KeyError(f"the kit's CDL has no cell {name}")
         block = re.sub(rf"(?i)^\.subckt\s+{re.escape(name)}\b", f".subckt {name}_cdl", library[name.lower()])
         blocks.append(_for_ngspice(block))
-    Path(out).write_text("* Kit cells for this bench, from the kit's CDL (devices renamed N..., w dropped)\n"
-                         + "\n".join(blocks) + "\n")
+    # written whole under a name of this thread's own, then renamed over `out`: two runs of one bench
+    # side by side (the DCO's preset and noise runs) write the same file, and a plain rewrite let one
+    # ngspice read it while the other had truncated it ("unknown subckt")
+    out = Path(out)
+    part = out.with_name(f".{out.name}.{os.getpid()}.{threading.get_ident()}")
+    part.write_text("* Kit cells for this bench, from the kit's CDL (devices renamed N..., w dropped)\n"
+                    + "\n".join(blocks) + "\n")
+    os.replace(part, out)
     return out

@@ -267,7 +267,7 @@ def measure_blocks(noise=True):
     import tdc
 
     def dco_chain():
-        fig = dco.measure()
+        fig = dco.measure(fine=False)
         n, m = int(fig["preset_n"]), int(fig["preset_fine"])
         # the preset run and the noise runs both start from the sweep's preset code: side by side
         (_, delay, _), noise_fig = in_parallel(
