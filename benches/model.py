@@ -76,7 +76,7 @@ def task_of(name):
 
 # The parameter file's keys in order: (key, number of values, may be none)
 KEYS = [("corner", 1, False), ("f_ref_hz", 1, False), ("units", 1, False), ("dco_f0_hz", 4, False),
-        ("dco_kf_n", None, False), ("dco_kf_hz", None, False), ("code_delay_s", 1, False),
+        ("dco_kf_n", None, False), ("dco_kf_hz", None, False), ("dco_span_n", 2, False), ("code_delay_s", 1, False),
         ("div_delay_s", 1, False), ("div_restart_frac", 1, False), ("tdc_step_s", 1, False),
         ("tdc_zero_code", 1, False), ("tdc_offset_s", 1, False), ("dco_pn_dbc_1mhz", 1, True),
         ("dco_flicker_corner_hz", 1, True)]
@@ -95,8 +95,10 @@ def sweep_points(fig):
 
 
 def law_points(f0, f_range=LAW_RANGE, least=LAW_POINTS):
-    """The fine-0 points (n, f) that the cubic is fitted to: those with f inside f_range, the
-    nearest code below and above it, and more codes nearest the range until `least` are taken."""
+    """The fine-0 points (n, f) that the cubic is fitted to: those with f inside f_range, the two
+    nearest codes below and above it (where the sweep has them: the band search and the second
+    K_c / K_f point go past the range's ends, and the model refuses a code outside the fitted
+    span), and more codes nearest the range until `least` are taken."""
     pts = sorted(f0.items())
     if len(pts) < least:
         raise ValueError(f"law_points: {len(pts)} codes at fine 0, {least} needed")
@@ -109,7 +111,7 @@ def law_points(f0, f_range=LAW_RANGE, least=LAW_POINTS):
     above = [i for i, (_, f) in enumerate(pts) if f > hi]
     if not below or not above:
         raise ValueError(f"law_points: the sweep does not reach past {lo / 1e9:.2f} to {hi / 1e9:.2f} GHz")
-    take = set(inside) | {below[-1], above[0]}
+    take = set(inside) | set(below[-2:]) | set(above[:2])
     while len(take) < least:
         a, b = min(take) - 1, max(take) + 1
         gap_a = lo - pts[a][1] if a >= 0 else math.inf
@@ -132,8 +134,13 @@ def dco_law(fig):
     codes = sorted(kf)
     if any(kf[c] <= 0 for c in codes):
         raise ValueError("dco_law: a fine gain is not positive")
+    # the span the model holds the law to: the codes of the fitted points (K_f held from its last
+    # measured code to the top point, one code)
+    span = [int(n.min()), int(n.max())]
+    if codes[0] > span[0] + 1 or codes[-1] < span[1] - 1:
+        raise ValueError(f"dco_law: K_f measured at {codes[0]} .. {codes[-1]}, short of the law's span {span[0]} .. {span[1]}")
     return {"dco_f0_hz": [float(c) for c in coef], "dco_kf_n": codes, "dco_kf_hz": [kf[c] for c in codes],
-            "fit_max_hz": float(np.max(np.abs(a @ coef - f)))}
+            "dco_span_n": span, "fit_max_hz": float(np.max(np.abs(a @ coef - f)))}
 
 
 def law_f(law, n, m=0):
@@ -285,6 +292,7 @@ def block_params(dco_fig, code_delay_s, tdc_fig, div_fig, noise_fig=None):
     law = dco_law(dco_fig)
     p = {"corner": spicelib.corner(), "f_ref_hz": F_REF, "units": UNITS,
          "dco_f0_hz": law["dco_f0_hz"], "dco_kf_n": law["dco_kf_n"], "dco_kf_hz": law["dco_kf_hz"],
+         "dco_span_n": law["dco_span_n"],
          "code_delay_s": code_delay_s, "div_delay_s": div_fig["div_delay_ps"] * 1e-12,
          "div_restart_frac": div_fig["restart_err_frac"], "tdc_step_s": tdc_fig["tdc_step_ps"] * 1e-12,
          "tdc_zero_code": tdc_fig["tdc_zero_code"], "tdc_offset_s": 0.0,

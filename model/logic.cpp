@@ -160,3 +160,7 @@ int Logic::alpha() const { return top_->rootp->adpll_ctrl__DOT__u_gains__DOT__al
 int Logic::q16() const { return top_->rootp->adpll_ctrl__DOT__u_gains__DOT__q16_q; }
 bool Logic::count_valid() const { return top_->rootp->adpll_ctrl__DOT__u_count__DOT__valid_q; }
 int Logic::count() const { return top_->rootp->adpll_ctrl__DOT__u_count__DOT__count_q; }
+bool Logic::nm_fail() const { return top_->rootp->adpll_ctrl__DOT__nm_fail; }
+bool Logic::lo_fail() const { return top_->rootp->adpll_ctrl__DOT__lo_fail; }
+int Logic::kc_lo() const { return top_->rootp->adpll_ctrl__DOT__u_kc__DOT__r_lo_q; }
+int Logic::kc_raw() const { return top_->rootp->adpll_ctrl__DOT__u_norm__DOT__kc_raw_q; }

@@ -59,6 +59,10 @@ public:
     int q16() const;                     // the band search's step at N = 24, 1/16 LSB (u_gains.q16_q)
     bool count_valid() const;            // the frequency counter's window just ended (u_count.valid_q)
     int count() const;                   // and its count (u_count.count_q)
+    bool nm_fail() const;                // normalisation at N = 24 failed (nm_fail)
+    bool lo_fail() const;                // the second K_c / K_f point failed (lo_fail)
+    int kc_lo() const;                   // the second point's ratio, whole LSBs (u_kc.r_lo_q)
+    int kc_raw() const;                  // the first point's ratio as read, before its clamp (u_norm.kc_raw_q)
 
 private:
     std::unique_ptr<Vadpll_ctrl> top_;

@@ -90,7 +90,19 @@ void Loop::apply_code(const Code& c) {
     code_ = c;
     int n = c.units();
     f_code_ = p_.f(n, c.m_dco());
+    check_span();
     update_f();
+}
+
+// The law holds where it was fitted: a code outside its span while the divider runs is an error,
+// never an extrapolation. While the divider is held (reset, restart) the ring's frequency reaches
+// nothing, and the code there (0 units out of reset) is let be.
+void Loop::check_span() const {
+    int n = code_.units();
+    if (!held_ && (n < p_.span_lo || n > p_.span_hi))
+        throw std::runtime_error("the DCO code " + std::to_string(n) + " units is outside the law's fitted span " +
+                                 std::to_string(p_.span_lo) + " .. " + std::to_string(p_.span_hi) +
+                                 " (dco_span_n) with the divider running");
 }
 
 void Loop::advance(double t) {
@@ -159,6 +171,7 @@ const Cycle& Loop::run_cycle() {
                 theta_ = std::numeric_limits<double>::infinity();
             } else if (!restart && held_) {
                 held_ = false;
+                check_span();
                 int ratio = logic_ ? std::max(logic_->p(), 1) : ratio_;
                 double lead = first_edge_set ? (t_ref_ + first_edge_s) * f_ : ratio + p_.div_restart_frac;
                 theta_ = phi_ + lead - p_.div_delay_s * f_;

@@ -103,6 +103,7 @@ private:
     int ratio_ = 24;                 // open loop divider ratio
     long k_ = 0;                     // next reference edge's index
     bool held_ = true, release_ = false;
+    void check_span() const;
     double theta_ = std::numeric_limits<double>::infinity();  // next div crossing, DCO cycles
     double last_div_ = 0;            // last div edge
     double window_lo_ = -1e9;        // the TDC's pairing window for the next ckr

@@ -46,7 +46,7 @@ Params read_params(const std::string& path) {
     std::ifstream in(path);
     if (!in) throw std::runtime_error(path + ": cannot be read");
     const std::set<std::string> known = {
-        "corner", "f_ref_hz", "units", "dco_f0_hz", "dco_kf_n", "dco_kf_hz", "code_delay_s",
+        "corner", "f_ref_hz", "units", "dco_f0_hz", "dco_kf_n", "dco_kf_hz", "dco_span_n", "code_delay_s",
         "div_delay_s", "div_restart_frac", "tdc_step_s", "tdc_zero_code", "tdc_offset_s",
         "dco_pn_dbc_1mhz", "dco_flicker_corner_hz", "tdc_thresholds_s"};
     // keys that may be left out: the TDC's measured thresholds (without them, the uniform law)
@@ -115,6 +115,12 @@ Params read_params(const std::string& path) {
         if (!(p.dco_kf_n[i] > p.dco_kf_n[i - 1])) throw std::runtime_error(where("dco_kf_n") + ": must rise");
     for (double k : p.dco_kf_hz)
         if (!(k > 0)) throw std::runtime_error(where("dco_kf_hz") + ": must be positive");
+    std::vector<double> span = list("dco_span_n");
+    if (span.size() != 2 || span[0] != std::floor(span[0]) || span[1] != std::floor(span[1]) || span[0] < 0 ||
+        span[1] > p.units || !(span[1] > span[0]))
+        throw std::runtime_error(where("dco_span_n") + ": two whole codes lo < hi in 0 .. units expected");
+    p.span_lo = int(span[0]);
+    p.span_hi = int(span[1]);
     p.code_delay_s = one("code_delay_s");
     p.div_delay_s = one("div_delay_s");
     p.div_restart_frac = one("div_restart_frac");
@@ -156,7 +162,7 @@ Params read_params(const std::string& path) {
         if (!p.dco_noise)
             throw std::runtime_error(where("dco_flicker_corner_hz") + ": a corner needs dco_pn_dbc_1mhz");
     }
-    for (int n = 0; n <= p.units; ++n)
+    for (int n = p.span_lo; n <= p.span_hi; ++n)
         if (!(p.f(n, 0) > 0)) throw std::runtime_error(path + ": dco_f0_hz gives f <= 0 at n = " + std::to_string(n));
     return p;
 }

@@ -10,6 +10,7 @@ struct Params {
     std::vector<double> dco_f0_hz;     // f(n, fine 0) = a0 + a1 n + a2 n^2 + a3 n^3
     std::vector<double> dco_kf_n;      // coarse codes where K_f was measured
     std::vector<double> dco_kf_hz;     // K_f there; linear between, held beyond
+    int span_lo = 0, span_hi = 0;      // coarse codes the law was fitted over (dco_span_n): the loop refuses others
     double code_delay_s = 0;           // ckr rising edge to the DCO's new frequency
     double div_delay_s = 0;            // DCO edge to div edge
     double div_restart_frac = 0;       // first div edge after restart against ref, in T_dco

@@ -174,6 +174,13 @@ int task_cold(const Params& p, const Options& opt) {
     put("m24", r.m24 / 8.0);
     put("gf", r.gf / 512.0);
     put("kckf", r.kckf);
+    // every normalisation reading: the swallows' band step, the first K_c / K_f point as read
+    // before its clamp, the second point's ratio, and which part failed
+    put("q16", g.q16());
+    put("kckf_read", g.kc_raw());
+    put("kckf_lo", g.kc_lo());
+    put("nm_fail", g.nm_fail());
+    put("lo_fail", g.lo_fail());
     // the same figures from the parameter file, at the code the logic normalised at (6 GHz)
     int n6 = c.n_norm >= 0 ? c.n_norm : code_for(p, 24 * p.f_ref_hz, nullptr);
     double m_true = 1 / (24 * p.f_ref_hz * p.tdc_step_s);

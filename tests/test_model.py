@@ -342,6 +342,23 @@ class ParamFileTest(unittest.TestCase):
         self.bad("\n".join(l if not l.startswith("dco_kf_hz") else "dco_kf_hz = 2.2e6 2.3e6"
                            for l in self.lines()), "dco_kf_hz")
 
+    def test_span_garbled_or_missing(self):
+        for span in ("dco_span_n = 0", "dco_span_n = 20 10", "dco_span_n = 0 33", "dco_span_n = 1.5 20"):
+            self.bad("\n".join(l if not l.startswith("dco_span_n") else span for l in self.lines()), "dco_span_n")
+        self.bad("\n".join(l for l in self.lines() if not l.startswith("dco_span_n")), "dco_span_n")
+
+    def test_code_outside_the_span_is_refused(self):
+        # the law fitted over 10 .. 20: code 15 runs, 9 and 21 are refused with the span named
+        text = "\n".join(l if not l.startswith("dco_span_n") else "dco_span_n = 10 20" for l in self.lines())
+        with tempfile.TemporaryDirectory() as tmp:
+            path = Path(tmp) / "span.params"
+            path.write_text(text)
+            run(path, "open", "--coarse", 15, "--fine", 100, "--n", 24)
+            for n_units in (9, 21):
+                _, p = run(path, "open", "--coarse", n_units, "--fine", 100, "--n", 24, check=False)
+                self.assertNotEqual(p.returncode, 0, msg=f"n = {n_units}")
+                self.assertIn("outside the law's fitted span 10 .. 20", p.stderr)
+
     def test_no_equals(self):
         self.bad("\n".join(self.lines() + ["corner tt"]), "key = value")
 

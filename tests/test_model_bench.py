@@ -29,15 +29,16 @@ class LawTest(unittest.TestCase):
     def setUp(self):
         self.fig = stored_figures()
 
-    def test_points_span_the_range_and_one_code_past_each_end(self):
+    def test_points_span_the_range_and_two_codes_past_each_end(self):
         pts = model.law_points(model.sweep_points(self.fig)[0])
-        self.assertEqual([n for n, _ in pts], [1, 7, 8, 15, 16])
+        self.assertEqual([n for n, _ in pts], [0, 1, 7, 8, 15, 16, 23])
+        self.assertEqual(model.dco_law(self.fig)["dco_span_n"], [0, 23])
 
     def test_cubic_meets_the_measured_codes(self):
         law = model.dco_law(self.fig)
-        for n in (1, 7, 8, 15, 16):
-            self.assertAlmostEqual(model.law_f(law, n) / 1e9, self.fig[f"f_n{n}_ghz"], delta=0.001)
-        self.assertLess(law["fit_max_hz"], 1e6)
+        for n in (0, 1, 7, 8, 15, 16, 23):
+            self.assertAlmostEqual(model.law_f(law, n) / 1e9, self.fig[f"f_n{n}_ghz"], delta=0.005)
+        self.assertLess(law["fit_max_hz"], 5e6)
         # 6 GHz at the DCO bench's preset (15, 89): its f_preset_ghz 6.014 within 12 MHz
         self.assertAlmostEqual(model.law_f(law, 15, 89) / 1e9, self.fig["f_preset_ghz"], delta=0.012)
         # a coarse step of 240 MHz there (K_c 238 MHz at tt), not half or twice that
@@ -78,7 +79,7 @@ class LawTest(unittest.TestCase):
 def sample_params():
     return {"corner": "tt", "f_ref_hz": 250e6, "units": 32, "dco_f0_hz": [1.91e9, 2.71e8, -8.6e5, -4.7e3],
             "dco_kf_n": [0, 7, 15, 23, 31], "dco_kf_hz": [2.75e6, 2.80e6, 2.63e6, 2.41e6, 2.18e6],
-            "code_delay_s": 45e-12, "div_delay_s": 38e-12, "div_restart_frac": -0.683, "tdc_step_s": 7.31e-12,
+            "dco_span_n": [0, 32], "code_delay_s": 45e-12, "div_delay_s": 38e-12, "div_restart_frac": -0.683, "tdc_step_s": 7.31e-12,
             "tdc_zero_code": 16.2, "tdc_offset_s": 0.0, "dco_pn_dbc_1mhz": None, "dco_flicker_corner_hz": None}
 
 
@@ -97,7 +98,7 @@ class ParamsTest(unittest.TestCase):
 
     def test_missing_unknown_or_wrong_values_fail(self):
         for change in ({"code_delay_s": float("nan")}, {"dco_f0_hz": [1.0, 2.0, 3.0]}, {"tdc_step_s": None},
-                       {"dco_kf_hz": [2.7e6, 2.8e6]}, {"extra_key": 1.0}):
+                       {"dco_kf_hz": [2.7e6, 2.8e6]}, {"extra_key": 1.0}, {"dco_span_n": [0]}):
             with self.assertRaises(ValueError, msg=str(change)):
                 model.params_text(dict(sample_params(), **change))
         p = sample_params()
