@@ -404,6 +404,32 @@ def fine_steps(n, m, name="dco_fine_steps"):
     return fig
 
 
+def sweep_figures(seg, vdd):
+    """The figures of run dco_sweep from its segments: range, coarse and fine steps, overlaps, the
+    header's drop and f at fine 0 at each code (f_n<N>_ghz, kf_n<N>_mhz: the DCO's law for the model)."""
+    f = {(s["n"], s["fine"], s["dith"]): s["f_ghz"] for s in seg}
+    fig = {"f_low_ghz": f[(0, 0, 0)], "f_high_ghz": f[(UNITS, FINE_MAX, 1)],
+           "kc_mhz": (f[(UNITS, 0, 0)] - f[(0, 0, 0)]) / UNITS * 1e3}
+    ratios = overlap_ratios(seg)
+    fig["overlap_ratio"] = min(ratios.values())
+    for n, r in sorted(ratios.items()):
+        fig[f"overlap_n{n}"] = r
+        fig[f"kc_n{n}_mhz"] = (f[(n + 1, 0, 0)] - f[(n, 0, 0)]) * 1e3
+        fig[f"kf_n{n}_mhz"] = (f[(n, FINE_MAX, 0)] - f[(n, 0, 0)]) / FINE_MAX * 1e3
+        fig[f"kckf_n{n}"] = fig[f"kc_n{n}_mhz"] / fig[f"kf_n{n}_mhz"]
+    mid = min(ratios, key=lambda n: abs(f[(n, 0, 0)] - F_TARGET_GHZ))
+    fig["kf_mhz"] = fig[f"kf_n{mid}_mhz"]
+    kckf = [fig[f"kckf_n{n}"] for n in ratios]
+    fig["kckf_min"], fig["kckf_max"] = min(kckf), max(kckf)
+    vdco = {(x["n"], x["fine"], x["dith"]): x["vdco"] for x in seg}
+    fig["header_drop_top_mv"] = (vdd - vdco[(UNITS, FINE_MAX, 1)]) * 1e3
+    fig["header_drop_low_mv"] = (vdd - vdco[(0, 0, 0)]) * 1e3
+    for (n, fine, dith), v in sorted(f.items()):
+        if fine == 0 and dith == 0:
+            fig[f"f_n{n}_ghz"] = v
+    return fig
+
+
 def measure(fine=True):
     """The DCO's figures at this corner, as a dict (runs dco_bias, dco_bias_start, dco_sweep, dco_6g,
     and with fine, dco_fine_steps at the preset code beside dco_6g)."""
@@ -413,26 +439,11 @@ def measure(fine=True):
            "bias_start_ns": bias_start(op)}
     seg, cpu, _ = run_plan("dco_sweep", sweep_plan(corner), vdd)
     fig["sec_sweep"] = cpu
-    f = {(s["n"], s["fine"], s["dith"]): s["f_ghz"] for s in seg}
-    fig.update({"f_low_ghz": f[(0, 0, 0)], "f_high_ghz": f[(UNITS, FINE_MAX, 1)],
-                "kc_mhz": (f[(UNITS, 0, 0)] - f[(0, 0, 0)]) / UNITS * 1e3})
-    ratios = overlap_ratios(seg)
-    fig["overlap_ratio"] = min(ratios.values())
-    for n, r in sorted(ratios.items()):
-        fig[f"overlap_n{n}"] = r
-        fig[f"kc_n{n}_mhz"] = (f[(n + 1, 0, 0)] - f[(n, 0, 0)]) * 1e3
-        fig[f"kf_n{n}_mhz"] = (f[(n, FINE_MAX, 0)] - f[(n, 0, 0)]) / FINE_MAX * 1e3
-    mid = min(ratios, key=lambda n: abs(f[(n, 0, 0)] - F_TARGET_GHZ))
-    fig["kf_mhz"] = fig[f"kf_n{mid}_mhz"]
-    vdco = {(x["n"], x["fine"], x["dith"]): x["vdco"] for x in seg}
-    fig["header_drop_top_mv"] = (vdd - vdco[(UNITS, FINE_MAX, 1)]) * 1e3
-    fig["header_drop_low_mv"] = (vdd - vdco[(0, 0, 0)]) * 1e3
-    for (n, fine, dith), v in sorted(f.items()):
-        if fine == 0 and dith == 0:
-            fig[f"f_n{n}_ghz"] = v
+    fig.update(sweep_figures(seg, vdd))
     p = fit_model([(s["n"], s["fine"] + s["dith"], s["f_ghz"]) for s in seg])
     f0, kf = local_law(seg)
     n6, m6 = preset(f0, kf, F_TARGET_GHZ)
+
     fig.update({"fit_f0_ghz": p["f0"], "fit_k1_mhz": p["k1"], "fit_k2_khz": p["k2"], "fit_k3_hz": p["k3"],
                 "fit_kf_mhz": p["kf"], "fit_rms_mhz": p["rms_mhz"], "fit_max_mhz": p["max_mhz"],
                 "preset_n": n6, "preset_fine": m6})

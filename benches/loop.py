@@ -275,7 +275,6 @@ quit
 
 # The first estimate of the code of 6 GHz at each corner (the DCO bench's preset codes); a local
 # run that does not put the preset at its centre code is run again around the code it points to.
-FIRST_N = {"tt": 15, "ss": 23, "ff": 10}
 LOCAL_RUNS = 3
 
 
@@ -358,28 +357,36 @@ def behavioural_law(local_seg, preset_seg, n, m):
 
 
 def dco_fit():
-    """Short runs of the transistor DCO at this corner: (figures, the behavioural DCO's parameters, the
-    preset codes, kc_ratio, the code's latency (s)).
+    """Runs of the transistor DCO at this corner: (figures, the behavioural DCO's parameters, the
+    preset codes, kc_ratio, the code's latency (s), the law over the cold start's span).
 
-    Local runs (n-1, n, n+1 at fine 0 and 255 from FIRST_N) give the preset as the whole sweep
-    would (dco.preset over the measured codes); the preset run gives the local law there and the
-    code's latency. The whole sweep stays in bench dco."""
+    The sweep (run dco_sweep, as bench dco runs it) gives the law over the codes that the model's
+    cold start visits (the band search from the reset preset, and the second K_c / K_f point at
+    N = 12), which the model holds to their span (R39), and the preset as bench dco finds it; a
+    local run around the preset (n-1, n, n+1 at fine 0 and 255) and the preset run give the
+    settling run's local law there and the code's latency."""
     import dco
+    import model
     cpu = []
+    vdd = spicelib.param("vdd")
+    seg_sweep, seconds, _ = dco.run_plan("dco_sweep", dco.sweep_plan(spicelib.corner()), vdd)
+    cpu.append(seconds)
+    sweep = dco.sweep_figures(seg_sweep, vdd)
+    law = model.dco_law(sweep)
+    f0s, kfs = dco.local_law(seg_sweep)
+    first, _ = dco.preset(f0s, kfs, N_DIV * F_REF / 1e9)
 
     def run(n):
         seg, seconds = dco.local_run(n, name=f"dco_local_{n}")
         cpu.append(seconds)
         return seg
-    first = FIRST_N.get(spicelib.corner())
-    if first is None:
-        raise ValueError(f"no first estimate of the 6 GHz code at corner {spicelib.corner()}")
     n, m, seg, count = find_preset(run, first)
     preset_seg, code_delay, seconds = dco.preset_run(n, m)
     p, kc = behavioural_law(seg, preset_seg, n, m)
     fig = {"f_preset_ghz": dco.model_f_ghz(p, n, m), "local_runs": count, "local_cpu_s": sum(cpu) + seconds,
-           "kc_mhz": kc, "kf_mhz": p["kf"]}
-    return fig, p, n, m, max(1, round(kc / p["kf"])), code_delay
+           "kc_mhz": kc, "kf_mhz": p["kf"], "kckf_min": sweep["kckf_min"], "kckf_max": sweep["kckf_max"],
+           "f_high_ghz": sweep["f_high_ghz"]}
+    return fig, p, n, m, max(1, round(kc / p["kf"])), code_delay, law
 
 
 RESET_SYNC = 2          # ckr edges of the logic's reset synchroniser before its first update
@@ -659,9 +666,11 @@ def settle_trajectory(name):
     return measure.phase_error(ref, div)
 
 
-def step_params(p, preset_n, code_delay_s, div_delay_s, tdc_fig, shift_s=0.0):
+def step_params(p, preset_n, code_delay_s, div_delay_s, tdc_fig, shift_s=0.0, law=None):
     """The model's parameter file for the settling run: the behavioural DCO's law as the run has it
-    (one fine gain), and this bench's measured delays and TDC transfer: its step and zero code, and
+    (one fine gain, held to the local run's codes n-1 .. n+1), or with law (model.dco_law of the
+    sweep: the cold start's file) that law over its span, and this bench's measured delays and TDC
+    transfer: its step and zero code, and
     its 32 thresholds (tdc_thresholds_s, which the model's TDC takes in place of the step's uniform
     law) shifted by shift_s (0: as the TDC bench measured them; the step's file: by the shift that
     the settling run reads, tdc_shift_fit, so that the model's e = 0 bin sits where the run's does)."""
@@ -670,15 +679,22 @@ def step_params(p, preset_n, code_delay_s, div_delay_s, tdc_fig, shift_s=0.0):
     values = {"corner": spicelib.corner(), "f_ref_hz": F_REF, "units": model.UNITS,
               "dco_f0_hz": [p["f0"] * 1e9, p["k1"] * 1e6, p["k2"] * 1e3, p["k3"]],
               "dco_kf_n": [preset_n - 1, preset_n, preset_n + 1], "dco_kf_hz": [p["kf"] * 1e6] * 3,
+              "dco_span_n": [preset_n - 1, preset_n + 1],
               "code_delay_s": code_delay_s, "div_delay_s": div_delay_s, "div_restart_frac": 0.0,
               "tdc_step_s": tdc_fig["tdc_step_ps"] * 1e-12, "tdc_zero_code": tdc_fig["tdc_zero_code"],
               "tdc_offset_s": 0.0, "dco_pn_dbc_1mhz": None, "dco_flicker_corner_hz": None}
     comments = {"dco_f0_hz": "the settling run's behavioural DCO (local runs)", "dco_kf_hz": "its one fine gain",
+                "dco_span_n": "the local run's codes",
                 "code_delay_s": "measured: fine step at the preset code", "div_delay_s": "run div_count",
                 "div_restart_frac": "not measured here: the step takes the first edge's phase from the run",
                 "tdc_zero_code": "not used: the thresholds below give the transfer",
                 "tdc_offset_s": "none: the thresholds carry it", "dco_pn_dbc_1mhz": "none: the settling run's devices are silent in transient",
                 "dco_flicker_corner_hz": "none: as the settling run"}
+    if law is not None:
+        values.update({key: law[key] for key in ("dco_f0_hz", "dco_kf_n", "dco_kf_hz", "dco_span_n")})
+        comments.update({"dco_f0_hz": f"run dco_sweep, fine 0: the cubic over codes {law['dco_span_n'][0]} .. "
+                                      f"{law['dco_span_n'][1]}, largest error {law['fit_max_hz'] / 1e6:.1f} MHz",
+                         "dco_kf_hz": "run dco_sweep: fine 0 -> 255", "dco_span_n": "the cubic's fitted codes"})
     where = "run tdc_transfer" if shift_s == 0 else f"run tdc_transfer, shifted {shift_s * 1e12:+.3f} ps as the settling run reads them"
     return (model.params_text(values, comments) + f"# the TDC's thresholds (s), tap k reading 1 when div - ref > th[k]: {where}\n"
             + "tdc_thresholds_s = " + " ".join(f"{t:.9e}" for t in th) + "\n")
@@ -773,7 +789,8 @@ def normalised_gains(params_text):
     folder = spicelib.workdir()
     params = folder / "loop_model.params"
     params.write_text(f"# loop model parameters for the settling run at corner {spicelib.corner()}\n" + params_text)
-    fig = model.run_model(model.MODEL, params, "cold", [], ["cal_fail", "m24", "gf", "kckf", "locked"], cwd=folder)
+    fig = model.run_model(model.MODEL, params, "cold", [], ["cal_fail", "m24", "gf", "kckf", "locked", "q16", "kckf_read",
+                                                          "kckf_lo", "nm_fail", "lo_fail"], cwd=folder)
     if fig["locked"] != 1 or fig["cal_fail"] != 0:
         raise ValueError(f"the model's cold start at this corner gives locked {fig['locked']:g}, cal_fail {fig['cal_fail']:g}")
     gains = {"M24": round(fig["m24"] * 8), "GF": round(fig["gf"] * 512), "KCKF": round(fig["kckf"])}
@@ -1112,7 +1129,7 @@ def main():
     def dco_and_divider():
         import divider
         return dco_fit(), divider.delay_only()
-    ((dco_fig, p, preset_n, preset_fine, kc_ratio, code_delay), div_fig), tdc_fig, mm_ps = in_parallel(
+    ((dco_fig, p, preset_n, preset_fine, kc_ratio, code_delay, law), div_fig), tdc_fig, mm_ps = in_parallel(
         dco_and_divider, tdc.step_and_zero, tdc.mismatch_3sigma_ps)
     step_ps = tdc_fig["tdc_step_ps"]
     delay = max(div_fig["div_delay_ps"] * 1e-12 - 20e-12, 1e-12)   # less the kit buffer and the bridge's edge
@@ -1121,12 +1138,15 @@ def main():
                         ("kc_mhz", dco_fig["kc_mhz"]), ("local_runs", dco_fig["local_runs"]),
                         ("cpu_local_s", dco_fig["local_cpu_s"]), ("code_delay_ps", code_delay * 1e12),
                         ("div_delay_ps", div_fig["div_delay_ps"]), ("tdc_step_ps", step_ps),
-                        ("tdc_zero_code", tdc_fig["tdc_zero_code"]), ("tdc_mm_3sigma_ps", mm_ps)):
+                        ("tdc_zero_code", tdc_fig["tdc_zero_code"]), ("tdc_mm_3sigma_ps", mm_ps),
+                        ("sweep_kckf_min", dco_fig["kckf_min"]), ("sweep_kckf_max", dco_fig["kckf_max"]),
+                        ("sweep_f_high_ghz", dco_fig["f_high_ghz"])):
         spicelib.figure(name, value)
     # 2. the gains that normalisation gives at this corner: the model's cold start on this bench's
     #    parameter file; both runs start with them in the logic's registers
-    gains, cold = normalised_gains(step_params(p, preset_n, code_delay, div_fig["div_delay_ps"] * 1e-12, tdc_fig))
-    for name in ("m24", "gf", "kckf"):
+    gains, cold = normalised_gains(step_params(p, preset_n, code_delay, div_fig["div_delay_ps"] * 1e-12, tdc_fig,
+                                               law=law))
+    for name in ("m24", "gf", "kckf", "q16", "kckf_read", "kckf_lo", "nm_fail", "lo_fail"):
         spicelib.figure(f"norm_{name}", cold[name])
     for name in GAIN_REGS:
         spicelib.figure(f"reg_{name.lower()}", gains[name])

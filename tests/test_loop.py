@@ -695,6 +695,7 @@ text = open(sys.argv[1]).read()
 if sys.argv[2] == "cold":
     m24 = 33.125 if "corner = longm" in text else 64.0 if "corner = hugem" in text else 22.875
     print(f"cal_fail = {int('corner = fail' in text)}\\nm24 = {m24}\\nkckf = 91\\nlocked = 1")
+    print("q16 = 2048\\nkckf_read = 91\\nkckf_lo = 95\\nnm_fail = 0\\nlo_fail = 0")
     if "corner = short" not in text:
         print("gf = 0.24609375")
     sys.exit(0)
