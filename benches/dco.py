@@ -42,6 +42,7 @@ Figures (stdout, "name = value"):
                  the 6 GHz run, its operating point included
 """
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -569,6 +570,17 @@ def equivalent_delay(rises, t_step, before, after):
     if abs(f2 - f1) < 1e-4 * abs(f1):
         raise ValueError("equivalent_delay: the frequency did not step")
     return float((c1 - c2) / (f2 - f1) - t_step)
+
+
+def model_latency(delay_s):
+    """The code's latency as the loop model takes it (code_delay_s: a pure delay, 0 or more) from the
+    equivalent delay measured across a fine step. Where the header's droop after the step pulls the
+    ring back by part of the step (the fine row's current through the header), the settled line
+    crosses the first one before the step's own driver delay, and the equivalent delay comes out
+    at or a little under 0: the model takes 0 there, the code acting at once."""
+    if not math.isfinite(delay_s):
+        raise ValueError(f"model_latency: the equivalent delay is not finite ({delay_s})")
+    return max(float(delay_s), 0.0)
 
 
 def _short_run(name, plan, vdd=None, max_step_ps=MAX_STEP_PS):

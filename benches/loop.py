@@ -384,9 +384,10 @@ def dco_fit():
     preset_seg, code_delay, seconds = dco.preset_run(n, m)
     p, kc = behavioural_law(seg, preset_seg, n, m)
     fig = {"f_preset_ghz": dco.model_f_ghz(p, n, m), "local_runs": count, "local_cpu_s": sum(cpu) + seconds,
+           "code_delay_measured_ps": code_delay * 1e12,
            "kc_mhz": kc, "kf_mhz": p["kf"], "kckf_min": sweep["kckf_min"], "kckf_max": sweep["kckf_max"],
            "f_high_ghz": sweep["f_high_ghz"]}
-    return fig, p, n, m, max(1, round(kc / p["kf"])), code_delay, law
+    return fig, p, n, m, max(1, round(kc / p["kf"])), dco.model_latency(code_delay), law
 
 
 RESET_SYNC = 2          # ckr edges of the logic's reset synchroniser before its first update
@@ -1137,6 +1138,7 @@ def main():
                         ("preset_fine", preset_fine), ("kc_ratio", kc_ratio), ("kf_mhz", p["kf"]),
                         ("kc_mhz", dco_fig["kc_mhz"]), ("local_runs", dco_fig["local_runs"]),
                         ("cpu_local_s", dco_fig["local_cpu_s"]), ("code_delay_ps", code_delay * 1e12),
+                        ("code_delay_measured_ps", dco_fig["code_delay_measured_ps"]),
                         ("div_delay_ps", div_fig["div_delay_ps"]), ("tdc_step_ps", step_ps),
                         ("tdc_zero_code", tdc_fig["tdc_zero_code"]), ("tdc_mm_3sigma_ps", mm_ps),
                         ("sweep_kckf_min", dco_fig["kckf_min"]), ("sweep_kckf_max", dco_fig["kckf_max"]),

@@ -326,7 +326,10 @@ def main():
     if not noise:
         print(f"model bench: corner {spicelib.corner()}: the DCO noise bench and the jitter tasks are not run "
               f"(the jitter rows are at {' and '.join(NOISE_CORNERS)} only); the DCO noise keys are none", file=sys.stderr)
-    dco_fig, delay, noise_fig, tdc_fig, div_fig = measure_blocks(noise)
+    dco_fig, measured_delay, noise_fig, tdc_fig, div_fig = measure_blocks(noise)
+    import dco
+    delay = dco.model_latency(measured_delay)
+    spicelib.figure("code_delay_measured_ps", measured_delay * 1e12)
     p, comments, law = block_params(dco_fig, delay, tdc_fig, div_fig, noise_fig)
     params = folder / "model.params"
     params.write_text(f"# loop model parameters at corner {p['corner']} from this bench's block runs\n"

@@ -37,6 +37,17 @@ class DelayTest(unittest.TestCase):
         rises = clock(5.95e9, 6.30e9, 1.5e-9, 20e-12, tau=150e-12, df_slow=0.175e9)
         self.assertAlmostEqual(dco.equivalent_delay(rises, 1.5e-9, *self.WINDOWS) * 1e12, 95.0, delta=2.0)
 
+    def test_a_droop_after_the_step_reads_under_the_driver_delay(self):
+        # the whole step after 10 ps, then a tenth of it lost with tau = 150 ps (the header's droop):
+        # 10 - 0.1 x 150 = -5 ps measured, and the model's latency 0
+        rises = clock(5.95e9, 6.30e9, 1.5e-9, 10e-12, tau=150e-12, df_slow=-0.035e9)
+        measured = dco.equivalent_delay(rises, 1.5e-9, *self.WINDOWS)
+        self.assertAlmostEqual(measured * 1e12, -5.0, delta=1.0)
+        self.assertEqual(dco.model_latency(measured), 0.0)
+        self.assertEqual(dco.model_latency(40e-12), 40e-12)
+        with self.assertRaises(ValueError):
+            dco.model_latency(float("nan"))
+
     def test_no_step_or_missing_edges_fail(self):
         rises = clock(6.0e9, 6.0e9, 1.5e-9, 40e-12)
         with self.assertRaises(ValueError):
