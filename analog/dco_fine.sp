@@ -7,9 +7,9 @@
 * linearly whatever the code.
 
 * FINE UNIT
-Nfe f1 en vss vss nmos_lvt l=20n nfin=1 m={w}   $ enable at the rail, static between updates: one device, so the unit has two inner nets
-+ asej=6.75e-16 adej=4.59e-16 psej=104n pdej=61n
-Nfd1 f2 a f1  vss nmos_lvt l=20n nfin=1 m={w}  $ data pair: a 40 nm channel sets K_f, about 1.45 MHz near 6 GHz at ss, K_c / K_f about 95
+Nfe f1 en vss vss nmos_lvt l=20n nfin=2 m={w}   $ enable at the rail, static between updates: one device, so the unit has two inner nets; 2 fins: K_c / K_f 68 to 83 over the matrix at 1x and up to 105 at ss with doubled wires, inside the hand-over's 48 to 127 with 15 % room (1 fin: 126 there)
++ asej=1.35e-15 adej=9.18e-16 psej=158n pdej=88n
+Nfd1 f2 a f1  vss nmos_lvt l=20n nfin=1 m={w}  $ data pair: a 40 nm channel sets K_f, about 1.7 MHz near 6 GHz at ss, 2.6 at tt
 + asej=4.59e-16 adej=4.59e-16 psej=61n pdej=61n
 Nfd2 b  a f2  vss nmos_lvt l=20n nfin=1 m={w}  $ at the output: drain on b in both states
 + asej=4.59e-16 adej=6.75e-16 psej=61n pdej=104n

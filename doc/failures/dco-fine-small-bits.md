@@ -30,7 +30,36 @@ fine + dith 0.90 and 0.98 of K_f, the dither unit 0.97 and 0.95, div - ref 32.1 
 dco's sweep at ff stopped on its time step ("Timestep too small") with the inner nodes bare, and
 bench model at ff with it, so the sign-off failed; the change was reverted.
 
-**Next.** The inner nodes want their real capacitance, not a wire's: the devices' junction areas
-(commits ed07c6d to eafbd33, recorded in the history, not applied; doc/runs/junction-areas-first-look.md)
-give each a junction in proportion to its fins, which should keep the bits in proportion and
-give the solver a capacitance at every node. Not run yet with the wire loads removed.
+**Why not attempt 1.** The specification puts 0.15 fF on every net, inner stack nodes too: removing
+the loads is not a fix. A bit of w fins is w unit stacks, each with its own inner nets and their
+wire loads; one stack of w fins with w x 0.15 fF on each inner net is the same circuit.
+
+**Attempt 2 (scratch copies, bench dco at ss on the junction netlists, 2026-12-22).** The unit
+written as a 1-fin stack of multiplicity w (`m={w}`, the 1-fin junction areas, `{w*cw}` on each
+inner net), four cells (doc/runs/dco-fine-unit.md):
+
+| unit (enables + data devices, inner nets) | K_f n = 23 | K_c / K_f over n = 0 .. 31 | f_high |
+|---|---|---|---|
+| 2 + 3, 4 (the unit as it was) | 0.30 MHz | 191 to 524 | 6.69 GHz |
+| 1 + 3, 3 | 0.42 | 159 to 368 | 6.72 |
+| 2 + 2, 3 | 1.16 | 98 to 127 | 6.90 |
+| 1 + 2, 2 | 1.52 | 83 to 96 | 6.98 |
+
+With every bit scaled by its weight, the old unit's four inner nets, each with a fin's worth of
+wire on a 1-fin device, slow every bit as they slowed fine0 and the dither unit: K_f fell to a
+quarter of its value and the fine row no longer spans a coarse step. Fewer inner nets: the cell
+of one enable and a data pair (two inner nets) reads fine0, fine1, fine2 and dith at 1.05, 0.96,
+0.92 and 1.05 of the local K_f at ss (0.86 to 0.88 at tt, 0.94 to 0.97 at ff): the bits scale
+with their weight.
+
+**Attempt 3.** With doubled wires its K_c / K_f rose to 126 at ss (n = 31), against the
+hand-over window's 127, with no room; the enable at 2 fins (the data pair at 1) takes the
+inner nets' wire down against the drive: K_c / K_f 68 to 83 at 1x over the corners, 89 to 105
+at ss with doubled wires, inside 48 .. 127 with 15 % room, fine_dnl within 0.14.
+
+**Fix.** analog/dco_fine.sp: a unit of one 2-fin enable at the rail and a 1-fin data pair, two
+inner nets with their own wire loads, multiplicity w; the dither unit is fine0's cell. Bench dco
+runs dco_fine_steps at the 6 GHz code (row fine_dnl).
+
+**Left.** The larger K_f raises the dither tone at ff (design review R25; dither-tone in
+signoff/pending): a smaller K_f trades against the hand-over window's width.
