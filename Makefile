@@ -6,6 +6,7 @@
 #   make bench-B-C    one bench B (dco tdc divider outbuf model loop) at one corner C (tt ss ff)
 #   make logic reset  the logic's bench around the model, and its reset test in Icarus (no corner)
 #   make lock-full    the whole transistor lock at every corner (not in CI; results recorded)
+#   make loop-ff-starts the loop bench at ff from four starts of its transistor run (not in CI; results recorded)
 #   make fine-reversed the loop bench at tt on a copy with the transistor run's fine bus reversed (must not lock)
 #   make sizing       regenerate the sizing tables in doc/sizing
 #   make plots        the datasheet's plots from the last whole sign-off run (RUN=build/signoff/adpll)
@@ -26,7 +27,7 @@ CORNERS := tt ss ff
 RTL      := $(wildcard rtl/*.sv)
 COSIM    := build/cosim/adpll/adpll_cosim.so build/cosim/settle/settle_cosim.so
 
-.PHONY: all test unit signoff lock lock-full fine-reversed sizing plots solver-study crossings clean logic reset wire-study flow
+.PHONY: all test unit signoff lock lock-full loop-ff-starts fine-reversed sizing plots solver-study crossings clean logic reset wire-study flow
 
 MODEL_BIN := build/model/adpll_model build/model/logic_bench
 
@@ -87,6 +88,20 @@ $(foreach b,$(BENCHES),$(foreach c,$(CORNERS),$(eval $(call bench_rule,$(b),$(c)
 # recorded in doc/runs/lock-full.md.
 lock-full: all
 	for c in $(CORNERS); do LOOP_FULL=1 $(SIGNOFF) sim $(CONFIG) loop --corner $$c || exit 1; done
+
+# The ff transistor run from four starts (design review R41): div late by four TDC steps (the
+# bench's own start, which CI runs), div early by four, and the bench's start with the reference
+# 1 ps later and 1 ps earlier; each a whole loop bench at ff in its own folder, two at a time.
+# Results recorded in doc/runs/loop-ff-starts.md.
+FF_STARTS_DIR ?= build/ff-starts
+loop-ff-starts: all
+	mkdir -p $(FF_STARTS_DIR)
+	( LOOP_OFFSET_SIGN=1 $(SIGNOFF) sim $(CONFIG) loop --corner ff --out $(FF_STARTS_DIR)/late > $(FF_STARTS_DIR)/late.log 2>&1; \
+	  LOOP_OFFSET_SIGN=1 LOOP_REF_SHIFT_PS=1 $(SIGNOFF) sim $(CONFIG) loop --corner ff --out $(FF_STARTS_DIR)/ref_later > $(FF_STARTS_DIR)/ref_later.log 2>&1 ) & \
+	( LOOP_OFFSET_SIGN=-1 $(SIGNOFF) sim $(CONFIG) loop --corner ff --out $(FF_STARTS_DIR)/early > $(FF_STARTS_DIR)/early.log 2>&1; \
+	  LOOP_OFFSET_SIGN=1 LOOP_REF_SHIFT_PS=-1 $(SIGNOFF) sim $(CONFIG) loop --corner ff --out $(FF_STARTS_DIR)/ref_earlier > $(FF_STARTS_DIR)/ref_earlier.log 2>&1 ) & \
+	wait
+	for s in late early ref_later ref_earlier; do echo "== $$s"; grep -E '^(locked|correction_ok|tran_offset_ps|tran_ref_shift_ps|tran_gain|tran_dith_gain|tran_phase_first_ps|tran_phase_last_ps|tran_sign_wrong|counts_ok)' $(FF_STARTS_DIR)/$$s/spec/loop/ff/command.log || echo "no figures: $$s failed"; tail -n 2 $(FF_STARTS_DIR)/$$s.log; done
 
 sizing:
 	$(PY) tools/sizing.py --out doc/sizing

@@ -1064,14 +1064,34 @@ OFFSET_STEPS = 4        # the transistor run's phase offset, TDC steps
 OFFSET_SIGN = {"tt": 1, "ss": -1, "ff": 1}   # its sign (div - ref) at each corner: both signs are run
 
 
-def tran_offset_s(corner, step_s):
+def tran_offset_s(corner, step_s, sign=None):
     """The transistor run's phase offset div - ref (s) at a corner: OFFSET_STEPS TDC steps, of
-    the corner's sign."""
+    the corner's sign (or of `sign`, +1 or -1: the start variants of `make loop-ff-starts`)."""
     if corner not in OFFSET_SIGN:
         raise ValueError(f"no sign of the transistor run's offset at corner {corner}")
     if not step_s > 0:
         raise ValueError("tran_offset_s: the TDC step must be positive")
-    return OFFSET_SIGN[corner] * OFFSET_STEPS * step_s
+    if sign is None:
+        sign = OFFSET_SIGN[corner]
+    if sign not in (1, -1):
+        raise ValueError(f"tran_offset_s: the sign must be +1 or -1, not {sign}")
+    return sign * OFFSET_STEPS * step_s
+
+
+def start_variant():
+    """The transistor run's start as the environment asks for it (`make loop-ff-starts`; CI sets
+    neither): (the offset's sign or None for the corner's own, the reference's shift (s) from its
+    placed start). LOOP_OFFSET_SIGN = +1 or -1, LOOP_REF_SHIFT_PS a number of ps; anything else
+    fails."""
+    sign, shift = os.environ.get("LOOP_OFFSET_SIGN"), os.environ.get("LOOP_REF_SHIFT_PS")
+    try:
+        sign = None if sign is None else int(sign)
+        shift = 0.0 if shift is None else float(shift) * 1e-12
+    except ValueError:
+        raise ValueError("LOOP_OFFSET_SIGN must be +1 or -1 and LOOP_REF_SHIFT_PS a number of ps") from None
+    if sign not in (None, 1, -1) or not np.isfinite(shift) or abs(shift) > 10e-12:
+        raise ValueError("LOOP_OFFSET_SIGN must be +1 or -1 and LOOP_REF_SHIFT_PS within +-10 ps")
+    return sign, shift
 
 
 def transistor_run(preset_n, preset_fine, gains, f_preset_ghz, kf_mhz, step_s, full):
@@ -1108,10 +1128,13 @@ def transistor_run(preset_n, preset_fine, gains, f_preset_ghz, kf_mhz, step_s, f
     _, cpu_place, _ = run_deck("loop_place", lines, place_stop, ["ck_div"], minutes=10, max_step="3p",
                                options=OPTIONS_TRAN)
     wave = measure.read_wrdata(spicelib.workdir() / "loop_place.dat", ["v(ck_div)"], single_scale=True)
+    sign, shift = start_variant()
     t_start = place_reference(measure.edges(wave["time"], wave["v(ck_div)"], spicelib.param("vdd") / 2), PLACE_AT, lead)
+    t_start += shift
+    spicelib.figure("tran_ref_shift_ps", shift * 1e12)
     # ckr edges at t_start + (k + 1/2) T_ref: k = 0, 1 blanked, updates k = 2 .. TRACK_UPDATES + 1
     stop = t_start + (TRACK_UPDATES + 1.5) * T_REF + 0.6e-9
-    offset = tran_offset_s(corner, step_s)
+    offset = tran_offset_s(corner, step_s, sign)
     spicelib.figure("tran_offset_ps", offset * 1e12)
     lines, _ = tran_deck(preset_n, int(lock_fine), gains, ic, stop, t_start=t_start, so=so, offset_s=offset)
     values, cpu, _ = run_deck("loop_tran", lines, stop, ["ref", "div", "ck_div", "out"], minutes=75, max_step="3p",

@@ -234,6 +234,30 @@ class OffsetTest(unittest.TestCase):
         self.assertAlmostEqual(loop.tran_offset_s("ss", 10.08e-12), -40.32e-12, delta=1e-18)  # div early
         self.assertGreater(loop.tran_offset_s("ff", 5.6e-12), 0)
 
+    def test_a_start_variant_sets_the_sign(self):
+        self.assertAlmostEqual(loop.tran_offset_s("ff", 6.0e-12, -1), -24e-12, delta=1e-18)
+        self.assertAlmostEqual(loop.tran_offset_s("ss", 6.0e-12, 1), 24e-12, delta=1e-18)
+        with self.assertRaises(ValueError):
+            loop.tran_offset_s("ff", 6.0e-12, 2)
+
+    def test_start_variant_from_the_environment(self):
+        import os
+        from unittest import mock
+        with mock.patch.dict(os.environ, {}, clear=False):
+            os.environ.pop("LOOP_OFFSET_SIGN", None)
+            os.environ.pop("LOOP_REF_SHIFT_PS", None)
+            self.assertEqual(loop.start_variant(), (None, 0.0))
+            os.environ.update(LOOP_OFFSET_SIGN="-1", LOOP_REF_SHIFT_PS="-1")
+            sign, shift = loop.start_variant()
+            self.assertEqual(sign, -1)
+            self.assertAlmostEqual(shift, -1e-12, delta=1e-18)
+            for bad in ({"LOOP_OFFSET_SIGN": "0"}, {"LOOP_OFFSET_SIGN": "x"}, {"LOOP_REF_SHIFT_PS": "nan"},
+                        {"LOOP_REF_SHIFT_PS": "50"}):
+                os.environ.update(LOOP_OFFSET_SIGN="1", LOOP_REF_SHIFT_PS="0")
+                os.environ.update(bad)
+                with self.assertRaises(ValueError, msg=str(bad)):
+                    loop.start_variant()
+
     def test_unknown_corner_or_no_step_fails(self):
         with self.assertRaises(ValueError):
             loop.tran_offset_s("nokit", 7.3e-12)
