@@ -92,9 +92,17 @@ def _run_deck(name, folder, required, minutes):
     return check(name, text, proc.returncode, required), usage.ru_utime + usage.ru_stime
 
 
+def error_text(text, match):
+    """ngspice's own words at an error match: the whole line it stands in and the line after it
+    (where ngspice names the deck's line or the time point)."""
+    start = text.rfind("\n", 0, match.start()) + 1
+    lines = text[start:].splitlines()[:2]
+    return " / ".join(line.strip() for line in lines if line.strip())
+
+
 def check(name, text, returncode=0, required=()):
     """The measures of a finished run's log; raises on an error line, a failed measure or a missing one."""
-    errors = [m.group(0).strip() for m in _ERROR.finditer(text)]
+    errors = [error_text(text, m) for m in _ERROR.finditer(text)]
     if errors or returncode != 0:
         raise SimulationFailed(f"{name}: ngspice failed ({errors[0] if errors else 'exit code %d' % returncode})")
     if "Doing analysis" not in text and "Transient analysis" not in text and "No. of Data Rows" not in text:

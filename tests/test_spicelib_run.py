@@ -66,5 +66,18 @@ quit
         with self.assertRaises(spicelib.SimulationFailed):
             self.run_in("one", self.BODY.replace("meas tran vb", "meas tran vx"))   # the required measure is missing
 
+    def test_the_failure_names_ngspice_own_words(self):
+        log = ("Note: No compatibility mode selected!\n"
+               "Error: unknown subckt: xb_row_on3 d_row_on3 vddl 0 row_on3 invx2_asap7_75t_l_cdl\n"
+               "    in line no. 12 from file /x/dco_6g.sp\n    Simulation interrupted due to error!\n")
+        with self.assertRaises(spicelib.SimulationFailed) as err:
+            spicelib.check("dco_6g", log)
+        self.assertIn("unknown subckt: xb_row_on3", str(err.exception))
+        self.assertIn("in line no. 12", str(err.exception))
+        with self.assertRaises(spicelib.SimulationFailed) as err:
+            spicelib.check("loop_tran", "Doing analysis\ndoAnalyses: TRAN:  Timestep too small; time = 1.7743e-08, timestep = 1e-20: trouble with node \"x\"\n")
+        self.assertIn("time = 1.7743e-08", str(err.exception))
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -133,7 +133,7 @@ Run dco_preset and run dco_isf share one kit file, rewritten by both threads at 
 no lock. A deck read while the other thread has the file emptied loses its kit cells. The
 netlist, the corner, the solver and the comment play no part. No solver setting needs to change.
 
-## Mend (proposed, not applied here)
+## Mend (applied on main: commit 3b249bc for the kit file, and the error text with this note)
 
 - Write the kit file whole or not at all. `kitcells.write_cdl` would write a temporary file in
   the same folder and `os.replace` it onto the target, so a reader sees the old file or the new
