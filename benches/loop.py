@@ -1058,6 +1058,22 @@ def lock_point(preset_fine, f_preset_ghz, kf_mhz):
 
 
 PLACE_AT = 1.6e-9   # the ring has settled from its kick (about 0.7 ns): the reference is placed after this
+PLACE_FROM = 1.0e-9     # the first run's ring frequency is read from here (the kick and vdd_dco settled)
+PLACE_SPAN = 2.5e-9     # over this long: about 15 periods at 6 GHz, edges to a small fraction of a ps
+LOCK_POINT_MOVE_MAX = 4  # fine LSBs: a lock point moved further by the first run means a wrong deck
+
+
+def place_frequency(edges, t_from, t_to):
+    """The ring's mean frequency (Hz) over the whole periods of `edges` (one polarity, s) between
+    t_from and t_to. Raises with fewer than eight periods there or edges not increasing."""
+    e = np.asarray(edges, dtype=float)
+    if e.ndim != 1 or not np.all(np.isfinite(e)) or np.any(np.diff(e) <= 0):
+        raise ValueError("place_frequency: the edges are not finite and increasing")
+    inside = e[(e >= t_from) & (e <= t_to)]
+    if len(inside) < 9:
+        raise ValueError(f"place_frequency: {max(len(inside) - 1, 0)} periods between {t_from * 1e9:.2f} and "
+                         f"{t_to * 1e9:.2f} ns, 8 needed")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
 OFFSET_STEPS = 4        # the transistor run's phase offset, TDC steps
@@ -1123,13 +1139,26 @@ def transistor_run(preset_n, preset_fine, gains, f_preset_ghz, kf_mhz, step_s, f
     ic = lock_ic()
     corner = spicelib.corner()
     lead = 0.5 * (divider.APERTURE[corner] + divider.APERTURE_FALL[corner]) + 0.25e-9 / f_preset_ghz
-    place_stop = PLACE_AT + lead + 3e-9 / f_preset_ghz
+    place_stop = max(PLACE_AT + lead + 3e-9 / f_preset_ghz, PLACE_FROM + PLACE_SPAN)
     lines, _ = tran_deck(preset_n, int(lock_fine), gains, ic, place_stop, t_start=1e-6, so=so)
     _, cpu_place, _ = run_deck("loop_place", lines, place_stop, ["ck_div"], minutes=10, max_step="3p",
                                options=OPTIONS_TRAN)
     wave = measure.read_wrdata(spicelib.workdir() / "loop_place.dat", ["v(ck_div)"], single_scale=True)
+    ck_edges = measure.edges(wave["time"], wave["v(ck_div)"], spicelib.param("vdd") / 2)
+    # the lock point as this deck's ring has it: the first run holds the code at fine
+    # int(lock_fine), dith 0 (no ckr edge yet), and its frequency there moves the lock point by its
+    # error over K_f; the logic is built again to start there
+    f_place = place_frequency(ck_edges, PLACE_FROM, place_stop)
+    lock_deck = int(lock_fine) + (N_DIV * F_REF - f_place) / (kf_mhz * 1e6)
+    spicelib.figure("tran_place_f_mhz", f_place / 1e6)
+    spicelib.figure("tran_lock_fine_deck", lock_deck)
+    if abs(lock_deck - lock_fine) > LOCK_POINT_MOVE_MAX:
+        raise ValueError(f"transistor run: the ring in the first run puts the lock point at fine {lock_deck:.2f}, "
+                         f"{lock_deck - lock_fine:+.2f} LSB from the preset run's {lock_fine:.2f}")
+    lock_fine = lock_deck
+    so = lock_logic(preset_n, lock_fine, gains)
     sign, shift = start_variant()
-    t_start = place_reference(measure.edges(wave["time"], wave["v(ck_div)"], spicelib.param("vdd") / 2), PLACE_AT, lead)
+    t_start = place_reference(ck_edges, PLACE_AT, lead)
     t_start += shift
     spicelib.figure("tran_ref_shift_ps", shift * 1e12)
     # ckr edges at t_start + (k + 1/2) T_ref: k = 0, 1 blanked, updates k = 2 .. TRACK_UPDATES + 1

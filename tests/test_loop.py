@@ -228,6 +228,25 @@ class CodeArrivalTest(unittest.TestCase):
             loop.code_arrivals(n, 1.6e-9, 30e-9, 20e-12)
 
 
+class PlaceFrequencyTest(unittest.TestCase):
+    def test_known_frequency_and_window(self):
+        # 6.001 GHz edges from 0.3 ps, then a clock at twice the rate outside the window: only the
+        # window's whole periods count
+        e = np.arange(0, 4e-9, 1 / 6.001e9) + 0.3e-12
+        self.assertAlmostEqual(loop.place_frequency(e, 1e-9, 3.5e-9) / 6.001e9, 1, delta=1e-12)
+        late = np.concatenate([e[e < 3.5e-9], 3.5e-9 + np.arange(1, 10) / 12e9])
+        self.assertAlmostEqual(loop.place_frequency(late, 1e-9, 3.5e-9) / 6.001e9, 1, delta=1e-12)
+
+    def test_too_few_or_garbled_edges_fail(self):
+        e = np.arange(0, 4e-9, 1 / 6e9)
+        with self.assertRaises(ValueError):
+            loop.place_frequency(e, 1e-9, 1.5e-9)          # three periods
+        with self.assertRaises(ValueError):
+            loop.place_frequency(e[::-1], 1e-9, 3.5e-9)
+        with self.assertRaises(ValueError):
+            loop.place_frequency(np.append(e, np.nan), 1e-9, 3.5e-9)
+
+
 class OffsetTest(unittest.TestCase):
     def test_both_signs_over_the_corners(self):
         self.assertAlmostEqual(loop.tran_offset_s("tt", 7.31e-12), 29.24e-12, delta=1e-18)   # div late
