@@ -90,8 +90,11 @@ Nnbe3 rc1 vdd vss     vss     nmos_lvt l=20n nfin=44
 + asej=2.97e-14 adej=2.0196e-14 psej=2426n pdej=1222n
 
 * FINE ROW
-* Spread the three large bits over all three stages: on one edge alone the full span saturates
-* that edge at the bottom of the range, and K_f is no longer flat.
+* Every bit of 4 LSB or more spread over all three stages: on one edge alone the full span
+* saturates that edge at the bottom of the range, and bits on one stage move the ring about 10 %
+* less a fin than spread ones (phase a carries their data gates), which made the carries of the
+* low five bits 4 LSB short (95 + dith -> 96 at tt, a scratch run of 2026-12-22). The two small
+* bits and the dither unit on one stage each: at most 4 LSB on one stage.
 Xf7a vss fine7 a b dco_fine w=43
 Xf7b vss fine7 b c dco_fine w=43
 Xf7c vss fine7 c a dco_fine w=42
@@ -101,12 +104,18 @@ Xf6c vss fine6 c a dco_fine w=21
 Xf5a vss fine5 a b dco_fine w=10
 Xf5b vss fine5 b c dco_fine w=11
 Xf5c vss fine5 c a dco_fine w=11
-Xf4  vss fine4 a b dco_fine w=16
-Xf3  vss fine3 a b dco_fine w=8
-Xf2  vss fine2 a b dco_fine w=4
-Xf1  vss fine1 a b dco_fine w=2
-Xf0  vss fine0 a b dco_fine w=1
-Xfd  vss dith  a b dco_fine w=1
+Xf4a vss fine4 a b dco_fine w=5
+Xf4b vss fine4 b c dco_fine w=5
+Xf4c vss fine4 c a dco_fine w=6
+Xf3a vss fine3 a b dco_fine w=3
+Xf3b vss fine3 b c dco_fine w=3
+Xf3c vss fine3 c a dco_fine w=2
+Xf2a vss fine2 a b dco_fine w=1
+Xf2b vss fine2 b c dco_fine w=2
+Xf2c vss fine2 c a dco_fine w=1
+Xf1  vss fine1 b c dco_fine w=2
+Xf0  vss fine0 c a dco_fine w=1
+Xfd  vss dith  c a dco_fine w=1               $ fine0's cell on fine0's stage
 
 * TAPS
 Xtdiv vdd vdd_dco vss a ck_div dco_tap          $ to the divider
@@ -137,10 +146,10 @@ Cw_col0 col0 vss {cw + 5*cwl}
 Cw_fine7 fine7 vss {cw + 13*cwl}        $ all three stages along the fine row
 Cw_fine6 fine6 vss {cw + 13*cwl}
 Cw_fine5 fine5 vss {cw + 13*cwl}
-Cw_fine4 fine4 vss {cw + 6*cwl}         $ stage A's part of the fine row
-Cw_fine3 fine3 vss {cw + 6*cwl}
-Cw_fine2 fine2 vss {cw + 6*cwl}
-Cw_fine1 fine1 vss {cw + 6*cwl}
+Cw_fine4 fine4 vss {cw + 13*cwl}
+Cw_fine3 fine3 vss {cw + 13*cwl}
+Cw_fine2 fine2 vss {cw + 13*cwl}
+Cw_fine1 fine1 vss {cw + 6*cwl}         $ one stage's part of the fine row
 Cw_fine0 fine0 vss {cw + 6*cwl}
 Cw_dith  dith  vss {cw + 6*cwl}
 Cw_qa1 qa1 vss {7*cw}                   $ base stack nodes: the local wires of 7 units

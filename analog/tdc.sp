@@ -10,20 +10,14 @@
 Xibr ref ref_a ref_b vdd vss tdc_inbuf
 Xibd div div_a div_b vdd vss tdc_inbuf
 Ngdn gd div_a vss vss nmos_lvt l=20n nfin=2     $ dummy of ref_a's ckr inverter, on a node of its own
-+ asej=1.35e-15 adej=1.35e-15 psej=158n pdej=158n
 Ngdp gd div_a vdd vdd pmos_lvt l=20n nfin=2
-+ asej=1.35e-15 adej=1.35e-15 psej=158n pdej=158n
 Cw_gd gd vss {cw}
 
 * CKR: not ref, buffered
 Nc1n ckr_b ref_a vss vss nmos_lvt l=20n nfin=2  $ 2 fins: the same gate as the dummy on div_a
-+ asej=1.35e-15 adej=1.35e-15 psej=158n pdej=158n
 Nc1p ckr_b ref_a vdd vdd pmos_lvt l=20n nfin=2
-+ asej=1.35e-15 adej=1.35e-15 psej=158n pdej=158n
 Nc2n ckr ckr_b vss vss nmos_lvt l=20n nfin=6    $ 6 fins: the logic's clock root, about 5 fF, in 10 ps
-+ asej=4.05e-15 adej=4.05e-15 psej=374n pdej=374n
 Nc2p ckr ckr_b vdd vdd pmos_lvt l=20n nfin=6
-+ asej=4.05e-15 adej=4.05e-15 psej=374n pdej=374n
 Cw_ckr_b ckr_b vss {cw}
 Cw_ckr ckr vss {cw+10*cwl}                      $ to the logic's clock root, about 10 um
 

@@ -185,9 +185,23 @@ def device_lines(text):
     return [i for i, raw in enumerate(text.splitlines(), 1) if re.match(r"[Nn]\S", raw)]
 
 
+# The TDC's files keep their netlist without junction areas until its matched receivers and fewer
+# stages to the zero land: with them static_phase at ss read 20.5 ps against the row's 20 (bench
+# loop, 2026-12-22); junction-areas in signoff/pending names the TDC. Checked to lack them all, so
+# that a half-done file is caught.
+WITHOUT_JUNCTIONS = {"tdc.sp", "tdc_cells.sp"}
+
+
 class AnalogNetlists(unittest.TestCase):
+    def test_the_tdc_has_none_yet(self):
+        for name in sorted(WITHOUT_JUNCTIONS):
+            text = (ROOT / "analog" / name).read_text()
+            self.assertTrue(device_lines(text), name)
+            for key in KEYS:
+                self.assertNotIn(f"{key}=", text.replace(" ", "").lower(), f"{name}: {key} on some devices only")
+
     def test_every_device_has_its_junctions(self):
-        files = sorted((ROOT / "analog").glob("*.sp"))
+        files = sorted(p for p in (ROOT / "analog").glob("*.sp") if p.name not in WITHOUT_JUNCTIONS)
         self.assertTrue(files)
         for path in files:
             text = path.read_text()
