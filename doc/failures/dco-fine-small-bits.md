@@ -57,9 +57,22 @@ hand-over window's 127, with no room; the enable at 2 fins (the data pair at 1) 
 inner nets' wire down against the drive: K_c / K_f 68 to 83 at 1x over the corners, 89 to 105
 at ss with doubled wires, inside 48 .. 127 with 15 % room, fine_dnl within 0.14.
 
+**Attempt 4: the carries.** The loop bench's transistor run at tt with that cell read the ring's
+gain over fine + dith at 1.45 of K_f: the same level 96 read 6001 and 6013 MHz in two intervals.
+A scratch run of the DCO at code 15 (tt) read 95 + dith 6001.01 MHz against 96 6012.73, 63 + dith
+5905.61 against 64 5916.94, 127 + dith 6094.28 against 128 6104.33: every carry into bit 5 and up
+4 LSB short. The low five bits and the dither unit (32 LSB) sat on stage A->B, whose input phase a
+carries all their data gates; a fin there moved the ring about 10 % less than a fin of the bits
+spread over the three stages. fine0, fine1 and fine2 measured against the local K_f (0.94 at tt)
+showed it only in part: the row fine_dnl steps each bit alone, and the carry sums 31 of them.
+
 **Fix.** analog/dco_fine.sp: a unit of one 2-fin enable at the rail and a 1-fin data pair, two
-inner nets with their own wire loads, multiplicity w; the dither unit is fine0's cell. Bench dco
-runs dco_fine_steps at the 6 GHz code (row fine_dnl).
+inner nets with their own wire loads, multiplicity w; the dither unit is fine0's cell, on fine0's
+stage. analog/dco.sp: every bit of 4 LSB or more spread over the three stages (84, 87 and 85 fins a
+stage); fine1 on B->C, fine0 and dith on C->A. The same scratch run then read 95 + dith 6012.57
+against 96 6012.62 MHz, 63 + dith 5917.07 against 64 5917.14, 127 + dith 6104.23 against 128
+6104.13. Bench dco runs dco_fine_steps at the 6 GHz code (row fine_dnl): 0.02 at tt, 0.14 at ss,
+0.01 at ff.
 
 **Left.** The larger K_f raises the dither tone at ff (design review R25; dither-tone in
 signoff/pending): a smaller K_f trades against the hand-over window's width.

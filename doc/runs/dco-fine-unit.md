@@ -44,3 +44,24 @@ modulator as built, before the loop's high-pass, is over the plan's -40 dBc at t
 at ff (by 3.3 dB), as it was at ff before (-38.3 dBc); a K_f small enough for ff (about 2.8 MHz at
 its 6 GHz code) puts K_c / K_f near 150 at ss with doubled wires, past the window. dither-tone in
 signoff/pending keeps it, with this trade.
+
+**The bits spread (built).** The transistor run at tt with the 2-fin cell read the ring's gain over
+fine + dith 1.45 of K_f: the low five bits and the dither unit on stage A->B moved the ring about
+10 % less a fin than the spread bits, and each carry into bit 5 and up came 4 LSB short
+(doc/failures/dco-fine-small-bits.md). With every bit of 4 LSB or more spread over the three
+stages (bench dco, the tree of commit a203bf2, 2026-12-22):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| f_low, GHz | 2.12 | 1.49 | 2.60 |
+| f_high, GHz | 9.40 | 7.05 | 11.56 |
+| least overlap | 3.39 | 3.11 | 3.55 |
+| K_c / K_f, n = 0 .. 31 | 70.5 to 75.1 | 77.6 to 82.0 | 67.4 to 71.9 |
+| fine0, fine1, fine2, dith over weight x local K_f | 0.99 0.99 0.99 1.02 | 1.11 1.05 1.03 1.14 | 1.00 0.99 1.00 1.01 |
+| fine_dnl | +0.02 | +0.14 | +0.01 |
+| K_f at the 6 GHz code, MHz | 2.85 | 1.69 | 4.17 |
+| dither tone, dBc | -39.8 | -44.4 | -36.5 |
+
+Carries at code 15, tt (a scratch run of the DCO with the bench's drivers): 95 + dith 6012.57 MHz
+against 96 6012.62, 63 + dith 5917.07 against 64 5917.14, 127 + dith 6104.23 against 128 6104.13
+(before the spread: 6001.01 against 6012.73, 5905.61 against 5916.94, 6094.28 against 6104.33).
