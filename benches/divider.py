@@ -1,18 +1,30 @@
-"""Divider bench: counts at the highest clock of the corner, restart alignment (R3), delay, width, power.
+"""Divider bench: restart apertures, counts and the top count frequency, restart alignment (R3),
+delay, width, power.
 
-Both decks start from the held divider's operating point (restart high, the state set by .ic from
+Every deck starts from the held divider's operating point (restart high, the state set by .ic from
 ic_lines, no uic, supplies at vdd from t = 0); the clocks reach the divider through 100 ohm into kit
 cells (their schematic netlists), and div drives its next stages (the TDC's div input buffer and
 the frequency counter's clock buffer).
 
-  div_count    ck at the corner's top DCO frequency; N = 23 and 12, each after a restart (p changed
-               while held): the first div edge after the release, then one whole count of N.
-               Gives div_count_ok, div_fmax_ghz, div_delay_ps, div_width_ps.
+  div_aperture_K  the restart apertures, measured each run: ck at 24 x 250 MHz, N = 24; in each deck
+               one release placed a lead ahead of a ck source step of each polarity (the rising-ck
+               aperture: flop a; the falling: flop b), and the select latch's output sel read four ck
+               periods later says which ck edge took it (sel = 0: a rising edge, 1: a falling edge).
+               A bisection of each lead over LEAD_BRACKET in LEAD_STEPS decks (64 ps to 0.5 ps); the
+               aperture is the middle of the last bracket. Gives div_aperture_rise_ps and
+               div_aperture_fall_ps, and apertures() / mean_aperture() for other benches.
+  div_count_K  ck at a fixed frequency; N = 23 and 12, each after a restart (p changed while held):
+               the first div edge after the release, then one whole count of N. The first deck runs at
+               the corner's count clock (top_clock: at or above the DCO's top code), which gives
+               div_count_ok, div_delay_ps and div_width_ps; then the clock steps up by FMAX_RATIO until
+               a count is wrong (down when the first one is), and a bisection of FMAX_BISECT steps
+               between the last right and the first wrong clock gives div_fmax_ghz, the highest clock
+               counted right.
   div_restart  ck at N x 250 MHz (the locked frequency) for N = 12, 15, 16, 24, the period changed
                while the divider is held; each release is taken at a reference rising edge placed
-               just ahead of the restart path's aperture at a rising or a falling ck edge (that edge
-               takes it: the earliest first div edge) or just behind it (the next ck edge, of the
-               other polarity, takes it: the latest). The first div edge is compared with
+               SPAN ahead of the measured aperture at a rising or a falling ck edge (that edge takes
+               it: the earliest first div edge) or SPAN behind it (the next ck edge, of the other
+               polarity, takes it: the latest). The first div edge is compared with
                ref0 + N T_ck, the reference edge one period after the releasing edge ref0. The last
                release (N = 24) runs on for one whole division, over which the divider's supply
                current gives power_mw (one reference edge included).
@@ -34,12 +46,14 @@ import spicelib  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1 / F_REF
-# the count clock: at or above the DCO's highest code at each corner (bench dco, 21 December 2026:
-# 10.09 tt, 7.72 ss, 12.10 ff GHz), rounded up to 0.1 GHz
-F_TOP = {"tt": 10.2e9, "ss": 7.8e9, "ff": 12.2e9}
-# A corner of another name (a crossing of the specification's ranges, tools/crossings.toml) brings
-# its top clock and both restart apertures as its parameters div_f_top_ghz, div_aperture_ps and
-# div_aperture_fall_ps: none of them follows its process alone.
+# The count check's clock and the start of the top-frequency search: at or above the DCO's highest
+# code at each corner with junction areas (bench dco, 22 December 2026: 8.80 tt, 6.63 ss, 10.77 ff
+# GHz), with about 5 % room for the fine row's resizing. A corner of another name (a crossing of the
+# specification's ranges, tools/crossings.toml) brings its own as the parameter div_f_top_ghz.
+F_TOP = {"tt": 9.3e9, "ss": 7.0e9, "ff": 11.3e9}
+FMAX_RATIO = 1.2     # the search's step: up from F_TOP until a count is wrong (down while none is right)
+FMAX_STEPS = 8       # steps at most each way (1.2^8 = 4.3)
+FMAX_BISECT = 3      # then the bracket of one step halved three times (in ratio): 2.3 %
 # top-clock counts: 23 swallows in cells 1 to 3 with cell 4 in the chain (cell 1's swallow is its
 # critical path, ck -> o -> cell 2's modout -> cell 1's stage 1), 12 drops the last cell (p4 = 0)
 COUNT_N = (23, 12)
@@ -51,19 +65,23 @@ COUNT_N = (23, 12)
 # borrow past 2^4). The last release runs on for one whole division (power).
 RESTART = ((12, "taken", "rise"), (12, "taken", "fall"), (15, "missed", "rise"), (16, "taken", "fall"),
            (24, "missed", "fall"), (24, "missed", "rise"))
-# Restart apertures: how long before a ck source edge the reference source's rising step must come
-# for the ck edge it makes to take the release. APERTURE: before the source's falling step (a ck
-# rise after the kit inverter; flop a); APERTURE_FALL: before its rising step (a ck fall; flop b).
-# From release-phase sweeps of the bench's own drivers at N = 24, each corner, in 10 ps steps
-# refined to 1 to 2 ps (doc/failures/divider-restart-window.md). The run checks which ck edge took
-# each release.
-APERTURE = {"tt": 31.5e-12, "ss": 40.5e-12, "ff": 25.5e-12}
-APERTURE_FALL = {"tt": 25.7e-12, "ss": 33.7e-12, "ff": 20.7e-12}
-SPAN = 8e-12         # releases at the aperture +- SPAN: clear of its bracket (2 ps at most)
+SPAN = 8e-12         # releases at the aperture +- SPAN: clear of its bracket (0.5 ps) and of its move with N
+# Restart apertures: how long before a ck source step the reference source's rising step must come
+# for the ck edge it makes to take the release, "rise" before the source's falling step (a ck rise
+# after the kit inverter; flop a), "fall" before its rising step (a ck fall; flop b). Measured each
+# run by a bisection at N = 24 (apertures()): a lead in LEAD_BRACKET is taken by its own ck edge
+# above the aperture and by the next edge, of the other polarity, below it, as long as the aperture
+# lies inside the bracket (0 to T_dco/2 at 6 GHz, 83 ps, on either side).
+N_APERTURE = 24
+LEAD_BRACKET = (4e-12, 68e-12)
+LEAD_STEPS = 7       # 64 ps / 2^7 = 0.5 ps
+FOLLOW = 4           # ck periods after a trial's release: sel has settled two periods before the next
+DECIDED = 0.2        # sel read within this fraction of vdd from a rail, else the trial is undecided
 KIT = ["INVx2_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"]   # from the kit's CDL (kitcells.write_cdl): the extracted
 KIT_FILE = "div_kit.sp"                            # views cost several times the iterations a time point
 EDGE = 15e-12        # source edges
 MAX_STEP = "4p"      # edges take 0.3 to 1 ps steps by truncation error; div edges within 0.3 ps of a 1 ps run
+_cpu = {"decks": 0, "s": 0.0}   # this process's ngspice runs (printed on stderr)
 
 
 def corner_value(table, corner, param, unit):
@@ -84,18 +102,8 @@ def corner_value(table, corner, param, unit):
 
 
 def top_clock(corner):
-    """The count run's ck frequency (Hz) at CORNER."""
+    """The count check's ck frequency (Hz) at CORNER, the top-frequency search's start."""
     return corner_value(F_TOP, corner, "div_f_top_ghz", 1e9)
-
-
-def aperture(corner):
-    """The restart aperture (s) at a ck rise (source falling step) at CORNER."""
-    return corner_value(APERTURE, corner, "div_aperture_ps", 1e-12)
-
-
-def aperture_fall(corner):
-    """The restart aperture (s) at a ck fall (source rising step) at CORNER."""
-    return corner_value(APERTURE_FALL, corner, "div_aperture_fall_ps", 1e-12)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -274,6 +282,86 @@ def mean_between(t, y, a, b):
     return float(np.sum(0.5 * (yw[1:] + yw[:-1]) * np.diff(tw)) / (b - a))
 
 
+def trial_taken(t, sel, t_read, edge, vdd):
+    """Whether the ck edge of polarity EDGE ("rise" or "fall") that a trial's release was placed
+    ahead of took it, from the select latch's output sel (samples t, sel) at t_read: sel = 0 says a
+    rising edge took the release, 1 a falling edge. Raises ValueError when t_read is outside the
+    samples, or sel there is not within DECIDED x vdd of a rail (the trial is undecided)."""
+    t = np.asarray(t, dtype=float)
+    sel = np.asarray(sel, dtype=float)
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"trial_taken: edge {edge!r} is not rise or fall")
+    if len(t) < 2 or not t[0] <= t_read <= t[-1]:
+        raise ValueError("trial_taken: the reading time is outside the run")
+    v = float(np.interp(t_read, t, sel))
+    if DECIDED * vdd < v < (1 - DECIDED) * vdd:
+        raise ValueError(f"trial_taken: sel = {v:.3f} V at {t_read * 1e9:.4f} ns: the {edge} trial is undecided")
+    fell = v >= (1 - DECIDED) * vdd          # a falling edge took it
+    return fell if edge == "fall" else not fell
+
+
+def bisect_leads(trial, brackets, steps):
+    """Bisection of each edge's release lead: {edge: (lo, hi)} whose final bracket holds the
+    aperture, lo a lead seen missed and hi one seen taken.
+
+    trial({edge: lead}) -> {edge: taken} runs one deck with a release at each lead. A lead above the
+    aperture is taken by its own ck edge, one below it missed. Each of the `steps` decks halves
+    every bracket. Raises ValueError when an end of a final bracket was never seen (every trial
+    said the same: the aperture is outside the starting bracket) or a trial gave no answer for an
+    edge."""
+    state = {e: [lo, hi, False, False] for e, (lo, hi) in brackets.items()}
+    for _ in range(steps):
+        leads = {e: 0.5 * (b[0] + b[1]) for e, b in state.items()}
+        taken = trial(leads)
+        for e, b in state.items():
+            if e not in taken:
+                raise ValueError(f"bisect_leads: the trial gave no answer for the {e} edge")
+            if taken[e]:
+                b[1], b[3] = leads[e], True
+            else:
+                b[0], b[2] = leads[e], True
+    for e, (lo, hi, seen_lo, seen_hi) in state.items():
+        if not (seen_lo and seen_hi):
+            side = "taken" if seen_hi else "missed"
+            raise ValueError(f"bisect_leads: every {e} trial was {side}: the {e} aperture is outside "
+                             f"{brackets[e][0] * 1e12:.1f} to {brackets[e][1] * 1e12:.1f} ps")
+    return {e: (b[0], b[1]) for e, b in state.items()}
+
+
+def search_fmax(count_ok, f_start, ratio=FMAX_RATIO, steps=FMAX_STEPS, bisect=FMAX_BISECT):
+    """(highest clock counted right, lowest counted wrong, right at f_start): count_ok(f) -> bool
+    runs the count deck at clock f. From f_start the clock steps by `ratio`, up while the counts are
+    right (down while they are wrong), at most `steps` times; then `bisect` steps of a bisection in
+    ratio between the last right and the first wrong clock. A clock never counted right within the
+    steps down gives 0 as the highest. Raises ValueError when the counts are still right after the
+    steps up (no limit found) or on a bad argument."""
+    if not (f_start > 0 and ratio > 1 and steps >= 1 and bisect >= 0):
+        raise ValueError("search_fmax: the start, ratio and step counts must be positive")
+    ok_start = bool(count_ok(f_start))
+    good, bad = (f_start, None) if ok_start else (None, f_start)
+    for _ in range(steps):
+        if good is not None and bad is not None:
+            break
+        if bad is None:
+            f = good * ratio
+            good, bad = (f, None) if count_ok(f) else (good, f)
+        else:
+            f = bad / ratio
+            good, bad = (f, bad) if count_ok(f) else (None, f)
+    if bad is None:
+        raise ValueError(f"search_fmax: still counting right at {good / 1e9:.2f} GHz after {steps} steps up: "
+                         "no limit found")
+    if good is None:
+        return 0.0, bad, ok_start
+    for _ in range(bisect):
+        f = (good * bad) ** 0.5
+        if count_ok(f):
+            good = f
+        else:
+            bad = f
+    return good, bad, ok_start
+
+
 # ---------------------------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------------------------
@@ -363,7 +451,9 @@ def run_deck(name, body, probes):
     out = folder / f"{name}.dat"
     if out.exists():
         out.unlink()
-    spicelib.run(name, body.replace("{file}", str(out)))
+    _, cpu = spicelib.run_timed(name, body.replace("{file}", str(out)))
+    _cpu["decks"] += 1
+    _cpu["s"] += cpu
     try:
         return wave.read_wrdata(out, probes)
     except ValueError as err:
@@ -378,14 +468,26 @@ def falls(data, name, vdd):
     return wave.edges(data["time"], data[name], vdd / 2, rising=False)
 
 
-def count_run(corner, vdd):
-    """N = 23 and 12 at the top clock, one release each; p is changed while the divider is held.
+def write_kit():
+    kitcells.write_cdl(KIT, spicelib.workdir() / KIT_FILE)
+
+
+# ---------------------------------------------------------------------------------------------
+# Counts and the top count frequency
+# ---------------------------------------------------------------------------------------------
+
+def count_run(f_ck, vdd, name="div_count", timing=False):
+    """N = 23 and 12 at ck frequency f_ck, one release each; p is changed while the divider is held.
 
     A segment: restart falls, a reference edge releases, the first div edge comes N - 1/2 ck
-    periods after the ck edge (of either polarity) that takes the release, then one whole count of N; restart is raised again and taken at a
-    reference edge, p changes, and the next segment's release follows.
+    periods after the ck edge (of either polarity) that takes the release, then one whole count of
+    N; restart is raised again and taken at a reference edge, p changes, and the next segment's
+    release follows. Returns (right, delay, width): right when both counts are N (a wrong count, a
+    garbled interval or a missing div edge is a wrong count); with timing, the median ck-to-div
+    delay and the shortest div pulse when right, else None. Raises SimulationFailed when the run fails or ck
+    does not follow its source (a ck edge missing: the bench's driver, not the divider).
     """
-    t_ck = 1 / top_clock(corner)
+    t_ck = 1 / f_ck
     t_stop_guess = 0.3e-9 + sum((2 * n + 8) * t_ck for n in COUNT_N)
     ck_falls = list(np.arange(0.1e-9, t_stop_guess, t_ck))
     ref, restart, p_changes, segments = [], [(0, 1)], [], []
@@ -406,53 +508,142 @@ def count_run(corner, vdd):
     probes = ["v(ck)", "v(div)"]
     body = deck(ck_source(ck_falls, t), pulses(ref), restart, bits(COUNT_N[0], p_changes), COUNT_N[0],
                 probes, t)
-    data = run_deck("div_count", body, probes)
+    data = run_deck(name, body, probes)
     ck = rises(data, "v(ck)", vdd)
+    if len(ck) != len(ck_falls):
+        raise spicelib.SimulationFailed(f"{name}: {len(ck)} ck rises for {len(ck_falls)} source steps at "
+                                        f"{f_ck / 1e9:.3f} GHz: ck does not follow its source")
     t_meas = float(np.mean(np.diff(ck)))
     div = rises(data, "v(div)", vdd)
-    ok = True
-    for n, a, b in segments:
-        got = counts(div, t_meas, a, b)
-        if len(got) != 1:
-            raise spicelib.SimulationFailed(f"div_count: N = {n}: {len(got) + 1} div edges, expected 2")
-        ok = ok and got[0] == n
+    try:
+        for n, a, b in segments:
+            if counts(div, t_meas, a, b) != [n]:
+                return False, None, None
+    except ValueError:
+        return False, None, None
+    if not timing:
+        return True, None, None
     div = div[div > segments[0][1]]                     # edges after the first release
     # div is retimed by a rising or a falling ck edge (the release's phase picks which): the delay
     # is from the latest ck edge of either polarity
     d = delay_after(np.concatenate((ck, falls(data, "v(ck)", vdd))), div, 0.5 * t_ck)
     w = widths(div, falls(data, "v(div)", vdd))
-    return ok, 1 / t_ck, float(np.median(d)), float(np.min(w))
+    return True, float(np.median(d)), float(np.min(w))
 
 
-def restart_plan(corner):
-    """Source times of the restart deck: ck source falls, reference edges, restart, p changes,
-    releases (N, side, edge, reference edge, ck source step the aperture is taken at)."""
-    ck_falls, ref, restart, p_changes, releases = [], [], [(0, 1)], [], []
-    s = 0.1e-9
-    for k, (n, side, edge) in enumerate(RESTART):
+def fmax_run(corner, vdd):
+    """The count at the corner's count clock, then the search of the top count frequency:
+    (right at the count clock, its delay, its width, highest clock counted right, lowest wrong)."""
+    start = {}
+
+    def count_ok(f):
+        k = len(trials)
+        right, delay, width = count_run(f, vdd, name=f"div_count_{k}", timing=k == 0)
+        trials.append((f, right))
+        if k == 0:
+            start.update(delay=delay, width=width)
+        return right
+
+    trials = []
+    f_good, f_bad, ok = search_fmax(count_ok, top_clock(corner))
+    print("divider bench: counts at " + ", ".join(f"{f / 1e9:.3f} GHz {'right' if r else 'wrong'}" for f, r in trials),
+          file=sys.stderr)
+    return ok, start["delay"], start["width"], f_good, f_bad
+
+
+# ---------------------------------------------------------------------------------------------
+# Releases: the apertures, the restart alignment
+# ---------------------------------------------------------------------------------------------
+
+def plan(releases, t0=0.1e-9):
+    """Source times of a deck of releases, each (N, edge, lead, periods): ck at N x 250 MHz for 4
+    held periods, then the reference edge that releases `lead` s ahead of the ck source's step of
+    polarity `edge` (its falling step, a ck rise, for "rise"; its rising step half a period later
+    for "fall"), and `periods` ck periods from the held ones' end before the next release's.
+    Between releases restart is taken again half a ck period before the new N's periods start,
+    hold is set two ck edges later, and p changes while held.
+    Returns (ck source falls, reference edges, restart points, p changes, releases as
+    (N, edge, lead, reference edge, source step, end of its periods), stop time)."""
+    ck_falls, ref, restart, p_changes, out = [], [], [(0, 1)], [], []
+    s = t0
+    for k, (n, edge, lead, periods) in enumerate(releases):
         t_ck = 1 / (n * F_REF)
+        if edge not in ("rise", "fall") or periods < 1:
+            raise ValueError(f"plan: release {k}: edge {edge!r}, {periods} periods")
         if k:
-            # the previous first div edge is out: restart is taken half a period before the new ck
-            # period starts, hold is set two ck edges later, p changes while held
             ref.append(s - 0.5 * t_ck)
             p_changes.append((s + 2.5 * t_ck, n))
         ck_falls += [s + j * t_ck for j in range(4)]
         s += 4 * t_ck
-        # the source step of the aperture: its falling step at s (a ck rise), its rising step half a
-        # period later (a ck fall)
-        step, a = (s, aperture(corner)) if edge == "rise" else (s + 0.5 * t_ck, aperture_fall(corner))
-        r = step - a - (SPAN if side == "taken" else -SPAN)   # ahead of or behind the aperture
+        step = s if edge == "rise" else s + 0.5 * t_ck
+        r = step - lead
         restart += [(r - 0.15e-9, 0), (r + 0.1e-9, 1)]
         ref.append(r)
-        releases.append((n, side, edge, r, step))
+        ck_falls += [s + j * t_ck for j in range(periods)]
+        s += periods * t_ck
+        out.append((n, edge, lead, r, step, s))
+    return ck_falls, ref, restart, p_changes, out, s
+
+
+def aperture_trial(leads, vdd, name):
+    """One deck of the bisection: at N = 24 a release `leads[edge]` ahead of each edge's source step,
+    sel read half a ck period before the next release's restart is taken: {edge: taken}."""
+    edges = sorted(leads, reverse=True)                 # rise first
+    ck_falls, ref, restart, p_changes, rel, t_stop = plan(
+        [(N_APERTURE, e, leads[e], FOLLOW) for e in edges])
+    probes = ["v(xdut.sel)"]
+    body = deck(ck_source(ck_falls, t_stop), pulses(ref), restart, bits(N_APERTURE, p_changes), N_APERTURE,
+                probes, t_stop, shunt=True)
+    data = run_deck(name, body, probes)
+    t_ck = 1 / (N_APERTURE * F_REF)
+    try:
+        return {e: trial_taken(data["time"], data["v(xdut.sel)"], end - t_ck, e, vdd)
+                for (_, e, _, _, _, end) in rel}
+    except ValueError as err:
+        raise spicelib.SimulationFailed(f"{name}: {err}") from None
+
+
+def apertures(vdd=None):
+    """The restart apertures at this corner, {"rise": s, "fall": s}, by a bisection of LEAD_STEPS
+    decks at N = 24 (the kit cells' file written first). Raises SimulationFailed when a deck fails,
+    a trial is undecided, or an aperture lies outside LEAD_BRACKET."""
+    vdd = spicelib.param("vdd") if vdd is None else vdd
+    write_kit()
+    count = iter(range(LEAD_STEPS))
+    try:
+        brackets = bisect_leads(lambda leads: aperture_trial(leads, vdd, f"div_aperture_{next(count)}"),
+                                {"rise": LEAD_BRACKET, "fall": LEAD_BRACKET}, LEAD_STEPS)
+    except ValueError as err:
+        raise spicelib.SimulationFailed(f"div_aperture: {err}") from None
+    for e, (lo, hi) in brackets.items():
+        print(f"divider bench: {e} aperture between {lo * 1e12:.2f} (missed) and {hi * 1e12:.2f} ps (taken)",
+              file=sys.stderr)
+    return {e: 0.5 * (lo + hi) for e, (lo, hi) in brackets.items()}
+
+
+def mean_aperture():
+    """The mean of the two restart apertures (s) at this corner, measured (apertures()): where a
+    bench places its reference edge ahead of a ck edge so that the release is taken mid-way in the
+    half-period window of that edge's polarity."""
+    a = apertures()
+    return 0.5 * (a["rise"] + a["fall"])
+
+
+def restart_plan(apert):
+    """Source times of the restart deck from the measured apertures {"rise": s, "fall": s}: ck source
+    falls, reference edges, restart, p changes, releases (N, side, edge, reference edge, ck source
+    step the aperture is taken at), stop time."""
+    spec = []
+    for k, (n, side, edge) in enumerate(RESTART):
+        lead = apert[edge] + (SPAN if side == "taken" else -SPAN)   # ahead of or behind the aperture
         last = k + 1 == len(RESTART)
-        cycles = 2 * n + 2 if last else n + 1
-        ck_falls += [s + j * t_ck for j in range(cycles)]
-        s += cycles * t_ck
-        if last:
-            ref.append(r + n * t_ck + 0.5 * T_REF)      # one reference edge inside the power window
-            restart = restart[:-1]                      # the last release stays released
-    return ck_falls, ref, restart, p_changes, releases, s
+        spec.append((n, edge, lead, 2 * n + 2 if last else n + 1))
+    ck_falls, ref, restart, p_changes, rel, s = plan(spec)
+    r = rel[-1][3]
+    ref.append(r + 1.5 * T_REF)                         # one reference edge inside the power window
+    restart = restart[:-1]                              # the last release stays released
+    releases = [(n, side, edge, r, step) for (n, side, edge), (_, _, _, r, step, _) in zip(RESTART, rel)]
+    return ck_falls, sorted(ref), restart, p_changes, releases, s
 
 
 def planned_edge(ck_rises, ck_falls, step, edge, side):
@@ -472,9 +663,9 @@ def planned_edge(ck_rises, ck_falls, step, edge, side):
     return float(u[0]), other
 
 
-def restart_run(corner, vdd):
+def restart_run(corner, vdd, apert):
     """First div edge after each release at the locked frequency; power over one N = 24 division."""
-    ck_falls, ref, restart, p_changes, releases, t_stop = restart_plan(corner)
+    ck_falls, ref, restart, p_changes, releases, t_stop = restart_plan(apert)
     probes = ["v(ck)", "v(ref)", "v(restart)", "v(div)", "i(Vdiv)"]
     body = deck(ck_source(ck_falls, t_stop), pulses(ref), restart, bits(RESTART[0][0], p_changes),
                 RESTART[0][0], probes, t_stop, shunt=True)
@@ -497,8 +688,8 @@ def restart_run(corner, vdd):
         if pol != pol_s or abs(e - e_s) > 0.25 * t_ck:
             raise spicelib.SimulationFailed(
                 f"div_restart: the {side} release at the {edge} aperture, N = {n}, was taken by a ck {pol} "
-                f"{(e - e_s) / t_ck:+.1f} ck periods from the {pol_s} planned: the apertures of {corner} need "
-                "measuring again")
+                f"{(e - e_s) / t_ck:+.1f} ck periods from the {pol_s} planned: the aperture measured at "
+                f"N = {N_APERTURE} does not hold at N = {n} within {SPAN * 1e12:.0f} ps")
         result.append((n, f"{side} at {edge}", err, e - ref0))
     # power: the last release's first and second div edges bound one division cycle
     n_last = releases[-1][0]
@@ -510,44 +701,50 @@ def restart_run(corner, vdd):
 
 
 def measure():
-    """Both decks at this corner: {figure: value}, the figures the bench prints (also for the loop
+    """Every deck at this corner: {figure: value}, the figures the bench prints (also for the model
     bench, which fits the behavioural divider from them)."""
     corner = spicelib.corner()
     vdd = spicelib.param("vdd")
-    top_clock(corner), aperture(corner), aperture_fall(corner)   # a missing one fails before any run
-    kitcells.write_cdl(KIT, spicelib.workdir() / KIT_FILE)
-    ok, f_ck, delay, width = count_run(corner, vdd)
-    result, power = restart_run(corner, vdd)
+    top_clock(corner)                                   # a missing one fails before any run
+    apert = apertures(vdd)
+    ok, delay, width, f_good, f_bad = fmax_run(corner, vdd)
+    result, power = restart_run(corner, vdd, apert)
     errs = [e for _, _, e, _ in result]
     fracs = [e * n * F_REF for n, _, e, _ in result]
     for (n, side, e, phase), frac in zip(result, fracs):
         print(f"divider bench: N = {n} {side}: taken by the ck edge {phase * 1e12:.1f} ps after ref0, "
               f"first div edge {e * 1e12:+.1f} ps ({frac:+.3f} T_dco)", file=sys.stderr)
-    return {
+    print(f"divider bench: counts right up to {f_good / 1e9:.3f} GHz, wrong at {f_bad / 1e9:.3f} GHz; "
+          f"{_cpu['decks']} decks, {_cpu['s']:.1f} CPU s of ngspice", file=sys.stderr)
+    fig = {
+        "div_aperture_rise_ps": apert["rise"] * 1e12,
+        "div_aperture_fall_ps": apert["fall"] * 1e12,
         "div_count_ok": 1 if ok else 0,
-        "div_fmax_ghz": f_ck / 1e9 if ok else 0,
+        "div_fmax_ghz": f_good / 1e9,
         "restart_err_ps": worst_signed(errs) * 1e12,
         "restart_err_frac": worst_signed(fracs),
         "restart_err_frac_min": min(fracs),
         "restart_err_frac_max": max(fracs),
-        "div_delay_ps": delay * 1e12,
-        "div_width_ps": width * 1e12,
         "power_mw": power * 1e3,
     }
+    if ok:
+        fig.update(div_delay_ps=delay * 1e12, div_width_ps=width * 1e12)
+    return fig
 
 
 def delay_only():
-    """The count run alone at this corner (for the loop bench): {div_count_ok, div_delay_ps}, the
-    ck-to-div delay over the run's div edges. Raises when the counts are wrong."""
+    """The count run alone at this corner's count clock (for the loop bench): {div_count_ok,
+    div_delay_ps}, the ck-to-div delay over the run's div edges. Raises when the counts are wrong."""
     corner = spicelib.corner()
-    kitcells.write_cdl(KIT, spicelib.workdir() / KIT_FILE)
-    ok, _, delay, _ = count_run(corner, spicelib.param("vdd"))
+    write_kit()
+    ok, delay, _ = count_run(top_clock(corner), spicelib.param("vdd"), timing=True)
     if not ok:
         raise spicelib.SimulationFailed("div_count: the divider did not count N = 23 and 12 right")
     return {"div_count_ok": 1, "div_delay_ps": delay * 1e12}
 
 
 def main():
+    write_kit()
     for name, value in measure().items():
         spicelib.figure(name, value)
 
