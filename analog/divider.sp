@@ -9,18 +9,23 @@
 
 * RESTART RETIMING
 * The release is taken by the first ck edge of either polarity after it (a: rising, b: falling),
-* so the first div edge's window is T_dco/2 wide. hold follows b at the next rising edge; the latch
-* keeps a as b falls: sel = 0 when a rising edge took the release (div retimed on the falling edge,
-* T_dco/2 after dv), 1 when a falling edge did (div retimed on the rising edge, T_dco after dv).
+* so the first div edge's window is T_dco/2 wide. hold follows b at the next rising edge, and sel
+* is frozen as hold falls: sel = 0 when a rising edge took the release (div retimed on the falling
+* edge, T_dco/2 after dv), 1 when a falling edge did (div retimed on the rising edge, T_dco after dv).
 * Both flops take the release through a stage-1 device that no clock gates (a: x falls with r0b,
 * b: x rises as r0 falls), so their apertures differ by r0b's inverter only.
 * Either way the first div edge comes N - 1/2 ck periods after the edge that took the release.
+* One decision: whichever rising edge R clears hold, sel must say whether a had already taken the
+* release before R (a rising edge one period earlier did) or not (the falling edge between did).
+* c holds a as it stood at the falling edge before R, half a period clear of R on either side, and
+* the latch freezes c as hold falls; so a b that resolves late and sets hold a period late also
+* finds a = 1 and picks the rising-edge retiming (doc/failures/divider-restart-fall-late.md).
 XR0  vdd vss ref restart r0 div_sff                 $ static flop on ref itself: no delay ahead of it
 Npr0 r0b  r0   vdd  vdd pmos_lvt l=20n nfin=1       $ r0b: a's stage 1 only
 + asej=6.75e-16 adej=6.75e-16 psej=104n pdej=104n
 Nnr0 r0b  r0   vss  vss nmos_lvt l=20n nfin=1
 + asej=6.75e-16 adej=6.75e-16 psej=104n pdej=104n
-Xh1  vdd vss ck r0b h1q h1qb div_dff                $ a: r0b on the rising edge, 1 once released; its q feeds the latch only
+Xh1  vdd vss ck r0b h1q h1qb div_dff                $ a: r0b on the rising edge, 1 once released; its qb feeds c only
 * b: r0 on the falling edge, the complement of div_dff (x = not r0 while ck is high, y discharged while
 * ck is high and evaluated as ck falls, qb = not y while ck is low)
 Nnb1 b_n1 r0   vss  vss nmos_lvt l=20n nfin=1       $ 1 fin: r0 comes from a slow flop
@@ -35,37 +40,67 @@ Npb2 b_y  b_x  b_n2 vdd pmos_lvt l=20n nfin=2       $ twice the stage-3 head: y 
 + asej=9.18e-16 adej=1.35e-15 psej=88n pdej=158n
 Npb3 b_n2 ck   vdd  vdd pmos_lvt l=20n nfin=2       $ evaluate head, matches Npb2
 + asej=1.35e-15 adej=9.18e-16 psej=158n pdej=88n
+Nnk1 b_y  b_qb b_n4 vss nmos_lvt l=20n nfin=1       $ keeper: x rising in the evaluation leaves y part-way, qb
++ asej=4.59e-16 adej=6.75e-16 psej=61n pdej=104n
+Nnk2 b_n4 b_x  vss  vss nmos_lvt l=20n nfin=1       $ part-way up; qb pulls y down, so b resolves (released
++ asej=6.75e-16 adej=4.59e-16 psej=104n pdej=61n
+* only: x low cuts it, and y rises freely when b holds again)
 Nnb4 b_qb b_y  vss  vss nmos_lvt l=20n nfin=1       $ pulls qb low when y has risen
 + asej=6.75e-16 adej=6.75e-16 psej=104n pdej=104n
 Npb4 b_qb b_y  b_n3 vdd pmos_lvt l=20n nfin=1
 + asej=4.59e-16 adej=6.75e-16 psej=61n pdej=104n
 Npb5 b_n3 ck   vdd  vdd pmos_lvt l=20n nfin=1       $ weaker head than stage 2's
 + asej=6.75e-16 adej=4.59e-16 psej=104n pdej=61n
-Npb6 b_q  b_qb vdd  vdd pmos_lvt l=20n nfin=2       $ b: h2's stage 1 and the latch's gates, about FO3
+Npb6 b_q  b_qb vdd  vdd pmos_lvt l=20n nfin=2       $ b: h2's stage 1; 2 fins, a late b reaches h2 fast
 + asej=1.35e-15 adej=1.35e-15 psej=158n pdej=158n
 Nnb6 b_q  b_qb vss  vss nmos_lvt l=20n nfin=2
 + asej=1.35e-15 adej=1.35e-15 psej=158n pdej=158n
 Xh2  vdd vss ck b_q hold h2qb div_dff               $ hold follows b half a ck period later
-Nph1 hold_b hold vdd vdd pmos_lvt l=20n nfin=2      $ hold_b: 3 stage-1 gates and 6 load devices, about FO4
+Nph1 hold_b hold vdd vdd pmos_lvt l=20n nfin=2      $ hold_b: 3 stage-1 gates, 6 load devices, the latch's 2: about FO4
 + asej=1.35e-15 adej=1.35e-15 psej=158n pdej=158n
 Nnh1 hold_b hold vss vss nmos_lvt l=20n nfin=2
 + asej=1.35e-15 adej=1.35e-15 psej=158n pdej=158n
-* sel latch: transparent while b is high (held), closed as b falls; static, holds for a whole count
-Nns1 s_m  b_q  h1q  vss nmos_lvt l=20n nfin=1       $ input gate: a settled half a ck period before b falls
+* c: not a on the falling edge, b's circuit on h1qb (c_q = not a as it stood at the last falling
+* edge); released, x stays high and y low, so c does not toggle while the divider counts
+Nnc1 c_n1 h1qb vss  vss nmos_lvt l=20n nfin=1       $ 1 fin: a settles half a period before it is taken
++ asej=6.75e-16 adej=4.59e-16 psej=104n pdej=61n
+Nnc2 c_x  ck   c_n1 vss nmos_lvt l=20n nfin=1
++ asej=4.59e-16 adej=6.75e-16 psej=61n pdej=104n
+Npc1 c_x  h1qb vdd  vdd pmos_lvt l=20n nfin=1
 + asej=6.75e-16 adej=6.75e-16 psej=104n pdej=104n
-Nps1 s_m  b_qb h1q  vdd pmos_lvt l=20n nfin=1
+Nnc3 c_y  ck   vss  vss nmos_lvt l=20n nfin=1
 + asej=6.75e-16 adej=6.75e-16 psej=104n pdej=104n
-Nps2 sel  s_m  vdd  vdd pmos_lvt l=20n nfin=1
+Npc2 c_y  c_x  c_n2 vdd pmos_lvt l=20n nfin=2       $ as b's: y rises before qb moves far
++ asej=9.18e-16 adej=1.35e-15 psej=88n pdej=158n
+Npc3 c_n2 ck   vdd  vdd pmos_lvt l=20n nfin=2
++ asej=1.35e-15 adej=9.18e-16 psej=158n pdej=88n
+Nnc4 c_qb c_y  vss  vss nmos_lvt l=20n nfin=1
 + asej=6.75e-16 adej=6.75e-16 psej=104n pdej=104n
-Nns2 sel  s_m  vss  vss nmos_lvt l=20n nfin=1
+Npc4 c_qb c_y  c_n3 vdd pmos_lvt l=20n nfin=1
++ asej=4.59e-16 adej=6.75e-16 psej=61n pdej=104n
+Npc5 c_n3 ck   vdd  vdd pmos_lvt l=20n nfin=1
++ asej=6.75e-16 adej=4.59e-16 psej=104n pdej=61n
+Npc6 c_q  c_qb vdd  vdd pmos_lvt l=20n nfin=1       $ static drive for the latch's input gate
 + asej=6.75e-16 adej=6.75e-16 psej=104n pdej=104n
-Nps3 selb sel  vdd  vdd pmos_lvt l=20n nfin=1       $ sel and selb are static inputs of the retiming flops
+Nnc6 c_q  c_qb vss  vss nmos_lvt l=20n nfin=1
 + asej=6.75e-16 adej=6.75e-16 psej=104n pdej=104n
-Nns3 selb sel  vss  vss nmos_lvt l=20n nfin=1
+* sel latch: transparent while hold is high (held), closed as hold falls; static, holds for a whole
+* count. s_m = c_q, selb = not s_m, sel = not selb.
+Nns1 s_m  hold   c_q  vss nmos_lvt l=20n nfin=1     $ input gate: c settled half a ck period before hold falls
 + asej=6.75e-16 adej=6.75e-16 psej=104n pdej=104n
-Nns4 s_m  b_qb selb vss nmos_lvt l=20n nfin=1       $ keeper gate: closed while b is low
+Nps1 s_m  hold_b c_q  vdd pmos_lvt l=20n nfin=1
 + asej=6.75e-16 adej=6.75e-16 psej=104n pdej=104n
-Nps4 s_m  b_q  selb vdd pmos_lvt l=20n nfin=1
+Nps2 selb s_m  vdd  vdd pmos_lvt l=20n nfin=1
++ asej=6.75e-16 adej=6.75e-16 psej=104n pdej=104n
+Nns2 selb s_m  vss  vss nmos_lvt l=20n nfin=1
++ asej=6.75e-16 adej=6.75e-16 psej=104n pdej=104n
+Nps3 sel  selb vdd  vdd pmos_lvt l=20n nfin=1       $ sel and selb are static inputs of the retiming flops
++ asej=6.75e-16 adej=6.75e-16 psej=104n pdej=104n
+Nns3 sel  selb vss  vss nmos_lvt l=20n nfin=1
++ asej=6.75e-16 adej=6.75e-16 psej=104n pdej=104n
+Nns4 s_m  hold_b sel  vss nmos_lvt l=20n nfin=1     $ keeper gate: closed while hold is low
++ asej=6.75e-16 adej=6.75e-16 psej=104n pdej=104n
+Nps4 s_m  hold   sel  vdd pmos_lvt l=20n nfin=1
 + asej=6.75e-16 adej=6.75e-16 psej=104n pdej=104n
 
 * OUTPUT RETIMING
@@ -259,7 +294,15 @@ Cw_b_y  b_y  vss {cw}
 Cw_b_n2 b_n2 vss {cw}
 Cw_b_qb b_qb vss {cw}
 Cw_b_n3 b_n3 vss {cw}
+Cw_b_n4 b_n4 vss {cw}
 Cw_b_q  b_q  vss {cw}
+Cw_c_n1 c_n1 vss {cw}
+Cw_c_x  c_x  vss {cw}
+Cw_c_y  c_y  vss {cw}
+Cw_c_n2 c_n2 vss {cw}
+Cw_c_qb c_qb vss {cw}
+Cw_c_n3 c_n3 vss {cw}
+Cw_c_q  c_q  vss {cw}
 Cw_s_m  s_m  vss {cw}
 Cw_selb selb vss {cw}
 Cw_sel  sel  vss {cw}

@@ -113,13 +113,14 @@ def top_clock(corner):
 def held_state(n, ck_high=False):
     """{node inside the divider: logic level} with restart high at a reference edge and p = N.
 
-    The restart flops hold r0 = 1, a = 0 (it takes r0b), b = 1, hold = 1, hold_b = 0, and the latch,
-    transparent while b is high, holds a (sel = 1). Cell 1 loads q1 = 0, q2 = p0, dv = 0 at every ck edge; cells
+    The restart flops hold r0 = 1, a = 0 (it takes r0b), b = 1, hold = 1, hold_b = 0, c = not a = 1
+    (a as of the last falling edge, through h1qb), and the latch, transparent while hold is high,
+    passes c (s_m = 1, selb = 0, sel = 1). Cell 1 loads q1 = 0, q2 = p0, dv = 0 at every ck edge; cells
     2 to 4 have their clocks low and their stage-3 nodes forced by the load gates: cell 2 q2 = not
     p1, cell 3 q2 = p2 xnor p1, cell 4 q1 = not (p3 or p2 or p1), mo = 0. The output retiming flops
     hold 0 (both qb = 1). Each rising-edge flop stage: x = its next state's complement (stage 1), y
     precharged high while its clock is low and y = not x while it is high (stage 2), qb = x as last
-    evaluated; a falling-edge flop (b, f) is the complement: y discharged while ck is high and y =
+    evaluated; a falling-edge flop (b, c, f) is the complement: y discharged while ck is high and y =
     not x while it is low.
     ck_high: the level of ck at the operating point (the stage-2 nodes clocked by ck depend on it).
     """
@@ -130,7 +131,8 @@ def held_state(n, ck_high=False):
          "xh1.x": 1, "xh1.y": 0 if ck_high else 1, "h1qb": 1, "h1q": 0,
          "b_x": 0, "b_y": 0 if ck_high else 1, "b_qb": 0, "b_q": 1,
          "xh2.x": 0, "xh2.y": 1, "h2qb": 0, "hold": 1, "hold_b": 0,
-         "s_m": 0, "selb": 0, "sel": 1,
+         "c_x": 0, "c_y": 0 if ck_high else 1, "c_qb": 0, "c_q": 1,
+         "s_m": 1, "selb": 0, "sel": 1,
          "dv": 0, "r_x": 1, "r_y": 0 if ck_high else 1, "r_qb": 1, "f_x": 1, "f_y": 0, "f_qb": 1}
     # cell 1: xa = 1 (hold), xb = not p0, xc = 1 (hold_b = 0); stage 3 holds qb = x
     xb = 1 - p[0]
