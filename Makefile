@@ -13,6 +13,8 @@
 #                     and doc/plots/flow_layout.png from its final report's routing image
 #   make solver-study the loop bench's runs at tt rerun with one solver option loosened at a time
 #   make crossings    each block's shortest bench at the crossings of the ranges, and at tt ss ff (doc/crossings.md)
+#   make divider-sweep the divider's restart released every 0.25 ps across both apertures at tt ss ff
+#                     (doc/runs/divider-release-sweep.md)
 #   make wire-study   every bench of the blocks, model and loop at tt, ss, ff with every wire load doubled,
 #                     then doc/wire_study.md against the 1x run RUN (its report.json; else the README's
 #                     record, before which WIRE_OWN1's benches run at 1x stand); WIRE_BENCHES= WIRE_ASIS=
@@ -26,7 +28,7 @@ CORNERS := tt ss ff
 RTL      := $(wildcard rtl/*.sv)
 COSIM    := build/cosim/adpll/adpll_cosim.so build/cosim/settle/settle_cosim.so
 
-.PHONY: all test unit signoff lock lock-full fine-reversed sizing plots solver-study crossings clean logic reset wire-study flow
+.PHONY: all test unit signoff lock lock-full fine-reversed sizing plots solver-study crossings divider-sweep clean logic reset wire-study flow
 
 MODEL_BIN := build/model/adpll_model build/model/logic_bench
 
@@ -119,6 +121,14 @@ solver-study: all
 # are recorded in doc/crossings.md.
 crossings:
 	$(PY) tools/crossings.py
+
+# The divider's restart released every 0.25 ps from 3 ps before to 3 ps after each of its two
+# apertures (measured first by the divider bench's bisection), N = 24, each followed to its first div
+# edge: bench divsweep of tools/divider_sweep.toml at tt, ss and ff, the three corners at once, one
+# ngspice each, about 9 CPU minutes a corner (design review R40). Not in CI; the page, failures too,
+# is doc/runs/divider-release-sweep.md, its last section tools/divider_sweep_notes.md as written.
+divider-sweep:
+	$(PY) tools/divider_sweep.py
 
 RUN ?= build/signoff/adpll
 LABEL ?= signoff run signoff/adpll.toml

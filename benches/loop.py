@@ -1084,7 +1084,7 @@ def transistor_run(preset_n, preset_fine, gains, f_preset_ghz, kf_mhz, step_s, f
     so = lock_logic(preset_n, lock_fine, gains)
     ic = lock_ic()
     corner = spicelib.corner()
-    lead = 0.5 * (divider.APERTURE[corner] + divider.APERTURE_FALL[corner]) + 0.25e-9 / f_preset_ghz
+    lead = divider.mean_aperture() + 0.25e-9 / f_preset_ghz
     place_stop = PLACE_AT + lead + 3e-9 / f_preset_ghz
     lines, _ = tran_deck(preset_n, int(lock_fine), gains, ic, place_stop, t_start=1e-6, so=so)
     _, cpu_place, _ = run_deck("loop_place", lines, place_stop, ["ck_div"], minutes=10, max_step="3p",

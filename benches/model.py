@@ -17,6 +17,8 @@ From them model.params (the model's parameter file) in $SIGNOFF_DIR:
   code_delay_s   measured: the equivalent delay of a fine step of 64 LSB across the preset code, from
                  the control source's step through its kit driver (dco.equivalent_delay)
   div_delay_s    the divider's ck-to-div delay; div_restart_frac its worst restart error (signed)
+(and printed, not in the file: div_fmax_margin, the divider's top count frequency as measured over
+the DCO's f_high as measured, both at this corner: design review R40)
   tdc_step_s, tdc_zero_code   the TDC's transfer; tdc_offset_s 0 (the zero code carries the offset)
   dco_pn_dbc_1mhz, dco_flicker_corner_hz   the DCO noise bench's estimate of the free-running
                  white phase noise at 1 MHz (6 GHz) and its flicker corner (none at ff)
@@ -304,6 +306,16 @@ def block_params(dco_fig, code_delay_s, tdc_fig, div_fig, noise_fig=None):
     return p, comments, law
 
 
+def fmax_margin(div_fig, dco_fig):
+    """The divider's top count frequency (its bench's search up to a wrong count) over the DCO's
+    f_high, both measured at this corner (design review R40). A missing figure raises KeyError, a
+    count frequency below 0 or an f_high not above 0 ValueError."""
+    f_div, f_dco = float(div_fig["div_fmax_ghz"]), float(dco_fig["f_high_ghz"])
+    if not (math.isfinite(f_div) and math.isfinite(f_dco)) or f_div < 0 or f_dco <= 0:
+        raise ValueError(f"fmax_margin: div_fmax_ghz {f_div}, f_high_ghz {f_dco}")
+    return f_div / f_dco
+
+
 def run_tasks(params, binary=MODEL, tasks=TASKS, cwd=None):
     """Every task of the model, three at once: {task: figures}."""
     names = list(tasks)
@@ -329,6 +341,7 @@ def main():
                         ("tdc_step_ps", tdc_fig["tdc_step_ps"]), ("tdc_zero_code", tdc_fig["tdc_zero_code"]),
                         ("dco_preset_n", dco_fig["preset_n"])):
         spicelib.figure(name, value)
+    spicelib.figure("div_fmax_margin", fmax_margin(div_fig, dco_fig))
     for n, k in zip(law["dco_kf_n"], law["dco_kf_hz"]):
         spicelib.figure(f"dco_kf_n{n}_mhz", k / 1e6)
     if noise_fig:

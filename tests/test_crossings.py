@@ -44,8 +44,7 @@ class Page(unittest.TestCase):
     CONFIG = {"corner": [{"name": "tt", "process": "tt", "vdd": 0.7, "temp": 25,
                           "params": {"res_scale": 1.0, "cap_scale": 1.0}},
                          {"name": "ss_cold", "process": "ss", "vdd": 0.665, "temp": 0,
-                          "params": {"res_scale": 1.2, "cap_scale": 1.2, "div_f_top_ghz": 8.6,
-                                     "div_aperture_ps": 105, "div_aperture_fall_ps": 98}}],
+                          "params": {"res_scale": 1.2, "cap_scale": 1.2, "div_f_top_ghz": 8.6}}],
               "spec": [{"name": "div_restart", "figure": "divider.restart_err_frac", "min": -0.5, "max": 0.5}],
               "bench": []}
     META = {"date": "2026-12-21 00:00 UTC", "command": "make crossings", "commit": "abc", "dirty": ""}
@@ -68,7 +67,8 @@ class Page(unittest.TestCase):
         # a missed row exits 1 too, but the run gave its figures: no run failure
         self.assertFalse([f for f in failed if f.startswith("bench divider at tt")])
         self.assertIn("ngspice failed (Error)", text)
-        self.assertIn("| ss_cold | crossing | ss | 0.665 | 0 | 1.2 | 1.2 | 8.6 GHz, 105 ps, 98 ps |", text)
+        self.assertIn("| ss_cold | crossing | ss | 0.665 | 0 | 1.2 | 1.2 | 8.6 GHz |", text)
+        self.assertIn("| tt | locked | tt | 0.7 | 25 | 1.0 | 1.0 | the divider bench's table |", text)
 
     def test_run_all_keeps_one_ngspice_a_core(self):
         # tdc runs two ngspice (alone); others one, two at once; every job ends once, its index kept

@@ -191,10 +191,11 @@ class HeldState(unittest.TestCase):
         s = divider.held_state(24)
         self.assertEqual((s["r0"], s["hold"], s["hold_b"], s["o1"], s["o2"], s["o3c"]), (1, 1, 0, 0, 0, 0))
         self.assertEqual((s["m2"], s["m3"], s["m4"], s["x1.dvb"]), (0, 0, 0, 1))
-        # both restart flops hold (a takes r0b), the latch follows a (sel = 1), both output flops
-        # hold 0 (qb = 1)
+        # both restart flops hold (a takes r0b), c = not a, the latch passes c (s_m = c_q, sel = 1),
+        # both output flops hold 0 (qb = 1)
         self.assertEqual((s["r0b"], s["h1q"], s["b_q"], s["b_qb"], s["s_m"], s["sel"], s["selb"]),
-                         (0, 0, 1, 0, 0, 1, 0))
+                         (0, 0, 1, 0, 1, 1, 0))
+        self.assertEqual((s["c_x"], s["c_qb"], s["c_q"]), (0, 0, 1))
         self.assertEqual((s["dv"], s["r_qb"], s["f_qb"], s["r_x"], s["f_x"]), (0, 1, 1, 1, 1))
 
     def test_ck_level(self):
@@ -205,6 +206,7 @@ class HeldState(unittest.TestCase):
         low, high = divider.held_state(15), divider.held_state(15, ck_high=True)
         self.assertEqual((low["r_y"], high["r_y"]), (1, 0))
         self.assertEqual((low["b_y"], high["b_y"]), (1, 0))
+        self.assertEqual((low["c_y"], high["c_y"]), (1, 0))
         self.assertEqual((low["f_y"], high["f_y"]), (0, 0))
 
     def test_lines(self):

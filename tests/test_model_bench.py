@@ -181,5 +181,28 @@ class CallTest(unittest.TestCase):
             model.run_model(self.binary, bad, "cold")
 
 
+class FmaxMarginTest(unittest.TestCase):
+    """div_fmax_margin: the divider's measured top count frequency over the DCO's f_high."""
+
+    def test_known_ratio(self):
+        # bench divider at tt (14.67 GHz) against bench dco at tt with junction areas (8.80 GHz)
+        got = model.fmax_margin({"div_fmax_ghz": 14.67}, {"f_high_ghz": 8.80})
+        self.assertAlmostEqual(got, 1.667, places=3)
+        # not the inverse
+        self.assertAlmostEqual(model.fmax_margin({"div_fmax_ghz": 8.80}, {"f_high_ghz": 14.67}), 0.600, places=3)
+
+    def test_nothing_counted_reads_zero(self):
+        self.assertEqual(model.fmax_margin({"div_fmax_ghz": 0.0}, {"f_high_ghz": 8.8}), 0.0)
+
+    def test_missing_or_garbled_fails(self):
+        with self.assertRaises(KeyError):
+            model.fmax_margin({}, {"f_high_ghz": 8.8})
+        with self.assertRaises(KeyError):
+            model.fmax_margin({"div_fmax_ghz": 14.7}, {"f_low_ghz": 1.9})
+        for div, dco in ((float("nan"), 8.8), (14.7, 0.0), (14.7, -1.0), (-1.0, 8.8), (14.7, float("inf"))):
+            with self.assertRaises(ValueError):
+                model.fmax_margin({"div_fmax_ghz": div}, {"f_high_ghz": dco})
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -82,19 +82,11 @@ class ConfigTest(unittest.TestCase):
 
 
 class BenchTest(unittest.TestCase):
-    def test_aperture_move(self):
+    def test_divider_is_run_as_written(self):
+        # the divider bench measures its apertures itself: the study changes nothing of it
         import wire_study_bench as wb
-        new = ("div_restart: the {} release at the {} aperture, N = 12, was taken by a ck {} {} ck periods from the "
-               "{} planned: the apertures of tt need measuring again")
-        self.assertEqual(wb.aperture_move(new.format("taken", "rise", "fall", "+0.5", "rise")), ("APERTURE", 1))
-        self.assertEqual(wb.aperture_move(new.format("missed", "fall", "fall", "-0.5", "rise")), ("APERTURE_FALL", -1))
-        self.assertEqual(wb.aperture_move(new.format("taken", "fall", "rise", "+1.0", "fall")), ("APERTURE_FALL", 1))
-        self.assertIsNone(wb.aperture_move(new.format("taken", "rise", "rise", "+0.0", "rise")))
-        old = "div_restart: the {} release at N = 12 was taken {} ck periods from the edge planned: APERTURE[tt] needs measuring again"
-        self.assertEqual(wb.aperture_move(old.format("taken", "+1")), ("APERTURE", 1))
-        self.assertEqual(wb.aperture_move(old.format("missed", "-1")), ("APERTURE", -1))
-        self.assertIsNone(wb.aperture_move("div_restart: no restart fall before the release at N = 12"))
-        self.assertIsNone(wb.aperture_move(""))
+        self.assertFalse(hasattr(wb, "aperture_move"))
+        self.assertIn("div_aperture_rise_ps", wb.__doc__)
 
 
 class MarginTest(unittest.TestCase):
@@ -207,12 +199,11 @@ class StudyTest(unittest.TestCase):
         self.assertIn("| bw_high | <= 13 MHz | 11 (tt) | 12 (tt) | 2 | 1 | -1 |", text)
 
     def test_constants_section(self):
-        write_run(self.runs, "divider", "tt", "div_count_ok = 1\nwire_div_aperture_ps = 115\n")
+        write_run(self.runs, "divider", "tt", "div_count_ok = 1\ndiv_aperture_rise_ps = 45.25\n")
         write_run(self.runs, "tdc", "ss", "tdc_zero_code = 16\nwire_slice_stop_ns = 0.6\n")
         lines = ws.constants_section(ws.FolderSource(self.runs, []))
-        import divider
         import tdc
-        self.assertIn(f"| restart aperture (ps) | tt | {divider.APERTURE['tt'] * 1e12:.1f} | 115.0 | divider |", lines)
+        self.assertFalse([ln for ln in lines if ln.startswith("| restart aperture")])
         self.assertIn(f"| TDC slice window (ns) | ss | {tdc.SL_STOP['ss'] * 1e9:.2f} | 0.60 | tdc |", lines)
 
     def test_own_1x_runs_stand_before_the_record(self):

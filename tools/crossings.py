@@ -187,14 +187,12 @@ def page(meta, records, config):
              "",
              "## Corners",
              "",
-             "| corner | kind | process | vdd (V) | temp (C) | res_scale | cap_scale | divider top clock, apertures (rise, fall) |",
+             "| corner | kind | process | vdd (V) | temp (C) | res_scale | cap_scale | divider count clock |",
              "|---|---|---|---|---|---|---|---|"]
     for c in corners:
         d = cdef[c]
         p = d.get("params", {})
-        div = (f"{p['div_f_top_ghz']} GHz, {p.get('div_aperture_ps')} ps, {p.get('div_aperture_fall_ps')} ps"
-               if "div_f_top_ghz" in p
-               else "the divider bench's table")
+        div = f"{p['div_f_top_ghz']} GHz" if "div_f_top_ghz" in p else "the divider bench's table"
         kind = "locked" if c in MAIN else "crossing"
         lines.append(f"| {c} | {kind} | {d['process']} | {d['vdd']} | {d['temp']} | {p.get('res_scale')} | "
                      f"{p.get('cap_scale')} | {div} |")

@@ -216,9 +216,10 @@ def page(meta, records):
         lines.append(f"| {c} | {fig.get('div_aperture_rise_ps', '')} | {fig.get('div_aperture_fall_ps', '')} | "
                      f"{f(wr)} | {f(wf)} | {len(rows)} | {nfail} | {r['cpu_s']:.0f} | {r['rc']} |")
     lines += ["", "## Every release", "",
-              "First div edge in T_dco, and the ck edge that took the release (r: rising, f: falling; "
-              "+1: one ck period after the edge planned at the aperture's own polarity, as read back from "
-              "the first div edge).", ""]
+              "First div edge in T_dco; the ck edge that took the release, as read back from the first div "
+              "edge (r: rising, f: falling), and its distance from the ck source step the release was placed "
+              "ahead of, in ck periods (0.1: the edge of the aperture's own polarity; 0.6: the next one, of the "
+              "other polarity; 1.1: the own polarity's edge one period late).", ""]
     corners = [r["corner"] for r in records]
     head = [f"{c} {e}" for c in corners for e in ("rise", "fall")]
     lines += ["| offset (ps) | " + " | ".join(head) + " |", "|---|" + "---|" * len(head)]

@@ -490,26 +490,17 @@ def norm_section(src1, src2, absences):
 def constants_section(src2):
     """The timing constants that tools/wire_study_bench.py re-measured at 2x, against the benches' own."""
     sys.path.insert(0, str(ROOT / "benches"))
-    import divider
     import tdc
     lines = ["", "## Bench constants re-measured at 2x", "",
-             "The divider bench releases restart APERTURE +- 8 ps from a ck edge and checks which edge took "
-             "each release; the TDC bench stops each mismatch slice run at a fixed time, and times its "
+             "The TDC bench stops each mismatch slice run at a fixed time, and times its "
              "transfer run for the 1x line (cycle 1 samples 400 ps late, after the edge has passed tap 32). "
              "These constants come from 1x runs; the study's runs print the values they ran with "
-             "(wire_div_aperture_ps: the aperture found in 10 ps steps from the bench's own, within +- 8 ps; "
-             "wire_slice_stop_ns: the window, 1.5 times the bench's; wire_transfer_scale: 1.6 when the "
-             "transfer run had to be repeated with its times stretched, else 1).", "",
+             "(wire_slice_stop_ns: the window, 1.5 times the bench's; wire_transfer_scale: 1.6 when the "
+             "transfer run had to be repeated with its times stretched, else 1). The divider bench measures its "
+             "restart apertures in every run (div_aperture_rise_ps, div_aperture_fall_ps among its figures).", "",
              "| constant | corner | bench (1x) | 2x run | bench run |", "|---|---|---|---|---|"]
     found = False
     for (bench, corner), figs in sorted(src2.logs.items(), key=lambda kv: (kv[0][0], CORNERS.index(kv[0][1]))):
-        if "wire_div_aperture_ps" in figs:
-            found = True
-            lines.append(f"| restart aperture (ps) | {corner} | {divider.APERTURE[corner] * 1e12:.1f} | "
-                         f"{figs['wire_div_aperture_ps']:.1f} | {bench} |")
-        if "wire_div_aperture_fall_ps" in figs and hasattr(divider, "APERTURE_FALL"):
-            lines.append(f"| restart aperture at a ck fall (ps) | {corner} | {divider.APERTURE_FALL[corner] * 1e12:.1f} | "
-                         f"{figs['wire_div_aperture_fall_ps']:.1f} | {bench} |")
         if "wire_transfer_scale" in figs:
             found = True
             lines.append(f"| TDC transfer run's times (x the bench's) | {corner} | 1 | "

@@ -1,5 +1,5 @@
 """One of the project's benches (benches/BENCH.py) as the doubled-wire study runs it: the bench's
-own code and decks, with the two timing constants that the benches hold from 1x runs re-measured
+own code and decks, with the timing constants that the TDC bench holds from 1x runs re-measured
 where the doubled loads move past them; every change is printed as a figure.
 
     /usr/bin/python3 tools/wire_study_bench.py BENCH     (signoff's command for tdc, divider,
@@ -10,12 +10,8 @@ where the doubled loads move past them; every change is printed as a figure.
   fall out of the run and the bench stops. Here the window is 1.5 times as long (printed as
   wire_slice_stop_ns); the measures take the first crossing, so the figures are the same as with
   a window that just covers it.
-- Divider restart apertures (divider.APERTURE, and APERTURE_FALL where the bench has it): the
-  restart run releases restart an aperture +- 8 ps from a ck edge and checks which edge took each
-  release; at 2x the apertures move. When the check says which aperture and which way, the run is
-  repeated with that aperture moved 10 ps that way (within the +- 8 ps that the release straddles),
-  up to 10 times; the values that pass are printed as wire_div_aperture_ps and
-  wire_div_aperture_fall_ps, and each try goes to stderr.
+- Divider restart apertures: nothing to adapt; the divider bench measures both itself in every run
+  (a bisection at N = 24) and prints them as div_aperture_rise_ps and div_aperture_fall_ps.
 - TDC transfer run timing (tdc.T2, HIGHS, DELAYS, T_STOP): cycle 1 samples 400 ps late, after
   the edge has passed tap 32 (330 ps at ss at 1x), and cycle 2 stops soon after its sampling
   instant. When the run fails (a crossing measure past the stop) or the bench's own check finds
@@ -32,7 +28,6 @@ model processes at once instead of 3 (a machine's core budget; the same runs, in
 import atexit
 import importlib
 import os
-import re
 import sys
 import threading
 from pathlib import Path
@@ -40,61 +35,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-import divider  # noqa: E402
 import spicelib  # noqa: E402
 import tdc  # noqa: E402
 
 SLICE_SCALE = 1.5
-APERTURE_STEP = 10e-12
-APERTURE_TRIES = 10
 _lock = threading.Lock()
-_original_restart_run = divider.restart_run
 _original_run_transfer = tdc.run_transfer
 _original_transfer = tdc.transfer
-_aperture_used = {}
 TRANSFER_SCALE = 1.6
 _transfer = {"scale": 1.0}
-
-
-def aperture_move(message):
-    """(the divider's aperture table, +1 or -1) from the restart check's failure: +1 when a release
-    was taken later than planned (the aperture is longer than the table's: move it up), -1 when
-    earlier; None for any other failure. A release at a ck fall's aperture names APERTURE_FALL."""
-    m = re.search(r"release at the (rise|fall) aperture, N = \d+, was taken by a ck \w+ ([+-][\d.]+) ck periods "
-                  r"from the \w+ planned: the apertures of \w+ need measuring again", message)
-    if m:
-        table, moved = ("APERTURE" if m.group(1) == "rise" else "APERTURE_FALL"), float(m.group(2))
-    else:
-        m = re.search(r"was taken ([+-]\d+) ck periods from the edge planned: APERTURE\[\w+\] needs measuring again",
-                      message)
-        if not m:
-            return None
-        table, moved = "APERTURE", float(m.group(1))
-    if moved == 0:
-        return None
-    return table, (1 if moved > 0 else -1)
-
-
-def restart_run(corner, vdd):
-    """divider.restart_run, repeated with an aperture moved the way its own check points."""
-    with _lock:
-        tables = [t for t in ("APERTURE", "APERTURE_FALL") if hasattr(divider, t)]
-        start = {t: getattr(divider, t)[corner] for t in tables}
-        for attempt in range(APERTURE_TRIES + 1):
-            try:
-                result = _original_restart_run(corner, vdd)
-                _aperture_used[corner] = {t: getattr(divider, t)[corner] for t in tables}
-                return result
-            except spicelib.SimulationFailed as failure:
-                move = aperture_move(str(failure))
-                if move is None or move[0] not in tables or attempt == APERTURE_TRIES:
-                    for t in tables:
-                        getattr(divider, t)[corner] = start[t]
-                    raise
-                table, way = move
-                getattr(divider, table)[corner] += way * APERTURE_STEP
-                print(f"wire study: {failure}; again with {table}[{corner}] "
-                      f"{getattr(divider, table)[corner] * 1e12:.1f} ps", file=sys.stderr)
 
 
 def stretch_transfer():
@@ -139,16 +88,11 @@ def report(bench):
         spicelib.figure("wire_slice_stop_ns", tdc.SL_STOP[corner] * 1e9)
     if bench in ("tdc", "model", "loop"):
         spicelib.figure("wire_transfer_scale", _transfer["scale"])
-    if corner in _aperture_used:
-        spicelib.figure("wire_div_aperture_ps", _aperture_used[corner]["APERTURE"] * 1e12)
-        if "APERTURE_FALL" in _aperture_used[corner]:
-            spicelib.figure("wire_div_aperture_fall_ps", _aperture_used[corner]["APERTURE_FALL"] * 1e12)
 
 
 def adapt(bench):
     for corner in list(tdc.SL_STOP):
         tdc.SL_STOP[corner] *= SLICE_SCALE
-    divider.restart_run = restart_run
     tdc.run_transfer = run_transfer
     tdc.transfer = transfer
     atexit.register(report, bench)
