@@ -8,8 +8,9 @@ the frequency counter's clock buffer).
 
   div_aperture_K  the restart apertures, measured each run: ck at 24 x 250 MHz, N = 24; in each deck
                one release placed a lead ahead of a ck source step of each polarity (the rising-ck
-               aperture: flop a; the falling: flop b), and the select latch's output sel read four ck
-               periods later says which ck edge took it (sel = 0: a rising edge, 1: a falling edge).
+               aperture: flop a; the falling: flop b), and the select latch's output sel, read three ck
+               periods after the held ones end, says which ck edge took it (sel = 0: a rising edge,
+               1: a falling edge).
                A bisection of each lead over LEAD_BRACKET in LEAD_STEPS decks (64 ps to 0.5 ps); the
                aperture is the middle of the last bracket. Gives div_aperture_rise_ps and
                div_aperture_fall_ps, and apertures() / mean_aperture() for other benches.
@@ -75,7 +76,7 @@ SPAN = 8e-12         # releases at the aperture +- SPAN: clear of its bracket (0
 N_APERTURE = 24
 LEAD_BRACKET = (4e-12, 68e-12)
 LEAD_STEPS = 7       # 64 ps / 2^7 = 0.5 ps
-FOLLOW = 4           # ck periods after a trial's release: sel has settled two periods before the next
+FOLLOW = 4           # ck periods of a trial after its held ones: sel, read at the third, has settled a period before
 DECIDED = 0.2        # sel read within this fraction of vdd from a rail, else the trial is undecided
 KIT = ["INVx2_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"]   # from the kit's CDL (kitcells.write_cdl): the extracted
 KIT_FILE = "div_kit.sp"                            # views cost several times the iterations a time point
@@ -665,7 +666,7 @@ def planned_edge(ck_rises, ck_falls, step, edge, side):
     return float(u[0]), other
 
 
-def restart_run(corner, vdd, apert):
+def restart_run(vdd, apert):
     """First div edge after each release at the locked frequency; power over one N = 24 division."""
     ck_falls, ref, restart, p_changes, releases, t_stop = restart_plan(apert)
     probes = ["v(ck)", "v(ref)", "v(restart)", "v(div)", "i(Vdiv)"]
@@ -710,7 +711,7 @@ def measure():
     top_clock(corner)                                   # a missing one fails before any run
     apert = apertures(vdd)
     ok, delay, width, f_good, f_bad = fmax_run(corner, vdd)
-    result, power = restart_run(corner, vdd, apert)
+    result, power = restart_run(vdd, apert)
     errs = [e for _, _, e, _ in result]
     fracs = [e * n * F_REF for n, _, e, _ in result]
     for (n, side, e, phase), frac in zip(result, fracs):

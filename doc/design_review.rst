@@ -485,3 +485,31 @@ figures from the model).
        nothing is written outside the bench's folder (before, its test showed the second bench
        taking the first one's run from the cache). The whole sign-off run of .ci/run from a clean
        clone, with no build/ folder beforehand.
+   * - R40
+     - medium
+     - The divider bench took its restart apertures and count clock from tables typed in on
+       21 December: with junction areas the rising-ck apertures moved to about 38.5 / 51.5 /
+       30.5 ps at tt / ss / ff (tables 31.5 / 40.5 / 25.5), so at ss the "taken" release was
+       missed and the bench stopped; a release just before the falling aperture was taken one ck
+       period late (+0.726 T_dco at tt); div_fmax_ghz echoed the count clock (F_TOP), so the
+       divider's top frequency was never measured.
+     - The bench bisects both apertures at N = 24 in every run (seven decks of two releases,
+       64 ps to 0.5 ps, sel read back; benches/divider.py apertures(), and mean_aperture() for
+       bench loop's reference); a third restart flop c (not a at the last falling edge) and the
+       sel latch closed as hold falls, with a keeper on b's y, so that the retiming and hold
+       come from one decision; the top count frequency is searched (steps of 1.2 from the count
+       clock until N = 23 or 12 is counted wrong, then three bisection steps, 2.3 %), and bench
+       model holds it at 1.1 times the DCO's f_high or more (row div_fmax_margin).
+     - Divider bench at tt / ss / ff (signoff sim, 2026-12-22, schematic): apertures rise 38.25 /
+       51.25 / 30.75 ps, fall 30.75 / 40.75 / 24.75 ps; div_fmax_ghz 14.67 / 11.04 / 17.83;
+       div_count and div_restart met (-0.337 / +0.387 / -0.365). Release sweep in 0.25 ps steps,
+       3 ps either side of both apertures at tt, ss and ff (make divider-sweep,
+       doc/runs/divider-release-sweep.md): worst first div edge before the mend +0.783 / +0.880
+       / +0.726 T_dco, after +0.322 / +0.435 / +0.257 (the failure note "divider: a release at
+       the falling aperture taken one ck period late"). Row div_fmax_margin, bench model
+       (signoff sim, 2026-12-22, schematic): 1.67 at tt, 1.67 at ss, 1.66 at ff.
+       tests/test_divider_search.py (the bisection and the search on known answers),
+       tests/test_divider_sweep.py, tests/test_model_bench.py (the margin). The sweep at the crossing
+       ff_hot_low (scratch configuration): worst +0.307. Not run: the sweep at the other
+       crossings, at N other than 24 and with doubled wires; bench loop with the measured
+       apertures.

@@ -124,7 +124,8 @@ def bench():
     for name, edge in (("sweep_err_frac", None), ("sweep_err_rise_frac", "rise"), ("sweep_err_fall_frac", "fall")):
         w = worst(rows, edge)
         if w is None:
-            raise spicelib.SimulationFailed(f"divider sweep: no release at the {edge or 'either'} aperture gave a div edge")
+            raise spicelib.SimulationFailed(
+                f"divider sweep: no release at the {edge or 'either'} aperture gave a div edge")
         spicelib.figure(name, w)
 
 

@@ -70,7 +70,8 @@ the project's own rows from the plan's budgets and the design review.
 | flow_violations | <= 0 | 0 | | as flow_setup: detailed route's DRC count 0 and check_antennas 0 (the asap7 tech LEF has no antenna rules, so that count checks nothing) | met |
 | tdc_zero (own, R5) | 16 +- 0.5 | 16.22 | ss | bench tdc, tdc_transfer (schematic) | met (tt 16.15, ff 15.96) |
 | div_count (own) | 1 | 1 | all | bench divider, div_count at or above the corner's top DCO frequency (10.2 / 7.8 / 12.2 GHz; schematic) | met |
-| div_restart (own, R3) | +-0.5 T_dco | -0.385 | ff | bench divider, div_restart, N = 12, 15, 16, 24, releases taken by either ck polarity (schematic) | met (tt -0.363, ss -0.326); a window under 1 ps wide at the falling aperture reads +0.726 in sweeps (divider-fall-aperture, pending) |
+| div_restart (own, R3) | +-0.5 T_dco | -0.385 | ff | bench divider, div_restart, N = 12, 15, 16, 24, releases taken by either ck polarity (schematic) | met (tt -0.363, ss -0.326); a window under 1 ps wide at the falling aperture read +0.726 in sweeps: mended since this run (sel frozen as hold falls; release sweep of 150 releases a corner, worst +0.435 at ss, schematic with junction areas, doc/runs/divider-release-sweep.md; not yet in a whole run) |
+| div_fmax_margin (own, R40) | >= 1.1 | 1.66 | ff | bench model: the divider bench's top count frequency (counts checked up to a wrong one: 14.67 / 11.04 / 17.83 GHz) over bench dco's f_high, both at the corner (signoff sim at tt, ss, ff, 2026-12-22, schematic with junction areas; not yet in a whole run) | met (tt 1.67, ss 1.67) |
 | outbuf_duty (own) | 45..55 % | 48.75 % | ss | bench outbuf (schematic), 6 GHz into 20 fF | met (tt 49.57, ff 49.87) |
 
 ## The design as built, against the plan

@@ -25,5 +25,12 @@ this one replaced.
   taken a period late. The keeper alone (without c), in the same kind of decks, still gave +0.78
   at tt and +0.87 at ss: b resolved late, its output falling 1.6 ps before the next rising edge,
   after h2's aperture, while the latch had closed on a = 0.
+- **At a crossing** (after the mend, the same bench through a scratch configuration that includes
+  tools/crossings.toml, `signoff sim ... divsweep --corner ff_hot_low`, 2026-12-22, schematic, 486
+  CPU s): ff_hot_low, where the window was first seen, apertures rise 36.25 and fall 28.25 ps, all
+  50 releases within R3, worst +0.307 (rising aperture), +0.272 at the falling one. The divider
+  bench at ss_cold (`signoff sim tools/crossings.toml divider --corner ss_cold`, 204 CPU s) measured
+  its apertures there (47.75, 38.25 ps), counts right up to 11.57 GHz, and meets div_restart
+  (+0.357).
 - **Not run:** the sweep at N other than 24 (the bench's restart deck covers N = 12, 15, 16 at 8 ps
-  from each aperture), at the crossings, and with doubled wires.
+  from each aperture), at the other three crossings, and with doubled wires.

@@ -72,3 +72,9 @@ December 2026, apertures re-measured there: 57.5 and 44 ps) the latest edge is +
 missed at rise) and the earliest -0.282. b has half a ck period (83 ps at 6 GHz) to resolve before
 h2 takes it, and a half a period before the latch closes on it; the first design gave h1 a whole
 period.
+
+**Later:** a release just before the falling aperture was still taken one ck period late, since b
+could resolve after h2's edge while the latch had closed on a; the latch now closes as hold falls,
+on a third flop c (not a at the last falling edge), and b's y has a keeper (the note "divider: a
+release at the falling aperture taken one ck period late", Fix). The bench now measures both
+apertures itself in every run, by a bisection at N = 24.
