@@ -1077,7 +1077,7 @@ def place_frequency(edges, t_from, t_to):
 
 
 OFFSET_STEPS = 4        # the transistor run's phase offset, TDC steps
-OFFSET_SIGN = {"tt": 1, "ss": -1, "ff": 1}   # its sign (div - ref) at each corner: both signs are run
+OFFSET_SIGN = {"tt": -1, "ss": 1, "ff": 1}   # its sign (div - ref) at each corner: both signs are run; at ss the divider's restart puts the first div edge about 20 ps late, which took half of an early offset (a first error of 1.9 steps, 2026-12-22)
 
 
 def tran_offset_s(corner, step_s, sign=None):

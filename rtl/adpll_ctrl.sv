@@ -8,7 +8,7 @@ module adpll_ctrl #(
   parameter int unsigned PRESET_F_RST = 128,
   parameter int unsigned M24_RST      = 182,   // 22.8 codes, tt (1/8 code, 9 bits)
   parameter int unsigned GF_RST       = 123,   // g_f 0.24, tt (1/512, 9 bits)
-  parameter int unsigned KCKF_RST     = 84,    // K_c / K_f in use at the first point's forced move: the middle of the 68 to 105 read over the corners and doubled wires (doc/failures/logic-kckf-strap-forced-move.md)
+  parameter int unsigned KCKF_RST     = 78,    // K_c / K_f in use at the first point's forced move: near the low end of the 67 to 104 read over the corners and doubled wires, where K_f is largest (doc/failures/logic-kckf-strap-forced-move.md)
   parameter int unsigned BW_RST       = 16,
   // DSM_SEED: the fine modulator's LFSR state at reset (dsm1 SEED; 0 is taken as 1)
   parameter logic [15:0] DSM_SEED     = 16'hACE1,

@@ -6,7 +6,7 @@ module regs #(
   parameter int unsigned PRESET_F_RST = 128,
   parameter int unsigned M24_RST      = 182,
   parameter int unsigned GF_RST       = 123,
-  parameter int unsigned KCKF_RST     = 84,
+  parameter int unsigned KCKF_RST     = 78,
   parameter int unsigned BW_RST       = 16,
   parameter int unsigned N_MIN        = 12,   // N outside: refused, NERR set
   parameter int unsigned N_MAX        = 24

@@ -13,18 +13,27 @@ TDC's end within two cycles, the settling window saw it saturated, and the readi
 saturated on the small side. At tt and ss (ratios 72 and 81, K_f 2.8 and 1.7 MHz) the same
 strap left 19 and 10 LSB, 54 and 17 MHz, and passed.
 
-**Fix.** KCKF_RST is 84, the middle of the ratios read over the corners and both wire loads (68
-to 105, doc/runs/dco-fine-unit.md): the forced move's error stays within 17 LSB. Scanned on
-the model (adpll_model cold on the bench's ff file, and the logic bench): 91 and 87 fail at ff
-(kckf_read 0); 84 reads 68 (kckf_lo 70), cal_fail 0, and the logic bench passes every case. The
-straps at the typical corner's new readings (M24 165, GF 114, KCKF 72) failed two logic-bench
-cases on the typed-in files: cold_ss read M 15.0 codes against 16.5 (seed 2; the swallows'
-reading spreads over about +-5 % with the seed's noise, and a strap moves where in that noise
-the reading falls) and cal_fail_m_range kept a saturated ratio (127 against 92: 20 LSB off with
-a 3.5 ps TDC step); with KCKF 80 and the old M24 and GF, cold_ss read 15.375 (7 % off, over its
-6 %). M24_RST and GF_RST stay as they were: normalisation replaces them.
+**Attempts** (the model with the Verilated logic: adpll_model cold on the bench's ff file, and
+the logic bench over its cases; scratch builds, 2026-12-22):
 
-**Left.** The first point tolerates an in-use ratio about 17 LSB off at ff's K_f (4.1 MHz near
-6 GHz); the ratio's spread over the corners and wires (68 to 105) is close to twice that. A
-first point that starts from a ratio estimated in the band search, or a smaller forced step,
-would remove the dependence on the strap.
+| KCKF_RST (M24_RST, GF_RST) | ff cold start, kckf_read | logic bench |
+|---|---|---|
+| 91 (182, 123), as it was | 0: cal_fail | every case passes |
+| 72 (165, 114), the typical corner's new readings | 68 | cold_ss M 15.0 codes against 16.5; cal_fail_m_range kept a saturated ratio (127 against 92) |
+| 80 (165, 114) | 68 | cold_ss 15.1; gear_low_gain_gf15 settled in 1.57 us |
+| 80 (182, 123) | 68 | cold_ss 15.4 (7 % off, 6 % allowed) |
+| 84 (182, 123) | 68 with the TDC of 6.4 ps steps; 0 with the TDC of 5.6 ps (without its junction areas) | every case passes |
+| 78 (182, 123), built | 67 | cold_ss 14.9 |
+| 78 with 16 swallows (NSW) | 67 | no cold start locked within 40 us |
+
+**Fix.** KCKF_RST is 78, near the low end of the ratios read over the corners and both wire loads
+(67 to 104): the corner with the largest K_f (ff, 4.2 MHz near 6 GHz) has the smallest ratio and
+the least room in LSB; ss with doubled wires (104, K_f 1.05 MHz) is 26 LSB off, 27 MHz. M24_RST and
+GF_RST stay as they were: normalisation replaces them.
+
+**Left.** The logic bench's case cold_ss (the typed-in ss file of the first-cut DCO, K_c / K_f
+106) reads M 14.9 codes against 16.5 at seed 2 with this strap, over its 6 %: the swallows'
+reading moves with the ratio that the hand-overs before normalisation use. The case stays in as a
+listed miss (logic-listed-misses in signoff/pending). The first point tolerates an in-use ratio
+about 12 LSB off at ff's K_f; a first point that retries from the side its saturation shows, or a
+ratio estimated before the forced move, would end the strap's part.
