@@ -11,7 +11,9 @@ run of the sampled loop with the measured numbers, no circuit simulation); R15 t
 review of the loop as built at three corners (the Verilated logic under small drivers on the
 project's parameter files, and a few ngspice decks of a latch, a lumped ring and a line stage);
 R31 to R34 from the review of the logic's rework (a difference-equation run of the sampled loop,
-the logic in Icarus, the model with the Verilated logic). A "before" figure is what the named case
+the logic in Icarus, the model with the Verilated logic); R37 to R41 from the review of the loop
+judged on its waveforms with the junction areas (a transistor run at tt, a DCO run at ss, the
+recorded junction runs, and reading). A "before" figure is what the named case
 printed on the logic before its mend (2026-12-21; 2026-12-22 for R31 to R34, the model bench's
 figures from the model).
 
@@ -324,13 +326,14 @@ figures from the model).
      - No device carries junction areas or perimeters; with bulkmod = 1 the schematics have no
        source/drain junction capacitance (ss top code 6.82 GHz instead of 7.72 in a scratch
        estimate).
-     - Junction areas and perimeters on every device from the kit's layout rules; every bench
-       again; f_high at ss with 10 % margin.
-     - Not merged: the areas, their note and test are in commits ed07c6d to eafbd33, recorded in
-       the history without being applied; their first runs (doc/runs/junction-areas-first-look.md)
-       moved f_high at ss to 6.54 GHz (6.63 with the base's enables widened), the TDC step 15 %
-       up, the divider's apertures 5 to 11 ps, and stopped the model's cold start at ss
-       (junction-areas in signoff/pending).
+     - Junction areas and perimeters on every device from the kit's layout rules
+       (doc/sizing/junctions.md); every bench again; f_high at ss with 10 % margin.
+     - Built but for the TDC: every device of the DCO, bias, divider and output buffer carries
+       them (tests/test_junctions.py fails on a device without them, and on a TDC device with
+       some of them). With them the TDC put static_phase at ss at 20.5 ps (bench loop, scratch
+       run of 2026-12-22), over the row's 20, so its files keep their netlist until its matched
+       receivers land (R38; junction-areas in signoff/pending). f_high at ss 7.05 GHz, 17.5 %
+       over 6.0 (bench dco, the clean-clone CI run named in the README).
    * - R24
      - high
      - The TDC's line stage carries about as much wire as device load: its step grows 57 % with
@@ -345,10 +348,12 @@ figures from the model).
        higher-order modulator where it exceeds -40 dBc.
      - Built in part: bench dco prints the largest line of the modulator's code sequence
        (benches/dither_tone.py; tests/test_dither_tone.py: bit for bit against rtl/dsm1.sv in
-       Icarus, a known pulse train at -39.56 dBc, twice K_f +6.02 dB): -40.5 / -44.1 / -38.3 dBc
-       at tt / ss / ff, fraction 1/64 (clean-clone CI run of commit 28fcc58). Not mended at ff
-       (dither-tone in signoff/pending). The model's figure moves with the dither's seed: -43.1
-       or -56.9 to -60.2 dBc at tt over seeds 1 to 8 (model, bench file).
+       Icarus, a known pulse train at -39.56 dBc, twice K_f +6.02 dB). With the fine row of R37
+       (K_f near 6 GHz 2.85 / 1.69 / 4.17 MHz): -39.8 / -44.4 / -36.5 dBc at tt / ss / ff
+       (bench dco, the tree of commit a203bf2, doc/runs/dco-fine-unit.md). Not mended at tt and
+       ff: a K_f small enough for ff puts K_c / K_f past the hand-over window at ss with doubled
+       wires (dither-tone in signoff/pending). The model's figure moves with the dither's seed
+       (model, bench file, 2026-12-21).
    * - R26
      - medium
      - The odd samplers' taps cross at about vdd/4: odd-even aperture skew 2.57 ps at ss, 0 C;
@@ -485,6 +490,47 @@ figures from the model).
        nothing is written outside the bench's folder (before, its test showed the second bench
        taking the first one's run from the cache). The whole sign-off run of .ci/run from a clean
        clone, with no build/ folder beforehand.
+   * - R37
+     - high
+     - The fine row's small bits and the dither unit moved the ring a fraction of K_f (0.69 of it
+       over fine + dith at tt, 0.57 at ss in the transistor run): a fine unit of w fins carried one
+       fixed wire load on each of its four inner nets.
+     - A bit of w fins is w unit stacks (a 1-fin stack of multiplicity w with w wire loads on each
+       inner net); the unit one 2-fin enable and a 1-fin data pair, two inner nets; every bit of
+       4 LSB or more spread over the three stages, fine1, fine0 and dith (fine0's cell) on one
+       stage each (doc/failures/dco-fine-small-bits.md, doc/runs/dco-fine-unit.md).
+     - Bench dco's run dco_fine_steps at the 6 GHz code: fine0, fine1, fine2 and dith each
+       stepped alone against their weight times the local K_f, row fine_dnl (+-0.15) at tt, ss
+       and ff (tests/test_dco_fine_steps.py: known steps, a factor of 2, a swapped sign, missing
+       and garbled measures). Before the mend, at tt: 0.39, 0.61, 0.75 and 0.35 (bench dco on
+       commit 3b249bc's run of the old unit). The transistor run's ring gain over fine + dith
+       within 0.7 to 1.3 of K_f at tt, ss and ff (bench loop; figures in the README).
+   * - R38
+     - high
+     - With junction areas the TDC's step grows 15 % and its zero in the loop 50 %: static_phase
+       at ss comes to about 20 to 22 ps against the row's 20.
+     - Matched receivers on ref and div inside the TDC; fewer stages between the line's start
+       and the zero.
+     - Not built yet. Bench loop at ss with the TDC's junction areas (scratch run, 2026-12-22):
+       static_phase 20.52 ps (zero -8.33, 3-sigma 12.19); the TDC keeps its netlist without
+       them (R23).
+   * - R39
+     - high
+     - The ss cold start on the junction netlists set cal_fail: the loop bench's parameter file
+       held a DCO law fitted through three codes near the 6 GHz code, and the second K_c / K_f
+       point ran about 20 units lower, on an extrapolation.
+     - The model refuses a DCO code outside its law's fitted span while the divider runs
+       (dco_span_n); bench loop runs the DCO's sweep and fits the cold start's law over two codes
+       past each end of 3 to 6 GHz, as bench model does; the cold start prints every
+       normalisation reading, nm_fail and lo_fail. The hand-over window's range (48 to 127) holds
+       the measured K_c / K_f, 67 to 104 over tt, ss and ff with 1x and doubled wires, with 15 %
+       room, through the fine unit's sizing (R37); its ends are unchanged, so no new end needed a
+       case. KCKF_RST 78 (doc/failures/logic-kckf-strap-forced-move.md).
+     - tests/test_model.py: a law over codes 10 to 20 runs code 15 and refuses 9 and 21 with the
+       span named; a garbled or missing span fails. The cold starts of bench loop at tt, ss and
+       ff print cal_fail 0, nm_fail 0, lo_fail 0 (README). Before: cal_fail at ss on the junction
+       netlists (the first look). The logic bench's case cold_ss is a listed miss with this
+       strap (signoff/pending).
    * - R40
      - medium
      - The divider bench took its restart apertures and count clock from tables typed in on
@@ -513,3 +559,18 @@ figures from the model).
        ff_hot_low (scratch configuration): worst +0.307. Not run: the sweep at the other
        crossings, at N other than 24 and with doubled wires; bench loop with the measured
        apertures.
+   * - R41
+     - high
+     - Verdicts followed the solver's path: the ff transistor run with div early stopped at 17.743
+       ns; bench dco's ff sweep stopped when the fine units' inner nets lost their only
+       capacitance; a clean-clone CI run whose only change was a netlist comment failed on an
+       ngspice error in dco_preset at ss.
+     - Every net carries its wire load and every device its junctions (R23, R37); the run
+       dco_preset's failure traced to two runs of one bench rewriting the same kit file, written
+       now whole under a name of its own and renamed; a failed run's message carries ngspice's own
+       error line.
+     - doc/runs/e077994-dco-preset-rerun.md: the deck alone, 13 runs on both commits, all
+       finished; the race reproduced with the bench's code (5 of 120 trials with a third thread
+       busy), none of 120 with the rename. tests/test_spicelib_run.py: the error text. make
+       loop-ff-starts: the ff transistor run from div late and early by four TDC steps and with
+       the reference 1 ps either way (doc/runs/loop-ff-starts.md).
