@@ -245,7 +245,9 @@ def control_drivers(prefix, supply="vdd"):
 # 18.4 (a TDC step is 10.1 ps), so every corner takes 5 ps (doc/failures/loop-ff-timestep.md).
 SETTLE_STEP = {"tt": "5p", "ss": "5p", "ff": "5p"}   # the settling run's largest step
 OPTIONS_SETTLE = "method=trap klu rshunt=1e9 itl4=100 abstol=1e-10 vntol=1e-5 chgtol=1e-16 gmin=1e-10"
-OPTIONS_TRAN = "method=trap klu rshunt=1e9 itl4=100 abstol=1e-10 vntol=1e-5 chgtol=1e-15 gmin=1e-10"
+# The transistor run takes chgtol 1e-16 as the settling run does: with 1e-15 it stopped at ff on its
+# time step at 17.743 ns from either sign of offset (doc/failures/loop-ff-timestep.md); tighter, not looser.
+OPTIONS_TRAN = "method=trap klu rshunt=1e9 itl4=100 abstol=1e-10 vntol=1e-5 chgtol=1e-16 gmin=1e-10"
 
 
 def run_deck(name, lines, stop, save, minutes, max_step, options, meas=(), stop_when=None):
@@ -1076,8 +1078,24 @@ def place_frequency(edges, t_from, t_to):
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
-OFFSET_STEPS = 4        # the transistor run's phase offset, TDC steps
-OFFSET_SIGN = {"tt": -1, "ss": 1, "ff": 1}   # its sign (div - ref) at each corner: both signs are run; at ss the divider's restart puts the first div edge about 20 ps late, which took half of an early offset (a first error of 1.9 steps, 2026-12-22)
+OFFSET_STEPS = 4        # the transistor run's phase offset at its first update, TDC steps
+OFFSET_MAX_STEPS = 8    # the offset put in, the restart error taken off it: more means a wrong deck
+PROBE_SPAN = 1.3        # the first run reaching the divider's first edge: reference periods from the release
+
+
+def first_restart_error(ref_edges, div_edges):
+    """div - ref (s) of the divider's first edge after the release against the reference's second
+    edge as the first one and one period give it (the offset steps the reference only from that
+    edge on). ref_edges, div_edges: rising edges (s). Raises when either is missing."""
+    ref, div = (np.asarray(x, dtype=float) for x in (ref_edges, div_edges))
+    if ref.ndim != 1 or div.ndim != 1 or not len(ref) or not np.all(np.isfinite(ref)) or not np.all(np.isfinite(div)):
+        raise ValueError("first_restart_error: no reference edge, or an edge not finite")
+    second = ref[0] + T_REF
+    after = div[div > ref[0] + T_REF / 2]
+    if not len(after):
+        raise ValueError("first_restart_error: no div edge after the release")
+    return float(after[0] - second)
+OFFSET_SIGN = {"tt": -1, "ss": 1, "ff": 1}   # its sign (div - ref) at the first update at each corner: both signs are run
 
 
 def tran_offset_s(corner, step_s, sign=None):
@@ -1163,8 +1181,26 @@ def transistor_run(preset_n, preset_fine, gains, f_preset_ghz, kf_mhz, step_s, f
     spicelib.figure("tran_ref_shift_ps", shift * 1e12)
     # ckr edges at t_start + (k + 1/2) T_ref: k = 0, 1 blanked, updates k = 2 .. TRACK_UPDATES + 1
     stop = t_start + (TRACK_UPDATES + 1.5) * T_REF + 0.6e-9
-    offset = tran_offset_s(corner, step_s, sign)
+    target = tran_offset_s(corner, step_s, sign)
+    # the divider's first edge after the release lands a restart error off the reference's second
+    # edge, which adds to the offset at the first update: a short first run of the same deck (the
+    # same up to that edge) reads it, and the offset put in is the target less it, so that the first
+    # update sees OFFSET_STEPS steps of the corner's sign (R29)
+    probe_stop = t_start + PROBE_SPAN * T_REF
+    lines, _ = tran_deck(preset_n, int(lock_fine), gains, ic, probe_stop, t_start=t_start, so=so, offset_s=target)
+    _, cpu_probe, _ = run_deck("loop_probe", lines, probe_stop, ["ref", "div"], minutes=20, max_step="3p",
+                               options=OPTIONS_TRAN)
+    wave = measure.read_wrdata(spicelib.workdir() / "loop_probe.dat", ["v(ref)", "v(div)"], single_scale=True)
+    vdd = spicelib.param("vdd")
+    restart = first_restart_error(measure.edges(wave["time"], wave["v(ref)"], vdd / 2),
+                                  measure.edges(wave["time"], wave["v(div)"], vdd / 2))
+    offset = target - restart
+    if abs(offset) > OFFSET_MAX_STEPS * step_s:
+        raise ValueError(f"transistor run: the restart error {restart * 1e12:+.1f} ps leaves an offset of "
+                         f"{offset * 1e12:+.1f} ps to put in, over {OFFSET_MAX_STEPS} TDC steps")
+    spicelib.figure("tran_restart_err_ps", restart * 1e12)
     spicelib.figure("tran_offset_ps", offset * 1e12)
+    cpu_place += cpu_probe
     lines, _ = tran_deck(preset_n, int(lock_fine), gains, ic, stop, t_start=t_start, so=so, offset_s=offset)
     values, cpu, _ = run_deck("loop_tran", lines, stop, ["ref", "div", "ck_div", "out"], minutes=75, max_step="3p",
                               options=OPTIONS_TRAN, meas=meas(stop))

@@ -247,6 +247,22 @@ class PlaceFrequencyTest(unittest.TestCase):
             loop.place_frequency(np.append(e, np.nan), 1e-9, 3.5e-9)
 
 
+class RestartErrorTest(unittest.TestCase):
+    def test_known_error_either_sign(self):
+        ref = 1.6e-9 + np.arange(3) * 4e-9
+        for err in (20e-12, -35e-12):
+            div = np.array([0.9e-9, 1.6e-9 + 4e-9 + err, 1.6e-9 + 8e-9 + err])   # one div edge before the release
+            self.assertAlmostEqual(loop.first_restart_error(ref[:1], div), err, delta=1e-18)
+
+    def test_missing_edges_fail(self):
+        with self.assertRaises(ValueError):
+            loop.first_restart_error([], [5.6e-9])
+        with self.assertRaises(ValueError):
+            loop.first_restart_error([1.6e-9], [1.0e-9])
+        with self.assertRaises(ValueError):
+            loop.first_restart_error([1.6e-9], [np.nan])
+
+
 class OffsetTest(unittest.TestCase):
     def test_both_signs_over_the_corners(self):
         self.assertAlmostEqual(loop.tran_offset_s("tt", 7.31e-12), -29.24e-12, delta=1e-18)  # div early
