@@ -65,3 +65,9 @@ stages (bench dco, the tree of commit a203bf2, 2026-12-22):
 Carries at code 15, tt (a scratch run of the DCO with the bench's drivers): 95 + dith 6012.57 MHz
 against 96 6012.62, 63 + dith 5917.07 against 64 5917.14, 127 + dith 6104.23 against 128 6104.13
 (before the spread: 6001.01 against 6012.73, 5905.61 against 5916.94, 6094.28 against 6104.33).
+
+With doubled wires (bench dco on the doubled-wire configuration, ss, the same tree): K_c / K_f 91
+to 104, f_high 6.33 GHz; fine0, fine1, fine2 and dith 1.28, 1.14, 1.08 and 1.35 of their weight
+against the local K_f (0.99 MHz at n = 30, a 64-LSB step of the two largest bits): fine_dnl +0.35,
+over the row's 0.15 there (the study's figure, not a row). Not run at 2x at tt and ff with the bits
+spread.
