@@ -1078,7 +1078,7 @@ def place_frequency(edges, t_from, t_to):
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
-OFFSET_STEPS = 4        # the transistor run's phase offset at its first update, TDC steps
+OFFSET_STEPS = 5        # the transistor run's phase offset at its first update, TDC steps: with 4 at tt (g 0.26) the loop moved the ring over two levels only, too few for its gain (2026-12-22)
 OFFSET_MAX_STEPS = 8    # the offset put in, the restart error taken off it: more means a wrong deck
 PROBE_SPAN = 1.3        # the first run reaching the divider's first edge: reference periods from the release
 

@@ -265,13 +265,13 @@ class RestartErrorTest(unittest.TestCase):
 
 class OffsetTest(unittest.TestCase):
     def test_both_signs_over_the_corners(self):
-        self.assertAlmostEqual(loop.tran_offset_s("tt", 7.31e-12), -29.24e-12, delta=1e-18)  # div early
-        self.assertAlmostEqual(loop.tran_offset_s("ss", 10.08e-12), 40.32e-12, delta=1e-18)   # div late
+        self.assertAlmostEqual(loop.tran_offset_s("tt", 7.31e-12), -36.55e-12, delta=1e-18)  # div early
+        self.assertAlmostEqual(loop.tran_offset_s("ss", 10.08e-12), 50.4e-12, delta=1e-18)   # div late
         self.assertGreater(loop.tran_offset_s("ff", 5.6e-12), 0)
 
     def test_a_start_variant_sets_the_sign(self):
-        self.assertAlmostEqual(loop.tran_offset_s("ff", 6.0e-12, -1), -24e-12, delta=1e-18)
-        self.assertAlmostEqual(loop.tran_offset_s("ss", 6.0e-12, -1), -24e-12, delta=1e-18)
+        self.assertAlmostEqual(loop.tran_offset_s("ff", 6.0e-12, -1), -30e-12, delta=1e-18)
+        self.assertAlmostEqual(loop.tran_offset_s("ss", 6.0e-12, -1), -30e-12, delta=1e-18)
         with self.assertRaises(ValueError):
             loop.tran_offset_s("ff", 6.0e-12, 2)
 

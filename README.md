@@ -81,7 +81,7 @@ The architecture's plan holds, with these changes, each for a reason recorded in
 | part | plan | as built | why |
 |---|---|---|---|
 | DCO matrix | 8 x 16 units, K_c about 55 MHz | 4 x 8 units of four times the drive, K_c about 220 MHz | the closed loop on transistors was too slow to simulate at about 4,700 devices (loop-simulation-time.md) |
-| fine row | 7 bits, hand-over window 32..95 | 8 bits, window 64..191, K_f still about 2 MHz | keeps two coarse steps of overlap with the larger step, and the dither tone of R8 |
+| fine row | 7 bits, hand-over window 32..95 | 8 bits, window 64..191; a unit of one 2-fin enable and a 1-fin data pair, each unit with its own inner nets and wire loads; every bit of 4 LSB or more spread over the three stages; K_f near 6 GHz 2.85 / 1.69 / 4.17 MHz at tt / ss / ff | keeps about three coarse steps of overlap and K_c / K_f 67 to 104 over the corners and doubled wires inside the window with room; bits that scale with their weight (dco-fine-small-bits.md); the dither tone over -40 dBc at tt and ff (dither-tone in signoff/pending) |
 | smart shifter | +-15 units an update | +-7 units an update, one row wrap at most | 8 columns a row |
 | TDC | 64 steps, zero at tap 32 | 32 steps, zero at tap 16, e in -16..+15 | simulation time, as above |
 | divider flops | E-TSPC | TSPC, no ratioed stages | no static current while held (divider notes) |
@@ -117,7 +117,7 @@ window counts every div edge.
 | 6 | PRESET_F | RW | 128 | fine preset, LSBs |
 | 7 | M24 | RW | 182 | M = T_dco / t_res at N = 24, 1/8 code, bits 7:0 of 9; written by normalisation; a failed reading clamped to 63..296 (7.9..37 codes) |
 | 8 | GF | RW | 123 | g_f at N = 24, 1/512, bits 7:0 of 9; written by normalisation as soon as it is read; a failed reading clamped to 15..307 (0.029..0.60) |
-| 9 | KCKF | RW | 91 | K_c / K_f, fine LSBs a unit; written by normalisation (a failed reading clamped to 48..127), learned after each hand-over in lock |
+| 9 | KCKF | RW | 78 | K_c / K_f, fine LSBs a unit; written by normalisation (a failed reading clamped to 48..127), learned after each hand-over in lock; the reset value is the ratio in use at the first point's forced move (doc/failures/logic-kckf-strap-forced-move.md) |
 | 10 | BW | RW | 16 | bandwidth scale: alpha and beta x BW / 16 |
 | 11 | M24H | RW | 0 | bit0: M24 bit 8 (bits 7:1 read 0) |
 | 12 | GFH | RW | 0 | bit0: GF bit 8 (bits 7:1 read 0) |
