@@ -101,3 +101,14 @@ through to 48.2 ns in 2,124 CPU s, 2.4 times the bench's start at 1e-15 (a run b
 a finer step control on the samplers' charge takes it past the stop, at a cost that would add
 about 20 CPU minutes a corner to CI; the bench's own start and the late variant were not rerun at
 1e-16, so whether it moves their figures is not known.
+
+**Sixth round** (2026-12-22, the fine row of R37, the divider's measured apertures): the transistor
+run at ff stopped on its time step at 17.743 ns from the bench's own start (div late; bench loop
+at ff, chgtol 1e-15, ngspice's last words "Timestep too small; time = 1.77434e-08, timestep =
+3.75e-24: cause unrecorded"). **Fix:** the transistor run takes chgtol 1e-16, as the settling run
+does (tighter, not looser): the four starts of `make loop-ff-starts` (div late and early by four
+steps, the reference 1 ps later and earlier) all went through to 48.2 ns (doc/runs/loop-ff-starts.md),
+at 2,441 to 2,501 CPU s a run against about 950 at 1e-15 (ci-budget). The tighter control moved
+the ring's frequency at tt: the first run's ring at the preset fine word put the lock point at
+89.46 with 1e-16 against 91.63 with 1e-15, about 6 MHz (0.1 %); the bench takes the lock point
+from its own run, so the start stays in lock either way.
