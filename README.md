@@ -29,12 +29,14 @@ ref 250 MHz --+--> TDC (32-step line, signed) --tdc_q[31:0]--+
 ## Results
 
 Figures from the last whole sign-off run on a clean clone (`signoff run signoff/adpll.toml`
-through .ci/run, 2026-12-22, commit 28fcc58, "the last run"; its verdict and times are under
-Simulation time; every figure equals the run of commit 5365347 before it). Against the run of
-commit df1f59e the loop bench changed: its
-transistor run starts from an offset of four TDC steps, has ten updates and is judged on the
-ring and the phase, and its settling run's final value is the TDC's zero as the run reads it
-(design review R28 to R30); the loop rows moved, and every other row reads as before. Worst over the corners a
+through .ci/run, 2026-12-23, commit 6bf2d18, "the last run"; its verdict and times are under
+Simulation time). Against the run of commit 28fcc58 before it, every analog device but the TDC's
+carries its junction areas, the fine row is built of units that scale with their weight and its
+bits of 4 LSB and more are spread over the three stages (design review R23, R37), the divider
+measures its apertures and top frequency and no longer takes a release a period late (R40), the
+model holds the DCO law to its fitted span and the loop bench fits the cold start's law from the
+sweep (R39), and the transistor run takes chgtol 1e-16 and an offset of five TDC steps at its first
+update with the divider's restart error taken off (R29, R41): every row moved. Worst over the corners a
 row names (plots in doc/plots: the DCO's tuning curve and the lock transient of the settling run
 at tt, and phase noise by source, each naming its run). "schematic" means the pre-layout
 transistor netlists with estimated wire loads (nothing is drawn on ASAP7); "model" means the C++
@@ -45,34 +47,35 @@ the project's own rows from the plan's budgets and the design review.
 
 | row | limit | figure (worst) | where | run | status |
 |---|---|---|---|---|---|
-| f_low | <= 3.0 GHz | 2.32 GHz | ff | bench dco, dco_sweep (schematic, bias and header in place) | met (tt 1.92, ss 1.41) |
-| f_high | >= 6.0 GHz | 7.72 GHz | ss | bench dco, dco_sweep (schematic) | met (tt 10.09, ff 12.10) |
-| band_overlap | >= 1.0 | 2.44 | ss | bench dco, dco_sweep: fine span over the next coarse step, least over n = 0, 7, 15, 23, 31 | met (tt 2.62, ff 2.78) |
-| settle | <= 1 us | 0.670 us | ff | bench model, task sweep: all 156 ordered N pairs after a cold start, band search included, read at the averaging window's end (model) | met (22 -> 13; tt 0.662 (24 -> 13), ss 0.666 (23 -> 16)) |
-| bw_low | >= 7 MHz | 9.05 MHz | ff | bench model, task bw: every N after normalisation, four seeds of noise and dither (model) | met (tt 9.17, ss 9.61) |
-| bw_high | <= 13 MHz | 11.23 MHz | tt | as bw_low (model) | met (ss 11.10, ff 11.01) |
-| peaking | <= 2 dB | 1.42 dB | tt | as bw_low (model) | met (ss 1.37, ff 1.37) |
-| jitter | <= 5 ps | 2.51 ps | ss | bench model, task jitter: 10 kHz to 100 MHz at 6 GHz, locked after the cold start, every source on; the DCO's phase noise an estimate from its impulse sensitivity and device noise (model) | met (tt 1.84) |
-| jitter_stretch | <= 4 ps | 2.51 ps | ss | as jitter | stretch, met |
-| ref_spur | <= -35 dBc | -72.4 dBc | ff | bench loop, transistor run (every analog block on transistors, 6 GHz): spur from the output's edge times over its updates within the logic's lock band (7 at ff), the fit taking out the correction's slow drift as a cubic (the clean-clone CI runs of commits 28fcc58 and 5365347, the same figures) | met (tt -74.3, ss -79.8) |
-| static_phase | <= 20 ps | 17.30 ps | ss | bench loop: the TDC's zero as the settling run reads it (the centre of its e = 0 bin on the TDC bench's thresholds, shifted to fit the run's 32 locked cycles; TDC on transistors) + the TDC's 3-sigma mismatch offset, both from the bench's own runs (the clean-clone CI runs of commits 28fcc58 and 5365347, the same figures) | met (ss 6.54 + 10.76; tt 12.40 = 4.97 + 7.43; ff 8.18 = 2.99 + 5.19) |
-| power | <= 32 mW | 1.22 mW | tt | bench loop, transistor run: supply of the analog blocks, the output buffer into 20 fF and the kit buffers of the controls (logic not included; its flow's figure is 1.20 mW at a stated activity) (the clean-clone CI runs of commits 28fcc58 and 5365347, the same figures) | met (ss 1.03, ff 1.51) |
-| power_stretch | <= 25 mW | 1.22 mW | tt | as power | stretch, met |
-| lock_tt | >= 1 | 0 | tt | bench loop: the settling run locks (lock at 180 ns) and holds 3 cycles; the transistor run, started in lock with div 4 TDC steps late, counts 24 in ten divisions and corrects (div - ref 28.8 -> 0.8 ps, every code change moving the ring its own way), but the ring moves 0.69 of K_f over the levels fine + dith it visits, against 0.7 to 1.3 (the clean-clone CI runs of commits 28fcc58 and 5365347, the same figures) | missed: the fine row's small bits are weak near the lock point (lock_tt in signoff/pending) |
-| lock | >= 1 | 0 | tt, ss | as lock_tt at every corner: the ring's gain over K_f 0.57 at ss (div early by 4 steps, -30.1 -> -11.0 ps), 1.02 at ff (21.8 -> 11.4 ps, locked 1) (the clean-clone CI runs of commits 28fcc58 and 5365347, the same figures) | missed at tt and ss (lock in signoff/pending) |
-| model_settle | <= 20 % | 0 % | all | bench loop: the model's task step from the settling run's start (a reference jump for a first error of 13 TDC steps) against the settling run, time to 2 TDC steps of the TDC's zero as the run reads it (52 ns against 52 at tt, 88 against 88 at ss, 52 against 52 at ff) (the clean-clone CI runs of commits 28fcc58 and 5365347, the same figures) | met |
-| model_overshoot | <= 20 % | 6.05 % | tt | as model_settle, overshoot past the same final value (model 29.5 ps against 27.8 at tt; ss 3.04 %, ff 2.10 %); over records of 32 to 56 compared cycles at tt it read 6.04 to 6.08 % (doc/runs/loop-record-length.md) (the clean-clone CI runs of commits 28fcc58 and 5365347, the same figures) | met |
-| logic_failures | <= 0 | 0 | | bench logic: the logic's self-checking bench around the model (model) | met |
-| logic_cases | >= 6 | 44 | | as logic_failures: cold starts at tt, ss, ff (typed-in and measured files, ss with doubled wires, ff with a short TDC step), cold start at N = 12, hand-overs after 24 -> 12 and 12 -> 24, two calibrations that can't succeed (the failed reading clamped), N = 11 and 25 refused, loss of lock and recovery, a preset start, RECAL, NORM_OFF, EN and HOLD in every normalisation state and phase of the second K_c/K_f point, CTRL at RECAL's clear, the gear on a new N's gains, the gains over N, the band search's moves, residual and counter wrap, a long step in one window, the gear at small g_f (ss with doubled wires, GF 16), the first counter window after reset on frequency, a failed M keeping q16, HOLD in the second point's average; and the control writes' sweep, 828 cases, 4 listed misses (logic-hold-held-output in signoff/pending) | met |
+| f_low | <= 3.0 GHz | 2.60 GHz | ff | bench dco, dco_sweep (schematic, bias and header in place) | met (tt 2.12, ss 1.49) |
+| f_high | >= 6.0 GHz | 7.05 GHz | ss | bench dco, dco_sweep (schematic) | met (tt 9.40, ff 11.56) |
+| band_overlap | >= 1.0 | 3.11 | ss | bench dco, dco_sweep: fine span over the next coarse step, least over n = 0, 7, 15, 23, 31 | met (tt 3.39, ff 3.55) |
+| settle | <= 1 us | 0.670 us | ff | bench model, task sweep: all 156 ordered N pairs after a cold start, band search included, read at the averaging window's end (model) | met (tt 0.634 (12 -> 24), ss 0.638 (12 -> 23), ff 0.670 (24 -> 12)) |
+| bw_low | >= 7 MHz | 8.76 MHz | ff | bench model, task bw: every N after normalisation, four seeds of noise and dither (model) | met (tt 9.15, ss 9.96) |
+| bw_high | <= 13 MHz | 11.43 MHz | ss | as bw_low (model) | met (tt 11.11, ff 10.89) |
+| peaking | <= 2 dB | 1.43 dB | ff | as bw_low (model) | met (tt 1.38, ss 1.35) |
+| jitter | <= 5 ps | 2.51 ps | ss | bench model, task jitter: 10 kHz to 100 MHz at 6 GHz, locked after the cold start, every source on; the DCO's phase noise an estimate from its impulse sensitivity and device noise (model) | met (tt 1.86) |
+| jitter_stretch | <= 4 ps | 2.51 ps | ss | as jitter | stretch, met (tt 1.86) |
+| ref_spur | <= -35 dBc | -58.2 dBc | tt | bench loop, transistor run (every analog block on transistors, 6 GHz): spur from the output's edge times over its updates within the logic's lock band, the fit taking out the correction's slow drift as a cubic (the clean-clone CI run of commit 6bf2d18) | met (ss -63.3, ff -67.3) |
+| static_phase | <= 20 ps | 17.05 ps | ss | bench loop: the TDC's zero as the settling run reads it (the centre of its e = 0 bin on the TDC bench's thresholds, shifted to fit the run's 32 locked cycles; TDC on transistors, without junction areas) + the TDC's 3-sigma mismatch offset, both from the bench's own runs (the clean-clone CI run of commit 6bf2d18) | met (tt 12.59 = 5.17 + 7.43, ss 17.05 = 6.29 + 10.76, ff 8.57 = 3.38 + 5.19) |
+| power | <= 32 mW | 1.60 mW | ff | bench loop, transistor run: supply of the analog blocks, the output buffer into 20 fF and the kit buffers of the controls (logic not included; its flow's figure is 1.21 mW at a stated activity) (the clean-clone CI run of commit 6bf2d18) | met (tt 1.33, ss 1.17) |
+| power_stretch | <= 25 mW | 1.60 mW | ff | as power | stretch, met (tt 1.33, ss 1.17) |
+| lock_tt | >= 1 | 1 | tt | bench loop: the settling run locks (lock at 180 ns) and holds; the transistor run, started in lock with the offset of five TDC steps at its first update (the divider's restart error measured by a short first run and taken off), counts 24 in ten divisions and corrects on the analog: the ring's gain over fine + dith within 0.7 to 1.3 of K_f, every code change the ring's own way, div - ref toward zero (tt: offset early, div - ref -35.9 -> -9.9 ps, ring gain 1.042 of K_f, dither unit 1.026, counts 24 to 24, locked 1; the clean-clone CI run of commit 6bf2d18) | met |
+| lock | >= 1 | 1 | all | as lock_tt at every corner (ss: offset late, div - ref 50.8 -> -2.4 ps, ring gain 1.001 of K_f, dither unit not read (no pair of intervals differing in dith alone), counts 24 to 24, locked 1; ff: offset late, div - ref 28.4 -> -2.9 ps, ring gain 1.009 of K_f, dither unit 1.023, counts 24 to 24, locked 1) | met |
+| model_settle | <= 20 % | 4 % | ss | bench loop: the model's task step from the settling run's start against the settling run, time to 2 TDC steps of the TDC's zero as the run reads it (tt 52 against 52 ns, ss 104 against 100 ns, ff 48 against 48 ns; the clean-clone CI run of commit 6bf2d18) | met |
+| model_overshoot | <= 20 % | 4.23 % | ss | as model_settle, overshoot past the same final value (tt 0.83 % (model 30.4 ps against 30.2), ss 4.23 % (model 53.8 ps against 51.6), ff 0.86 % (model 14.1 ps against 14.0)) | met |
+| logic_failures | <= 0 | 0 | | bench logic: the logic's self-checking bench around the model (model; the clean-clone CI run of commit 6bf2d18); one case, cold_ss, is a listed miss (logic-listed-misses in signoff/pending) | met |
+| logic_cases | >= 6 | 44 | | as logic_failures: cold starts at tt, ss, ff (typed-in and measured files, ss with doubled wires, ff with a short TDC step), cold start at N = 12, hand-overs after 24 -> 12 and 12 -> 24, two calibrations that can't succeed (the failed reading clamped), N = 11 and 25 refused, loss of lock and recovery, a preset start, RECAL, NORM_OFF, EN and HOLD in every normalisation state and phase of the second K_c/K_f point, CTRL at RECAL's clear, the gear on a new N's gains, the gains over N, the band search's moves, residual and counter wrap, a long step in one window, the gear at small g_f (ss with doubled wires, GF 16), the first counter window after reset on frequency, a failed M keeping q16, HOLD in the second point's average; and the control writes' sweep, 828 cases, 1 listed miss (logic-hold-held-output in signoff/pending) | met |
 | reset_unknown | <= 0 | 0 | | bench reset: Icarus, every input unknown before reset | met |
-| flow_setup | >= 0 ns | +0.442 ns | slow | bench flow: the logic through the kit's stock OpenROAD flow (flow/run.sh, asap7 LVT, SS and FF with a 5 % derate), OpenSTA on the routed design and its RCX parasitics, report_checks -corner slow / fast (the last run) | met (fast +1.067 ns; +0.386 ns at the slow corner after the tree; -1.286 ns before the logic's rework, doc/failures/flow-setup-slow-corner.md) |
-| flow_hold | >= 0 ns | +0.031 ns | fast | as flow_setup | met (slow +0.062) |
+| flow_setup | >= 0 ns | +0.268 ns | slow | bench flow: the logic through the kit's stock OpenROAD flow (flow/run.sh, asap7 LVT, SS and FF with a 5 % derate), OpenSTA on the routed design and its RCX parasitics, report_checks -corner slow / fast (the clean-clone CI run of commit 6bf2d18) | met (fast +1.064 ns; +0.229 ns at the slow corner after the tree) |
+| flow_hold | >= 0 ns | +0.036 ns | fast | as flow_setup | met (slow +0.070) |
 | flow_violations | <= 0 | 0 | | as flow_setup: detailed route's DRC count 0 and check_antennas 0 (the asap7 tech LEF has no antenna rules, so that count checks nothing) | met |
-| tdc_zero (own, R5) | 16 +- 0.5 | 16.22 | ss | bench tdc, tdc_transfer (schematic) | met (tt 16.15, ff 15.96) |
-| div_count (own) | 1 | 1 | all | bench divider, div_count at or above the corner's top DCO frequency (10.2 / 7.8 / 12.2 GHz; schematic) | met |
-| div_restart (own, R3) | +-0.5 T_dco | -0.385 | ff | bench divider, div_restart, N = 12, 15, 16, 24, releases taken by either ck polarity (schematic) | met (tt -0.363, ss -0.326); a window under 1 ps wide at the falling aperture read +0.726 in sweeps: mended since this run (sel frozen as hold falls; release sweep of 150 releases a corner, worst +0.435 at ss, schematic with junction areas, doc/runs/divider-release-sweep.md; not yet in a whole run) |
-| div_fmax_margin (own, R40) | >= 1.1 | 1.66 | ff | bench model: the divider bench's top count frequency (counts checked up to a wrong one: 14.67 / 11.04 / 17.83 GHz) over bench dco's f_high, both at the corner (signoff sim at tt, ss, ff, 2026-12-22, schematic with junction areas; not yet in a whole run) | met (tt 1.67, ss 1.67) |
-| outbuf_duty (own) | 45..55 % | 48.75 % | ss | bench outbuf (schematic), 6 GHz into 20 fF | met (tt 49.57, ff 49.87) |
+| tdc_zero (own, R5) | 16 +- 0.5 | 16.22 | ss | bench tdc, tdc_transfer (schematic, the TDC without junction areas) | met (tt 16.15, ff 15.96) |
+| div_count (own) | 1 | 1 | all | bench divider, div_count at the count clock at or above the corner's top DCO frequency (9.3 / 7.0 / 11.3 GHz; schematic) | met |
+| div_restart (own, R3) | +-0.5 T_dco | +0.387 | ss | bench divider, div_restart, N = 12, 15, 16, 24, releases taken by either ck polarity at the apertures the bench measures (rise 38.25 / 51.25 / 30.75 ps, fall 30.75 / 40.75 / 24.75 ps at tt / ss / ff; schematic) | met (tt -0.337, ff -0.365); the release sweep of 150 releases a corner across both apertures: worst +0.435 at ss (make divider-sweep, doc/runs/divider-release-sweep.md, not this run) |
+| div_fmax_margin (own, R40) | >= 1.1 | 1.54 | ff | bench model: the divider bench's top count frequency (counts checked up to a wrong one: 14.67 / 11.04 / 17.83 GHz) over bench dco's f_high, both at the corner (schematic) | met (tt 1.56, ss 1.57) |
+| outbuf_duty (own) | 45..55 % | 48.50 % | ss | bench outbuf (schematic), 6 GHz into 20 fF | met (tt 49.46, ff 49.82) |
+| fine_dnl (own, R37) | +-0.15 | +0.138 | ss | bench dco, run dco_fine_steps at the 6 GHz code: fine0, fine1, fine2 and dith each stepped alone against their weight times the local K_f (1.11, 1.05, 1.03, 1.14 at ss; schematic) | met (tt +0.018, ff +0.011) |
 
 ## The design as built, against the plan
 
@@ -360,25 +363,26 @@ bench's own folder:
   co-simulation wrapper (LOCKED, the corner's preset coarse code, the integrator at the lock
   point's fine word), the ring and the held divider by .ic, and the reference's first edge is
   placed on the ring's edges from a short first run so that the divider's release is taken
-  mid-window; from its second edge the reference puts in an offset of 4 TDC steps (div late at
-  tt and ff, early at ss); two updates are blanked and ten follow (12.05 reference cycles). It
-  gives the count of each division, the correction judged on the analog (the ring's mean
-  frequency between code arrivals against fine + dith, its gain over K_f within 0.7 to 1.3; every
-  change of code moving the ring its own way; div - ref moving from its offset toward zero), the
-  spur and the power. The fine bus reversed in its deck (make fine-reversed) reads locked 0.
-In the last run the registers from the model's cold start were GF 127 / 62 / 205, KCKF 89 / 95 /
-89 and M24 186 / 133 / 239 (1/8 code) at tt / ss / ff. The transistor run's div - ref went
-28.8 -> 0.8 ps at tt, -30.1 -> -11.0 at ss and 21.8 -> 11.4 at ff over its ten updates, every
-code change the right way; the ring's gain over fine + dith read 0.69, 0.57 and 1.02 of K_f, and
-the dither unit alone 0.40, 0.17 and 0.49: near the lock point the fine row's small bits move the
-ring less than the 64-LSB K_f that the loop and its model use (lock_tt and lock in
-signoff/pending; doc/failures/loop-correction-by-construction.md). The preset codes for 6.0 GHz
-from the local runs: n = 15, fine 88 at tt (6.013 GHz measured); 23, 105 at ss (6.007); 10, 160
-at ff (6.028); K_c/K_f from the central coarse step 89, 95, 90. Solver settings: trap in both
-runs, gmin 1e-10, the logic's input bridges with a switching band (0.35 to 0.65 vdd); the
-settling run at a 5 ps largest step, the transistor run at 3 ps. The transistor run at ff goes
-through from the bench's start and with the reference 1 ps later, but stops on its time step with
-the offset of the other sign (loop-ff-timestep in signoff/pending; doc/failures/loop-ff-timestep.md).
+  mid-window, the same first run's ring frequency at the held code setting the lock point; a
+  second short run reads the divider's restart error, and from its second edge the reference puts
+  in the offset less that error, so that the first update sees five TDC steps (div early at tt,
+  late at ss and ff); two updates are blanked and ten follow (12.05 reference cycles). It gives
+  the count of each division, the correction judged on the analog (the ring's mean frequency
+  between code arrivals against fine + dith, its gain over K_f within 0.7 to 1.3 from three levels
+  or more; every change of code moving the ring its own way; div - ref moving from its offset
+  toward zero), the spur and the power. The fine bus reversed in its deck (make fine-reversed)
+  read locked 0 (not rerun on this design).
+In the last run the registers from the model's cold start were GF 133 / 58 / 250, KCKF 72 / 81 /
+67 and M24 183 / 135 / 235 (1/8 code) at tt / ss / ff, with cal_fail, nm_fail and lo_fail 0. The
+preset codes for 6.0 GHz from the sweep and a local run: n = 15, fine 101 at tt (6.027 GHz by the
+local law); 25, 151 at ss (6.011); 9, 143 at ff (6.047); the lock points from the first runs' rings
+89.46, 141.28 and 129.23; the restart errors +12.6, +29.2 and +3.5 ps. The transistor runs' figures
+are in the table above: every corner locked, the ring's gain over fine + dith 1.04 / 1.00 / 1.01
+of K_f. Solver settings: trap in both runs, gmin 1e-10, chgtol 1e-16, the logic's input bridges
+with a switching band (0.35 to 0.65 vdd); the settling run at a 5 ps largest step, the transistor
+run at 3 ps. The ff transistor run from four starts (make loop-ff-starts, doc/runs/loop-ff-starts.md,
+with the offset then of four steps): every start went through; div early moved the ring over two
+levels only and reads correction_ok 0 (loop-ff-start-early in signoff/pending).
 
 ## Block figures
 
@@ -386,28 +390,34 @@ Figures of the blocks measured while they were sized; each names the run that ma
 that the run was not recorded. The results above are the sign-off figures; these give the
 reasons for the sizes.
 
-DCO with bias and header in place (bench dco, runs dco_sweep and dco_6g, 3 ps steps):
+DCO with bias and header in place (bench dco, runs dco_sweep, dco_6g and dco_fine_steps, 3 ps
+steps; the clean-clone CI run of commit 6bf2d18; junction areas on every device):
 
-| corner | f_low | f_high | K_c, mean over the range | K_f near 6 GHz | least overlap | power at 6.0 GHz |
-|---|---|---|---|---|---|---|
-| tt | 1.92 GHz | 10.09 GHz | 238 MHz | 2.63 MHz (5.8 GHz) | 2.62 (n = 0) | 1.08 mW |
-| ss | 1.41 GHz | 7.72 GHz | 185 MHz | 1.75 MHz (5.8 GHz) | 2.44 (n = 0) | 0.91 mW |
-| ff | 2.32 GHz | 12.10 GHz | 284 MHz | 3.27 MHz (6.9 GHz) | 2.78 (n = 0) | 1.36 mW |
+| corner | f_low | f_high | K_c, mean over the range | K_f near 6 GHz | K_c / K_f over the codes | least overlap | power at 6.0 GHz |
+|---|---|---|---|---|---|---|---|
+| tt | 2.12 GHz | 9.40 GHz | 210 MHz | 2.85 MHz (n = 15) | 70.5 to 75.1 | 3.39 | 1.19 mW |
+| ss | 1.49 GHz | 7.05 GHz | 162 MHz | 1.69 MHz (n = 25) | 77.6 to 82.0 | 3.11 | 1.04 mW |
+| ff | 2.60 GHz | 11.56 GHz | 258 MHz | 4.17 MHz (n = 9) | 67.4 to 71.9 | 3.55 | 1.44 mW |
 
-- Along the range (bench dco, run dco_sweep): K_c 268 MHz at the bottom, 241 near 6 GHz, 204 at
-  the top (tt); K_f 2.75 MHz at the bottom, 2.63 near 6 GHz, 2.18 at the top (tt; 1.75 near
-  6 GHz at ss, 3.4 at ff), so the fine row spans 2.6 to 2.8 coarse steps along the whole range.
-  The dither tone at f_ref/2 from these K_f, 20 log(2 K_f T_ref / pi): -43.5 dBc at tt, -41.2
-  at ff.
-- Fine unit's data stack (scratch sweeps at n = 0 and 15, tt): two data devices gave K_f 3.8 MHz,
-  one 5.8 MHz.
+- Along the range (run dco_sweep): K_c 246 MHz at the bottom, 208 at n = 15, 165 at the top (tt);
+  K_f 3.49 MHz at the bottom, 2.85 at n = 15, 2.20 at the top (tt). The fine steps at the 6 GHz
+  code over their weight times the local K_f: fine0, fine1, fine2, dith 0.99, 0.99, 0.99, 1.02 at
+  tt, 1.11, 1.05, 1.03, 1.14 at ss, 1.00, 0.99, 1.00, 1.01 at ff (row fine_dnl). The dither tone
+  from the modulator as built, before the loop's high-pass: -39.8 / -44.4 / -36.5 dBc at tt / ss /
+  ff (dither-tone in signoff/pending). The cells compared and the carries before and after the
+  bits were spread: doc/runs/dco-fine-unit.md; with doubled wires at ss K_c / K_f 91 to 104.
+- Header drop 7 / 35 mV at the lowest / highest code (tt), 7 / 32 (ss), 8 / 39 (ff).
+- Fine unit's data stack, before the units carried their own wire loads (scratch sweeps at n = 0
+  and 15, tt, no junction areas): two data devices gave K_f 3.8 MHz, one 5.8 MHz; with each unit's
+  wire loads and junctions: doc/runs/dco-fine-unit.md.
 - Fine row with every bit on stage A->B, before the three large bits were spread over the three
   stages: K_f 5.9 MHz over the first 32 codes, 2.4 over all 255 (first-cut bench, run not
   recorded).
 - Start (run dco_start): the ring runs from its first edge, 0.13 ns at tt.
-- Size and cost: 945 devices (32 units x 26, base 18, fine row 15 groups x 5, taps 2 x 6, dummies
-  2 x 4); with bias, kit drivers and loads, about 1,000, run dco_start costs 14 s of one core a ns
-  at 3 ps steps.
+- Size: 32 units x 26 devices, base 18, the fine row 21 groups of 3 device lines (each of
+  multiplicity w, 256 unit stacks in all), taps 2 x 6, dummies 2 x 4 (the cost figure of run
+  dco_start, 14 s of one core a ns at 3 ps steps, is from before the junction areas and was not
+  measured again).
 
 Bias and header (bench dco; the run is named in each column):
 
@@ -443,16 +453,21 @@ Odd samplers' tail width against their sampling instant (aperture runs, tt):
 Divider:
 
 - First div edge after a restart, over N = 12, 15, 16, 24 and releases taken by either ck
-  polarity: -0.363 to +0.213 T_dco at tt, -0.326 to +0.293 at ss, -0.385 to +0.163 at ff (bench
-  divider, run div_restart, 2026-12-21). The release is taken by the first ck edge of either
-  polarity (a rising-edge and a falling-edge flop and a select latch, div retimed on the same
-  polarity), so the window is half a period wide. Before: one rising-edge flop with a fixed
-  reference delay, -0.75 to +0.75 T_dco (doc/failures/divider-restart-window.md holds the three
-  attempts).
-- Restart apertures from the ck source's step (bench divider, APERTURE and APERTURE_FALL):
-  rising 31.5 / 40.5 / 25.5 ps, falling 25.7 / 33.7 / 20.7 ps at tt / ss / ff; the loop's
-  transistor run places the reference mid-way between them.
-- ck to div: 17.1 / 22.3 / 13.9 ps; power 0.021 / 0.020 / 0.024 mW (bench divider, 2026-12-21).
+  polarity: -0.337 to +0.276 T_dco at tt, -0.290 to +0.387 at ss, -0.365 to +0.211 at ff (bench
+  divider, run div_restart, the clean-clone CI run of commit 6bf2d18). The release is taken by the
+  first ck edge of either polarity (a rising-edge and a falling-edge flop, a third flop c holding
+  "not a" at the last falling edge, and the select latch closed as hold falls, with a keeper on
+  b's stage-2 node), so the window is half a period wide and a release at the falling aperture is
+  no longer taken a period late (the release sweep in 0.25 ps steps, make divider-sweep,
+  doc/runs/divider-release-sweep.md: worst +0.783 / +0.880 / +0.726 T_dco before, +0.322 / +0.435
+  / +0.257 after; doc/failures/divider-restart-fall-late.md).
+- Restart apertures from the ck source's step, measured by the bench each run (a bisection at
+  N = 24 to 0.5 ps): rising 38.25 / 51.25 / 30.75 ps, falling 30.75 / 40.75 / 24.75 ps at tt / ss /
+  ff (the tables of 21 December held 31.5 / 40.5 / 25.5 and 25.7 / 33.7 / 20.7, before the
+  junction areas); the loop's transistor run places the reference mid-way between them.
+- Top count frequency, searched up to a wrong count: 14.67 / 11.04 / 17.83 GHz (N = 23 and 12).
+- ck to div: 20.8 / 27.4 / 16.7 ps; power 0.027 / 0.026 / 0.032 mW (bench divider); the bench runs 15 decks,
+  about 220 CPU s a corner.
 
 DCO noise (estimates: ngspice has no periodic noise analysis; bench model runs benches/dco_noise.py
 at tt and ss at the DCO bench's 6 GHz preset code, with bias, header, kit drivers and tap loads):
@@ -512,45 +527,30 @@ Runs outside CI; each page names its runs and commits.
 
 ngspice with the kit's BSIM-CMG models (OSDI) costs about 12 us a device evaluation and 3 to 4
 evaluations a time point (a 101-stage inverter ring at tt), so the closed loop is run as the
-specification allows, in two runs a corner. Both use trap with gmin 1e-10; the settling run with
-chgtol 1e-16 and a 5 ps largest step, the transistor run with chgtol 1e-15 and a 3 ps largest
-step (doc/failures/loop-solver-cost.md, loop-ff-timestep.md). The solver study of 2026-12-20
-(make solver-study, doc/runs/solver.md: every looser chgtol or step stopped the settling run or
-changed the transistor run's codes at tt) was not rerun on these settings. CPU seconds of each
-run's own ngspice, as the loop bench printed them in the last run (the clean-clone CI run of
-commit 28fcc58, eight cores busy, with the flow beside them):
+specification allows, in two runs a corner. Both use trap with gmin 1e-10 and chgtol 1e-16; the
+settling run a 5 ps largest step, the transistor run 3 ps (doc/failures/loop-solver-cost.md,
+loop-ff-timestep.md: with chgtol 1e-15 the transistor run stopped at ff at 17.743 ns). The solver
+study of 2026-12-20 (make solver-study, doc/runs/solver.md) was not rerun on these settings. CPU
+seconds of each run's own ngspice, as the loop bench printed them in the last run (the
+clean-clone CI run of commit 6bf2d18, eight cores busy):
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| block runs for the fits (local DCO runs), CPU s | 94 | 85 | 105 |
-| settling run: cycles, CPU s | 47.5, 550 | 49.5, 516 | 46.5, 541 |
-| transistor run (first run included; ten updates, 12.05 cycles), CPU s | 866 | 757 | 952 |
+| DCO runs for the fits (the sweep, a local run, the preset run), CPU s | 154 | 163 | 133 |
+| settling run: cycles, CPU s | 47.5, 567 | 63.5, 676 | 45.5, 563 |
+| transistor run (ten updates, 12.05 cycles), CPU s | 1,960 | 1,589 | 2,432 |
 
-The loop bench now runs every block deck of its fits itself (the TDC's transfer, aperture and
-20 mismatch seeds, the divider's runs); the table's runs are the same decks as before. The same
-runs took 1.6 to 1.9 times as long in the clean-clone runs of commits cca6622 and 0cb2058
-(2026-12-21 and 22: settling runs 915 to 1,061, transistor runs 952 to 1,271 CPU s), with the same
-figures; the cause is the machine (the same decks, no change to the analog blocks or the
-solver), not traced further. The model's 156-pair sweep takes 0.49 to 0.90 CPU s a corner.
-
-Two later clean-clone runs failed: commit 3b71146 (the fine units' inner nodes without wire loads: bench dco's sweep at ff stopped on its
-time step; reverted) and commit e077994 (the code of 28fcc58 but for one netlist comment, since put back: every spec figure the same,
-but the planted TDC fault's bench model at ss stopped on an ngspice error in dco_preset, cause not traced; 33.2 minutes wall, 182.5
-CPU minutes). The last green run (commit 28fcc58, 2026-12-22, a quiet machine) took 32.3 minutes wall and 177.5 CPU
-minutes on 8 cores, within both budgets; its verdict SIGNOFF OPEN: 23 of 25 spec items passed
-(25.9 minutes), the two others (lock_tt, lock) on the pending list, and the four planted faults
-were caught (5.2 minutes). The spec phase is set by bench loop at ff (22.7 minutes from its start
-3.2 minutes in), with bench loop at tt and ss at 22.5 and 20.6 minutes, bench model at 7.0 (tt),
-6.7 (ss) and 4.8 (ff) minutes (its three block chains side by side), and bench flow at 13.7
-minutes (its flow 13.3 minutes wall and 36.1 CPU minutes, detailed route on 6 threads). The run
-of commit 5365347 before it, the same figures on the same machine, took 36.0 minutes wall and
-193.2 CPU minutes (spec 26.7, faults 8.3): the same benches, so runs on this machine vary by
-about a tenth. The run of commit df1f59e (the transistor run then six updates long, bench model's
-block chains one after another) took 40.3 minutes wall and 205.3 CPU minutes (spec 25.1, faults
-13.8); the run of commit b089f25, whose benches still took each other's block runs from a cache,
-took 25.8 minutes wall and 146.7 CPU minutes (spec 19.4, faults 5.3): the cache's removal (design
-review R36) cost 14.5 minutes wall and 58.6 CPU minutes then. On a 2-core machine the last run's
-177.5 CPU minutes would take about 89 minutes at best, under CI's stop at 120.
+The last run (commit 6bf2d18, 2026-12-23) took 63.2 minutes wall and 279.0 CPU minutes on 8
+cores: SIGNOFF PASS, 27 of 27 spec items (55.0 minutes) and the four planted faults caught (6.9
+minutes). That is over the plan's 40 minutes and 180 CPU minutes (ci-budget in signoff/pending):
+the transistor run at chgtol 1e-16 costs about 2.4 times its cost at 1e-15 (1,600 to 2,400 CPU s
+a corner against 757 to 952 in the run of commit 28fcc58), the DCO bench's fine-steps run about
+140 CPU s a corner, and the divider's measured apertures and count search about 125 CPU s a
+corner in each of benches divider and model. On a 2-core machine its 279 CPU minutes would take
+about 140 minutes at best, past CI's stop at 120. The run of commit 28fcc58 before it took 32.3
+minutes wall and 177.5 CPU minutes (SIGNOFF OPEN, lock_tt and lock pending); the run of commit
+e077994 failed on a kit file that two runs of bench model rewrote side by side
+(doc/runs/e077994-dco-preset-rerun.md; mended).
 
 The whole transistor lock from reset (100 reference cycles) is `make lock-full`; it has not been
 run: at the transistor run's rate it takes two to three hours a corner.
