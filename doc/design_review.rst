@@ -556,9 +556,10 @@ figures from the model).
        (signoff sim, 2026-12-22, schematic): 1.67 at tt, 1.67 at ss, 1.66 at ff.
        tests/test_divider_search.py (the bisection and the search on known answers),
        tests/test_divider_sweep.py, tests/test_model_bench.py (the margin). The sweep at the crossing
-       ff_hot_low (scratch configuration): worst +0.307. Not run: the sweep at the other
-       crossings, at N other than 24 and with doubled wires; bench loop with the measured
-       apertures.
+       ff_hot_low (scratch configuration): worst +0.307. Bench loop places its reference by the
+       measured apertures (the clean-clone CI run of commit 6bf2d18: restart errors +12.6 / +29.2 /
+       +3.5 ps at tt / ss / ff). Not run: the sweep at the other crossings, at N other than 24 and
+       with doubled wires.
    * - R41
      - high
      - Verdicts followed the solver's path: the ff transistor run with div early stopped at 17.743

@@ -575,7 +575,10 @@ doc/plots/flow_layout.png (the last run's is the routed logic of its bench flow,
 report's image reduced); `make lock-full` runs the whole transistor lock (over 30 minutes a corner, not in
 CI); `make sizing` regenerates the sizing tables in doc/sizing; `make crossings` runs each block's
 shortest bench at the crossings of the ranges (doc/crossings.md); `make wire-study` runs the
-benches with every wire load doubled (doc/wire_study.md); both are outside CI.
+benches with every wire load doubled (doc/wire_study.md); `make loop-ff-starts` runs bench loop at ff
+from four starts of its transistor run (doc/runs/loop-ff-starts.md); `make divider-sweep` releases
+the divider's restart every 0.25 ps across both apertures at tt, ss and ff
+(doc/runs/divider-release-sweep.md); all four are outside CI.
 
 ## Tools the project needs
 
