@@ -149,14 +149,19 @@ def pwl(values, starts, vdd):
     return f"PWL({' '.join(points)})" if len(points) > 1 else f"DC {values[0] * vdd:.4f}"
 
 
-def deck_body(name, plan, vdd, max_step_ps=MAX_STEP_PS, meas=None):
-    """The deck of one run: bias, DCO, control drivers, tap loads, the ring's kick, transient, wrdata
-    (or, with meas, those measure commands in its place)."""
+def plan_starts(plan):
+    """The segments' start times (ns) of a plan, and its stop time (ns)."""
     starts, t = [], 0.0
     for seg in plan:
         starts.append(t)
         t += seg[4]
-    tstop = t
+    return starts, t
+
+
+def deck_body(name, plan, vdd, max_step_ps=MAX_STEP_PS, meas=None):
+    """The deck of one run: bias, DCO, control drivers, tap loads, the ring's kick, transient, wrdata
+    (or, with meas, those measure commands in its place)."""
+    starts, tstop = plan_starts(plan)
     kit = kitcells.write_cdl(KIT, spicelib.workdir() / "dco_kit.sp")
     lines = [".options method=trap klu rshunt=1e12",
              f".include {kit}",
@@ -324,7 +329,6 @@ FINE_BITS_STEPPED = (("fine0", 1), ("fine1", 2), ("fine2", 4), ("dith", 1))
 FINE_SETTLE_NS = 0.4    # vdd_dco after a change of the fine word (tau about 0.15 ns)
 FINE_SPAN_SETTLE_NS = 0.9   # after the jumps of 36 and 64 codes
 FINE_PERIODS = 8        # periods a train; six trains a segment
-FINE_DNL_LIMIT = 0.15   # row fine_dnl
 
 
 def fine_plan(n, m, corner):
@@ -391,7 +395,7 @@ def fine_steps(n, m, name="dco_fine_steps"):
     stepped bit, fine_dnl (the worst ratio less 1, signed), sec_fine}."""
     corner, vdd = spicelib.corner(), spicelib.param("vdd")
     plan, names = fine_plan(n, m, corner)
-    _, starts, _ = deck_body(name, plan, vdd)
+    starts, _ = plan_starts(plan)
     # the phases swing 0..vdd_dco (6 to 33 mV under vdd): their crossings of a fixed level near its middle
     body, _, _ = deck_body(name, plan, vdd, meas=fine_meas(names, plan, starts, (vdd - 0.02) / 2))
     required = [f"t_{s}_{ph}{key}" for s in names for ph in "abc" for key in "rf"]

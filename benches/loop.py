@@ -1075,7 +1075,7 @@ def place_frequency(edges, t_from, t_to):
     if len(inside) < 9:
         raise ValueError(f"place_frequency: {max(len(inside) - 1, 0)} periods between {t_from * 1e9:.2f} and "
                          f"{t_to * 1e9:.2f} ns, 8 needed")
-    return (len(inside) - 1) / (inside[-1] - inside[0])
+    return measure.frequency(inside)
 
 
 OFFSET_STEPS = 5        # the transistor run's phase offset at its first update, TDC steps: with 4 at tt (g 0.26) the loop moved the ring over two levels only, too few for its gain (2026-12-22)
