@@ -90,11 +90,9 @@ Nnbe3 rc1 vdd vss     vss     nmos_lvt l=20n nfin=44
 + asej=2.97e-14 adej=2.0196e-14 psej=2426n pdej=1222n
 
 * FINE ROW
-* Every bit of 4 LSB or more spread over all three stages: on one edge alone the full span
-* saturates that edge at the bottom of the range, and bits on one stage move the ring about 10 %
-* less a fin than spread ones (phase a carries their data gates), which made the carries of the
-* low five bits 4 LSB short (95 + dith -> 96 at tt, a scratch run of 2026-12-22). The two small
-* bits and the dither unit on one stage each: at most 4 LSB on one stage.
+* Bits of 4 LSB and more spread over the three stages: one stage alone saturates at the bottom of
+* the range, and its fins move the ring less than spread ones (the carries short). fine1, fine0 and
+* dith on one stage each.
 Xf7a vss fine7 a b dco_fine w=43
 Xf7b vss fine7 b c dco_fine w=43
 Xf7c vss fine7 c a dco_fine w=42
