@@ -17,6 +17,9 @@ Runs (decks and logs in $SIGNOFF_DIR):
                   running on across the code changes; each segment waits for vdd_dco to settle,
                   then counts whole periods of the ring's phases a, b, c (1.3 estimated periods)
   dco_6g          a short transient at the preset code of 6.0 GHz: its frequency and the power
+  dco_shape_<n>   beside it, at the coarse codes of 3.0 and 6.0 GHz (fine 128 nearest), the fine word
+                  through 0, 32, .. 224, 255: the row's large-signal shape, which the chord K_f
+                  (fine 0 -> 255) does not show, for the loop model's law
   dco_start       (only with "start [STEP_PS]") the DCO with bias at the preset code DCO_PRESET,
                   .tran 1p 10n 0 3p without uic: the first edge, the frequency after 2 ns, CPU
                   seconds per ns (the closed-loop deck's cost)
@@ -30,6 +33,9 @@ Figures (stdout, "name = value"):
   overlap_n<N>, kc_n<N>_mhz, kf_n<N>_mhz   the same at each tested code N
   f_n<N>_ghz     the frequency at each coarse code measured at fine 0
   power_mw       vdd current (DCO, bias, header) x vdd at the preset code of 6.0 GHz (run dco_6g)
+  fine_shape_n<N>_g<m>   g(m) = (f(m) - f(0)) / (f(255) - f(0)) at code N (runs dco_shape); with
+                 fine_shape_n<N>_inl, the largest |g - m/255|, fine_shape_n<N>_kf_lo_mhz and _kf_hi_mhz,
+                 the local K_f over the first and the last 32 codes, and fine_shape_inl, the worst inl
   fit_*          the behavioural model's parameters (model/dco_beh.sp), least squares over the
                  sweep's 16 points, with its rms and largest error
   preset_n, preset_fine   the code of 6.0 GHz (fine in 64..191, nearest 128) from the sweep's own
@@ -409,6 +415,97 @@ def fine_steps(n, m, name="dco_fine_steps"):
     return fig
 
 
+# ---------------------------------------------------------------- the fine row's shape
+#
+# Run dco_shape_<n>: at coarse code n the fine word through SHAPE_FINES, dith 0, each segment held
+# SHAPE_SETTLE_NS for vdd_dco and then SHAPE_PERIODS estimated periods counted as the sweep counts
+# them. It gives the row's large-signal shape, g(m) = (f(m) - f(0)) / (f(255) - f(0)), which the
+# sweep's chord K_f (fine 0 -> 255) cannot show, at the codes where N = 12 and N = 24 sit
+# (SHAPE_TARGETS_GHZ, the code whose fine span holds the frequency nearest its middle).
+
+SHAPE_FINES = (0, 32, 64, 96, 128, 160, 192, 224, FINE_MAX)
+SHAPE_TARGETS_GHZ = (3.0, 6.0)
+SHAPE_SETTLE_NS = 0.4   # vdd_dco after a step of 32 codes (tau about 0.15 ns)
+SHAPE_PERIODS = 2.3     # two whole periods of every train
+
+
+def shape_code(f0, kf, f_ghz):
+    """The coarse code whose fine span (fine 0 .. 255 on the law f0(n) + kf(n) m, GHz and MHz) holds
+    f_ghz nearest its middle; the nearer code to the bottom on a tie."""
+    return min(range(UNITS + 1), key=lambda n: (abs(f0(n) + kf(n) * 1e-3 * PRESET_MID - f_ghz), n))
+
+
+def shape_plan(n, corner, fines=SHAPE_FINES):
+    """Segments (n, fine, 0, settle_ns, length_ns) of run dco_shape at coarse code n."""
+    if not 0 <= n <= UNITS or len(fines) < 3 or fines[0] != 0 or fines[-1] != FINE_MAX:
+        raise ValueError(f"shape_plan: code {n} or fine codes {fines} (0 first, {FINE_MAX} last)")
+    if any(b <= a for a, b in zip(fines, fines[1:])):
+        raise ValueError("shape_plan: the fine codes must rise")
+    plan = []
+    for k, m in enumerate(fines):
+        settle = SETTLE_START_NS if k == 0 else SHAPE_SETTLE_NS
+        plan.append((n, m, 0, settle, settle + SHAPE_PERIODS / f_estimate_ghz(n, m, corner)))
+    return plan
+
+
+def shape_of(fines, f_hz):
+    """The row's shape from its frequencies at fine codes `fines` (0 first, 255 last): (g at each
+    code, (f(0), f(255)), the local K_f (Hz a code) between neighbouring codes, the largest
+    |g - m/255|). Raises on a garbled input or a span that is not positive."""
+    m = np.asarray(fines, dtype=float)
+    f = np.asarray(f_hz, dtype=float)
+    if m.ndim != 1 or m.shape != f.shape or len(m) < 3 or not np.all(np.isfinite(f)):
+        raise ValueError("shape_of: the fine codes and frequencies are missing, unequal or not finite")
+    if m[0] != 0 or m[-1] != FINE_MAX or np.any(np.diff(m) <= 0):
+        raise ValueError(f"shape_of: fine codes must rise from 0 to {FINE_MAX}")
+    span = f[-1] - f[0]
+    if not span > 0:
+        raise ValueError(f"shape_of: the fine span is not positive ({span / 1e6:.2f} MHz)")
+    g = (f - f[0]) / span
+    local = np.diff(f) / np.diff(m)
+    return g, (float(f[0]), float(f[-1])), local, float(np.max(np.abs(g - m / FINE_MAX)))
+
+
+def fine_shape(n, name=None):
+    """Run dco_shape_<n>: {n, fines, f_hz, g, local K_f (Hz) between neighbouring codes, inl (largest
+    |g - m/255|), cpu}."""
+    name = name or f"dco_shape_{n}"
+    plan = shape_plan(n, spicelib.corner())
+    seg, _, _, _, cpu, _ = _short_run(name, plan)
+    f = [s["f_ghz"] * 1e9 for s in seg]
+    g, _, local, inl = shape_of(SHAPE_FINES, f)
+    return {"n": n, "fines": list(SHAPE_FINES), "f_hz": f, "g": [float(x) for x in g],
+            "local_hz": [float(x) for x in local], "inl": inl, "cpu": cpu}
+
+
+def shape_runs(f0, kf, targets=SHAPE_TARGETS_GHZ):
+    """The shape runs at the codes of `targets` (one a code, side by side, one ngspice thread each),
+    in rising code order."""
+    from concurrent.futures import ThreadPoolExecutor
+    codes = sorted({shape_code(f0, kf, t) for t in targets})
+    with ThreadPoolExecutor(len(codes)) as pool:
+        return list(pool.map(fine_shape, codes))
+
+
+def shape_figures(shapes):
+    """Bench dco's figures of the shape runs: at each code n, fine_shape_n<n>_g<m> (g at each fine
+    code m but 0 and 255, the model's shape of the row), fine_shape_n<n>_inl (largest |g - m/255|,
+    a fraction of the span), fine_shape_n<n>_kf_lo_mhz and _kf_hi_mhz (the local K_f over the first
+    and the last step of codes), and fine_shape_inl, the largest inl over the codes."""
+    if not shapes:
+        raise ValueError("shape_figures: no shape run")
+    fig = {}
+    for s in shapes:
+        for m, g in zip(s["fines"][1:-1], s["g"][1:-1]):
+            fig[f"fine_shape_n{s['n']}_g{m}"] = g
+        fig[f"fine_shape_n{s['n']}_inl"] = s["inl"]
+        fig[f"fine_shape_n{s['n']}_kf_lo_mhz"] = s["local_hz"][0] / 1e6
+        fig[f"fine_shape_n{s['n']}_kf_hi_mhz"] = s["local_hz"][-1] / 1e6
+    fig["fine_shape_inl"] = max(s["inl"] for s in shapes)
+    fig["sec_shape"] = sum(s["cpu"] for s in shapes)
+    return fig
+
+
 def sweep_figures(seg, vdd):
     """The figures of run dco_sweep from its segments: range, coarse and fine steps, overlaps, the
     header's drop and f at fine 0 at each code (f_n<N>_ghz, kf_n<N>_mhz: the DCO's law for the model)."""
@@ -435,9 +532,10 @@ def sweep_figures(seg, vdd):
     return fig
 
 
-def measure(fine=True):
+def measure(fine=True, shape=True):
     """The DCO's figures at this corner, as a dict (runs dco_bias, dco_bias_start, dco_sweep, dco_6g,
-    and with fine, dco_fine_steps at the preset code beside dco_6g)."""
+    with fine, dco_fine_steps at the preset code, and with shape, dco_shape at the codes of 3 and
+    6 GHz, beside dco_6g)."""
     corner, vdd = spicelib.corner(), spicelib.param("vdd")
     op = bias_op()
     fig = {"bias_iref_ua": op["rs"] / (4e3 * spicelib.param("res_scale")) * 1e6,
@@ -454,15 +552,17 @@ def measure(fine=True):
                 "preset_n": n6, "preset_fine": m6})
     # the code of 6.0 GHz: power there, and the fit checked
     plan6 = [(n6, m6, 0, SETTLE_START_NS, SETTLE_START_NS + 3 / F_TARGET_GHZ)]
-    if fine:
-        from concurrent.futures import ThreadPoolExecutor
-        with ThreadPoolExecutor(2) as pool:
-            job6 = pool.submit(run_plan, "dco_6g", plan6, vdd)
-            job_fine = pool.submit(fine_steps, n6, m6)
-            (seg6, cpu6, t6), fine_fig = job6.result(), job_fine.result()
-        fig.update(fine_fig)
-    else:
-        seg6, cpu6, t6 = run_plan("dco_6g", plan6, vdd)
+    # side by side, one ngspice thread each: the 6 GHz run, the fine steps there, the row's shape
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(3) as pool:
+        job6 = pool.submit(run_plan, "dco_6g", plan6, vdd)
+        job_fine = pool.submit(fine_steps, n6, m6) if fine else None
+        job_shape = pool.submit(shape_runs, f0, kf) if shape else None
+        seg6, cpu6, t6 = job6.result()
+        if job_fine:
+            fig.update(job_fine.result())
+        if job_shape:
+            fig.update(shape_figures(job_shape.result()))
     s6 = seg6[0]
     fig["f_preset_ghz"] = s6["f_ghz"]
     fig["preset_error_mhz"] = (s6["f_ghz"] - F_TARGET_GHZ) * 1e3

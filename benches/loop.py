@@ -374,7 +374,6 @@ def dco_fit():
     seg_sweep, seconds, _ = dco.run_plan("dco_sweep", dco.sweep_plan(spicelib.corner()), vdd)
     cpu.append(seconds)
     sweep = dco.sweep_figures(seg_sweep, vdd)
-    law = model.dco_law(sweep)
     f0s, kfs = dco.local_law(seg_sweep)
     first, _ = dco.preset(f0s, kfs, N_DIV * F_REF / 1e9)
 
@@ -382,12 +381,20 @@ def dco_fit():
         seg, seconds = dco.local_run(n, name=f"dco_local_{n}")
         cpu.append(seconds)
         return seg
-    n, m, seg, count = find_preset(run, first)
-    preset_seg, code_delay, seconds = dco.preset_run(n, m)
+    # the fine row's shape at the codes of 3 and 6 GHz (the cold start's law), beside the local runs
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(1) as pool:
+        shapes = pool.submit(dco.shape_runs, f0s, kfs)
+        n, m, seg, count = find_preset(run, first)
+        preset_seg, code_delay, seconds = dco.preset_run(n, m)
+        shape_fig = dco.shape_figures(shapes.result())
+    cpu.append(shape_fig["sec_shape"])
+    law = model.dco_law(dict(sweep, **shape_fig))
     p, kc = behavioural_law(seg, preset_seg, n, m)
     fig = {"f_preset_ghz": dco.model_f_ghz(p, n, m), "local_runs": count, "local_cpu_s": sum(cpu) + seconds,
            "code_delay_measured_ps": code_delay * 1e12,
            "kc_mhz": kc, "kf_mhz": p["kf"], "kckf_min": sweep["kckf_min"], "kckf_max": sweep["kckf_max"],
+           "fine_shape_inl": shape_fig["fine_shape_inl"],
            "f_high_ghz": sweep["f_high_ghz"]}
     return fig, p, n, m, max(1, round(kc / p["kf"])), dco.model_latency(code_delay), law
 
@@ -683,21 +690,24 @@ def step_params(p, preset_n, code_delay_s, div_delay_s, tdc_fig, shift_s=0.0, la
               "dco_f0_hz": [p["f0"] * 1e9, p["k1"] * 1e6, p["k2"] * 1e3, p["k3"]],
               "dco_kf_n": [preset_n - 1, preset_n, preset_n + 1], "dco_kf_hz": [p["kf"] * 1e6] * 3,
               "dco_span_n": [preset_n - 1, preset_n + 1],
+              "dco_shape_n": [preset_n], "dco_shape_m": [0, 128, 255], "dco_shape_g": [0.0, 128 / 255, 1.0],
               "code_delay_s": code_delay_s, "div_delay_s": div_delay_s, "div_restart_frac": 0.0,
               "tdc_step_s": tdc_fig["tdc_step_ps"] * 1e-12, "tdc_zero_code": tdc_fig["tdc_zero_code"],
               "tdc_offset_s": 0.0, "dco_pn_dbc_1mhz": None, "dco_flicker_corner_hz": None}
     comments = {"dco_f0_hz": "the settling run's behavioural DCO (local runs)", "dco_kf_hz": "its one fine gain",
-                "dco_span_n": "the local run's codes",
+                "dco_span_n": "the local run's codes", "dco_shape_g": "linear, as the behavioural DCO's fine row",
                 "code_delay_s": "measured: fine step at the preset code", "div_delay_s": "run div_count",
                 "div_restart_frac": "not measured here: the step takes the first edge's phase from the run",
                 "tdc_zero_code": "not used: the thresholds below give the transfer",
                 "tdc_offset_s": "none: the thresholds carry it", "dco_pn_dbc_1mhz": "none: the settling run's devices are silent in transient",
                 "dco_flicker_corner_hz": "none: as the settling run"}
     if law is not None:
-        values.update({key: law[key] for key in ("dco_f0_hz", "dco_kf_n", "dco_kf_hz", "dco_span_n")})
+        values.update({key: law[key] for key in ("dco_f0_hz", "dco_kf_n", "dco_kf_hz", "dco_span_n", "dco_shape_n",
+                                                 "dco_shape_m", "dco_shape_g")})
         comments.update({"dco_f0_hz": f"run dco_sweep, fine 0: the cubic over codes {law['dco_span_n'][0]} .. "
                                       f"{law['dco_span_n'][1]}, largest error {law['fit_max_hz'] / 1e6:.1f} MHz",
-                         "dco_kf_hz": "run dco_sweep: fine 0 -> 255", "dco_span_n": "the cubic's fitted codes"})
+                         "dco_kf_hz": "run dco_sweep: fine 0 -> 255", "dco_span_n": "the cubic's fitted codes",
+                         "dco_shape_g": "runs dco_shape: g(m) = (f(m) - f(0)) / (f(255) - f(0)), a row for each code"})
     where = "run tdc_transfer" if shift_s == 0 else f"run tdc_transfer, shifted {shift_s * 1e12:+.3f} ps as the settling run reads them"
     return (model.params_text(values, comments) + f"# the TDC's thresholds (s), tap k reading 1 when div - ref > th[k]: {where}\n"
             + "tdc_thresholds_s = " + " ".join(f"{t:.9e}" for t in th) + "\n")

@@ -4,7 +4,7 @@ cold start, N-to-N sweep, bandwidth, dither tones and jitter.
     /usr/bin/python3 benches/model.py     (as signoff's command bench "model", every block in its cells)
 
 Runs (decks and logs in $SIGNOFF_DIR), three chains side by side, one ngspice thread each:
-  the DCO bench (benches/dco.py: dco_bias, dco_bias_start, dco_sweep, dco_6g), then dco_preset at
+  the DCO bench (benches/dco.py: dco_bias, dco_bias_start, dco_sweep, dco_6g, dco_shape), then dco_preset at
   its preset code (a fine step of 64 LSB across it: the code's latency, measured) and beside it, at
   tt and ss, the DCO noise bench at that code (benches/dco_noise.py: dco_isf, dco_noise; the jitter rows
   are at tt and ss only, so at ff it is skipped, and said so on stderr);
@@ -13,7 +13,10 @@ Runs (decks and logs in $SIGNOFF_DIR), three chains side by side, one ngspice th
 From them model.params (the model's parameter file) in $SIGNOFF_DIR:
   dco_f0_hz      f at fine 0 along the coarse code, a cubic in the units on, least squares over
                  the sweep's fine-0 points between 3 and 6 GHz and the nearest one outside each end
-  dco_kf_n/_hz   K_f where the sweep measured it (fine 0 -> 255 at codes 0, 7, 15, 23, 31)
+  dco_kf_n/_hz   K_f where the sweep measured it (fine 0 -> 255 at codes 0, 7, 15, 23, 31): the chord
+  dco_shape_*    the fine row's shape g(m) at the codes of 3 and 6 GHz (runs dco_shape, beside dco_6g):
+                 f(n, m) = f0(n) + 255 K_f(n) g(n, m), g linear between the measured fine codes and
+                 codes, held beyond the codes
   code_delay_s   measured: the equivalent delay of a fine step of 64 LSB across the preset code, from
                  the control source's step through its kit driver (dco.equivalent_delay)
   div_delay_s    the divider's ck-to-div delay; div_restart_frac its worst restart error (signed)
@@ -49,6 +52,7 @@ ROOT = Path.cwd()
 MODEL = ROOT / "build" / "model" / "adpll_model"
 F_REF = 250e6
 UNITS = 32
+FINE_MAX = 255
 LAW_RANGE = (3.0e9, 6.0e9)    # the outputs N x 250 MHz, N = 12..24
 LAW_POINTS = 5                # fine-0 points of the cubic at least (four coefficients and one to spare)
 SEED = 1                      # fixed seed of the model's cold start and sweep
@@ -78,7 +82,8 @@ def task_of(name):
 
 # The parameter file's keys in order: (key, number of values, may be none)
 KEYS = [("corner", 1, False), ("f_ref_hz", 1, False), ("units", 1, False), ("dco_f0_hz", 4, False),
-        ("dco_kf_n", None, False), ("dco_kf_hz", None, False), ("dco_span_n", 2, False), ("code_delay_s", 1, False),
+        ("dco_kf_n", None, False), ("dco_kf_hz", None, False), ("dco_span_n", 2, False),
+        ("dco_shape_n", None, False), ("dco_shape_m", None, False), ("dco_shape_g", None, False), ("code_delay_s", 1, False),
         ("div_delay_s", 1, False), ("div_restart_frac", 1, False), ("tdc_step_s", 1, False),
         ("tdc_zero_code", 1, False), ("tdc_offset_s", 1, False), ("dco_pn_dbc_1mhz", 1, True),
         ("dco_flicker_corner_hz", 1, True)]
@@ -122,10 +127,34 @@ def law_points(f0, f_range=LAW_RANGE, least=LAW_POINTS):
     return [pts[i] for i in sorted(take)]
 
 
+def shape_points(fig):
+    """The fine row's shape from the DCO bench's figures fine_shape_n<n>_g<m> (runs dco_shape):
+    (codes n rising, fine codes m from 0 to 255, g as one row a code, each from 0 at m = 0 to 1 at
+    255). Every code must have the same fine codes. Raises on none, a value not finite or a gap."""
+    rows = {}
+    for k, v in fig.items():
+        m = re.fullmatch(r"fine_shape_n(\d+)_g(\d+)", k)
+        if m:
+            if not math.isfinite(v):
+                raise ValueError(f"shape_points: {k} is not finite")
+            rows.setdefault(int(m[1]), {})[int(m[2])] = float(v)
+    if not rows:
+        raise ValueError("shape_points: no shape of the fine row (fine_shape_n<n>_g<m>)")
+    fines = sorted(next(iter(rows.values())))
+    if any(sorted(r) != fines for r in rows.values()):
+        raise ValueError("shape_points: the codes' shapes are at different fine codes")
+    if not fines or fines[0] <= 0 or fines[-1] >= FINE_MAX:
+        raise ValueError(f"shape_points: the shape's fine codes must lie inside 0 .. {FINE_MAX}")
+    codes = sorted(rows)
+    return codes, [0] + fines + [FINE_MAX], [[0.0] + [rows[n][m] for m in fines] + [1.0] for n in codes]
+
+
 def dco_law(fig):
     """The model's DCO law from the DCO bench's figures: {dco_f0_hz: [a0..a3] (Hz, n in units),
-    dco_kf_n, dco_kf_hz, fit_max_hz (the cubic's largest error over its points)}."""
+    dco_kf_n, dco_kf_hz (the chord, fine 0 -> 255), dco_shape_n, dco_shape_m, dco_shape_g (the
+    row's shape, g rows in order of n), fit_max_hz (the cubic's largest error over its points)}."""
     f0, kf = sweep_points(fig)
+    shape_n, shape_m, shape_g = shape_points(fig)
     if len(kf) < 2:
         raise ValueError("dco_law: K_f measured at fewer than two coarse codes")
     pts = law_points(f0)
@@ -142,13 +171,29 @@ def dco_law(fig):
     if codes[0] > span[0] + 1 or codes[-1] < span[1] - 1:
         raise ValueError(f"dco_law: K_f measured at {codes[0]} .. {codes[-1]}, short of the law's span {span[0]} .. {span[1]}")
     return {"dco_f0_hz": [float(c) for c in coef], "dco_kf_n": codes, "dco_kf_hz": [kf[c] for c in codes],
-            "dco_span_n": span, "fit_max_hz": float(np.max(np.abs(a @ coef - f)))}
+            "dco_span_n": span, "dco_shape_n": shape_n, "dco_shape_m": shape_m,
+            "dco_shape_g": [g for row in shape_g for g in row], "fit_max_hz": float(np.max(np.abs(a @ coef - f)))}
+
+
+def shape_g(law, n, m):
+    """The row's shape at n units and fine code m (fine + dith, 0 .. 256): linear in m between the
+    measured codes (past 255 on the last step's slope), linear in n between the shape's codes and
+    held beyond them, as model/params.cpp takes it."""
+    codes, fines = law["dco_shape_n"], law["dco_shape_m"]
+    rows = np.reshape(law["dco_shape_g"], (len(codes), len(fines)))
+
+    def at(row):
+        if m <= fines[-1]:
+            return float(np.interp(m, fines, row))
+        return float(row[-1] + (row[-1] - row[-2]) / (fines[-1] - fines[-2]) * (m - fines[-1]))
+    g = [at(row) for row in rows]
+    return float(np.interp(n, codes, g)) if len(codes) > 1 else g[0]
 
 
 def law_f(law, n, m=0):
-    """f (Hz) of the parameter file's DCO law at n units and fine code m."""
+    """f (Hz) of the parameter file's DCO law at n units and fine code m: f0(n) + 255 K_f(n) g(n, m)."""
     f = sum(c * n ** k for k, c in enumerate(law["dco_f0_hz"]))
-    return f + float(np.interp(n, law["dco_kf_n"], law["dco_kf_hz"])) * m
+    return f + float(np.interp(n, law["dco_kf_n"], law["dco_kf_hz"])) * FINE_MAX * shape_g(law, n, m)
 
 
 # ---------------------------------------------------------------- the parameter file
@@ -187,6 +232,8 @@ def params_text(p, comments=None):
         lines.append(line)
     if len(p["dco_kf_n"]) != len(p["dco_kf_hz"]):
         raise ValueError("params_text: dco_kf_n and dco_kf_hz differ in length")
+    if len(p["dco_shape_g"]) != len(p["dco_shape_n"]) * len(p["dco_shape_m"]):
+        raise ValueError("params_text: dco_shape_g is not one row of dco_shape_m's length for each dco_shape_n")
     return "\n".join(lines) + "\n"
 
 
@@ -276,7 +323,7 @@ def measure_blocks(noise=True):
     import tdc
 
     def dco_chain():
-        fig = dco.measure(fine=False)
+        fig = dco.measure(fine=False, shape=True)
         n, m = int(fig["preset_n"]), int(fig["preset_fine"])
         # the preset run and the noise runs both start from the sweep's preset code: side by side
         (_, delay, _), noise_fig = in_parallel(
@@ -294,7 +341,8 @@ def block_params(dco_fig, code_delay_s, tdc_fig, div_fig, noise_fig=None):
     law = dco_law(dco_fig)
     p = {"corner": spicelib.corner(), "f_ref_hz": F_REF, "units": UNITS,
          "dco_f0_hz": law["dco_f0_hz"], "dco_kf_n": law["dco_kf_n"], "dco_kf_hz": law["dco_kf_hz"],
-         "dco_span_n": law["dco_span_n"],
+         "dco_span_n": law["dco_span_n"], "dco_shape_n": law["dco_shape_n"], "dco_shape_m": law["dco_shape_m"],
+         "dco_shape_g": law["dco_shape_g"],
          "code_delay_s": code_delay_s, "div_delay_s": div_fig["div_delay_ps"] * 1e-12,
          "div_restart_frac": div_fig["restart_err_frac"], "tdc_step_s": tdc_fig["tdc_step_ps"] * 1e-12,
          "tdc_zero_code": tdc_fig["tdc_zero_code"], "tdc_offset_s": 0.0,
@@ -304,6 +352,7 @@ def block_params(dco_fig, code_delay_s, tdc_fig, div_fig, noise_fig=None):
         "dco_f0_hz": f"run dco_sweep, fine 0, codes {' '.join(str(n) for n, _ in law_points(sweep_points(dco_fig)[0]))}; "
                      f"largest error {law['fit_max_hz'] / 1e6:.1f} MHz",
         "dco_kf_hz": "run dco_sweep: fine 0 -> 255",
+        "dco_shape_g": "runs dco_shape: g(m) = (f(m) - f(0)) / (f(255) - f(0)), a row for each code",
         "code_delay_s": "measured: run dco_preset, fine step across the preset code",
         "div_delay_s": "run div_count", "div_restart_frac": "run div_restart: worst over N and phase",
         "tdc_step_s": "run tdc_transfer", "tdc_offset_s": "none beyond the zero code",
@@ -350,7 +399,7 @@ def main():
     for name, value in (("dco_fit_max_mhz", law["fit_max_hz"] / 1e6), ("code_delay_ps", delay * 1e12),
                         ("div_delay_ps", div_fig["div_delay_ps"]), ("div_restart_frac", div_fig["restart_err_frac"]),
                         ("tdc_step_ps", tdc_fig["tdc_step_ps"]), ("tdc_zero_code", tdc_fig["tdc_zero_code"]),
-                        ("dco_preset_n", dco_fig["preset_n"])):
+                        ("dco_preset_n", dco_fig["preset_n"]), ("dco_fine_shape_inl", dco_fig["fine_shape_inl"])):
         spicelib.figure(name, value)
     spicelib.figure("div_fmax_margin", fmax_margin(div_fig, dco_fig))
     for n, k in zip(law["dco_kf_n"], law["dco_kf_hz"]):

@@ -23,7 +23,7 @@ int code_for(const Params& p, double f, double* fine) {
     int best = 0;
     double bm = 1e9;
     for (int n = 0; n <= p.units; ++n) {
-        double m = (f - p.f0(n)) / p.kf(n);
+        double m = p.fine_for(n, f);
         if (std::fabs(m - 128) < std::fabs(bm - 128)) {
             bm = m;
             best = n;
@@ -34,8 +34,8 @@ int code_for(const Params& p, double f, double* fine) {
 }
 
 double kckf_at(const Params& p, int n, double m) {
-    auto ratio = [&](int a, int b) {   // a -> b = a + 1
-        return (p.f0(b) - p.f0(a) + (p.kf(b) - p.kf(a)) * m) / p.kf(b);
+    auto ratio = [&](int a, int b) {   // a -> b = a + 1: the fine codes at b that one unit is worth
+        return m - p.fine_for(b, p.f(a, m));
     };
     int up = std::min(n + 1, p.units), dn = std::max(n - 1, 0);
     double r1 = up > n ? ratio(n, up) : ratio(dn, n);

@@ -85,7 +85,8 @@ void Loop::update_f() {
     if (!(f_ > 0)) throw std::runtime_error("the DCO's frequency fell to zero or below");
 }
 
-// The DCO's law: f(n, m) = f0(n) + K_f(n) (fine + dith), n the matrix units on.
+// The DCO's law: f(n, m) = f0(n) + 255 K_f(n) g(n, m), m = fine + dith, n the matrix units on, K_f
+// the chord of the fine row and g its measured shape (Params::g).
 void Loop::apply_code(const Code& c) {
     code_ = c;
     int n = c.units();

@@ -20,6 +20,47 @@ double Params::kf(double n) const {
     return dco_kf_hz[i - 1] + u * (dco_kf_hz[i] - dco_kf_hz[i - 1]);
 }
 
+// The shape at one measured code (row i of shape_g) at fine code m: linear between the measured
+// codes; below 0 and past 255 on the first and the last step's slope.
+static double shape_row(const std::vector<double>& ms, const std::vector<double>& row, double m) {
+    size_t i = 1;
+    while (i + 1 < ms.size() && ms[i] < m) ++i;
+    double u = (m - ms[i - 1]) / (ms[i] - ms[i - 1]);
+    return row[i - 1] + u * (row[i] - row[i - 1]);
+}
+
+// Linear in n between the shape's codes, held beyond them.
+double Params::g(double n, double m) const {
+    if (shape_g.empty()) return m / 255;
+    if (n <= shape_n.front()) return shape_row(shape_m, shape_g.front(), m);
+    if (n >= shape_n.back()) return shape_row(shape_m, shape_g.back(), m);
+    size_t i = 1;
+    while (shape_n[i] < n) ++i;
+    double u = (n - shape_n[i - 1]) / (shape_n[i] - shape_n[i - 1]);
+    return (1 - u) * shape_row(shape_m, shape_g[i - 1], m) + u * shape_row(shape_m, shape_g[i], m);
+}
+
+double Params::kf_local(double n, double m) const {
+    if (shape_g.empty()) return kf(n);
+    // the slope of the step that m lies on (the upper one at a measured code)
+    size_t i = 1;
+    while (i + 1 < shape_m.size() && shape_m[i] <= m) ++i;
+    double a = shape_m[i - 1], b = shape_m[i];
+    return (f(n, b) - f(n, a)) / (b - a);
+}
+
+double Params::fine_for(double n, double f_hz) const {
+    if (shape_g.empty()) return (f_hz - f0(n)) / kf(n);
+    double lo = shape_m.front(), hi = shape_m.back();
+    if (f_hz <= f(n, lo)) return lo + (f_hz - f(n, lo)) / kf_local(n, lo);
+    if (f_hz >= f(n, hi)) return hi + (f_hz - f(n, hi)) / kf_local(n, hi - 1e-9);
+    for (int it = 0; it < 60; ++it) {      // f rises with m where the shape does (checked on reading)
+        double mid = (lo + hi) / 2;
+        (f(n, mid) < f_hz ? lo : hi) = mid;
+    }
+    return (lo + hi) / 2;
+}
+
 namespace {
 
 struct Field {
@@ -48,9 +89,10 @@ Params read_params(const std::string& path) {
     const std::set<std::string> known = {
         "corner", "f_ref_hz", "units", "dco_f0_hz", "dco_kf_n", "dco_kf_hz", "dco_span_n", "code_delay_s",
         "div_delay_s", "div_restart_frac", "tdc_step_s", "tdc_zero_code", "tdc_offset_s",
-        "dco_pn_dbc_1mhz", "dco_flicker_corner_hz", "tdc_thresholds_s"};
-    // keys that may be left out: the TDC's measured thresholds (without them, the uniform law)
-    const std::set<std::string> optional = {"tdc_thresholds_s"};
+        "dco_pn_dbc_1mhz", "dco_flicker_corner_hz", "tdc_thresholds_s", "dco_shape_n", "dco_shape_m", "dco_shape_g"};
+    // keys that may be left out: the TDC's measured thresholds (without them, the uniform law) and
+    // the fine row's shape (all three or none; without it, the row linear)
+    const std::set<std::string> optional = {"tdc_thresholds_s", "dco_shape_n", "dco_shape_m", "dco_shape_g"};
     std::map<std::string, Field> got;
     std::string text;
     int line = 0;
@@ -115,6 +157,31 @@ Params read_params(const std::string& path) {
         if (!(p.dco_kf_n[i] > p.dco_kf_n[i - 1])) throw std::runtime_error(where("dco_kf_n") + ": must rise");
     for (double k : p.dco_kf_hz)
         if (!(k > 0)) throw std::runtime_error(where("dco_kf_hz") + ": must be positive");
+    int shape_keys = int(got.count("dco_shape_n") + got.count("dco_shape_m") + got.count("dco_shape_g"));
+    if (shape_keys != 0 && shape_keys != 3)
+        throw std::runtime_error(path + ": dco_shape_n, dco_shape_m and dco_shape_g go together");
+    if (shape_keys == 3) {
+        p.shape_n = list("dco_shape_n");
+        p.shape_m = list("dco_shape_m");
+        std::vector<double> g = list("dco_shape_g");
+        for (size_t i = 1; i < p.shape_n.size(); ++i)
+            if (!(p.shape_n[i] > p.shape_n[i - 1])) throw std::runtime_error(where("dco_shape_n") + ": must rise");
+        if (p.shape_m.size() < 3 || p.shape_m.front() != 0 || p.shape_m.back() != 255)
+            throw std::runtime_error(where("dco_shape_m") + ": three codes or more, 0 first and 255 last");
+        for (size_t i = 1; i < p.shape_m.size(); ++i)
+            if (!(p.shape_m[i] > p.shape_m[i - 1])) throw std::runtime_error(where("dco_shape_m") + ": must rise");
+        if (p.shape_n.empty() || g.size() != p.shape_n.size() * p.shape_m.size())
+            throw std::runtime_error(where("dco_shape_g") + ": one row of dco_shape_m's length for each dco_shape_n");
+        for (size_t i = 0; i < p.shape_n.size(); ++i) {
+            std::vector<double> row(g.begin() + i * p.shape_m.size(), g.begin() + (i + 1) * p.shape_m.size());
+            if (row.front() != 0 || row.back() != 1)
+                throw std::runtime_error(where("dco_shape_g") + ": each row runs from 0 at fine 0 to 1 at 255");
+            for (size_t j = 1; j < row.size(); ++j)
+                if (!(row[j] > row[j - 1]))
+                    throw std::runtime_error(where("dco_shape_g") + ": a row that does not rise with the fine code");
+            p.shape_g.push_back(row);
+        }
+    }
     std::vector<double> span = list("dco_span_n");
     if (span.size() != 2 || span[0] != std::floor(span[0]) || span[1] != std::floor(span[1]) || span[0] < 0 ||
         span[1] > p.units || !(span[1] > span[0]))

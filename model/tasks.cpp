@@ -185,7 +185,7 @@ int task_cold(const Params& p, const Options& opt) {
     int n6 = c.n_norm >= 0 ? c.n_norm : code_for(p, 24 * p.f_ref_hz, nullptr);
     double m_true = 1 / (24 * p.f_ref_hz * p.tdc_step_s);
     put("m24_true", m_true);
-    put("gf_true", p.kf(n6) * m_true / p.f_ref_hz);
+    put("gf_true", p.kf_local(n6, c.n_norm >= 0 ? c.m_norm : 128) * m_true / p.f_ref_hz);
     put("kckf_true", kckf_at(p, n6, c.n_norm >= 0 ? c.m_norm : 128));
     put("n_norm", n6);
     put("coarse", r.coarse);
@@ -781,6 +781,30 @@ int task_selftest(const Params& p, const Options& opt) {
         q.dco_kf_n = {15};
         q.dco_kf_hz = {2.4e6};
         check(std::fabs(kckf_at(q, 15, 100) - 100) < 1e-9, "K_c / K_f on a linear law");
+    }
+    // the fine row's shape: a compressive row measured at codes 0 and 10 (g 0.6 at m = 128 at
+    // code 0, 0.5 at code 10), a chord of 1.2 GHz: f, the local gain and the inverse at known points
+    {
+        Params q = p;
+        q.dco_f0_hz = {3e9, 0, 0, 0};
+        q.dco_kf_n = {0};
+        q.dco_kf_hz = {1.2e9 / 255};
+        q.shape_n = {0, 10};
+        q.shape_m = {0, 128, 255};
+        q.shape_g = {{0, 0.6, 1}, {0, 0.5, 1}};
+        check(std::fabs(q.f(0, 128) - 3.72e9) < 1, "shape: f at a measured point");
+        check(std::fabs(q.f(5, 128) - 3.66e9) < 1, "shape: linear in n between the codes");
+        check(std::fabs(q.f(-3, 128) - 3.72e9) < 1 && std::fabs(q.f(20, 128) - 3.6e9) < 1, "shape: held beyond the codes");
+        check(std::fabs(q.kf_local(0, 64) - 0.72e9 / 128) < 1 && std::fabs(q.kf_local(0, 200) - 0.48e9 / 127) < 1,
+              "shape: the local gain on each step");
+        check(std::fabs(q.f(0, 256) - (4.2e9 + 0.48e9 / 127)) < 1, "shape: past 255 on the last step's slope");
+        check(std::fabs(q.fine_for(0, 3.72e9) - 128) < 1e-6 && std::fabs(q.fine_for(10, 3.3e9) - 64) < 1e-6,
+              "shape: the inverse");
+        // K_c / K_f from the shape: one unit of 100 MHz at m = 64 (code 0) is 100 MHz over 5.625 MHz a code
+        q.dco_f0_hz = {3e9, 100e6, 0, 0};
+        q.shape_n = {0};
+        q.shape_g = {{0, 0.6, 1}};
+        check(std::fabs(kckf_at(q, 0, 64) - 100e6 / (0.72e9 / 128)) < 1e-6, "shape: K_c / K_f on the local gain");
     }
     // a line: a time-error sine of A = 0.01 x 2 / (2 pi 6 GHz) gives -40 dBc, over a white floor
     {

@@ -193,5 +193,59 @@ class OverlapTest(unittest.TestCase):
             dco.overlap_ratios(self.seg({(0, 0): 2.0, (1, 0): 2.1}))
 
 
+class ShapeTest(unittest.TestCase):
+    """The fine row's shape (runs dco_shape): g, the local gain and the largest departure."""
+
+    def test_known_answer(self):
+        # a row of 1.2 GHz whose first 128 codes give 60 % of it: g 0.6 at 128, local gain 5.625 MHz
+        # a code below and 3.78 above; its largest departure 0.6 - 128/255 = 0.098 at 128
+        m = dco.SHAPE_FINES
+        f = [3e9 + 1.2e9 * (0.6 * k / 128 if k <= 128 else 0.6 + 0.4 * (k - 128) / 127) for k in m]
+        g, (lo, hi), local, inl = dco.shape_of(m, f)
+        self.assertAlmostEqual(g[4], 0.6, places=12)
+        self.assertAlmostEqual(lo, 3e9)
+        self.assertAlmostEqual(hi, 4.2e9)
+        self.assertAlmostEqual(local[0], 1.2e9 * 0.6 / 128, delta=1)
+        self.assertAlmostEqual(local[-1], 1.2e9 * 0.4 / 127, delta=1)
+        self.assertAlmostEqual(inl, 0.6 - 128 / 255, places=12)
+        # a linear row: no departure
+        self.assertAlmostEqual(dco.shape_of(m, [3e9 + 4e6 * k for k in m])[3], 0, places=12)
+
+    def test_figures_pick_the_worst_code_in_both_orders(self):
+        a = {"n": 0, "fines": [0, 128, 255], "g": [0, 0.6, 1], "local_hz": [5e6, 4e6], "inl": 0.098, "cpu": 1.0}
+        b = {"n": 9, "fines": [0, 128, 255], "g": [0, 0.55, 1], "local_hz": [4e6, 3e6], "inl": 0.048, "cpu": 2.0}
+        for shapes in ([a, b], [b, a]):
+            fig = dco.shape_figures(shapes)
+            self.assertEqual(fig["fine_shape_inl"], 0.098)
+            self.assertEqual(fig["fine_shape_n0_g128"], 0.6)
+            self.assertEqual(fig["fine_shape_n9_kf_hi_mhz"], 3.0)
+            self.assertEqual(fig["sec_shape"], 3.0)
+
+    def test_garbled_input_fails(self):
+        m = dco.SHAPE_FINES
+        f = [3e9 + 4e6 * k for k in m]
+        for mm, ff in ((m, f[:-1]), (m, f[::-1]), (m[::-1], f), (m, [f[0]] * len(m)), (m, f[:4] + [float("nan")] + f[5:]),
+                       ((1,) + tuple(m[1:]), f), ((), ())):
+            with self.assertRaises(ValueError):
+                dco.shape_of(mm, ff)
+        with self.assertRaises(ValueError):
+            dco.shape_figures([])
+        with self.assertRaises(ValueError):
+            dco.shape_plan(33, "tt")
+        with self.assertRaises(ValueError):
+            dco.shape_plan(5, "tt", (0, 128, 64, 255))
+
+    def test_codes_of_3_and_6_ghz(self):
+        # f0 = 2 + 0.25 n GHz, K_f 4 MHz: fine 128 adds 0.512 GHz; 3 GHz nearest at n = 2 (3.012),
+        # 6 GHz at n = 14 (6.012); at the bottom a frequency below the range takes code 0
+        f0, kf = (lambda n: 2.0 + 0.25 * n), (lambda n: 4.0)
+        self.assertEqual(dco.shape_code(f0, kf, 3.0), 2)
+        self.assertEqual(dco.shape_code(f0, kf, 6.0), 14)
+        self.assertEqual(dco.shape_code(f0, kf, 1.0), 0)
+        plan = dco.shape_plan(2, "tt")
+        self.assertEqual([p[1] for p in plan], list(dco.SHAPE_FINES))
+        self.assertEqual(plan[0][3], dco.SETTLE_START_NS)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -23,11 +23,17 @@ def stored_figures(name="dco_sweep_tt.txt"):
     return fig
 
 
+def linear_shape(codes=(0, 15)):
+    """Shape figures of a linear fine row at the given codes (g = m / 255 at m = 32 .. 224)."""
+    return {f"fine_shape_n{n}_g{m}": m / 255 for n in codes for m in range(32, 255, 32)}
+
+
 class LawTest(unittest.TestCase):
-    """The DCO bench's figures at tt (typed in from its run) give the law over 3 to 6 GHz."""
+    """The DCO bench's figures at tt (typed in from its run; the shape runs came later, so a linear
+    row is added here) give the law over 3 to 6 GHz."""
 
     def setUp(self):
-        self.fig = stored_figures()
+        self.fig = dict(stored_figures(), **linear_shape())
 
     def test_points_span_the_range_and_two_codes_past_each_end(self):
         pts = model.law_points(model.sweep_points(self.fig)[0])
@@ -68,6 +74,39 @@ class LawTest(unittest.TestCase):
         with self.assertRaises(ValueError):
             model.dco_law(dict(self.fig, kf_n15_mhz=-2.6))
 
+    def test_the_row_shape_known_answer(self):
+        # a compressive row at code 0 (g 0.6 at 128) and a linear one at 10: f at fine 128 is the
+        # chord's 0.6 at code 0, the mean of both at 5, held past the codes; linear between 128 and 255
+        g0 = {f"fine_shape_n0_g{m}": (0.6 * m / 128 if m <= 128 else 0.6 + 0.4 * (m - 128) / 127)
+              for m in range(32, 255, 32)}
+        g10 = {f"fine_shape_n10_g{m}": m / 255 for m in range(32, 255, 32)}
+        fig = {k: v for k, v in self.fig.items() if not k.startswith("fine_shape")}
+        law = model.dco_law(dict(fig, **g0, **g10))
+        self.assertEqual(law["dco_shape_n"], [0, 10])
+        self.assertEqual(law["dco_shape_m"], [0, 32, 64, 96, 128, 160, 192, 224, 255])
+        chord = 255 * law["dco_kf_hz"][0]
+        base = model.law_f(law, 0, 0)
+        self.assertAlmostEqual((model.law_f(law, 0, 128) - base) / chord, 0.6, places=9)
+        self.assertAlmostEqual((model.law_f(law, 0, 255) - base) / chord, 1.0, places=9)
+        self.assertAlmostEqual(model.shape_g(law, 5, 128), (0.6 + 128 / 255) / 2, places=9)
+        self.assertAlmostEqual(model.shape_g(law, 31, 128), 128 / 255, places=9)
+        self.assertAlmostEqual(model.shape_g(law, -1, 128), 0.6, places=9)
+        # the dither's code 256: on the last step's slope
+        self.assertAlmostEqual(model.shape_g(law, 0, 256), 1 + (1 - g0["fine_shape_n0_g224"]) / 31, places=9)
+
+    def test_a_missing_or_garbled_shape_fails(self):
+        fig = {k: v for k, v in self.fig.items() if not k.startswith("fine_shape")}
+        with self.assertRaises(ValueError):
+            model.dco_law(fig)
+        with self.assertRaises(ValueError):
+            model.dco_law(dict(self.fig, fine_shape_n0_g64=float("nan")))
+        bad = dict(self.fig)
+        del bad["fine_shape_n15_g96"]              # one code short of a fine code
+        with self.assertRaises(ValueError):
+            model.dco_law(bad)
+        with self.assertRaises(ValueError):
+            model.dco_law(dict(self.fig, fine_shape_n0_g255=1.0))   # the ends are not measured figures
+
     def test_more_points_taken_when_the_range_holds_few(self):
         # codes 0, 8, 16, 24, 32 only; 3 to 6 GHz holds 8 and 16: 0 and 24 join, then the nearer of the rest
         f0 = {0: 2.0e9, 8: 4.0e9, 16: 5.9e9, 24: 7.5e9, 32: 9.0e9}
@@ -79,7 +118,8 @@ class LawTest(unittest.TestCase):
 def sample_params():
     return {"corner": "tt", "f_ref_hz": 250e6, "units": 32, "dco_f0_hz": [1.91e9, 2.71e8, -8.6e5, -4.7e3],
             "dco_kf_n": [0, 7, 15, 23, 31], "dco_kf_hz": [2.75e6, 2.80e6, 2.63e6, 2.41e6, 2.18e6],
-            "dco_span_n": [0, 32], "code_delay_s": 45e-12, "div_delay_s": 38e-12, "div_restart_frac": -0.683, "tdc_step_s": 7.31e-12,
+            "dco_span_n": [0, 32], "dco_shape_n": [0, 15], "dco_shape_m": [0, 128, 255],
+            "dco_shape_g": [0, 0.55, 1, 0, 0.52, 1], "code_delay_s": 45e-12, "div_delay_s": 38e-12, "div_restart_frac": -0.683, "tdc_step_s": 7.31e-12,
             "tdc_zero_code": 16.2, "tdc_offset_s": 0.0, "dco_pn_dbc_1mhz": None, "dco_flicker_corner_hz": None}
 
 
@@ -98,7 +138,8 @@ class ParamsTest(unittest.TestCase):
 
     def test_missing_unknown_or_wrong_values_fail(self):
         for change in ({"code_delay_s": float("nan")}, {"dco_f0_hz": [1.0, 2.0, 3.0]}, {"tdc_step_s": None},
-                       {"dco_kf_hz": [2.7e6, 2.8e6]}, {"extra_key": 1.0}, {"dco_span_n": [0]}):
+                       {"dco_kf_hz": [2.7e6, 2.8e6]}, {"extra_key": 1.0}, {"dco_span_n": [0]},
+                       {"dco_shape_g": [0, 0.55, 1, 0, 0.52]}):
             with self.assertRaises(ValueError, msg=str(change)):
                 model.params_text(dict(sample_params(), **change))
         p = sample_params()

@@ -192,7 +192,8 @@ alpha with them; the reset values are the straps' quotients.
 
 model/ is an event-driven C++ model around the Verilated logic (build/model/adpll_model). Its
 cycle is the loop's equations in order: the DCO's phase advances by f(n, m) dt with
-f(n, m) = f0(n) + K_f(n) (fine + dith); the divider's edge comes where the phase reaches the next
+f(n, m) = f0(n) + 255 K_f(n) g(n, m), m = fine + dith, K_f the row's chord (fine 0 -> 255) and g its
+measured shape (g(0) = 0, g(255) = 1); the divider's edge comes where the phase reaches the next
 multiple of p (its first edge after restart placed by the divider bench's restart error); the
 TDC quantises div - ref by its measured step around its zero code, saturating at the line's
 ends and wrapping at +-T_ref/2; the logic takes the div edges (its frequency counter) and one
@@ -201,7 +202,8 @@ be added from a given spectrum (none until a DCO noise bench exists). Its parame
 written by the bench that runs it, from that bench's own block runs at its corner:
 
 - bench model: the DCO sweep (f0(n) as a cubic over the codes that span 3 to 6 GHz, K_f at five
-  codes), a preset run (the code's latency from a fine step), the TDC's step and zero, the
+  codes), the fine row's shape at the codes of 3 and 6 GHz (fine 0, 32, .. 224, 255; linear
+  between the fine codes and between the two codes, held beyond them), a preset run (the code's latency from a fine step), the TDC's step and zero, the
   divider's delay and restart error; then the tasks cold (cold start and normalisation at
   N = 24), sweep (all 156 ordered N pairs, band search included: the time from which the output
   frequency, averaged over 64 reference cycles, stays within 100 ppm, read at the window's end;
