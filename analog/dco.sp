@@ -1,5 +1,6 @@
 .include analog/dco_unit.sp
 .include analog/dco_fine.sp
+.include analog/dco_fine_tri.sp
 .include analog/dco_tap.sp
 .include analog/dco_dummy.sp
 .subckt dco vdd vdd_dco vss row_on3 row_on2 row_on1 row_on0 row_sel3 row_sel2 row_sel1 row_sel0
@@ -90,30 +91,28 @@ Nnbe3 rc1 vdd vss     vss     nmos_lvt l=20n nfin=44
 + asej=2.97e-14 adej=2.0196e-14 psej=2426n pdej=1222n
 
 * FINE ROW
-* Bits of 4 LSB and more spread over the three stages: one stage alone saturates at the bottom of
-* the range, and its fins move the ring less than spread ones (the carries short). fine1, fine0 and
-* dith on one stage each.
-Xf7a vss fine7 a b dco_fine w=43
-Xf7b vss fine7 b c dco_fine w=43
-Xf7c vss fine7 c a dco_fine w=42
-Xf6a vss fine6 a b dco_fine w=22
-Xf6b vss fine6 b c dco_fine w=21
-Xf6c vss fine6 c a dco_fine w=21
-Xf5a vss fine5 a b dco_fine w=10
-Xf5b vss fine5 b c dco_fine w=11
-Xf5c vss fine5 c a dco_fine w=11
-Xf4a vss fine4 a b dco_fine w=5
-Xf4b vss fine4 b c dco_fine w=5
-Xf4c vss fine4 c a dco_fine w=6
-Xf3a vss fine3 a b dco_fine w=3
-Xf3b vss fine3 b c dco_fine w=3
-Xf3c vss fine3 c a dco_fine w=2
-Xf2a vss fine2 a b dco_fine w=1
-Xf2b vss fine2 b c dco_fine w=2
-Xf2c vss fine2 c a dco_fine w=1
-Xf1  vss fine1 b c dco_fine w=2
-Xf0  vss fine0 c a dco_fine w=1
-Xfd  vss dith  c a dco_fine w=1               $ fine0's cell on fine0's stage
+* fine7 .. fine1: tristate units of two LSB each (dco_fine_tri), spread over the three stages.
+* fine0 and dith: the pull-down half of that unit (dco_fine), one LSB, on one stage.
+Xt7a vdd vdd_dco vss fine7 a b dco_fine_tri w=22
+Xt7b vdd vdd_dco vss fine7 b c dco_fine_tri w=21
+Xt7c vdd vdd_dco vss fine7 c a dco_fine_tri w=21
+Xt6a vdd vdd_dco vss fine6 a b dco_fine_tri w=10
+Xt6b vdd vdd_dco vss fine6 b c dco_fine_tri w=11
+Xt6c vdd vdd_dco vss fine6 c a dco_fine_tri w=11
+Xt5a vdd vdd_dco vss fine5 a b dco_fine_tri w=5
+Xt5b vdd vdd_dco vss fine5 b c dco_fine_tri w=5
+Xt5c vdd vdd_dco vss fine5 c a dco_fine_tri w=6
+Xt4a vdd vdd_dco vss fine4 a b dco_fine_tri w=3
+Xt4b vdd vdd_dco vss fine4 b c dco_fine_tri w=3
+Xt4c vdd vdd_dco vss fine4 c a dco_fine_tri w=2
+Xt3a vdd vdd_dco vss fine3 a b dco_fine_tri w=1
+Xt3b vdd vdd_dco vss fine3 b c dco_fine_tri w=2
+Xt3c vdd vdd_dco vss fine3 c a dco_fine_tri w=1
+Xt2a vdd vdd_dco vss fine2 a b dco_fine_tri w=1
+Xt2b vdd vdd_dco vss fine2 b c dco_fine_tri w=1
+Xt1  vdd vdd_dco vss fine1 b c dco_fine_tri w=1
+Xf0  vss fine0 a b dco_fine w=1
+Xfd  vss dith  a b dco_fine w=1               $ fine0's cell on fine0's stage
 
 * TAPS
 Xtdiv vdd vdd_dco vss a ck_div dco_tap          $ to the divider
@@ -146,7 +145,7 @@ Cw_fine6 fine6 vss {cw + 13*cwl}
 Cw_fine5 fine5 vss {cw + 13*cwl}
 Cw_fine4 fine4 vss {cw + 13*cwl}
 Cw_fine3 fine3 vss {cw + 13*cwl}
-Cw_fine2 fine2 vss {cw + 13*cwl}
+Cw_fine2 fine2 vss {cw + 9*cwl}         $ two stages
 Cw_fine1 fine1 vss {cw + 6*cwl}         $ one stage's part of the fine row
 Cw_fine0 fine0 vss {cw + 6*cwl}
 Cw_dith  dith  vss {cw + 6*cwl}

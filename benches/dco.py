@@ -169,7 +169,10 @@ def deck_body(name, plan, vdd, max_step_ps=MAX_STEP_PS, meas=None):
     (or, with meas, those measure commands in its place)."""
     starts, tstop = plan_starts(plan)
     kit = kitcells.write_cdl(KIT, spicelib.workdir() / "dco_kit.sp")
-    lines = [".options method=trap klu rshunt=1e12",
+    # rshunt: 1 Gohm from every node (0.7 nA), as in the loop's decks: with 1 Tohm the operating
+    # point of the ring with the tristate fine units failed at ff at one code of seven (n = 31,
+    # fine 0); the figures of the fine row's shape run at ff read the same with both
+    lines = [".options method=trap klu rshunt=1e9",
              f".include {kit}",
              "Vdd  vdd  0 {vdd}           $ DCO and bias: the power figure",
              "Vddl vddl 0 {vdd}           $ bench drivers and loads",
@@ -332,6 +335,8 @@ def run_plan(name, plan, vdd, max_step_ps=MAX_STEP_PS):
 
 FINE_SPAN = 32          # the local K_f over b - 32 .. b + 32, as the model's preset run steps
 FINE_BITS_STEPPED = (("fine0", 1), ("fine1", 2), ("fine2", 4), ("dith", 1))
+FINE_START_NS = 2.0     # the base segment: the ring and vdd_dco from the operating point (at ss the
+#                         base read 0.5 MHz low over 0.7 .. 3.2 ns, and every bit's step high with it)
 FINE_SETTLE_NS = 0.4    # vdd_dco after a change of the fine word (tau about 0.15 ns)
 FINE_SPAN_SETTLE_NS = 0.9   # after the jumps of 36 and 64 codes
 FINE_PERIODS = 8        # periods a train; six trains a segment
@@ -348,7 +353,7 @@ def fine_plan(n, m, corner):
     codes += [("lo", b - FINE_SPAN, 0), ("hi", b + FINE_SPAN, 0)]
     plan, names = [], []
     for k, (name, fine, dith) in enumerate(codes):
-        settle = SETTLE_START_NS if k == 0 else FINE_SPAN_SETTLE_NS if name in ("lo", "hi") else FINE_SETTLE_NS
+        settle = FINE_START_NS if k == 0 else FINE_SPAN_SETTLE_NS if name in ("lo", "hi") else FINE_SETTLE_NS
         # 1.2 / f_estimate: the estimate is a little low, so FINE_PERIODS + 1 edges fit with room
         plan.append((n, fine, dith, settle, settle + 1.2 * (FINE_PERIODS + 1) / f_estimate_ghz(n, fine + dith, corner)))
         names.append(name)

@@ -108,7 +108,8 @@ def isf_deck(n, m, f_ghz, q=Q_KICK, kicks=KICKS, name="dco_isf"):
     kit = kitcells.write_cdl(dco.KIT, spicelib.workdir() / "dco_kit.sp")
     times = kick_times(f_ghz, kicks)
     tstop = times[-1] + 2.0 / f_ghz
-    lines = [".options method=trap klu rshunt=1e12",
+    # rshunt 1 Gohm, as bench dco's decks (their operating point with the tristate fine units)
+    lines = [".options method=trap klu rshunt=1e9",
              f".include {kit}", f".include {CELL}",
              "Vdd  vdd  0 {vdd}", "Vddl vddl 0 {vdd}", *levels_line(n, m),
              cell_line("q"), *[cell_line("k" + x) for x in NODES],
@@ -289,7 +290,9 @@ def noise_deck(n, m, states, subckts, name="dco_noise"):
     kit = spicelib.workdir() / "dco_kit.sp"
     devs = devices(subckts, "dco_noise_cell", "xn")
     names = [d for d, _ in devs]
-    lines = [".options rshunt=1e12     $ the operating point of the held ring: see dco-op-source-stepping",
+    # rshunt 1 Gohm: with 1 Tohm the held ring's operating point failed at tt with the tristate
+    # fine units; at ss, where both ran, the densities summed over every device agree within 3e-5
+    lines = [".options rshunt=1e9      $ the operating point of the held ring: see dco-op-source-stepping",
              f".include {kit}", f".include {CELL}",
              "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}", *levels_line(n, m), cell_line("n"),
              *[f"Vh{x} xn.xdco.{x} 0 {states[0][1 + i]:.5f}" for i, x in enumerate(NODES)],

@@ -15,9 +15,10 @@ thresholds and seeded mismatch (benches/tdc.py).
 1. Settling run: behavioural DCO (model/dco_beh.sp) and divider (model/divider_beh.v) fitted at
    the corner; TDC on transistors; the logic through d_cosim, its controls through kit buffers.
    From reset and the preset walk at the lock point's fine word, with the reference jumping at the
-   edge that the first div edge after the restart is compared with (phase_step_s: the corner's
-   restart offset, RESTART_OFFSET_PS, plus FIRST_STEPS = 13 TDC steps, so that the first compared
-   error is about -13 steps and the overshoot several), until lock has risen and held LOCK_AFTER
+   edge that the first div edge after the restart is compared with (phase_step_s: the restart's
+   own offset, read by a short run of the same deck with no jump, loop_offset, plus FIRST_STEPS =
+   13 TDC steps, so that the first compared error is about -13 steps and the overshoot several),
+   until lock has risen and held LOCK_AFTER
    cycles. Gives lock and its time. Over its locked cycles (the last LOCK_HOLD), the shift of the
    TDC bench's thresholds that best explains the logic's decoded e (the d_e bus, dbg_e, read 0.5
    ns after the ckr edge that shows the cycle's e, one after the edge that decodes it) against the
@@ -41,7 +42,8 @@ thresholds and seeded mismatch (benches/tdc.py).
    steps of it) and overshoot (past it, opposite to the initial error).
 
 Prints locked (1 when the settling run locks and holds and the transistor run counts N and
-its analog corrects the offset), settle_ref_step_ps (the reference's jump), step_phase_ps and
+its analog corrects the offset), settle_restart_offset_ps (run loop_offset's first compared div -
+ref), settle_ref_step_ps (the reference's jump), step_phase_ps and
 step_first_steps (the first compared error, in ps and TDC steps), tdc_loop_offset_ps (the shift
 of the thresholds), tdc_loop_misfit_ps (the largest distance by which a locked cycle's div - ref
 misses the bin of its e at that shift; 0: every cycle explained), tdc_loop_missed (such cycles),
@@ -739,24 +741,25 @@ def model_step(coarse, fine, gains, tran_err, final_s, params_text):
 # compared error is about FIRST_STEPS TDC steps (div early), inside the 16 steps of the line and
 # large enough for an overshoot of several steps (with six steps it was under half a step, inside
 # the quantiser's dead zone: failure note "loop: the step's final value taken as a mean of the
-# record's end"). The jump is the restart's own offset plus FIRST_STEPS steps. The offsets: the
-# first compared div - ref of this bench's settling deck run with no jump to four cycles past that
-# edge, at each corner (2026-12-22; preset 15 / 23 / 10, TDC step 7.31 / 10.08 / 5.60 ps). They
-# are set by the DCO's phase at the divider's release, so a change to the preset walk, the DCO's
-# fit or the divider moves them; step_first_steps shows the first error that a run got.
+# record's end"). The jump is the restart's own offset plus FIRST_STEPS steps. The offset is the
+# first compared div - ref of a short run of the same settling deck with no jump, to OFFSET_PAST
+# cycles past that edge (run loop_offset): it follows the DCO's phase at the divider's release,
+# which the preset walk, the DCO's fit and the divider move (a table of 22 December left a first
+# error of -3.8 steps at ff once the fine row changed).
 FIRST_STEPS = 13
-RESTART_OFFSET_PS = {"tt": -18.4, "ss": -4.0, "ff": -60.1}
+OFFSET_PAST = 4
 
 
-def phase_step_s(corner, step_s):
+def phase_step_s(offset_s, step_s):
     """The reference's jump (s, later when positive) at the settling run's first compared edge for a
-    first error of -FIRST_STEPS TDC steps of step_s (s). Raises on a corner with no restart offset
-    or a step that is not positive."""
-    if corner not in RESTART_OFFSET_PS:
-        raise ValueError(f"phase_step_s: no restart offset at corner {corner}")
+    first error of -FIRST_STEPS TDC steps of step_s (s), from the restart's own offset offset_s (the
+    first compared div - ref with no jump). Raises on an offset that is not finite or past a
+    quarter of T_ref, or a step that is not positive."""
+    if not (np.isfinite(offset_s) and abs(offset_s) < T_REF / 4):
+        raise ValueError(f"phase_step_s: the restart's offset {offset_s!r} s")
     if not (np.isfinite(step_s) and step_s > 0):
         raise ValueError("phase_step_s: the TDC step must be positive")
-    return RESTART_OFFSET_PS[corner] * 1e-12 + FIRST_STEPS * step_s
+    return offset_s + FIRST_STEPS * step_s
 
 
 def tran_deck(preset_n, preset_fine, gains, ic, stop, t_start=T_START, so=None, offset_s=0.0):
@@ -1253,13 +1256,24 @@ def main():
     # 3. the settling run, from the preset FINE_OFFSET fine LSBs off the lock point until lock has
     #    risen and held LOCK_AFTER cycles, and the transistor run, started in lock, side by side
     settle_fine = int(np.clip(round(lock_point(preset_fine, dco_fig["f_preset_ghz"], p["kf"])) + FINE_OFFSET, 0, 255))
-    jump = phase_step_s(spicelib.corner(), step_ps * 1e-12)
-    spicelib.figure("settle_ref_step_ps", jump * 1e12)
-    settle_lines, settle_stop = settle_deck(p, preset_n, settle_fine, gains, delay, SETTLE_MAX, jump)
+    settle_step = SETTLE_STEP.get(spicelib.corner(), "5p")
+
+    def settling():
+        # the restart's own offset from a short run with no jump (run loop_offset), then the run
+        offset_lines, offset_stop = settle_deck(p, preset_n, settle_fine, gains, delay,
+                                                first_compared(preset_n) + OFFSET_PAST, 0.0)
+        _, cpu_offset, _ = run_deck("loop_offset", offset_lines, offset_stop, ["ref", "div"], minutes=20,
+                                    max_step=settle_step, options=OPTIONS_SETTLE)
+        offset = settle_trajectory("loop_offset")[0]
+        jump = phase_step_s(offset, step_ps * 1e-12)
+        spicelib.figure("settle_restart_offset_ps", offset * 1e12)
+        spicelib.figure("cpu_offset_s", cpu_offset)
+        spicelib.figure("settle_ref_step_ps", jump * 1e12)
+        settle_lines, settle_stop = settle_deck(p, preset_n, settle_fine, gains, delay, SETTLE_MAX, jump)
+        return run_deck("loop_settle", settle_lines, settle_stop, ["ref", "div"], minutes=75, max_step=settle_step,
+                        options=OPTIONS_SETTLE, stop_when=("lock_end", 0.75 * spicelib.param("vdd")))
     (_, cpu_settle, end_settle), (values, cpu_tran, cycles, first_div, first_update) = in_parallel(
-        lambda: run_deck("loop_settle", settle_lines, settle_stop, ["ref", "div"], minutes=75,
-                         max_step=SETTLE_STEP.get(spicelib.corner(), "5p"),
-                         options=OPTIONS_SETTLE, stop_when=("lock_end", 0.75 * spicelib.param("vdd"))),
+        settling,
         lambda: transistor_run(preset_n, preset_fine, gains, dco_fig["f_preset_ghz"], p["kf"], step_ps * 1e-12, full))
     # 4. the settling run: lock, its time, and the TDC's zero as it reads it once locked (the
     #    static phase error, S2, and the final value of the step's comparison)

@@ -13,7 +13,8 @@ project's parameter files, and a few ngspice decks of a latch, a lumped ring and
 R31 to R34 from the review of the logic's rework (a difference-equation run of the sampled loop,
 the logic in Icarus, the model with the Verilated logic); R37 to R41 from the review of the loop
 judged on its waveforms with the junction areas (a transistor run at tt, a DCO run at ss, the
-recorded junction runs, and reading). A "before" figure is what the named case
+recorded junction runs, and reading); R42 from bench model at ff on the fine row's measured
+shape. A "before" figure is what the named case
 printed on the logic before its mend (2026-12-21; 2026-12-22 for R31 to R34, the model bench's
 figures from the model).
 
@@ -575,3 +576,8 @@ figures from the model).
        busy), none of 120 with the rename. tests/test_spicelib_run.py: the error text. make
        loop-ff-starts: the ff transistor run from div late and early by four TDC steps and with
        the reference 1 ps either way (doc/runs/loop-ff-starts.md).
+   * - R42
+     - high
+     - Pull-down fine row bent over its span: settle 1.42 to 1.76 us at ff.
+     - Tristate two-LSB units; fine0 and dith their pull-down half.
+     - Bench dco's runs dco_shape; the model's law takes the shape; row settle.

@@ -603,16 +603,16 @@ class SettleRecordTest(unittest.TestCase):
 
 class PhaseStepTest(unittest.TestCase):
     def test_known_jump(self):
-        # tt: the restart's own offset -18.4 ps; 13 steps of 7.31 ps later: a jump of 76.63 ps and
-        # a first error of -95.03 ps
-        self.assertAlmostEqual(loop.phase_step_s("tt", STEP), 76.63e-12, delta=1e-18)
-        offset = loop.RESTART_OFFSET_PS["ss"] * 1e-12
-        self.assertAlmostEqual(offset - loop.phase_step_s("ss", 10.1e-12), -13 * 10.1e-12, delta=1e-18)
+        # a restart offset of -18.4 ps; 13 steps of 7.31 ps later: a jump of 76.63 ps and a first
+        # error of -95.03 ps; an offset of the other sign gives the jump less twice it
+        self.assertAlmostEqual(loop.phase_step_s(-18.4e-12, STEP), 76.63e-12, delta=1e-18)
+        self.assertAlmostEqual(-18.4e-12 - loop.phase_step_s(-18.4e-12, STEP), -13 * STEP, delta=1e-18)
+        self.assertAlmostEqual(loop.phase_step_s(18.4e-12, STEP), 113.43e-12, delta=1e-18)
 
-    def test_unknown_corner_or_no_step_fails(self):
-        for corner, step in (("sf", STEP), ("tt", 0.0), ("tt", -STEP), ("tt", float("nan"))):
+    def test_garbled_offset_or_no_step_fails(self):
+        for offset, step in ((float("nan"), STEP), (1.1e-9, STEP), (0.0, 0.0), (0.0, -STEP), (0.0, float("nan"))):
             with self.assertRaises(ValueError):
-                loop.phase_step_s(corner, step)
+                loop.phase_step_s(offset, step)
 
 
 class TrajectoryFileTest(unittest.TestCase):
