@@ -127,6 +127,20 @@ void cold_seed(const std::string& corner, long seed) {
     calibrated(L, p, c);
 }
 
+// Cold start with the modulator ideal (the jitter split's run of the DCO's noise alone) on the ss
+// file of the fine row of tristate units, seeds 1 to 4: K_f there is 1.8 times larger at the
+// 3 GHz code than at 6 GHz (qhi - qlo about 1,100), and the line of q16 through N = 12 and 24
+// must hold it for the step back to N = 24 (seed 1 did not lock within 40 us while the line's
+// product wrapped past a difference of 1,023).
+void cold_ideal(const std::string& corner) {
+    Params p = load(corner);
+    for (long seed = 1; seed <= 4; ++seed) {
+        Loop L(p, seed);
+        L.ideal_dither = true;
+        need(cold_start(L, 40 * US).locked, fmt("no lock within 40 us (seed %.0f)", seed));
+    }
+}
+
 // Cold start with N = 12 written at once: the write waits for the cold start's end, and lock
 // stays low until the output is at 3 GHz: whenever lock is high the output (over the last 64
 // cycles) is within 0.1 % of 12 f_ref (lock's |e| <= 4 for 32 cycles allows up to about 500 ppm
@@ -938,6 +952,8 @@ int main(int argc, char** argv) {
         {"cold_ff_bench", [] { cold("ff_bench"); }},
         {"cold_ss_wire2x", [] { cold("ss_wire2x"); }},
         {"cold_ff_short", [] { cold("ff_short"); }},
+        {"cold_ss_tristate", [] { cold("ss_tristate"); }},
+        {"cold_ss_tristate_ideal", [] { cold_ideal("ss_tristate"); }},
         {"cold_n12", cold_n12},
         {"step_24_12_handover", [] { step_24_12("tt"); }},
         {"step_24_12_handover_ff", [] { step_24_12("ff"); }},
@@ -967,6 +983,7 @@ int main(int argc, char** argv) {
         {"gear_waits_for_gains", gear_gains},
         {"gains_over_n_tt", [] { gains_over_n("tt"); }},
         {"gains_over_n_ss_bench", [] { gains_over_n("ss_bench"); }},
+        {"gains_over_n_ss_tristate", [] { gains_over_n("ss_tristate"); }},
         {"long_step_one_window_ss_noise", [] { long_step_one_window("ss_noise"); }},
         {"gear_low_gain_ss_wire2x", [] { gear_low_gain("ss_wire2x"); }},
         {"gear_low_gain_gf15", [] { gear_low_gain("gf15"); }},

@@ -142,9 +142,11 @@ module sequencer #(
   //     (254,063), an N step's 4095 + 31 x 16382 / 2; a visit's moves then take it at most 32 units
   //     of 14,128 further (a unit's change with the ratios clamped to 127 LSB): under 2^20
   localparam int unsigned XW = 21;
-  // QW: the line's product (qhi - qlo) x 2731 x (N - N_LO), kept to 26 bits as the line was first
-  //     written (it wraps there for qhi - qlo over 1023 at N = 24)
-  localparam int unsigned QW = 26;
+  // QW: the line's product (qhi - qlo) x 2731 x (N - N_LO), qhi - qlo held to +-2047 (the fine
+  //     row of tristate units reads K_f 1.8 times larger at the 3 GHz code than at 6 GHz at ss,
+  //     qhi - qlo about 1,100 of 2,400): 2047 x 2731 x 12 and a sign in 28 bits
+  localparam int unsigned QW = 28;
+  localparam int signed   QD_MAX = 2047;
   localparam int unsigned RW = $clog2(LEARN_N + 1);
   localparam logic signed [XW-1:0] MID = XW'(128 * 16);
 
@@ -177,17 +179,17 @@ module sequencer #(
   // point), and its line to q16 at N_NORM
   logic          lqd_q, lqd_d, qlo_ok_q, qlo_ok_d;
   logic [11:0]   qlo_q;
-  // the line's q16 at the N in use and at the N aimed at, -1024 .. 8191 (1/16 LSB)
+  // the line's q16 at the N in use and at the N aimed at, -2047 .. 8191 (1/16 LSB)
   // each as the base both share (qlo on the line, else q16: 0 .. 8191) and the line's offset from
-  // it at N (-1024 .. 1023), registered apart and added after the registers
+  // it at N (-2047 .. 2047), registered apart and added after the registers
   logic signed [13:0] q_act, q_tgt;
   logic [12:0]   qb_n, qb_q;
-  logic signed [10:0] qoa_n, qot_n, qoa_q, qot_q;
+  logic signed [11:0] qoa_n, qot_n, qoa_q, qot_q;
   logic [12:0]   q16c_n;
   logic [11:0]   qlo_n;
   logic          line_n;
   logic [4:0]    n_tgt_n;
-  logic signed [13:0] qd_n;
+  logic signed [13:0] qd_n, qdc_n;                 // qhi - qlo, and held to +-QD_MAX
   logic [QW-1:0] qm_n, qx5_n;                    // qm, and 5 qd on the way to it
   logic [QW-1:0] qma_n, qmt_n;                   // qm x (N - N_LO) at both N
   // the product that t_win and t_step share (the band's window and an N step come in different
@@ -297,14 +299,14 @@ module sequencer #(
   end
 
   // q16 at N on the line through (N_LO, qlo) and (N_NORM, qhi): (N - N_LO) / 12 as x 2731 / 2^15,
-  // qm = (qhi - qlo) x 2731 taken once for both N, in QW bits as the line was first written (its
-  // product wraps there: qhi - qlo over 1023 at N = 24, far outside K_f's slope)
+  // qm = (qhi - qlo) x 2731 taken once for both N, qhi - qlo held to +-QD_MAX (past it the line
+  // keeps that slope)
   // the offset from qlo at N from qm x (N - N_LO) (0 off the line and at N_LO and below)
-  function automatic logic signed [10:0] q_off(input logic [4:0] n, input logic line,
+  function automatic logic signed [11:0] q_off(input logic [4:0] n, input logic line,
                                                input logic [QW-1:0] qmk);
     logic [QW-1:0] m;
     m     = qmk + QW'(16384);
-    q_off = (!line || n <= 5'(N_LO)) ? '0 : 11'($signed(m) >>> 15);
+    q_off = (!line || n <= 5'(N_LO)) ? '0 : 12'($signed(m) >>> 15);
   endfunction
 
   // q16 at the N moved to (q_tgt) or locked at (q_act): on the line through q16 at N_LO and
@@ -321,8 +323,9 @@ module sequencer #(
     // signed: qlo above qhi (a flat K_f read with noise) makes the difference negative, and the
     // arithmetic shift must keep its sign
     qd_n    = $signed({1'b0, q16c_n}) - $signed({2'b0, qlo_n});
-    qx5_n   = QW'(qd_n) + (QW'(qd_n) << 2);
-    qm_n    = ((qx5_n + (qx5_n << 4) + (qx5_n << 8)) << 1) + QW'(qd_n);   // 2731 = 2 x 5 x 273 + 1
+    qdc_n   = (qd_n > 14'(QD_MAX)) ? 14'(QD_MAX) : ((qd_n < -14'(QD_MAX)) ? -14'(QD_MAX) : qd_n);
+    qx5_n   = QW'(qdc_n) + (QW'(qdc_n) << 2);
+    qm_n    = ((qx5_n + (qx5_n << 4) + (qx5_n << 8)) << 1) + QW'(qdc_n);  // 2731 = 2 x 5 x 273 + 1
     qb_n    = line_n ? {1'b0, qlo_n} : q16c_n;
     qoa_n   = q_off(n_act_d, line_n, qma_n);
     qot_n   = q_off(n_tgt_n, line_n, qmt_n);

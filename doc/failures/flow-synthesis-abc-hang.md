@@ -28,3 +28,11 @@ hang (`flow/run.sh RUN synth floorplan`, 2026-12-22, commit 5bcf0a8): the step w
 minutes after its start, killed and run once more, and the retry and the floorplan went through
 (5.0 minutes wall in all; flow.log and stderr said so, retries.txt named synth). The hang itself
 has not been met again.
+
+**Seen again.** In the clean-clone CI run of commit 02394d4 (2026-12-23, every bench beside the
+flow on 8 cores) synthesis hung in ABC twice: at "4.6.1. Extracting gate netlist of module
+`\adpll_ctrl'", found hung 3.7 minutes after its start, killed and run once more, and hung again
+at the same place 3.8 minutes into its retry; the bench failed, and rows flow_setup, flow_hold
+and flow_violations went unmeasured. flow/bounded_step.py now gives a hung step three tries in
+all (tests/test_flow_hang.py: a step that hangs twice and then works, one that never works). The
+cause is still not found.
