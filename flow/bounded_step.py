@@ -1,4 +1,4 @@
-"""One step of the flow, bounded in time and run again, twice at most, if it hangs.
+"""One step of the flow, bounded in time and run once more if it hangs.
 
   python3 flow/bounded_step.py --name NAME --idle S --limit S --log FILE --record FILE
                                [--keep DIR ...] -- COMMAND [ARG ...]
@@ -11,13 +11,12 @@ The step runs in a session of its own, its output appended to --log. It is hung 
     machine's speed; or
   - it has run --limit seconds of wall time, the last resort for a step that spins and never ends.
 A hung step is killed (its session and descendants), every file it added under the --keep
-folders is removed, so that the retry starts from the previous step's results, and it runs again:
-three tries in all, a third hang fails (in one clean-clone CI run, 2026-12-23, synthesis hung in
-ABC on its first two tries). A step that fails by itself (a non-zero exit) is not run again. Each
+folders is removed, so that the retry starts from the previous step's results, and it runs once
+more; a second hang fails. A step that fails by itself (a non-zero exit) is not run again. Each
 hang is said in the log and on stderr, and its step's name is appended to --record (one line a
 retry).
 
-Exit: the step's own exit status; 124 after a third hang; 125 when a hung step cannot be
+Exit: the step's own exit status; 124 after a second hang; 125 when a hung step cannot be
 cleaned up (it changed a file that an earlier step wrote, so a retry would not start from the
 earlier results); 2 on wrong arguments.
 """
@@ -30,8 +29,7 @@ import sys
 import time
 from pathlib import Path
 
-HUNG_LAST = 124
-TRIES = 3
+HUNG_TWICE = 124
 NOT_CLEAN = 125
 TICK = os.sysconf("SC_CLK_TCK")
 
@@ -172,13 +170,13 @@ def main(argv=None):
     poll = min(a.poll, a.idle / 4)
     folders = a.keep  # a folder the step makes is cleaned as well
     before = snapshot(folders)
-    for n in range(1, TRIES + 1):
+    for n in (1, 2):
         code, why = attempt(command, a.log, a.idle, a.limit, poll)
         if why is None:
             return code
-        if n == TRIES:
-            say(a.log, f"step {a.name} hung again ({TRIES} tries): {why}; killed. The flow fails.")
-            return HUNG_LAST
+        if n == 2:
+            say(a.log, f"step {a.name} hung again: {why}; killed. The flow fails.")
+            return HUNG_TWICE
         changed = clean(before, folders)
         if changed:
             say(a.log, f"step {a.name} hung: {why}; killed. It changed files of earlier steps "
@@ -187,7 +185,7 @@ def main(argv=None):
         with open(a.record, "a") as f:
             f.write(f"{a.name}\n")
         say(a.log, f"step {a.name} hung: {why}; killed, the files it wrote removed, and run once more")
-    return HUNG_LAST  # not reached
+    return HUNG_TWICE  # not reached
 
 
 if __name__ == "__main__":

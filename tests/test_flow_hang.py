@@ -1,5 +1,5 @@
 """Tests of flow/bounded_step.py, the bound on each flow step: a step that sleeps forever is found
-hung, its files removed and run again twice, then fails; a step that spins past its wall-time bound
+hung, its files removed and run once more, then fails; a step that spins past its wall-time bound
 is treated the same; a step that works, or fails by itself, is run once.
 
 Short bounds (an idle window of 1 s) stand in for the flow's (180 s, flow/run.sh).
@@ -53,14 +53,14 @@ class BoundedStep(unittest.TestCase):
         self.assertEqual(self.lines("runs"), ["run"])
         self.assertEqual(self.lines("retries.txt"), [])
 
-    def test_a_step_that_sleeps_forever_is_retried_twice_then_fails(self):
+    def test_a_step_that_sleeps_forever_is_retried_once_then_fails(self):
         # each try: notes whether the first try's file is still there, writes it, then sleeps
         script = ("if [ -e results/partial.odb ]; then echo stale >> runs; else echo clean >> runs; fi; "
                   "echo half > results/partial.odb; sleep 1000")
         code, seconds = self.run_step(script)
         self.assertEqual(code, 124)
-        self.assertEqual(self.lines("runs"), ["clean", "clean", "clean"])  # no retry found a stale file
-        self.assertEqual(self.lines("retries.txt"), ["fake", "fake"])
+        self.assertEqual(self.lines("runs"), ["clean", "clean"])  # the retry found no stale file
+        self.assertEqual(self.lines("retries.txt"), ["fake"])
         self.assertTrue((self.d / "results" / "earlier.odb").exists())  # the earlier step's kept
         log = (self.d / "flow.log").read_text()
         self.assertIn("step fake hung: its processes used no CPU time", log)
@@ -76,17 +76,10 @@ class BoundedStep(unittest.TestCase):
         self.assertEqual(self.lines("runs"), ["run", "run"])
         self.assertEqual(self.lines("retries.txt"), ["fake"])
 
-    def test_a_step_that_hangs_twice_then_works(self):
-        code, _ = self.run_step("echo run >> runs; if [ -e tried2 ]; then exit 0; fi; "
-                                "if [ -e tried ]; then touch tried2; else touch tried; fi; sleep 1000")
-        self.assertEqual(code, 0)
-        self.assertEqual(self.lines("runs"), ["run", "run", "run"])
-        self.assertEqual(self.lines("retries.txt"), ["fake", "fake"])
-
     def test_a_step_that_spins_meets_its_wall_time_bound(self):
         code, seconds = self.run_step("echo run >> runs; while :; do :; done", idle=30, limit=1.0)
         self.assertEqual(code, 124)
-        self.assertEqual(self.lines("runs"), ["run", "run", "run"])
+        self.assertEqual(self.lines("runs"), ["run", "run"])
         self.assertIn("its bound", (self.d / "flow.log").read_text())
         self.assertLess(seconds, 20)
 

@@ -282,7 +282,8 @@ not finished (or that has run about ten times its time here) is hung: it is kill
 wrote are removed and it runs once more, said in the run's flow.log, on the bench's stderr and in
 its figure flow_retries; a second hang fails the bench (failure note "flow: synthesis stood still
 for 10 minutes in ABC", which also holds a retry of the real synthesis with its ABC stopped by
-SIGSTOP). Bench flow reads each corner's worst setup slack after the tree's repairs
+SIGSTOP, and the cause found later: with TERM unset or dumb, under signoff, yosys-abc's prompt
+never came, so flow/run.sh sets TERM=xterm for the flow's tools). Bench flow reads each corner's worst setup slack after the tree's repairs
 and stops there when the slow corner's is below -0.25 ns: nothing after the tree repairs setup,
 and routing moved that slack by +0.043 ns (commit f8e4661) and +0.056 ns (commit 38c8070) on the
 clean logic. It then prints setup_slack_ns and its corners from that step, flow_last_step = 4

@@ -29,10 +29,13 @@ minutes after its start, killed and run once more, and the retry and the floorpl
 (5.0 minutes wall in all; flow.log and stderr said so, retries.txt named synth). The hang itself
 has not been met again.
 
-**Seen again.** In the clean-clone CI run of commit 02394d4 (2026-12-23, every bench beside the
-flow on 8 cores) synthesis hung in ABC twice: at "4.6.1. Extracting gate netlist of module
-`\adpll_ctrl'", found hung 3.7 minutes after its start, killed and run once more, and hung again
-at the same place 3.8 minutes into its retry; the bench failed, and rows flow_setup, flow_hold
-and flow_violations went unmeasured. flow/bounded_step.py now gives a hung step three tries in
-all (tests/test_flow_hang.py: a step that hangs twice and then works, one that never works). The
-cause is still not found.
+**Seen again, and the cause.** In the clean-clone CI runs of commits 02394d4 and 977e50f
+(2026-12-23) synthesis hung in ABC on every try (two, then three), each at "4.6.1. Extracting
+gate netlist of module `\adpll_ctrl'"; those runs were started with TERM=dumb. `signoff sim
+signoff/adpll.toml flow` from an empty environment hung the same way with TERM=dumb (its
+yosys-abc in pselect on its stdin, readline waiting for a command, while yosys read its stdout,
+waiting for the prompt) and with TERM unset, and went through with TERM=xterm (one run
+each, 2026-12-23); flow/run.sh with TERM=dumb outside signoff went through (four runs), so the
+terminal type decides it only together with what signoff's start gives (its stdin from /dev/null,
+a process group of its own). **Fix:** flow/run.sh exports TERM=xterm for the flow's tools. The
+bounded steps stay: a step hung for another cause is still retried once and then fails.
