@@ -26,6 +26,15 @@ ref 250 MHz --+--> TDC (32-step line, signed) --tdc_q[31:0]--+
  bias (const-gm) -> PMOS header -> vdd_dco -> DCO (3-stage ring, unit matrix + fine row) -> ck_out -> outbuf -> 20 fF
 ```
 
+The TDC's zero, and with it the static phase, follows what drives ref and div and what loads
+ckr and q (failure note "loop: the TDC's zero in the settling run is half a step off the TDC bench's"). The loop bench drives ref from a
+source through 100 ohm into the kit's INVx2 then INVx4 (each net with 0.15 fF of wire); div comes
+from the divider's own output stage (3-fin pull-ups) in the transistor run, and from a kit BUFx4
+in the settling run; each q carries 0.5 fF, and ckr only the TDC's own 10 um of wire to the
+logic's clock root (2.15 fF), no clock-tree load. The TDC bench drives ref and div each through
+100 ohm into a kit BUFx2, and loads each q with a kit flop's D pin (0.59 fF) and ckr with four
+CLK pins and 20 um of wire (6.0 fF more). A tile whose drivers or loads differ moves the zero.
+
 ## Results
 
 Figures from the last whole sign-off run on a clean clone (`signoff run signoff/adpll.toml`
@@ -56,8 +65,8 @@ the project's own rows from the plan's budgets and the design review.
 | peaking | <= 2 dB | 1.43 dB | ff | as bw_low (model) | met (tt 1.38, ss 1.35) |
 | jitter | <= 5 ps | 2.51 ps | ss | bench model, task jitter: 10 kHz to 100 MHz at 6 GHz, locked after the cold start, every source on; the DCO's phase noise an estimate from its impulse sensitivity and device noise (model) | met (tt 1.86) |
 | jitter_stretch | <= 4 ps | 2.51 ps | ss | as jitter | stretch, met (tt 1.86) |
-| ref_spur | <= -35 dBc | -58.2 dBc | tt | bench loop, transistor run (every analog block on transistors, 6 GHz): spur from the output's edge times over its updates within the logic's lock band, the fit taking out the correction's slow drift as a cubic (the clean-clone CI run of commit 6bf2d18) | met (ss -63.3, ff -67.3) |
-| static_phase | <= 20 ps | 17.05 ps | ss | bench loop: the TDC's zero as the settling run reads it (the centre of its e = 0 bin on the TDC bench's thresholds, shifted to fit the run's 32 locked cycles; TDC on transistors, without junction areas) + the TDC's 3-sigma mismatch offset, both from the bench's own runs (the clean-clone CI run of commit 6bf2d18) | met (tt 12.59 = 5.17 + 7.43, ss 17.05 = 6.29 + 10.76, ff 8.57 = 3.38 + 5.19) |
+| ref_spur | <= -35 dBc | -58.2 dBc | tt | bench loop, transistor run (every analog block on transistors, 6 GHz): spur from the output's edge times over its updates within the logic's lock band, the fit taking out the correction's slow drift as a cubic; one ideal supply feeds every block, with no grid resistance or decoupling (loop-supply-grid in signoff/pending) (the clean-clone CI run of commit 6bf2d18) | met (ss -63.3, ff -67.3) |
+| static_phase | <= 20 ps | 17.05 ps | ss | bench loop: the TDC's zero as the settling run reads it (the centre of its e = 0 bin on the TDC bench's thresholds, shifted to fit the run's 32 locked cycles; TDC on transistors, without junction areas) + the TDC's 3-sigma mismatch offset, both from the bench's own runs (the clean-clone CI run of commit 6bf2d18) | not met at ss with the TDC's junction areas: 20.52 ps (bench loop, a scratch run of 2026-12-22, schematic; static_phase in signoff/pending); the figures here are for the TDC without them (tt 12.59 = 5.17 + 7.43, ss 17.05 = 6.29 + 10.76, ff 8.57 = 3.38 + 5.19) |
 | power | <= 32 mW | 1.60 mW | ff | bench loop, transistor run: supply of the analog blocks, the output buffer into 20 fF and the kit buffers of the controls (logic not included; its flow's figure is 1.21 mW at a stated activity) (the clean-clone CI run of commit 6bf2d18) | met (tt 1.33, ss 1.17) |
 | power_stretch | <= 25 mW | 1.60 mW | ff | as power | stretch, met (tt 1.33, ss 1.17) |
 | lock_tt | >= 1 | 1 | tt | bench loop: the settling run locks (lock at 180 ns) and holds; the transistor run, started in lock with the offset of five TDC steps at its first update (the divider's restart error measured by a short first run and taken off), counts 24 in ten divisions and corrects on the analog: the ring's gain over fine + dith within 0.7 to 1.3 of K_f, every code change the ring's own way, div - ref toward zero (tt: offset early, div - ref -35.9 -> -9.9 ps, ring gain 1.042 of K_f, dither unit 1.026, counts 24 to 24, locked 1; the clean-clone CI run of commit 6bf2d18) | met |
@@ -111,8 +120,8 @@ window counts every div edge.
 
 | addr | name | access | reset | meaning |
 |---|---|---|---|---|
-| 0 | CTRL | RW | 0x01 | bit0 EN (0: held in RESET, divider in restart); bit1 BAND_OFF (start: walk to PRESET_C / PRESET_F, then TRACK; no band search for the start, a written N, a slip or a loss of lock: realign alone; the cold start's own steps to N = 12 and back keep it); bit2 NORM_OFF (no normalisation: M24, GF, KCKF used as written); bit3 LOL_OFF; bit4 HOLD (filter and state frozen in TRACK, LOCKED, NORM; in NORM the wave, swallows and forced hand-overs are off, the measurement in progress starts again after it, and in the wave or swallows the integrator is set back to its level before the wave); bit5 RECAL (write 1: normalise again, at N = 24, in lock; cleared when taken) |
-| 1 | N | RW | 24 | 12..24; a write outside is refused (N kept, STATUS.NERR set); a new N starts a step (band search, or realign alone with BAND_OFF); during a cold start it waits for its end |
+| 0 | CTRL | RW | 0x01 | bit0 EN (0: held in RESET, divider in restart); bit1 BAND_OFF (start: walk to PRESET_C / PRESET_F, then TRACK; no band search for the start, a written N, a slip or a loss of lock: realign alone, which reaches a written N only for small steps, and larger steps need the band search; the cold start's own steps to N = 12 and back keep it); bit2 NORM_OFF (no normalisation: M24, GF, KCKF used as written); bit3 LOL_OFF; bit4 HOLD (filter and state frozen in TRACK, LOCKED, NORM; in NORM the wave, swallows and forced hand-overs are off, the measurement in progress starts again after it, and in the wave or swallows the integrator is set back to its level before the wave); bit5 RECAL (write 1: normalise again, at N = 24, in lock; cleared when taken; to be written once the temperature or supply has moved since the last cold start or RECAL) |
+| 1 | N | RW | 24 | 12..24; a write outside is refused (N kept, STATUS.NERR set); a new N starts a step (band search, or realign alone with BAND_OFF: enough for small steps only; after a cold start at tt, 24 -> 23 locks in 2.6 us and 24 -> 12 never locks, the ring running to the top of its range, 32 units and fine 255; the loop model with the shipped logic on the logic bench's tt files, BAND_OFF and NORM_OFF written after lock, seed 1, a scratch run of 2026-12-24); during a cold start it waits for its end |
 | 2 | STATUS | RO, W1C bits 1, 3 | 0x00 | bit0 lock, bit1 lol (sticky), bit2 cal_fail, bit3 NERR (sticky), bits 7:4 state |
 | 3 | COARSE | RO | - | units on, 0..32 |
 | 4 | FINE | RO | - | the integrator's integer part, 0..255 |
@@ -138,6 +147,14 @@ and starts again 32 updates after lock), HOLD (the measurement stands while held
 own step after it; held in one of the second K_c / K_f point's averages, that average starts again
 once \|e\| has stayed within the lock window for 32 updates). A new N written during it waits for
 its end.
+
+The normalisation reads M, g_f and K_c / K_f at the temperature and supply of that moment, and
+nothing runs it again by itself: the bandwidth row holds at the temperature and supply of the
+last cold start or RECAL, and RECAL is to be written once either has moved. A cold start at ff,
+0 C and 0.735 V whose readings the loop then runs on at 105 C and 0.665 V gives a bandwidth of
+about 5.4 MHz; one at ss and 0 C, then run at 105 C, gives 6.6 MHz (the loop model with the
+shipped logic on parameter files of those conditions, a run outside CI and not recorded here):
+both outside 10 MHz +-30 %.
 
 cal_fail is set by a failed normalisation or a failed second K_c / K_f point and held until the
 next normalisation's result. A result out of range sets cal_fail; each reading that passed is kept
