@@ -349,9 +349,9 @@ figures from the model).
        higher-order modulator where it exceeds -40 dBc.
      - Built in part: bench dco prints the largest line of the modulator's code sequence
        (benches/dither_tone.py; tests/test_dither_tone.py: bit for bit against rtl/dsm1.sv in
-       Icarus, a known pulse train at -39.56 dBc, twice K_f +6.02 dB). With the fine row of R37
-       (K_f near 6 GHz 2.85 / 1.69 / 4.17 MHz): -39.8 / -44.4 / -36.5 dBc at tt / ss / ff
-       (bench dco, the tree of commit a203bf2, doc/runs/dco-fine-unit.md). Not mended at tt and
+       Icarus, a known pulse train at -39.56 dBc, twice K_f +6.02 dB). With the fine row of
+       tristate units (R42; K_f at the 6 GHz code 2.93 / 1.71 / 4.13 MHz): -39.6 / -44.3 /
+       -36.6 dBc at tt / ss / ff (bench dco, the clean-clone CI run of commit 14c8dc8). Not mended at tt and
        ff: a K_f small enough for ff puts K_c / K_f past the hand-over window at ss with doubled
        wires (dither-tone in signoff/pending). The model's figure moves with the dither's seed
        (model, bench file, 2026-12-21).
@@ -524,8 +524,8 @@ figures from the model).
        (dco_span_n); bench loop runs the DCO's sweep and fits the cold start's law over two codes
        past each end of 3 to 6 GHz, as bench model does; the cold start prints every
        normalisation reading, nm_fail and lo_fail. The hand-over window's range (48 to 127) holds
-       the measured K_c / K_f, 67 to 104 over tt, ss and ff with 1x and doubled wires, with 15 %
-       room, through the fine unit's sizing (R37); its ends are unchanged, so no new end needed a
+       the measured K_c / K_f, 59 to 87 over tt, ss and ff at 1x and 67 to 101 at ss with doubled
+       wires (the tristate row of R42), with 15 % room, through the fine unit's sizing; its ends are unchanged, so no new end needed a
        case. KCKF_RST 78 (doc/failures/logic-kckf-strap-forced-move.md).
      - tests/test_model.py: a law over codes 10 to 20 runs code 15 and refuses 9 and 21 with the
        span named; a garbled or missing span fails. The cold starts of bench loop at tt, ss and

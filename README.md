@@ -4,8 +4,8 @@ An all-digital PLL clock IP for each tile of a many-core processor, on the ASAP7
 at 0.7 V (+-5 %, 0 to 105 C). It multiplies a 250 MHz reference to 3.0 to 6.0 GHz in 250 MHz
 steps (integer N = 12 to 24). Its DCO is a three-stage ring whose stages are a 4 x 8 matrix of
 tristate-inverter units, moved by a bidirectional smart shifter with no DAC or thermometer
-decoder, plus a short binary fine row dithered at the reference rate by a first-order
-modulator. A 32-step delay-line TDC compares the reference with the divided clock; the logic
+decoder, plus a short binary fine row of tristate units dithered at the reference rate by a
+first-order modulator. A 32-step delay-line TDC compares the reference with the divided clock; the logic
 (SystemVerilog, clocked by the retimed reference) holds the PI filter, the shifter, the
 modulator, the hand-over between fine and coarse codes, a frequency counter for band search, the
 loop-gain normalisation, lock and loss-of-lock detection, the start-up sequencer and a small
@@ -38,14 +38,13 @@ CLK pins and 20 um of wire (6.0 fF more). A tile whose drivers or loads differ m
 ## Results
 
 Figures from the last whole sign-off run on a clean clone (`signoff run signoff/adpll.toml`
-through .ci/run, 2026-12-23, commit 6bf2d18, "the last run"; its verdict and times are under
-Simulation time). Against the run of commit 28fcc58 before it, every analog device but the TDC's
-carries its junction areas, the fine row is built of units that scale with their weight and its
-bits of 4 LSB and more are spread over the three stages (design review R23, R37), the divider
-measures its apertures and top frequency and no longer takes a release a period late (R40), the
-model holds the DCO law to its fitted span and the loop bench fits the cold start's law from the
-sweep (R39), and the transistor run takes chgtol 1e-16 and an offset of five TDC steps at its first
-update with the divider's restart error taken off (R29, R41): every row moved. Worst over the corners a
+through .ci/run, 2026-12-24, commit 14c8dc8, "the last run"; its verdict and times are under
+Simulation time). Against the run of commit 6bf2d18 before it, the fine row is built of tristate
+units of two LSB, fine0 and dith of their pull-down half, so that f stays straight over the row;
+bench dco measures the row's shape and the model's DCO law takes it (design review R42); the
+logic's line of q16 holds a difference of 2,047 between N = 12 and 24; and the loop bench reads
+the restart's offset from a short settling run: the DCO's, the model's and the loop's rows
+moved, the TDC's and the divider's did not. Worst over the corners a
 row names (plots in doc/plots: the DCO's tuning curve and the lock transient of the settling run
 at tt, and phase noise by source, each naming its run). "schematic" means the pre-layout
 transistor netlists with estimated wire loads (nothing is drawn on ASAP7); "model" means the C++
@@ -56,35 +55,35 @@ the project's own rows from the plan's budgets and the design review.
 
 | row | limit | figure (worst) | where | run | status |
 |---|---|---|---|---|---|
-| f_low | <= 3.0 GHz | 2.60 GHz | ff | bench dco, dco_sweep (schematic, bias and header in place) | met (tt 2.12, ss 1.49) |
-| f_high | >= 6.0 GHz | 7.05 GHz | ss | bench dco, dco_sweep (schematic) | met (tt 9.40, ff 11.56) |
-| band_overlap | >= 1.0 | 3.11 | ss | bench dco, dco_sweep: fine span over the next coarse step, least over n = 0, 7, 15, 23, 31 | met (tt 3.39, ff 3.55) |
-| settle | <= 1 us | 0.670 us | ff | bench model, task sweep: all 156 ordered N pairs after a cold start, band search included, read at the averaging window's end (model) | met (tt 0.634 (12 -> 24), ss 0.638 (12 -> 23), ff 0.670 (24 -> 12)) |
-| bw_low | >= 7 MHz | 8.76 MHz | ff | bench model, task bw: every N after normalisation, four seeds of noise and dither (model) | met (tt 9.15, ss 9.96) |
-| bw_high | <= 13 MHz | 11.43 MHz | ss | as bw_low (model) | met (tt 11.11, ff 10.89) |
-| peaking | <= 2 dB | 1.43 dB | ff | as bw_low (model) | met (tt 1.38, ss 1.35) |
-| jitter | <= 5 ps | 2.51 ps | ss | bench model, task jitter: 10 kHz to 100 MHz at 6 GHz, locked after the cold start, every source on; the DCO's phase noise an estimate from its impulse sensitivity and device noise (model) | met (tt 1.86) |
-| jitter_stretch | <= 4 ps | 2.51 ps | ss | as jitter | stretch, met (tt 1.86) |
-| ref_spur | <= -35 dBc | -58.2 dBc | tt | bench loop, transistor run (every analog block on transistors, 6 GHz): spur from the output's edge times over its updates within the logic's lock band, the fit taking out the correction's slow drift as a cubic; one ideal supply feeds every block, with no grid resistance or decoupling (loop-supply-grid in signoff/pending) (the clean-clone CI run of commit 6bf2d18) | met (ss -63.3, ff -67.3) |
-| static_phase | <= 20 ps | 17.05 ps | ss | bench loop: the TDC's zero as the settling run reads it (the centre of its e = 0 bin on the TDC bench's thresholds, shifted to fit the run's 32 locked cycles; TDC on transistors, without junction areas) + the TDC's 3-sigma mismatch offset, both from the bench's own runs (the clean-clone CI run of commit 6bf2d18) | not met at ss with the TDC's junction areas: 20.52 ps (bench loop, a scratch run of 2026-12-22, schematic; static_phase in signoff/pending); the figures here are for the TDC without them (tt 12.59 = 5.17 + 7.43, ss 17.05 = 6.29 + 10.76, ff 8.57 = 3.38 + 5.19) |
-| power | <= 32 mW | 1.60 mW | ff | bench loop, transistor run: supply of the analog blocks, the output buffer into 20 fF and the kit buffers of the controls (logic not included; its flow's figure is 1.21 mW at a stated activity) (the clean-clone CI run of commit 6bf2d18) | met (tt 1.33, ss 1.17) |
-| power_stretch | <= 25 mW | 1.60 mW | ff | as power | stretch, met (tt 1.33, ss 1.17) |
-| lock_tt | >= 1 | 1 | tt | bench loop: the settling run locks (lock at 180 ns) and holds; the transistor run, started in lock with the offset of five TDC steps at its first update (the divider's restart error measured by a short first run and taken off), counts 24 in ten divisions and corrects on the analog: the ring's gain over fine + dith within 0.7 to 1.3 of K_f, every code change the ring's own way, div - ref toward zero (tt: offset early, div - ref -35.9 -> -9.9 ps, ring gain 1.042 of K_f, dither unit 1.026, counts 24 to 24, locked 1; the clean-clone CI run of commit 6bf2d18) | met |
-| lock | >= 1 | 1 | all | as lock_tt at every corner (ss: offset late, div - ref 50.8 -> -2.4 ps, ring gain 1.001 of K_f, dither unit not read (no pair of intervals differing in dith alone), counts 24 to 24, locked 1; ff: offset late, div - ref 28.4 -> -2.9 ps, ring gain 1.009 of K_f, dither unit 1.023, counts 24 to 24, locked 1) | met |
-| model_settle | <= 20 % | 4 % | ss | bench loop: the model's task step from the settling run's start against the settling run, time to 2 TDC steps of the TDC's zero as the run reads it (tt 52 against 52 ns, ss 104 against 100 ns, ff 48 against 48 ns; the clean-clone CI run of commit 6bf2d18) | met |
-| model_overshoot | <= 20 % | 4.23 % | ss | as model_settle, overshoot past the same final value (tt 0.83 % (model 30.4 ps against 30.2), ss 4.23 % (model 53.8 ps against 51.6), ff 0.86 % (model 14.1 ps against 14.0)) | met |
-| logic_failures | <= 0 | 0 | | bench logic: the logic's self-checking bench around the model (model; the clean-clone CI run of commit 6bf2d18); one case, cold_ss, is a listed miss (logic-listed-misses in signoff/pending) | met |
-| logic_cases | >= 6 | 44 | | as logic_failures: cold starts at tt, ss, ff (typed-in and measured files, ss with doubled wires, ff with a short TDC step), cold start at N = 12, hand-overs after 24 -> 12 and 12 -> 24, two calibrations that can't succeed (the failed reading clamped), N = 11 and 25 refused, loss of lock and recovery, a preset start, RECAL, NORM_OFF, EN and HOLD in every normalisation state and phase of the second K_c/K_f point, CTRL at RECAL's clear, the gear on a new N's gains, the gains over N, the band search's moves, residual and counter wrap, a long step in one window, the gear at small g_f (ss with doubled wires, GF 16), the first counter window after reset on frequency, a failed M keeping q16, HOLD in the second point's average; and the control writes' sweep, 828 cases, 1 listed miss (logic-hold-held-output in signoff/pending) | met |
+| f_low | <= 3.0 GHz | 2.62 GHz | ff | bench dco, dco_sweep (schematic, bias and header in place) | met (tt 2.11, ss 1.48) |
+| f_high | >= 6.0 GHz | 7.09 GHz | ss | bench dco, dco_sweep (schematic) | met (tt 9.42, ff 11.55) |
+| band_overlap | >= 1.0 | 2.94 | ff | bench dco, dco_sweep: fine span over the next coarse step, least over n = 0, 7, 15, 23, 31 | met (tt 3.03, ss 2.99) |
+| settle | <= 1 us | 0.682 us | ss | bench model, task sweep: all 156 ordered N pairs after a cold start, band search included, read at the averaging window's end; the DCO law on the fine row's measured shape (model) | met (tt 0.622 (12 -> 24), ss 0.682 (21 -> 12), ff 0.662 (16 -> 12)) |
+| bw_low | >= 7 MHz | 8.91 MHz | ff | bench model, task bw: every N after normalisation, four seeds of noise and dither (model); at the temperature and supply of the last cold start or RECAL (Registers) | met (tt 9.16, ss 9.84) |
+| bw_high | <= 13 MHz | 11.40 MHz | ss | as bw_low (model) | met (tt 11.01, ff 10.95) |
+| peaking | <= 2 dB | 1.42 dB | tt | as bw_low (model) | met (ss 1.32, ff 1.38) |
+| jitter | <= 5 ps | 2.52 ps | ss | bench model, task jitter: 10 kHz to 100 MHz at 6 GHz, locked after the cold start, every source on; the DCO's phase noise an estimate from its impulse sensitivity and device noise (model) | met (tt 1.82) |
+| jitter_stretch | <= 4 ps | 2.52 ps | ss | as jitter | stretch, met (tt 1.82) |
+| ref_spur | <= -35 dBc | -57.5 dBc | ss | bench loop, transistor run (every analog block on transistors, 6 GHz): spur from the output's edge times over its updates within the logic's lock band, the fit taking out the correction's slow drift as a cubic; one ideal supply feeds every block, with no grid resistance or decoupling (loop-supply-grid in signoff/pending) (the clean-clone CI run of commit 14c8dc8) | met (tt -58.8, ff -60.5) |
+| static_phase | <= 20 ps | 16.98 ps | ss | bench loop: the TDC's zero as the settling run reads it (the centre of its e = 0 bin on the TDC bench's thresholds, shifted to fit the run's 32 locked cycles; TDC on transistors, without junction areas) + the TDC's 3-sigma mismatch offset, both from the bench's own runs (the clean-clone CI run of commit 14c8dc8) | not met at ss with the TDC's junction areas: 20.52 ps (bench loop, a scratch run of 2026-12-22, schematic; static_phase in signoff/pending); the figures here are for the TDC without them (tt 12.29 = 4.86 + 7.43, ss 16.98 = 6.21 + 10.76, ff 8.64 = 3.45 + 5.19) |
+| power | <= 32 mW | 1.34 mW | tt | bench loop, transistor run: supply of the analog blocks, the output buffer into 20 fF and the kit buffers of the controls (logic not included; its flow's figure is 1.20 mW at a stated activity); the row is at tt (the clean-clone CI run of commit 14c8dc8) | met (ss 1.18, ff 1.62) |
+| power_stretch | <= 25 mW | 1.34 mW | tt | as power | stretch, met (ss 1.18, ff 1.62) |
+| lock_tt | >= 1 | 1 | tt | bench loop: the settling run locks (lock at 176 ns) and holds; the transistor run, started in lock with the offset of five TDC steps at its first update (the divider's restart error measured by a short first run and taken off), counts 24 in ten divisions and corrects on the analog: the ring's gain over fine + dith within 0.7 to 1.3 of K_f, every code change the ring's own way, div - ref toward zero (tt: offset early, div - ref -36.6 -> -10.0 ps, ring gain 1.028 of K_f, dither unit 1.085, counts 24 to 24, locked 1; the clean-clone CI run of commit 14c8dc8) | met |
+| lock | >= 1 | 1 | all | as lock_tt at every corner (ss: offset late, div - ref 50.8 -> -3.7 ps, ring gain 0.991 of K_f, dither unit 1.043, counts 24 to 24, locked 1; ff: offset late, div - ref 28.2 -> -3.9 ps, ring gain 1.024 of K_f, dither unit 1.092, counts 24 to 24, locked 1) | met |
+| model_settle | <= 20 % | 7 % | tt, ff | bench loop: the model's task step from the settling run's start against the settling run, time to 2 TDC steps of the TDC's zero as the run reads it (tt 52 against 56 ns, ss 96 against 96 ns, ff 52 against 56 ns; the clean-clone CI run of commit 14c8dc8) | met |
+| model_overshoot | <= 20 % | 1.00 % | tt | as model_settle, overshoot past the same final value (tt 1.00 % (model 25.3 ps against 25.1), ss 0.09 % (model 45.8 ps against 45.8), ff 0.07 % (model 19.0 ps against 19.0)) | met |
+| logic_failures | <= 0 | 0 | | bench logic: the logic's self-checking bench around the model (model; the clean-clone CI run of commit 14c8dc8); one case, cold_ss, is a listed miss (logic-listed-misses in signoff/pending) | met |
+| logic_cases | >= 6 | 47 | | as logic_failures: cold starts at tt, ss, ff (typed-in and measured files, ss with doubled wires, ff with a short TDC step, ss on the tristate fine row's file, also with the modulator ideal), cold start at N = 12, hand-overs after 24 -> 12 and 12 -> 24, two calibrations that can't succeed (the failed reading clamped), N = 11 and 25 refused, loss of lock and recovery, a preset start, RECAL, NORM_OFF, EN and HOLD in every normalisation state and phase of the second K_c/K_f point, CTRL at RECAL's clear, the gear on a new N's gains, the gains over N (three files), the band search's moves, residual and counter wrap, a long step in one window, the gear at small g_f (ss with doubled wires, GF 16), the first counter window after reset on frequency, a failed M keeping q16, HOLD in the second point's average; and the control writes' sweep, 828 cases, 1 listed miss (logic-hold-held-output in signoff/pending) | met |
 | reset_unknown | <= 0 | 0 | | bench reset: Icarus, every input unknown before reset | met |
-| flow_setup | >= 0 ns | +0.268 ns | slow | bench flow: the logic through the kit's stock OpenROAD flow (flow/run.sh, asap7 LVT, SS and FF with a 5 % derate), OpenSTA on the routed design and its RCX parasitics, report_checks -corner slow / fast (the clean-clone CI run of commit 6bf2d18) | met (fast +1.064 ns; +0.229 ns at the slow corner after the tree) |
-| flow_hold | >= 0 ns | +0.036 ns | fast | as flow_setup | met (slow +0.070) |
+| flow_setup | >= 0 ns | +0.375 ns | slow | bench flow: the logic through the kit's stock OpenROAD flow (flow/run.sh, asap7 LVT, SS and FF with a 5 % derate), OpenSTA on the routed design and its RCX parasitics, report_checks -corner slow / fast (the clean-clone CI run of commit 14c8dc8) | met (fast +1.050 ns; +0.310 ns at the slow corner after the tree) |
+| flow_hold | >= 0 ns | +0.035 ns | fast | as flow_setup | met (slow +0.071) |
 | flow_violations | <= 0 | 0 | | as flow_setup: detailed route's DRC count 0 and check_antennas 0 (the asap7 tech LEF has no antenna rules, so that count checks nothing) | met |
 | tdc_zero (own, R5) | 16 +- 0.5 | 16.22 | ss | bench tdc, tdc_transfer (schematic, the TDC without junction areas) | met (tt 16.15, ff 15.96) |
 | div_count (own) | 1 | 1 | all | bench divider, div_count at the count clock at or above the corner's top DCO frequency (9.3 / 7.0 / 11.3 GHz; schematic) | met |
 | div_restart (own, R3) | +-0.5 T_dco | +0.387 | ss | bench divider, div_restart, N = 12, 15, 16, 24, releases taken by either ck polarity at the apertures the bench measures (rise 38.25 / 51.25 / 30.75 ps, fall 30.75 / 40.75 / 24.75 ps at tt / ss / ff; schematic) | met (tt -0.337, ff -0.365); the release sweep of 150 releases a corner across both apertures: worst +0.435 at ss (make divider-sweep, doc/runs/divider-release-sweep.md, not this run) |
-| div_fmax_margin (own, R40) | >= 1.1 | 1.54 | ff | bench model: the divider bench's top count frequency (counts checked up to a wrong one: 14.67 / 11.04 / 17.83 GHz) over bench dco's f_high, both at the corner (schematic) | met (tt 1.56, ss 1.57) |
+| div_fmax_margin (own, R40) | >= 1.1 | 1.54 | ff | bench model: the divider bench's top count frequency (counts checked up to a wrong one: 14.67 / 11.04 / 17.83 GHz) over bench dco's f_high, both at the corner (schematic) | met (tt 1.56, ss 1.56) |
 | outbuf_duty (own) | 45..55 % | 48.50 % | ss | bench outbuf (schematic), 6 GHz into 20 fF | met (tt 49.46, ff 49.82) |
-| fine_dnl (own, R37) | +-0.15 | +0.138 | ss | bench dco, run dco_fine_steps at the 6 GHz code: fine0, fine1, fine2 and dith each stepped alone against their weight times the local K_f (1.11, 1.05, 1.03, 1.14 at ss; schematic) | met (tt +0.018, ff +0.011) |
+| fine_dnl (own, R37) | +-0.15 | +0.143 | ff | bench dco, run dco_fine_steps at the 6 GHz code: fine0, fine1, fine2 and dith each stepped alone against their weight times the local K_f (1.13, 1.01, 1.00, 1.14 at ff; schematic) | met (tt +0.091, ss +0.042) |
 
 ## The design as built, against the plan
 
@@ -93,7 +92,7 @@ The architecture's plan holds, with these changes, each for a reason recorded in
 | part | plan | as built | why |
 |---|---|---|---|
 | DCO matrix | 8 x 16 units, K_c about 55 MHz | 4 x 8 units of four times the drive, K_c about 220 MHz | the closed loop on transistors was too slow to simulate at about 4,700 devices (loop-simulation-time.md) |
-| fine row | 7 bits, hand-over window 32..95 | 8 bits, window 64..191; a unit of one 2-fin enable and a 1-fin data pair, each unit with its own inner nets and wire loads; every bit of 4 LSB or more spread over the three stages; K_f near 6 GHz 2.85 / 1.69 / 4.17 MHz at tt / ss / ff | keeps about three coarse steps of overlap and K_c / K_f 67 to 104 over the corners and doubled wires inside the window with room; bits that scale with their weight (dco-fine-small-bits.md); the dither tone over -40 dBc at tt and ff (dither-tone in signoff/pending) |
+| fine row | 7 bits, hand-over window 32..95 | 8 bits, window 64..191; fine7..fine1 of tristate units of two LSB (a pull-down of a 1-fin enable and a 1-fin data pair, its mirror pull-up and an enable inverter), fine0 and dith the pull-down half, one LSB; each unit with its own inner nets and wire loads; every bit of 4 LSB or more spread over the three stages; K_f at the 6 GHz code 2.93 / 1.71 / 4.13 MHz at tt / ss / ff | about three coarse steps of overlap and K_c / K_f 59 to 87 over the codes and corners (67 to 101 at ss with doubled wires) inside the window with room; bits that scale with their weight (dco-fine-small-bits.md); f straight over the row within 2.4 % of its span: a row of pull-downs alone bent over it and N steps settled in 1.4 to 1.8 us at ff (dco-fine-row-compressive.md); the dither tone over -40 dBc at ff (dither-tone in signoff/pending) |
 | smart shifter | +-15 units an update | +-7 units an update, one row wrap at most | 8 columns a row |
 | TDC | 64 steps, zero at tap 32 | 32 steps, zero at tap 16, e in -16..+15 | simulation time, as above |
 | divider flops | E-TSPC | TSPC, no ratioed stages | no static current while held (divider notes) |
@@ -104,7 +103,7 @@ The architecture's plan holds, with these changes, each for a reason recorded in
 | gains over N | alpha and beta scaled by N alone | g(N) = 48 M24 / (N q16(N)), q16 on the line through N = 24 and N = 12 | K_f at the low codes is up to 14 % above the 6 GHz code's (ss): the bandwidth rose to 12.9 MHz at N = 16 (logic-gains-kf-slope.md) |
 | lock detector | \|e\| <= 4 for 64 updates | for 32 updates (128 ns); \|e\| <= 2 where M24 is under 14 codes (a TDC step over 11.9 ps) | the settling run ends 32 cycles sooner; four codes of a long step let lock rise at over 100 ppm |
 | divider restart | released by a ref edge retimed by two ck flops, first count N-1 | a rising-edge and a falling-edge restart flop and a select latch: the first ck edge of either polarity takes the release, div retimed on it | a single ck flop leaves a window one T_dco wide (divider-restart-window.md) |
-| logic | about 1,250 cells (first cut) | 16,922 generic cells (Yosys); 17,293 asap7 LVT cells and 2,043 um2 routed by the stock flow (the last run) | normalisation, the ratio line, the gains' serial divider, the band search's 7-unit move; the long sums split at registers that take next-cycle values and the products on shared Booth multipliers, for 250 MHz at the slow corner (flow-setup-slow-corner.md) |
+| logic | about 1,250 cells (first cut) | 17,091 asap7 LVT cells from synthesis, 17,817 and 2,098 um2 routed by the stock flow (the last run) | normalisation, the ratio line, the gains' serial divider, the band search's 7-unit move; the long sums split at registers that take next-cycle values and the products on shared Booth multipliers, for 250 MHz at the slow corner (flow-setup-slow-corner.md) |
 
 ## Registers
 
@@ -240,7 +239,7 @@ its first cycle out of reset (seed 1 keeps the logic's strap DSM_SEED = 16'hACE1
 
 The logic's own bench (build/model/logic_bench, bench logic) closes the logic's loops around the
 model with parameter files in tests/cases (typed in from the block benches at tt, ss and ff,
-and three written by bench model, each naming its run; others say how they were made, such as
+and four written by bench model, each naming its run (one of them on the fine row of tristate units); others say how they were made, such as
 ss with doubled wires and model_gf15, g_f at the bottom of the accepted range) and prints its
 failures and cases. Its
 control writes' sweep enters each CTRL write (RECAL; NORM_OFF, BAND_OFF, LOL_OFF set; EN low 4
@@ -250,42 +249,42 @@ sweep_skipped) and each miss with its figures; its misses are listed, not failur
 
 ## Results: faults, the flow, the model and the loop runs
 
-Planted faults (tests/faults): the N register's range check with || for && (bench logic:
-n11_refused and n25_refused fail); the TDC's delay stage at 4 fins a device (step to two thirds;
-the normalisation reads it at tt and ss; at ff M reads 43 codes, past the 37 it accepts: cal_fail
-is set and M24 clamped, while the swallows' q16 is kept apart from it (the design review's row
-R33), so the band step is no longer 16 % short as it was when the fault was aimed at settle; bench
-model at ff on a patched copy of commit 2069c01, 2026-12-22, still reads settle 1.106 us (24 ->
-12, one pair over 1 us; bandwidth 9.27 to 11.69 MHz, peaking 1.36 dB), so row settle catches it
-at ff by 0.106 us, with its cause within the cold start's readings not traced (a model estimate
-that scaled the ff bench file's step alone read 0.962 us)); units 1
-to 3 of the DCO matrix's row 0 left on the column enable col0, a copied line not renumbered (the
-first coarse step is four units; bench dco, band_overlap 0.655 / 0.609 / 0.693 at tt / ss / ff in
-single runs of 2026-12-21, schematic); the flow's two clock periods swapped in its SDC
-(ckr at 2,000 ps, div at 4,000; aimed at flow_setup). The last is a layout fault that CI can
-afford: bench flow stops after the tree when the slow corner's worst setup slack there is more
-than 0.25 ns below zero (nothing after the tree repairs setup; routing moved the clean logic's by
-+0.043 ns), so the fault costs the flow to the tree, not a routed flow: setup -1.309 ns at the
-slow corner after the tree (-0.929 at the fast one), row flow_setup failed, 4.2 minutes wall and
-7.2 CPU minutes (`signoff run signoff/adpll.toml --only =spec --items=flow_setup`, the form the
-fault check runs in its copy, on a patched copy of commit 38c8070, 2026-12-22; routed to the end,
-a patched copy of commit cca6622 read -1.288 ns). The last run's fault phase caught all four: the
-N range by logic_failures (2 failures), the TDC fault by settle at ff (1.106 us; 0.67 at tt and
-ss), the DCO fault by band_overlap (0.609 at ss, 0.61 to 0.69 at every corner) and the flow's
-clock periods by flow_setup (-1.309 ns after the tree), in 13.8 minutes, set by the TDC fault's
-three model bench runs (5.3 minutes in the run of commit b089f25, whose benches still shared
-their block runs). A listed miss, not in the configuration: the hold margin typed with the wrong sign
-(tests/faults/flow_hold_margin_sign.patch, aimed at flow_hold): with the reworked logic every
-hold path routed above zero without the hold repair (+0.003 ns on a patched copy of commit
-158177e, bench flow, 2026-12-21; the clean flow +0.032), so flow_hold does not fail.
+Planted faults (tests/faults), each a patch that sign-off applies to a copy, and what caught it in
+the last run's fault phase (12.9 minutes, the four side by side):
+- the N register's range check with || for && (bench logic: n11_refused and n25_refused fail):
+  logic_failures 2;
+- the TDC's delay stage at 4 fins a device (step to two thirds; at ff M reads past the 37 codes
+  that normalisation accepts, cal_fail is set and M24 clamped while the swallows' q16 is
+  kept apart from it, design review R33): settle 1.254 us at ff (14 -> 12, 16 pairs over
+  1 us, bw_high 21.2 MHz there), 0.614 and 0.678 us at tt and ss;
+- fine0's and dith's pull-down half left with the 2-fin enable of the pull-down row that it was
+  cut from (it moves the ring by more than an LSB against the tristate units): fine_dnl +0.270 /
+  +0.217 / +0.316 at tt / ss / ff (fine0 1.23 / 1.19 / 1.31, dith 1.27 / 1.22 / 1.32 of an LSB);
+- the flow's two clock periods swapped in its SDC (ckr at 2,000 ps, div at 4,000): flow_setup
+  -1.444 ns at the slow corner after the tree (-0.942 at the fast one). This layout fault is one
+  that CI can afford: bench flow stops after the tree when the slow corner's worst setup slack
+  there is more than 0.25 ns below zero (nothing after the tree repairs setup; routing moved the
+  clean logic's by +0.043 ns), so the fault costs the flow to the tree, not a routed flow (6.2
+  minutes wall and 9.1 CPU minutes in this phase).
 
-The logic's flow (bench flow in the last run): 17,877 cells and 2,096.5 um2 routed, setup
-+0.442 ns at the slow corner (+0.386 ns after the tree's repair; no setup repair after it), hold
-+0.031 ns at the fast corner after a repair to 40 ps, no DRC violation; 1.20 mW at 250 MHz at the
+Listed misses, not in the configuration (signoff/pending): the hold margin typed with the wrong
+sign (tests/faults/flow_hold_margin_sign.patch, aimed at flow_hold): with the reworked logic every
+hold path routed above zero without the hold repair (+0.003 ns on a patched copy of commit
+158177e, bench flow, 2026-12-21; the clean flow +0.032), so flow_hold does not fail; units 1 to 3
+of the matrix's row 0 left on col0 (tests/faults/dco_row0_col0.patch, a first coarse step of four
+units), which the tristate row's span at code 0 bridges (band_overlap 1.06 / 1.08 / 1.07 with it,
+bench dco on patched copies of the working tree, 2026-12-23; 0.61 to 0.69 on the pull-down row);
+and the tristate unit's pull-up enable on en for en_b (tests/faults/dco_fine_tri_enable.patch),
+with which the row hardly tunes and bench dco stops at its preset, an error rather than a failed
+row.
+
+The logic's flow (bench flow in the last run): 17,817 cells and 2,098.3 um2 routed, setup
++0.375 ns at the slow corner (+0.310 ns after the tree's repair; no setup repair after it), hold
++0.035 ns at the fast corner after a repair to 40 ps, no DRC violation; 1.20 mW at 250 MHz at the
 typical corner with every net but the clocks toggling in 10 % of the cycles (a stated activity,
-not the logic's own: doc/failures/flow-power-activity-propagated.md); 16.7 minutes wall and 46.3
-CPU minutes beside the loop bench, detailed route on 6 threads, no step retried (14.7 and 40.8 in
-the run of commit b089f25). The logic's
+not the logic's own: doc/failures/flow-power-activity-propagated.md); 12.2 minutes wall and 33.9
+CPU minutes beside the loop bench, detailed route on 6 threads, no step retried. The logic with
+the line of q16 held to a difference of 2,047 routed 60 cells fewer than before it (17,877). The logic's
 repairs for the design review's rows R31 to R34 added 584 routed cells (17,293 in the run before,
 setup +0.512 ns). The logic before its rework (commit 394c05f) routed 23,858 cells and missed
 setup by 1.29 ns; the rework's flow first stopped in OpenROAD's hold repair on the adder cells'
@@ -323,23 +322,23 @@ The routed figures did not move with the thread count. On commit 38c8070 (the lo
 repairs for rows R31 to R34) both runs read setup +0.442 ns at the slow corner and +1.067 at the fast one,
 hold +0.062 and +0.031 ns, no DRC violation (detailed route's passes left 2,727, 146, 74, 4, 4
 and 0 in both), 17,877 cells, 2,096.5 um2 and 1.20 mW; on commit f8e4661 both read the last
-run before's figures (17,293 cells, setup +0.512 ns). The layout fault's flow to the tree took 4.2 minutes wall and 7.2 CPU
-minutes (planted faults, above).
+run before's figures (17,293 cells, setup +0.512 ns). The layout fault's flow to the tree took 6.2 minutes wall and 9.1 CPU
+minutes in the last run's fault phase (planted faults, above).
 
 Model figures (bench model in the last run; model, from the schematic benches at the corner; the
 DCO's phase noise an estimate):
 
 | corner | cal_fail | M24 read (bench) | g_f read (bench) | K_c/K_f read (bench) | cold start to lock | worst settle (pair) | mean settle | jitter: all / DCO alone / dither alone | dither tone at 1/16 | sweep CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 22.4 (22.80) | 0.240 (0.240) | 91 (91.6) | 27.7 us | 0.662 us (24 -> 13) | 0.593 us | 1.84 / 1.89 / 1.46 ps | -43.8 dBc | 0.62 s |
-| ss | 0 | 16.75 (16.53) | 0.115 (0.116) | 98 (99.2) | 29.0 us | 0.666 us (23 -> 16) | 0.595 us | 2.51 / 2.56 / 2.15 ps | -66.2 dBc | 0.90 s |
-| ff | 0 | 30.0 (29.77) | 0.408 (0.407) | 88 (87.7) | 28.2 us | 0.670 us (22 -> 13) | 0.601 us | not estimated (rows at tt and ss) | -59.2 dBc | 0.49 s |
+| tt | 0 | 22.375 (22.80) | 0.264 (0.265) | 71 (70.7) | 28.1 us | 0.622 us (12 -> 24) | 0.587 us | 1.82 / 1.88 / 1.50 ps | -61.5 dBc | 0.56 s |
+| ss | 0 | 16.875 (16.53) | 0.113 (0.113) | 80 (79.6) | 29.4 us | 0.682 us (21 -> 12) | 0.614 us | 2.52 / 2.54 / 2.47 ps | -67.8 dBc | 0.54 s |
+| ff | 0 | 29.625 (29.77) | 0.486 (0.485) | 67 (66.4) | 28.7 us | 0.662 us (16 -> 12) | 0.604 us | not estimated (rows at tt and ss) | -54.9 dBc | 0.50 s |
 
 The model's "TDC alone" run (the DCO quiet, the modulator ideal) has no random source: the same
 record with any seed, a limit cycle, not random jitter. The model gives no jitter figure for it but
 its three largest lines from 10 kHz to 100 MHz as spurs of the 6 GHz output (tdc_spurK_dbc at
-tdc_spurK_mhz; each over +-1 kHz against its floor): in the last run -28.6 dBc at 0.296 MHz, -34.5
-at 0.592 and -38.2 at 0.887 at tt; -27.0 dBc at 17.6 kHz, -33.0 at 35.3 and -36.5 at 52.9 at ss
+tdc_spurK_mhz; each over +-1 kHz against its floor): in the last run -28.1 dBc at 0.351 MHz, -34.7
+at 0.703 and -40.6 at 1.055 at tt; -25.8 dBc at 0.304 MHz, -31.7 at 0.607 and -35.5 at 0.911 at ss
 (model; jitter-split in signoff/pending).
 The cold start now takes about 28 to 30 us to lock: the normalisation's g_f wave, its eight
 swallows and the second point's swallows at N = 12.
@@ -350,12 +349,13 @@ the total, because the loop's error stays within one TDC step, whose wander (abo
 M24 and q16 read within 5.1 and 4.5 % over four seeds and eight parameter files (eight
 swallows). The dither tone (no row; R8 and R13's printout) depends on the dither's seed, which
 the model now passes: -43.1 or -56.9 to -60.2 dBc at tt and -41.0 or -53.6 to -58.6 at ff over
-seeds 1 to 8 (model, bench files); ff read -63.8 in an earlier run (commit 0bc60e1), -41.4 in the two
-before the last and -59.2 in the last, with ss -46.7 and then -66.2 (dither-tone in signoff/pending). The modulator's own
+seeds 1 to 8 (model, bench files); ff read -63.8 in an earlier run (commit 0bc60e1), -41.4 in two after
+it, -59.2 in the run of commit 6bf2d18 and -54.9 in the last, with ss -46.7, -66.2 and then -67.8
+(dither-tone in signoff/pending). The modulator's own
 code sequence as built (bench dco, benches/dither_tone.py, checked bit for bit against
-rtl/dsm1.sv) puts its largest line, over fractions 1/64 to 1/2, at -40.5 dBc at tt, -44.1 at ss
-and -38.3 at ff, each at fraction 1/64 (3.91 MHz), on the DCO's phase at the 6 GHz code's K_f
-before the loop's high-pass (the last run): over the plan's -40 dBc at ff.
+rtl/dsm1.sv) puts its largest line, over fractions 1/64 to 1/2, at -39.6 dBc at tt, -44.3 at ss
+and -36.6 at ff, each at fraction 1/64 (3.91 MHz), on the DCO's phase at the 6 GHz code's K_f
+before the loop's high-pass (the last run): over the plan's -40 dBc at tt and ff.
 
 Note on the loop rows: the loop bench's figures come from its two runs at each corner, side by
 side, after short block runs at that corner for its fits (a DCO run of the codes around the
@@ -368,12 +368,14 @@ bench's own folder:
 - the settling run (behavioural DCO and divider fitted at the corner; TDC, logic and the kit
   buffers of the controls real) starts from reset with the logic strapped to BAND_OFF and
   NORM_OFF at the preset coarse code and the lock point's fine word; the reference jumps at the
-  edge that the first div edge after the restart meets, so that the first compared error is
-  about -13 TDC steps, and the run goes on until lock (|e| <= 4 for 32 updates) has risen and
+  edge that the first div edge after the restart meets, by the restart's own offset (read from a
+  short run of the same deck with no jump, run loop_offset) and 13 TDC steps more, so that the
+  first compared error is about -13 TDC steps, and the run goes on until lock (|e| <= 4 for 32 updates) has risen and
   held 3 reference cycles (100 at most). It gives lock, the lock time and the TDC's zero as the
   run reads it: the shift of the TDC bench's 32 thresholds that explains the logic's decoded e
-  against the measured div - ref over the 32 locked cycles (-3.72 / -4.00 / -3.27 ps at tt / ss /
-  ff, every cycle explained), and the centre of the e = 0 bin so shifted, the static error;
+  against the measured div - ref over the 32 locked cycles (-3.61 / -3.67 / -3.73 ps at tt / ss /
+  ff; every cycle explained at ff, 31 of 32 at tt and ss, the other off its bin by 0.003 and
+  0.085 ps), and the centre of the e = 0 bin so shifted, the static error;
 - the model's task step starts from the same codes, registers and first div edge, with its TDC on
   the same shifted thresholds, and is compared with the settling run on settling time (to within
   2 TDC steps of that zero) and overshoot past it: one final value for both, which does not move
@@ -392,13 +394,14 @@ bench's own folder:
   or more; every change of code moving the ring its own way; div - ref moving from its offset
   toward zero), the spur and the power. The fine bus reversed in its deck (make fine-reversed)
   read locked 0 (not rerun on this design).
-In the last run the registers from the model's cold start were GF 133 / 58 / 250, KCKF 72 / 81 /
-67 and M24 183 / 135 / 235 (1/8 code) at tt / ss / ff, with cal_fail, nm_fail and lo_fail 0. The
-preset codes for 6.0 GHz from the sweep and a local run: n = 15, fine 101 at tt (6.027 GHz by the
-local law); 25, 151 at ss (6.011); 9, 143 at ff (6.047); the lock points from the first runs' rings
-89.46, 141.28 and 129.23; the restart errors +12.6, +29.2 and +3.5 ps. The transistor runs' figures
-are in the table above: every corner locked, the ring's gain over fine + dith 1.04 / 1.00 / 1.01
-of K_f. Solver settings: trap in both runs, gmin 1e-10, chgtol 1e-16, the logic's input bridges
+In the last run the registers from the model's cold start were GF 135 / 58 / 248, KCKF 71 / 81 /
+67 and M24 183 / 135 / 237 (1/8 code) at tt / ss / ff, with cal_fail, nm_fail and lo_fail 0. The
+preset codes for 6.0 GHz from the sweep and a local run: n = 14, fine 157 at tt (6.009 GHz by the
+local law); 25, 128 at ss (6.006); 9, 136 at ff (6.017); the lock points from the first runs' rings
+153.85, 124.48 and 131.81; the restart errors +9.9, +26.6 and +0.5 ps; the settling run's restart
+offsets -26.3, -13.5 and -8.5 ps, its first compared error -12.99 TDC steps at each corner. The
+transistor runs' figures are in the table above: every corner locked, the ring's gain over
+fine + dith 1.03 / 0.99 / 1.02 of K_f. Solver settings: trap in both runs, gmin 1e-10, chgtol 1e-16, the logic's input bridges
 with a switching band (0.35 to 0.65 vdd); the settling run at a 5 ps largest step, the transistor
 run at 3 ps. The ff transistor run from four starts (make loop-ff-starts, doc/runs/loop-ff-starts.md,
 with the offset then of four steps): every start went through; div early moved the ring over two
@@ -410,42 +413,44 @@ Figures of the blocks measured while they were sized; each names the run that ma
 that the run was not recorded. The results above are the sign-off figures; these give the
 reasons for the sizes.
 
-DCO with bias and header in place (bench dco, runs dco_sweep, dco_6g and dco_fine_steps, 3 ps
-steps; the clean-clone CI run of commit 6bf2d18; junction areas on every device):
+DCO with bias and header in place (bench dco, runs dco_sweep, dco_6g, dco_fine_steps and
+dco_shape, 3 ps steps; the clean-clone CI run of commit 14c8dc8; junction areas on every device):
 
-| corner | f_low | f_high | K_c, mean over the range | K_f near 6 GHz | K_c / K_f over the codes | least overlap | power at 6.0 GHz |
+| corner | f_low | f_high | K_c, mean over the range | K_f at the 6 GHz code | K_c / K_f over the codes | least overlap | power at 6.0 GHz |
 |---|---|---|---|---|---|---|---|
-| tt | 2.12 GHz | 9.40 GHz | 210 MHz | 2.85 MHz (n = 15) | 70.5 to 75.1 | 3.39 | 1.19 mW |
-| ss | 1.49 GHz | 7.05 GHz | 162 MHz | 1.69 MHz (n = 25) | 77.6 to 82.0 | 3.11 | 1.04 mW |
-| ff | 2.60 GHz | 11.56 GHz | 258 MHz | 4.17 MHz (n = 9) | 67.4 to 71.9 | 3.55 | 1.44 mW |
+| tt | 2.11 GHz | 9.42 GHz | 213 MHz | 2.93 MHz (n = 14) | 59.8 to 84.0 | 3.03 | 1.20 mW |
+| ss | 1.48 GHz | 7.09 GHz | 164 MHz | 1.71 MHz (n = 25) | 59.0 to 85.4 | 2.99 | 1.04 mW |
+| ff | 2.62 GHz | 11.55 GHz | 261 MHz | 4.13 MHz (n = 9) | 60.4 to 86.8 | 2.94 | 1.46 mW |
 
-- Along the range (run dco_sweep): K_c 246 MHz at the bottom, 208 at n = 15, 165 at the top (tt);
-  K_f 3.49 MHz at the bottom, 2.85 at n = 15, 2.20 at the top (tt). The fine steps at the 6 GHz
-  code over their weight times the local K_f: fine0, fine1, fine2, dith 0.99, 0.99, 0.99, 1.02 at
-  tt, 1.11, 1.05, 1.03, 1.14 at ss, 1.00, 0.99, 1.00, 1.01 at ff (row fine_dnl). The dither tone
-  from the modulator as built, before the loop's high-pass: -39.8 / -44.4 / -36.5 dBc at tt / ss /
-  ff (dither-tone in signoff/pending). The cells compared and the carries before and after the
-  bits were spread: doc/runs/dco-fine-unit.md; with doubled wires at ss K_c / K_f 91 to 104.
-- Header drop 7 / 35 mV at the lowest / highest code (tt), 7 / 32 (ss), 8 / 39 (ff).
-- Fine unit's data stack, before the units carried their own wire loads (scratch sweeps at n = 0
-  and 15, tt, no junction areas): two data devices gave K_f 3.8 MHz, one 5.8 MHz; with each unit's
-  wire loads and junctions: doc/runs/dco-fine-unit.md.
-- Fine row with every bit on stage A->B, before the three large bits were spread over the three
-  stages: K_f 5.9 MHz over the first 32 codes, 2.4 over all 255 (first-cut bench, run not
-  recorded).
+- Along the range (run dco_sweep): K_c 264 MHz at the bottom, 212 at n = 15, 166 at the top (tt);
+  K_f 4.42 MHz at the bottom, 2.84 at n = 15, 1.98 at the top (tt). The fine steps at the 6 GHz
+  code over their weight times the local K_f: fine0, fine1, fine2, dith 1.07, 1.00, 1.00, 1.09 at
+  tt, 1.02, 0.99, 0.97, 1.04 at ss, 1.13, 1.01, 1.00, 1.14 at ff (row fine_dnl): the pull-down
+  half that serves fine0 and dith reads above the tristate units. The dither tone from the
+  modulator as built, before the loop's high-pass: -39.6 / -44.3 / -36.6 dBc at tt / ss / ff
+  (dither-tone in signoff/pending).
+- The fine row's shape (runs dco_shape, fine 0, 32 .. 224, 255 at the codes of 3 and 6 GHz): its
+  largest departure from the chord 0.022 / 0.020 / 0.024 of the span at tt / ss / ff (the 3 GHz
+  codes; 0.015 / 0.015 / 0.017 at the 6 GHz codes); local K_f over the first and last 32 codes
+  4.67 and 3.99 MHz at tt (n = 1), 3.02 and 2.62 at ss (n = 6), 6.00 and 5.08 at ff (n = 0). The
+  row of pull-down units before it read 0.08 at ff and n = 0 (doc/failures/dco-fine-row-compressive.md).
+- With doubled wires at ss (bench dco on the working tree of the tristate row, 2026-12-23):
+  K_c / K_f 67 to 101, f_high 6.40 GHz, fine_dnl +0.044.
+- The pull-down row's unit cells compared, and its carries before and after the bits were spread
+  over the three stages: doc/runs/dco-fine-unit.md (scratch runs, not of this row).
 - Start (run dco_start): the ring runs from its first edge, 0.13 ns at tt.
-- Size: 32 units x 26 devices, base 18, the fine row 21 groups of 3 device lines (each of
-  multiplicity w, 256 unit stacks in all), taps 2 x 6, dummies 2 x 4 (the cost figure of run
-  dco_start, 14 s of one core a ns at 3 ps steps, is from before the junction areas and was not
-  measured again).
+- Size: 32 units x 26 devices, base 18, the fine row 17 groups of tristate units (8 device lines
+  each, of multiplicity w: 127 units, 1,016 devices) and 2 pull-down halves of 3, taps 2 x 6,
+  dummies 2 x 4. Run dco_6g costs 11.1 / 13.5 / 11.2 s of one core a ns at 3 ps steps at tt / ss /
+  ff (this run).
 
-Bias and header (bench dco; the run is named in each column):
+Bias and header (bench dco, the clean-clone CI run of commit 14c8dc8; the run is named in each column):
 
 | corner | reference current a branch (run dco_bias) | start-up to 90 % of the current after a 1 ns supply ramp (run dco_bias_start) | vdd - vdd_dco at the lowest / highest code (run dco_sweep) |
 |---|---|---|---|
-| tt | 22.9 uA | 21 ns | 6 / 33 mV |
-| ss | 19.6 uA | 41 ns | 6 / 30 mV |
-| ff | 29.1 uA | 10 ns | 7 / 36 mV |
+| tt | 22.9 uA | 21 ns | 7 / 36 mV |
+| ss | 19.6 uA | 41 ns | 7 / 33 mV |
+| ff | 29.1 uA | 10 ns | 8 / 39 mV |
 
 - Reference power at tt, two branches and the start-up's 2 uA: 53 uA, 37 uW (run dco_bias).
 - vpg at the operating point, without uic: 0.254 V at tt, 0.289 V at ff, the same with the DCO as alone (runs dco_bias,
@@ -474,7 +479,7 @@ Divider:
 
 - First div edge after a restart, over N = 12, 15, 16, 24 and releases taken by either ck
   polarity: -0.337 to +0.276 T_dco at tt, -0.290 to +0.387 at ss, -0.365 to +0.211 at ff (bench
-  divider, run div_restart, the clean-clone CI run of commit 6bf2d18). The release is taken by the
+  divider, run div_restart, the clean-clone CI run of commit 14c8dc8). The release is taken by the
   first ck edge of either polarity (a rising-edge and a falling-edge flop, a third flop c holding
   "not a" at the last falling edge, and the select latch closed as hold falls, with a keeper on
   b's stage-2 node), so the window is half a period wide and a release at the falling aperture is
@@ -505,11 +510,11 @@ at tt and ss at the DCO bench's 6 GHz preset code, with bias, header, kit driver
 - Kit flicker parameters: the ASAP7 model cards set no noise parameter, so the BSIM-CMG defaults
   hold for nmos and pmos: NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7, EM 4.1e7 V/m, EF 1,
   LINTNOI 0; thermal TNOIMOD 0, NTNOI 1.
-- Figures (bench model, `signoff sim ... model --corner tt / ss`, 2026-12-21; estimates):
-  white -89.6 / -88.7 dBc/Hz at 1 MHz from 6 GHz, flicker corner 181 / 135 kHz, Gamma_rms /
-  q_max 0.0167 / 0.0177 rad/fC, its dc 0.0012 / 0.0017 rad/fC (the dc from eight kicks a node
-  moved 37 % between kick sizes, so the corner is known within about a factor of 2); noise bench
-  CPU 109 / 163 s.
+- Figures (bench model at tt / ss, the clean-clone CI run of commit 14c8dc8; estimates):
+  white -90.0 / -89.4 dBc/Hz at 1 MHz from 6 GHz, flicker corner 165 / 138 kHz, Gamma_rms /
+  q_max 0.0166 / 0.0162 rad/fC, its dc 0.00086 / 0.0015 rad/fC (the dc from eight kicks a node
+  moved 37 % between kick sizes in a run of 2026-12-21, so the corner is known within about a
+  factor of 2); noise bench CPU 123 / 121 s.
 
 Output buffer at 6 GHz into 20 fF (bench outbuf, run not recorded):
 
@@ -552,28 +557,32 @@ settling run a 5 ps largest step, the transistor run 3 ps (doc/failures/loop-sol
 loop-ff-timestep.md: with chgtol 1e-15 the transistor run stopped at ff at 17.743 ns). The solver
 study of 2026-12-20 (make solver-study, doc/runs/solver.md) was not rerun on these settings. CPU
 seconds of each run's own ngspice, as the loop bench printed them in the last run (the
-clean-clone CI run of commit 6bf2d18, eight cores busy):
+clean-clone CI run of commit 14c8dc8, eight cores busy):
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| DCO runs for the fits (the sweep, a local run, the preset run), CPU s | 154 | 163 | 133 |
-| settling run: cycles, CPU s | 47.5, 567 | 63.5, 676 | 45.5, 563 |
-| transistor run (ten updates, 12.05 cycles), CPU s | 1,960 | 1,589 | 2,432 |
+| DCO runs for the fits (the sweep, the fine row's shape at two codes, a local run, the preset run), CPU s | 346 | 344 | 325 |
+| the restart's offset (a short settling run with no jump), CPU s | 136 | 134 | 124 |
+| settling run: cycles, CPU s | 46.5, 502 | 60.5, 601 | 46.5, 513 |
+| transistor run (ten updates, 12.05 cycles), CPU s | 2,047 | 1,572 | 2,591 |
 
-The last run (commit 6bf2d18, 2026-12-23) took 63.2 minutes wall and 279.0 CPU minutes on 8
-cores: SIGNOFF PASS, 27 of 27 spec items (55.0 minutes) and the four planted faults caught (6.9
-minutes). That is over the plan's 40 minutes and 180 CPU minutes (ci-budget in signoff/pending):
-the transistor run at chgtol 1e-16 costs about 2.4 times its cost at 1e-15 (1,600 to 2,400 CPU s
-a corner against 757 to 952 in the run of commit 28fcc58), the DCO bench's fine-steps run about
-140 CPU s a corner, and the divider's measured apertures and count search about 125 CPU s a
-corner in each of benches divider and model. On a 2-core machine its 279 CPU minutes would take
-about 140 minutes at best, past CI's stop at 120. The run of commit 28fcc58 before it took 32.3
-minutes wall and 177.5 CPU minutes (SIGNOFF OPEN, lock_tt and lock pending); the run of commit
-e077994 failed on a kit file that two runs of bench model rewrote side by side
-(doc/runs/e077994-dco-preset-rerun.md; mended).
+The last run (commit 14c8dc8, 2026-12-24) took 74.9 minutes wall and 349.2 CPU minutes on 8
+cores: SIGNOFF PASS, 27 of 27 spec items (61.0 minutes, set by bench loop at ff, about 59 minutes
+of its own ngspice runs) and the four planted faults caught (12.9 minutes). That is over the
+plan's 40 minutes and 180 CPU minutes (ci-budget in signoff/pending): the transistor runs at
+chgtol 1e-16 (1,572 to 2,591 CPU s a corner), the fine row's shape runs (about 180 CPU s a corner
+in bench dco, and again in the fits of benches model and loop), the DCO bench's fine-steps run
+(170 to 200 CPU s a corner), the divider's measured apertures and count search (213 to 269 CPU s a
+corner in each of benches divider and model), and the fault phase (12.9 minutes against 6.9 before;
+its TDC fault reruns bench model, and its DCO fault bench dco, at every corner). On a 2-core machine its 349 CPU minutes
+would take about 175 minutes at best, past CI's stop at 120. The run of commit 6bf2d18 before it
+took 63.2 minutes wall and 279.0 CPU minutes (SIGNOFF PASS); the run of commit e077994 failed on
+a kit file that two runs of bench model rewrote side by side (doc/runs/e077994-dco-preset-rerun.md;
+mended).
 
 The whole transistor lock from reset (100 reference cycles) is `make lock-full`; it has not been
-run: at the transistor run's rate it takes two to three hours a corner.
+run: at the transistor run's rate in the last run (130 to 215 CPU s a reference cycle) it takes
+about four to six hours a corner.
 
 ## Commands on a fresh machine
 
@@ -592,7 +601,7 @@ divider, outbuf, model, loop; logic, reset and flow have no corner) at one corne
 (tt, ss, ff); `make flow` runs the logic through the kit's stock OpenROAD flow alone (flow/run.sh,
 4 cores, detailed route on the machine's cores less two, in build/flow/orfs) and draws
 doc/plots/flow_layout.png (the last run's is the routed logic of its bench flow, the final
-report's image reduced); `make lock-full` runs the whole transistor lock (over 30 minutes a corner, not in
+report's image reduced); `make lock-full` runs the whole transistor lock (hours a corner, not in
 CI); `make sizing` regenerates the sizing tables in doc/sizing; `make crossings` runs each block's
 shortest bench at the crossings of the ranges (doc/crossings.md); `make wire-study` runs the
 benches with every wire load doubled (doc/wire_study.md); `make loop-ff-starts` runs bench loop at ff
