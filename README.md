@@ -26,14 +26,15 @@ ref 250 MHz --+--> TDC (32-step line, signed) --tdc_q[31:0]--+
  bias (const-gm) -> PMOS header -> vdd_dco -> DCO (3-stage ring, unit matrix + fine row) -> ck_out -> outbuf -> 20 fF
 ```
 
-The TDC's zero, and with it the static phase, follows what drives ref and div and what loads
-ckr and q (failure note "loop: the TDC's zero in the settling run is half a step off the TDC bench's"). The loop bench drives ref from a
-source through 100 ohm into the kit's INVx2 then INVx4 (each net with 0.15 fF of wire); div comes
-from the divider's own output stage (3-fin pull-ups) in the transistor run, and from a kit BUFx4
-in the settling run; each q carries 0.5 fF, and ckr only the TDC's own 10 um of wire to the
-logic's clock root (2.15 fF), no clock-tree load. The TDC bench drives ref and div each through
-100 ohm into a kit BUFx2, and loads each q with a kit flop's D pin (0.59 fF) and ckr with four
-CLK pins and 20 um of wire (6.0 fF more). A tile whose drivers or loads differ moves the zero.
+The TDC's zero, and with it the static phase, follows what drives ref and div and what loads ckr
+and q (failure note "loop: the TDC's zero in the settling run is half a step off the TDC
+bench's"). The loop bench drives ref from a source through 100 ohm into the kit's INVx2 then
+INVx4 (each net with 0.15 fF of wire); div comes from the divider's own output stage (3-fin
+pull-ups) in the transistor run, and from a kit BUFx4 in the settling run; each q carries 0.5 fF,
+and ckr only the TDC's own 10 um of wire to the logic's clock root (2.15 fF), no clock-tree load.
+The TDC bench drives ref and div each through 100 ohm into a kit BUFx2, and loads each q with a
+kit flop's D pin (0.59 fF) and ckr with four CLK pins and 20 um of wire (6.0 fF more). A tile
+whose drivers or loads differ moves the zero.
 
 ## Results
 
@@ -586,8 +587,9 @@ about four to six hours a corner.
 
 ## Commands on a fresh machine
 
-The main job, the closed loop at the typical corner (settling run and transistor run, about 30
-minutes on two cores):
+The main job, the closed loop at the typical corner (settling run and transistor run; on a clean
+clone of commit d6d5ae1, 2026-12-24, from the build on: 49.3 minutes wall and 69 CPU minutes, the
+rows as in the last run at tt):
 
     make lock
 
