@@ -28,11 +28,8 @@ steps=("$@")
 mkdir -p "$run/tmp" "$run/xdg"
 chmod 700 "$run/xdg"
 export TMPDIR="$run/tmp" XDG_RUNTIME_DIR="$run/xdg"
-# yosys-abc reads yosys's commands through readline and yosys waits for its prompt: with TERM
-# unset or dumb, under signoff, the prompt never came and synthesis hung in its first ABC pass
-# (every try of two clean-clone CI runs, and again on signoff sim with TERM unset or dumb, none
-# with TERM=xterm; failure note "flow: synthesis stood still for 10 minutes in ABC")
-export TERM=xterm
+export TERM=xterm   # unset or dumb under signoff, yosys-abc's prompt never came: synthesis hung
+                    # (failure note "flow: synthesis stood still for 10 minutes in ABC")
 
 base=asap7/adpll_ctrl/base
 # Detailed route's threads: the machine's cores less two. In CI the flow is the last bench of

@@ -93,7 +93,7 @@ The architecture's plan holds, with these changes, each for a reason recorded in
 | part | plan | as built | why |
 |---|---|---|---|
 | DCO matrix | 8 x 16 units, K_c about 55 MHz | 4 x 8 units of four times the drive, K_c about 220 MHz | the closed loop on transistors was too slow to simulate at about 4,700 devices (loop-simulation-time.md) |
-| fine row | 7 bits, hand-over window 32..95 | 8 bits, window 64..191; fine7..fine1 of tristate units of two LSB (a pull-down of a 1-fin enable and a 1-fin data pair, its mirror pull-up and an enable inverter), fine0 and dith the pull-down half, one LSB; each unit with its own inner nets and wire loads; every bit of 4 LSB or more spread over the three stages; K_f at the 6 GHz code 2.93 / 1.71 / 4.13 MHz at tt / ss / ff | about three coarse steps of overlap and K_c / K_f 59 to 87 over the codes and corners (67 to 101 at ss with doubled wires) inside the window with room; bits that scale with their weight (dco-fine-small-bits.md); f straight over the row within 2.4 % of its span: a row of pull-downs alone bent over it and N steps settled in 1.4 to 1.8 us at ff (dco-fine-row-compressive.md); the dither tone over -40 dBc at ff (dither-tone in signoff/pending) |
+| fine row | 7 bits, hand-over window 32..95 | 8 bits, window 64..191; fine7..fine1 of tristate units of two LSB (a pull-down of a 1-fin enable and a 1-fin data pair, its mirror pull-up and an enable inverter), fine0 and dith the pull-down half, one LSB; each unit with its own inner nets and wire loads; every bit of 4 LSB or more spread over the three stages; K_f at the 6 GHz code 2.93 / 1.71 / 4.13 MHz at tt / ss / ff | about three coarse steps of overlap and K_c / K_f 59 to 87 over the codes and corners (67 to 101 at ss with doubled wires) inside the window with room; bits that scale with their weight (dco-fine-small-bits.md); f straight over the row within 2.4 % of its span: a row of pull-downs alone bent over it and N steps settled in 1.4 to 1.8 us at ff (dco-fine-row-compressive.md); the dither tone over -40 dBc at tt and ff (dither-tone in signoff/pending) |
 | smart shifter | +-15 units an update | +-7 units an update, one row wrap at most | 8 columns a row |
 | TDC | 64 steps, zero at tap 32 | 32 steps, zero at tap 16, e in -16..+15 | simulation time, as above |
 | divider flops | E-TSPC | TSPC, no ratioed stages | no static current while held (divider notes) |
