@@ -573,13 +573,18 @@ of its own ngspice runs) and the four planted faults caught (12.9 minutes). That
 plan's 40 minutes and 180 CPU minutes (ci-budget in signoff/pending): the transistor runs at
 chgtol 1e-16 (1,572 to 2,591 CPU s a corner), the fine row's shape runs (about 180 CPU s a corner
 in bench dco, and again in the fits of benches model and loop), the DCO bench's fine-steps run
-(170 to 200 CPU s a corner), the divider's measured apertures and count search (213 to 269 CPU s a
-corner in each of benches divider and model), and the fault phase (12.9 minutes against 6.9 before;
-its TDC fault reruns bench model, and its DCO fault bench dco, at every corner). On a 2-core machine its 349 CPU minutes
-would take about 175 minutes at best, past CI's stop at 120. The run of commit 6bf2d18 before it
-took 63.2 minutes wall and 279.0 CPU minutes (SIGNOFF PASS); the run of commit e077994 failed on
-a kit file that two runs of bench model rewrote side by side (doc/runs/e077994-dco-preset-rerun.md;
-mended).
+(170 to 200 CPU s a corner), the divider's measured apertures and count search (213 to 269 CPU s
+a corner in each of benches divider and model), and the fault phase (12.9 minutes against 6.9
+before; its TDC fault reruns bench model, and its DCO fault bench dco, at every corner). On a
+2-core machine its 349 CPU minutes would take about 175 minutes at best, past CI's stop at 120.
+The run of commit 6bf2d18 before it took 63.2 minutes wall and 279.0 CPU minutes (SIGNOFF PASS).
+A clean-clone run of commit 3d2be6f after the last run (2026-12-24; the commits between change
+documents, plots and signoff/pending's text alone) read every row's figure the same, SIGNOFF PASS
+(its clone had no ../shared beside it, so the lock comparison read N/A), in 90.5 minutes wall and
+439.7 CPU minutes: the same runs took about 20 to 60 % more CPU seconds (the ff transistor run
+3,058 against 2,591, the flow 46.2 CPU minutes against 33.9), with no other job of the
+project beside it; the cause was not traced. The run of commit e077994 failed on a kit file that two runs of
+bench model rewrote side by side (doc/runs/e077994-dco-preset-rerun.md; mended).
 
 The whole transistor lock from reset (100 reference cycles) is `make lock-full`; it has not been
 run: at the transistor run's rate in the last run (130 to 215 CPU s a reference cycle) it takes
